@@ -1,0 +1,137 @@
+"""Typed cells, pins and timing arcs of benchwire's own cell set."""
+from __future__ import annotations
+
+import enum
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class Direction(enum.Enum):
+    INPUT = "input"
+    OUTPUT = "output"
+    INOUT = "inout"
+
+
+class PgType(enum.Enum):
+    PRIMARY_POWER = "primary_power"
+    PRIMARY_GROUND = "primary_ground"
+    NWELL = "nwell"
+    PWELL = "pwell"
+
+
+class TimingSense(enum.Enum):
+    POSITIVE_UNATE = "positive_unate"
+    NEGATIVE_UNATE = "negative_unate"
+    NON_UNATE = "non_unate"
+
+
+class TimingType(enum.Enum):
+    COMBINATIONAL = "combinational"
+    THREE_STATE_ENABLE = "three_state_enable"
+    THREE_STATE_DISABLE = "three_state_disable"
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: Direction
+    function: str | None = None
+
+
+@dataclass(frozen=True)
+class PgPin:
+    name: str
+    pg_type: PgType
+    voltage_name: str
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A timing arc from ``related_pin`` to ``pin``.
+
+    ``side_inputs`` fixes the other inputs (pin -> logic level) that make the
+    arc sensitised.
+    """
+
+    related_pin: str
+    pin: str
+    timing_sense: TimingSense
+    timing_type: TimingType = TimingType.COMBINATIONAL
+    side_inputs: tuple[tuple[str, int], ...] = ()
+
+
+SKY130_PG_PINS = (
+    PgPin("VGND", PgType.PRIMARY_GROUND, "VGND"),
+    PgPin("VNB", PgType.PWELL, "VNB"),
+    PgPin("VPB", PgType.NWELL, "VPB"),
+    PgPin("VPWR", PgType.PRIMARY_POWER, "VPWR"),
+)
+
+
+@dataclass(frozen=True)
+class Cell:
+    """One of benchwire's own cells.
+
+    Attributes
+    ----------
+    name : str
+        Cell name, also the subcircuit and Magic cell name.
+    pins : tuple of Pin
+        Signal pins.
+    arcs : tuple of Arc
+        Timing arcs to characterise.
+    pg_pins : tuple of PgPin
+        Power and ground pins.
+    """
+
+    name: str
+    pins: tuple[Pin, ...]
+    arcs: tuple[Arc, ...]
+    pg_pins: tuple[PgPin, ...] = SKY130_PG_PINS
+    footprint: str = ""
+    extra: dict = field(default_factory=dict, compare=False, hash=False)
+
+    def pin(self, name: str) -> Pin:
+        for p in self.pins:
+            if p.name == name:
+                return p
+        raise KeyError(f"cell {self.name} has no pin {name}")
+
+    @property
+    def inputs(self) -> tuple[Pin, ...]:
+        return tuple(p for p in self.pins if p.direction is Direction.INPUT)
+
+    @property
+    def outputs(self) -> tuple[Pin, ...]:
+        return tuple(p for p in self.pins if p.direction is not Direction.INPUT)
+
+    def folder(self, root: Path, kit: str = "sky130A") -> Path:
+        """``cells/<kit>/<name>/`` in the checkout ``root``."""
+        return Path(root) / "cells" / kit / self.name
+
+    def netlist(self, root: Path, kind: str = "rc", kit: str = "sky130A") -> Path:
+        """Path of a netlist beside the layout.
+
+        ``kind`` is ``"rc"`` (extracted with parasitics), ``"plain"`` (devices
+        only) or ``"sch"`` (schematic, for LVS).
+        """
+        suffix = {"rc": ".rc.spice", "plain": ".spice", "sch": ".sch.spice"}[kind]
+        return self.folder(root, kit) / f"{self.name}{suffix}"
+
+
+BW_INV_1 = Cell(
+    name="bw_inv_1",
+    pins=(Pin("A", Direction.INPUT), Pin("Y", Direction.OUTPUT, "(!A)")),
+    arcs=(Arc("A", "Y", TimingSense.NEGATIVE_UNATE),),
+    footprint="bw_inv",
+)
+
+#: Every cell benchwire knows, by name.
+CELLS: dict[str, Cell] = {c.name: c for c in (BW_INV_1,)}
+
+
+def get_cell(name: str) -> Cell:
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise KeyError(f"unknown cell {name!r}; known: {', '.join(CELLS)}") from None

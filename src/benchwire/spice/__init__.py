@@ -1,0 +1,1 @@
+"""ngspice decks, model subsets and the cached batch runner."""
