@@ -1,0 +1,1 @@
+"""NLDM characterisation with ngspice: tasks (arc x edge x transition x load) in a process pool."""

@@ -1,0 +1,112 @@
+"""NLDM tables of one arc kind, returned as arrays keyed by Liberty table names (SI units)."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..cells import Arc, Cell, TimingSense
+from ..errors import CheckError
+from ..measure import Edge, Thresholds
+from ..spice.models import ModelSet
+from .tasks import ArcPoint, ArcTask, Supply, run_tasks
+
+#: Default input transitions (s): from below a ring stage's slew up to the kit's 1.5 ns limit.
+DEFAULT_TRANSITIONS = tuple(float(x) for x in np.geomspace(5e-12, 1.5e-9, 12))
+#: Default loads (F): from below one inverter input up to the kit inv_1's maximum capacitance.
+DEFAULT_LOADS = tuple(float(x) for x in np.geomspace(0.5e-15, 0.19e-12, 9))
+
+#: Point used for the input pin capacitance: transition (s), load (F).
+PIN_CAP_POINT = (50e-12, 5e-15)
+
+
+@dataclass(frozen=True)
+class Conditions:
+    """What every task of a characterisation shares."""
+
+    supply: Supply
+    thresholds: Thresholds
+    models: ModelSet
+
+
+def out_edge_for(arc: Arc, in_edge: Edge) -> Edge:
+    """Output edge caused by ``in_edge`` on a unate arc."""
+    if arc.timing_sense is TimingSense.POSITIVE_UNATE:
+        return in_edge
+    if arc.timing_sense is TimingSense.NEGATIVE_UNATE:
+        return in_edge.opposite
+    raise ValueError(f"arc {arc.related_pin}->{arc.pin}: non_unate arcs need both edges named")
+
+
+def arc_tasks(cell: Cell, arc: Arc, netlist: Path, transitions, loads, cond: Conditions) -> list[ArcTask]:
+    """Every (input edge, transition, load) task of a combinational arc, transitions outermost."""
+    tasks = []
+    for in_edge in (Edge.RISE, Edge.FALL):
+        for tr in transitions:
+            for ld in loads:
+                tasks.append(
+                    ArcTask(
+                        cell=cell.name, netlist=str(netlist), related_pin=arc.related_pin, pin=arc.pin,
+                        in_edge=in_edge, out_edge=out_edge_for(arc, in_edge), transition=float(tr),
+                        load=float(ld), supply=cond.supply, thresholds=cond.thresholds,
+                        models=cond.models, side_inputs=arc.side_inputs,
+                    )
+                )
+    return tasks
+
+
+def tables_from_points(points: list[ArcPoint], transitions, loads) -> dict[str, np.ndarray]:
+    """Arrange measured points into Liberty tables ``cell_rise``, ``cell_fall``,
+    ``rise_transition``, ``fall_transition`` (index_1 transition, index_2 load)."""
+    n1, n2 = len(transitions), len(loads)
+    out: dict[str, np.ndarray] = {
+        "index_1": np.asarray(transitions, float),
+        "index_2": np.asarray(loads, float),
+    }
+    for edge in (Edge.RISE, Edge.FALL):
+        d = np.full((n1, n2), np.nan)
+        s = np.full((n1, n2), np.nan)
+        for p in points:
+            if p.task.out_edge is not edge:
+                continue
+            i = transitions.index(p.task.transition)
+            j = loads.index(p.task.load)
+            d[i, j], s[i, j] = p.delay, p.transition
+        if np.isnan(d).any():
+            raise CheckError(f"{edge.value} tables incomplete: {int(np.isnan(d).sum())} points missing")
+        out[f"cell_{edge.value}"] = d
+        out[f"{edge.value}_transition"] = s
+    return out
+
+
+def combinational_arc(cell: Cell, arc: Arc, netlist: Path, cond: Conditions,
+                      transitions=DEFAULT_TRANSITIONS, loads=DEFAULT_LOADS,
+                      workers: int | None = None) -> dict[str, np.ndarray]:
+    """Characterise one combinational arc.
+
+    Returns
+    -------
+    dict
+        ``index_1`` (s), ``index_2`` (F), ``cell_rise``, ``cell_fall``,
+        ``rise_transition``, ``fall_transition`` (s), each ``(len(index_1), len(index_2))``.
+    """
+    transitions, loads = list(transitions), list(loads)
+    points = run_tasks(arc_tasks(cell, arc, netlist, transitions, loads, cond), workers)
+    return tables_from_points(points, transitions, loads)
+
+
+def input_capacitance(cell: Cell, arc: Arc, netlist: Path, cond: Conditions,
+                      point=PIN_CAP_POINT, workers: int | None = None) -> dict[str, float]:
+    """Input pin capacitance (F) of ``arc.related_pin`` from the charge its source delivers.
+
+    Returns ``rise_capacitance`` (input rising), ``fall_capacitance`` and
+    ``capacitance`` (their mean), each ``|Q| / Vdd``.
+    """
+    tr, ld = point
+    tasks = [t for t in arc_tasks(cell, arc, netlist, [tr], [ld], cond)]
+    pts = run_tasks(tasks, workers)
+    vdd = cond.supply.vdd
+    caps = {f"{p.task.in_edge.value}_capacitance": abs(p.input_charge) / vdd for p in pts}
+    caps["capacitance"] = 0.5 * (caps["rise_capacitance"] + caps["fall_capacitance"])
+    return caps

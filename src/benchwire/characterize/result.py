@@ -1,0 +1,90 @@
+"""Characterisation results of a cell, with JSON round trip (SI units)."""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..cells import Arc, Cell, get_cell
+from ..errors import BenchwireError
+from ..fsutil import write_atomic
+
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass
+class ArcResult:
+    """Tables of one arc: ``index_1`` (s), ``index_2`` (F) and :data:`TABLE_NAMES` (s)."""
+
+    arc: Arc
+    tables: dict[str, np.ndarray]
+
+
+@dataclass
+class CellResult:
+    """Everything measured on one cell.
+
+    Attributes
+    ----------
+    cell : Cell
+    netlist : str
+        Which netlist was simulated (path relative to the checkout).
+    area : float
+        Cell area (um^2, as Liberty writes it).
+    pin_caps : dict
+        pin -> {"capacitance", "rise_capacitance", "fall_capacitance"} (F).
+    arcs : list of ArcResult
+    provenance : dict
+        Model set, ngspice version, corner.
+    """
+
+    cell: Cell
+    netlist: str
+    area: float
+    pin_caps: dict[str, dict[str, float]]
+    arcs: list[ArcResult]
+    provenance: dict[str, str] = field(default_factory=dict)
+
+    def arc(self, related_pin: str, pin: str) -> ArcResult:
+        for a in self.arcs:
+            if a.arc.related_pin == related_pin and a.arc.pin == pin:
+                return a
+        raise KeyError(f"{self.cell.name}: no arc {related_pin}->{pin}")
+
+    def to_json(self) -> str:
+        return json.dumps(
+            {
+                "cell": self.cell.name,
+                "netlist": self.netlist,
+                "area": self.area,
+                "pin_caps": self.pin_caps,
+                "provenance": self.provenance,
+                "arcs": [
+                    {
+                        "related_pin": a.arc.related_pin,
+                        "pin": a.arc.pin,
+                        "tables": {k: np.asarray(v).tolist() for k, v in a.tables.items()},
+                    }
+                    for a in self.arcs
+                ],
+            },
+            indent=1,
+        )
+
+    def save(self, path: Path) -> Path:
+        return write_atomic(path, self.to_json())
+
+    @classmethod
+    def load(cls, path: Path) -> "CellResult":
+        try:
+            d = json.loads(Path(path).read_text())
+        except (OSError, ValueError) as exc:
+            raise BenchwireError(f"{path}: cannot read characterisation result: {exc}") from None
+        cell = get_cell(d["cell"])
+        arcs = []
+        for a in d["arcs"]:
+            arc = next(x for x in cell.arcs if x.related_pin == a["related_pin"] and x.pin == a["pin"])
+            arcs.append(ArcResult(arc, {k: np.asarray(v, float) for k, v in a["tables"].items()}))
+        return cls(cell, d["netlist"], d["area"], d["pin_caps"], arcs, d.get("provenance", {}))

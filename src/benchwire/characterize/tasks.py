@@ -1,0 +1,179 @@
+"""One ngspice run per task: render the arc deck, run it, measure delay, transition and charge."""
+from __future__ import annotations
+
+import os
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import SpiceError, CheckError
+from ..measure import Edge, Thresholds, charge, crossing_time, delay, transition
+from ..spice.models import ModelSet
+from ..spice.netlist import subckt_ports
+from ..spice.runner import render, run_deck, template_text
+
+#: Start of the input ramp (s): lets the operating point settle first.
+T_START = 20e-12
+#: Pull-up resistance bound (ohm) used only to size the simulated window.
+R_WINDOW = 25e3
+
+
+@dataclass(frozen=True)
+class Supply:
+    """Supply voltage (V) and temperature (degC) of an operating condition."""
+
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class ArcTask:
+    """One point of one arc: a single ngspice transient.
+
+    Attributes
+    ----------
+    cell : str
+        Subcircuit name.
+    netlist : str
+        Path of the cell netlist.
+    related_pin, pin : str
+        Input and output pins.
+    in_edge, out_edge : Edge
+        Input and output transitions.
+    transition : float
+        Input table transition (s).
+    load : float
+        Output load (F).
+    side_inputs : tuple
+        (pin, level 0/1) of the other inputs.
+    """
+
+    cell: str
+    netlist: str
+    related_pin: str
+    pin: str
+    in_edge: Edge
+    out_edge: Edge
+    transition: float
+    load: float
+    supply: Supply
+    thresholds: Thresholds
+    models: ModelSet
+    side_inputs: tuple[tuple[str, int], ...] = ()
+    reltol: float = 1e-4
+
+    @property
+    def name(self) -> str:
+        return (
+            f"{self.cell}:{self.related_pin}{self.in_edge.value}->{self.pin}{self.out_edge.value}"
+            f":tr={self.transition:.4g}:load={self.load:.4g}"
+        )
+
+
+@dataclass(frozen=True)
+class ArcPoint:
+    """Measured values of one task (SI units).
+
+    Attributes
+    ----------
+    delay : float
+        Input to output delay trip points (s).
+    transition : float
+        Output table transition (s).
+    input_charge : float
+        Charge delivered into the input pin over the run (C).
+    """
+
+    task: ArcTask
+    delay: float
+    transition: float
+    input_charge: float
+
+
+def ramp_window(task: ArcTask) -> tuple[float, float, float, float]:
+    """(t_end of ramp, tstop, tstep, tmax) in s, sized from the transition and the load."""
+    ramp = task.thresholds.ramp_time(task.transition, task.in_edge)
+    t_end = T_START + ramp
+    settle = 6.0 * R_WINDOW * (task.load + 5e-15) + 200e-12
+    tstop = t_end + settle
+    tmax = min(max(ramp / 50.0, 0.2e-12), 2e-12, settle / 200.0)
+    return t_end, tstop, tmax, tmax
+
+
+def render_arc_deck(task: ArcTask) -> str:
+    """The arc deck of ``task`` as text, from ``templates/arc_tran.sp``."""
+    ports = subckt_ports(Path(task.netlist), task.cell)
+    nodes = {p: p.lower() for p in ports}
+    pins = {p.upper() for p in ports}
+    for need in (task.related_pin, task.pin, *(p for p, _ in task.side_inputs)):
+        if need.upper() not in pins:
+            raise SpiceError(f"{task.netlist}: subckt {task.cell} has no port {need}")
+    vdd = task.supply.vdd
+    rising = task.in_edge is Edge.RISE
+    t_end, tstop, tstep, tmax = ramp_window(task)
+    side = "\n".join(
+        f"V{p.lower()} {p.lower()} 0 {vdd if lvl else 0}" for p, lvl in task.side_inputs
+    )
+    return render(
+        template_text("arc_tran.sp"),
+        cell=task.cell,
+        related_pin=task.related_pin,
+        pin=task.pin,
+        in_edge=task.in_edge.value,
+        out_edge=task.out_edge.value,
+        transition=f"{task.transition:.6g}",
+        ramp=f"{t_end - T_START:.6g}",
+        load=f"{task.load:.6g}",
+        model_set=task.models.description,
+        models=task.models.line(),
+        netlist=Path(task.netlist).resolve(),
+        temp=task.supply.temp,
+        reltol=task.reltol,
+        vdd=vdd,
+        in_node=task.related_pin.lower(),
+        out_node=task.pin.lower(),
+        v_start=0 if rising else vdd,
+        v_end=vdd if rising else 0,
+        t_start=f"{T_START:.6g}",
+        t_end=f"{t_end:.6g}",
+        side_sources=side,
+        dut_nodes=" ".join(nodes[p] for p in ports),
+        tstep=f"{tstep:.4g}",
+        tstop=f"{tstop:.6g}",
+        tmax=f"{tmax:.4g}",
+    )
+
+
+def run_task(task: ArcTask) -> ArcPoint:
+    """Run one task and measure it; errors name the deck and the task."""
+    res = run_deck(render_arc_deck(task), task.name, task.models.digest)
+    w = res.waves
+    t, vin, vout = w["time"], w[f"v({task.related_pin.lower()})"], w[f"v({task.pin.lower()})"]
+    vdd = task.supply.vdd
+    try:
+        d = delay(t, vin, vout, vdd, task.in_edge, task.out_edge, task.thresholds, after=T_START)
+        s = transition(t, vout, vdd, task.out_edge, task.thresholds, after=T_START)
+        end = vout[-1] / vdd
+        settled = end > 0.98 if task.out_edge is Edge.RISE else end < 0.02
+        if not settled:
+            raise CheckError(f"output ended at {vout[-1]:.3f} V, not settled")
+        crossing_time(t, vin, 0.5 * vdd, task.in_edge)
+    except CheckError as exc:
+        raise SpiceError(f"deck {task.name} ({res.deck}): {exc}") from None
+    q = -charge(t, w["i(vin)"], t[0], t[-1])
+    return ArcPoint(task=task, delay=d, transition=s, input_charge=q)
+
+
+def default_workers() -> int:
+    """Worker count: ``$BENCHWIRE_JOBS`` or the core count."""
+    env = os.environ.get("BENCHWIRE_JOBS")
+    return max(1, int(env)) if env else max(1, os.cpu_count() or 1)
+
+
+def run_tasks(tasks: list[ArcTask], workers: int | None = None) -> list[ArcPoint]:
+    """Run independent tasks in a process pool; results in task order."""
+    workers = workers or default_workers()
+    if workers == 1 or len(tasks) < 2:
+        return [run_task(t) for t in tasks]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run_task, tasks, chunksize=max(1, len(tasks) // (4 * workers))))

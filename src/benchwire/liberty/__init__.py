@@ -1,0 +1,1 @@
+"""Liberty: read the kit's header conventions, write benchwire's own library."""

@@ -1,0 +1,104 @@
+"""Read NLDM tables and pin capacitances of one cell back from a Liberty file (SI units)."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from .header import LibertyError, read_header
+
+
+def cell_text(path: Path, cell: str) -> str:
+    """Text of the ``cell (<cell>) { ... }`` group, found by brace matching."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise LibertyError(f"{path}: cannot read Liberty: {exc}") from None
+    m = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text, re.M)
+    if not m:
+        raise LibertyError(f"{path}: no cell {cell}")
+    depth, i = 0, m.end() - 1
+    while i < len(text):
+        ch = text[i]
+        if ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+            if depth == 0:
+                return text[m.start(): i + 1]
+        i += 1
+    raise LibertyError(f"{path}: cell {cell} group is not closed")
+
+
+def _floats(s) -> np.ndarray:
+    if isinstance(s, (list, tuple)):
+        s = ",".join(str(x) for x in s)
+    return np.array([float(x) for x in str(s).replace('"', "").replace("\\", "").split(",") if x.strip()])
+
+
+def read_cell(path: Path, cell: str):
+    """Parse one cell group of ``path`` with liberty-parser.
+
+    Raises
+    ------
+    LibertyError
+        Naming ``path`` when the group is malformed.
+    """
+    try:
+        lib = parse_liberty("library (x) {\n" + cell_text(path, cell) + "\n}\n")
+    except LibertyError:
+        raise
+    except Exception as exc:
+        raise LibertyError(f"{path}: malformed cell {cell}: {exc}") from None
+    return lib.get_groups("cell")[0]
+
+
+def read_arc_tables(path: Path, cell: str, related_pin: str, pin: str) -> dict[str, np.ndarray]:
+    """Tables of the timing arc ``related_pin -> pin`` of ``cell``.
+
+    Returns
+    -------
+    dict
+        ``index_1`` (s), ``index_2`` (F) and each table present among
+        ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition`` (s),
+        plus ``timing_sense`` and ``timing_type`` strings under those keys.
+    """
+    h = read_header(path)
+    grp = read_cell(path, cell)
+    for p in grp.get_groups("pin"):
+        if str(p.args[0]).strip('"') != pin:
+            continue
+        for t in p.get_groups("timing"):
+            if str(t["related_pin"]).strip('"') != related_pin:
+                continue
+            out: dict = {"timing_sense": str(t["timing_sense"]).strip('"'),
+                         "timing_type": str(t["timing_type"] or "combinational").strip('"')}
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                tabs = t.get_groups(name)
+                if not tabs:
+                    continue
+                tab = tabs[0]
+                i1 = _floats(tab["index_1"]) * h.time_scale
+                i2 = _floats(tab["index_2"]) * h.cap_scale
+                vals = _floats(tab["values"]).reshape(i1.size, i2.size) * h.time_scale
+                if "index_1" in out and not (np.allclose(out["index_1"], i1) and np.allclose(out["index_2"], i2)):
+                    raise LibertyError(f"{path}: {cell} {name} has axes unlike the arc's other tables")
+                out["index_1"], out["index_2"], out[name] = i1, i2, vals
+            return out
+    raise LibertyError(f"{path}: cell {cell} has no arc {related_pin} -> {pin}")
+
+
+def read_pin_caps(path: Path, cell: str) -> dict[str, dict[str, float]]:
+    """Input pin capacitances (F): pin -> {capacitance, rise_capacitance, fall_capacitance}."""
+    h = read_header(path)
+    grp = read_cell(path, cell)
+    out = {}
+    for p in grp.get_groups("pin"):
+        if str(p["direction"]).strip('"') != "input":
+            continue
+        out[str(p.args[0]).strip('"')] = {
+            k: float(p[k]) * h.cap_scale for k in ("capacitance", "rise_capacitance", "fall_capacitance") if p[k] is not None
+        }
+    return out

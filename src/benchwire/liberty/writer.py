@@ -1,0 +1,179 @@
+"""Write benchwire's Liberty: kit-matched header, NLDM tables, full pin conventions.
+
+Values are SI inside; this writer converts to the header's time and
+capacitance units.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from ..cells import Direction
+from ..characterize.result import TABLE_NAMES, CellResult
+from ..fsutil import write_atomic
+from .header import LibHeader
+
+
+def _q(s: str) -> str:
+    return f'"{s}"'
+
+
+def _num(x: float) -> str:
+    return f"{float(x):.7g}"
+
+
+def _row(values) -> str:
+    return ", ".join(_num(v) for v in values)
+
+
+def template_name(index_1, index_2) -> str:
+    """Name of the delay template for a table of this size."""
+    return f"bw_del_{len(index_1)}x{len(index_2)}"
+
+
+def _templates(cells: list[CellResult], h: LibHeader) -> dict[str, tuple[np.ndarray, np.ndarray]]:
+    out = {}
+    for c in cells:
+        for a in c.arcs:
+            i1 = a.tables["index_1"] / h.time_scale
+            i2 = a.tables["index_2"] / h.cap_scale
+            out.setdefault(template_name(i1, i2), (i1, i2))
+    return out
+
+
+def format_header(lib_name: str, h: LibHeader, provenance: dict[str, str], cells: list[CellResult]) -> list[str]:
+    th = h.thresholds
+    oc = h.operating_conditions
+    L = ["/*"]
+    L.append(f" * {lib_name}: benchwire's own cells, characterised with {provenance.get('simulator', 'ngspice')}.")
+    L.append(f" * Models: {provenance.get('models', '?')}, corner {provenance.get('corner', '?')}.")
+    L.append(f" * Netlists: {provenance.get('netlists', '?')}.")
+    L.append(f" * Header conventions read from {h.source.name}.")
+    L.append(" */")
+    L.append(f"library ({lib_name}) {{")
+    L += [
+        '  technology ("cmos");',
+        f"  delay_model : {h.delay_model};",
+        '  bus_naming_style : "%s[%d]";',
+        f"  time_unit : {_q(h.time_unit)};",
+        f"  voltage_unit : {_q(h.voltage_unit)};",
+        f"  current_unit : {_q(h.current_unit)};",
+        f"  leakage_power_unit : {_q(h.leakage_power_unit)};",
+        f"  pulling_resistance_unit : {_q(h.pulling_resistance_unit)};",
+        f"  capacitive_load_unit ({_num(h.capacitive_load_unit[0])}, {h.capacitive_load_unit[1]});",
+        f"  input_threshold_pct_rise : {_num(th.input_rise * 100)};",
+        f"  input_threshold_pct_fall : {_num(th.input_fall * 100)};",
+        f"  output_threshold_pct_rise : {_num(th.output_rise * 100)};",
+        f"  output_threshold_pct_fall : {_num(th.output_fall * 100)};",
+        f"  slew_lower_threshold_pct_rise : {_num(th.slew_lower_rise * 100)};",
+        f"  slew_upper_threshold_pct_rise : {_num(th.slew_upper_rise * 100)};",
+        f"  slew_lower_threshold_pct_fall : {_num(th.slew_lower_fall * 100)};",
+        f"  slew_upper_threshold_pct_fall : {_num(th.slew_upper_fall * 100)};",
+        f"  slew_derate_from_library : {_num(th.slew_derate)};",
+        f"  nom_process : {_num(h.nom_process)};",
+        f"  nom_temperature : {_num(h.nom_temperature)};",
+        f"  nom_voltage : {_num(h.nom_voltage)};",
+        f"  default_max_transition : {_num(h.default_max_transition)};",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        "  default_cell_leakage_power : 0;",
+        "  default_leakage_power_density : 0;",
+        f"  default_operating_conditions : {oc.name};",
+        f"  operating_conditions ({oc.name}) {{",
+        f"    process : {_num(oc.process)};",
+        f"    voltage : {_num(oc.voltage)};",
+        f"    temperature : {_num(oc.temperature)};",
+        f"    tree_type : {oc.tree_type};",
+        "  }",
+    ]
+    for name, volts in h.voltage_map:
+        L.append(f"  voltage_map ({name}, {_num(volts)});")
+    for name, (i1, i2) in _templates(cells, h).items():
+        L += [
+            f"  lu_table_template ({name}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({_q(_row(i1))});",
+            f"    index_2 ({_q(_row(i2))});",
+            "  }",
+        ]
+    return L
+
+
+def format_cell(c: CellResult, h: LibHeader) -> list[str]:
+    cell = c.cell
+    power = next(p.name for p in cell.pg_pins if p.pg_type.value == "primary_power")
+    ground = next(p.name for p in cell.pg_pins if p.pg_type.value == "primary_ground")
+    nwell = next((p.name for p in cell.pg_pins if p.pg_type.value == "nwell"), None)
+    pwell = next((p.name for p in cell.pg_pins if p.pg_type.value == "pwell"), None)
+    L = [f"  cell ({cell.name}) {{", f"    area : {_num(c.area)};"]
+    if cell.footprint:
+        L.append(f"    cell_footprint : {_q(cell.footprint)};")
+    for pg in cell.pg_pins:
+        L.append(f"    pg_pin ({pg.name}) {{")
+        L.append(f"      pg_type : {pg.pg_type.value};")
+        L.append(f"      voltage_name : {pg.voltage_name};")
+        if pg.pg_type.value == "primary_power" and nwell:
+            L.append(f"      related_bias_pin : {nwell};")
+        if pg.pg_type.value == "primary_ground" and pwell:
+            L.append(f"      related_bias_pin : {pwell};")
+        if pg.pg_type.value in ("nwell", "pwell"):
+            L.append("      physical_connection : device_layer;")
+        L.append("    }")
+    max_tr = max(float(a.tables["index_1"][-1]) for a in c.arcs) / h.time_scale
+    max_cap = max(float(a.tables["index_2"][-1]) for a in c.arcs) / h.cap_scale
+    for pin in cell.pins:
+        L.append(f"    pin ({pin.name}) {{")
+        L.append(f"      direction : {pin.direction.value};")
+        L.append(f"      related_power_pin : {power};")
+        L.append(f"      related_ground_pin : {ground};")
+        if pin.direction is Direction.INPUT:
+            caps = c.pin_caps[pin.name]
+            L.append(f"      capacitance : {_num(caps['capacitance'] / h.cap_scale)};")
+            L.append(f"      rise_capacitance : {_num(caps['rise_capacitance'] / h.cap_scale)};")
+            L.append(f"      fall_capacitance : {_num(caps['fall_capacitance'] / h.cap_scale)};")
+            L.append(f"      max_transition : {_num(max_tr)};")
+        else:
+            if pin.function:
+                L.append(f"      function : {_q(pin.function)};")
+            L.append(f"      max_capacitance : {_num(max_cap)};")
+            for a in c.arcs:
+                if a.arc.pin != pin.name:
+                    continue
+                i1 = a.tables["index_1"] / h.time_scale
+                i2 = a.tables["index_2"] / h.cap_scale
+                tname = template_name(i1, i2)
+                L.append("      timing () {")
+                L.append(f"        related_pin : {_q(a.arc.related_pin)};")
+                L.append(f"        timing_sense : {a.arc.timing_sense.value};")
+                L.append(f"        timing_type : {a.arc.timing_type.value};")
+                for table in TABLE_NAMES:
+                    vals = a.tables[table] / h.time_scale
+                    L.append(f"        {table} ({tname}) {{")
+                    L.append(f"          index_1 ({_q(_row(i1))});")
+                    L.append(f"          index_2 ({_q(_row(i2))});")
+                    rows = [f'"{_row(r)}"' for r in vals]
+                    L.append("          values (" + ", \\\n            ".join(rows) + ");")
+                    L.append("        }")
+                L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def format_liberty(lib_name: str, h: LibHeader, cells: list[CellResult], provenance: dict[str, str]) -> str:
+    """The complete Liberty text."""
+    L = format_header(lib_name, h, provenance, cells)
+    for c in cells:
+        L += format_cell(c, h)
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def write_liberty(path: Path, lib_name: str, h: LibHeader, cells: list[CellResult],
+                  provenance: dict[str, str]) -> Path:
+    """Write the library atomically."""
+    return write_atomic(path, format_liberty(lib_name, h, cells, provenance))

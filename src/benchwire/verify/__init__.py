@@ -1,0 +1,1 @@
+"""Verification: Liberty tables against direct ngspice runs and against the kit's peer tables."""
