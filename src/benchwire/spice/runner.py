@@ -33,6 +33,8 @@ _FAIL_PATTERNS = (
     "could not find a valid modelname",
     "undefined parameter",
     "iteration limit reached",
+    "solution failed",
+    "could not be simulated",
 )
 _MEAS_RE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+|failed)\b", re.M)
 
