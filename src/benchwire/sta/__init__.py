@@ -1,0 +1,1 @@
+"""OpenSTA: Tcl templates, a strict runner and pure report parsers."""

@@ -1,0 +1,58 @@
+"""Stage ``sta``: OpenSTA reads the Liberty and the ring netlist, writes and reads SDF.
+
+Any ``Warning`` or ``Error`` line from OpenSTA fails the stage (raised as
+ToolError by :func:`benchwire.sta.runner.run_sta`).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..cells import get_cell
+from ..errors import BenchwireError, ToolError
+from ..kit import Kit
+from ..ring.predict import sta_ring
+from ..ring.stage import STAGES, liberty_path
+from .runner import render, run_sta, tcl_path, template_text
+from .sdf import ring_sdf_roundtrip
+
+
+def read_liberty(liberty: Path, workdir: Path) -> str:
+    """OpenSTA reads one Liberty file; returns the library name it reports.
+
+    Raises
+    ------
+    ToolError
+        On any OpenSTA warning or error, naming the script.
+    """
+    script = render(template_text("read_liberty.tcl"), "read_liberty.tcl", liberty=tcl_path(Path(liberty).resolve()))
+    res = run_sta(script, workdir, name=f"read_{Path(liberty).stem}")
+    for line in res.stdout.splitlines():
+        if line.startswith("benchwire: read "):
+            return line.split()[-1]
+    raise ToolError(f"{res.script}: no library name reported")
+
+
+def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
+    """Run the SDF round trip on an N-stage ring of each one-input cell; 0 when clean."""
+    root = Path(root)
+    liberty = liberty_path(root)
+    if not liberty.is_file():
+        raise BenchwireError(f"{liberty}: Liberty missing (run the liberty stage)")
+    for lib in sorted((root / "liberty").glob("*.lib")):
+        read_liberty(lib, root / "build" / "sta" / "read")
+        print(f"sta: {lib.name} read, no warnings")
+    done = 0
+    for name in cells:
+        cell = get_cell(name)
+        if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+            continue
+        for n in STAGES:
+            work = root / "build" / "sta" / f"{name}_x{n}"
+            timing = sta_ring(liberty, cell, work, n)
+            chk = ring_sdf_roundtrip(liberty, cell, work, n, timing.slew_rise, timing.slew_fall)
+            total = chk.annotated["total"][0]
+            print(f"sta: {name} x{n}: {chk.sdf.name} written and read back, {total} arcs annotated, no warnings")
+            done += 1
+    if not done:
+        raise BenchwireError(f"sta: none of {', '.join(cells)} is a one-input cell to build a ring of")
+    return 0
