@@ -1,0 +1,1 @@
+"""Yosys: map a small design onto benchwire's cell library."""
