@@ -1,0 +1,1 @@
+"""Ring oscillators: ngspice reference frequency and the OpenSTA prediction."""

@@ -1,0 +1,136 @@
+"""Stage ``ring``: ngspice ring frequency against the OpenSTA prediction."""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..cells import get_cell
+from ..errors import BenchwireError
+from ..fsutil import write_atomic
+from ..kit import Kit
+from .predict import sta_ring
+from .spice import spice_ring
+
+#: Library file name of the tt corner.
+LIBERTY_NAME = "benchwire_sky130A_tt_025C_1v80.lib"
+#: Allowed |f_sta / f_spice - 1| (mission: OpenSTA ring prediction within 10 %).
+TOLERANCE = 0.10
+#: Ring lengths compared now.
+STAGES = (5,)
+
+
+def liberty_path(root: Path) -> Path:
+    """``<root>/liberty/benchwire_sky130A_tt_025C_1v80.lib``."""
+    return Path(root) / "liberty" / LIBERTY_NAME
+
+
+@dataclass(frozen=True)
+class RingComparison:
+    """ngspice against OpenSTA for one ring.
+
+    Attributes
+    ----------
+    cell : str
+    stages : int
+    f_spice, f_sta : float
+        Frequencies (Hz).
+    netlist : str
+        Cell netlist simulated.
+    sta : dict
+        OpenSTA stage figures (s).
+    """
+
+    cell: str
+    stages: int
+    f_spice: float
+    f_sta: float
+    netlist: str
+    sta: dict
+
+    @property
+    def ratio(self) -> float:
+        """f_sta / f_spice."""
+        return self.f_sta / self.f_spice
+
+    @property
+    def error(self) -> float:
+        """Relative error of the prediction, f_sta / f_spice - 1."""
+        return self.ratio - 1.0
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.error) <= TOLERANCE
+
+
+def compare(kit: Kit, cell_name: str, root: Path, liberty: Path, stages: int, workdir: Path) -> RingComparison:
+    """Run ngspice on the cell's extracted netlist and OpenSTA on ``liberty``; compare.
+
+    Raises
+    ------
+    BenchwireError
+        Naming the file when the extracted netlist is missing, or on any tool failure.
+    """
+    cell = get_cell(cell_name)
+    netlist = cell.netlist(root, "rc", kit.name)
+    if not netlist.is_file():
+        raise BenchwireError(f"{netlist}: extracted netlist missing (run the extract stage)")
+    sp = spice_ring(kit, cell, netlist, stages)
+    st = sta_ring(liberty, cell, Path(workdir) / f"{cell.name}_x{stages}", stages)
+    return RingComparison(
+        cell=cell.name,
+        stages=stages,
+        f_spice=sp.frequency,
+        f_sta=st.frequency,
+        netlist=str(netlist.relative_to(root)) if netlist.is_relative_to(root) else str(netlist),
+        sta={
+            "t_rise_s": st.t_rise,
+            "t_fall_s": st.t_fall,
+            "slew_rise_s": st.slew_rise,
+            "slew_fall_s": st.slew_fall,
+            "iterations": st.iterations,
+        },
+    )
+
+
+def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
+    """Compare every ring and write ``reports/ring.json``; non-zero when one is out of tolerance."""
+    root = Path(root)
+    liberty = liberty_path(root)
+    if not liberty.is_file():
+        raise BenchwireError(f"{liberty}: Liberty missing (run the liberty stage)")
+    rings = []
+    for name in cells:
+        cell = get_cell(name)
+        if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+            print(f"ring: {name} is not a one-input cell; not a ring stage here")
+            continue
+        for n in STAGES:
+            rings.append(compare(kit, name, root, liberty, n, root / "build" / "ring"))
+    out = {
+        "liberty": str(liberty.relative_to(root)),
+        "tolerance": TOLERANCE,
+        "rings": [
+            {
+                "cell": r.cell,
+                "stages": r.stages,
+                "netlist": r.netlist,
+                "f_ngspice_hz": r.f_spice,
+                "f_sta_hz": r.f_sta,
+                "ratio": r.ratio,
+                "error": r.error,
+                "pass": r.ok,
+                "sta": r.sta,
+            }
+            for r in rings
+        ],
+    }
+    write_atomic(root / "reports" / "ring.json", json.dumps(out, indent=2) + "\n")
+    bad = 0
+    for r in rings:
+        print(
+            f"ring {r.cell} x{r.stages}: ngspice {r.f_spice / 1e9:.4f} GHz, OpenSTA {r.f_sta / 1e9:.4f} GHz, "
+            f"error {100 * r.error:+.2f} % ({'ok' if r.ok else 'FAIL'}, tolerance {100 * TOLERANCE:.0f} %)"
+        )
+        bad += not r.ok
+    return 1 if bad else 0
