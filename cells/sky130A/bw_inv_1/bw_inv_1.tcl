@@ -1,0 +1,90 @@
+# bw_inv_1 -- drive-1 inverter, benchwire's own geometry (sky130A, Magic Tcl).
+#
+# Drawn into the current edit cell by benchwire.layout.magic.draw_cell, which
+# loads an empty cell named bw_inv_1, sources this file and saves the .mag.
+# Coordinates are in microns. Row: 2.72 um high, 3 unithd sites (1.38 um) wide.
+#
+#   nfet_01v8      W = 0.65 um  L = 0.15 um  (scnmos)
+#   pfet_01v8_hvt  W = 1.00 um  L = 0.15 um  (scpmoshvt)
+
+proc bw_rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc bw_port {name layer x0 y0 x1 y1 index use class} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make $index
+    port use $use
+    port class $class
+}
+
+units internal
+snap internal
+# The standard-cell device types are locked in the tech file (they normally only
+# come from GDS); unlock them to paint the hd-style devices directly.
+tech unlock scnmos
+tech unlock scpmoshvt
+set W 1.38
+set H 2.72
+
+# --- wells -------------------------------------------------------------
+bw_rect nwell -0.19 1.305 [expr {$W + 0.19}] [expr {$H + 0.19}]
+bw_rect pwell 0.07 -0.085 [expr {$W - 0.07}] 1.03
+
+# --- power rails: li1 + mcon + met1 ------------------------------------
+bw_rect locali 0 -0.085 $W 0.085
+bw_rect locali 0 [expr {$H - 0.085}] $W [expr {$H + 0.085}]
+bw_rect metal1 0 -0.24 $W 0.24
+bw_rect metal1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
+foreach xc {0.23 0.69 1.15} {
+    bw_rect viali [expr {$xc - 0.085}] -0.085 [expr {$xc + 0.085}] 0.085
+    bw_rect viali [expr {$xc - 0.085}] [expr {$H - 0.085}] [expr {$xc + 0.085}] [expr {$H + 0.085}]
+}
+
+# --- nfet: source left (VGND), drain right (Y) --------------------------
+bw_rect ndiff 0.27 0.28 1.02 0.93
+bw_rect scnmos 0.57 0.28 0.72 0.93
+bw_rect ndiffc 0.31 0.36 0.48 0.85
+bw_rect ndiffc 0.81 0.36 0.98 0.85
+
+# --- pfet: source left (VPWR), drain right (Y) --------------------------
+bw_rect pdiff 0.27 1.56 1.02 2.56
+bw_rect scpmoshvt 0.57 1.56 0.72 2.56
+bw_rect pdiffc 0.31 1.64 0.48 2.48
+bw_rect pdiffc 0.81 1.64 0.98 2.38
+
+# --- gate poly and input contact ---------------------------------------
+bw_rect poly 0.57 0.15 0.72 0.28
+bw_rect poly 0.57 0.93 0.72 1.56
+bw_rect poly 0.57 2.56 0.72 2.69
+bw_rect poly 0.20 1.05 0.72 1.38
+bw_rect polycont 0.28 1.13 0.45 1.30
+
+# --- local interconnect --------------------------------------------------
+# source straps to the rails
+bw_rect locali 0.31 0 0.48 0.93
+bw_rect locali 0.31 1.56 0.48 $H
+# input A
+bw_rect locali 0.12 1.11 0.53 1.34
+# output Y: both drains and a pin strip
+bw_rect locali 0.81 0.28 0.98 2.46
+bw_rect locali 0.98 1.00 1.24 1.50
+
+# --- pins, in sky130_fd_sc_hd port order ---------------------------------
+# 'port make' acts on the one label under the box, so the well labels sit
+# clear of the rail-wide power labels.
+bw_port A     locali 0.20 1.13 0.37 1.30 1 signal input
+bw_port Y     locali 1.02 1.13 1.19 1.30 6 signal output
+bw_port VNB   pwell  1.10 0.30 1.27 0.47 3 ground bidirectional
+bw_port VPB   nwell  1.10 2.00 1.27 2.17 4 power bidirectional
+bw_port VGND  metal1 0 -0.24 $W 0.24 2 ground bidirectional
+bw_port VPWR  metal1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}] 5 power bidirectional
+
+# --- abstract properties --------------------------------------------------
+property FIXED_BBOX [list 0 0 [expr {int(round($W * 200))}] [expr {int(round($H * 200))}]]
+property LEFclass CORE
+property LEFsite unithd
+property LEFsymmetry "X Y R90"
+box 0 0 0 0

@@ -1,0 +1,173 @@
+"""Magic extraction of a cell: ``<cell>.spice`` (plain) and ``<cell>.rc.spice`` (C only).
+
+Resistance is deliberately not extracted. On bw_inv_1 Magic's ``extresist``
+gave 160-380 ohm per net (almost all of it licon/mcon contact resistance),
+against a channel resistance of several kilo-ohm, and its output needs
+repairs before use: it drops the ``.subckt`` wrapper, counts the wire
+capacitance a second time (once lumped, once on the new ``.tN`` nodes) and
+invents well resistances on VPB and VNB. The RC netlist therefore carries
+parasitic capacitance only; wire resistance belongs to the interconnect
+decks, where it matters.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import ToolError
+from ..fsutil import write_atomic
+from ..kit import Kit
+from ..layout.tool import render, run_folder, run_magic, stage_mag, tcl_quote, template_text
+
+RC_HEADER = ("* benchwire: parasitic capacitance only (coupling and to the substrate node); "
+             "no wire resistance, see benchwire.extract.magic_extract\n")
+
+
+@dataclass(frozen=True)
+class Device:
+    """One extracted transistor (lengths in um, as in the netlist)."""
+
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class Netlist:
+    """What a cell netlist holds.
+
+    Attributes
+    ----------
+    cell : str
+        Subcircuit name.
+    ports : tuple of str
+        Subcircuit ports, in order.
+    devices : tuple of Device
+        Transistors.
+    caps : dict
+        (net, net) sorted pair -> capacitance in farad (summed).
+    """
+
+    cell: str
+    ports: tuple[str, ...]
+    devices: tuple[Device, ...]
+    caps: dict[tuple[str, str], float]
+
+    @property
+    def total_cap(self) -> float:
+        return sum(self.caps.values())
+
+
+@dataclass(frozen=True)
+class Extraction:
+    """The two netlists written by :func:`extract`."""
+
+    plain: Path
+    rc: Path
+
+
+_SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+_VALUE_RE = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[afpnum]?)[a-z]*$", re.I)
+
+
+def spice_value(text: str) -> float:
+    """A SPICE number with an optional scale suffix (``0.09f`` -> 9e-17)."""
+    m = _VALUE_RE.match(text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    suffix = m.group(2).lower()
+    return float(m.group(1)) * (1e6 if suffix == "meg" else _SUFFIX[suffix])
+
+
+def read_netlist(path: Path, cell: str) -> Netlist:
+    """Parse the ``.subckt cell`` of a Magic-written netlist.
+
+    Raises
+    ------
+    ToolError
+        When the file has no such subcircuit or an unreadable element line.
+    """
+    path = Path(path)
+    lines: list[str] = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    ports: tuple[str, ...] | None = None
+    devices: list[Device] = []
+    caps: dict[tuple[str, str], float] = {}
+    inside = False
+    for line in lines:
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        key = tok[0].lower()
+        if key == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            inside, ports = True, tuple(tok[2:])
+            continue
+        if key == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        try:
+            if key.startswith("x"):
+                params = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+                devices.append(Device(tok[0], tok[1], tok[2], tok[3], tok[4], tok[5],
+                                      spice_value(params["w"]), spice_value(params["l"])))
+            elif key.startswith("c"):
+                pair = tuple(sorted((tok[1], tok[2])))
+                caps[pair] = caps.get(pair, 0.0) + spice_value(tok[3])
+            else:
+                raise ToolError(f"{path}: unexpected element {tok[0]!r} in {cell}")
+        except (KeyError, IndexError, ValueError) as exc:
+            raise ToolError(f"{path}: unreadable line {line!r}: {exc}") from None
+    if ports is None:
+        raise ToolError(f"{path}: no .subckt {cell}")
+    return Netlist(cell=cell, ports=ports, devices=tuple(devices), caps=caps)
+
+
+def extract(kit: Kit, mag: Path, out_plain: Path, out_rc: Path) -> Extraction:
+    """Extract a ``.mag`` with Magic into a plain and a C-only netlist.
+
+    Parameters
+    ----------
+    kit : Kit
+        Kit whose Magic technology extracts the devices (extract style
+        ``ngspice()``: lengths in um, for the kit's ``.option scale=1e-6``).
+    mag : Path
+        Layout; its stem is the subcircuit name.
+    out_plain, out_rc : Path
+        Netlists to write (atomically): devices only, and devices plus every
+        parasitic capacitor (``ext2spice cthresh 0``).
+
+    Raises
+    ------
+    ToolError
+        When Magic fails, or a netlist lacks the cell's subcircuit or devices.
+    """
+    mag = Path(mag)
+    with run_folder("extract") as folder:
+        cell = stage_mag(mag, folder)
+        script = render(template_text("extract", "extract.tcl"), str(mag), cell=cell,
+                        plain=tcl_quote("plain.spice"), rc=tcl_quote("rc.spice"))
+        run_magic(kit, script, folder, mag)
+        texts = {}
+        for kind in ("plain", "rc"):
+            f = folder / f"{kind}.spice"
+            if not f.is_file():
+                raise ToolError(f"{mag}: magic wrote no {kind} netlist")
+            net = read_netlist(f, cell)
+            if not net.devices:
+                raise ToolError(f"{mag}: {kind} netlist of {cell} has no devices")
+            texts[kind] = f.read_text()
+    write_atomic(out_plain, texts["plain"])
+    write_atomic(out_rc, RC_HEADER + texts["rc"])
+    return Extraction(plain=Path(out_plain), rc=Path(out_rc))

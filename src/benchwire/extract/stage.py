@@ -1,0 +1,30 @@
+"""Stage ``extract``: ``<cell>.spice`` (plain) and ``<cell>.rc.spice`` (C only) from each ``.mag``."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..cells import get_cell
+from ..errors import ToolError
+from ..kit import Kit
+from .magic_extract import extract, read_netlist
+
+
+def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
+    """Extract every cell; return 1 when a netlist lacks one of the cell's pins."""
+    failed = 0
+    for name in cells:
+        cell = get_cell(name)
+        mag = cell.folder(root, kit.name) / f"{name}.mag"
+        if not mag.is_file():
+            raise ToolError(f"{mag}: no layout; run the layout stage first")
+        ex = extract(kit, mag, cell.netlist(root, "plain", kit.name), cell.netlist(root, "rc", kit.name))
+        want = {p.name for p in cell.pins} | {p.name for p in cell.pg_pins}
+        for path in (ex.plain, ex.rc):
+            net = read_netlist(path, name)
+            missing = want - set(net.ports)
+            print(f"extract: {name}: {path.name}: {len(net.devices)} devices, "
+                  f"{len(net.caps)} capacitors, {net.total_cap * 1e15:.3f} fF total")
+            if missing:
+                failed = 1
+                print(f"extract: {name}: FAIL {path.name} lacks ports {', '.join(sorted(missing))}")
+    return failed

@@ -1,0 +1,6 @@
+* Planted LVS fault: pull-down W 0.55 um instead of 0.65 um.
+* Lengths in um (the kit's models set .option scale=1e-6).
+.subckt bw_inv_1 A VGND VNB VPB VPWR Y
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+.ends
