@@ -157,7 +157,7 @@ def spice_ring(
     *,
     settle: int = 3,
     periods: int = 10,
-    tstop: float = 4e-9,
+    tstop: float = 6e-9,
     tmax: float = 1e-12,
     max_runs: int = 3,
 ) -> SpiceRing:
