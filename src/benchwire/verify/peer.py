@@ -7,11 +7,39 @@ from pathlib import Path
 import numpy as np
 
 from ..characterize.tasks import ArcPoint
+from ..fsutil import cache_root, sha256_of, write_atomic
+from ..kit import Kit
+from ..spice.netlist import logical_lines
 from .interp import table_lookup
 
 #: Acceptance medians of |relative error| against the kit's tables.
 PEER_MEDIAN_RC = 0.10
 PEER_MEDIAN_PLAIN = 0.25
+
+
+def kit_cell_netlist(kit: Kit, cell: str) -> Path:
+    """The kit's own (plain) netlist of ``cell``, copied at run time into the cache folder.
+
+    Used to tell how far the kit's shipped tables are from the kit's own netlist
+    simulated with the same models: a measured reason for peer differences.
+    """
+    src = kit.hd_spice
+    keep, inside = [], False
+    for line in logical_lines(src.read_text()):
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            inside = True
+        if inside:
+            keep.append(line)
+            if tok[0].lower() == ".ends":
+                break
+    if not keep:
+        raise KeyError(f"{src}: no subckt {cell}")
+    text = "\n".join(keep) + "\n"
+    path = cache_root() / "kitcells" / f"{cell}-{sha256_of(text)[:12]}.spice"
+    if not path.exists():
+        write_atomic(path, text)
+    return path
 
 
 @dataclass(frozen=True)

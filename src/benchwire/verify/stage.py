@@ -12,7 +12,8 @@ from ..kit import Kit
 from ..liberty.reader import read_arc_tables
 from ..liberty.stage import liberty_path
 from .compare import compare_tables, direct_points, held_out_points, median_abs_rel, worst_by_table
-from .peer import PEER_MEDIAN_PLAIN, PEER_MEDIAN_RC, median_abs, peer_errors, plot_histogram
+from ..cells import Cell as _Cell
+from .peer import PEER_MEDIAN_PLAIN, PEER_MEDIAN_RC, kit_cell_netlist, median_abs, peer_errors, plot_histogram
 
 #: Number of held-out (transition, load) points per arc; each runs both input edges.
 N_HELD_OUT = 12
@@ -43,7 +44,7 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
     plain = cell.netlist(root, "plain", kit.name)
     worst_all: dict = {}
     comps_all = []
-    peer_groups: dict[str, list] = {"extracted": [], "plain": []}
+    peer_groups: dict[str, list] = {"extracted": [], "plain": [], "kit netlist": []}
     for arc in cell.arcs:
         tables = read_arc_tables(lib, cell.name, arc.related_pin, arc.pin)
         pts = held_out_points(tables["index_1"], tables["index_2"], N_HELD_OUT)
@@ -59,6 +60,11 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
             kt = read_arc_tables(kit.hd_liberty(corner), peer, arc.related_pin, arc.pin)
             peer_groups["extracted"] += peer_errors(kt, measured)
             peer_groups["plain"] += peer_errors(kt, direct_points(cell, arc, plain, cond, pts, workers))
+            # The kit's own netlist of the peer cell, same models and points: how far the
+            # shipped tables are from what these models give for the kit's transistors.
+            kit_cell = _Cell(name=peer, pins=cell.pins, arcs=cell.arcs)
+            peer_groups["kit netlist"] += peer_errors(
+                kt, direct_points(kit_cell, arc, kit_cell_netlist(kit, peer), cond, pts, workers))
     peer_med = {k: median_abs(v) for k, v in peer_groups.items() if v}
     bars = {"extracted": PEER_MEDIAN_RC, "plain": PEER_MEDIAN_PLAIN}
     if plot is not None and peer_med:
@@ -70,7 +76,7 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         held_out_pass=all(v["ratio"] <= 1.0 for v in worst_all.values()),
         median_rel=median_abs_rel(comps_all),
         peer=peer_med,
-        peer_pass={k: peer_med[k] <= bars[k] for k in peer_med},
+        peer_pass={k: peer_med[k] <= bars[k] for k in peer_med if k in bars},
     )
 
 
