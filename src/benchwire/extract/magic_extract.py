@@ -134,6 +134,32 @@ def read_netlist(path: Path, cell: str) -> Netlist:
     return Netlist(cell=cell, ports=ports, devices=tuple(devices), caps=caps)
 
 
+def canonical_caps(text: str) -> str:
+    """Order the capacitors of a Magic netlist canonically.
+
+    ext2spice writes the parasitic capacitors in hash-table order, which
+    changes from run to run (and so does the order of the two nodes of a
+    capacitor). Each capacitor's nodes are sorted, the capacitors are sorted
+    by node pair and renumbered ``C0, C1, ...`` at the end of their
+    subcircuit; values are kept as Magic wrote them.
+    """
+    out: list[str] = []
+    caps: list[tuple[str, str, str]] = []
+    for line in text.splitlines(keepends=True):
+        tok = line.split()
+        if tok and tok[0][0] in "Cc" and len(tok) == 4:
+            a, b = sorted(tok[1:3])
+            caps.append((a, b, tok[3]))
+            continue
+        if tok and tok[0].lower() == ".ends" and caps:
+            out += [f"C{i} {a} {b} {v}\n" for i, (a, b, v) in enumerate(sorted(caps))]
+            caps = []
+        out.append(line)
+    if caps:
+        raise ToolError("capacitors outside a subcircuit in a Magic netlist")
+    return "".join(out)
+
+
 def extract(kit: Kit, mag: Path, out_plain: Path, out_rc: Path) -> Extraction:
     """Extract a ``.mag`` with Magic into a plain and a C-only netlist.
 
@@ -167,7 +193,7 @@ def extract(kit: Kit, mag: Path, out_plain: Path, out_rc: Path) -> Extraction:
             net = read_netlist(f, cell)
             if not net.devices:
                 raise ToolError(f"{mag}: {kind} netlist of {cell} has no devices")
-            texts[kind] = f.read_text()
+            texts[kind] = canonical_caps(f.read_text())
     write_atomic(out_plain, texts["plain"])
     write_atomic(out_rc, RC_HEADER + texts["rc"])
     return Extraction(plain=Path(out_plain), rc=Path(out_rc))
