@@ -2,11 +2,15 @@
 from __future__ import annotations
 
 import argparse
+import contextlib
 import importlib
+import io
+import json
 import sys
 from pathlib import Path
 
 from .errors import BenchwireError
+from .fsutil import write_atomic
 from .kit import load_kit
 
 #: stage name -> (module, one-line intent), in main-job order.
@@ -36,11 +40,41 @@ def repo_root(start: Path | None = None) -> Path:
     raise BenchwireError(f"no benchwire checkout (pyproject.toml with cells/) at or above {here}")
 
 
+class _Tee(io.TextIOBase):
+    """Write to the terminal and keep a copy."""
+
+    def __init__(self, out):
+        self.out, self.buf = out, io.StringIO()
+
+    def write(self, s):
+        self.out.write(s)
+        self.buf.write(s)
+        return len(s)
+
+    def flush(self):
+        self.out.flush()
+
+
+def ledger_path(root: Path, kit: str) -> Path:
+    """Last status and printed summary of every stage (under runs/, not committed)."""
+    return Path(root) / "runs" / kit / "ledger.json"
+
+
 def run_stage(stage: str, kit_name: str, cells: tuple[str, ...], root: Path) -> int:
-    """Run one stage by name; returns its exit status."""
+    """Run one stage by name; record its status and summary lines; return its exit status."""
     module = importlib.import_module(STAGES[stage][0])
     kit = load_kit(kit_name)
-    return int(module.main(kit=kit, cells=cells, root=root) or 0)
+    tee = _Tee(sys.stdout)
+    status = 1
+    try:
+        with contextlib.redirect_stdout(tee):
+            status = int(module.main(kit=kit, cells=cells, root=root) or 0)
+    finally:
+        path = ledger_path(root, kit_name)
+        ledger = json.loads(path.read_text()) if path.exists() else {}
+        ledger[stage] = {"status": status, "cells": list(cells), "lines": tee.buf.getvalue().splitlines()}
+        write_atomic(path, json.dumps(ledger, indent=1) + "\n")
+    return status
 
 
 def main(argv: list[str] | None = None) -> int:
