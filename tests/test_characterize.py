@@ -1,5 +1,4 @@
 """Characterisation afresh with ngspice, Liberty against direct runs, peer, planted fault."""
-from pathlib import Path
 
 import numpy as np
 import pytest

@@ -13,6 +13,8 @@ from benchwire.synth import stage as synth_stage
 from benchwire.synth.runner import abc_liberty, map_design, parse_stat_json, run_yosys
 
 CASES = Path(__file__).parent / "cases" / "synth"
+#: The design the synth stage maps, used as packaged.
+DESIGN = Path(synth_stage.__file__).parent / "templates" / synth_stage.DESIGN
 LIB_NAME = "benchwire_sky130A_tt_025C_1v80.lib"
 
 
@@ -29,7 +31,7 @@ def test_parse_stat_json():
 
 
 def test_map_inverter_design(tmp_path, liberty):
-    m = map_design(liberty, CASES / "inv_logic.v", "inv_logic", BW_INV_1, tmp_path)
+    m = map_design(liberty, DESIGN, "inv_logic", BW_INV_1, tmp_path)
     assert m.cells == {"bw_inv_1": 3}
     text = m.netlist.read_text()
     assert len(re.findall(r"^\s*bw_inv_1\s", text, re.M)) == 3
@@ -44,7 +46,7 @@ def test_design_needing_and_is_refused(tmp_path, liberty):
 def test_abc_liberty_refuses_one_cell_library(tmp_path, liberty):
     """The standard `abc -liberty` flow stops on a library with one cell class (why techmap is used)."""
     with pytest.raises(ToolError, match="ABC script did not complete"):
-        abc_liberty(liberty, CASES / "inv_logic.v", "inv_logic", tmp_path)
+        abc_liberty(liberty, DESIGN, "inv_logic", tmp_path)
     log = (tmp_path / "abc_inv_logic.log").read_text()
     assert "Library with only 1 cell classes cannot be used" in log
 

@@ -4,7 +4,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from .cli import STAGES, ledger_path
+from .cli import ledger_path
 from .fsutil import write_atomic
 from .kit import Kit
 

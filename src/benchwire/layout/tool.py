@@ -11,13 +11,13 @@ import shutil
 import subprocess
 import tempfile
 from contextlib import contextmanager
-from importlib import resources
 from pathlib import Path
 from string import Template
 from typing import Iterator
 
 from ..errors import ToolError
 from ..kit import Kit
+from ..templates import fill, packaged
 
 #: Seconds a single Magic run may take before it is killed.
 MAGIC_TIMEOUT = 300.0
@@ -34,15 +34,12 @@ class TclTemplate(Template):
 
 def template_text(package: str, name: str) -> str:
     """Text of a packaged template ``benchwire/<package>/templates/<name>``."""
-    return resources.files(f"benchwire.{package}").joinpath("templates", name).read_text()
+    return packaged(package, name)
 
 
 def render(text: str, source: str, **params: object) -> str:
     """Fill a Tcl template; a missing placeholder raises ToolError naming ``source``."""
-    try:
-        return TclTemplate(text).substitute(**{k: str(v) for k, v in params.items()})
-    except (KeyError, ValueError) as exc:
-        raise ToolError(f"{source}: bad template placeholder {exc}") from None
+    return fill(text, source, ToolError, TclTemplate, **params)
 
 
 def tcl_quote(path: Path | str) -> str:

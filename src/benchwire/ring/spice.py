@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from importlib import resources
 from pathlib import Path
 
 from ..cells import Cell, PgType
@@ -10,6 +9,8 @@ from ..errors import SpiceError
 from ..kit import Kit
 from ..spice.models import model_set
 from ..spice.runner import render, run_deck
+from ..spice.netlist import logical_lines
+from ..templates import packaged
 from .freq import count_periods, ring_frequency
 
 #: Supply of the tt_025C_1v80 corner (V).
@@ -27,7 +28,7 @@ _PG_NODE = {
 
 def template_text(name: str = "ring.sp") -> str:
     """Read a packaged ring deck template (``benchwire/ring/templates/<name>``)."""
-    return resources.files("benchwire.ring").joinpath("templates", name).read_text()
+    return packaged("ring", name)
 
 
 def subckt_ports(text: str, name: str, source: str) -> list[str]:
@@ -38,16 +39,7 @@ def subckt_ports(text: str, name: str, source: str) -> list[str]:
     SpiceError
         Naming ``source`` when there is no such subcircuit.
     """
-    lines: list[str] = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    for line in logical_lines(text):
         tok = line.split()
         if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == name:
             return [t for t in tok[2:] if "=" not in t]

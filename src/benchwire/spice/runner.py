@@ -12,14 +12,13 @@ import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
-from importlib import resources
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
 from ..errors import SpiceError
 from ..fsutil import cache_root, sha256_of, write_atomic
+from ..templates import fill, packaged
 
 #: Patterns in ngspice's output that mean the run must not be trusted.
 _FAIL_PATTERNS = (
@@ -69,15 +68,12 @@ class SpiceResult:
 
 def template_text(name: str) -> str:
     """Read a packaged deck template (``benchwire/spice/templates/<name>``)."""
-    return resources.files("benchwire.spice").joinpath("templates", name).read_text()
+    return packaged("spice", name)
 
 
 def render(template: str, **params: object) -> str:
     """Fill a deck template; a missing placeholder is an error naming it."""
-    try:
-        return Template(template).substitute(**{k: str(v) for k, v in params.items()})
-    except KeyError as exc:
-        raise SpiceError(f"deck template needs placeholder {exc.args[0]!r}") from None
+    return fill(template, "deck template", SpiceError, **params)
 
 
 def ngspice_version() -> str:

@@ -15,12 +15,11 @@ import re
 import shutil
 import subprocess
 from dataclasses import dataclass
-from importlib import resources
 from pathlib import Path
-from string import Template
 
 from ..errors import ToolError
 from ..fsutil import write_atomic
+from ..templates import fill, packaged
 
 #: Substrings that make an OpenSTA output line a failure.
 FAIL_WORDS = ("Warning", "Error")
@@ -50,17 +49,12 @@ class StaResult:
 
 def template_text(name: str) -> str:
     """Read a packaged Tcl template (``benchwire/sta/templates/<name>``)."""
-    return resources.files("benchwire.sta").joinpath("templates", name).read_text()
+    return packaged("sta", name)
 
 
 def render(template: str, name: str = "template", **params: object) -> str:
     """Fill a Tcl template; a missing placeholder is a ToolError naming it and the template."""
-    try:
-        return Template(template).substitute(**{k: str(v) for k, v in params.items()})
-    except KeyError as exc:
-        raise ToolError(f"sta template {name}: needs placeholder {exc.args[0]!r}") from None
-    except ValueError as exc:
-        raise ToolError(f"sta template {name}: {exc}") from None
+    return fill(template, f"sta template {name}", ToolError, **params)
 
 
 def tcl_path(path: Path | str) -> str:

@@ -18,13 +18,12 @@ import shutil
 import subprocess
 import tempfile
 from dataclasses import dataclass
-from importlib import resources
 from pathlib import Path
-from string import Template
 
 from ..cells import Cell
 from ..errors import CheckError, ToolError
 from ..fsutil import write_atomic
+from ..templates import fill, packaged
 
 
 @dataclass(frozen=True)
@@ -45,15 +44,12 @@ class YosysResult:
 
 def template_text(name: str) -> str:
     """Read a packaged Yosys template (``benchwire/synth/templates/<name>``)."""
-    return resources.files("benchwire.synth").joinpath("templates", name).read_text()
+    return packaged("synth", name)
 
 
 def render(template: str, name: str = "template", **params: object) -> str:
     """Fill a template; a missing placeholder is a ToolError naming it and the template."""
-    try:
-        return Template(template).substitute(**{k: str(v) for k, v in params.items()})
-    except (KeyError, ValueError) as exc:
-        raise ToolError(f"yosys template {name}: bad or missing placeholder {exc}") from None
+    return fill(template, f"yosys template {name}", ToolError, **params)
 
 
 def ys_path(path: Path | str) -> str:
