@@ -3,12 +3,12 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import ToolError
+from ..toolrun import run_tool
 from ..kit import Kit
 from .magic import write_gds
 from .tool import render, run_folder, run_magic, stage_mag, template_text
@@ -25,7 +25,6 @@ UNTAPPED_CELL_RULES = frozenset({"nwell.4", "LU.2", "LU.3"})
 KLAYOUT_SWITCHES = {"feol": "true", "beol": "true", "offgrid": "true", "floating_met": "true"}
 
 #: Seconds a KLayout DRC run may take.
-KLAYOUT_TIMEOUT = 600.0
 
 #: Margin (um) around the cell searched for Magic DRC error areas; larger than
 #: any rule distance of sky130A (latch-up rules: 15 um).
@@ -181,14 +180,7 @@ def klayout_drc(kit: Kit, mag: Path, threads: int = 2) -> DrcReport:
                "-rd", f"thr={int(threads)}"]
         for k, v in KLAYOUT_SWITCHES.items():
             cmd += ["-rd", f"{k}={v}"]
-        try:
-            proc = subprocess.run(cmd, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
-                                  text=True, timeout=KLAYOUT_TIMEOUT, check=False)
-        except subprocess.TimeoutExpired:
-            raise ToolError(f"{mag}: klayout DRC did not finish within {KLAYOUT_TIMEOUT:.0f} s") from None
-        if proc.returncode != 0:
-            tail = " | ".join((proc.stdout + proc.stderr).strip().splitlines()[-5:])
-            raise ToolError(f"{mag}: klayout DRC ({deck}) exited with {proc.returncode}: {tail}")
+        run_tool(cmd, folder, mag, f"klayout DRC ({deck})")
         if not report.is_file():
             raise ToolError(f"{mag}: klayout DRC ({deck}) wrote no report")
         return parse_lyrdb(report.read_text(), mag, style)

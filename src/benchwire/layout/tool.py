@@ -20,7 +20,6 @@ from ..kit import Kit
 from ..templates import fill, packaged
 
 #: Seconds a single Magic run may take before it is killed.
-MAGIC_TIMEOUT = 300.0
 
 DONE_MARK = "BW_DONE"
 ERROR_MARK = "BW_ERROR:"
@@ -81,17 +80,13 @@ def run_magic(kit: Kit, script: str, folder: Path, subject: Path | str) -> str:
     Raises
     ------
     ToolError
-        When Magic exits non-zero, times out, writes to stderr, reports a Tcl
+        When Magic exits non-zero, writes to stderr, reports a Tcl
         error, or does not reach the end of the script.
     """
     script_path = folder / "run.tcl"
     script_path.write_text(script)
     cmd = [_exe("magic"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script_path)]
-    try:
-        proc = subprocess.run(cmd, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
-                              text=True, timeout=MAGIC_TIMEOUT, check=False)
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"{subject}: magic did not finish within {MAGIC_TIMEOUT:.0f} s") from None
+    proc = subprocess.run(cmd, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, check=False)
     out, err = proc.stdout, proc.stderr.strip()
     for line in out.splitlines():
         if line.startswith(ERROR_MARK):

@@ -9,16 +9,15 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import ToolError
+from ..toolrun import run_tool
 from ..kit import Kit
 
 #: Seconds a netgen run may take.
-NETGEN_TIMEOUT = 300.0
 
 _FINAL_RE = re.compile(r"^Final result:\s*(.*)$", re.M)
 _PROPERTY_RE = re.compile(r"property errors", re.I)
@@ -155,14 +154,7 @@ def run_lvs(kit: Kit, layout_netlist: Path, schematic_netlist: Path, cell: str) 
         shutil.copyfile(schematic_netlist, sch)
         report = folder / "report.out"
         cmd = [exe, "-batch", "lvs", f"{lay.name} {cell}", f"{sch.name} {cell}", str(setup), report.name]
-        try:
-            proc = subprocess.run(cmd, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
-                                  text=True, timeout=NETGEN_TIMEOUT, check=False)
-        except subprocess.TimeoutExpired:
-            raise ToolError(f"{subject}: netgen did not finish within {NETGEN_TIMEOUT:.0f} s") from None
-        if proc.returncode != 0:
-            tail = " | ".join((proc.stdout + proc.stderr).strip().splitlines()[-5:])
-            raise ToolError(f"{subject}: netgen exited with {proc.returncode}: {tail}")
+        run_tool(cmd, folder, subject, "netgen")
         if not report.is_file():
             raise ToolError(f"{subject}: netgen wrote no report")
         text = report.read_text()
