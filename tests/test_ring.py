@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from benchwire.cells import BW_INV_1
+from benchwire.characterize.tasks import Supply
 from benchwire.errors import CheckError, SpiceError
 from benchwire.ring import stage as ring_stage
 from benchwire.ring.freq import count_periods, ring_frequency, rising_crossings
@@ -100,7 +101,7 @@ def test_missing_port_raises():
 
 
 def test_deck_contents(netlist):
-    deck = ring_deck(BW_INV_1, netlist, 5, ".include models.lib", 4e-9, 1e-12)
+    deck = ring_deck(BW_INV_1, netlist, 5, ".include models.lib", 4e-9, 1e-12, Supply(1.8, 25.0))
     for need in ("set num_threads=1", ".temp 25", ".ic v(n0)=0", "wrdata waves.txt v(n0)",
                  "set wr_singlescale", "set wr_vecnames", "Vpwr vpwr 0 1.8", "X4 "):
         assert need in deck

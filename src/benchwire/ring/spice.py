@@ -7,14 +7,13 @@ from pathlib import Path
 from ..cells import Cell, PgType
 from ..errors import SpiceError
 from ..kit import Kit
-from ..spice.models import model_set
+from ..characterize.flow import DEFAULT_CORNER, conditions
+from ..characterize.tasks import Supply
 from ..spice.runner import render, run_deck
-from ..spice.netlist import logical_lines
+from ..spice.netlist import subckt_ports_in as subckt_ports
 from ..templates import packaged
 from .freq import count_periods, ring_frequency
 
-#: Supply of the tt_025C_1v80 corner (V).
-VDD = 1.8
 #: Supply node name in the deck.
 SUPPLY_NODE = "vpwr"
 
@@ -29,21 +28,6 @@ _PG_NODE = {
 def template_text(name: str = "ring.sp") -> str:
     """Read a packaged ring deck template (``benchwire/ring/templates/<name>``)."""
     return packaged("ring", name)
-
-
-def subckt_ports(text: str, name: str, source: str) -> list[str]:
-    """Port names of ``.subckt name`` in netlist ``text`` (``+`` continuations joined).
-
-    Raises
-    ------
-    SpiceError
-        Naming ``source`` when there is no such subcircuit.
-    """
-    for line in logical_lines(text):
-        tok = line.split()
-        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == name:
-            return [t for t in tok[2:] if "=" not in t]
-    raise SpiceError(f"{source}: no .subckt {name}")
 
 
 def ring_instances(cell: Cell, ports: list[str], stages: int, source: str = "netlist") -> str:
@@ -76,7 +60,8 @@ def ring_instances(cell: Cell, ports: list[str], stages: int, source: str = "net
 
 
 def ring_deck(
-    cell: Cell, netlist: Path, stages: int, models_line: str, tstop: float, tmax: float
+    cell: Cell, netlist: Path, stages: int, models_line: str, tstop: float, tmax: float,
+    supply: Supply,
 ) -> str:
     """Render the ring deck.
 
@@ -92,6 +77,8 @@ def ring_deck(
         ``.include`` line of the model subset.
     tstop, tmax : float
         Simulated time and largest time step (s).
+    supply : Supply
+        Supply voltage (V) and temperature (degC) of the corner.
     """
     if stages < 3 or stages % 2 == 0:
         raise SpiceError(f"ring of {cell.name}: stages must be odd and >= 3, not {stages}")
@@ -104,7 +91,8 @@ def ring_deck(
         template_text("ring.sp"),
         cell=cell.name,
         stages=stages,
-        vdd=VDD,
+        vdd=supply.vdd,
+        temp=supply.temp,
         models=models_line,
         cell_netlist=text.strip(),
         cell_source=Path(netlist).name,
@@ -152,6 +140,7 @@ def spice_ring(
     tstop: float = 6e-9,
     tmax: float = 1e-12,
     max_runs: int = 3,
+    corner: str = DEFAULT_CORNER,
 ) -> SpiceRing:
     """Simulate an N-stage ring in ngspice and measure its frequency.
 
@@ -177,16 +166,19 @@ def spice_ring(
         Largest time step (s).
     max_runs : int
         Bound on ngspice runs.
+    corner : str
+        Liberty corner; supply, temperature and models as for the characterisation.
 
     Raises
     ------
     SpiceError
         When ngspice fails or the ring does not reach the period count in ``max_runs`` runs.
     """
-    models = model_set(kit)
-    vth = VDD / 2
+    _, cond = conditions(kit, corner)
+    models = cond.models
+    vth = cond.supply.vdd / 2
     for run in range(1, max_runs + 1):
-        deck = ring_deck(cell, netlist, stages, models.line(), tstop, tmax)
+        deck = ring_deck(cell, netlist, stages, models.line(), tstop, tmax, cond.supply)
         res = run_deck(deck, f"ring {cell.name} x{stages}", model_digest=models.digest)
         t, v = res.waves.get("time"), res.waves.get("v(n0)")
         if t is None or v is None:

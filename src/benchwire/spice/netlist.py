@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..errors import BenchwireError
+from ..errors import SpiceError
 
 
 def logical_lines(text: str) -> list[str]:
@@ -25,15 +25,20 @@ def subckt_ports(path: Path, name: str) -> list[str]:
 
     Raises
     ------
-    BenchwireError
+    SpiceError
         Naming the file when it is unreadable or has no such subcircuit.
     """
     try:
         text = Path(path).read_text()
     except OSError as exc:
-        raise BenchwireError(f"{path}: cannot read netlist: {exc}") from None
+        raise SpiceError(f"{path}: cannot read netlist: {exc}") from None
+    return subckt_ports_in(text, name, str(path))
+
+
+def subckt_ports_in(text: str, name: str, source: str) -> list[str]:
+    """Port names of ``.subckt name`` in netlist ``text``; errors name ``source``."""
     for line in logical_lines(text):
         tok = line.split()
         if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == name:
             return [t for t in tok[2:] if "=" not in t]
-    raise BenchwireError(f"{path}: no .subckt {name}")
+    raise SpiceError(f"{source}: no .subckt {name}")

@@ -9,7 +9,6 @@ import numpy as np
 from ..cells import Arc, Cell
 from ..characterize.nldm import Conditions, arc_tasks
 from ..characterize.tasks import ArcPoint, run_tasks
-from ..measure import Edge
 from .interp import table_lookup
 
 #: Acceptance: relative and absolute floor of the worst error against ngspice.
@@ -109,6 +108,3 @@ def median_abs_rel(comps: list[Comparison]) -> float:
     """Median of |relative error| over the comparisons."""
     return float(np.median([abs(c.rel_error) for c in comps]))
 
-
-__all__ = ["Comparison", "Edge", "held_out_points", "direct_points", "compare_tables",
-           "worst_by_table", "median_abs_rel", "tolerance"]

@@ -12,7 +12,6 @@ from ..kit import Kit
 from ..liberty.reader import read_arc_tables
 from ..liberty.stage import liberty_path
 from .compare import compare_tables, direct_points, held_out_points, median_abs_rel, worst_by_table
-from ..cells import Cell as _Cell
 from .peer import PEER_MEDIAN_PLAIN, PEER_MEDIAN_RC, kit_cell_netlist, median_abs, peer_errors, plot_histogram
 
 #: Number of held-out (transition, load) points per arc; each runs both input edges.
@@ -62,7 +61,7 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
             peer_groups["plain"] += peer_errors(kt, direct_points(cell, arc, plain, cond, pts, workers))
             # The kit's own netlist of the peer cell, same models and points: how far the
             # shipped tables are from what these models give for the kit's transistors.
-            kit_cell = _Cell(name=peer, pins=cell.pins, arcs=cell.arcs)
+            kit_cell = Cell(name=peer, pins=cell.pins, arcs=cell.arcs)
             peer_groups["kit netlist"] += peer_errors(
                 kt, direct_points(kit_cell, arc, kit_cell_netlist(kit, peer), cond, pts, workers))
     peer_med = {k: median_abs(v) for k, v in peer_groups.items() if v}

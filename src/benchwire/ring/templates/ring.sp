@@ -1,10 +1,10 @@
 * benchwire: ${stages}-stage ring oscillator of ${cell}, powered at ${vdd} V
-* Placeholders: cell stages vdd models cell_netlist instances kick_node tstep tstop tmax
+* Placeholders: cell stages vdd temp models cell_netlist instances kick_node tstep tstop tmax
 .title benchwire ring ${cell} x${stages}
 ${models}
 * cell netlist (${cell_source})
 ${cell_netlist}
-.temp 25
+.temp ${temp}
 Vpwr vpwr 0 ${vdd}
 ${instances}
 * kick-start: hold ${kick_node} at 0 V for the initial operating point only
