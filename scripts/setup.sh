@@ -1,11 +1,27 @@
 #!/usr/bin/env bash
-# Install benchwire and its Python dependencies into the current python3 (PyPI only).
+# Install this checkout of benchwire (editable) and the packages it imports; check the tools and the kit.
+# Asks PyPI only for the packages the project imports and for its build backend, flit_core.
 set -euo pipefail
 cd "$(dirname "$0")/.."
+here=$(pwd -P)
 PY=${PYTHON:-python3}
-"$PY" -m pip install --quiet --disable-pip-version-check -e . 2>&1 | grep -v "Running pip as the 'root' user" || true
-"$PY" -c "import benchwire, numpy, scipy, pandas, matplotlib, liberty, pytest" 
+echo "setup: installing $here into $("$PY" -c 'import sys; print(sys.prefix)')"
+"$PY" -m pip install --disable-pip-version-check --no-input --root-user-action=ignore --quiet -e "$here"
+where=$("$PY" -c 'import os, benchwire; print(os.path.realpath(os.path.dirname(benchwire.__file__)))')
+if [ "$where" != "$here/src/benchwire" ]; then
+  echo "setup: python imports benchwire from $where, not from this checkout ($here/src/benchwire)" >&2
+  exit 1
+fi
+"$PY" - <<'PY'
+from importlib.metadata import version
+names = ["benchwire", "numpy", "scipy", "pandas", "matplotlib", "liberty-parser", "pytest"]
+print("setup: installed " + ", ".join(f"{n} {version(n)}" for n in names))
+import numpy, scipy, pandas, matplotlib, liberty, pytest  # noqa: E401,F401 - the imports themselves are the check
+PY
+cli=$(command -v benchwire || true)
+[ -n "$cli" ] || { echo "setup: the benchwire command is not on PATH after the install" >&2; exit 1; }
 for tool in ngspice magic netgen sta yosys klayout; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/nonexistent}/sky130A" ] || { echo "setup: nokit: sky130A not found under PDK_ROOT='${PDK_ROOT:-}'" >&2; exit 1; }
+echo "setup: benchwire command $cli; tools ngspice magic netgen sta yosys klayout on PATH; kit $PDK_ROOT/sky130A"

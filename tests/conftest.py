@@ -16,3 +16,14 @@ def root() -> Path:
 @pytest.fixture(scope="session")
 def kit():
     return load_kit("sky130A")
+
+
+@pytest.fixture(scope="session")
+def make_run(kit):
+    """A run of the stages on ``cells`` in the checkout ``root``, with its own run folder."""
+    from benchwire.run import new_run
+
+    def make(root, cells=("bw_inv_1",), jobs=None):
+        return new_run(kit, tuple(cells), root, jobs)
+
+    return make

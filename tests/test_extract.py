@@ -22,13 +22,13 @@ def cell_folder(root: Path) -> Path:
 
 
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory, kit, root) -> Path:
+def regenerated(tmp_path_factory, kit, root, make_run) -> Path:
     """A scratch checkout holding only the committed .mag, extracted by the stage."""
     tmp = tmp_path_factory.mktemp("extract_root")
     dst = cell_folder(tmp)
     dst.mkdir(parents=True)
     shutil.copyfile(cell_folder(root) / f"{CELL}.mag", dst / f"{CELL}.mag")
-    assert stage.main(kit=kit, cells=(CELL,), root=tmp) == 0
+    assert stage.main(make_run(tmp, (CELL,))) == 0
     return tmp
 
 

@@ -35,13 +35,13 @@ def mag(root) -> Path:
 
 
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory, kit, root) -> Path:
+def regenerated(tmp_path_factory, kit, root, make_run) -> Path:
     """A scratch checkout holding only the cell's Tcl, laid out by the layout stage."""
     tmp = tmp_path_factory.mktemp("layout_root")
     dst = cell_folder(tmp)
     dst.mkdir(parents=True)
     shutil.copyfile(cell_folder(root) / f"{CELL}.tcl", dst / f"{CELL}.tcl")
-    assert stage.main(kit=kit, cells=(CELL,), root=tmp) == 0
+    assert stage.main(make_run(tmp, (CELL,))) == 0
     return tmp
 
 
@@ -159,17 +159,17 @@ def test_drc_catches_planted_faults(kit, bad_mags, case, magic_rule, klayout_rul
     assert kl.counts.get(klayout_rule, 0) >= 1, kl.summary()
 
 
-def test_drc_stage_fails_on_planted_fault(kit, bad_mags, tmp_path, capsys):
+def test_drc_stage_fails_on_planted_fault(kit, bad_mags, tmp_path, capsys, make_run):
     dst = cell_folder(tmp_path)
     dst.mkdir(parents=True)
     shutil.copyfile(bad_mags["bad_poly_spacing"], dst / f"{CELL}.mag")
-    assert drc_stage.main(kit=kit, cells=(CELL,), root=tmp_path) == 1
+    assert drc_stage.main(make_run(tmp_path, (CELL,))) == 1
     out = capsys.readouterr().out
     assert "FAIL magic drc(fast): poly.2" in out
 
 
-def test_drc_stage_passes_on_committed_cell(kit, root, capsys):
-    assert drc_stage.main(kit=kit, cells=(CELL,), root=root) == 0
+def test_drc_stage_passes_on_committed_cell(kit, root, capsys, make_run):
+    assert drc_stage.main(make_run(root, (CELL,))) == 0
     out = capsys.readouterr().out
     assert "FAIL" not in out and "nwell.4" in out
 

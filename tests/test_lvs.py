@@ -84,17 +84,17 @@ def test_missing_pin_fails(kit, root):
     assert r.pin_errors, r.reasons()
 
 
-def test_stage_passes_on_committed_cell(kit, root, capsys):
-    assert stage.main(kit=kit, cells=(CELL,), root=root) == 0
+def test_stage_passes_on_committed_cell(kit, root, capsys, make_run):
+    assert stage.main(make_run(root, (CELL,))) == 0
     assert "match uniquely" in capsys.readouterr().out
 
 
-def test_stage_fails_on_wrong_schematic(kit, root, tmp_path, capsys):
+def test_stage_fails_on_wrong_schematic(kit, root, tmp_path, capsys, make_run):
     dst = cell_folder(tmp_path)
     dst.mkdir(parents=True)
     shutil.copyfile(cell_folder(root) / f"{CELL}.spice", dst / f"{CELL}.spice")
     shutil.copyfile(CASES / "wrong_w.sch.spice", dst / f"{CELL}.sch.spice")
-    assert stage.main(kit=kit, cells=(CELL,), root=tmp_path) == 1
+    assert stage.main(make_run(tmp_path, (CELL,))) == 1
     assert "property error" in capsys.readouterr().out
 
 

@@ -137,12 +137,12 @@ def test_scaled_liberty_is_caught_by_value(kit, liberty, netlist, tmp_path):
     assert abs(slow.frequency / sp.frequency - 1) > ring_stage.TOLERANCE
 
 
-def test_ring_stage_main_pass_and_fail(kit, root, tmp_path):
+def test_ring_stage_main_pass_and_fail(kit, root, tmp_path, make_run):
     good = tmp_path / "good"
     good.mkdir()
     os.symlink(root / "cells", good / "cells")
     os.symlink(root / "liberty", good / "liberty")
-    assert ring_stage.main(kit, ("bw_inv_1",), good) == 0
+    assert ring_stage.main(make_run(good)) == 0
     rep = json.loads((good / "reports" / "ring.json").read_text())
     (ring,) = rep["rings"]
     assert ring["pass"] and abs(ring["error"]) <= 0.10
@@ -152,5 +152,5 @@ def test_ring_stage_main_pass_and_fail(kit, root, tmp_path):
     (bad / "liberty").mkdir(parents=True)
     os.symlink(root / "cells", bad / "cells")
     (bad / "liberty" / LIB_NAME).write_text(scaled_delays((root / "liberty" / LIB_NAME).read_text(), 1.5))
-    assert ring_stage.main(kit, ("bw_inv_1",), bad) == 1
+    assert ring_stage.main(make_run(bad)) == 1
     assert json.loads((bad / "reports" / "ring.json").read_text())["rings"][0]["pass"] is False

@@ -44,7 +44,7 @@ def test_check_output_flags_non_convergence():
 
 def test_non_converging_deck_is_an_error_naming_it():
     text = (CASES / "singular.sp").read_text()
-    with pytest.raises(SpiceError, match="singular-case.*deck.sp"):
+    with pytest.raises(SpiceError, match="singular-case.*deck kept at .*deck.sp"):
         run_deck(text, "singular-case", use_cache=False)
 
 
@@ -56,10 +56,11 @@ def test_model_subset_runs_an_inverter_and_caches(kit):
         "X1 y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
         "Vdd vdd 0 1.8", "Va a 0 0.9", ".op",
         ".control", "set num_threads=1", "run", "let vy = v(y)", "print vy", "quit", ".endc", ".end", ""])
-    first = run_deck(deck, "inv-op", ms.digest)
+    first = run_deck(deck, "inv-op")
     assert 0.0 < first.measures["vy"] < 1.8
-    again = run_deck(deck, "inv-op", ms.digest)
+    again = run_deck(deck, "inv-op")
     assert again.folder == first.folder and again.measures == first.measures
+    assert again.cached
 
 
 def test_subckt_ports_reads_continuations(tmp_path):

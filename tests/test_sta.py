@@ -156,9 +156,9 @@ def test_golden_case(case, tmp_path, liberty):
     assert res.stdout == (CASES / f"{case}.ok").read_text()
 
 
-def test_sta_stage_main(run_root, kit):
-    assert sta_stage.main(kit, ("bw_inv_1",), run_root) == 0
-    sdf = run_root / "build" / "sta" / "bw_inv_1_x5" / "ring5_open.sdf"
+def test_sta_stage_main(run_root, make_run):
+    assert sta_stage.main(run := make_run(run_root)) == 0
+    sdf = run.folder / "sta" / "bw_inv_1_x5" / "ring5_open.sdf"
     assert len(parse_sdf_iopaths(sdf.read_text(), str(sdf))) == 6
 
 

@@ -57,8 +57,8 @@ def test_yosys_error_raises_naming_script(tmp_path):
         run_yosys(script, tmp_path, name="bad")
 
 
-def test_synth_stage_main(tmp_path, root, kit):
+def test_synth_stage_main(tmp_path, root, make_run):
     for name in ("liberty", "cells"):
         os.symlink(root / name, tmp_path / name)
-    assert synth_stage.main(kit, ("bw_inv_1",), tmp_path) == 0
-    assert (tmp_path / "build" / "synth" / "inv_logic_mapped.v").is_file()
+    assert synth_stage.main(run := make_run(tmp_path)) == 0
+    assert (run.folder / "synth" / "inv_logic_mapped.v").is_file()

@@ -5,6 +5,8 @@ import enum
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import BenchwireError
+
 
 class Direction(enum.Enum):
     INPUT = "input"
@@ -131,7 +133,8 @@ CELLS: dict[str, Cell] = {c.name: c for c in (BW_INV_1,)}
 
 
 def get_cell(name: str) -> Cell:
+    """The cell called ``name``; an unknown name is a BenchwireError listing the known ones."""
     try:
         return CELLS[name]
     except KeyError:
-        raise KeyError(f"unknown cell {name!r}; known: {', '.join(CELLS)}") from None
+        raise BenchwireError(f"unknown cell {name!r}; known: {', '.join(CELLS)}") from None

@@ -1,12 +1,10 @@
-"""Stage ``report``: reports/spine.md, one line per step with its tool, figure and verdict."""
+"""reports/spine.md, written by ``benchwire all`` from its own run's records: one line per step."""
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
-from .cli import ledger_path
-from .fsutil import write_atomic
-from .kit import Kit
+from .fsutil import read_text, write_atomic
+from .run import Run, Stamp
 
 #: step -> (tool, what is measured and its bar)
 STEPS = {
@@ -26,7 +24,7 @@ STEPS = {
 def pending_rows(root: Path) -> list[str]:
     """Row names of PENDING.md's table."""
     rows = []
-    for line in (Path(root) / "PENDING.md").read_text().splitlines():
+    for line in read_text(Path(root) / "PENDING.md", "pending list").splitlines():
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
         if line.startswith("|") and cells and cells[0] not in ("row", "") and not set(cells[0]) <= {"-"}:
             rows.append(cells[0])
@@ -37,12 +35,13 @@ def pending_rows(root: Path) -> list[str]:
 ROW_STEP = {"peer": "verify", "ring": "ring", "held": "verify"}
 
 
-def format_spine(ledger: dict, pending: list[str], root: Path | None = None) -> str:
-    """Markdown table of the steps; ``root`` is stripped from printed paths."""
+def format_spine(ledger: dict, pending: list[str], stamp: Stamp, cells: tuple[str, ...],
+                 root: Path | None = None) -> str:
+    """Markdown table of the steps of one run; ``root`` is stripped from printed paths."""
     strip = f"{Path(root).resolve()}/" if root is not None else None
     lines = ["# Spine report", "",
-             "Each step of the bw_inv_1 path, from the last `benchwire all` run. "
-             "Figures not met are rows of PENDING.md.", "",
+             f"Each step of one `benchwire all` run on {', '.join(cells)}; figures not met are rows of PENDING.md.",
+             "", f"Run: {stamp.line()}.", "",
              "| step | tool | bar | figure | verdict |", "|---|---|---|---|---|"]
     for step, (tool, bar) in STEPS.items():
         rec = ledger.get(step)
@@ -62,10 +61,7 @@ def format_spine(ledger: dict, pending: list[str], root: Path | None = None) -> 
     return "\n".join(lines)
 
 
-def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
-    path = ledger_path(root, kit.name)
-    ledger = json.loads(path.read_text()) if path.exists() else {}
-    out = write_atomic(Path(root) / "reports" / "spine.md", format_spine(ledger, pending_rows(root), root))
-    print(f"report: wrote {out}")
-    return 0
-
+def write_spine(run: Run, ledger: dict) -> Path:
+    """Write ``reports/spine.md`` from ``ledger``, the records of ``run`` alone."""
+    text = format_spine(ledger, pending_rows(run.root), run.stamp, run.cells, run.root)
+    return write_atomic(run.root / "reports" / "spine.md", text)

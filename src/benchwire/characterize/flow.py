@@ -6,6 +6,7 @@ from pathlib import Path
 
 from ..cells import Cell
 from ..errors import BenchwireError
+from ..fsutil import read_text
 from ..kit import Kit
 from ..liberty.header import LibHeader, read_header
 from ..spice.models import model_set
@@ -37,10 +38,7 @@ def conditions(kit: Kit, corner: str = DEFAULT_CORNER) -> tuple[LibHeader, Condi
 
 def mag_area(mag: Path) -> float:
     """Cell area (um^2) from the ``FIXED_BBOX`` of a Magic ``.mag`` drawn with ``magscale 1 2``."""
-    try:
-        text = Path(mag).read_text()
-    except OSError as exc:
-        raise BenchwireError(f"{mag}: cannot read layout: {exc}") from None
+    text = read_text(mag, "Magic layout")
     m = re.search(r"string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text)
     scale = re.search(r"magscale (\d+) (\d+)", text)
     if not m or not scale:

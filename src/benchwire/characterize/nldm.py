@@ -92,7 +92,8 @@ def combinational_arc(cell: Cell, arc: Arc, netlist: Path, cond: Conditions,
         ``rise_transition``, ``fall_transition`` (s), each ``(len(index_1), len(index_2))``.
     """
     transitions, loads = list(transitions), list(loads)
-    points = run_tasks(arc_tasks(cell, arc, netlist, transitions, loads, cond), workers)
+    points = run_tasks(arc_tasks(cell, arc, netlist, transitions, loads, cond), workers,
+                       f"characterize: {cell.name} {arc.related_pin}->{arc.pin}")
     return tables_from_points(points, transitions, loads)
 
 
@@ -105,7 +106,7 @@ def input_capacitance(cell: Cell, arc: Arc, netlist: Path, cond: Conditions,
     """
     tr, ld = point
     tasks = [t for t in arc_tasks(cell, arc, netlist, [tr], [ld], cond)]
-    pts = run_tasks(tasks, workers)
+    pts = run_tasks(tasks, workers, f"characterize: {cell.name} {arc.related_pin} pin capacitance")
     vdd = cond.supply.vdd
     caps = {f"{p.task.in_edge.value}_capacitance": abs(p.input_charge) / vdd for p in pts}
     caps["capacitance"] = 0.5 * (caps["rise_capacitance"] + caps["fall_capacitance"])

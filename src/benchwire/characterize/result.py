@@ -9,7 +9,7 @@ import numpy as np
 
 from ..cells import Arc, Cell, get_cell
 from ..errors import BenchwireError
-from ..fsutil import write_atomic
+from ..fsutil import read_text, write_atomic
 
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -78,13 +78,21 @@ class CellResult:
 
     @classmethod
     def load(cls, path: Path) -> "CellResult":
+        """Read a saved result; any unreadable or inconsistent content is an error naming ``path``."""
         try:
-            d = json.loads(Path(path).read_text())
-        except (OSError, ValueError) as exc:
-            raise BenchwireError(f"{path}: cannot read characterisation result: {exc}") from None
-        cell = get_cell(d["cell"])
-        arcs = []
-        for a in d["arcs"]:
-            arc = next(x for x in cell.arcs if x.related_pin == a["related_pin"] and x.pin == a["pin"])
-            arcs.append(ArcResult(arc, {k: np.asarray(v, float) for k, v in a["tables"].items()}))
-        return cls(cell, d["netlist"], d["area"], d["pin_caps"], arcs, d.get("provenance", {}))
+            d = json.loads(read_text(path, "characterisation result"))
+            cell = get_cell(d["cell"])
+            arcs = []
+            for a in d["arcs"]:
+                arc = next((x for x in cell.arcs if x.related_pin == a["related_pin"] and x.pin == a["pin"]), None)
+                if arc is None:
+                    raise BenchwireError(f"cell {cell.name} has no arc {a['related_pin']}->{a['pin']}")
+                arcs.append(ArcResult(arc, {k: np.asarray(v, float) for k, v in a["tables"].items()}))
+            return cls(cell, d["netlist"], d["area"], d["pin_caps"], arcs, d.get("provenance", {}))
+        except BenchwireError as exc:
+            if str(exc).startswith(str(path)):
+                raise
+            raise BenchwireError(f"{path}: {exc}") from None
+        except (ValueError, KeyError, TypeError) as exc:
+            raise BenchwireError(f"{path}: cannot read characterisation result: "
+                                 f"{type(exc).__name__} {exc}") from None

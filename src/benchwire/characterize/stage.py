@@ -1,10 +1,10 @@
-"""Stage ``characterize``: tables of every cell, saved under runs/ (not committed)."""
+"""Stage ``characterize``: tables of every cell, saved under runs/<kit>/<corner>/ (not committed)."""
 from __future__ import annotations
 
 from pathlib import Path
 
 from ..cells import get_cell
-from ..kit import Kit
+from ..run import Run
 from .flow import DEFAULT_CORNER, characterize_cell
 
 
@@ -13,9 +13,11 @@ def result_path(root: Path, kit: str, corner: str, cell: str) -> Path:
     return Path(root) / "runs" / kit / corner / f"{cell}.json"
 
 
-def main(kit: Kit, cells: tuple[str, ...], root: Path, corner: str = DEFAULT_CORNER) -> int:
-    for name in cells:
-        res = characterize_cell(kit, get_cell(name), root, corner=corner)
-        path = res.save(result_path(root, kit.name, corner, name))
-        print(f"characterize: {name}: {sum(t['cell_rise'].size for t in (a.tables for a in res.arcs))} points/table, {path}")
+def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
+    for name in run.cells:
+        res = characterize_cell(run.kit, get_cell(name), run.root, corner=corner, workers=run.jobs)
+        res.provenance.update({f"run_{k}": v for k, v in run.stamp.to_dict().items()})
+        path = res.save(result_path(run.root, run.kit.name, corner, name))
+        points = sum(a.tables["cell_rise"].size for a in res.arcs)
+        print(f"characterize: {name}: {points} points/table, wrote {run.show(path)}")
     return 0

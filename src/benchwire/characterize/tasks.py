@@ -1,12 +1,11 @@
 """One ngspice run per task: render the arc deck, run it, measure delay, transition and charge."""
 from __future__ import annotations
 
-import os
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..errors import SpiceError, CheckError
+from ..errors import CheckError, SpiceError
+from ..pool import run_pool
 from ..measure import Edge, Thresholds, charge, crossing_time, delay, transition
 from ..spice.models import ModelSet
 from ..spice.netlist import subckt_ports
@@ -82,12 +81,15 @@ class ArcPoint:
         Output table transition (s).
     input_charge : float
         Charge delivered into the input pin over the run (C).
+    cached : bool
+        True when the ngspice result came from the cache.
     """
 
     task: ArcTask
     delay: float
     transition: float
     input_charge: float
+    cached: bool = False
 
 
 def ramp_window(task: ArcTask) -> tuple[float, float, float, float]:
@@ -146,7 +148,7 @@ def render_arc_deck(task: ArcTask) -> str:
 
 def run_task(task: ArcTask) -> ArcPoint:
     """Run one task and measure it; errors name the deck and the task."""
-    res = run_deck(render_arc_deck(task), task.name, task.models.digest)
+    res = run_deck(render_arc_deck(task), task.name)
     w = res.waves
     t, vin, vout = w["time"], w[f"v({task.related_pin.lower()})"], w[f"v({task.pin.lower()})"]
     vdd = task.supply.vdd
@@ -161,19 +163,9 @@ def run_task(task: ArcTask) -> ArcPoint:
     except CheckError as exc:
         raise SpiceError(f"deck {task.name} ({res.deck}): {exc}") from None
     q = -charge(t, w["i(vin)"], t[0], t[-1])
-    return ArcPoint(task=task, delay=d, transition=s, input_charge=q)
+    return ArcPoint(task=task, delay=d, transition=s, input_charge=q, cached=res.cached)
 
 
-def default_workers() -> int:
-    """Worker count: ``$BENCHWIRE_JOBS`` or the core count."""
-    env = os.environ.get("BENCHWIRE_JOBS")
-    return max(1, int(env)) if env else max(1, os.cpu_count() or 1)
-
-
-def run_tasks(tasks: list[ArcTask], workers: int | None = None) -> list[ArcPoint]:
-    """Run independent tasks in a process pool; results in task order."""
-    workers = workers or default_workers()
-    if workers == 1 or len(tasks) < 2:
-        return [run_task(t) for t in tasks]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(run_task, tasks, chunksize=max(1, len(tasks) // (4 * workers))))
+def run_tasks(tasks: list[ArcTask], workers: int | None = None, label: str | None = None) -> list[ArcPoint]:
+    """Run independent tasks in the process pool; results in task order (see :func:`benchwire.pool.run_pool`)."""
+    return run_pool(run_task, tasks, workers, label)

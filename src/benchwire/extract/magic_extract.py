@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import ToolError
-from ..fsutil import write_atomic
+from ..fsutil import read_text, write_atomic
 from ..kit import Kit
 from ..layout.tool import render, run_folder, run_magic, stage_mag, tcl_quote, template_text
 
@@ -95,7 +95,7 @@ def read_netlist(path: Path, cell: str) -> Netlist:
     """
     path = Path(path)
     lines: list[str] = []
-    for raw in path.read_text().splitlines():
+    for raw in read_text(path, "netlist", ToolError).splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:

@@ -5,14 +5,15 @@ from pathlib import Path
 
 from ..cells import get_cell
 from ..errors import ToolError
-from ..kit import Kit
+from ..run import Run
 from .magic_extract import extract, read_netlist
 
 
-def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
+def main(run: Run) -> int:
     """Extract every cell; return 1 when a netlist lacks one of the cell's pins."""
+    kit, root = run.kit, run.root
     failed = 0
-    for name in cells:
+    for name in run.cells:
         cell = get_cell(name)
         mag = cell.folder(root, kit.name) / f"{name}.mag"
         if not mag.is_file():
@@ -22,7 +23,7 @@ def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
         for path in (ex.plain, ex.rc):
             net = read_netlist(path, name)
             missing = want - set(net.ports)
-            print(f"extract: {name}: {path.name}: {len(net.devices)} devices, "
+            print(f"extract: {name}: {run.show(path)}: {len(net.devices)} devices, "
                   f"{len(net.caps)} capacitors, {net.total_cap * 1e15:.3f} fF total")
             if missing:
                 failed = 1

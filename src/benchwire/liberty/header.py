@@ -8,6 +8,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ..errors import BenchwireError
+from ..fsutil import read_text
 from ..measure import Thresholds
 
 _UNIT = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
@@ -91,10 +92,7 @@ def unit_scale(text: str) -> float:
 
 def header_text(path: Path) -> str:
     """The library group of ``path`` up to its first cell, closed, as Liberty text."""
-    try:
-        text = Path(path).read_text()
-    except OSError as exc:
-        raise LibertyError(f"{path}: cannot read Liberty: {exc}") from None
+    text = read_text(path, "Liberty", LibertyError)
     m = re.search(r"^\s*cell\s*\(", text, re.M)
     head = text[: m.start()] if m else text.rstrip().rstrip("}")
     return head + "\n}\n"

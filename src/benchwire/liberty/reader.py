@@ -7,15 +7,13 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from ..fsutil import read_text
 from .header import LibertyError, read_header
 
 
 def cell_text(path: Path, cell: str) -> str:
     """Text of the ``cell (<cell>) { ... }`` group, found by brace matching."""
-    try:
-        text = Path(path).read_text()
-    except OSError as exc:
-        raise LibertyError(f"{path}: cannot read Liberty: {exc}") from None
+    text = read_text(path, "Liberty", LibertyError)
     m = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text, re.M)
     if not m:
         raise LibertyError(f"{path}: no cell {cell}")
@@ -32,10 +30,28 @@ def cell_text(path: Path, cell: str) -> str:
     raise LibertyError(f"{path}: cell {cell} group is not closed")
 
 
-def _floats(s) -> np.ndarray:
+def _floats(s, path: Path, cell: str, what: str) -> np.ndarray:
+    """Numbers of a Liberty list attribute; a non-number is a LibertyError at its file line."""
     if isinstance(s, (list, tuple)):
         s = ",".join(str(x) for x in s)
-    return np.array([float(x) for x in str(s).replace('"', "").replace("\\", "").split(",") if x.strip()])
+    out = []
+    for tok in str(s).replace('"', "").replace("\\", "").split(","):
+        if not tok.strip():
+            continue
+        try:
+            out.append(float(tok))
+        except ValueError:
+            raise LibertyError(f"{_where(path, cell, tok.strip())}: cell {cell} {what}: "
+                               f"{tok.strip()!r} is not a number") from None
+    return np.array(out)
+
+
+def _where(path: Path, cell: str, token: str) -> str:
+    """``path:line`` of the first ``token`` inside the group of ``cell`` (``path`` alone if not found)."""
+    text = read_text(path, "Liberty", LibertyError)
+    m = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)', text, re.M)
+    at = text.find(token, m.start() if m else 0)
+    return f"{path}:{text.count(chr(10), 0, at) + 1}" if at >= 0 else str(path)
 
 
 def read_cell(path: Path, cell: str):
@@ -80,9 +96,14 @@ def read_arc_tables(path: Path, cell: str, related_pin: str, pin: str) -> dict[s
                 if not tabs:
                     continue
                 tab = tabs[0]
-                i1 = _floats(tab["index_1"]) * h.time_scale
-                i2 = _floats(tab["index_2"]) * h.cap_scale
-                vals = _floats(tab["values"]).reshape(i1.size, i2.size) * h.time_scale
+                what = f"pin {pin} arc {related_pin} {name}"
+                i1 = _floats(tab["index_1"], path, cell, what + " index_1") * h.time_scale
+                i2 = _floats(tab["index_2"], path, cell, what + " index_2") * h.cap_scale
+                vals = _floats(tab["values"], path, cell, what + " values")
+                if vals.size != i1.size * i2.size:
+                    raise LibertyError(f"{path}: cell {cell} {what}: {vals.size} values for a "
+                                       f"{i1.size} x {i2.size} table")
+                vals = vals.reshape(i1.size, i2.size) * h.time_scale
                 if "index_1" in out and not (np.allclose(out["index_1"], i1) and np.allclose(out["index_2"], i2)):
                     raise LibertyError(f"{path}: {cell} {name} has axes unlike the arc's other tables")
                 out["index_1"], out["index_2"], out[name] = i1, i2, vals
@@ -98,7 +119,7 @@ def read_pin_caps(path: Path, cell: str) -> dict[str, dict[str, float]]:
     for p in grp.get_groups("pin"):
         if str(p["direction"]).strip('"') != "input":
             continue
-        out[str(p.args[0]).strip('"')] = {
-            k: float(p[k]) * h.cap_scale for k in ("capacitance", "rise_capacitance", "fall_capacitance") if p[k] is not None
-        }
+        name = str(p.args[0]).strip('"')
+        out[name] = {k: _floats(p[k], path, cell, f"pin {name} {k}")[0] * h.cap_scale
+                     for k in ("capacitance", "rise_capacitance", "fall_capacitance") if p[k] is not None}
     return out

@@ -6,6 +6,7 @@ capacitance units.
 from __future__ import annotations
 
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 import numpy as np
 
@@ -13,6 +14,9 @@ from ..cells import Direction
 from ..characterize.result import TABLE_NAMES, CellResult
 from ..fsutil import write_atomic
 from .header import LibHeader
+
+if TYPE_CHECKING:
+    from ..run import Stamp
 
 
 def _q(s: str) -> str:
@@ -42,7 +46,8 @@ def _templates(cells: list[CellResult], h: LibHeader) -> dict[str, tuple[np.ndar
     return out
 
 
-def format_header(lib_name: str, h: LibHeader, provenance: dict[str, str], cells: list[CellResult]) -> list[str]:
+def format_header(lib_name: str, h: LibHeader, provenance: dict[str, str], cells: list[CellResult],
+                  stamp: Stamp | None = None) -> list[str]:
     th = h.thresholds
     oc = h.operating_conditions
     L = ["/*"]
@@ -50,6 +55,13 @@ def format_header(lib_name: str, h: LibHeader, provenance: dict[str, str], cells
     L.append(f" * Models: {provenance.get('models', '?')}, corner {provenance.get('corner', '?')}.")
     L.append(f" * Netlists: {provenance.get('netlists', '?')}.")
     L.append(f" * Header conventions read from {h.source.name}.")
+    for c in cells:
+        p = c.provenance
+        if "run_commit" in p:
+            L.append(f" * {c.cell.name} characterised by the run at commit {p['run_commit']}, {p['run_date']}; "
+                     f"kit {p['run_kit']}, model files sha256 {p['run_model_digest'][:16]}; {p['run_ngspice']}.")
+    if stamp is not None:
+        L.append(f" * Written by the run at {stamp.line()}.")
     L.append(" */")
     L.append(f"library ({lib_name}) {{")
     L += [
@@ -164,9 +176,10 @@ def format_cell(c: CellResult, h: LibHeader) -> list[str]:
     return L
 
 
-def format_liberty(lib_name: str, h: LibHeader, cells: list[CellResult], provenance: dict[str, str]) -> str:
-    """The complete Liberty text."""
-    L = format_header(lib_name, h, provenance, cells)
+def format_liberty(lib_name: str, h: LibHeader, cells: list[CellResult], provenance: dict[str, str],
+                   stamp: Stamp | None = None) -> str:
+    """The complete Liberty text; ``stamp`` states the run that wrote it."""
+    L = format_header(lib_name, h, provenance, cells, stamp)
     for c in cells:
         L += format_cell(c, h)
     L.append("}")
@@ -174,6 +187,6 @@ def format_liberty(lib_name: str, h: LibHeader, cells: list[CellResult], provena
 
 
 def write_liberty(path: Path, lib_name: str, h: LibHeader, cells: list[CellResult],
-                  provenance: dict[str, str]) -> Path:
+                  provenance: dict[str, str], stamp: Stamp | None = None) -> Path:
     """Write the library atomically."""
-    return write_atomic(path, format_liberty(lib_name, h, cells, provenance))
+    return write_atomic(path, format_liberty(lib_name, h, cells, provenance, stamp))

@@ -4,14 +4,15 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..cells import get_cell
-from ..kit import Kit
+from ..run import Run
 from .netgen import run_lvs
 
 
-def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
+def main(run: Run) -> int:
     """Return 1 unless every cell matches uniquely with no property or pin error."""
+    kit, root = run.kit, run.root
     failed = 0
-    for name in cells:
+    for name in run.cells:
         cell = get_cell(name)
         res = run_lvs(kit, cell.netlist(root, "plain", kit.name), cell.netlist(root, "sch", kit.name), name)
         if res.ok:

@@ -9,6 +9,7 @@ from ..errors import SpiceError
 from ..kit import Kit
 from ..characterize.flow import DEFAULT_CORNER, conditions
 from ..characterize.tasks import Supply
+from ..fsutil import read_text
 from ..spice.runner import render, run_deck
 from ..spice.netlist import subckt_ports_in as subckt_ports
 from ..templates import packaged
@@ -82,10 +83,7 @@ def ring_deck(
     """
     if stages < 3 or stages % 2 == 0:
         raise SpiceError(f"ring of {cell.name}: stages must be odd and >= 3, not {stages}")
-    try:
-        text = Path(netlist).read_text()
-    except OSError as exc:
-        raise SpiceError(f"{netlist}: cannot read cell netlist: {exc}") from None
+    text = read_text(netlist, "cell netlist")
     ports = subckt_ports(text, cell.name, str(netlist))
     return render(
         template_text("ring.sp"),
@@ -179,7 +177,7 @@ def spice_ring(
     vth = cond.supply.vdd / 2
     for run in range(1, max_runs + 1):
         deck = ring_deck(cell, netlist, stages, models.line(), tstop, tmax, cond.supply)
-        res = run_deck(deck, f"ring {cell.name} x{stages}", model_digest=models.digest)
+        res = run_deck(deck, f"ring {cell.name} x{stages}")
         t, v = res.waves.get("time"), res.waves.get("v(n0)")
         if t is None or v is None:
             raise SpiceError(f"deck {res.deck}: no waves time, v(n0)")

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from ..cells import get_cell
 from ..errors import BenchwireError
 from ..fsutil import write_atomic
 from ..kit import Kit
+from ..run import Run
 from .predict import sta_ring
 from .spice import spice_ring
 
@@ -93,9 +95,9 @@ def compare(kit: Kit, cell_name: str, root: Path, liberty: Path, stages: int, wo
     )
 
 
-def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
+def main(run: Run) -> int:
     """Compare every ring and write ``reports/ring.json``; non-zero when one is out of tolerance."""
-    root = Path(root)
+    kit, root, cells = run.kit, run.root, run.cells
     liberty = liberty_path(root)
     if not liberty.is_file():
         raise BenchwireError(f"{liberty}: Liberty missing (run the liberty stage)")
@@ -106,8 +108,10 @@ def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
             print(f"ring: {name} is not a one-input cell; not a ring stage here")
             continue
         for n in STAGES:
-            rings.append(compare(kit, name, root, liberty, n, root / "build" / "ring"))
+            print(f"ring: {name} x{n}: ngspice and OpenSTA...", file=sys.stderr, flush=True)
+            rings.append(compare(kit, name, root, liberty, n, run.work("ring")))
     out = {
+        "provenance": run.stamp.to_dict(),
         "liberty": str(liberty.relative_to(root)),
         "tolerance": TOLERANCE,
         "rings": [
@@ -125,7 +129,7 @@ def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
             for r in rings
         ],
     }
-    write_atomic(root / "reports" / "ring.json", json.dumps(out, indent=2) + "\n")
+    report = write_atomic(root / "reports" / "ring.json", json.dumps(out, indent=2) + "\n")
     bad = 0
     for r in rings:
         print(
@@ -133,4 +137,5 @@ def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
             f"error {100 * r.error:+.2f} % ({'ok' if r.ok else 'FAIL'}, tolerance {100 * TOLERANCE:.0f} %)"
         )
         bad += not r.ok
+    print(f"ring: wrote {run.show(report)}")
     return 1 if bad else 0

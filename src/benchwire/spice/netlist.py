@@ -4,6 +4,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..errors import SpiceError
+from ..fsutil import read_text
 
 
 def logical_lines(text: str) -> list[str]:
@@ -25,14 +26,11 @@ def subckt_ports(path: Path, name: str) -> list[str]:
 
     Raises
     ------
-    SpiceError
-        Naming the file when it is unreadable or has no such subcircuit.
+    BenchwireError
+        Naming the file when it is unreadable or not text (SpiceError when it
+        has no such subcircuit).
     """
-    try:
-        text = Path(path).read_text()
-    except OSError as exc:
-        raise SpiceError(f"{path}: cannot read netlist: {exc}") from None
-    return subckt_ports_in(text, name, str(path))
+    return subckt_ports_in(read_text(path, "netlist"), name, str(path))
 
 
 def subckt_ports_in(text: str, name: str, source: str) -> list[str]:

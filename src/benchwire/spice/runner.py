@@ -1,23 +1,37 @@
-"""Batch ngspice runner: render a template, run it once, cache by deck and model digest.
+"""Batch ngspice runner: render a template, run it once in its own folder, cache the result.
 
 Decks are SPICE templates with ``${name}`` placeholders (``string.Template``).
 A deck reports scalars with ``meas`` or ``print`` lines of the form
 ``name = value`` and waveforms with ``wrdata waves.txt ...`` (single scale,
 with vector names); the runner parses both.
+
+Cache key: the rendered deck, the path and content digest of every file it
+reads through ``.include``/``.inc``/``.lib`` (followed recursively: cell
+netlists, model subsets, kit parameter files) and the ngspice version. Each
+run works in a private folder that is renamed into the cache only when
+complete, and every entry carries digests that are checked when it is
+loaded: a damaged entry is run again, never used.
 """
 from __future__ import annotations
 
+import functools
 import json
+import os
 import re
+import secrets
 import shutil
 import subprocess
+import sys
+import tempfile
 from dataclasses import dataclass, field
+from io import BytesIO
 from pathlib import Path
 
 import numpy as np
 
 from ..errors import SpiceError
-from ..fsutil import cache_root, sha256_of, write_atomic
+from ..fsutil import cache_root, read_text, sha256_of, write_atomic
+from ..procs import child_setup
 from ..templates import fill, packaged
 
 #: Patterns in ngspice's output that mean the run must not be trusted.
@@ -54,12 +68,15 @@ class SpiceResult:
         Scalars reported as ``name = value`` (SI units).
     waves : dict
         Waveform arrays keyed by vector name; ``"time"`` is the scale (s).
+    cached : bool
+        True when the result was taken from the cache, not run now.
     """
 
     name: str
     folder: Path
     measures: dict[str, float] = field(default_factory=dict)
     waves: dict[str, np.ndarray] = field(default_factory=dict)
+    cached: bool = False
 
     @property
     def deck(self) -> Path:
@@ -76,6 +93,7 @@ def render(template: str, **params: object) -> str:
     return fill(template, "deck template", SpiceError, **params)
 
 
+@functools.lru_cache(maxsize=None)
 def ngspice_version() -> str:
     """First version line of ``ngspice -v`` (e.g. ``ngspice-45``)."""
     exe = shutil.which("ngspice")
@@ -101,7 +119,10 @@ def parse_wrdata(path: Path) -> dict[str, np.ndarray]:
     """Read a ``wrdata`` file written with ``wr_singlescale`` and ``wr_vecnames``."""
     with open(path) as fh:
         names = fh.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise SpiceError(f"{path}: unreadable waveform data: {exc}") from None
     if data.shape[1] != len(names):
         raise SpiceError(f"{path}: {len(names)} names but {data.shape[1]} columns")
     return {n.lower(): data[:, i].copy() for i, n in enumerate(names)}
@@ -116,54 +137,265 @@ def check_output(text: str, deck: str) -> None:
             raise SpiceError(f"{deck}: ngspice reports {line.strip()!r}")
 
 
-def run_deck(deck_text: str, name: str, model_digest: str = "", use_cache: bool = True) -> SpiceResult:
+
+#: Where ngspice reports the file and line of a netlist error.
+_WHERE_RE = re.compile(r"line no\.?\s*(\d+)(?:\s+from file|,\s*file)\s+(\S+)", re.I)
+#: Deck lines that make ngspice read another file.
+_INCLUDE_RE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(\s+\S+)?", re.I)
+
+#: (path, device, inode, size, mtime) -> (content digest, files it includes)
+_FILE_DIGESTS: dict[tuple, tuple[str, tuple[Path, ...]]] = {}
+
+
+def _included_paths(text: str, base: Path | None, source: str) -> list[Path]:
+    """Files named by ``.include``/``.inc``/``.lib <file> <section>`` lines of ``text``."""
+    out = []
+    for raw in text.splitlines():
+        m = _INCLUDE_RE.match(raw)
+        if not m:
+            continue
+        kind, name, section = m.group(1).lower(), m.group(2).strip("\"'"), m.group(3)
+        if kind == "lib" and section is None:
+            continue  # ``.lib <section>`` opens a section inside a library file
+        path = Path(name)
+        if not path.is_absolute():
+            if base is None:
+                raise SpiceError(f"{source}: .{kind} {name}: relative path in a deck "
+                                 "(decks run in their own folder; give an absolute path)")
+            path = base / path
+        out.append(path)
+    return out
+
+
+def _file_digest(path: Path, source: str) -> tuple[str, tuple[Path, ...]]:
+    """Content digest of ``path`` and the files it includes (memoised on its stat)."""
+    try:
+        st = path.stat()
+    except OSError:
+        raise SpiceError(f"{source}: included file {path} does not exist") from None
+    key = (str(path), st.st_dev, st.st_ino, st.st_size, st.st_mtime_ns)
+    hit = _FILE_DIGESTS.get(key)
+    if hit is None:
+        text = read_text(path, "included SPICE file")
+        hit = (sha256_of(text), tuple(_included_paths(text, path.parent, str(path))))
+        _FILE_DIGESTS[key] = hit
+    return hit
+
+
+def deck_inputs(deck_text: str, source: str = "deck") -> list[tuple[Path, str]]:
+    """Every file a deck reads, recursively, with its content digest, in a fixed order.
+
+    Raises
+    ------
+    SpiceError
+        Naming ``source`` (or the including file) when an included file is
+        missing, unreadable, not text, or named by a relative path in the deck.
+    """
+    seen: dict[Path, str] = {}
+    todo = [(p, source) for p in _included_paths(deck_text, None, source)]
+    while todo:
+        path, by = todo.pop(0)
+        if path in seen:
+            continue
+        digest, more = _file_digest(path, by)
+        seen[path] = digest
+        todo += [(p, str(path)) for p in more]
+    return sorted(seen.items())
+
+
+def cache_key(deck_text: str, inputs: list[tuple[Path, str]], version: str) -> str:
+    """Key of a run: deck text, every input file's path and digest, ngspice version."""
+    return sha256_of(deck_text, *(f"{p}\t{d}" for p, d in inputs), version)
+
+
+def entry_folder(key: str) -> Path:
+    """Cache folder of a run's result."""
+    return cache_root() / "ngspice" / key[:2] / key
+
+
+def _discard(folder: Path) -> None:
+    """Move a folder out of the way (atomically), then delete it."""
+    trash = cache_root() / "trash" / f"{folder.name}-{os.getpid()}-{secrets.token_hex(4)}"
+    trash.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        os.rename(folder, trash)
+    except OSError:
+        return
+    shutil.rmtree(trash, ignore_errors=True)
+
+
+class _Corrupt(Exception):
+    """A cache entry that exists but fails its checks."""
+
+
+def load_entry(folder: Path, key: str, name: str) -> SpiceResult | None:
+    """The cached result in ``folder``, or None when there is none.
+
+    Raises
+    ------
+    _Corrupt
+        When the entry is present but damaged (unparsable record, wrong key,
+        missing or altered waveform file).
+    """
+    record = folder / "result.json"
+    try:
+        raw = record.read_bytes()
+    except FileNotFoundError:
+        return None
+    except OSError as exc:
+        raise _Corrupt(f"result.json unreadable: {exc}") from None
+    try:
+        meta = json.loads(raw)
+        measures = {str(k): float(v) for k, v in meta["measures"].items()}
+        waves_meta = meta["waves"]
+        if meta["key"] != key:
+            raise _Corrupt("result.json belongs to another deck")
+    except (ValueError, KeyError, TypeError, AttributeError) as exc:
+        raise _Corrupt(f"result.json damaged ({type(exc).__name__})") from None
+    waves: dict[str, np.ndarray] = {}
+    if waves_meta is not None:
+        try:
+            data = (folder / "waves.npz").read_bytes()
+        except OSError:
+            raise _Corrupt("waves.npz missing") from None
+        if sha256_of(data) != waves_meta.get("sha256"):
+            raise _Corrupt("waves.npz does not match its digest")
+        try:
+            with np.load(BytesIO(data)) as z:
+                waves = {k: z[k] for k in z.files}
+        except Exception as exc:  # noqa: BLE001 - any unreadable archive is a damaged entry
+            raise _Corrupt(f"waves.npz unreadable ({type(exc).__name__})") from None
+    return SpiceResult(name=name, folder=folder, measures=measures, waves=waves, cached=True)
+
+
+def _cached(key: str, name: str) -> SpiceResult | None:
+    """A valid cached result, or None; a damaged entry is reported, discarded and run again."""
+    folder = entry_folder(key)
+    try:
+        return load_entry(folder, key, name)
+    except _Corrupt as exc:
+        print(f"benchwire: cache entry {folder} is damaged ({exc}); running deck {name} again",
+              file=sys.stderr, flush=True)
+        _discard(folder)
+        return None
+
+
+def _publish(work: Path, key: str) -> Path:
+    """Rename a complete run folder into the cache; an entry another run published first wins."""
+    final = entry_folder(key)
+    final.parent.mkdir(parents=True, exist_ok=True)
+    for _ in range(3):
+        try:
+            os.rename(work, final)
+            return final
+        except OSError:
+            try:
+                load_entry(final, key, "")
+            except _Corrupt:
+                _discard(final)
+                continue
+            if final.exists():
+                shutil.rmtree(work, ignore_errors=True)
+                return final
+    raise SpiceError(f"{work}: cannot publish run into the cache at {final}")
+
+
+def _error_message(text: str, label: str) -> str:
+    """ngspice's first error, placed at the file and line it names when it names one."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        m = _WHERE_RE.search(ln)
+        if m:
+            err = next((lines[j].strip() for j in range(i - 1, -1, -1) if lines[j].strip().lower().startswith("error")),
+                       "error")
+            return f"{m.group(2)}:{m.group(1)}: ngspice: {err} ({label})"
+    first = next((ln.strip() for ln in lines if ln.strip().lower().startswith("error")), None)
+    return f"{label}: ngspice: {first}" if first else label
+
+
+def _keep_failed(work: Path, key: str) -> Path:
+    """Keep a failed run's folder where its deck can be read; returns the deck path."""
+    dest = cache_root() / "failed" / key
+    _discard(dest) if dest.exists() else dest.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        os.rename(work, dest)
+    except OSError:
+        dest = work
+    return dest / "deck.sp"
+
+
+def run_deck(deck_text: str, name: str, use_cache: bool = True) -> SpiceResult:
     """Run one rendered deck in batch mode, or return its cached result.
 
     Parameters
     ----------
     deck_text : str
         Complete deck; should contain ``set num_threads=1`` in its control block.
+        Files it includes must be named by absolute paths.
     name : str
         Short name for messages (cell, arc, point).
-    model_digest : str
-        Digest of the model files the deck loads; part of the cache key.
     use_cache : bool
-        Reuse an earlier identical run.
+        Reuse an earlier identical run (same deck, same included file contents,
+        same ngspice). The result is stored either way.
 
     Raises
     ------
     SpiceError
-        On a non-zero exit, a failed measurement or a non-converged run, naming the deck.
+        On a non-zero exit, a failed measurement or a non-converged run. The
+        message names the netlist file and line when ngspice names them, and
+        the kept copy of the deck.
     """
-    key = sha256_of(deck_text, model_digest, ngspice_version())
-    folder = cache_root() / "ngspice" / key[:2] / key
-    done = folder / "result.json"
-    if use_cache and done.exists():
-        meta = json.loads(done.read_text())
-        waves = {}
-        if (folder / "waves.npz").exists():
-            with np.load(folder / "waves.npz") as z:
-                waves = {k: z[k] for k in z.files}
-        return SpiceResult(name=name, folder=folder, measures=meta["measures"], waves=waves)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in (done, folder / WAVE_FILE, folder / "waves.npz"):
-        stale.unlink(missing_ok=True)
-    deck = folder / "deck.sp"
+    inputs = deck_inputs(deck_text, f"deck {name}")
+    key = cache_key(deck_text, inputs, ngspice_version())
+    if use_cache:
+        hit = _cached(key, name)
+        if hit is not None:
+            return hit
+    work_root = cache_root() / "work"
+    work_root.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f"{key[:16]}-", dir=work_root))
+    try:
+        measures, waves = _run_in(work, deck_text, name, key)
+    except SpiceError as exc:
+        deck = _keep_failed(work, key)
+        raise SpiceError(f"{exc} [deck kept at {deck}]") from None
+    except BaseException:
+        shutil.rmtree(work, ignore_errors=True)
+        raise
+    folder = _publish(work, key)
+    return SpiceResult(name=name, folder=folder, measures=measures, waves=waves)
+
+
+def _run_in(work: Path, deck_text: str, name: str, key: str) -> tuple[dict, dict]:
+    """Run ngspice in ``work`` and leave a complete entry there (record written last)."""
+    deck = work / "deck.sp"
     write_atomic(deck, deck_text)
     proc = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=False
+        ["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True, check=False,
+        stdin=subprocess.DEVNULL, preexec_fn=child_setup,
     )
     text = proc.stdout + "\n" + proc.stderr
-    write_atomic(folder / "output.txt", text)
-    label = f"deck {name} ({deck})"
+    write_atomic(work / "output.txt", text)
+    label = f"deck {name}"
+    if proc.returncode < 0:
+        raise SpiceError(f"{label}: ngspice was stopped by signal {-proc.returncode}")
     if proc.returncode != 0:
-        tail = "\n".join(text.strip().splitlines()[-5:])
-        raise SpiceError(f"{label}: ngspice exit {proc.returncode}:\n{tail}")
+        msg = _error_message(text, label)
+        if msg == label:
+            msg += f": ngspice exit {proc.returncode}: " + " | ".join(text.strip().splitlines()[-3:])
+        raise SpiceError(msg)
     check_output(text, label)
     measures = parse_measures(proc.stdout, label)
-    waves = parse_wrdata(folder / WAVE_FILE) if (folder / WAVE_FILE).exists() else {}
+    wave_file = work / WAVE_FILE
+    waves = parse_wrdata(wave_file) if wave_file.exists() else {}
+    waves_meta = None
     if waves:
-        np.savez_compressed(folder / "waves.npz", **waves)
-        (folder / WAVE_FILE).unlink()
-    write_atomic(done, json.dumps({"name": name, "measures": measures}))
-    return SpiceResult(name=name, folder=folder, measures=measures, waves=waves)
+        buf = BytesIO()
+        np.savez_compressed(buf, **waves)
+        data = buf.getvalue()
+        write_atomic(work / "waves.npz", data)
+        wave_file.unlink()
+        waves_meta = {"file": "waves.npz", "sha256": sha256_of(data)}
+    record = {"key": key, "name": name, "measures": measures, "waves": waves_meta}
+    write_atomic(work / "result.json", json.dumps(record))
+    return measures, waves

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..cells import get_cell
 from ..errors import BenchwireError, ToolError
-from ..kit import Kit
+from ..run import Run
 from ..ring.predict import sta_ring
 from ..ring.stage import STAGES, liberty_path
 from .runner import render, run_sta, tcl_path, template_text
@@ -32,27 +32,31 @@ def read_liberty(liberty: Path, workdir: Path) -> str:
     raise ToolError(f"{res.script}: no library name reported")
 
 
-def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
-    """Run the SDF round trip on an N-stage ring of each one-input cell; 0 when clean."""
-    root = Path(root)
+def main(run: Run) -> int:
+    """Run the SDF round trip on an N-stage ring of each one-input cell; 0 when clean.
+
+    Work folders (scripts, logs, SDF) are in the run folder, under ``sta/``.
+    """
+    root = run.root
     liberty = liberty_path(root)
     if not liberty.is_file():
         raise BenchwireError(f"{liberty}: Liberty missing (run the liberty stage)")
     for lib in sorted((root / "liberty").glob("*.lib")):
-        read_liberty(lib, root / "build" / "sta" / "read")
-        print(f"sta: {lib.name} read, no warnings")
+        read_liberty(lib, run.work("sta", "read"))
+        print(f"sta: {run.show(lib)} read, no warnings")
     done = 0
-    for name in cells:
+    for name in run.cells:
         cell = get_cell(name)
         if len(cell.inputs) != 1 or len(cell.outputs) != 1:
             continue
         for n in STAGES:
-            work = root / "build" / "sta" / f"{name}_x{n}"
+            work = run.work("sta", f"{name}_x{n}")
             timing = sta_ring(liberty, cell, work, n)
             chk = ring_sdf_roundtrip(liberty, cell, work, n, timing.slew_rise, timing.slew_fall)
             total = chk.annotated["total"][0]
-            print(f"sta: {name} x{n}: {chk.sdf.name} written and read back, {total} arcs annotated, no warnings")
+            print(f"sta: {name} x{n}: {run.show(chk.sdf)} written and read back, {total} arcs annotated, "
+                  "no warnings")
             done += 1
     if not done:
-        raise BenchwireError(f"sta: none of {', '.join(cells)} is a one-input cell to build a ring of")
+        raise BenchwireError(f"sta: none of {', '.join(run.cells)} is a one-input cell to build a ring of")
     return 0

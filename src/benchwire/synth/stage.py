@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..cells import get_cell
 from ..errors import BenchwireError
-from ..kit import Kit
+from ..run import Run
 from ..ring.stage import liberty_path
 from ..sta.runner import render as sta_render
 from ..sta.runner import run_sta, tcl_path
@@ -26,9 +26,12 @@ def _is_inverter(cell) -> bool:
     )
 
 
-def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
-    """Map the packaged design onto the Liberty's inverter; 0 when only that cell is used."""
-    root = Path(root)
+def main(run: Run) -> int:
+    """Map the packaged design onto the Liberty's inverter; 0 when only that cell is used.
+
+    The mapped netlist, scripts and logs are in the run folder, under ``synth/``.
+    """
+    root, cells = run.root, run.cells
     liberty = liberty_path(root)
     if not liberty.is_file():
         raise BenchwireError(f"{liberty}: Liberty missing (run the liberty stage)")
@@ -36,7 +39,7 @@ def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
     if not inverters:
         raise BenchwireError(f"synth: no inverter among {', '.join(cells)}")
     cell = inverters[0]
-    work = root / "build" / "synth"
+    work = run.work("synth")
     with resources.as_file(resources.files("benchwire.synth").joinpath("templates", DESIGN)) as design:
         m = map_design(liberty, design, TOP, cell, work)
     script = sta_render(
@@ -44,5 +47,6 @@ def main(kit: Kit, cells: tuple[str, ...], root: Path) -> int:
         verilog=tcl_path(m.netlist.resolve()), top=TOP,
     )
     run_sta(script, work, name="mapped")
-    print(f"synth: {DESIGN} mapped to {m.cells} and linked by OpenSTA with no warnings")
+    print(f"synth: {DESIGN} mapped to {m.cells} and linked by OpenSTA with no warnings; "
+          f"wrote {run.show(m.netlist)}")
     return 0

@@ -73,12 +73,13 @@ def held_out_points(index_1, index_2, n: int, seed: int = SEED) -> list[tuple[fl
     return out
 
 
-def direct_points(cell: Cell, arc: Arc, netlist: Path, cond: Conditions, points, workers=None) -> list[ArcPoint]:
-    """Direct ngspice runs of both input edges at each (transition, load)."""
+def direct_points(cell: Cell, arc: Arc, netlist: Path, cond: Conditions, points, workers=None,
+                  label: str | None = None) -> list[ArcPoint]:
+    """Direct ngspice runs of both input edges at each (transition, load); ``label`` shows progress."""
     tasks = []
     for tr, ld in points:
         tasks += arc_tasks(cell, arc, netlist, [tr], [ld], cond)
-    return run_tasks(tasks, workers)
+    return run_tasks(tasks, workers, label)
 
 
 def compare_tables(tables: dict[str, np.ndarray], measured: list[ArcPoint],

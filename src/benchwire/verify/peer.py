@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from ..characterize.tasks import ArcPoint
-from ..fsutil import cache_root, sha256_of, write_atomic
+from ..errors import BenchwireError
+from ..fsutil import cache_root, read_text, sha256_of, write_atomic
 from ..kit import Kit
 from ..spice.netlist import logical_lines
 from .interp import table_lookup
@@ -25,7 +26,7 @@ def kit_cell_netlist(kit: Kit, cell: str) -> Path:
     """
     src = kit.hd_spice
     keep, inside = [], False
-    for line in logical_lines(src.read_text()):
+    for line in logical_lines(read_text(src, "kit cell netlist")):
         tok = line.split()
         if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
             inside = True
@@ -34,7 +35,7 @@ def kit_cell_netlist(kit: Kit, cell: str) -> Path:
             if tok[0].lower() == ".ends":
                 break
     if not keep:
-        raise KeyError(f"{src}: no subckt {cell}")
+        raise BenchwireError(f"{src}: no subckt {cell}")
     text = "\n".join(keep) + "\n"
     path = cache_root() / "kitcells" / f"{cell}-{sha256_of(text)[:12]}.spice"
     if not path.exists():
@@ -72,27 +73,265 @@ def median_abs(errors: list[PeerError]) -> float:
     return float(np.median([abs(e.rel_error) for e in errors]))
 
 
-def plot_histogram(groups: dict[str, list[PeerError]], path: Path, title: str) -> Path:
-    """Histogram of relative errors (%) per netlist kind, written as PNG through a temporary name."""
-    import matplotlib
+#: Acceptance bar on the median |relative error| per netlist kind (fraction); kinds
+#: without a bar (the kit's own netlist) are a measured reason, not a requirement.
+PEER_BARS = {"extracted": PEER_MEDIAN_RC, "plain": PEER_MEDIAN_PLAIN}
 
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+#: What each netlist kind compares, for legends; also the order and set of known kinds.
+KIND_LABELS = {
+    "extracted": "own cell, extracted netlist vs kit tables",
+    "plain": "own cell, plain netlist vs kit tables",
+    "kit netlist": "kit's own netlist vs kit tables",
+}
 
+#: One colour per netlist kind, the same in every panel.
+KIND_COLOURS = {"extracted": "tab:blue", "plain": "tab:orange", "kit netlist": "tab:green"}
+
+#: Output edge -> the Liberty tables of that edge.
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def split_by_edge(errors: list[PeerError]) -> dict[str, list[PeerError]]:
+    """Split peer errors by output edge.
+
+    Parameters
+    ----------
+    errors : list of PeerError
+        Errors of any of the tables in ``EDGE_TABLES``.
+
+    Returns
+    -------
+    dict of str to list of PeerError
+        ``{"rise": [...], "fall": [...]}``; rise holds ``cell_rise`` and
+        ``rise_transition``, fall holds ``cell_fall`` and ``fall_transition``.
+        Input order is kept within each edge; both keys are always present.
+
+    Raises
+    ------
+    ValueError
+        If an error belongs to a table of neither edge.
+    """
+    edge_of = {table: edge for edge, tables in EDGE_TABLES.items() for table in tables}
+    out: dict[str, list[PeerError]] = {edge: [] for edge in EDGE_TABLES}
+    for e in errors:
+        edge = edge_of.get(e.table)
+        if edge is None:
+            raise ValueError(f"peer error at transition {e.transition:.3e} s, load {e.load:.3e} F: "
+                             f"table {e.table!r} is none of {sorted(edge_of)}")
+        out[edge].append(e)
+    return out
+
+
+def bin_edges(values_pct, step_pct: float = 5.0, min_half_pct: float = 30.0,
+              max_bins: int = 48) -> np.ndarray:
+    """Symmetric histogram bin edges that hold every value (nothing is clipped).
+
+    Parameters
+    ----------
+    values_pct : array_like of float
+        Relative errors in percent; may be empty.
+    step_pct : float
+        The half-width is rounded up to a multiple of this (percent); bins are half
+        this wide while that gives at most ``max_bins`` bins.
+    min_half_pct : float
+        Smallest half-width (percent), so small errors still show on a readable scale.
+    max_bins : int
+        Most bins; wider ranges get wider bins (whole multiples of ``step_pct``).
+
+    Returns
+    -------
+    numpy.ndarray
+        Increasing edges in percent from ``-h`` to ``+h`` with ``0`` an edge, where
+        ``h >= max(min_half_pct, max |value|)``, so ``numpy.histogram`` counts every value.
+
+    Raises
+    ------
+    ValueError
+        If a value is not finite or a parameter is not positive.
+    """
+    v = np.asarray(values_pct, dtype=float).ravel()
+    if not (step_pct > 0 and min_half_pct > 0 and max_bins >= 2):
+        raise ValueError(f"bin_edges: step_pct={step_pct}, min_half_pct={min_half_pct}, "
+                         f"max_bins={max_bins} must be positive (max_bins >= 2)")
+    if not np.all(np.isfinite(v)):
+        raise ValueError(f"bin_edges: {int(np.sum(~np.isfinite(v)))} of {v.size} values are not finite")
+    top = float(np.max(np.abs(v))) if v.size else 0.0
+    half = max(min_half_pct, np.ceil(top / step_pct) * step_pct)
+    width = step_pct / 2
+    if 2 * half / width > max_bins:
+        width = np.ceil(2 * half / max_bins / step_pct) * step_pct
+        half = np.ceil(half / width) * width
+    n = int(round(2 * half / width))
+    return np.linspace(-half, half, n + 1)
+
+
+@dataclass(frozen=True)
+class HistSeries:
+    """One netlist kind in one edge panel; percentages throughout.
+
+    Attributes
+    ----------
+    kind : str
+        Netlist kind, a key of ``KIND_LABELS``.
+    label : str
+        Legend text: what is compared, median |error| (%) and number of values.
+    colour : str
+        Matplotlib colour of the kind.
+    values_pct : numpy.ndarray
+        Relative errors (ours - kit) / kit in percent.
+    counts : numpy.ndarray
+        Values per bin of the shared edges; sums to ``len(values_pct)``.
+    median_abs_pct : float
+        Median |relative error| in percent.
+    bar_pct : float or None
+        Acceptance bar on the median |error| in percent, None for kinds without a bar.
+    """
+
+    kind: str
+    label: str
+    colour: str
+    values_pct: np.ndarray
+    counts: np.ndarray
+    median_abs_pct: float
+    bar_pct: float | None
+
+
+def series_label(kind: str, errors: list[PeerError]) -> str:
+    """Legend text of one series, e.g.
+    ``"own cell, extracted netlist vs kit tables (median |e| 4.1 %, n=24)"``.
+
+    Raises
+    ------
+    ValueError
+        If ``kind`` is not a key of ``KIND_LABELS`` or ``errors`` is empty.
+    """
+    if kind not in KIND_LABELS:
+        raise ValueError(f"peer histogram: unknown netlist kind {kind!r}; known: {list(KIND_LABELS)}")
+    if not errors:
+        raise ValueError(f"peer histogram: no errors for netlist kind {kind!r}")
+    return f"{KIND_LABELS[kind]} (median |e| {100 * median_abs(errors):.1f} %, n={len(errors)})"
+
+
+def histogram_data(groups: dict[str, list[PeerError]]) -> tuple[np.ndarray, dict[str, list[HistSeries]]]:
+    """Everything the peer histogram draws, without drawing it.
+
+    Parameters
+    ----------
+    groups : dict of str to list of PeerError
+        Netlist kind (a key of ``KIND_LABELS``) -> its errors against the kit's tables.
+
+    Returns
+    -------
+    edges : numpy.ndarray
+        Bin edges in percent shared by both panels, covering every value (``bin_edges``).
+    panels : dict of str to list of HistSeries
+        ``{"rise": [...], "fall": [...]}``, one series per kind with errors on that edge,
+        in the order of ``KIND_LABELS``.
+
+    Raises
+    ------
+    ValueError
+        On an unknown kind or table, a non-finite error, or no errors at all.
+    """
+    unknown = [k for k in groups if k not in KIND_LABELS]
+    if unknown:
+        raise ValueError(f"peer histogram: unknown netlist kinds {unknown}; known: {list(KIND_LABELS)}")
+    split = {kind: split_by_edge(groups[kind]) for kind in KIND_LABELS if kind in groups}
+    values = {kind: {edge: np.array([100 * e.rel_error for e in errs]) for edge, errs in by_edge.items()}
+              for kind, by_edge in split.items()}
+    every = [v for by_edge in values.values() for v in by_edge.values()]
+    if not any(v.size for v in every):
+        raise ValueError(f"peer histogram: no errors to plot in kinds {list(groups)}")
+    edges = bin_edges(np.concatenate(every))
+    panels: dict[str, list[HistSeries]] = {}
+    for edge in EDGE_TABLES:
+        panels[edge] = []
+        for kind, by_edge in split.items():
+            errs = by_edge[edge]
+            if not errs:
+                continue
+            v = values[kind][edge]
+            bar = PEER_BARS.get(kind)
+            panels[edge].append(HistSeries(
+                kind=kind, label=series_label(kind, errs), colour=KIND_COLOURS[kind], values_pct=v,
+                counts=np.histogram(v, bins=edges)[0], median_abs_pct=100 * median_abs(errs),
+                bar_pct=None if bar is None else 100 * bar))
+    return edges, panels
+
+
+def plot_histogram(groups: dict[str, list[PeerError]], path: Path, title: str,
+                   footnote: str | None = None) -> Path:
+    """Peer histogram: relative errors (%) against the kit's tables, rise and fall apart.
+
+    Two panels (rise: ``cell_rise`` + ``rise_transition``; fall: ``cell_fall`` +
+    ``fall_transition``), one series per netlist kind, dashed lines at +-bar for the
+    kinds with an acceptance bar, bins covering every value (none clipped).
+
+    Parameters
+    ----------
+    groups : dict of str to list of PeerError
+        Netlist kind -> errors; see ``histogram_data``.
+    path : pathlib.Path
+        PNG to write; written through a temporary name in the same folder, then renamed.
+    title : str
+        Which own cell against which kit cell, e.g. ``"bw_inv_1 vs sky130_fd_sc_hd__inv_1"``.
+    footnote : str, optional
+        Provenance line (commit, date, ngspice version) printed small at the bottom.
+
+    Returns
+    -------
+    pathlib.Path
+        ``path``.
+    """
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+    from matplotlib.ticker import MaxNLocator
+
+    edges, panels = histogram_data(groups)
     path = Path(path)
-    fig, ax = plt.subplots(figsize=(6, 3.5), dpi=80)
-    bins = np.linspace(-60, 60, 25)
-    for label, errs in groups.items():
-        vals = np.clip([100 * e.rel_error for e in errs], -60, 60)
-        ax.hist(vals, bins=bins, alpha=0.6, label=f"{label} (median |e| {100 * median_abs(errs):.1f} %)")
-    ax.set_xlabel("(own - kit) / kit, % (clipped at +-60)")
-    ax.set_ylabel("table values")
-    ax.set_title(title)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
+    fig = Figure(figsize=(9.0, 6.0), dpi=80, layout="constrained")
+    FigureCanvasAgg(fig)
+    if footnote:
+        fig.get_layout_engine().set(rect=(0, 0.035, 1, 0.965))
+        fig.text(0.005, 0.005, footnote, fontsize=6, color="0.4", ha="left", va="bottom")
+    axes = fig.subplots(len(EDGE_TABLES), 1, sharex=True)
+    width = edges[1] - edges[0]
+    # Side by side within each bin so that no series hides another; one slot per kind,
+    # the same in both panels.
+    kinds = [k for k in KIND_LABELS if any(s.kind == k for series in panels.values() for s in series)]
+    for ax, (edge, series) in zip(axes, panels.items()):
+        for s in series:
+            slot = kinds.index(s.kind)
+            ax.bar(edges[:-1] + width * slot / len(kinds), s.counts, width=width / len(kinds),
+                   align="edge", color=s.colour, alpha=0.8, label=s.label)
+        for s in series:
+            if s.bar_pct is not None:
+                for sign in (-1, 1):
+                    ax.axvline(sign * s.bar_pct, color=s.colour, linestyle="--", linewidth=1.2,
+                               label=f"\u00b1{s.bar_pct:.0f} %: bar, median |e| \u2264 {s.bar_pct:.0f} % "
+                                     f"({s.kind})" if sign > 0 else None)
+        if not series:
+            ax.text(0.5, 0.5, f"no {edge} tables", transform=ax.transAxes, ha="center", va="center")
+        tables = " + ".join(EDGE_TABLES[edge])
+        ax.set_title(f"{edge}: {tables}", fontsize=9, loc="left")
+        ax.set_ylabel("table values", fontsize=8)
+        ax.set_xlim(edges[0], edges[-1])
+        ax.tick_params(labelsize=8)
+        ax.axvline(0, color="0.6", linewidth=0.6)
+        ax.yaxis.set_major_locator(MaxNLocator(integer=True))
+        if series:
+            # Series first, then the bar lines (bars are drawn first in the legend otherwise).
+            handles, labels = ax.get_legend_handles_labels()
+            order = sorted(range(len(labels)), key=lambda i: labels[i].startswith("\u00b1"))
+            ax.legend([handles[i] for i in order], [labels[i] for i in order], fontsize=7,
+                      loc="upper left", bbox_to_anchor=(1.01, 1.0), borderaxespad=0)
+    axes[-1].set_xlabel("(own - kit) / kit, %", fontsize=8)
+    fig.suptitle(title, fontsize=10)
     tmp = path.with_name(f".{path.stem}.tmp.png")
     path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(tmp, metadata={"Software": None})
-    plt.close(fig)
-    tmp.replace(path)
+    try:
+        fig.savefig(tmp, format="png", metadata={"Software": None})
+        tmp.replace(path)
+    finally:
+        tmp.unlink(missing_ok=True)
     return path

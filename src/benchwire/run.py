@@ -1,0 +1,148 @@
+"""One benchwire invocation: its own run folder and the provenance stamped on what it writes."""
+from __future__ import annotations
+
+import os
+import subprocess
+import tempfile
+from dataclasses import asdict, dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+from .errors import BenchwireError
+from .kit import Kit
+from .spice.models import MODEL_SET, model_set
+from .spice.runner import ngspice_version
+
+
+@dataclass(frozen=True)
+class Stamp:
+    """Provenance of one run, written into every report and Liberty header it makes.
+
+    Attributes
+    ----------
+    date : str
+        UTC date and time of the run's start (ISO 8601); ``$SOURCE_DATE_EPOCH``
+        (seconds) replaces the clock when set, for reproducible outputs.
+    commit : str
+        The checkout's git commit, with ``-dirty`` when tracked files differ from it.
+    kit : str
+        Process kit name.
+    models : str
+        Model set description.
+    model_digest : str
+        SHA-256 of the model files (subset and parameter files) of the tt corner.
+    ngspice : str
+        ngspice version.
+    """
+
+    date: str
+    commit: str
+    kit: str
+    models: str
+    model_digest: str
+    ngspice: str
+
+    def to_dict(self) -> dict[str, str]:
+        return asdict(self)
+
+    def line(self) -> str:
+        """One line for a report or a Liberty comment."""
+        return (f"commit {self.commit}, {self.date}; kit {self.kit}, model files sha256 "
+                f"{self.model_digest[:16]}; {self.ngspice}")
+
+
+def run_date(now: datetime | None = None) -> str:
+    """ISO 8601 UTC date of a run; ``$SOURCE_DATE_EPOCH`` wins over ``now`` and the clock."""
+    epoch = os.environ.get("SOURCE_DATE_EPOCH", "").strip()
+    if epoch:
+        try:
+            now = datetime.fromtimestamp(int(epoch), timezone.utc)
+        except ValueError:
+            raise BenchwireError(f"SOURCE_DATE_EPOCH={epoch!r}: not whole seconds") from None
+    now = now or datetime.now(timezone.utc)
+    return now.astimezone(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+
+
+def git_commit(root: Path) -> str:
+    """Commit of the checkout at ``root`` (``-dirty`` when tracked files changed), or why there is none."""
+    def git(*args: str) -> subprocess.CompletedProcess:
+        return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True,
+                              check=False, stdin=subprocess.DEVNULL)
+    try:
+        head = git("rev-parse", "--short=12", "HEAD")
+    except OSError:
+        return "unknown (git not found)"
+    if head.returncode != 0:
+        return "unknown (not a git checkout)"
+    dirty = git("status", "--porcelain", "--untracked-files=no").stdout.strip()
+    return head.stdout.strip() + ("-dirty" if dirty else "")
+
+
+def make_stamp(kit: Kit, root: Path, fet_corner: str = "tt") -> Stamp:
+    """The stamp of a run starting now on ``kit`` in the checkout ``root``."""
+    return Stamp(date=run_date(), commit=git_commit(Path(root)), kit=kit.name, models=MODEL_SET,
+                 model_digest=model_set(kit, fet_corner).digest, ngspice=ngspice_version())
+
+
+@dataclass(frozen=True)
+class Run:
+    """What every stage of one invocation shares.
+
+    Attributes
+    ----------
+    kit : Kit
+    cells : tuple of str
+        Cells the stages work on.
+    root : Path
+        The checkout (cells/, liberty/, reports/).
+    folder : Path
+        This invocation's own folder, ``runs/<kit>/<date>-<pid>-<random>/``: tool
+        work folders (SDF, mapped netlists, OpenSTA and Yosys logs) and the ledger.
+    jobs : int or None
+        Pool workers; None for the default (``$BENCHWIRE_JOBS`` or the usable CPUs).
+    stamp : Stamp
+    """
+
+    kit: Kit
+    cells: tuple[str, ...]
+    root: Path
+    folder: Path
+    jobs: int | None
+    stamp: Stamp
+
+    def work(self, *parts: str) -> Path:
+        """A work folder inside this run's folder (created)."""
+        path = self.folder.joinpath(*parts)
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+    def show(self, path: Path) -> str:
+        """``path`` relative to the checkout when inside it, for printing."""
+        path = Path(path)
+        try:
+            return str(path.resolve().relative_to(self.root.resolve()))
+        except ValueError:
+            return str(path)
+
+
+def runs_folder(root: Path, kit: str) -> Path:
+    """Where the run folders of a kit are made (not committed)."""
+    return Path(root) / "runs" / kit
+
+
+def new_run(kit: Kit, cells: tuple[str, ...], root: Path, jobs: int | None = None) -> Run:
+    """Start a run: a fresh run folder and the stamp."""
+    root = Path(root).resolve()
+    stamp = make_stamp(kit, root)
+    base = runs_folder(root, kit.name)
+    base.mkdir(parents=True, exist_ok=True)
+    prefix = stamp.date.replace("-", "").replace(":", "") + f"-{os.getpid()}-"
+    folder = Path(tempfile.mkdtemp(prefix=prefix, dir=base))
+    os.chmod(folder, 0o777 & ~_umask())
+    return Run(kit=kit, cells=tuple(cells), root=root, folder=folder, jobs=jobs, stamp=stamp)
+
+
+def _umask() -> int:
+    mask = os.umask(0o022)
+    os.umask(mask)
+    return mask
