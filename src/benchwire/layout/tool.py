@@ -17,6 +17,7 @@ from typing import Iterator
 
 from ..errors import ToolError
 from ..kit import Kit
+from ..procs import child_setup
 from ..templates import fill, packaged
 
 #: Seconds a single Magic run may take before it is killed.
@@ -86,7 +87,8 @@ def run_magic(kit: Kit, script: str, folder: Path, subject: Path | str) -> str:
     script_path = folder / "run.tcl"
     script_path.write_text(script)
     cmd = [_exe("magic"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script_path)]
-    proc = subprocess.run(cmd, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, check=False)
+    proc = subprocess.run(cmd, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, check=False,
+                          preexec_fn=child_setup)
     out, err = proc.stdout, proc.stderr.strip()
     for line in out.splitlines():
         if line.startswith(ERROR_MARK):

@@ -281,7 +281,7 @@ def _cached(key: str, name: str) -> SpiceResult | None:
 
 
 def _publish(work: Path, key: str) -> Path:
-    """Rename a complete run folder into the cache; an entry another run published first wins."""
+    """Rename a complete run folder into the cache; a valid entry another run published first wins."""
     final = entry_folder(key)
     final.parent.mkdir(parents=True, exist_ok=True)
     for _ in range(3):
@@ -289,14 +289,15 @@ def _publish(work: Path, key: str) -> Path:
             os.rename(work, final)
             return final
         except OSError:
-            try:
-                load_entry(final, key, "")
-            except _Corrupt:
-                _discard(final)
-                continue
-            if final.exists():
-                shutil.rmtree(work, ignore_errors=True)
-                return final
+            pass
+        try:
+            hit = load_entry(final, key, "")
+        except _Corrupt:
+            hit = None
+        if hit is not None:
+            shutil.rmtree(work, ignore_errors=True)
+            return final
+        _discard(final)
     raise SpiceError(f"{work}: cannot publish run into the cache at {final}")
 
 
@@ -316,7 +317,9 @@ def _error_message(text: str, label: str) -> str:
 def _keep_failed(work: Path, key: str) -> Path:
     """Keep a failed run's folder where its deck can be read; returns the deck path."""
     dest = cache_root() / "failed" / key
-    _discard(dest) if dest.exists() else dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    if dest.exists():
+        _discard(dest)
     try:
         os.rename(work, dest)
     except OSError:

@@ -19,6 +19,7 @@ from pathlib import Path
 
 from ..errors import ToolError
 from ..fsutil import write_atomic
+from ..procs import child_setup
 from ..templates import fill, packaged
 
 #: Substrings that make an OpenSTA output line a failure.
@@ -105,6 +106,7 @@ def run_sta(script_text: str, workdir: Path, name: str = "script") -> StaResult:
         text=True,
         check=False,
         stdin=subprocess.DEVNULL,
+        preexec_fn=child_setup,
     )
     write_atomic(workdir / f"{name}.log", proc.stdout + proc.stderr)
     bad = failure_lines(proc.stdout) + failure_lines(proc.stderr)

@@ -23,6 +23,7 @@ from pathlib import Path
 from ..cells import Cell
 from ..errors import CheckError, ToolError
 from ..fsutil import write_atomic
+from ..procs import child_setup
 from ..templates import fill, packaged
 
 
@@ -96,6 +97,7 @@ def run_yosys(script_text: str, workdir: Path, name: str = "script") -> YosysRes
             text=True,
             check=False,
             stdin=subprocess.DEVNULL,
+            preexec_fn=child_setup,
         )
     log = proc.stdout + proc.stderr
     write_atomic(workdir / f"{name}.log", log)

@@ -1,6 +1,7 @@
 """Sanity peer: own cell against the kit's shipped tables (comparison only, never copied)."""
 from __future__ import annotations
 
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -327,7 +328,7 @@ def plot_histogram(groups: dict[str, list[PeerError]], path: Path, title: str,
                       loc="upper left", bbox_to_anchor=(1.01, 1.0), borderaxespad=0)
     axes[-1].set_xlabel("(own - kit) / kit, %", fontsize=8)
     fig.suptitle(title, fontsize=10)
-    tmp = path.with_name(f".{path.stem}.tmp.png")
+    tmp = path.with_name(f".{path.stem}.{os.getpid()}.tmp.png")  # one per process: concurrent runs
     path.parent.mkdir(parents=True, exist_ok=True)
     try:
         fig.savefig(tmp, format="png", metadata={"Software": None})

@@ -1,0 +1,118 @@
+"""Command line, set-up script, file modes and provenance of the committed reports."""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from benchwire.cli import STAGES, build_parser, main
+from benchwire.errors import BenchwireError
+from benchwire.fsutil import read_text, write_atomic
+from benchwire.run import git_commit, run_date
+
+
+@pytest.mark.parametrize("stage", [*STAGES, "all"])
+def test_each_stage_help_says_what_it_reads_and_writes(stage, capsys):
+    with pytest.raises(SystemExit) as done:
+        main([stage, "--help"])
+    assert done.value.code == 0
+    out = capsys.readouterr().out
+    assert "reads:" in out and "writes:" in out and "--jobs" in out and "BENCHWIRE_JOBS" in out
+
+
+def test_options_are_taken_after_the_stage_name_too():
+    args = build_parser().parse_args(["sta", "--jobs", "3", "--cell", "bw_inv_1", "--kit", "sky130A"])
+    assert (args.stage, args.jobs, args.cells, args.kit) == ("sta", 3, ["bw_inv_1"], "sky130A")
+    args = build_parser().parse_args(["--jobs", "2", "verify"])
+    assert args.jobs == 2
+
+
+def test_bad_jobs_value_is_refused(capsys):
+    with pytest.raises(SystemExit) as done:
+        main(["characterize", "--jobs", "0"])
+    assert done.value.code == 2 and "--jobs" in capsys.readouterr().err
+
+
+def test_files_keep_the_umask_mode(tmp_path):
+    old = os.umask(0o027)
+    try:
+        path = tmp_path / "f.txt"
+        path.write_text("old")
+        os.chmod(path, 0o600)
+        write_atomic(path, "new")
+        assert path.stat().st_mode & 0o777 == 0o640
+        assert path.read_text() == "new"
+    finally:
+        os.umask(old)
+    write_atomic(tmp_path / "g.txt", b"\x00")
+    assert (tmp_path / "g.txt").stat().st_mode & 0o777 == 0o666 & ~old
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["f.txt", "g.txt"]
+
+
+def test_read_text_names_file_and_line_of_a_non_text_byte(tmp_path):
+    p = tmp_path / "x.spice"
+    p.write_bytes(b"* ok\nR1 a b 1k\n\xff\n")
+    with pytest.raises(BenchwireError, match=re.escape(f"{p}:3: netlist is not text (byte 0xff")):
+        read_text(p, "netlist")
+    with pytest.raises(BenchwireError, match=re.escape(f"{tmp_path / 'gone'}: cannot read netlist")):
+        read_text(tmp_path / "gone", "netlist")
+
+
+def test_run_date_honours_source_date_epoch(monkeypatch):
+    monkeypatch.setenv("SOURCE_DATE_EPOCH", "0")
+    assert run_date() == "1970-01-01T00:00:00Z"
+    monkeypatch.setenv("SOURCE_DATE_EPOCH", "soon")
+    with pytest.raises(BenchwireError, match="SOURCE_DATE_EPOCH"):
+        run_date()
+
+
+def test_git_commit_outside_a_checkout(tmp_path, root):
+    assert git_commit(tmp_path).startswith("unknown")
+    assert re.fullmatch(r"[0-9a-f]{12}(-dirty)?", git_commit(root))
+
+
+def test_committed_reports_come_from_one_run(root):
+    """Liberty header, verify and ring reports and the spine carry the stamp of one `benchwire all` run."""
+    ring = json.loads((root / "reports" / "ring.json").read_text())["provenance"]
+    verify = json.loads((root / "reports" / "verify_bw_inv_1.json").read_text())["provenance"]
+    assert ring == verify
+    assert set(ring) == {"date", "commit", "kit", "models", "model_digest", "ngspice"}
+    assert ring["kit"] == "sky130A" and ring["ngspice"].startswith("ngspice-") and len(ring["model_digest"]) == 64
+    stamp = (f"commit {ring['commit']}, {ring['date']}; kit {ring['kit']}, model files sha256 "
+             f"{ring['model_digest'][:16]}; {ring['ngspice']}")
+    assert f"Run: {stamp}." in (root / "reports" / "spine.md").read_text()
+    lib = (root / "liberty" / "benchwire_sky130A_tt_025C_1v80.lib").read_text()
+    assert f"Written by the run at {stamp}." in lib
+
+
+# ------------------------------------------------------------------ set-up script
+
+
+def fake_python(tmp_path: Path, pip_status: int) -> Path:
+    """A python3 whose ``-m pip`` only exits with ``pip_status``; everything else is the real one."""
+    exe = tmp_path / "python3"
+    exe.write_text(f'#!/bin/sh\nif [ "$1" = "-m" ] && [ "$2" = "pip" ]; then exit {pip_status}; fi\n'
+                   f'exec {sys.executable} "$@"\n')
+    exe.chmod(0o755)
+    return exe
+
+
+def test_setup_fails_when_pip_fails(tmp_path, root):
+    env = {**os.environ, "PYTHON": str(fake_python(tmp_path, 1))}
+    proc = subprocess.run(["bash", str(root / "scripts" / "setup.sh")], capture_output=True, text=True, env=env)
+    assert proc.returncode != 0 and "setup: installed" not in proc.stdout
+
+
+def test_setup_fails_when_python_imports_another_checkout(tmp_path, root):
+    other = tmp_path / "other" / "src" / "benchwire"
+    other.mkdir(parents=True)
+    (other / "__init__.py").write_text("")
+    env = {**os.environ, "PYTHON": str(fake_python(tmp_path, 0)), "PYTHONPATH": str(other.parent)}
+    proc = subprocess.run(["bash", str(root / "scripts" / "setup.sh")], capture_output=True, text=True, env=env)
+    assert proc.returncode != 0
+    assert f"imports benchwire from {other}, not from this checkout" in proc.stderr

@@ -1,0 +1,100 @@
+"""Bad input: one line naming the file (and line), a non-zero exit, and nothing written lost.
+
+Each case runs the real command line in a scratch checkout; inputs are in tests/cases/errors/.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+ERRORS = CASES / "errors"
+LIB = "liberty/benchwire_sky130A_tt_025C_1v80.lib"
+RC = "cells/sky130A/bw_inv_1/bw_inv_1.rc.spice"
+RESULT = "runs/sky130A/tt_025C_1v80/bw_inv_1.json"
+
+
+@pytest.fixture
+def scratch(tmp_path, root) -> Path:
+    """A scratch checkout: cells/ and liberty/ copied, PENDING.md and a pyproject.toml."""
+    dest = tmp_path / "checkout"
+    dest.mkdir()
+    shutil.copytree(root / "cells", dest / "cells")
+    shutil.copytree(root / "liberty", dest / "liberty")
+    shutil.copyfile(root / "PENDING.md", dest / "PENDING.md")
+    (dest / "pyproject.toml").write_text("")
+    return dest
+
+
+def benchwire(root: Path, *args: str, env: dict | None = None) -> tuple[int, list[str]]:
+    """Run the command line; exit status and the stderr lines that are not progress lines."""
+    proc = subprocess.run([sys.executable, "-m", "benchwire.cli", "--root", str(root), *args],
+                          capture_output=True, text=True, env=env)
+    assert "Traceback" not in proc.stderr, proc.stderr
+    return proc.returncode, [ln for ln in proc.stderr.splitlines() if " runs (" not in ln]
+
+
+def one_error(status: int, lines: list[str]) -> str:
+    assert status == 2, lines
+    assert len(lines) == 1 and lines[0].startswith("benchwire: error: "), lines
+    return lines[0]
+
+
+def test_unknown_cell(scratch):
+    line = one_error(*benchwire(scratch, "characterize", "--cell", "bw_nope"))
+    assert "unknown cell 'bw_nope'" in line and "bw_inv_1" in line
+
+
+def test_unknown_kit_says_nokit(scratch):
+    line = one_error(*benchwire(scratch, "--kit", "nokit", "layout"))
+    assert "nokit" in line
+
+
+def test_missing_kit_root_says_nokit(scratch, tmp_path):
+    env = {**os.environ, "PDK_ROOT": str(tmp_path / "no_kits_here")}
+    line = one_error(*benchwire(scratch, "layout", env=env))
+    assert "nokit" in line and str(tmp_path / "no_kits_here") in line
+
+
+def test_netlist_that_is_not_text(scratch):
+    shutil.copyfile(ERRORS / "binary.rc.spice", scratch / RC)
+    line = one_error(*benchwire(scratch, "characterize"))
+    assert f"{scratch / RC}:3: netlist is not text" in line
+
+
+def test_garbage_device_line_names_the_netlist_and_line(scratch):
+    shutil.copyfile(ERRORS / "garbage_device.rc.spice", scratch / RC)
+    line = one_error(*benchwire(scratch, "characterize", "--jobs", "2"))
+    assert f"{(scratch / RC).resolve()}:6: ngspice: " in line and "no_such_device_model" in line
+
+
+def test_non_number_in_a_liberty_table_names_file_and_line(scratch):
+    shutil.copyfile(ERRORS / "nonnumber_table.lib", scratch / LIB)
+    line = one_error(*benchwire(scratch, "verify"))
+    assert f"{scratch / LIB}:120: cell bw_inv_1 pin Y arc A cell_fall values: '12.x5' is not a number" in line
+
+
+def test_malformed_liberty_names_the_file(scratch):
+    shutil.copyfile(CASES / "liberty" / "malformed.lib", scratch / LIB)
+    line = one_error(*benchwire(scratch, "verify"))
+    assert str(scratch / LIB) in line
+
+
+def test_truncated_result_names_the_file_and_keeps_the_library(scratch):
+    (scratch / RESULT).parent.mkdir(parents=True)
+    shutil.copyfile(ERRORS / "truncated_result.json", scratch / RESULT)
+    before = (scratch / LIB).read_bytes()
+    line = one_error(*benchwire(scratch, "liberty"))
+    assert f"{scratch / RESULT}: cannot read characterisation result" in line
+    assert (scratch / LIB).read_bytes() == before
+    assert [p.name for p in (scratch / "liberty").iterdir()] == [Path(LIB).name], "no temporary left"
+
+
+def test_missing_checkout_names_the_folder(tmp_path):
+    line = one_error(*benchwire(tmp_path, "layout"))
+    assert str(tmp_path) in line
