@@ -3,8 +3,8 @@
  * Models: sky130A libs.tech/combined/continuous (BSIM4), subset of sky130_fd_pr subcircuits, corner tt_025C_1v80.
  * Netlists: Magic-extracted with parasitic capacitance (.rc.spice).
  * Header conventions read from sky130_fd_sc_hd__tt_025C_1v80.lib.
- * bw_inv_1 characterised by the run at commit 66f74bcf54fb-dirty, 2026-12-16T18:20:20Z; kit sky130A, model files sha256 940ef38a9b88b660; ngspice-45.
- * Written by the run at commit 66f74bcf54fb-dirty, 2026-12-16T18:20:20Z; kit sky130A, model files sha256 940ef38a9b88b660; ngspice-45.
+ * bw_inv_1 characterised by the run at commit a19b1c0238df, 2026-12-16T18:27:31Z; kit sky130A, model files sha256 940ef38a9b88b660; ngspice-45.
+ * Written by the run at commit a19b1c0238df, 2026-12-16T18:27:31Z; kit sky130A, model files sha256 940ef38a9b88b660; ngspice-45.
  */
 library (benchwire_sky130A_tt_025C_1v80) {
   technology ("cmos");

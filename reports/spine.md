@@ -2,7 +2,7 @@
 
 Each step of one `benchwire all` run on bw_inv_1; figures not met are rows of PENDING.md.
 
-Run: commit 66f74bcf54fb-dirty, 2026-12-16T18:20:20Z; kit sky130A, model files sha256 940ef38a9b88b660; ngspice-45.
+Run: commit a19b1c0238df, 2026-12-16T18:27:31Z; kit sky130A, model files sha256 940ef38a9b88b660; ngspice-45.
 
 | step | tool | bar | figure | verdict |
 |---|---|---|---|---|
@@ -12,8 +12,8 @@ Run: commit 66f74bcf54fb-dirty, 2026-12-16T18:20:20Z; kit sky130A, model files s
 | lvs | netgen | unique match, no property or pin errors | lvs: bw_inv_1: Circuits match uniquely. | pass |
 | characterize | ngspice | 12 transitions x 9 loads per edge, trip points from the kit header | characterize: bw_inv_1: 108 points/table, wrote runs/sky130A/tt_025C_1v80/bw_inv_1.json | pass |
 | liberty | benchwire | header matched to sky130_fd_sc_hd tt_025C_1v80 | liberty: wrote liberty/benchwire_sky130A_tt_025C_1v80.lib | pass |
-| sta | OpenSTA | reads Liberty, ring netlist, SDF with no Warning/Error | sta: liberty/benchwire_sky130A_tt_025C_1v80.lib read, no warnings<br>sta: bw_inv_1 x5: runs/sky130A/20261216T182020Z-11968-wzy86z8c/sta/bw_inv_1_x5/ring5_open.sdf written and read back, 13 arcs annotated, no warnings | pass |
-| synth | Yosys | maps a small design to the library | synth: inv_logic.v mapped to {'bw_inv_1': 3} and linked by OpenSTA with no warnings; wrote runs/sky130A/20261216T182020Z-11968-wzy86z8c/synth/inv_logic_mapped.v | pass |
+| sta | OpenSTA | reads Liberty, ring netlist, SDF with no Warning/Error | sta: liberty/benchwire_sky130A_tt_025C_1v80.lib read, no warnings<br>sta: bw_inv_1 x5: runs/sky130A/20261216T182731Z-18064-3f1errr6/sta/bw_inv_1_x5/ring5_open.sdf written and read back, 13 arcs annotated, no warnings | pass |
+| synth | Yosys | maps a small design to the library | synth: inv_logic.v mapped to {'bw_inv_1': 3} and linked by OpenSTA with no warnings; wrote runs/sky130A/20261216T182731Z-18064-3f1errr6/synth/inv_logic_mapped.v | pass |
 | verify | ngspice | held-out worst error <= 5 % or 2 ps; kit peer median <= 10 % extracted, 25 % plain | verify: bw_inv_1 A->Y:cell_fall: worst error -7.87 ps (0.62 of tolerance)<br>verify: bw_inv_1 A->Y:cell_rise: worst error -10.63 ps (0.34 of tolerance)<br>verify: bw_inv_1 A->Y:fall_transition: worst error -4.37 ps (0.30 of tolerance)<br>verify: bw_inv_1 A->Y:rise_transition: worst error -6.33 ps (0.32 of tolerance)<br>verify: bw_inv_1 held-out pass; peer medians extracted 10.5 %, plain 12.1 %, kit netlist 12.9 %<br>verify: wrote reports/verify_bw_inv_1.json, reports/peer_bw_inv_1.png | pass; pending peer-inv1-extracted |
 | ring | ngspice, OpenSTA | 5-stage ring frequency agreement <= 10 % | ring bw_inv_1 x5: ngspice 2.6511 GHz, OpenSTA 2.6715 GHz, error +0.77 % (ok, tolerance 10 %)<br>ring: wrote reports/ring.json | pass |
 
