@@ -1,4 +1,5 @@
-"""Shared fixtures: the checkout, the default kit."""
+"""Shared fixtures: the checkout, the default kit, runs and scratch checkouts."""
+import shutil
 from pathlib import Path
 
 import pytest
@@ -27,3 +28,19 @@ def make_run(kit):
         return new_run(kit, tuple(cells), root, jobs)
 
     return make
+
+
+def make_scratch(dest: Path, root: Path = ROOT) -> Path:
+    """A scratch checkout at ``dest``: cells/ and liberty/ copied, PENDING.md and a pyproject.toml."""
+    dest.mkdir(parents=True)
+    shutil.copytree(root / "cells", dest / "cells")
+    shutil.copytree(root / "liberty", dest / "liberty")
+    shutil.copyfile(root / "PENDING.md", dest / "PENDING.md")
+    (dest / "pyproject.toml").write_text("")
+    return dest
+
+
+@pytest.fixture
+def scratch(tmp_path) -> Path:
+    """A scratch checkout of this test's own, in which the command line may write."""
+    return make_scratch(tmp_path / "checkout")

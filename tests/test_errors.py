@@ -19,18 +19,6 @@ RC = "cells/sky130A/bw_inv_1/bw_inv_1.rc.spice"
 RESULT = "runs/sky130A/tt_025C_1v80/bw_inv_1.json"
 
 
-@pytest.fixture
-def scratch(tmp_path, root) -> Path:
-    """A scratch checkout: cells/ and liberty/ copied, PENDING.md and a pyproject.toml."""
-    dest = tmp_path / "checkout"
-    dest.mkdir()
-    shutil.copytree(root / "cells", dest / "cells")
-    shutil.copytree(root / "liberty", dest / "liberty")
-    shutil.copyfile(root / "PENDING.md", dest / "PENDING.md")
-    (dest / "pyproject.toml").write_text("")
-    return dest
-
-
 def benchwire(root: Path, *args: str, env: dict | None = None) -> tuple[int, list[str]]:
     """Run the command line; exit status and the stderr lines that are not progress lines."""
     proc = subprocess.run([sys.executable, "-m", "benchwire.cli", "--root", str(root), *args],

@@ -22,6 +22,7 @@ from benchwire.measure import Edge
 from benchwire.pool import Progress, default_workers, run_pool
 from benchwire.spice.runner import deck_inputs
 from benchwire.verify.faults import scale_length
+from conftest import make_scratch
 
 CASES = Path(__file__).parent / "cases"
 #: Bounded polls (count, not seconds) and the pause between two of them (s).
@@ -235,23 +236,6 @@ def cli(root: Path, *args: str) -> list[str]:
     return [sys.executable, "-m", "benchwire.cli", "--root", str(root), *args]
 
 
-def make_scratch(dest: Path, root: Path) -> Path:
-    """A scratch checkout: cells/ and liberty/ copied, PENDING.md and a pyproject.toml."""
-    import shutil
-
-    dest.mkdir(parents=True)
-    shutil.copytree(root / "cells", dest / "cells")
-    shutil.copytree(root / "liberty", dest / "liberty")
-    shutil.copyfile(root / "PENDING.md", dest / "PENDING.md")
-    (dest / "pyproject.toml").write_text("")
-    return dest
-
-
-@pytest.fixture
-def scratch(tmp_path, root) -> Path:
-    return make_scratch(tmp_path / "checkout", root)
-
-
 def alive(pid: int) -> bool:
     """True while ``pid`` exists and is not a zombie."""
     try:
@@ -325,7 +309,7 @@ def test_ctrl_c_stops_within_seconds_with_one_line_and_a_rerun_resumes(fresh_cac
     assert subprocess.run(cli(scratch, "liberty"), capture_output=True).returncode == 0
 
     # ... and writes byte for byte what an uninterrupted run on an empty cache writes.
-    other = make_scratch(tmp_path / "uninterrupted", root)
+    other = make_scratch(tmp_path / "uninterrupted")
     env = {**os.environ, "BENCHWIRE_CACHE": str(tmp_path / "cache2")}
     for stage in ("characterize", "liberty"):
         assert subprocess.run(cli(other, stage), env=env, capture_output=True).returncode == 0

@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases" / "spice"
 
 def test_unknown_kit_says_nokit():
     with pytest.raises(KitError, match="nokit"):
-        load_kit("gf180mcuD")
+        load_kit("nokit")
 
 
 def test_missing_kit_root_says_nokit(tmp_path):

@@ -1,7 +1,6 @@
 """Stage ``lvs``: netgen compares each cell's plain extracted netlist with its schematic."""
 from __future__ import annotations
 
-from pathlib import Path
 
 from ..cells import get_cell
 from ..run import Run

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 from importlib import resources
-from pathlib import Path
 
 from ..cells import get_cell
 from ..errors import BenchwireError
