@@ -1,7 +1,6 @@
 """Stage ``extract``: ``<cell>.spice`` (plain) and ``<cell>.rc.spice`` (C only) from each ``.mag``."""
 from __future__ import annotations
 
-
 from ..cells import get_cell
 from ..errors import ToolError
 from ..run import Run

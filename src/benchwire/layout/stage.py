@@ -1,7 +1,6 @@
 """Stage ``layout``: draw every cell in Magic from ``cells/<kit>/<cell>/<cell>.tcl``."""
 from __future__ import annotations
 
-
 from ..cells import get_cell
 from ..errors import ToolError
 from ..run import Run

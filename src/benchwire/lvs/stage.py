@@ -1,7 +1,6 @@
 """Stage ``lvs``: netgen compares each cell's plain extracted netlist with its schematic."""
 from __future__ import annotations
 
-
 from ..cells import get_cell
 from ..run import Run
 from .netgen import run_lvs
