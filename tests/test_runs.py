@@ -283,7 +283,7 @@ def wait_gone(pids, polls: int = 50) -> list[int]:
 
 
 def test_ctrl_c_stops_within_seconds_with_one_line_and_a_rerun_resumes(fresh_cache, scratch, tmp_path,
-                                                                       monkeypatch, root):
+                                                                       monkeypatch):
     monkeypatch.setenv("SOURCE_DATE_EPOCH", "1797206400")
     err = tmp_path / "stderr.txt"
     proc = start_characterize(scratch, fresh_cache, err)

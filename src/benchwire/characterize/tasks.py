@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import CheckError, SpiceError
-from ..pool import run_pool
 from ..measure import Edge, Thresholds, charge, crossing_time, delay, transition
+from ..pool import run_pool
 from ..spice.models import ModelSet
 from ..spice.netlist import subckt_ports
 from ..spice.runner import render, run_deck, template_text

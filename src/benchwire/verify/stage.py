@@ -9,9 +9,9 @@ from ..cells import Cell, get_cell
 from ..characterize.flow import DEFAULT_CORNER, conditions
 from ..fsutil import write_atomic
 from ..kit import Kit
-from ..run import Run
 from ..liberty.reader import read_arc_tables
 from ..liberty.stage import liberty_path
+from ..run import Run
 from .compare import compare_tables, direct_points, held_out_points, median_abs_rel, worst_by_table
 from .peer import PEER_BARS, kit_cell_netlist, median_abs, peer_errors, plot_histogram
 
