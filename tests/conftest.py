@@ -44,3 +44,33 @@ def make_scratch(dest: Path, root: Path = ROOT) -> Path:
 def scratch(tmp_path) -> Path:
     """A scratch checkout of this test's own, in which the command line may write."""
     return make_scratch(tmp_path / "checkout")
+
+
+@pytest.fixture(scope="session")
+def library(kit, tmp_path_factory):
+    """Every cell characterised afresh from its extracted netlist (one flat pool), and the Liberty
+    written from those results in a temp folder: (results by cell name, Liberty path)."""
+    from benchwire.cells import CELLS
+    from benchwire.characterize.flow import characterize_cells
+    from benchwire.liberty.stage import build_liberty
+
+    results = characterize_cells(kit, list(CELLS.values()), ROOT)
+    lib = build_liberty(kit, results, tmp_path_factory.mktemp("library") / "fresh.lib")
+    return {r.cell.name: r for r in results}, lib
+
+
+@pytest.fixture(scope="session")
+def verified(kit, library, tmp_path_factory):
+    """Verify results of the fresh library, computed once per cell on first use."""
+    from benchwire.cells import get_cell
+    from benchwire.verify.stage import verify_cell
+
+    done: dict = {}
+    plots = tmp_path_factory.mktemp("plots")
+
+    def get(name: str):
+        if name not in done:
+            done[name] = verify_cell(kit, get_cell(name), ROOT, library[1], plot=plots / f"peer_{name}.png")
+        return done[name]
+
+    return get

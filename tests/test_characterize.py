@@ -1,96 +1,222 @@
-"""Characterisation afresh with ngspice, Liberty against direct runs, peer, planted fault."""
+"""The library afresh: every cell characterised with ngspice, every Liberty entry against direct runs,
+peers, and planted faults caught by values."""
+import re
 
 import numpy as np
 import pytest
 
-from benchwire.cells import BW_INV_1
-from benchwire.characterize.flow import characterize_cell, conditions
-from benchwire.liberty.reader import read_arc_tables
-from benchwire.liberty.stage import build_liberty, liberty_path
-from benchwire.verify.compare import compare_tables, direct_points, held_out_points, worst_by_table
-from benchwire.verify.faults import scale_length
+from benchwire.cells import BW_INV_1, CELLS
+from benchwire.characterize.flow import conditions, mag_area
+from benchwire.characterize.tasks import ArcPoint, ArcTask
+from benchwire.liberty.reader import read_arc_tables, read_pin_attrs
+from benchwire.liberty.stage import liberty_path
+from benchwire.logic import unateness
+from benchwire.measure import Edge
+from benchwire.verify import faults
+from benchwire.verify.compare import ABS_TOL, REL_TOL, compare_tables, direct_points, held_out_points, worst_by_table
+from benchwire.verify.entries import compare_declared, table_checks
 from benchwire.verify.stage import N_HELD_OUT, verify_cell
 
-ARC = BW_INV_1.arcs[0]
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+NAMES = list(CELLS)
 
 
-@pytest.fixture(scope="module")
-def fresh(kit, root, tmp_path_factory):
-    """bw_inv_1 characterised afresh from its extracted netlist; Liberty in a temp folder."""
-    res = characterize_cell(kit, BW_INV_1, root)
-    lib = build_liberty(kit, [res], tmp_path_factory.mktemp("lib") / "fresh.lib")
-    return res, lib
-
-
-@pytest.fixture(scope="module")
-def verified(kit, root, fresh, tmp_path_factory):
-    return verify_cell(kit, BW_INV_1, root, fresh[1], plot=tmp_path_factory.mktemp("plot") / "peer.png")
-
-
-def test_grid_spans_ring_and_kit_range(fresh):
-    t = fresh[0].arcs[0].tables
+def test_grid_spans_ring_and_kit_range(library):
+    t = library[0]["bw_inv_1"].arcs[0].tables
     assert t["index_1"].size >= 5 and t["index_2"].size >= 5
     assert t["index_1"][0] <= 10e-12 and t["index_1"][-1] >= 1.5e-9
     assert t["index_2"][0] <= 1e-15 and t["index_2"][-1] >= 0.18e-12
 
 
-def test_fresh_liberty_reproduces_committed_sample(root, fresh):
-    committed = read_arc_tables(liberty_path(root, "sky130A"), "bw_inv_1", "A", "Y")
-    new = read_arc_tables(fresh[1], "bw_inv_1", "A", "Y")
-    for name in ("index_1", "index_2", "cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        np.testing.assert_allclose(new[name], committed[name], rtol=5e-3, atol=0.1e-12, err_msg=name)
+@pytest.mark.parametrize("name", NAMES)
+def test_fresh_liberty_reproduces_committed_sample(root, library, name):
+    """The committed Liberty holds exactly what a cache-less characterisation gives today."""
+    committed, fresh = liberty_path(root, "sky130A"), library[1]
+    for arc in CELLS[name].arcs:
+        old = read_arc_tables(committed, name, arc.related_pin, arc.pin)
+        new = read_arc_tables(fresh, name, arc.related_pin, arc.pin)
+        assert old["timing_sense"] == new["timing_sense"]
+        for key in ("index_1", "index_2", *TABLES):
+            np.testing.assert_allclose(new[key], old[key], rtol=1e-6, err_msg=f"{name} {arc} {key}")
+    assert _same_attrs(read_pin_attrs(committed, name), read_pin_attrs(fresh, name))
 
 
-def test_input_capacitance_is_physical(fresh):
-    caps = fresh[0].pin_caps["A"]
-    assert 1e-15 < caps["rise_capacitance"] < 5e-15
-    assert 1e-15 < caps["fall_capacitance"] < 5e-15
+def _same_attrs(a: dict, b: dict) -> bool:
+    assert a.keys() == b.keys()
+    for pin in a:
+        assert a[pin].keys() == b[pin].keys(), pin
+        for k, v in a[pin].items():
+            assert v == (pytest.approx(b[pin][k], rel=1e-6) if isinstance(v, float) else b[pin][k]), (pin, k)
+    return True
 
 
-def test_liberty_against_direct_ngspice_at_held_out_points(verified):
-    assert len(verified.worst) == 4
-    bad = {k: v for k, v in verified.worst.items() if v["ratio"] > 1.0}
-    assert not bad, f"outside 5 % / 2 ps: {bad}"
-    assert verified.held_out_pass
+@pytest.mark.parametrize("name", NAMES)
+def test_liberty_declarations_follow_the_cell(root, library, name):
+    """function strings, timing_sense derived from them, limits at the grid edges, area from the layout."""
+    cell, lib = CELLS[name], library[1]
+    attrs = read_pin_attrs(lib, name)
+    out = cell.outputs[0]
+    assert attrs[out.name]["function"] == out.function
+    inputs = tuple(p.name for p in cell.inputs)
+    for arc in cell.arcs:
+        t = read_arc_tables(lib, name, arc.related_pin, arc.pin)
+        assert t["timing_sense"] == unateness(out.function, arc.related_pin, inputs)
+        assert attrs[arc.related_pin]["max_transition"] == pytest.approx(t["index_1"][-1], rel=1e-6)
+        assert attrs[arc.pin]["max_transition"] == pytest.approx(t["index_1"][-1], rel=1e-6)
+        assert attrs[arc.pin]["max_capacitance"] == pytest.approx(t["index_2"][-1], rel=1e-6)
+    for pin in cell.inputs:
+        caps = attrs[pin.name]
+        assert 0.5e-15 < caps["fall_capacitance"] < caps["rise_capacitance"] < 20e-15
+        assert caps["capacitance"] == pytest.approx(0.5 * (caps["rise_capacitance"] + caps["fall_capacitance"]))
+    text = lib.read_text()
+    m = re.search(r"cell \(" + name + r"\) \{\s*area : ([0-9.]+);", text)
+    assert float(m.group(1)) == pytest.approx(mag_area(cell.folder(root) / f"{name}.mag"), rel=1e-6)
+
+
+def test_nand2_inputs_have_their_own_tables(library):
+    """NAND2 A and B each from their own runs: the stack position shows in the values."""
+    res = library[0]["bw_nand2_1"]
+    a, b = res.arc("A", "Y").tables, res.arc("B", "Y").tables
+    assert not np.allclose(a["cell_fall"], b["cell_fall"], rtol=1e-3, atol=0)
+    assert res.pin_caps["A"] != res.pin_caps["B"]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_entry_against_direct_ngspice(verified, name):
+    """Tables at held-out points (5 % or 2 ps), timing_sense from the simulated output, limits,
+    and input capacitances by a second method (5 %)."""
+    res = verified(name)
+    entries = {c.entry for c in res.checks}
+    assert entries == {"timing_sense", *TABLES, "max_transition", "max_capacitance", "rise_capacitance",
+                       "fall_capacitance", "capacitance"}
+    bad = [c for c in res.checks if not c.passed]
+    assert not bad, bad
     assert N_HELD_OUT >= 6
 
 
-def test_held_out_check_catches_a_table_off_by_ten_percent(kit, root, fresh):
-    _, cond = conditions(kit)
-    tables = dict(fresh[0].arcs[0].tables)
-    tables["cell_rise"] = tables["cell_rise"] * 1.10
-    pts = held_out_points(tables["index_1"], tables["index_2"], N_HELD_OUT)
-    measured = direct_points(BW_INV_1, ARC, BW_INV_1.netlist(root, "rc"), cond, pts)
-    worst = worst_by_table(compare_tables(tables, measured))
-    assert worst["cell_rise"].ratio > 1.0
-    assert worst["cell_fall"].ratio <= 1.0
-
-
 def test_peer_median_plain_netlist(verified):
-    """Plain netlist against the kit's inv_1 tables: median |error| <= 25 %."""
-    assert verified.peer_pass["plain"], f"plain median {verified.peer['plain']:.3f}"
+    """Plain netlists against the kit's inv_1 and nand2_1 tables: median |error| <= 25 %."""
+    for name in ("bw_inv_1", "bw_nand2_1"):
+        res = verified(name)
+        assert res.peer_pass["plain"], f"{name} plain median {res.peer['plain']:.3f}"
 
 
 @pytest.mark.xfail(strict=True, reason="PENDING.md row peer-inv1-extracted")
-def test_peer_median_extracted_netlist(verified):
+def test_peer_median_extracted_inv1(verified):
     """Extracted netlist against the kit's inv_1 tables: median |error| <= 10 %."""
-    assert verified.peer_pass["extracted"], f"extracted median {verified.peer['extracted']:.3f}"
+    res = verified("bw_inv_1")
+    assert res.peer_pass["extracted"], f"extracted median {res.peer['extracted']:.3f}"
+
+
+@pytest.mark.xfail(strict=True, reason="PENDING.md row peer-nand2-extracted")
+def test_peer_median_extracted_nand2(verified):
+    """Extracted netlist against the kit's nand2_1 tables: median |error| <= 10 %."""
+    res = verified("bw_nand2_1")
+    assert res.peer_pass["extracted"], f"extracted median {res.peer['extracted']:.3f}"
 
 
 def test_peer_reason_kit_tables_disagree_with_kit_netlist(verified):
     """The measured reason behind the pending row: the kit's own netlist misses its tables too."""
-    assert verified.peer["kit netlist"] > 0.10
+    assert verified("bw_inv_1").peer["kit netlist"] > 0.10
 
 
-def test_planted_fault_long_pulldown_caught_on_fall_arc(kit, root, fresh, tmp_path):
-    """INV_1 pull-down length doubled: cell_fall and fall_transition leave tolerance."""
-    good = read_arc_tables(fresh[1], "bw_inv_1", "A", "Y")
+def _grid_points(tables: dict, arc) -> list[ArcPoint]:
+    """The characterisation's own ngspice values at the grid points, as measured points."""
+    cond_task = dict(cell="x", netlist="x", related_pin=arc.related_pin, pin=arc.pin, supply=None,
+                     thresholds=None, models=None)
+    pts = []
+    for in_edge in (Edge.RISE, Edge.FALL):
+        out = in_edge.opposite if arc.timing_sense.value == "negative_unate" else in_edge
+        for i, tr in enumerate(tables["index_1"]):
+            for j, ld in enumerate(tables["index_2"]):
+                task = ArcTask(in_edge=in_edge, out_edge=out, transition=float(tr), load=float(ld), **cond_task)
+                pts.append(ArcPoint(task, tables[f"cell_{out.value}"][i, j], tables[f"{out.value}_transition"][i, j],
+                                    0.0))
+    return pts
+
+
+@pytest.mark.parametrize("table", TABLES)
+@pytest.mark.parametrize("scale, passes", [(1.06, False), (0.94, False), (1.04, True), (0.96, True)])
+def test_scaled_table_of_one_arc_against_its_ngspice_values(library, table, scale, passes):
+    """A bw_nand2_1 A->Y table scaled by 1.06 or 0.94 fails the 5 % / 2 ps gate against ngspice at the
+    grid points; 1.04 and 0.96 pass (delay and transition, rise and fall)."""
+    arc = library[0]["bw_nand2_1"].arc("A", "Y")
+    tables = dict(arc.tables)
+    tables[table] = tables[table] * scale
+    checks = {c.entry: c for c in table_checks(
+        compare_declared(tables, "negative_unate", _grid_points(arc.tables, arc.arc), REL_TOL, ABS_TOL), "A->Y", "")}
+    assert checks[table].passed is passes
+    assert all(c.passed for n, c in checks.items() if n != table)
+
+
+@pytest.fixture(scope="module")
+def planted(kit, root, library, tmp_path_factory):
+    """verify_cell on a copy of the fresh Liberty with one planted fault."""
+    folder = tmp_path_factory.mktemp("planted")
+    text = library[1].read_text()
+
+    def run(cell: str, fault: str, mutate):
+        path = folder / f"{fault}.lib"
+        path.write_text(mutate(text))
+        return verify_cell(kit, CELLS[cell], root, path)
+
+    return run
+
+
+def _failed(res, where=None) -> set[str]:
+    return {c.entry for c in res.checks if not c.passed and (where is None or c.where == where)}
+
+
+def test_planted_nand2_positive_unate_caught_by_value(planted):
+    """Mission fault: NAND2 timing_sense set to positive_unate. The simulated output falls for a rising
+    input, and the rise tables the declaration implies are out of tolerance."""
+    res = planted("bw_nand2_1", "nand2_positive", lambda t: faults.set_timing_sense(
+        t, "bw_nand2_1", "A", "Y", "positive_unate"))
+    sense = next(c for c in res.checks if c.entry == "timing_sense" and c.where == "A->Y")
+    assert (sense.liberty, sense.measured, sense.passed) == ("positive_unate", "negative_unate", False)
+    assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition"} <= _failed(res, "A->Y")
+    assert _failed(res, "B->Y") == set()
+
+
+LIMITS = {"max_transition", "max_capacitance"}
+
+
+@pytest.mark.parametrize("cell, fault, mutate, arc, where, caught", [
+    ("bw_nor2_1", "table_x2", lambda t: faults.scale_table(t, "bw_nor2_1", "B", "Y", "cell_fall", 2.0),
+     ("B", "Y"), "B->Y", {"cell_fall"}),
+    ("bw_inv_1", "swap_rise_fall", lambda t: faults.swap_tables(t, "bw_inv_1", "A", "Y", "cell_rise", "cell_fall"),
+     ("A", "Y"), "A->Y", {"cell_rise", "cell_fall"}),
+    ("bw_buf_1", "max_cap_min", lambda t: faults.set_pin_attr(t, "bw_buf_1", "X", "max_capacitance", 0.0005),
+     ("A", "X"), "X", {"max_capacitance"}),
+    ("bw_inv_4", "max_tran_x2", lambda t: faults.set_pin_attr(t, "bw_inv_4", "A", "max_transition", 3.0),
+     ("A", "Y"), "A", {"max_transition"}),
+    ("bw_inv_1", "pin_caps_swapped", lambda t: faults.set_pin_attr(faults.set_pin_attr(
+        t, "bw_inv_1", "A", "rise_capacitance", faults.pin_attr(t, "bw_inv_1", "A", "fall_capacitance")),
+        "bw_inv_1", "A", "fall_capacitance", faults.pin_attr(t, "bw_inv_1", "A", "rise_capacitance")),
+     ("A", "Y"), "A", {"rise_capacitance", "fall_capacitance"}),
+    ("bw_inv_2", "capacitance_x2", lambda t: faults.set_pin_attr(
+        t, "bw_inv_2", "A", "capacitance", 2 * faults.pin_attr(t, "bw_inv_2", "A", "capacitance")),
+     ("A", "Y"), "A", {"capacitance"}),
+])
+def test_planted_liberty_faults_caught_on_their_entry(planted, cell, fault, mutate, arc, where, caught):
+    """Each fault fails its own entry; anything else that fails is on the same arc or its pins, and is a
+    limit (the limits are checked by ngspice along them, against the arc's tables)."""
+    res = planted(cell, fault, mutate)
+    bad = {(c.where, c.entry) for c in res.checks if not c.passed}
+    assert {(where, e) for e in caught} <= bad
+    on_arc = {f"{arc[0]}->{arc[1]}", *arc}
+    assert all(w in on_arc and (e in caught or e in LIMITS) for w, e in bad), bad
+
+
+def test_planted_fault_long_pulldown_caught_on_fall_arc(kit, root, library, tmp_path):
+    """Mission fault: INV_1 pull-down length doubled: cell_fall and fall_transition leave tolerance."""
+    good = read_arc_tables(library[1], "bw_inv_1", "A", "Y")
     rc = BW_INV_1.netlist(root, "rc")
     faulty = tmp_path / "bw_inv_1.longn.spice"
-    faulty.write_text(scale_length(rc.read_text(), "sky130_fd_pr__nfet_01v8", 2.0))
+    faulty.write_text(faults.scale_length(rc.read_text(), "sky130_fd_pr__nfet_01v8", 2.0))
     _, cond = conditions(kit)
     pts = held_out_points(good["index_1"], good["index_2"], N_HELD_OUT)
-    measured = direct_points(BW_INV_1, ARC, faulty, cond, pts)
+    measured = direct_points(BW_INV_1, BW_INV_1.arcs[0], faulty, cond, pts)
     worst = worst_by_table(compare_tables(good, measured))
     assert worst["cell_fall"].ratio > 1.0
     assert worst["fall_transition"].ratio > 1.0

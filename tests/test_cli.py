@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from benchwire.cells import CELLS
 from benchwire.cli import STAGES, build_parser, main
 from benchwire.errors import BenchwireError
 from benchwire.fsutil import read_text, write_atomic
@@ -77,15 +78,18 @@ def test_git_commit_outside_a_checkout(tmp_path, root):
 
 
 def test_committed_reports_come_from_one_run(root):
-    """Liberty header, verify and ring reports and the spine carry the stamp of one `benchwire all` run."""
+    """Liberty header, verify, ring, cells and spine reports carry the stamp of one `benchwire all` run."""
     ring = json.loads((root / "reports" / "ring.json").read_text())["provenance"]
-    verify = json.loads((root / "reports" / "verify_bw_inv_1.json").read_text())["provenance"]
-    assert ring == verify
+    for cell in CELLS:
+        verify = json.loads((root / "reports" / f"verify_{cell}.json").read_text())["provenance"]
+        assert ring == verify, cell
+    assert json.loads((root / "reports" / "path.json").read_text())["provenance"] == ring
     assert set(ring) == {"date", "commit", "kit", "models", "model_digest", "ngspice"}
     assert ring["kit"] == "sky130A" and ring["ngspice"].startswith("ngspice-") and len(ring["model_digest"]) == 64
     stamp = (f"commit {ring['commit']}, {ring['date']}; kit {ring['kit']}, model files sha256 "
              f"{ring['model_digest'][:16]}; {ring['ngspice']}")
     assert f"Run: {stamp}." in (root / "reports" / "spine.md").read_text()
+    assert f"Run: {stamp}." in (root / "reports" / "cells.md").read_text()
     lib = (root / "liberty" / "benchwire_sky130A_tt_025C_1v80.lib").read_text()
     assert f"Written by the run at {stamp}." in lib
 

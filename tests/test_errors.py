@@ -10,8 +10,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
 CASES = Path(__file__).parent / "cases"
 ERRORS = CASES / "errors"
 LIB = "liberty/benchwire_sky130A_tt_025C_1v80.lib"

@@ -1,127 +1,264 @@
-"""Extraction of bw_inv_1: plain and C-only netlists, regenerated identically, loadable by ngspice."""
+"""Extraction of every cell: plain and C-only netlists, regenerated identically, loadable by ngspice."""
 from __future__ import annotations
 
 import re
 import shutil
 import subprocess
+from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
+from benchwire.cells import CELLS, Cell, TimingSense
 from benchwire.errors import ToolError
 from benchwire.extract import stage
-from benchwire.extract.magic_extract import RC_HEADER, extract, read_netlist, spice_value
+from benchwire.extract.magic_extract import RC_HEADER, Netlist, extract, read_netlist, spice_value
+from benchwire.logic import parse_function
 
 CELL = "bw_inv_1"
 PORTS = {"A", "Y", "VGND", "VNB", "VPB", "VPWR"}
 SUPPLY = 1.8
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+
+#: Drawn finger widths (um) per device type and gate net, from the cells' briefs;
+#: "internal" stands for a gate driven inside the cell. bw_nand2_1 and bw_nor2_1
+#: are checked against their schematics (test_device_widths_match_schematic).
+FINGERS = {
+    "bw_inv_1": {(NFET, "A"): [0.65], (PFET, "A"): [1.0]},
+    "bw_inv_2": {(NFET, "A"): [0.65] * 2, (PFET, "A"): [1.0] * 2},
+    "bw_inv_4": {(NFET, "A"): [0.65] * 4, (PFET, "A"): [1.0] * 4},
+    "bw_buf_1": {(NFET, "A"): [0.42], (PFET, "A"): [0.65],
+                 (NFET, "internal"): [0.65], (PFET, "internal"): [1.0]},
+}
 
 
-def cell_folder(root: Path) -> Path:
-    return root / "cells" / "sky130A" / CELL
+def cell_folder(root: Path, name: str = CELL) -> Path:
+    return root / "cells" / "sky130A" / name
+
+
+def port_order(cell: Cell) -> list[str]:
+    """sky130_fd_sc_hd order: inputs alphabetically, the power pins, then the outputs."""
+    return (sorted(p.name for p in cell.inputs) + [p.name for p in cell.pg_pins]
+            + [p.name for p in cell.outputs])
+
+
+def _gate_kind(net: str, cell: Cell) -> str:
+    return net if net in {p.name for p in cell.pins} else "internal"
+
+
+def _widths(net: Netlist, cell: Cell) -> dict[tuple[str, str], list[float]]:
+    out: dict[tuple[str, str], list[float]] = defaultdict(list)
+    for d in net.devices:
+        out[(d.model, _gate_kind(d.gate, cell))].append(d.w_um)
+    return {k: sorted(v) for k, v in out.items()}
+
+
+@pytest.fixture(scope="module", params=list(CELLS))
+def cell(request) -> Cell:
+    return CELLS[request.param]
 
 
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory, kit, root, make_run) -> Path:
+def regenerated(tmp_path_factory, kit, root, make_run, cell) -> Path:
     """A scratch checkout holding only the committed .mag, extracted by the stage."""
-    tmp = tmp_path_factory.mktemp("extract_root")
-    dst = cell_folder(tmp)
+    tmp = tmp_path_factory.mktemp(f"extract_root_{cell.name}")
+    dst = cell_folder(tmp, cell.name)
     dst.mkdir(parents=True)
-    shutil.copyfile(cell_folder(root) / f"{CELL}.mag", dst / f"{CELL}.mag")
-    assert stage.main(make_run(tmp, (CELL,))) == 0
+    shutil.copyfile(cell_folder(root, cell.name) / f"{cell.name}.mag", dst / f"{cell.name}.mag")
+    assert stage.main(make_run(tmp, (cell.name,))) == 0
     return tmp
 
 
 @pytest.mark.parametrize("suffix", [".spice", ".rc.spice"])
-def test_stage_regenerates_identical_netlists(regenerated, root, suffix):
-    new = cell_folder(regenerated) / f"{CELL}{suffix}"
-    assert new.read_bytes() == (cell_folder(root) / f"{CELL}{suffix}").read_bytes()
+def test_stage_regenerates_identical_netlists(regenerated, root, cell, suffix):
+    new = cell_folder(regenerated, cell.name) / f"{cell.name}{suffix}"
+    assert new.read_bytes() == (cell_folder(root, cell.name) / f"{cell.name}{suffix}").read_bytes()
 
 
-def test_extract_api_writes_both(kit, root, tmp_path):
-    ex = extract(kit, cell_folder(root) / f"{CELL}.mag", tmp_path / "p.spice", tmp_path / "r.spice")
-    assert ex.plain.read_text() == (cell_folder(root) / f"{CELL}.spice").read_text()
-    assert ex.rc.read_text() == (cell_folder(root) / f"{CELL}.rc.spice").read_text()
+def test_extract_api_writes_both(kit, root, tmp_path, cell):
+    folder = cell_folder(root, cell.name)
+    ex = extract(kit, folder / f"{cell.name}.mag", tmp_path / "p.spice", tmp_path / "r.spice")
+    assert ex.plain.read_text() == (folder / f"{cell.name}.spice").read_text()
+    assert ex.rc.read_text() == (folder / f"{cell.name}.rc.spice").read_text()
 
 
 @pytest.mark.parametrize("suffix", [".spice", ".rc.spice"])
-def test_devices_and_ports(root, suffix):
-    net = read_netlist(cell_folder(root) / f"{CELL}{suffix}", CELL)
-    assert set(net.ports) == PORTS and len(net.ports) == 6
-    by_model = {d.model: d for d in net.devices}
-    assert len(net.devices) == 2
-    n = by_model["sky130_fd_pr__nfet_01v8"]
-    p = by_model["sky130_fd_pr__pfet_01v8_hvt"]
-    assert (n.w_um, n.l_um) == (0.65, 0.15)
-    assert (p.w_um, p.l_um) == (1.0, 0.15)
-    assert n.gate == p.gate == "A"
-    assert n.drain == p.drain == "Y"
-    assert (n.source, n.bulk) == ("VGND", "VNB")
-    assert (p.source, p.bulk) == ("VPWR", "VPB")
+def test_devices_and_ports(root, cell, suffix):
+    net = read_netlist(cell_folder(root, cell.name) / f"{cell.name}{suffix}", cell.name)
+    assert list(net.ports) == port_order(cell)
+    assert net.devices
+    for d in net.devices:
+        assert d.l_um == 0.15, d
+        assert (d.model, d.bulk) in {(NFET, "VNB"), (PFET, "VPB")}, d
+    # every input gates both types, every output is a drain of both
+    for pin in cell.inputs:
+        assert {d.model for d in net.devices if d.gate == pin.name} == {NFET, PFET}
+    for pin in cell.outputs:
+        assert {d.model for d in net.devices if pin.name in (d.drain, d.source)} == {NFET, PFET}
+    if cell.name in FINGERS:
+        assert _widths(net, cell) == FINGERS[cell.name]
+    if cell.name == CELL:
+        assert set(net.ports) == PORTS and len(net.ports) == 6
+        by_model = {d.model: d for d in net.devices}
+        assert len(net.devices) == 2
+        n, p = by_model[NFET], by_model[PFET]
+        assert (n.w_um, n.l_um) == (0.65, 0.15)
+        assert (p.w_um, p.l_um) == (1.0, 0.15)
+        assert n.gate == p.gate == "A"
+        assert n.drain == p.drain == "Y"
+        assert (n.source, n.bulk) == ("VGND", "VNB")
+        assert (p.source, p.bulk) == ("VPWR", "VPB")
 
 
-def test_plain_has_no_parasitics(root):
-    net = read_netlist(cell_folder(root) / f"{CELL}.spice", CELL)
+def test_device_widths_match_schematic(root, cell):
+    """Total drawn W per device type and gate net equals the hand-written schematic's."""
+    folder = cell_folder(root, cell.name)
+    plain = read_netlist(folder / f"{cell.name}.spice", cell.name)
+    sch = read_netlist(folder / f"{cell.name}.sch.spice", cell.name)
+
+    def totals(net: Netlist) -> dict[tuple[str, str], float]:
+        return {k: round(sum(v), 6) for k, v in _widths(net, cell).items()}
+
+    assert totals(plain) == totals(sch)
+    assert list(sch.ports) == list(plain.ports)
+
+
+def test_bw_buf_1_stages(root):
+    """The buffer's input stage drives the output stage's gates through one internal node."""
+    net = read_netlist(cell_folder(root, "bw_buf_1") / "bw_buf_1.spice", "bw_buf_1")
+    first = [d for d in net.devices if d.gate == "A"]
+    second = [d for d in net.devices if d.gate != "A"]
+    (mid,) = {d.gate for d in second}
+    assert mid not in net.ports
+    assert all(mid in (d.drain, d.source) for d in first)
+    assert all("X" in (d.drain, d.source) for d in second)
+
+
+def test_plain_has_no_parasitics(root, cell):
+    net = read_netlist(cell_folder(root, cell.name) / f"{cell.name}.spice", cell.name)
     assert net.caps == {}
 
 
-def test_rc_has_capacitance_only(root):
-    path = cell_folder(root) / f"{CELL}.rc.spice"
+def test_rc_has_capacitance_only(root, cell):
+    path = cell_folder(root, cell.name) / f"{cell.name}.rc.spice"
     text = path.read_text()
     assert text.startswith(RC_HEADER)
     assert not re.search(r"^R", text, re.M)
-    net = read_netlist(path, CELL)
+    net = read_netlist(path, cell.name)
+    device_nets = {n for d in net.devices for n in (d.drain, d.gate, d.source, d.bulk)}
     nets = {n for pair in net.caps for n in pair}
-    assert nets <= PORTS
+    assert nets <= set(net.ports) | device_nets
     assert all(c > 0 for c in net.caps.values())
-    # the output and the input each see parasitic capacitance
-    assert sum(c for pair, c in net.caps.items() if "Y" in pair) > 0
-    assert sum(c for pair, c in net.caps.items() if "A" in pair) > 0
+    # every signal pin sees parasitic capacitance
+    for pin in cell.pins:
+        assert sum(c for pair, c in net.caps.items() if pin.name in pair) > 0, pin.name
+    if cell.name == CELL:
+        assert nets <= PORTS
 
 
-_OP_DECK = """* bw_inv_1 operating points ({netlist})
+_OP_DECK = """* operating points of every cell netlist, one arc after another
 .lib {lib} tt
-.include {netlist}
-Vdd vpwr 0 {vdd}
-Va a 0 0
-X1 a 0 0 vpwr vpwr y bw_inv_1
+{includes}
+{instances}
 .control
-op
-print v(y) i(vdd)
-alter va {mid}
-op
-print v(y) i(vdd)
-alter va {vdd}
-op
-print v(y) i(vdd)
+{sweeps}
 quit
 .endc
 .end
 """
 
+SUFFIXES = {".spice": "plain", ".rc.spice": "rc"}
+
+
+@pytest.fixture(scope="module")
+def op_points(kit, root, tmp_path_factory) -> dict[tuple[str, str], dict[str, list[float]]]:
+    """One ngspice run holding every cell netlist (plain and RC), each on its own supply.
+
+    Each netlist's subcircuit is renamed ``<cell>_<plain|rc>`` in a copy. Step k
+    sweeps the related pin of every cell's k-th arc through 0, VDD/2 and VDD
+    (side inputs at their sensitising levels) and prints each output and supply current.
+
+    Returns
+    -------
+    dict
+        (cell, suffix) -> {"v": output volts, "i": supply amps}, three points per arc;
+        also ("", "log") -> {"text": [ngspice output]}.
+    """
+    tmp = tmp_path_factory.mktemp("op")
+    lib = kit.root / "libs.tech" / "combined" / "sky130.lib.spice"
+    includes, instances, names = [], [], {}
+    for cell in CELLS.values():
+        for suffix, kind in SUFFIXES.items():
+            tag = f"{cell.name}_{kind}"
+            text = (cell_folder(root, cell.name) / f"{cell.name}{suffix}").read_text()
+            renamed = re.sub(rf"^\.subckt {cell.name} ", f".subckt {tag} ", text, flags=re.M)
+            assert renamed != text
+            (tmp / f"{tag}.spice").write_text(renamed)
+            includes.append(f".include {tmp / f'{tag}.spice'}")
+            node = {"VGND": "0", "VNB": "0", "VPB": f"vpwr_{tag}", "VPWR": f"vpwr_{tag}"}
+            instances.append(f"Vdd_{tag} vpwr_{tag} 0 {SUPPLY}")
+            instances += [f"V{p.name.lower()}_{tag} {p.name.lower()}_{tag} 0 0" for p in cell.inputs]
+            nodes = " ".join(node.get(n, f"{n.lower()}_{tag}") for n in port_order(cell))
+            instances.append(f"X{tag} {nodes} {tag}")
+            names[(cell.name, suffix)] = tag
+    sweeps = []
+    for k in range(max(len(c.arcs) for c in CELLS.values())):
+        probes = []
+        for cell in CELLS.values():
+            if k >= len(cell.arcs):
+                continue
+            arc = cell.arcs[k]
+            for suffix in SUFFIXES:
+                tag = names[(cell.name, suffix)]
+                sweeps += [f"alter v{side.lower()}_{tag} {level * SUPPLY}" for side, level in arc.side_inputs]
+                probes.append((tag, arc.related_pin.lower(), cell.outputs[0].name.lower()))
+        for v in (0.0, SUPPLY / 2, SUPPLY):
+            sweeps += [f"alter v{pin}_{tag} {v}" for tag, pin, _ in probes]
+            sweeps.append("op")
+            sweeps += [f"print v({out}_{tag}) i(vdd_{tag})" for tag, _, out in probes]
+        sweeps += [f"alter v{p.name.lower()}_{names[(c.name, s)]} 0"
+                   for c in CELLS.values() for p in c.inputs for s in SUFFIXES]
+    deck = tmp / "op.cir"
+    deck.write_text(_OP_DECK.format(lib=lib, includes="\n".join(includes), instances="\n".join(instances),
+                                    sweeps="\n".join(sweeps)))
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp, capture_output=True, text=True,
+                          timeout=600, check=False)
+    out = proc.stdout + proc.stderr
+    result: dict = {("", "log"): {"text": [out], "rc": [proc.returncode]}}
+    for (name, suffix), tag in names.items():
+        out_pin = CELLS[name].outputs[0].name.lower()
+        result[(name, suffix)] = {
+            "v": [float(v) for v in re.findall(rf"^v\({out_pin}_{tag}\)\s*=\s*(\S+)", out, re.M)],
+            "i": [float(v) for v in re.findall(rf"^i\(vdd_{tag}\)\s*=\s*(\S+)", out, re.M)],
+        }
+    return result
+
 
 @pytest.mark.parametrize("suffix", [".spice", ".rc.spice"])
-def test_ngspice_loads_netlist_and_op_works(kit, root, tmp_path, suffix):
-    netlist = cell_folder(root) / f"{CELL}{suffix}"
-    lib = kit.root / "libs.tech" / "combined" / "sky130.lib.spice"
-    deck = tmp_path / "op.cir"
-    deck.write_text(_OP_DECK.format(lib=lib, netlist=netlist, vdd=SUPPLY, mid=SUPPLY / 2))
-    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=300, check=False)
-    out = proc.stdout + proc.stderr
-    assert proc.returncode == 0, out[-2000:]
+def test_ngspice_loads_netlist_and_op_works(op_points, cell, suffix):
+    out = op_points[("", "log")]["text"][0]
+    assert op_points[("", "log")]["rc"] == [0], out[-2000:]
     for bad in ("error", "unknown subckt", "could not find"):
         assert bad not in out.lower(), out[-2000:]
-    vy = [float(v) for v in re.findall(r"^v\(y\)\s*=\s*(\S+)", out, re.M)]
-    idd = [float(v) for v in re.findall(r"^i\(vdd\)\s*=\s*(\S+)", out, re.M)]
-    assert len(vy) == 3 and len(idd) == 3, out[-2000:]
-    assert vy[0] > SUPPLY - 0.01
-    assert vy[2] < vy[1] < vy[0]
-    assert vy[2] < 0.01
-    # at the switching point both devices conduct: a crowbar current of
-    # tens of microamps; it would be off by decades were w/l read in the wrong unit
-    assert 1e-6 < -idd[1] < 1e-3
-    assert abs(idd[0]) < 1e-8 and abs(idd[2]) < 1e-8
+    vout, idd = op_points[(cell.name, suffix)]["v"], op_points[(cell.name, suffix)]["i"]
+    assert len(vout) == len(idd) == 3 * len(cell.arcs), out[-2000:]
+    function = parse_function(cell.outputs[0].function)
+    for k, arc in enumerate(cell.arcs):
+        v, i = vout[3 * k:3 * k + 3], idd[3 * k:3 * k + 3]
+        env = dict(arc.side_inputs)
+        lo, hi = (function.eval({**env, arc.related_pin: level}) for level in (0, 1))
+        assert (lo, hi) == ((1, 0) if arc.timing_sense is TimingSense.NEGATIVE_UNATE else (0, 1))
+        for level, volts in ((lo, v[0]), (hi, v[2])):
+            assert (volts > SUPPLY - 0.01) if level else (volts < 0.01), (arc, v)
+        assert min(v[0], v[2]) <= v[1] <= max(v[0], v[2]), (arc, v)
+        if arc.timing_sense is TimingSense.NEGATIVE_UNATE:
+            # one stage: at mid-supply input the output is off both rails
+            assert min(v[0], v[2]) < v[1] < max(v[0], v[2]), (arc, v)
+        # at the switching point both networks conduct: a crowbar current of
+        # tens of microamps; it would be off by decades were w/l read in the wrong unit
+        assert 1e-6 < -i[1] < 1e-3, (arc, i)
+        assert abs(i[0]) < 1e-8 and abs(i[2]) < 1e-8, (arc, i)
 
 
 def test_spice_value():

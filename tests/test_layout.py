@@ -1,4 +1,5 @@
-"""Layout of bw_inv_1: drawing from Tcl, conventions, Magic and KLayout DRC, planted faults."""
+"""Layout of every cell: drawing from Tcl, conventions, routing grid, Magic and KLayout DRC,
+abutment, planted faults."""
 from __future__ import annotations
 
 import re
@@ -7,11 +8,15 @@ from pathlib import Path
 
 import pytest
 
+from benchwire.cells import CELLS, Cell
 from benchwire.errors import ToolError
 from benchwire.layout import drc_stage, stage
+from benchwire.layout.abut import PATTERN, ROWS, abutment_drc, parse_placements, row_order
 from benchwire.layout.drc import (UNTAPPED_CELL_RULES, klayout_drc, magic_drc, parse_lyrdb,
                                   parse_magic_drc, rule_name)
 from benchwire.layout.magic import draw_cell, normalise_mag
+from benchwire.layout.tracks import read_tracks, track_points, tracks_file
+from benchwire.pool import run_pool
 
 CELL = "bw_inv_1"
 CASES = Path(__file__).parent / "cases" / "layout"
@@ -24,33 +29,91 @@ ALLOWED_FULL = {"nwell.4", "LU.2", "LU.3"}
 #: Internal units per micron of a "magscale 1 2" sky130A .mag.
 UNITS_PER_UM = 200
 
+#: Power pins in sky130_fd_sc_hd port order: layer, use, class.
+PG_PORTS = {
+    "VGND": ("metal1", "ground", "bidirectional"),
+    "VNB": ("pwell", "ground", "bidirectional"),
+    "VPB": ("nwell", "power", "bidirectional"),
+    "VPWR": ("metal1", "power", "bidirectional"),
+}
 
-def cell_folder(root: Path) -> Path:
-    return root / "cells" / "sky130A" / CELL
+#: Magic types that carry li1 (locali and the contacts drawn with it).
+LI_TYPES = ("locali", "polycont", "ndiffc", "pdiffc", "viali")
+
+
+def cell_folder(root: Path, name: str = CELL) -> Path:
+    return root / "cells" / "sky130A" / name
+
+
+def expected_ports(cell: Cell) -> dict[str, tuple[str, int, str, str]]:
+    """sky130_fd_sc_hd order: inputs alphabetically, VGND, VNB, VPB, VPWR, then the outputs."""
+    assert [p.name for p in cell.pg_pins] == list(PG_PORTS)
+    order = sorted(p.name for p in cell.inputs) + list(PG_PORTS) + [p.name for p in cell.outputs]
+    out = {}
+    for index, name in enumerate(order, 1):
+        if name in PG_PORTS:
+            layer, use, cls = PG_PORTS[name]
+        else:
+            layer, use, cls = "locali", "signal", cell.pin(name).direction.value
+        out[name] = (layer, index, use, cls)
+    return out
+
+
+@pytest.fixture(scope="module", params=list(CELLS))
+def cell(request) -> Cell:
+    return CELLS[request.param]
 
 
 @pytest.fixture(scope="module")
-def mag(root) -> Path:
-    return cell_folder(root) / f"{CELL}.mag"
+def mag(root, cell) -> Path:
+    return cell_folder(root, cell.name) / f"{cell.name}.mag"
 
 
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory, kit, root, make_run) -> Path:
+def regenerated(tmp_path_factory, kit, root, make_run, cell) -> Path:
     """A scratch checkout holding only the cell's Tcl, laid out by the layout stage."""
-    tmp = tmp_path_factory.mktemp("layout_root")
-    dst = cell_folder(tmp)
+    tmp = tmp_path_factory.mktemp(f"layout_root_{cell.name}")
+    dst = cell_folder(tmp, cell.name)
     dst.mkdir(parents=True)
-    shutil.copyfile(cell_folder(root) / f"{CELL}.tcl", dst / f"{CELL}.tcl")
-    assert stage.main(make_run(tmp, (CELL,))) == 0
+    shutil.copyfile(cell_folder(root, cell.name) / f"{cell.name}.tcl", dst / f"{cell.name}.tcl")
+    assert stage.main(make_run(tmp, (cell.name,))) == 0
     return tmp
 
 
-def test_stage_regenerates_identical_mag(regenerated, mag):
-    assert (cell_folder(regenerated) / f"{CELL}.mag").read_bytes() == mag.read_bytes()
+#: Pool workers for the per-cell DRC runs (the machine is shared).
+DRC_WORKERS = 3
 
 
-def test_second_draw_is_identical(kit, root, tmp_path, mag):
-    out = draw_cell(kit, cell_folder(root) / f"{CELL}.tcl", tmp_path / f"{CELL}.mag")
+def _drc_task(task):
+    """The drc stage's three checks on one layout (a pool task): report and disallowed errors each."""
+    kit, mag = task
+    fast, full, kl = drc_stage.check_cell(kit, mag)
+    return {"fast": fast, "full": full, "klayout": kl}
+
+
+@pytest.fixture(scope="module")
+def all_drc(kit, root) -> dict[str, dict]:
+    """:func:`_drc_task` on every committed cell, run side by side."""
+    tasks = [(kit, cell_folder(root, name) / f"{name}.mag") for name in CELLS]
+    return dict(zip(CELLS, run_pool(_drc_task, tasks, workers=DRC_WORKERS)))
+
+
+@pytest.fixture(scope="module")
+def drc_reports(all_drc, cell):
+    return all_drc[cell.name]
+
+
+@pytest.fixture(scope="module")
+def li1_tracks(kit):
+    return read_tracks(tracks_file(kit))
+
+
+def test_stage_regenerates_identical_mag(regenerated, mag, cell):
+    assert (cell_folder(regenerated, cell.name) / f"{cell.name}.mag").read_bytes() == mag.read_bytes()
+
+
+def test_second_draw_is_identical(kit, root, tmp_path, mag, cell):
+    out = draw_cell(kit, cell_folder(root, cell.name) / f"{cell.name}.tcl", tmp_path / f"{cell.name}.mag")
     assert out.read_bytes() == mag.read_bytes()
 
 
@@ -87,7 +150,19 @@ def _ports(text: str) -> dict[str, tuple[str, int, str, str]]:
     return out
 
 
-def test_mag_follows_hd_conventions(mag):
+def _label_boxes(text: str) -> dict[str, tuple[int, int, int, int]]:
+    return {line.split()[-1]: tuple(int(v) for v in line.split()[2:6])
+            for line in text.splitlines() if line.startswith("flabel ")}
+
+
+def test_expected_ports_follow_the_cell():
+    nand2 = expected_ports(CELLS["bw_nand2_1"])
+    assert {n: v[1] for n, v in nand2.items()} == {"A": 1, "B": 2, "VGND": 3, "VNB": 4, "VPB": 5, "VPWR": 6, "Y": 7}
+    assert nand2["B"] == ("locali", 2, "signal", "input")
+    assert expected_ports(CELLS["bw_buf_1"])["X"] == ("locali", 6, "signal", "output")
+
+
+def test_mag_follows_hd_conventions(mag, cell):
     text = mag.read_text()
     assert "magscale 1 2" in text
     m = re.search(r"^string FIXED_BBOX (\d+) (\d+) (\d+) (\d+)$", text, re.M)
@@ -109,35 +184,175 @@ def test_mag_follows_hd_conventions(mag):
     nwell = layers["nwell"]
     assert min(r[1] for r in nwell) <= y1 // 2 and max(r[3] for r in nwell) >= y1
     assert "scnmos" in layers and "scpmoshvt" in layers
+    # the full port list, in order, with the hd use and class
     ports = _ports(text)
-    assert ports == {
-        "A": ("locali", 1, "signal", "input"),
-        "VGND": ("metal1", 2, "ground", "bidirectional"),
-        "VNB": ("pwell", 3, "ground", "bidirectional"),
-        "VPB": ("nwell", 4, "power", "bidirectional"),
-        "VPWR": ("metal1", 5, "power", "bidirectional"),
-        "Y": ("locali", 6, "signal", "output"),
-    }
+    assert ports == expected_ports(cell)
+    assert sorted(ports, key=lambda n: ports[n][1]) == list(expected_ports(cell))
+    if cell.name == CELL:
+        assert ports == {
+            "A": ("locali", 1, "signal", "input"),
+            "VGND": ("metal1", 2, "ground", "bidirectional"),
+            "VNB": ("pwell", 3, "ground", "bidirectional"),
+            "VPB": ("nwell", 4, "power", "bidirectional"),
+            "VPWR": ("metal1", 5, "power", "bidirectional"),
+            "Y": ("locali", 6, "signal", "output"),
+        }
 
 
-def test_magic_drc_fast_is_clean(kit, mag):
-    report = magic_drc(kit, mag, "drc(fast)")
-    assert report.counts == {}, report.summary()
+def test_hd_tracks_file_gives_the_li1_grid(kit, li1_tracks):
+    assert tracks_file(kit).name == "tracks.info"
+    x, y = li1_tracks[("li1", "X")], li1_tracks[("li1", "Y")]
+    assert (x.offset_um, x.pitch_um) == (0.23, 0.46)
+    assert (y.offset_um, y.pitch_um) == (0.17, 0.34)
 
 
-def test_magic_drc_full_only_untapped_cell_rules(kit, mag):
-    report = magic_drc(kit, mag, "drc(full)")
+def test_signal_pins_on_li1_routing_grid(mag, cell, li1_tracks):
+    """Each signal pin's label box holds an li1 track point, and li1 is drawn under it."""
+    text = mag.read_text()
+    boxes = _label_boxes(text)
+    li = [r for lay in LI_TYPES for r in _layers(text).get(lay, [])]
+    for pin in cell.pins:
+        x0, y0, x1, y1 = (v / UNITS_PER_UM for v in boxes[pin.name])
+        points = track_points(li1_tracks, "li1", (x0, y0, x1, y1))
+        assert points, f"{cell.name} pin {pin.name} box {(x0, y0, x1, y1)} holds no li1 track point"
+        under = [(x, y) for x, y in points
+                 if any(r[0] <= x * UNITS_PER_UM <= r[2] and r[1] <= y * UNITS_PER_UM <= r[3] for r in li)]
+        assert under, f"{cell.name} pin {pin.name}: no li1 under its track points {points}"
+
+
+def test_track_points_limits(li1_tracks):
+    # a box reaching the track (edge included) holds it; 5 nm short of it does not
+    assert track_points(li1_tracks, "li1", (0.145, 1.13, 0.23, 1.30)) == [(0.23, 1.19)]
+    assert track_points(li1_tracks, "li1", (0.145, 1.13, 0.225, 1.30)) == []
+    assert track_points(li1_tracks, "li1", (0.0, 0.0, 0.92, 0.52)) == [
+        (0.23, 0.17), (0.23, 0.51), (0.69, 0.17), (0.69, 0.51)]
+    with pytest.raises(ToolError, match="met9"):
+        track_points(li1_tracks, "met9", (0, 0, 1, 1))
+
+
+def test_bad_tracks_file_raises_naming_it(tmp_path):
+    bad = tmp_path / "tracks.info"
+    bad.write_text("li1 X 0.23 0.46\nli1 Z 0.17 0.34\n")
+    with pytest.raises(ToolError, match=r"tracks\.info:2"):
+        read_tracks(bad)
+    bad.write_text("li1 X 0.23 0\n")
+    with pytest.raises(ToolError, match="pitch"):
+        read_tracks(bad)
+    bad.write_text("")
+    with pytest.raises(ToolError, match="no track lines"):
+        read_tracks(bad)
+    with pytest.raises(ToolError, match="absent.info"):
+        read_tracks(tmp_path / "absent.info")
+
+
+def test_magic_drc_fast_is_clean(drc_reports):
+    report, bad = drc_reports["fast"]
+    assert report.style == "drc(fast)"
+    assert report.counts == {} and bad == {}, report.summary()
+
+
+def test_magic_drc_full_only_untapped_cell_rules(drc_reports):
+    report, bad = drc_reports["full"]
+    assert report.style == "drc(full)"
     assert set(report.rules) == ALLOWED_FULL, report.summary()
-    assert report.unexpected(ALLOWED_FULL) == {}
+    assert report.unexpected(ALLOWED_FULL) == {} and bad == {}
     assert set(UNTAPPED_CELL_RULES) == ALLOWED_FULL
 
 
-def test_klayout_drc_is_clean(kit, mag):
-    report = klayout_drc(kit, mag)
+def test_klayout_drc_is_clean(drc_reports):
+    report, bad = drc_reports["klayout"]
     assert report.tool == "klayout"
     for switch in ("feol=true", "beol=true", "offgrid=true"):
         assert switch in report.style
-    assert report.total == 0, report.summary()
+    assert report.total == 0 and bad == {}, report.summary()
+
+
+# --- abutment -------------------------------------------------------------
+
+
+def test_all_cells_abut_clean(kit, root):
+    mags = [cell_folder(root, name) / f"{name}.mag" for name in CELLS]
+    rep = abutment_drc(kit, mags)
+    assert rep.drc.counts == {}, rep.drc.summary()
+    assert [(p.cell, p.orient, p.y // p.height) for p in rep.placements] == row_order(list(CELLS))
+    # butted at their FIXED_BBOX widths: in each row every instance starts where the last ends
+    height = round(2.72 * UNITS_PER_UM)
+    for row, _ in ROWS:
+        places = [p for p in rep.placements if p.y == row * height]
+        assert len(places) == len(PATTERN) * len(CELLS) and places[0].x == 0
+        for a, b in zip(places, places[1:]):
+            assert b.x == a.x + a.width
+    widths = {p.cell: p.width for p in rep.placements}
+    assert widths["bw_inv_1"] == round(1.38 * UNITS_PER_UM)
+
+
+@pytest.fixture(scope="module")
+def abut_cases(tmp_path_factory, kit) -> dict[str, Path]:
+    tmp = tmp_path_factory.mktemp("abut")
+    return {name: draw_cell(kit, CASES / f"{name}.tcl", tmp / f"{name}.mag")
+            for name in ("bad_abut_edge", "bad_abut_top", "ok_abut_edge")}
+
+
+@pytest.mark.parametrize("case, faults", [
+    # 0.10 um from the right edge: the mirror beside it, once per row
+    ("bad_abut_edge", len(ROWS)),
+    # 0.10 um from the top edge: the flipped row above, once per copy
+    ("bad_abut_top", len(PATTERN)),
+])
+def test_abutment_fault_clean_alone_fails_abutted(kit, abut_cases, root, case, faults):
+    bad = abut_cases[case]
+    assert magic_drc(kit, bad, "drc(fast)").counts == {}
+    rep = abutment_drc(kit, [bad])
+    assert rep.drc.counts == {"poly.2": faults}, rep.drc.summary()
+    # and beside a cell of the set
+    inv = cell_folder(root) / f"{CELL}.mag"
+    assert abutment_drc(kit, [inv, bad]).drc.counts.get("poly.2", 0) >= faults
+
+
+def test_abutment_limit_case_passes(kit, abut_cases):
+    ok = abut_cases["ok_abut_edge"]
+    assert magic_drc(kit, ok, "drc(fast)").counts == {}
+    # 0.105 um from the right, top and bottom edges: mirrored and flipped
+    # neighbours are exactly 0.21 um away
+    rep = abutment_drc(kit, [ok])
+    assert rep.drc.counts == {}, rep.drc.summary()
+    assert [p.orient for p in rep.placements] == ["N", "N", "FN", "N", "FS", "FS", "S", "FS", "FS", "FS", "S", "FS"]
+    assert [p.y for p in rep.placements[::4]] == [0, 544, -544]
+
+
+def test_abutment_bad_input(kit, bad_mags, abut_cases, root, tmp_path):
+    no_bbox = bad_mags["bad_poly_spacing"]
+    with pytest.raises(ToolError, match=re.escape(str(no_bbox)) + ".*FIXED_BBOX"):
+        abutment_drc(kit, [no_bbox])
+    with pytest.raises(ToolError, match="nothere.mag"):
+        abutment_drc(kit, [tmp_path / "nothere.mag"])
+    with pytest.raises(ToolError, match="twice"):
+        abutment_drc(kit, [no_bbox, no_bbox])
+    with pytest.raises(ToolError, match="at least one"):
+        abutment_drc(kit, [])
+    with pytest.raises(ToolError, match="style"):
+        abutment_drc(kit, [no_bbox], "fast; quit")
+    # a cell of another height cannot share the rows
+    short = tmp_path / "short_cell.mag"
+    short.write_text(abut_cases["ok_abut_edge"].read_text().replace(" 184 544", " 184 500"))
+    with pytest.raises(ToolError, match="height"):
+        abutment_drc(kit, [cell_folder(root) / f"{CELL}.mag", short])
+
+
+def test_row_order_and_placement_parser():
+    assert row_order(["a", "b"])[:8] == [("a", "N", 0), ("a", "N", 0), ("a", "FN", 0), ("a", "N", 0),
+                                         ("b", "N", 0), ("b", "N", 0), ("b", "FN", 0), ("b", "N", 0)]
+    assert row_order(["a"])[4:] == [("a", "FS", 1), ("a", "FS", 1), ("a", "S", 1), ("a", "FS", 1),
+                                    ("a", "FS", -1), ("a", "FS", -1), ("a", "S", -1), ("a", "FS", -1)]
+    text = "noise\nBW_PLACE\tbw_inv_1\tN\t0\t0\t276\t544\nBW_PLACE\tbw_inv_1\tS\t276\t-544\t276\t544\n"
+    places = parse_placements(text, Path("row"))
+    assert [(p.cell, p.orient, p.x, p.y, p.width, p.height) for p in places] == [
+        ("bw_inv_1", "N", 0, 0, 276, 544), ("bw_inv_1", "S", 276, -544, 276, 544)]
+    with pytest.raises(ToolError, match="row"):
+        parse_placements("BW_PLACE\tbw_inv_1\tR90\t0\t0\t276\t544\n", Path("row"))
+
+
+# --- planted DRC faults and the drc stage -----------------------------------
 
 
 @pytest.fixture(scope="module")

@@ -1,4 +1,4 @@
-"""LVS of bw_inv_1 with netgen, the report parser, and planted schematic faults."""
+"""LVS of every cell with netgen, the report parser, and planted schematic faults."""
 from __future__ import annotations
 
 import shutil
@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from benchwire.cells import CELLS
 from benchwire.errors import ToolError
 from benchwire.lvs import stage
 from benchwire.lvs.netgen import parse_netgen_report, run_lvs
@@ -14,8 +15,8 @@ CELL = "bw_inv_1"
 CASES = Path(__file__).parent / "cases" / "lvs"
 
 
-def cell_folder(root: Path) -> Path:
-    return root / "cells" / "sky130A" / CELL
+def cell_folder(root: Path, name: str = CELL) -> Path:
+    return root / "cells" / "sky130A" / name
 
 
 def report(name: str):
@@ -60,16 +61,26 @@ def test_parse_unfinished_report_raises():
         report("unfinished")
 
 
-def test_committed_cell_matches(kit, root):
-    r = run_lvs(kit, cell_folder(root) / f"{CELL}.spice", cell_folder(root) / f"{CELL}.sch.spice", CELL)
+@pytest.mark.parametrize("name", list(CELLS))
+def test_committed_cell_matches(kit, root, name):
+    folder = cell_folder(root, name)
+    r = run_lvs(kit, folder / f"{name}.spice", folder / f"{name}.sch.spice", name)
     assert r.ok, r.reasons()
     assert r.final == "Circuits match uniquely."
+    assert r.property_errors == () and r.pin_errors == () and r.mismatches == ()
 
 
 def test_wrong_width_fails(kit, root):
     r = run_lvs(kit, cell_folder(root) / f"{CELL}.spice", CASES / "wrong_w.sch.spice", CELL)
     assert not r.ok
     assert any("0.65" in p and "0.55" in p for p in r.property_errors), r.reasons()
+
+
+def test_buffer_stage_sizes_swapped_fails(kit, root):
+    r = run_lvs(kit, cell_folder(root, "bw_buf_1") / "bw_buf_1.spice", CASES / "bw_buf_1_swapped_stages.sch.spice",
+                "bw_buf_1")
+    assert not r.ok
+    assert any("0.42" in p and "0.65" in p for p in r.property_errors), r.reasons()
 
 
 def test_missing_device_fails(kit, root):

@@ -262,7 +262,8 @@ def in_session(sid: int) -> list[int]:
 def start_characterize(scratch: Path, cache: Path, err: Path) -> subprocess.Popen:
     """``benchwire characterize --jobs 2`` in its own session, after its first cache entries appear."""
     with open(err, "w") as fh:
-        proc = subprocess.Popen(cli(scratch, "characterize", "--jobs", "2"), stdout=subprocess.DEVNULL,
+        proc = subprocess.Popen(cli(scratch, "characterize", "--jobs", "2", "--cell", "bw_inv_1"),
+                                stdout=subprocess.DEVNULL,
                                 stderr=fh, start_new_session=True)
     for _ in range(POLLS):
         if len(entries(cache)) >= 4 or proc.poll() is not None:
@@ -302,17 +303,18 @@ def test_ctrl_c_stops_within_seconds_with_one_line_and_a_rerun_resumes(fresh_cac
     done_before = len(entries(fresh_cache))
 
     # The rerun takes what finished from the cache ...
-    resumed = subprocess.run(cli(scratch, "characterize", "--jobs", "2"), capture_output=True, text=True)
+    resumed = subprocess.run(cli(scratch, "characterize", "--jobs", "2", "--cell", "bw_inv_1"),
+                             capture_output=True, text=True)
     assert resumed.returncode == 0, resumed.stderr
-    cached = int(re.search(r"216/216 runs \((\d+) from cache\)", resumed.stderr).group(1))
+    cached = int(re.search(r"(\d+)/\1 runs \((\d+) from cache\)", resumed.stderr).group(2))
     assert cached >= done_before - 2 and cached >= 4
-    assert subprocess.run(cli(scratch, "liberty"), capture_output=True).returncode == 0
+    assert subprocess.run(cli(scratch, "liberty", "--cell", "bw_inv_1"), capture_output=True).returncode == 0
 
     # ... and writes byte for byte what an uninterrupted run on an empty cache writes.
     other = make_scratch(tmp_path / "uninterrupted")
     env = {**os.environ, "BENCHWIRE_CACHE": str(tmp_path / "cache2")}
     for stage in ("characterize", "liberty"):
-        assert subprocess.run(cli(other, stage), env=env, capture_output=True).returncode == 0
+        assert subprocess.run(cli(other, stage, "--cell", "bw_inv_1"), env=env, capture_output=True).returncode == 0
     for rel in ("runs/sky130A/tt_025C_1v80/bw_inv_1.json", "liberty/benchwire_sky130A_tt_025C_1v80.lib"):
         assert (scratch / rel).read_bytes() == (other / rel).read_bytes(), rel
 

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import BenchwireError
+from .logic import parse_function, sensitising, unateness
 
 
 class Direction(enum.Enum):
@@ -107,6 +108,12 @@ class Cell:
     def outputs(self) -> tuple[Pin, ...]:
         return tuple(p for p in self.pins if p.direction is not Direction.INPUT)
 
+    @property
+    def is_inverter(self) -> bool:
+        """One input, one output, and that arc inverting: a ring-oscillator stage."""
+        return (len(self.inputs) == 1 and len(self.outputs) == 1 and len(self.arcs) == 1
+                and self.arcs[0].timing_sense is TimingSense.NEGATIVE_UNATE)
+
     def folder(self, root: Path, kit: str = "sky130A") -> Path:
         """``cells/<kit>/<name>/`` in the checkout ``root``."""
         return Path(root) / "cells" / kit / self.name
@@ -121,15 +128,42 @@ class Cell:
         return self.folder(root, kit) / f"{self.name}{suffix}"
 
 
-BW_INV_1 = Cell(
-    name="bw_inv_1",
-    pins=(Pin("A", Direction.INPUT), Pin("Y", Direction.OUTPUT, "(!A)")),
-    arcs=(Arc("A", "Y", TimingSense.NEGATIVE_UNATE),),
-    footprint="bw_inv",
-)
+def combinational_cell(name: str, inputs: tuple[str, ...], output: str, function: str,
+                       footprint: str = "") -> Cell:
+    """A single-output combinational cell whose arcs follow from ``function``.
 
-#: Every cell benchwire knows, by name.
-CELLS: dict[str, Cell] = {c.name: c for c in (BW_INV_1,)}
+    Each input gets one arc to ``output``: its timing sense is derived from the
+    function (over every value of the other inputs) and its side inputs are the
+    non-controlling values that make the output follow it.
+
+    Raises
+    ------
+    BenchwireError
+        If the function names a pin the cell does not have, or ignores an input
+        (OpenSTA crashes on a ``function`` naming an unknown pin).
+    """
+    known = set(inputs)
+    unknown = parse_function(function).variables() - known
+    if unknown:
+        raise BenchwireError(f"cell {name}: function {function!r} names unknown pin(s) {', '.join(sorted(unknown))}")
+    arcs = tuple(
+        Arc(pin, output, TimingSense(unateness(function, pin, inputs)), TimingType.COMBINATIONAL,
+            sensitising(function, pin, inputs))
+        for pin in inputs
+    )
+    pins = tuple(Pin(p, Direction.INPUT) for p in inputs) + (Pin(output, Direction.OUTPUT, function),)
+    return Cell(name=name, pins=pins, arcs=arcs, footprint=footprint)
+
+
+BW_INV_1 = combinational_cell("bw_inv_1", ("A",), "Y", "(!A)", "bw_inv")
+BW_INV_2 = combinational_cell("bw_inv_2", ("A",), "Y", "(!A)", "bw_inv")
+BW_INV_4 = combinational_cell("bw_inv_4", ("A",), "Y", "(!A)", "bw_inv")
+BW_NAND2_1 = combinational_cell("bw_nand2_1", ("A", "B"), "Y", "!(A&B)", "bw_nand2")
+BW_NOR2_1 = combinational_cell("bw_nor2_1", ("A", "B"), "Y", "!(A|B)", "bw_nor2")
+BW_BUF_1 = combinational_cell("bw_buf_1", ("A",), "X", "A", "bw_buf")
+
+#: Every cell benchwire knows, by name, in library order.
+CELLS: dict[str, Cell] = {c.name: c for c in (BW_INV_1, BW_INV_2, BW_INV_4, BW_NAND2_1, BW_NOR2_1, BW_BUF_1)}
 
 
 def get_cell(name: str) -> Cell:

@@ -10,7 +10,7 @@ import signal
 import sys
 from pathlib import Path
 
-from .cells import get_cell
+from .cells import CELLS, get_cell
 from .errors import BenchwireError
 from .fsutil import write_atomic
 from .kit import load_kit
@@ -41,9 +41,11 @@ STAGES = {
                "reports/verify_<cell>.json, reports/peer_<cell>.png"),
     "ring": ("benchwire.ring.stage", "ring frequency: ngspice against OpenSTA",
              "the Liberty and <cell>.rc.spice", "reports/ring.json"),
+    "path": ("benchwire.path.stage", "six-stage mixed-cell path delay: ngspice against OpenSTA",
+             "the Liberty and each chain cell's <cell>.rc.spice", "reports/path.json"),
 }
 
-DEFAULT_CELLS = ("bw_inv_1",)
+DEFAULT_CELLS = tuple(CELLS)
 DEFAULT_KIT = "sky130A"
 
 _EPILOG = f"""\
@@ -163,8 +165,10 @@ def main(argv: list[str] | None = None) -> int:
                 break
         stage = None
         if args.stage == "all":
-            from .report import write_spine
+            from .report import write_cells, write_spine
 
+            if status == 0:
+                print(f"report: wrote {run.show(write_cells(run, ledger))}")
             print(f"report: wrote {run.show(write_spine(run, ledger))}")
         return status
     except BenchwireError as exc:

@@ -120,3 +120,18 @@ def charge(t, i, t_start: float, t_stop: float) -> float:
         raise ValueError(f"window [{t_start}, {t_stop}] s outside the waveform [{t[0]}, {t[-1]}] s")
     grid = np.concatenate(([t_start], t[(t > t_start) & (t < t_stop)], [t_stop]))
     return float(np.trapezoid(np.interp(grid, t, i), grid))
+
+
+def charge_to_trip(t, v, i, vdd: float, edge: Edge, frac: float, t_start: float) -> float:
+    """Equivalent capacitance (F) from the charge a pin takes until it crosses ``frac * vdd``.
+
+    ``i`` (A) is the current into the pin; the charge from ``t_start`` to the
+    crossing is divided by the voltage the pin moved in that time.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    t_x = crossing_time(t, v, frac * vdd, edge, t_start)
+    dv = frac * vdd - float(np.interp(t_start, t, v))
+    if abs(dv) < 1e-3 * vdd:
+        raise CheckError(f"pin moved only {dv:.3g} V before its trip point")
+    return charge(t, i, t_start, t_x) / dv

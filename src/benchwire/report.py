@@ -12,12 +12,14 @@ STEPS = {
     "drc": ("Magic, KLayout", "fast 0 errors; full only untapped-cell rules; KLayout sky130A_mr 0 markers"),
     "extract": ("Magic", "plain and C-only netlists beside the layout"),
     "lvs": ("netgen", "unique match, no property or pin errors"),
-    "characterize": ("ngspice", "12 transitions x 9 loads per edge, trip points from the kit header"),
+    "characterize": ("ngspice", "12 transitions x 12 loads per edge, trip points from the kit header"),
     "liberty": ("benchwire", "header matched to sky130_fd_sc_hd tt_025C_1v80"),
     "sta": ("OpenSTA", "reads Liberty, ring netlist, SDF with no Warning/Error"),
     "synth": ("Yosys", "maps a small design to the library"),
-    "verify": ("ngspice", "held-out worst error <= 5 % or 2 ps; kit peer median <= 10 % extracted, 25 % plain"),
-    "ring": ("ngspice, OpenSTA", "5-stage ring frequency agreement <= 10 %"),
+    "verify": ("ngspice", "every Liberty entry against direct runs: tables 5 % or 2 ps at held-out points, "
+                          "timing_sense, limits, pin capacitance 5 %; kit peer median <= 10 % extracted, 25 % plain"),
+    "ring": ("ngspice, OpenSTA", "5-stage ring of each inverter, frequency agreement <= 10 %"),
+    "path": ("ngspice, OpenSTA", "6-stage mixed-cell path delay agreement <= 10 % per input edge"),
 }
 
 
@@ -65,3 +67,110 @@ def write_spine(run: Run, ledger: dict) -> Path:
     """Write ``reports/spine.md`` from ``ledger``, the records of ``run`` alone."""
     text = format_spine(ledger, pending_rows(run.root), run.stamp, run.cells, run.root)
     return write_atomic(run.root / "reports" / "spine.md", text)
+
+
+#: Entry types in the order reports/cells.md lists them.
+ENTRY_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "timing_sense",
+               "max_transition", "max_capacitance", "rise_capacitance", "fall_capacitance", "capacitance")
+
+
+def device_summary(netlist: Path, cell: str) -> str:
+    """``"4: nfet 2x0.50 + 2x0.50 um, pfet 2x1.00 um"``-style summary of a netlist's devices."""
+    from .extract.magic_extract import read_netlist
+
+    net = read_netlist(netlist, cell)
+    kinds: dict[str, list[float]] = {}
+    for d in net.devices:
+        kind = "nfet" if "nfet" in d.model else "pfet" if "pfet" in d.model else d.model
+        kinds.setdefault(kind, []).append(d.w_um)
+    parts = []
+    for kind, ws in sorted(kinds.items()):
+        counts: dict[float, int] = {}
+        for w in ws:
+            counts[round(w, 3)] = counts.get(round(w, 3), 0) + 1
+        widths = " + ".join(f"{n}x{w:.2f}" for w, n in sorted(counts.items()))
+        parts.append(f"{kind} {widths} (W {sum(ws):.2f} um)")
+    return f"{len(net.devices)}: " + ", ".join(parts)
+
+
+def stage_verdict(ledger: dict, stage: str, cell: str) -> str:
+    """``pass``, ``FAIL`` or ``not run`` for one cell in a stage's ledger lines."""
+    rec = ledger.get(stage)
+    if rec is None:
+        return "not run"
+    mine = [ln for ln in rec["lines"] if ln.startswith(f"{stage}: {cell}:")]
+    if not mine:
+        return "not run"
+    return "FAIL" if any("FAIL" in ln for ln in mine) else "pass"
+
+
+def _pct(x: float) -> str:
+    return f"{100 * x:.1f} %"
+
+
+def format_cells(rows: list[dict], stamp: Stamp, cost: str | None = None) -> str:
+    """Markdown of reports/cells.md from per-cell rows (see :func:`cell_row`)."""
+    lines = ["# Cells", "", f"One row per cell of one `benchwire all` run. Run: {stamp.line()}.", "",
+             "Sizes from the layout's FIXED_BBOX; devices from the plain extracted netlist (W in um, "
+             "L 0.15 um). Checks: every Liberty entry against direct ngspice on the extracted netlist; "
+             "table values at 12 held-out points per arc and edge (bar 5 % or 2 ps, shown as the worst "
+             "error's fraction of its tolerance, above 1 fails), timing_sense from the direction the "
+             "simulated output moved, limits at the grid edge and ngspice along it, input capacitance "
+             "(delay-matched through 20 kohm) against the charge to the trip point of a ramp as slow as "
+             "that resistor makes the pin (bar 5 %).", "",
+             "| cell | size (um) | devices | DRC / LVS | worst per entry type (fraction of tolerance) "
+             "| input capacitance rise / fall (fF) | peer median (extracted / plain / kit netlist) |",
+             "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        worst = "<br>".join(f"{e} {v}" for e, v in r["worst"].items())
+        caps = "<br>".join(f"{p}: {c['rise_capacitance'] * 1e15:.3f} / {c['fall_capacitance'] * 1e15:.3f}"
+                           for p, c in r["caps"].items())
+        peer = " / ".join(_pct(r["peer"][k]) for k in ("extracted", "plain", "kit netlist") if k in r["peer"])
+        lines.append(f"| {r['cell']} | {r['size']} | {r['devices']} | {r['drc']} / {r['lvs']} | {worst} | "
+                     f"{caps} | {peer or '-'} |")
+    lines.append("")
+    if cost:
+        lines += ["## Cost", "", cost.strip(), ""]
+    return "\n".join(lines)
+
+
+def cell_row(root: Path, kit: str, cell: str, ledger: dict, verify: dict) -> dict:
+    """Everything reports/cells.md states about one cell; ``verify`` is its reports/verify_<cell>.json."""
+    import re
+
+    folder = Path(root) / "cells" / kit / cell
+    text = read_text(folder / f"{cell}.mag", "Magic layout")
+    m = re.search(r"string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text)
+    x0, y0, x1, y1 = (int(g) / 200 for g in m.groups())
+    worst: dict[str, str] = {}
+    for entry in ENTRY_ORDER:
+        mine = [c for c in verify["checks"] if c["entry"] == entry]
+        if not mine:
+            continue
+        if entry == "timing_sense":
+            bad = [c for c in mine if not c["passed"]]
+            worst[entry] = "matches" if not bad else "FAIL " + ", ".join(c["where"] for c in bad)
+        else:
+            c = max(mine, key=lambda c: c["ratio"])
+            worst[entry] = f"{c['ratio']:.2f} ({c['where']})"
+    caps = {}
+    for c in verify["checks"]:
+        if c["entry"] in ("rise_capacitance", "fall_capacitance"):
+            caps.setdefault(c["where"], {})[c["entry"]] = c["liberty"]
+    return {"cell": cell, "size": f"{x1 - x0:.2f} x {y1 - y0:.2f} ({(x1 - x0) * (y1 - y0):.3f} um2)",
+            "devices": device_summary(folder / f"{cell}.spice", cell),
+            "drc": stage_verdict(ledger, "drc", cell), "lvs": stage_verdict(ledger, "lvs", cell),
+            "worst": worst, "caps": caps, "peer": verify.get("peer", {})}
+
+
+def write_cells(run: Run, ledger: dict) -> Path:
+    """Write ``reports/cells.md`` from this run's ledger and verify reports (and reports/cost.md's table)."""
+    import json
+
+    rows = []
+    for cell in run.cells:
+        verify = json.loads(read_text(run.root / "reports" / f"verify_{cell}.json", "verify report"))
+        rows.append(cell_row(run.root, run.kit.name, cell, ledger, verify))
+    cost_path = run.root / "reports" / "cost.md"
+    cost = read_text(cost_path, "cost report") if cost_path.exists() else None
+    return write_atomic(run.root / "reports" / "cells.md", format_cells(rows, run.stamp, cost))

@@ -11,61 +11,59 @@ rect -38 261 314 582
 << pwell >>
 rect 14 -17 262 206
 << scnmos >>
-rect 114 56 144 186
+rect 114 47 144 177
 << scpmoshvt >>
-rect 114 312 144 512
+rect 114 297 144 497
 << ndiff >>
-rect 54 170 114 186
-rect 54 72 62 170
-rect 96 72 114 170
-rect 54 56 114 72
-rect 144 170 204 186
-rect 144 72 162 170
-rect 196 72 204 170
-rect 144 56 204 72
+rect 54 161 114 177
+rect 54 72 62 161
+rect 96 72 114 161
+rect 54 47 114 72
+rect 144 161 204 177
+rect 144 72 162 161
+rect 196 72 204 161
+rect 144 47 204 72
 << pdiff >>
-rect 54 496 114 512
-rect 54 328 62 496
-rect 96 328 114 496
-rect 54 312 114 328
-rect 144 476 204 512
-rect 144 328 162 476
-rect 196 328 204 476
-rect 144 312 204 328
+rect 54 481 114 497
+rect 54 313 62 481
+rect 96 313 114 481
+rect 54 297 114 313
+rect 144 461 204 497
+rect 144 313 162 461
+rect 196 313 204 461
+rect 144 297 204 313
 << ndiffc >>
-rect 62 72 96 170
-rect 162 72 196 170
+rect 62 72 96 161
+rect 162 72 196 161
 << pdiffc >>
-rect 62 328 96 496
-rect 162 328 196 476
+rect 62 313 96 481
+rect 162 313 196 461
 << poly >>
-rect 114 512 144 538
-rect 114 276 144 312
-rect 40 260 144 276
-rect 40 226 56 260
-rect 90 226 144 260
-rect 40 210 144 226
-rect 114 186 144 210
-rect 114 30 144 56
+rect 114 497 144 523
+rect 114 263 144 297
+rect 40 249 144 263
+rect 40 215 56 249
+rect 90 215 144 249
+rect 40 201 144 215
+rect 114 177 144 201
+rect 114 21 144 47
 << polycont >>
-rect 56 226 90 260
+rect 56 215 90 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
 rect 247 527 276 561
-rect 62 496 96 527
-rect 62 312 96 328
-rect 162 476 196 492
-rect 162 300 196 328
-rect 24 260 106 268
-rect 24 226 56 260
-rect 90 226 106 260
-rect 24 222 106 226
+rect 62 481 96 527
+rect 62 297 96 313
+rect 162 461 196 492
+rect 162 300 196 313
+rect 24 215 56 249
+rect 90 215 106 249
 rect 162 200 248 300
-rect 62 170 96 186
+rect 62 161 96 177
 rect 62 17 96 72
-rect 162 170 196 200
+rect 162 161 196 200
 rect 162 56 196 72
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -92,7 +90,7 @@ rect 155 -17 213 17
 rect 247 -17 276 17
 rect 0 -48 276 -17
 << labels >>
-flabel locali 40 226 74 260 0 FreeSans 320 0 0 0 A
+flabel locali 40 215 74 249 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
 flabel locali 204 226 238 260 0 FreeSans 320 0 0 0 Y
 port 6 nsew signal output

@@ -1,19 +1,22 @@
-"""Characterise a cell of the checkout: conditions from the kit header, tables, pin caps, area."""
+"""Characterise cells of the checkout: conditions from the kit header, tables, pin caps, area."""
 from __future__ import annotations
 
 import re
 from pathlib import Path
 
 from ..cells import Cell
-from ..errors import BenchwireError
+from ..errors import BenchwireError, CheckError
 from ..fsutil import read_text
 from ..kit import Kit
 from ..liberty.header import LibHeader, read_header
+from ..measure import Edge
+from ..pool import run_pool
 from ..spice.models import model_set
 from ..spice.runner import ngspice_version
-from .nldm import DEFAULT_LOADS, DEFAULT_TRANSITIONS, Conditions, combinational_arc, input_capacitance
+from .nldm import DEFAULT_LOADS, DEFAULT_TRANSITIONS, Conditions, arc_tasks, tables_from_points
+from .pincap import PIN_CAP_LOAD, R_DRIVE, PinCapPoint, PinCapTask, run_pin_cap_task
 from .result import ArcResult, CellResult
-from .tasks import Supply
+from .tasks import ArcPoint, ArcTask, Supply, run_task
 
 #: Corner of the first library; its header is read from the kit's sky130_fd_sc_hd Liberty.
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -48,31 +51,99 @@ def mag_area(mag: Path) -> float:
     return (x1 - x0) * unit * (y1 - y0) * unit
 
 
-def characterize_cell(kit: Kit, cell: Cell, root: Path, netlist: Path | None = None,
-                      corner: str = DEFAULT_CORNER, transitions=DEFAULT_TRANSITIONS,
-                      loads=DEFAULT_LOADS, workers: int | None = None) -> CellResult:
-    """Characterise every arc and input pin of ``cell``.
+def netlist_label(netlist: Path, root: Path) -> str:
+    """``netlist`` relative to the checkout ``root`` when inside it."""
+    try:
+        return str(Path(netlist).resolve().relative_to(Path(root).resolve()))
+    except ValueError:
+        return str(netlist)
+
+
+def cell_tasks(cell: Cell, netlist: Path, cond: Conditions, transitions=DEFAULT_TRANSITIONS,
+               loads=DEFAULT_LOADS) -> list[ArcTask | PinCapTask]:
+    """Every independent ngspice task of one cell: each arc's (edge, transition, load) points,
+    then each input pin's capacitance, rise and fall."""
+    tasks: list[ArcTask | PinCapTask] = []
+    for arc in cell.arcs:
+        tasks += arc_tasks(cell, arc, netlist, list(transitions), list(loads), cond)
+    for pin in cell.inputs:
+        arc = next(a for a in cell.arcs if a.related_pin == pin.name)
+        for edge in (Edge.RISE, Edge.FALL):
+            tasks.append(PinCapTask(cell=cell.name, netlist=str(netlist), pin=pin.name, edge=edge, output=arc.pin,
+                                    supply=cond.supply, thresholds=cond.thresholds, models=cond.models,
+                                    side_inputs=arc.side_inputs))
+    return tasks
+
+
+def run_any(task: ArcTask | PinCapTask) -> ArcPoint | PinCapPoint:
+    """Run one task of either kind (the pool's work function)."""
+    if isinstance(task, PinCapTask):
+        return run_pin_cap_task(task)
+    return run_task(task)
+
+
+def assemble(cell: Cell, points: list, transitions, loads) -> tuple[list[ArcResult], dict[str, dict[str, float]]]:
+    """Tables of every arc and capacitances of every input pin of ``cell`` from its measured points."""
+    arcs = []
+    for arc in cell.arcs:
+        mine = [p for p in points if isinstance(p, ArcPoint)
+                and (p.task.related_pin, p.task.pin) == (arc.related_pin, arc.pin)]
+        arcs.append(ArcResult(arc, tables_from_points(mine, list(transitions), list(loads))))
+    caps: dict[str, dict[str, float]] = {}
+    for p in points:
+        if isinstance(p, PinCapPoint):
+            caps.setdefault(p.task.pin, {})[f"{p.task.edge.value}_capacitance"] = p.capacitance
+    for pin in cell.inputs:
+        c = caps.get(pin.name, {})
+        if set(c) != {"rise_capacitance", "fall_capacitance"}:
+            raise CheckError(f"{cell.name} pin {pin.name}: capacitance runs missing")
+        c["capacitance"] = 0.5 * (c["rise_capacitance"] + c["fall_capacitance"])
+    return arcs, caps
+
+
+def characterize_cells(kit: Kit, cells: list[Cell], root: Path, netlists: dict[str, Path] | None = None,
+                       corner: str = DEFAULT_CORNER, transitions=DEFAULT_TRANSITIONS,
+                       loads=DEFAULT_LOADS, workers: int | None = None) -> list[CellResult]:
+    """Characterise every arc and input pin of ``cells`` as one flat list of tasks in the pool.
 
     Parameters
     ----------
-    netlist : Path, optional
-        Netlist to simulate; the extracted ``.rc.spice`` beside the layout by default.
+    netlists : dict, optional
+        Cell name -> netlist to simulate; the extracted ``.rc.spice`` beside
+        each layout by default.
     """
     root = Path(root)
-    netlist = Path(netlist) if netlist is not None else cell.netlist(root, "rc", kit.name)
-    if not netlist.exists():
-        raise BenchwireError(f"{netlist}: netlist missing (run 'benchwire extract' first)")
-    h, cond = conditions(kit, corner)
-    arcs = [ArcResult(a, combinational_arc(cell, a, netlist, cond, transitions, loads, workers)) for a in cell.arcs]
-    caps = {}
-    for pin in cell.inputs:
-        arc = next(a for a in cell.arcs if a.related_pin == pin.name)
-        caps[pin.name] = input_capacitance(cell, arc, netlist, cond, workers=workers)
-    try:
-        rel = str(netlist.resolve().relative_to(root.resolve()))
-    except ValueError:
-        rel = str(netlist)
-    area = mag_area(cell.folder(root, kit.name) / f"{cell.name}.mag")
-    prov = {"models": cond.models.description, "corner": corner, "simulator": ngspice_version(),
-            "netlists": "Magic-extracted with parasitic capacitance (.rc.spice)" if rel.endswith(".rc.spice") else rel}
-    return CellResult(cell, rel, area, caps, arcs, prov)
+    netlists = dict(netlists or {})
+    _, cond = conditions(kit, corner)
+    tasks: list = []
+    spans = []
+    for cell in cells:
+        net = Path(netlists.get(cell.name, cell.netlist(root, "rc", kit.name)))
+        if not net.exists():
+            raise BenchwireError(f"{net}: netlist missing (run 'benchwire extract' first)")
+        netlists[cell.name] = net
+        mine = cell_tasks(cell, net, cond, transitions, loads)
+        spans.append((cell, len(tasks), len(tasks) + len(mine)))
+        tasks += mine
+    names = ", ".join(c.name for c in cells)
+    points = run_pool(run_any, tasks, workers, f"characterize: {names}")
+    out = []
+    for cell, a, b in spans:
+        arcs, caps = assemble(cell, points[a:b], transitions, loads)
+        rel = netlist_label(netlists[cell.name], root)
+        area = mag_area(cell.folder(root, kit.name) / f"{cell.name}.mag")
+        prov = {"models": cond.models.description, "corner": corner, "simulator": ngspice_version(),
+                "netlists": "Magic-extracted with parasitic capacitance (.rc.spice)"
+                if rel.endswith(".rc.spice") else rel,
+                "pin_capacitance": f"delay-matched through {R_DRIVE / 1e3:g} kohm to the input trip point, "
+                                   f"output load {PIN_CAP_LOAD * 1e15:g} fF, each edge its own run"}
+        out.append(CellResult(cell, rel, area, caps, arcs, prov))
+    return out
+
+
+def characterize_cell(kit: Kit, cell: Cell, root: Path, netlist: Path | None = None,
+                      corner: str = DEFAULT_CORNER, transitions=DEFAULT_TRANSITIONS,
+                      loads=DEFAULT_LOADS, workers: int | None = None) -> CellResult:
+    """Characterise one cell (see :func:`characterize_cells`); ``netlist`` overrides the extracted one."""
+    nets = {cell.name: Path(netlist)} if netlist is not None else None
+    return characterize_cells(kit, [cell], root, nets, corner, transitions, loads, workers)[0]

@@ -15,10 +15,10 @@ from .tasks import ArcPoint, ArcTask, Supply, run_tasks
 #: Default input transitions (s): from below a ring stage's slew up to the kit's 1.5 ns limit.
 DEFAULT_TRANSITIONS = tuple(float(x) for x in np.geomspace(5e-12, 1.5e-9, 12))
 #: Default loads (F): from below one inverter input up to the kit inv_1's maximum capacitance.
-DEFAULT_LOADS = tuple(float(x) for x in np.geomspace(0.5e-15, 0.19e-12, 9))
-
-#: Point used for the input pin capacitance: transition (s), load (F).
-PIN_CAP_POINT = (50e-12, 5e-15)
+#: Twelve points (ratio 1.71): with nine, bw_inv_4's cell_fall missed a held-out point at
+#: 1.39 ns / 14.6 fF by 1.07 of its tolerance (bilinear interpolation across a strongly curved
+#: delay-load relation at slow inputs); with twelve its worst is 0.62.
+DEFAULT_LOADS = tuple(float(x) for x in np.geomspace(0.5e-15, 0.19e-12, 12))
 
 
 @dataclass(frozen=True)
@@ -95,19 +95,3 @@ def combinational_arc(cell: Cell, arc: Arc, netlist: Path, cond: Conditions,
     points = run_tasks(arc_tasks(cell, arc, netlist, transitions, loads, cond), workers,
                        f"characterize: {cell.name} {arc.related_pin}->{arc.pin}")
     return tables_from_points(points, transitions, loads)
-
-
-def input_capacitance(cell: Cell, arc: Arc, netlist: Path, cond: Conditions,
-                      point=PIN_CAP_POINT, workers: int | None = None) -> dict[str, float]:
-    """Input pin capacitance (F) of ``arc.related_pin`` from the charge its source delivers.
-
-    Returns ``rise_capacitance`` (input rising), ``fall_capacitance`` and
-    ``capacitance`` (their mean), each ``|Q| / Vdd``.
-    """
-    tr, ld = point
-    tasks = [t for t in arc_tasks(cell, arc, netlist, [tr], [ld], cond)]
-    pts = run_tasks(tasks, workers, f"characterize: {cell.name} {arc.related_pin} pin capacitance")
-    vdd = cond.supply.vdd
-    caps = {f"{p.task.in_edge.value}_capacitance": abs(p.input_charge) / vdd for p in pts}
-    caps["capacitance"] = 0.5 * (caps["rise_capacitance"] + caps["fall_capacitance"])
-    return caps

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from ..cells import get_cell
 from ..run import Run
-from .flow import DEFAULT_CORNER, characterize_cell
+from .flow import DEFAULT_CORNER, characterize_cells
 
 
 def result_path(root: Path, kit: str, corner: str, cell: str) -> Path:
@@ -14,8 +14,9 @@ def result_path(root: Path, kit: str, corner: str, cell: str) -> Path:
 
 
 def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
-    for name in run.cells:
-        res = characterize_cell(run.kit, get_cell(name), run.root, corner=corner, workers=run.jobs)
+    results = characterize_cells(run.kit, [get_cell(n) for n in run.cells], run.root, corner=corner,
+                                 workers=run.jobs)
+    for name, res in zip(run.cells, results):
         res.provenance.update({f"run_{k}": v for k, v in run.stamp.to_dict().items()})
         path = res.save(result_path(run.root, run.kit.name, corner, name))
         points = sum(a.tables["cell_rise"].size for a in res.arcs)

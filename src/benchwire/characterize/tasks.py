@@ -83,6 +83,9 @@ class ArcPoint:
         Charge delivered into the input pin over the run (C).
     cached : bool
         True when the ngspice result came from the cache.
+    out_change : float
+        Output voltage at the end of the run minus at its start (V): the
+        direction the output actually moved.
     """
 
     task: ArcTask
@@ -90,10 +93,22 @@ class ArcPoint:
     transition: float
     input_charge: float
     cached: bool = False
+    out_change: float = 0.0
+
+
+#: The run stops once the output is within this fraction of the supply of its final rail, after
+#: the ramp: every trip point lies before that, and run_task's settled check (2 %) still holds.
+SETTLED = 0.01
 
 
 def ramp_window(task: ArcTask) -> tuple[float, float, float, float]:
-    """(t_end of ramp, tstop, tstep, tmax) in s, sized from the transition and the load."""
+    """(t_end of ramp, tstop, tstep, tmax) in s, sized from the transition and the load.
+
+    ``tmax`` bounds every step of the run, ramp and output transition alike. The
+    run itself ends as soon as the output has settled (see :data:`SETTLED`), so
+    ``tstop``, sized for the weakest pull-up, only bounds a run that never does:
+    the steps up to the stop are the same as in a run to ``tstop``.
+    """
     ramp = task.thresholds.ramp_time(task.transition, task.in_edge)
     t_end = T_START + ramp
     settle = 6.0 * R_WINDOW * (task.load + 5e-15) + 200e-12
@@ -138,6 +153,7 @@ def render_arc_deck(task: ArcTask) -> str:
         v_end=vdd if rising else 0,
         t_start=f"{T_START:.6g}",
         t_end=f"{t_end:.6g}",
+        settled=f"> {(1.0 - SETTLED) * vdd:.6g}" if task.out_edge is Edge.RISE else f"< {SETTLED * vdd:.6g}",
         side_sources=side,
         dut_nodes=" ".join(nodes[p] for p in ports),
         tstep=f"{tstep:.4g}",
@@ -163,7 +179,8 @@ def run_task(task: ArcTask) -> ArcPoint:
     except CheckError as exc:
         raise SpiceError(f"deck {task.name} ({res.deck}): {exc}") from None
     q = -charge(t, w["i(vin)"], t[0], t[-1])
-    return ArcPoint(task=task, delay=d, transition=s, input_charge=q, cached=res.cached)
+    return ArcPoint(task=task, delay=d, transition=s, input_charge=q, cached=res.cached,
+                    out_change=float(vout[-1] - vout[0]))
 
 
 def run_tasks(tasks: list[ArcTask], workers: int | None = None, label: str | None = None) -> list[ArcPoint]:

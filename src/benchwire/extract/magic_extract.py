@@ -141,13 +141,16 @@ def canonical_caps(text: str) -> str:
     changes from run to run (and so does the order of the two nodes of a
     capacitor). Each capacitor's nodes are sorted, the capacitors are sorted
     by node pair and renumbered ``C0, C1, ...`` at the end of their
-    subcircuit; values are kept as Magic wrote them.
+    subcircuit; values are kept as Magic wrote them, and capacitors it wrote as
+    exactly 0 are dropped.
     """
     out: list[str] = []
     caps: list[tuple[str, str, str]] = []
     for line in text.splitlines(keepends=True):
         tok = line.split()
         if tok and tok[0][0] in "Cc" and len(tok) == 4:
+            if spice_value(tok[3]) == 0.0:
+                continue  # written at cthresh 0 below Magic's print precision: no charge, dropped
             a, b = sorted(tok[1:3])
             caps.append((a, b, tok[3]))
             continue

@@ -123,3 +123,27 @@ def read_pin_caps(path: Path, cell: str) -> dict[str, dict[str, float]]:
         out[name] = {k: _floats(p[k], path, cell, f"pin {name} {k}")[0] * h.cap_scale
                      for k in ("capacitance", "rise_capacitance", "fall_capacitance") if p[k] is not None}
     return out
+
+
+#: Pin attributes read by :func:`read_pin_attrs`, with their SI scale: "cap" or "time".
+PIN_ATTRS = {"capacitance": "cap", "rise_capacitance": "cap", "fall_capacitance": "cap",
+             "max_capacitance": "cap", "max_transition": "time"}
+
+
+def read_pin_attrs(path: Path, cell: str) -> dict[str, dict]:
+    """Every pin of ``cell``: pin -> {direction, function (or None), and each of :data:`PIN_ATTRS`
+    present, in SI units (F, s)}."""
+    h = read_header(path)
+    grp = read_cell(path, cell)
+    scale = {"cap": h.cap_scale, "time": h.time_scale}
+    out: dict[str, dict] = {}
+    for p in grp.get_groups("pin"):
+        name = str(p.args[0]).strip('"')
+        fn = p["function"]
+        attrs: dict = {"direction": str(p["direction"]).strip('"'),
+                       "function": str(fn).strip('"') if fn is not None else None}
+        for key, kind in PIN_ATTRS.items():
+            if p[key] is not None:
+                attrs[key] = float(_floats(p[key], path, cell, f"pin {name} {key}")[0] * scale[kind])
+        out[name] = attrs
+    return out

@@ -152,6 +152,7 @@ def format_cell(c: CellResult, h: LibHeader) -> list[str]:
             if pin.function:
                 L.append(f"      function : {_q(pin.function)};")
             L.append(f"      max_capacitance : {_num(max_cap)};")
+            L.append(f"      max_transition : {_num(max_tr)};")
             for a in c.arcs:
                 if a.arc.pin != pin.name:
                     continue

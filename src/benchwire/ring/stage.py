@@ -104,8 +104,8 @@ def main(run: Run) -> int:
     rings = []
     for name in cells:
         cell = get_cell(name)
-        if len(cell.inputs) != 1 or len(cell.outputs) != 1:
-            print(f"ring: {name} is not a one-input cell; not a ring stage here")
+        if not cell.is_inverter:
+            print(f"ring: {name} is not a one-input inverting cell; not a ring stage here")
             continue
         for n in STAGES:
             print(f"ring: {name} x{n}: ngspice and OpenSTA...", file=sys.stderr, flush=True)

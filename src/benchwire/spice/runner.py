@@ -10,7 +10,9 @@ reads through ``.include``/``.inc``/``.lib`` (followed recursively: cell
 netlists, model subsets, kit parameter files) and the ngspice version. Each
 run works in a private folder that is renamed into the cache only when
 complete, and every entry carries digests that are checked when it is
-loaded: a damaged entry is run again, never used.
+loaded: a damaged entry is run again, never used. Each entry also records the
+CPU time of the ngspice process that made it (``cpu_s``; entries written before
+that load with it unknown).
 """
 from __future__ import annotations
 
@@ -70,6 +72,10 @@ class SpiceResult:
         Waveform arrays keyed by vector name; ``"time"`` is the scale (s).
     cached : bool
         True when the result was taken from the cache, not run now.
+    cpu_s : float or None
+        CPU time (user + system, s) of the ngspice process that produced the
+        result, also for a cached result; None when the entry predates its
+        recording (unknown, not zero).
     """
 
     name: str
@@ -77,6 +83,7 @@ class SpiceResult:
     measures: dict[str, float] = field(default_factory=dict)
     waves: dict[str, np.ndarray] = field(default_factory=dict)
     cached: bool = False
+    cpu_s: float | None = None
 
     @property
     def deck(self) -> Path:
@@ -140,6 +147,8 @@ def check_output(text: str, deck: str) -> None:
 
 #: Where ngspice reports the file and line of a netlist error.
 _WHERE_RE = re.compile(r"line no\.?\s*(\d+)(?:\s+from file|,\s*file)\s+(\S+)", re.I)
+#: Instance sizes on the card ngspice echoes with an error (``l=  1.5e-01 w=  5e+00``).
+_SIZE_RE = re.compile(r"\b([lw])=\s*([-+0-9.eE]+)")
 #: Deck lines that make ngspice read another file.
 _INCLUDE_RE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(\s+\S+)?", re.I)
 
@@ -250,6 +259,7 @@ def load_entry(folder: Path, key: str, name: str) -> SpiceResult | None:
         waves_meta = meta["waves"]
         if meta["key"] != key:
             raise _Corrupt("result.json belongs to another deck")
+        cpu_s = _cpu_field(meta.get("cpu_s"))
     except (ValueError, KeyError, TypeError, AttributeError) as exc:
         raise _Corrupt(f"result.json damaged ({type(exc).__name__})") from None
     waves: dict[str, np.ndarray] = {}
@@ -265,7 +275,25 @@ def load_entry(folder: Path, key: str, name: str) -> SpiceResult | None:
                 waves = {k: z[k] for k in z.files}
         except Exception as exc:  # noqa: BLE001 - any unreadable archive is a damaged entry
             raise _Corrupt(f"waves.npz unreadable ({type(exc).__name__})") from None
-    return SpiceResult(name=name, folder=folder, measures=measures, waves=waves, cached=True)
+    return SpiceResult(name=name, folder=folder, measures=measures, waves=waves, cached=True, cpu_s=cpu_s)
+
+
+def _cpu_field(value: object) -> float | None:
+    """The ``cpu_s`` of a record: None when absent (older entries), else a finite time >= 0 (s).
+
+    Raises
+    ------
+    ValueError
+        When present but not a finite, non-negative number.
+    """
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError("cpu_s is not a number")
+    cpu = float(value)
+    if not (cpu >= 0.0 and cpu != float("inf")):
+        raise ValueError("cpu_s is not a finite time >= 0")
+    return cpu
 
 
 def _cached(key: str, name: str) -> SpiceResult | None:
@@ -310,8 +338,21 @@ def _error_message(text: str, label: str) -> str:
             err = next((lines[j].strip() for j in range(i - 1, -1, -1) if lines[j].strip().lower().startswith("error")),
                        "error")
             return f"{m.group(2)}:{m.group(1)}: ngspice: {err} ({label})"
-    first = next((ln.strip() for ln in lines if ln.strip().lower().startswith("error")), None)
-    return f"{label}: ngspice: {first}" if first else label
+    at = next((i for i, ln in enumerate(lines) if ln.strip().lower().startswith("error")), None)
+    if at is None:
+        return label
+    msg = f"{label}: ngspice: {lines[at].strip()}"
+    # ngspice prints the offending card and then the reason on the lines after "Error on line":
+    # name both, e.g. a device whose size selects no model bin ("could not find a valid modelname").
+    reason = next((ln.strip() for ln in lines[at + 1:at + 4]
+                   if any(p in ln.lower() for p in _FAIL_PATTERNS)), None)
+    if reason and reason.lower() not in msg.lower():
+        msg += f" {reason}"
+        card = lines[at + 1].strip()
+        if card and card != reason:
+            sizes = "".join(f" {k}={float(v):.6g}" for k, v in _SIZE_RE.findall(card))
+            msg += f" (device {card.split()[0]}{sizes})"
+    return msg
 
 
 def _keep_failed(work: Path, key: str) -> Path:
@@ -358,7 +399,7 @@ def run_deck(deck_text: str, name: str, use_cache: bool = True) -> SpiceResult:
     work_root.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=f"{key[:16]}-", dir=work_root))
     try:
-        measures, waves = _run_in(work, deck_text, name, key)
+        measures, waves, cpu_s = _run_in(work, deck_text, name, key)
     except SpiceError as exc:
         deck = _keep_failed(work, key)
         raise SpiceError(f"{exc} [deck kept at {deck}]") from None
@@ -366,29 +407,56 @@ def run_deck(deck_text: str, name: str, use_cache: bool = True) -> SpiceResult:
         shutil.rmtree(work, ignore_errors=True)
         raise
     folder = _publish(work, key)
-    return SpiceResult(name=name, folder=folder, measures=measures, waves=waves)
+    return SpiceResult(name=name, folder=folder, measures=measures, waves=waves, cpu_s=cpu_s)
 
 
-def _run_in(work: Path, deck_text: str, name: str, key: str) -> tuple[dict, dict]:
-    """Run ngspice in ``work`` and leave a complete entry there (record written last)."""
+def _ngspice(work: Path) -> tuple[int, str, str, float]:
+    """Run ``ngspice -b deck.sp`` in ``work``: (exit code, stdout, stderr, CPU time in s).
+
+    The child is reaped with ``os.wait4``, whose resource usage is that one
+    process's own (user + system CPU), whatever else the caller runs. Output goes
+    through files in ``work`` (removed here), so no pipe can fill up.
+    """
+    out_path, err_path = work / ".stdout", work / ".stderr"
+    with open(out_path, "wb") as out, open(err_path, "wb") as err:
+        proc = subprocess.Popen(
+            ["ngspice", "-b", "deck.sp"], cwd=work, stdout=out, stderr=err,
+            stdin=subprocess.DEVNULL, preexec_fn=child_setup,
+        )
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        except BaseException:
+            proc.kill()
+            proc.wait()
+            raise
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    stdout = out_path.read_bytes().decode(errors="replace")
+    stderr = err_path.read_bytes().decode(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
+    return proc.returncode, stdout, stderr, usage.ru_utime + usage.ru_stime
+
+
+def _run_in(work: Path, deck_text: str, name: str, key: str) -> tuple[dict, dict, float]:
+    """Run ngspice in ``work`` and leave a complete entry there (record written last).
+
+    Returns the measures, the waves and the ngspice process's CPU time (s).
+    """
     deck = work / "deck.sp"
     write_atomic(deck, deck_text)
-    proc = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True, check=False,
-        stdin=subprocess.DEVNULL, preexec_fn=child_setup,
-    )
-    text = proc.stdout + "\n" + proc.stderr
+    code, stdout, stderr, cpu_s = _ngspice(work)
+    text = stdout + "\n" + stderr
     write_atomic(work / "output.txt", text)
     label = f"deck {name}"
-    if proc.returncode < 0:
-        raise SpiceError(f"{label}: ngspice was stopped by signal {-proc.returncode}")
-    if proc.returncode != 0:
+    if code < 0:
+        raise SpiceError(f"{label}: ngspice was stopped by signal {-code}")
+    if code != 0:
         msg = _error_message(text, label)
         if msg == label:
-            msg += f": ngspice exit {proc.returncode}: " + " | ".join(text.strip().splitlines()[-3:])
+            msg += f": ngspice exit {code}: " + " | ".join(text.strip().splitlines()[-3:])
         raise SpiceError(msg)
     check_output(text, label)
-    measures = parse_measures(proc.stdout, label)
+    measures = parse_measures(stdout, label)
     wave_file = work / WAVE_FILE
     waves = parse_wrdata(wave_file) if wave_file.exists() else {}
     waves_meta = None
@@ -399,6 +467,6 @@ def _run_in(work: Path, deck_text: str, name: str, key: str) -> tuple[dict, dict
         write_atomic(work / "waves.npz", data)
         wave_file.unlink()
         waves_meta = {"file": "waves.npz", "sha256": sha256_of(data)}
-    record = {"key": key, "name": name, "measures": measures, "waves": waves_meta}
+    record = {"key": key, "name": name, "measures": measures, "waves": waves_meta, "cpu_s": cpu_s}
     write_atomic(work / "result.json", json.dumps(record))
-    return measures, waves
+    return measures, waves, cpu_s

@@ -47,7 +47,7 @@ def main(run: Run) -> int:
     done = 0
     for name in run.cells:
         cell = get_cell(name)
-        if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+        if not cell.is_inverter:
             continue
         for n in STAGES:
             work = run.work("sta", f"{name}_x{n}")
@@ -58,5 +58,5 @@ def main(run: Run) -> int:
                   "no warnings")
             done += 1
     if not done:
-        raise BenchwireError(f"sta: none of {', '.join(run.cells)} is a one-input cell to build a ring of")
+        raise BenchwireError(f"sta: none of {', '.join(run.cells)} is a one-input inverting cell to build a ring of")
     return 0

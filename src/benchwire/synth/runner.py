@@ -1,14 +1,15 @@
-"""Yosys runner and the mapping of a small design onto a one-inverter library.
+"""Yosys runner: map a design with ``abc -liberty``, prove the mapping, check the library's functions.
 
-What ABC does with benchwire's library: ``abc -liberty <lib>`` parses the
-library ("has 1 cells") and then stops with ``Library with only 1 cell
-classes cannot be used.`` and yosys with ``ERROR: ABC script did not complete
-successfully`` (yosys 0.69, exit status 1). ``-dont_use`` cannot help, since
-it only removes cells. So benchwire maps without ``abc -liberty``: ``synth``
-(whose internal ABC run optimises to yosys's own gates) leaves ``$_NOT_`` for
-every inversion, a one-rule ``techmap`` replaces ``$_NOT_`` by the library
-inverter, and :func:`map_design` fails when any other cell type is left, i.e.
-when the design needs a function the library does not have.
+The mapping is the standard one: ``synth`` then ``abc -liberty <lib>``, with no
+techmap. ABC needs a buffer in the library: on a library without one (yosys
+0.69) it stops with ``ERROR: ABC failed with status B`` and nothing else in the
+yosys log (ABC itself only warns "genlib library reader cannot detect the
+buffer gate" and then crashes in ``&nf``). :func:`map_design` therefore checks
+the library for a buffer first and names the file when there is none.
+
+The mapped netlist is proved equal to the RTL with a SAT miter
+(:func:`prove_equivalent`): the library is read with ``read_liberty`` *without*
+``-lib`` so that every cell is a module holding its Liberty ``function``.
 """
 from __future__ import annotations
 
@@ -20,11 +21,18 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..cells import Cell
-from ..errors import CheckError, ToolError
-from ..fsutil import write_atomic
+from liberty.parser import parse_liberty
+
+from ..errors import BenchwireError, CheckError, ToolError
+from ..fsutil import read_text, write_atomic
+from ..logic import Expr, parse_function
 from ..procs import child_setup
 from ..templates import fill, packaged
+
+#: What yosys prints when a SAT proof holds (``sat -prove-asserts`` without ``-verify``).
+PROOF_OK = "SAT proof finished - no model found: SUCCESS!"
+#: What yosys prints when a SAT proof finds a counterexample.
+PROOF_FAIL = "SAT proof finished - model found: FAIL!"
 
 
 @dataclass(frozen=True)
@@ -66,7 +74,8 @@ def run_yosys(script_text: str, workdir: Path, name: str = "script") -> YosysRes
 
     Yosys runs with ``TMPDIR`` set to a fresh short folder under ``/tmp``
     (``/tmp/bwys<8 chars>``; ABC hangs with a long TMPDIR), removed after the
-    run, so that the temporary folders ABC leaves behind on a failure go too.
+    run, so that the temporary folders and the merged-library cache ABC leaves
+    behind go too.
 
     Parameters
     ----------
@@ -128,6 +137,165 @@ def parse_stat_json(text: str, source: str = "stat") -> dict[str, int]:
     return {str(k): int(v) for k, v in counts.items()}
 
 
+# ---------------------------------------------------------------- the library's logic
+
+
+@dataclass(frozen=True)
+class LibCell:
+    """Logic of one single-output Liberty cell.
+
+    Attributes
+    ----------
+    name : str
+        Cell name.
+    inputs : tuple of str
+        Input pin names, in file order.
+    output : str
+        Output pin name.
+    function : str
+        The output's Liberty ``function``.
+    """
+
+    name: str
+    inputs: tuple[str, ...]
+    output: str
+    function: str
+
+    def truth_table(self) -> tuple[int, ...]:
+        """Output for every input combination, inputs counted in binary (first input most significant)."""
+        f = parse_function(self.function)
+        n = len(self.inputs)
+        return tuple(f.eval({p: (k >> (n - 1 - i)) & 1 for i, p in enumerate(self.inputs)}) for k in range(2 ** n))
+
+    @property
+    def kind(self) -> str:
+        """``"buffer"``, ``"inverter"``, ``"nand2"``, ``"nor2"`` or ``"other"``, from the truth table."""
+        return _KINDS.get(self.truth_table(), "other")
+
+    @property
+    def is_buffer(self) -> bool:
+        """True for one input whose value the output copies."""
+        return self.kind == "buffer"
+
+
+_KINDS = {(0, 1): "buffer", (1, 0): "inverter", (1, 1, 1, 0): "nand2", (1, 0, 0, 0): "nor2"}
+
+
+def library_logic(liberty: Path) -> dict[str, LibCell]:
+    """Cells of a Liberty file that have one output with a ``function``, by name.
+
+    Raises
+    ------
+    ToolError
+        Naming the file when it cannot be read or parsed, or a function cannot be read.
+    """
+    text = read_text(liberty, "Liberty", ToolError)
+    try:
+        lib = parse_liberty(text)
+    except Exception as exc:  # liberty-parser raises lark errors of several kinds
+        raise ToolError(f"{liberty}: malformed Liberty: {exc}") from None
+    out: dict[str, LibCell] = {}
+    for cell in lib.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        ins, outs = [], []
+        for pin in cell.get_groups("pin"):
+            pname = str(pin.args[0]).strip('"')
+            direction = str(pin["direction"]).strip('"')
+            if direction == "input":
+                ins.append(pname)
+            elif direction == "output" and pin["function"] is not None:
+                outs.append((pname, str(pin["function"]).strip('"')))
+        if len(outs) == 1:
+            try:
+                parse_function(outs[0][1])
+            except BenchwireError as exc:
+                raise ToolError(f"{liberty}: cell {name}: {exc}") from None
+            out[name] = LibCell(name, tuple(ins), outs[0][0], outs[0][1])
+    return out
+
+
+def verilog_expr(e: Expr) -> str:
+    """A parsed Liberty function as a Verilog expression."""
+    if e.op == "var":
+        return e.name
+    if e.op == "const":
+        return f"1'b{e.value}"
+    args = [verilog_expr(a) for a in e.args]
+    if e.op == "not":
+        return f"~{args[0]}"
+    sep = {"and": " & ", "or": " | ", "xor": " ^ "}[e.op]
+    return "(" + sep.join(args) + ")"
+
+
+def reference_module(name: str, inputs: tuple[str, ...], output: str, function: str) -> str:
+    """Verilog module ``name`` computing ``function`` (Liberty syntax) of ``inputs`` on ``output``."""
+    ports = ", ".join((*inputs, output))
+    return "\n".join([
+        f"module {name} ({ports});",
+        *(f"  input {p};" for p in inputs),
+        f"  output {output};",
+        f"  assign {output} = {verilog_expr(parse_function(function))};",
+        "endmodule",
+    ]) + "\n"
+
+
+def _proof(log: str, what: str, script: Path) -> None:
+    """Raise CheckError unless every SAT proof in ``log`` held."""
+    if PROOF_FAIL in log:
+        raise CheckError(f"{what}: not equivalent, SAT found a counterexample (see {script.with_suffix('.log')})")
+    if PROOF_OK not in log:
+        raise ToolError(f"yosys {script}: no SAT proof result for {what}")
+
+
+def prove_cell_functions(liberty: Path, expected: dict[str, tuple[tuple[str, ...], str, str]],
+                         workdir: Path) -> list[str]:
+    """Prove that yosys reads each cell of ``liberty`` as the logic ``expected`` of it.
+
+    Parameters
+    ----------
+    liberty : Path
+        Liberty file; read with ``read_liberty`` (no ``-lib``), so each cell is
+        a module implementing its ``function``.
+    expected : dict
+        Cell name -> (inputs, output, function in Liberty syntax).
+    workdir : Path
+        Run folder.
+
+    Returns
+    -------
+    list of str
+        The cells proved, in ``expected`` order.
+
+    Raises
+    ------
+    CheckError
+        Naming the cell when its logic differs or the library lacks it.
+    ToolError
+        On a yosys error.
+    """
+    have = library_logic(liberty)
+    missing = [c for c in expected if c not in have]
+    if missing:
+        raise CheckError(f"{liberty}: no cell {', '.join(missing)}")
+    workdir = Path(workdir)
+    refs = "".join(reference_module(f"ref_{c}", *expected[c]) for c in expected)
+    ref_file = write_atomic(workdir / "cell_refs.v", f"// benchwire: expected logic of each cell\n{refs}")
+    lines = [f"read_liberty {ys_path(Path(liberty).resolve())}", f"read_verilog {ys_path(ref_file.resolve())}"]
+    for c in expected:
+        lines += [f"miter -equiv -flatten -make_assert ref_{c} {c} miter_{c}",
+                  f"sat -prove-asserts -show-ports miter_{c}"]
+    res = run_yosys("\n".join(lines) + "\n", workdir, name="cell_functions")
+    chunks = res.log.split("Executing SAT pass")[1:]
+    if len(chunks) != len(expected):
+        raise ToolError(f"yosys {res.script}: {len(chunks)} SAT runs for {len(expected)} cells")
+    for c, chunk in zip(expected, chunks):
+        _proof(chunk, f"{liberty}: cell {c} function {have[c].function!r} against {expected[c][2]!r}", res.script)
+    return list(expected)
+
+
+# ---------------------------------------------------------------- mapping
+
+
 @dataclass(frozen=True)
 class Mapping:
     """A design mapped onto the library.
@@ -138,14 +306,30 @@ class Mapping:
         Cell type -> count in the mapped design.
     netlist : Path
         Mapped structural Verilog.
+    log : Path
+        Yosys log of the mapping.
     """
 
     cells: dict
     netlist: Path
+    log: Path
 
 
-def map_design(liberty: Path, design: Path, top: str, cell: Cell, workdir: Path) -> Mapping:
-    """Map ``design`` onto the one-inverter library ``liberty``.
+def map_script(liberty: Path, design: Path, top: str, mapped: Path, stat_json: Path) -> str:
+    """The mapping script: ``synth``, ``abc -liberty``, ``check -assert``, ``stat``, ``write_verilog``."""
+    return render(
+        template_text("map.ys"),
+        "map.ys",
+        liberty=ys_path(Path(liberty).resolve()),
+        design=ys_path(Path(design).resolve()),
+        top=top,
+        mapped=ys_path(Path(mapped).resolve()),
+        stat_json=ys_path(Path(stat_json).resolve()),
+    )
+
+
+def map_design(liberty: Path, design: Path, top: str, workdir: Path) -> Mapping:
+    """Map ``design`` onto ``liberty`` with ``synth; abc -liberty``.
 
     Parameters
     ----------
@@ -155,59 +339,62 @@ def map_design(liberty: Path, design: Path, top: str, cell: Cell, workdir: Path)
         Verilog source.
     top : str
         Top module.
-    cell : Cell
-        The library's inverter.
     workdir : Path
-        Run folder.
+        Run folder (script, log, ``<top>_mapped.v``, ``<top>_stat.json``).
 
     Raises
     ------
     ToolError
-        On a yosys error.
+        When a file is missing, the library has no buffer (ABC crashes without
+        one), or yosys fails (``check -assert`` included).
     CheckError
-        Naming the design when the mapped netlist holds any cell other than ``cell``
-        or no cell at all.
+        Naming the design when the mapped netlist holds a cell the library does
+        not have (a yosys internal gate) or no cell at all.
     """
     workdir = Path(workdir)
     for f in (liberty, design):
         if not Path(f).is_file():
             raise ToolError(f"{f}: missing")
-    rule = render(
-        template_text("not_map.v"), "not_map.v", cell=cell.name, in_pin=cell.inputs[0].name, out_pin=cell.outputs[0].name
-    )
-    techmap = write_atomic(workdir / "not_map.v", rule)
+    logic = library_logic(liberty)
+    if not any(c.is_buffer for c in logic.values()):
+        raise ToolError(
+            f"{liberty}: the library has no buffer cell (one input, function equal to it); "
+            "yosys abc -liberty cannot map onto it (ABC fails with status B)"
+        )
     mapped = workdir / f"{top}_mapped.v"
     stat = workdir / f"{top}_stat.json"
     stat.unlink(missing_ok=True)
-    script = render(
-        template_text("map.ys"),
-        "map.ys",
-        liberty=ys_path(Path(liberty).resolve()),
-        design=ys_path(Path(design).resolve()),
-        top=top,
-        techmap=ys_path(techmap.resolve()),
-        mapped=ys_path(mapped.resolve()),
-        stat_json=ys_path(stat.resolve()),
-    )
-    run_yosys(script, workdir, name=f"map_{top}")
-    counts = parse_stat_json(stat.read_text(), str(stat))
-    other = {k: v for k, v in counts.items() if k != cell.name}
+    res = run_yosys(map_script(liberty, design, top, mapped, stat), workdir, name=f"map_{top}")
+    counts = parse_stat_json(read_text(stat, "yosys stat", ToolError), str(stat))
+    other = {k: v for k, v in counts.items() if k not in logic}
     if other:
-        raise CheckError(
-            f"{design}: mapped onto {Path(liberty).name} still holds {other}; the library has only {cell.name}"
-        )
+        raise CheckError(f"{design}: mapped onto {Path(liberty).name} still holds {other}, not library cells")
     if not counts:
         raise CheckError(f"{design}: mapped design has no cells")
-    return Mapping(cells=counts, netlist=mapped)
+    return Mapping(cells=counts, netlist=mapped, log=res.script.with_suffix(".log"))
 
 
-def abc_liberty(liberty: Path, design: Path, top: str, workdir: Path) -> YosysResult:
-    """Run the standard ``abc -liberty`` mapping (fails on a one-cell library, see module notes)."""
+def prove_equivalent(liberty: Path, design: Path, top: str, mapped: Path, workdir: Path) -> None:
+    """Prove with a SAT miter that the mapped netlist computes what the RTL does.
+
+    Raises
+    ------
+    CheckError
+        Naming the mapped netlist when SAT finds an input on which the two differ.
+    ToolError
+        On a yosys error or when no proof result is printed.
+    """
+    for f in (liberty, design, mapped):
+        if not Path(f).is_file():
+            raise ToolError(f"{f}: missing")
     script = render(
-        template_text("abc_liberty.ys"),
-        "abc_liberty.ys",
+        template_text("equiv.ys"),
+        "equiv.ys",
         liberty=ys_path(Path(liberty).resolve()),
         design=ys_path(Path(design).resolve()),
+        mapped=ys_path(Path(mapped).resolve()),
         top=top,
     )
-    return run_yosys(script, Path(workdir), name=f"abc_{top}")
+    res = run_yosys(script, Path(workdir), name=f"equiv_{top}")
+    _proof(res.log, f"{mapped} against {design}", res.script)
+

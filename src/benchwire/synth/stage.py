@@ -1,51 +1,68 @@
-"""Stage ``synth``: Yosys maps a small design onto the library; OpenSTA links the result."""
+"""Stage ``synth``: Yosys maps a 4-bit adder onto the library; SAT proves it; OpenSTA times it."""
 from __future__ import annotations
 
+from contextlib import contextmanager
 from importlib import resources
+from pathlib import Path
+from typing import Iterator
 
-from ..cells import get_cell
-from ..errors import BenchwireError
+from ..cells import CELLS, Cell
+from ..errors import BenchwireError, CheckError
 from ..run import Run
 from ..ring.stage import liberty_path
-from ..sta.runner import render as sta_render
-from ..sta.runner import run_sta, tcl_path
-from ..sta.runner import template_text as sta_template
-from .runner import map_design
+from .runner import library_logic, map_design, prove_cell_functions, prove_equivalent
+from .timing import time_mapped
 
-#: The packaged design and its top module.
-DESIGN = "inv_logic.v"
-TOP = "inv_logic"
+#: The packaged design (``benchwire/synth/templates/<DESIGN>``) and its top module.
+DESIGN = "adder4.v"
+TOP = "adder4"
+#: The path OpenSTA reports: carry in to carry out, through every bit.
+FROM_PORT, TO_PORT = "cin", "cout"
+#: Transition of every input (s) and load on every output (F) for the timing report.
+IN_TRANSITION = 50e-12
+OUT_LOAD = 10e-15
 
 
-def _is_inverter(cell) -> bool:
-    return (
-        len(cell.inputs) == 1
-        and len(cell.outputs) == 1
-        and cell.outputs[0].function == f"(!{cell.inputs[0].name})"
-    )
+@contextmanager
+def design_file() -> Iterator[Path]:
+    """The packaged adder as a file on disk (works from an installed package too)."""
+    with resources.as_file(resources.files("benchwire.synth").joinpath("templates", DESIGN)) as path:
+        yield path
+
+
+def expected_logic(cells: dict[str, Cell] = CELLS) -> dict[str, tuple[tuple[str, ...], str, str]]:
+    """Cell name -> (inputs, output, function) as benchwire declares them."""
+    out = {}
+    for name, cell in cells.items():
+        if len(cell.outputs) == 1 and cell.outputs[0].function:
+            out[name] = (tuple(p.name for p in cell.inputs), cell.outputs[0].name, cell.outputs[0].function)
+    return out
 
 
 def main(run: Run) -> int:
-    """Map the packaged design onto the Liberty's inverter; 0 when only that cell is used.
+    """Map, prove and time the packaged adder on the Liberty; 0 when every check holds.
 
-    The mapped netlist, scripts and logs are in the run folder, under ``synth/``.
+    The Liberty must hold every cell of the run, each read by yosys as its
+    declared function, and a buffer (ABC needs one). The mapped netlist,
+    scripts and logs are in the run folder, under ``synth/``.
     """
-    root, cells = run.root, run.cells
-    liberty = liberty_path(root)
+    liberty = liberty_path(run.root)
     if not liberty.is_file():
         raise BenchwireError(f"{liberty}: Liberty missing (run the liberty stage)")
-    inverters = [c for c in map(get_cell, cells) if _is_inverter(c)]
-    if not inverters:
-        raise BenchwireError(f"synth: no inverter among {', '.join(cells)}")
-    cell = inverters[0]
     work = run.work("synth")
-    with resources.as_file(resources.files("benchwire.synth").joinpath("templates", DESIGN)) as design:
-        m = map_design(liberty, design, TOP, cell, work)
-    script = sta_render(
-        sta_template("mapped.tcl"), "mapped.tcl", liberty=tcl_path(liberty.resolve()),
-        verilog=tcl_path(m.netlist.resolve()), top=TOP,
-    )
-    run_sta(script, work, name="mapped")
-    print(f"synth: {DESIGN} mapped to {m.cells} and linked by OpenSTA with no warnings; "
-          f"wrote {run.show(m.netlist)}")
+    proved = prove_cell_functions(liberty, expected_logic({c: CELLS[c] for c in run.cells}), work)
+    print(f"synth: yosys reads {len(proved)} cells of {run.show(liberty)} as their declared functions "
+          f"({', '.join(proved)})")
+    with design_file() as design:
+        m = map_design(liberty, design, TOP, work)
+        prove_equivalent(liberty, design, TOP, m.netlist, work)
+    kinds = {library_logic(liberty)[c].kind for c in m.cells}
+    if "inverter" not in kinds or not kinds & {"nand2", "nor2"}:
+        raise CheckError(f"{m.netlist}: mapped adder uses {m.cells}; expected an inverter and a NAND2 or NOR2")
+    path = time_mapped(liberty, m.netlist, TOP, FROM_PORT, TO_PORT, IN_TRANSITION, OUT_LOAD, work)
+    stages = sum(1 for p in path.points if "/" in p.pin)
+    print(f"synth: {DESIGN} mapped by abc -liberty to {dict(sorted(m.cells.items()))}, "
+          f"proved equal to the RTL (SAT); wrote {run.show(m.netlist)}")
+    print(f"synth: OpenSTA {FROM_PORT} -> {TO_PORT}: {path.arrival * 1e12:.1f} ps through {stages} cells "
+          f"(input transition {IN_TRANSITION * 1e12:.0f} ps, load {OUT_LOAD * 1e15:.0f} fF), no warnings")
     return 0

@@ -38,3 +38,105 @@ def scale_length(netlist: str, model: str, factor: float) -> str:
     if hits == 0:
         raise BenchwireError(f"no {model} device in netlist")
     return "\n".join(out) + "\n"
+
+
+def _group_end(text: str, open_brace: int) -> int:
+    """Index just past the ``}`` closing the group whose ``{`` is at ``open_brace``."""
+    depth = 0
+    for i in range(open_brace, len(text)):
+        if text[i] == "{":
+            depth += 1
+        elif text[i] == "}":
+            depth -= 1
+            if depth == 0:
+                return i + 1
+    raise BenchwireError("unbalanced braces in Liberty text")
+
+
+def _group(text: str, head: str, start: int = 0, end: int | None = None) -> tuple[int, int]:
+    """(start, end) of the first group whose header matches regex ``head`` inside ``text[start:end]``."""
+    end = len(text) if end is None else end
+    m = re.compile(head + r"\s*\{", re.M).search(text, start, end)
+    if not m:
+        raise BenchwireError(f"no Liberty group matching {head!r}")
+    return m.start(), _group_end(text, m.end() - 1)
+
+
+def _cell(text: str, cell: str) -> tuple[int, int]:
+    return _group(text, r"^\s*cell\s*\(\s*\"?" + re.escape(cell) + r"\"?\s*\)")
+
+
+def _pin(text: str, cell: str, pin: str) -> tuple[int, int]:
+    c0, c1 = _cell(text, cell)
+    return _group(text, r"^\s*pin\s*\(\s*\"?" + re.escape(pin) + r"\"?\s*\)", c0, c1)
+
+
+def _timing(text: str, cell: str, pin: str, related_pin: str) -> tuple[int, int]:
+    p0, p1 = _pin(text, cell, pin)
+    pos = p0
+    while True:
+        t0, t1 = _group(text, r"^\s*timing\s*\(\s*\)", pos, p1)
+        if re.search(r"related_pin\s*:\s*\"?" + re.escape(related_pin) + r"\"?\s*;", text[t0:t1]):
+            return t0, t1
+        pos = t1
+
+
+def set_timing_sense(text: str, cell: str, related_pin: str, pin: str, sense: str) -> str:
+    """Liberty text with the ``timing_sense`` of one arc replaced by ``sense``."""
+    t0, t1 = _timing(text, cell, pin, related_pin)
+    body, n = re.subn(r"timing_sense\s*:\s*\w+\s*;", f"timing_sense : {sense};", text[t0:t1])
+    if n != 1:
+        raise BenchwireError(f"cell {cell} arc {related_pin}->{pin}: no timing_sense")
+    return text[:t0] + body + text[t1:]
+
+
+def _values(block: str) -> tuple[int, int]:
+    m = re.search(r"values\s*\((.*?)\)\s*;", block, re.S)
+    if not m:
+        raise BenchwireError("table without values")
+    return m.start(1), m.end(1)
+
+
+def scale_table(text: str, cell: str, related_pin: str, pin: str, table: str, factor: float) -> str:
+    """Liberty text with every value of one table of one arc multiplied by ``factor``."""
+    t0, t1 = _timing(text, cell, pin, related_pin)
+    g0, g1 = _group(text, r"^\s*" + re.escape(table) + r"\s*\([^)]*\)", t0, t1)
+    block = text[g0:g1]
+    v0, v1 = _values(block)
+    scaled = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?",
+                    lambda m: f"{float(m.group(0)) * factor:.7g}", block[v0:v1])
+    return text[:g0] + block[:v0] + scaled + block[v1:] + text[g1:]
+
+
+def swap_tables(text: str, cell: str, related_pin: str, pin: str, a: str, b: str) -> str:
+    """Liberty text with the values of tables ``a`` and ``b`` of one arc exchanged."""
+    t0, t1 = _timing(text, cell, pin, related_pin)
+    ga, gb = (_group(text, r"^\s*" + re.escape(n) + r"\s*\([^)]*\)", t0, t1) for n in (a, b))
+    va, vb = (_values(text[g0:g1]) for g0, g1 in (ga, gb))
+    sa = text[ga[0] + va[0]: ga[0] + va[1]]
+    sb = text[gb[0] + vb[0]: gb[0] + vb[1]]
+    # replace the later one first so the earlier offsets stay valid
+    edits = sorted([(ga[0] + va[0], ga[0] + va[1], sb), (gb[0] + vb[0], gb[0] + vb[1], sa)], reverse=True)
+    for s, e, new in edits:
+        text = text[:s] + new + text[e:]
+    return text
+
+
+def set_pin_attr(text: str, cell: str, pin: str, attr: str, value: float) -> str:
+    """Liberty text with a simple attribute of one pin (e.g. ``max_capacitance``) set to ``value``
+    (in the library's units)."""
+    p0, p1 = _pin(text, cell, pin)
+    body, n = re.subn(r"(^\s*" + re.escape(attr) + r"\s*:\s*)[^;]+;", lambda m: f"{m.group(1)}{value:.7g};",
+                      text[p0:p1], count=1, flags=re.M)
+    if n != 1:
+        raise BenchwireError(f"cell {cell} pin {pin}: no {attr}")
+    return text[:p0] + body + text[p1:]
+
+
+def pin_attr(text: str, cell: str, pin: str, attr: str) -> float:
+    """Value of a simple numeric attribute of one pin, in the library's units."""
+    p0, p1 = _pin(text, cell, pin)
+    m = re.search(r"^\s*" + re.escape(attr) + r"\s*:\s*([^;]+);", text[p0:p1], re.M)
+    if not m:
+        raise BenchwireError(f"cell {cell} pin {pin}: no {attr}")
+    return float(m.group(1))

@@ -5,85 +5,190 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from ..cells import Cell, get_cell
 from ..characterize.flow import DEFAULT_CORNER, conditions
+from ..characterize.nldm import arc_tasks
+from ..characterize.tasks import run_task
 from ..fsutil import write_atomic
 from ..kit import Kit
-from ..liberty.reader import read_arc_tables
+from ..liberty.header import LibertyError
+from ..liberty.reader import read_arc_tables, read_pin_attrs
 from ..liberty.stage import liberty_path
+from ..pool import run_pool
 from ..run import Run
-from .compare import compare_tables, direct_points, held_out_points, median_abs_rel, worst_by_table
+from .compare import ABS_TOL, REL_TOL, held_out_points, median_abs_rel
+from .entries import (EntryCheck, check_limit, check_pin_caps, check_sense, compare_declared, table_checks,
+                      worst_by_entry)
 from .peer import PEER_BARS, kit_cell_netlist, median_abs, peer_errors, plot_histogram
+from .pincheck import CHECK_TRANSITION, SLEW_STEPS, charge_tasks, run_charge_check
 
 #: Number of held-out (transition, load) points per arc; each runs both input edges.
 N_HELD_OUT = 12
 
-#: The kit cell each own cell is compared with.
-KIT_PEERS = {"bw_inv_1": "sky130_fd_sc_hd__inv_1"}
+#: The kit cell each own cell is compared with (the mission's sanity peers).
+KIT_PEERS = {"bw_inv_1": "sky130_fd_sc_hd__inv_1", "bw_nand2_1": "sky130_fd_sc_hd__nand2_1"}
 
 
 @dataclass
 class VerifyResult:
+    """Every entry check of one cell, its worst per entry type, and the peer medians."""
+
     cell: str
-    worst: dict          # table -> {ratio, error_s, measured_s, transition_s, load_f}
-    held_out_pass: bool
-    median_rel: float
+    checks: list[EntryCheck]
+    worst: dict          # "<arc or pin>:<entry>" -> worst check as a dict
+    held_out_pass: bool  # every entry check passed
+    median_rel: float    # median |relative error| of the table values at held-out points
     peer: dict           # kind -> median |rel error|
     peer_pass: dict      # kind -> bool
 
     def to_dict(self) -> dict:
-        return self.__dict__.copy()
+        d = {k: v for k, v in self.__dict__.items() if k != "checks"}
+        d["checks"] = [c.to_dict() for c in self.checks]
+        return d
+
+    def by_entry(self) -> dict[str, EntryCheck]:
+        """Worst check per entry type over all arcs and pins."""
+        return worst_by_entry(self.checks)
+
+
+def limit_points(index_1, index_2, max_transition: float, max_capacitance: float) -> list[tuple[float, float]]:
+    """Two points on the declared limit lines, off the grid's other axis: (max_transition, a load
+    between two middle grid loads) and (a transition between two middle grid transitions, max_capacitance).
+
+    Their decks differ from every characterisation deck, so they are an independent check that the
+    tables hold up to the declared limits.
+    """
+    def between(index) -> float:
+        k = len(index) // 2
+        return float(np.sqrt(index[k - 1] * index[k])) if len(index) > 1 else float(index[0])
+
+    return [(float(max_transition), between(index_2)), (between(index_1), float(max_capacitance))]
+
+
+def _run(job: tuple[str, object]):
+    """Pool work function: ``("arc", ArcTask)`` or ``("charge", ArcTask)``."""
+    kind, task = job
+    return run_charge_check(task) if kind == "charge" else run_task(task)
 
 
 def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAULT_CORNER,
                 workers: int | None = None, plot: Path | None = None,
                 footnote: str | None = None) -> VerifyResult:
-    """Check every arc of ``cell`` in ``lib`` against ngspice on the extracted netlist,
-    and (where a kit peer exists) both netlists against the kit's tables.
+    """Check every Liberty entry of ``cell`` in ``lib`` against direct ngspice on the extracted
+    netlist, and (where a kit peer exists) both netlists against the kit's tables.
 
-    ``footnote`` (the run's provenance) is printed under the histogram in ``plot``."""
+    The direct runs follow the cell's own function (its arcs), never the
+    Liberty's declarations, so a wrong declaration shows as a value out of
+    tolerance. ``footnote`` (the run's provenance) is printed under the histogram in ``plot``.
+    """
     _, cond = conditions(kit, corner)
     rc = cell.netlist(root, "rc", kit.name)
     plain = cell.netlist(root, "plain", kit.name)
-    worst_all: dict = {}
+    attrs = read_pin_attrs(lib, cell.name)
+    peer = KIT_PEERS.get(cell.name)
+    jobs: list[tuple[str, object]] = []
+    slots: dict[tuple, tuple[int, int]] = {}
+
+    def add(key, kind, tasks):
+        slots[key] = (len(jobs), len(jobs) + len(tasks))
+        jobs.extend((kind, t) for t in tasks)
+
+    tables = {}
+    for arc in cell.arcs:
+        a = (arc.related_pin, arc.pin)
+        tables[a] = read_arc_tables(lib, cell.name, *a)
+        pts = held_out_points(tables[a]["index_1"], tables[a]["index_2"], N_HELD_OUT)
+        add((a, "held"), "arc", [t for tr, ld in pts for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
+        lim = (attrs[arc.related_pin].get("max_transition"), attrs[arc.pin].get("max_capacitance"))
+        if None in lim:
+            raise LibertyError(f"{lib}: cell {cell.name} lacks max_transition on {arc.related_pin} "
+                               f"or max_capacitance on {arc.pin}")
+        add((a, "limit"), "arc", [t for tr, ld in limit_points(tables[a]["index_1"], tables[a]["index_2"], *lim)
+                                  for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
+        if peer:
+            add((a, "plain"), "arc", [t for tr, ld in pts for t in arc_tasks(cell, arc, plain, [tr], [ld], cond)])
+            kit_cell = Cell(name=peer, pins=cell.pins, arcs=cell.arcs)
+            kit_net = kit_cell_netlist(kit, peer)
+            add((a, "kit"), "arc", [t for tr, ld in pts for t in arc_tasks(kit_cell, arc, kit_net, [tr], [ld], cond)])
+    add(("pins",), "charge", charge_tasks(cell, rc, cond))
+    results = run_pool(_run, jobs, workers, f"verify: {cell.name}")
+
+    def got(key):
+        i, j = slots[key]
+        return results[i:j]
+
+    checks: list[EntryCheck] = []
     comps_all = []
     peer_groups: dict[str, list] = {"extracted": [], "plain": [], "kit netlist": []}
+    vdd = cond.supply.vdd
     for arc in cell.arcs:
-        tables = read_arc_tables(lib, cell.name, arc.related_pin, arc.pin)
-        pts = held_out_points(tables["index_1"], tables["index_2"], N_HELD_OUT)
-        tag = f"verify: {cell.name} {arc.related_pin}->{arc.pin}"
-        measured = direct_points(cell, arc, rc, cond, pts, workers, f"{tag} extracted")
-        comps = compare_tables(tables, measured)
+        a = (arc.related_pin, arc.pin)
+        where = f"{arc.related_pin}->{arc.pin}"
+        tab, sense = tables[a], tables[a]["timing_sense"]
+        held = got((a, "held"))
+        checks.append(check_sense(sense, held, vdd, where))
+        try:
+            comps = compare_declared(tab, sense, held, REL_TOL, ABS_TOL)
+            corner_comps = compare_declared(tab, sense, got((a, "limit")), REL_TOL, ABS_TOL)
+        except ValueError as exc:
+            raise LibertyError(f"{lib}: cell {cell.name} arc {where}: {exc}") from None
         comps_all += comps
-        for table, c in worst_by_table(comps).items():
-            worst_all[f"{arc.related_pin}->{arc.pin}:{table}"] = {
-                "ratio": c.ratio, "error_s": c.error, "measured_s": c.measured,
-                "transition_s": c.transition, "load_f": c.load}
-        peer = KIT_PEERS.get(cell.name)
+        checks += table_checks(comps, where, f"{N_HELD_OUT} held-out points x 2 edges")
+        grid_tr, grid_cap = float(tab["index_1"][-1]), float(tab["index_2"][-1])
+        checks.append(check_limit("max_transition", arc.related_pin, attrs[arc.related_pin]["max_transition"],
+                                  grid_tr, corner_comps))
+        out_tr = attrs[arc.pin].get("max_transition")
+        if out_tr is not None:
+            checks.append(check_limit("max_transition", arc.pin, out_tr, grid_tr, corner_comps))
+        checks.append(check_limit("max_capacitance", arc.pin, attrs[arc.pin]["max_capacitance"], grid_cap,
+                                  corner_comps))
         if peer:
-            kt = read_arc_tables(kit.hd_liberty(corner), peer, arc.related_pin, arc.pin)
-            peer_groups["extracted"] += peer_errors(kt, measured)
-            peer_groups["plain"] += peer_errors(kt, direct_points(cell, arc, plain, cond, pts, workers,
-                                                                  f"{tag} plain"))
+            kt = read_arc_tables(kit.hd_liberty(corner), peer, *a)
+            peer_groups["extracted"] += peer_errors(kt, held)
+            peer_groups["plain"] += peer_errors(kt, got((a, "plain")))
             # The kit's own netlist of the peer cell, same models and points: how far the
             # shipped tables are from what these models give for the kit's transistors.
-            kit_cell = Cell(name=peer, pins=cell.pins, arcs=cell.arcs)
-            peer_groups["kit netlist"] += peer_errors(
-                kt, direct_points(kit_cell, arc, kit_cell_netlist(kit, peer), cond, pts, workers,
-                                  f"{tag} kit netlist {peer}"))
+            peer_groups["kit netlist"] += peer_errors(kt, got((a, "kit")))
+    measured_caps: dict[str, dict[str, float]] = {}
+    for c in got(("pins",)):
+        measured_caps.setdefault(c.pin, {})[f"{c.edge.value}_capacitance"] = c.capacitance
+    for pin in cell.inputs:
+        declared = {k: attrs[pin.name].get(k) for k in ("rise_capacitance", "fall_capacitance", "capacitance")}
+        if None in declared.values():
+            raise LibertyError(f"{lib}: cell {cell.name} pin {pin.name} lacks a capacitance attribute")
+        checks += check_pin_caps(pin.name, declared, measured_caps[pin.name],
+                                 method="charge to the input trip point of a ramp as slow as the drive "
+                                        "resistor makes it (fixed point from "
+                                        f"{CHECK_TRANSITION * 1e12:g} ps, {SLEW_STEPS} steps)")
+    # A check is unique per (where, entry) except max_transition on a pin shared by arcs: keep the worst.
+    worst: dict[str, dict] = {}
+    for c in checks:
+        key = f"{c.where}:{c.entry}"
+        if key not in worst or (c.ratio or 0.0) > (worst[key]["ratio"] or 0.0) or not c.passed:
+            worst[key] = c.to_dict()
     peer_med = {k: median_abs(v) for k, v in peer_groups.items() if v}
-    bars = PEER_BARS
     if plot is not None and peer_med:
         plot_histogram({k: v for k, v in peer_groups.items() if v}, plot,
-                       f"own {cell.name} vs kit {KIT_PEERS[cell.name]} tables", footnote)
+                       f"own {cell.name} vs kit {peer} tables", footnote)
     return VerifyResult(
         cell=cell.name,
-        worst=worst_all,
-        held_out_pass=all(v["ratio"] <= 1.0 for v in worst_all.values()),
+        checks=checks,
+        worst=worst,
+        held_out_pass=all(c.passed for c in checks),
         median_rel=median_abs_rel(comps_all),
         peer=peer_med,
-        peer_pass={k: peer_med[k] <= bars[k] for k in peer_med if k in bars},
+        peer_pass={k: peer_med[k] <= PEER_BARS[k] for k in peer_med if k in PEER_BARS},
     )
+
+
+def describe(c: EntryCheck) -> str:
+    """One line for a check: worst ratio (or the senses) and where."""
+    verdict = "ok" if c.passed else "FAIL"
+    if c.ratio is None:
+        return f"declared {c.liberty}, simulated {c.measured} at {c.where} ({verdict})"
+    return f"worst {c.ratio:.2f} of tolerance at {c.where} ({verdict})"
 
 
 def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
@@ -97,10 +202,9 @@ def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
         record = {"provenance": run.stamp.to_dict(), **res.to_dict()}
         report = write_atomic(root / "reports" / f"verify_{name}.json",
                               json.dumps(record, indent=1, sort_keys=True) + "\n")
-        for table, w in sorted(res.worst.items()):
-            print(f"verify: {name} {table}: worst error {w['error_s'] * 1e12:+.2f} ps "
-                  f"({w['ratio']:.2f} of tolerance)")
-        print(f"verify: {name} held-out {'pass' if res.held_out_pass else 'FAIL'}; "
+        for entry, c in sorted(res.by_entry().items()):
+            print(f"verify: {name} {entry}: {describe(c)}")
+        print(f"verify: {name} every entry {'pass' if res.held_out_pass else 'FAIL'}; "
               f"peer medians {', '.join(f'{k} {100 * v:.1f} %' for k, v in res.peer.items())}")
         print(f"verify: wrote {run.show(report)}" + (f", {run.show(plot)}" if res.peer else ""))
         if not res.held_out_pass:

@@ -18,6 +18,9 @@ Cload ${out_node} 0 ${load}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* end the run once the output has settled after the ramp (ngspice then says "run simulation
+* interrupted"); tstop only bounds a run whose output never gets there
+stop when time > ${t_end} when v(${out_node}) ${settled}
 run
 wrdata waves.txt v(${in_node}) v(${out_node}) i(vin)
 quit

@@ -1,0 +1,8 @@
+* bw_buf_1 -- drive-1 buffer, schematic netlist (hand-written, for LVS).
+* Lengths in um (the kit's models set .option scale=1e-6). n1: the input stage's output.
+.subckt bw_buf_1 A VGND VNB VPB VPWR X
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

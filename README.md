@@ -2,7 +2,8 @@
 
 Stage-delay and wire models for the test chip's ring oscillators on sky130A: own cells drawn in
 Magic, checked by DRC and LVS, characterised with ngspice 45 (batch mode, the reference), written
-as Liberty that OpenSTA and Yosys read, and a ring-oscillator frequency predicted two ways.
+as Liberty that OpenSTA and Yosys read, every Liberty entry checked against direct ngspice runs, and
+ring-oscillator and whole-path timing predicted two ways.
 
 ## Fresh machine
 
@@ -18,8 +19,9 @@ Set up and pass the tests (this is what `.ci/run` runs):
 
 ## Stages
 
-`benchwire <stage>` runs one stage; `benchwire all` runs them in this order and then writes
-`reports/spine.md` from that run's own records. `benchwire <stage> --help` says what a stage reads
+`benchwire <stage>` runs one stage; `benchwire all` runs them in this order, on every cell unless
+`--cell` names some, and then writes `reports/cells.md` and `reports/spine.md` from that run's own
+records. `benchwire <stage> --help` says what a stage reads
 and writes; options (`--cell`, `--kit`, `--jobs`, `--root`) go before or after the stage name.
 
 | stage | tool | writes |
@@ -30,11 +32,83 @@ and writes; options (`--cell`, `--kit`, `--jobs`, `--root`) go before or after t
 | lvs | netgen | nothing; fails unless a unique match without property errors |
 | characterize | ngspice | `runs/` (not committed) |
 | liberty | - | `liberty/benchwire_sky130A_tt_025C_1v80.lib` |
-| sta | OpenSTA | SDF in the run folder; fails on any Warning/Error |
-| synth | Yosys | mapped netlist in the run folder |
-| verify | ngspice | `reports/verify_<cell>.json`, `reports/peer_<cell>.png` |
-| ring | ngspice, OpenSTA | `reports/ring.json` |
-| (end of `all`) | - | `reports/spine.md` |
+| sta | OpenSTA | reads every Liberty, writes and reads back the SDF of a ring of each inverter; fails on any Warning/Error |
+| synth | Yosys, OpenSTA | maps the packaged 4-bit adder with `synth; abc -liberty` alone, proves it equal to the RTL (SAT), and OpenSTA times carry in to carry out; work in the run folder |
+| verify | ngspice | `reports/verify_<cell>.json` (every Liberty entry against direct runs), `reports/peer_<cell>.png` (kit peers) |
+| ring | ngspice, OpenSTA | `reports/ring.json`: 5-stage rings of each inverter |
+| path | ngspice, OpenSTA | `reports/path.json`: a 6-stage chain of mixed cells with fanout loads, both input edges, bar 10 % |
+| (end of `all`) | - | `reports/cells.md`, `reports/spine.md` |
+
+## Cells
+
+Six cells, one folder each under `cells/sky130A/<cell>/`: the Magic Tcl source (`<cell>.tcl`),
+the layout drawn from it (`.mag`), the hand-written schematic for LVS (`.sch.spice`), and the
+plain (`.spice`) and parasitic-C (`.rc.spice`) netlists Magic extracts. All are 2.72 um rows of
+unithd sites with full-width VPWR/VGND rails, VPB/VNB well labels, signal pins on the li1 routing
+grid, gate poly kept 0.105 um inside the row so that cells abut side by side and in flipped rows;
+nfet_01v8 and pfet_01v8_hvt, L = 0.15 um. `reports/cells.md` states each cell's size, devices,
+DRC/LVS verdicts and measured errors.
+
+| cell | function | nfet W (um) | pfet W (um) | why |
+|---|---|---|---|---|
+| bw_inv_1 | Y = !A | 0.65 | 1.00 | drive 1 |
+| bw_inv_2 | Y = !A | 2 x 0.65 | 2 x 1.00 | two fingers of bw_inv_1 |
+| bw_inv_4 | Y = !A | 4 x 0.65 | 4 x 1.00 | four fingers |
+| bw_nand2_1 | Y = !(A&B) | A, B each 2 x 0.50 in series | A, B each 1.00 | worst-case pull-down and pull-up match bw_inv_1 (below) |
+| bw_nor2_1 | Y = !(A\|B) | A, B each 0.65 | A, B each 2 x 1.00 in series | the same, for the pfet stack |
+| bw_buf_1 | X = A | 0.42, then 0.65 | 0.65, then 1.00 | small input stage driving a bw_inv_1 stage; makes the library mappable by `abc` |
+
+Stack sizing was measured, not taken from the textbook factor 2: the slope of delay against load
+(the stage's drive resistance) of a two-nfet stack of 1.00 um each is 3.243 ps/fF against
+bw_inv_1's 3.227 ps/fF for the falling output (velocity saturation makes a stack of two less than
+twice as slow, so 1.54x suffices), and a two-pfet stack of 2.00 um each gives 7.46 ps/fF against
+7.37 ps/fF for the rising output (ngspice, tt, 10 to 50 fF, 75 ps input). A single pfet (NAND2) or
+nfet (NOR2) in parallel is the inverter's device. The kit's nand2_1 and nor2_1 do not upsize their
+stacks, which is why the NAND2 peer comparison below differs (PENDING.md, peer-nand2-extracted).
+
+## What is checked, and how
+
+Characterisation: every arc of every cell on one grid (12 input transitions, 5 ps to 1.5 ns; 12
+loads, 0.5 fF to 0.19 pF), side inputs at their non-controlling value (derived from the `function`
+string), each (cell, arc, edge, transition, load) point its own cached ngspice run in one flat task
+list. NAND2 and NOR2 have one timing group per input, each from its own runs. Input capacitance per
+pin and edge: the pin is driven from a 10 ps ramp through 20 kohm and the linear capacitor with the
+same source-to-pin 50 % delay behind the same resistor is solved in closed form (the capacitance an
+STA tool needs for the driver's delay; each edge shows its own Miller charge, which the full-swing
+charge cannot, since that is the same for both edges). `capacitance` is the mean of the two.
+
+The `verify` stage checks every Liberty entry, per arc and pin, against direct ngspice runs that
+follow the cell's own function, never the Liberty's declarations:
+
+| entry | independent measurement | bar |
+|---|---|---|
+| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | extracted netlist at 12 held-out points per arc (seeded, log-uniform, never on the grid), both input edges; each run is looked up in the table the declared `timing_sense` implies | worst error 5 % or 2 ps |
+| `timing_sense` | the direction the simulated output moved in every one of those runs | must equal the declaration |
+| `max_transition`, `max_capacitance` | equal to the grid edge the tables were measured to, and ngspice at two points on the limit lines (off the grid's other axis) against the tables | 5 % or 2 ps |
+| `rise_capacitance`, `fall_capacitance`, `capacitance` | charge into the pin up to its 50 % point under a linear ramp as slow as 20 kohm makes the pin (fixed point from 50 ps, two steps) | 5 % (the two methods agree within 2.6 %; rise and fall differ by 3 to 30 %) |
+
+Why the capacitance is matched at the 50 % point: matched at the far slew trip point (80 % rising,
+20 % falling) the value depended on the driver, not only on the pin (behind a bw_inv_1 instead of
+the resistor it moved by up to 37 %, the 50 % match by at most 6 %). The known price: a single
+NLDM value cannot carry the Miller charge that arrives after the trip point, so OpenSTA's slews
+of real receivers come out short and its delays fast: the 6-stage path by 7.3 % (rising input)
+and 5.2 % (falling), the 5-stage rings of bw_inv_1, bw_inv_2 and bw_inv_4 by 7.7 %, 7.0 % and
+4.3 % in frequency; all inside the 10 % bars, all reported in `reports/path.json` and
+`reports/ring.json`.
+
+Planted faults, each caught by a value on its own arc or pin: NAND2 `timing_sense` set to
+`positive_unate`, a table doubled, `cell_rise` and `cell_fall` swapped, `max_capacitance` set to
+the smallest load, `max_transition` doubled, rise and fall capacitance swapped, `capacitance`
+doubled, the INV_1 pull-down length doubled. Gates have just-past cases (a value 5.5 % or 6 % high
+and low fails, 4 % or 4.5 % passes, delay and transition, rise and fall).
+
+Cost (`benchmarks/characterize_cost.py`, which prints per cell the ngspice decks, their CPU time,
+the wall time, the workers and wall / (CPU / workers); last figures in `reports/cost.md`): a
+bw_inv_1 characterisation of 290 decks took 51 to 68 ngspice CPU-s before and 11 to 15 after two
+changes that leave every table value and pin capacitance bit-identical: each deck stops once the
+output has settled (`stop when`), and the model subset keeps only the bins the cells' device sizes
+can select (6 of 48 per FET). The whole six-cell library costs some 160 ngspice CPU-s, about
+1.5 min of wall time on 2 cores.
 
 ## Runs, outputs and workers
 
@@ -70,8 +144,10 @@ and writes; options (`--cell`, `--kit`, `--jobs`, `--root`) go before or after t
 ## Choices
 
 - Model set: the kit's `libs.tech/combined/continuous` BSIM4 files, of which only the FET
-  subcircuits a deck uses are copied at run time into a cache folder outside the repository
-  (`$BENCHWIRE_CACHE`, default `~/.cache/benchwire`). Every Liberty header names it.
+  subcircuits a deck uses, and of those only the bins that the device sizes of the cells' netlists
+  (and of the kit peers' netlists) can select, are copied at run time into a cache folder outside
+  the repository (`$BENCHWIRE_CACHE`, default `~/.cache/benchwire`). A device of another size fails
+  loudly in ngspice, naming it. Every Liberty header names the model set.
 - ngspice results are cached by a hash of the rendered deck, the model files and the ngspice
   version. CI starts with an empty cache, so every figure is measured afresh.
 - Thresholds, slew derate, units and operating conditions are read from the kit's
