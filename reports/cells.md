@@ -1,6 +1,6 @@
 # Cells
 
-One row per cell of one `benchwire all` run. Run: commit dcc0c785aba0-dirty, 2026-12-16T19:36:32Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
+One row per cell of one `benchwire all` run. Run: commit 2924335e9f36, 2026-12-16T19:44:23Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
 
 Sizes from the layout's FIXED_BBOX; devices from the plain extracted netlist (W in um, L 0.15 um). Checks: every Liberty entry against direct ngspice on the extracted netlist; table values at 12 held-out points per arc and edge (bar 5 % or 2 ps, shown as the worst error's fraction of its tolerance, above 1 fails), timing_sense from the direction the simulated output moved, limits at the grid edge and ngspice along it, input capacitance (delay-matched through 20 kohm) against the charge to the trip point of a ramp as slow as that resistor makes the pin (bar 5 %).
 
@@ -12,3 +12,17 @@ Sizes from the layout's FIXED_BBOX; devices from the plain extracted netlist (W 
 | bw_nand2_1 | 2.30 x 2.72 (6.256 um2) | 6: nfet 4x0.50 (W 2.00 um), pfet 2x1.00 (W 2.00 um) | pass / pass | cell_rise 0.17 (A->Y)<br>cell_fall 0.49 (B->Y)<br>rise_transition 0.16 (A->Y)<br>fall_transition 0.15 (A->Y)<br>timing_sense matches<br>max_transition 0.27 (A)<br>max_capacitance 0.27 (Y)<br>rise_capacitance 0.21 (B)<br>fall_capacitance 0.18 (A)<br>capacitance 0.17 (B) | A: 2.653 / 2.586<br>B: 2.987 / 2.894 | 22.4 % / 22.4 % / 9.5 % |
 | bw_nor2_1 | 2.30 x 2.72 (6.256 um2) | 6: nfet 2x0.65 (W 1.30 um), pfet 4x1.00 (W 4.00 um) | pass / pass | cell_rise 0.17 (B->Y)<br>cell_fall 0.31 (B->Y)<br>rise_transition 0.15 (B->Y)<br>fall_transition 0.16 (B->Y)<br>timing_sense matches<br>max_transition 0.19 (B)<br>max_capacitance 0.19 (Y)<br>rise_capacitance 0.04 (B)<br>fall_capacitance 0.34 (A)<br>capacitance 0.13 (A) | A: 3.603 / 2.771<br>B: 3.785 / 3.006 | - |
 | bw_buf_1 | 1.84 x 2.72 (5.005 um2) | 4: nfet 1x0.42 + 1x0.65 (W 1.07 um), pfet 1x0.65 + 1x1.00 (W 1.65 um) | pass / pass | cell_rise 0.16 (A->X)<br>cell_fall 0.09 (A->X)<br>rise_transition 0.07 (A->X)<br>fall_transition 0.10 (A->X)<br>timing_sense matches<br>max_transition 0.11 (A)<br>max_capacitance 0.11 (X)<br>rise_capacitance 0.03 (A)<br>fall_capacitance 0.21 (A)<br>capacitance 0.12 (A) | A: 1.579 / 1.454 | - |
+
+## Cost
+
+Characterisation of each cell on an empty ngspice cache (`benchmarks/characterize_cost.py`, 2 workers on 2 CPUs, each cell on its own).
+
+| cell | ngspice decks | ngspice CPU (s) | wall (s) | workers | wall / (CPU / workers) |
+|---|---|---|---|---|---|
+| bw_inv_1 | 290 | 13.8 | 8.6 | 2 | 1.25 |
+| bw_inv_2 | 290 | 15.5 | 9.5 | 2 | 1.23 |
+| bw_inv_4 | 290 | 19.3 | 11.4 | 2 | 1.18 |
+| bw_nand2_1 | 580 | 48.3 | 27.6 | 2 | 1.14 |
+| bw_nor2_1 | 580 | 49.6 | 28.5 | 2 | 1.15 |
+| bw_buf_1 | 290 | 19.7 | 11.7 | 2 | 1.19 |
+| all | 2320 | 166.1 | 97.3 | | |
