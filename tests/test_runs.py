@@ -265,12 +265,17 @@ def start_characterize(scratch: Path, cache: Path, err: Path) -> subprocess.Pope
         proc = subprocess.Popen(cli(scratch, "characterize", "--jobs", "2", "--cell", "bw_inv_1"),
                                 stdout=subprocess.DEVNULL,
                                 stderr=fh, start_new_session=True)
-    for _ in range(POLLS):
-        if len(entries(cache)) >= 4 or proc.poll() is not None:
-            break
-        time.sleep(PAUSE)
-    assert proc.poll() is None, "characterisation ended before it could be interrupted"
-    assert len(in_session(proc.pid)) >= 3, "parent and two workers"
+    try:
+        for _ in range(2 * POLLS):  # start-up is slow on a loaded machine: wait for workers and results
+            if (len(entries(cache)) >= 4 and len(in_session(proc.pid)) >= 3) or proc.poll() is not None:
+                break
+            time.sleep(PAUSE)
+        assert proc.poll() is None, "characterisation ended before it could be interrupted"
+        assert len(in_session(proc.pid)) >= 3, "parent and two workers"
+    except BaseException:
+        os.killpg(proc.pid, signal.SIGKILL)
+        proc.wait()
+        raise
     return proc
 
 
