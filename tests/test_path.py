@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benchwire.characterize.tasks import Supply
 from benchwire.errors import BenchwireError, CheckError, SpiceError, ToolError
 from benchwire.measure import Edge, Thresholds
 from benchwire.path import stage as path_stage
@@ -24,8 +25,8 @@ from benchwire.path.spice import (
     spice_path,
     stage_delays,
 )
-from benchwire.characterize.tasks import Supply
 from benchwire.sta.reports import NS, PF, parse_paths
+from benchwire.verify.faults import scale_delay_tables
 
 CASES = Path(__file__).parent / "cases" / "path"
 LIB_NAME = "benchwire_sky130A_tt_025C_1v80.lib"
@@ -55,24 +56,6 @@ def spice(kit, root):
 @pytest.fixture(scope="module")
 def sta(tmp_path_factory, liberty):
     return sta_path(liberty, tmp_path_factory.mktemp("sta_path"), TR, LOAD)
-
-
-def scaled_delays(text: str, factor: float) -> str:
-    """Liberty text with every number in the values() of cell_rise/cell_fall tables times ``factor``."""
-    out, pos, n = [], 0, 0
-    for m in re.finditer(r"\bcell_(rise|fall)\s*\([^)]*\)\s*\{", text):
-        depth, j = 1, m.end()
-        while depth:
-            depth += {"{": 1, "}": -1}.get(text[j], 0)
-            j += 1
-        block = text[m.start():j]
-        v = re.search(r"values\s*\((.*?)\)\s*;", block, re.S)
-        nums = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda x: f"{float(x.group(0)) * factor:.9g}", v.group(1))
-        out.append(text[pos:m.start()] + block[: v.start(1)] + nums + block[v.end(1):])
-        pos, n = j, n + 1
-    if n == 0:
-        raise ValueError("no cell_rise/cell_fall tables")
-    return "".join(out) + text[pos:]
 
 
 # ---------------------------------------------------------------- the chain (pure)
@@ -263,7 +246,7 @@ def test_gate_on_scaled_liberty(tmp_path, liberty, sta, spice, edge, err, ok):
     ref = spice.edges[edge].delay
     factor = (1 + err) * ref / sta[edge].delay
     lib = tmp_path / "scaled.lib"
-    lib.write_text(scaled_delays(liberty.read_text(), factor))
+    lib.write_text(scale_delay_tables(liberty.read_text(), factor))
     scaled = sta_path(lib, tmp_path, TR, LOAD)[edge].delay
     assert path_error(scaled, ref) == pytest.approx(err, abs=1e-4)
     assert within(scaled, ref) is ok

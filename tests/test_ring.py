@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import json
 import os
-import re
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +15,7 @@ from benchwire.ring import stage as ring_stage
 from benchwire.ring.freq import count_periods, ring_frequency, rising_crossings
 from benchwire.ring.predict import sta_ring
 from benchwire.ring.spice import ring_deck, ring_instances, spice_ring, subckt_ports
+from benchwire.verify.faults import scale_delay_tables
 
 LIB_NAME = "benchwire_sky130A_tt_025C_1v80.lib"
 
@@ -28,24 +28,6 @@ def liberty(root) -> Path:
 @pytest.fixture(scope="session")
 def netlist(root) -> Path:
     return BW_INV_1.netlist(root, "rc")
-
-
-def scaled_delays(text: str, factor: float) -> str:
-    """Liberty text with every number in the values() of cell_rise/cell_fall tables times ``factor``."""
-    out, pos, n = [], 0, 0
-    for m in re.finditer(r"\bcell_(rise|fall)\s*\([^)]*\)\s*\{", text):
-        depth, j = 1, m.end()
-        while depth:
-            depth += {"{": 1, "}": -1}.get(text[j], 0)
-            j += 1
-        block = text[m.start():j]
-        v = re.search(r"values\s*\((.*?)\)\s*;", block, re.S)
-        nums = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda x: f"{float(x.group(0)) * factor:.7f}", v.group(1))
-        out.append(text[pos:m.start()] + block[: v.start(1)] + nums + block[v.end(1):])
-        pos, n = j, n + 1
-    if n == 0:
-        raise ValueError("no cell_rise/cell_fall tables")
-    return "".join(out) + text[pos:]
 
 
 # ---------------------------------------------------------------- frequency (pure)
@@ -129,7 +111,7 @@ def test_ring_prediction_within_tolerance(kit, liberty, netlist, tmp_path):
 def test_scaled_liberty_is_caught_by_value(kit, liberty, netlist, tmp_path):
     """Planted fault: cell delays x1.5 -> OpenSTA frequency out of the 10 % tolerance (no tool error)."""
     bad = tmp_path / "scaled.lib"
-    bad.write_text(scaled_delays(liberty.read_text(), 1.5))
+    bad.write_text(scale_delay_tables(liberty.read_text(), 1.5))
     sp = spice_ring(kit, BW_INV_1, netlist, 5)
     good = sta_ring(liberty, BW_INV_1, tmp_path / "good", 5)
     slow = sta_ring(bad, BW_INV_1, tmp_path / "bad", 5)
@@ -151,6 +133,6 @@ def test_ring_stage_main_pass_and_fail(kit, root, tmp_path, make_run):
     bad = tmp_path / "bad"
     (bad / "liberty").mkdir(parents=True)
     os.symlink(root / "cells", bad / "cells")
-    (bad / "liberty" / LIB_NAME).write_text(scaled_delays((root / "liberty" / LIB_NAME).read_text(), 1.5))
+    (bad / "liberty" / LIB_NAME).write_text(scale_delay_tables((root / "liberty" / LIB_NAME).read_text(), 1.5))
     assert ring_stage.main(make_run(bad)) == 1
     assert json.loads((bad / "reports" / "ring.json").read_text())["rings"][0]["pass"] is False

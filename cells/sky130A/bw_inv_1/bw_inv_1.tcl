@@ -9,41 +9,11 @@
 #   nfet_01v8      W = 0.65 um  L = 0.15 um  (scnmos)
 #   pfet_01v8_hvt  W = 1.00 um  L = 0.15 um  (scpmoshvt)
 
-proc bw_rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc bw_port {name layer x0 y0 x1 y1 index use class} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name FreeSans 0.2um 0 0 0 c $layer
-    port make $index
-    port use $use
-    port class $class
-}
-
-units internal
-snap internal
-# The standard-cell device types are locked in the tech file (they normally only
-# come from GDS); unlock them to paint the hd-style devices directly.
-tech unlock scnmos
-tech unlock scpmoshvt
 set W 1.38
 set H 2.72
 
-# --- wells -------------------------------------------------------------
-bw_rect nwell -0.19 1.305 [expr {$W + 0.19}] [expr {$H + 0.19}]
-bw_rect pwell 0.07 -0.085 [expr {$W - 0.07}] 1.03
-
-# --- power rails: li1 + mcon + met1 ------------------------------------
-bw_rect locali 0 -0.085 $W 0.085
-bw_rect locali 0 [expr {$H - 0.085}] $W [expr {$H + 0.085}]
-bw_rect metal1 0 -0.24 $W 0.24
-bw_rect metal1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
-foreach xc {0.23 0.69 1.15} {
-    bw_rect viali [expr {$xc - 0.085}] -0.085 [expr {$xc + 0.085}] 0.085
-    bw_rect viali [expr {$xc - 0.085}] [expr {$H - 0.085}] [expr {$xc + 0.085}] [expr {$H + 0.085}]
-}
+# --- row frame: wells, li1 + mcon + met1 rails (cell_procs.tcl) ---------
+bw_row $W $H
 
 # --- nfet: source left (VGND), drain right (Y) --------------------------
 bw_rect ndiff 0.27 0.235 1.02 0.885
@@ -84,9 +54,5 @@ bw_port VPB   nwell  1.10 2.00 1.27 2.17 4 power bidirectional
 bw_port VGND  metal1 0 -0.24 $W 0.24 2 ground bidirectional
 bw_port VPWR  metal1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}] 5 power bidirectional
 
-# --- abstract properties --------------------------------------------------
-property FIXED_BBOX [list 0 0 [expr {int(round($W * 200))}] [expr {int(round($H * 200))}]]
-property LEFclass CORE
-property LEFsite unithd
-property LEFsymmetry "X Y R90"
-box 0 0 0 0
+# --- abstract properties (cell_procs.tcl) ---------------------------------
+bw_abstract $W $H

@@ -23,25 +23,6 @@
 # Pins on the li1 routing grid (tracks x = 0.23 + 0.46 k, y = 0.17 + 0.34 m):
 #   A (1.15, 1.19)   B (0.69, 1.53)   Y (2.07, 1.19)
 
-proc bw_rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc bw_port {name layer x0 y0 x1 y1 index use class} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name FreeSans 0.2um 0 0 0 c $layer
-    port make $index
-    port use $use
-    port class $class
-}
-
-units internal
-snap internal
-# The standard-cell device types are locked in the tech file (they normally only
-# come from GDS); unlock them to paint the hd-style devices directly.
-tech unlock scnmos
-tech unlock scpmoshvt
 set W 2.30
 set H 2.72
 
@@ -52,19 +33,8 @@ set c3 1.285
 set c4 1.705
 set L 0.15
 
-# --- wells -------------------------------------------------------------
-bw_rect nwell -0.19 1.305 [expr {$W + 0.19}] [expr {$H + 0.19}]
-bw_rect pwell 0.07 -0.085 [expr {$W - 0.07}] 1.03
-
-# --- power rails: li1 + mcon + met1 ------------------------------------
-bw_rect locali 0 -0.085 $W 0.085
-bw_rect locali 0 [expr {$H - 0.085}] $W [expr {$H + 0.085}]
-bw_rect metal1 0 -0.24 $W 0.24
-bw_rect metal1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
-foreach xc {0.23 0.69 1.15 1.61 2.07} {
-    bw_rect viali [expr {$xc - 0.085}] -0.085 [expr {$xc + 0.085}] 0.085
-    bw_rect viali [expr {$xc - 0.085}] [expr {$H - 0.085}] [expr {$xc + 0.085}] [expr {$H + 0.085}]
-}
+# --- row frame: wells, li1 + mcon + met1 rails (cell_procs.tcl) ---------
+bw_row $W $H
 
 # --- nfets: VGND | B | n1 | A | Y | A | n2 | B | VGND, W = 0.50 ------------
 bw_rect ndiff 0.185 0.235 2.115 0.735
@@ -137,9 +107,5 @@ bw_port Y     locali 2.045 1.105 2.215 1.275 7 signal output
 bw_port VGND  metal1 0 -0.24 $W 0.24 3 ground bidirectional
 bw_port VPWR  metal1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}] 6 power bidirectional
 
-# --- abstract properties --------------------------------------------------
-property FIXED_BBOX [list 0 0 [expr {int(round($W * 200))}] [expr {int(round($H * 200))}]]
-property LEFclass CORE
-property LEFsite unithd
-property LEFsymmetry "X Y R90"
-box 0 0 0 0
+# --- abstract properties (cell_procs.tcl) ---------------------------------
+bw_abstract $W $H

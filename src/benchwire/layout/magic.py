@@ -37,7 +37,9 @@ def draw_cell(kit: Kit, tcl: Path, out_mag: Path) -> Path:
         The kit whose Magic technology draws the cell.
     tcl : Path
         Tcl source with box/paint/label/port commands; it draws into the
-        current (empty) cell.
+        current (empty) cell, with the procedures of the packaged
+        ``templates/cell_procs.tcl`` (``bw_rect``, ``bw_port``, ``bw_row``,
+        ``bw_abstract``) already defined.
     out_mag : Path
         The ``.mag`` to write; its stem is the cell name. Written atomically,
         with a normalised timestamp.
@@ -61,7 +63,10 @@ def draw_cell(kit: Kit, tcl: Path, out_mag: Path) -> Path:
     with run_folder("draw") as folder:
         local = folder / "cell_source.tcl"
         shutil.copyfile(tcl, local)
-        script = render(template_text("layout", "draw.tcl"), str(tcl), cell=cell, tcl=tcl_quote(local.name))
+        procs = folder / "cell_procs.tcl"
+        procs.write_text(template_text("layout", "cell_procs.tcl"))
+        script = render(template_text("layout", "draw.tcl"), str(tcl), cell=cell, tcl=tcl_quote(local.name),
+                        procs=tcl_quote(procs.name))
         run_magic(kit, script, folder, tcl)
         saved = folder / f"{cell}.mag"
         if not saved.is_file():

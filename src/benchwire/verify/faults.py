@@ -140,3 +140,20 @@ def pin_attr(text: str, cell: str, pin: str, attr: str) -> float:
     if not m:
         raise BenchwireError(f"cell {cell} pin {pin}: no {attr}")
     return float(m.group(1))
+
+
+def scale_delay_tables(text: str, factor: float) -> str:
+    """Liberty text with every ``cell_rise`` and ``cell_fall`` table of every cell multiplied by ``factor``."""
+    out, pos, n = [], 0, 0
+    for m in re.finditer(r"\bcell_(rise|fall)\s*\([^)]*\)\s*\{", text):
+        if m.start() < pos:
+            continue
+        end = _group_end(text, m.end() - 1)
+        block = text[m.start():end]
+        v0, v1 = _values(block)
+        nums = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda x: f"{float(x.group(0)) * factor:.9g}", block[v0:v1])
+        out.append(text[pos:m.start()] + block[:v0] + nums + block[v1:])
+        pos, n = end, n + 1
+    if n == 0:
+        raise BenchwireError("no cell_rise or cell_fall table in Liberty text")
+    return "".join(out) + text[pos:]

@@ -41,7 +41,8 @@ and writes; options (`--cell`, `--kit`, `--jobs`, `--root`) go before or after t
 
 ## Cells
 
-Six cells, one folder each under `cells/sky130A/<cell>/`: the Magic Tcl source (`<cell>.tcl`),
+Six cells, one folder each under `cells/sky130A/<cell>/`: the Magic Tcl source (`<cell>.tcl`,
+drawn with the row frame, port and abstract procedures of `src/benchwire/layout/templates/cell_procs.tcl`),
 the layout drawn from it (`.mag`), the hand-written schematic for LVS (`.sch.spice`), and the
 plain (`.spice`) and parasitic-C (`.rc.spice`) netlists Magic extracts. All are 2.72 um rows of
 unithd sites with full-width VPWR/VGND rails, VPB/VNB well labels, signal pins on the li1 routing
