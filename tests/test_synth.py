@@ -195,3 +195,9 @@ def test_synth_stage_main(tmp_path, root, make_run, capsys):
     out = capsys.readouterr().out
     assert "reads 6 cells" in out and "proved equal to the RTL" in out
     assert re.search(r"cin -> cout: \d+\.\d ps through \d+ cells", out)
+
+
+def test_the_committed_design_is_the_one_the_stage_maps():
+    """tests/cases/synth/adder4.v is the packaged design itself (one file, linked), not a copy."""
+    with synth_stage.design_file() as design:
+        assert (CASES / "adder4.v").resolve() == Path(design).resolve()

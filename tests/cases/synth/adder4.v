@@ -1,0 +1,1 @@
+../../../src/benchwire/synth/templates/adder4.v

@@ -108,8 +108,12 @@ the wall time, the workers and wall / (CPU / workers); last figures in `reports/
 bw_inv_1 characterisation of 290 decks took 51 to 68 ngspice CPU-s before and 11 to 15 after two
 changes that leave every table value and pin capacitance bit-identical: each deck stops once the
 output has settled (`stop when`), and the model subset keeps only the bins the cells' device sizes
-can select (6 of 48 per FET). The whole six-cell library costs some 160 ngspice CPU-s, about
-1.5 min of wall time on 2 cores.
+can select (6 of 48 per FET). wall / (CPU / workers) went from 1.12 to 1.26: each deck now spends
+about as long in process start-up as a tenth of its ngspice time. A step bound that only holds
+during the input ramp (larger steps after it) saved another 14 % on bw_inv_1 but moved a bw_nor2_1
+cell_rise value by 0.012 ps, above that table's own noise floor (0.007 ps, measured by halving
+every step), so it was not kept. The whole six-cell library costs some 170 ngspice CPU-s, about
+1.6 min of wall time on 2 cores.
 
 ## Runs, outputs and workers
 
