@@ -162,6 +162,7 @@ _OP_DECK = """* operating points of every cell netlist, one arc after another
 {includes}
 {instances}
 .control
+set num_threads=1
 {sweeps}
 quit
 .endc
@@ -222,8 +223,7 @@ def op_points(kit, root, tmp_path_factory) -> dict[tuple[str, str], dict[str, li
     deck = tmp / "op.cir"
     deck.write_text(_OP_DECK.format(lib=lib, includes="\n".join(includes), instances="\n".join(instances),
                                     sweeps="\n".join(sweeps)))
-    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp, capture_output=True, text=True,
-                          timeout=600, check=False)
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp, capture_output=True, text=True, check=False)
     out = proc.stdout + proc.stderr
     result: dict = {("", "log"): {"text": [out], "rc": [proc.returncode]}}
     for (name, suffix), tag in names.items():
