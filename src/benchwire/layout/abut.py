@@ -2,14 +2,14 @@
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Sequence
 
 from ..errors import ToolError
 from ..fsutil import read_text
 from ..kit import Kit
-from .drc import MAGIC_DRC_MARGIN_UM, DrcReport, parse_magic_drc
+from .drc import DrcReport, magic_drc
 from .tool import render, run_folder, run_magic, stage_mag, template_text
 
 #: Name of the Magic cell holding the rows of instances, and of its flattened copy.
@@ -160,10 +160,13 @@ def abutment_drc(kit: Kit, mags: Sequence[Path], style: str = "drc(fast)") -> Ab
         for mag in mags:
             stage_mag(mag, folder)
         script = render(template_text("layout", "abut.tcl"), str(subject), row=ROW_CELL, flat=FLAT_CELL,
-                        cells=" ".join(names), order=" ".join(f"{{{c} {o} {r}}}" for c, o, r in order),
-                        style=style, margin=f"{MAGIC_DRC_MARGIN_UM:g}")
+                        cells=" ".join(names), order=" ".join(f"{{{c} {o} {r}}}" for c, o, r in order))
         out = run_magic(kit, script, folder, subject)
-    placements = parse_placements(out, subject)
-    if [(p.cell, p.orient, p.y // p.height) for p in placements] != order:
-        raise ToolError(f"{subject}: magic placed {len(placements)} instances, not the {len(order)} asked for")
-    return AbutmentReport(drc=parse_magic_drc(out, subject, style), placements=placements)
+        placements = parse_placements(out, subject)
+        if [(p.cell, p.orient, p.y // p.height) for p in placements] != order:
+            raise ToolError(f"{subject}: magic placed {len(placements)} instances, not the {len(order)} asked for")
+        flat = folder / f"{FLAT_CELL}.mag"
+        if not flat.is_file():
+            raise ToolError(f"{subject}: magic saved no flattened rows")
+        report = magic_drc(kit, flat, style)
+    return AbutmentReport(drc=replace(report, subject=subject), placements=placements)

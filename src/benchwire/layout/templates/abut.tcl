@@ -1,9 +1,8 @@
 # benchwire: butt cells side by side, in three rows flipped to share their rails, in one
-# new cell; flatten it and run Magic DRC on the whole (rendered by benchwire.layout.abut).
+# new cell; flatten it and save it for drc.tcl (rendered by benchwire.layout.abut).
 # Prints one line per instance,
 #   BW_PLACE <tab> cell <tab> orientation <tab> x <tab> y <tab> width <tab> height
-# (FIXED_BBOX lower-left in the row, internal units), then one line per rule,
-#   BW_RULE <tab> why-text <tab> number of error boxes.
+# (FIXED_BBOX lower-left in the row, internal units).
 if {[catch {
     set cells {@{cells}}
     # {cell orientation row} per instance, rows in turn, left to right; orientations
@@ -57,20 +56,10 @@ if {[catch {
         puts "BW_PLACE\t$cell\t$orient\t$x\t$y\t$w\t$height"
         set x [expr {$x + $w}]
     }
-    # DRC the flat geometry: every shape of the rows in one cell.
+    # The flat geometry, every shape of the rows in one cell, for the DRC template.
     flatten @{flat}
     load @{flat}
-    select top cell
-    box grow c @{margin}um
-    drc style @{style}
-    if {[drc list style] ne "@{style}"} {
-        error "DRC style @{style} is not available"
-    }
-    drc check
-    drc catchup
-    foreach {why boxes} [drc listall why] {
-        puts "BW_RULE\t$why\t[llength $boxes]"
-    }
+    save @{flat}
 } bw_err]} {
     puts "BW_ERROR: $bw_err"
     quit -noprompt
