@@ -102,3 +102,24 @@ def test_path_constraints_are_written_in_the_librarys_units(root, tmp_path):
     script = (tmp_path / "path.tcl").read_text()
     assert re.search(r"^set_input_transition 0\.05 \[get_ports", script, re.M)
     assert re.search(r"^set_load 0\.01 \[get_ports", script, re.M)
+
+
+def test_symmetry_bench_is_the_missions(mission):
+    """Harmonic amplitudes, Gummel window and the table acceptance, as MISSION.md words them."""
+    from benchwire.symmetry import bench, measure
+
+    m = re.search(r"A = (\d+), (\d+), \.\.\. (\d+) mV", mission)
+    assert m, "MISSION.md no longer gives the harmonic amplitudes"
+    first, second, last = (int(g) / 1000 for g in m.groups())
+    step = second - first
+    want = tuple(round(first + step * k, 3) for k in range(int(round((last - first) / step)) + 1))
+    assert bench.AMPLITUDES == want
+    m = re.search(r"Vx from -(\d+) to \+(\d+) mV", mission)
+    assert m and bench.VX_MAX == int(m.group(1)) / 1000 == int(m.group(2)) / 1000
+    m = re.search(r"harmonic slopes 1, 2 and 3, each within ([\d.]+)\. \|d2Id/dVx2\| at Vx = 0 at most (\d+)% "
+                  r"of its maximum over the window", mission)
+    assert m, "MISSION.md no longer words the table acceptance"
+    assert measure.EXPECTED_SLOPES == (1.0, 2.0, 3.0)
+    assert measure.SLOPE_TOLERANCE == float(m.group(1))
+    assert measure.GUMMEL_LIMIT == int(m.group(2)) / 100
+    assert re.search(r"BSIM4 3rd-harmonic slope 2, surface-potential model 3", mission)

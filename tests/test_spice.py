@@ -67,3 +67,18 @@ def test_subckt_ports_reads_continuations(tmp_path):
     p = tmp_path / "c.spice"
     p.write_text("* c\n.subckt foo A\n+ Y VPWR\nX1 a b c d m\n.ends\n")
     assert subckt_ports(p, "foo") == ["A", "Y", "VPWR"]
+
+
+def test_wrdata_blocks_appended_by_several_analyses_are_joined(tmp_path):
+    """``set appendwrite`` repeats the header before every block: dropped, rows kept in order."""
+    from benchwire.spice.runner import parse_wrdata
+
+    head = " v-sweep  v(a)  i(vx) \n"
+    f = tmp_path / "waves.txt"
+    f.write_text(head + " 0 1 2\n 1 3 4\n" + head + " 0 5 6\n")
+    got = parse_wrdata(f)
+    assert list(got) == ["v-sweep", "v(a)", "i(vx)"]
+    assert got["v(a)"].tolist() == [1.0, 3.0, 5.0]
+    f.write_text(head + " 0 1 2\n v-sweep v(b) i(vx)\n 0 5 6\n")
+    with pytest.raises(SpiceError, match="different columns"):
+        parse_wrdata(f)

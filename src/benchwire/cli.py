@@ -43,6 +43,12 @@ STAGES = {
              "the Liberty and <cell>.rc.spice", "reports/ring.json"),
     "path": ("benchwire.path.stage", "six-stage mixed-cell path delay: ngspice against OpenSTA",
              "the Liberty and each chain cell's <cell>.rc.spice", "reports/path.json"),
+    "devices": ("benchwire.devices.stage", "FET current tables from ngspice DC sweeps, checked at held-out points",
+                "the kit's FET models, the device sizes of every <cell>.rc.spice",
+                "reports/devices.md (tables in the cache)"),
+    "symmetry": ("benchwire.symmetry.stage", "harmonic and Gummel symmetry benches on kit FETs and tables",
+                 "the kit's FET models and the device tables",
+                 "reports/symmetry.tsv, reports/symmetry.md, reports/symmetry_*.png"),
 }
 
 DEFAULT_CELLS = tuple(CELLS)

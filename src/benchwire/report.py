@@ -20,6 +20,10 @@ STEPS = {
                           "timing_sense, limits, pin capacitance 5 %; kit peer median <= 10 % extracted, 25 % plain"),
     "ring": ("ngspice, OpenSTA", "5-stage ring of each inverter, frequency agreement <= 10 %"),
     "path": ("ngspice, OpenSTA", "6-stage mixed-cell path delay agreement <= 10 % per input edge"),
+    "devices": ("ngspice", "symmetric FET tables against direct operating points at held-out points: above "
+                           "threshold rms <= 2 %, p95 <= 4 % (|Vds| >= 0.1 V)"),
+    "symmetry": ("ngspice", "tables: harmonic slopes 1, 2, 3 within 0.15, Gummel ratio <= 1 %; "
+                            "mirrored fault caught; kit reported"),
 }
 
 
@@ -34,7 +38,7 @@ def pending_rows(root: Path) -> list[str]:
 
 
 #: A PENDING.md row belongs to the step its name starts with.
-ROW_STEP = {"peer": "verify", "ring": "ring", "held": "verify"}
+ROW_STEP = {"peer": "verify", "ring": "ring", "held": "verify", "devices": "devices", "symmetry": "symmetry"}
 
 
 def format_spine(ledger: dict, pending: list[str], stamp: Stamp, cells: tuple[str, ...],

@@ -123,11 +123,20 @@ def parse_measures(text: str, deck: str) -> dict[str, float]:
 
 
 def parse_wrdata(path: Path) -> dict[str, np.ndarray]:
-    """Read a ``wrdata`` file written with ``wr_singlescale`` and ``wr_vecnames``."""
+    """Read a ``wrdata`` file written with ``wr_singlescale`` and ``wr_vecnames``.
+
+    Blocks appended by several analyses (``set appendwrite``) each repeat the header
+    line; the repeats are dropped and the blocks' rows joined in order. A header that
+    differs from the first is an error.
+    """
     with open(path) as fh:
-        names = fh.readline().split()
+        header = fh.readline()
+        names = header.split()
+        body = [ln for ln in fh if ln.strip() and ln != header]
+    if any(ln.split()[:1] == names[:1] for ln in body):
+        raise SpiceError(f"{path}: appended blocks with different columns")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        data = np.loadtxt(body, ndmin=2) if body else np.empty((0, len(names)))
     except ValueError as exc:
         raise SpiceError(f"{path}: unreadable waveform data: {exc}") from None
     if data.shape[1] != len(names):

@@ -1,0 +1,280 @@
+"""Stage ``symmetry``: harmonic and Gummel benches on the kit FETs (ngspice) and on their tables."""
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ..errors import BenchwireError
+from ..fsutil import write_atomic
+from ..kit import Kit
+from ..pool import run_pool
+from ..run import Run
+from ..devices.build import BENCH_DEVICES, BENCH_L, BENCH_W, SCAN_DEVICES, SCAN_L, cell_specs, fault_for, table_for
+from ..devices.sweep import DeviceSpec
+from . import bench, measure, plots
+
+#: The stated bias: |Vgs| (V); source, bulk and the drain's DC at 0 V; W = 1 um, L = 0.15 um.
+VG = 1.8
+#: Gate biases of the scan (|Vgs|, V), the stated one and its neighbours among them.
+SCAN_VG = (1.2, 1.5, 1.7, 1.8, 1.9)
+#: Independent checks: FFT against least squares, quasi-static against transient, the
+#: Gummel sweep against separate operating points.
+LSQ_TOL = 1e-6
+TRAN_TOL = 0.01
+GUMMEL_OP_TOL = 0.02
+#: The paper's BSIM4 and surface-potential slopes (fundamental, 2nd, 3rd), for the report.
+PAPER = {"BSIM4": (1.0, 2.0, 2.0), "SP (surface potential)": (1.0, 2.0, 3.0)}
+
+
+@dataclass
+class SpecBench:
+    """Every figure of one device size.
+
+    Attributes
+    ----------
+    spec : DeviceSpec
+    role : str
+        ``bench`` (W = 1 um, L = 0.15 um), ``scan`` (other L) or ``cell`` (a cell's size).
+    vgs : tuple of float
+        Gate voltages (V, kit's sign).
+    kit, table, fault : dict
+        vg -> bench.Result (fault at the stated bias of bench sizes only).
+    checks : list of str
+        The independent checks, each a line with its figure and verdict.
+    failed_checks : list of str
+    """
+
+    spec: DeviceSpec
+    role: str
+    vgs: tuple[float, ...]
+    kit: dict = field(default_factory=dict)
+    table: dict = field(default_factory=dict)
+    fault: dict = field(default_factory=dict)
+    checks: list = field(default_factory=list)
+    failed_checks: list = field(default_factory=list)
+
+
+def one_sided_by_fit(vx: np.ndarray, current: np.ndarray, degree: int = 3) -> tuple[float, float]:
+    """Second computation of d2Id/dVx2 at 0+ and 0- (S/V): a polynomial least-squares fit on each side."""
+    out = []
+    for side in (vx >= 0, vx <= 0):
+        p = np.polynomial.polynomial.polyfit(vx[side], current[side], degree)
+        out.append(2.0 * p[2])
+    return out[0], out[1]
+
+
+def _check(sb: SpecBench, ok: bool, text: str) -> None:
+    line = f"{sb.spec.name}: {text} ({'ok' if ok else 'FAIL'})"
+    sb.checks.append(line)
+    if not ok:
+        sb.failed_checks.append(line)
+
+
+def bench_spec(args: tuple[Kit, DeviceSpec, str]) -> SpecBench:
+    """Run both benches on the kit device and its table (and the fault, at the stated bias)."""
+    kit, spec, role = args
+    p = spec.polarity
+    vgs = tuple(p * v for v in (SCAN_VG if role != "cell" else (VG,)))
+    sb = SpecBench(spec, role, vgs)
+    tab = table_for(kit, spec)
+    kh, kg = bench.kit_harmonic_currents(kit, spec, vgs), bench.kit_gummel_currents(kit, spec, vgs)
+    th, tg = bench.model_harmonic_currents(tab, vgs), bench.model_gummel_currents(tab, vgs)
+    for i, vg in enumerate(vgs):
+        sb.kit[vg] = bench.analyse(kh[i], kg[i])
+        sb.table[vg] = bench.analyse(th[i], tg[i])
+    stated = vgs.index(p * VG)
+    vg0 = vgs[stated]
+    worst_lsq = max(r.lsq_error for d in (sb.kit, sb.table) for r in d.values())
+    if role == "bench":
+        fault = fault_for(kit, spec)
+        fh, fgum = bench.model_harmonic_currents(fault, (vg0,)), bench.model_gummel_currents(fault, (vg0,))
+        sb.fault[vg0] = bench.analyse(fh[0], fgum[0])
+        worst_lsq = max(worst_lsq, sb.fault[vg0].lsq_error)
+    _check(sb, worst_lsq <= LSQ_TOL, f"FFT against least-squares harmonics, worst {worst_lsq:.1e} relative "
+                                     f"(bar {LSQ_TOL:g})")
+    if role == "bench":
+        # Quasi-static harmonics against an ngspice transient at one amplitude.
+        tr = measure.harmonics_fft(bench.kit_transient_current(kit, spec, vg0))
+        qs = sb.kit[vg0].magnitudes[bench.AMPLITUDES.index(bench.TRAN_AMP)]
+        dev = float(np.max(np.abs(tr / qs - 1.0)))
+        _check(sb, dev <= TRAN_TOL, f"quasi-static against transient harmonics at {bench.TRAN_AMP} V, "
+                                    f"{bench.TRAN_FREQ / 1e6:g} MHz: worst {100 * dev:.3f} % (bar {100 * TRAN_TOL:g} %)")
+        # The Gummel one-sided limits from separate operating points.
+        pts = bench.kit_gummel_points(kit, spec, vg0)
+        h = bench.VX_STEP
+        plus = (2 * pts[3] - 5 * pts[4] + 4 * pts[5] - pts[6]) / h ** 2
+        minus = (2 * pts[3] - 5 * pts[2] + 4 * pts[1] - pts[0]) / h ** 2
+        g = sb.kit[vg0].gummel
+        dev = max(abs(plus - g.d2_plus), abs(minus - g.d2_minus)) / g.d2_max
+        _check(sb, dev <= GUMMEL_OP_TOL,
+               f"kit d2Id/dVx2 at 0+/0- from operating points {plus:.4g}/{minus:.4g} S/V against the sweep "
+               f"{g.d2_plus:.4g}/{g.d2_minus:.4g} S/V: {100 * dev:.2f} % of the maximum (bar {100 * GUMMEL_OP_TOL:g} %)")
+        # Table and fault: the one-sided limits by a polynomial fit on each side.
+        vx = bench.vx_grid()
+        for name, cur, res in (("table", tg[stated], sb.table[vg0]), ("fault", fgum[0], sb.fault[vg0])):
+            fp, fm = one_sided_by_fit(vx, cur)
+            ratio_fit = max(abs(fp), abs(fm)) / res.gummel.d2_max
+            agree = abs(ratio_fit - res.gummel.ratio) <= max(0.2 * res.gummel.ratio, 0.002)
+            _check(sb, agree, f"{name} Gummel ratio by one-sided polynomial fits {100 * ratio_fit:.2f} % against "
+                              f"{100 * res.gummel.ratio:.2f} % by one-sided differences")
+    return sb
+
+
+def gate_failures(benches: list[SpecBench]) -> tuple[list[str], list[str]]:
+    """(acceptance failures of the tables, planted faults not caught), at the stated bias."""
+    bad, missed = [], []
+    for sb in benches:
+        if sb.role == "scan":
+            continue
+        vg0 = sb.spec.polarity * VG
+        r = sb.table[vg0]
+        bad += measure.slope_failures(r.slopes, label=f"{sb.spec.name} table")
+        bad += measure.gummel_failures(r.gummel.ratio, label=f"{sb.spec.name} table")
+        if vg0 in sb.fault:
+            f = sb.fault[vg0]
+            if abs(f.slopes[2] - measure.EXPECTED_SLOPES[2]) <= measure.SLOPE_TOLERANCE:
+                missed.append(f"{sb.spec.name} fault: H3 slope {f.slopes[2]:.3f} passes")
+            if not measure.gummel_failures(f.gummel.ratio):
+                missed.append(f"{sb.spec.name} fault: Gummel ratio {100 * f.gummel.ratio:.2f} % passes")
+    return bad, missed
+
+
+TSV_HEADER = "device\tmodel\tvg_v\tl_um\tw_um\th1\th2\th3\tgummel_pct"
+
+
+def tsv_rows(benches: list[SpecBench]) -> list[str]:
+    """reports/symmetry.tsv rows: the stated bias first (kit, table, fault), then the scan."""
+    def row(sb, model, vg, r):
+        return (f"{sb.spec.short}\t{model}\t{vg:+.2f}\t{sb.spec.l * 1e6:.2f}\t{sb.spec.w * 1e6:.2f}\t"
+                f"{r.slopes[0]:.3f}\t{r.slopes[1]:.3f}\t{r.slopes[2]:.3f}\t{100 * r.gummel.ratio:.2f}")
+    first, rest = [], []
+    for sb in benches:
+        vg0 = sb.spec.polarity * VG
+        for vg in sb.vgs:
+            target = first if (sb.role != "scan" and vg == vg0) else rest
+            for model, d in (("kit", sb.kit), ("table", sb.table), ("fault", sb.fault)):
+                if vg in d:
+                    target.append(row(sb, model, vg, d[vg]))
+    return [TSV_HEADER] + first + rest
+
+
+def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], stamp_line: str,
+                  pngs: list[str]) -> str:
+    """reports/symmetry.md (pure)."""
+    L = ["# Symmetry bench", "",
+         "The distortion paper's harmonic and Gummel tests (Bendix et al., CICC 2004) on the kit's BSIM4 "
+         "FETs in ngspice and on benchwire's device tables.", "", f"Run: {stamp_line}.", "",
+         "## Bench", "",
+         f"- Stated bias: |Vgs| = {VG} V, source and bulk at 0 V, W = {BENCH_W * 1e6:g} um, "
+         f"L = {BENCH_L * 1e6:g} um; the same for kit and tables.",
+         f"- Harmonic test: drain driven by A cos(theta) at zero DC, A = "
+         f"{', '.join(f'{1e3 * a:.0f}' for a in bench.AMPLITUDES)} mV; {bench.N_SAMPLES} phases per period, "
+         "one DC operating point per phase (quasi-static), FFT of the drain current; slopes are "
+         "least-squares fits of ln|H_k| against ln A. Checked against an ngspice transient "
+         f"({bench.TRAN_FREQ / 1e6:g} MHz, {bench.TRAN_PERIODS} periods, last one linearized at T/"
+         f"{bench.N_SAMPLES}) at {bench.TRAN_AMP} V, and the FFT against a least-squares fit of the harmonics.",
+         f"- Gummel test: Vd = V0 + Vx, Vs = V0 - Vx, V0 = {bench.V0:g} V, Vx from -{1e3 * bench.VX_MAX:g} to "
+         f"+{1e3 * bench.VX_MAX:g} mV in {1e3 * bench.VX_STEP:g} mV steps; d2Id/dVx2 by central differences. "
+         "At Vx = 0 a central difference is zero for any odd function (the kit's too), so the figure is "
+         "the one-sided limit from 0, h, 2h, 3h, (2 f0 - 5 f1 + 4 f2 - f3)/h**2, on each side; the "
+         "ratio is the larger of the two over the largest |d2Id/dVx2| in the window.",
+         f"- Acceptance (users): table slopes 1, 2, 3 each within {measure.SLOPE_TOLERANCE}; Gummel ratio "
+         f"at most {100 * measure.GUMMEL_LIMIT:g} %. The kit is reported, not gated.", "",
+         "## Slopes at the stated bias", "",
+         "| device | model | W um | H1 | H2 | H3 | Gummel % | verdict |", "|---|---|---|---|---|---|---|---|"]
+    for sb in benches:
+        if sb.role == "scan":
+            continue
+        vg0 = sb.spec.polarity * VG
+        for model, d in (("kit (BSIM4)", sb.kit), ("table", sb.table), ("fault (mirrored)", sb.fault)):
+            if vg0 not in d:
+                continue
+            r = d[vg0]
+            if model == "table":
+                fails = measure.slope_failures(r.slopes) + measure.gummel_failures(r.gummel.ratio)
+                verdict = "FAIL" if fails else "pass"
+            elif model.startswith("fault"):
+                verdict = "caught" if not any(sb.spec.name in m for m in missed) else "NOT caught"
+            else:
+                verdict = "reported"
+            L.append(f"| {sb.spec.short} | {model} | {sb.spec.w * 1e6:.2f} | {r.slopes[0]:.3f} | "
+                     f"{r.slopes[1]:.3f} | {r.slopes[2]:.3f} | {100 * r.gummel.ratio:.2f} | {verdict} |")
+    for name, s in PAPER.items():
+        L.append(f"| paper | {name} | | {s[0]:g} | {s[1]:g} | {s[2]:g} | | reference |")
+    L += ["", "## Scan of gate bias and length (W = 1 um)", "",
+          "| device | L um | model | " + " | ".join(f"Vg {v:g} V H1/H2/H3, Gummel %" for v in SCAN_VG) + " |",
+          "|---|---|---|" + "---|" * len(SCAN_VG)]
+    for sb in benches:
+        if sb.role == "cell":
+            continue
+        for model, d in (("kit", sb.kit), ("table", sb.table)):
+            cells = []
+            for v in SCAN_VG:
+                r = d.get(sb.spec.polarity * v)
+                cells.append("-" if r is None else
+                             f"{r.slopes[0]:.2f}/{r.slopes[1]:.2f}/{r.slopes[2]:.2f}, {100 * r.gummel.ratio:.1f}")
+            L.append(f"| {sb.spec.short} | {sb.spec.l * 1e6:.2f} | {model} | " + " | ".join(cells) + " |")
+    L += ["", "Where the drain current's cubic coefficient passes through zero (the longer pfets at high gate "
+          "bias), the third harmonic is a small remainder of higher orders and no power law: its fitted slope "
+          "there means nothing, for the kit as for the table. At |Vgs| = 1.2 V the largest amplitudes reach "
+          "saturation and the second and third harmonics bend, the kit's as well.",
+          "", "## Independent checks", ""]
+    L += [f"- {c}" for sb in benches for c in sb.checks]
+    L += ["", "## Verdict", ""]
+    L += [f"- acceptance: {'all tables pass at the stated bias' if not bad else '; '.join(bad)}",
+          f"- planted fault (mirrored forward sweep): {'caught on every device' if not missed else '; '.join(missed)}"]
+    L += ["", "## Figures", ""] + [f"![{p}]({p})" for p in pngs]
+    return "\n".join(L) + "\n"
+
+
+def _plots(benches: list[SpecBench], folder) -> list[str]:
+    names = []
+    for sb in benches:
+        if sb.role != "bench" or sb.spec.short not in ("nfet_01v8", "pfet_01v8"):
+            continue
+        vg0 = sb.spec.polarity * VG
+        series = [(m, d[vg0].magnitudes, d[vg0].slopes) for m, d in
+                  (("kit", sb.kit), ("table", sb.table), ("fault", sb.fault)) if vg0 in d]
+        name = f"symmetry_harmonics_{sb.spec.short}.png"
+        plots.plot_harmonics(folder / name, np.asarray(bench.AMPLITUDES), series,
+                             f"{sb.spec.short} W {sb.spec.w * 1e6:g} um L {sb.spec.l * 1e6:g} um, Vg {vg0:+g} V")
+        names.append(name)
+        gs = [plots.GummelSeries(m, d[vg0].vx, d[vg0].d2, d[vg0].gummel.d2_plus, d[vg0].gummel.d2_minus)
+              for m, d in (("kit", sb.kit), ("table", sb.table), ("fault", sb.fault)) if vg0 in d]
+        name = f"symmetry_gummel_{sb.spec.short}.png"
+        plots.plot_gummel(folder / name, gs, f"{sb.spec.short}: d2Id/dVx2, Vg {vg0:+g} V, V0 {bench.V0:g} V")
+        names.append(name)
+    return names
+
+
+def main(run: Run) -> int:
+    """Both benches on every bench device (and the cells' sizes); reports; non-zero on a failed gate."""
+    tasks = [(run.kit, DeviceSpec(d, BENCH_W, BENCH_L), "bench") for d in BENCH_DEVICES]
+    tasks += [(run.kit, DeviceSpec(d, BENCH_W, l), "scan") for d in SCAN_DEVICES for l in SCAN_L if l != BENCH_L]
+    bench_sizes = {t[1] for t in tasks}
+    tasks += [(run.kit, s, "cell") for s in cell_specs(run.kit, run.root) if s not in bench_sizes]
+    print(f"symmetry: {len(tasks)} device sizes", file=sys.stderr, flush=True)
+    benches = run_pool(bench_spec, tasks, run.jobs, label="symmetry")
+    bad, missed = gate_failures(benches)
+    folder = run.root / "reports"
+    pngs = _plots(benches, folder)
+    tsv = write_atomic(folder / "symmetry.tsv", "\n".join(tsv_rows(benches)) + "\n")
+    md = write_atomic(folder / "symmetry.md", format_report(benches, bad, missed, run.stamp.line(), pngs))
+    for sb in benches:
+        if sb.role == "scan":
+            continue
+        vg0 = sb.spec.polarity * VG
+        for model, d in (("kit", sb.kit), ("table", sb.table), ("fault", sb.fault)):
+            if vg0 in d:
+                r = d[vg0]
+                print(f"symmetry {sb.spec.name} {model}: slopes {r.slopes[0]:.3f}/{r.slopes[1]:.3f}/{r.slopes[2]:.3f}, "
+                      f"Gummel {100 * r.gummel.ratio:.2f} %")
+    checks = [c for sb in benches for c in sb.failed_checks]
+    for line in bad + missed + checks:
+        print(f"symmetry: FAIL {line}")
+    print(f"symmetry: wrote {run.show(tsv)}, {run.show(md)}")
+    if not benches:
+        raise BenchwireError("symmetry: no device to bench")
+    return 1 if (bad or missed or checks) else 0

@@ -1,0 +1,144 @@
+"""The device tables and the symmetry bench on the real kit FETs in ngspice: acceptance, the kit's
+kink, the planted mirror fault, the independent checks, held-out accuracy and the two stages."""
+import dataclasses
+import json
+
+import numpy as np
+import pytest
+
+from benchwire.cli import main
+from benchwire.devices import accuracy
+from benchwire.devices.build import BENCH_DEVICES, BENCH_L, BENCH_W, table_for
+from benchwire.devices.sweep import DeviceSpec
+from benchwire.symmetry import measure
+from benchwire.symmetry.stage import VG, bench_spec, gate_failures, tsv_rows
+
+from conftest import make_scratch
+
+pytestmark = pytest.mark.slow
+
+NFET, PFET, HVT = (DeviceSpec(d, BENCH_W, BENCH_L) for d in BENCH_DEVICES)
+
+
+@pytest.fixture(scope="session")
+def benches(kit):
+    """Both benches on the three bench devices at the stated bias (and their gate-bias scan)."""
+    return {sb.spec: sb for sb in (bench_spec((kit, s, "bench")) for s in (NFET, PFET, HVT))}
+
+
+def _at(sb, model):
+    return getattr(sb, model)[sb.spec.polarity * VG]
+
+
+@pytest.mark.parametrize("spec", [NFET, PFET, HVT], ids=lambda s: s.short)
+def test_tables_meet_the_users_acceptance_at_the_stated_bias(benches, spec):
+    r = _at(benches[spec], "table")
+    assert measure.slope_failures(r.slopes) == []
+    assert measure.gummel_failures(r.gummel.ratio) == []
+    # Not just inside the bars: the third harmonic is cubic and the table has no kink at all.
+    assert abs(r.slopes[2] - 3.0) < 0.1
+    assert r.gummel.ratio < 1e-3
+
+
+@pytest.mark.parametrize("spec", [NFET, PFET, HVT], ids=lambda s: s.short)
+def test_the_bench_sees_the_kits_bsim4_kink(benches, spec):
+    """The paper's BSIM4 result on the kit: third-harmonic slope near 2, d2Id/dVx2 jumps at Vx = 0."""
+    r = _at(benches[spec], "kit")
+    assert abs(r.slopes[2] - 2.0) < 0.25
+    assert r.gummel.ratio > 0.5
+    # The jump is odd: the two one-sided limits have opposite signs and equal size.
+    assert r.gummel.d2_plus * r.gummel.d2_minus < 0
+    assert abs(r.gummel.d2_plus + r.gummel.d2_minus) < 0.01 * abs(r.gummel.d2_plus)
+
+
+@pytest.mark.parametrize("spec", [NFET, PFET, HVT], ids=lambda s: s.short)
+def test_planted_mirror_fault_is_caught_by_both_benches(benches, spec):
+    """The forward sweep mirrored without symmetry: H3 slope drops towards 2, Gummel ratio rises."""
+    f = _at(benches[spec], "fault")
+    h3 = [x for x in measure.slope_failures(f.slopes) if "H3" in x]
+    assert h3, f"fault H3 slope {f.slopes[2]:.3f} inside the bar"
+    assert abs(f.slopes[2] - 2.0) < 0.3
+    assert measure.gummel_failures(f.gummel.ratio)
+    bad, missed = gate_failures([benches[spec]])
+    assert bad == [] and missed == []
+
+
+def test_gate_reports_a_fault_that_slips_through(benches):
+    """The stage's gate itself: a 'fault' with the table's figures must be reported as not caught."""
+    sb = benches[NFET]
+    fake = dataclasses.replace(sb, fault={sb.spec.polarity * VG: _at(sb, "table")})
+    _, missed = gate_failures([fake])
+    assert len(missed) == 2
+
+
+@pytest.mark.parametrize("spec", [NFET, PFET, HVT], ids=lambda s: s.short)
+def test_independent_checks_agree(benches, spec):
+    sb = benches[spec]
+    assert sb.failed_checks == []
+    # FFT/LSQ, quasi-static/transient, Gummel sweep/operating points, table and fault by polynomial fits.
+    assert len(sb.checks) == 5
+
+
+def test_tsv_has_the_stated_rows_first(benches):
+    rows = tsv_rows([benches[s] for s in (NFET, PFET, HVT)])
+    assert rows[0] == "device\tmodel\tvg_v\tl_um\tw_um\th1\th2\th3\tgummel_pct"
+    head = [r.split("\t")[:3] for r in rows[1:10]]
+    assert [h[:2] for h in head] == [[d, m] for d in ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
+                                     for m in ("kit", "table", "fault")]
+    assert {h[2] for h in head} == {"+1.80", "-1.80"}
+
+
+@pytest.fixture(scope="session")
+def nfet_table(kit):
+    return table_for(kit, NFET)
+
+
+@pytest.fixture(scope="session")
+def pfet_table(kit):
+    return table_for(kit, PFET)
+
+
+@pytest.mark.parametrize("which", ["nfet_table", "pfet_table"])
+def test_table_current_meets_its_bars_at_held_out_points(kit, which, request):
+    acc = accuracy.check_table(kit, request.getfixturevalue(which))
+    assert acc.failures() == []
+    assert all(s.n >= 5 for s in acc.stats)
+
+
+def test_pfet_signs_against_direct_ngspice(kit, pfet_table):
+    """Kit coordinates, bulk and source at 0 V, gate at -1.8 V: current flows out of the drain."""
+    vd = np.array([-0.1, -0.9, -1.5])
+    tab = pfet_table.drain_current(vd, -1.8, 0.0, 0.0)
+    # The points deck takes n-type coordinates (times the polarity) and returns n-type currents.
+    ref = PFET.polarity * accuracy.kit_currents(kit, PFET, np.full(3, 1.8), np.zeros(3), -vd)
+    assert np.all(tab < 0) and np.all(ref < 0)
+    assert np.max(np.abs(tab / ref - 1)) < 0.02
+
+
+def test_planted_polarity_fault_is_caught_at_held_out_points(kit, pfet_table):
+    """A pfet table handed out as an nfet's fails its held-out check on every gated region."""
+    wrong = dataclasses.replace(pfet_table, spec=DeviceSpec("sky130_fd_pr__nfet_01v8", PFET.w, PFET.l))
+    acc = accuracy.check_table(kit, wrong)
+    assert any("above, |Vds| >= 0.1 V" in f for f in acc.failures())
+
+
+def test_devices_and_symmetry_stages_write_their_reports(root, tmp_path, capsys):
+    scratch = make_scratch(tmp_path / "co", root)
+    assert main(["devices", "--root", str(scratch)]) == 0
+    assert main(["symmetry", "--root", str(scratch)]) == 0
+    out = capsys.readouterr().out
+    assert "symmetry: FAIL" not in out
+    md = (scratch / "reports" / "devices.md").read_text()
+    assert "| nfet_01v8 | 0.65 | 0.15 | cell |" in md and "FAIL" not in md
+    tsv = (scratch / "reports" / "symmetry.tsv").read_text().splitlines()
+    assert tsv[0].split("\t") == ["device", "model", "vg_v", "l_um", "w_um", "h1", "h2", "h3", "gummel_pct"]
+    rows = [r.split("\t") for r in tsv[1:]]
+    table_rows = [r for r in rows if r[1] == "table" and r[2] in ("+1.80", "-1.80") and r[3] == "0.15"]
+    assert len(table_rows) >= 3
+    for r in table_rows:
+        assert measure.slope_failures([float(x) for x in r[5:8]]) == []
+        assert float(r[8]) <= 100 * measure.GUMMEL_LIMIT
+    for png in ("symmetry_harmonics_nfet_01v8.png", "symmetry_gummel_pfet_01v8.png"):
+        assert (scratch / "reports" / png).read_bytes()[:4] == b"\x89PNG"
+    ledgers = [json.loads(p.read_text())["stages"] for p in (scratch / "runs" / "sky130A").glob("*/ledger.json")]
+    assert sorted((k, v["status"]) for led in ledgers for k, v in led.items()) == [("devices", 0), ("symmetry", 0)]

@@ -37,6 +37,8 @@ and writes; options (`--cell`, `--kit`, `--jobs`, `--root`) go before or after t
 | verify | ngspice | `reports/verify_<cell>.json` (every Liberty entry against direct runs), `reports/peer_<cell>.png` (kit peers) |
 | ring | ngspice, OpenSTA | `reports/ring.json`: 5-stage rings of each inverter |
 | path | ngspice, OpenSTA | `reports/path.json`: a 6-stage chain of mixed cells with fanout loads, both input edges, bar 10 % |
+| devices | ngspice | `reports/devices.md`: FET current tables from DC sweeps (tables themselves in the cache), each checked at 800 held-out bias points |
+| symmetry | ngspice | `reports/symmetry.tsv`, `reports/symmetry.md`, `reports/symmetry_*.png`: the distortion paper's harmonic and Gummel benches on kit FETs and tables |
 | (end of `all`) | - | `reports/cells.md`, `reports/spine.md` |
 
 ## Cells
@@ -114,6 +116,43 @@ during the input ramp (larger steps after it) saved another 14 % on bw_inv_1 but
 cell_rise value by 0.012 ps, above that table's own noise floor (0.007 ps, measured by halving
 every step), so it was not kept. The whole six-cell library costs some 170 ngspice CPU-s, about
 1.6 min of wall time on 2 cores.
+
+## Device tables and the symmetry bench
+
+The own transient solver (a later stage) takes its MOSFET currents from tables built by ngspice DC
+sweeps; the `devices` stage builds one per device and size the cells use (nfet_01v8 0.42, 0.50,
+0.65 um; pfet_01v8_hvt 0.65, 1.00 um; L 0.15 um) and the bench's (W 1 um: nfet_01v8, pfet_01v8,
+pfet_01v8_hvt at L 0.15 um, and nfet/pfet at 0.5 and 1 um). One deck per table, one model load:
+the channel conductance at Vds = 0 on a 50 mV grid of gate and channel potential, and the drain
+current over Vds in 25 mV steps (5 mV below 20 mV), all relative to the bulk, about 190,000 points
+in 3 s of ngspice.
+
+The form is source-drain symmetric by construction (`src/benchwire/devices/table.py` gives the
+knots and the reasons): `Id = [F(vg, vd) - F(vg, vs)] * M(vg, vm, Vds**2)`, F the integral of the
+kit's Vds = 0 conductance over the channel potential (body-referenced), M an even correction.
+Above threshold M is held linear in Vds**2 for |Vds| <= 0.7 V, so the third harmonic is cubic;
+below threshold log M follows the kit's DIBL in sqrt(Vds**2 + (10 mV)**2). Held-out points (800
+per table, seeded, never on a sweep node) against direct ngspice operating points: above
+threshold, |Vds| >= 0.1 V, rms 0.2 to 0.8 %, worst 4.7 %; the bars and every region are in
+`reports/devices.md`.
+
+The `symmetry` stage runs the paper's benches at |Vgs| = 1.8 V, source and bulk at 0 V, W 1 um,
+L 0.15 um, on kit and tables alike: harmonic slopes of the drain current for A = 160 to 440 mV
+(quasi-static, 256 phases; checked against an ngspice transient) and d2Id/dVx2 over Vx = -10 to
++10 mV in 0.25 mV steps with one-sided limits at 0 (a central difference at 0 is zero for any odd
+function). At the stated bias:
+
+| device | kit (BSIM4) H1/H2/H3, Gummel | table H1/H2/H3, Gummel | mirrored fault |
+|---|---|---|---|
+| nfet_01v8 | 0.90/2.02/2.10, 100 % | 0.91/1.99/2.98, 0.00 % | H3 2.09, 100 % |
+| pfet_01v8 | 0.96/1.97/1.93, 100 % | 0.97/1.97/2.95, 0.00 % | H3 1.91, 100 % |
+
+The kit shows the paper's BSIM4 result (third-harmonic slope 2, a jump of d2Id/dVx2 at Vx = 0);
+the tables meet the users' acceptance (slopes within 0.15, Gummel ratio at most 1 %) on every
+bench device and every cell size, and at |Vgs| = 1.5 to 1.9 V; at 1.2 V the second harmonic's
+slope is 1.84 (nfet), outside 0.15, as the kit's is (1.80): at that bias the largest amplitudes
+reach saturation. The planted fault (the forward sweep mirrored without symmetry) is caught by
+both benches on every device.
 
 ## Runs, outputs and workers
 
