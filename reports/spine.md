@@ -2,7 +2,7 @@
 
 Each step of one `benchwire all` run on bw_inv_1, bw_inv_2, bw_inv_4, bw_nand2_1, bw_nor2_1, bw_buf_1; figures not met are rows of PENDING.md.
 
-Run: commit 2924335e9f36, 2026-12-16T19:44:23Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
+Run: commit ed116566e746, 2026-12-16T21:15:21Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
 
 | step | tool | bar | figure | verdict |
 |---|---|---|---|---|
@@ -12,10 +12,12 @@ Run: commit 2924335e9f36, 2026-12-16T19:44:23Z; kit sky130A, model files sha256 
 | lvs | netgen | unique match, no property or pin errors | lvs: bw_inv_1: Circuits match uniquely.<br>lvs: bw_inv_2: Circuits match uniquely.<br>lvs: bw_inv_4: Circuits match uniquely.<br>lvs: bw_nand2_1: Circuits match uniquely.<br>lvs: bw_nor2_1: Circuits match uniquely.<br>lvs: bw_buf_1: Circuits match uniquely. | pass |
 | characterize | ngspice | 12 transitions x 12 loads per edge, trip points from the kit header | characterize: bw_inv_1: 144 points/table, wrote runs/sky130A/tt_025C_1v80/bw_inv_1.json<br>characterize: bw_inv_2: 144 points/table, wrote runs/sky130A/tt_025C_1v80/bw_inv_2.json<br>characterize: bw_inv_4: 144 points/table, wrote runs/sky130A/tt_025C_1v80/bw_inv_4.json<br>characterize: bw_nand2_1: 288 points/table, wrote runs/sky130A/tt_025C_1v80/bw_nand2_1.json<br>characterize: bw_nor2_1: 288 points/table, wrote runs/sky130A/tt_025C_1v80/bw_nor2_1.json<br>characterize: bw_buf_1: 144 points/table, wrote runs/sky130A/tt_025C_1v80/bw_buf_1.json | pass |
 | liberty | benchwire | header matched to sky130_fd_sc_hd tt_025C_1v80 | liberty: wrote liberty/benchwire_sky130A_tt_025C_1v80.lib | pass |
-| sta | OpenSTA | reads Liberty, ring netlist, SDF with no Warning/Error | sta: liberty/benchwire_sky130A_tt_025C_1v80.lib read, no warnings<br>sta: bw_inv_1 x5: runs/sky130A/20261216T194423Z-14458-9sfg60mu/sta/bw_inv_1_x5/ring5_open.sdf written and read back, 13 arcs annotated, no warnings<br>sta: bw_inv_2 x5: runs/sky130A/20261216T194423Z-14458-9sfg60mu/sta/bw_inv_2_x5/ring5_open.sdf written and read back, 13 arcs annotated, no warnings<br>sta: bw_inv_4 x5: runs/sky130A/20261216T194423Z-14458-9sfg60mu/sta/bw_inv_4_x5/ring5_open.sdf written and read back, 13 arcs annotated, no warnings | pass |
-| synth | Yosys | maps a small design to the library | synth: yosys reads 6 cells of liberty/benchwire_sky130A_tt_025C_1v80.lib as their declared functions (bw_inv_1, bw_inv_2, bw_inv_4, bw_nand2_1, bw_nor2_1, bw_buf_1)<br>synth: adder4.v mapped by abc -liberty to {'bw_inv_1': 12, 'bw_nand2_1': 13, 'bw_nor2_1': 26}, proved equal to the RTL (SAT); wrote runs/sky130A/20261216T194423Z-14458-9sfg60mu/synth/adder4_mapped.v<br>synth: OpenSTA cin -> cout: 638.3 ps through 8 cells (input transition 50 ps, load 10 fF), no warnings | pass |
+| sta | OpenSTA | reads Liberty, ring netlist, SDF with no Warning/Error | sta: liberty/benchwire_sky130A_tt_025C_1v80.lib read, no warnings<br>sta: bw_inv_1 x5: runs/sky130A/20261216T211521Z-26347-di0qvr8m/sta/bw_inv_1_x5/ring5_open.sdf written and read back, 13 arcs annotated, no warnings<br>sta: bw_inv_2 x5: runs/sky130A/20261216T211521Z-26347-di0qvr8m/sta/bw_inv_2_x5/ring5_open.sdf written and read back, 13 arcs annotated, no warnings<br>sta: bw_inv_4 x5: runs/sky130A/20261216T211521Z-26347-di0qvr8m/sta/bw_inv_4_x5/ring5_open.sdf written and read back, 13 arcs annotated, no warnings | pass |
+| synth | Yosys | maps a small design to the library | synth: yosys reads 6 cells of liberty/benchwire_sky130A_tt_025C_1v80.lib as their declared functions (bw_inv_1, bw_inv_2, bw_inv_4, bw_nand2_1, bw_nor2_1, bw_buf_1)<br>synth: adder4.v mapped by abc -liberty to {'bw_inv_1': 12, 'bw_nand2_1': 13, 'bw_nor2_1': 26}, proved equal to the RTL (SAT); wrote runs/sky130A/20261216T211521Z-26347-di0qvr8m/synth/adder4_mapped.v<br>synth: OpenSTA cin -> cout: 638.3 ps through 8 cells (input transition 50 ps, load 10 fF), no warnings | pass |
 | verify | ngspice | every Liberty entry against direct runs: tables 5 % or 2 ps at held-out points, timing_sense, limits, pin capacitance 5 %; kit peer median <= 10 % extracted, 25 % plain | verify: bw_buf_1 max_transition: worst 0.11 of tolerance at A (ok)<br>verify: bw_buf_1 rise_capacitance: worst 0.03 of tolerance at A (ok)<br>verify: bw_buf_1 rise_transition: worst 0.07 of tolerance at A->X (ok)<br>verify: bw_buf_1 timing_sense: declared positive_unate, simulated positive_unate at A->X (ok)<br>verify: bw_buf_1 every entry pass; peer medians <br>verify: wrote reports/verify_bw_buf_1.json | pass; pending peer-inv1-extracted, peer-nand2-extracted |
 | ring | ngspice, OpenSTA | 5-stage ring of each inverter, frequency agreement <= 10 % | ring: bw_nor2_1 is not a one-input inverting cell; not a ring stage here<br>ring: bw_buf_1 is not a one-input inverting cell; not a ring stage here<br>ring bw_inv_1 x5: ngspice 2.6619 GHz, OpenSTA 2.8666 GHz, error +7.69 % (ok, tolerance 10 %)<br>ring bw_inv_2 x5: ngspice 3.0739 GHz, OpenSTA 3.2885 GHz, error +6.98 % (ok, tolerance 10 %)<br>ring bw_inv_4 x5: ngspice 3.0788 GHz, OpenSTA 3.2099 GHz, error +4.26 % (ok, tolerance 10 %)<br>ring: wrote reports/ring.json | pass |
 | path | ngspice, OpenSTA | 6-stage mixed-cell path delay agreement <= 10 % per input edge | path path6 input rise (output fall): ngspice 483.71 ps, OpenSTA 448.57 ps, error -7.26 % (ok, tolerance 10 %)<br>path path6 input fall (output rise): ngspice 527.66 ps, OpenSTA 500.40 ps, error -5.17 % (ok, tolerance 10 %)<br>path: wrote reports/path.json | pass |
+| devices | ngspice | symmetric FET tables against direct operating points at held-out points: above threshold rms <= 2 %, p95 <= 4 % (|Vds| >= 0.1 V) | devices nfet_01v8_w1.00_l0.50: above threshold /Vds/ >= 0.1 V rms 0.43 %, p95 1.01 %; ok<br>devices nfet_01v8_w1.00_l1.00: above threshold /Vds/ >= 0.1 V rms 0.36 %, p95 0.76 %; ok<br>devices pfet_01v8_w1.00_l0.15: above threshold /Vds/ >= 0.1 V rms 0.50 %, p95 0.84 %; ok<br>devices pfet_01v8_w1.00_l0.50: above threshold /Vds/ >= 0.1 V rms 0.38 %, p95 0.81 %; ok<br>devices pfet_01v8_w1.00_l1.00: above threshold /Vds/ >= 0.1 V rms 0.44 %, p95 0.85 %; ok<br>devices: wrote reports/devices.md | pass |
+| symmetry | ngspice | tables: harmonic slopes 1, 2, 3 within 0.15, Gummel ratio <= 1 %; mirrored fault caught; kit reported | symmetry nfet_01v8_w0.50_l0.15 table: slopes 0.934/1.985/3.040, Gummel 0.00 %<br>symmetry nfet_01v8_w0.65_l0.15 kit: slopes 0.910/2.006/2.028, Gummel 100.00 %<br>symmetry nfet_01v8_w0.65_l0.15 table: slopes 0.930/1.973/3.020, Gummel 0.00 %<br>symmetry pfet_01v8_hvt_w0.65_l0.15 kit: slopes 0.943/1.923/2.158, Gummel 99.59 %<br>symmetry pfet_01v8_hvt_w0.65_l0.15 table: slopes 0.957/1.930/3.056, Gummel 0.00 %<br>symmetry: wrote reports/symmetry.tsv, reports/symmetry.md | pass |
 
 Pending rows: peer-inv1-extracted, peer-nand2-extracted.
