@@ -150,8 +150,39 @@ def interp2(v: np.ndarray, values: np.ndarray) -> tuple[np.ndarray, np.ndarray, 
     return sa.t, sb.t, np.moveaxis(sb.c, 0, 1)
 
 
+class _Terminals:
+    """Range check, junction and drain currents shared by the tables (``spec``, ``t_j``, ``c_j``
+    and ``channel`` come from the subclass)."""
+
+    label = "table"
+
+    def check_range(self, **volts: np.ndarray) -> None:
+        """Raise when a voltage lies outside the table's box (V_LO..V_HI, n-type coordinates)."""
+        for name, x in volts.items():
+            x = np.asarray(x, float)
+            bad = (x < V_LO - 1e-9) | (x > V_HI + 1e-9) | ~np.isfinite(x)
+            if bad.any():
+                raise BenchwireError(f"{self.label} {self.spec.name}: {name} = {x[bad][0]:.6g} V outside the "
+                                     f"table's range {V_LO}..{V_HI} V (n-type, relative to the bulk)")
+
+    def junction(self, v: np.ndarray) -> np.ndarray:
+        """Junction current (A) into a terminal at ``v`` (V)."""
+        return BSpline(self.t_j, self.c_j, 3)(np.asarray(v, float))
+
+    def drain(self, vg, vs, vd) -> np.ndarray:
+        """Current (A) into the drain terminal, n-type coordinates (V): channel plus junction."""
+        vd = np.ravel(np.asarray(vd, float))
+        return self.channel(vg, vs, vd) + self.junction(vd)
+
+    def drain_current(self, vd, vg, vs, vb=0.0) -> np.ndarray:
+        """Current (A) into the drain of the kit device at terminal voltages (V)."""
+        p = self.spec.polarity
+        vd, vg, vs, vb = np.broadcast_arrays(*(np.asarray(x, float) for x in (vd, vg, vs, vb)))
+        return p * self.drain(p * (vg - vb), p * (vs - vb), p * (vd - vb))
+
+
 @dataclass
-class DeviceTable:
+class DeviceTable(_Terminals):
     """A fitted current table of one device and size (n-type coordinates inside).
 
     Attributes
@@ -196,22 +227,9 @@ class DeviceTable:
     source: str = field(default="")
 
     # -- evaluation, n-type coordinates -------------------------------------------------
-    def check_range(self, **volts: np.ndarray) -> None:
-        """Raise when a voltage lies outside the table's box (V_LO..V_HI, n-type coordinates)."""
-        for name, x in volts.items():
-            x = np.asarray(x, float)
-            bad = (x < V_LO - 1e-9) | (x > V_HI + 1e-9) | ~np.isfinite(x)
-            if bad.any():
-                raise BenchwireError(f"table {self.spec.name}: {name} = {x[bad][0]:.6g} V outside the table's "
-                                     f"range {V_LO}..{V_HI} V (n-type, relative to the bulk)")
-
     def F(self, vg: np.ndarray, v: np.ndarray) -> np.ndarray:
         """F(vg, v) (A): minus the integral of the Vds = 0 conductance from v to V_HI."""
         return _tensor2(self.c_f, self.tg_f, 3, self.tv_f, 4, vg, v)
-
-    def junction(self, v: np.ndarray) -> np.ndarray:
-        """Junction current (A) into a terminal at ``v`` (V)."""
-        return BSpline(self.t_j, self.c_j, 3)(np.asarray(v, float))
 
     def g(self, vg: np.ndarray, u: np.ndarray) -> np.ndarray:
         """Channel conductance at Vds = 0 (S) at gate vg and channel potential u (V)."""
@@ -231,18 +249,6 @@ class DeviceTable:
         self.check_range(vg=vg, vs=vs, vd=vd)
         d = self.F(vg, vd) - self.F(vg, vs)
         return d * self.M(vg, (vs + vd) / 2, (vd - vs) ** 2)
-
-    def drain(self, vg, vs, vd) -> np.ndarray:
-        """Current (A) into the drain terminal, n-type coordinates (V): channel plus junction."""
-        vd = np.ravel(np.asarray(vd, float))
-        return self.channel(vg, vs, vd) + self.junction(vd)
-
-    # -- kit coordinates ------------------------------------------------------------------
-    def drain_current(self, vd, vg, vs, vb=0.0) -> np.ndarray:
-        """Current (A) into the drain of the kit device at terminal voltages (V)."""
-        p = self.spec.polarity
-        vd, vg, vs, vb = np.broadcast_arrays(*(np.asarray(x, float) for x in (vd, vg, vs, vb)))
-        return p * self.drain(p * (vg - vb), p * (vs - vb), p * (vd - vb))
 
     # -- storage --------------------------------------------------------------------------
     _ARRAYS = ("v", "tg_f", "tv_f", "c_f", "t_j", "c_j", "tg_m", "tm_m", "c_lin", "c_log", "tu_g", "c_g")
@@ -405,7 +411,7 @@ def build_table(data: SweepData) -> DeviceTable:
 
 
 @dataclass
-class MirroredTable:
+class MirroredTable(_Terminals):
     """The planted fault: the forward (Vds >= 0) sweep interpolated and mirrored without symmetry.
 
     ``Id = sign(Vds) * T(vg, vm, |Vds|) + J(vd)``, T a tricubic interpolating spline of the
@@ -421,31 +427,17 @@ class MirroredTable:
     t_j: np.ndarray
     c_j: np.ndarray
 
-    def junction(self, v: np.ndarray) -> np.ndarray:
-        return BSpline(self.t_j, self.c_j, 3)(np.asarray(v, float))
+    label = "mirrored table"
 
     def channel(self, vg, vs, vd) -> np.ndarray:
         """Channel current (A), n-type coordinates (V)."""
         vg, vs, vd = (np.ravel(x) for x in np.broadcast_arrays(*(np.asarray(x, float) for x in (vg, vs, vd))))
-        for name, x in (("vg", vg), ("vs", vs), ("vd", vd)):
-            bad = (x < V_LO - 1e-9) | (x > V_HI + 1e-9) | ~np.isfinite(x)
-            if bad.any():
-                raise BenchwireError(f"mirrored table {self.spec.name}: {name} = {x[bad][0]:.6g} V outside "
-                                     f"{V_LO}..{V_HI} V")
+        self.check_range(vg=vg, vs=vs, vd=vd)
         vds = vd - vs
         ix, vx = _rows(np.abs(vds), self.tx, 3)
         coef = _tensor2(self.c, self.tg, 3, self.tm, 3, vg, (vs + vd) / 2)   # (n, nb_x)
         t = np.sum(vx * np.take_along_axis(coef, ix[:, None] + np.arange(4), axis=1), axis=1)
         return np.sign(vds) * t
-
-    def drain(self, vg, vs, vd) -> np.ndarray:
-        vd = np.ravel(np.asarray(vd, float))
-        return self.channel(vg, vs, vd) + self.junction(vd)
-
-    def drain_current(self, vd, vg, vs, vb=0.0) -> np.ndarray:
-        p = self.spec.polarity
-        vd, vg, vs, vb = np.broadcast_arrays(*(np.asarray(x, float) for x in (vd, vg, vs, vb)))
-        return p * self.drain(p * (vg - vb), p * (vs - vb), p * (vd - vb))
 
 
 def build_mirrored(data: SweepData) -> MirroredTable:

@@ -133,8 +133,11 @@ kit's Vds = 0 conductance over the channel potential (body-referenced), M an eve
 Above threshold M is held linear in Vds**2 for |Vds| <= 0.7 V, so the third harmonic is cubic;
 below threshold log M follows the kit's DIBL in sqrt(Vds**2 + (10 mV)**2). Held-out points (800
 per table, seeded, never on a sweep node) against direct ngspice operating points: above
-threshold, |Vds| >= 0.1 V, rms 0.2 to 0.8 %, worst 4.7 %; the bars and every region are in
-`reports/devices.md`.
+threshold, |Vds| >= 0.1 V, rms 0.2 to 1.1 %, 95th percentile at most 3.0 % (bars 2 % and 4 %);
+the worst single point of any region is 10.9 %, below threshold. Every region and bar is in
+`reports/devices.md`. The price of the window shows on the inverter's pull-down (vs = 0,
+vg = 1.8 V): up to 4.7 % at Vds = 0.56 V on the nfet, against 2.6 % with a 0.5 V window, which
+would leave the pfet table's third-harmonic slope at 2.86, 0.01 inside the users' bar.
 
 The `symmetry` stage runs the paper's benches at |Vgs| = 1.8 V, source and bulk at 0 V, W 1 um,
 L 0.15 um, on kit and tables alike: harmonic slopes of the drain current for A = 160 to 440 mV
@@ -144,15 +147,15 @@ function). At the stated bias:
 
 | device | kit (BSIM4) H1/H2/H3, Gummel | table H1/H2/H3, Gummel | mirrored fault |
 |---|---|---|---|
-| nfet_01v8 | 0.90/2.02/2.10, 100 % | 0.91/1.99/2.98, 0.00 % | H3 2.09, 100 % |
-| pfet_01v8 | 0.96/1.97/1.93, 100 % | 0.97/1.97/2.95, 0.00 % | H3 1.91, 100 % |
+| nfet_01v8 | 0.90/2.02/2.10, 100 % | 0.92/1.95/3.01, 0.00 % | H3 2.09, 100 % |
+| pfet_01v8 | 0.96/1.97/1.93, 100 % | 0.97/1.97/3.04, 0.00 % | H3 1.91, 100 % |
 
 The kit shows the paper's BSIM4 result (third-harmonic slope 2, a jump of d2Id/dVx2 at Vx = 0);
 the tables meet the users' acceptance (slopes within 0.15, Gummel ratio at most 1 %) on every
-bench device and every cell size, and at |Vgs| = 1.5 to 1.9 V; at 1.2 V the second harmonic's
-slope is 1.84 (nfet), outside 0.15, as the kit's is (1.80): at that bias the largest amplitudes
-reach saturation. The planted fault (the forward sweep mirrored without symmetry) is caught by
-both benches on every device.
+bench device and every cell size, and at |Vgs| = 1.5 to 1.9 V; at 1.2 V the pfet table's
+third-harmonic slope is 2.73 (the kit's 1.74): there the largest amplitudes reach saturation.
+The planted fault (the forward sweep mirrored without symmetry) is caught by both benches on
+every device.
 
 ## Runs, outputs and workers
 
