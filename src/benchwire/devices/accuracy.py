@@ -124,10 +124,7 @@ class RegionStats:
 def regions(table: DeviceTable, vg, vs, vd, kit_id) -> tuple[dict[str, np.ndarray], np.ndarray]:
     """Masks of the four gated regions, and the leakage mask (pure)."""
     vg, vs, vd, kit_id = (np.asarray(x, float) for x in (vg, vs, vd, kit_id))
-    src = np.minimum(vs, vd)
-    eps = 1e-4
-    g_src = (table.F(vg, src + eps) - table.F(vg, src - eps)) / (2 * eps)
-    above = g_src >= THRESHOLD_FRACTION * table.g_on
+    above = table.g(vg, np.minimum(vs, vd)) >= THRESHOLD_FRACTION * table.g_on
     small = np.abs(vd - vs) < SMALL_VDS
     leak = np.abs(kit_id) < LEAKAGE_FRACTION * table.i_on
     masks = {
