@@ -30,6 +30,25 @@ def make_run(kit):
     return make
 
 
+def pending_figure(row: str, value: float, bar: float, ceiling: float, what: str = "figure") -> None:
+    """Hold a measured figure that is the PENDING.md row ``row``: an expected failure, strictly.
+
+    Fails when the row is not in PENDING.md, when ``value`` meets ``bar`` (the row must then
+    go), and when it passes ``ceiling`` (a regression); otherwise an expected failure naming
+    the row.
+    """
+    from benchwire.report import pending_rows
+
+    if row not in pending_rows(ROOT):
+        pytest.fail(f"PENDING.md has no row {row}, but {what} {value:.4g} is over its bar {bar:.4g}")
+    if not value <= ceiling:
+        pytest.fail(f"PENDING.md row {row}: {what} {value:.4g} regressed past the ceiling {ceiling:.4g}")
+    if value <= bar:
+        pytest.fail(f"PENDING.md row {row}: {what} {value:.4g} meets the bar {bar:.4g}; remove the row")
+    pytest.xfail(f"PENDING.md row {row}: {what} {value:.4g} over the bar {bar:.4g}, "
+                 f"within the ceiling {ceiling:.4g}")
+
+
 def make_scratch(dest: Path, root: Path = ROOT) -> Path:
     """A scratch checkout at ``dest``: cells/ and liberty/ copied, PENDING.md and a pyproject.toml."""
     dest.mkdir(parents=True)

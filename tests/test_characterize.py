@@ -8,6 +8,7 @@ import pytest
 from benchwire.cells import BW_INV_1, CELLS
 from benchwire.characterize.flow import conditions, mag_area
 from benchwire.characterize.tasks import ArcPoint, ArcTask
+from benchwire.errors import BenchwireError
 from benchwire.liberty.reader import read_arc_tables, read_pin_attrs
 from benchwire.liberty.stage import liberty_path
 from benchwire.logic import unateness
@@ -15,7 +16,9 @@ from benchwire.measure import Edge
 from benchwire.verify import faults
 from benchwire.verify.compare import ABS_TOL, REL_TOL, compare_tables, direct_points, held_out_points, worst_by_table
 from benchwire.verify.entries import compare_declared, table_checks
+from benchwire.verify.peer import PEER_BARS
 from benchwire.verify.stage import N_HELD_OUT, verify_cell
+from conftest import pending_figure
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 NAMES = list(CELLS)
@@ -101,18 +104,18 @@ def test_peer_median_plain_netlist(verified):
         assert res.peer_pass["plain"], f"{name} plain median {res.peer['plain']:.3f}"
 
 
-@pytest.mark.xfail(strict=True, reason="PENDING.md row peer-inv1-extracted")
 def test_peer_median_extracted_inv1(verified):
-    """Extracted netlist against the kit's inv_1 tables: median |error| <= 10 %."""
+    """Extracted netlist against the kit's inv_1 tables: median |error| <= 10 % (last 10.4 %)."""
     res = verified("bw_inv_1")
-    assert res.peer_pass["extracted"], f"extracted median {res.peer['extracted']:.3f}"
+    assert res.peer_pass["extracted"] is (res.peer["extracted"] <= PEER_BARS["extracted"])
+    pending_figure("peer-inv1-extracted", res.peer["extracted"], PEER_BARS["extracted"], 0.11, "median |error|")
 
 
-@pytest.mark.xfail(strict=True, reason="PENDING.md row peer-nand2-extracted")
 def test_peer_median_extracted_nand2(verified):
-    """Extracted netlist against the kit's nand2_1 tables: median |error| <= 10 %."""
+    """Extracted netlist against the kit's nand2_1 tables: median |error| <= 10 % (last 22.4 %)."""
     res = verified("bw_nand2_1")
-    assert res.peer_pass["extracted"], f"extracted median {res.peer['extracted']:.3f}"
+    assert res.peer_pass["extracted"] is (res.peer["extracted"] <= PEER_BARS["extracted"])
+    pending_figure("peer-nand2-extracted", res.peer["extracted"], PEER_BARS["extracted"], 0.235, "median |error|")
 
 
 def test_peer_reason_kit_tables_disagree_with_kit_netlist(verified):
@@ -206,6 +209,45 @@ def test_planted_liberty_faults_caught_on_their_entry(planted, cell, fault, muta
     assert {(where, e) for e in caught} <= bad
     on_arc = {f"{arc[0]}->{arc[1]}", *arc}
     assert all(w in on_arc and (e in caught or e in LIMITS) for w, e in bad), bad
+
+
+PIN_CAPS = ("rise_capacitance", "fall_capacitance", "capacitance")
+
+
+@pytest.mark.parametrize("attr, value, caught", [
+    ("capacitive_load_unit", "1, ff", {*(("A->Y", t) for t in TABLES), *(("A", c) for c in PIN_CAPS)}),
+    ("time_unit", '"1ps"', {("A->Y", t) for t in TABLES}),
+], ids=["cap_pf_to_ff", "time_ns_to_ps"])
+def test_planted_liberty_unit_x1000_caught_by_value(planted, attr, value, caught):
+    """A library unit off by 1000 on bw_inv_1: every table of A->Y (and, for the capacitance unit,
+    every capacitance of pin A) is a value out of tolerance, by at least 10 tolerances; verify runs to
+    the end (the output moved as declared in every run), and anything else that fails is a limit of
+    the arc's pins.
+
+    Measured: capacitance unit pf -> ff, tables of A->Y 285 (cell_fall) to 915 (rise_transition)
+    tolerances, capacitances of A 19.98, limits 990; time unit ns -> ps, every table of A->Y and the
+    limits 19.98, capacitances of A pass. A value that reads too small by a factor f is
+    (1 - 1/f) / 0.05 tolerances off, at most 20: the bound of 10 is a factor of 2.
+    """
+    res = planted("bw_inv_1", f"{attr}_x1000", lambda t: faults.set_library_unit(t, attr, value))
+    checks = {(c.where, c.entry): c for c in res.checks}
+    assert checks[("A->Y", "timing_sense")].passed
+    hit = [checks[k] for k in sorted(caught)]
+    assert all(not c.passed and c.ratio is not None and c.ratio > 1.0 for c in hit), hit
+    assert min(c.ratio for c in hit) >= 10.0, hit
+    bad = {k for k, c in checks.items() if not c.passed}
+    assert all(k in caught or (k[0] in {"A", "Y"} and k[1] in LIMITS) for k in bad), bad
+
+
+def test_set_library_unit_replaces_the_library_attribute():
+    """The library's own time_unit (simple) and capacitive_load_unit (complex) get the new text; a
+    cell's attribute of the same name is left alone; an absent attribute is an error naming it."""
+    text = ('library (x) {\n  time_unit : "1ns";\n  capacitive_load_unit (1, pf);\n'
+            '  cell (c) {\n    time_unit : "1ns";\n  }\n}\n')
+    assert faults.set_library_unit(text, "time_unit", '"1ps"') == text.replace('"1ns"', '"1ps"', 1)
+    assert faults.set_library_unit(text, "capacitive_load_unit", "1, ff") == text.replace("(1, pf)", "(1, ff)")
+    with pytest.raises(BenchwireError, match="voltage_unit"):
+        faults.set_library_unit(text, "voltage_unit", '"1V"')
 
 
 def test_planted_fault_long_pulldown_caught_on_fall_arc(kit, root, library, tmp_path):

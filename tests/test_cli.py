@@ -77,21 +77,36 @@ def test_git_commit_outside_a_checkout(tmp_path, root):
     assert re.fullmatch(r"[0-9a-f]{12}(-dirty)?", git_commit(root))
 
 
-def test_committed_reports_come_from_one_run(root):
-    """Liberty header, verify, ring, cells and spine reports carry the stamp of one `benchwire all` run."""
-    ring = json.loads((root / "reports" / "ring.json").read_text())["provenance"]
-    for cell in CELLS:
-        verify = json.loads((root / "reports" / f"verify_{cell}.json").read_text())["provenance"]
-        assert ring == verify, cell
-    assert json.loads((root / "reports" / "path.json").read_text())["provenance"] == ring
-    assert set(ring) == {"date", "commit", "kit", "models", "model_digest", "ngspice"}
-    assert ring["kit"] == "sky130A" and ring["ngspice"].startswith("ngspice-") and len(ring["model_digest"]) == 64
-    stamp = (f"commit {ring['commit']}, {ring['date']}; kit {ring['kit']}, model files sha256 "
-             f"{ring['model_digest'][:16]}; {ring['ngspice']}")
-    assert f"Run: {stamp}." in (root / "reports" / "spine.md").read_text()
-    assert f"Run: {stamp}." in (root / "reports" / "cells.md").read_text()
-    lib = (root / "liberty" / "benchwire_sky130A_tt_025C_1v80.lib").read_text()
-    assert f"Written by the run at {stamp}." in lib
+def test_committed_reports_carry_stamps_of_this_history(root):
+    """Liberty, verify, ring, path, cells and spine reports each carry the stamp of the run that last
+    changed one of their values: a commit of this checkout's history, with the same kit, model files and
+    ngspice (a rerun that reproduces the values leaves them as they are)."""
+    stamps = [json.loads((root / "reports" / name).read_text())["provenance"]
+              for name in ["ring.json", "path.json", *(f"verify_{c}.json" for c in CELLS)]]
+    stamps += [r["run"] for r in json.loads((root / "reports" / "ring.json").read_text())["rings"]]
+    pattern = re.compile(r"commit (\S+), (\S+); kit (\S+), model files sha256 ([0-9a-f]{16}); (\S+?)\.?$", re.M)
+    texts = [(root / "reports" / n).read_text() for n in ("spine.md", "cells.md")]
+    texts.append((root / "liberty" / "benchwire_sky130A_tt_025C_1v80.lib").read_text())
+    for text in texts:
+        found = pattern.findall(text)
+        assert found, text[:300]
+        stamps += [{"commit": c, "date": d, "kit": k, "model_digest": m, "ngspice": n} for c, d, k, m, n in found]
+    for s in stamps:
+        assert s["kit"] == "sky130A" and s["ngspice"] == stamps[0]["ngspice"].rstrip(".")
+        assert s["model_digest"][:16] == stamps[0]["model_digest"][:16]
+        assert re.fullmatch(r"\d{4}-\d\d-\d\dT\d\d:\d\d:\d\dZ", s["date"].rstrip(";,"))
+        commit = re.fullmatch(r"([0-9a-f]{12})(-dirty)?", s["commit"])
+        assert commit, s
+        ok = subprocess.run(["git", "-C", str(root), "merge-base", "--is-ancestor", commit.group(1), "HEAD"],
+                            capture_output=True)
+        assert ok.returncode == 0, f"{s['commit']} is not in this checkout's history"
+
+
+def test_a_cell_named_twice_is_one_cell(scratch, capsys):
+    assert main(["ring", "--root", str(scratch), "--cell", "bw_nand2_1", "--cell", "bw_nand2_1"]) == 0
+    out = capsys.readouterr().out
+    assert "== summary: benchwire ring on bw_nand2_1 (sky130A)" in out
+    assert out.count("ring: bw_nand2_1 is not a one-input inverting cell") == 1
 
 
 # ------------------------------------------------------------------ set-up script

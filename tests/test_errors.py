@@ -41,6 +41,19 @@ def test_unknown_kit_says_nokit(scratch):
     assert "nokit" in line
 
 
+def test_kit_not_built_yet_names_its_pending_row(scratch):
+    line = one_error(*benchwire(scratch, "--kit", "ihp-sg13g2", "layout"))
+    assert "nokit" in line and "PENDING.md row port-ihp-sg13g2" in line and line.endswith("benchwire runs: sky130A")
+
+
+def test_corner_and_temperature_not_built_yet_name_their_rows(scratch):
+    line = one_error(*benchwire(scratch, "characterize", "--corner", "ss"))
+    assert "corner 'ss' is not built yet (PENDING.md row corners-ss-ff)" in line
+    line = one_error(*benchwire(scratch, "--temp", "85", "all"))
+    assert "temperature 85 C is not built yet (PENDING.md row temp-sweep)" in line
+    assert not (scratch / "runs").exists(), "refused before any stage ran"
+
+
 def test_missing_kit_root_says_nokit(scratch, tmp_path):
     env = {**os.environ, "PDK_ROOT": str(tmp_path / "no_kits_here")}
     line = one_error(*benchwire(scratch, "layout", env=env))

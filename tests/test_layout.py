@@ -381,12 +381,18 @@ def test_drc_stage_fails_on_planted_fault(kit, bad_mags, tmp_path, capsys, make_
     assert drc_stage.main(make_run(tmp_path, (CELL,))) == 1
     out = capsys.readouterr().out
     assert "FAIL magic drc(fast): poly.2" in out
+    assert "FAIL magic drc(full): poly.2" in out, "drc(full) waives only the untapped-cell rules"
 
 
 def test_drc_stage_passes_on_committed_cell(kit, root, capsys, make_run):
+    """The untapped-cell rules are named once, printed with their counts per cell, and pass."""
     assert drc_stage.main(make_run(root, (CELL,))) == 0
     out = capsys.readouterr().out
     assert "FAIL" not in out and "nwell.4" in out
+    assert f"drc: {drc_stage.waiver_line()}" in out
+    waived = re.search(rf"^drc: {CELL}: waived magic drc\(full\): (.*)$", out, re.M)
+    assert waived and set(re.findall(r"([\w.]+) x\d+", waived.group(1))) <= UNTAPPED_CELL_RULES
+    assert "waived magic drc(fast)" not in out and "waived klayout" not in out
 
 
 def test_bad_tcl_source_raises_tool_error_naming_it(kit, tmp_path):

@@ -1,6 +1,8 @@
-"""Spine report and PENDING.md parsing."""
+"""Spine and cells reports, the closing summary, PENDING.md and its expected failures."""
+import re
+
 from benchwire.report import cell_row, format_cells, format_spine, pending_rows, stage_verdict
-from benchwire.run import Stamp
+from benchwire.run import Outcome, Stamp
 
 STAMP = Stamp(date="2026-12-16T00:00:00Z", commit="0123456789ab", kit="sky130A", models="m",
               model_digest="f" * 64, ngspice="ngspice-45")
@@ -12,15 +14,15 @@ def test_pending_rows_are_read_from_the_table(root):
     assert "row" not in rows
 
 
-def test_spine_marks_failed_and_pending_steps(tmp_path):
-    ledger = {"lvs": {"status": 1, "lines": [f"lvs: {tmp_path}/x: FAIL"]},
-              "verify": {"status": 0, "lines": ["verify: ok"]}}
-    text = format_spine(ledger, ["peer-inv1-extracted"], STAMP, ("bw_inv_1",), tmp_path)
+def test_spine_marks_failed_and_pending_steps():
+    outcomes = {"lvs": Outcome("fail", "5 of 6 cell(s) match uniquely; mismatch: bw_nor2_1"),
+                "verify": Outcome("pending", "worst 0.62 of tolerance", "5 % or 2 ps", ("peer-inv1-extracted",))}
+    text = format_spine(outcomes, ["peer-inv1-extracted"], STAMP, ("bw_inv_1",))
     lvs = next(ln for ln in text.splitlines() if ln.startswith("| lvs"))
-    assert "FAIL" in lvs and str(tmp_path) not in lvs
+    assert lvs.endswith("| fail |") and "mismatch: bw_nor2_1" in lvs
     verify = next(ln for ln in text.splitlines() if ln.startswith("| verify"))
-    assert "pending peer-inv1-extracted" in verify
-    assert "| ring |" in text and "not run" in text
+    assert "| 5 % or 2 ps | worst 0.62 of tolerance | pending; PENDING.md row peer-inv1-extracted |" in verify
+    assert "| ring | ngspice, OpenSTA |" in text and "| not run | not run |" in text
     assert "commit 0123456789ab, 2026-12-16T00:00:00Z" in text and "ngspice-45" in text
 
 
@@ -55,13 +57,13 @@ def test_cells_report_row_from_a_verify_record(root):
 
 
 def test_every_expected_failure_names_a_pending_row_and_every_row_has_one(root):
-    """xfail only by naming a PENDING.md row, strictly; and no row without its expected failure."""
-    import re
-
+    """xfail only by naming a PENDING.md row, strictly (a marker, or ``pending_figure`` for a measured
+    figure, which also bounds the value); and no row without its expected failure."""
     rows = set(pending_rows(root))
     named = set()
     for path in (root / "tests").glob("test_*.py"):
-        for m in re.finditer(r"xfail\(([^)]*)\)", path.read_text()):
+        text = path.read_text()
+        for m in re.finditer(r"xfail\(([^)]*)\)", text):
             args = m.group(1)
             if "reason" not in args:
                 continue
@@ -69,4 +71,14 @@ def test_every_expected_failure_names_a_pending_row_and_every_row_has_one(root):
             r = re.search(r'reason="PENDING\.md row ([\w-]+)"', args)
             assert r, f"{path.name}: xfail without a PENDING.md row: {args}"
             named.add(r.group(1))
+        named.update(re.findall(r'pending_figure\(\s*"([\w-]+)"', text))
+        assert not re.search(r"pytest\.xfail\(", text), f"{path.name}: imperative xfail outside pending_figure"
     assert named == rows
+
+
+def test_pending_lists_every_unbuilt_part_of_the_brief(root):
+    """The parts of MISSION.md not built yet, first and next release, each a row."""
+    rows = set(pending_rows(root))
+    assert {"cell-mux2", "cell-ebufn", "fault-tristate-swap", "fault-wire-c-x1000", "wires-spef", "wires-hand-rc",
+            "wires-elmore-pi", "solver-cells", "solver-tables", "solver-ring", "ring-predictor", "corners-ss-ff",
+            "temp-sweep", "port-ihp-sg13g2"} <= rows

@@ -8,6 +8,7 @@ import io
 import json
 import signal
 import sys
+import time
 from pathlib import Path
 
 from .cells import CELLS, get_cell
@@ -15,14 +16,17 @@ from .errors import BenchwireError
 from .fsutil import write_atomic
 from .kit import load_kit
 from .pool import available_cpus
-from .run import Run, new_run
+from .run import Outcome, Run, new_run
+from .scope import CORNERS, TEMPERATURES, check_corner, check_kit, check_temperature
 
 #: stage name -> (module, one-line intent, what it reads, what it writes), in main-job order.
 STAGES = {
     "layout": ("benchwire.layout.stage", "draw cells in Magic from their Tcl source",
                "cells/<kit>/<cell>/<cell>.tcl", "cells/<kit>/<cell>/<cell>.mag"),
     "drc": ("benchwire.layout.drc_stage", "Magic (fast, full) and KLayout DRC",
-            "cells/<kit>/<cell>/<cell>.mag", "nothing; fails on a violation"),
+            "cells/<kit>/<cell>/<cell>.mag",
+            "nothing; fails on any violation but the untapped-cell rules of drc(full) "
+            "(nwell.4, LU.2, LU.3: a lone cell has no well tap), which it prints with their counts"),
     "extract": ("benchwire.extract.stage", "Magic extraction: plain and RC netlists",
                 "cells/<kit>/<cell>/<cell>.mag", "cells/<kit>/<cell>/<cell>.spice and <cell>.rc.spice"),
     "lvs": ("benchwire.lvs.stage", "netgen LVS against the schematic netlist",
@@ -57,10 +61,15 @@ DEFAULT_KIT = "sky130A"
 _EPILOG = f"""\
 workers: ngspice runs go to a pool of --jobs workers, by default $BENCHWIRE_JOBS or the
 CPUs this process may use ({available_cpus()} here).
-outputs: committed files under cells/, liberty/ and reports/; characterisation results under
-runs/<kit>/<corner>/; tool work folders and the ledger of each invocation in its own
-runs/<kit>/<date>-<pid>-<id>/; ngspice results cached under $BENCHWIRE_CACHE
+cells: --cell updates the named cells in the library and the reports and keeps the others
+(their last results); a cell named twice is one cell.
+outputs: committed files under cells/, liberty/ and reports/, each rewritten only when one of
+its values changes (a rerun that reproduces them leaves the checkout clean); characterisation
+results under runs/<kit>/<corner>/; tool work folders and the ledger of each invocation in its
+own runs/<kit>/<date>-<pid>-<id>/; ngspice results cached under $BENCHWIRE_CACHE
 (default ~/.cache/benchwire), keyed by the deck, every file it includes and the ngspice version.
+The run ends with a summary: each stage's verdict (pass, pending, fail, n/a) with its figure
+and bar, the files written, the total time; the exit status is non-zero only for a failure.
 """
 
 
@@ -89,15 +98,30 @@ class _Tee(io.TextIOBase):
 
 
 def run_stage(stage: str, run: Run, ledger: dict) -> int:
-    """Run one stage; record its status and printed lines in ``ledger`` and the run folder."""
+    """Run one stage; record its status, verdict and printed lines in ``ledger`` and the run folder.
+
+    A stage that ends non-zero has failed whatever verdict it recorded; one that records
+    none passes with no figure.
+    """
     module = importlib.import_module(STAGES[stage][0])
     tee = _Tee(sys.stdout)
     status = 1
+    run.log.stage = stage
+    started = time.monotonic()
     try:
         with contextlib.redirect_stdout(tee):
             status = int(module.main(run) or 0)
     finally:
-        ledger[stage] = {"status": status, "cells": list(run.cells), "lines": tee.buf.getvalue().splitlines()}
+        out = run.log.outcomes.get(stage)
+        if status and (out is None or out.verdict != "fail"):
+            run.log.outcomes[stage] = Outcome("fail", out.figure if out else f"stage status {status}",
+                                              out.bar if out else "")
+        elif out is None:
+            run.log.outcomes[stage] = Outcome("pass", "-")
+        run.log.stage = None
+        ledger[stage] = {"status": status, "cells": list(run.cells), "seconds": round(time.monotonic() - started, 1),
+                         "outcome": run.log.outcomes[stage].__dict__,
+                         "lines": tee.buf.getvalue().splitlines()}
         write_atomic(run.folder / "ledger.json",
                      json.dumps({"stamp": run.stamp.to_dict(), "stages": ledger}, indent=1) + "\n")
     return status
@@ -123,6 +147,11 @@ def _common() -> argparse.ArgumentParser:
                    help="benchwire checkout (default: found from the current folder)")
     p.add_argument("--jobs", "-j", type=_jobs, default=argparse.SUPPRESS,
                    help="pool workers for ngspice runs (default $BENCHWIRE_JOBS, else the usable CPUs)")
+    p.add_argument("--corner", default=argparse.SUPPRESS,
+                   help=f"process corner; built: {', '.join(CORNERS)} (others are rows of PENDING.md)")
+    p.add_argument("--temp", default=argparse.SUPPRESS,
+                   help="temperature in degrees C; built: "
+                        f"{', '.join(f'{t:g}' for t in TEMPERATURES)} (the sweep is a row of PENDING.md)")
     return p
 
 
@@ -150,11 +179,18 @@ def _terminate(signum, frame):
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
     kit_name = getattr(args, "kit", DEFAULT_KIT)
-    cells = tuple(getattr(args, "cells", DEFAULT_CELLS))
+    cells = tuple(dict.fromkeys(getattr(args, "cells", DEFAULT_CELLS)))
     previous = signal.signal(signal.SIGTERM, _terminate)
     stage = None
+    run = None
+    started = time.monotonic()
     try:
         root = repo_root(getattr(args, "root", None))
+        check_kit(kit_name)
+        if hasattr(args, "corner"):
+            check_corner(args.corner)
+        if hasattr(args, "temp"):
+            check_temperature(args.temp)
         kit = load_kit(kit_name)
         for name in cells:
             get_cell(name)
@@ -174,11 +210,15 @@ def main(argv: list[str] | None = None) -> int:
             from .report import write_cells, write_spine
 
             if status == 0:
-                print(f"report: wrote {run.show(write_cells(run, ledger))}")
-            print(f"report: wrote {run.show(write_spine(run, ledger))}")
+                write_cells(run, ledger)
+            write_spine(run, ledger)
+        _summary(run, args.stage, stages, started)
         return status
     except BenchwireError as exc:
         print(f"benchwire: error: {exc}", file=sys.stderr)
+        if run is not None and stage is not None:
+            run.log.outcomes[stage] = Outcome("fail", "error: " + str(exc).splitlines()[0])
+            _summary(run, args.stage, list(STAGES) if args.stage == "all" else [args.stage], started)
         return 2
     except KeyboardInterrupt:
         where = f" in stage {stage}" if stage else ""
@@ -187,6 +227,17 @@ def main(argv: list[str] | None = None) -> int:
         return 130
     finally:
         signal.signal(signal.SIGTERM, previous)
+
+
+def _summary(run: Run, command: str, stages: list[str], started: float) -> None:
+    """Print the closing summary of ``run`` on standard output."""
+    from .report import format_summary, pending_rows
+
+    try:
+        rows = pending_rows(run.root)
+    except BenchwireError:
+        rows = []
+    print(format_summary(run, command, stages, time.monotonic() - started, rows), end="", flush=True)
 
 
 if __name__ == "__main__":

@@ -6,9 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import KitError
-
-#: Kits benchwire knows how to use, in the order they are supported.
-KNOWN_KITS = ("sky130A", "ihp-sg13g2")
+from .scope import check_kit
 
 
 @dataclass(frozen=True)
@@ -77,16 +75,14 @@ def load_kit(name: str = "sky130A", root: Path | None = None) -> Kit:
     Raises
     ------
     KitError
-        With ``nokit`` in the message when the kit is unknown or not installed.
+        With ``nokit`` in the message when the kit is not one benchwire runs
+        (:mod:`benchwire.scope`) or is not installed.
     """
-    if name not in KNOWN_KITS:
-        raise KitError(f"nokit: unknown kit {name!r}; known: {', '.join(KNOWN_KITS)}")
+    check_kit(name)
     base = Path(root) if root is not None else pdk_root()
     kit = Kit(name=name, root=base / name)
     if not kit.root.is_dir():
         raise KitError(f"nokit: kit {name!r} is not installed at {kit.root}")
-    if name != "sky130A":
-        raise KitError(f"nokit: kit {name!r} is installed but benchwire has no set-up for it yet")
     for need in (kit.magicrc, kit.netgen_setup, kit.model_dir):
         if not need.exists():
             raise KitError(f"nokit: kit {name!r} lacks {need}")

@@ -4,7 +4,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .fsutil import read_text, write_atomic
-from .run import Run, Stamp
+from .run import VERDICTS, Outcome, Run, Stamp
 
 #: step -> (tool, what is measured and its bar)
 STEPS = {
@@ -37,40 +37,89 @@ def pending_rows(root: Path) -> list[str]:
     return rows
 
 
-#: A PENDING.md row belongs to the step its name starts with.
-ROW_STEP = {"peer": "verify", "ring": "ring", "held": "verify", "devices": "devices", "symmetry": "symmetry"}
+def _elapsed(seconds: float) -> str:
+    minutes, sec = divmod(int(round(seconds)), 60)
+    return f"{minutes} min {sec} s" if minutes else f"{seconds:.1f} s"
 
 
-def format_spine(ledger: dict, pending: list[str], stamp: Stamp, cells: tuple[str, ...],
-                 root: Path | None = None) -> str:
-    """Markdown table of the steps of one run; ``root`` is stripped from printed paths."""
-    strip = f"{Path(root).resolve()}/" if root is not None else None
+def _verdict_text(out: Outcome) -> str:
+    rows = f"; PENDING.md row{'s' if len(out.rows) > 1 else ''} {', '.join(out.rows)}" if out.rows else ""
+    return out.verdict + rows
+
+
+def format_spine(outcomes: dict, pending: list[str], stamp: Stamp, cells: tuple[str, ...]) -> str:
+    """Markdown table of the steps of one run from their outcomes (stage -> :class:`Outcome`)."""
     lines = ["# Spine report", "",
-             f"Each step of one `benchwire all` run on {', '.join(cells)}; figures not met are rows of PENDING.md.",
+             f"Each step of one `benchwire all` run on {', '.join(cells)}: its verdict, figure and bar; "
+             "figures not met are rows of PENDING.md. Rewritten only when a figure or verdict changes.",
              "", f"Run: {stamp.line()}.", "",
              "| step | tool | bar | figure | verdict |", "|---|---|---|---|---|"]
     for step, (tool, bar) in STEPS.items():
-        rec = ledger.get(step)
-        if rec is None:
-            figure, verdict = "not run", "not run"
-        else:
-            keep = [ln for ln in rec["lines"] if ln.strip()]
-            if strip:
-                keep = [ln.replace(strip, "") for ln in keep]
-            figure = "<br>".join(ln.replace("|", "/") for ln in keep[-6:]) or "-"
-            verdict = "pass" if rec["status"] == 0 else "FAIL"
-            rows = [r for r in pending if ROW_STEP.get(r.split("-")[0]) == step]
-            if rows:
-                verdict += "; pending " + ", ".join(rows)
-        lines.append(f"| {step} | {tool} | {bar} | {figure} | {verdict} |")
-    lines += ["", "Pending rows: " + (", ".join(pending) if pending else "none") + ".", ""]
+        out = outcomes.get(step)
+        if out is None:
+            lines.append(f"| {step} | {tool} | {bar} | not run | not run |")
+            continue
+        cell = [t.replace("|", "/") for t in (out.bar or bar, out.figure, _verdict_text(out))]
+        lines.append(f"| {step} | {tool} | {cell[0]} | {cell[1]} | {cell[2]} |")
+    lines += ["", "Rows of PENDING.md: " + (", ".join(pending) if pending else "none") + ".", ""]
     return "\n".join(lines)
 
 
 def write_spine(run: Run, ledger: dict) -> Path:
-    """Write ``reports/spine.md`` from ``ledger``, the records of ``run`` alone."""
-    text = format_spine(ledger, pending_rows(run.root), run.stamp, run.cells, run.root)
-    return write_atomic(run.root / "reports" / "spine.md", text)
+    """Write the spine of ``run``: ``reports/spine.md`` for a run of every cell, else its run folder.
+
+    A ``--cell`` run's figures cover the named cells only, so it leaves the committed spine
+    (the record of the last run over the whole library) as it is.
+    """
+    text = format_spine(run.log.outcomes, pending_rows(run.root), run.stamp, run.cells)
+    if run.full:
+        return run.publish(run.root / "reports" / "spine.md", text)
+    path = write_atomic(run.folder / "spine.md", text)
+    run.wrote(path, "this run's cells only; reports/spine.md kept")
+    return path
+
+
+def format_summary(run: Run, command: str, stages: list[str], seconds: float, pending: list[str]) -> str:
+    """The closing summary of one invocation: a verdict line per stage, the files written, the time.
+
+    Parameters
+    ----------
+    run : Run
+        The invocation, with the stages' outcomes and written files in ``run.log``.
+    command : str
+        ``all`` or the stage's name.
+    stages : list of str
+        The stages the command meant to run, in order (those without an outcome did not run).
+    seconds : float
+        Wall time of the whole invocation (s).
+    pending : list of str
+        Rows of PENDING.md.
+    """
+    outcomes = run.log.outcomes
+    width = max(len(s) for s in stages)
+    lines = ["", f"== summary: benchwire {command} on {', '.join(run.cells)} ({run.kit.name})"]
+    counts = {v: 0 for v in (*VERDICTS, "not run")}
+    for stage in stages:
+        out = outcomes.get(stage)
+        if out is None:
+            counts["not run"] += 1
+            lines.append(f"  {stage:<{width}}  not run")
+            continue
+        counts[out.verdict] += 1
+        bar = out.bar or STEPS.get(stage, ("", ""))[1]
+        lines.append(f"  {stage:<{width}}  {_verdict_text(out)}: {out.figure}" + (f" (bar: {bar})" if bar else ""))
+    if run.log.written:
+        lines.append("written:")
+        lines += [f"  {path} ({state})" for path, state in run.log.written.items()]
+    lines.append(f"run folder: {run.show(run.folder)} (tool work, logs, ledger.json)")
+    here = sorted({r for o in outcomes.values() for r in o.rows})
+    if pending:
+        lines.append(f"PENDING.md: {len(pending)} rows, {len(here)} of them measured by this run "
+                     f"({', '.join(here) or 'none'}); the list is printed by every CI run")
+    tally = ", ".join(f"{n} {v}" for v, n in counts.items() if n)
+    status = "FAILED" if counts["fail"] else "done"
+    lines.append(f"benchwire {command}: {status} in {_elapsed(seconds)}: {tally}")
+    return "\n".join(lines) + "\n"
 
 
 #: Entry types in the order reports/cells.md lists them.
@@ -112,9 +161,42 @@ def _pct(x: float) -> str:
     return f"{100 * x:.1f} %"
 
 
-def format_cells(rows: list[dict], stamp: Stamp, cost: str | None = None) -> str:
-    """Markdown of reports/cells.md from per-cell rows (see :func:`cell_row`)."""
-    lines = ["# Cells", "", f"One row per cell of one `benchwire all` run. Run: {stamp.line()}.", "",
+def cell_line(r: dict) -> str:
+    """The table row of one cell in reports/cells.md (see :func:`cell_row`)."""
+    worst = "<br>".join(f"{e} {v}" for e, v in r["worst"].items())
+    caps = "<br>".join(f"{p}: {c['rise_capacitance'] * 1e15:.3f} / {c['fall_capacitance'] * 1e15:.3f}"
+                       for p, c in r["caps"].items())
+    peer = " / ".join(_pct(r["peer"][k]) for k in ("extracted", "plain", "kit netlist") if k in r["peer"])
+    return (f"| {r['cell']} | {r['size']} | {r['devices']} | {r['drc']} / {r['lvs']} | {worst} | "
+            f"{caps} | {peer or '-'} |")
+
+
+def table_lines(text: str) -> dict[str, str]:
+    """Body rows of the first Markdown table in ``text``, keyed by their first column."""
+    out: dict[str, str] = {}
+    for line in text.splitlines():
+        if not line.startswith("|"):
+            if out:
+                break
+            continue
+        key = line.strip().strip("|").split("|")[0].strip()
+        if key and not set(key) <= {"-", ":"} and key != "cell":
+            out[key] = line
+    return out
+
+
+def format_cells(rows: list[dict], stamp: Stamp, cost: str | None = None,
+                 kept: dict[str, str] | None = None, order: tuple[str, ...] = ()) -> str:
+    """Markdown of reports/cells.md from per-cell rows (see :func:`cell_row`).
+
+    ``kept`` holds the table rows (cell -> line) of cells this run did not touch, from the
+    file as it was; rows follow ``order`` (library order), then any other cell.
+    """
+    lines = ["# Cells", "",
+             f"Latest run: {stamp.line()}.", "",
+             "One row per cell. A `--cell` run rewrites its cells' rows and keeps the others from earlier runs "
+             "(each cell's run is stamped in reports/verify_<cell>.json); the file is rewritten only when a "
+             "value changes.", "",
              "Sizes from the layout's FIXED_BBOX; devices from the plain extracted netlist (W in um, "
              "L 0.15 um). Checks: every Liberty entry against direct ngspice on the extracted netlist; "
              "table values at 12 held-out points per arc and edge (bar 5 % or 2 ps, shown as the worst "
@@ -125,13 +207,10 @@ def format_cells(rows: list[dict], stamp: Stamp, cost: str | None = None) -> str
              "| cell | size (um) | devices | DRC / LVS | worst per entry type (fraction of tolerance) "
              "| input capacitance rise / fall (fF) | peer median (extracted / plain / kit netlist) |",
              "|---|---|---|---|---|---|---|"]
-    for r in rows:
-        worst = "<br>".join(f"{e} {v}" for e, v in r["worst"].items())
-        caps = "<br>".join(f"{p}: {c['rise_capacitance'] * 1e15:.3f} / {c['fall_capacitance'] * 1e15:.3f}"
-                           for p, c in r["caps"].items())
-        peer = " / ".join(_pct(r["peer"][k]) for k in ("extracted", "plain", "kit netlist") if k in r["peer"])
-        lines.append(f"| {r['cell']} | {r['size']} | {r['devices']} | {r['drc']} / {r['lvs']} | {worst} | "
-                     f"{caps} | {peer or '-'} |")
+    body = dict(kept or {})
+    body.update({r["cell"]: cell_line(r) for r in rows})
+    names = [c for c in order if c in body] + [c for c in body if c not in order]
+    lines += [body[c] for c in names]
     lines.append("")
     if cost:
         lines += ["## Cost", "", cost.strip(), ""]
@@ -168,13 +247,20 @@ def cell_row(root: Path, kit: str, cell: str, ledger: dict, verify: dict) -> dic
 
 
 def write_cells(run: Run, ledger: dict) -> Path:
-    """Write ``reports/cells.md`` from this run's ledger and verify reports (and reports/cost.md's table)."""
+    """Write ``reports/cells.md`` from this run's ledger and verify reports (and reports/cost.md's table);
+    rows of cells this run did not touch are kept as they were."""
     import json
+
+    from .cells import CELLS
 
     rows = []
     for cell in run.cells:
         verify = json.loads(read_text(run.root / "reports" / f"verify_{cell}.json", "verify report"))
         rows.append(cell_row(run.root, run.kit.name, cell, ledger, verify))
+    path = run.root / "reports" / "cells.md"
+    kept = {}
+    if path.exists():
+        kept = {c: line for c, line in table_lines(read_text(path, "cells report")).items() if c not in run.cells}
     cost_path = run.root / "reports" / "cost.md"
     cost = read_text(cost_path, "cost report") if cost_path.exists() else None
-    return write_atomic(run.root / "reports" / "cells.md", format_cells(rows, run.stamp, cost))
+    return run.publish(path, format_cells(rows, run.stamp, cost, kept, tuple(CELLS)))

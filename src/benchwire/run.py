@@ -4,11 +4,12 @@ from __future__ import annotations
 import os
 import subprocess
 import tempfile
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
 from .errors import BenchwireError
+from .fsutil import publish
 from .kit import Kit
 from .spice.models import MODEL_SET, model_set
 from .spice.runner import ngspice_version
@@ -84,6 +85,56 @@ def make_stamp(kit: Kit, root: Path, fet_corner: str = "tt") -> Stamp:
                  model_digest=model_set(kit, fet_corner).digest, ngspice=ngspice_version())
 
 
+#: How a stage ends: ``fail`` alone makes the exit status non-zero; ``pending`` is a figure over
+#: its bar that is a row of PENDING.md; ``n/a`` a stage that does not apply to the named cells.
+VERDICTS = ("pass", "pending", "fail", "n/a")
+
+
+@dataclass(frozen=True)
+class Outcome:
+    """A stage's verdict with its figure and bar, for the closing summary and reports/spine.md.
+
+    Attributes
+    ----------
+    verdict : str
+        One of :data:`VERDICTS`.
+    figure : str
+        What was measured (units in the text), the same for identical runs.
+    bar : str
+        What the figure is held against.
+    rows : tuple of str
+        PENDING.md rows behind a ``pending`` verdict.
+    """
+
+    verdict: str
+    figure: str
+    bar: str = ""
+    rows: tuple[str, ...] = ()
+
+    def __post_init__(self):
+        if self.verdict not in VERDICTS:
+            raise BenchwireError(f"verdict {self.verdict!r} is not one of {', '.join(VERDICTS)}")
+
+
+@dataclass
+class RunLog:
+    """What the stages of one invocation reported: verdicts and the files they wrote.
+
+    Attributes
+    ----------
+    stage : str or None
+        The stage running now.
+    outcomes : dict
+        Stage -> :class:`Outcome`.
+    written : dict
+        Path (as printed) -> ``new``, ``updated``, ``unchanged`` or ``written``, in order.
+    """
+
+    stage: str | None = None
+    outcomes: dict = field(default_factory=dict)
+    written: dict = field(default_factory=dict)
+
+
 @dataclass(frozen=True)
 class Run:
     """What every stage of one invocation shares.
@@ -109,6 +160,37 @@ class Run:
     folder: Path
     jobs: int | None
     stamp: Stamp
+    log: RunLog = field(default_factory=RunLog, compare=False)
+
+    @property
+    def full(self) -> bool:
+        """True when the run covers every cell benchwire knows (not a ``--cell`` selection)."""
+        from .cells import CELLS
+
+        return set(self.cells) >= set(CELLS)
+
+    def publish(self, path: Path, text: str | bytes) -> Path:
+        """Write a committed output only when a value changes (see :func:`benchwire.fsutil.publish`)."""
+        self.log.written[self.show(path)] = publish(path, text)
+        return Path(path)
+
+    def wrote(self, path: Path, state: str = "written", before: bytes | None = None) -> Path:
+        """Record an output written some other way, for the summary.
+
+        With ``before`` (the file's bytes before the write, ``b""`` for none) the state is
+        ``new``, ``updated`` or ``unchanged`` by comparing it with the file now.
+        """
+        if before is not None:
+            now = Path(path).read_bytes() if Path(path).exists() else b""
+            state = "new" if not before else "unchanged" if now == before else "updated"
+        self.log.written[self.show(path)] = state
+        return Path(path)
+
+    def outcome(self, verdict: str, figure: str, bar: str = "", rows: tuple[str, ...] = ()) -> Outcome:
+        """Record the running stage's verdict (its last call wins)."""
+        out = Outcome(verdict, figure, bar, tuple(rows))
+        self.log.outcomes[self.log.stage or "?"] = out
+        return out
 
     def work(self, *parts: str) -> Path:
         """A work folder inside this run's folder (created)."""

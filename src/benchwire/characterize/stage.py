@@ -18,7 +18,12 @@ def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
                                  workers=run.jobs)
     for name, res in zip(run.cells, results):
         res.provenance.update({f"run_{k}": v for k, v in run.stamp.to_dict().items()})
-        path = res.save(result_path(run.root, run.kit.name, corner, name))
+        path = run.wrote(res.save(result_path(run.root, run.kit.name, corner, name)))
         points = sum(a.tables["cell_rise"].size for a in res.arcs)
         print(f"characterize: {name}: {points} points/table, wrote {run.show(path)}")
+    arcs = sum(len(r.arcs) for r in results)
+    shape = sorted({"x".join(str(n) for n in a.tables["cell_rise"].shape) for r in results for a in r.arcs})
+    run.outcome("pass", f"{len(results)} cell(s), {arcs} arc(s), tables {', '.join(shape)} "
+                        "(transition x load), input capacitance per pin and edge",
+                "every point a converged ngspice run with its crossings (a failed run is an error naming the deck)")
     return 0

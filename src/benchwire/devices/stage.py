@@ -4,7 +4,6 @@ from __future__ import annotations
 import sys
 from dataclasses import dataclass
 
-from ..fsutil import write_atomic
 from ..kit import Kit
 from ..pool import run_pool
 from ..run import Run
@@ -87,7 +86,8 @@ def main(run: Run) -> int:
     print(f"devices: {len(specs)} tables (sweep, fit, {accuracy.N_UNIFORM + accuracy.N_SMALL} held-out points each)",
           file=sys.stderr, flush=True)
     outcomes = run_pool(_task, [(run.kit, s, role) for s, role in specs], run.jobs, label="devices")
-    report = write_atomic(run.root / "reports" / "devices.md", format_report(outcomes, run.stamp.line()))
+    print("devices: every cell's device sizes and the bench's (library-wide; --cell does not narrow it)")
+    report = run.publish(run.root / "reports" / "devices.md", format_report(outcomes, run.stamp.line()))
     bad = 0
     for o in outcomes:
         above = o.accuracy.stats[0]
@@ -96,4 +96,10 @@ def main(run: Run) -> int:
               f"p95 {_pct(above.p95)} %; {'ok' if not fails else 'FAIL: ' + '; '.join(fails)}")
         bad += bool(fails)
     print(f"devices: wrote {run.show(report)}")
+    above = [o.accuracy.stats[0] for o in outcomes]
+    rms, p95 = max(s.rms for s in above), max(s.p95 for s in above)
+    run.outcome("fail" if bad else "pass",
+                f"{len(outcomes)} tables; above threshold, |Vds| >= 0.1 V: worst rms {_pct(rms)} %, "
+                f"worst p95 {_pct(p95)} %" + (f"; {bad} table(s) miss a bar" if bad else "; every region within its bars"),
+                "above threshold rms <= 2 %, p95 <= 4 % (|Vds| >= 0.1 V); per-region bars in reports/devices.md")
     return 1 if bad else 0

@@ -16,7 +16,11 @@ def main(run: Run) -> int:
         mag = cell.folder(root, kit.name) / f"{name}.mag"
         if not mag.is_file():
             raise ToolError(f"{mag}: no layout; run the layout stage first")
-        ex = extract(kit, mag, cell.netlist(root, "plain", kit.name), cell.netlist(root, "rc", kit.name))
+        outs = (cell.netlist(root, "plain", kit.name), cell.netlist(root, "rc", kit.name))
+        before = [p.read_bytes() if p.exists() else b"" for p in outs]
+        ex = extract(kit, mag, *outs)
+        for p, b in zip(outs, before):
+            run.wrote(p, before=b)
         want = {p.name for p in cell.pins} | {p.name for p in cell.pg_pins}
         for path in (ex.plain, ex.rc):
             net = read_netlist(path, name)
@@ -26,4 +30,7 @@ def main(run: Run) -> int:
             if missing:
                 failed = 1
                 print(f"extract: {name}: FAIL {path.name} lacks ports {', '.join(sorted(missing))}")
+    run.outcome("fail" if failed else "pass",
+                f"{len(run.cells)} cell(s): plain and C-only netlists" + (", a port missing" if failed else
+                                                                          ", every pin a port"))
     return failed

@@ -1,5 +1,5 @@
-"""Stage ``drc``: Magic ``drc(fast)`` (clean), ``drc(full)`` (only the untapped-cell rules)
-and the kit's KLayout deck (clean) on every cell's ``.mag``."""
+"""Stage ``drc``: Magic ``drc(fast)`` (clean), ``drc(full)`` (clean but for the waived untapped-cell
+rules, printed with their counts) and the kit's KLayout deck (clean) on every cell's ``.mag``."""
 from __future__ import annotations
 
 import sys
@@ -26,10 +26,23 @@ def check_cell(kit: Kit, mag: Path, say=lambda text: None) -> list[tuple[DrcRepo
     return [(fast, fast.unexpected()), (full, full.unexpected(UNTAPPED_CELL_RULES)), (kl, kl.unexpected())]
 
 
+def waived(report: DrcReport, bad: dict[str, int]) -> dict[str, int]:
+    """Errors of ``report`` that the stage lets pass (the rules not in ``bad``)."""
+    return {r: n for r, n in sorted(report.counts.items()) if n and r not in bad}
+
+
+def waiver_line() -> str:
+    """The waived rules and why, as the stage and the README state them."""
+    return (f"waived in drc(full) only: {', '.join(sorted(UNTAPPED_CELL_RULES))} (a lone cell has no well tap; "
+            "the taps come from tap cells placed in the row)")
+
+
 def main(run: Run) -> int:
-    """Print errors per rule; return 1 when any check fails."""
+    """Print errors per rule and the waived ones with their counts; return 1 when any check fails."""
     kit, root = run.kit, run.root
-    failed = 0
+    failed = []
+    total_waived: dict[str, int] = {}
+    print(f"drc: {waiver_line()}")
     for name in run.cells:
         mag = get_cell(name).folder(root, kit.name) / f"{name}.mag"
         if not mag.is_file():
@@ -39,8 +52,20 @@ def main(run: Run) -> int:
 
         for report, bad in check_cell(kit, mag, say):
             print(f"drc: {name}: {report.summary()}")
+            ok = waived(report, bad)
+            if ok:
+                print(f"drc: {name}: waived {report.tool} {report.style}: "
+                      + ", ".join(f"{r} x{n}" for r, n in ok.items()))
+                for r, n in ok.items():
+                    total_waived[r] = total_waived.get(r, 0) + n
             if bad:
-                failed = 1
+                failed.append(name)
                 print(f"drc: {name}: FAIL {report.tool} {report.style}: "
                       + ", ".join(f"{r} x{n}" for r, n in sorted(bad.items())))
-    return failed
+    waived_text = ", ".join(f"{r} x{n}" for r, n in sorted(total_waived.items())) or "none"
+    n = len(run.cells)
+    run.outcome("fail" if failed else "pass",
+                f"{n - len(set(failed))} of {n} cell(s) clean in Magic fast, full and KLayout; waived: {waived_text}"
+                + (f"; violations in {', '.join(dict.fromkeys(failed))}" if failed else ""),
+                f"no violation but the untapped-cell rules {', '.join(sorted(UNTAPPED_CELL_RULES))} of drc(full)")
+    return 1 if failed else 0

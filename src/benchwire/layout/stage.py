@@ -15,6 +15,10 @@ def main(run: Run) -> int:
         tcl = folder / f"{name}.tcl"
         if not tcl.is_file():
             raise ToolError(f"{tcl}: cell {name} has no Magic Tcl source")
-        mag = draw_cell(kit, tcl, folder / f"{name}.mag")
-        print(f"layout: {name}: drew {run.show(mag)}", flush=True)
+        mag = folder / f"{name}.mag"
+        before = mag.read_bytes() if mag.exists() else b""
+        draw_cell(kit, tcl, mag)
+        run.wrote(mag, before=before)
+        print(f"layout: {name}: drew {run.show(mag)} ({run.log.written[run.show(mag)]})", flush=True)
+    run.outcome("pass", f"{len(run.cells)} cell(s) drawn from their Tcl sources")
     return 0

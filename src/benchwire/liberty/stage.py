@@ -3,13 +3,15 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from ..cells import CELLS
 from ..characterize.flow import DEFAULT_CORNER
 from ..characterize.result import CellResult
 from ..characterize.stage import result_path
 from ..kit import Kit
 from ..run import Run, Stamp
 from .header import read_header
-from .writer import write_liberty
+from .merge import LibraryParts, library_parts
+from .writer import format_liberty, write_liberty
 
 
 def library_name(kit: str, corner: str) -> str:
@@ -32,8 +34,39 @@ def build_liberty(kit: Kit, results: list[CellResult], out: Path, corner: str = 
     return write_liberty(out, library_name(kit.name, corner), h, results, prov, stamp)
 
 
+def merged_text(kit: Kit, results: list[CellResult], path: Path, corner: str = DEFAULT_CORNER,
+                stamp: Stamp | None = None) -> tuple[str, list[str]]:
+    """The library of ``results`` plus the other cells of the library at ``path`` as they are.
+
+    Returns
+    -------
+    text : str
+        Liberty text, cells in library order.
+    kept : list of str
+        Cells taken over unchanged from ``path``.
+
+    Raises
+    ------
+    LibertyError
+        Naming ``path`` when the existing library cannot be split into its groups.
+    """
+    h = read_header(kit.hd_liberty(corner))
+    new = {r.cell.name for r in results}
+    kept = library_parts(path) if path.exists() else LibraryParts()
+    kept.cells = {n: t for n, t in kept.cells.items() if n not in new}
+    text = format_liberty(library_name(kit.name, corner), h, results, dict(results[0].provenance), stamp, kept,
+                          tuple(CELLS))
+    return text, list(kept.cells)
+
+
 def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
     results = [CellResult.load(result_path(run.root, run.kit.name, corner, c)) for c in run.cells]
-    path = build_liberty(run.kit, results, liberty_path(run.root, run.kit.name, corner), corner, run.stamp)
-    print(f"liberty: wrote {run.show(path)}")
+    path = liberty_path(run.root, run.kit.name, corner)
+    text, kept = merged_text(run.kit, results, path, corner, run.stamp)
+    run.publish(path, text)
+    state = run.log.written[run.show(path)]
+    print(f"liberty: {run.show(path)} {state}: {len(results)} cell(s) from this run"
+          + (f", {len(kept)} kept as they were ({', '.join(kept)})" if kept else ""))
+    run.outcome("pass", f"{len(results) + len(kept)} cells ({len(results)} from this run, {len(kept)} kept)",
+                "header conventions equal to the kit's sky130_fd_sc_hd tt_025C_1v80 header")
     return 0

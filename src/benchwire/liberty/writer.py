@@ -14,6 +14,7 @@ from ..cells import Direction
 from ..characterize.result import TABLE_NAMES, CellResult
 from ..fsutil import write_atomic
 from .header import LibHeader
+from .merge import LibraryParts
 
 if TYPE_CHECKING:
     from ..run import Stamp
@@ -46,8 +47,24 @@ def _templates(cells: list[CellResult], h: LibHeader) -> dict[str, tuple[np.ndar
     return out
 
 
+def _cell_note(c: CellResult) -> str | None:
+    p = c.provenance
+    if "run_commit" not in p:
+        return None
+    return (f" * {c.cell.name} characterised by the run at commit {p['run_commit']}, {p['run_date']}; "
+            f"kit {p['run_kit']}, model files sha256 {p['run_model_digest'][:16]}; {p['run_ngspice']}.")
+
+
+def cell_order(cells: list[CellResult], kept: LibraryParts | None, order: tuple[str, ...] = ()) -> list[str]:
+    """Names of the library's cells: the new ones and those kept, in ``order``, then any other."""
+    names = [c.cell.name for c in cells] + [n for n in (kept.cells if kept else {}) if n not in
+                                            {c.cell.name for c in cells}]
+    return [n for n in order if n in names] + [n for n in names if n not in order]
+
+
 def format_header(lib_name: str, h: LibHeader, provenance: dict[str, str], cells: list[CellResult],
-                  stamp: Stamp | None = None) -> list[str]:
+                  stamp: Stamp | None = None, kept: LibraryParts | None = None,
+                  order: tuple[str, ...] = ()) -> list[str]:
     th = h.thresholds
     oc = h.operating_conditions
     L = ["/*"]
@@ -55,11 +72,11 @@ def format_header(lib_name: str, h: LibHeader, provenance: dict[str, str], cells
     L.append(f" * Models: {provenance.get('models', '?')}, corner {provenance.get('corner', '?')}.")
     L.append(f" * Netlists: {provenance.get('netlists', '?')}.")
     L.append(f" * Header conventions read from {h.source.name}.")
-    for c in cells:
-        p = c.provenance
-        if "run_commit" in p:
-            L.append(f" * {c.cell.name} characterised by the run at commit {p['run_commit']}, {p['run_date']}; "
-                     f"kit {p['run_kit']}, model files sha256 {p['run_model_digest'][:16]}; {p['run_ngspice']}.")
+    new = {c.cell.name: c for c in cells}
+    for name in cell_order(cells, kept, order):
+        note = _cell_note(new[name]) if name in new else (kept.notes.get(name) if kept else None)
+        if note:
+            L.append(note)
     if stamp is not None:
         L.append(f" * Written by the run at {stamp.line()}.")
     L.append(" */")
@@ -103,7 +120,8 @@ def format_header(lib_name: str, h: LibHeader, provenance: dict[str, str], cells
     ]
     for name, volts in h.voltage_map:
         L.append(f"  voltage_map ({name}, {_num(volts)});")
-    for name, (i1, i2) in _templates(cells, h).items():
+    templates = _templates(cells, h)
+    for name, (i1, i2) in templates.items():
         L += [
             f"  lu_table_template ({name}) {{",
             "    variable_1 : input_net_transition;",
@@ -112,6 +130,9 @@ def format_header(lib_name: str, h: LibHeader, provenance: dict[str, str], cells
             f"    index_2 ({_q(_row(i2))});",
             "  }",
         ]
+    for name, text in (kept.templates.items() if kept else ()):
+        if name not in templates:
+            L.append(text)
     return L
 
 
@@ -178,11 +199,18 @@ def format_cell(c: CellResult, h: LibHeader) -> list[str]:
 
 
 def format_liberty(lib_name: str, h: LibHeader, cells: list[CellResult], provenance: dict[str, str],
-                   stamp: Stamp | None = None) -> str:
-    """The complete Liberty text; ``stamp`` states the run that wrote it."""
-    L = format_header(lib_name, h, provenance, cells, stamp)
-    for c in cells:
-        L += format_cell(c, h)
+                   stamp: Stamp | None = None, kept: LibraryParts | None = None,
+                   order: tuple[str, ...] = ()) -> str:
+    """The complete Liberty text; ``stamp`` states the run that wrote it.
+
+    ``kept`` holds the groups of the library as it was: its cells not among ``cells`` are
+    written back unchanged (a ``--cell`` run updates its cells and keeps the others), with
+    their templates and provenance notes. Cells follow ``order`` (library order), then any other.
+    """
+    L = format_header(lib_name, h, provenance, cells, stamp, kept, order)
+    new = {c.cell.name: c for c in cells}
+    for name in cell_order(cells, kept, order):
+        L += format_cell(new[name], h) if name in new else [kept.cells[name]]
     L.append("}")
     return "\n".join(L) + "\n"
 

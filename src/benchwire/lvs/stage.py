@@ -10,6 +10,7 @@ def main(run: Run) -> int:
     """Return 1 unless every cell matches uniquely with no property or pin error."""
     kit, root = run.kit, run.root
     failed = 0
+    bad = []
     for name in run.cells:
         cell = get_cell(name)
         res = run_lvs(kit, cell.netlist(root, "plain", kit.name), cell.netlist(root, "sch", kit.name), name)
@@ -17,7 +18,11 @@ def main(run: Run) -> int:
             print(f"lvs: {name}: {res.final}")
         else:
             failed = 1
+            bad.append(name)
             print(f"lvs: {name}: FAIL")
             for r in res.reasons():
                 print(f"lvs: {name}:   {r}")
+    n = len(run.cells)
+    run.outcome("fail" if failed else "pass", f"{n - len(bad)} of {n} cell(s) match uniquely"
+                + (f"; mismatch: {', '.join(bad)}" if bad else ""))
     return failed

@@ -8,7 +8,6 @@ from pathlib import Path
 
 from ..cells import get_cell
 from ..errors import BenchwireError
-from ..fsutil import write_atomic
 from ..kit import Kit
 from ..measure import Edge
 from ..ring.stage import liberty_path
@@ -127,7 +126,7 @@ def main(run: Run) -> int:
             for c in edges
         ],
     }
-    report = write_atomic(root / "reports" / "path.json", json.dumps(out, indent=2) + "\n")
+    report = run.publish(root / "reports" / "path.json", json.dumps(out, indent=2) + "\n")
     bad = 0
     for c in edges:
         print(f"path {CHAIN.top} input {c.in_edge} (output {c.out_edge}): ngspice {c.spice * 1e12:.2f} ps, "
@@ -135,4 +134,7 @@ def main(run: Run) -> int:
               f"({'ok' if c.ok else 'FAIL'}, tolerance {100 * TOLERANCE:.0f} %)")
         bad += not c.ok
     print(f"path: wrote {run.show(report)}")
+    run.outcome("fail" if bad else "pass",
+                "; ".join(f"input {c.in_edge} {100 * c.error:+.2f} %" for c in edges),
+                f"|OpenSTA / ngspice - 1| <= {100 * TOLERANCE:.0f} % per input edge")
     return 1 if bad else 0

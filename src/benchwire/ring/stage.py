@@ -8,7 +8,6 @@ from pathlib import Path
 
 from ..cells import get_cell
 from ..errors import BenchwireError
-from ..fsutil import write_atomic
 from ..kit import Kit
 from ..run import Run
 from .predict import sta_ring
@@ -95,12 +94,48 @@ def compare(kit: Kit, cell_name: str, root: Path, liberty: Path, stages: int, wo
     )
 
 
+def ring_record(r: RingComparison, stamp: dict) -> dict:
+    """One ring of reports/ring.json, with the stamp of the run that measured it."""
+    return {"cell": r.cell, "stages": r.stages, "netlist": r.netlist, "f_ngspice_hz": r.f_spice,
+            "f_sta_hz": r.f_sta, "ratio": r.ratio, "error": r.error, "pass": r.ok, "sta": r.sta,
+            "run": stamp}
+
+
+def merge_rings(old: list[dict], new: list[dict]) -> list[dict]:
+    """Rings of ``new`` and those of ``old`` it does not replace, in library order and then by length."""
+    from ..cells import CELLS
+
+    keys = {(r["cell"], r["stages"]) for r in new}
+    rings = [r for r in old if (r.get("cell"), r.get("stages")) not in keys] + list(new)
+    order = {c: k for k, c in enumerate(CELLS)}
+    return sorted(rings, key=lambda r: (order.get(r["cell"], len(order)), r["cell"], r["stages"]))
+
+
+def _old_rings(path: Path) -> list[dict]:
+    """Rings of an existing reports/ring.json (none when there is no file)."""
+    from ..fsutil import read_text
+
+    if not path.exists():
+        return []
+    try:
+        rings = json.loads(read_text(path, "ring report"))["rings"]
+        if not all(isinstance(r, dict) and {"cell", "stages"} <= set(r) for r in rings):
+            raise TypeError
+        return rings
+    except (ValueError, KeyError, TypeError):
+        raise BenchwireError(f"{path}: not a ring report (JSON with a rings list); move it away to start anew") \
+            from None
+
+
 def main(run: Run) -> int:
-    """Compare every ring and write ``reports/ring.json``; non-zero when one is out of tolerance."""
+    """Compare the rings of the named inverters and merge them into ``reports/ring.json`` (the rings of
+    other cells are kept); non-zero when one is out of tolerance."""
     kit, root, cells = run.kit, run.root, run.cells
     liberty = liberty_path(root)
     if not liberty.is_file():
         raise BenchwireError(f"{liberty}: Liberty missing (run the liberty stage)")
+    path = root / "reports" / "ring.json"
+    old = _old_rings(path)
     rings = []
     for name in cells:
         cell = get_cell(name)
@@ -110,26 +145,18 @@ def main(run: Run) -> int:
         for n in STAGES:
             print(f"ring: {name} x{n}: ngspice and OpenSTA...", file=sys.stderr, flush=True)
             rings.append(compare(kit, name, root, liberty, n, run.work("ring")))
+    bar = f"|f_OpenSTA / f_ngspice - 1| <= {100 * TOLERANCE:.0f} %"
+    if not rings:
+        print(f"ring: n/a: none of {', '.join(cells)} is a one-input inverting cell; {run.show(path)} kept")
+        run.outcome("n/a", f"no ring of {', '.join(cells)} (not one-input inverting cells)", bar)
+        return 0
     out = {
         "provenance": run.stamp.to_dict(),
         "liberty": str(liberty.relative_to(root)),
         "tolerance": TOLERANCE,
-        "rings": [
-            {
-                "cell": r.cell,
-                "stages": r.stages,
-                "netlist": r.netlist,
-                "f_ngspice_hz": r.f_spice,
-                "f_sta_hz": r.f_sta,
-                "ratio": r.ratio,
-                "error": r.error,
-                "pass": r.ok,
-                "sta": r.sta,
-            }
-            for r in rings
-        ],
+        "rings": merge_rings(old, [ring_record(r, run.stamp.to_dict()) for r in rings]),
     }
-    report = write_atomic(root / "reports" / "ring.json", json.dumps(out, indent=2) + "\n")
+    report = run.publish(path, json.dumps(out, indent=2) + "\n")
     bad = 0
     for r in rings:
         print(
@@ -138,4 +165,8 @@ def main(run: Run) -> int:
         )
         bad += not r.ok
     print(f"ring: wrote {run.show(report)}")
+    worst = max(rings, key=lambda r: abs(r.error))
+    run.outcome("fail" if bad else "pass",
+                f"{len(rings)} ring(s), worst {100 * worst.error:+.2f} % ({worst.cell} x{worst.stages})"
+                + (f"; {bad} out of tolerance" if bad else ""), bar)
     return 1 if bad else 0

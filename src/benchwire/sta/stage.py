@@ -41,7 +41,8 @@ def main(run: Run) -> int:
     liberty = liberty_path(root)
     if not liberty.is_file():
         raise BenchwireError(f"{liberty}: Liberty missing (run the liberty stage)")
-    for lib in sorted((root / "liberty").glob("*.lib")):
+    libs = sorted((root / "liberty").glob("*.lib"))
+    for lib in libs:
         read_liberty(lib, run.work("sta", "read"))
         print(f"sta: {run.show(lib)} read, no warnings")
     done = 0
@@ -57,6 +58,12 @@ def main(run: Run) -> int:
             print(f"sta: {name} x{n}: {run.show(chk.sdf)} written and read back, {total} arcs annotated, "
                   "no warnings")
             done += 1
+    bar = "no OpenSTA Warning or Error line"
     if not done:
-        raise BenchwireError(f"sta: none of {', '.join(run.cells)} is a one-input inverting cell to build a ring of")
+        print(f"sta: n/a: none of {', '.join(run.cells)} is a one-input inverting cell to build a ring of; "
+              "no SDF round trip")
+        run.outcome("pass", f"{len(libs)} Liberty file(s) read; SDF round trip n/a (no inverter among the cells)",
+                    bar)
+        return 0
+    run.outcome("pass", f"{len(libs)} Liberty file(s) read; SDF of {done} ring(s) written and read back", bar)
     return 0

@@ -50,14 +50,15 @@ def _figure(title: str):
     return fig, ax
 
 
-def _save(fig, path) -> Path:
-    """Write ``fig`` as PNG through a temporary name and a rename."""
+def _save(fig, path, write=write_atomic) -> Path:
+    """Write ``fig`` as PNG with ``write(path, data)`` (by default through a temporary name and a rename)."""
     buf = io.BytesIO()
     fig.savefig(buf, format="png", metadata={"Software": None})
-    return write_atomic(Path(path), buf.getvalue())
+    write(Path(path), buf.getvalue())
+    return Path(path)
 
 
-def plot_harmonics(path, amplitudes, series, title: str) -> Path:
+def plot_harmonics(path, amplitudes, series, title: str, write=write_atomic) -> Path:
     """Harmonic magnitudes against drive amplitude on dB scales, with fitted slope lines (paper Fig. 2/3).
 
     Parameters
@@ -101,10 +102,10 @@ def plot_harmonics(path, amplitudes, series, title: str) -> Path:
     ax.set_xlabel("drive amplitude A, dB re 1 V")
     ax.set_ylabel("|H_k|, dB re 1 A")
     ax.legend(fontsize=7)
-    return _save(fig, path)
+    return _save(fig, path, write)
 
 
-def plot_gummel(path, series, title: str) -> Path:
+def plot_gummel(path, series, title: str, write=write_atomic) -> Path:
     """d2Id/dVx2 against Vx for the Gummel symmetry test (paper Fig. 8).
 
     Parameters
@@ -137,4 +138,4 @@ def plot_gummel(path, series, title: str) -> Path:
     ax.set_xlabel("Vx, mV")
     ax.set_ylabel("d2Id/dVx2, S/V")
     ax.legend(fontsize=7)
-    return _save(fig, path)
+    return _save(fig, path, write)

@@ -7,7 +7,6 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..errors import BenchwireError
-from ..fsutil import write_atomic
 from ..kit import Kit
 from ..pool import run_pool
 from ..run import Run
@@ -229,7 +228,7 @@ def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], s
     return "\n".join(L) + "\n"
 
 
-def _plots(benches: list[SpecBench], folder) -> list[str]:
+def _plots(benches: list[SpecBench], folder, write) -> list[str]:
     names = []
     for sb in benches:
         if sb.role != "bench" or sb.spec.short not in ("nfet_01v8", "pfet_01v8"):
@@ -239,12 +238,12 @@ def _plots(benches: list[SpecBench], folder) -> list[str]:
                   (("kit", sb.kit), ("table", sb.table), ("fault", sb.fault)) if vg0 in d]
         name = f"symmetry_harmonics_{sb.spec.short}.png"
         plots.plot_harmonics(folder / name, np.asarray(bench.AMPLITUDES), series,
-                             f"{sb.spec.short} W {sb.spec.w * 1e6:g} um L {sb.spec.l * 1e6:g} um, Vg {vg0:+g} V")
+                             f"{sb.spec.short} W {sb.spec.w * 1e6:g} um L {sb.spec.l * 1e6:g} um, Vg {vg0:+g} V", write)
         names.append(name)
         gs = [plots.GummelSeries(m, d[vg0].vx, d[vg0].d2, d[vg0].gummel.d2_plus, d[vg0].gummel.d2_minus)
               for m, d in (("kit", sb.kit), ("table", sb.table), ("fault", sb.fault)) if vg0 in d]
         name = f"symmetry_gummel_{sb.spec.short}.png"
-        plots.plot_gummel(folder / name, gs, f"{sb.spec.short}: d2Id/dVx2, Vg {vg0:+g} V, V0 {bench.V0:g} V")
+        plots.plot_gummel(folder / name, gs, f"{sb.spec.short}: d2Id/dVx2, Vg {vg0:+g} V, V0 {bench.V0:g} V", write)
         names.append(name)
     return names
 
@@ -259,9 +258,9 @@ def main(run: Run) -> int:
     benches = run_pool(bench_spec, tasks, run.jobs, label="symmetry")
     bad, missed = gate_failures(benches)
     folder = run.root / "reports"
-    pngs = _plots(benches, folder)
-    tsv = write_atomic(folder / "symmetry.tsv", "\n".join(tsv_rows(benches)) + "\n")
-    md = write_atomic(folder / "symmetry.md", format_report(benches, bad, missed, run.stamp.line(), pngs))
+    pngs = _plots(benches, folder, run.publish)
+    tsv = run.publish(folder / "symmetry.tsv", "\n".join(tsv_rows(benches)) + "\n")
+    md = run.publish(folder / "symmetry.md", format_report(benches, bad, missed, run.stamp.line(), pngs))
     for sb in benches:
         if sb.role == "scan":
             continue
@@ -277,4 +276,14 @@ def main(run: Run) -> int:
     print(f"symmetry: wrote {run.show(tsv)}, {run.show(md)}")
     if not benches:
         raise BenchwireError("symmetry: no device to bench")
-    return 1 if (bad or missed or checks) else 0
+    stated = [sb.table[sb.spec.polarity * VG] for sb in benches if sb.role != "scan"]
+    dev = max(abs(r.slopes[k] - measure.EXPECTED_SLOPES[k]) for r in stated for k in range(3))
+    gummel = max(r.gummel.ratio for r in stated)
+    failed = bad or missed or checks
+    run.outcome("fail" if failed else "pass",
+                f"{len(stated)} tables at |Vgs| {VG} V: worst slope deviation {dev:.3f}, worst Gummel ratio "
+                f"{100 * gummel:.2f} %; mirrored fault {'caught on every bench device' if not missed else 'MISSED'}"
+                + (f"; {len(bad) + len(checks)} failure(s)" if (bad or checks) else ""),
+                f"table slopes 1, 2, 3 each within {measure.SLOPE_TOLERANCE}; Gummel ratio <= "
+                f"{100 * measure.GUMMEL_LIMIT:g} %; kit reported, not gated")
+    return 1 if failed else 0

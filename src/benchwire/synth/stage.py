@@ -65,4 +65,7 @@ def main(run: Run) -> int:
           f"proved equal to the RTL (SAT); wrote {run.show(m.netlist)}")
     print(f"synth: OpenSTA {FROM_PORT} -> {TO_PORT}: {path.arrival * 1e12:.1f} ps through {stages} cells "
           f"(input transition {IN_TRANSITION * 1e12:.0f} ps, load {OUT_LOAD * 1e15:.0f} fF), no warnings")
+    run.outcome("pass", f"{TOP} mapped to {sum(m.cells.values())} cells of {len(m.cells)} kinds, equal to the RTL; "
+                        f"{FROM_PORT} -> {TO_PORT} {path.arrival * 1e12:.1f} ps",
+                "yosys reads every cell as its declared function, SAT equivalence, OpenSTA with no Warning/Error")
     return 0

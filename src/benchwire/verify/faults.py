@@ -157,3 +157,42 @@ def scale_delay_tables(text: str, factor: float) -> str:
     if n == 0:
         raise BenchwireError("no cell_rise or cell_fall table in Liberty text")
     return "".join(out) + text[pos:]
+
+
+def set_library_unit(text: str, attr: str, value: str) -> str:
+    """Liberty text with the value of one library-level attribute (a unit) replaced by ``value``.
+
+    Both forms of a Liberty attribute are handled: a simple attribute
+    (``time_unit : "1ns";``) gets ``value`` between ``:`` and ``;``, a complex
+    one (``capacitive_load_unit (1, pf);``) gets it inside the parentheses. Only
+    the library group's own attribute (brace depth 1) is replaced, never one of a
+    nested group; the numbers written elsewhere are left as they are, so the
+    change rescales every value the attribute applies to.
+
+    Parameters
+    ----------
+    text : str
+        Liberty text of a whole library.
+    attr : str
+        Attribute name, e.g. ``time_unit`` or ``capacitive_load_unit``.
+    value : str
+        Text written in its place, as Liberty holds it: ``'"1ps"'`` (with the
+        quotes) for ``time_unit``, ``"1, ff"`` for ``capacitive_load_unit``.
+
+    Returns
+    -------
+    str
+        The text with that one attribute's value replaced.
+
+    Raises
+    ------
+    BenchwireError
+        Naming ``attr`` when the library group has no such attribute.
+    """
+    pat = re.compile(r"^[ \t]*" + re.escape(attr)
+                     + r"[ \t]*(?::[ \t]*([^;\n]*?)[ \t]*;|\([ \t]*([^)\n]*?)[ \t]*\)[ \t]*;)", re.M)
+    for m in pat.finditer(text):
+        if text.count("{", 0, m.start()) - text.count("}", 0, m.start()) == 1:
+            g = 1 if m.group(1) is not None else 2
+            return text[:m.start(g)] + value + text[m.end(g):]
+    raise BenchwireError(f"no library-level {attr} in Liberty text")

@@ -1,7 +1,7 @@
 """Sanity peer: own cell against the kit's shipped tables (comparison only, never copied)."""
 from __future__ import annotations
 
-import os
+import io
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,7 +9,7 @@ import numpy as np
 
 from ..characterize.tasks import ArcPoint
 from ..errors import BenchwireError
-from ..fsutil import cache_root, read_text, sha256_of, write_atomic
+from ..fsutil import PNG_VALUES_KEY, cache_root, read_text, sha256_of, write_atomic
 from ..kit import Kit
 from ..spice.netlist import logical_lines
 from .interp import table_lookup
@@ -261,7 +261,7 @@ def histogram_data(groups: dict[str, list[PeerError]]) -> tuple[np.ndarray, dict
 
 
 def plot_histogram(groups: dict[str, list[PeerError]], path: Path, title: str,
-                   footnote: str | None = None) -> Path:
+                   footnote: str | None = None, write=write_atomic) -> Path:
     """Peer histogram: relative errors (%) against the kit's tables, rise and fall apart.
 
     Two panels (rise: ``cell_rise`` + ``rise_transition``; fall: ``cell_fall`` +
@@ -278,6 +278,10 @@ def plot_histogram(groups: dict[str, list[PeerError]], path: Path, title: str,
         Which own cell against which kit cell, e.g. ``"bw_inv_1 vs sky130_fd_sc_hd__inv_1"``.
     footnote : str, optional
         Provenance line (commit, date, ngspice version) printed small at the bottom.
+    write : callable, optional
+        ``write(path, png_bytes)``; by default through a temporary name and a rename. The PNG
+        carries a digest of the plotted values and labels (not of the footnote) as the text
+        chunk ``benchwire-values``, so a publisher can tell a new run of the same values.
 
     Returns
     -------
@@ -328,11 +332,10 @@ def plot_histogram(groups: dict[str, list[PeerError]], path: Path, title: str,
                       loc="upper left", bbox_to_anchor=(1.01, 1.0), borderaxespad=0)
     axes[-1].set_xlabel("(own - kit) / kit, %", fontsize=8)
     fig.suptitle(title, fontsize=10)
-    tmp = path.with_name(f".{path.stem}.{os.getpid()}.tmp.png")  # one per process: concurrent runs
-    path.parent.mkdir(parents=True, exist_ok=True)
-    try:
-        fig.savefig(tmp, format="png", metadata={"Software": None})
-        tmp.replace(path)
-    finally:
-        tmp.unlink(missing_ok=True)
+    digest = sha256_of(title, repr(edges.tolist()), *(
+        f"{edge}:{s.kind}:{s.label}:{s.values_pct.tolist()!r}:{s.bar_pct!r}"
+        for edge, series in panels.items() for s in series))
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", metadata={"Software": None, PNG_VALUES_KEY: digest})
+    write(path, buf.getvalue())
     return path

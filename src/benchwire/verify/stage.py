@@ -29,6 +29,30 @@ N_HELD_OUT = 12
 
 #: The kit cell each own cell is compared with (the mission's sanity peers).
 KIT_PEERS = {"bw_inv_1": "sky130_fd_sc_hd__inv_1", "bw_nand2_1": "sky130_fd_sc_hd__nand2_1"}
+#: The PENDING.md row of a peer median over its bar is ``<prefix>-<netlist kind>``.
+PEER_ROW_PREFIX = {"bw_inv_1": "peer-inv1", "bw_nand2_1": "peer-nand2"}
+
+
+def peer_row(cell: str, kind: str) -> str:
+    """PENDING.md row name of one peer median (``peer-inv1-extracted``)."""
+    return f"{PEER_ROW_PREFIX.get(cell, 'peer-' + cell)}-{kind.replace(' ', '-')}"
+
+
+def peer_verdicts(cell: str, medians: dict[str, float], pending: list[str]) -> dict[str, tuple[str, str | None]]:
+    """Kind -> (``pass``/``pending``/``fail``, its PENDING.md row) for each peer median with a bar.
+
+    A median over its bar is pending when its row is in PENDING.md, else a failure.
+    """
+    out = {}
+    for kind, value in medians.items():
+        if kind not in PEER_BARS:
+            continue
+        row = peer_row(cell, kind)
+        if value <= PEER_BARS[kind]:
+            out[kind] = ("pass", None)
+        else:
+            out[kind] = ("pending", row) if row in pending else ("fail", row)
+    return out
 
 
 @dataclass
@@ -75,13 +99,14 @@ def _run(job: tuple[str, object]):
 
 def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAULT_CORNER,
                 workers: int | None = None, plot: Path | None = None,
-                footnote: str | None = None) -> VerifyResult:
+                footnote: str | None = None, write=write_atomic) -> VerifyResult:
     """Check every Liberty entry of ``cell`` in ``lib`` against direct ngspice on the extracted
     netlist, and (where a kit peer exists) both netlists against the kit's tables.
 
     The direct runs follow the cell's own function (its arcs), never the
     Liberty's declarations, so a wrong declaration shows as a value out of
-    tolerance. ``footnote`` (the run's provenance) is printed under the histogram in ``plot``.
+    tolerance. ``footnote`` (the run's provenance) is printed under the histogram in ``plot``,
+    written with ``write(path, png_bytes)``.
     """
     _, cond = conditions(kit, corner)
     rc = cell.netlist(root, "rc", kit.name)
@@ -171,7 +196,7 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
     peer_med = {k: median_abs(v) for k, v in peer_groups.items() if v}
     if plot is not None and peer_med:
         plot_histogram({k: v for k, v in peer_groups.items() if v}, plot,
-                       f"own {cell.name} vs kit {peer} tables", footnote)
+                       f"own {cell.name} vs kit {peer} tables", footnote, write)
     return VerifyResult(
         cell=cell.name,
         checks=checks,
@@ -192,21 +217,57 @@ def describe(c: EntryCheck) -> str:
 
 
 def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
+    """Verify every named cell; write reports/verify_<cell>.json and the peer plots.
+
+    Fails on any entry out of tolerance, and on a peer median over its bar that is not a
+    row of PENDING.md; a median over its bar that is a row is pending.
+    """
+    from ..report import pending_rows
+
     kit, root = run.kit, run.root
     lib = liberty_path(root, kit.name, corner)
+    pending = pending_rows(root)
     status = 0
+    worst: tuple[float, str] = (-1.0, "")
+    peer_text, rows, failed = [], [], []
     for name in run.cells:
         plot = root / "reports" / f"peer_{name}.png"
         res = verify_cell(kit, get_cell(name), root, lib, corner, workers=run.jobs, plot=plot,
-                          footnote=f"run: {run.stamp.line()}")
+                          footnote=f"run: {run.stamp.line()}", write=run.publish)
         record = {"provenance": run.stamp.to_dict(), **res.to_dict()}
-        report = write_atomic(root / "reports" / f"verify_{name}.json",
-                              json.dumps(record, indent=1, sort_keys=True) + "\n")
+        report = run.publish(root / "reports" / f"verify_{name}.json",
+                             json.dumps(record, indent=1, sort_keys=True) + "\n")
         for entry, c in sorted(res.by_entry().items()):
             print(f"verify: {name} {entry}: {describe(c)}")
+            if c.ratio is not None and c.ratio > worst[0]:
+                worst = (c.ratio, f"{name} {entry} at {c.where}")
+            if not c.passed:
+                failed.append(f"{name} {entry} at {c.where}")
+        verdicts = peer_verdicts(name, res.peer, pending)
+        for kind, (verdict, row) in verdicts.items():
+            bar = PEER_BARS[kind]
+            peer_text.append(f"{name} {kind} {100 * res.peer[kind]:.1f} %" + ("" if verdict == "pass" else
+                             f" > {100 * bar:.0f} % ({verdict}{', row ' + row if verdict == 'pending' else ''})"))
+            if verdict == "pending":
+                rows.append(row)
+            elif verdict == "fail":
+                failed.append(f"{name} peer median {kind} {100 * res.peer[kind]:.1f} % over {100 * bar:.0f} % "
+                              f"(no PENDING.md row {row})")
         print(f"verify: {name} every entry {'pass' if res.held_out_pass else 'FAIL'}; "
-              f"peer medians {', '.join(f'{k} {100 * v:.1f} %' for k, v in res.peer.items())}")
+              f"peer medians {', '.join(f'{k} {100 * v:.1f} %' for k, v in res.peer.items())}"
+              + "".join(f"; {k} {v[0]}" + (f" (PENDING.md row {v[1]})" if v[0] != "pass" else "")
+                        for k, v in verdicts.items()))
         print(f"verify: wrote {run.show(report)}" + (f", {run.show(plot)}" if res.peer else ""))
-        if not res.held_out_pass:
-            status = 1
+    for line in failed:
+        print(f"verify: FAIL {line}")
+    status = 1 if failed else 0
+    figure = f"worst {worst[0]:.2f} of tolerance ({worst[1]})" if worst[1] else "no numeric check"
+    if peer_text:
+        figure += "; peer medians " + ", ".join(peer_text)
+    if failed:
+        figure += "; FAIL " + "; ".join(failed[:3]) + (f" and {len(failed) - 3} more" if len(failed) > 3 else "")
+    run.outcome("fail" if failed else "pending" if rows else "pass", figure,
+                f"every entry within 1 tolerance (tables 5 % or 2 ps at held-out points, pin capacitance "
+                f"5 %); kit peer median <= {100 * PEER_BARS['extracted']:.0f} % extracted, "
+                f"{100 * PEER_BARS['plain']:.0f} % plain", tuple(rows))
     return status

@@ -1,0 +1,227 @@
+"""Committed outputs rewritten only when a value changes; library and ring merges; the closing summary;
+the corners, temperatures and kits the command line runs. Pure functions on synthetic inputs."""
+from __future__ import annotations
+
+import io
+import re
+from pathlib import Path
+
+import pytest
+
+from benchwire.errors import BenchwireError, KitError
+from benchwire.fsutil import PNG_VALUES_KEY, mask_volatile, png_text, publish
+from benchwire.liberty.header import LibertyError
+from benchwire.liberty.merge import library_parts
+from benchwire.report import format_summary
+from benchwire.ring.stage import merge_rings
+from benchwire.run import Outcome, Run, RunLog, Stamp
+from benchwire.scope import check_corner, check_kit, check_temperature
+
+STAMP = Stamp(date="2026-12-16T00:00:00Z", commit="0123456789ab", kit="sky130A", models="m",
+              model_digest="f" * 64, ngspice="ngspice-45")
+
+
+def report(commit: str, date: str, value: float) -> str:
+    return (f"Run: commit {commit}, {date}; kit sky130A, model files sha256 ffff; ngspice-45.\n"
+            f'{{"provenance": {{"commit": "{commit}", "date": "{date}"}}, "value": {value!r}}}\n'
+            f"work in runs/sky130A/{date[:10].replace('-', '')}T010203Z-4242-ab_cd12/sta\n")
+
+
+def test_rerun_with_the_same_values_leaves_the_file_alone(tmp_path):
+    path = tmp_path / "r.md"
+    assert publish(path, report("0123456789ab", "2026-12-16T00:00:00Z", 1.5)) == "new"
+    first = path.read_bytes()
+    mtime = path.stat().st_mtime_ns
+    assert publish(path, report("fedcba987654-dirty", "2026-12-17T09:09:09Z", 1.5)) == "unchanged"
+    assert path.read_bytes() == first and path.stat().st_mtime_ns == mtime
+    assert publish(path, report("unknown (not a git checkout)", "2026-12-18T00:00:00Z", 1.5)) == "unchanged"
+
+
+def test_a_changed_value_rewrites_the_file_with_the_new_stamp(tmp_path):
+    path = tmp_path / "r.md"
+    publish(path, report("0123456789ab", "2026-12-16T00:00:00Z", 1.5))
+    new = report("fedcba987654", "2026-12-17T09:09:09Z", 1.5000001)
+    assert publish(path, new) == "updated"
+    assert path.read_text() == new
+
+
+def test_mask_keeps_everything_but_commit_date_and_run_folder():
+    text = "model files sha256 3fc93253d0ff510d; ngspice-45; value 0.123456789ab"
+    assert mask_volatile(text) == text
+    assert mask_volatile("commit 0123456789ab-dirty, 2026-12-16T00:00:00Z") == "commit <commit>, <date>"
+    assert mask_volatile('"run_commit": "abcdef012345"') == '"run_commit": "<commit>"'
+
+
+def png(values_key: str | None, pixels: int) -> bytes:
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    fig = Figure(figsize=(1, 1), dpi=20)
+    FigureCanvasAgg(fig)
+    fig.text(0.1, 0.1, "x" * pixels)
+    buf = io.BytesIO()
+    meta = {"Software": None} | ({PNG_VALUES_KEY: values_key} if values_key else {})
+    fig.savefig(buf, format="png", metadata=meta)
+    return buf.getvalue()
+
+
+def test_png_with_the_same_values_digest_is_left_alone(tmp_path):
+    path = tmp_path / "p.png"
+    a, b = png("digest-1", 1), png("digest-1", 5)
+    assert a != b and png_text(a)[PNG_VALUES_KEY] == "digest-1"
+    assert publish(path, a) == "new"
+    assert publish(path, b) == "unchanged" and path.read_bytes() == a
+    assert publish(path, png("digest-2", 1)) == "updated"
+    assert publish(path, png(None, 3)) == "updated"
+    assert png_text(b"not a png") == {}
+
+
+def test_peer_histogram_digest_ignores_the_footnote(tmp_path):
+    from test_peer_plot import groups
+
+    from benchwire.verify.peer import plot_histogram
+
+    a = plot_histogram(groups(), tmp_path / "a.png", "t", "run: commit 0123456789ab")
+    b = plot_histogram(groups(), tmp_path / "b.png", "t", "run: commit fedcba987654")
+    assert a.read_bytes() != b.read_bytes()
+    assert png_text(a.read_bytes())[PNG_VALUES_KEY] == png_text(b.read_bytes())[PNG_VALUES_KEY]
+    c = plot_histogram(groups(), tmp_path / "c.png", "another title")
+    assert png_text(c.read_bytes())[PNG_VALUES_KEY] != png_text(a.read_bytes())[PNG_VALUES_KEY]
+
+
+def test_publish_names_an_unreadable_file(tmp_path):
+    (tmp_path / "d").mkdir()
+    with pytest.raises(BenchwireError, match=re.escape(str(tmp_path / "d"))):
+        publish(tmp_path / "d", "x")
+
+
+# ------------------------------------------------------------------ merges
+
+
+LIBRARY = """/*
+ * x: test.
+ * a1 characterised by the run at commit 0123456789ab, 2026-12-16T00:00:00Z; kit sky130A.
+ */
+library (x) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  lu_table_template (t_2x2) {
+    index_1 ("1, 2");
+  }
+  cell (a1) {
+    pin (Y) { function : "(!A)"; /* a } in a comment */ }
+  }
+  cell ("b2") {
+    area : 1;
+  }
+}
+"""
+
+
+def test_library_parts_splits_templates_cells_and_notes(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(LIBRARY)
+    parts = library_parts(path)
+    assert list(parts.cells) == ["a1", "b2"] and list(parts.templates) == ["t_2x2"]
+    assert parts.cells["a1"].startswith("  cell (a1) {") and parts.cells["a1"].endswith("*/ }\n  }")
+    assert parts.cells["b2"] == '  cell ("b2") {\n    area : 1;\n  }'
+    assert parts.notes == {"a1": " * a1 characterised by the run at commit 0123456789ab, 2026-12-16T00:00:00Z; "
+                                 "kit sky130A."}
+
+
+def test_library_with_a_cell_twice_or_unclosed_is_an_error_naming_the_file(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(LIBRARY.replace('cell ("b2")', "cell (a1)"))
+    with pytest.raises(LibertyError, match=re.escape(f"{path}:14: cell a1 is defined twice")):
+        library_parts(path)
+    path.write_text(LIBRARY[:-3])
+    with pytest.raises(LibertyError, match=re.escape(f"{path}: no closed library group")):
+        library_parts(path)
+
+
+def test_merged_library_replaces_one_cell_and_keeps_the_others(kit, root, library, tmp_path):
+    from benchwire.cells import CELLS
+    from benchwire.liberty.stage import merged_text
+
+    committed = root / "liberty" / "benchwire_sky130A_tt_025C_1v80.lib"
+    results, _ = library
+    text, kept = merged_text(kit, [results["bw_nor2_1"]], committed, stamp=STAMP)
+    assert kept == [c for c in CELLS if c != "bw_nor2_1"]
+    out = tmp_path / "m.lib"
+    out.write_text(text)
+    new, old = library_parts(out), library_parts(committed)
+    assert list(new.cells) == list(CELLS)
+    assert all(new.cells[c] == old.cells[c] and new.notes[c] == old.notes[c] for c in kept)
+    assert text.count("lu_table_template (") == 1
+    fresh, _ = merged_text(kit, [results["bw_nor2_1"]], tmp_path / "none.lib")
+    assert fresh.count("  cell (") == 1
+
+
+def ring(cell: str, n: int, f: float) -> dict:
+    return {"cell": cell, "stages": n, "f_ngspice_hz": f}
+
+
+def test_ring_merge_replaces_by_cell_and_length_in_library_order():
+    old = [ring("bw_inv_1", 5, 1.0), ring("bw_inv_2", 5, 2.0), ring("bw_inv_4", 5, 3.0)]
+    out = merge_rings(old, [ring("bw_inv_2", 5, 9.0), ring("bw_inv_1", 11, 4.0)])
+    assert [(r["cell"], r["stages"], r["f_ngspice_hz"]) for r in out] == [
+        ("bw_inv_1", 5, 1.0), ("bw_inv_1", 11, 4.0), ("bw_inv_2", 5, 9.0), ("bw_inv_4", 5, 3.0)]
+
+
+# ------------------------------------------------------------------ summary
+
+
+def fake_run(tmp_path: Path, outcomes: dict, written: dict) -> Run:
+    from benchwire.kit import Kit
+
+    log = RunLog(outcomes=outcomes, written=written)
+    return Run(kit=Kit("sky130A", tmp_path), cells=("bw_inv_1",), root=tmp_path, folder=tmp_path / "runs" / "r1",
+               jobs=None, stamp=STAMP, log=log)
+
+
+def test_summary_shows_pending_as_pending_and_counts_verdicts(tmp_path):
+    run = fake_run(tmp_path, {
+        "liberty": Outcome("pass", "6 cells", "kit header"),
+        "verify": Outcome("pending", "peer median 10.4 % > 10 %", "10 %", ("peer-inv1-extracted",)),
+        "ring": Outcome("n/a", "no ring"),
+    }, {"liberty/x.lib": "unchanged", "reports/verify_bw_inv_1.json": "updated"})
+    text = format_summary(run, "all", ["liberty", "verify", "ring", "path"], 125.0, ["peer-inv1-extracted", "x"])
+    lines = text.splitlines()
+    assert "  liberty  pass: 6 cells (bar: kit header)" in lines
+    assert "  verify   pending; PENDING.md row peer-inv1-extracted: peer median 10.4 % > 10 % (bar: 10 %)" in lines
+    assert "  path     not run" in lines
+    assert "  liberty/x.lib (unchanged)" in lines and "  reports/verify_bw_inv_1.json (updated)" in lines
+    assert "run folder: runs/r1 (tool work, logs, ledger.json)" in lines
+    assert any(ln.startswith("PENDING.md: 2 rows, 1 of them measured by this run (peer-inv1-extracted)") for ln in lines)
+    assert lines[-1] == "benchwire all: done in 2 min 5 s: 1 pass, 1 pending, 1 n/a, 1 not run"
+    failed = fake_run(tmp_path, {"drc": Outcome("fail", "poly.2 x1")}, {})
+    assert format_summary(failed, "drc", ["drc"], 3.25, []).splitlines()[-1] == \
+        "benchwire drc: FAILED in 3.2 s: 1 fail"
+
+
+def test_an_unknown_verdict_is_refused():
+    with pytest.raises(BenchwireError, match="verdict 'ok'"):
+        Outcome("ok", "x")
+
+
+# ------------------------------------------------------------------ scope
+
+
+def test_only_built_corners_temperatures_and_kits_are_accepted():
+    assert check_corner("tt") == check_corner("tt_025C_1v80") == "tt_025C_1v80"
+    assert check_temperature("25") == 25.0
+    assert check_kit("sky130A") == "sky130A"
+    with pytest.raises(BenchwireError, match=r"corner 'ss' is not built yet \(PENDING.md row corners-ss-ff\); "
+                                             r"built: tt \(tt_025C_1v80\)"):
+        check_corner("ss")
+    with pytest.raises(BenchwireError, match=r"unknown corner 'nokit'"):
+        check_corner("nokit")
+    with pytest.raises(BenchwireError, match=r"temperature 85 C is not built yet \(PENDING.md row temp-sweep\)"):
+        check_temperature("85")
+    with pytest.raises(BenchwireError, match="not a temperature"):
+        check_temperature("warm")
+    with pytest.raises(KitError, match=r"nokit: kit 'ihp-sg13g2' is not supported yet \(PENDING.md row "
+                                       r"port-ihp-sg13g2\); benchwire runs: sky130A$"):
+        check_kit("ihp-sg13g2")
+    with pytest.raises(KitError, match=r"nokit: unknown kit 'nokit'; benchwire runs: sky130A$"):
+        check_kit("nokit")

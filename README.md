@@ -17,17 +17,44 @@ Set up and pass the tests (this is what `.ci/run` runs):
 
 `PDK_ROOT` must hold `sky130A`; a kit that is not installed is an error containing `nokit`.
 
+What the main job writes: the committed samples themselves (`cells/`, `liberty/`, `reports/`), each
+file **only when one of its values changes**. A report whose new text differs from the file only in
+the run's commit, date or run-folder names (for a PNG: whose digest of the plotted values and labels,
+kept in the PNG's `benchwire-values` text chunk, is the same) is left as it is, so a rerun that
+reproduces the values leaves `git status` clean and later runs are not stamped `-dirty` by an
+earlier run's own output. A file's stamp is therefore the run that last changed one of its values;
+every run since reproduced them. Characterisation results and each invocation's tool work go to
+`runs/` (ignored).
+
+Every run ends with a summary: one line per stage with its verdict (`pass`, `pending` for a figure
+over its bar that is a row of `PENDING.md`, `fail`, `n/a` for a stage that does not apply to the
+named cells, `not run`), the figure and its bar; then every file written (`new`, `updated`,
+`unchanged`), the run folder, how many `PENDING.md` rows this run measured, and the total time. The
+exit status is non-zero only for a failure (1) or an error (2, one line naming the file).
+
+`benchwire` runs only what is built: `--kit` sky130A, `--corner` tt (`tt_025C_1v80`), `--temp` 25.
+Anything else (`--corner ss`, `--temp 85`, `--kit ihp-sg13g2`) is a one-line error naming its
+`PENDING.md` row, before any stage runs.
+
 ## Stages
 
 `benchwire <stage>` runs one stage; `benchwire all` runs them in this order, on every cell unless
 `--cell` names some, and then writes `reports/cells.md` and `reports/spine.md` from that run's own
 records. `benchwire <stage> --help` says what a stage reads
-and writes; options (`--cell`, `--kit`, `--jobs`, `--root`) go before or after the stage name.
+and writes; options (`--cell`, `--kit`, `--corner`, `--temp`, `--jobs`, `--root`) go before or after the stage name.
+
+`--cell` updates the named cells and keeps the others, in every stage: the Liberty keeps the other
+cells' groups (and their provenance notes) byte for byte, `reports/ring.json` their rings,
+`reports/cells.md` their rows, and per-cell files are only written for the named cells. A cell named
+twice is one cell. A stage that does not apply to the named cells says so in one line and the run
+goes on (`sta` and `ring` build rings of one-input inverting cells only); `path`, `devices` and
+`symmetry` are library-wide and run on every cell whatever `--cell` says. `reports/spine.md` is the
+record of the last run over the whole library: a `--cell` run writes its spine into its run folder.
 
 | stage | tool | writes |
 |---|---|---|
 | layout | Magic | `cells/sky130A/<cell>/<cell>.mag` from `<cell>.tcl` |
-| drc | Magic (fast, full), KLayout | nothing; fails on a violation |
+| drc | Magic (fast, full), KLayout | nothing; fails on any violation but the waived untapped-cell rules of `drc(full)` (below) |
 | extract | Magic | `<cell>.spice` (devices), `<cell>.rc.spice` (with parasitic C) |
 | lvs | netgen | nothing; fails unless a unique match without property errors |
 | characterize | ngspice | `runs/` (not committed) |
@@ -40,6 +67,14 @@ and writes; options (`--cell`, `--kit`, `--jobs`, `--root`) go before or after t
 | devices | ngspice | `reports/devices.md`: FET current tables from DC sweeps (tables themselves in the cache), each checked at 800 held-out bias points |
 | symmetry | ngspice | `reports/symmetry.tsv`, `reports/symmetry.md`, `reports/symmetry_*.png`: the distortion paper's harmonic and Gummel benches on kit FETs and tables |
 | (end of `all`) | - | `reports/cells.md`, `reports/spine.md` |
+
+DRC waivers, named once in `src/benchwire/layout/drc.py` (`UNTAPPED_CELL_RULES`): in Magic's
+`drc(full)` only, `nwell.4` (an n-well without a metal-connected N+ tap), `LU.2` and `LU.3` (the
+latch-up distance of N-diffusion to a P-tap and of P-diffusion to an N-tap). A lone cell has no well
+tap; the taps come from the tap cells placed in the row. The stage prints the waived rules and,
+per cell, the waived errors with their counts (bw_nand2_1: LU.2 x5, LU.3 x3, nwell.4 x1); any other
+rule, and any error of `drc(fast)` or KLayout, fails it (a planted poly.2 spacing fails both Magic
+styles and KLayout).
 
 ## Cells
 
@@ -102,7 +137,12 @@ and 5.2 % (falling), the 5-stage rings of bw_inv_1, bw_inv_2 and bw_inv_4 by 7.7
 Planted faults, each caught by a value on its own arc or pin: NAND2 `timing_sense` set to
 `positive_unate`, a table doubled, `cell_rise` and `cell_fall` swapped, `max_capacitance` set to
 the smallest load, `max_transition` doubled, rise and fall capacitance swapped, `capacitance`
-doubled, the INV_1 pull-down length doubled. Gates have just-past cases (a value 5.5 % or 6 % high
+doubled, the INV_1 pull-down length doubled, and a library unit off by 1000 (on bw_inv_1, in
+multiples of the tolerance): `capacitive_load_unit` pf to ff fails every A->Y table (cell_fall 285
+to rise_transition 915), the pin capacitances (19.98) and the limits (990); `time_unit` 1ns to 1ps
+fails every A->Y table and the limits (19.98) and leaves the pin capacitances within tolerance. A
+value read 1000 times too small is off by (1 - 1/1000) / 5 % = 19.98 tolerances however large the
+unit error, so that test's bound is 10 tolerances (a factor of 2). Gates have just-past cases (a value 5.5 % or 6 % high
 and low fails, 4 % or 4.5 % passes, delay and transition, rise and fall).
 
 Cost (`benchmarks/characterize_cost.py`, which prints per cell the ngspice decks, their CPU time,
@@ -200,7 +240,10 @@ every device.
 - Thresholds, slew derate, units and operating conditions are read from the kit's
   `sky130_fd_sc_hd__tt_025C_1v80.lib` header with liberty-parser; the same trip points drive the
   measurements. The kit's tables are used only as a comparison peer.
-- Figures not yet met are listed in `PENDING.md`, printed by every CI run.
+- Figures not yet met, and every part of the users' brief not built yet (first and next
+  release), are rows of `PENDING.md`, printed by every CI run. Each row has a strict expected
+  failure that flips when its part lands or its figure is met (`tests/test_pending.py`; a measured
+  figure's test also fails past a ceiling a little above its last value, so a regression shows).
 - Packages: numpy, scipy, pandas, matplotlib, liberty-parser and pytest, all from PyPI as named.
   The build backend is `flit_core`, which installs the checkout editable without other packages.
   `scripts/setup.sh` fails when pip fails, checks that Python imports this checkout's benchwire,
