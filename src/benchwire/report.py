@@ -59,7 +59,7 @@ def format_spine(outcomes: dict, pending: list[str], stamp: Stamp, cells: tuple[
         if out is None:
             lines.append(f"| {step} | {tool} | {bar} | not run | not run |")
             continue
-        cell = [t.replace("|", "/") for t in (out.bar or bar, out.figure, _verdict_text(out))]
+        cell = [t.replace("|", "\\|") for t in (out.bar or bar, out.figure, _verdict_text(out))]
         lines.append(f"| {step} | {tool} | {cell[0]} | {cell[1]} | {cell[2]} |")
     lines += ["", "Rows of PENDING.md: " + (", ".join(pending) if pending else "none") + ".", ""]
     return "\n".join(lines)
