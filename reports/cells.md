@@ -1,6 +1,8 @@
 # Cells
 
-One row per cell of one `benchwire all` run. Run: commit ed116566e746, 2026-12-16T21:15:21Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
+Latest run: commit 00c34c1274b9, 2026-12-17T01:46:01Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
+
+One row per cell. A `--cell` run rewrites its cells' rows and keeps the others from earlier runs (each cell's run is stamped in reports/verify_<cell>.json); the file is rewritten only when a value changes.
 
 Sizes from the layout's FIXED_BBOX; devices from the plain extracted netlist (W in um, L 0.15 um). Checks: every Liberty entry against direct ngspice on the extracted netlist; table values at 12 held-out points per arc and edge (bar 5 % or 2 ps, shown as the worst error's fraction of its tolerance, above 1 fails), timing_sense from the direction the simulated output moved, limits at the grid edge and ngspice along it, input capacitance (delay-matched through 20 kohm) against the charge to the trip point of a ramp as slow as that resistor makes the pin (bar 5 %).
 
