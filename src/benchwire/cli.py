@@ -17,7 +17,7 @@ from .fsutil import write_atomic
 from .kit import load_kit
 from .pool import available_cpus
 from .run import Outcome, Run, new_run
-from .scope import CORNERS, TEMPERATURES, check_corner, check_kit, check_temperature
+from .scope import CORNERS, TEMPERATURES, check_corner, check_temperature
 
 #: stage name -> (module, one-line intent, what it reads, what it writes), in main-job order.
 STAGES = {
@@ -186,7 +186,6 @@ def main(argv: list[str] | None = None) -> int:
     started = time.monotonic()
     try:
         root = repo_root(getattr(args, "root", None))
-        check_kit(kit_name)
         if hasattr(args, "corner"):
             check_corner(args.corner)
         if hasattr(args, "temp"):

@@ -174,8 +174,12 @@ Above threshold M is held linear in Vds**2 for |Vds| <= 0.7 V, so the third harm
 below threshold log M follows the kit's DIBL in sqrt(Vds**2 + (10 mV)**2). Held-out points (800
 per table, seeded, never on a sweep node) against direct ngspice operating points: above
 threshold, |Vds| >= 0.1 V, rms 0.2 to 1.1 %, 95th percentile at most 3.0 % (bars 2 % and 4 %);
-the worst single point of any region is 10.9 %, below threshold. Every region and bar is in
-`reports/devices.md`. The price of the window shows on the inverter's pull-down (vs = 0,
+the worst single point of the gated regions is 10.9 %, below threshold. Every region and bar is in
+`reports/devices.md`. Not met yet (PENDING.md, devices-whole-box): the points whose kit current is
+below 1e-6 of the on-current are counted there but not gated, and with every one of the 800 points
+counted, 53 to 66 per cell table are off by more than 5 % of the on-current, the worst by 2.6e13 to
+1.1e29 times it (below threshold, where the swept Vds = 0 conductance is at ngspice's noise floor).
+The tables hold on a switching path; they are not yet fit for off, stacked or pass-gate devices. The price of the window shows on the inverter's pull-down (vs = 0,
 vg = 1.8 V): up to 4.7 % at Vds = 0.56 V on the nfet, against 2.6 % with a 0.5 V window, which
 would leave the pfet table's third-harmonic slope at 2.86, 0.01 inside the users' bar.
 
