@@ -210,7 +210,7 @@ def main(argv: list[str] | None = None) -> int:
 
             if status == 0:
                 write_cells(run, ledger)
-            write_spine(run, ledger)
+            write_spine(run)
         _summary(run, args.stage, stages, started)
         return status
     except BenchwireError as exc:

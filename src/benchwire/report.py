@@ -65,7 +65,7 @@ def format_spine(outcomes: dict, pending: list[str], stamp: Stamp, cells: tuple[
     return "\n".join(lines)
 
 
-def write_spine(run: Run, ledger: dict) -> Path:
+def write_spine(run: Run) -> Path:
     """Write the spine of ``run``: ``reports/spine.md`` for a run of every cell, else its run folder.
 
     A ``--cell`` run's figures cover the named cells only, so it leaves the committed spine
