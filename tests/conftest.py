@@ -93,3 +93,21 @@ def verified(kit, library, tmp_path_factory):
         return done[name]
 
     return get
+
+
+@pytest.fixture(scope="session")
+def planted(kit, library, tmp_path_factory):
+    """``planted(cell, fault, mutate)``: verify_cell of ``cell`` on a copy of the fresh Liberty whose text
+    ``mutate`` changed (the copy is named ``<fault>.lib``, so errors name the fault)."""
+    from benchwire.cells import get_cell
+    from benchwire.verify.stage import verify_cell
+
+    folder = tmp_path_factory.mktemp("planted")
+    text = library[1].read_text()
+
+    def run(cell: str, fault: str, mutate):
+        path = folder / f"{fault}.lib"
+        path.write_text(mutate(text))
+        return verify_cell(kit, get_cell(cell), ROOT, path)
+
+    return run

@@ -86,12 +86,12 @@ def test_nand2_inputs_have_their_own_tables(library):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_every_entry_against_direct_ngspice(verified, name):
-    """Tables at held-out points (5 % or 2 ps), timing_sense from the simulated output, limits,
-    and input capacitances by a second method (5 %)."""
+    """Tables at held-out points (5 % or 2 ps) and non-decreasing in load, timing_sense from the simulated
+    output, limits, and input capacitances by a second method (5 %)."""
     res = verified(name)
     entries = {c.entry for c in res.checks}
-    assert entries == {"timing_sense", *TABLES, "max_transition", "max_capacitance", "rise_capacitance",
-                       "fall_capacitance", "capacitance"}
+    assert entries == {"timing_sense", *TABLES, *(f"{t} monotone in load" for t in TABLES), "max_transition",
+                       "max_capacitance", "rise_capacitance", "fall_capacitance", "capacitance"}
     bad = [c for c in res.checks if not c.passed]
     assert not bad, bad
     assert N_HELD_OUT >= 6
@@ -150,20 +150,6 @@ def test_scaled_table_of_one_arc_against_its_ngspice_values(library, table, scal
         compare_declared(tables, "negative_unate", _grid_points(arc.tables, arc.arc), REL_TOL, ABS_TOL), "A->Y", "")}
     assert checks[table].passed is passes
     assert all(c.passed for n, c in checks.items() if n != table)
-
-
-@pytest.fixture(scope="module")
-def planted(kit, root, library, tmp_path_factory):
-    """verify_cell on a copy of the fresh Liberty with one planted fault."""
-    folder = tmp_path_factory.mktemp("planted")
-    text = library[1].read_text()
-
-    def run(cell: str, fault: str, mutate):
-        path = folder / f"{fault}.lib"
-        path.write_text(mutate(text))
-        return verify_cell(kit, CELLS[cell], root, path)
-
-    return run
 
 
 def _failed(res, where=None) -> set[str]:

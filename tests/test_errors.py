@@ -67,7 +67,12 @@ def test_netlist_that_is_not_text(scratch):
 
 
 def test_garbage_device_line_names_the_netlist_and_line(scratch):
+    """A device ngspice cannot read, in a netlist that equals its schematic (so the RC check lets it
+    through): ngspice's error is placed at the netlist's own file and line."""
     shutil.copyfile(ERRORS / "garbage_device.rc.spice", scratch / RC)
+    sch = scratch / RC.replace(".rc.spice", ".sch.spice")
+    junk = next(ln for ln in (ERRORS / "garbage_device.rc.spice").read_text().splitlines() if ln.startswith("Xjunk"))
+    sch.write_text(sch.read_text().replace(".ends", junk + "\n.ends"))
     line = one_error(*benchwire(scratch, "characterize", "--jobs", "2"))
     assert f"{(scratch / RC).resolve()}:6: ngspice: " in line and "no_such_device_model" in line
 

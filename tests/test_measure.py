@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from benchwire.errors import CheckError
-from benchwire.measure import Edge, Thresholds, charge, crossing_time, delay, transition
+from benchwire.measure import CrossingError, Edge, Thresholds, charge, crossing_time, delay, format_time, transition
 
 TH = Thresholds()
 
@@ -30,6 +30,60 @@ def test_crossing_time_missing_raises():
     t = np.linspace(0, 1, 10)
     with pytest.raises(CheckError, match="no rise crossing"):
         crossing_time(t, np.zeros_like(t), 0.5, Edge.RISE)
+
+
+#: A node loaded 1000 times over: it rises to 0.2 V by the end of a 3.2 ns run.
+T_SLOW = np.linspace(0, 3.2e-9, 321)
+V_SLOW = 0.2 * (1 - np.exp(-T_SLOW / 1e-9)) / (1 - np.exp(-3.2))
+
+
+def test_missing_rise_crossing_states_the_highest_voltage_and_when():
+    with pytest.raises(CrossingError) as err:
+        crossing_time(T_SLOW, V_SLOW, 1.44, Edge.RISE, after=20e-12)
+    assert str(err.value) == ("no rise crossing of 1.44 V after 20 ps: reached 0.2 V at most, by 3.2 ns "
+                              "(end of the waveform 3.2 ns)")
+    assert (err.value.reached, err.value.at, err.value.end) == pytest.approx((0.2, 3.2e-9, 3.2e-9))
+
+
+def test_missing_crossing_of_a_named_node_reads_as_what_it_reached():
+    with pytest.raises(CrossingError, match=r"^output y reached 0\.2 V of 1\.44 V by 3\.2 ns "
+                                            r"\(no rise crossing after 20 ps; end of the waveform 3\.2 ns\)$"):
+        crossing_time(T_SLOW, V_SLOW, 1.44, Edge.RISE, after=20e-12, node="output y")
+    with pytest.raises(CrossingError, match=r"^output y came down to 1\.6 V of 0\.36 V by 3\.2 ns "
+                                            r"\(no fall crossing after 20 ps; end of the waveform 3\.2 ns\)$"):
+        crossing_time(T_SLOW, 1.8 - V_SLOW, 0.36, Edge.FALL, after=20e-12, node="output y")
+
+
+def test_missing_fall_crossing_states_the_lowest_voltage_and_when():
+    v = np.interp(T_SLOW, [0, 1e-9, 3.2e-9], [1.8, 1.7, 1.75])  # down to 1.7 V at 1 ns, then back up
+    with pytest.raises(CrossingError) as err:
+        crossing_time(T_SLOW, v, 0.36, Edge.FALL, after=20e-12)
+    assert str(err.value) == ("no fall crossing of 0.36 V after 20 ps: came down to 1.7 V at lowest, by 1 ns "
+                              "(end of the waveform 3.2 ns)")
+
+
+def test_missing_crossing_already_past_or_after_the_end():
+    t = np.linspace(0, 1e-9, 101)
+    v = np.interp(t, [0, 0.1e-9, 0.2e-9], [0, 1.8, 1.8])  # rose through 0.9 V before 0.5 ns
+    with pytest.raises(CrossingError, match=r"^no rise crossing of 0\.9 V after 500 ps: already at 1\.8 V then, "
+                                            r"above it \(end of the waveform 1 ns\)$"):
+        crossing_time(t, v, 0.9, Edge.RISE, after=0.5e-9)
+    with pytest.raises(CrossingError, match=r"^input a: no rise crossing of 0\.9 V after 2 ns: "
+                                            r"the waveform ends at 1 ns$"):
+        crossing_time(t, v, 0.9, Edge.RISE, after=2e-9, node="input a")
+
+
+def test_delay_names_the_node_that_did_not_cross():
+    vin = np.interp(T_SLOW, [0, 0.1e-9], [0, 1.8])
+    with pytest.raises(CrossingError, match=r"^output \(y\) reached 0\.2 V of 0\.9 V"):
+        delay(T_SLOW, vin, V_SLOW, 1.8, Edge.RISE, Edge.RISE, TH, nodes=("input (a)", "output (y)"))
+    with pytest.raises(CrossingError, match=r"^signal z reached 0\.2 V of 0\.36 V"):
+        transition(T_SLOW, V_SLOW, 1.8, Edge.RISE, TH, node="signal z")
+
+
+def test_format_time_picks_a_readable_unit():
+    assert [format_time(x) for x in (0.0, 2.0, 20e-12, 3.2e-9, 999.96e-12, 1.5e-6, 4e-3, 2e-16)] == \
+        ["0 s", "2 s", "20 ps", "3.2 ns", "1 ns", "1.5 us", "4 ms", "0.2 fs"]
 
 
 def test_delay_and_transition_of_known_ramps():

@@ -134,7 +134,7 @@ def test_path_deck_includes_every_netlist(tmp_path):
     w = input_window(TR, Thresholds())
     deck = path_deck(CHAIN, netlists, ".include /m/models.lib", Supply(1.8, 25.0), w, TR, LOAD)
     assert deck.count(".include ") == 1 + 6
-    assert f".include {netlists['bw_nand2_1'].resolve()}" in deck
+    assert f'.include "{netlists["bw_nand2_1"].resolve()}"' in deck
     assert "Cout path_out 0 1e-14" in deck
     assert "set num_threads=1" in deck and ".temp 25.0" in deck and "Vpwr vpwr 0 1.8" in deck
     assert f"pwl({w.pwl(1.8)})" in deck

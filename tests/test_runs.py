@@ -8,8 +8,11 @@ import re
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
+
+import numpy as np
 
 import pytest
 
@@ -17,10 +20,12 @@ from benchwire.cells import BW_INV_1
 from benchwire.characterize.flow import conditions
 from benchwire.characterize.nldm import arc_tasks
 from benchwire.characterize.tasks import run_task
-from benchwire.errors import SpiceError
+from benchwire.errors import CheckError, SpiceError
 from benchwire.measure import Edge
 from benchwire.pool import Progress, default_workers, run_pool
-from benchwire.spice.runner import deck_inputs
+from benchwire.fsutil import sha256_of
+from benchwire.spice.runner import (SpiceResult, cache_key, deck_inputs, ngspice_version, parse_wrdata, run_deck,
+                                    snapshot_inputs)
 from benchwire.verify.faults import scale_length
 from conftest import make_scratch
 
@@ -119,6 +124,217 @@ def test_damaged_cache_entry_is_detected_and_rebuilt(fresh_cache, cond, root, ca
     assert f"cache entry {entry} is damaged" in err
     assert not again.cached and again.delay == good.delay and again.transition == good.transition
     assert run_task(one_task(netlist, cond)).cached, "the rebuilt entry is used next time"
+
+
+# ------------------------------------------------------------------ what ngspice reads is what was hashed
+
+
+class _Swapper(threading.Thread):
+    """Replace ``path`` by each text of ``texts`` in turn (atomically) until stopped; counts by swaps."""
+
+    def __init__(self, path: Path, texts: list[str], pause: float = 0.02):
+        super().__init__(daemon=True)
+        self.path, self.texts, self.pause = path, texts, pause
+        self.done = threading.Event()
+        self.swaps = 0
+
+    def run(self):
+        while not self.done.is_set():
+            self.swaps += 1
+            tmp = self.path.with_name(f".swap{self.swaps}")
+            tmp.write_text(self.texts[self.swaps % len(self.texts)])
+            os.replace(tmp, self.path)
+            self.done.wait(self.pause)
+
+
+def _values(points) -> list[tuple[float, float]]:
+    return [(p.delay, p.transition) for p in points]
+
+
+def test_netlist_swapped_mid_run_leaves_every_entry_true_to_its_key(fresh_cache, cond, tmp_path, root,
+                                                                    monkeypatch):
+    """Cache-poisoning case: a netlist replaced again and again while a pool runs on it.
+
+    Every result is the one its netlist version gives alone, and afterwards every cached
+    entry, looked up with either version in place, holds that version's own values.
+    """
+    good = BW_INV_1.netlist(root, "rc").read_text()
+    slow = scale_length(good, "sky130_fd_pr__nfet_01v8", 2.0)
+    netlist = tmp_path / "bw_inv_1.rc.spice"
+    netlist.write_text(good)
+    tasks = arc_tasks(BW_INV_1, BW_INV_1.arcs[0], netlist, [20e-12, 80e-12, 300e-12],
+                      [1e-15, 3e-15, 10e-15, 30e-15], cond)
+    swapper = _Swapper(netlist, [good, slow])
+    swapper.start()
+    try:
+        mixed = _values(run_pool(run_task, tasks, workers=2))
+    finally:
+        swapper.done.set()
+        swapper.join()
+    assert swapper.swaps > 5, "the netlist was replaced many times during the runs"
+    alone = {}
+    for label, text in (("good", good), ("slow", slow)):
+        netlist.write_text(text)
+        monkeypatch.setenv("BENCHWIRE_CACHE", str(tmp_path / f"cache-{label}"))
+        alone[label] = _values(run_pool(run_task, tasks, workers=2))
+    falls = [i for i, t in enumerate(tasks) if t.out_edge is Edge.FALL]
+    assert all(alone["slow"][i][0] > 1.15 * alone["good"][i][0] for i in falls), "the versions differ by value"
+    for i, got in enumerate(mixed):
+        assert got in (alone["good"][i], alone["slow"][i]), f"{tasks[i].name}: {got} is neither version's"
+    monkeypatch.setenv("BENCHWIRE_CACHE", str(fresh_cache))
+    for label, text in (("good", good), ("slow", slow)):
+        netlist.write_text(text)
+        again = [run_task(t) for t in tasks]
+        assert _values(again) == alone[label], f"a cached entry for the {label} netlist holds other values"
+    assert len(entries(fresh_cache)) == 2 * len(tasks), "one entry per task and version, nothing else"
+
+
+def test_netlist_changed_between_runs_of_one_characterisation_is_an_error(fresh_cache, kit, root, tmp_path,
+                                                                         monkeypatch):
+    """Mixed-table case: half of a cell's runs read one netlist, half another; no table is made."""
+    import benchwire.characterize.flow as flow
+
+    good = BW_INV_1.netlist(root, "rc").read_text()
+    netlist = tmp_path / "bw_inv_1.rc.spice"
+    netlist.write_text(good)
+    real_pool = flow.run_pool
+
+    def pool_with_a_save_halfway(fn, tasks, workers, label):
+        half = len(tasks) // 2
+        first = real_pool(fn, tasks[:half], workers, label)
+        # an editor saves the netlist (a parasitic capacitor changed) while the runs go on
+        netlist.write_text(good.replace("C11 VNB Y 0.09972f", "C11 VNB Y 0.19972f"))
+        return first + real_pool(fn, tasks[half:], workers, label)
+
+    monkeypatch.setattr(flow, "run_pool", pool_with_a_save_halfway)
+    with pytest.raises(CheckError) as err:
+        flow.characterize_cells(kit, [BW_INV_1], root, netlists={"bw_inv_1": netlist}, workers=2)
+    msg = str(err.value)
+    assert msg.startswith(f"{netlist}: changed during characterisation: ")
+    n = int(re.search(r"(\d+) of (\d+) runs", msg).group(1))
+    total = int(re.search(r"(\d+) of (\d+) runs", msg).group(2))
+    assert n == total - total // 2, msg
+
+
+def test_same_netlist_check_names_the_versions():
+    from benchwire.characterize.flow import same_netlist
+
+    class P:
+        def __init__(self, sha):
+            self.netlist_sha = sha
+
+    same_netlist(Path("n.spice"), "a" * 64, [P("a" * 64)] * 3)
+    with pytest.raises(CheckError, match=r"n\.spice: changed during characterisation: 1 of 3 runs read another "
+                                         r"version \(sha256 bbbbbbbbbbbb, not aaaaaaaaaaaa\)"):
+        same_netlist(Path("n.spice"), "a" * 64, [P("a" * 64), P("b" * 64), P("a" * 64)])
+
+
+def test_every_entry_runs_again_alone_and_gives_its_values(fresh_cache, cond, root, tmp_path):
+    """An entry holds the deck and the snapshots it read: rerun in a copy, it gives the same waves."""
+    run_task(one_task(BW_INV_1.netlist(root, "rc"), cond))
+    (record,) = entries(fresh_cache)
+    entry = record.parent
+    meta = json.loads(record.read_text())
+    named = {Path(p).name for p, _, _ in meta["inputs"]}
+    assert "bw_inv_1.rc.spice" in named and "fets.spice" in named
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    for f in entry.iterdir():
+        if f.name not in ("waves.npz", "result.json", "output.txt"):
+            (copy / f.name).write_bytes(f.read_bytes())
+    for path, name, digest in meta["inputs"]:
+        data = (copy / name).read_bytes()
+        assert sha256_of(data) == digest, f"snapshot {name} of {path} is what was hashed"
+        assert digest.startswith(name.split("-")[0])
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=copy, capture_output=True, text=True, check=False)
+    assert out.returncode == 0, out.stdout[-500:] + out.stderr[-500:]
+    again = parse_wrdata(copy / "waves.txt")
+    with np.load(entry / "waves.npz") as z:
+        assert sorted(z.files) == sorted(again)
+        for k in z.files:
+            assert np.array_equal(z[k], again[k]), k
+
+
+def test_key_does_not_depend_on_where_the_files_lie(tmp_path):
+    """The same contents in another folder give the same key; one changed byte gives another."""
+    keys = []
+    for where, text in (("a", "R1 a 0 1k\n"), ("b b", "R1 a 0 1k\n"), ("c", "R1 a 0 2k\n")):
+        net = tmp_path / where / "r.spice"
+        net.parent.mkdir()
+        net.write_text(text)
+        deck, inputs = snapshot_inputs(f'* t\n.include "{net}"\n.end\n')
+        assert f'.include "{inputs[0].name}"' in deck
+        keys.append(cache_key(deck, inputs, "ngspice-x"))
+    assert keys[0] == keys[1] != keys[2]
+
+
+def test_same_netlist_in_another_checkout_is_a_cache_hit_naming_its_own_path(fresh_cache, cond, root, tmp_path):
+    """The key holds contents, not places: a second checkout's identical netlist reuses the entry, and the
+    result names the netlist this deck read."""
+    points = []
+    for where in ("one", "two"):
+        net = tmp_path / where / "bw_inv_1.rc.spice"
+        net.parent.mkdir()
+        net.write_text(BW_INV_1.netlist(root, "rc").read_text())
+        points.append(run_task(one_task(net, cond)))
+    first, second = points
+    assert not first.cached and second.cached
+    assert (second.delay, second.netlist_sha) == (first.delay, first.netlist_sha)
+    assert second.netlist_sha == sha256_of((tmp_path / "two" / "bw_inv_1.rc.spice").read_bytes())
+
+
+def test_deck_and_cache_in_folders_with_spaces(tmp_path, monkeypatch):
+    """Paths with spaces: the include is quoted, the cache folder may hold a space."""
+    monkeypatch.setenv("BENCHWIRE_CACHE", str(tmp_path / "my cache"))
+    net = tmp_path / "my cells" / "div.spice"
+    net.parent.mkdir()
+    net.write_text(".subckt div a m\nR1 a m 1k\nR2 m 0 3k\n.ends\n")
+    deck = (f'* divider\n.include "{net}"\nV1 a 0 2\nX1 a m div\n.op\n.control\nset num_threads=1\nrun\n'
+            "let vm = v(m)\nprint vm\nquit\n.endc\n.end\n")
+    res = run_deck(deck, "divider")
+    assert res.measures["vm"] == pytest.approx(1.5)
+    assert (tmp_path / "my cache" / "ngspice").is_dir()
+    assert res.digest_of(net) == sha256_of(net.read_bytes())
+
+
+def test_include_cycle_is_an_error_naming_the_file(tmp_path):
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text(f'.include "{b}"\n')
+    b.write_text(f'.include "{a}"\n')
+    with pytest.raises(SpiceError, match=r"include cycle through .*a\.spice"):
+        snapshot_inputs(f'* t\n.include "{a}"\n')
+
+
+def _fake_ngspice(bin_dir: Path, waves: bytes) -> None:
+    """An ``ngspice`` that prints its version, writes ``waves`` as waves.txt and exits 0."""
+    bin_dir.mkdir()
+    (bin_dir / "waves").write_bytes(waves)
+    exe = bin_dir / "ngspice"
+    exe.write_text(f"#!/bin/sh\nif [ \"$1\" = -v ]; then echo 'ngspice-45 fake'; exit 0; fi\n"
+                   f"cp '{bin_dir / 'waves'}' waves.txt\nexit 0\n")
+    exe.chmod(0o755)
+
+
+def test_ngspice_output_cut_short_is_reported_as_such(tmp_path, monkeypatch, fresh_cache):
+    """Disk-full case: ngspice's waveform file ends mid-line; the error says cut short, names the file."""
+    _fake_ngspice(tmp_path / "bin", b"time v(y)\n0 0\n1e-12 0.1\n2e-12 0.")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    ngspice_version.cache_clear()
+    try:
+        with pytest.raises(SpiceError) as err:
+            run_deck("* t\n.end\n", "cut")
+    finally:
+        ngspice_version.cache_clear()
+    msg = str(err.value)
+    assert "waves.txt: ngspice output cut short" in msg and "disk full?" in msg and "deck kept at" in msg
+    assert "\n" not in msg
+
+
+def test_a_measure_ngspice_did_not_report_is_an_error_naming_the_deck():
+    res = SpiceResult(name="inv point", folder=Path("/x"), measures={"tpd": 1e-11})
+    assert res.measures["tpd"] == 1e-11
+    with pytest.raises(SpiceError, match=r"deck inv point: ngspice reported no 'tr' \(reported: tpd\)"):
+        res.measures["tr"]
 
 
 # ------------------------------------------------------------------ concurrency

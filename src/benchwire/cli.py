@@ -6,6 +6,7 @@ import contextlib
 import importlib
 import io
 import json
+import shutil
 import signal
 import sys
 import time
@@ -16,7 +17,7 @@ from .errors import BenchwireError
 from .fsutil import write_atomic
 from .kit import load_kit
 from .pool import available_cpus
-from .run import Outcome, Run, new_run
+from .run import MAX_EPOCH, Outcome, Run, new_run
 from .scope import CORNERS, TEMPERATURES, check_corner, check_temperature
 
 #: stage name -> (module, one-line intent, what it reads, what it writes), in main-job order.
@@ -55,6 +56,23 @@ STAGES = {
                  "reports/symmetry.tsv, reports/symmetry.md, reports/symmetry_*.png"),
 }
 
+#: stage -> the programs it runs, each looked up on PATH before the first stage of a command starts.
+TOOLS = {
+    "layout": ("magic",),
+    "drc": ("magic", "klayout"),
+    "extract": ("magic",),
+    "lvs": ("netgen",),
+    "characterize": ("ngspice",),
+    "liberty": (),
+    "sta": ("sta",),
+    "synth": ("yosys", "sta"),
+    "verify": ("ngspice",),
+    "ring": ("ngspice", "sta"),
+    "path": ("ngspice", "sta"),
+    "devices": ("ngspice",),
+    "symmetry": ("ngspice",),
+}
+
 DEFAULT_CELLS = tuple(CELLS)
 DEFAULT_KIT = "sky130A"
 
@@ -68,6 +86,10 @@ its values changes (a rerun that reproduces them leaves the checkout clean); cha
 results under runs/<kit>/<corner>/; tool work folders and the ledger of each invocation in its
 own runs/<kit>/<date>-<pid>-<id>/; ngspice results cached under $BENCHWIRE_CACHE
 (default ~/.cache/benchwire), keyed by the deck, every file it includes and the ngspice version.
+Before the first stage: $BENCHWIRE_JOBS (a whole number >= 1), $SOURCE_DATE_EPOCH (whole seconds,
+0 to {MAX_EPOCH}; replaces the clock in the run's stamp), the cache folder (writable) and the
+programs of the chosen stages on PATH (magic, klayout, netgen, ngspice, sta, yosys) are checked;
+any fault of these, or of writing an output, is one line and exit status 2.
 The run ends with a summary: each stage's verdict (pass, pending, fail, n/a) with its figure
 and bar, the files written, the total time; the exit status is non-zero only for a failure.
 """
@@ -125,6 +147,32 @@ def run_stage(stage: str, run: Run, ledger: dict) -> int:
         write_atomic(run.folder / "ledger.json",
                      json.dumps({"stamp": run.stamp.to_dict(), "stages": ledger}, indent=1) + "\n")
     return status
+
+
+def check_tools(stages: list[str]) -> None:
+    """Refuse, before any stage runs, when a program one of ``stages`` runs is not on PATH.
+
+    Raises
+    ------
+    BenchwireError
+        One line naming each missing program and the stages that run it.
+    """
+    missing: dict[str, list[str]] = {}
+    for stage in stages:
+        for tool in TOOLS[stage]:
+            if shutil.which(tool) is None:
+                missing.setdefault(tool, []).append(stage)
+    if missing:
+        raise BenchwireError("; ".join(
+            f"{tool} is not on PATH (stage{'s' if len(need) > 1 else ''} {', '.join(need)} "
+            f"run{'' if len(need) > 1 else 's'} it)" for tool, need in missing.items()))
+
+
+def os_error_line(exc: OSError) -> str:
+    """One line for an OSError no layer turned into a BenchwireError: the file(s) and the reason."""
+    names = [str(n) for n in (exc.filename, exc.filename2) if n is not None]
+    why = exc.strerror or str(exc)
+    return f"{' -> '.join(names)}: {why}" if names else why
 
 
 def _jobs(text: str) -> int:
@@ -193,9 +241,10 @@ def main(argv: list[str] | None = None) -> int:
         kit = load_kit(kit_name)
         for name in cells:
             get_cell(name)
+        stages = list(STAGES) if args.stage == "all" else [args.stage]
+        check_tools(stages)
         run = new_run(kit, cells, root, getattr(args, "jobs", None))
         print(f"benchwire: run folder {run.show(run.folder)}; {run.stamp.line()}", flush=True)
-        stages = list(STAGES) if args.stage == "all" else [args.stage]
         ledger: dict = {}
         status = 0
         for stage in stages:
@@ -213,11 +262,16 @@ def main(argv: list[str] | None = None) -> int:
             write_spine(run)
         _summary(run, args.stage, stages, started)
         return status
-    except BenchwireError as exc:
-        print(f"benchwire: error: {exc}", file=sys.stderr)
+    except (BenchwireError, OSError) as exc:
+        # an OSError here is one no layer named (a write outside fsutil): one line all the same
+        line = os_error_line(exc) if isinstance(exc, OSError) else str(exc)
+        print(f"benchwire: error: {line}", file=sys.stderr)
         if run is not None and stage is not None:
-            run.log.outcomes[stage] = Outcome("fail", "error: " + str(exc).splitlines()[0])
-            _summary(run, args.stage, list(STAGES) if args.stage == "all" else [args.stage], started)
+            run.log.outcomes[stage] = Outcome("fail", "error: " + line.splitlines()[0])
+            try:
+                _summary(run, args.stage, list(STAGES) if args.stage == "all" else [args.stage], started)
+            except OSError:
+                pass  # standard output itself failing: the error line above is what is left to say
         return 2
     except KeyboardInterrupt:
         where = f" in stage {stage}" if stage else ""

@@ -12,21 +12,132 @@ from pathlib import Path
 from .errors import BenchwireError
 
 
+def cannot_write(path: Path | str, exc: OSError) -> BenchwireError:
+    """The one-line error for an OSError while writing ``path``: the file and the reason.
+
+    The reason is the system's (``Permission denied``, ``No space left on device``...);
+    when the call failed on another path than ``path`` or its temporary (a folder of
+    ``path`` that is a file, say), that path is named too.
+    """
+    path = Path(path)
+    why = exc.strerror or str(exc)
+    for name in (exc.filename, exc.filename2):
+        if name is None:
+            continue
+        other = Path(os.fsdecode(name))
+        if other != path and not (other.parent == path.parent and _temporary_pid(other.name, path.name) is not None):
+            why = f"{other}: {why}"
+            break
+    return BenchwireError(f"{path}: cannot write: {why}")
+
+
+def make_folder(folder: Path | str, what: Path | str | None = None) -> Path:
+    """Create ``folder`` (and its parents) for writing ``what`` (the folder itself by default).
+
+    Raises
+    ------
+    BenchwireError
+        ``"<what>: cannot write: <reason>"``; a file in the way of the folder is named.
+    """
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except (FileExistsError, NotADirectoryError) as exc:
+        in_way = next((d for d in (folder, *folder.parents) if d.exists() and not d.is_dir()), None)
+        if in_way is None:
+            raise cannot_write(what or folder, exc) from None
+        raise BenchwireError(f"{what or folder}: cannot write: {in_way} is a file, not a folder") from None
+    except OSError as exc:
+        raise cannot_write(what or folder, exc) from None
+    return folder
+
+
+#: Name of a temporary of write_atomic: ``.<name>.<pid>.<hex>.tmp``.
+_TMP_RE = re.compile(r"\.(?P<name>.+)\.(?P<pid>\d+)\.[0-9a-f]+\.tmp")
+
+
+def _temporary_pid(candidate: str, name: str) -> int | None:
+    """The pid in ``candidate`` when it is a write_atomic temporary of the file ``name``, else None."""
+    m = _TMP_RE.fullmatch(candidate)
+    return int(m.group("pid")) if m and m.group("name") == name else None
+
+
+def pid_alive(pid: int) -> bool:
+    """True when a process ``pid`` exists (ours or another user's)."""
+    if pid < 1:
+        return False
+    try:
+        os.kill(pid, 0)
+    except (ProcessLookupError, OverflowError):
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def remove_stale_temporaries(path: Path | str) -> list[Path]:
+    """Remove the temporaries of ``path`` left by killed writers; returns those removed.
+
+    A temporary ``.<name>.<pid>.<hex>.tmp`` beside ``path`` whose process no longer
+    exists was left between write and rename by a killed run; one whose process lives
+    belongs to a writer at work and is kept.
+    """
+    path = Path(path)
+    removed = []
+    try:
+        siblings = list(os.scandir(path.parent))
+    except OSError:
+        return removed
+    for entry in siblings:
+        pid = _temporary_pid(entry.name, path.name)
+        if pid is None or pid == os.getpid() or pid_alive(pid):
+            continue
+        try:
+            os.unlink(entry.path)
+        except FileNotFoundError:
+            continue
+        except OSError:
+            # a folder that refuses this removal refuses the write next, which names it
+            continue
+        removed.append(Path(entry.path))
+    return removed
+
+
 def write_atomic(path: Path | str, text: str | bytes) -> Path:
     """Write ``text`` to ``path`` through a temporary file in the same folder and a rename.
 
     A reader sees either the old file or the whole new one, never half of it. The
     file gets the mode an ordinary ``open`` would give it (``0o666`` less the umask).
+    Temporaries of ``path`` left by killed runs are removed first (see
+    :func:`remove_stale_temporaries`).
+
+    Raises
+    ------
+    BenchwireError
+        ``"<path>: cannot write: <reason>"`` when the folder cannot be made, the file
+        cannot be created, written (disk full) or renamed; the old file is then intact
+        and no temporary is left.
     """
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     data = text.encode() if isinstance(text, str) else text
+    make_folder(path.parent, path)
+    remove_stale_temporaries(path)
     tmp = path.with_name(f".{path.name}.{os.getpid()}.{secrets.token_hex(4)}.tmp")
-    fd = os.open(tmp, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
     try:
-        with os.fdopen(fd, "wb") as fh:
-            fh.write(data)
+        fd = os.open(tmp, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
+    except OSError as exc:
+        raise cannot_write(path, exc) from None
+    try:
+        try:
+            view = memoryview(data)
+            while view:
+                view = view[os.write(fd, view):]
+        finally:
+            os.close(fd)
         os.replace(tmp, path)
+    except OSError as exc:
+        tmp.unlink(missing_ok=True)
+        raise cannot_write(path, exc) from None
     except BaseException:
         tmp.unlink(missing_ok=True)
         raise
@@ -151,11 +262,52 @@ def sha256_of(*parts: str | bytes) -> str:
 
 
 def cache_root() -> Path:
-    """Cache folder outside the repository (``$BENCHWIRE_CACHE`` or ``~/.cache/benchwire``).
+    """Cache folder outside the repository (``$BENCHWIRE_CACHE`` or ``~/.cache/benchwire``), created.
 
     Read at call time, so a test or a caller may point it elsewhere.
+
+    Raises
+    ------
+    BenchwireError
+        Naming the folder and ``$BENCHWIRE_CACHE`` when it cannot be created or is not a folder.
     """
     env = os.environ.get("BENCHWIRE_CACHE")
     root = Path(env) if env else Path.home() / ".cache" / "benchwire"
-    root.mkdir(parents=True, exist_ok=True)
+    try:
+        root.mkdir(parents=True, exist_ok=True)
+    except (FileExistsError, NotADirectoryError) as exc:
+        in_way = next((d for d in (root, *root.parents) if d.exists() and not d.is_dir()), None)
+        if in_way is None:
+            raise _cache_error(root, f"cannot be created: {exc.strerror or exc}") from None
+        raise _cache_error(root, f"cannot be created: {in_way} is a file, not a folder") from None
+    except OSError as exc:
+        why = exc.strerror or str(exc)
+        if exc.filename is not None and Path(exc.filename) != root:
+            why = f"{exc.filename}: {why}"
+        raise _cache_error(root, f"cannot be created: {why}") from None
     return root
+
+
+def check_cache() -> Path:
+    """The cache folder (:func:`cache_root`), checked writable by writing a file in it and removing it.
+
+    Raises
+    ------
+    BenchwireError
+        Naming the folder and ``$BENCHWIRE_CACHE`` when it is unusable.
+    """
+    root = cache_root()
+    probe = root / f".benchwire-probe.{os.getpid()}.{secrets.token_hex(4)}"
+    try:
+        fd = os.open(probe, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o600)
+        os.close(fd)
+        os.unlink(probe)
+    except OSError as exc:
+        raise _cache_error(root, f"is not writable: {exc.strerror or exc}") from None
+    return root
+
+
+def _cache_error(root: Path, why: str) -> BenchwireError:
+    """One line naming the cache folder, where it comes from, and what is wrong with it."""
+    source = "$BENCHWIRE_CACHE" if os.environ.get("BENCHWIRE_CACHE") else "the default; $BENCHWIRE_CACHE picks another"
+    return BenchwireError(f"{root}: cache folder ({source}) {why}")

@@ -61,7 +61,68 @@ class Thresholds:
         return transition * self.slew_derate / (hi - lo)
 
 
-def crossing_time(t: np.ndarray, v: np.ndarray, level: float, edge: Edge, after: float = 0.0) -> float:
+#: Units of a time in a message, largest first: (name, seconds).
+_TIME_UNITS = (("s", 1.0), ("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9), ("ps", 1e-12), ("fs", 1e-15))
+
+
+def format_time(t: float) -> str:
+    """A time (s) for a message: three significant digits in s, ms, us, ns, ps or fs (``"3.2 ns"``)."""
+    if t == 0 or not np.isfinite(t):
+        return f"{t:.3g} s"
+    name, scale = next(((n, k) for n, k in _TIME_UNITS if abs(t) >= k * (1 - 5e-4)), _TIME_UNITS[-1])
+    return f"{t / scale:.3g} {name}"
+
+
+class CrossingError(CheckError):
+    """A waveform without the crossing sought: the message says what it did instead.
+
+    Attributes
+    ----------
+    level : float
+        Level sought (V).
+    edge : Edge
+        Direction sought.
+    after : float
+        Start of the search (s).
+    reached : float or None
+        Highest voltage (rise) or lowest (fall) from ``after`` to the end (V); None when
+        the waveform ends before ``after``.
+    at : float or None
+        First time ``reached`` was reached (s).
+    end : float
+        End of the waveform (s).
+    node : str
+        What the waveform is (``"output y"``); empty when the caller did not say.
+    """
+
+    def __init__(self, level: float, edge: Edge, after: float, reached: float | None, at: float | None,
+                 end: float, start_value: float | None = None, node: str = ""):
+        self.level, self.edge, self.after, self.reached, self.at, self.end = level, edge, after, reached, at, end
+        self.start_value, self.node = start_value, node
+        super().__init__(self._text())
+
+    def _text(self) -> str:
+        lvl, edge = f"{self.level:.4g} V", self.edge.value
+        after, end = format_time(self.after), format_time(self.end)
+        who = f"{self.node}: " if self.node else ""
+        if self.reached is None:
+            return f"{who}no {edge} crossing of {lvl} after {after}: the waveform ends at {end}"
+        rise = self.edge is Edge.RISE
+        if (self.reached >= self.level) if rise else (self.reached <= self.level):
+            # the level was passed before ``after`` (or at it) and not crossed again the way sought
+            return (f"{who}no {edge} crossing of {lvl} after {after}: already at {self.start_value:.3g} V then, "
+                    f"{'above' if rise else 'below'} it (end of the waveform {end})")
+        got, by = f"{self.reached:.3g} V", format_time(self.at)
+        if self.node:
+            moved = "reached" if rise else "came down to"
+            return (f"{self.node} {moved} {got} of {lvl} by {by} "
+                    f"(no {edge} crossing after {after}; end of the waveform {end})")
+        bound = "reached {} at most" if rise else "came down to {} at lowest"
+        return f"no {edge} crossing of {lvl} after {after}: {bound.format(got)}, by {by} (end of the waveform {end})"
+
+
+def crossing_time(t: np.ndarray, v: np.ndarray, level: float, edge: Edge, after: float = 0.0,
+                  node: str = "") -> float:
     """First time after ``after`` at which ``v`` crosses ``level`` in direction ``edge``.
 
     Linear interpolation between samples.
@@ -76,11 +137,15 @@ def crossing_time(t: np.ndarray, v: np.ndarray, level: float, edge: Edge, after:
         Rising or falling crossing.
     after : float
         Ignore crossings before this time (s).
+    node : str
+        What ``v`` is (``"output y"``), named in the error.
 
     Raises
     ------
-    CheckError
-        If there is no such crossing.
+    CrossingError
+        A :class:`~benchwire.errors.CheckError`, if there is no such crossing; its message
+        gives the highest (rise) or lowest (fall) voltage reached after ``after``, when,
+        and the end of the waveform.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -92,23 +157,40 @@ def crossing_time(t: np.ndarray, v: np.ndarray, level: float, edge: Edge, after:
     tc = t[idx] + a[idx] / (a[idx] - b[idx]) * (t[idx + 1] - t[idx])
     tc = tc[tc >= after]
     if tc.size == 0:
-        raise CheckError(f"no {edge.value} crossing of {level:.4g} V after {after:.4g} s")
+        raise _no_crossing(t, v, level, edge, after, node)
     return float(tc[0])
 
 
-def delay(t, vin, vout, vdd: float, in_edge: Edge, out_edge: Edge, th: Thresholds, after: float = 0.0) -> float:
-    """Propagation delay (s) from the input's to the output's delay trip point."""
-    t_in = crossing_time(t, vin, th.input_trip(in_edge) * vdd, in_edge, after)
-    t_out = crossing_time(t, vout, th.output_trip(out_edge) * vdd, out_edge, after)
+def _no_crossing(t: np.ndarray, v: np.ndarray, level: float, edge: Edge, after: float, node: str) -> CrossingError:
+    """The error of :func:`crossing_time` when ``v`` does not cross: what it reached, and when."""
+    win = np.flatnonzero(t >= after)
+    if win.size == 0:
+        return CrossingError(level, edge, after, None, None, float(t[-1]), node=node)
+    k = win[np.argmax(v[win]) if edge is Edge.RISE else np.argmin(v[win])]
+    return CrossingError(level, edge, after, float(v[k]), float(t[k]), float(t[-1]),
+                         float(np.interp(after, t, v)), node)
+
+
+def delay(t, vin, vout, vdd: float, in_edge: Edge, out_edge: Edge, th: Thresholds, after: float = 0.0,
+          nodes: tuple[str, str] = ("input", "output")) -> float:
+    """Propagation delay (s) from the input's to the output's delay trip point.
+
+    ``nodes`` names the input and the output waveform in a missing crossing's error.
+    """
+    t_in = crossing_time(t, vin, th.input_trip(in_edge) * vdd, in_edge, after, nodes[0])
+    t_out = crossing_time(t, vout, th.output_trip(out_edge) * vdd, out_edge, after, nodes[1])
     return t_out - t_in
 
 
-def transition(t, v, vdd: float, edge: Edge, th: Thresholds, after: float = 0.0) -> float:
-    """Table transition (s): threshold-to-threshold time divided by the slew derate."""
+def transition(t, v, vdd: float, edge: Edge, th: Thresholds, after: float = 0.0, node: str = "") -> float:
+    """Table transition (s): threshold-to-threshold time divided by the slew derate.
+
+    ``node`` names the waveform in a missing crossing's error.
+    """
     lo, hi = th.slew_band(edge)
     first, second = (lo, hi) if edge is Edge.RISE else (hi, lo)
-    t1 = crossing_time(t, v, first * vdd, edge, after)
-    t2 = crossing_time(t, v, second * vdd, edge, t1)
+    t1 = crossing_time(t, v, first * vdd, edge, after, node)
+    t2 = crossing_time(t, v, second * vdd, edge, t1, node)
     return (t2 - t1) / th.slew_derate
 
 
@@ -122,15 +204,16 @@ def charge(t, i, t_start: float, t_stop: float) -> float:
     return float(np.trapezoid(np.interp(grid, t, i), grid))
 
 
-def charge_to_trip(t, v, i, vdd: float, edge: Edge, frac: float, t_start: float) -> float:
+def charge_to_trip(t, v, i, vdd: float, edge: Edge, frac: float, t_start: float, node: str = "") -> float:
     """Equivalent capacitance (F) from the charge a pin takes until it crosses ``frac * vdd``.
 
     ``i`` (A) is the current into the pin; the charge from ``t_start`` to the
-    crossing is divided by the voltage the pin moved in that time.
+    crossing is divided by the voltage the pin moved in that time. ``node`` names
+    the pin's waveform in a missing crossing's error.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    t_x = crossing_time(t, v, frac * vdd, edge, t_start)
+    t_x = crossing_time(t, v, frac * vdd, edge, t_start, node)
     dv = frac * vdd - float(np.interp(t_start, t, v))
     if abs(dv) < 1e-3 * vdd:
         raise CheckError(f"pin moved only {dv:.3g} V before its trip point")

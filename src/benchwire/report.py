@@ -123,7 +123,9 @@ def format_summary(run: Run, command: str, stages: list[str], seconds: float, pe
 
 
 #: Entry types in the order reports/cells.md lists them.
-ENTRY_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "timing_sense",
+ENTRY_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+               "cell_rise monotone in load", "cell_fall monotone in load",
+               "rise_transition monotone in load", "fall_transition monotone in load", "timing_sense",
                "max_transition", "max_capacitance", "rise_capacitance", "fall_capacitance", "capacitance")
 
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 import tempfile
 from dataclasses import asdict, dataclass, field
@@ -9,8 +10,9 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from .errors import BenchwireError
-from .fsutil import publish
+from .fsutil import check_cache, make_folder, publish
 from .kit import Kit
+from .pool import default_workers
 from .spice.models import MODEL_SET, model_set
 from .spice.runner import ngspice_version
 
@@ -33,7 +35,8 @@ class Stamp:
     model_digest : str
         SHA-256 of the model files (subset and parameter files) of the tt corner.
     ngspice : str
-        ngspice version.
+        ngspice version (``ngspice-45``), or :data:`NGSPICE_NOT_USED` when ngspice is not on
+        PATH (a run of stages that do not run it).
     """
 
     date: str
@@ -52,14 +55,32 @@ class Stamp:
                 f"{self.model_digest[:16]}; {self.ngspice}")
 
 
+#: Latest ``$SOURCE_DATE_EPOCH`` taken (s): 9999-12-31T23:59:59Z, the last date with a four-digit year.
+MAX_EPOCH = 253402300799
+
+
+def source_date_epoch() -> int | None:
+    """``$SOURCE_DATE_EPOCH`` in whole seconds since 1970 (read now); None when unset or empty.
+
+    Raises
+    ------
+    BenchwireError
+        Naming the variable unless it is whole seconds from 0 to :data:`MAX_EPOCH`.
+    """
+    text = os.environ.get("SOURCE_DATE_EPOCH", "").strip()
+    if not text:
+        return None
+    if not (text.isascii() and text.isdigit()) or int(text) > MAX_EPOCH:
+        raise BenchwireError(f"SOURCE_DATE_EPOCH={text!r}: not whole seconds from 0 to {MAX_EPOCH} "
+                             "(1970-01-01T00:00:00Z to 9999-12-31T23:59:59Z)")
+    return int(text)
+
+
 def run_date(now: datetime | None = None) -> str:
     """ISO 8601 UTC date of a run; ``$SOURCE_DATE_EPOCH`` wins over ``now`` and the clock."""
-    epoch = os.environ.get("SOURCE_DATE_EPOCH", "").strip()
-    if epoch:
-        try:
-            now = datetime.fromtimestamp(int(epoch), timezone.utc)
-        except ValueError:
-            raise BenchwireError(f"SOURCE_DATE_EPOCH={epoch!r}: not whole seconds") from None
+    epoch = source_date_epoch()
+    if epoch is not None:
+        now = datetime.fromtimestamp(epoch, timezone.utc)
     now = now or datetime.now(timezone.utc)
     return now.astimezone(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
 
@@ -79,10 +100,21 @@ def git_commit(root: Path) -> str:
     return head.stdout.strip() + ("-dirty" if dirty else "")
 
 
+#: The stamp's ``ngspice`` field of a run without ngspice on PATH (no stage of it runs ngspice).
+NGSPICE_NOT_USED = "ngspice not used"
+
+
+def ngspice_stamp() -> str:
+    """The ngspice version when ngspice is on PATH, else :data:`NGSPICE_NOT_USED`."""
+    if shutil.which("ngspice") is None:
+        return NGSPICE_NOT_USED
+    return ngspice_version()
+
+
 def make_stamp(kit: Kit, root: Path, fet_corner: str = "tt") -> Stamp:
     """The stamp of a run starting now on ``kit`` in the checkout ``root``."""
     return Stamp(date=run_date(), commit=git_commit(Path(root)), kit=kit.name, models=MODEL_SET,
-                 model_digest=model_set(kit, fet_corner).digest, ngspice=ngspice_version())
+                 model_digest=model_set(kit, fet_corner).digest, ngspice=ngspice_stamp())
 
 
 #: How a stage ends: ``fail`` alone makes the exit status non-zero; ``pending`` is a figure over
@@ -193,10 +225,8 @@ class Run:
         return out
 
     def work(self, *parts: str) -> Path:
-        """A work folder inside this run's folder (created)."""
-        path = self.folder.joinpath(*parts)
-        path.mkdir(parents=True, exist_ok=True)
-        return path
+        """A work folder inside this run's folder (created; a failure is one line naming it)."""
+        return make_folder(self.folder.joinpath(*parts))
 
     def show(self, path: Path) -> str:
         """``path`` relative to the checkout when inside it, for printing."""
@@ -213,14 +243,32 @@ def runs_folder(root: Path, kit: str) -> Path:
 
 
 def new_run(kit: Kit, cells: tuple[str, ...], root: Path, jobs: int | None = None) -> Run:
-    """Start a run: a fresh run folder and the stamp."""
+    """Start a run: the environment checked, a fresh run folder and the stamp.
+
+    ``$BENCHWIRE_JOBS`` (when ``jobs`` is None), ``$SOURCE_DATE_EPOCH`` and the cache
+    folder are checked here, before any stage runs.
+
+    Raises
+    ------
+    BenchwireError
+        Naming the variable or the folder that is unusable.
+    """
     root = Path(root).resolve()
+    # a bad $BENCHWIRE_JOBS is refused now, not when the first pool starts after other stages ran
+    if jobs is None:
+        default_workers()
+    elif jobs < 1:
+        raise BenchwireError(f"jobs={jobs}: needs at least one worker")
+    source_date_epoch()
+    check_cache()  # every run writes there (the model subset of the stamp, ngspice results)
     stamp = make_stamp(kit, root)
-    base = runs_folder(root, kit.name)
-    base.mkdir(parents=True, exist_ok=True)
+    base = make_folder(runs_folder(root, kit.name))
     prefix = stamp.date.replace("-", "").replace(":", "") + f"-{os.getpid()}-"
-    folder = Path(tempfile.mkdtemp(prefix=prefix, dir=base))
-    os.chmod(folder, 0o777 & ~_umask())
+    try:
+        folder = Path(tempfile.mkdtemp(prefix=prefix, dir=base))
+        os.chmod(folder, 0o777 & ~_umask())
+    except OSError as exc:
+        raise BenchwireError(f"{base}: cannot create the run folder: {exc.strerror or exc}") from None
     return Run(kit=kit, cells=tuple(cells), root=root, folder=folder, jobs=jobs, stamp=stamp)
 
 

@@ -9,10 +9,11 @@ from ..errors import BenchwireError, CheckError
 from ..fsutil import read_text
 from ..kit import Kit
 from ..liberty.header import LibHeader, read_header
+from ..lvs.rccheck import require_rc_matches
 from ..measure import Edge
 from ..pool import run_pool
 from ..spice.models import model_set
-from ..spice.runner import ngspice_version
+from ..spice.runner import ngspice_version, snapshot_digest
 from .nldm import DEFAULT_LOADS, DEFAULT_TRANSITIONS, Conditions, arc_tasks, tables_from_points
 from .pincap import PIN_CAP_LOAD, R_DRIVE, PinCapPoint, PinCapTask, run_pin_cap_task
 from .result import ArcResult, CellResult
@@ -101,6 +102,23 @@ def assemble(cell: Cell, points: list, transitions, loads) -> tuple[list[ArcResu
     return arcs, caps
 
 
+def same_netlist(netlist: Path, digest: str, points) -> None:
+    """Check that every run of a cell read the netlist version ``digest`` (read before the runs).
+
+    Raises
+    ------
+    CheckError
+        Naming the netlist when some runs read another version (it changed during the
+        runs): a table mixed from two netlists is never written.
+    """
+    other = [p for p in points if p.netlist_sha != digest]
+    if other:
+        versions = sorted({p.netlist_sha[:12] for p in other})
+        raise CheckError(f"{netlist}: changed during characterisation: {len(other)} of {len(points)} runs "
+                         f"read another version (sha256 {', '.join(versions)}, not {digest[:12]}); "
+                         "run again once it is saved")
+
+
 def characterize_cells(kit: Kit, cells: list[Cell], root: Path, netlists: dict[str, Path] | None = None,
                        corner: str = DEFAULT_CORNER, transitions=DEFAULT_TRANSITIONS,
                        loads=DEFAULT_LOADS, workers: int | None = None) -> list[CellResult]:
@@ -111,17 +129,28 @@ def characterize_cells(kit: Kit, cells: list[Cell], root: Path, netlists: dict[s
     netlists : dict, optional
         Cell name -> netlist to simulate; the extracted ``.rc.spice`` beside
         each layout by default.
+
+    Raises
+    ------
+    RcMismatchError
+        Before any run, naming the netlist and its first difference, when a
+        netlist's ports or devices differ from the cell's schematic
+        (:func:`benchwire.lvs.rccheck.require_rc_matches`).
     """
     root = Path(root)
     netlists = dict(netlists or {})
     _, cond = conditions(kit, corner)
     tasks: list = []
     spans = []
+    read: dict[str, str] = {}
     for cell in cells:
         net = Path(netlists.get(cell.name, cell.netlist(root, "rc", kit.name)))
         if not net.exists():
             raise BenchwireError(f"{net}: netlist missing (run 'benchwire extract' first)")
+        # only a netlist with the schematic's ports and devices is characterised
+        require_rc_matches(cell.name, net, cell.netlist(root, "sch", kit.name))
         netlists[cell.name] = net
+        read[cell.name] = snapshot_digest(net, f"{cell.name} netlist")
         mine = cell_tasks(cell, net, cond, transitions, loads)
         spans.append((cell, len(tasks), len(tasks) + len(mine)))
         tasks += mine
@@ -129,10 +158,12 @@ def characterize_cells(kit: Kit, cells: list[Cell], root: Path, netlists: dict[s
     points = run_pool(run_any, tasks, workers, f"characterize: {names}")
     out = []
     for cell, a, b in spans:
+        same_netlist(netlists[cell.name], read[cell.name], points[a:b])
         arcs, caps = assemble(cell, points[a:b], transitions, loads)
         rel = netlist_label(netlists[cell.name], root)
         area = mag_area(cell.folder(root, kit.name) / f"{cell.name}.mag")
         prov = {"models": cond.models.description, "corner": corner, "simulator": ngspice_version(),
+                "netlist_sha256": read[cell.name],
                 "netlists": "Magic-extracted with parasitic capacitance (.rc.spice)"
                 if rel.endswith(".rc.spice") else rel,
                 "pin_capacitance": f"delay-matched through {R_DRIVE / 1e3:g} kohm to the input trip point, "

@@ -136,12 +136,14 @@ class PinCapTask:
 
 @dataclass(frozen=True)
 class PinCapPoint:
-    """Result of one :class:`PinCapTask`: ``delay`` (s) and the equivalent ``capacitance`` (F)."""
+    """Result of one :class:`PinCapTask`: ``delay`` (s) and the equivalent ``capacitance`` (F);
+    ``netlist_sha`` is the SHA-256 of the cell netlist as the run read it."""
 
     task: PinCapTask
     delay: float
     capacitance: float
     cached: bool = False
+    netlist_sha: str = ""
 
 
 def render_pin_cap_deck(task: PinCapTask) -> str:
@@ -171,16 +173,17 @@ def render_pin_cap_deck(task: PinCapTask) -> str:
 
 
 def delay_matched_capacitance(t, v_src, v_pin, vdd: float, edge: Edge, frac: float,
-                              r_drive: float, ramp: float) -> tuple[float, float]:
+                              r_drive: float, ramp: float, pin: str = "pin") -> tuple[float, float]:
     """(delay in s, equivalent capacitance in F) from the source and pin waveforms (pure).
 
     The delay runs from the source's 50 % crossing to the pin's crossing of
     ``frac`` of its swing (rising: ``frac * vdd``; falling: ``(1 - frac) * vdd``),
-    and the capacitor is matched at that crossing.
+    and the capacitor is matched at that crossing. A missing crossing names the
+    source or ``pin`` and the voltage it reached.
     """
-    t_src = crossing_time(t, v_src, 0.5 * vdd, edge)
+    t_src = crossing_time(t, v_src, 0.5 * vdd, edge, node="source src")
     level = frac * vdd if edge is Edge.RISE else (1.0 - frac) * vdd
-    t_pin = crossing_time(t, v_pin, level, edge, after=t_src - 0.5 * ramp)
+    t_pin = crossing_time(t, v_pin, level, edge, after=t_src - 0.5 * ramp, node=f"input {pin}")
     d = t_pin - t_src
     return d, tau_from_crossing(d + 0.5 * ramp, ramp, frac) / r_drive
 
@@ -192,7 +195,7 @@ def run_pin_cap_task(task: PinCapTask) -> PinCapPoint:
     try:
         d, c = delay_matched_capacitance(w["time"], w["v(src)"], w[f"v({task.pin.lower()})"], task.supply.vdd,
                                          task.edge, task.thresholds.input_trip(task.edge), task.r_drive,
-                                         task.ramp)
+                                         task.ramp, task.pin.lower())
     except CheckError as exc:
         raise SpiceError(f"deck {task.name} ({res.deck}): {exc}") from None
-    return PinCapPoint(task=task, delay=d, capacitance=c, cached=res.cached)
+    return PinCapPoint(task=task, delay=d, capacitance=c, cached=res.cached, netlist_sha=res.digest_of(task.netlist))

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import CheckError, SpiceError
-from ..measure import Edge, Thresholds, charge, crossing_time, delay, transition
+from ..measure import Edge, Thresholds, charge, crossing_time, delay, format_time, transition
 from ..pool import run_pool
 from ..spice.models import ModelSet
 from ..spice.netlist import subckt_ports
@@ -86,6 +86,8 @@ class ArcPoint:
     out_change : float
         Output voltage at the end of the run minus at its start (V): the
         direction the output actually moved.
+    netlist_sha : str
+        SHA-256 of the cell netlist as this run read it (its snapshot).
     """
 
     task: ArcTask
@@ -94,6 +96,7 @@ class ArcPoint:
     input_charge: float
     cached: bool = False
     out_change: float = 0.0
+    netlist_sha: str = ""
 
 
 #: The run stops once the output is within this fraction of the supply of its final rail, after
@@ -163,23 +166,30 @@ def render_arc_deck(task: ArcTask) -> str:
 
 
 def run_task(task: ArcTask) -> ArcPoint:
-    """Run one task and measure it; errors name the deck and the task."""
+    """Run one task and measure it; errors name the deck, the task and the node that failed.
+
+    A missing crossing states what the node reached instead and by when (an output
+    that never gets to its trip point before the run ends: a load far larger than the
+    window was sized for, or a cell that does not switch).
+    """
     res = run_deck(render_arc_deck(task), task.name)
     w = res.waves
     t, vin, vout = w["time"], w[f"v({task.related_pin.lower()})"], w[f"v({task.pin.lower()})"]
     vdd = task.supply.vdd
+    nodes = (f"input {task.related_pin.lower()}", f"output {task.pin.lower()}")
     try:
-        d = delay(t, vin, vout, vdd, task.in_edge, task.out_edge, task.thresholds, after=T_START)
-        s = transition(t, vout, vdd, task.out_edge, task.thresholds, after=T_START)
+        d = delay(t, vin, vout, vdd, task.in_edge, task.out_edge, task.thresholds, after=T_START, nodes=nodes)
+        s = transition(t, vout, vdd, task.out_edge, task.thresholds, after=T_START, node=nodes[1])
         end = vout[-1] / vdd
         settled = end > 0.98 if task.out_edge is Edge.RISE else end < 0.02
         if not settled:
-            raise CheckError(f"output ended at {vout[-1]:.3f} V, not settled")
-        crossing_time(t, vin, 0.5 * vdd, task.in_edge)
+            raise CheckError(f"{nodes[1]} ended at {vout[-1]:.3f} V at {format_time(t[-1])}, not settled")
+        crossing_time(t, vin, 0.5 * vdd, task.in_edge, node=nodes[0])
     except CheckError as exc:
         raise SpiceError(f"deck {task.name} ({res.deck}): {exc}") from None
     q = -charge(t, w["i(vin)"], t[0], t[-1])
     return ArcPoint(task=task, delay=d, transition=s, input_charge=q, cached=res.cached,
+                    netlist_sha=res.digest_of(task.netlist),
                     out_change=float(vout[-1] - vout[0]))
 
 

@@ -44,7 +44,7 @@ def _skip(text: str, i: int) -> int:
     return i
 
 
-def _groups(text: str, start: int, end: int) -> list[tuple[str, str, int, int]]:
+def group_spans(text: str, start: int, end: int) -> list[tuple[str, str, int, int]]:
     """(kind, name, start, end) of the groups directly inside ``text[start:end]``."""
     out, i, depth, head = [], start, 0, start
     while i < end:
@@ -84,13 +84,13 @@ def library_parts(path: Path) -> LibraryParts:
         is defined twice (a reader would silently take one of the copies).
     """
     text = read_text(path, "Liberty", LibertyError)
-    top = [g for g in _groups(text, 0, len(text)) if g[0] == "library"]
+    top = [g for g in group_spans(text, 0, len(text)) if g[0] == "library"]
     if not top:
         raise LibertyError(f"{path}: no closed library group")
     _, _, lib_start, lib_end = top[0]
     body = text.index("{", lib_start) + 1
     parts = LibraryParts()
-    for kind, name, g0, g1 in _groups(text, body, lib_end - 1):
+    for kind, name, g0, g1 in group_spans(text, body, lib_end - 1):
         group = text[g0:g1]
         if kind == "cell":
             if name in parts.cells:

@@ -52,7 +52,8 @@ def _cell_note(c: CellResult) -> str | None:
     if "run_commit" not in p:
         return None
     return (f" * {c.cell.name} characterised by the run at commit {p['run_commit']}, {p['run_date']}; "
-            f"kit {p['run_kit']}, model files sha256 {p['run_model_digest'][:16]}; {p['run_ngspice']}.")
+            f"kit {p['run_kit']}, model files sha256 {p['run_model_digest'][:16]}; {p['run_ngspice']}"
+            + (f"; netlist sha256 {p['netlist_sha256'][:16]}" if "netlist_sha256" in p else "") + ".")
 
 
 def cell_order(cells: list[CellResult], kept: LibraryParts | None, order: tuple[str, ...] = ()) -> list[str]:

@@ -1,28 +1,46 @@
-"""Stage ``lvs``: netgen compares each cell's plain extracted netlist with its schematic."""
+"""Stage ``lvs``: netgen compares each cell's plain extracted netlist with its schematic, and
+:mod:`.rccheck` the RC netlist (the one simulated) with the same schematic."""
 from __future__ import annotations
 
 from ..cells import get_cell
 from ..run import Run
 from .netgen import run_lvs
+from .rccheck import check_rc_netlist
+
+#: What the stage requires of each cell (the spine's bar).
+BAR = ("netgen: unique match, no property or pin errors; RC netlist: same ports and devices "
+       "(type, W, L, nf, m, connectivity) as the schematic")
 
 
 def main(run: Run) -> int:
-    """Return 1 unless every cell matches uniquely with no property or pin error."""
+    """Return 1 unless every cell matches uniquely with no property or pin error and its RC
+    netlist equals its schematic, parasitic capacitors aside."""
     kit, root = run.kit, run.root
-    failed = 0
-    bad = []
+    bad, rc_bad = [], []
     for name in run.cells:
         cell = get_cell(name)
-        res = run_lvs(kit, cell.netlist(root, "plain", kit.name), cell.netlist(root, "sch", kit.name), name)
+        sch = cell.netlist(root, "sch", kit.name)
+        res = run_lvs(kit, cell.netlist(root, "plain", kit.name), sch, name)
         if res.ok:
             print(f"lvs: {name}: {res.final}")
         else:
-            failed = 1
             bad.append(name)
             print(f"lvs: {name}: FAIL")
             for r in res.reasons():
                 print(f"lvs: {name}:   {r}")
+        rc = check_rc_netlist(name, cell.netlist(root, "rc", kit.name), sch)
+        if rc.ok:
+            print(f"lvs: {name}: RC netlist equals the schematic ({rc.ports} ports, {rc.devices} devices; "
+                  f"{rc.parasitics} parasitic capacitors aside)")
+        else:
+            rc_bad.append(name)
+            print(f"lvs: {name}: RC netlist FAIL ({run.show(rc.rc_path)} against {run.show(rc.sch_path)})")
+            for m in rc.mismatches:
+                print(f"lvs: {name}:   {m}")
     n = len(run.cells)
-    run.outcome("fail" if failed else "pass", f"{n - len(bad)} of {n} cell(s) match uniquely"
-                + (f"; mismatch: {', '.join(bad)}" if bad else ""))
+    figure = (f"{n - len(bad)} of {n} cell(s) match uniquely" + (f"; mismatch: {', '.join(bad)}" if bad else "")
+              + f"; RC netlists: {n - len(rc_bad)} of {n} equal the schematic"
+              + (f"; differ: {', '.join(rc_bad)}" if rc_bad else ""))
+    failed = 1 if bad or rc_bad else 0
+    run.outcome("fail" if failed else "pass", figure, BAR)
     return failed

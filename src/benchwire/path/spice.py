@@ -12,7 +12,7 @@ from ..characterize.tasks import Supply
 from ..errors import CheckError, SpiceError
 from ..fsutil import read_text
 from ..kit import Kit
-from ..measure import Edge, Thresholds, delay, transition
+from ..measure import Edge, Thresholds, delay, format_time, transition
 from ..spice.netlist import subckt_ports_in
 from ..spice.runner import render, run_deck
 from ..templates import packaged
@@ -163,7 +163,7 @@ def path_deck(chain: Chain, netlists: dict[str, Path], models_line: str, supply:
             raise SpiceError(f"path chain: no netlist for {name}")
         path = Path(netlists[name]).resolve()
         ports[name] = subckt_ports_in(read_text(path, "cell netlist"), name, str(path))
-        includes.append(f".include {path}")
+        includes.append(f'.include "{path}"')
     return render(
         template_text("path.sp"),
         top=chain.top,
@@ -207,15 +207,15 @@ class SpiceEdge:
     stage_delays: tuple[float, ...] = ()
 
 
-def _settled(t: np.ndarray, v: np.ndarray, at: float, high: bool, vdd: float) -> None:
+def _settled(t: np.ndarray, v: np.ndarray, at: float, high: bool, vdd: float, node: str = "output") -> None:
     level = float(np.interp(at, t, v))
     ok = level > (1 - SETTLED) * vdd if high else level < SETTLED * vdd
     if not ok:
-        raise CheckError(f"output at {level:.3f} V at {at:.4g} s, not settled {'high' if high else 'low'}")
+        raise CheckError(f"{node} at {level:.3f} V at {format_time(at)}, not settled {'high' if high else 'low'}")
 
 
 def measure_path(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, vdd: float, th: Thresholds,
-                 window: Window, invert: bool) -> dict[Edge, SpiceEdge]:
+                 window: Window, invert: bool, nodes: tuple[str, str] = ("input", "output")) -> dict[Edge, SpiceEdge]:
     """Delay and output transition of the chain for the rising and the falling input ramp.
 
     Parameters
@@ -230,27 +230,29 @@ def measure_path(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, vdd: float, t
         Input ramp timing (s).
     invert : bool
         True when the output edge is opposite to the input edge.
+    nodes : tuple of str
+        Names of the input and the output waveform, for the errors.
 
     Raises
     ------
     CheckError
         When a crossing is missing or the output has not settled before the
-        next ramp or the end.
+        next ramp or the end; names the node.
     """
     out = {}
     for in_edge, start, settle_at in ((Edge.RISE, window.rise_start, window.fall_start),
                                       (Edge.FALL, window.fall_start, window.tstop)):
         out_edge = in_edge.opposite if invert else in_edge
-        _settled(t, vout, start, out_edge is Edge.FALL, vdd)
-        _settled(t, vout, settle_at, out_edge is Edge.RISE, vdd)
-        d = delay(t, vin, vout, vdd, in_edge, out_edge, th, after=start)
-        s = transition(t, vout, vdd, out_edge, th, after=start)
+        _settled(t, vout, start, out_edge is Edge.FALL, vdd, nodes[1])
+        _settled(t, vout, settle_at, out_edge is Edge.RISE, vdd, nodes[1])
+        d = delay(t, vin, vout, vdd, in_edge, out_edge, th, after=start, nodes=nodes)
+        s = transition(t, vout, vdd, out_edge, th, after=start, node=nodes[1])
         out[in_edge] = SpiceEdge(in_edge, out_edge, d, s)
     return out
 
 
 def stage_delays(t: np.ndarray, nets: list[np.ndarray], vdd: float, th: Thresholds, in_edge: Edge,
-                 senses: list[bool], after: float) -> tuple[float, ...]:
+                 senses: list[bool], after: float, names: list[str] | None = None) -> tuple[float, ...]:
     """Delay of each stage (s) from the waveforms of the chain's nets.
 
     Parameters
@@ -269,18 +271,21 @@ def stage_delays(t: np.ndarray, nets: list[np.ndarray], vdd: float, th: Threshol
         Per stage, True when it inverts.
     after : float
         Start of the input ramp (s).
+    names : list of str, optional
+        Net names, for the errors (``net 0`` ... by default).
 
     Raises
     ------
     CheckError
-        When a net does not cross its trip point.
+        When a net does not cross its trip point; names the net.
     """
     if len(nets) != len(senses) + 1:
         raise ValueError(f"{len(nets)} nets for {len(senses)} stages")
+    names = list(names) if names is not None else [f"net {k}" for k in range(len(nets))]
     out, edge = [], in_edge
     for k, inv in enumerate(senses):
         nxt = edge.opposite if inv else edge
-        out.append(delay(t, nets[k], nets[k + 1], vdd, edge, nxt, th, after=after))
+        out.append(delay(t, nets[k], nets[k + 1], vdd, edge, nxt, th, after=after, nodes=(names[k], names[k + 1])))
         edge = nxt
     return tuple(out)
 
@@ -335,11 +340,13 @@ def spice_path(kit: Kit, netlists: dict[str, Path], tr: float, load: float, chai
     if any(v is None for v in nets):
         raise SpiceError(f"deck {res.deck}: a chain net's waveform is missing")
     senses = [r.inverting for r in resolve(chain)]
+    names = [f"net {chain.net(k).lower()}" for k in range(len(chain.stages) + 1)]
     try:
-        edges = measure_path(t, vin, vout, cond.supply.vdd, cond.thresholds, window, inverting(chain))
+        edges = measure_path(t, vin, vout, cond.supply.vdd, cond.thresholds, window, inverting(chain),
+                             nodes=(f"input {chain.in_port.lower()}", f"output {chain.out_port.lower()}"))
         starts = {Edge.RISE: window.rise_start, Edge.FALL: window.fall_start}
         edges = {e: replace(m, stage_delays=stage_delays(t, nets, cond.supply.vdd, cond.thresholds, e, senses,
-                                                         starts[e]))
+                                                         starts[e], names))
                  for e, m in edges.items()}
     except CheckError as exc:
         raise SpiceError(f"deck {res.deck}: {exc}") from None

@@ -10,6 +10,7 @@ from ..kit import Kit
 from ..characterize.flow import DEFAULT_CORNER, conditions
 from ..characterize.tasks import Supply
 from ..fsutil import read_text
+from ..measure import format_time
 from ..spice.runner import render, run_deck
 from ..spice.netlist import subckt_ports_in as subckt_ports
 from ..templates import packaged
@@ -192,5 +193,6 @@ def spice_ring(
             tstop *= 4
     raise SpiceError(
         f"deck {res.deck}: ring {cell.name} x{stages} has {have} periods after {max_runs} runs; "
-        f"needs {settle + periods}"
+        f"needs {settle + periods}: node n0 swung from {float(v.min()):.3g} V to {float(v.max()):.3g} V "
+        f"around {vth:.3g} V in {format_time(float(t[-1]))}"
     )

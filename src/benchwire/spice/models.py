@@ -255,7 +255,7 @@ class ModelSet:
 
     def line(self) -> str:
         """The ``.include`` line for a deck."""
-        return f".include {self.include}"
+        return f'.include "{self.include}"'
 
 
 def subckt_text(models_fet: Path, names: tuple[str, ...]) -> str:
@@ -316,7 +316,7 @@ def model_set(kit: Kit, corner: str = "tt", devices: tuple[str, ...] = DEFAULT_D
         raise BenchwireError(f"{kit.name} models: no device sizes to keep model bins for")
     sub, _ = keep_bins(subckt_text(fet, tuple(devices)), geoms, str(fet))
     contents = [p.read_bytes() for p in params]
-    digest = sha256_of(corner, sub, *contents)
+    digest = sha256_of("quoted includes", corner, sub, *contents)
     folder = cache_root() / "models" / f"{kit.name}-{corner}-{digest[:16]}"
     inc = folder / "models.lib"
     if not inc.exists():
@@ -329,7 +329,7 @@ def model_set(kit: Kit, corner: str = "tt", devices: tuple[str, ...] = DEFAULT_D
             ".param process_mc_factor=1",
             ".param mismatch_factor=1",
         ]
-        head += [f".include {p}" for p in params]
-        head.append(f".include {folder / 'fets.spice'}")
+        head += [f'.include "{p}"' for p in params]
+        head.append(f'.include "{folder / "fets.spice"}"')
         write_atomic(inc, "\n".join(head) + "\n")
     return ModelSet(include=inc, digest=digest, corner=corner)

@@ -5,14 +5,18 @@ A deck reports scalars with ``meas`` or ``print`` lines of the form
 ``name = value`` and waveforms with ``wrdata waves.txt ...`` (single scale,
 with vector names); the runner parses both.
 
-Cache key: the rendered deck, the path and content digest of every file it
-reads through ``.include``/``.inc``/``.lib`` (followed recursively: cell
-netlists, model subsets, kit parameter files) and the ngspice version. Each
-run works in a private folder that is renamed into the cache only when
-complete, and every entry carries digests that are checked when it is
-loaded: a damaged entry is run again, never used. Each entry also records the
-CPU time of the ngspice process that made it (``cpu_s``; entries written before
-that load with it unknown).
+What ngspice reads is what is hashed: every file a deck reads through
+``.include``/``.inc``/``.lib`` (followed recursively: cell netlists, model
+subsets, kit parameter files) is read once into a snapshot named by its
+digest, the run folder holds those snapshots (hard links into the cache's
+content store ``inputs/``), and the deck as run includes them. The cache key is
+that deck, the snapshots' digests and the ngspice version, so a netlist edited
+during a run can only make a result stored under the key of the version that
+was read, and an entry can be run again alone. Each run works in a private
+folder that is renamed into the cache only when complete, and every entry
+carries digests that are checked when it is loaded: a damaged entry is run
+again, never used. Each entry also records the files read with their digests
+(``inputs``) and the CPU time of the ngspice process (``cpu_s``).
 """
 from __future__ import annotations
 
@@ -31,7 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..errors import SpiceError
+from ..errors import BenchwireError, SpiceError
 from ..fsutil import cache_root, read_text, sha256_of, write_atomic
 from ..procs import child_setup
 from ..templates import fill, packaged
@@ -76,6 +80,8 @@ class SpiceResult:
         CPU time (user + system, s) of the ngspice process that produced the
         result, also for a cached result; None when the entry predates its
         recording (unknown, not zero).
+    inputs : tuple of (Path, str)
+        Every file the deck read and the SHA-256 of its snapshot (what ngspice read).
     """
 
     name: str
@@ -84,10 +90,40 @@ class SpiceResult:
     waves: dict[str, np.ndarray] = field(default_factory=dict)
     cached: bool = False
     cpu_s: float | None = None
+    inputs: tuple[tuple[Path, str], ...] = ()
+
+    def __post_init__(self):
+        self.measures = Measures(self.measures, deck=self.name)
+
+    def digest_of(self, path: Path | str) -> str:
+        """SHA-256 of the snapshot of ``path`` this run read.
+
+        Raises
+        ------
+        SpiceError
+            When the deck did not read ``path``.
+        """
+        want = Path(path).resolve()
+        for p, d in self.inputs:
+            if Path(p).resolve() == want:
+                return d
+        raise SpiceError(f"deck {self.name} ({self.deck}) did not read {path}")
 
     @property
     def deck(self) -> Path:
         return self.folder / "deck.sp"
+
+
+class Measures(dict):
+    """Scalars of a run keyed by name; a name the run did not report is an error naming the deck."""
+
+    def __init__(self, values=(), deck: str = "deck"):
+        super().__init__(values)
+        self.deck = deck
+
+    def __missing__(self, key):
+        raise SpiceError(f"deck {self.deck}: ngspice reported no {key!r} "
+                         f"(reported: {', '.join(sorted(self)) or 'nothing'})")
 
 
 def template_text(name: str) -> str:
@@ -129,10 +165,18 @@ def parse_wrdata(path: Path) -> dict[str, np.ndarray]:
     line; the repeats are dropped and the blocks' rows joined in order. A header that
     differs from the first is an error.
     """
-    with open(path) as fh:
-        header = fh.readline()
-        names = header.split()
-        body = [ln for ln in fh if ln.strip() and ln != header]
+    try:
+        raw = path.read_bytes()
+    except OSError as exc:
+        raise SpiceError(f"{path}: cannot read waveform data: {exc.strerror or exc}") from None
+    if raw and not raw.endswith(b"\n"):
+        raise SpiceError(f"{path}: ngspice output cut short ({len(raw)} bytes, the last line unfinished; "
+                         f"{_free_space(path.parent)} free where it was written: disk full?)")
+    text = raw.decode(errors="replace")
+    header, _, rest = text.partition("\n")
+    header += "\n"
+    names = header.split()
+    body = [ln + "\n" for ln in rest.split("\n") if ln.strip() and ln + "\n" != header]
     if any(ln.split()[:1] == names[:1] for ln in body):
         raise SpiceError(f"{path}: appended blocks with different columns")
     try:
@@ -142,6 +186,14 @@ def parse_wrdata(path: Path) -> dict[str, np.ndarray]:
     if data.shape[1] != len(names):
         raise SpiceError(f"{path}: {len(names)} names but {data.shape[1]} columns")
     return {n.lower(): data[:, i].copy() for i, n in enumerate(names)}
+
+
+def _free_space(folder: Path) -> str:
+    """Free space on the file system of ``folder``, for messages (``"12.3 MB"``)."""
+    try:
+        return f"{shutil.disk_usage(folder).free / 1e6:.1f} MB"
+    except OSError:
+        return "unknown space"
 
 
 def check_output(text: str, deck: str) -> None:
@@ -158,72 +210,147 @@ def check_output(text: str, deck: str) -> None:
 _WHERE_RE = re.compile(r"line no\.?\s*(\d+)(?:\s+from file|,\s*file)\s+(\S+)", re.I)
 #: Instance sizes on the card ngspice echoes with an error (``l=  1.5e-01 w=  5e+00``).
 _SIZE_RE = re.compile(r"\b([lw])=\s*([-+0-9.eE]+)")
-#: Deck lines that make ngspice read another file.
-_INCLUDE_RE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(\s+\S+)?", re.I)
+#: Deck lines that make ngspice read another file: keyword, file (quoted or not), rest of the line.
+_INCLUDE_RE = re.compile(r"^(\s*\.(include|inc|lib)\s+)(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.I)
+#: Characters kept from a file's name in the name of its snapshot.
+_SAFE_RE = re.compile(r"[^A-Za-z0-9._-]")
+#: Hex digits of the content digest that name a snapshot (128 bits).
+NAME_DIGITS = 32
 
-#: (path, device, inode, size, mtime) -> (content digest, files it includes)
-_FILE_DIGESTS: dict[tuple, tuple[str, tuple[Path, ...]]] = {}
+
+@dataclass(frozen=True)
+class DeckInput:
+    """One file a deck reads, as ngspice reads it: a snapshot taken once, before the run.
+
+    Attributes
+    ----------
+    path : Path
+        Where the file was read.
+    name : str
+        File name of the snapshot in the run folder: ``<digest>-<file name>``.
+    digest : str
+        SHA-256 of the snapshot's bytes (its includes already pointing at snapshots).
+    data : bytes
+        The snapshot's bytes: the file's as read, with each include naming a snapshot.
+    """
+
+    path: Path
+    name: str
+    digest: str
+    data: bytes
 
 
-def _included_paths(text: str, base: Path | None, source: str) -> list[Path]:
-    """Files named by ``.include``/``.inc``/``.lib <file> <section>`` lines of ``text``."""
-    out = []
-    for raw in text.splitlines():
+def _include_target(m: re.Match, base: Path | None, source: str) -> Path | None:
+    """File named by an include line (None for ``.lib <section>``, which opens a section)."""
+    kind, name, rest = m.group(2).lower(), m.group(3).strip("\"'"), m.group(4).split()
+    if kind == "lib" and not rest:
+        return None
+    path = Path(name)
+    if not path.is_absolute():
+        if base is None:
+            raise SpiceError(f"{source}: .{kind} {name}: relative path in a deck "
+                             "(decks run in their own folder; give an absolute path)")
+        path = base / path
+    return path
+
+
+def _rewrite(text: str, base: Path | None, source: str, snap) -> tuple[str, list[DeckInput]]:
+    """``text`` with every include naming the snapshot ``snap(path, source)`` returns, and those inputs.
+
+    Lines keep their numbers, so ngspice's line numbers hold for the original file.
+    """
+    lines, used = text.split("\n"), []
+    for i, raw in enumerate(lines):
         m = _INCLUDE_RE.match(raw)
-        if not m:
+        target = _include_target(m, base, source) if m else None
+        if target is None:
             continue
-        kind, name, section = m.group(1).lower(), m.group(2).strip("\"'"), m.group(3)
-        if kind == "lib" and section is None:
-            continue  # ``.lib <section>`` opens a section inside a library file
-        path = Path(name)
-        if not path.is_absolute():
-            if base is None:
-                raise SpiceError(f"{source}: .{kind} {name}: relative path in a deck "
-                                 "(decks run in their own folder; give an absolute path)")
-            path = base / path
-        out.append(path)
-    return out
+        inp = snap(target, source)
+        used.append(inp)
+        lines[i] = f'{m.group(1)}"{inp.name}"{m.group(4)}'
+    return "\n".join(lines), used
 
 
-def _file_digest(path: Path, source: str) -> tuple[str, tuple[Path, ...]]:
-    """Content digest of ``path`` and the files it includes (memoised on its stat)."""
-    try:
-        st = path.stat()
-    except OSError:
-        raise SpiceError(f"{source}: included file {path} does not exist") from None
-    key = (str(path), st.st_dev, st.st_ino, st.st_size, st.st_mtime_ns)
-    hit = _FILE_DIGESTS.get(key)
-    if hit is None:
-        text = read_text(path, "included SPICE file")
-        hit = (sha256_of(text), tuple(_included_paths(text, path.parent, str(path))))
-        _FILE_DIGESTS[key] = hit
-    return hit
+def snapshot_inputs(deck_text: str, source: str = "deck") -> tuple[str, list[DeckInput]]:
+    """The deck as it is run and every file it reads, recursively, each read exactly once.
 
+    Each included file is read into memory once; its includes are rewritten to
+    name the snapshots of the files they name (``<digest>-<file name>``, quoted,
+    relative to the run folder), so a name fixes the whole content under it and
+    what ngspice reads is what was hashed, whatever happens to the files during
+    the run.
 
-def deck_inputs(deck_text: str, source: str = "deck") -> list[tuple[Path, str]]:
-    """Every file a deck reads, recursively, with its content digest, in a fixed order.
+    Returns
+    -------
+    deck : str
+        The deck with its includes naming snapshots.
+    inputs : list of DeckInput
+        Every snapshot, in a fixed order (by name).
 
     Raises
     ------
     SpiceError
         Naming ``source`` (or the including file) when an included file is
-        missing, unreadable, not text, or named by a relative path in the deck.
+        missing, unreadable, not text, includes itself, or is named by a
+        relative path in the deck.
     """
-    seen: dict[Path, str] = {}
-    todo = [(p, source) for p in _included_paths(deck_text, None, source)]
-    while todo:
-        path, by = todo.pop(0)
-        if path in seen:
-            continue
-        digest, more = _file_digest(path, by)
-        seen[path] = digest
-        todo += [(p, str(path)) for p in more]
-    return sorted(seen.items())
+    done: dict[Path, DeckInput] = {}
+    open_now: list[Path] = []
+
+    def snap(path: Path, by: str) -> DeckInput:
+        if path in done:
+            return done[path]
+        if path in open_now:
+            raise SpiceError(f"{by}: include cycle through {path}")
+        try:
+            data = path.read_bytes()
+        except FileNotFoundError:
+            raise SpiceError(f"{by}: included file {path} does not exist") from None
+        except OSError as exc:
+            raise SpiceError(f"{path}: cannot read included SPICE file: {exc.strerror or exc}") from None
+        try:
+            text = data.decode()
+        except UnicodeDecodeError as exc:
+            line = data.count(b"\n", 0, exc.start) + 1
+            raise SpiceError(f"{path}:{line}: included SPICE file is not text "
+                             f"(byte 0x{data[exc.start]:02x} at offset {exc.start})") from None
+        open_now.append(path)
+        body, _ = _rewrite(text, path.parent, str(path), snap)
+        open_now.pop()
+        raw = body.encode()
+        digest = sha256_of(raw)
+        inp = DeckInput(path=path, name=f"{digest[:NAME_DIGITS]}-{_SAFE_RE.sub('_', path.name)}",
+                        digest=digest, data=raw)
+        done[path] = inp
+        return inp
+
+    deck, _ = _rewrite(deck_text, None, source, snap)
+    return deck, sorted({i.name: i for i in done.values()}.values(), key=lambda i: i.name)
 
 
-def cache_key(deck_text: str, inputs: list[tuple[Path, str]], version: str) -> str:
-    """Key of a run: deck text, every input file's path and digest, ngspice version."""
-    return sha256_of(deck_text, *(f"{p}\t{d}" for p, d in inputs), version)
+def snapshot_digest(path: Path | str, source: str = "netlist") -> str:
+    """SHA-256 of the snapshot a deck including ``path`` would read now (see :func:`snapshot_inputs`)."""
+    path = Path(path).resolve()
+    _, inputs = snapshot_inputs(f'* {source}\n.include "{path}"\n', source)
+    return next(i.digest for i in inputs if i.path == path)
+
+
+def deck_inputs(deck_text: str, source: str = "deck") -> list[tuple[Path, str]]:
+    """Every file a deck reads, recursively, with the digest of its snapshot, ordered by path.
+
+    Raises
+    ------
+    SpiceError
+        As :func:`snapshot_inputs`.
+    """
+    _, inputs = snapshot_inputs(deck_text, source)
+    return sorted((i.path, i.digest) for i in inputs)
+
+
+def cache_key(deck: str, inputs: list[DeckInput], version: str) -> str:
+    """Key of a run: the deck as run (its includes name snapshots by digest), every snapshot's
+    name and digest, and the ngspice version; where the files lie does not enter."""
+    return sha256_of(deck, *(f"{i.name}\t{i.digest}" for i in inputs), version)
 
 
 def entry_folder(key: str) -> Path:
@@ -234,8 +361,8 @@ def entry_folder(key: str) -> Path:
 def _discard(folder: Path) -> None:
     """Move a folder out of the way (atomically), then delete it."""
     trash = cache_root() / "trash" / f"{folder.name}-{os.getpid()}-{secrets.token_hex(4)}"
-    trash.parent.mkdir(parents=True, exist_ok=True)
     try:
+        trash.parent.mkdir(parents=True, exist_ok=True)
         os.rename(folder, trash)
     except OSError:
         return
@@ -269,6 +396,7 @@ def load_entry(folder: Path, key: str, name: str) -> SpiceResult | None:
         if meta["key"] != key:
             raise _Corrupt("result.json belongs to another deck")
         cpu_s = _cpu_field(meta.get("cpu_s"))
+        inputs = tuple((Path(p), str(d)) for p, _, d in meta.get("inputs", ()))
     except (ValueError, KeyError, TypeError, AttributeError) as exc:
         raise _Corrupt(f"result.json damaged ({type(exc).__name__})") from None
     waves: dict[str, np.ndarray] = {}
@@ -284,7 +412,8 @@ def load_entry(folder: Path, key: str, name: str) -> SpiceResult | None:
                 waves = {k: z[k] for k in z.files}
         except Exception as exc:  # noqa: BLE001 - any unreadable archive is a damaged entry
             raise _Corrupt(f"waves.npz unreadable ({type(exc).__name__})") from None
-    return SpiceResult(name=name, folder=folder, measures=measures, waves=waves, cached=True, cpu_s=cpu_s)
+    return SpiceResult(name=name, folder=folder, measures=measures, waves=waves, cached=True, cpu_s=cpu_s,
+                       inputs=inputs)
 
 
 def _cpu_field(value: object) -> float | None:
@@ -320,7 +449,11 @@ def _cached(key: str, name: str) -> SpiceResult | None:
 def _publish(work: Path, key: str) -> Path:
     """Rename a complete run folder into the cache; a valid entry another run published first wins."""
     final = entry_folder(key)
-    final.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        final.parent.mkdir(parents=True, exist_ok=True)
+    except OSError as exc:
+        shutil.rmtree(work, ignore_errors=True)
+        raise SpiceError(f"{final.parent}: cannot make a cache folder: {exc.strerror or exc}") from None
     for _ in range(3):
         try:
             os.rename(work, final)
@@ -338,15 +471,21 @@ def _publish(work: Path, key: str) -> Path:
     raise SpiceError(f"{work}: cannot publish run into the cache at {final}")
 
 
-def _error_message(text: str, label: str) -> str:
-    """ngspice's first error, placed at the file and line it names when it names one."""
+def _error_message(text: str, label: str, origins: dict[str, Path] | None = None) -> str:
+    """ngspice's first error, placed at the file and line it names when it names one.
+
+    ``origins`` maps snapshot names to the files they were read from, so the error
+    names the netlist in the checkout (same line numbers), not its snapshot.
+    """
     lines = text.splitlines()
     for i, ln in enumerate(lines):
         m = _WHERE_RE.search(ln)
         if m:
             err = next((lines[j].strip() for j in range(i - 1, -1, -1) if lines[j].strip().lower().startswith("error")),
                        "error")
-            return f"{m.group(2)}:{m.group(1)}: ngspice: {err} ({label})"
+            where = m.group(2).strip("\"'")
+            where = str((origins or {}).get(Path(where).name, where))
+            return f"{where}:{m.group(1)}: ngspice: {err} ({label})"
     at = next((i for i, ln in enumerate(lines) if ln.strip().lower().startswith("error")), None)
     if at is None:
         return label
@@ -367,10 +506,10 @@ def _error_message(text: str, label: str) -> str:
 def _keep_failed(work: Path, key: str) -> Path:
     """Keep a failed run's folder where its deck can be read; returns the deck path."""
     dest = cache_root() / "failed" / key
-    dest.parent.mkdir(parents=True, exist_ok=True)
-    if dest.exists():
-        _discard(dest)
     try:
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        if dest.exists():
+            _discard(dest)
         os.rename(work, dest)
     except OSError:
         dest = work
@@ -380,11 +519,16 @@ def _keep_failed(work: Path, key: str) -> Path:
 def run_deck(deck_text: str, name: str, use_cache: bool = True) -> SpiceResult:
     """Run one rendered deck in batch mode, or return its cached result.
 
+    Every file the deck includes is read once into a snapshot (see
+    :func:`snapshot_inputs`); the run folder holds the snapshots and a deck that
+    includes them, so the result is stored under the digest of exactly what
+    ngspice read, and a kept entry can be run again alone.
+
     Parameters
     ----------
     deck_text : str
         Complete deck; should contain ``set num_threads=1`` in its control block.
-        Files it includes must be named by absolute paths.
+        Files it includes must be named by absolute paths (quoted if they hold spaces).
     name : str
         Short name for messages (cell, arc, point).
     use_cache : bool
@@ -394,29 +538,78 @@ def run_deck(deck_text: str, name: str, use_cache: bool = True) -> SpiceResult:
     Raises
     ------
     SpiceError
-        On a non-zero exit, a failed measurement or a non-converged run. The
-        message names the netlist file and line when ngspice names them, and
-        the kept copy of the deck.
+        On a non-zero exit, a failed measurement, a non-converged run or output
+        cut short. The message names the netlist file and line when ngspice
+        names them, and the kept copy of the deck. A cache that cannot be
+        written is an error naming the folder.
     """
-    inputs = deck_inputs(deck_text, f"deck {name}")
-    key = cache_key(deck_text, inputs, ngspice_version())
+    deck, inputs = snapshot_inputs(deck_text, f"deck {name}")
+    key = cache_key(deck, inputs, ngspice_version())
     if use_cache:
         hit = _cached(key, name)
         if hit is not None:
+            # same key, same contents: the files are the ones this deck names, wherever the entry was made
+            hit.inputs = tuple((i.path, i.digest) for i in inputs)
             return hit
     work_root = cache_root() / "work"
-    work_root.mkdir(parents=True, exist_ok=True)
-    work = Path(tempfile.mkdtemp(prefix=f"{key[:16]}-", dir=work_root))
     try:
-        measures, waves, cpu_s = _run_in(work, deck_text, name, key)
+        work_root.mkdir(parents=True, exist_ok=True)
+        work = Path(tempfile.mkdtemp(prefix=f"{key[:16]}-", dir=work_root))
+    except OSError as exc:
+        raise SpiceError(f"{work_root}: cannot make an ngspice run folder: {exc.strerror or exc}") from None
+    try:
+        _stage_inputs(work, deck, inputs, deck_text)
+        measures, waves, cpu_s = _run_in(work, name, key, inputs)
     except SpiceError as exc:
-        deck = _keep_failed(work, key)
-        raise SpiceError(f"{exc} [deck kept at {deck}]") from None
+        kept = _keep_failed(work, key)
+        raise SpiceError(f"{exc} [deck kept at {kept}]") from None
     except BaseException:
         shutil.rmtree(work, ignore_errors=True)
         raise
     folder = _publish(work, key)
-    return SpiceResult(name=name, folder=folder, measures=measures, waves=waves, cpu_s=cpu_s)
+    return SpiceResult(name=name, folder=folder, measures=measures, waves=waves, cpu_s=cpu_s,
+                       inputs=tuple((i.path, i.digest) for i in inputs))
+
+
+#: Deck file of a run folder: the deck as run, its includes naming the snapshots beside it.
+DECK_FILE = "deck.sp"
+
+
+def _stage_inputs(work: Path, deck: str, inputs: list[DeckInput], source: str) -> None:
+    """Put the snapshots and the deck that includes them into the run folder ``work``.
+
+    A snapshot is hard-linked from the cache's content store (``inputs/<name>``,
+    written once and checked against its digest before use), else copied. The deck
+    keeps its title line; comment lines after it name where each snapshot was read.
+    """
+    store = cache_root() / "inputs"
+    for inp in inputs:
+        kept = store / inp.name
+        try:
+            ok = sha256_of(kept.read_bytes()) == inp.digest
+        except OSError:
+            ok = False
+        try:
+            if not ok:
+                write_atomic(kept, inp.data)
+            os.link(kept, work / inp.name)
+        except BenchwireError:
+            raise
+        except OSError:
+            _write(work / inp.name, inp.data)
+    head, _, body = deck.partition("\n")
+    notes = "".join(f"* input {i.name} read from {i.path}\n" for i in inputs)
+    _write(work / DECK_FILE, f"{head}\n{notes}{body}")
+
+
+def _write(path: Path, data: str | bytes) -> None:
+    """Write a file of a run folder; a failure (disk full, read-only) is an error naming it."""
+    try:
+        write_atomic(path, data)
+    except BenchwireError:
+        raise
+    except OSError as exc:
+        raise SpiceError(f"{path}: cannot write: {exc.strerror or exc}") from None
 
 
 def _ngspice(work: Path) -> tuple[int, str, str, float]:
@@ -446,21 +639,23 @@ def _ngspice(work: Path) -> tuple[int, str, str, float]:
     return proc.returncode, stdout, stderr, usage.ru_utime + usage.ru_stime
 
 
-def _run_in(work: Path, deck_text: str, name: str, key: str) -> tuple[dict, dict, float]:
-    """Run ngspice in ``work`` and leave a complete entry there (record written last).
+def _run_in(work: Path, name: str, key: str, inputs: list[DeckInput]) -> tuple[dict, dict, float]:
+    """Run ngspice on the staged deck in ``work`` and leave a complete entry there (record last).
 
     Returns the measures, the waves and the ngspice process's CPU time (s).
     """
-    deck = work / "deck.sp"
-    write_atomic(deck, deck_text)
-    code, stdout, stderr, cpu_s = _ngspice(work)
+    try:
+        code, stdout, stderr, cpu_s = _ngspice(work)
+    except OSError as exc:
+        where = exc.filename or work
+        raise SpiceError(f"{where}: cannot run ngspice deck {name}: {exc.strerror or exc}") from None
     text = stdout + "\n" + stderr
-    write_atomic(work / "output.txt", text)
+    _write(work / "output.txt", text)
     label = f"deck {name}"
     if code < 0:
         raise SpiceError(f"{label}: ngspice was stopped by signal {-code}")
     if code != 0:
-        msg = _error_message(text, label)
+        msg = _error_message(text, label, {i.name: i.path for i in inputs})
         if msg == label:
             msg += f": ngspice exit {code}: " + " | ".join(text.strip().splitlines()[-3:])
         raise SpiceError(msg)
@@ -473,9 +668,10 @@ def _run_in(work: Path, deck_text: str, name: str, key: str) -> tuple[dict, dict
         buf = BytesIO()
         np.savez_compressed(buf, **waves)
         data = buf.getvalue()
-        write_atomic(work / "waves.npz", data)
+        _write(work / "waves.npz", data)
         wave_file.unlink()
         waves_meta = {"file": "waves.npz", "sha256": sha256_of(data)}
-    record = {"key": key, "name": name, "measures": measures, "waves": waves_meta, "cpu_s": cpu_s}
-    write_atomic(work / "result.json", json.dumps(record))
+    record = {"key": key, "name": name, "measures": measures, "waves": waves_meta, "cpu_s": cpu_s,
+              "inputs": [[str(i.path), i.name, i.digest] for i in inputs]}
+    _write(work / "result.json", json.dumps(record))
     return measures, waves, cpu_s

@@ -1,6 +1,7 @@
 """Liberty tables against direct ngspice runs at points the tables never used."""
 from __future__ import annotations
 
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,8 +15,11 @@ from .interp import table_lookup
 #: Acceptance: relative and absolute floor of the worst error against ngspice.
 REL_TOL = 0.05
 ABS_TOL = 2e-12
-#: Seed of the held-out point choice.
+#: Seed of the held-out point choice (both schemes).
 SEED = 20261216
+#: Held-out points in every grid cell keep this fraction of the cell's width (in log) from each of
+#: its grid lines: a point is never next to a knot, where the table is its own measurement.
+MARGIN = 0.1
 
 
 @dataclass(frozen=True)
@@ -38,11 +42,15 @@ class Comparison:
 
     @property
     def rel_error(self) -> float:
-        return self.error / self.measured if self.measured else float("inf")
+        """Error over the measured value; ``inf`` when either is not finite or the value is 0."""
+        rel = self.error / self.measured if self.measured else float("inf")
+        return rel if np.isfinite(rel) else float("inf")
 
     @property
     def ratio(self) -> float:
-        return abs(self.error) / self.tolerance
+        """|error| / tolerance; ``inf`` (a failure, never skipped) when anything in it is not finite."""
+        r = abs(self.error) / self.tolerance if self.tolerance else float("inf")
+        return r if np.isfinite(r) else float("inf")
 
 
 def tolerance(measured: float, rel: float = REL_TOL, floor: float = ABS_TOL) -> float:
@@ -51,7 +59,8 @@ def tolerance(measured: float, rel: float = REL_TOL, floor: float = ABS_TOL) -> 
 
 
 def held_out_points(index_1, index_2, n: int, seed: int = SEED) -> list[tuple[float, float]]:
-    """``n`` (transition, load) points drawn log-uniformly strictly inside the grid.
+    """``n`` (transition, load) points drawn log-uniformly strictly inside the grid (the scheme of
+    the kit-peer comparisons: one seed for every arc, so the same points on every arc).
 
     Points closer than 5 % (in log) to a grid line on both axes are redrawn, so
     no point coincides with a characterised one. The draw count is bounded.
@@ -70,6 +79,45 @@ def held_out_points(index_1, index_2, n: int, seed: int = SEED) -> list[tuple[fl
         out.append((float(np.exp(x1)), float(np.exp(x2))))
     if len(out) < n:
         raise ValueError(f"could not draw {n} held-out points")
+    return out
+
+
+def cell_seed(cell: str, arc: str, i: int, j: int, seed: int = SEED) -> np.random.SeedSequence:
+    """The fixed seed of grid cell (``i``, ``j``) of ``arc`` (``"A->Y"``) of ``cell``: from the names'
+    CRC-32s and the indices, so no two arcs or grid cells share a draw and every run draws the same."""
+    return np.random.SeedSequence([seed, zlib.crc32(cell.encode()), zlib.crc32(arc.encode()), i, j])
+
+
+def grid_cell_points(index_1, index_2, cell: str, arc: str, seed: int = SEED,
+                     margin: float = MARGIN) -> dict[tuple[int, int], tuple[float, float]]:
+    """One held-out (transition, load) point strictly inside every cell of the grid.
+
+    Parameters
+    ----------
+    index_1, index_2 : array_like
+        Increasing, positive table axes (transition in s, load in F).
+    cell, arc : str
+        Cell and arc names (``"A->Y"``); with the grid-cell indices they seed each draw
+        (:func:`cell_seed`).
+    seed : int
+        Base seed.
+    margin : float
+        Fraction of a grid cell's width, in log, kept free next to each of its grid lines.
+
+    Returns
+    -------
+    dict
+        (i, j) -> (transition, load) for every grid cell between index_1[i], index_1[i + 1] and
+        index_2[j], index_2[j + 1]: ``(len(index_1) - 1) * (len(index_2) - 1)`` points, each
+        log-uniform in the middle ``1 - 2 * margin`` of its cell on both axes.
+    """
+    i1, i2 = np.log(np.asarray(index_1, float)), np.log(np.asarray(index_2, float))
+    out = {}
+    for i in range(i1.size - 1):
+        for j in range(i2.size - 1):
+            u1, u2 = np.random.default_rng(cell_seed(cell, arc, i, j, seed)).uniform(margin, 1 - margin, 2)
+            out[(i, j)] = (float(np.exp(i1[i] + u1 * (i1[i + 1] - i1[i]))),
+                           float(np.exp(i2[j] + u2 * (i2[j + 1] - i2[j]))))
     return out
 
 
@@ -97,7 +145,7 @@ def compare_tables(tables: dict[str, np.ndarray], measured: list[ArcPoint],
 
 
 def worst_by_table(comps: list[Comparison]) -> dict[str, Comparison]:
-    """The comparison of largest ``ratio`` for each table."""
+    """The comparison of largest ``ratio`` for each table (a non-finite one is the worst)."""
     worst: dict[str, Comparison] = {}
     for c in comps:
         if c.table not in worst or c.ratio > worst[c.table].ratio:
@@ -106,6 +154,9 @@ def worst_by_table(comps: list[Comparison]) -> dict[str, Comparison]:
 
 
 def median_abs_rel(comps: list[Comparison]) -> float:
-    """Median of |relative error| over the comparisons."""
+    """Median of |relative error| over the comparisons: a non-finite error counts as ``inf``, never
+    as NaN or skipped. ValueError when there is none."""
+    if not comps:
+        raise ValueError("no comparison to take a median of")
     return float(np.median([abs(c.rel_error) for c in comps]))
 

@@ -24,6 +24,13 @@ PIN_CAP_TOL = 0.05
 LIMIT_PRECISION = 1e-6
 #: Output swing (fraction of the supply) that counts as the output having moved.
 MOVED = 0.5
+#: A table may fall from one load to the next by at most this fraction of the larger |value| of the
+#: two knots: ngspice's reltol of the arc decks (1e-4), the relative precision of one measured
+#: value, so only a measurement's own error is absorbed. Measured on the committed tables: no
+#: step in load falls at all; the smallest rise is +1.06 % (bw_buf_1 A->X cell_fall, 1.5 ns, first
+#: load step). (Along transition, which is not checked, the transition tables do fall: by up to
+#: 0.94 % in bw_nor2_1 B->Y rise_transition at the smallest load, a stack's physics.)
+MONOTONE_REL = 1e-4
 
 
 @dataclass(frozen=True)
@@ -114,6 +121,52 @@ def table_checks(comps: list[Comparison], where: str, label: str) -> list[EntryC
     return [EntryCheck(t, where, float(c.predicted), float(c.measured), float(c.ratio), bool(c.ratio <= 1.0),
                        f"{label}: worst at transition {c.transition:.4g} s, load {c.load:.4g} F")
             for t, c in sorted(worst.items())]
+
+
+def check_monotone(values, index_1, index_2, table: str, where: str,
+                   rel: float = MONOTONE_REL) -> EntryCheck:
+    """A table non-decreasing in load (``index_2``), checked on every pair of neighbouring knots.
+
+    Parameters
+    ----------
+    values : array_like
+        The table (s), shape ``(len(index_1), len(index_2))``.
+    index_1, index_2 : array_like
+        Transition (s) and load (F) axes, for the report.
+    table, where : str
+        Table name and arc (``"A->Y"``).
+    rel : float
+        Allowed fall, as a fraction of the larger |value| of the two knots.
+
+    Returns
+    -------
+    EntryCheck
+        Entry ``"<table> monotone in load"``; ``liberty`` the knot at the larger load and
+        ``measured`` the one before it at the worst step; ``ratio`` the worst fall over its
+        allowance (0 when every step rises; ``inf`` when a value is not finite). Its detail names
+        the worst step (the smallest rise when nothing falls) and where.
+    """
+    v = np.asarray(values, float)
+    i1, i2 = np.asarray(index_1, float), np.asarray(index_2, float)
+    entry = f"{table} monotone in load"
+    if v.ndim != 2 or v.shape[1] < 2:
+        return EntryCheck(entry, where, 0.0, 0.0, 0.0, True, "one load: nothing to check")
+    with np.errstate(invalid="ignore", divide="ignore", over="ignore"):
+        fall = v[:, :-1] - v[:, 1:]                              # > 0 where the value drops as load grows
+        allowed = rel * np.maximum(np.abs(v[:, :-1]), np.abs(v[:, 1:]))
+        ratios = np.where(fall > 0, fall / allowed, 0.0)
+    ratios[~np.isfinite(ratios) | ~np.isfinite(fall)] = np.inf
+    with np.errstate(invalid="ignore", divide="ignore"):
+        rel_fall = fall / np.maximum(np.abs(v[:, :-1]), np.abs(v[:, 1:]))
+    # The worst fall, or (none falling) the smallest rise relative to the value.
+    pick = ratios if np.any(ratios > 0) else np.nan_to_num(rel_fall, nan=np.inf)
+    i, j = np.unravel_index(int(np.argmax(pick)), fall.shape)
+    ratio = float(ratios[i, j])
+    step = f"falls by {fall[i, j]:.4g} s" if fall[i, j] > 0 else f"nothing falls; smallest rise {-fall[i, j]:.4g} s"
+    return EntryCheck(entry, where, float(v[i, j + 1]), float(v[i, j]), ratio, ratio <= 1.0,
+                      f"every step in load at every transition: {step} ({100 * abs(rel_fall[i, j]):.3g} % of "
+                      f"the value) at transition {i1[i]:.4g} s, load {i2[j]:.4g} -> {i2[j + 1]:.4g} F; "
+                      f"allowed fall {rel:g} of the value")
 
 
 def check_pin_caps(pin: str, declared: dict[str, float], measured: dict[str, float],

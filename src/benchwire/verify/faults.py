@@ -196,3 +196,98 @@ def set_library_unit(text: str, attr: str, value: str) -> str:
             g = 1 if m.group(1) is not None else 2
             return text[:m.start(g)] + value + text[m.end(g):]
     raise BenchwireError(f"no library-level {attr} in Liberty text")
+
+
+_TOKEN = re.compile(r'[^\s,"\\]+')
+
+
+def _table(text: str, cell: str, related_pin: str, pin: str, table: str) -> tuple[int, int]:
+    """(start, end) of one table group of one arc."""
+    t0, t1 = _timing(text, cell, pin, related_pin)
+    return _group(text, r"^\s*" + re.escape(table) + r"\s*\([^)]*\)", t0, t1)
+
+
+def _complex(text: str, g0: int, g1: int, name: str) -> tuple[int, int]:
+    """(start, end) of the text inside ``name ( ... );`` of the group ``text[g0:g1]``."""
+    m = re.compile(r"\b" + re.escape(name) + r"\s*\((.*?)\)\s*;", re.S).search(text, g0, g1)
+    if not m:
+        raise BenchwireError(f"table without {name}")
+    return m.start(1), m.end(1)
+
+
+def edit_knot(text: str, cell: str, related_pin: str, pin: str, table: str, i: int, j: int, edit) -> str:
+    """Liberty text with the value at (index_1 ``i``, index_2 ``j``) of one table of one arc replaced
+    by ``edit(old_token)``, e.g. ``lambda s: f"{10 * float(s):.7g}"`` or ``lambda s: "nan"``."""
+    g0, g1 = _table(text, cell, related_pin, pin, table)
+    n2 = len(_TOKEN.findall(text[slice(*_complex(text, g0, g1, "index_2"))]))
+    v0, v1 = _complex(text, g0, g1, "values")
+    toks = list(_TOKEN.finditer(text, v0, v1))
+    k = i * n2 + j
+    if not (0 <= j < n2 and 0 <= k < len(toks)):
+        raise BenchwireError(f"cell {cell} arc {related_pin}->{pin} {table}: no value at ({i}, {j})")
+    m = toks[k]
+    return text[:m.start()] + edit(m.group(0)) + text[m.end():]
+
+
+def swap_axes(text: str, cell: str, related_pin: str, pin: str, table: str) -> str:
+    """Liberty text with the ``index_1`` and ``index_2`` lists of one table of one arc exchanged
+    (its values left as they are)."""
+    g0, g1 = _table(text, cell, related_pin, pin, table)
+    a, b = _complex(text, g0, g1, "index_1"), _complex(text, g0, g1, "index_2")
+    (s0, e0, new0), (s1, e1, new1) = sorted([(a[0], a[1], text[b[0]:b[1]]), (b[0], b[1], text[a[0]:a[1]])])
+    return text[:s0] + new0 + text[e0:s1] + new1 + text[e1:]
+
+
+def _scale_values(group: str, factor: float) -> str:
+    """``group`` with every number of every ``values ( ... );`` multiplied by ``factor``."""
+    def scale(m: re.Match) -> str:
+        nums = re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda x: f"{float(x.group(0)) * factor:.7g}", m.group(2))
+        return m.group(1) + nums + m.group(3)
+
+    return re.sub(r"(\bvalues\s*\()(.*?)(\)\s*;)", scale, group, flags=re.S)
+
+
+def duplicate_cell(text: str, cell: str, factor: float = 1.0) -> str:
+    """Liberty text with a second copy of ``cell`` right after the first, every table value of the
+    copy multiplied by ``factor``."""
+    c0, c1 = _cell(text, cell)
+    start = text.rfind("\n", 0, text.index("cell", c0)) + 1
+    return text[:c1] + "\n" + _scale_values(text[start:c1], factor) + text[c1:]
+
+
+def duplicate_pin(text: str, cell: str, pin: str) -> str:
+    """Liberty text with a second copy of one pin group of ``cell`` right after the first."""
+    p0, p1 = _pin(text, cell, pin)
+    start = text.rfind("\n", 0, text.index("pin", p0)) + 1
+    return text[:p1] + "\n" + text[start:p1] + text[p1:]
+
+
+def duplicate_timing(text: str, cell: str, related_pin: str, pin: str, sense: str | None = None,
+                     when: str | None = None) -> str:
+    """Liberty text with a second copy of the timing group ``related_pin -> pin`` right after the
+    first; the copy's ``timing_sense`` set to ``sense`` and a ``when`` condition added, if given."""
+    t0, t1 = _timing(text, cell, pin, related_pin)
+    start = text.rfind("\n", 0, text.index("timing", t0)) + 1
+    copy = text[start:t1]
+    if sense is not None:
+        copy = re.sub(r"timing_sense\s*:\s*\w+\s*;", f"timing_sense : {sense};", copy, count=1)
+    if when is not None:
+        copy = re.sub(r"(related_pin\s*:[^;]*;)", lambda m: f'{m.group(1)}\n        when : "{when}";', copy, count=1)
+    return text[:t1] + "\n" + copy + text[t1:]
+
+
+def set_template_variables(text: str, template: str, variable_1: str, variable_2: str) -> str:
+    """Liberty text with the ``variable_1`` and ``variable_2`` of one ``lu_table_template`` replaced."""
+    g0, g1 = _group(text, r"^\s*lu_table_template\s*\(\s*\"?" + re.escape(template) + r"\"?\s*\)")
+    body = re.sub(r"variable_1\s*:\s*[^;]+;", f"variable_1 : {variable_1};", text[g0:g1], count=1)
+    body = re.sub(r"variable_2\s*:\s*[^;]+;", f"variable_2 : {variable_2};", body, count=1)
+    return text[:g0] + body + text[g1:]
+
+
+def scale_axis(text: str, cell: str, related_pin: str, pin: str, table: str, axis: str, factor: float) -> str:
+    """Liberty text with every knot of ``axis`` (``index_1`` or ``index_2``) of one table of one arc
+    multiplied by ``factor`` (the arc's other tables left as they are)."""
+    g0, g1 = _table(text, cell, related_pin, pin, table)
+    a0, a1 = _complex(text, g0, g1, axis)
+    nums = _TOKEN.sub(lambda m: f"{float(m.group(0)) * factor:.9g}", text[a0:a1])
+    return text[:a0] + nums + text[a1:]

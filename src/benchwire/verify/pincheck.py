@@ -63,7 +63,7 @@ def charge_once(task: ArcTask) -> float:
     node = task.related_pin.lower()
     try:
         c = charge_to_trip(w["time"], w[f"v({node})"], -w["i(vin)"], task.supply.vdd, task.in_edge,
-                           task.thresholds.input_trip(task.in_edge), T_START)
+                           task.thresholds.input_trip(task.in_edge), T_START, node=f"input {node}")
     except CheckError as exc:
         raise SpiceError(f"deck {task.name} ({res.deck}): {exc}") from None
     return abs(c)

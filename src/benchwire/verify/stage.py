@@ -16,16 +16,22 @@ from ..kit import Kit
 from ..liberty.header import LibertyError
 from ..liberty.reader import read_arc_tables, read_pin_attrs
 from ..liberty.stage import liberty_path
+from ..lvs.rccheck import require_rc_matches
 from ..pool import run_pool
 from ..run import Run
-from .compare import ABS_TOL, REL_TOL, held_out_points, median_abs_rel
-from .entries import (EntryCheck, check_limit, check_pin_caps, check_sense, compare_declared, table_checks,
-                      worst_by_entry)
+from .compare import ABS_TOL, REL_TOL, grid_cell_points, held_out_points, median_abs_rel
+from .entries import (EntryCheck, check_limit, check_monotone, check_pin_caps, check_sense, compare_declared,
+                      table_checks, worst_by_entry)
 from .peer import PEER_BARS, kit_cell_netlist, median_abs, peer_errors, plot_histogram
 from .pincheck import CHECK_TRANSITION, SLEW_STEPS, charge_tasks, run_charge_check
 
-#: Number of held-out (transition, load) points per arc; each runs both input edges.
+#: Number of held-out (transition, load) points of the kit-peer comparisons (one seed, the same
+#: points on every arc: the scheme the PENDING.md peer medians were measured on); each runs both
+#: input edges. The tables are checked besides at one point in every grid cell of every arc
+#: (:func:`benchwire.verify.compare.grid_cell_points`).
 N_HELD_OUT = 12
+#: The tables checked for being non-decreasing in load.
+MONOTONE_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 #: The kit cell each own cell is compared with (the mission's sanity peers).
 KIT_PEERS = {"bw_inv_1": "sky130_fd_sc_hd__inv_1", "bw_nand2_1": "sky130_fd_sc_hd__nand2_1"}
@@ -63,9 +69,10 @@ class VerifyResult:
     checks: list[EntryCheck]
     worst: dict          # "<arc or pin>:<entry>" -> worst check as a dict
     held_out_pass: bool  # every entry check passed
-    median_rel: float    # median |relative error| of the table values at held-out points
+    median_rel: float    # median |relative error| of the table values at held-out points (inf, never NaN)
     peer: dict           # kind -> median |rel error|
     peer_pass: dict      # kind -> bool
+    runs: int = 0        # ngspice runs made (or taken from the cache) for this cell
 
     def to_dict(self) -> dict:
         d = {k: v for k, v in self.__dict__.items() if k != "checks"}
@@ -103,13 +110,21 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
     """Check every Liberty entry of ``cell`` in ``lib`` against direct ngspice on the extracted
     netlist, and (where a kit peer exists) both netlists against the kit's tables.
 
+    Every table is checked at one seeded point strictly inside each of its grid cells (both input
+    edges, so all four tables of an arc), so every knot is next to a check, and for being
+    non-decreasing in load at every knot; the kit-peer comparisons keep their 12 shared points.
     The direct runs follow the cell's own function (its arcs), never the
     Liberty's declarations, so a wrong declaration shows as a value out of
-    tolerance. ``footnote`` (the run's provenance) is printed under the histogram in ``plot``,
-    written with ``write(path, png_bytes)``.
+    tolerance. Reading the Liberty refuses a non-finite or wrongly signed value, axes that differ
+    between an arc's tables, and a cell, pin or timing group written twice
+    (:mod:`benchwire.liberty.reader`). ``footnote``
+    (the run's provenance) is printed under the histogram in ``plot``, written with
+    ``write(path, png_bytes)``.
     """
     _, cond = conditions(kit, corner)
     rc = cell.netlist(root, "rc", kit.name)
+    # the netlist simulated must be the schematic's circuit (its ports and devices), parasitics aside
+    require_rc_matches(cell.name, rc, cell.netlist(root, "sch", kit.name))
     plain = cell.netlist(root, "plain", kit.name)
     attrs = read_pin_attrs(lib, cell.name)
     peer = KIT_PEERS.get(cell.name)
@@ -124,15 +139,20 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
     for arc in cell.arcs:
         a = (arc.related_pin, arc.pin)
         tables[a] = read_arc_tables(lib, cell.name, *a)
-        pts = held_out_points(tables[a]["index_1"], tables[a]["index_2"], N_HELD_OUT)
-        add((a, "held"), "arc", [t for tr, ld in pts for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
+        i1, i2 = tables[a]["index_1"], tables[a]["index_2"]
+        # One point in every grid cell, seeded by cell, arc and grid cell: every knot is next to a check.
+        cover = grid_cell_points(i1, i2, cell.name, f"{arc.related_pin}->{arc.pin}")
+        add((a, "held"), "arc", [t for tr, ld in cover.values() for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
         lim = (attrs[arc.related_pin].get("max_transition"), attrs[arc.pin].get("max_capacitance"))
         if None in lim:
             raise LibertyError(f"{lib}: cell {cell.name} lacks max_transition on {arc.related_pin} "
                                f"or max_capacitance on {arc.pin}")
-        add((a, "limit"), "arc", [t for tr, ld in limit_points(tables[a]["index_1"], tables[a]["index_2"], *lim)
+        add((a, "limit"), "arc", [t for tr, ld in limit_points(i1, i2, *lim)
                                   for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
         if peer:
+            # The peer comparisons keep the 12-point scheme their PENDING.md medians were measured on.
+            pts = held_out_points(i1, i2, N_HELD_OUT)
+            add((a, "extracted"), "arc", [t for tr, ld in pts for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
             add((a, "plain"), "arc", [t for tr, ld in pts for t in arc_tasks(cell, arc, plain, [tr], [ld], cond)])
             kit_cell = Cell(name=peer, pins=cell.pins, arcs=cell.arcs)
             kit_net = kit_cell_netlist(kit, peer)
@@ -152,7 +172,8 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         a = (arc.related_pin, arc.pin)
         where = f"{arc.related_pin}->{arc.pin}"
         tab, sense = tables[a], tables[a]["timing_sense"]
-        held = got((a, "held"))
+        # The extracted netlist's runs at the peer points are held-out points of the tables too.
+        held = got((a, "held")) + (got((a, "extracted")) if peer else [])
         checks.append(check_sense(sense, held, vdd, where))
         try:
             comps = compare_declared(tab, sense, held, REL_TOL, ABS_TOL)
@@ -160,7 +181,12 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         except ValueError as exc:
             raise LibertyError(f"{lib}: cell {cell.name} arc {where}: {exc}") from None
         comps_all += comps
-        checks += table_checks(comps, where, f"{N_HELD_OUT} held-out points x 2 edges")
+        n_cells = (tab["index_1"].size - 1) * (tab["index_2"].size - 1)
+        checks += table_checks(comps, where, f"{len(held) // 2} held-out points x 2 edges (one in each of the "
+                                             f"{n_cells} grid cells" + (f", and the {N_HELD_OUT} of the kit "
+                                                                        "peer" if peer else "") + ")")
+        checks += [check_monotone(tab[t], tab["index_1"], tab["index_2"], t, where)
+                   for t in MONOTONE_TABLES if t in tab]
         grid_tr, grid_cap = float(tab["index_1"][-1]), float(tab["index_2"][-1])
         checks.append(check_limit("max_transition", arc.related_pin, attrs[arc.related_pin]["max_transition"],
                                   grid_tr, corner_comps))
@@ -171,7 +197,7 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
                                   corner_comps))
         if peer:
             kt = read_arc_tables(kit.hd_liberty(corner), peer, *a)
-            peer_groups["extracted"] += peer_errors(kt, held)
+            peer_groups["extracted"] += peer_errors(kt, got((a, "extracted")))
             peer_groups["plain"] += peer_errors(kt, got((a, "plain")))
             # The kit's own netlist of the peer cell, same models and points: how far the
             # shipped tables are from what these models give for the kit's transistors.
@@ -205,6 +231,7 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         median_rel=median_abs_rel(comps_all),
         peer=peer_med,
         peer_pass={k: peer_med[k] <= PEER_BARS[k] for k in peer_med if k in PEER_BARS},
+        runs=sum(1 + SLEW_STEPS if kind == "charge" else 1 for kind, _ in jobs),
     )
 
 
@@ -253,7 +280,7 @@ def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
             elif verdict == "fail":
                 failed.append(f"{name} peer median {kind} {100 * res.peer[kind]:.1f} % over {100 * bar:.0f} % "
                               f"(no PENDING.md row {row})")
-        print(f"verify: {name} every entry {'pass' if res.held_out_pass else 'FAIL'}; "
+        print(f"verify: {name} every entry {'pass' if res.held_out_pass else 'FAIL'} ({res.runs} ngspice runs); "
               f"peer medians {', '.join(f'{k} {100 * v:.1f} %' for k, v in res.peer.items())}"
               + "".join(f"; {k} {v[0]}" + (f" (PENDING.md row {v[1]})" if v[0] != "pass" else "")
                         for k, v in verdicts.items()))
@@ -267,7 +294,8 @@ def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
     if failed:
         figure += "; FAIL " + "; ".join(failed[:3]) + (f" and {len(failed) - 3} more" if len(failed) > 3 else "")
     run.outcome("fail" if failed else "pending" if rows else "pass", figure,
-                f"every entry within 1 tolerance (tables 5 % or 2 ps at held-out points, pin capacitance "
-                f"5 %); kit peer median <= {100 * PEER_BARS['extracted']:.0f} % extracted, "
+                f"every entry within 1 tolerance (tables 5 % or 2 ps at a held-out point in every grid cell, "
+                f"non-decreasing in load; pin capacitance 5 %); kit peer median <= "
+                f"{100 * PEER_BARS['extracted']:.0f} % extracted, "
                 f"{100 * PEER_BARS['plain']:.0f} % plain", tuple(rows))
     return status

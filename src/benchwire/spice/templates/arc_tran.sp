@@ -1,7 +1,7 @@
 * benchwire arc deck: ${cell} ${related_pin} ${in_edge} -> ${pin} ${out_edge}, transition ${transition} s, load ${load} F
 * models: ${model_set}
 ${models}
-.include ${netlist}
+.include "${netlist}"
 .temp ${temp}
 .option reltol=${reltol}
 Vvpwr vpwr 0 ${vdd}

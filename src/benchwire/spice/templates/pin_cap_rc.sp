@@ -1,7 +1,7 @@
 * benchwire pin capacitance deck: ${cell} pin ${pin} ${edge}, driven through ${r_drive} ohm, output load ${load} F
 * models: ${model_set}
 ${models}
-.include ${netlist}
+.include "${netlist}"
 .temp ${temp}
 .option reltol=${reltol}
 Vvpwr vpwr 0 ${vdd}

@@ -1,0 +1,247 @@
+"""The RC netlist (the one simulated) against the schematic: committed cells equal, planted faults named."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from benchwire.cells import CELLS, get_cell
+from benchwire.characterize.flow import characterize_cells
+from benchwire.errors import BenchwireError, CheckError
+from benchwire.lvs import stage
+from benchwire.lvs.rccheck import (RcCheck, RcMismatchError, RcNetlistError, check_rc_netlist, read_subckt,
+                                   require_rc_matches)
+
+ROOT = Path(__file__).resolve().parents[1]
+INV = "bw_inv_1"
+PORTS = "A VGND VNB VPB VPWR Y"
+
+
+def folder(root: Path, cell: str) -> Path:
+    return root / "cells" / "sky130A" / cell
+
+
+def rc(root: Path, cell: str) -> Path:
+    return folder(root, cell) / f"{cell}.rc.spice"
+
+
+def sch(cell: str) -> Path:
+    return folder(ROOT, cell) / f"{cell}.sch.spice"
+
+
+def planted(tmp_path: Path, cell: str, old: str, new: str, count: int = 1) -> Path:
+    """A copy of the committed ``.rc.spice`` of ``cell`` with ``old`` replaced by ``new`` (``count`` times)."""
+    text = rc(ROOT, cell).read_text()
+    assert text.count(old) == count, f"{old!r} occurs {text.count(old)} times in {cell}.rc.spice"
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    path = tmp_path / f"{cell}.rc.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def check(path: Path, cell: str) -> RcCheck:
+    return check_rc_netlist(cell, path, sch(cell))
+
+
+# --- committed cells ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_committed_rc_netlist_equals_schematic(cell):
+    res = check(rc(ROOT, cell), cell)
+    assert res.ok and res.mismatches == ()
+    sch_lines = [ln for ln in sch(cell).read_text().splitlines() if ln.startswith("X")]
+    rc_caps = [ln for ln in rc(ROOT, cell).read_text().splitlines() if ln.startswith("C")]
+    assert res.devices == len(sch_lines) and res.parasitics == len(rc_caps) > 0
+    assert res.ports == (7 if cell in ("bw_nand2_1", "bw_nor2_1") else 6)
+    assert require_rc_matches(cell, rc(ROOT, cell), sch(cell)) == res
+
+
+def test_real_extraction_swaps_drain_source_and_renames_nets():
+    """bw_nand2_1 as Magic wrote it: D/S swapped and internal nets a_*# where the schematic has n1, n2."""
+    ext = read_subckt(rc(ROOT, "bw_nand2_1"), "bw_nand2_1")
+    ref = read_subckt(sch("bw_nand2_1"), "bw_nand2_1")
+    assert ("VPWR", "A", "Y", "VPB") in [d.nodes for d in ext.devices]
+    assert ("VPWR", "A", "Y", "VPB") not in [d.nodes for d in ref.devices]
+    assert {n for d in ext.devices for n in d.nodes} - set(ext.ports) == {"a_119_47#", "a_287_47#"}
+    assert {n for d in ref.devices for n in d.nodes} - set(ref.ports) == {"n1", "n2"}
+    assert check(rc(ROOT, "bw_nand2_1"), "bw_nand2_1").ok
+
+
+def test_every_drain_source_swapped_and_nets_renamed_passes(tmp_path):
+    text = rc(ROOT, "bw_nor2_1").read_text()
+    swapped = re.sub(r"^(X\d+) (\S+) (\S+) (\S+) ", r"\1 \4 \3 \2 ", text, flags=re.M)
+    swapped = swapped.replace("a_287_297#", "q").replace("a_119_297#", "a_287_297#").replace("q", "zz_net")
+    assert swapped != text and "zz_net" in swapped
+    path = tmp_path / "bw_nor2_1.rc.spice"
+    path.write_text(swapped)
+    assert check(path, "bw_nor2_1").mismatches == ()
+
+
+def test_capacitors_are_ignored(tmp_path):
+    text = rc(ROOT, INV).read_text()
+    bare = tmp_path / "bare.rc.spice"
+    bare.write_text("".join(ln for ln in text.splitlines(keepends=True) if not ln.startswith("C")))
+    more = planted(tmp_path, INV, "C0 A VGND", "C99 A Y 50f\nC0 A VGND")
+    assert check(bare, INV).ok and check(bare, INV).parasitics == 0
+    assert check(more, INV).ok and check(more, INV).parasitics == 16
+
+
+def test_width_within_tolerance_passes_and_just_outside_fails(tmp_path):
+    inside = planted(tmp_path / "in", INV, "w=1 l=0.15", "w=1.0000009 l=0.15")
+    assert check(inside, INV).ok
+    outside = planted(tmp_path / "out", INV, "w=1 l=0.15", "w=1.000002 l=0.15")
+    assert check(outside, INV).mismatches == (
+        f"X1 sky130_fd_pr__pfet_01v8_hvt w=1.000002 in {INV}.rc.spice, schematic XMP has w=1.0",)
+
+
+# --- planted faults -------------------------------------------------------------------------------
+
+PFET, NFET = "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8"
+
+FAULTS = {
+    "pfet W halved": (INV, "w=1 l=0.15", "w=0.5 l=0.15",
+                      f"X1 {PFET} w=0.5 in bw_inv_1.rc.spice, schematic XMP has w=1.0"),
+    "nfet L changed": (INV, "w=0.65 l=0.15", "w=0.65 l=0.18",
+                       f"X0 {NFET} l=0.18 in bw_inv_1.rc.spice, schematic XMN has l=0.15"),
+    "nf changed": (INV, "w=0.65 l=0.15", "w=0.65 l=0.15 nf=2",
+                   f"X0 {NFET} nf=2 in bw_inv_1.rc.spice, schematic XMN has nf=1"),
+    "m changed": (INV, "w=1 l=0.15", "w=1 l=0.15 m=2",
+                  f"X1 {PFET} m=2 in bw_inv_1.rc.spice, schematic XMP has m=1"),
+    "other parameter added": (INV, "w=1 l=0.15", "w=1 l=0.15 mult=2",
+                              f"X1 {PFET} mult=2 in bw_inv_1.rc.spice, schematic XMP has no mult"),
+    "gate moved": ("bw_nand2_1", "X2 Y A a_119_47#", "X2 Y B a_119_47#",
+                   f"X2 {NFET} gate=B in bw_nand2_1.rc.spice, schematic XMN1 has gate=A"),
+    "drain moved to a port": (INV, "X1 Y A VPWR VPB", "X1 Y A VGND VPB",
+                              f"X1 {PFET} d/s=Y,VGND in bw_inv_1.rc.spice, schematic XMP has d/s=Y,VPWR"),
+    "source moved to a new net": ("bw_nand2_1", "X0 a_119_47# B VGND", "X0 a_119_47# B a_999#",
+                                  f"X0 {NFET} d/s=a_119_47# (=n1),a_999# in bw_nand2_1.rc.spice, "
+                                  "schematic XMN0 has d/s=n1,VGND"),
+    "bulk moved": (INV, "X1 Y A VPWR VPB", "X1 Y A VPWR VNB",
+                   f"X1 {PFET} bulk=VNB in bw_inv_1.rc.spice, schematic XMP has bulk=VPB"),
+    "device type changed": (INV, f"VPB {PFET}", "VPB sky130_fd_pr__pfet_01v8",
+                            f"X1 sky130_fd_pr__pfet_01v8 in bw_inv_1.rc.spice, schematic XMP has {PFET}"),
+    "M element for X": (INV, "X1 Y A VPWR", "M1 Y A VPWR",
+                        f"M1 {PFET} as an M element in bw_inv_1.rc.spice, schematic XMP has an X element"),
+    "port dropped": (INV, f".subckt {INV} {PORTS}", f".subckt {INV} A VGND VNB VPWR Y",
+                     "port VPB of the schematic is not on the .subckt bw_inv_1 line of bw_inv_1.rc.spice"),
+    "port added": (INV, f".subckt {INV} {PORTS}", f".subckt {INV} {PORTS} Z",
+                   "port Z on the .subckt bw_inv_1 line of bw_inv_1.rc.spice is not a schematic port"),
+    "device removed": (INV, f"X1 Y A VPWR VPB {PFET} ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15\n", "",
+                       f"schematic device XMP {PFET} (d/s=Y,VPWR gate=A bulk=VPB w=1.0 l=0.15 nf=1 m=1) "
+                       "has no counterpart in bw_inv_1.rc.spice"),
+    "parallel device added": ("bw_inv_2", "C0 ", f"X9 Y A VGND VNB {NFET} w=0.65 l=0.15\nC0 ",
+                              f"X9 {NFET} (d/s=Y,VGND gate=A bulk=VNB w=0.65 l=0.15 nf=1 m=1) in bw_inv_2.rc.spice "
+                              "is not in the schematic"),
+    "resistor added": (INV, "C0 ", "R0 Y VPWR 100\nC0 ",
+                       "'R0 Y VPWR 100' in bw_inv_1.rc.spice: only devices and parasitic capacitors belong "
+                       "in the RC netlist"),
+    "line outside the subckt": (INV, ".ends\n", ".ends\nRx y vpwr 1\n",
+                                "'Rx y vpwr 1' outside .subckt bw_inv_1 in bw_inv_1.rc.spice"),
+}
+
+
+@pytest.mark.parametrize("fault", list(FAULTS))
+def test_planted_fault_is_named(tmp_path, fault):
+    cell, old, new, expected = FAULTS[fault]
+    res = check(planted(tmp_path, cell, old, new), cell)
+    assert not res.ok
+    assert res.mismatches == (expected,)
+
+
+def test_require_raises_one_line_naming_file_and_first_mismatch(tmp_path):
+    path = planted(tmp_path, INV, "X1 Y A VPWR VPB", "X1 Y B VGND VNB")
+    res = check(path, INV)
+    assert len(res.mismatches) == 1 and "gate=B" in res.mismatches[0] and "bulk=VNB" in res.mismatches[0]
+    two = planted(tmp_path / "two", INV, "w=0.65 l=0.15", "w=0.65 l=0.3")
+    two.write_text(two.read_text().replace("w=1 l=0.15", "w=2 l=0.15"))
+    with pytest.raises(RcMismatchError) as err:
+        require_rc_matches(INV, two, sch(INV))
+    msg = str(err.value)
+    assert isinstance(err.value, CheckError) and "\n" not in msg
+    assert msg.startswith(f"{two}: .subckt {INV} differs from the schematic {INV}.sch.spice: X")
+    assert msg.endswith("(1 more; 'benchwire lvs' lists them)")
+
+
+# --- unreadable or malformed input ----------------------------------------------------------------
+
+def test_missing_file_is_one_line_naming_it(tmp_path):
+    gone = tmp_path / f"{INV}.rc.spice"
+    with pytest.raises(RcNetlistError) as err:
+        check(gone, INV)
+    assert str(err.value).startswith(f"{gone}: cannot read netlist") and "\n" not in str(err.value)
+    with pytest.raises(RcNetlistError, match=re.escape(f"{tmp_path / 'x.sch.spice'}: cannot read")):
+        check_rc_netlist(INV, rc(ROOT, INV), tmp_path / "x.sch.spice")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (f".subckt {INV} ", ".subckt bw_other ", f"no .subckt {INV}"),
+    (".ends", "", f".subckt {INV} has no .ends"),
+    ("w=1 l=0.15", "w={wp} l=0.15", "device X1: w={wp} is not a number"),
+    ("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15", "X1 w=1",
+     "device line 'X1 w=1'"),
+])
+def test_malformed_netlist_is_one_line_naming_it(tmp_path, old, new, message):
+    path = planted(tmp_path, INV, old, new)
+    with pytest.raises(RcNetlistError) as err:
+        check(path, INV)
+    assert str(err.value).startswith(f"{path}: ") and message in str(err.value)
+    assert "\n" not in str(err.value) and isinstance(err.value, BenchwireError)
+
+
+# --- the guard before characterisation, the lvs stage and the command line ------------------------
+
+def test_characterize_refuses_a_mismatching_netlist_before_any_run(kit, tmp_path):
+    path = planted(tmp_path, INV, "w=1 l=0.15", "w=0.5 l=0.15")
+    with pytest.raises(RcMismatchError, match=re.escape(f"{path}: .subckt {INV} differs")):
+        characterize_cells(kit, [get_cell(INV)], ROOT, netlists={INV: path})
+
+
+def halve_pfet(checkout: Path) -> Path:
+    path = rc(checkout, INV)
+    text = path.read_text()
+    assert text.count("w=1 l=0.15") == 1
+    path.write_text(text.replace("w=1 l=0.15", "w=0.5 l=0.15"))
+    return path
+
+
+def test_lvs_stage_passes_all_committed_cells(kit, root, capsys, make_run):
+    run = make_run(root, tuple(CELLS))
+    run.log.stage = "lvs"
+    assert stage.main(run) == 0
+    out = run.log.outcomes["lvs"]
+    assert (out.verdict, out.figure) == ("pass", f"{len(CELLS)} of {len(CELLS)} cell(s) match uniquely; "
+                                                 f"RC netlists: {len(CELLS)} of {len(CELLS)} equal the schematic")
+    assert capsys.readouterr().out.count("RC netlist equals the schematic") == len(CELLS)
+
+
+def test_lvs_stage_fails_on_halved_pfet_in_rc_netlist(kit, scratch, capsys, make_run):
+    halve_pfet(scratch)
+    assert (folder(scratch, INV) / f"{INV}.spice").read_text() == (folder(ROOT, INV) / f"{INV}.spice").read_text()
+    run = make_run(scratch, (INV,))
+    run.log.stage = "lvs"
+    assert stage.main(run) == 1
+    text = capsys.readouterr().out
+    assert f"lvs: {INV}: Circuits match uniquely." in text
+    assert f"lvs: {INV}: RC netlist FAIL" in text
+    assert f"lvs: {INV}:   X1 {PFET} w=0.5 in {INV}.rc.spice, schematic XMP has w=1.0" in text
+    out = run.log.outcomes["lvs"]
+    assert out.verdict == "fail"
+    assert out.figure == f"1 of 1 cell(s) match uniquely; RC netlists: 0 of 1 equal the schematic; differ: {INV}"
+
+
+def test_characterize_command_exits_2_naming_the_rc_netlist(scratch):
+    path = halve_pfet(scratch)
+    env = {**os.environ, "BENCHWIRE_JOBS": "2"}
+    proc = subprocess.run([sys.executable, "-m", "benchwire.cli", "--root", str(scratch), "characterize",
+                           "--cell", INV], capture_output=True, text=True, env=env)
+    assert "Traceback" not in proc.stderr, proc.stderr
+    lines = [ln for ln in proc.stderr.splitlines() if " runs (" not in ln]
+    assert proc.returncode == 2, proc.stderr
+    assert len(lines) == 1, lines
+    assert lines[0].startswith(f"benchwire: error: {path.resolve()}: .subckt {INV} differs from the schematic")
+    assert f"X1 {PFET} w=0.5 in {INV}.rc.spice, schematic XMP has w=1.0" in lines[0]
+    assert not (scratch / "runs" / "sky130A" / "tt_025C_1v80" / f"{INV}.json").exists()

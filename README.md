@@ -56,7 +56,7 @@ record of the last run over the whole library: a `--cell` run writes its spine i
 | layout | Magic | `cells/sky130A/<cell>/<cell>.mag` from `<cell>.tcl` |
 | drc | Magic (fast, full), KLayout | nothing; fails on any violation but the waived untapped-cell rules of `drc(full)` (below) |
 | extract | Magic | `<cell>.spice` (devices), `<cell>.rc.spice` (with parasitic C) |
-| lvs | netgen | nothing; fails unless a unique match without property errors |
+| lvs | netgen | nothing; fails unless netgen finds a unique match without property errors, and unless each `<cell>.rc.spice` (the netlist every ngspice deck simulates) has the schematic's ports and devices (type, W, L, nf, m, connectivity, drain and source either way, internal nets matched), parasitic capacitors aside (`src/benchwire/lvs/rccheck.py`); `characterize` and `verify` refuse such a netlist with one line |
 | characterize | ngspice | `runs/` (not committed) |
 | liberty | - | `liberty/benchwire_sky130A_tt_025C_1v80.lib` |
 | sta | OpenSTA | reads every Liberty, writes and reads back the SDF of a ring of each inverter; fails on any Warning/Error |
@@ -120,7 +120,9 @@ follow the cell's own function, never the Liberty's declarations:
 
 | entry | independent measurement | bar |
 |---|---|---|
-| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | extracted netlist at 12 held-out points per arc (seeded, log-uniform, never on the grid), both input edges; each run is looked up in the table the declared `timing_sense` implies | worst error 5 % or 2 ps |
+| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | extracted netlist at one held-out point in every grid cell of every arc (121 per arc on the 12 x 12 grid; each drawn with a seed of its own from the cell, arc and grid-cell indices, log-uniform, at least 10 % of the grid cell's width from every grid line), plus the 12 points of the peer comparison, both input edges; each run is looked up in the table the declared `timing_sense` implies, so every knot of every table is next to a check | worst error 5 % or 2 ps; a NaN comparison fails |
+| the same four tables, every knot | non-decreasing in load (a fall of at most 1e-4 of the value, the decks' ngspice `reltol`) | no knot falls |
+| the Liberty itself | every value finite; transitions, axes, capacitances and limits > 0 (delays may be negative: slow input ramps give down to -61 ps); axes strictly increasing and equal, to 1e-6 relative, across an arc's tables; templates of (transition, load); no cell, pin, timing group or table written twice | an error naming the file and line, exit 2 |
 | `timing_sense` | the direction the simulated output moved in every one of those runs | must equal the declaration |
 | `max_transition`, `max_capacitance` | equal to the grid edge the tables were measured to, and ngspice at two points on the limit lines (off the grid's other axis) against the tables | 5 % or 2 ps |
 | `rise_capacitance`, `fall_capacitance`, `capacitance` | charge into the pin up to its 50 % point under a linear ramp as slow as 20 kohm makes the pin (fixed point from 50 ps, two steps) | 5 % (the two methods agree within 2.6 %; rise and fall differ by 3 to 30 %) |
@@ -219,11 +221,19 @@ every device.
   one updating line on a terminal, plain lines otherwise.
 - **What a warm cache reuses.** An ngspice result is reused only when the rendered deck, the
   content of every file it reads through `.include`/`.lib` (cell netlists, model subsets, the kit's
-  parameter files; followed recursively) and the ngspice version are all the same. Edit a netlist
-  and its decks run again. Each run works in a private folder that is renamed into the cache when
-  complete, so two runs sharing a cache never see half an entry; every entry carries digests that
-  are checked when it is read, and a damaged one is reported and run again. A failed run's deck is
-  kept under `$BENCHWIRE_CACHE/failed/` and named in the error.
+  parameter files; followed recursively) and the ngspice version are all the same. What ngspice
+  reads is what was hashed: each run reads every included file once into a snapshot named by its
+  digest, the run folder holds those snapshots (hard links into `$BENCHWIRE_CACHE/inputs/`) and the
+  deck as run includes them, so a netlist edited while a run is going can only give a result filed
+  under the version that was read (`tests/test_runs.py` swaps a netlist dozens of times during a
+  pool run and checks every entry against a run of its own version alone). Where the files lie does
+  not enter the key, and paths with spaces work. Edit a netlist and its decks run again. Each run
+  works in a private folder that is renamed into the cache when complete, so two runs sharing a
+  cache never see half an entry; every entry carries digests that are checked when it is read, and
+  a damaged one is reported and run again. An entry holds its deck and snapshots, so it can be run
+  again alone (`ngspice -b deck.sp` in a copy). A failed run's folder is kept under
+  `$BENCHWIRE_CACHE/failed/` and named in the error; ngspice output cut short (a full disk) is
+  reported as such, naming the file.
 - **Stopping.** Ctrl-C (or SIGTERM) cancels the queued runs, stops the workers and exits at once
   with one line (status 130); rerun the same command to resume from the cache. Workers and the
   tools they start die with benchwire, even when it is killed with SIGKILL.
@@ -231,6 +241,16 @@ every device.
   value, a truncated result, an ngspice error in a netlist) ends with one line naming the file and,
   where there is one, the line, and exit status 2. Files are written to a temporary name and
   renamed, with the mode the umask gives, so a failed stage never leaves half a file.
+- **Environment.** Before the first stage runs, `benchwire` checks `BENCHWIRE_JOBS` (a whole
+  number >= 1), `SOURCE_DATE_EPOCH` (whole seconds from 0 to the end of year 9999), the cache
+  folder (a writable folder) and the tools of the stages it will run, and only those: `layout`
+  needs Magic, not ngspice; `all` without ngspice stops before layout, naming ngspice and the
+  stages that run it. A read-only or full disk, a file in the way of a folder, or a folder that
+  refuses writing ends with one line naming the file and the reason, exit status 2, and the old
+  file intact. Temporaries left by a killed run (`.<name>.<pid>.<hex>.tmp`) are removed at the
+  next write of that file. A missing crossing names the deck, the node, the voltage it reached
+  and by when: a parasitic capacitor on Y scaled by 1e5 reads "output y came down to 1.77 V of
+  0.9 V by 1.15 ns (no fall crossing after 20 ps; end of the waveform 1.15 ns)".
 
 ## Choices
 
@@ -239,8 +259,9 @@ every device.
   (and of the kit peers' netlists) can select, are copied at run time into a cache folder outside
   the repository (`$BENCHWIRE_CACHE`, default `~/.cache/benchwire`). A device of another size fails
   loudly in ngspice, naming it. Every Liberty header names the model set.
-- ngspice results are cached by a hash of the rendered deck, the model files and the ngspice
-  version. CI starts with an empty cache, so every figure is measured afresh.
+- ngspice results are cached by a hash of the deck as run and of every file it reads (snapshots,
+  see "What a warm cache reuses") and the ngspice version. CI starts with an empty cache, so every
+  figure is measured afresh.
 - Thresholds, slew derate, units and operating conditions are read from the kit's
   `sky130_fd_sc_hd__tt_025C_1v80.lib` header with liberty-parser; the same trip points drive the
   measurements. The kit's tables are used only as a comparison peer.
