@@ -316,20 +316,25 @@ def model_set(kit: Kit, corner: str = "tt", devices: tuple[str, ...] = DEFAULT_D
         raise BenchwireError(f"{kit.name} models: no device sizes to keep model bins for")
     sub, _ = keep_bins(subckt_text(fet, tuple(devices)), geoms, str(fet))
     contents = [p.read_bytes() for p in params]
-    digest = sha256_of("quoted includes", corner, sub, *contents)
+    digest = sha256_of(corner, sub, *contents)
     folder = cache_root() / "models" / f"{kit.name}-{corner}-{digest[:16]}"
-    inc = folder / "models.lib"
-    if not inc.exists():
-        write_atomic(folder / "fets.spice", sub)
-        head = [
-            f"* benchwire model subset: {MODEL_SET}, corner {corner}",
-            ".param MC_MM_SWITCH=0",
-            ".param MC_PR_SWITCH=0",
-            ".param corner_factor=1",
-            ".param process_mc_factor=1",
-            ".param mismatch_factor=1",
-        ]
-        head += [f'.include "{p}"' for p in params]
-        head.append(f'.include "{folder / "fets.spice"}"')
-        write_atomic(inc, "\n".join(head) + "\n")
+    inc, fets = folder / "models.lib", folder / "fets.spice"
+    head = [
+        f"* benchwire model subset: {MODEL_SET}, corner {corner}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    head += [f'.include "{p}"' for p in params]
+    head.append(f'.include "{fets}"')
+    # written when missing or unlike what this code writes (a cache kept from an older benchwire)
+    for path, text in ((fets, sub), (inc, "\n".join(head) + "\n")):
+        try:
+            same = path.read_text() == text
+        except (OSError, UnicodeDecodeError):
+            same = False
+        if not same:
+            write_atomic(path, text)
     return ModelSet(include=inc, digest=digest, corner=corner)
