@@ -1,6 +1,6 @@
 # Cells
 
-Latest run: commit 00c34c1274b9, 2026-12-17T01:46:01Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
+Latest run: commit 46a389c19eea, 2026-12-17T03:04:33Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
 
 One row per cell. A `--cell` run rewrites its cells' rows and keeps the others from earlier runs (each cell's run is stamped in reports/verify_<cell>.json); the file is rewritten only when a value changes.
 
@@ -8,12 +8,12 @@ Sizes from the layout's FIXED_BBOX; devices from the plain extracted netlist (W 
 
 | cell | size (um) | devices | DRC / LVS | worst per entry type (fraction of tolerance) | input capacitance rise / fall (fF) | peer median (extracted / plain / kit netlist) |
 |---|---|---|---|---|---|---|
-| bw_inv_1 | 1.38 x 2.72 (3.754 um2) | 2: nfet 1x0.65 (W 0.65 um), pfet 1x1.00 (W 1.00 um) | pass / pass | cell_rise 0.18 (A->Y)<br>cell_fall 0.41 (A->Y)<br>rise_transition 0.17 (A->Y)<br>fall_transition 0.16 (A->Y)<br>timing_sense matches<br>max_transition 0.28 (A)<br>max_capacitance 0.28 (Y)<br>rise_capacitance 0.07 (A)<br>fall_capacitance 0.23 (A)<br>capacitance 0.15 (A) | A: 2.214 / 1.967 | 10.4 % / 12.1 % / 12.9 % |
-| bw_inv_2 | 1.38 x 2.72 (3.754 um2) | 4: nfet 2x0.65 (W 1.30 um), pfet 2x1.00 (W 2.00 um) | pass / pass | cell_rise 0.16 (A->Y)<br>cell_fall 0.43 (A->Y)<br>rise_transition 0.19 (A->Y)<br>fall_transition 0.15 (A->Y)<br>timing_sense matches<br>max_transition 0.40 (A)<br>max_capacitance 0.40 (Y)<br>rise_capacitance 0.15 (A)<br>fall_capacitance 0.24 (A)<br>capacitance 0.20 (A) | A: 4.355 / 3.781 | - |
-| bw_inv_4 | 2.30 x 2.72 (6.256 um2) | 8: nfet 4x0.65 (W 2.60 um), pfet 4x1.00 (W 4.00 um) | pass / pass | cell_rise 0.13 (A->Y)<br>cell_fall 0.62 (A->Y)<br>rise_transition 0.17 (A->Y)<br>fall_transition 0.16 (A->Y)<br>timing_sense matches<br>max_transition 0.51 (A)<br>max_capacitance 0.51 (Y)<br>rise_capacitance 0.52 (A)<br>fall_capacitance 0.25 (A)<br>capacitance 0.40 (A) | A: 9.126 / 7.509 | - |
-| bw_nand2_1 | 2.30 x 2.72 (6.256 um2) | 6: nfet 4x0.50 (W 2.00 um), pfet 2x1.00 (W 2.00 um) | pass / pass | cell_rise 0.17 (A->Y)<br>cell_fall 0.49 (B->Y)<br>rise_transition 0.16 (A->Y)<br>fall_transition 0.15 (A->Y)<br>timing_sense matches<br>max_transition 0.27 (A)<br>max_capacitance 0.27 (Y)<br>rise_capacitance 0.21 (B)<br>fall_capacitance 0.18 (A)<br>capacitance 0.17 (B) | A: 2.653 / 2.586<br>B: 2.987 / 2.894 | 22.4 % / 22.4 % / 9.5 % |
-| bw_nor2_1 | 2.30 x 2.72 (6.256 um2) | 6: nfet 2x0.65 (W 1.30 um), pfet 4x1.00 (W 4.00 um) | pass / pass | cell_rise 0.17 (B->Y)<br>cell_fall 0.31 (B->Y)<br>rise_transition 0.15 (B->Y)<br>fall_transition 0.16 (B->Y)<br>timing_sense matches<br>max_transition 0.19 (B)<br>max_capacitance 0.19 (Y)<br>rise_capacitance 0.04 (B)<br>fall_capacitance 0.34 (A)<br>capacitance 0.13 (A) | A: 3.603 / 2.771<br>B: 3.785 / 3.006 | - |
-| bw_buf_1 | 1.84 x 2.72 (5.005 um2) | 4: nfet 1x0.42 + 1x0.65 (W 1.07 um), pfet 1x0.65 + 1x1.00 (W 1.65 um) | pass / pass | cell_rise 0.16 (A->X)<br>cell_fall 0.09 (A->X)<br>rise_transition 0.07 (A->X)<br>fall_transition 0.10 (A->X)<br>timing_sense matches<br>max_transition 0.11 (A)<br>max_capacitance 0.11 (X)<br>rise_capacitance 0.03 (A)<br>fall_capacitance 0.21 (A)<br>capacitance 0.12 (A) | A: 1.579 / 1.454 | - |
+| bw_inv_1 | 1.38 x 2.72 (3.754 um2) | 2: nfet 1x0.65 (W 0.65 um), pfet 1x1.00 (W 1.00 um) | pass / pass | cell_rise 0.25 (A->Y)<br>cell_fall 0.74 (A->Y)<br>rise_transition 0.27 (A->Y)<br>fall_transition 0.29 (A->Y)<br>cell_rise monotone in load 0.00 (A->Y)<br>cell_fall monotone in load 0.00 (A->Y)<br>rise_transition monotone in load 0.00 (A->Y)<br>fall_transition monotone in load 0.00 (A->Y)<br>timing_sense matches<br>max_transition 0.28 (A)<br>max_capacitance 0.28 (Y)<br>rise_capacitance 0.07 (A)<br>fall_capacitance 0.23 (A)<br>capacitance 0.15 (A) | A: 2.214 / 1.967 | 10.4 % / 12.1 % / 12.9 % |
+| bw_inv_2 | 1.38 x 2.72 (3.754 um2) | 4: nfet 2x0.65 (W 1.30 um), pfet 2x1.00 (W 2.00 um) | pass / pass | cell_rise 0.28 (A->Y)<br>cell_fall 0.94 (A->Y)<br>rise_transition 0.27 (A->Y)<br>fall_transition 0.29 (A->Y)<br>cell_rise monotone in load 0.00 (A->Y)<br>cell_fall monotone in load 0.00 (A->Y)<br>rise_transition monotone in load 0.00 (A->Y)<br>fall_transition monotone in load 0.00 (A->Y)<br>timing_sense matches<br>max_transition 0.40 (A)<br>max_capacitance 0.40 (Y)<br>rise_capacitance 0.15 (A)<br>fall_capacitance 0.24 (A)<br>capacitance 0.20 (A) | A: 4.355 / 3.781 | - |
+| bw_inv_4 | 2.30 x 2.72 (6.256 um2) | 8: nfet 4x0.65 (W 2.60 um), pfet 4x1.00 (W 4.00 um) | pass / pass | cell_rise 0.27 (A->Y)<br>cell_fall 0.99 (A->Y)<br>rise_transition 0.30 (A->Y)<br>fall_transition 0.30 (A->Y)<br>cell_rise monotone in load 0.00 (A->Y)<br>cell_fall monotone in load 0.00 (A->Y)<br>rise_transition monotone in load 0.00 (A->Y)<br>fall_transition monotone in load 0.00 (A->Y)<br>timing_sense matches<br>max_transition 0.51 (A)<br>max_capacitance 0.51 (Y)<br>rise_capacitance 0.52 (A)<br>fall_capacitance 0.25 (A)<br>capacitance 0.40 (A) | A: 9.126 / 7.509 | - |
+| bw_nand2_1 | 2.30 x 2.72 (6.256 um2) | 6: nfet 4x0.50 (W 2.00 um), pfet 2x1.00 (W 2.00 um) | pass / pass | cell_rise 0.26 (A->Y)<br>cell_fall 0.76 (B->Y)<br>rise_transition 0.29 (B->Y)<br>fall_transition 0.24 (A->Y)<br>cell_rise monotone in load 0.00 (A->Y)<br>cell_fall monotone in load 0.00 (A->Y)<br>rise_transition monotone in load 0.00 (A->Y)<br>fall_transition monotone in load 0.00 (A->Y)<br>timing_sense matches<br>max_transition 0.27 (A)<br>max_capacitance 0.27 (Y)<br>rise_capacitance 0.21 (B)<br>fall_capacitance 0.18 (A)<br>capacitance 0.17 (B) | A: 2.653 / 2.586<br>B: 2.987 / 2.894 | 22.4 % / 22.4 % / 9.5 % |
+| bw_nor2_1 | 2.30 x 2.72 (6.256 um2) | 6: nfet 2x0.65 (W 1.30 um), pfet 4x1.00 (W 4.00 um) | pass / pass | cell_rise 0.27 (B->Y)<br>cell_fall 0.53 (B->Y)<br>rise_transition 0.36 (B->Y)<br>fall_transition 0.32 (B->Y)<br>cell_rise monotone in load 0.00 (A->Y)<br>cell_fall monotone in load 0.00 (A->Y)<br>rise_transition monotone in load 0.00 (A->Y)<br>fall_transition monotone in load 0.00 (A->Y)<br>timing_sense matches<br>max_transition 0.19 (B)<br>max_capacitance 0.19 (Y)<br>rise_capacitance 0.04 (B)<br>fall_capacitance 0.34 (A)<br>capacitance 0.13 (A) | A: 3.603 / 2.771<br>B: 3.785 / 3.006 | - |
+| bw_buf_1 | 1.84 x 2.72 (5.005 um2) | 4: nfet 1x0.42 + 1x0.65 (W 1.07 um), pfet 1x0.65 + 1x1.00 (W 1.65 um) | pass / pass | cell_rise 0.28 (A->X)<br>cell_fall 0.16 (A->X)<br>rise_transition 0.12 (A->X)<br>fall_transition 0.21 (A->X)<br>cell_rise monotone in load 0.00 (A->X)<br>cell_fall monotone in load 0.00 (A->X)<br>rise_transition monotone in load 0.00 (A->X)<br>fall_transition monotone in load 0.00 (A->X)<br>timing_sense matches<br>max_transition 0.11 (A)<br>max_capacitance 0.11 (X)<br>rise_capacitance 0.03 (A)<br>fall_capacitance 0.21 (A)<br>capacitance 0.12 (A) | A: 1.579 / 1.454 | - |
 
 ## Cost
 

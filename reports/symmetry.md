@@ -2,7 +2,7 @@
 
 The distortion paper's harmonic and Gummel tests (Bendix et al., CICC 2004) on the kit's BSIM4 FETs in ngspice and on benchwire's device tables.
 
-Run: commit ed116566e746, 2026-12-16T21:15:21Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
+Run: commit 46a389c19eea, 2026-12-17T03:04:33Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
 
 ## Bench
 
@@ -58,29 +58,29 @@ Where the drain current's cubic coefficient passes through zero (the longer pfet
 
 ## Independent checks
 
-- nfet_01v8_w1.00_l0.15: FFT against least-squares harmonics, worst 8.3e-14 relative (bar 1e-06) (ok)
+- nfet_01v8_w1.00_l0.15: FFT against least-squares harmonics, worst 2.8e-14 relative (bar 1e-06) (ok)
 - nfet_01v8_w1.00_l0.15: quasi-static against transient harmonics at 0.32 V, 1 MHz: worst 0.003 % (bar 1 %) (ok)
 - nfet_01v8_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.003746/0.003746 S/V against the sweep -0.003746/0.003746 S/V: 0.00 % of the maximum (bar 2 %) (ok)
 - nfet_01v8_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits 0.00 % against 0.00 % by one-sided differences (ok)
 - nfet_01v8_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.00 % against 100.00 % by one-sided differences (ok)
-- pfet_01v8_w1.00_l0.15: FFT against least-squares harmonics, worst 2.3e-13 relative (bar 1e-06) (ok)
+- pfet_01v8_w1.00_l0.15: FFT against least-squares harmonics, worst 1.2e-13 relative (bar 1e-06) (ok)
 - pfet_01v8_w1.00_l0.15: quasi-static against transient harmonics at 0.32 V, 1 MHz: worst 0.008 % (bar 1 %) (ok)
 - pfet_01v8_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.0003286/0.0003286 S/V against the sweep -0.0003286/0.0003286 S/V: 0.00 % of the maximum (bar 2 %) (ok)
 - pfet_01v8_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits 0.00 % against 0.00 % by one-sided differences (ok)
 - pfet_01v8_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.00 % against 100.00 % by one-sided differences (ok)
-- pfet_01v8_hvt_w1.00_l0.15: FFT against least-squares harmonics, worst 2.8e-13 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w1.00_l0.15: FFT against least-squares harmonics, worst 1.9e-13 relative (bar 1e-06) (ok)
 - pfet_01v8_hvt_w1.00_l0.15: quasi-static against transient harmonics at 0.32 V, 1 MHz: worst 0.004 % (bar 1 %) (ok)
 - pfet_01v8_hvt_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.0003996/0.0003996 S/V against the sweep -0.0003996/0.0003996 S/V: 0.00 % of the maximum (bar 2 %) (ok)
 - pfet_01v8_hvt_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits 0.00 % against 0.00 % by one-sided differences (ok)
 - pfet_01v8_hvt_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.00 % against 100.00 % by one-sided differences (ok)
-- nfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst 1.0e-13 relative (bar 1e-06) (ok)
-- nfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst 1.2e-13 relative (bar 1e-06) (ok)
-- pfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst 2.0e-11 relative (bar 1e-06) (ok)
-- pfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst 1.8e-11 relative (bar 1e-06) (ok)
-- nfet_01v8_w0.42_l0.15: FFT against least-squares harmonics, worst 3.6e-14 relative (bar 1e-06) (ok)
-- nfet_01v8_w0.50_l0.15: FFT against least-squares harmonics, worst 6.0e-14 relative (bar 1e-06) (ok)
-- nfet_01v8_w0.65_l0.15: FFT against least-squares harmonics, worst 9.7e-14 relative (bar 1e-06) (ok)
-- pfet_01v8_hvt_w0.65_l0.15: FFT against least-squares harmonics, worst 2.5e-14 relative (bar 1e-06) (ok)
+- nfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst 7.8e-14 relative (bar 1e-06) (ok)
+- nfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst 1.6e-13 relative (bar 1e-06) (ok)
+- pfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst 7.3e-12 relative (bar 1e-06) (ok)
+- pfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst 8.5e-12 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.42_l0.15: FFT against least-squares harmonics, worst 1.8e-14 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.50_l0.15: FFT against least-squares harmonics, worst 1.3e-14 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.65_l0.15: FFT against least-squares harmonics, worst 3.5e-14 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w0.65_l0.15: FFT against least-squares harmonics, worst 2.0e-14 relative (bar 1e-06) (ok)
 
 ## Verdict
 
