@@ -26,6 +26,21 @@ def test_each_stage_help_says_what_it_reads_and_writes(stage, capsys):
     assert "reads:" in out and "writes:" in out and "--jobs" in out and "BENCHWIRE_JOBS" in out
 
 
+def test_python_dash_m_benchwire_runs_the_cli(tmp_path):
+    """``python3 -m benchwire`` is the ``benchwire`` script: usage and every stage on --help, exit 0;
+    a bad argument exits with the parser's status 2, so the exit code is main's."""
+    env = {**os.environ, "PYTHONWARNINGS": "error"}
+    proc = subprocess.run([sys.executable, "-m", "benchwire", "--help"], capture_output=True, text=True,
+                          cwd=tmp_path, env=env, timeout=120)
+    assert proc.returncode == 0, proc.stderr
+    assert proc.stdout.startswith("usage: benchwire ")
+    assert all(stage in proc.stdout for stage in [*STAGES, "all"])
+    assert proc.stderr == ""
+    bad = subprocess.run([sys.executable, "-m", "benchwire", "nostage"], capture_output=True, text=True,
+                         cwd=tmp_path, env=env, timeout=120)
+    assert bad.returncode == 2 and "invalid choice: 'nostage'" in bad.stderr and bad.stdout == ""
+
+
 def test_options_are_taken_after_the_stage_name_too():
     args = build_parser().parse_args(["sta", "--jobs", "3", "--cell", "bw_inv_1", "--kit", "sky130A"])
     assert (args.stage, args.jobs, args.cells, args.kit) == ("sta", 3, ["bw_inv_1"], "sky130A")

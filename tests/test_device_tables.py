@@ -1,4 +1,4 @@
-"""Device current tables on a synthetic FET: sweep parsing, the symmetric table, the mirrored fault, accuracy gates.
+"""Device current tables on a synthetic FET: sweep parsing, the symmetric table, the planted faults, accuracy gates.
 
 No ngspice and no kit: the "device" is analytic, in n-type coordinates relative to the bulk.
 
@@ -7,10 +7,14 @@ No ngspice and no kit: the "device" is analytic, in n-type coordinates relative 
   the long-channel current ``D = integral of g du from vs to vd``, exact through the dilogarithm.
 * A BSIM-like kink: ``Id = D / (1 + |Vds| / VC)``, so d2Id/dVds2 jumps at Vds = 0 as the
   kit's BSIM4 current does (a term in |Vds| * Vds).
-* Junction: ``IS * (1 - exp(-v / VTH))`` into the terminal (forward below the bulk), exponent clipped.
+* Terminal leakage: a junction ``IS * (1 - exp(-v / VTH))`` into the terminal (forward below the
+  bulk, exponent clipped) plus a gate-induced term ``GL * exp((v - vg - GE) / GS)``.
+* The simulator's floor: the swept g is the device's where it exceeds 1000 times the conductance
+  resolution, and elsewhere seeded noise of that resolution plus a negative band just below
+  threshold (the kit's own reading at Vds -> 0 turns negative there, see reports/devices.md).
 
 The sweep data are filled the way ``parse_sweep`` fills them (the deck's row order, see
-``_current_rows``), and the table is built once per module (about 1 s).
+``_current_rows``), and the table is built once per module (about 2 s).
 """
 from __future__ import annotations
 
@@ -22,12 +26,16 @@ import pytest
 from scipy.interpolate import RectBivariateSpline, make_interp_spline
 from scipy.special import spence
 
-from benchwire.devices.accuracy import (BARS, BOX, N_SMALL, N_UNIFORM, SMALL_VDS, RegionStats,
-                                        held_out_points, region_stats, regions)
-from benchwire.devices.sweep import (COLUMNS, H_FINE, H_SMALL, H_STEP, V_HI, V_LO, V_STEP, DeviceSpec,
-                                     SweepData, grid, h_max, parse_sweep)
-from benchwire.devices.table import (BLEND, MIN_WINDOW, N_LIN, VDD, W1, WINDOW, DeviceTable, blend,
-                                     build_F, build_mirrored, build_table, fit_window, window_basis)
+from benchwire.devices import accuracy
+from benchwire.devices.accuracy import (BARS, BOX, KIND, N_SMALL, N_UNIFORM, REGIONS, SCOPES, SETS, SMALL_VDS,
+                                        Points, RegionStats, box_points, compare, held_out_points, region_masks,
+                                        scope_stats, state_points)
+from benchwire.devices.sweep import (COLUMNS, FLOOR_VM, H_FINE, H_SMALL, H_STEP, J_STEP, OFF_MARGIN, V_HI, V_LO,
+                                     V_STEP, DeviceSpec, SweepData, current_floor, grid, h_max, parse_sweep)
+from benchwire.devices.table import (BLEND, MIN_WINDOW, N_LIN, N_S, RESOLVE, SLOPE_G, VDD, W1, WINDOW, DeviceTable,
+                                     blend, build_mirrored, build_table, conductance_resolution, fit_log, fit_window,
+                                     forward_current, hold_nodes, positive_part, resolved_log_g, s_basis,
+                                     window_basis)
 from benchwire.errors import BenchwireError, SpiceError
 from benchwire.symmetry.measure import GUMMEL_LIMIT, gummel_ratio, one_sided_second_derivatives
 
@@ -42,6 +50,9 @@ NBODY = 1.25     # body factor: the threshold rises by NBODY per volt of channel
 PHI = 0.04       # V, smoothing of the threshold (subthreshold slope PHI / NBODY per e-fold in u)
 VC = 4.0         # V, the |Vds| kink: Id = D / (1 + |Vds| / VC)
 IS, VTH, JCLIP = 1e-15, 0.026, 8.0   # junction: A, V, largest exponent
+GL, GE, GS = 1e-13, 1.6, 0.15        # gate-induced leakage: A, V, V
+QUANTUM = 1e-18  # A: the simulator's current resolution in the synthetic deck waves
+FLOOR = 1e-18    # A: the synthetic sweep's floor
 
 #: Strong-inversion (vg, channel potential) pairs where the blend gives the window form weight 1.
 STRONG = [(1.8, 0.0), (1.8, 0.3), (2.0, 0.5), (1.5, 0.1)]
@@ -77,9 +88,10 @@ def channel_true(vg, vs, vd):
     return d_true(vg, vs, vd) / (1.0 + np.abs(vds) / VC)
 
 
-def junction_true(v):
-    """Junction current (A) into a terminal at v (V)."""
-    return IS * (1.0 - np.exp(np.minimum(-np.asarray(v, float) / VTH, JCLIP)))
+def junction_true(vg, v):
+    """Leakage (A) into a terminal at v (V) to the bulk, the gate at vg (V): junction and gate-induced."""
+    vg, v = np.asarray(vg, float), np.asarray(v, float)
+    return IS * (1.0 - np.exp(np.minimum(-v / VTH, JCLIP))) + GL * np.exp(np.minimum((v - vg - GE) / GS, 30.0))
 
 
 # -- the deck's row order ------------------------------------------------------------------------
@@ -103,35 +115,52 @@ def _current_rows() -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     return np.concatenate(vg), np.concatenate(vm), np.concatenate(vh)
 
 
-def deck_waves(spec: DeviceSpec, channel, junction) -> dict[str, np.ndarray]:
+def deck_waves(spec: DeviceSpec, channel, junction, quantum: float = 0.0) -> dict[str, np.ndarray]:
     """The ``waves`` a sweep deck of ``spec`` would write for an n-type device ``channel(vg, vs, vd)``.
 
-    Conductance blocks: ``dc vm ... vgn ...`` at each H_SMALL (vgn outer, vm inner); then the
-    current blocks of :func:`_current_rows`. ``i(ed)``/``i(es)`` flow out of the device terminal,
-    in kit polarity.
+    Conductance blocks: ``dc vm ... vgn ...`` at each H_SMALL (vgn outer, vm inner); the leakage
+    block at vh = 0 with vm every J_STEP; then the current blocks of :func:`_current_rows`.
+    ``i(ed)``/``i(es)`` flow out of the device terminal, in kit polarity, rounded to ``quantum`` (A).
     """
-    v = grid()
+    v, vj = grid(), grid(J_STEP)
     gg, mm = np.meshgrid(v, v, indexing="ij")
     blocks = [(gg.ravel(), mm.ravel(), np.full(gg.size, h)) for h in H_SMALL]
+    gj, mj = np.meshgrid(v, vj, indexing="ij")
+    blocks.append((gj.ravel(), mj.ravel(), np.zeros(gj.size)))
     blocks.append(_current_rows())
     gn, m, h = (np.concatenate(c) for c in zip(*blocks))
     vd, vs = m + h, m - h
     ich = channel(gn, vs, vd)
-    into_d, into_s = ich + junction(vd), -ich + junction(vs)
+    into_d, into_s = ich + junction(gn, vd), -ich + junction(gn, vs)
+    if quantum:
+        into_d, into_s = (np.round(x / quantum) * quantum for x in (into_d, into_s))
     p = spec.polarity
     return {"v(gn)": gn, "v(m)": m, "v(h)": h, "i(ed)": -p * into_d, "i(es)": -p * into_s}
 
 
-def synthetic_sweep(spec: DeviceSpec) -> SweepData:
-    """SweepData of the synthetic device, filled as parse_sweep fills it (g and junction exact)."""
-    v = grid()
+def measured_g(vg, u, seed=11):
+    """The swept conductance (S): the device's where it is resolved, else the floor's noise and,
+    just below threshold, a negative band (as the kit reads at Vds -> 0)."""
+    g = g_true(vg, u)
+    g0 = conductance_resolution(FLOOR)
+    noise = np.random.default_rng(seed).uniform(-g0, g0, g.shape)
+    band = -0.5 * g_true(vg + 0.1, u)                       # turns the reading negative just below
+    low = g < 1000 * g0
+    return np.where(low, np.where(g_true(vg + 0.1, u) < 1000 * g0, band, 0.0) + noise, g)
+
+
+def synthetic_sweep(spec: DeviceSpec, floor: float = FLOOR, with_floor: bool = True) -> SweepData:
+    """SweepData of the synthetic device, filled as parse_sweep fills it (the leakage exact)."""
+    v, vj = grid(), grid(J_STEP)
     vg, vm, vh = _current_rows()
     vds = np.round(2 * vh, 10)
     vd, vs = vm + vds / 2, vm - vds / 2
     gg, uu = np.meshgrid(v, v, indexing="ij")
-    return SweepData(spec=spec, v=v, g=g_true(gg, uu), junction=junction_true(v), vg=np.round(vg, 10),
-                     vm=np.round(vm, 10), vds=vds, idrain=channel_true(vg, vs, vd) + junction_true(vd),
-                     key="synthetic")
+    gj, vjj = np.meshgrid(v, vj, indexing="ij")
+    g = measured_g(gg, uu) if with_floor else g_true(gg, uu)
+    return SweepData(spec=spec, v=v, g=g, vj=vj, junction=junction_true(gj, vjj), vg=np.round(vg, 10),
+                     vm=np.round(vm, 10), vds=vds, idrain=channel_true(vg, vs, vd) + junction_true(vg, vd),
+                     key="synthetic", floor=floor)
 
 
 def full(x, n):
@@ -149,8 +178,17 @@ def table(data) -> DeviceTable:
 
 
 @pytest.fixture(scope="module")
+def extrapolated(data) -> DeviceTable:
+    return build_table(data, hold=False)
+
+
+@pytest.fixture(scope="module")
 def mirrored(data):
     return build_mirrored(data)
+
+
+def _box_points(n=500, seed=3, lo=V_LO, hi=V_HI):
+    return np.random.default_rng(seed).uniform(lo, hi, size=(3, n))
 
 
 # -- the synthetic device itself --------------------------------------------------------------
@@ -167,8 +205,8 @@ def test_synthetic_device_is_consistent_and_conducts(table):
     assert table.i_on > 1e-4 and table.strong_nodes > 0 and table.weak_nodes >= table.strong_nodes
 
 
-def test_build_table_needs_a_conducting_on_state(data):
-    """No point at (vg, vs, vd) = (VDD, 0, VDD), or a non-positive on-current: an error naming the sweep."""
+def test_build_table_needs_a_conducting_on_state_and_a_floor(data):
+    """No point at (vg, vs, vd) = (VDD, 0, VDD), a non-positive on-current or floor: an error naming the sweep."""
     on = (data.vg == VDD) & (data.vm == VDD / 2) & (data.vds == VDD)
     assert on.sum() == 1
     keep = ~on
@@ -177,50 +215,105 @@ def test_build_table_needs_a_conducting_on_state(data):
         build_table(cut)
     with pytest.raises(BenchwireError, match=re.escape(f"sweep {NFET.name}: on-state conductance")):
         build_table(dataclasses.replace(data, idrain=-data.idrain))
+    for bad in (0.0, -1e-18, float("nan")):
+        with pytest.raises(BenchwireError, match=re.escape(f"sweep {NFET.name}: current floor")):
+            build_table(dataclasses.replace(data, floor=bad))
 
 
-# -- 1. build_F ----------------------------------------------------------------------------------
-def test_build_F_is_the_top_referenced_antiderivative_of_g(data, table):
-    """dF/dv equals an independent (FITPACK) interpolation of g; F(vg, V_HI) = 0; a node row is
-    scipy's BSpline antiderivative of the row's interpolating spline, referred to V_HI."""
-    v, g = data.v, data.g
-    c = build_F(v, g)[2]
-    np.testing.assert_array_equal(c, table.c_f)
-    gmax = float(g.max())
-    rng = np.random.default_rng(2)
-    vg = rng.uniform(V_LO, V_HI, 400)
-    x = rng.uniform(V_LO + 0.01, V_HI - 0.01, 400)
-    x = np.where(np.abs((x - V_LO) / V_STEP - np.rint((x - V_LO) / V_STEP)) < 0.05, x + 0.01, x)   # off-node
-    h = 1e-5
-    dF = (table.F(vg, x + h) - table.F(vg, x - h)) / (2 * h)
-    ref = RectBivariateSpline(v, v, g, kx=3, ky=3, s=0).ev(vg, x)
-    # central difference of a quartic: error h^2 F'''/6, below 1e-8 of g at this step
-    np.testing.assert_allclose(dF, ref, rtol=0, atol=1e-8 * gmax)
-    np.testing.assert_allclose(table.g(vg, x), ref, rtol=0, atol=1e-12 * gmax)
-    # top-referenced: zero at V_HI for every gate voltage, on and off the nodes
-    assert np.max(np.abs(table.F(vg, full(V_HI, vg.size)))) <= 1e-15 * gmax
-    # one row at a node: the exact antiderivative
-    i = int(np.argmin(np.abs(v - VDD)))
-    anti = make_interp_spline(v, g[i], k=3).antiderivative()
-    want = anti(x) - anti(V_HI)
-    np.testing.assert_allclose(table.F(full(v[i], x.size), x), want, rtol=0, atol=1e-12 * np.max(np.abs(want)))
-    # and the stored conductance spline reproduces g at the nodes
+# -- 1. the conductance below the floor, and f -------------------------------------------------
+def test_positive_part():
+    g0 = 1e-14
+    g = np.array([-1e-10, -g0, 0.0, g0, 1e-10])
+    p = positive_part(g, g0)
+    assert np.all(p > 0)
+    assert p[2] == pytest.approx(g0, rel=1e-12) and p[-1] == pytest.approx(1e-10, rel=1e-7)
+    assert p[0] == pytest.approx(g0 ** 2 / 1e-10, rel=1e-6)
+
+
+def test_conductance_resolution_is_the_richardson_noise():
+    """Noise q on each antisymmetric current gives at most q (2/(2 h2) + 1/(2 h1)) / 1 in g."""
+    h1, h2 = H_SMALL
+    assert conductance_resolution(1.0) == pytest.approx((2 / (2 * h2) + 1 / (2 * h1)) / (h1 / h2 - 1), rel=1e-12)
+
+
+def test_resolved_log_g_continues_below_the_resolved_readings(data, table):
+    """Resolved readings are kept; below them (noise, the negative band) log g is a straight line in vg
+    with the subthreshold slope, which for the synthetic device is its own: within 2 % of g_true
+    down to 1e-30 S. A column off everywhere continues in u."""
+    v = data.v
+    g0 = conductance_resolution(FLOOR)
+    lg, filled = resolved_log_g(v, data.g, g0)
     gg, uu = np.meshgrid(v, v, indexing="ij")
-    np.testing.assert_allclose(table.g(gg.ravel(), uu.ravel()), g.ravel(), rtol=0, atol=1e-12 * gmax)
+    truth = g_true(gg, uu)
+    ok = data.g >= RESOLVE * g0
+    # columns whose resolved top holds at least three nodes keep their readings; the rest (the
+    # channel near the top of the box) are continued in u whole
+    top = np.array([v.size - (np.flatnonzero(~ok[:, j])[-1] + 1 if (~ok[:, j]).any() else 0) for j in range(v.size)])
+    keep = ok & (top >= 3)[None, :]
+    assert keep.sum() > 1000 and (top < 3).sum() >= 1
+    np.testing.assert_array_equal(lg[keep], np.log(data.g[keep]))
+    assert filled == int((~ok).sum()) and filled > 500
+    assert (data.g < 0).sum() > 50                          # the band and the noise are there
+    deep = truth > 1e-30
+    assert np.max(np.abs(lg[deep] - np.log(truth[deep]))) < 0.02
+    assert np.all(np.isfinite(lg))
+    # decreasing towards the gate turning off, in every column
+    assert np.all(np.diff(lg, axis=0) > 0)
+
+
+def test_resolved_log_g_clips_the_slope_and_needs_resolved_columns():
+    v = grid()
+    gg, uu = np.meshgrid(v, v, indexing="ij")
+    steep = np.exp(np.clip(200.0 * (gg - 1.0), -200, 0)) * 1e-3       # 200 /V: clipped to SLOPE_G[1]
+    lg, _ = resolved_log_g(v, steep, 1e-15)
+    below = np.diff(lg[:10, 20])
+    np.testing.assert_allclose(below, SLOPE_G[1] * V_STEP, rtol=1e-9)
+    with pytest.raises(BenchwireError, match="resolves only"):
+        resolved_log_g(v, np.full(gg.shape, 1e-16), 1e-15)
+
+
+def test_forward_current_is_the_integral_of_the_log_g_spline():
+    """f at the nodes against a dense trapezoid of the same row spline; f(V_HI) = g(V_HI) * TAIL."""
+    from scipy.interpolate import make_interp_spline
+    from benchwire.devices.table import TAIL
+    v = grid()
+    gg, uu = np.meshgrid(v, v, indexing="ij")
+    lg = np.log(g_true(gg, uu) + 1e-30)
+    f = forward_current(v, lg)
+    i = int(np.argmin(np.abs(v - 1.2)))
+    spl = make_interp_spline(v, lg[i], k=3)
+    u = np.linspace(v[20], V_HI, 200001)
+    ref = np.trapezoid(np.exp(spl(u)), u) + np.exp(lg[i, -1]) * TAIL
+    assert f[i, 20] == pytest.approx(ref, rel=1e-7)
+    np.testing.assert_allclose(f[:, -1], np.exp(lg[:, -1]) * TAIL, rtol=1e-12)
+    assert np.all(np.diff(f, axis=1) < 0) and np.all(f > 0)
+
+
+def test_table_g_and_D_against_the_device(table):
+    """g is positive everywhere and within 0.5 % of the device where resolved; D within 0.5 %
+    wherever it exceeds 1e-8 I_on, and odd under swapping source and drain to the last bit."""
+    vg, vs, vd = _box_points(20000, seed=5, lo=BOX[0], hi=BOX[1])
+    g = table.g(vg, vs)
+    assert np.all(g > 0)
+    res = g_true(vg, vs) > 1e3 * table.g_floor
+    np.testing.assert_allclose(g[res], g_true(vg[res], vs[res]), rtol=5e-3)
+    d, dt = table.D(vg, vs, vd), d_true(vg, vs, vd)
+    big = np.abs(dt) > 1e-8 * table.i_on
+    assert big.sum() > 5000
+    assert np.max(np.abs(d[big] / dt[big] - 1.0)) < 5e-3      # measured 3.4e-3, at the threshold's knee
+    np.testing.assert_array_equal(table.D(vg, vd, vs), -d)
+    assert np.max(np.abs(d - dt)) < 2e-3 * table.i_on
 
 
 # -- 2. odd symmetry and kit coordinates ---------------------------------------------------------
-def _box_points(n=500, seed=3):
-    return np.random.default_rng(seed).uniform(V_LO, V_HI, size=(3, n))
-
-
 def test_channel_is_odd_under_source_drain_swap(table, mirrored):
-    """Swapping source and drain negates the channel current (by construction: to rounding)."""
+    """Swapping source and drain negates the channel current (the table: to the last bit)."""
     vg, vs, vd = _box_points()
-    for tab in (table, mirrored):
-        a, b = tab.channel(vg, vs, vd), tab.channel(vg, vd, vs)
-        assert np.max(np.abs(a)) > 1e-5
-        np.testing.assert_allclose(a, -b, rtol=1e-12, atol=0)
+    a, b = table.channel(vg, vs, vd), table.channel(vg, vd, vs)
+    assert np.max(np.abs(a)) > 1e-5
+    np.testing.assert_array_equal(a, -b)
+    a, b = mirrored.channel(vg, vs, vd), mirrored.channel(vg, vd, vs)
+    np.testing.assert_allclose(a, -b, rtol=1e-12, atol=0)
 
 
 @pytest.mark.parametrize("which", ["table", "mirrored"])
@@ -236,11 +329,21 @@ def test_drain_current_maps_kit_coordinates(which, table, mirrored):
     kg, ks, kd = vb - rng.uniform(V_LO, V_HI, size=(3, 300))      # pfet: kit voltages below its bulk
     want = -tab.drain(-(kg - vb), -(ks - vb), -(kd - vb))
     np.testing.assert_allclose(ptab.drain_current(kd, kg, ks, vb), want, rtol=1e-12, atol=0)
-    # a pfet on (bulk and source at 1.8 V, gate and drain at 0) drives current out of its drain
     on = ptab.drain_current(0.0, 0.0, 1.8, 1.8)
     assert on[0] < 0
     assert -on[0] == pytest.approx(float(tab.drain(np.array([VDD]), np.array([0.0]), np.array([VDD]))[0]),
                                    rel=1e-12)
+
+
+def test_junction_is_the_terminal_leakage(table):
+    """J(vg, v) follows the device's junction and gate-induced leakage (asinh-spline, 12.5 mV in v)."""
+    vg, v = np.random.default_rng(8).uniform(BOX[0], BOX[1], size=(2, 2000))
+    want = junction_true(vg, v)
+    got = table.junction(vg, v)
+    np.testing.assert_allclose(got, want, rtol=2e-3, atol=1e3 * FLOOR)
+    assert np.max(np.abs(got - want)) < 1e-3 * np.max(np.abs(want))
+    assert table.drain(1.0, 0.3, 0.9)[0] == pytest.approx(
+        float(table.channel(1.0, 0.3, 0.9)[0] + table.junction(1.0, 0.9)[0]), rel=1e-15)
 
 
 # -- 3. smoothness through Vds = 0 (Gummel) ------------------------------------------------------
@@ -259,9 +362,8 @@ def test_gummel_symmetric_table_smooth_mirrored_kinked(vg, v0, table, mirrored):
         assert (gm.d2_plus, gm.d2_minus) == one_sided_second_derivatives(X, i)
         assert gm.d2_max > 0
         ratios.append(gm.ratio)
-    assert ratios[0] < GUMMEL_LIMIT      # measured ~1e-7: zero up to rounding
-    assert ratios[1] > 0.1               # measured 1.0: the kink is the largest curvature
-    # the synthetic kit itself has the kink: the check sees it in the data the tables were fitted to
+    assert ratios[0] < GUMMEL_LIMIT
+    assert ratios[1] > 0.1
     assert gummel_ratio(X, channel_true(vg, v0 - X, v0 + X)).ratio > 0.1
 
 
@@ -280,9 +382,8 @@ def _window_floor() -> float:
 
 def test_accuracy_strong_inversion_off_grid(table):
     """|Vds| >= 0.1 V with the window form at full weight: the error is the form's own (the kink it
-    cannot follow: 2.5 % at the window's end, carried a little past it by the C1 join) plus the
-    interpolation of M's coefficients between nodes. Measured: max 2.8 %, rms 1.3 % (365 points);
-    bound: the form's floor + 1 %, rms within the project's 2 % bar. D alone is within 3e-7."""
+    cannot follow) plus the interpolation of M's coefficients and of log f between nodes.
+    Bound: the form's floor + 1 %, rms within the project's 2 % bar."""
     rng = np.random.default_rng(5)
     vg, vs, vd = rng.uniform(BOX[0], BOX[1], size=(3, 20000))
     strong = blend(table.g(vg, (vs + vd) / 2) / table.g_on) == 1.0
@@ -293,21 +394,22 @@ def test_accuracy_strong_inversion_off_grid(table):
     assert 0.01 < floor < 0.04
     assert np.max(np.abs(rel)) <= floor + 0.01
     assert np.sqrt(np.mean(rel ** 2)) <= 0.02
-    # the long-channel part D is near exact there: the error is M's, not F's
-    d_rel = (table.F(vg[sel], vd[sel]) - table.F(vg[sel], vs[sel])) / d_true(vg[sel], vs[sel], vd[sel]) - 1.0
-    assert np.max(np.abs(d_rel)) < 1e-5
 
 
-def test_accuracy_held_out_points_pass_the_bars(table):
-    """The project's own held-out points, regions and bars, with the synthetic device as the kit."""
-    vg, vs, vd = held_out_points()
-    kit = channel_true(vg, vs, vd) + junction_true(vd)
-    masks, leak = regions(table, vg, vs, vd, kit)
-    rel = np.where(leak, 0.0, (table.drain(vg, vs, vd) - kit) / np.where(leak, 1.0, np.abs(kit)))
-    stats = region_stats(rel, masks)
-    assert [s.region for s in stats] == list(BARS)
-    assert all(s.n > 0 for s in stats)
-    assert [f for s in stats for f in s.failures()] == []
+def test_accuracy_below_threshold(table):
+    """Weak inversion (1e-8 to 1e-2 I_on, below threshold): the log form follows the kink to within
+    a few per cent; off (below 1e-8 I_on): within 1e-10 I_on of the device."""
+    vg, vs, vd = _box_points(40000, seed=9, lo=BOX[0], hi=BOX[1])
+    t, k = table.channel(vg, vs, vd), channel_true(vg, vs, vd)
+    mag = np.abs(k) / table.i_on
+    below = table.g(vg, np.minimum(vs, vd)) < 0.01 * table.g_on
+    weak = below & (mag >= 1e-8) & (mag < 1e-2)
+    assert weak.sum() > 1000
+    rel = np.abs(t[weak] / k[weak] - 1.0)
+    assert np.sqrt(np.mean(rel ** 2)) < 0.02 and rel.max() < 0.10
+    off = below & (mag < 1e-8)
+    assert off.sum() > 5000
+    assert np.max(np.abs(t[off] - k[off])) < 1e-10 * table.i_on
 
 
 @pytest.mark.parametrize("vg, vm", STRONG)
@@ -344,23 +446,85 @@ def test_blend_is_a_c2_step_between_its_bounds():
     assert blend(np.array([lo - 0.1, lo, hi, hi + 0.1])).tolist() == [0.0, 0.0, 1.0, 1.0]
     r = np.linspace(lo, hi, 301)
     assert np.all(np.diff(blend(r)) > 0)
-    eps = 1e-4   # C2 ends: it leaves 0 and 1 as eps^3 (a C1 step would be 3e-7 off here)
+    eps = 1e-4
     assert blend(np.array([lo + eps]))[0] < 1e-9 and 1 - blend(np.array([hi - eps]))[0] < 1e-9
 
 
-# -- 5. range check ----------------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["vg", "vs", "vd"])
+# -- 5. the correction is held, not extrapolated ---------------------------------------------------
+def test_fit_log_holds_past_the_last_point():
+    """Data up to |Vds| = 0.5 V rising as exp(3 s): with hold the spline is flat from the knots past
+    the data on (bounded); without it (the fault) it keeps rising."""
+    vds = np.r_[np.asarray(H_FINE) * 2, 2 * H_STEP * np.arange(1, 21)]
+    y = np.exp(3.0 * vds)
+    held, free = fit_log(vds ** 2, y), fit_log(vds ** 2, y, hold=False)
+    far = np.array([1.5, 2.0, 2.5]) ** 2
+    lh, lf = s_basis(far) @ held, s_basis(far) @ free
+    inside = s_basis(vds ** 2) @ held
+    assert np.max(np.abs(inside - 3.0 * vds)) < 0.05                # the fit itself
+    assert np.ptp(lh) < 1e-9 and lh[0] < 3.0 * 0.8                  # held, near the last value
+    assert lf[-1] > lf[0] + 0.5                                      # the fault extrapolates
+    with pytest.raises(BenchwireError, match="positive ratio"):
+        fit_log(vds ** 2, -y)
+
+
+def test_hold_nodes_copies_the_node_above_and_the_fault_extrapolates():
+    has = np.zeros((6, 3), bool)
+    has[3:, 0] = True
+    has[4:, 1] = True                       # column 2 empty
+    coef = np.zeros((6, 3, 2))
+    coef[3:, 0, 0] = [1.0, 2.0, 3.0]
+    coef[4:, 1, 0] = [5.0, 6.0]
+    held, n = hold_nodes(coef, has)
+    assert n == 3 + 4 + 6
+    np.testing.assert_array_equal(held[:3, 0, 0], [1.0, 1.0, 1.0])
+    np.testing.assert_array_equal(held[:4, 1, 0], [5.0] * 4)
+    np.testing.assert_array_equal(held[:, 2], held[:, 1])          # nearest fitted column
+    fault, _ = hold_nodes(coef, has, hold=False)
+    np.testing.assert_array_equal(fault[:3, 0, 0], [-2.0, -1.0, 0.0])
+
+
+def test_table_correction_is_bounded(table, extrapolated):
+    """Held: M stays within the range of its fitted nodes over the whole box, and the table meets
+    every whole-box bar. (The synthetic correction does not depend on vg below threshold, so the
+    planted fault, which extrapolates in vg, changes little here; it is caught on the kit's pfet
+    tables, tests/test_device_box.py.)"""
+    vg, vs, vd = _box_points(20000, seed=12, lo=BOX[0], hi=BOX[1])
+    vm, w = (vs + vd) / 2, (vd - vs) ** 2
+    m = table.M(vg, vm, w)
+    assert np.all(np.isfinite(m)) and m.min() > 0.05 and m.max() < 20
+    k = channel_true(vg, vs, vd) + junction_true(vg, vd)
+    good = compare(table, Points(vg, vs, vd, np.zeros(vg.size, int)), k)
+    assert good.failures() == []
+    assert extrapolated.held_nodes == table.held_nodes > 0
+
+
+# -- 6. range checks in every public function --------------------------------------------------------
+CALLS = {
+    "g": lambda t, x: t.g(x, 0.5), "log_g": lambda t, x: t.log_g(0.5, x),
+    "f": lambda t, x: t.f(x, 0.5), "log_f": lambda t, x: t.log_f(0.5, x),
+    "D": lambda t, x: t.D(0.9, x, 0.5), "M": lambda t, x: t.M(x, 0.5, 0.1),
+    "channel": lambda t, x: t.channel(1.0, 0.2, x), "junction": lambda t, x: t.junction(0.5, x),
+    "drain": lambda t, x: t.drain(x, 0.2, 0.9),
+}
+
+
+@pytest.mark.parametrize("call", list(CALLS))
 @pytest.mark.parametrize("value, fails", [(V_HI + 2e-9, True), (V_HI + 5e-10, False), (V_HI, False),
                                           (V_LO - 2e-9, True), (V_LO - 5e-10, False), (np.nan, True)])
-def test_check_range(name, value, fails, table):
+def test_check_range(call, value, fails, table):
     """Just past V_LO..V_HI (1 nV slack) raises a BenchwireError naming the table and the voltage."""
-    volts = {"vg": np.array([1.0]), "vs": np.array([0.2]), "vd": np.array([0.9])}
-    volts[name] = np.array([value])
     if fails:
-        with pytest.raises(BenchwireError, match=re.escape(f"table {NFET.name}: {name} = ")):
-            table.channel(**volts)
+        with pytest.raises(BenchwireError, match=re.escape(f"table {NFET.name}: ")):
+            CALLS[call](table, np.array([value]))
     else:
-        assert np.isfinite(table.channel(**volts)).all()
+        assert np.isfinite(CALLS[call](table, np.array([value]))).all()
+
+
+def test_M_checks_w(table):
+    with pytest.raises(BenchwireError, match=re.escape(f"table {NFET.name}: w = ")):
+        table.M(1.0, 0.5, -1e-3)
+    with pytest.raises(BenchwireError, match="w = "):
+        table.M(1.0, 0.5, (V_HI - V_LO) ** 2 + 1e-3)
 
 
 def test_check_range_in_kit_coordinates(table):
@@ -371,20 +535,20 @@ def test_check_range_in_kit_coordinates(table):
     assert np.isfinite(ptab.drain_current(1.8 + 0.45, 0.0, 1.8, 1.8)).all()
 
 
-# -- 6. storage ----------------------------------------------------------------------------------
+# -- 7. storage ----------------------------------------------------------------------------------
 def test_save_load_round_trip(tmp_path, table):
     path = tmp_path / "tables" / "nfet.npz"
     assert table.save(path) == path
     assert [p.name for p in path.parent.iterdir()] == ["nfet.npz"]    # no temporary left
     back = DeviceTable.load(path)
     assert back.spec == table.spec and back.source == str(path)
-    assert (back.g_on, back.i_on, back.strong_nodes, back.weak_nodes) == \
-        (table.g_on, table.i_on, table.strong_nodes, table.weak_nodes)
+    for k in DeviceTable._SCALARS + DeviceTable._COUNTS:
+        assert getattr(back, k) == getattr(table, k)
     vg, vs, vd = _box_points(seed=6)
     np.testing.assert_array_equal(back.drain(vg, vs, vd), table.drain(vg, vs, vd))
 
 
-def test_load_damaged_or_missing_file_names_it(tmp_path, table):
+def test_load_damaged_missing_or_non_finite_file_names_it(tmp_path, table):
     bad = tmp_path / "bad.npz"
     bad.write_bytes(np.random.default_rng(7).bytes(4096))
     with pytest.raises(BenchwireError, match=re.escape(str(bad))):
@@ -395,9 +559,15 @@ def test_load_damaged_or_missing_file_names_it(tmp_path, table):
         DeviceTable.load(partial)
     with pytest.raises(BenchwireError, match=re.escape(str(tmp_path / "absent.npz"))):
         DeviceTable.load(tmp_path / "absent.npz")
+    nan = tmp_path / "nan.npz"
+    poisoned = dataclasses.replace(table, c_lf=np.where(np.arange(table.c_lf.size).reshape(table.c_lf.shape) == 7,
+                                                        np.nan, table.c_lf))
+    poisoned.save(nan)
+    with pytest.raises(BenchwireError, match=re.escape(f"{nan}: not a readable device table") + ".*c_lf"):
+        DeviceTable.load(nan)
 
 
-# -- 7. parse_sweep ------------------------------------------------------------------------------
+# -- 8. parse_sweep ------------------------------------------------------------------------------
 G3 = 0.5   # 1/V^2: cubic coefficient of the polynomial channel, relative to g
 G2 = 0.3   # 1/V: quadratic coefficient
 
@@ -409,13 +579,13 @@ def poly_channel(vg, vs, vd):
     return g * vds * (1.0 + G2 * vds + G3 * vds ** 2)
 
 
-def no_junction(v):
-    return np.zeros_like(v)
+def no_junction(vg, v):
+    return np.zeros_like(np.asarray(v, float) + np.asarray(vg, float))
 
 
 @pytest.fixture(scope="module")
 def poly_waves():
-    """Waves of the polynomial channel, without and with the junction, per polarity."""
+    """Waves of the polynomial channel, without and with the leakage, per polarity."""
     return {(spec, j.__name__): deck_waves(spec, poly_channel, j)
             for spec in (NFET, PFET) for j in (no_junction, junction_true)}
 
@@ -433,6 +603,7 @@ def test_parse_sweep_recovers_g_by_richardson(spec, poly_waves):
     big = g > 1e-6 * g.max()
     assert np.max(np.abs(d.g[big] / g[big] - 1.0)) < 1e-6 < G2 * v2
     np.testing.assert_array_equal(d.junction, 0.0)
+    np.testing.assert_array_equal(d.vj, grid(J_STEP))
     vg, vm, vh = _current_rows()
     np.testing.assert_array_equal(d.vg, np.round(vg, 10))
     np.testing.assert_array_equal(d.vm, np.round(vm, 10))
@@ -442,31 +613,62 @@ def test_parse_sweep_recovers_g_by_richardson(spec, poly_waves):
 
 
 @pytest.mark.parametrize("spec", [NFET, PFET], ids=["nfet", "pfet"])
-def test_parse_sweep_recovers_junction(spec, poly_waves):
-    """The junction is the symmetric part at the smaller vh, averaged over vg: (J(v+h) + J(v-h)) / 2
-    to rounding, and J(v) to (h / VTH)^2 / 2 = 5e-5."""
+def test_parse_sweep_recovers_the_leakage(spec, poly_waves):
+    """The leakage is the terminal current at Vds = 0 on the 12.5 mV grid, exactly, and gate by gate."""
     d = parse_sweep(spec, poly_waves[spec, "junction_true"], DECK)
-    v, h = grid(), H_SMALL[1]
-    np.testing.assert_allclose(d.junction, (junction_true(v + h) + junction_true(v - h)) / 2, rtol=1e-6,
-                               atol=1e-21)
-    np.testing.assert_allclose(d.junction, junction_true(v), rtol=1e-4, atol=1e-19)
+    gj, vjj = np.meshgrid(grid(), grid(J_STEP), indexing="ij")
+    np.testing.assert_allclose(d.junction, junction_true(gj, vjj), rtol=1e-12, atol=1e-30)
+    assert np.ptp(d.junction[:, -1]) > 1e-13                     # it depends on the gate
     vg, vm, vh = _current_rows()
-    np.testing.assert_allclose(d.idrain, poly_channel(vg, vm - vh, vm + vh) + junction_true(vm + vh),
+    np.testing.assert_allclose(d.idrain, poly_channel(vg, vm - vh, vm + vh) + junction_true(vg, vm + vh),
                                rtol=1e-12, atol=1e-24)
+    # the leakage's own antisymmetric part is removed from g, node by node
+    gg, mm = np.meshgrid(grid(), grid(), indexing="ij")
+    g = g_true(gg, mm) * (1.0 - G3 * 4 * H_SMALL[0] * H_SMALL[1])
+    slope = IS / VTH * np.exp(np.minimum(-mm / VTH, JCLIP)) + GL / GS * np.exp(np.minimum((mm - gg - GE) / GS, 30.0))
+    rev = mm >= 0           # below, the synthetic junction's clipped exponent is a kink the spline rounds
+    assert np.all((np.abs(d.g - g) <= 1e-6 * np.abs(g) + 1e-3 * slope)[rev])
+    gidl = (mm >= 1.9) & (gg <= 0.0)                               # the leakage dominates there
+    assert np.max(np.abs(d.g - g)[gidl]) < 1e-3 * np.max(slope[gidl])
 
 
-def test_parse_sweep_of_kinked_device_matches_the_fixture(data):
-    """The deck's waves of the kinked device parse to the sweep data the tables are built from.
+def test_parse_sweep_measures_the_floor():
+    """The floor is the largest antisymmetric current on the deep-off nodes: with currents rounded to
+    QUANTUM it lies between QUANTUM / 2 and QUANTUM (the channel there is far below)."""
+    d = parse_sweep(NFET, deck_waves(NFET, channel_true, junction_true, quantum=QUANTUM), DECK)
+    assert QUANTUM / 2 <= d.floor <= QUANTUM
+    v = grid()
+    chans = [np.zeros((v.size, v.size)), np.full((v.size, v.size), 3e-18)]
+    gg, mm = np.meshgrid(v, v, indexing="ij")
+    chans[0][(gg <= mm - OFF_MARGIN) & (mm >= FLOOR_VM[0]) & (mm <= FLOOR_VM[1])] = -5e-18
+    assert current_floor(v, chans) == 5e-18
 
-    g is compared where the channel potential is at or above the bulk: below it the forward
-    junction's conductance enters the antisymmetric part of the terminal currents (see the report)."""
-    d = parse_sweep(NFET, deck_waves(NFET, channel_true, junction_true), DECK)
+
+def test_parse_sweep_of_kinked_device_builds_the_same_table(data):
+    """The deck's waves of the kinked device (rounded to the floor) parse to sweep data whose table
+    matches the fixture's within 0.5 % wherever the current is at least 1e-8 I_on."""
+    d = parse_sweep(NFET, deck_waves(NFET, channel_true, junction_true, quantum=QUANTUM), DECK)
     for name in ("v", "vg", "vm", "vds"):
         np.testing.assert_array_equal(getattr(d, name), getattr(data, name))
-    np.testing.assert_allclose(d.idrain, data.idrain, rtol=1e-9, atol=1e-24)
-    rev = data.v >= 0
-    np.testing.assert_allclose(d.g[:, rev], data.g[:, rev], rtol=1e-4, atol=1e-9 * data.g.max())
-    np.testing.assert_allclose(d.junction, data.junction, rtol=1e-4, atol=1e-19)
+    np.testing.assert_allclose(d.idrain, data.idrain, rtol=1e-9, atol=QUANTUM)
+    t1, t2 = build_table(d), build_table(data)
+    vg, vs, vd = _box_points(5000, seed=13, lo=BOX[0], hi=BOX[1])
+    a, b = t1.drain(vg, vs, vd), t2.drain(vg, vs, vd)
+    big = np.abs(b) > 1e-8 * t2.i_on
+    assert np.max(np.abs(a[big] / b[big] - 1.0)) < 5e-3
+    assert np.max(np.abs(a - b)[~big]) < 1e-10 * t2.i_on
+
+
+@pytest.mark.parametrize("column", COLUMNS.split())
+@pytest.mark.parametrize("value", [np.nan, np.inf])
+def test_parse_sweep_non_finite_value_names_the_deck(column, value, poly_waves):
+    """A NaN or inf anywhere (a conductance row, a current row) is an error naming the deck, column and row."""
+    waves = {k: a.copy() for k, a in poly_waves[NFET, "no_junction"].items()}
+    row = grid().size ** 2 + 5 if column.startswith("i") else len(waves[column]) - 3
+    waves[column][row] = value
+    with pytest.raises(SpiceError, match=re.escape(f"{DECK}: column '{column}' holds 1 non-finite value(s), "
+                                                   f"first at row {row}")):
+        parse_sweep(NFET, waves, DECK)
 
 
 @pytest.mark.parametrize("extra", [-1, 1])
@@ -495,7 +697,17 @@ def test_parse_sweep_conductance_block_at_wrong_vh(poly_waves):
         parse_sweep(NFET, waves, DECK)
 
 
-# -- 8. held-out points and the bars ---------------------------------------------------------------
+def test_parse_sweep_leakage_block_out_of_order(poly_waves):
+    waves = dict(poly_waves[NFET, "no_junction"])
+    nb = grid().size ** 2
+    h = waves["v(h)"].copy()
+    h[2 * nb + 3] = 1e-3
+    waves["v(h)"] = h
+    with pytest.raises(SpiceError, match=f"{DECK}: leakage block"):
+        parse_sweep(NFET, waves, DECK)
+
+
+# -- 9. held-out points, regions and bars -------------------------------------------------------------
 def on_sweep_node(vg, vs, vd, tol=1e-6):
     """True where vg and vm are on the V_STEP grid and Vds on the 2 H_STEP grid at once."""
     def on(x, step):
@@ -517,35 +729,109 @@ def test_held_out_points():
         assert np.all((x >= BOX[0]) & (x <= BOX[1]))
     assert np.all(np.abs(vd - vs)[N_UNIFORM:] < SMALL_VDS)
     assert not on_sweep_node(vg, vs, vd).any()
-    # the node test itself finds a node, and misses a point 1 mV off it
     assert on_sweep_node(np.array([1.0]), np.array([0.3]), np.array([0.9]))[0]
     assert not on_sweep_node(np.array([1.0]), np.array([0.3]), np.array([0.901]))[0]
 
 
-@pytest.mark.parametrize("region", list(BARS))
-def test_region_failures_just_past_each_bar(region):
-    rms_bar, p95_bar = BARS[region]
+def test_state_points_are_the_states_the_cells_visit():
+    pts = box_points()
+    assert len(pts) == N_UNIFORM + N_SMALL + accuracy.N_STACK + accuracy.N_PASS + accuracy.N_DRIVER
+    for x in (pts.vg, pts.vs, pts.vd):
+        assert np.all((x >= BOX[0]) & (x <= BOX[1]))
+    assert [int(np.sum(pts.set_index == k)) for k in range(len(SETS))] == \
+        [N_UNIFORM, N_SMALL, accuracy.N_STACK, accuracy.N_PASS, accuracy.N_DRIVER]
+    st = pts.set_index == 2
+    assert np.all(pts.vg[st] <= 1.8) and np.all(pts.vs[st] <= 1.2) and np.all(pts.vd[st] >= pts.vs[st])
+    pg = pts.set_index == 3
+    assert np.all((pts.vs[pg] >= 0) & (pts.vs[pg] <= 1.8) & (pts.vd[pg] >= 0) & (pts.vd[pg] <= 1.8))
+    on, off = np.abs(pts.vg[pg] - 1.8) <= 0.1, np.abs(pts.vg[pg]) <= 0.1
+    assert on.sum() >= 100 and off.sum() >= 100
+    dr = pts.set_index == 4
+    assert np.all(np.abs(pts.vg[dr]) <= 0.1)
+    rail = np.minimum(np.minimum(np.abs(pts.vs[dr]), np.abs(pts.vs[dr] - 1.8)),
+                      np.minimum(np.abs(pts.vd[dr]), np.abs(pts.vd[dr] - 1.8)))
+    assert np.all(rail <= 0.1)
+    assert not on_sweep_node(pts.vg, pts.vs, pts.vd).any()
+    np.testing.assert_array_equal(state_points()[0], state_points()[0])
 
-    def fails(rms, p95, n=50):
-        return RegionStats(region, n, rms, p95, max(rms, p95)).failures()
 
-    assert fails(0.9 * rms_bar, 0.9 * p95_bar) == []
-    assert fails(rms_bar, p95_bar) == []
-    out = fails(1.1 * rms_bar, 0.9 * p95_bar)
-    assert len(out) == 1 and out[0].startswith(f"{region}: rms")
-    out = fails(0.9 * rms_bar, 1.1 * p95_bar)
-    assert len(out) == 1 and out[0].startswith(f"{region}: p95")
-    assert len(fails(1.1 * rms_bar, 1.1 * p95_bar)) == 2
-    assert fails(0.0, 0.0, n=0) == [f"{region}: no held-out point"]
-    assert len(fails(float("nan"), 0.0)) == 1
+def test_region_masks_partition_the_points():
+    rng = np.random.default_rng(14)
+    above = rng.random(3000) < 0.4
+    vds = rng.uniform(-1, 1, 3000)
+    kit = 10.0 ** rng.uniform(-14, -3, 3000) * np.sign(rng.uniform(-1, 1, 3000))
+    m = region_masks(above, vds, kit, 1e-4)
+    assert list(m) == list(SCOPES)
+    total = sum(m[r].astype(int) for r in REGIONS)
+    np.testing.assert_array_equal(total, 1)
+    np.testing.assert_array_equal(m[accuracy.ALL_SCOPE], True)
+    np.testing.assert_array_equal(m[accuracy.OFF_SCOPE], np.abs(kit) < 1e-7)
 
 
-def test_region_stats():
-    rel = np.array([0.01, -0.02, 0.03, -0.04, 0.5])
-    masks = {"a": np.array([1, 1, 1, 1, 0], bool), "b": np.zeros(5, bool)}
-    a, b = region_stats(rel, masks)
-    assert (a.region, a.n, b.region, b.n) == ("a", 4, "b", 0)
+def test_scope_stats_by_kind():
+    err = np.array([1e-6, -2e-6, 3e-6, -4e-6, 0.5e-6])
+    kit = np.array([1e-4, 1e-4, 1e-4, 1e-4, 1e-12])
+    masks = {REGIONS[0]: np.array([1, 1, 1, 1, 0], bool), REGIONS[3]: np.array([0, 0, 0, 0, 1], bool),
+             REGIONS[1]: np.zeros(5, bool)}
+    a, off, empty = scope_stats(err, kit, 1e-3, masks)
+    assert (a.n, off.n, empty.n) == (4, 1, 0)
     assert a.rms == pytest.approx(np.sqrt(np.mean([1e-4, 4e-4, 9e-4, 16e-4])), rel=1e-12)
     assert a.p95 == pytest.approx(np.percentile([0.01, 0.02, 0.03, 0.04], 95), rel=1e-12)
     assert a.worst == pytest.approx(0.04, rel=1e-12)
-    assert np.isnan(b.rms)
+    assert off.worst == pytest.approx(0.5e-6 / 1e-3, rel=1e-12)                  # absolute, over I_on
+    assert np.isnan(empty.rms) and empty.failures() == [f"{REGIONS[1]}: no held-out point"]
+
+
+@pytest.mark.parametrize("bar", BARS, ids=lambda b: f"{b.scope}-{b.metric}")
+@pytest.mark.parametrize("side", [1.055, 0.945])
+def test_each_bar_just_past_and_just_inside(bar, side):
+    """A value 5.5 % past a bar fails with a message naming scope and metric; 5.5 % inside passes.
+    The scope's other bars held at 90 % of theirs."""
+    vals = {b.metric: 0.9 * b.limit for b in BARS if b.scope == bar.scope}
+    vals[bar.metric] = side * bar.limit
+    stats = RegionStats(bar.scope, 50, vals.get("rms", 0.0), vals.get("p95", 0.0), vals.get("worst", 0.0))
+    out = stats.failures()
+    if side > 1:
+        assert len(out) == 1 and out[0].startswith(f"{bar.scope}: {bar.metric} ")
+    else:
+        assert out == []
+    nan = dataclasses.replace(stats, **{bar.metric: float("nan")})
+    assert any(f.startswith(f"{bar.scope}: {bar.metric} ") for f in nan.failures())
+
+
+def test_bars_are_the_stated_ones():
+    """The bars of reports/devices.md and the issue: 5 % of I_on anywhere, 1e-3 I_on for off devices,
+    the relative bars above threshold, rms 5 % / worst 25 % in weak inversion, 1e-8 I_on off."""
+    got = {(b.scope, b.metric): b.limit for b in BARS}
+    assert got == {("every point", "worst"): 0.05, ("kit current < 1e-3 I_on", "worst"): 1e-3,
+                   (REGIONS[0], "rms"): 0.02, (REGIONS[0], "p95"): 0.04,
+                   (REGIONS[1], "rms"): 0.05, (REGIONS[1], "p95"): 0.08,
+                   (REGIONS[2], "rms"): 0.05, (REGIONS[2], "worst"): 0.25, (REGIONS[3], "worst"): 1e-8}
+    assert KIND == {"every point": "abs", "kit current < 1e-3 I_on": "abs", REGIONS[0]: "rel",
+                    REGIONS[1]: "rel", REGIONS[2]: "rel", REGIONS[3]: "abs"}
+
+
+def test_compare_passes_the_table_and_catches_gross_faults(table):
+    """The synthetic device as the kit at the project's points: every bar met. A table 2x the current,
+    or with source and drain swapped (the sign), or off by 5.5 % above threshold, fails."""
+    pts = box_points()
+    kit = channel_true(pts.vg, pts.vs, pts.vd) + junction_true(pts.vg, pts.vd)
+    acc = compare(table, pts, kit)
+    assert acc.failures() == []
+    assert [s.scope for s in acc.stats] == list(SCOPES) and all(s.n > 0 for s in acc.stats)
+
+    class Scaled:
+        def __init__(self, k, swap=False):
+            self.k, self.swap, self.spec, self.g_on, self.i_on = k, swap, table.spec, table.g_on, table.i_on
+
+        def g(self, vg, u):
+            return table.g(vg, u)
+
+        def drain(self, vg, vs, vd):
+            if self.swap:
+                return table.drain(vg, vd, vs)
+            return self.k * table.drain(vg, vs, vd)
+
+    for fault, scope in ((Scaled(2.0), "every point"), (Scaled(1.0, swap=True), "every point"),
+                         (Scaled(1.055), REGIONS[0])):
+        assert any(f.startswith(f"{NFET.name}: {scope}:") for f in compare(fault, pts, kit).failures())

@@ -34,10 +34,10 @@ def _at(sb, model):
 def test_tables_meet_the_users_acceptance_at_the_stated_bias(benches, spec):
     r = _at(benches[spec], "table")
     assert measure.slope_failures(r.slopes) == []
-    assert measure.gummel_failures(r.gummel.ratio) == []
+    assert measure.gummel_steps_failures(r.gummel) == []
     # Not just inside the bars: the third harmonic is cubic and the table has no kink at all.
     assert abs(r.slopes[2] - 3.0) < 0.1
-    assert r.gummel.ratio < 1e-3
+    assert r.gummel.ratio < 1e-3 and r.gummel.fine.ratio < 1e-3
 
 
 @pytest.mark.parametrize("spec", [NFET, PFET, HVT], ids=lambda s: s.short)
@@ -46,9 +46,26 @@ def test_the_bench_sees_the_kits_bsim4_kink(benches, spec):
     r = _at(benches[spec], "kit")
     assert abs(r.slopes[2] - 2.0) < 0.25
     assert r.gummel.ratio > 0.5
+    # A jump reads the same at both steps (within 1 % of each other), unlike a smooth current's h**3 error.
+    assert abs(r.gummel.coarse.d2_plus / r.gummel.fine.d2_plus - 1) < 0.01
     # The jump is odd: the two one-sided limits have opposite signs and equal size.
     assert r.gummel.d2_plus * r.gummel.d2_minus < 0
     assert abs(r.gummel.d2_plus + r.gummel.d2_minus) < 0.01 * abs(r.gummel.d2_plus)
+
+
+@pytest.mark.parametrize("spec", [NFET, PFET, HVT], ids=lambda s: s.short)
+def test_table_gummel_readings_converge_as_h_cubed(benches, spec):
+    """Wherever a table's reading at h stands above rounding (0.1 %: near threshold, |Vgs| 1.2 V), it
+    falls about 8-fold at h/2 (smooth: h**3) and the extrapolation removes most of what is left."""
+    sb = benches[spec]
+    for vg, r in sb.table.items():
+        g = r.gummel
+        if g.coarse.ratio < 1e-3:
+            continue
+        for c, f in ((g.coarse.d2_plus, g.fine.d2_plus), (g.coarse.d2_minus, g.fine.d2_minus)):
+            assert 6.0 < c / f < 10.0, f"{vg} V: readings {c:.4g}, {f:.4g} S/V"
+        assert g.ratio < 0.1 * g.fine.ratio and g.gated == g.fine.ratio
+        assert measure.gummel_steps_failures(g) == []
 
 
 @pytest.mark.parametrize("spec", [NFET, PFET, HVT], ids=lambda s: s.short)
@@ -59,6 +76,7 @@ def test_planted_mirror_fault_is_caught_by_both_benches(benches, spec):
     assert h3, f"fault H3 slope {f.slopes[2]:.3f} inside the bar"
     assert abs(f.slopes[2] - 2.0) < 0.3
     assert measure.gummel_failures(f.gummel.ratio)
+    assert measure.gummel_failures(f.gummel.coarse.ratio) and measure.gummel_failures(f.gummel.fine.ratio)
     bad, missed = gate_failures([benches[spec]])
     assert bad == [] and missed == []
 
@@ -81,7 +99,8 @@ def test_independent_checks_agree(benches, spec):
 
 def test_tsv_has_the_stated_rows_first(benches):
     rows = tsv_rows([benches[s] for s in (NFET, PFET, HVT)])
-    assert rows[0] == "device\tmodel\tvg_v\tl_um\tw_um\th1\th2\th3\tgummel_pct"
+    assert rows[0] == ("device\tmodel\tvg_v\tl_um\tw_um\th1\th2\th3\tgummel_h_mv\tgummel_h_pct\tgummel_h2_pct"
+                       "\tgummel_conv_pct")
     head = [r.split("\t")[:3] for r in rows[1:10]]
     assert [h[:2] for h in head] == [[d, m] for d in ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
                                      for m in ("kit", "table", "fault")]
@@ -131,13 +150,15 @@ def test_devices_and_symmetry_stages_write_their_reports(root, tmp_path, capsys)
     md = (scratch / "reports" / "devices.md").read_text()
     assert "| nfet_01v8 | 0.65 | 0.15 | cell |" in md and "FAIL" not in md
     tsv = (scratch / "reports" / "symmetry.tsv").read_text().splitlines()
-    assert tsv[0].split("\t") == ["device", "model", "vg_v", "l_um", "w_um", "h1", "h2", "h3", "gummel_pct"]
+    assert tsv[0].split("\t") == ["device", "model", "vg_v", "l_um", "w_um", "h1", "h2", "h3", "gummel_h_mv",
+                                  "gummel_h_pct", "gummel_h2_pct", "gummel_conv_pct"]
     rows = [r.split("\t") for r in tsv[1:]]
     table_rows = [r for r in rows if r[1] == "table" and r[2] in ("+1.80", "-1.80") and r[3] == "0.15"]
     assert len(table_rows) >= 3
     for r in table_rows:
         assert measure.slope_failures([float(x) for x in r[5:8]]) == []
-        assert float(r[8]) <= 100 * measure.GUMMEL_LIMIT
+        assert float(r[8]) == 0.25
+        assert float(r[10]) <= 100 * measure.GUMMEL_LIMIT and float(r[11]) <= 100 * measure.GUMMEL_LIMIT
     for png in ("symmetry_harmonics_nfet_01v8.png", "symmetry_gummel_pfet_01v8.png"):
         assert (scratch / "reports" / png).read_bytes()[:4] == b"\x89PNG"
     ledgers = [json.loads(p.read_text())["stages"] for p in (scratch / "runs" / "sky130A").glob("*/ledger.json")]

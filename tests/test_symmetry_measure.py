@@ -4,9 +4,9 @@ import pytest
 
 from benchwire.errors import BenchwireError
 from benchwire.symmetry.measure import (EXPECTED_SLOPES, GUMMEL_LIMIT, SLOPE_TOLERANCE, gummel_failures,
-                                        gummel_ratio, harmonic_slopes, harmonics_fft, harmonics_lsq,
-                                        loglog_slope, one_sided_second_derivatives, second_derivative,
-                                        slope_failures)
+                                        gummel_ratio, gummel_steps_failures, gummel_two_steps, harmonic_slopes,
+                                        harmonics_fft, harmonics_lsq, loglog_slope, one_sided_second_derivatives,
+                                        second_derivative, slope_failures)
 from benchwire.symmetry.plots import GummelSeries, plot_gummel, plot_harmonics
 
 N = 256
@@ -17,6 +17,10 @@ PHASE = (0.3, -1.1, 2.0)
 H = 0.25e-3
 VX = H * np.arange(-40, 41)  # -10..10 mV
 G, D = 1e-3, 5e-2  # S, A/V**3
+K = H / 2  # the fine step h/2 of the two-step Gummel figure, V
+VX2 = K * np.arange(-80, 81)  # -10..10 mV at h/2, the bench's grid
+SHORT = K * np.arange(-12, 13)  # -1.5..1.5 mV at h/2: there a quintic's h**3 error is large against the window
+Q = 150.0  # A/V**5
 
 
 def synthetic(exponents, amps=AMPS):
@@ -145,6 +149,103 @@ def test_gummel_gate_just_past_and_just_inside(r, fails):
     assert res.d2_plus == pytest.approx(2 * c, rel=1e-6) and res.d2_minus == pytest.approx(-2 * c, rel=1e-6)
     assert len(gummel_failures(res.ratio)) == int(fails)
     assert (res.ratio > GUMMEL_LIMIT) == fails
+
+
+def test_two_steps_smooth_odd_cubic_quintic_converges_as_h_cubed_and_passes():
+    g = gummel_two_steps(VX2, G * VX2 + D * VX2**3 + Q * VX2**5)
+    assert g.h == pytest.approx(H, rel=1e-12)
+    # The one-sided formula is exact for the cubic and reads -120 Q step**3 of the quintic (+ on the 0- side).
+    assert g.coarse.d2_plus == pytest.approx(-120 * Q * H**3, rel=1e-4)
+    assert g.fine.d2_plus == pytest.approx(-120 * Q * K**3, rel=1e-3)
+    assert g.coarse.d2_minus == pytest.approx(120 * Q * H**3, rel=1e-4)
+    assert g.coarse.d2_plus / g.fine.d2_plus == pytest.approx(8.0, rel=1e-3)
+    # Converged: the h**3 term removed, both limits at rounding level.
+    assert max(abs(g.d2_plus), abs(g.d2_minus)) < 1e-3 * abs(g.fine.d2_plus)
+    assert g.ratio < 1e-9 and g.gated == g.fine.ratio < 1e-5
+    assert g.d2_max == g.fine.d2_max == pytest.approx(6 * D * 79 * K + Q * (20 * (79 * K)**3 + 10 * 79 * K**3),
+                                                      rel=1e-6)
+    assert gummel_steps_failures(g) == []
+
+
+def test_two_steps_smooth_current_read_like_the_tables():
+    """G a tanh(vx/a), a = 2 mV: 3.75 % at h = 0.25 mV, 0.50 % at h/2, converging: the coarse reading
+    alone fails, the figure passes."""
+    a = 2e-3
+    g = gummel_two_steps(VX2, G * a * np.tanh(VX2 / a))
+    assert 0.035 < g.coarse.ratio < 0.040 and 0.0045 < g.fine.ratio < 0.0055
+    assert 7.0 < g.coarse.d2_plus / g.fine.d2_plus < 8.0  # h**3, with (h/a)**5 terms left
+    assert g.ratio < 5e-4
+    assert gummel_failures(g.coarse.ratio) and gummel_steps_failures(g) == []
+
+
+@pytest.mark.parametrize("vx, current", [
+    (VX2, G * 1.5e-3 * np.tanh(VX2 / 1.5e-3)),  # 8.3 % at h, 1.16 % at h/2, extrapolates to 0.14 %
+    (K * np.arange(-6, 7), G * K * np.arange(-6, 7) + Q * (K * np.arange(-6, 7))**5),  # 4.7 % at h/2, 0 converged
+], ids=["tanh", "quintic"])
+def test_two_steps_too_coarse_for_the_current_fails_as_not_converged(vx, current):
+    """Smooth and odd, extrapolating inside the bar, but the h/2 reading is out: the verdict depends on
+    the step, so the figure fails."""
+    g = gummel_two_steps(vx, current)
+    assert g.ratio < 0.5 * GUMMEL_LIMIT and g.fine.ratio > GUMMEL_LIMIT and g.gated == g.fine.ratio
+    failures = gummel_steps_failures(g, label="nokit nfet")
+    assert len(failures) == 1 and failures[0].startswith("nokit nfet: |d2Id/dVx2| at Vx = 0 is not converged")
+    assert "at h = 0.25 mV" in failures[0] and "at h/2 = 0.125 mV" in failures[0]
+
+
+@pytest.mark.parametrize("c", [0.02, -0.02])
+def test_two_steps_kinked_current_fails_at_both_steps(c):
+    g = gummel_two_steps(VX2, G * VX2 + c * VX2 * np.abs(VX2))
+    for reading in (g.coarse, g.fine):  # a jump reads the same at every step
+        assert reading.d2_plus == pytest.approx(2 * c, rel=1e-6)
+        assert reading.d2_minus == pytest.approx(-2 * c, rel=1e-6)
+        assert reading.ratio == pytest.approx(1.0, rel=1e-6)
+        assert gummel_failures(reading.ratio)
+    assert g.d2_plus == pytest.approx(2 * c, rel=1e-6) and g.d2_minus == pytest.approx(-2 * c, rel=1e-6)
+    assert g.ratio == pytest.approx(1.0, rel=1e-6)
+    failures = gummel_steps_failures(g, label="nokit nfet")
+    assert len(failures) == 1
+    assert failures[0].startswith("nokit nfet: |d2Id/dVx2| at Vx = 0 converges to 100 % of its maximum")
+
+
+def kink_quintic_for_ratio(r, vx, q):
+    """c giving a converged ratio r for i = G vx + q vx**5 + c vx|vx| (c, q > 0) on the grid vx (step K).
+
+    The central d2 is q (20 x**3 + 10 x K**2) + 2c sign(x), largest at the last interior point xm;
+    the extrapolated limits are exactly 2c and -2c, so r = 2c / (S + 2c), S = q (20 xm**3 + 10 xm K**2).
+    """
+    xm = vx[-2]
+    s = q * (20 * xm**3 + 10 * xm * K**2)
+    return r * s / (2 * (1 - r))
+
+
+@pytest.mark.parametrize("grid", ["bench", "short"])
+@pytest.mark.parametrize("r, fails", [(0.011, True), (0.009, False)])
+def test_two_steps_gate_just_past_and_just_inside_on_the_converged_value(grid, r, fails):
+    """A kink of 1.1 % (0.9 %) under a quintic: the readings are off by -120 q step**3, the converged value
+    is the kink's. On the short window that error is large: the h/2 reading alone would pass the 1.1 %
+    kink and the h reading alone would fail the 0.9 % one."""
+    vx, q = (VX2, Q) if grid == "bench" else (SHORT, 1e4)
+    c = kink_quintic_for_ratio(r, vx, q)
+    g = gummel_two_steps(vx, G * vx + q * vx**5 + c * vx * np.abs(vx))
+    assert g.ratio == pytest.approx(r, rel=1e-6)  # checks the formula above numerically
+    assert g.d2_plus == pytest.approx(2 * c, rel=1e-6) and g.d2_minus == pytest.approx(-2 * c, rel=1e-6)
+    assert g.fine.d2_plus == pytest.approx(2 * c - 120 * q * K**3, rel=1e-6)
+    assert g.coarse.d2_plus == pytest.approx(2 * c - 120 * q * H**3, rel=1e-6)
+    failures = gummel_steps_failures(g)
+    assert len(failures) == int(fails) and (g.gated > GUMMEL_LIMIT) == fails
+    if fails:
+        assert failures[0].startswith("|d2Id/dVx2| at Vx = 0 converges to 1.1 % of its maximum")
+    if grid == "short":
+        assert g.fine.ratio < GUMMEL_LIMIT < g.coarse.ratio
+
+
+@pytest.mark.parametrize("vx, match", [
+    (K * np.arange(-5, 6), "at least 13"),
+    (K * np.arange(-6, 8), "symmetric"),
+])
+def test_two_steps_bad_grid_raises(vx, match):
+    with pytest.raises(BenchwireError, match=match):
+        gummel_two_steps(vx, vx)
 
 
 def test_one_sided_formula_is_exact_for_quadratic_sides():

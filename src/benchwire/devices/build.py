@@ -71,3 +71,9 @@ def table_for(kit: Kit, spec: DeviceSpec) -> DeviceTable:
 def fault_for(kit: Kit, spec: DeviceSpec) -> MirroredTable:
     """The planted fault of ``spec``: its forward sweep interpolated and mirrored without symmetry."""
     return build_mirrored(run_sweep(kit, spec))
+
+
+def extrapolated_for(kit: Kit, spec: DeviceSpec) -> DeviceTable:
+    """The planted fault of the whole-box check: ``spec``'s table with its correction extrapolated
+    below the sweep's floor instead of held (not cached: about a second to fit)."""
+    return build_table(run_sweep(kit, spec), hold=False)

@@ -1,4 +1,4 @@
-"""Stage ``devices``: sweep every FET size, fit its symmetric table, check it at held-out points."""
+"""Stage ``devices``: sweep every FET size, fit its symmetric table, check it over the whole box."""
 from __future__ import annotations
 
 import sys
@@ -6,100 +6,207 @@ from dataclasses import dataclass
 
 from ..kit import Kit
 from ..pool import run_pool
+from ..report import pending_rows
 from ..run import Run
-from . import accuracy, table
-from .build import bench_specs, cell_specs, table_for
-from .sweep import DeviceSpec
+from . import accuracy, table, trajectory
+from .build import bench_specs, cell_specs, extrapolated_for, table_for
+from .sweep import DeviceSpec, device_temperature
+
+#: The planted fault of this check is to be caught on this scope of some cell table.
+FAULT_SCOPE = accuracy.OFF_SCOPE
+#: PENDING.md row of the transmission gate's trajectory edges (an edge over the bar is pending
+#: while the row is listed, else a failure); the cells' edges have no row.
+TG_ROW = "devices-trajectory-tg"
 
 
 @dataclass(frozen=True)
 class Outcome:
-    """One table's build and check."""
+    """One table's build and check, and (cell tables) the planted fault's."""
 
     spec: DeviceSpec
     accuracy: accuracy.Accuracy
     g_on: float
     i_on: float
+    floor: float
+    continued_g: int
     window_nodes: int
     log_nodes: int
+    held_nodes: int
     role: str
+    fault: accuracy.Accuracy | None
 
 
 def _task(args: tuple[Kit, DeviceSpec, str]) -> Outcome:
     kit, spec, role = args
     tab = table_for(kit, spec)
-    return Outcome(spec, accuracy.check_table(kit, tab), tab.g_on, tab.i_on, tab.strong_nodes, tab.weak_nodes, role)
+    acc = accuracy.check_table(kit, tab)
+    fault = accuracy.check_table(kit, extrapolated_for(kit, spec)) if role == "cell" else None
+    return Outcome(spec, acc, tab.g_on, tab.i_on, tab.floor, tab.continued_g, tab.strong_nodes, tab.weak_nodes,
+                   tab.held_nodes, role, fault)
 
 
 def _pct(x: float) -> str:
     return "-" if x != x else f"{100 * x:.2f}"
 
 
-def format_report(outcomes: list[Outcome], stamp_line: str) -> str:
+def _sci(x: float) -> str:
+    return "-" if x != x else f"{x:.1e}"
+
+
+def fault_caught(outcomes: list[Outcome]) -> list[str]:
+    """Cell tables whose planted fault breaks a bar of FAULT_SCOPE (pure)."""
+    return [o.spec.name for o in outcomes if o.fault is not None
+            and o.fault.scope(FAULT_SCOPE).failures()]
+
+
+def _bar_text(b: accuracy.Bar) -> str:
+    if accuracy.KIND[b.scope] == "abs":
+        return f"{b.metric} <= {b.limit:g}"
+    return f"{b.metric} <= {100 * b.limit:g} %"
+
+
+def _stat(x: float, kind: str) -> str:
+    return _sci(x) if kind == "abs" else _pct(x)
+
+
+def format_report(outcomes: list[Outcome], stamp_line: str, temp: float, swings: list | None = None,
+                  tg_pending: bool = False) -> str:
     """reports/devices.md (pure)."""
     lines = ["# Device tables", "",
              "Source-drain symmetric current tables of the kit FETs, fitted to ngspice DC sweeps, "
-             "checked against direct ngspice operating points at held-out bias points.", "",
-             f"Run: {stamp_line}.", "",
+             "checked against direct ngspice operating points at every held-out point of the whole box "
+             "and of the states the cells put a transistor in.", "",
+             f"Run: {stamp_line}; sweeps and checks at {temp:g} C (the kit header's).", "",
              "## Form", "",
              "n-type coordinates (voltages relative to the bulk, times the polarity):", "",
-             "    Id = [F(vg, vd) - F(vg, vs)] * M(vg, (vs + vd)/2, (vd - vs)**2) + J(vd)", "",
-             "F integrates the kit's channel conductance at Vds = 0 over the channel potential "
-             "(body-referenced, odd under swapping source and drain by construction); M is even in Vds "
-             "(a function of Vds**2), so Id is odd in Vds and smooth through Vds = 0 whatever the fit. "
-             f"Above threshold M is linear in Vds**2 for |Vds| <= {table.WINDOW} V (the window, fitted "
-             "to the window's points alone: the third harmonic then grows as A**3); near and below "
-             "threshold log M is a cubic spline in sqrt(Vds**2 + (10 mV)**2) - 10 mV (DIBL); the two "
-             "are blended by the inversion at Vds = 0 "
-             f"({100 * table.BLEND[0]:.0f} % to {100 * table.BLEND[1]:.0f} % of the on-conductance). "
+             "    Id = [f(vg, vs) - f(vg, vd)] * M(vg, (vs + vd)/2, (vd - vs)**2) + J(vg, vd)", "",
+             "f is the forward current, the integral of the kit's channel conductance at Vds = 0 over the "
+             "channel potential (body-referenced; the difference is odd under swapping source and drain by "
+             "construction). The conductance spans ten decades, so it is interpolated as log g, and f as "
+             "log f. The sweep resolves g only down to its measured floor (the terminal currents are "
+             "resolved to some 1e-18 A: the table lists each floor) and, just below threshold, the kit's "
+             "own reading at Vds -> 0 turns negative while its current at any swept Vds is positive; below "
+             "the resolved readings log g goes on as a straight line in vg (the subthreshold slope). "
+             "M is even in Vds (a function of Vds**2), so Id is odd in Vds and smooth through Vds = 0 "
+             f"whatever the fit. Above threshold M is linear in Vds**2 for |Vds| <= {table.WINDOW} V (the "
+             "window: the third harmonic then grows as A**3); near and below threshold log M is a cubic "
+             "spline in sqrt(Vds**2 + (10 mV)**2) - 10 mV (DIBL); the two are blended by the inversion at "
+             f"Vds = 0 ({100 * table.BLEND[0]:.0f} % to {100 * table.BLEND[1]:.0f} % of the on-conductance). "
+             f"M is fitted only where the sweep resolves the current (at least {table.RESOLVE:g} times the "
+             f"floor and {100 * table.JUNCTION_SHARE:g} % of the terminal's leakage) and held, not "
+             "extrapolated, beyond: constant past a node's last resolved Vds, copied from the nearest "
+             "node above in vg where a node has none. J is each terminal's current to the bulk (junction and "
+             "gate-induced leakage) at Vds = 0, a function of the gate and that terminal, swept every 12.5 mV. "
              "Nodes every 50 mV in vg and vm, Vds every 25 mV (5 mV below 20 mV), "
              f"box {accuracy.BOX[0]:+.1f} .. {accuracy.BOX[1]:+.1f} V checked, "
              "-0.5 .. 2.3 V tabulated. Details: `src/benchwire/devices/table.py`.", "",
-             "## Bars", "",
-             f"Held-out points: {accuracy.N_UNIFORM} uniform in the box and {accuracy.N_SMALL} with "
-             f"|Vds| < {accuracy.SMALL_VDS} V, seed {accuracy.SEED}. Above threshold: conductance at the "
-             f"source at least {100 * accuracy.THRESHOLD_FRACTION:g} % of the on-value. Points below "
-             f"{accuracy.LEAKAGE_FRACTION:g} of the on-current are leakage, counted, not gated.", "",
-             "| region | rms bar | p95 bar |", "|---|---|---|"]
-    lines += [f"| {r} | {100 * b[0]:g} % | {100 * b[1]:g} % |" for r, b in accuracy.BARS.items()]
+             "## Points and bars", "",
+             f"Held-out points of every table, {sum((accuracy.N_UNIFORM, accuracy.N_SMALL, accuracy.N_STACK, accuracy.N_PASS, accuracy.N_DRIVER))} "
+             f"in all: {accuracy.N_UNIFORM} uniform in the box and {accuracy.N_SMALL} with |Vds| < "
+             f"{accuracy.SMALL_VDS} V (seed {accuracy.SEED}); {accuracy.N_STACK} of a stack's upper device "
+             "(vg 0..1.8, vs 0..1.2, vd >= vs), "
+             f"{accuracy.N_PASS} of a pass gate (both diffusions between the rails; gate on, off or between), "
+             f"{accuracy.N_DRIVER} of a released driver (gate off, one diffusion at either rail +- "
+             f"{accuracy.OVERSHOOT} V, the other anywhere) (seed {accuracy.SEED + 1}). "
+             "Every point counts, in exactly one region: above threshold (conductance at the source at least "
+             f"{100 * accuracy.THRESHOLD_FRACTION:g} % of the on-value) by |Vds|; below it by the kit's current: "
+             f"weak inversion (at least {accuracy.WEAK_EDGE:g} I_on; no point below threshold carries 1e-2 "
+             f"I_on or more), off (below {accuracy.WEAK_EDGE:g} I_on; the sweep's floor lies some five "
+             "decades lower, so absolute terms only). A relative error is |table - kit| / |kit| (in %), an "
+             "absolute one |table - kit| / I_on.", "",
+             "| scope | error | bar |", "|---|---|---|"]
+    for sc in accuracy.SCOPES:
+        kind = "relative" if accuracy.KIND[sc] == "rel" else "absolute (/ I_on)"
+        lines.append(f"| {sc} | {kind} | {', '.join(_bar_text(b) for b in accuracy.BARS if b.scope == sc)} |")
     lines += ["", "## Tables", "",
-              "| device | W um | L um | role | I_on uA | region | n | rms % | p95 % | worst % | verdict |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "rms, p95 and worst in the scope's kind of error: relative in %, absolute as a fraction of I_on.", "",
+              "| device | W um | L um | role | I_on uA | floor A | scope | n | rms | p95 | worst | verdict |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for o in outcomes:
         for k, s in enumerate(o.accuracy.stats):
             head = (f"| {o.spec.short} | {o.spec.w * 1e6:.2f} | {o.spec.l * 1e6:.2f} | {o.role} | "
-                    f"{o.i_on * 1e6:.1f} |" if k == 0 else "| | | | | |")
-            lines.append(f"{head} {s.region} | {s.n} | {_pct(s.rms)} | {_pct(s.p95)} | {_pct(s.worst)} | "
+                    f"{o.i_on * 1e6:.1f} | {o.floor:.1e} |" if k == 0 else "| | | | | | |")
+            k = s.kind
+            lines.append(f"{head} {s.scope} | {s.n} | {_stat(s.rms, k)} | {_stat(s.p95, k)} | {_stat(s.worst, k)} | "
                          f"{'FAIL' if s.failures() else 'pass'} |")
-    lines += ["", "Worst point of each table (vg, vs, vd in V, n-type coordinates; relative error):", ""]
+    lines += ["", "## By cell state", "",
+              "Worst |error| / I_on of each point set, and in brackets the worst relative error over its "
+              f"points whose kit current is at least {accuracy.WEAK_EDGE:g} I_on.", "",
+              "| table | " + " | ".join(accuracy.SETS) + " |", "|---" * (len(accuracy.SETS) + 1) + "|"]
+    for o in outcomes:
+        lines.append(f"| {o.spec.name} | " + " | ".join(f"{_sci(a)} ({_pct(r)} %)" for _, _, a, r in o.accuracy.by_set)
+                     + " |")
+    lines += ["", "Worst point of each table (vg, vs, vd in V, n-type coordinates; error / I_on) and the fit:", ""]
     for o in outcomes:
         g, s, d, e = o.accuracy.worst_point
-        lines.append(f"- {o.spec.name}: ({g:+.3f}, {s:+.3f}, {d:+.3f}) {100 * e:+.2f} %; "
-                     f"{o.accuracy.leakage_points} leakage points")
+        lines.append(f"- {o.spec.name}: ({g:+.3f}, {s:+.3f}, {d:+.3f}) {e:+.2e}; conductance nodes continued "
+                     f"below the resolved readings {o.continued_g}; M nodes fitted {o.log_nodes} (window "
+                     f"{o.window_nodes}), held {o.held_nodes}")
+    caught = fault_caught(outcomes)
+    lines += ["", "## Planted fault", "",
+              "Each cell table rebuilt with its correction extrapolated below the floor (linearly in log M "
+              "past the last resolved Vds and linearly in vg into nodes the sweep does not resolve: the old "
+              f"behaviour), checked at the same points; gate: caught on scope \"{FAULT_SCOPE}\" of at least one "
+              "cell table.", "",
+              "| table | scope that fails | worst \\|err\\|/I_on of the fault |", "|---|---|---|"]
+    for o in outcomes:
+        if o.fault is None:
+            continue
+        fails = [s.scope for s in o.fault.stats if s.failures()]
+        lines.append(f"| {o.spec.name} | {', '.join(fails) if fails else 'none (the fault changes nothing here)'} | "
+                     f"{_sci(o.fault.scope(accuracy.ALL_SCOPE).worst)} |")
+    lines += ["", f"Verdict: {'caught on ' + ', '.join(caught) if caught else 'NOT CAUGHT'}."]
+    if swings is not None:
+        lines += [""] + trajectory.format_section(swings, pending={"tg": TG_ROW} if tg_pending else None)
     return "\n".join(lines) + "\n"
 
 
 def main(run: Run) -> int:
-    """Build and check every table; write reports/devices.md; non-zero when a bar is missed."""
+    """Build and check every table; write reports/devices.md; non-zero when a bar is missed or the fault slips."""
     specs = [(s, "cell") for s in cell_specs(run.kit, run.root)]
     specs += [(s, "bench") for s in bench_specs() if s not in {c for c, _ in specs}]
-    print(f"devices: {len(specs)} tables (sweep, fit, {accuracy.N_UNIFORM + accuracy.N_SMALL} held-out points each)",
+    n_pts = len(accuracy.box_points())
+    print(f"devices: {len(specs)} tables (sweep, fit, {n_pts} held-out points each; the cell tables' planted fault too)",
           file=sys.stderr, flush=True)
     outcomes = run_pool(_task, [(run.kit, s, role) for s, role in specs], run.jobs, label="devices")
     print("devices: every cell's device sizes and the bench's (library-wide; --cell does not narrow it)")
-    report = run.publish(run.root / "reports" / "devices.md", format_report(outcomes, run.stamp.line()))
+    swings = trajectory.check_trajectories(run.kit, run.root, run.jobs)
+    temp = device_temperature(run.kit)
+    listed = TG_ROW in pending_rows(run.root)
+    report = run.publish(run.root / "reports" / "devices.md",
+                         format_report(outcomes, run.stamp.line(), temp, swings, tg_pending=listed))
     bad = 0
     for o in outcomes:
-        above = o.accuracy.stats[0]
         fails = o.accuracy.failures()
-        print(f"devices {o.spec.name}: above threshold |Vds| >= 0.1 V rms {_pct(above.rms)} %, "
-              f"p95 {_pct(above.p95)} %; {'ok' if not fails else 'FAIL: ' + '; '.join(fails)}")
+        a = o.accuracy.scope(accuracy.ALL_SCOPE)
+        print(f"devices {o.spec.name}: worst |error| {a.worst:.2e} I_on over {a.n} points; "
+              f"{'ok' if not fails else 'FAIL: ' + '; '.join(fails)}")
         bad += bool(fails)
+    caught = fault_caught(outcomes)
+    print(f"devices: planted fault (correction extrapolated below the floor) "
+          f"{'caught on ' + ', '.join(caught) if caught else 'NOT CAUGHT'}")
+    swing_over = trajectory.failures(swings)
+    swing_pending = [f for f in swing_over if f.startswith("trajectory tg ") and listed]
+    swing_fails = [f for f in swing_over if f not in swing_pending]
+    for f in swing_pending:
+        print(f"devices trajectory: pending (PENDING.md row {TG_ROW}): {f}")
+    for f in swing_fails:
+        print(f"devices trajectory: FAIL: {f}")
+    print(f"devices: trajectories of {', '.join(trajectory.TRAJECTORY_CELLS)} and a transmission gate: "
+          f"{len(swing_over)} edge(s) over the {100 * trajectory.BAR:g} % implied-delay bar "
+          f"({len(swing_pending)} pending)")
     print(f"devices: wrote {run.show(report)}")
-    above = [o.accuracy.stats[0] for o in outcomes]
-    rms, p95 = max(s.rms for s in above), max(s.p95 for s in above)
-    run.outcome("fail" if bad else "pass",
-                f"{len(outcomes)} tables; above threshold, |Vds| >= 0.1 V: worst rms {_pct(rms)} %, "
-                f"worst p95 {_pct(p95)} %" + (f"; {bad} table(s) miss a bar" if bad else "; every region within its bars"),
-                "above threshold rms <= 2 %, p95 <= 4 % (|Vds| >= 0.1 V); per-region bars in reports/devices.md")
-    return 1 if bad else 0
+    worst = max(o.accuracy.scope(accuracy.ALL_SCOPE).worst for o in outcomes)
+    weak = max(o.accuracy.scope(accuracy.REGIONS[2]).rms for o in outcomes)
+    ok = not bad and bool(caught) and not swing_fails
+    run.outcome(("pending" if swing_pending else "pass") if ok else "fail",
+                f"{len(outcomes)} tables x {n_pts} points: worst |error| {100 * worst:.2f} % of I_on, weak-inversion "
+                f"rms up to {100 * weak:.2f} %" + (f"; {bad} table(s) miss a bar" if bad else "; every region within its bars")
+                + ("" if caught else "; the planted fault was not caught")
+                + (f"; {len(swing_over)} trajectory edge(s) over {100 * trajectory.BAR:g} % implied delay error"
+                   f" ({len(swing_pending)} pending)" if swing_over
+                   else f"; trajectories within {100 * trajectory.BAR:g} % implied delay error"),
+                "every point within 5 % of I_on; off points within 1e-3 I_on; per-region bars in reports/devices.md; "
+                f"implied delay error of every trajectory edge within {100 * trajectory.BAR:g} %",
+                (TG_ROW,) if swing_pending else ())
+    return 0 if ok else 1

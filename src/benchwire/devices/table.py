@@ -1,24 +1,41 @@
-"""Source-drain symmetric FET current tables fitted to the sweeps, and the mirrored fault table.
+"""Source-drain symmetric FET current tables fitted to the sweeps, and the planted fault tables.
 
 The form (n-type coordinates, voltages relative to the bulk, see :mod:`.sweep`)::
 
-    Id = D(vg, vs, vd) * M(vg, vm, w) + J(vd)
-    D  = F(vg, vd) - F(vg, vs),   F(vg, v) = -(integral of g(vg, u) du from v to V_HI)
+    Id = D(vg, vs, vd) * M(vg, vm, w) + J(vg, vd)
+    D  = f(vg, vs) - f(vg, vd),   f(vg, v) = integral of g(vg, u) du from v up (> 0)
     vm = (vs + vd) / 2,           w = (vd - vs)**2
 
 * ``g`` is the kit's channel conductance at Vds = 0 with the channel at potential ``u``
   (body-referenced). ``D`` is the long-channel current of a body-referenced charge-sheet
-  model, exact for any g: odd under swapping source and drain and as smooth as F.
+  model: odd under swapping source and drain and as smooth as f. ``f`` is the forward
+  current of the channel from a source at v (the EKV forward current).
+* ``g`` spans some ten decades over the box, so it is interpolated as log g (positive by
+  construction, nearly linear in vg below threshold). The swept g is resolved only down to
+  the sweep's measured floor (:func:`.sweep.current_floor`, some 1e-18 A at the 0.25 mV
+  step: a few 1e-15 S); below it, and where the kit's own g reads negative, the
+  conductance is taken as the smooth positive part ``(g + sqrt(g**2 + 4 g0**2)) / 2`` of the
+  reading, g0 its resolution. f is integrated from that log-g spline (Gauss-Legendre on each
+  node interval) and interpolated as log f, so a current of 1e-20 A and one of 1e-3 A are
+  both held to the same relative accuracy, and D = e**a - e**b (a, b = log f at source and
+  drain) is formed as sign(a - b) * e**max(a, b) * (1 - e**-|a - b|): odd to the last bit.
 * ``M`` is an even correction (velocity saturation, channel-length modulation, DIBL): it
   depends on Vds only through w = Vds**2, so ``Id`` is odd in Vds and smooth through
-  Vds = 0 by construction, whatever the fit (Gummel: d2Id/dVx2 = 0 at Vx = 0).
-* ``J`` is the junction current of the drain terminal (symmetric part of the terminal
-  currents at Vds = 0); it is a function of that terminal's own voltage.
+  Vds = 0 by construction, whatever the fit (Gummel: d2Id/dVx2 = 0 at Vx = 0). It is fitted
+  only to points the sweep resolves (channel current at least RESOLVE times the floor, and
+  at least JUNCTION_SHARE of the terminal's own leakage there), and held, never
+  extrapolated, where the sweep does not resolve the current: past a node's last resolved
+  Vds the log form is constant, and a node without resolved points takes the correction of
+  the nearest node above it in vg (the gate further on; deep below threshold the
+  correction, DIBL, hardly depends on vg), or of the nearest column in vm.
+* ``J`` is the current of a terminal to the bulk (junction, gate-induced leakage): the
+  symmetric part of the terminal currents at Vds = 0, a function of the gate and that
+  terminal's own voltage, interpolated as asinh(J / J0) (J0 the median |J|: linear through
+  zero, logarithmic over the forward junction's decades).
 
 Knots and why:
 
-* F: a cubic spline interpolating g on the 50 mV node grid in u, integrated exactly
-  (quartic pieces, C3 in v), and a cubic interpolating spline in vg.
+* log g, log f and asinh(J / J0): cubic interpolating tensor splines on the 50 mV node grid.
 * M is fitted node by node, (vg, vm) on the 50 mV grid, in two forms whose coefficients are
   then interpolated by cubic splines in (vg, vm), and blended by the node's inversion:
   ``M = lam * M_window + (1 - lam) * exp(L)``, ``lam`` a C2 smoothstep of the Vds = 0
@@ -36,6 +53,10 @@ Knots and why:
     log M(0) = 0 held (D already has the kit's conductance at Vds = 0). It follows the
     DIBL kink of the subthreshold current to within the 10 mV rounding and interpolates an
     exponential dependence on the biases in log space.
+
+The planted fault of this form (:func:`build_table` with ``hold=False``) is today's old
+behaviour: the correction continued linearly in log M past the last resolved point and
+extrapolated linearly in vg into nodes the sweep does not resolve.
 """
 from __future__ import annotations
 
@@ -50,7 +71,7 @@ from scipy.interpolate import BSpline, make_interp_spline
 
 from ..errors import BenchwireError
 from ..fsutil import write_atomic
-from .sweep import H_STEP, V_HI, V_LO, DeviceSpec, SweepData
+from .sweep import H_SMALL, H_STEP, V_HI, V_LO, DeviceSpec, SweepData
 
 #: End of the window (V of |Vds|): above the harmonic bench's largest amplitude, 0.44 V, with
 #: margin. Measured (W = 1 um, L = 0.15 um, Vg = 1.8 V; line held through the window's end):
@@ -73,8 +94,22 @@ W_MAX = (V_HI - V_LO) ** 2
 #: The blend between the forms: the window form's weight rises smoothly from 0 to 1 as the
 #: node's Vds = 0 conductance goes from BLEND[0] to BLEND[1] of the on-value.
 BLEND = (0.3, 0.6)
-#: Points whose channel current is below this fraction of the on-current are not fitted.
-FLOOR = 1e-9
+#: A point of the current sweep is resolved (fitted) when its channel current is at least
+#: RESOLVE times the sweep's floor (1 % resolution) ...
+RESOLVE = 100.0
+#: ... and at least JUNCTION_SHARE of the drain terminal's own leakage there (whose
+#: interpolation error would otherwise dominate the channel current).
+JUNCTION_SHARE = 0.01
+#: Gauss-Legendre points per node interval of the f integral (exact far beyond need for the
+#: exponential of a cubic that changes by a few units over 50 mV).
+GL_POINTS = 8
+#: Bounds (1/V) of the slope of ln g continued below the resolved readings, in vg and in u:
+#: positive (the conductance falls as the gate turns off or the channel rises), at most
+#: that of an ideal subthreshold slope at 25 C (1 / 25.7 mV) with margin.
+SLOPE_G = (1.0, 45.0)
+#: Length (V) given to the conductance beyond V_HI when f is referred there: f(vg, V_HI) =
+#: g(vg, V_HI) * TAIL keeps log f finite; D does not depend on it (it cancels).
+TAIL = 0.05
 #: Relative weight of points below 1 % of the on-current (subthreshold) in the window fits.
 WEAK_WEIGHT = 0.3
 #: Ridge of the outer fit of the window form.
@@ -151,8 +186,8 @@ def interp2(v: np.ndarray, values: np.ndarray) -> tuple[np.ndarray, np.ndarray, 
 
 
 class _Terminals:
-    """Range check, junction and drain currents shared by the tables (``spec``, ``t_j``, ``c_j``
-    and ``channel`` come from the subclass)."""
+    """Range check, terminal leakage and drain currents shared by the tables (``spec``, ``tj_g``,
+    ``tj_v``, ``c_j``, ``j0`` and ``channel`` come from the subclass)."""
 
     label = "table"
 
@@ -165,20 +200,119 @@ class _Terminals:
                 raise BenchwireError(f"{self.label} {self.spec.name}: {name} = {x[bad][0]:.6g} V outside the "
                                      f"table's range {V_LO}..{V_HI} V (n-type, relative to the bulk)")
 
-    def junction(self, v: np.ndarray) -> np.ndarray:
-        """Junction current (A) into a terminal at ``v`` (V)."""
-        return BSpline(self.t_j, self.c_j, 3)(np.asarray(v, float))
+    def junction(self, vg: np.ndarray, v: np.ndarray) -> np.ndarray:
+        """Current (A) into a source/drain terminal at ``v`` to the bulk, the gate at ``vg`` (V)."""
+        vg, v = (np.ravel(x) for x in np.broadcast_arrays(np.asarray(vg, float), np.asarray(v, float)))
+        self.check_range(vg=vg, v=v)
+        return self.j0 * np.sinh(_tensor2(self.c_j, self.tj_g, 3, self.tj_v, 3, vg, v))
 
     def drain(self, vg, vs, vd) -> np.ndarray:
-        """Current (A) into the drain terminal, n-type coordinates (V): channel plus junction."""
-        vd = np.ravel(np.asarray(vd, float))
-        return self.channel(vg, vs, vd) + self.junction(vd)
+        """Current (A) into the drain terminal, n-type coordinates (V): channel plus the drain's leakage."""
+        vg, vs, vd = (np.ravel(x) for x in np.broadcast_arrays(*(np.asarray(x, float) for x in (vg, vs, vd))))
+        return self.channel(vg, vs, vd) + self.junction(vg, vd)
 
     def drain_current(self, vd, vg, vs, vb=0.0) -> np.ndarray:
         """Current (A) into the drain of the kit device at terminal voltages (V)."""
         p = self.spec.polarity
         vd, vg, vs, vb = np.broadcast_arrays(*(np.asarray(x, float) for x in (vd, vg, vs, vb)))
         return p * self.drain(p * (vg - vb), p * (vs - vb), p * (vd - vb))
+
+
+def positive_part(g: np.ndarray, g0: float) -> np.ndarray:
+    """Smooth positive part of a conductance reading (S): ``(g + sqrt(g**2 + 4 g0**2)) / 2``.
+
+    Equal to g where g >> g0, g0 at g = 0, and g0**2 / |g| where g << -g0 (a kit reading
+    below zero, or rounding): positive everywhere, so its logarithm exists.
+    """
+    g = np.asarray(g, float)
+    return 0.5 * (g + np.sqrt(g * g + 4.0 * g0 * g0))
+
+
+def conductance_resolution(floor: float) -> float:
+    """Resolution (S) of the Richardson conductance of a sweep whose current floor is ``floor`` (A)."""
+    h1, h2 = H_SMALL
+    ratio = h1 / h2
+    return floor * (ratio / (2 * h2) + 1.0 / (2 * h1)) / (ratio - 1.0)
+
+
+def junction_scale(junction: np.ndarray, floor: float) -> float:
+    """Scale j0 (A) of the leakage's asinh: the median |J| (a reverse junction's own leakage), at
+    least the floor. Linear through the junction's zero crossing, logarithmic over the decades
+    of a forward junction and of the gate-induced leakage."""
+    return float(max(floor, np.median(np.abs(junction))))
+
+
+def junction_spline(v: np.ndarray, vj: np.ndarray, junction: np.ndarray, j0: float):
+    """asinh(J / j0) as a cubic interpolating tensor spline on the gate nodes ``v`` and terminal nodes ``vj``."""
+    sa = make_interp_spline(v, np.arcsinh(junction / j0), k=3, axis=0)
+    sb = make_interp_spline(vj, sa.c, k=3, axis=1)
+    return sa.t, sb.t, np.moveaxis(sb.c, 0, 1)
+
+
+def resolved_log_g(v: np.ndarray, g: np.ndarray, g0: float) -> tuple[np.ndarray, int]:
+    """ln g (ln S) on the node grid, from the readings the sweep resolves, continued below them.
+
+    A reading is resolved when it is at least RESOLVE times the conductance resolution
+    ``g0`` (1 %). In each channel-potential column the resolved readings from the top of the
+    box down to the first unresolved one are kept; below that (the gate further off: the
+    floor, and a band just below threshold where the kit's own reading at Vds -> 0 turns
+    negative while its current at any Vds of the current sweep is positive) log g goes on as
+    a straight line in vg with the slope of the lowest 100 mV resolved (the subthreshold
+    slope; clipped to SLOPE_G). A column with fewer than three resolved nodes (the channel
+    near the top of the box, off at every gate) continues the last such column as a straight
+    line in u with its own slope (the body effect; clipped likewise).
+
+    Returns
+    -------
+    log_g : ndarray, shape (n, n)
+    filled : int
+        Nodes whose value is continued, not read.
+    """
+    n_vg, n_u = g.shape
+    ok = g >= RESOLVE * g0
+    out = np.full(g.shape, np.nan)
+    step = v[1] - v[0]
+    good = []
+    for j in range(n_u):
+        bad = np.flatnonzero(~ok[:, j])
+        i0 = int(bad[-1]) + 1 if bad.size else 0
+        if i0 > n_vg - 3:
+            continue
+        good.append(j)
+        out[i0:, j] = np.log(g[i0:, j])
+        slope = float(np.clip((out[i0 + 2, j] - out[i0, j]) / (2 * step), *SLOPE_G))
+        out[:i0, j] = out[i0, j] - slope * (v[i0] - v[:i0])
+    if len(good) < 3 or good[0] > 0 and len(good) < 3:
+        raise BenchwireError(f"the conductance sweep resolves only {len(good)} channel-potential columns")
+    for j in range(n_u):
+        if j in good:
+            continue
+        below = [k for k in good if k < j]
+        if len(below) < 3:
+            raise BenchwireError(f"the conductance sweep resolves no channel-potential column below u = {v[j]:.3g} V "
+                                 "to continue from")
+        ref, nxt = below[-1], below[-3]
+        slope = np.clip((out[:, nxt] - out[:, ref]) / (v[ref] - v[nxt]), *SLOPE_G)
+        out[:, j] = out[:, ref] - slope * (v[j] - v[ref])
+    return out, int(np.sum(~ok | np.isnan(g)))
+
+
+def forward_current(v: np.ndarray, log_g: np.ndarray) -> np.ndarray:
+    """f(vg_i, v_j) (A) at the nodes: the integral of exp(log-g spline of row i) from v_j up.
+
+    Each row's log g is interpolated by a cubic spline in u (the tensor spline's restriction
+    to that node row), integrated by Gauss-Legendre on each node interval, and referred to
+    the top of the box with ``g(V_HI) * TAIL`` added (so f > 0 at V_HI too).
+    """
+    spl = make_interp_spline(v, log_g, k=3, axis=1)
+    x, wq = np.polynomial.legendre.leggauss(GL_POINTS)
+    a, b = v[:-1], v[1:]
+    u = (a + b)[None, :] / 2 + (b - a)[None, :] / 2 * x[:, None]          # (GL, n - 1)
+    vals = np.exp(spl(u))                                                  # (n_vg, GL, n - 1)
+    piece = np.einsum("k,ikj->ij", wq, vals) * (b - a) / 2                 # (n_vg, n - 1)
+    tail = np.exp(log_g[:, -1]) * TAIL
+    above = np.cumsum(piece[:, ::-1], axis=1)[:, ::-1]
+    return np.concatenate([above + tail[:, None], tail[:, None]], axis=1)
 
 
 @dataclass
@@ -190,53 +324,89 @@ class DeviceTable(_Terminals):
     spec : DeviceSpec
     v : ndarray
         Node voltages (V).
-    tg_f, tv_f, c_f : ndarray
-        F as a tensor spline: cubic in vg (knots ``tg_f``), quartic in v (``tv_f``).
-    t_j, c_j : ndarray
-        Cubic spline of the junction current J(v) (A).
+    tg, tv, c_lg, c_lf : ndarray
+        log g (S) and log f (A) as cubic tensor splines (knots ``tg`` in vg, ``tv`` in the
+        channel potential).
+    tj_g, tj_v, c_j, j0 : ndarray, float
+        asinh(J / j0) as a cubic tensor spline; j0 (A) its scale (:func:`junction_scale`).
     tg_m, tm_m : ndarray
         Knots in vg and vm of M's coefficient splines.
     c_lin, c_log : ndarray
         Coefficients (cubic tensor splines in vg, vm) of the window form (N_LIN columns)
         and of the log form (N_S columns).
-    tu_g, c_g : ndarray
-        The Vds = 0 conductance as a tensor spline (knots tg_f in vg, tu_g in u), for the blend.
     g_on, i_on : float
         Conductance at Vds = 0 (S) and channel current (A) at the on-state bias.
-    strong_nodes, weak_nodes : int
-        How many nodes had a window fit and a log fit (for the report).
+    floor, g_floor : float
+        The sweep's measured current floor (A) and the conductance resolution (S) it gives.
+    continued_g : int
+        Nodes of the conductance grid continued below the resolved readings.
+    strong_nodes, weak_nodes, held_nodes : int
+        Nodes with a window fit, with a log fit, and holding a neighbour's correction.
     """
 
     spec: DeviceSpec
     v: np.ndarray
-    tg_f: np.ndarray
-    tv_f: np.ndarray
-    c_f: np.ndarray
-    t_j: np.ndarray
+    tg: np.ndarray
+    tv: np.ndarray
+    c_lg: np.ndarray
+    c_lf: np.ndarray
+    tj_g: np.ndarray
+    tj_v: np.ndarray
     c_j: np.ndarray
+    j0: float
     tg_m: np.ndarray
     tm_m: np.ndarray
     c_lin: np.ndarray
     c_log: np.ndarray
-    tu_g: np.ndarray
-    c_g: np.ndarray
     g_on: float
     i_on: float
+    floor: float
+    g_floor: float
+    continued_g: int = 0
     strong_nodes: int = 0
     weak_nodes: int = 0
+    held_nodes: int = 0
     source: str = field(default="")
 
-    # -- evaluation, n-type coordinates -------------------------------------------------
-    def F(self, vg: np.ndarray, v: np.ndarray) -> np.ndarray:
-        """F(vg, v) (A): minus the integral of the Vds = 0 conductance from v to V_HI."""
-        return _tensor2(self.c_f, self.tg_f, 3, self.tv_f, 4, vg, v)
+    # -- evaluation, n-type coordinates (every public function checks its range) ----------
+    def _pair(self, a, b, na: str, nb: str) -> tuple[np.ndarray, np.ndarray]:
+        a, b = (np.ravel(x) for x in np.broadcast_arrays(np.asarray(a, float), np.asarray(b, float)))
+        self.check_range(**{na: a, nb: b})
+        return a, b
 
-    def g(self, vg: np.ndarray, u: np.ndarray) -> np.ndarray:
-        """Channel conductance at Vds = 0 (S) at gate vg and channel potential u (V)."""
-        return _tensor2(self.c_g, self.tg_f, 3, self.tu_g, 3, vg, u)
+    def log_g(self, vg, u) -> np.ndarray:
+        """ln of the channel conductance at Vds = 0 (ln S) at gate vg and channel potential u (V)."""
+        vg, u = self._pair(vg, u, "vg", "u")
+        return _tensor2(self.c_lg, self.tg, 3, self.tv, 3, vg, u)
 
-    def M(self, vg: np.ndarray, vm: np.ndarray, w: np.ndarray) -> np.ndarray:
+    def g(self, vg, u) -> np.ndarray:
+        """Channel conductance at Vds = 0 (S) at gate vg and channel potential u (V); always > 0."""
+        return np.exp(self.log_g(vg, u))
+
+    def log_f(self, vg, v) -> np.ndarray:
+        """ln of the forward current f (ln A) from a source at v (V), gate at vg (V)."""
+        vg, v = self._pair(vg, v, "vg", "v")
+        return _tensor2(self.c_lf, self.tg, 3, self.tv, 3, vg, v)
+
+    def f(self, vg, v) -> np.ndarray:
+        """Forward current f(vg, v) (A): the integral of g from v to the top of the box, plus its tail."""
+        return np.exp(self.log_f(vg, v))
+
+    def D(self, vg, vs, vd) -> np.ndarray:
+        """Long-channel current (A) f(vg, vs) - f(vg, vd), odd in (vs, vd) to the last bit."""
+        vg, vs, vd = (np.ravel(x) for x in np.broadcast_arrays(*(np.asarray(x, float) for x in (vg, vs, vd))))
+        self.check_range(vg=vg, vs=vs, vd=vd)
+        a = _tensor2(self.c_lf, self.tg, 3, self.tv, 3, vg, vs)
+        b = _tensor2(self.c_lf, self.tg, 3, self.tv, 3, vg, vd)
+        return np.sign(a - b) * np.exp(np.maximum(a, b)) * -np.expm1(-np.abs(a - b))
+
+    def M(self, vg, vm, w) -> np.ndarray:
         """The even correction M (dimensionless) at gate vg, mean vm (V) and w = Vds**2 (V^2)."""
+        vg, vm, w = (np.ravel(x) for x in np.broadcast_arrays(*(np.asarray(x, float) for x in (vg, vm, w))))
+        self.check_range(vg=vg, vm=vm)
+        bad = ~((w >= 0) & (w <= W_MAX + 1e-9))
+        if bad.any():
+            raise BenchwireError(f"{self.label} {self.spec.name}: w = {w[bad][0]:.6g} V^2 outside 0..{W_MAX:g} V^2")
         lam = blend(self.g(vg, vm) / self.g_on)
         lin = np.sum(_tensor2(self.c_lin, self.tg_m, 3, self.tm_m, 3, vg, vm) * window_basis(w), axis=1)
         log = np.sum(_tensor2(self.c_log, self.tg_m, 3, self.tm_m, 3, vg, vm) * s_basis(w), axis=1)
@@ -244,21 +414,19 @@ class DeviceTable(_Terminals):
 
     def channel(self, vg, vs, vd) -> np.ndarray:
         """Channel current (A) from drain to source, n-type coordinates (V)."""
-        vg, vs, vd = np.broadcast_arrays(*(np.asarray(x, float) for x in (vg, vs, vd)))
-        vg, vs, vd = (np.ravel(x) for x in (vg, vs, vd))
-        self.check_range(vg=vg, vs=vs, vd=vd)
-        d = self.F(vg, vd) - self.F(vg, vs)
-        return d * self.M(vg, (vs + vd) / 2, (vd - vs) ** 2)
+        vg, vs, vd = (np.ravel(x) for x in np.broadcast_arrays(*(np.asarray(x, float) for x in (vg, vs, vd))))
+        return self.D(vg, vs, vd) * self.M(vg, (vs + vd) / 2, (vd - vs) ** 2)
 
     # -- storage --------------------------------------------------------------------------
-    _ARRAYS = ("v", "tg_f", "tv_f", "c_f", "t_j", "c_j", "tg_m", "tm_m", "c_lin", "c_log", "tu_g", "c_g")
+    _ARRAYS = ("v", "tg", "tv", "c_lg", "c_lf", "tj_g", "tj_v", "c_j", "tg_m", "tm_m", "c_lin", "c_log")
+    _SCALARS = ("j0", "g_on", "i_on", "floor", "g_floor")
+    _COUNTS = ("continued_g", "strong_nodes", "weak_nodes", "held_nodes")
 
     def save(self, path: Path) -> Path:
         """Write the table to ``path`` (npz, through a temporary name)."""
         buf = io.BytesIO()
         np.savez_compressed(buf, device=self.spec.device, w=self.spec.w, l=self.spec.l,
-                            g_on=self.g_on, i_on=self.i_on, strong=self.strong_nodes, weak=self.weak_nodes,
-                            **{k: getattr(self, k) for k in self._ARRAYS})
+                            **{k: getattr(self, k) for k in self._ARRAYS + self._SCALARS + self._COUNTS})
         return write_atomic(path, buf.getvalue())
 
     @classmethod
@@ -267,30 +435,15 @@ class DeviceTable(_Terminals):
         try:
             with np.load(path) as z:
                 spec = DeviceSpec(str(z["device"]), float(z["w"]), float(z["l"]))
-                return cls(spec=spec, g_on=float(z["g_on"]), i_on=float(z["i_on"]),
-                           strong_nodes=int(z["strong"]), weak_nodes=int(z["weak"]), source=str(path),
-                           **{k: z[k] for k in cls._ARRAYS})
+                arrays = {k: z[k] for k in cls._ARRAYS}
+                scalars = {k: float(z[k]) for k in cls._SCALARS}
+                counts = {k: int(z[k]) for k in cls._COUNTS}
         except (OSError, KeyError, ValueError, EOFError, zipfile.BadZipFile) as exc:
             raise BenchwireError(f"{path}: not a readable device table ({type(exc).__name__}: {exc})") from None
-
-
-def build_F(v: np.ndarray, g: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
-    """F as a tensor spline from the conductance grid ``g[i, j]`` (S) at vg = v[i], u = v[j].
-
-    Returns (knots in vg, knots in v, coefficients of F, knots in u, coefficients of g):
-    g cubic in both, F cubic in vg and quartic in v, F(vg, v[-1]) = 0.
-    """
-    su = make_interp_spline(v, g, k=3, axis=1)          # coefficients (nb_u, n_vg)
-    sg = make_interp_spline(v, su.c.T, k=3, axis=0)      # coefficients (nb_g, nb_u)
-    t, k = su.t, 3
-    # Antiderivative of a B-spline: degree k+1, knots repeated once more at each end.
-    dt = (t[k + 1:] - t[:-k - 1]) / (k + 1)
-    c = np.concatenate([np.zeros((sg.c.shape[0], 1)), np.cumsum(sg.c * dt, axis=1)], axis=1)
-    # Referred to the top of the box, F(vg, V_HI) = 0: below threshold (channel potential near
-    # or above the gate) F is then a small tail, not a small difference of two large
-    # integrals over the inverted part, whose interpolation error in vg would swamp it.
-    c = c - c[:, -1:]
-    return sg.t, np.r_[t[0], t, t[-1]], c, t, sg.c
+        for k, a in {**arrays, **scalars}.items():
+            if not np.all(np.isfinite(a)):
+                raise BenchwireError(f"{path}: not a readable device table (non-finite values in {k})")
+        return cls(spec=spec, source=str(path), **arrays, **scalars, **counts)
 
 
 def _solve(x: np.ndarray, y: np.ndarray, wt: np.ndarray, prior: np.ndarray, ridge: float) -> np.ndarray:
@@ -344,35 +497,97 @@ def fit_window(w: np.ndarray, y: np.ndarray, weight: np.ndarray) -> np.ndarray |
     return c
 
 
-def fit_log(w: np.ndarray, y: np.ndarray) -> np.ndarray:
+def fit_log(w: np.ndarray, y: np.ndarray, hold: bool = True) -> np.ndarray:
     """Log-form coefficients at one node: log M as cubic B-splines in s, log M(0) = 0 held.
 
     The fit is in log M (relative error, all points alike), with a second-difference
-    penalty that continues the coefficients smoothly where the node has no points.
+    penalty that smooths the coefficients. With ``hold`` (the table), coefficients whose
+    B-spline starts beyond the node's last point take the last fitted coefficient: the
+    correction is held, not extrapolated, where the sweep gave no resolved point. Without
+    it (the planted fault) the penalty continues them linearly in log M.
+
+    Parameters
+    ----------
+    w : ndarray
+        Vds**2 of the node's resolved points (V^2), all > 0.
+    y : ndarray
+        The kit's channel current over D there (dimensionless, > 0).
     """
+    w, y = np.asarray(w, float), np.asarray(y, float)
+    if w.size == 0 or not np.all(y > 0):
+        raise BenchwireError(f"log-form fit needs points with a positive ratio (got {w.size} points)")
     xs = s_basis(w)
-    a = xs[:, 1:]
-    d2 = np.diff(np.eye(N_S), 2, axis=0)[:, 1:]
-    lhs = a.T @ a + SMOOTH_LOG * d2.T @ d2 + 1e-12 * np.eye(N_S - 1)
+    s_max = float(np.sqrt(w.max() + EPS ** 2) - EPS)
+    free = N_S if not hold else max(2, int(np.searchsorted(_S_T[:N_S], s_max, side="left")))
+    a = xs[:, 1:free]
+    d2 = np.diff(np.eye(free), 2, axis=0)[:, 1:]
+    lhs = a.T @ a + SMOOTH_LOG * d2.T @ d2 + 1e-12 * np.eye(free - 1)
     c = np.zeros(N_S)
-    c[1:] = np.linalg.solve(lhs, a.T @ np.log(y))
+    c[1:free] = np.linalg.solve(lhs, a.T @ np.log(y))
+    c[free:] = c[free - 1]
     return c
 
 
-def build_table(data: SweepData) -> DeviceTable:
-    """Fit the symmetric table of one device to its sweep data (pure: arrays in, table out)."""
+def hold_nodes(coef: np.ndarray, has: np.ndarray, hold: bool = True) -> tuple[np.ndarray, int]:
+    """Fill the nodes without a fit: ``coef[i, j]`` (vg = v[i], vm = v[j]) where ``has`` is False.
+
+    With ``hold`` a node takes the coefficients of the nearest fitted node above it in vg
+    (same vm), else below it; a column without any fit takes the nearest fitted column in
+    vm. Without ``hold`` (the planted fault) an empty node below a column's fits is
+    extrapolated linearly in vg from the two lowest fits. Returns the coefficients and the
+    number of filled nodes.
+    """
+    out = coef.copy()
+    n_vg, n_vm = has.shape
+    filled = 0
+    for j in range(n_vm):
+        rows = np.flatnonzero(has[:, j])
+        if rows.size == 0:
+            continue
+        for i in np.flatnonzero(~has[:, j]):
+            above = rows[rows > i]
+            if not hold and i < rows[0] and rows.size >= 2:
+                k0, k1 = rows[0], rows[1]
+                out[i, j] = out[k0, j] + (out[k0, j] - out[k1, j]) * (k0 - i) / (k1 - k0)
+            else:
+                out[i, j] = out[above[0], j] if above.size else out[rows[-1], j]
+            filled += 1
+    cols = np.flatnonzero(has.any(axis=0))
+    if cols.size == 0:
+        return out, filled
+    for j in np.flatnonzero(~has.any(axis=0)):
+        out[:, j] = out[:, cols[np.argmin(np.abs(cols - j))]]
+        filled += n_vg
+    return out, filled
+
+
+def build_table(data: SweepData, hold: bool = True) -> DeviceTable:
+    """Fit the symmetric table of one device to its sweep data (pure: arrays in, table out).
+
+    ``hold=False`` builds the planted fault (the correction extrapolated below the floor).
+    """
     v = data.v
     n = len(v)
-    tg_f, tv_f, c_f, tu_g, c_g = build_F(v, data.g)
-    sj = make_interp_spline(v, data.junction, k=3)
-    tab = DeviceTable(spec=data.spec, v=v, tg_f=tg_f, tv_f=tv_f, c_f=c_f, t_j=sj.t, c_j=sj.c,
-                      tg_m=np.empty(0), tm_m=np.empty(0), c_lin=np.empty(0), c_log=np.empty(0),
-                      tu_g=tu_g, c_g=c_g, g_on=0.0, i_on=0.0)
+    if not (np.isfinite(data.floor) and data.floor > 0):
+        raise BenchwireError(f"sweep {data.spec.name}: current floor {data.floor!r} A is not a positive number")
+    g0 = conductance_resolution(data.floor)
+    log_g, continued = resolved_log_g(v, data.g, g0)
+    tg, tv, c_lg = interp2(v, log_g)
+    c_lf = interp2(v, np.log(forward_current(v, log_g)))[2]
+    j0 = junction_scale(data.junction, data.floor)
+    tj_g, tj_v, c_j = junction_spline(v, data.vj, data.junction, j0)
+    tab = DeviceTable(spec=data.spec, v=v, tg=tg, tv=tv, c_lg=c_lg, c_lf=c_lf, tj_g=tj_g, tj_v=tj_v, c_j=c_j,
+                      j0=j0, tg_m=np.empty(0), tm_m=np.empty(0), c_lin=np.empty(0), c_log=np.empty(0),
+                      g_on=0.0, i_on=0.0, floor=data.floor, g_floor=g0, continued_g=continued)
     on = int(np.argmin(np.abs(v - VDD))), int(np.argmin(np.abs(v - 0.0)))
     tab.g_on = float(data.g[on])
     vs = data.vm - data.vds / 2
     vd = data.vm + data.vds / 2
-    ich = data.idrain - tab.junction(vd)
+    inside = (vs >= V_LO - 1e-9) & (vd <= V_HI + 1e-9)
+    if not inside.all():
+        raise BenchwireError(f"sweep {data.spec.name}: {int((~inside).sum())} points outside the box")
+    leak = tab.junction(data.vg, vd)
+    ich = data.idrain - leak
     at_on = (np.abs(data.vg - VDD) < 1e-9) & (np.abs(vs) < 1e-9) & (np.abs(vd - VDD) < 1e-9)
     if not at_on.any():
         raise BenchwireError(f"sweep {data.spec.name}: no point at the on-state bias")
@@ -380,17 +595,19 @@ def build_table(data: SweepData) -> DeviceTable:
     if not (tab.g_on > 0 and tab.i_on > 0):
         raise BenchwireError(f"sweep {data.spec.name}: on-state conductance {tab.g_on:.3g} S, "
                              f"current {tab.i_on:.3g} A: not a conducting FET")
-    d = tab.F(data.vg, vd) - tab.F(data.vg, vs)
+    d = tab.D(data.vg, vs, vd)
     ig = np.rint((data.vg - v[0]) / (v[1] - v[0])).astype(int)
     im = np.rint((data.vm - v[0]) / (v[1] - v[0])).astype(int)
-    usable = (data.vds > 0) & (ich > FLOOR * tab.i_on) & (d > 0)
+    usable = ((data.vds > 0) & (ich >= RESOLVE * data.floor) & (ich >= JUNCTION_SHARE * np.abs(leak)) & (d > 0))
     key = ig * n + im
     order = np.lexsort((data.vds, key))
     order = order[usable[order]]
     bounds = np.searchsorted(key[order], np.arange(n * n + 1))
     c_lin = np.zeros((n, n, N_LIN))
-    c_lin[:, :, 0] = 1.0                 # nodes without window points: M = 1
-    c_log = np.zeros((n, n, N_S))        # nodes without points: M = 1
+    c_lin[:, :, 0] = 1.0                 # M = 1 until filled
+    c_log = np.zeros((n, n, N_S))
+    has_lin = np.zeros((n, n), bool)
+    has_log = np.zeros((n, n), bool)
     for node in range(n * n):
         sel = order[bounds[node]:bounds[node + 1]]
         if len(sel) < 4:
@@ -402,9 +619,12 @@ def build_table(data: SweepData) -> DeviceTable:
         lin = fit_window(w, y, weight)
         if lin is not None:
             c_lin[i, j] = lin
-            tab.strong_nodes += 1
-        c_log[i, j] = fit_log(w, y)
-        tab.weak_nodes += 1
+            has_lin[i, j] = True
+        c_log[i, j] = fit_log(w, y, hold=hold)
+        has_log[i, j] = True
+    tab.strong_nodes, tab.weak_nodes = int(has_lin.sum()), int(has_log.sum())
+    c_lin, _ = hold_nodes(c_lin, has_lin, hold=True)
+    c_log, tab.held_nodes = hold_nodes(c_log, has_log, hold=hold)
     tab.tg_m, tab.tm_m, tab.c_lin = interp2(v, c_lin)
     tab.c_log = interp2(v, c_log)[2]
     return tab
@@ -424,8 +644,10 @@ class MirroredTable(_Terminals):
     tm: np.ndarray
     tx: np.ndarray
     c: np.ndarray
-    t_j: np.ndarray
+    tj_g: np.ndarray
+    tj_v: np.ndarray
     c_j: np.ndarray
+    j0: float
 
     label = "mirrored table"
 
@@ -447,9 +669,10 @@ def build_mirrored(data: SweepData) -> MirroredTable:
     step = 2 * H_STEP
     nx = int(round((V_HI - V_LO) / step)) + 1
     x = np.round(step * np.arange(nx), 10)
-    sj = make_interp_spline(v, data.junction, k=3)
+    j0 = junction_scale(data.junction, data.floor)
+    tj_g, tj_v, c_j = junction_spline(v, data.vj, data.junction, j0)
     vd = data.vm + data.vds / 2
-    ich = data.idrain - BSpline(sj.t, sj.c, 3)(vd)
+    ich = data.idrain - j0 * np.sinh(_tensor2(c_j, tj_g, 3, tj_v, 3, data.vg, vd))
     grid = np.full((nx, n, n), np.nan)
     ig = np.rint((data.vg - v[0]) / (v[1] - v[0])).astype(int)
     im = np.rint((data.vm - v[0]) / (v[1] - v[0])).astype(int)
@@ -466,7 +689,7 @@ def build_mirrored(data: SweepData) -> MirroredTable:
             col[known[-1] + 1:] = col[known[-1]]
     sx = make_interp_spline(x, grid, k=3, axis=0)              # (nb_x, n, n)
     tg, tm, c = interp2(v, np.moveaxis(sx.c, 0, -1))           # (nb_g, nb_m, nb_x)
-    return MirroredTable(spec=data.spec, tg=tg, tm=tm, tx=sx.t, c=c, t_j=sj.t, c_j=sj.c)
+    return MirroredTable(spec=data.spec, tg=tg, tm=tm, tx=sx.t, c=c, tj_g=tj_g, tj_v=tj_v, c_j=c_j, j0=j0)
 
 
 def code_digest() -> str:

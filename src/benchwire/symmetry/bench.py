@@ -7,9 +7,11 @@ resistor at the bench's frequencies; its charges are not part of the test), N = 
 phases; an ngspice transient at 1 MHz over three periods, linearized at T/N, gives the
 same harmonics (checked at one amplitude).
 
-Gummel bench: Vd = V0 + Vx, Vs = V0 - Vx, Vx from -10 to +10 mV in 0.25 mV steps, V0 = 0 V,
+Gummel bench: Vd = V0 + Vx, Vs = V0 - Vx, Vx from -10 to +10 mV in 0.125 mV steps, V0 = 0 V,
 bulk at 0 V; d2Id/dVx2 by central second differences, and at Vx = 0 the one-sided limits
-from 0, h, 2h, 3h (a central difference at 0 is zero for any odd function).
+from 0, h, 2h, 3h (a central difference at 0 is zero for any odd function), at the two steps
+h = 0.25 mV and h/2 = 0.125 mV of the same sweep, extrapolated to a zero step
+(:func:`measure.gummel_two_steps`).
 
 All voltages here are the kit's (V), currents into the drain (A).
 """
@@ -23,19 +25,27 @@ from ..errors import SpiceError
 from ..kit import Kit
 from ..spice.runner import render, run_deck
 from ..templates import packaged
-from ..devices.sweep import DeviceSpec, model_line
+from ..devices.sweep import DeviceSpec, device_temperature, model_line
 from . import measure
 
 #: Drive amplitudes (V): 160, 200, ... 440 mV, the paper's.
 AMPLITUDES = tuple(round(0.16 + 0.04 * k, 2) for k in range(8))
 #: Phases per period.
 N_SAMPLES = 256
-#: Gummel window and step (V), and the common-mode voltage V0 (V).
-VX_MAX, VX_STEP, V0 = 0.01, 0.00025, 0.0
+#: Gummel window and grid step (V), and the common-mode voltage V0 (V). The grid step is the
+#: fine difference step h/2 of the Gummel figure.
+VX_MAX, VX_STEP, V0 = 0.01, 0.000125, 0.0
+#: The two difference steps (V) of the Gummel figure at Vx = 0: h = 0.25 mV and h/2 = 0.125 mV.
+GUMMEL_STEPS = (2 * VX_STEP, VX_STEP)
 #: Transient check: frequency (Hz), periods simulated, amplitude (V).
 TRAN_FREQ, TRAN_PERIODS, TRAN_AMP = 1e6, 3, 0.32
 #: Simulator settings of the bench decks (tight: the Gummel test takes second differences).
-SETTINGS = {"temp": 27, "reltol": 1e-9, "abstol": 1e-16, "vntol": 1e-12, "gmin": 1e-15, "digits": 15}
+SETTINGS = {"reltol": 1e-9, "abstol": 1e-16, "vntol": 1e-12, "gmin": 1e-15, "digits": 15}
+
+
+def _settings(kit: Kit) -> dict[str, object]:
+    """Simulator settings of the bench's decks: SETTINGS at the kit header's temperature (the tables')."""
+    return {**SETTINGS, "temp": f"{device_temperature(kit):.6g}"}
 
 
 def _size(spec: DeviceSpec) -> dict[str, str]:
@@ -73,7 +83,7 @@ def kit_harmonic_currents(kit: Kit, spec: DeviceSpec, vgs: tuple[float, ...]) ->
         sweeps += [f"alter vg dc = {vg:.6g}", f"dc vph 0 {N_SAMPLES - 1} 1 vamp {amps[0]:.6g} {amps[-1]:.6g} {step:.6g}",
                    "wrdata waves.txt v(amp) v(ph) i(vmeas)"]
     text = render(packaged("symmetry", "harmonic_qs.sp"), model_set=desc, models=line, n_samples=N_SAMPLES,
-                  sweeps="\n".join(sweeps), **_size(spec), **SETTINGS)
+                  sweeps="\n".join(sweeps), **_size(spec), **_settings(kit))
     res = run_deck(text, f"harmonic {spec.name}")
     shape = (len(vgs), len(amps), N_SAMPLES)
     amp = _blocks(res.waves, "v(amp)", shape, str(res.deck))
@@ -90,7 +100,7 @@ def kit_transient_current(kit: Kit, spec: DeviceSpec, vg: float, amp: float = TR
     text = render(packaged("symmetry", "harmonic_tran.sp"), model_set=desc, models=line, vg=f"{vg:.6g}",
                   amp=f"{amp:.6g}", freq=f"{TRAN_FREQ:.6g}", periods=TRAN_PERIODS, n_samples=N_SAMPLES,
                   tstep=f"{tstep:.9g}", tstop=f"{TRAN_PERIODS * period:.9g}", tmax=f"{tstep / 4:.9g}",
-                  **_size(spec), **SETTINGS)
+                  **_size(spec), **_settings(kit))
     res = run_deck(text, f"harmonic transient {spec.name}")
     t = res.waves.get("time")
     cur = res.waves.get("i(vmeas)")
@@ -116,7 +126,7 @@ def kit_gummel_currents(kit: Kit, spec: DeviceSpec, vgs: tuple[float, ...]) -> n
                    "wrdata waves.txt v(x) i(ed)"]
     text = render(packaged("symmetry", "gummel_dc.sp"), model_set=desc, models=line, v0=f"{V0:.6g}",
                   vx_max=f"{VX_MAX:.6g}", vx_step=f"{VX_STEP:.6g}", sweeps="\n".join(sweeps),
-                  **_size(spec), **SETTINGS)
+                  **_size(spec), **_settings(kit))
     res = run_deck(text, f"gummel {spec.name}")
     shape = (len(vgs), len(vx))
     got = _blocks(res.waves, "v(x)", shape, str(res.deck))
@@ -125,8 +135,9 @@ def kit_gummel_currents(kit: Kit, spec: DeviceSpec, vgs: tuple[float, ...]) -> n
     return -_blocks(res.waves, "i(ed)", shape, str(res.deck))
 
 
-#: Gummel points of the operating-point check: Vx = k h, k = -3 .. 3.
-OP_STEPS = tuple(range(-3, 4))
+#: Gummel points of the operating-point check: Vx = k VX_STEP, k = -6 .. 6 (the one-sided limits at
+#: both steps: 0, h/2, h, 3h/2 and 0, h, 2h, 3h).
+OP_STEPS = tuple(range(-6, 7))
 
 
 def kit_gummel_points(kit: Kit, spec: DeviceSpec, vg: float) -> np.ndarray:
@@ -139,7 +150,7 @@ def kit_gummel_points(kit: Kit, spec: DeviceSpec, vg: float) -> np.ndarray:
         lines += [f"alter vd dc = {V0 + vx:.9g}", f"alter vs dc = {V0 - vx:.9g}", "op",
                   f"let {tag} = -i(vd)", f"print {tag}"]
     text = render(packaged("symmetry", "gummel_op.sp"), model_set=desc, models=line, vg=f"{vg:.6g}",
-                  v0=f"{V0:.6g}", points="\n".join(lines), **_size(spec), **SETTINGS)
+                  v0=f"{V0:.6g}", points="\n".join(lines), **_size(spec), **_settings(kit))
     res = run_deck(text, f"gummel points {spec.name}")
     try:
         return np.array([res.measures[f"id_{'m' if k < 0 else 'p'}{abs(k)}"] for k in OP_STEPS])
@@ -175,8 +186,9 @@ class Result:
         Harmonic magnitudes (A), shape (n_amp, 3), by FFT.
     lsq_error : float
         Largest relative difference between the FFT and the least-squares harmonics.
-    gummel : measure.Gummel
-        One-sided d2Id/dVx2 at 0 and the ratio to its window maximum.
+    gummel : measure.GummelSteps
+        One-sided d2Id/dVx2 at 0 at the steps h and h/2, extrapolated to a zero step, and the
+        ratios to the window maximum.
     vx, d2 : ndarray
         Central second differences of the Gummel sweep (V, S/V), for the plots.
     """
@@ -184,7 +196,7 @@ class Result:
     slopes: np.ndarray
     magnitudes: np.ndarray
     lsq_error: float
-    gummel: measure.Gummel
+    gummel: measure.GummelSteps
     vx: np.ndarray
     d2: np.ndarray
 
@@ -198,4 +210,4 @@ def analyse(currents: np.ndarray, gummel_currents: np.ndarray) -> Result:
     vx = vx_grid()
     mid, d2 = measure.second_derivative(vx, gummel_currents)
     return Result(slopes=measure.harmonic_slopes(np.asarray(AMPLITUDES), mags), magnitudes=mags, lsq_error=err,
-                  gummel=measure.gummel_ratio(vx, gummel_currents), vx=mid, d2=d2)
+                  gummel=measure.gummel_two_steps(vx, gummel_currents), vx=mid, d2=d2)

@@ -1,4 +1,5 @@
-"""Pure measurements of the distortion paper: harmonic magnitudes, their log-log slopes, Gummel d2Id/dVx2."""
+"""Pure measurements of the distortion paper: harmonic magnitudes, their log-log slopes, Gummel d2Id/dVx2
+(at two difference steps, with its value converged to a zero step)."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -13,6 +14,10 @@ EXPECTED_SLOPES = (1.0, 2.0, 3.0)
 """Expected slopes of H1, H2, H3 against the drive amplitude on a log-log scale."""
 GUMMEL_LIMIT = 0.01
 """Largest accepted |d2Id/dVx2| at Vx = 0 as a fraction of its maximum over the window."""
+GUMMEL_ORDER = 3
+"""Order p of the one-sided difference's error on a smooth odd current, d(h) = d(0) + a*h**p + O(h**5):
+the formula is exact for cubics and reads -h**3 f5 on a quintic (f5 the fifth derivative at 0), so
+halving h divides the error by 2**p = 8. :func:`gummel_two_steps` extrapolates this term away."""
 
 _GRID_RTOL = 1e-6  # relative to the step h: uniformity, the point at 0 and the mirror symmetry
 
@@ -54,6 +59,40 @@ class Gummel:
     d2_plus: float
     d2_minus: float
     d2_max: float
+
+
+@dataclass(frozen=True)
+class GummelSteps:
+    """The Gummel figure at two difference steps, h and h/2, and its value converged to a zero step.
+
+    Attributes
+    ----------
+    h : float
+        The coarse step (V); the fine step is h/2.
+    coarse, fine : Gummel
+        The figure by one-sided differences at h and at h/2, each over its own grid (the window's
+        points at steps h and h/2).
+    d2_plus, d2_minus : float
+        One-sided limits of d2Id/dVx2 at Vx = 0+ and 0- extrapolated to a zero step (S/V), each
+        side with its sign: d(h/2) + (d(h/2) - d(h)) / (2**GUMMEL_ORDER - 1).
+    d2_max : float
+        Largest |d2Id/dVx2| over the window (S/V): the fine grid's, or an extrapolated limit if larger.
+    ratio : float
+        The converged figure max(|d2_plus|, |d2_minus|) / d2_max (dimensionless).
+    gated : float
+        max(ratio, fine.ratio) (dimensionless), the figure held to the bar: the converged value and
+        the finer reading must both be inside it. When one is and the other is not, the verdict
+        depends on the step: the readings have not converged at these steps, and the figure fails.
+    """
+
+    h: float
+    coarse: Gummel
+    fine: Gummel
+    d2_plus: float
+    d2_minus: float
+    d2_max: float
+    ratio: float
+    gated: float
 
 
 def _vector(values, name: str) -> np.ndarray:
@@ -296,6 +335,46 @@ def gummel_ratio(vx, current) -> Gummel:
     return Gummel(max(abs(plus), abs(minus)) / d2_max, plus, minus, d2_max)
 
 
+def gummel_two_steps(vx, current) -> GummelSteps:
+    """Gummel figure at the steps h and h/2 of one sweep, and its value extrapolated to a zero step.
+
+    The one-sided second difference at Vx = 0 (:func:`one_sided_second_derivatives`) reads the
+    true one-sided limit plus an error that, for a smooth odd current, is -h**3 times the fifth
+    derivative at 0: it falls by 2**3 = 8 when h is halved, so one step alone can read a smooth
+    current as asymmetric. A kinked current (g*x + c*x*|x|, BSIM4's jump at Vds = 0) reads its
+    finite limit 2c at every step. From the readings d(h) and d(h/2) of each side, Richardson's
+    extrapolation e = d(h/2) + (d(h/2) - d(h)) / 7 removes the h**3 term: e is 0 for a smooth odd
+    current and 2c for a kinked one, whatever the step.
+
+    Parameters
+    ----------
+    vx : array_like, shape (2m+1,)
+        Uniform grid -m*k..m*k containing 0 (V), m >= 6. Its step k is the fine step h/2; every
+        other point (0 kept) makes the coarse grid at h = 2k.
+    current : array_like, shape (2m+1,)
+        Id at each vx (A).
+
+    Returns
+    -------
+    GummelSteps
+        Both readings, the extrapolated one-sided limits (S/V), the converged ratio and the gated
+        figure max(converged ratio, fine reading's ratio).
+    """
+    v, i, k, zero = _gummel_grid(vx, current)
+    if zero < 6:
+        raise BenchwireError(f"two-step Gummel grid needs at least 13 points (-6k..6k), got {v.size}")
+    start = zero % 2
+    coarse = gummel_ratio(v[start::2], i[start::2])
+    fine = gummel_ratio(v, i)
+    scale = 2.0 ** GUMMEL_ORDER - 1.0
+    plus = fine.d2_plus + (fine.d2_plus - coarse.d2_plus) / scale
+    minus = fine.d2_minus + (fine.d2_minus - coarse.d2_minus) / scale
+    d2_max = max(fine.d2_max, abs(plus), abs(minus))
+    ratio = max(abs(plus), abs(minus)) / d2_max
+    return GummelSteps(h=2.0 * k, coarse=coarse, fine=fine, d2_plus=plus, d2_minus=minus, d2_max=d2_max,
+                       ratio=ratio, gated=max(ratio, fine.ratio))
+
+
 def _prefix(label: str) -> str:
     return f"{label}: " if label else ""
 
@@ -350,4 +429,35 @@ def gummel_failures(ratio: float, limit: float = GUMMEL_LIMIT, label: str = "") 
     if not ratio <= limit:
         return [f"{_prefix(label)}|d2Id/dVx2| at Vx = 0 is {100 * ratio:.3g} % of its maximum "
                 f"(limit {100 * limit:.3g} %)"]
+    return []
+
+
+def gummel_steps_failures(g: GummelSteps, limit: float = GUMMEL_LIMIT, label: str = "") -> list[str]:
+    """Two-step Gummel figure out of the bar: the converged value, or a finer reading that disagrees.
+
+    Parameters
+    ----------
+    g : GummelSteps
+        The readings at h and h/2 and the converged value (dimensionless ratios).
+    limit : float
+        Largest accepted ratio (default 0.01, i.e. 1 %), for the converged value and the reading
+        at h/2 alike.
+    label : str
+        Prefix of the message.
+
+    Returns
+    -------
+    list of str
+        One message when the converged ratio exceeds the limit (a kink: the readings stay up at
+        both steps), or when it is inside but the reading at h/2 is not (the readings have not
+        converged at these steps); a non-finite value fails. Empty when both are inside.
+    """
+    readings = (f"reads {100 * g.coarse.ratio:.3g} % at h = {1e3 * g.h:g} mV and {100 * g.fine.ratio:.3g} % "
+                f"at h/2 = {5e2 * g.h:g} mV")
+    if not g.ratio <= limit:
+        return [f"{_prefix(label)}|d2Id/dVx2| at Vx = 0 converges to {100 * g.ratio:.3g} % of its maximum "
+                f"({readings}; limit {100 * limit:.3g} %)"]
+    if not g.fine.ratio <= limit:
+        return [f"{_prefix(label)}|d2Id/dVx2| at Vx = 0 is not converged at these steps: it extrapolates to "
+                f"{100 * g.ratio:.3g} % of its maximum but {readings} (limit {100 * limit:.3g} %)"]
     return []

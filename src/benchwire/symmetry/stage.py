@@ -16,8 +16,9 @@ from . import bench, measure, plots
 
 #: The stated bias: |Vgs| (V); source, bulk and the drain's DC at 0 V; W = 1 um, L = 0.15 um.
 VG = 1.8
-#: Gate biases of the scan (|Vgs|, V), the stated one and its neighbours among them.
-SCAN_VG = (1.2, 1.5, 1.7, 1.8, 1.9)
+#: Gate biases of the scan (|Vgs|, V), the stated one and its neighbours among them (every 0.1 V
+#: from 1.5 V, so that a range of passing biases is measured at each of its steps).
+SCAN_VG = (1.2, 1.5, 1.6, 1.7, 1.8, 1.9)
 #: Independent checks: FFT against least squares, quasi-static against transient, the
 #: Gummel sweep against separate operating points.
 LSQ_TOL = 1e-6
@@ -64,6 +65,15 @@ def one_sided_by_fit(vx: np.ndarray, current: np.ndarray, degree: int = 3) -> tu
     return out[0], out[1]
 
 
+def op_one_sided(points: np.ndarray) -> tuple[tuple[float, float], tuple[float, float]]:
+    """d2Id/dVx2 at 0+ and 0- (S/V) at the steps h and h/2 from the operating-point currents (A) at
+    Vx = k VX_STEP, k in bench.OP_STEPS: ((plus, minus) at h, (plus, minus) at h/2)."""
+    vx = bench.VX_STEP * np.asarray(bench.OP_STEPS, float)
+    coarse = measure.one_sided_second_derivatives(vx[::2], points[::2])
+    fine = measure.one_sided_second_derivatives(vx, points)
+    return coarse, fine
+
+
 def _check(sb: SpecBench, ok: bool, text: str) -> None:
     line = f"{sb.spec.name}: {text} ({'ok' if ok else 'FAIL'})"
     sb.checks.append(line)
@@ -100,24 +110,26 @@ def bench_spec(args: tuple[Kit, DeviceSpec, str]) -> SpecBench:
         dev = float(np.max(np.abs(tr / qs - 1.0)))
         _check(sb, dev <= TRAN_TOL, f"quasi-static against transient harmonics at {bench.TRAN_AMP} V, "
                                     f"{bench.TRAN_FREQ / 1e6:g} MHz: worst {100 * dev:.3f} % (bar {100 * TRAN_TOL:g} %)")
-        # The Gummel one-sided limits from separate operating points.
+        # The Gummel one-sided limits at both steps from separate operating points.
         pts = bench.kit_gummel_points(kit, spec, vg0)
-        h = bench.VX_STEP
-        plus = (2 * pts[3] - 5 * pts[4] + 4 * pts[5] - pts[6]) / h ** 2
-        minus = (2 * pts[3] - 5 * pts[2] + 4 * pts[1] - pts[0]) / h ** 2
         g = sb.kit[vg0].gummel
-        dev = max(abs(plus - g.d2_plus), abs(minus - g.d2_minus)) / g.d2_max
+        op = op_one_sided(pts)
+        sweep = ((g.coarse.d2_plus, g.coarse.d2_minus), (g.fine.d2_plus, g.fine.d2_minus))
+        dev = max(abs(a - b) for o, w in zip(op, sweep) for a, b in zip(o, w)) / g.d2_max
         _check(sb, dev <= GUMMEL_OP_TOL,
-               f"kit d2Id/dVx2 at 0+/0- from operating points {plus:.4g}/{minus:.4g} S/V against the sweep "
-               f"{g.d2_plus:.4g}/{g.d2_minus:.4g} S/V: {100 * dev:.2f} % of the maximum (bar {100 * GUMMEL_OP_TOL:g} %)")
-        # Table and fault: the one-sided limits by a polynomial fit on each side.
+               "kit d2Id/dVx2 at 0+/0- from operating points " +
+               ", ".join(f"{o[0]:.4g}/{o[1]:.4g} S/V at {1e3 * h:g} mV" for o, h in zip(op, bench.GUMMEL_STEPS)) +
+               " against the sweep " +
+               ", ".join(f"{w[0]:.4g}/{w[1]:.4g}" for w in sweep) +
+               f" S/V: {100 * dev:.2f} % of the maximum (bar {100 * GUMMEL_OP_TOL:g} %)")
+        # Table and fault: the one-sided limits by a polynomial fit on each side, against the converged ones.
         vx = bench.vx_grid()
         for name, cur, res in (("table", tg[stated], sb.table[vg0]), ("fault", fgum[0], sb.fault[vg0])):
             fp, fm = one_sided_by_fit(vx, cur)
             ratio_fit = max(abs(fp), abs(fm)) / res.gummel.d2_max
             agree = abs(ratio_fit - res.gummel.ratio) <= max(0.2 * res.gummel.ratio, 0.002)
             _check(sb, agree, f"{name} Gummel ratio by one-sided polynomial fits {100 * ratio_fit:.2f} % against "
-                              f"{100 * res.gummel.ratio:.2f} % by one-sided differences")
+                              f"{100 * res.gummel.ratio:.2f} % converged from one-sided differences")
     return sb
 
 
@@ -130,24 +142,31 @@ def gate_failures(benches: list[SpecBench]) -> tuple[list[str], list[str]]:
         vg0 = sb.spec.polarity * VG
         r = sb.table[vg0]
         bad += measure.slope_failures(r.slopes, label=f"{sb.spec.name} table")
-        bad += measure.gummel_failures(r.gummel.ratio, label=f"{sb.spec.name} table")
+        bad += measure.gummel_steps_failures(r.gummel, label=f"{sb.spec.name} table")
         if vg0 in sb.fault:
             f = sb.fault[vg0]
             if abs(f.slopes[2] - measure.EXPECTED_SLOPES[2]) <= measure.SLOPE_TOLERANCE:
                 missed.append(f"{sb.spec.name} fault: H3 slope {f.slopes[2]:.3f} passes")
+            # Caught only by its converged value: a kink stays up at both steps.
             if not measure.gummel_failures(f.gummel.ratio):
-                missed.append(f"{sb.spec.name} fault: Gummel ratio {100 * f.gummel.ratio:.2f} % passes")
+                missed.append(f"{sb.spec.name} fault: Gummel ratio converges to {100 * f.gummel.ratio:.2f} % "
+                              f"(readings {100 * f.gummel.coarse.ratio:.2f} %, {100 * f.gummel.fine.ratio:.2f} %), "
+                              "inside the bar")
     return bad, missed
 
 
-TSV_HEADER = "device\tmodel\tvg_v\tl_um\tw_um\th1\th2\th3\tgummel_pct"
+TSV_HEADER = ("device\tmodel\tvg_v\tl_um\tw_um\th1\th2\th3\tgummel_h_mv\tgummel_h_pct\tgummel_h2_pct"
+              "\tgummel_conv_pct")
+"""Columns of reports/symmetry.tsv: the Gummel figure at the step h (gummel_h_mv), at h/2, and
+converged (Richardson, the value the gate reads with the h/2 reading)."""
 
 
 def tsv_rows(benches: list[SpecBench]) -> list[str]:
     """reports/symmetry.tsv rows: the stated bias first (kit, table, fault), then the scan."""
     def row(sb, model, vg, r):
         return (f"{sb.spec.short}\t{model}\t{vg:+.2f}\t{sb.spec.l * 1e6:.2f}\t{sb.spec.w * 1e6:.2f}\t"
-                f"{r.slopes[0]:.3f}\t{r.slopes[1]:.3f}\t{r.slopes[2]:.3f}\t{100 * r.gummel.ratio:.2f}")
+                f"{r.slopes[0]:.3f}\t{r.slopes[1]:.3f}\t{r.slopes[2]:.3f}\t{1e3 * r.gummel.h:g}\t"
+                f"{100 * r.gummel.coarse.ratio:.4f}\t{100 * r.gummel.fine.ratio:.4f}\t{100 * r.gummel.ratio:.4f}")
     first, rest = [], []
     for sb in benches:
         vg0 = sb.spec.polarity * VG
@@ -159,9 +178,56 @@ def tsv_rows(benches: list[SpecBench]) -> list[str]:
     return [TSV_HEADER] + first + rest
 
 
+#: Smallest Gummel reading at h (ratio) whose reading ratio h/(h/2) the report shows: below it both
+#: readings are rounding noise (of ngspice, of a table's evaluation) and their ratio means nothing.
+READING_RATIO_FLOOR = 1e-4
+
+
+def _reading_ratio(g: measure.GummelSteps) -> str:
+    """The reading at h over the one at h/2, for the report: about 8 on a smooth current, 1 on a kink."""
+    if g.coarse.ratio < READING_RATIO_FLOOR or g.fine.ratio <= 0:
+        return "noise"
+    return f"{g.coarse.ratio / g.fine.ratio:.2f}"
+
+
+def _vg_ranges(values: list[float]) -> str:
+    """|Vgs| values (V) of SCAN_VG as runs of neighbours in SCAN_VG: '1.5 to 1.9', '1.2, 1.5 to 1.7'."""
+    idx = sorted(SCAN_VG.index(v) for v in values)
+    runs, start = [], None
+    for n, i in enumerate(idx):
+        if start is None:
+            start = i
+        if n + 1 == len(idx) or idx[n + 1] != i + 1:
+            runs.append(f"{SCAN_VG[start]:g}" if start == i else f"{SCAN_VG[start]:g} to {SCAN_VG[i]:g}")
+            start = None
+    return ", ".join(runs) if runs else "none"
+
+
+def scan_summary(sb: SpecBench) -> tuple[list[float], list[str]]:
+    """(|Vgs| values (V) where the table meets the acceptance, one 'Vg: what misses' per other |Vgs|) (pure)."""
+    met, misses = [], []
+    for v in SCAN_VG:
+        vg = sb.spec.polarity * v
+        if vg not in sb.table:
+            continue
+        r, k = sb.table[vg], sb.kit.get(vg)
+        out = []
+        for n, (got, want) in enumerate(zip(r.slopes, measure.EXPECTED_SLOPES)):
+            if not abs(got - want) <= measure.SLOPE_TOLERANCE:
+                out.append(f"H{n + 1} {got:.3f}" + (f" (kit {k.slopes[n]:.2f})" if k is not None else ""))
+        if measure.gummel_steps_failures(r.gummel):
+            out.append(f"Gummel {100 * r.gummel.ratio:.3g} % converged, {100 * r.gummel.fine.ratio:.3g} % at h/2")
+        if out:
+            misses.append(f"{v:g} V: {', '.join(out)}")
+        else:
+            met.append(v)
+    return met, misses
+
+
 def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], stamp_line: str,
                   pngs: list[str]) -> str:
     """reports/symmetry.md (pure)."""
+    h, h2 = (1e3 * s for s in bench.GUMMEL_STEPS)
     L = ["# Symmetry bench", "",
          "The distortion paper's harmonic and Gummel tests (Bendix et al., CICC 2004) on the kit's BSIM4 "
          "FETs in ngspice and on benchwire's device tables.", "", f"Run: {stamp_line}.", "",
@@ -179,10 +245,22 @@ def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], s
          "At Vx = 0 a central difference is zero for any odd function (the kit's too), so the figure is "
          "the one-sided limit from 0, h, 2h, 3h, (2 f0 - 5 f1 + 4 f2 - f3)/h**2, on each side; the "
          "ratio is the larger of the two over the largest |d2Id/dVx2| in the window.",
+         f"- The Gummel figure's step: it is read at h = {h:g} mV and h/2 = {h2:g} mV (every other point, and "
+         "every point, of the same sweep). On a smooth odd current the one-sided formula reads -h**3 times "
+         f"the fifth derivative at 0, so the reading falls {2 ** measure.GUMMEL_ORDER:g}-fold from h to h/2 "
+         f"(reading ratio h/(h/2) about 8, shown where the reading at h is at least {100 * READING_RATIO_FLOOR:g} %; "
+         "below, both readings are rounding noise); a jump of d2Id/dVx2 at 0 (a kink) reads the same at both "
+         "steps (ratio 1). The converged value is each side's Richardson extrapolation, d(h/2) + (d(h/2) - d(h))/"
+         f"{2 ** measure.GUMMEL_ORDER - 1:g}: 0 on a smooth odd current, the jump on a kinked one. "
+         "Convergence check: the converged value and the h/2 reading are both held to the bar; when one "
+         "passes and the other does not, the verdict depends on the step and the figure fails as not "
+         "converged. The planted fault counts as caught only by its converged value.",
          f"- Acceptance (users): table slopes 1, 2, 3 each within {measure.SLOPE_TOLERANCE}; Gummel ratio "
-         f"at most {100 * measure.GUMMEL_LIMIT:g} %. The kit is reported, not gated.", "",
+         f"at most {100 * measure.GUMMEL_LIMIT:g} %, converged and at h/2 = {h2:g} mV. The kit is reported, "
+         "not gated.", "",
          "## Slopes at the stated bias", "",
-         "| device | model | W um | H1 | H2 | H3 | Gummel % | verdict |", "|---|---|---|---|---|---|---|---|"]
+         f"| device | model | W um | H1 | H2 | H3 | Gummel % at h = {h:g} mV | at h/2 = {h2:g} mV | "
+         "reading ratio | Gummel % converged | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for sb in benches:
         if sb.role == "scan":
             continue
@@ -192,29 +270,42 @@ def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], s
                 continue
             r = d[vg0]
             if model == "table":
-                fails = measure.slope_failures(r.slopes) + measure.gummel_failures(r.gummel.ratio)
+                fails = measure.slope_failures(r.slopes) + measure.gummel_steps_failures(r.gummel)
                 verdict = "FAIL" if fails else "pass"
             elif model.startswith("fault"):
                 verdict = "caught" if not any(sb.spec.name in m for m in missed) else "NOT caught"
             else:
                 verdict = "reported"
+            g = r.gummel
             L.append(f"| {sb.spec.short} | {model} | {sb.spec.w * 1e6:.2f} | {r.slopes[0]:.3f} | "
-                     f"{r.slopes[1]:.3f} | {r.slopes[2]:.3f} | {100 * r.gummel.ratio:.2f} | {verdict} |")
+                     f"{r.slopes[1]:.3f} | {r.slopes[2]:.3f} | {100 * g.coarse.ratio:.4f} | "
+                     f"{100 * g.fine.ratio:.4f} | {_reading_ratio(g)} | {100 * g.ratio:.4f} | {verdict} |")
     for name, s in PAPER.items():
-        L.append(f"| paper | {name} | | {s[0]:g} | {s[1]:g} | {s[2]:g} | | reference |")
+        L.append(f"| paper | {name} | | {s[0]:g} | {s[1]:g} | {s[2]:g} | | | | | reference |")
+    scans = [sb for sb in benches if sb.role != "cell"]
     L += ["", "## Scan of gate bias and length (W = 1 um)", "",
-          "| device | L um | model | " + " | ".join(f"Vg {v:g} V H1/H2/H3, Gummel %" for v in SCAN_VG) + " |",
+          f"Each cell: H1/H2/H3 slopes; Gummel % at h = {h:g} mV / at h/2 = {h2:g} mV / converged.", "",
+          "| device | L um | model | " + " | ".join(f"Vg {v:g} V" for v in SCAN_VG) + " |",
           "|---|---|---|" + "---|" * len(SCAN_VG)]
-    for sb in benches:
-        if sb.role == "cell":
-            continue
+    for sb in scans:
         for model, d in (("kit", sb.kit), ("table", sb.table)):
             cells = []
             for v in SCAN_VG:
                 r = d.get(sb.spec.polarity * v)
                 cells.append("-" if r is None else
-                             f"{r.slopes[0]:.2f}/{r.slopes[1]:.2f}/{r.slopes[2]:.2f}, {100 * r.gummel.ratio:.1f}")
+                             f"{r.slopes[0]:.2f}/{r.slopes[1]:.2f}/{r.slopes[2]:.2f}; "
+                             f"{100 * r.gummel.coarse.ratio:.2f}/{100 * r.gummel.fine.ratio:.3f}/"
+                             f"{100 * r.gummel.ratio:.3f}")
             L.append(f"| {sb.spec.short} | {sb.spec.l * 1e6:.2f} | {model} | " + " | ".join(cells) + " |")
+    L += ["", "## Where the tables meet the acceptance (scan)", "",
+          f"Per device and length, the |Vgs| of the scan ({', '.join(f'{v:g}' for v in SCAN_VG)} V) at which the "
+          f"table's slopes are each within {measure.SLOPE_TOLERANCE} and its Gummel figure is inside "
+          f"{100 * measure.GUMMEL_LIMIT:g} %, and what misses elsewhere (slopes to 3 decimals, the kit's beside).",
+          "", "| device | L um | met at \\|Vgs\\| (V) | missed |", "|---|---|---|---|"]
+    for sb in scans:
+        met, misses = scan_summary(sb)
+        L.append(f"| {sb.spec.short} | {sb.spec.l * 1e6:.2f} | {_vg_ranges(met)} | "
+                 f"{'; '.join(misses) if misses else '-'} |")
     L += ["", "Where the drain current's cubic coefficient passes through zero (the longer pfets at high gate "
           "bias), the third harmonic is a small remainder of higher orders and no power law: its fitted slope "
           "there means nothing, for the kit as for the table. At |Vgs| = 1.2 V the largest amplitudes reach "
@@ -268,8 +359,10 @@ def main(run: Run) -> int:
         for model, d in (("kit", sb.kit), ("table", sb.table), ("fault", sb.fault)):
             if vg0 in d:
                 r = d[vg0]
+                g = r.gummel
                 print(f"symmetry {sb.spec.name} {model}: slopes {r.slopes[0]:.3f}/{r.slopes[1]:.3f}/{r.slopes[2]:.3f}, "
-                      f"Gummel {100 * r.gummel.ratio:.2f} %")
+                      f"Gummel {100 * g.coarse.ratio:.4f} % at {1e3 * g.h:g} mV, {100 * g.fine.ratio:.4f} % at "
+                      f"{5e2 * g.h:g} mV, converged {100 * g.ratio:.4f} %")
     checks = [c for sb in benches for c in sb.failed_checks]
     for line in bad + missed + checks:
         print(f"symmetry: FAIL {line}")
@@ -278,12 +371,15 @@ def main(run: Run) -> int:
         raise BenchwireError("symmetry: no device to bench")
     stated = [sb.table[sb.spec.polarity * VG] for sb in benches if sb.role != "scan"]
     dev = max(abs(r.slopes[k] - measure.EXPECTED_SLOPES[k]) for r in stated for k in range(3))
-    gummel = max(r.gummel.ratio for r in stated)
+    gummel = max(r.gummel.gated for r in stated)
     failed = bad or missed or checks
     run.outcome("fail" if failed else "pass",
                 f"{len(stated)} tables at |Vgs| {VG} V: worst slope deviation {dev:.3f}, worst Gummel ratio "
-                f"{100 * gummel:.2f} %; mirrored fault {'caught on every bench device' if not missed else 'MISSED'}"
+                f"{100 * gummel:.3f} % (converged, or at {1e3 * bench.GUMMEL_STEPS[1]:g} mV if larger); "
+                f"mirrored fault {'caught on every bench device' if not missed else 'MISSED'}"
                 + (f"; {len(bad) + len(checks)} failure(s)" if (bad or checks) else ""),
                 f"table slopes 1, 2, 3 each within {measure.SLOPE_TOLERANCE}; Gummel ratio <= "
-                f"{100 * measure.GUMMEL_LIMIT:g} %; kit reported, not gated")
+                f"{100 * measure.GUMMEL_LIMIT:g} %, converged from h = {1e3 * bench.GUMMEL_STEPS[0]:g} and "
+                f"{1e3 * bench.GUMMEL_STEPS[1]:g} mV and at {1e3 * bench.GUMMEL_STEPS[1]:g} mV; "
+                "kit reported, not gated")
     return 1 if failed else 0

@@ -41,7 +41,7 @@ Anything else (`--corner ss`, `--temp 85`, `--kit ihp-sg13g2`) is a one-line err
 `benchwire <stage>` runs one stage; `benchwire all` runs them in this order, on every cell unless
 `--cell` names some, and then writes `reports/cells.md` and `reports/spine.md` from that run's own
 records. `benchwire <stage> --help` says what a stage reads
-and writes; options (`--cell`, `--kit`, `--corner`, `--temp`, `--jobs`, `--root`) go before or after the stage name.
+and writes (`python3 -m benchwire` is the same command); options (`--cell`, `--kit`, `--corner`, `--temp`, `--jobs`, `--root`) go before or after the stage name.
 
 `--cell` updates the named cells and keeps the others, in every stage: the Liberty keeps the other
 cells' groups (and their provenance notes) byte for byte, `reports/ring.json` their rings,
@@ -164,44 +164,78 @@ every step), so it was not kept. The whole six-cell library costs some 170 ngspi
 The own transient solver (a later stage) takes its MOSFET currents from tables built by ngspice DC
 sweeps; the `devices` stage builds one per device and size the cells use (nfet_01v8 0.42, 0.50,
 0.65 um; pfet_01v8_hvt 0.65, 1.00 um; L 0.15 um) and the bench's (W 1 um: nfet_01v8, pfet_01v8,
-pfet_01v8_hvt at L 0.15 um, and nfet/pfet at 0.5 and 1 um). One deck per table, one model load:
-the channel conductance at Vds = 0 on a 50 mV grid of gate and channel potential, and the drain
-current over Vds in 25 mV steps (5 mV below 20 mV), all relative to the bulk, about 190,000 points
-in 3 s of ngspice.
+pfet_01v8_hvt at L 0.15 um, and nfet/pfet at 0.5 and 1 um). One deck per table, one model load,
+at the kit header's 25 C (the cells' temperature): the channel conductance at Vds = 0 on a 50 mV
+grid of gate and channel potential, each terminal's own leakage to the bulk at Vds = 0 every
+12.5 mV, and the drain current over Vds in 25 mV steps (5 mV below 20 mV), all relative to the
+bulk, about 200,000 points in 3 s of ngspice.
 
 The form is source-drain symmetric by construction (`src/benchwire/devices/table.py` gives the
-knots and the reasons): `Id = [F(vg, vd) - F(vg, vs)] * M(vg, vm, Vds**2)`, F the integral of the
-kit's Vds = 0 conductance over the channel potential (body-referenced), M an even correction.
-Above threshold M is held linear in Vds**2 for |Vds| <= 0.7 V, so the third harmonic is cubic;
-below threshold log M follows the kit's DIBL in sqrt(Vds**2 + (10 mV)**2). Held-out points (800
-per table, seeded, never on a sweep node) against direct ngspice operating points: above
-threshold, |Vds| >= 0.1 V, rms 0.2 to 1.1 %, 95th percentile at most 3.0 % (bars 2 % and 4 %);
-the worst single point of the gated regions is 10.9 %, below threshold. Every region and bar is in
-`reports/devices.md`. Not met yet (PENDING.md, devices-whole-box): the points whose kit current is
-below 1e-6 of the on-current are counted there but not gated, and with every one of the 800 points
-counted, 53 to 66 per cell table are off by more than 5 % of the on-current, the worst by 2.6e13 to
-1.1e29 times it (below threshold, where the swept Vds = 0 conductance is at ngspice's noise floor).
-The tables hold on a switching path; they are not yet fit for off, stacked or pass-gate devices. The price of the window shows on the inverter's pull-down (vs = 0,
-vg = 1.8 V): up to 4.7 % at Vds = 0.56 V on the nfet, against 2.6 % with a 0.5 V window, which
-would leave the pfet table's third-harmonic slope at 2.86, 0.01 inside the users' bar.
+knots and the reasons): `Id = [f(vg, vs) - f(vg, vd)] * M(vg, vm, Vds**2) + J(vg, vd)`, f the
+forward current (the integral of the kit's Vds = 0 conductance over the channel potential,
+body-referenced), M an even correction, J the terminal's leakage (junction and gate-induced). The
+conductance spans ten decades, so it is interpolated as log g and f as log f: positive and bounded
+everywhere. ngspice resolves the terminal currents to some 1e-18 A (measured per sweep on its own
+deep-off nodes; a device with series resistances is resolved to about eps * V / R); below the
+resolved conductance, and in a band just below threshold where the kit's own reading at Vds -> 0
+turns negative, log g goes on as a straight line in vg. Above threshold M is held linear in
+Vds**2 for |Vds| <= 0.7 V, so the third harmonic is cubic; below threshold log M follows the kit's
+DIBL in sqrt(Vds**2 + (10 mV)**2). M is fitted only where the sweep resolves the current and is
+held, not extrapolated, beyond.
+
+The check counts every point: 1700 per table (seeded, never on a sweep node), uniform over the
+digital box and in the states the cells put a transistor in (a stack's upper device, a pass gate
+between the rails, a released driver at either rail), against direct ngspice operating points
+(`reports/devices.md`, every region with its bar, rms and worst). Measured on all 11 tables: no
+point off by more than 4.0 % of the on-current (bar 5 %); no point whose kit current is below
+1e-3 of it off by more than 4.3e-5 of it (bar 1e-3: an off device looks off); above threshold,
+|Vds| >= 0.1 V, rms 0.2 to 1.1 % and 95th percentile at most 2.7 % (bars 2 % and 4 %); weak
+inversion (1e-8 to 1e-2 of the on-current) rms 0.16 to 1.7 %, worst 9.7 % (bars 5 % and 25 %);
+below 1e-8 of the on-current at most 3.3e-10 of it off (bar 1e-8). The planted fault of this check,
+a table whose correction is extrapolated below the floor (the old behaviour), is caught on the
+off points of the pfet_01v8_hvt cell tables (up to 1e36 times the on-current).
+
+Along real swings (`reports/devices.md`, Trajectories): every device of bw_nand2_1 and bw_nor2_1
+and of a transmission gate in an ngspice transient, table against kit at each point it visits,
+and the delay error the current error implies (quasi-static). Every NAND2 and NOR2 edge is within
+0.96 % (bar 1 %); the gate-on transmission gate, input rising, is at -1.17 % (PENDING.md,
+devices-trajectory-tg): the window that gives the cubic third harmonic reads up to 4.8 % off the
+kit's kinked current mid-window, and a w**2 term that would fix it (every edge within 0.5 %) costs
+the harmonic slopes (2.73 to 2.86). The junction geometry (the devices' own ad, as, pd, ps against
+the tables' zero) changes the currents by at most 4.4e-9 of the on-current: nothing at the solver's
+bar.
 
 The `symmetry` stage runs the paper's benches at |Vgs| = 1.8 V, source and bulk at 0 V, W 1 um,
 L 0.15 um, on kit and tables alike: harmonic slopes of the drain current for A = 160 to 440 mV
 (quasi-static, 256 phases; checked against an ngspice transient) and d2Id/dVx2 over Vx = -10 to
-+10 mV in 0.25 mV steps with one-sided limits at 0 (a central difference at 0 is zero for any odd
-function). At the stated bias:
++10 mV in 0.125 mV steps with one-sided limits at 0 (a central difference at 0 is zero for any odd
+function). The Gummel figure depends on the difference step h: on a smooth current the one-sided
+reading falls as h**3, on a kink it stays. So it is read at h = 0.25 mV and h/2 = 0.125 mV and
+extrapolated to a zero step (Richardson); the 1 % bar holds for the extrapolated value and the
+h/2 reading alike. At the stated bias (Gummel figure extrapolated):
 
 | device | kit (BSIM4) H1/H2/H3, Gummel | table H1/H2/H3, Gummel | mirrored fault |
 |---|---|---|---|
-| nfet_01v8 | 0.90/2.02/2.10, 100 % | 0.92/1.95/3.01, 0.00 % | H3 2.09, 100 % |
-| pfet_01v8 | 0.96/1.97/1.93, 100 % | 0.97/1.97/3.04, 0.00 % | H3 1.91, 100 % |
+| nfet_01v8 | 0.90/2.02/2.10, 100 % | 0.92/1.95/3.01, 0.00 % | H3 2.10, 100 % |
+| pfet_01v8 | 0.96/1.97/1.94, 100 % | 0.98/1.97/3.04, 0.00 % | H3 1.91, 100 % |
 
-The kit shows the paper's BSIM4 result (third-harmonic slope 2, a jump of d2Id/dVx2 at Vx = 0);
-the tables meet the users' acceptance (slopes within 0.15, Gummel ratio at most 1 %) on every
-bench device and every cell size, and at |Vgs| = 1.5 to 1.9 V; at 1.2 V the pfet table's
-third-harmonic slope is 2.73 (the kit's 1.74): there the largest amplitudes reach saturation.
-The planted fault (the forward sweep mirrored without symmetry) is caught by both benches on
-every device.
+The kit shows the paper's BSIM4 result (third-harmonic slope 2, a jump of d2Id/dVx2 at Vx = 0
+that reads the same at both steps). The tables meet the users' acceptance at the stated bias on
+every bench device and every cell size. Over the scan of |Vgs| = 1.2 V and 1.5 to 1.9 V in 0.1 V
+steps (table "Where the tables meet the acceptance" of `reports/symmetry.md`, which states every
+miss):
+
+- L 0.15 um: the slopes pass at 1.5 to 1.9 V on all three devices, and at 1.2 V on nfet_01v8 only
+  (pfet_01v8 H3 2.71, pfet_01v8_hvt 3.43: there the largest amplitudes reach saturation).
+- nfet_01v8 at L 0.5 and 1.0 um: they miss at 1.2 V (H3 2.72, 2.66) and at one gate voltage inside
+  1.5 to 1.9 V (L 0.5: H3 3.21 at 1.6 V; L 1.0: 3.23 at 1.8 V).
+- pfet_01v8 at L 0.5 and 1.0 um: they miss at every scanned gate voltage (H3 -1.64 to 5.51, the
+  kit's -0.51 to 6.35): at high gate bias the cubic coefficient passes through zero and the third
+  harmonic follows no power law.
+
+The tables' Gummel figure passes everywhere: at most 0.50 % at 0.25 mV and 0.064 % at 0.125 mV
+(pfet_01v8_hvt at 1.2 V), converged at most 0.057 % (pfet_01v8, L 1 um, 1.9 V). The planted fault (the forward sweep mirrored without
+symmetry) is caught by both benches on every device, its Gummel figure 100 % at both steps.
 
 ## Runs, outputs and workers
 
