@@ -9,12 +9,11 @@ import re
 import numpy as np
 import pytest
 
-from benchwire.devices import accuracy, stage
+from benchwire.devices import accuracy
 from benchwire.devices.build import bench_specs, cell_specs, extrapolated_for, table_for
 from benchwire.devices.sweep import DeviceSpec, device_temperature, run_sweep
 from benchwire.errors import SpiceError
 from benchwire.fsutil import sha256_of
-from benchwire.spice.runner import cache_key
 
 #: The planted fault (correction extrapolated below the floor) is caught on this cell table and scope.
 FAULT_TABLE = DeviceSpec("sky130_fd_pr__pfet_01v8_hvt", 1e-6, 0.15e-6)

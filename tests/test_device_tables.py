@@ -23,7 +23,6 @@ import re
 
 import numpy as np
 import pytest
-from scipy.interpolate import RectBivariateSpline, make_interp_spline
 from scipy.special import spence
 
 from benchwire.devices import accuracy
@@ -32,7 +31,7 @@ from benchwire.devices.accuracy import (BARS, BOX, KIND, N_SMALL, N_UNIFORM, REG
                                         scope_stats, state_points)
 from benchwire.devices.sweep import (COLUMNS, FLOOR_VM, H_FINE, H_SMALL, H_STEP, J_STEP, OFF_MARGIN, V_HI, V_LO,
                                      V_STEP, DeviceSpec, SweepData, current_floor, grid, h_max, parse_sweep)
-from benchwire.devices.table import (BLEND, MIN_WINDOW, N_LIN, N_S, RESOLVE, SLOPE_G, VDD, W1, WINDOW, DeviceTable,
+from benchwire.devices.table import (BLEND, MIN_WINDOW, N_LIN, RESOLVE, SLOPE_G, VDD, W1, WINDOW, DeviceTable,
                                      blend, build_mirrored, build_table, conductance_resolution, fit_log, fit_window,
                                      forward_current, hold_nodes, positive_part, resolved_log_g, s_basis,
                                      window_basis)
