@@ -64,7 +64,7 @@ record of the last run over the whole library: a `--cell` run writes its spine i
 | verify | ngspice | `reports/verify_<cell>.json` (every Liberty entry against direct runs), `reports/peer_<cell>.png` (kit peers) |
 | ring | ngspice, OpenSTA | `reports/ring.json`: 5-stage rings of each inverter |
 | path | ngspice, OpenSTA | `reports/path.json`: a 6-stage chain of mixed cells with fanout loads, both input edges, bar 10 % |
-| devices | ngspice | `reports/devices.md`: FET current tables from DC sweeps (tables themselves in the cache), each checked at 800 held-out bias points |
+| devices | ngspice | `reports/devices.md`: FET current tables from DC sweeps (tables themselves in the cache), each checked at 1700 held-out bias points over the whole box and the cells' device states, and the trajectories of NAND2, NOR2 and a transmission gate |
 | symmetry | ngspice | `reports/symmetry.tsv`, `reports/symmetry.md`, `reports/symmetry_*.png`: the distortion paper's harmonic and Gummel benches on kit FETs and tables |
 | (end of `all`) | - | `reports/cells.md`, `reports/spine.md` |
 
