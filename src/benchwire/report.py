@@ -219,17 +219,25 @@ def format_cells(rows: list[dict], stamp: Stamp, cost: str | None = None,
     return "\n".join(lines)
 
 
-def cell_row(root: Path, kit: str, cell: str, ledger: dict, verify: dict) -> dict:
-    """Everything reports/cells.md states about one cell; ``verify`` is its reports/verify_<cell>.json."""
-    import re
+# The figure reports/cells.md gives per entry type: its largest ratio to tolerance, and where.
+def worst_per_entry(checks: list[dict]) -> dict[str, str]:
+    """The worst check of each entry type, as reports/cells.md writes it (pure).
 
-    folder = Path(root) / "cells" / kit / cell
-    text = read_text(folder / f"{cell}.mag", "Magic layout")
-    m = re.search(r"string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text)
-    x0, y0, x1, y1 = (int(g) / 200 for g in m.groups())
+    Parameters
+    ----------
+    checks : list of dict
+        Entry checks as written to reports/verify_<cell>.json (``entry``, ``where``, ``ratio``
+        (dimensionless, the error over its tolerance), ``passed``).
+
+    Returns
+    -------
+    dict of str to str
+        In :data:`ENTRY_ORDER`, for each entry type present: ``"<ratio> (<where>)"`` of its
+        largest ratio, or for ``timing_sense`` ``"matches"`` or ``"FAIL <where>, ..."``.
+    """
     worst: dict[str, str] = {}
     for entry in ENTRY_ORDER:
-        mine = [c for c in verify["checks"] if c["entry"] == entry]
+        mine = [c for c in checks if c["entry"] == entry]
         if not mine:
             continue
         if entry == "timing_sense":
@@ -238,6 +246,18 @@ def cell_row(root: Path, kit: str, cell: str, ledger: dict, verify: dict) -> dic
         else:
             c = max(mine, key=lambda c: c["ratio"])
             worst[entry] = f"{c['ratio']:.2f} ({c['where']})"
+    return worst
+
+
+def cell_row(root: Path, kit: str, cell: str, ledger: dict, verify: dict) -> dict:
+    """Everything reports/cells.md states about one cell; ``verify`` is its reports/verify_<cell>.json."""
+    import re
+
+    folder = Path(root) / "cells" / kit / cell
+    text = read_text(folder / f"{cell}.mag", "Magic layout")
+    m = re.search(r"string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text)
+    x0, y0, x1, y1 = (int(g) / 200 for g in m.groups())
+    worst = worst_per_entry(verify["checks"])
     caps = {}
     for c in verify["checks"]:
         if c["entry"] in ("rise_capacitance", "fall_capacitance"):

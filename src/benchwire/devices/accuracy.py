@@ -327,6 +327,24 @@ def compare(table, pts: Points, kit_id: np.ndarray) -> Accuracy:
                                                  float(err[k]) / table.i_on))
 
 
+# The devices stage's figure: the worst table's worst point and weak-inversion rms.
+def worst_over_tables(accs: list[Accuracy]) -> tuple[float, float]:
+    """The largest worst |error| / I_on over every point, and the largest weak-inversion rms (pure).
+
+    Parameters
+    ----------
+    accs : list of Accuracy
+        One per table.
+
+    Returns
+    -------
+    tuple of float
+        (worst of scope :data:`ALL_SCOPE` (fraction of I_on), rms of the weak-inversion scope
+        (relative)), each the largest over the tables.
+    """
+    return (max(a.scope(ALL_SCOPE).worst for a in accs), max(a.scope(REGIONS[2]).rms for a in accs))
+
+
 def check_table(kit: Kit, table) -> Accuracy:
     """Compare ``table`` with direct ngspice at every held-out point."""
     pts = box_points()

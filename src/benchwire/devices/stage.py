@@ -196,8 +196,7 @@ def main(run: Run) -> int:
           f"{len(swing_over)} edge(s) over the {100 * trajectory.BAR:g} % implied-delay bar "
           f"({len(swing_pending)} pending)")
     print(f"devices: wrote {run.show(report)}")
-    worst = max(o.accuracy.scope(accuracy.ALL_SCOPE).worst for o in outcomes)
-    weak = max(o.accuracy.scope(accuracy.REGIONS[2]).rms for o in outcomes)
+    worst, weak = accuracy.worst_over_tables([o.accuracy for o in outcomes])
     ok = not bad and bool(caught) and not swing_fails
     run.outcome(("pending" if swing_pending else "pass") if ok else "fail",
                 f"{len(outcomes)} tables x {n_pts} points: worst |error| {100 * worst:.2f} % of I_on, weak-inversion "

@@ -64,6 +64,18 @@ class RingComparison:
         return abs(self.error) <= TOLERANCE
 
 
+# The ring stage's figure: the ring whose prediction is farthest off, either way.
+def worst_ring(rings: list[RingComparison]) -> RingComparison:
+    """The ring of largest |f_sta / f_spice - 1| (pure; the first of equals).
+
+    Parameters
+    ----------
+    rings : list of RingComparison
+        At least one.
+    """
+    return max(rings, key=lambda r: abs(r.error))
+
+
 def compare(kit: Kit, cell_name: str, root: Path, liberty: Path, stages: int, workdir: Path) -> RingComparison:
     """Run ngspice on the cell's extracted netlist and OpenSTA on ``liberty``; compare.
 
@@ -165,7 +177,7 @@ def main(run: Run) -> int:
         )
         bad += not r.ok
     print(f"ring: wrote {run.show(report)}")
-    worst = max(rings, key=lambda r: abs(r.error))
+    worst = worst_ring(rings)
     run.outcome("fail" if bad else "pass",
                 f"{len(rings)} ring(s), worst {100 * worst.error:+.2f} % ({worst.cell} x{worst.stages})"
                 + (f"; {bad} out of tolerance" if bad else ""), bar)

@@ -82,10 +82,34 @@ def ring_sdf_roundtrip(
     if missing or done != total or total == 0:
         raise CheckError(f"{sdf}: read_sdf annotated {done} of {total} arcs")
     iopaths = parse_sdf_iopaths(sdf.read_text(), str(sdf))
-    for inst in [f"x{i}" for i in range(stages)] + ["xload"]:
+    check_iopaths(iopaths, [f"x{i}" for i in range(stages)] + ["xload"], a, y, str(sdf))
+    return SdfCheck(sdf=sdf, iopaths=iopaths, annotated=annotated)
+
+
+# Every stage's IOPATH is there and its least delay (rise or fall) is positive.
+def check_iopaths(iopaths: dict, instances: list[str], a: str, y: str, source: str) -> None:
+    """Check the IOPATH ``a -> y`` of each instance read from an SDF (pure).
+
+    Parameters
+    ----------
+    iopaths : dict
+        ``(instance, from, to) -> (rise, fall)`` delays (s), as :func:`parse_sdf_iopaths` reads them.
+    instances : list of str
+        Instances that must have the IOPATH.
+    a, y : str
+        Input and output pin.
+    source : str
+        The SDF file, named in the error.
+
+    Raises
+    ------
+    CheckError
+        Naming ``source`` when an instance has no such IOPATH, or the lesser of its rise and
+        fall delays is not positive.
+    """
+    for inst in instances:
         key = (inst, a, y)
         if key not in iopaths:
-            raise CheckError(f"{sdf}: no IOPATH {a} -> {y} for {inst}")
+            raise CheckError(f"{source}: no IOPATH {a} -> {y} for {inst}")
         if min(iopaths[key]) <= 0:
-            raise CheckError(f"{sdf}: IOPATH {a} -> {y} of {inst} is {iopaths[key]} s, not positive")
-    return SdfCheck(sdf=sdf, iopaths=iopaths, annotated=annotated)
+            raise CheckError(f"{source}: IOPATH {a} -> {y} of {inst} is {iopaths[key]} s, not positive")

@@ -211,3 +211,23 @@ def analyse(currents: np.ndarray, gummel_currents: np.ndarray) -> Result:
     mid, d2 = measure.second_derivative(vx, gummel_currents)
     return Result(slopes=measure.harmonic_slopes(np.asarray(AMPLITUDES), mags), magnitudes=mags, lsq_error=err,
                   gummel=measure.gummel_two_steps(vx, gummel_currents), vx=mid, d2=d2)
+
+
+# The symmetry stage's figures: the slope farthest from its expected value, the largest gated Gummel figure.
+def worst_figures(results: list[Result]) -> tuple[float, float]:
+    """Worst slope deviation and worst Gummel figure over several tables' results (pure).
+
+    Parameters
+    ----------
+    results : list of Result
+        One per table, at least one.
+
+    Returns
+    -------
+    tuple of float
+        (largest |slope - expected| over every result and harmonic (dimensionless), largest
+        ``gummel.gated`` (dimensionless)).
+    """
+    expected = measure.EXPECTED_SLOPES
+    dev = max(abs(float(r.slopes[k]) - expected[k]) for r in results for k in range(len(expected)))
+    return dev, max(float(r.gummel.gated) for r in results)

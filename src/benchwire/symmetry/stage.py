@@ -370,8 +370,7 @@ def main(run: Run) -> int:
     if not benches:
         raise BenchwireError("symmetry: no device to bench")
     stated = [sb.table[sb.spec.polarity * VG] for sb in benches if sb.role != "scan"]
-    dev = max(abs(r.slopes[k] - measure.EXPECTED_SLOPES[k]) for r in stated for k in range(3))
-    gummel = max(r.gummel.gated for r in stated)
+    dev, gummel = bench.worst_figures(stated)
     failed = bad or missed or checks
     run.outcome("fail" if failed else "pass",
                 f"{len(stated)} tables at |Vgs| {VG} V: worst slope deviation {dev:.3f}, worst Gummel ratio "

@@ -98,6 +98,53 @@ def limit_points(index_1, index_2, max_transition: float, max_capacitance: float
     return [(float(max_transition), between(index_2)), (between(index_1), float(max_capacitance))]
 
 
+# A check is unique per (where, entry) except max_transition on a pin shared by arcs: keep the worst.
+def worst_per_place(checks: list[EntryCheck]) -> dict[str, dict]:
+    """The worst check of each place and entry, as reports/verify_<cell>.json holds it (pure).
+
+    Parameters
+    ----------
+    checks : list of EntryCheck
+        Every entry check of a cell (``ratio`` dimensionless, the error over its tolerance).
+
+    Returns
+    -------
+    dict of str to dict
+        ``"<where>:<entry>"`` -> the check (as a dict) of largest ratio there; a failed check
+        replaces any before it.
+    """
+    worst: dict[str, dict] = {}
+    for c in checks:
+        key = f"{c.where}:{c.entry}"
+        if key not in worst or (c.ratio or 0.0) > (worst[key]["ratio"] or 0.0) or not c.passed:
+            worst[key] = c.to_dict()
+    return worst
+
+
+# The figure of the verify stage: the numeric check of largest ratio over every cell.
+def worst_numeric(labelled, start: tuple[float, str] = (-1.0, "")) -> tuple[float, str]:
+    """The largest ratio among numeric checks, and its label (pure).
+
+    Parameters
+    ----------
+    labelled : iterable of (str, EntryCheck)
+        Each check with the label the stage's figure names it by.
+    start : tuple of (float, str)
+        The worst so far (ratio, label); ``(-1.0, "")`` when none.
+
+    Returns
+    -------
+    tuple of (float, str)
+        (ratio, label) of the check of largest ratio (dimensionless) among ``start`` and the
+        checks with a ratio; ``start`` when none has a larger one.
+    """
+    worst = start
+    for label, c in labelled:
+        if c.ratio is not None and c.ratio > worst[0]:
+            worst = (c.ratio, label)
+    return worst
+
+
 def _run(job: tuple[str, object]):
     """Pool work function: ``("arc", ArcTask)`` or ``("charge", ArcTask)``."""
     kind, task = job
@@ -213,12 +260,7 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
                                  method="charge to the input trip point of a ramp as slow as the drive "
                                         "resistor makes it (fixed point from "
                                         f"{CHECK_TRANSITION * 1e12:g} ps, {SLEW_STEPS} steps)")
-    # A check is unique per (where, entry) except max_transition on a pin shared by arcs: keep the worst.
-    worst: dict[str, dict] = {}
-    for c in checks:
-        key = f"{c.where}:{c.entry}"
-        if key not in worst or (c.ratio or 0.0) > (worst[key]["ratio"] or 0.0) or not c.passed:
-            worst[key] = c.to_dict()
+    worst = worst_per_place(checks)
     peer_med = {k: median_abs(v) for k, v in peer_groups.items() if v}
     if plot is not None and peer_med:
         plot_histogram({k: v for k, v in peer_groups.items() if v}, plot,
@@ -264,10 +306,10 @@ def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
         record = {"provenance": run.stamp.to_dict(), **res.to_dict()}
         report = run.publish(root / "reports" / f"verify_{name}.json",
                              json.dumps(record, indent=1, sort_keys=True) + "\n")
-        for entry, c in sorted(res.by_entry().items()):
+        by_entry = sorted(res.by_entry().items())
+        worst = worst_numeric(((f"{name} {entry} at {c.where}", c) for entry, c in by_entry), worst)
+        for entry, c in by_entry:
             print(f"verify: {name} {entry}: {describe(c)}")
-            if c.ratio is not None and c.ratio > worst[0]:
-                worst = (c.ratio, f"{name} {entry} at {c.where}")
             if not c.passed:
                 failed.append(f"{name} {entry} at {c.where}")
         verdicts = peer_verdicts(name, res.peer, pending)

@@ -1,0 +1,207 @@
+"""Mutation checks of the order tests: min and max change places in one reduction of a copy of the
+package, and the tests named for it, run against that copy in a subprocess, must fail on an assertion.
+
+Each row names the file, the exact text of the reduction (found exactly once, so the table follows
+the code), its swapped form, and the tests that catch it. Unit tests only: no tool runs.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from benchwire.pool import default_workers
+
+ROOT = Path(__file__).resolve().parents[1]
+ORDER = "tests/test_order.py"
+
+
+def t(*names: str) -> tuple[str, ...]:
+    """Test node ids of tests/test_order.py (or ``file::name`` as given)."""
+    return tuple(n if "::" in n else f"{ORDER}::{n}" for n in names)
+
+
+#: (id, file under src/benchwire, reduction, swapped, tests that must fail)
+MUTATIONS = [
+    # Gummel ratio
+    ("gummel-d2max", "symmetry/measure.py", "d2_max = float(max(np.max(np.abs(d2)), abs(plus), abs(minus)))",
+     "d2_max = float(min(np.max(np.abs(d2)), abs(plus), abs(minus)))",
+     t("test_gummel_ratio_takes_the_larger_limit_over_the_largest_d2")),
+    ("gummel-d2max-inner", "symmetry/measure.py", "d2_max = float(max(np.max(np.abs(d2)),",
+     "d2_max = float(max(np.min(np.abs(d2)),", t("test_gummel_ratio_takes_the_larger_limit_over_the_largest_d2")),
+    ("gummel-ratio", "symmetry/measure.py", "return Gummel(max(abs(plus), abs(minus)) / d2_max",
+     "return Gummel(min(abs(plus), abs(minus)) / d2_max",
+     t("test_gummel_ratio_takes_the_larger_limit_over_the_largest_d2")),
+    ("gummel-steps-d2max", "symmetry/measure.py", "d2_max = max(fine.d2_max, abs(plus), abs(minus))",
+     "d2_max = min(fine.d2_max, abs(plus), abs(minus))",
+     t("test_gummel_two_steps_takes_the_larger_limit_over_the_largest_d2")),
+    ("gummel-steps-ratio", "symmetry/measure.py", "ratio = max(abs(plus), abs(minus)) / d2_max",
+     "ratio = min(abs(plus), abs(minus)) / d2_max",
+     t("test_gummel_two_steps_takes_the_larger_limit_over_the_largest_d2")),
+    ("gummel-gated", "symmetry/measure.py", "gated=max(ratio, fine.ratio)", "gated=min(ratio, fine.ratio)",
+     t("test_gummel_two_steps_gates_the_larger_of_converged_and_fine")),
+    ("symmetry-slope-dev", "symmetry/bench.py", "dev = max(abs(float(r.slopes[k])",
+     "dev = min(abs(float(r.slopes[k])", t("test_symmetry_worst_figures_are_the_largest_over_the_tables")),
+    ("symmetry-gated", "symmetry/bench.py", "return dev, max(float(r.gummel.gated)",
+     "return dev, min(float(r.gummel.gated)", t("test_symmetry_worst_figures_are_the_largest_over_the_tables")),
+    ("symmetry-lsq", "symmetry/bench.py", "err = float(np.max(np.abs(lsq / mags - 1.0)))",
+     "err = float(np.min(np.abs(lsq / mags - 1.0)))", t("test_bench_lsq_error_is_the_largest_difference")),
+    # Liberty limits over arcs
+    ("liberty-max-transition", "liberty/writer.py", "max_tr = max(", "max_tr = min(",
+     t("test_liberty_limits_are_the_largest_grid_edge_over_the_arcs")),
+    ("liberty-max-capacitance", "liberty/writer.py", "max_cap = max(", "max_cap = min(",
+     t("test_liberty_limits_are_the_largest_grid_edge_over_the_arcs")),
+    # verify entries
+    ("limit-corner", "verify/entries.py", "corner_ratio = max((c.ratio for c in corner)",
+     "corner_ratio = min((c.ratio for c in corner)", t("test_check_limit_takes_the_worst_corner")),
+    ("limit-edge-or-corner", "verify/entries.py", "ratio = float(max(edge_ratio, corner_ratio))",
+     "ratio = float(min(edge_ratio, corner_ratio))", t("test_check_limit_takes_the_larger_of_edge_and_corner")),
+    ("table-checks-worst", "verify/entries.py", "or c.ratio > worst[c.table].ratio",
+     "or c.ratio < worst[c.table].ratio", t("test_table_checks_keep_the_worst_comparison")),
+    ("worst-by-entry", "verify/entries.py", "key(c) > key(out[c.entry])", "key(c) < key(out[c.entry])",
+     t("test_worst_by_entry_keeps_the_largest_ratio")),
+    ("monotone-allowance", "verify/entries.py", "allowed = rel * np.maximum(", "allowed = rel * np.minimum(",
+     t("test_monotone_allows_the_fall_relative_to_the_larger_knot")),
+    ("monotone-relative", "verify/entries.py", "rel_fall = fall / np.maximum(", "rel_fall = fall / np.minimum(",
+     t("test_monotone_without_a_fall_reports_the_smallest_rise")),
+    ("monotone-pick", "verify/entries.py", "int(np.argmax(pick))", "int(np.argmin(pick))",
+     t("test_monotone_reports_the_largest_fall", "test_monotone_without_a_fall_reports_the_smallest_rise")),
+    ("tolerance", "verify/compare.py", "return max(rel * abs(measured), floor)",
+     "return min(rel * abs(measured), floor)", t("test_tolerance_is_the_larger_of_relative_and_floor")),
+    ("worst-by-table", "verify/compare.py", "or c.ratio > worst[c.table].ratio", "or c.ratio < worst[c.table].ratio",
+     t("test_worst_by_table_keeps_the_largest_ratio")),
+    ("verify-worst-per-place", "verify/stage.py", "(c.ratio or 0.0) > (worst[key]", "(c.ratio or 0.0) < (worst[key]",
+     t("test_verify_report_keeps_the_worst_check_of_each_place")),
+    ("verify-figure", "verify/stage.py", "c.ratio > worst[0]", "c.ratio < worst[0]",
+     t("test_verify_figure_is_the_largest_ratio")),
+    # device tables
+    ("devices-scope-worst", "devices/accuracy.py", "float(r.max())", "float(r.min())",
+     t("test_accuracy_by_set_worst_point_and_scope_worst")),
+    ("devices-source-terminal", "devices/accuracy.py", "np.minimum(pts.vs, pts.vd)", "np.maximum(pts.vs, pts.vd)",
+     t("test_accuracy_judges_threshold_at_the_lower_terminal")),
+    ("devices-by-set-abs", "devices/accuracy.py", "float(np.max(np.abs(err[m])))", "float(np.min(np.abs(err[m])))",
+     t("test_accuracy_by_set_worst_point_and_scope_worst")),
+    ("devices-by-set-rel", "devices/accuracy.py", "float(np.max(rel[m & sized]))", "float(np.min(rel[m & sized]))",
+     t("test_accuracy_by_set_worst_point_and_scope_worst")),
+    ("devices-worst-point", "devices/accuracy.py", "int(np.argmax(np.where(bad, np.inf, np.abs(err))))",
+     "int(np.argmin(np.where(bad, np.inf, np.abs(err))))", t("test_accuracy_by_set_worst_point_and_scope_worst")),
+    ("devices-figure-worst", "devices/accuracy.py", "max(a.scope(ALL_SCOPE).worst", "min(a.scope(ALL_SCOPE).worst",
+     t("test_devices_figure_is_the_worst_table")),
+    ("devices-figure-weak", "devices/accuracy.py", "max(a.scope(REGIONS[2]).rms", "min(a.scope(REGIONS[2]).rms",
+     t("test_devices_figure_is_the_worst_table")),
+    ("current-floor", "devices/sweep.py", "return float(max(np.max(np.abs(c[off])) for c in chans))",
+     "return float(min(np.max(np.abs(c[off])) for c in chans))",
+     t("test_current_floor_is_the_largest_off_current_of_both_steps")),
+    ("current-floor-inner", "devices/sweep.py", "return float(max(np.max(np.abs(c[off]))",
+     "return float(max(np.min(np.abs(c[off]))", t("test_current_floor_is_the_largest_off_current_of_both_steps")),
+    # trajectories
+    ("trajectory-window", "devices/trajectory.py", "return min(t_in, t_dep), t_in, t_out",
+     "return max(t_in, t_dep), t_in, t_out",
+     t("tests/test_trajectory.py::test_window_starts_at_the_earlier_of_input_trip_and_output_departure",
+       "test_swing_relates_node_errors_to_the_largest_on_current_and_reports_the_largest_shift")),
+    ("trajectory-error-stats", "devices/trajectory.py", "float(e.max()))", "float(e.min()))",
+     t("test_error_stats_worst_is_the_largest_weighted_error")),
+    ("trajectory-drain-or-source", "devices/trajectory.py", "e_on = np.maximum(", "e_on = np.minimum(",
+     t("test_device_result_takes_the_larger_of_drain_and_source")),
+    ("trajectory-worst-at", "devices/trajectory.py", "k = int(np.argmax(np.where(w > 0, e_on, -1.0)))",
+     "k = int(np.argmin(np.where(w > 0, e_on, -1.0)))", t("test_device_result_takes_the_larger_of_drain_and_source")),
+    ("trajectory-local", "devices/trajectory.py", "e_loc = np.maximum(", "e_loc = np.minimum(",
+     t("test_device_result_takes_the_larger_of_drain_and_source")),
+    ("trajectory-junction", "devices/trajectory.py", "junction = float(np.max(np.maximum(",
+     "junction = float(np.min(np.maximum(", t("test_device_result_takes_the_larger_of_drain_and_source")),
+    ("trajectory-junction-terminal", "devices/trajectory.py", "junction = float(np.max(np.maximum(",
+     "junction = float(np.max(np.minimum(", t("test_device_result_takes_the_larger_of_drain_and_source")),
+    ("trajectory-node-reference", "devices/trajectory.py", "return max(i_on[i.name] for i in c.on_node(node))",
+     "return min(i_on[i.name] for i in c.on_node(node))",
+     t("test_swing_relates_node_errors_to_the_largest_on_current_and_reports_the_largest_shift")),
+    ("trajectory-shift", "devices/trajectory.py", "float(np.max(np.abs(shift)))", "float(np.min(np.abs(shift)))",
+     t("test_swing_relates_node_errors_to_the_largest_on_current_and_reports_the_largest_shift")),
+    ("trajectory-worst-device", "devices/trajectory.py", "d = max(devs, key=lambda d: d.on.worst)",
+     "d = min(devs, key=lambda d: d.on.worst)", t("test_trajectory_section_reports_the_worst_device_and_run")),
+    ("trajectory-worst-local", "devices/trajectory.py", "loc = max((x for x in devs if x.local is not None)",
+     "loc = min((x for x in devs if x.local is not None)", t("test_trajectory_section_reports_the_worst_device_and_run")),
+    ("trajectory-off-worst", "devices/trajectory.py", "{max(d.on.worst for d in r.devices):.3g}",
+     "{min(d.on.worst for d in r.devices):.3g}", t("test_trajectory_section_reports_the_worst_device_and_run")),
+    ("trajectory-device-worst-run", "devices/trajectory.py", "w = max(ds, key=lambda d: d.on.worst)",
+     "w = min(ds, key=lambda d: d.on.worst)", t("test_trajectory_section_reports_the_worst_device_and_run")),
+    ("trajectory-device-rms", "devices/trajectory.py", "rms = max(d.on.rms for d in ds)",
+     "rms = min(d.on.rms for d in ds)", t("test_trajectory_section_reports_the_worst_device_and_run")),
+    ("trajectory-device-local", "devices/trajectory.py", "{100 * max(loc):.2f}", "{100 * min(loc):.2f}",
+     t("test_trajectory_section_reports_the_worst_device_and_run")),
+    ("trajectory-junction-report", "devices/trajectory.py", "junction = max(d.junction for r in results",
+     "junction = min(d.junction for r in results", t("test_trajectory_section_reports_the_worst_device_and_run")),
+    ("trajectory-junction-delay", "devices/trajectory.py", "jd = max(abs(r.output.junction_implied)",
+     "jd = min(abs(r.output.junction_implied)", t("test_trajectory_section_reports_the_worst_device_and_run")),
+    # reports, rings, SDF, crossings, peer histogram
+    ("cells-report-worst", "report.py", 'c = max(mine, key=lambda c: c["ratio"])',
+     'c = min(mine, key=lambda c: c["ratio"])', t("test_cells_report_names_the_worst_of_each_entry")),
+    ("ring-worst", "ring/stage.py", "return max(rings, key=lambda r: abs(r.error))",
+     "return min(rings, key=lambda r: abs(r.error))", t("test_ring_figure_is_the_ring_farthest_off")),
+    ("sdf-least-delay", "sta/sdf.py", "if min(iopaths[key]) <= 0:", "if max(iopaths[key]) <= 0:",
+     t("test_sdf_check_judges_the_lesser_of_rise_and_fall")),
+    ("crossing-reached", "measure.py", "np.argmax(v[win]) if edge is Edge.RISE else np.argmin(v[win])",
+     "np.argmin(v[win]) if edge is Edge.RISE else np.argmax(v[win])",
+     t("test_missing_crossing_reports_the_extreme_reached")),
+    ("peer-histogram-top", "verify/peer.py", "top = float(np.max(np.abs(v)))", "top = float(np.min(np.abs(v)))",
+     t("test_peer_histogram_spans_the_largest_value")),
+    ("peer-histogram-half", "verify/peer.py", "half = max(min_half_pct,", "half = min(min_half_pct,",
+     t("test_peer_histogram_spans_the_largest_value")),
+]
+
+#: Where pytest says a test failed on an assertion (in the test, not a crash of the mutated code).
+ASSERTION = re.compile(r"^tests/\S+:\d+: (AssertionError|Failed)$", re.M)
+
+
+def env_for(copy: Path) -> dict:
+    return dict(os.environ, PYTHONPATH=str(copy / "src"), PYTHONDONTWRITEBYTECODE="1")
+
+
+def run_mutation(base: Path, row) -> subprocess.CompletedProcess:
+    """Apply one row to a fresh copy of the pristine package under ``base``, run its tests against it."""
+    ident, rel, old, new, tests = row
+    copy = base / ident
+    shutil.copytree(base / "pristine", copy)
+    path = copy / "src" / "benchwire" / rel
+    text = path.read_text()
+    if text.count(old) != 1:
+        return subprocess.CompletedProcess([], -1, f"{rel}: the reduction {old!r} is not in the code exactly once", "")
+    path.write_text(text.replace(old, new))
+    return subprocess.run([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-q", "-x", "--no-header",
+                           *tests], cwd=ROOT, env=env_for(copy), capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def outcomes(tmp_path_factory) -> dict[str, subprocess.CompletedProcess]:
+    """Every row's run, on as many workers as the pool would use, after proof that a subprocess with a
+    copy's PYTHONPATH imports the copy."""
+    base = tmp_path_factory.mktemp("mutations")
+    shutil.copytree(ROOT / "src" / "benchwire", base / "pristine" / "src" / "benchwire",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    out = subprocess.run([sys.executable, "-c", "import benchwire; print(benchwire.__file__)"], cwd=ROOT,
+                         env=env_for(base / "pristine"), capture_output=True, text=True, check=True).stdout.strip()
+    assert Path(out).resolve() == (base / "pristine" / "src" / "benchwire" / "__init__.py").resolve(), out
+    with ThreadPoolExecutor(default_workers()) as ex:
+        runs = list(ex.map(lambda row: run_mutation(base, row), MUTATIONS))
+    return {row[0]: r for row, r in zip(MUTATIONS, runs)}
+
+
+def test_every_mutation_names_existing_tests():
+    ids = [m[0] for m in MUTATIONS]
+    assert len(ids) == len(set(ids))
+    for _, _, _, _, tests in MUTATIONS:
+        for node in tests:
+            path, name = node.split("::")
+            assert re.search(rf"^def {name}\(", (ROOT / path).read_text(), re.M), node
+
+
+@pytest.mark.parametrize("ident, rel, old, new, tests", MUTATIONS, ids=[m[0] for m in MUTATIONS])
+def test_swapped_reduction_is_caught(outcomes, ident, rel, old, new, tests):
+    res = outcomes[ident]
+    tail = (res.stdout + res.stderr)[-3000:]
+    assert res.returncode != -1, tail
+    assert res.returncode != 0, f"{ident}: {rel} with {new!r} passes {', '.join(tests)}\n{tail}"
+    assert res.returncode == 1 and ASSERTION.search(res.stdout), f"{ident}: not an assertion failure\n{tail}"
