@@ -1,8 +1,9 @@
-"""Mutation checks of the order tests: min and max change places in one reduction of a copy of the
-package, and the tests named for it, run against that copy in a subprocess, must fail on an assertion.
+"""Mutation checks of the order and interpolation tests: min and max change places in one reduction
+of a copy of the package (or an interpolation reads the wrong corner or interval), and the tests named
+for it, run against that copy in a subprocess, must fail on an assertion.
 
-Each row names the file, the exact text of the reduction (found exactly once, so the table follows
-the code), its swapped form, and the tests that catch it. Unit tests only: no tool runs.
+Each row names the file, the exact text of the code (found exactly once, so the table follows the
+code), its mutated form, and the tests that catch it. Unit tests only: no tool runs.
 """
 import os
 import re
@@ -18,6 +19,7 @@ from benchwire.pool import default_workers
 
 ROOT = Path(__file__).resolve().parents[1]
 ORDER = "tests/test_order.py"
+OFFGRID = "tests/test_interp_offgrid.py"
 
 
 def t(*names: str) -> tuple[str, ...]:
@@ -150,6 +152,24 @@ MUTATIONS = [
      t("test_peer_histogram_spans_the_largest_value")),
     ("peer-histogram-half", "verify/peer.py", "half = max(min_half_pct,", "half = min(min_half_pct,",
      t("test_peer_histogram_spans_the_largest_value")),
+    # interpolation faults (not min/max swaps): tests/test_interp_offgrid.py must see them too
+    ("lookup-corners-transposed", "verify/interp.py",
+     "a * (1 - b) * v[i + 1, j]\n        + (1 - a) * b * v[i, j + 1]",
+     "a * (1 - b) * v[i, j + 1]\n        + (1 - a) * b * v[i + 1, j]",
+     t(f"{OFFGRID}::test_lookup_off_grid_in_the_last_cell")),
+    ("lookup-last-interval", "verify/interp.py", "np.searchsorted(index, x) - 1, 0, n - 2)",
+     "np.searchsorted(index, x) - 1, 0, max(n - 3, 0))", t(f"{OFFGRID}::test_lookup_off_grid_in_the_last_cell")),
+    ("lookup-index-1-only", "verify/interp.py", "return float(v[i, 0] + a * (v[i + 1, 0] - v[i, 0]))",
+     "return float(v[i, 0] + b * (v[i + 1, 0] - v[i, 0]))", t(f"{OFFGRID}::test_lookup_one_index_1_only")),
+    ("lookup-index-2-only", "verify/interp.py", "return float(row[j] + b * (row[j + 1] - row[j]))",
+     "return float(row[j] + a * (row[j + 1] - row[j]))", t(f"{OFFGRID}::test_lookup_one_index_2_only")),
+    ("implied-window-ends", "devices/trajectory.py", "return np.concatenate(([a], t[(t > a) & (t < b)], [b]))",
+     "return np.concatenate((t[(t >= a) & (t <= b)],))",
+     t(f"{OFFGRID}::test_implied_time_change_with_a_ratio_that_varies",
+       f"{OFFGRID}::test_drift_of_a_varying_current_with_the_window_off_the_rows")),
+    ("implied-ratio-interpolated", "devices/trajectory.py", "k, m = np.interp(g, t, ik), np.interp(g, t, it)",
+     "k, m = np.interp(g, t, ik / it) * np.interp(g, t, it), np.interp(g, t, it)",
+     t(f"{OFFGRID}::test_implied_time_change_with_a_ratio_that_varies")),
 ]
 
 #: Where pytest says a test failed on an assertion (in the test, not a crash of the mutated code).
