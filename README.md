@@ -145,7 +145,12 @@ to rise_transition 915), the pin capacitances (19.98) and the limits (990); `tim
 fails every A->Y table and the limits (19.98) and leaves the pin capacitances within tolerance. A
 value read 1000 times too small is off by (1 - 1/1000) / 5 % = 19.98 tolerances however large the
 unit error, so that test's bound is 10 tolerances (a factor of 2). Gates have just-past cases (a value 5.5 % or 6 % high
-and low fails, 4 % or 4.5 % passes, delay and transition, rise and fall).
+and low fails, 4 % or 4.5 % passes, delay and transition, rise and fall). Every worst, least or
+greatest value that is judged, reported or written to Liberty has a test on unequal inputs in both
+orders (`tests/test_order.py`), every interpolation one off the grid in both axes and in the last
+interval on a table whose corners all differ (`tests/test_interp_offgrid.py`); `tests/test_mutations.py`
+swaps min and max in a copy of each reduction (and misreads each look-up's corners or interval) and
+fails when the named test still passes.
 
 Cost (`benchmarks/characterize_cost.py`, which prints per cell the ngspice decks, their CPU time,
 the wall time, the workers and wall / (CPU / workers); last figures in `reports/cost.md`): a
