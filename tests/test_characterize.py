@@ -1,5 +1,6 @@
 """The library afresh: every cell characterised with ngspice, every Liberty entry against direct runs,
 peers, and planted faults caught by values."""
+import dataclasses
 import re
 
 import numpy as np
@@ -8,17 +9,17 @@ import pytest
 from benchwire.cells import BW_INV_1, CELLS
 from benchwire.characterize.flow import conditions, mag_area
 from benchwire.characterize.tasks import ArcPoint, ArcTask
-from benchwire.errors import BenchwireError
+from benchwire.errors import BenchwireError, SpiceError
 from benchwire.liberty.reader import read_arc_tables, read_pin_attrs
 from benchwire.liberty.stage import liberty_path
 from benchwire.logic import unateness
 from benchwire.measure import Edge
-from benchwire.verify import faults
 from benchwire.verify.compare import ABS_TOL, REL_TOL, compare_tables, direct_points, held_out_points, worst_by_table
 from benchwire.verify.entries import compare_declared, table_checks
 from benchwire.verify.peer import PEER_BARS
 from benchwire.verify.stage import N_HELD_OUT, verify_cell
 from conftest import pending_figure
+import faults
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 NAMES = list(CELLS)
@@ -237,14 +238,20 @@ def test_set_library_unit_replaces_the_library_attribute():
 
 
 def test_planted_fault_long_pulldown_caught_on_fall_arc(kit, root, library, tmp_path):
-    """Mission fault: INV_1 pull-down length doubled: cell_fall and fall_transition leave tolerance."""
+    """Mission fault: INV_1 pull-down length doubled in a copy of its netlist, simulated with a model
+    subset of the test's own that keeps the doubled length's bins (benchwire's keeps only the drawn
+    sizes', so the copy does not even load there): cell_fall and fall_transition of bw_inv_1's tables
+    leave tolerance."""
     good = read_arc_tables(library[1], "bw_inv_1", "A", "Y")
     rc = BW_INV_1.netlist(root, "rc")
     faulty = tmp_path / "bw_inv_1.longn.spice"
     faulty.write_text(faults.scale_length(rc.read_text(), "sky130_fd_pr__nfet_01v8", 2.0))
     _, cond = conditions(kit)
     pts = held_out_points(good["index_1"], good["index_2"], N_HELD_OUT)
-    measured = direct_points(BW_INV_1, BW_INV_1.arcs[0], faulty, cond, pts)
+    with pytest.raises(SpiceError, match="could not find a valid modelname"):
+        direct_points(BW_INV_1, BW_INV_1.arcs[0], faulty, cond, pts[:1])
+    longer = dataclasses.replace(cond, models=faults.scaled_length_models(kit, 2.0, cond.models.corner))
+    measured = direct_points(BW_INV_1, BW_INV_1.arcs[0], faulty, longer, pts)
     worst = worst_by_table(compare_tables(good, measured))
     assert worst["cell_fall"].ratio > 1.0
     assert worst["fall_transition"].ratio > 1.0

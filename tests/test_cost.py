@@ -99,13 +99,12 @@ def test_device_without_length_names_the_file():
         M.netlist_geometries("X0 y a 0 0 sky130_fd_pr__nfet_01v8 w=1\n", "c.spice", M.DEFAULT_DEVICES, 1e-6)
 
 
-def test_cell_sizes_come_from_cells_peers_and_the_long_channel_fault(kit):
+def test_cell_sizes_come_from_cells_and_peers_as_drawn(kit):
     got = nm(M.cell_geometries(kit))
     # bw_inv_1 (and the kit's inv_1 and nand2_1 peers): 0.65 um pull-down, 1 um pull-up
     assert {(650, 150), (1000, 150)} <= got
-    # the planted fault doubles a length; those decks must still find their bin
-    assert {(650, 300), (1000, 300)} <= got
-    assert all(l in (150, 300) for _, l in got)
+    # only the drawn lengths: no bin is kept for a planted fault (a test builds its own subset)
+    assert all(l == 150 for _, l in got)
 
 
 def test_peer_cells_are_the_verify_stage_peers():

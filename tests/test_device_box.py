@@ -1,6 +1,6 @@
 """The device tables over the whole box on the real kit: every table the cells use and the bench's,
-every held-out point counted, the planted fault caught on a named region, the sweep temperature the
-kit header's, a poisoned cached sweep refused by name."""
+every held-out point counted, the planted fault (a patched copy of the fit) caught on a named region,
+the sweep temperature the kit header's, a poisoned cached sweep refused by name."""
 from __future__ import annotations
 
 import json
@@ -10,10 +10,11 @@ import numpy as np
 import pytest
 
 from benchwire.devices import accuracy
-from benchwire.devices.build import bench_specs, cell_specs, extrapolated_for, table_for
+from benchwire.devices.build import bench_specs, cell_specs, table_for
 from benchwire.devices.sweep import DeviceSpec, device_temperature, run_sweep
 from benchwire.errors import SpiceError
 from benchwire.fsutil import sha256_of
+from fault_tables import build_extrapolated
 
 #: The planted fault (correction extrapolated below the floor) is caught on this cell table and scope.
 FAULT_TABLE = DeviceSpec("sky130_fd_pr__pfet_01v8_hvt", 1e-6, 0.15e-6)
@@ -49,11 +50,15 @@ def test_off_devices_look_off(checked):
         assert driver <= 1e-5, spec.name
 
 
-def test_planted_fault_extrapolated_correction_is_caught_on_the_off_points(kit):
-    """The old behaviour (correction extrapolated linearly below the sweep's floor) on the cell table
-    pfet_01v8_hvt W 1 um: caught by the off devices' bar (kit current < 1e-3 I_on, |error| <= 1e-3 I_on),
-    by a measured value, not by an error; the held table passes the same scope."""
-    fault = accuracy.check_table(kit, extrapolated_for(kit, FAULT_TABLE))
+def test_planted_fault_extrapolated_correction_is_caught_on_the_off_points(kit, root):
+    """The old behaviour (correction extrapolated linearly below the sweep's floor), built from the
+    cell table pfet_01v8_hvt W 1 um's own sweep by a patched copy of the fit: caught by the off
+    devices' bar (kit current < 1e-3 I_on, |error| <= 1e-3 I_on), by a measured value, not by an
+    error; the held table passes the same scope. The product builds no such table. Measured: worst
+    |error| on the off points 1.1e36 I_on (held: 1.5e-5 I_on); on the W 0.65 um table 5.3e13 I_on; the
+    nfet cell tables' fault changes nothing there."""
+    assert FAULT_TABLE in cell_specs(kit, root)
+    fault = accuracy.check_table(kit, build_extrapolated(run_sweep(kit, FAULT_TABLE)))
     good = accuracy.check_table(kit, table_for(kit, FAULT_TABLE))
     bad = fault.scope(accuracy.OFF_SCOPE)
     assert bad.failures() and np.isfinite(bad.worst) and bad.worst > 1.0

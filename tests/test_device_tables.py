@@ -1,4 +1,5 @@
-"""Device current tables on a synthetic FET: sweep parsing, the symmetric table, the planted faults, accuracy gates.
+"""Device current tables on a synthetic FET: sweep parsing, the symmetric table, the planted faults
+(patched copies built by tests/fault_tables.py), accuracy gates.
 
 No ngspice and no kit: the "device" is analytic, in n-type coordinates relative to the bulk.
 
@@ -26,17 +27,19 @@ import pytest
 from scipy.special import spence
 
 from benchwire.devices import accuracy
+from benchwire.devices import table as tablemod
 from benchwire.devices.accuracy import (BARS, BOX, KIND, N_SMALL, N_UNIFORM, REGIONS, SCOPES, SETS, SMALL_VDS,
                                         Points, RegionStats, box_points, compare, held_out_points, region_masks,
                                         scope_stats, state_points)
 from benchwire.devices.sweep import (COLUMNS, FLOOR_VM, H_FINE, H_SMALL, H_STEP, J_STEP, OFF_MARGIN, V_HI, V_LO,
                                      V_STEP, DeviceSpec, SweepData, current_floor, grid, h_max, parse_sweep)
 from benchwire.devices.table import (BLEND, MIN_WINDOW, N_LIN, RESOLVE, SLOPE_G, VDD, W1, WINDOW, DeviceTable,
-                                     blend, build_mirrored, build_table, conductance_resolution, fit_log, fit_window,
+                                     blend, build_table, conductance_resolution, fit_log, fit_window,
                                      forward_current, hold_nodes, positive_part, resolved_log_g, s_basis,
                                      window_basis)
 from benchwire.errors import BenchwireError, SpiceError
 from benchwire.symmetry.measure import GUMMEL_LIMIT, gummel_ratio, one_sided_second_derivatives
+from fault_tables import build_extrapolated, build_mirrored, extrapolate_nodes, fit_log_extrapolated
 
 NFET = DeviceSpec("sky130_fd_pr__nfet_01v8", 1e-6, 0.15e-6)
 PFET = DeviceSpec("sky130_fd_pr__pfet_01v8", 1e-6, 0.15e-6)
@@ -178,7 +181,7 @@ def table(data) -> DeviceTable:
 
 @pytest.fixture(scope="module")
 def extrapolated(data) -> DeviceTable:
-    return build_table(data, hold=False)
+    return build_extrapolated(data)
 
 
 @pytest.fixture(scope="module")
@@ -451,11 +454,11 @@ def test_blend_is_a_c2_step_between_its_bounds():
 
 # -- 5. the correction is held, not extrapolated ---------------------------------------------------
 def test_fit_log_holds_past_the_last_point():
-    """Data up to |Vds| = 0.5 V rising as exp(3 s): with hold the spline is flat from the knots past
-    the data on (bounded); without it (the fault) it keeps rising."""
+    """Data up to |Vds| = 0.5 V rising as exp(3 s): the table's spline is flat from the knots past
+    the data on (bounded); the fault's copy of the fit (every coefficient free) keeps rising."""
     vds = np.r_[np.asarray(H_FINE) * 2, 2 * H_STEP * np.arange(1, 21)]
     y = np.exp(3.0 * vds)
-    held, free = fit_log(vds ** 2, y), fit_log(vds ** 2, y, hold=False)
+    held, free = fit_log(vds ** 2, y), fit_log_extrapolated(vds ** 2, y)
     far = np.array([1.5, 2.0, 2.5]) ** 2
     lh, lf = s_basis(far) @ held, s_basis(far) @ free
     inside = s_basis(vds ** 2) @ held
@@ -478,7 +481,7 @@ def test_hold_nodes_copies_the_node_above_and_the_fault_extrapolates():
     np.testing.assert_array_equal(held[:3, 0, 0], [1.0, 1.0, 1.0])
     np.testing.assert_array_equal(held[:4, 1, 0], [5.0] * 4)
     np.testing.assert_array_equal(held[:, 2], held[:, 1])          # nearest fitted column
-    fault, _ = hold_nodes(coef, has, hold=False)
+    fault, _ = extrapolate_nodes(coef, has)
     np.testing.assert_array_equal(fault[:3, 0, 0], [-2.0, -1.0, 0.0])
 
 
@@ -495,6 +498,9 @@ def test_table_correction_is_bounded(table, extrapolated):
     good = compare(table, Points(vg, vs, vd, np.zeros(vg.size, int)), k)
     assert good.failures() == []
     assert extrapolated.held_nodes == table.held_nodes > 0
+    # The patch took effect on the copy only: the fault's log form differs, the module is as it was.
+    assert not np.array_equal(extrapolated.c_log, table.c_log)
+    assert tablemod.fit_log is fit_log and tablemod.hold_nodes is hold_nodes
 
 
 # -- 6. range checks in every public function --------------------------------------------------------

@@ -26,7 +26,7 @@ from benchwire.path.spice import (
     stage_delays,
 )
 from benchwire.sta.reports import NS, PF, parse_paths
-from benchwire.verify.faults import scale_delay_tables
+from faults import scale_delay_tables
 
 CASES = Path(__file__).parent / "cases" / "path"
 LIB_NAME = "benchwire_sky130A_tt_025C_1v80.lib"

@@ -53,7 +53,7 @@ def test_cell_ebufn_is_built(root):
 @pytest.mark.xfail(strict=True, reason="PENDING.md row fault-tristate-swap")
 def test_planted_tristate_enable_swap_caught_by_value(kit, root, library):
     """Mission fault: rise and fall swapped on the tri-state enable arc, caught on that arc's tables."""
-    from benchwire.verify import faults
+    import faults
     from benchwire.verify.stage import verify_cell
 
     text = faults.swap_tables(library[1].read_text(), "bw_ebufn_1", "TE_B", "Z", "cell_rise", "cell_fall")

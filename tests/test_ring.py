@@ -15,7 +15,7 @@ from benchwire.ring import stage as ring_stage
 from benchwire.ring.freq import count_periods, ring_frequency, rising_crossings
 from benchwire.ring.predict import sta_ring
 from benchwire.ring.spice import ring_deck, ring_instances, spice_ring, subckt_ports
-from benchwire.verify.faults import scale_delay_tables
+from faults import scale_delay_tables
 
 LIB_NAME = "benchwire_sky130A_tt_025C_1v80.lib"
 

@@ -2,6 +2,7 @@
 rebuilt, concurrent runs share a cache safely, and Ctrl-C or SIGKILL leave nothing behind."""
 from __future__ import annotations
 
+import dataclasses
 import json
 import os
 import re
@@ -26,7 +27,7 @@ from benchwire.pool import Progress, default_workers, run_pool
 from benchwire.fsutil import sha256_of
 from benchwire.spice.runner import (SpiceResult, cache_key, deck_inputs, ngspice_version, parse_wrdata, run_deck,
                                     snapshot_inputs)
-from benchwire.verify.faults import scale_length
+from faults import scale_length, scaled_length_models
 from conftest import make_scratch
 
 CASES = Path(__file__).parent / "cases"
@@ -45,6 +46,13 @@ def fresh_cache(tmp_path, monkeypatch) -> Path:
 @pytest.fixture(scope="module")
 def cond(kit):
     return conditions(kit)[1]
+
+
+@pytest.fixture(scope="module")
+def long_cond(kit, cond):
+    """``cond`` with a model subset of the tests' own that also keeps the bins of every length doubled,
+    for the netlist copies whose pull-down length a test doubles (benchwire's subset has none)."""
+    return dataclasses.replace(cond, models=scaled_length_models(kit, 2.0, cond.models.corner))
 
 
 def one_task(netlist: Path, cond, in_edge: Edge = Edge.RISE):
@@ -76,8 +84,9 @@ def test_deck_with_missing_include_names_it(tmp_path):
         deck_inputs(f".include {tmp_path / 'gone.spice'}\n", "deck x")
 
 
-def test_edited_netlist_is_run_again_not_taken_from_cache(fresh_cache, cond, tmp_path, root):
+def test_edited_netlist_is_run_again_not_taken_from_cache(fresh_cache, long_cond, tmp_path, root):
     """Stale-cache case: the same netlist path with new contents gives new results."""
+    cond = long_cond
     netlist = tmp_path / "bw_inv_1.rc.spice"
     original = BW_INV_1.netlist(root, "rc").read_text()
     netlist.write_text(original)
@@ -151,7 +160,7 @@ def _values(points) -> list[tuple[float, float]]:
     return [(p.delay, p.transition) for p in points]
 
 
-def test_netlist_swapped_mid_run_leaves_every_entry_true_to_its_key(fresh_cache, cond, tmp_path, root,
+def test_netlist_swapped_mid_run_leaves_every_entry_true_to_its_key(fresh_cache, long_cond, tmp_path, root,
                                                                     monkeypatch):
     """Cache-poisoning case: a netlist replaced again and again while a pool runs on it.
 
@@ -163,7 +172,7 @@ def test_netlist_swapped_mid_run_leaves_every_entry_true_to_its_key(fresh_cache,
     netlist = tmp_path / "bw_inv_1.rc.spice"
     netlist.write_text(good)
     tasks = arc_tasks(BW_INV_1, BW_INV_1.arcs[0], netlist, [20e-12, 80e-12, 300e-12],
-                      [1e-15, 3e-15, 10e-15, 30e-15], cond)
+                      [1e-15, 3e-15, 10e-15, 30e-15], long_cond)
     swapper = _Swapper(netlist, [good, slow])
     swapper.start()
     try:

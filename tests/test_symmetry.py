@@ -1,7 +1,9 @@
 """The device tables and the symmetry bench on the real kit FETs in ngspice: acceptance, the kit's
-kink, the planted mirror fault, the independent checks, held-out accuracy and the two stages."""
+kink, the planted mirror fault (a table the test builds, tests/fault_tables.py), the independent
+checks, held-out accuracy and the two stages."""
 import dataclasses
 import json
+import re
 
 import numpy as np
 import pytest
@@ -9,11 +11,12 @@ import pytest
 from benchwire.cli import main
 from benchwire.devices import accuracy
 from benchwire.devices.build import BENCH_DEVICES, BENCH_L, BENCH_W, table_for
-from benchwire.devices.sweep import DeviceSpec
-from benchwire.symmetry import measure
-from benchwire.symmetry.stage import VG, bench_spec, gate_failures, tsv_rows
+from benchwire.devices.sweep import DeviceSpec, run_sweep
+from benchwire.symmetry import bench, measure
+from benchwire.symmetry.stage import VG, bench_spec, gate_failures, one_sided_by_fit, tsv_rows
 
 from conftest import make_scratch
+from fault_tables import build_mirrored, uncaught
 
 pytestmark = pytest.mark.slow
 
@@ -28,6 +31,20 @@ def benches(kit):
 
 def _at(sb, model):
     return getattr(sb, model)[sb.spec.polarity * VG]
+
+
+@pytest.fixture(scope="session")
+def mirrored(kit):
+    """The planted fault on each bench device: its forward sweep mirrored without symmetry (built here
+    from the cached sweep, not by benchwire), both benches run on it at the stated bias:
+    spec -> (bench.Result, the Gummel sweep's currents)."""
+    out = {}
+    for spec in (NFET, PFET, HVT):
+        fault = build_mirrored(run_sweep(kit, spec))
+        vg0 = spec.polarity * VG
+        (h,), (g,) = bench.model_harmonic_currents(fault, (vg0,)), bench.model_gummel_currents(fault, (vg0,))
+        out[spec] = (bench.analyse(h, g), g)
+    return out
 
 
 @pytest.mark.parametrize("spec", [NFET, PFET, HVT], ids=lambda s: s.short)
@@ -69,41 +86,49 @@ def test_table_gummel_readings_converge_as_h_cubed(benches, spec):
 
 
 @pytest.mark.parametrize("spec", [NFET, PFET, HVT], ids=lambda s: s.short)
-def test_planted_mirror_fault_is_caught_by_both_benches(benches, spec):
-    """The forward sweep mirrored without symmetry: H3 slope drops towards 2, Gummel ratio rises."""
-    f = _at(benches[spec], "fault")
+def test_planted_mirror_fault_is_caught_by_both_benches(mirrored, benches, spec):
+    """The forward sweep mirrored without symmetry: H3 slope drops towards 2 (bar 3 +- 0.15), the
+    Gummel ratio rises to about 100 % (bar 1 %) at both steps and converged. Measured (nfet_01v8,
+    pfet_01v8, pfet_01v8_hvt): H3 2.096, 1.908, 2.100; converged Gummel 99.9997, 99.9966, 99.9697 %."""
+    f, current = mirrored[spec]
     h3 = [x for x in measure.slope_failures(f.slopes) if "H3" in x]
     assert h3, f"fault H3 slope {f.slopes[2]:.3f} inside the bar"
     assert abs(f.slopes[2] - 2.0) < 0.3
     assert measure.gummel_failures(f.gummel.ratio)
     assert measure.gummel_failures(f.gummel.coarse.ratio) and measure.gummel_failures(f.gummel.fine.ratio)
-    bad, missed = gate_failures([benches[spec]])
-    assert bad == [] and missed == []
+    assert f.gummel.ratio > 0.5
+    assert uncaught(spec.name, f) == []
+    # The table of the same sweep passes both: the fault, not the device, is caught.
+    assert gate_failures([benches[spec]]) == []
+    # Second computation: one-sided polynomial fits of the fault's Gummel current agree.
+    fp, fm = one_sided_by_fit(bench.vx_grid(), current)
+    assert max(abs(fp), abs(fm)) / f.gummel.d2_max == pytest.approx(f.gummel.ratio, rel=0.2)
+    assert f.lsq_error <= 1e-6
 
 
-def test_gate_reports_a_fault_that_slips_through(benches):
-    """The stage's gate itself: a 'fault' with the table's figures must be reported as not caught."""
+def test_a_fault_with_the_tables_figures_is_not_caught(benches):
+    """The catch itself: a 'fault' with the table's figures is reported as slipping through both benches."""
     sb = benches[NFET]
-    fake = dataclasses.replace(sb, fault={sb.spec.polarity * VG: _at(sb, "table")})
-    _, missed = gate_failures([fake])
-    assert len(missed) == 2
+    assert len(uncaught(sb.spec.name, _at(sb, "table"))) == 2
 
 
 @pytest.mark.parametrize("spec", [NFET, PFET, HVT], ids=lambda s: s.short)
 def test_independent_checks_agree(benches, spec):
     sb = benches[spec]
     assert sb.failed_checks == []
-    # FFT/LSQ, quasi-static/transient, Gummel sweep/operating points, table and fault by polynomial fits.
-    assert len(sb.checks) == 5
+    # FFT/LSQ, quasi-static/transient, Gummel sweep/operating points, table by polynomial fits.
+    assert len(sb.checks) == 4
+    assert not any("fault" in c for c in sb.checks)
 
 
 def test_tsv_has_the_stated_rows_first(benches):
     rows = tsv_rows([benches[s] for s in (NFET, PFET, HVT)])
     assert rows[0] == ("device\tmodel\tvg_v\tl_um\tw_um\th1\th2\th3\tgummel_h_mv\tgummel_h_pct\tgummel_h2_pct"
                        "\tgummel_conv_pct")
-    head = [r.split("\t")[:3] for r in rows[1:10]]
+    head = [r.split("\t")[:3] for r in rows[1:7]]
     assert [h[:2] for h in head] == [[d, m] for d in ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
-                                     for m in ("kit", "table", "fault")]
+                                     for m in ("kit", "table")]
+    assert {r.split("\t")[1] for r in rows[1:]} == {"kit", "table"}
     assert {h[2] for h in head} == {"+1.80", "-1.80"}
 
 
@@ -149,10 +174,13 @@ def test_devices_and_symmetry_stages_write_their_reports(root, tmp_path, capsys)
     assert "symmetry: FAIL" not in out
     md = (scratch / "reports" / "devices.md").read_text()
     assert "| nfet_01v8 | 0.65 | 0.15 | cell |" in md and "FAIL" not in md
+    assert not re.search(r"\bfault", md, re.I)          # the product builds no fault, reports none
     tsv = (scratch / "reports" / "symmetry.tsv").read_text().splitlines()
     assert tsv[0].split("\t") == ["device", "model", "vg_v", "l_um", "w_um", "h1", "h2", "h3", "gummel_h_mv",
                                   "gummel_h_pct", "gummel_h2_pct", "gummel_conv_pct"]
     rows = [r.split("\t") for r in tsv[1:]]
+    assert {r[1] for r in rows} == {"kit", "table"}
+    assert not re.search(r"\bfault|mirrored", (scratch / "reports" / "symmetry.md").read_text(), re.I)
     table_rows = [r for r in rows if r[1] == "table" and r[2] in ("+1.80", "-1.80") and r[3] == "0.15"]
     assert len(table_rows) >= 3
     for r in table_rows:

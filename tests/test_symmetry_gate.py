@@ -1,4 +1,7 @@
-"""The symmetry stage's own gate and second computations, on synthetic bench results (no ngspice)."""
+"""The symmetry stage's own gate and second computations, and the planted fault's catch, on synthetic
+bench results (no ngspice)."""
+import re
+
 import numpy as np
 import pytest
 
@@ -6,6 +9,7 @@ from benchwire.devices.sweep import DeviceSpec
 from benchwire.symmetry import bench, measure
 from benchwire.symmetry.stage import (SCAN_VG, VG, SpecBench, _reading_ratio, format_report, gate_failures,
                                      one_sided_by_fit, op_one_sided, tsv_rows)
+from fault_tables import uncaught
 
 SPEC = DeviceSpec("sky130_fd_pr__nfet_01v8", 1e-6, 0.15e-6)
 
@@ -25,14 +29,10 @@ def _result(slopes, ratio, fine=None, coarse=None):
                         gummel=_steps(ratio, fine, coarse), vx=np.zeros(1), d2=np.zeros(1))
 
 
-def _bench(table, fault):
+def _bench(table):
     sb = SpecBench(SPEC, "bench", (VG,))
     sb.table[VG] = table
-    sb.fault[VG] = fault
     return sb
-
-
-KINKED = _result((0.9, 2.0, 2.1), 1.0)
 
 
 @pytest.mark.parametrize("k", [0, 1, 2])
@@ -40,13 +40,13 @@ KINKED = _result((0.9, 2.0, 2.1), 1.0)
 def test_table_slope_just_past_each_side_of_each_harmonic(k, offset, fails):
     slopes = list(measure.EXPECTED_SLOPES)
     slopes[k] += offset
-    bad, missed = gate_failures([_bench(_result(slopes, 0.0), KINKED)])
-    assert bool(bad) == fails and missed == []
+    bad = gate_failures([_bench(_result(slopes, 0.0))])
+    assert bool(bad) == fails
 
 
 @pytest.mark.parametrize("ratio, fails", [(0.011, True), (0.009, False)])
 def test_table_gummel_just_past(ratio, fails):
-    bad, _ = gate_failures([_bench(_result((1.0, 2.0, 3.0), ratio), KINKED)])
+    bad = gate_failures([_bench(_result((1.0, 2.0, 3.0), ratio))])
     assert bool(bad) == fails
 
 
@@ -57,7 +57,7 @@ def test_table_gummel_just_past(ratio, fails):
     (0.009, 0.009, 0.011, False),   # only the coarse reading out
 ])
 def test_table_gummel_gate_reads_the_converged_value_and_the_fine_reading(ratio, fine, coarse, fails):
-    bad, _ = gate_failures([_bench(_result((1.0, 2.0, 3.0), ratio, fine, coarse), KINKED)])
+    bad = gate_failures([_bench(_result((1.0, 2.0, 3.0), ratio, fine, coarse))])
     assert len(bad) == int(fails)
     if fails:
         assert ("not converged" in bad[0]) == (ratio <= measure.GUMMEL_LIMIT)
@@ -68,16 +68,16 @@ def test_table_gummel_gate_reads_the_converged_value_and_the_fine_reading(ratio,
                                                        (2.84, 0.009, None, 1), (3.0, 0.0, None, 2),
                                                        (2.84, 0.009, 0.02, 1)])
 def test_fault_must_fail_both_benches(h3, ratio, fine, n_missed):
-    """The planted fault counts as caught only when its H3 slope and its converged Gummel ratio are both
-    out (a reading out at h/2 alone, converging inside, does not catch it)."""
-    _, missed = gate_failures([_bench(_result((1.0, 2.0, 3.0), 0.0), _result((1.0, 2.0, h3), ratio, fine))])
-    assert len(missed) == n_missed
+    """The planted fault (tests/fault_tables.py) counts as caught only when its H3 slope and its
+    converged Gummel ratio are both out (a reading out at h/2 alone, converging inside, does not
+    catch it); H3 just past the bar's lower side (2.84) is out, just inside (2.86) is not."""
+    assert len(uncaught(SPEC.name, _result((1.0, 2.0, h3), ratio, fine))) == n_missed
 
 
 def test_scan_rows_are_not_gated():
-    sb = _bench(_result((1.0, 2.0, 2.0), 0.5), _result((1.0, 2.0, 3.0), 0.0))
+    sb = _bench(_result((1.0, 2.0, 2.0), 0.5))
     sb.role = "scan"
-    assert gate_failures([sb]) == ([], [])
+    assert gate_failures([sb]) == []
 
 
 def test_one_sided_fit_sees_a_kink_and_its_sign():
@@ -114,13 +114,11 @@ def test_report_states_both_steps_and_the_scan_summary():
         sb.table[v] = _result((1.0, 2.0, 3.0), 0.0002, 0.005, 0.04)
     sb.table[1.2] = _result((1.0, 1.8, 2.73), 0.0002, 0.005, 0.04)
     sb.table[1.8] = _result((1.0, 2.0, 3.0), 0.009, 0.011, 0.05)
-    sb.fault[VG] = KINKED
-    bad, missed = gate_failures([sb])
-    md = format_report([sb], bad, missed, "stamp", [])
+    bad = gate_failures([sb])
+    md = format_report([sb], bad, "stamp", [])
     assert "| Gummel % at h = 0.25 mV | at h/2 = 0.125 mV | reading ratio | Gummel % converged |" in md
     assert "| nfet_01v8 | table | 1.00 | 1.000 | 2.000 | 3.000 | 5.0000 | 1.1000 | 4.55 | 0.9000 | FAIL |" in md
-    assert "| nfet_01v8 | fault (mirrored) | 1.00 | 0.900 | 2.000 | 2.100 | 100.0000 | 100.0000 | 1.00 | 100.0000 | " \
-           "caught |" in md
+    assert not re.search(r"\bfault|mirrored", md, re.I)     # the stage builds no fault and reports none
     # Readings at rounding level: their ratio is not shown.
     assert _reading_ratio(_steps(1e-9, 2e-9, 1e-9)) == "noise" and _reading_ratio(_steps(0.0, 1e-4, 8e-4)) == "8.00"
     assert "| nfet_01v8 | 0.15 | 1.5 to 1.7, 1.9 | 1.2 V: H2 1.800 (kit 2.00), H3 2.730 (kit 2.10); " \

@@ -89,7 +89,7 @@ own runs/<kit>/<date>-<pid>-<id>/; ngspice results cached under $BENCHWIRE_CACHE
 Before the first stage: $BENCHWIRE_JOBS (a whole number >= 1), $SOURCE_DATE_EPOCH (whole seconds,
 0 to {MAX_EPOCH}; replaces the clock in the run's stamp), the cache folder (writable) and the
 programs of the chosen stages on PATH (magic, klayout, netgen, ngspice, sta, yosys) are checked;
-any fault of these, or of writing an output, is one line and exit status 2.
+any error in these, or in writing an output, is one line and exit status 2.
 The run ends with a summary: each stage's verdict (pass, pending, fail, n/a) with its figure
 and bar, the files written, the total time; the exit status is non-zero only for a failure.
 """

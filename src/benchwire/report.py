@@ -22,8 +22,7 @@ STEPS = {
     "path": ("ngspice, OpenSTA", "6-stage mixed-cell path delay agreement <= 10 % per input edge"),
     "devices": ("ngspice", "symmetric FET tables against direct operating points at held-out points: above "
                            "threshold rms <= 2 %, p95 <= 4 % (|Vds| >= 0.1 V)"),
-    "symmetry": ("ngspice", "tables: harmonic slopes 1, 2, 3 within 0.15, Gummel ratio <= 1 %; "
-                            "mirrored fault caught; kit reported"),
+    "symmetry": ("ngspice", "tables: harmonic slopes 1, 2, 3 within 0.15, Gummel ratio <= 1 %; kit reported"),
 }
 
 

@@ -8,7 +8,7 @@ from ..fsutil import cache_root, read_text
 from ..kit import Kit
 from ..spice.models import model_scale, netlist_geometries
 from .sweep import POLARITY, DeviceSpec, run_sweep
-from .table import DeviceTable, MirroredTable, build_mirrored, build_table, code_digest
+from .table import DeviceTable, build_table, code_digest
 
 #: The symmetry bench's device size (m): W = 1 um, L = 0.15 um, and the lengths of its scan.
 BENCH_W = 1e-6
@@ -67,13 +67,3 @@ def table_for(kit: Kit, spec: DeviceSpec) -> DeviceTable:
     table.source = str(path)
     return table
 
-
-def fault_for(kit: Kit, spec: DeviceSpec) -> MirroredTable:
-    """The planted fault of ``spec``: its forward sweep interpolated and mirrored without symmetry."""
-    return build_mirrored(run_sweep(kit, spec))
-
-
-def extrapolated_for(kit: Kit, spec: DeviceSpec) -> DeviceTable:
-    """The planted fault of the whole-box check: ``spec``'s table with its correction extrapolated
-    below the sweep's floor instead of held (not cached: about a second to fit)."""
-    return build_table(run_sweep(kit, spec), hold=False)

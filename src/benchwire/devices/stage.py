@@ -9,11 +9,9 @@ from ..pool import run_pool
 from ..report import pending_rows
 from ..run import Run
 from . import accuracy, table, trajectory
-from .build import bench_specs, cell_specs, extrapolated_for, table_for
+from .build import bench_specs, cell_specs, table_for
 from .sweep import DeviceSpec, device_temperature
 
-#: The planted fault of this check is to be caught on this scope of some cell table.
-FAULT_SCOPE = accuracy.OFF_SCOPE
 #: PENDING.md row of the transmission gate's trajectory edges (an edge over the bar is pending
 #: while the row is listed, else a failure); the cells' edges have no row.
 TG_ROW = "devices-trajectory-tg"
@@ -21,7 +19,7 @@ TG_ROW = "devices-trajectory-tg"
 
 @dataclass(frozen=True)
 class Outcome:
-    """One table's build and check, and (cell tables) the planted fault's."""
+    """One table's build and check."""
 
     spec: DeviceSpec
     accuracy: accuracy.Accuracy
@@ -33,16 +31,14 @@ class Outcome:
     log_nodes: int
     held_nodes: int
     role: str
-    fault: accuracy.Accuracy | None
 
 
 def _task(args: tuple[Kit, DeviceSpec, str]) -> Outcome:
     kit, spec, role = args
     tab = table_for(kit, spec)
     acc = accuracy.check_table(kit, tab)
-    fault = accuracy.check_table(kit, extrapolated_for(kit, spec)) if role == "cell" else None
     return Outcome(spec, acc, tab.g_on, tab.i_on, tab.floor, tab.continued_g, tab.strong_nodes, tab.weak_nodes,
-                   tab.held_nodes, role, fault)
+                   tab.held_nodes, role)
 
 
 def _pct(x: float) -> str:
@@ -51,12 +47,6 @@ def _pct(x: float) -> str:
 
 def _sci(x: float) -> str:
     return "-" if x != x else f"{x:.1e}"
-
-
-def fault_caught(outcomes: list[Outcome]) -> list[str]:
-    """Cell tables whose planted fault breaks a bar of FAULT_SCOPE (pure)."""
-    return [o.spec.name for o in outcomes if o.fault is not None
-            and o.fault.scope(FAULT_SCOPE).failures()]
 
 
 def _bar_text(b: accuracy.Bar) -> str:
@@ -142,31 +132,17 @@ def format_report(outcomes: list[Outcome], stamp_line: str, temp: float, swings:
         lines.append(f"- {o.spec.name}: ({g:+.3f}, {s:+.3f}, {d:+.3f}) {e:+.2e}; conductance nodes continued "
                      f"below the resolved readings {o.continued_g}; M nodes fitted {o.log_nodes} (window "
                      f"{o.window_nodes}), held {o.held_nodes}")
-    caught = fault_caught(outcomes)
-    lines += ["", "## Planted fault", "",
-              "Each cell table rebuilt with its correction extrapolated below the floor (linearly in log M "
-              "past the last resolved Vds and linearly in vg into nodes the sweep does not resolve: the old "
-              f"behaviour), checked at the same points; gate: caught on scope \"{FAULT_SCOPE}\" of at least one "
-              "cell table.", "",
-              "| table | scope that fails | worst \\|err\\|/I_on of the fault |", "|---|---|---|"]
-    for o in outcomes:
-        if o.fault is None:
-            continue
-        fails = [s.scope for s in o.fault.stats if s.failures()]
-        lines.append(f"| {o.spec.name} | {', '.join(fails) if fails else 'none (the fault changes nothing here)'} | "
-                     f"{_sci(o.fault.scope(accuracy.ALL_SCOPE).worst)} |")
-    lines += ["", f"Verdict: {'caught on ' + ', '.join(caught) if caught else 'NOT CAUGHT'}."]
     if swings is not None:
         lines += [""] + trajectory.format_section(swings, pending={"tg": TG_ROW} if tg_pending else None)
     return "\n".join(lines) + "\n"
 
 
 def main(run: Run) -> int:
-    """Build and check every table; write reports/devices.md; non-zero when a bar is missed or the fault slips."""
+    """Build and check every table; write reports/devices.md; non-zero when a bar is missed."""
     specs = [(s, "cell") for s in cell_specs(run.kit, run.root)]
     specs += [(s, "bench") for s in bench_specs() if s not in {c for c, _ in specs}]
     n_pts = len(accuracy.box_points())
-    print(f"devices: {len(specs)} tables (sweep, fit, {n_pts} held-out points each; the cell tables' planted fault too)",
+    print(f"devices: {len(specs)} tables (sweep, fit, {n_pts} held-out points each)",
           file=sys.stderr, flush=True)
     outcomes = run_pool(_task, [(run.kit, s, role) for s, role in specs], run.jobs, label="devices")
     print("devices: every cell's device sizes and the bench's (library-wide; --cell does not narrow it)")
@@ -182,9 +158,6 @@ def main(run: Run) -> int:
         print(f"devices {o.spec.name}: worst |error| {a.worst:.2e} I_on over {a.n} points; "
               f"{'ok' if not fails else 'FAIL: ' + '; '.join(fails)}")
         bad += bool(fails)
-    caught = fault_caught(outcomes)
-    print(f"devices: planted fault (correction extrapolated below the floor) "
-          f"{'caught on ' + ', '.join(caught) if caught else 'NOT CAUGHT'}")
     swing_over = trajectory.failures(swings)
     swing_pending = [f for f in swing_over if f.startswith("trajectory tg ") and listed]
     swing_fails = [f for f in swing_over if f not in swing_pending]
@@ -198,11 +171,10 @@ def main(run: Run) -> int:
     print(f"devices: wrote {run.show(report)}")
     worst = max(o.accuracy.scope(accuracy.ALL_SCOPE).worst for o in outcomes)
     weak = max(o.accuracy.scope(accuracy.REGIONS[2]).rms for o in outcomes)
-    ok = not bad and bool(caught) and not swing_fails
+    ok = not bad and not swing_fails
     run.outcome(("pending" if swing_pending else "pass") if ok else "fail",
                 f"{len(outcomes)} tables x {n_pts} points: worst |error| {100 * worst:.2f} % of I_on, weak-inversion "
                 f"rms up to {100 * weak:.2f} %" + (f"; {bad} table(s) miss a bar" if bad else "; every region within its bars")
-                + ("" if caught else "; the planted fault was not caught")
                 + (f"; {len(swing_over)} trajectory edge(s) over {100 * trajectory.BAR:g} % implied delay error"
                    f" ({len(swing_pending)} pending)" if swing_over
                    else f"; trajectories within {100 * trajectory.BAR:g} % implied delay error"),

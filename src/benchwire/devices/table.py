@@ -1,4 +1,4 @@
-"""Source-drain symmetric FET current tables fitted to the sweeps, and the planted fault tables.
+"""Source-drain symmetric FET current tables fitted to the sweeps.
 
 The form (n-type coordinates, voltages relative to the bulk, see :mod:`.sweep`)::
 
@@ -53,10 +53,6 @@ Knots and why:
     log M(0) = 0 held (D already has the kit's conductance at Vds = 0). It follows the
     DIBL kink of the subthreshold current to within the 10 mV rounding and interpolates an
     exponential dependence on the biases in log space.
-
-The planted fault of this form (:func:`build_table` with ``hold=False``) is today's old
-behaviour: the correction continued linearly in log M past the last resolved point and
-extrapolated linearly in vg into nodes the sweep does not resolve.
 """
 from __future__ import annotations
 
@@ -71,7 +67,7 @@ from scipy.interpolate import BSpline, make_interp_spline
 
 from ..errors import BenchwireError
 from ..fsutil import write_atomic
-from .sweep import H_SMALL, H_STEP, V_HI, V_LO, DeviceSpec, SweepData
+from .sweep import H_SMALL, V_HI, V_LO, DeviceSpec, SweepData
 
 #: End of the window (V of |Vds|): above the harmonic bench's largest amplitude, 0.44 V, with
 #: margin. Measured (W = 1 um, L = 0.15 um, Vg = 1.8 V; line held through the window's end):
@@ -497,14 +493,13 @@ def fit_window(w: np.ndarray, y: np.ndarray, weight: np.ndarray) -> np.ndarray |
     return c
 
 
-def fit_log(w: np.ndarray, y: np.ndarray, hold: bool = True) -> np.ndarray:
+def fit_log(w: np.ndarray, y: np.ndarray) -> np.ndarray:
     """Log-form coefficients at one node: log M as cubic B-splines in s, log M(0) = 0 held.
 
     The fit is in log M (relative error, all points alike), with a second-difference
-    penalty that smooths the coefficients. With ``hold`` (the table), coefficients whose
-    B-spline starts beyond the node's last point take the last fitted coefficient: the
-    correction is held, not extrapolated, where the sweep gave no resolved point. Without
-    it (the planted fault) the penalty continues them linearly in log M.
+    penalty that smooths the coefficients. Coefficients whose B-spline starts beyond the
+    node's last point take the last fitted coefficient: the correction is held, not
+    extrapolated, where the sweep gave no resolved point.
 
     Parameters
     ----------
@@ -518,7 +513,7 @@ def fit_log(w: np.ndarray, y: np.ndarray, hold: bool = True) -> np.ndarray:
         raise BenchwireError(f"log-form fit needs points with a positive ratio (got {w.size} points)")
     xs = s_basis(w)
     s_max = float(np.sqrt(w.max() + EPS ** 2) - EPS)
-    free = N_S if not hold else max(2, int(np.searchsorted(_S_T[:N_S], s_max, side="left")))
+    free = max(2, int(np.searchsorted(_S_T[:N_S], s_max, side="left")))
     a = xs[:, 1:free]
     d2 = np.diff(np.eye(free), 2, axis=0)[:, 1:]
     lhs = a.T @ a + SMOOTH_LOG * d2.T @ d2 + 1e-12 * np.eye(free - 1)
@@ -528,14 +523,12 @@ def fit_log(w: np.ndarray, y: np.ndarray, hold: bool = True) -> np.ndarray:
     return c
 
 
-def hold_nodes(coef: np.ndarray, has: np.ndarray, hold: bool = True) -> tuple[np.ndarray, int]:
+def hold_nodes(coef: np.ndarray, has: np.ndarray) -> tuple[np.ndarray, int]:
     """Fill the nodes without a fit: ``coef[i, j]`` (vg = v[i], vm = v[j]) where ``has`` is False.
 
-    With ``hold`` a node takes the coefficients of the nearest fitted node above it in vg
-    (same vm), else below it; a column without any fit takes the nearest fitted column in
-    vm. Without ``hold`` (the planted fault) an empty node below a column's fits is
-    extrapolated linearly in vg from the two lowest fits. Returns the coefficients and the
-    number of filled nodes.
+    A node takes the coefficients of the nearest fitted node above it in vg (same vm), else
+    below it; a column without any fit takes the nearest fitted column in vm. Returns the
+    coefficients and the number of filled nodes.
     """
     out = coef.copy()
     n_vg, n_vm = has.shape
@@ -546,11 +539,7 @@ def hold_nodes(coef: np.ndarray, has: np.ndarray, hold: bool = True) -> tuple[np
             continue
         for i in np.flatnonzero(~has[:, j]):
             above = rows[rows > i]
-            if not hold and i < rows[0] and rows.size >= 2:
-                k0, k1 = rows[0], rows[1]
-                out[i, j] = out[k0, j] + (out[k0, j] - out[k1, j]) * (k0 - i) / (k1 - k0)
-            else:
-                out[i, j] = out[above[0], j] if above.size else out[rows[-1], j]
+            out[i, j] = out[above[0], j] if above.size else out[rows[-1], j]
             filled += 1
     cols = np.flatnonzero(has.any(axis=0))
     if cols.size == 0:
@@ -561,11 +550,8 @@ def hold_nodes(coef: np.ndarray, has: np.ndarray, hold: bool = True) -> tuple[np
     return out, filled
 
 
-def build_table(data: SweepData, hold: bool = True) -> DeviceTable:
-    """Fit the symmetric table of one device to its sweep data (pure: arrays in, table out).
-
-    ``hold=False`` builds the planted fault (the correction extrapolated below the floor).
-    """
+def build_table(data: SweepData) -> DeviceTable:
+    """Fit the symmetric table of one device to its sweep data (pure: arrays in, table out)."""
     v = data.v
     n = len(v)
     if not (np.isfinite(data.floor) and data.floor > 0):
@@ -620,76 +606,14 @@ def build_table(data: SweepData, hold: bool = True) -> DeviceTable:
         if lin is not None:
             c_lin[i, j] = lin
             has_lin[i, j] = True
-        c_log[i, j] = fit_log(w, y, hold=hold)
+        c_log[i, j] = fit_log(w, y)
         has_log[i, j] = True
     tab.strong_nodes, tab.weak_nodes = int(has_lin.sum()), int(has_log.sum())
-    c_lin, _ = hold_nodes(c_lin, has_lin, hold=True)
-    c_log, tab.held_nodes = hold_nodes(c_log, has_log, hold=hold)
+    c_lin, _ = hold_nodes(c_lin, has_lin)
+    c_log, tab.held_nodes = hold_nodes(c_log, has_log)
     tab.tg_m, tab.tm_m, tab.c_lin = interp2(v, c_lin)
     tab.c_log = interp2(v, c_log)[2]
     return tab
-
-
-@dataclass
-class MirroredTable(_Terminals):
-    """The planted fault: the forward (Vds >= 0) sweep interpolated and mirrored without symmetry.
-
-    ``Id = sign(Vds) * T(vg, vm, |Vds|) + J(vd)``, T a tricubic interpolating spline of the
-    kit's forward channel current. Because T follows the forward data from Vds = 0 up, it
-    keeps the kit's one-sided curvature at Vds = 0 and the mirror makes it a kink.
-    """
-
-    spec: DeviceSpec
-    tg: np.ndarray
-    tm: np.ndarray
-    tx: np.ndarray
-    c: np.ndarray
-    tj_g: np.ndarray
-    tj_v: np.ndarray
-    c_j: np.ndarray
-    j0: float
-
-    label = "mirrored table"
-
-    def channel(self, vg, vs, vd) -> np.ndarray:
-        """Channel current (A), n-type coordinates (V)."""
-        vg, vs, vd = (np.ravel(x) for x in np.broadcast_arrays(*(np.asarray(x, float) for x in (vg, vs, vd))))
-        self.check_range(vg=vg, vs=vs, vd=vd)
-        vds = vd - vs
-        ix, vx = _rows(np.abs(vds), self.tx, 3)
-        coef = _tensor2(self.c, self.tg, 3, self.tm, 3, vg, (vs + vd) / 2)   # (n, nb_x)
-        t = np.sum(vx * np.take_along_axis(coef, ix[:, None] + np.arange(4), axis=1), axis=1)
-        return np.sign(vds) * t
-
-
-def build_mirrored(data: SweepData) -> MirroredTable:
-    """The mirrored fault table of ``data`` (forward sweep only; out-of-box Vds held at the last value)."""
-    v = data.v
-    n = len(v)
-    step = 2 * H_STEP
-    nx = int(round((V_HI - V_LO) / step)) + 1
-    x = np.round(step * np.arange(nx), 10)
-    j0 = junction_scale(data.junction, data.floor)
-    tj_g, tj_v, c_j = junction_spline(v, data.vj, data.junction, j0)
-    vd = data.vm + data.vds / 2
-    ich = data.idrain - j0 * np.sinh(_tensor2(c_j, tj_g, 3, tj_v, 3, data.vg, vd))
-    grid = np.full((nx, n, n), np.nan)
-    ig = np.rint((data.vg - v[0]) / (v[1] - v[0])).astype(int)
-    im = np.rint((data.vm - v[0]) / (v[1] - v[0])).astype(int)
-    ix = np.rint(data.vds / step).astype(int)
-    ok = np.isclose(ix * step, data.vds, atol=1e-9)
-    grid[ix[ok], ig[ok], im[ok]] = ich[ok]
-    for i in range(n):
-        for j in range(n):
-            col = grid[:, i, j]
-            known = np.flatnonzero(~np.isnan(col))
-            if len(known) == 0:
-                col[:] = 0.0
-                continue
-            col[known[-1] + 1:] = col[known[-1]]
-    sx = make_interp_spline(x, grid, k=3, axis=0)              # (nb_x, n, n)
-    tg, tm, c = interp2(v, np.moveaxis(sx.c, 0, -1))           # (nb_g, nb_m, nb_x)
-    return MirroredTable(spec=data.spec, tg=tg, tm=tm, tx=sx.t, c=c, tj_g=tj_g, tj_v=tj_v, c_j=c_j, j0=j0)
 
 
 def code_digest() -> str:

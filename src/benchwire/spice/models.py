@@ -5,11 +5,11 @@ The chosen model set is the kit's ``libs.tech/combined`` continuous BSIM4 models
 subcircuits is some fifty times faster than loading the whole library. Each FET
 subcircuit holds dozens of binned ``.model`` cards (``lmin``/``lmax``/``wmin``/
 ``wmax``); ngspice parses every card of every deck, so only the bins that a
-device of benchwire's cells (or of the kit peer cells, or a planted long-channel
-fault) can select are kept, in their original order, so that ngspice picks the
-same card as from the whole file. A device of any other size selects no card and
-ngspice stops with "could not find a valid modelname", which the runner reports
-as an error naming the deck.
+device of benchwire's cells (or of the kit peer cells), as drawn, can select are
+kept, in their original order, so that ngspice picks the same card as from the
+whole file. A device of any other size selects no card and ngspice stops with
+"could not find a valid modelname", which the runner reports as an error naming
+the deck.
 """
 from __future__ import annotations
 
@@ -32,8 +32,6 @@ _CORNER_FET = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 
 #: Kit cells whose own netlists the verify stage simulates with these models (its KIT_PEERS).
 PEER_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
-#: Channel-length factors simulated besides the drawn one: the planted fault doubles a length.
-LENGTH_FACTORS = (1.0, 2.0)
 #: Slack (m) on bin limits when choosing which cards to keep. ngspice takes a value within
 #: 1e-9 (absolute, in m) of a limit as on it; keeping a wider margin only keeps more cards.
 BIN_SLACK = 2e-9
@@ -198,13 +196,12 @@ CHECKOUT = Path(__file__).resolve().parents[3]
 
 
 def cell_geometries(kit: Kit, devices: tuple[str, ...] = DEFAULT_DEVICES, checkout: Path = CHECKOUT,
-                    peers: tuple[str, ...] = PEER_CELLS,
-                    length_factors: tuple[float, ...] = LENGTH_FACTORS) -> set[Geometry]:
+                    peers: tuple[str, ...] = PEER_CELLS) -> set[Geometry]:
     """Device sizes (m) that benchwire simulates, read from the netlists.
 
     Every ``.spice`` file under ``<checkout>/cells/<kit>/`` (plain, extracted
     ``.rc.spice`` and schematic ``.sch.spice``) and the kit's own netlists of
-    ``peers``; each length also times every factor of ``length_factors``.
+    ``peers``, as drawn.
 
     Raises
     ------
@@ -227,7 +224,7 @@ def cell_geometries(kit: Kit, devices: tuple[str, ...] = DEFAULT_DEVICES, checko
         if block is None:
             raise KitError(f"nokit: {kit.hd_spice}: no subckt {cell}")
         found |= netlist_geometries(block, f"{kit.hd_spice} ({cell})", devices, scale)
-    return {Geometry(g.w, g.l * f) for g in found for f in length_factors}
+    return found
 
 
 def _peer_block(text: str, cell: str) -> str | None:
@@ -294,8 +291,8 @@ def model_set(kit: Kit, corner: str = "tt", devices: tuple[str, ...] = DEFAULT_D
         Subcircuit names to keep.
     geometries : iterable of Geometry, optional
         Device sizes (m) whose bins are kept, for every kept subcircuit alike;
-        :func:`cell_geometries` (benchwire's cells, the kit peers, doubled
-        lengths) by default. A deck with a device of another size fails in
+        :func:`cell_geometries` (benchwire's cells and the kit peers) by
+        default. A deck with a device of another size fails in
         ngspice ("could not find a valid modelname"): pass its size here.
     """
     if corner not in _CORNER_FET:

@@ -10,7 +10,7 @@ from ..errors import BenchwireError
 from ..kit import Kit
 from ..pool import run_pool
 from ..run import Run
-from ..devices.build import BENCH_DEVICES, BENCH_L, BENCH_W, SCAN_DEVICES, SCAN_L, cell_specs, fault_for, table_for
+from ..devices.build import BENCH_DEVICES, BENCH_L, BENCH_W, SCAN_DEVICES, SCAN_L, cell_specs, table_for
 from ..devices.sweep import DeviceSpec
 from . import bench, measure, plots
 
@@ -39,8 +39,8 @@ class SpecBench:
         ``bench`` (W = 1 um, L = 0.15 um), ``scan`` (other L) or ``cell`` (a cell's size).
     vgs : tuple of float
         Gate voltages (V, kit's sign).
-    kit, table, fault : dict
-        vg -> bench.Result (fault at the stated bias of bench sizes only).
+    kit, table : dict
+        vg -> bench.Result.
     checks : list of str
         The independent checks, each a line with its figure and verdict.
     failed_checks : list of str
@@ -51,7 +51,6 @@ class SpecBench:
     vgs: tuple[float, ...]
     kit: dict = field(default_factory=dict)
     table: dict = field(default_factory=dict)
-    fault: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
     failed_checks: list = field(default_factory=list)
 
@@ -82,7 +81,7 @@ def _check(sb: SpecBench, ok: bool, text: str) -> None:
 
 
 def bench_spec(args: tuple[Kit, DeviceSpec, str]) -> SpecBench:
-    """Run both benches on the kit device and its table (and the fault, at the stated bias)."""
+    """Run both benches on the kit device and its table."""
     kit, spec, role = args
     p = spec.polarity
     vgs = tuple(p * v for v in (SCAN_VG if role != "cell" else (VG,)))
@@ -96,11 +95,6 @@ def bench_spec(args: tuple[Kit, DeviceSpec, str]) -> SpecBench:
     stated = vgs.index(p * VG)
     vg0 = vgs[stated]
     worst_lsq = max(r.lsq_error for d in (sb.kit, sb.table) for r in d.values())
-    if role == "bench":
-        fault = fault_for(kit, spec)
-        fh, fgum = bench.model_harmonic_currents(fault, (vg0,)), bench.model_gummel_currents(fault, (vg0,))
-        sb.fault[vg0] = bench.analyse(fh[0], fgum[0])
-        worst_lsq = max(worst_lsq, sb.fault[vg0].lsq_error)
     _check(sb, worst_lsq <= LSQ_TOL, f"FFT against least-squares harmonics, worst {worst_lsq:.1e} relative "
                                      f"(bar {LSQ_TOL:g})")
     if role == "bench":
@@ -122,20 +116,19 @@ def bench_spec(args: tuple[Kit, DeviceSpec, str]) -> SpecBench:
                " against the sweep " +
                ", ".join(f"{w[0]:.4g}/{w[1]:.4g}" for w in sweep) +
                f" S/V: {100 * dev:.2f} % of the maximum (bar {100 * GUMMEL_OP_TOL:g} %)")
-        # Table and fault: the one-sided limits by a polynomial fit on each side, against the converged ones.
-        vx = bench.vx_grid()
-        for name, cur, res in (("table", tg[stated], sb.table[vg0]), ("fault", fgum[0], sb.fault[vg0])):
-            fp, fm = one_sided_by_fit(vx, cur)
-            ratio_fit = max(abs(fp), abs(fm)) / res.gummel.d2_max
-            agree = abs(ratio_fit - res.gummel.ratio) <= max(0.2 * res.gummel.ratio, 0.002)
-            _check(sb, agree, f"{name} Gummel ratio by one-sided polynomial fits {100 * ratio_fit:.2f} % against "
-                              f"{100 * res.gummel.ratio:.2f} % converged from one-sided differences")
+        # Table: the one-sided limits by a polynomial fit on each side, against the converged ones.
+        fp, fm = one_sided_by_fit(bench.vx_grid(), tg[stated])
+        res = sb.table[vg0]
+        ratio_fit = max(abs(fp), abs(fm)) / res.gummel.d2_max
+        agree = abs(ratio_fit - res.gummel.ratio) <= max(0.2 * res.gummel.ratio, 0.002)
+        _check(sb, agree, f"table Gummel ratio by one-sided polynomial fits {100 * ratio_fit:.2f} % against "
+                          f"{100 * res.gummel.ratio:.2f} % converged from one-sided differences")
     return sb
 
 
-def gate_failures(benches: list[SpecBench]) -> tuple[list[str], list[str]]:
-    """(acceptance failures of the tables, planted faults not caught), at the stated bias."""
-    bad, missed = [], []
+def gate_failures(benches: list[SpecBench]) -> list[str]:
+    """Acceptance failures of the tables at the stated bias."""
+    bad = []
     for sb in benches:
         if sb.role == "scan":
             continue
@@ -143,16 +136,7 @@ def gate_failures(benches: list[SpecBench]) -> tuple[list[str], list[str]]:
         r = sb.table[vg0]
         bad += measure.slope_failures(r.slopes, label=f"{sb.spec.name} table")
         bad += measure.gummel_steps_failures(r.gummel, label=f"{sb.spec.name} table")
-        if vg0 in sb.fault:
-            f = sb.fault[vg0]
-            if abs(f.slopes[2] - measure.EXPECTED_SLOPES[2]) <= measure.SLOPE_TOLERANCE:
-                missed.append(f"{sb.spec.name} fault: H3 slope {f.slopes[2]:.3f} passes")
-            # Caught only by its converged value: a kink stays up at both steps.
-            if not measure.gummel_failures(f.gummel.ratio):
-                missed.append(f"{sb.spec.name} fault: Gummel ratio converges to {100 * f.gummel.ratio:.2f} % "
-                              f"(readings {100 * f.gummel.coarse.ratio:.2f} %, {100 * f.gummel.fine.ratio:.2f} %), "
-                              "inside the bar")
-    return bad, missed
+    return bad
 
 
 TSV_HEADER = ("device\tmodel\tvg_v\tl_um\tw_um\th1\th2\th3\tgummel_h_mv\tgummel_h_pct\tgummel_h2_pct"
@@ -162,7 +146,7 @@ converged (Richardson, the value the gate reads with the h/2 reading)."""
 
 
 def tsv_rows(benches: list[SpecBench]) -> list[str]:
-    """reports/symmetry.tsv rows: the stated bias first (kit, table, fault), then the scan."""
+    """reports/symmetry.tsv rows: the stated bias first (kit, table), then the scan."""
     def row(sb, model, vg, r):
         return (f"{sb.spec.short}\t{model}\t{vg:+.2f}\t{sb.spec.l * 1e6:.2f}\t{sb.spec.w * 1e6:.2f}\t"
                 f"{r.slopes[0]:.3f}\t{r.slopes[1]:.3f}\t{r.slopes[2]:.3f}\t{1e3 * r.gummel.h:g}\t"
@@ -172,7 +156,7 @@ def tsv_rows(benches: list[SpecBench]) -> list[str]:
         vg0 = sb.spec.polarity * VG
         for vg in sb.vgs:
             target = first if (sb.role != "scan" and vg == vg0) else rest
-            for model, d in (("kit", sb.kit), ("table", sb.table), ("fault", sb.fault)):
+            for model, d in (("kit", sb.kit), ("table", sb.table)):
                 if vg in d:
                     target.append(row(sb, model, vg, d[vg]))
     return [TSV_HEADER] + first + rest
@@ -224,8 +208,7 @@ def scan_summary(sb: SpecBench) -> tuple[list[float], list[str]]:
     return met, misses
 
 
-def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], stamp_line: str,
-                  pngs: list[str]) -> str:
+def format_report(benches: list[SpecBench], bad: list[str], stamp_line: str, pngs: list[str]) -> str:
     """reports/symmetry.md (pure)."""
     h, h2 = (1e3 * s for s in bench.GUMMEL_STEPS)
     L = ["# Symmetry bench", "",
@@ -254,7 +237,7 @@ def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], s
          f"{2 ** measure.GUMMEL_ORDER - 1:g}: 0 on a smooth odd current, the jump on a kinked one. "
          "Convergence check: the converged value and the h/2 reading are both held to the bar; when one "
          "passes and the other does not, the verdict depends on the step and the figure fails as not "
-         "converged. The planted fault counts as caught only by its converged value.",
+         "converged.",
          f"- Acceptance (users): table slopes 1, 2, 3 each within {measure.SLOPE_TOLERANCE}; Gummel ratio "
          f"at most {100 * measure.GUMMEL_LIMIT:g} %, converged and at h/2 = {h2:g} mV. The kit is reported, "
          "not gated.", "",
@@ -265,15 +248,13 @@ def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], s
         if sb.role == "scan":
             continue
         vg0 = sb.spec.polarity * VG
-        for model, d in (("kit (BSIM4)", sb.kit), ("table", sb.table), ("fault (mirrored)", sb.fault)):
+        for model, d in (("kit (BSIM4)", sb.kit), ("table", sb.table)):
             if vg0 not in d:
                 continue
             r = d[vg0]
             if model == "table":
                 fails = measure.slope_failures(r.slopes) + measure.gummel_steps_failures(r.gummel)
                 verdict = "FAIL" if fails else "pass"
-            elif model.startswith("fault"):
-                verdict = "caught" if not any(sb.spec.name in m for m in missed) else "NOT caught"
             else:
                 verdict = "reported"
             g = r.gummel
@@ -313,8 +294,7 @@ def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], s
           "", "## Independent checks", ""]
     L += [f"- {c}" for sb in benches for c in sb.checks]
     L += ["", "## Verdict", ""]
-    L += [f"- acceptance: {'all tables pass at the stated bias' if not bad else '; '.join(bad)}",
-          f"- planted fault (mirrored forward sweep): {'caught on every device' if not missed else '; '.join(missed)}"]
+    L += [f"- acceptance: {'all tables pass at the stated bias' if not bad else '; '.join(bad)}"]
     L += ["", "## Figures", ""] + [f"![{p}]({p})" for p in pngs]
     return "\n".join(L) + "\n"
 
@@ -326,13 +306,13 @@ def _plots(benches: list[SpecBench], folder, write) -> list[str]:
             continue
         vg0 = sb.spec.polarity * VG
         series = [(m, d[vg0].magnitudes, d[vg0].slopes) for m, d in
-                  (("kit", sb.kit), ("table", sb.table), ("fault", sb.fault)) if vg0 in d]
+                  (("kit", sb.kit), ("table", sb.table)) if vg0 in d]
         name = f"symmetry_harmonics_{sb.spec.short}.png"
         plots.plot_harmonics(folder / name, np.asarray(bench.AMPLITUDES), series,
                              f"{sb.spec.short} W {sb.spec.w * 1e6:g} um L {sb.spec.l * 1e6:g} um, Vg {vg0:+g} V", write)
         names.append(name)
         gs = [plots.GummelSeries(m, d[vg0].vx, d[vg0].d2, d[vg0].gummel.d2_plus, d[vg0].gummel.d2_minus)
-              for m, d in (("kit", sb.kit), ("table", sb.table), ("fault", sb.fault)) if vg0 in d]
+              for m, d in (("kit", sb.kit), ("table", sb.table)) if vg0 in d]
         name = f"symmetry_gummel_{sb.spec.short}.png"
         plots.plot_gummel(folder / name, gs, f"{sb.spec.short}: d2Id/dVx2, Vg {vg0:+g} V, V0 {bench.V0:g} V", write)
         names.append(name)
@@ -347,16 +327,16 @@ def main(run: Run) -> int:
     tasks += [(run.kit, s, "cell") for s in cell_specs(run.kit, run.root) if s not in bench_sizes]
     print(f"symmetry: {len(tasks)} device sizes", file=sys.stderr, flush=True)
     benches = run_pool(bench_spec, tasks, run.jobs, label="symmetry")
-    bad, missed = gate_failures(benches)
+    bad = gate_failures(benches)
     folder = run.root / "reports"
     pngs = _plots(benches, folder, run.publish)
     tsv = run.publish(folder / "symmetry.tsv", "\n".join(tsv_rows(benches)) + "\n")
-    md = run.publish(folder / "symmetry.md", format_report(benches, bad, missed, run.stamp.line(), pngs))
+    md = run.publish(folder / "symmetry.md", format_report(benches, bad, run.stamp.line(), pngs))
     for sb in benches:
         if sb.role == "scan":
             continue
         vg0 = sb.spec.polarity * VG
-        for model, d in (("kit", sb.kit), ("table", sb.table), ("fault", sb.fault)):
+        for model, d in (("kit", sb.kit), ("table", sb.table)):
             if vg0 in d:
                 r = d[vg0]
                 g = r.gummel
@@ -364,7 +344,7 @@ def main(run: Run) -> int:
                       f"Gummel {100 * g.coarse.ratio:.4f} % at {1e3 * g.h:g} mV, {100 * g.fine.ratio:.4f} % at "
                       f"{5e2 * g.h:g} mV, converged {100 * g.ratio:.4f} %")
     checks = [c for sb in benches for c in sb.failed_checks]
-    for line in bad + missed + checks:
+    for line in bad + checks:
         print(f"symmetry: FAIL {line}")
     print(f"symmetry: wrote {run.show(tsv)}, {run.show(md)}")
     if not benches:
@@ -372,11 +352,10 @@ def main(run: Run) -> int:
     stated = [sb.table[sb.spec.polarity * VG] for sb in benches if sb.role != "scan"]
     dev = max(abs(r.slopes[k] - measure.EXPECTED_SLOPES[k]) for r in stated for k in range(3))
     gummel = max(r.gummel.gated for r in stated)
-    failed = bad or missed or checks
+    failed = bad or checks
     run.outcome("fail" if failed else "pass",
                 f"{len(stated)} tables at |Vgs| {VG} V: worst slope deviation {dev:.3f}, worst Gummel ratio "
-                f"{100 * gummel:.3f} % (converged, or at {1e3 * bench.GUMMEL_STEPS[1]:g} mV if larger); "
-                f"mirrored fault {'caught on every bench device' if not missed else 'MISSED'}"
+                f"{100 * gummel:.3f} % (converged, or at {1e3 * bench.GUMMEL_STEPS[1]:g} mV if larger)"
                 + (f"; {len(bad) + len(checks)} failure(s)" if (bad or checks) else ""),
                 f"table slopes 1, 2, 3 each within {measure.SLOPE_TOLERANCE}; Gummel ratio <= "
                 f"{100 * measure.GUMMEL_LIMIT:g} %, converged from h = {1e3 * bench.GUMMEL_STEPS[0]:g} and "

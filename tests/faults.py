@@ -1,10 +1,13 @@
-"""Planted faults: mutated netlists and Liberty texts that a check must catch by value."""
+"""Planted faults of the tests: patched copies of netlists and Liberty texts that a check must catch
+by value. Test code (``import faults``), never part of benchwire: the product builds no fault."""
 from __future__ import annotations
 
 import re
 
-from ..errors import BenchwireError
-from ..spice.netlist import logical_lines
+from benchwire.errors import BenchwireError
+from benchwire.kit import Kit
+from benchwire.spice import models
+from benchwire.spice.netlist import logical_lines
 
 _L_RE = re.compile(r"(\bl\s*=\s*)([0-9.eE+-]+)(u?)", re.I)
 
@@ -38,6 +41,19 @@ def scale_length(netlist: str, model: str, factor: float) -> str:
     if hits == 0:
         raise BenchwireError(f"no {model} device in netlist")
     return "\n".join(out) + "\n"
+
+
+def scaled_length_models(kit: Kit, factor: float, corner: str = "tt",
+                         devices: tuple[str, ...] = models.DEFAULT_DEVICES) -> models.ModelSet:
+    """A model subset of the test's own with the bins of every drawn size and of each drawn length
+    times ``factor``, so that a deck of a netlist from :func:`scale_length` finds its bin.
+
+    benchwire's own subset keeps only the drawn sizes' bins (a longer channel fails in ngspice
+    naming the deck); this one is built beside it in the cache, under its own digest.
+    """
+    drawn = models.cell_geometries(kit, devices)
+    scaled = {models.Geometry(g.w, g.l * factor) for g in drawn}
+    return models.model_set(kit, corner, devices, drawn | scaled)
 
 
 def _group_end(text: str, open_brace: int) -> int:
