@@ -136,10 +136,12 @@ and 5.2 % (falling), the 5-stage rings of bw_inv_1, bw_inv_2 and bw_inv_4 by 7.7
 4.3 % in frequency; all inside the 10 % bars, all reported in `reports/path.json` and
 `reports/ring.json`.
 
-Planted faults, each caught by a value on its own arc or pin: NAND2 `timing_sense` set to
+Planted faults (patches the tests apply to copies of a Liberty or a netlist, `tests/faults.py`;
+benchwire itself builds none), each caught by a value on its own arc or pin: NAND2 `timing_sense` set to
 `positive_unate`, a table doubled, `cell_rise` and `cell_fall` swapped, `max_capacitance` set to
 the smallest load, `max_transition` doubled, rise and fall capacitance swapped, `capacitance`
-doubled, the INV_1 pull-down length doubled, and a library unit off by 1000 (on bw_inv_1, in
+doubled, the INV_1 pull-down length doubled (run on a model subset of the test's own with the
+doubled length's bins), and a library unit off by 1000 (on bw_inv_1, in
 multiples of the tolerance): `capacitive_load_unit` pf to ff fails every A->Y table (cell_fall 285
 to rise_transition 915), the pin capacitances (19.98) and the limits (990); `time_unit` 1ns to 1ps
 fails every A->Y table and the limits (19.98) and leaves the pin capacitances within tolerance. A
@@ -152,7 +154,8 @@ the wall time, the workers and wall / (CPU / workers); last figures in `reports/
 bw_inv_1 characterisation of 290 decks took 51 to 68 ngspice CPU-s before and 11 to 15 after two
 changes that leave every table value and pin capacitance bit-identical: each deck stops once the
 output has settled (`stop when`), and the model subset keeps only the bins the cells' device sizes
-can select (6 of 48 per FET). wall / (CPU / workers) went from 1.12 to 1.26: each deck now spends
+can select (6 of 48 per FET when measured, 3 of them for a planted fault's doubled length; 3 now,
+the test of that fault builds its own subset). wall / (CPU / workers) went from 1.12 to 1.26: each deck now spends
 about as long in process start-up as a tenth of its ngspice time. A step bound that only holds
 during the input ramp (larger steps after it) saved another 14 % on bw_inv_1 but moved a bw_nor2_1
 cell_rise value by 0.012 ps, above that table's own noise floor (0.007 ps, measured by halving
@@ -192,8 +195,9 @@ point off by more than 4.0 % of the on-current (bar 5 %); no point whose kit cur
 |Vds| >= 0.1 V, rms 0.2 to 1.1 % and 95th percentile at most 2.7 % (bars 2 % and 4 %); weak
 inversion (1e-8 to 1e-2 of the on-current) rms 0.16 to 1.7 %, worst 9.7 % (bars 5 % and 25 %);
 below 1e-8 of the on-current at most 3.3e-10 of it off (bar 1e-8). The planted fault of this check,
-a table whose correction is extrapolated below the floor (the old behaviour), is caught on the
-off points of the pfet_01v8_hvt cell tables (up to 1e36 times the on-current).
+a table whose correction is extrapolated below the floor (the old behaviour, built by a test from
+a patched copy of the fit, `tests/fault_tables.py`; the stage builds and reports none), is caught on
+the off points of the pfet_01v8_hvt cell tables (up to 1e36 times the on-current).
 
 Along real swings (`reports/devices.md`, Trajectories): every device of bw_nand2_1 and bw_nor2_1
 and of a transmission gate in an ngspice transient, table against kit at each point it visits,
@@ -214,7 +218,7 @@ reading falls as h**3, on a kink it stays. So it is read at h = 0.25 mV and h/2 
 extrapolated to a zero step (Richardson); the 1 % bar holds for the extrapolated value and the
 h/2 reading alike. At the stated bias (Gummel figure extrapolated):
 
-| device | kit (BSIM4) H1/H2/H3, Gummel | table H1/H2/H3, Gummel | mirrored fault |
+| device | kit (BSIM4) H1/H2/H3, Gummel | table H1/H2/H3, Gummel | mirrored fault (test) |
 |---|---|---|---|
 | nfet_01v8 | 0.90/2.02/2.10, 100 % | 0.92/1.95/3.01, 0.00 % | H3 2.10, 100 % |
 | pfet_01v8 | 0.96/1.97/1.94, 100 % | 0.98/1.97/3.04, 0.00 % | H3 1.91, 100 % |
@@ -235,7 +239,8 @@ miss):
 
 The tables' Gummel figure passes everywhere: at most 0.50 % at 0.25 mV and 0.064 % at 0.125 mV
 (pfet_01v8_hvt at 1.2 V), converged at most 0.057 % (pfet_01v8, L 1 um, 1.9 V). The planted fault (the forward sweep mirrored without
-symmetry) is caught by both benches on every device, its Gummel figure 100 % at both steps.
+symmetry, a table the test builds, `tests/fault_tables.py`; the stage builds and reports none) is
+caught by both benches on every bench device, its Gummel figure 100 % at both steps.
 
 ## Runs, outputs and workers
 
