@@ -59,6 +59,11 @@ def fault_caught(outcomes: list[Outcome]) -> list[str]:
             and o.fault.scope(FAULT_SCOPE).failures()]
 
 
+def table_failures(outcomes: list[Outcome]) -> dict[str, list[str]]:
+    """Table name -> the bars it misses, for every table that misses one (pure)."""
+    return {o.spec.name: fails for o in outcomes if (fails := o.accuracy.failures())}
+
+
 def _bar_text(b: accuracy.Bar) -> str:
     if accuracy.KIND[b.scope] == "abs":
         return f"{b.metric} <= {b.limit:g}"
@@ -175,13 +180,13 @@ def main(run: Run) -> int:
     listed = TG_ROW in pending_rows(run.root)
     report = run.publish(run.root / "reports" / "devices.md",
                          format_report(outcomes, run.stamp.line(), temp, swings, tg_pending=listed))
-    bad = 0
+    missed = table_failures(outcomes)
     for o in outcomes:
-        fails = o.accuracy.failures()
+        fails = missed.get(o.spec.name, [])
         a = o.accuracy.scope(accuracy.ALL_SCOPE)
         print(f"devices {o.spec.name}: worst |error| {a.worst:.2e} I_on over {a.n} points; "
               f"{'ok' if not fails else 'FAIL: ' + '; '.join(fails)}")
-        bad += bool(fails)
+    bad = len(missed)
     caught = fault_caught(outcomes)
     print(f"devices: planted fault (correction extrapolated below the floor) "
           f"{'caught on ' + ', '.join(caught) if caught else 'NOT CAUGHT'}")

@@ -57,6 +57,11 @@ class EdgeComparison:
         return within(self.sta, self.spice)
 
 
+def edge_failures(edges: list[EdgeComparison]) -> list[str]:
+    """The input edges whose path delay is out of tolerance, each as ``input <edge> <error> %`` (pure)."""
+    return [f"input {c.in_edge} {100 * c.error:+.2f} %" for c in edges if not c.ok]
+
+
 def extracted_netlists(kit: Kit, root: Path, chain: Chain = CHAIN) -> dict[str, Path]:
     """Cell name -> extracted netlist (``<cell>.rc.spice``) of every cell of the chain.
 
@@ -127,12 +132,11 @@ def main(run: Run) -> int:
         ],
     }
     report = run.publish(root / "reports" / "path.json", json.dumps(out, indent=2) + "\n")
-    bad = 0
     for c in edges:
         print(f"path {CHAIN.top} input {c.in_edge} (output {c.out_edge}): ngspice {c.spice * 1e12:.2f} ps, "
               f"OpenSTA {c.sta * 1e12:.2f} ps, error {100 * c.error:+.2f} % "
               f"({'ok' if c.ok else 'FAIL'}, tolerance {100 * TOLERANCE:.0f} %)")
-        bad += not c.ok
+    bad = len(edge_failures(edges))
     print(f"path: wrote {run.show(report)}")
     run.outcome("fail" if bad else "pass",
                 "; ".join(f"input {c.in_edge} {100 * c.error:+.2f} %" for c in edges),

@@ -64,6 +64,11 @@ class RingComparison:
         return abs(self.error) <= TOLERANCE
 
 
+def ring_failures(rings: list[RingComparison]) -> list[str]:
+    """The rings out of tolerance, each as ``<cell> x<stages> <error> %`` (pure)."""
+    return [f"{r.cell} x{r.stages} {100 * r.error:+.2f} %" for r in rings if not r.ok]
+
+
 def compare(kit: Kit, cell_name: str, root: Path, liberty: Path, stages: int, workdir: Path) -> RingComparison:
     """Run ngspice on the cell's extracted netlist and OpenSTA on ``liberty``; compare.
 
@@ -157,13 +162,12 @@ def main(run: Run) -> int:
         "rings": merge_rings(old, [ring_record(r, run.stamp.to_dict()) for r in rings]),
     }
     report = run.publish(path, json.dumps(out, indent=2) + "\n")
-    bad = 0
     for r in rings:
         print(
             f"ring {r.cell} x{r.stages}: ngspice {r.f_spice / 1e9:.4f} GHz, OpenSTA {r.f_sta / 1e9:.4f} GHz, "
             f"error {100 * r.error:+.2f} % ({'ok' if r.ok else 'FAIL'}, tolerance {100 * TOLERANCE:.0f} %)"
         )
-        bad += not r.ok
+    bad = len(ring_failures(rings))
     print(f"ring: wrote {run.show(report)}")
     worst = max(rings, key=lambda r: abs(r.error))
     run.outcome("fail" if bad else "pass",

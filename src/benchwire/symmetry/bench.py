@@ -27,6 +27,7 @@ from ..spice.runner import render, run_deck
 from ..templates import packaged
 from ..devices.sweep import DeviceSpec, device_temperature, model_line
 from . import measure
+from .crosscheck import worst_deviation
 
 #: Drive amplitudes (V): 160, 200, ... 440 mV, the paper's.
 AMPLITUDES = tuple(round(0.16 + 0.04 * k, 2) for k in range(8))
@@ -206,7 +207,7 @@ def analyse(currents: np.ndarray, gummel_currents: np.ndarray) -> Result:
     th = phases(currents.shape[1])
     mags = np.array([measure.harmonics_fft(c) for c in currents])
     lsq = np.array([measure.harmonics_lsq(th, c) for c in currents])
-    err = float(np.max(np.abs(lsq / mags - 1.0)))
+    err, _ = worst_deviation(lsq, mags)
     vx = vx_grid()
     mid, d2 = measure.second_derivative(vx, gummel_currents)
     return Result(slopes=measure.harmonic_slopes(np.asarray(AMPLITUDES), mags), magnitudes=mags, lsq_error=err,

@@ -13,17 +13,15 @@ from ..run import Run
 from ..devices.build import BENCH_DEVICES, BENCH_L, BENCH_W, SCAN_DEVICES, SCAN_L, cell_specs, fault_for, table_for
 from ..devices.sweep import DeviceSpec
 from . import bench, measure, plots
+from .crosscheck import GUMMEL_OP_TOL, LSQ_TOL, TRAN_TOL, fit_verdict, lsq_verdict, op_verdict, transient_verdict
 
 #: The stated bias: |Vgs| (V); source, bulk and the drain's DC at 0 V; W = 1 um, L = 0.15 um.
 VG = 1.8
 #: Gate biases of the scan (|Vgs|, V), the stated one and its neighbours among them (every 0.1 V
 #: from 1.5 V, so that a range of passing biases is measured at each of its steps).
 SCAN_VG = (1.2, 1.5, 1.6, 1.7, 1.8, 1.9)
-#: Independent checks: FFT against least squares, quasi-static against transient, the
-#: Gummel sweep against separate operating points.
-LSQ_TOL = 1e-6
-TRAN_TOL = 0.01
-GUMMEL_OP_TOL = 0.02
+#: Independent checks (FFT against least squares, quasi-static against transient, the Gummel sweep
+#: against separate operating points, polynomial fits): bars and verdicts in :mod:`.crosscheck`.
 #: The paper's BSIM4 and surface-potential slopes (fundamental, 2nd, 3rd), for the report.
 PAPER = {"BSIM4": (1.0, 2.0, 2.0), "SP (surface potential)": (1.0, 2.0, 3.0)}
 
@@ -95,39 +93,39 @@ def bench_spec(args: tuple[Kit, DeviceSpec, str]) -> SpecBench:
         sb.table[vg] = bench.analyse(th[i], tg[i])
     stated = vgs.index(p * VG)
     vg0 = vgs[stated]
-    worst_lsq = max(r.lsq_error for d in (sb.kit, sb.table) for r in d.values())
+    lsq = {f"{m} {vg:+g} V": r.lsq_error for m, d in (("kit", sb.kit), ("table", sb.table)) for vg, r in d.items()}
     if role == "bench":
         fault = fault_for(kit, spec)
         fh, fgum = bench.model_harmonic_currents(fault, (vg0,)), bench.model_gummel_currents(fault, (vg0,))
         sb.fault[vg0] = bench.analyse(fh[0], fgum[0])
-        worst_lsq = max(worst_lsq, sb.fault[vg0].lsq_error)
-    _check(sb, worst_lsq <= LSQ_TOL, f"FFT against least-squares harmonics, worst {worst_lsq:.1e} relative "
-                                     f"(bar {LSQ_TOL:g})")
+        lsq[f"fault {vg0:+g} V"] = sb.fault[vg0].lsq_error
+    v = lsq_verdict(lsq)
+    _check(sb, v.ok, f"FFT against least-squares harmonics, worst {v.worst:.1e} relative (bar {LSQ_TOL:g})")
     if role == "bench":
         # Quasi-static harmonics against an ngspice transient at one amplitude.
         tr = measure.harmonics_fft(bench.kit_transient_current(kit, spec, vg0))
         qs = sb.kit[vg0].magnitudes[bench.AMPLITUDES.index(bench.TRAN_AMP)]
-        dev = float(np.max(np.abs(tr / qs - 1.0)))
-        _check(sb, dev <= TRAN_TOL, f"quasi-static against transient harmonics at {bench.TRAN_AMP} V, "
-                                    f"{bench.TRAN_FREQ / 1e6:g} MHz: worst {100 * dev:.3f} % (bar {100 * TRAN_TOL:g} %)")
+        v = transient_verdict(tr, qs)
+        _check(sb, v.ok, f"quasi-static against transient harmonics at {bench.TRAN_AMP} V, "
+                         f"{bench.TRAN_FREQ / 1e6:g} MHz: worst {100 * v.worst:.3f} % (bar {100 * TRAN_TOL:g} %)")
         # The Gummel one-sided limits at both steps from separate operating points.
         pts = bench.kit_gummel_points(kit, spec, vg0)
         g = sb.kit[vg0].gummel
         op = op_one_sided(pts)
         sweep = ((g.coarse.d2_plus, g.coarse.d2_minus), (g.fine.d2_plus, g.fine.d2_minus))
-        dev = max(abs(a - b) for o, w in zip(op, sweep) for a, b in zip(o, w)) / g.d2_max
-        _check(sb, dev <= GUMMEL_OP_TOL,
+        v = op_verdict(op, sweep, g.d2_max)
+        _check(sb, v.ok,
                "kit d2Id/dVx2 at 0+/0- from operating points " +
                ", ".join(f"{o[0]:.4g}/{o[1]:.4g} S/V at {1e3 * h:g} mV" for o, h in zip(op, bench.GUMMEL_STEPS)) +
                " against the sweep " +
                ", ".join(f"{w[0]:.4g}/{w[1]:.4g}" for w in sweep) +
-               f" S/V: {100 * dev:.2f} % of the maximum (bar {100 * GUMMEL_OP_TOL:g} %)")
+               f" S/V: {100 * v.worst:.2f} % of the maximum (bar {100 * GUMMEL_OP_TOL:g} %)")
         # Table and fault: the one-sided limits by a polynomial fit on each side, against the converged ones.
         vx = bench.vx_grid()
         for name, cur, res in (("table", tg[stated], sb.table[vg0]), ("fault", fgum[0], sb.fault[vg0])):
             fp, fm = one_sided_by_fit(vx, cur)
             ratio_fit = max(abs(fp), abs(fm)) / res.gummel.d2_max
-            agree = abs(ratio_fit - res.gummel.ratio) <= max(0.2 * res.gummel.ratio, 0.002)
+            agree = fit_verdict(ratio_fit, res.gummel.ratio).ok
             _check(sb, agree, f"{name} Gummel ratio by one-sided polynomial fits {100 * ratio_fit:.2f} % against "
                               f"{100 * res.gummel.ratio:.2f} % converged from one-sided differences")
     return sb

@@ -84,6 +84,78 @@ class VerifyResult:
         return worst_by_entry(self.checks)
 
 
+def arc_checks(tab: dict, attrs: dict, related_pin: str, pin: str, held: list, limit: list, vdd: float,
+               label: str) -> tuple[list[EntryCheck], list]:
+    """Every check of one arc's Liberty entries against its direct runs (pure).
+
+    Parameters
+    ----------
+    tab : dict
+        The arc's tables as :func:`benchwire.liberty.reader.read_arc_tables` returns them (SI).
+    attrs : dict
+        Pin -> its attributes (:func:`benchwire.liberty.reader.read_pin_attrs`).
+    related_pin, pin : str
+        The arc.
+    held, limit : list of ArcPoint
+        Direct runs at held-out points, and at the points on the declared limit lines.
+    vdd : float
+        Supply (V), for the timing-sense check.
+    label : str
+        How the held-out points were chosen, for the table checks' detail.
+
+    Returns
+    -------
+    checks : list of EntryCheck
+        Timing sense; each table's worst held-out point (5 % or 2 ps); each table non-decreasing in
+        load; ``max_transition`` of both pins (the output's when declared) and ``max_capacitance``.
+    comps : list of Comparison
+        The held-out comparisons.
+
+    Raises
+    ------
+    ValueError
+        On a timing sense that implies no single output edge.
+    """
+    where = f"{related_pin}->{pin}"
+    sense = tab["timing_sense"]
+    checks = [check_sense(sense, held, vdd, where)]
+    comps = compare_declared(tab, sense, held, REL_TOL, ABS_TOL)
+    corner_comps = compare_declared(tab, sense, limit, REL_TOL, ABS_TOL)
+    checks += table_checks(comps, where, label)
+    checks += [check_monotone(tab[t], tab["index_1"], tab["index_2"], t, where) for t in MONOTONE_TABLES if t in tab]
+    grid_tr, grid_cap = float(tab["index_1"][-1]), float(tab["index_2"][-1])
+    checks.append(check_limit("max_transition", related_pin, attrs[related_pin]["max_transition"], grid_tr,
+                              corner_comps))
+    out_tr = attrs[pin].get("max_transition")
+    if out_tr is not None:
+        checks.append(check_limit("max_transition", pin, out_tr, grid_tr, corner_comps))
+    checks.append(check_limit("max_capacitance", pin, attrs[pin]["max_capacitance"], grid_cap, corner_comps))
+    return checks, comps
+
+
+def stage_failures(results: list, pending: list[str]) -> tuple[list[str], list[str]]:
+    """The stage's verdict over every cell (pure): (failures, PENDING.md rows behind pending medians).
+
+    A failure is, per entry type of a cell with a failed check, its worst check (or, when that one
+    passes beside a failed check whose ratio is not a number, the first failed one), naming the cell,
+    entry and where; and each peer median over its bar whose row is not in ``pending``.
+    """
+    failed, rows = [], []
+    for res in results:
+        worst = res.by_entry()
+        for entry in sorted({c.entry for c in res.checks if not c.passed}):
+            c = worst[entry] if not worst[entry].passed else next(
+                c for c in res.checks if c.entry == entry and not c.passed)
+            failed.append(f"{res.cell} {entry} at {c.where}")
+        for kind, (verdict, row) in peer_verdicts(res.cell, res.peer, pending).items():
+            if verdict == "pending":
+                rows.append(row)
+            elif verdict == "fail":
+                failed.append(f"{res.cell} peer median {kind} {100 * res.peer[kind]:.1f} % over "
+                              f"{100 * PEER_BARS[kind]:.0f} % (no PENDING.md row {row})")
+    return failed, rows
+
+
 def limit_points(index_1, index_2, max_transition: float, max_capacitance: float) -> list[tuple[float, float]]:
     """Two points on the declared limit lines, off the grid's other axis: (max_transition, a load
     between two middle grid loads) and (a transition between two middle grid transitions, max_capacitance).
@@ -171,30 +243,18 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
     for arc in cell.arcs:
         a = (arc.related_pin, arc.pin)
         where = f"{arc.related_pin}->{arc.pin}"
-        tab, sense = tables[a], tables[a]["timing_sense"]
+        tab = tables[a]
         # The extracted netlist's runs at the peer points are held-out points of the tables too.
         held = got((a, "held")) + (got((a, "extracted")) if peer else [])
-        checks.append(check_sense(sense, held, vdd, where))
+        n_cells = (tab["index_1"].size - 1) * (tab["index_2"].size - 1)
+        label = (f"{len(held) // 2} held-out points x 2 edges (one in each of the {n_cells} grid cells"
+                 + (f", and the {N_HELD_OUT} of the kit peer" if peer else "") + ")")
         try:
-            comps = compare_declared(tab, sense, held, REL_TOL, ABS_TOL)
-            corner_comps = compare_declared(tab, sense, got((a, "limit")), REL_TOL, ABS_TOL)
+            arc_c, comps = arc_checks(tab, attrs, arc.related_pin, arc.pin, held, got((a, "limit")), vdd, label)
         except ValueError as exc:
             raise LibertyError(f"{lib}: cell {cell.name} arc {where}: {exc}") from None
+        checks += arc_c
         comps_all += comps
-        n_cells = (tab["index_1"].size - 1) * (tab["index_2"].size - 1)
-        checks += table_checks(comps, where, f"{len(held) // 2} held-out points x 2 edges (one in each of the "
-                                             f"{n_cells} grid cells" + (f", and the {N_HELD_OUT} of the kit "
-                                                                        "peer" if peer else "") + ")")
-        checks += [check_monotone(tab[t], tab["index_1"], tab["index_2"], t, where)
-                   for t in MONOTONE_TABLES if t in tab]
-        grid_tr, grid_cap = float(tab["index_1"][-1]), float(tab["index_2"][-1])
-        checks.append(check_limit("max_transition", arc.related_pin, attrs[arc.related_pin]["max_transition"],
-                                  grid_tr, corner_comps))
-        out_tr = attrs[arc.pin].get("max_transition")
-        if out_tr is not None:
-            checks.append(check_limit("max_transition", arc.pin, out_tr, grid_tr, corner_comps))
-        checks.append(check_limit("max_capacitance", arc.pin, attrs[arc.pin]["max_capacitance"], grid_cap,
-                                  corner_comps))
         if peer:
             kt = read_arc_tables(kit.hd_liberty(corner), peer, *a)
             peer_groups["extracted"] += peer_errors(kt, got((a, "extracted")))
@@ -256,11 +316,12 @@ def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
     pending = pending_rows(root)
     status = 0
     worst: tuple[float, str] = (-1.0, "")
-    peer_text, rows, failed = [], [], []
+    peer_text, results = [], []
     for name in run.cells:
         plot = root / "reports" / f"peer_{name}.png"
         res = verify_cell(kit, get_cell(name), root, lib, corner, workers=run.jobs, plot=plot,
                           footnote=f"run: {run.stamp.line()}", write=run.publish)
+        results.append(res)
         record = {"provenance": run.stamp.to_dict(), **res.to_dict()}
         report = run.publish(root / "reports" / f"verify_{name}.json",
                              json.dumps(record, indent=1, sort_keys=True) + "\n")
@@ -268,23 +329,17 @@ def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
             print(f"verify: {name} {entry}: {describe(c)}")
             if c.ratio is not None and c.ratio > worst[0]:
                 worst = (c.ratio, f"{name} {entry} at {c.where}")
-            if not c.passed:
-                failed.append(f"{name} {entry} at {c.where}")
         verdicts = peer_verdicts(name, res.peer, pending)
         for kind, (verdict, row) in verdicts.items():
             bar = PEER_BARS[kind]
             peer_text.append(f"{name} {kind} {100 * res.peer[kind]:.1f} %" + ("" if verdict == "pass" else
                              f" > {100 * bar:.0f} % ({verdict}{', row ' + row if verdict == 'pending' else ''})"))
-            if verdict == "pending":
-                rows.append(row)
-            elif verdict == "fail":
-                failed.append(f"{name} peer median {kind} {100 * res.peer[kind]:.1f} % over {100 * bar:.0f} % "
-                              f"(no PENDING.md row {row})")
         print(f"verify: {name} every entry {'pass' if res.held_out_pass else 'FAIL'} ({res.runs} ngspice runs); "
               f"peer medians {', '.join(f'{k} {100 * v:.1f} %' for k, v in res.peer.items())}"
               + "".join(f"; {k} {v[0]}" + (f" (PENDING.md row {v[1]})" if v[0] != "pass" else "")
                         for k, v in verdicts.items()))
         print(f"verify: wrote {run.show(report)}" + (f", {run.show(plot)}" if res.peer else ""))
+    failed, rows = stage_failures(results, pending)
     for line in failed:
         print(f"verify: FAIL {line}")
     status = 1 if failed else 0
