@@ -145,7 +145,11 @@ to rise_transition 915), the pin capacitances (19.98) and the limits (990); `tim
 fails every A->Y table and the limits (19.98) and leaves the pin capacitances within tolerance. A
 value read 1000 times too small is off by (1 - 1/1000) / 5 % = 19.98 tolerances however large the
 unit error, so that test's bound is 10 tolerances (a factor of 2). Gates have just-past cases (a value 5.5 % or 6 % high
-and low fails, 4 % or 4.5 % passes, delay and transition, rise and fall).
+and low fails, 4 % or 4.5 % passes, delay and transition, rise and fall). Every bar also fails a value 2 % past it on
+each side and passes one 2 % inside (`tests/test_justpast.py`), and every check over several cells, arcs, pins, limit
+points, peer cells, rings, path edges or device tables fails when one item alone is 2 % past, for each term of its
+verdict, naming that item (`tests/test_single_item.py`); `tests/test_widen_bars.py` widens each bar by 5 %, and drops
+one item from each such verdict, in a copy of the code and sees those cases fail (38 mutations, all caught).
 
 Cost (`benchmarks/characterize_cost.py`, which prints per cell the ngspice decks, their CPU time,
 the wall time, the workers and wall / (CPU / workers); last figures in `reports/cost.md`): a
