@@ -49,6 +49,11 @@ def _sci(x: float) -> str:
     return "-" if x != x else f"{x:.1e}"
 
 
+def table_failures(outcomes: list[Outcome]) -> dict[str, list[str]]:
+    """Table name -> the bars it misses, for every table that misses one (pure)."""
+    return {o.spec.name: fails for o in outcomes if (fails := o.accuracy.failures())}
+
+
 def _bar_text(b: accuracy.Bar) -> str:
     if accuracy.KIND[b.scope] == "abs":
         return f"{b.metric} <= {b.limit:g}"
@@ -151,13 +156,13 @@ def main(run: Run) -> int:
     listed = TG_ROW in pending_rows(run.root)
     report = run.publish(run.root / "reports" / "devices.md",
                          format_report(outcomes, run.stamp.line(), temp, swings, tg_pending=listed))
-    bad = 0
+    missed = table_failures(outcomes)
     for o in outcomes:
-        fails = o.accuracy.failures()
+        fails = missed.get(o.spec.name, [])
         a = o.accuracy.scope(accuracy.ALL_SCOPE)
         print(f"devices {o.spec.name}: worst |error| {a.worst:.2e} I_on over {a.n} points; "
               f"{'ok' if not fails else 'FAIL: ' + '; '.join(fails)}")
-        bad += bool(fails)
+    bad = len(missed)
     swing_over = trajectory.failures(swings)
     swing_pending = [f for f in swing_over if f.startswith("trajectory tg ") and listed]
     swing_fails = [f for f in swing_over if f not in swing_pending]

@@ -153,6 +153,11 @@ orders (`tests/test_order.py`), every interpolation one off the grid in both axe
 interval on a table whose corners all differ (`tests/test_interp_offgrid.py`); `tests/test_mutations.py`
 swaps min and max in a copy of each reduction (and misreads each look-up's corners or interval) and
 fails when the named test still passes.
+Every bar also fails a value 2 % past it on
+each side and passes one 2 % inside (`tests/test_justpast.py`), and every check over several cells, arcs, pins, limit
+points, peer cells, rings, path edges or device tables fails when one item alone is 2 % past, for each term of its
+verdict, naming that item (`tests/test_single_item.py`); `tests/test_widen_bars.py` widens each bar by 5 %, and drops
+one item from each such verdict, in a copy of the code and sees those cases fail (38 mutations, all caught).
 
 Cost (`benchmarks/characterize_cost.py`, which prints per cell the ngspice decks, their CPU time,
 the wall time, the workers and wall / (CPU / workers); last figures in `reports/cost.md`): a
