@@ -229,7 +229,7 @@ def test_fft_against_least_squares_just_past_and_just_inside(which, side, factor
     lsq = mags.copy()
     lsq[1, 2] *= 1 + SIDES[side] * factor * LSQ_TOL
     err, k = worst_deviation(lsq, mags)
-    errors = {"kit +1.8 V": 0.5 * LSQ_TOL, "table +1.8 V": 0.1 * LSQ_TOL, "fault +1.8 V": 0.2 * LSQ_TOL}
+    errors = {"kit +1.8 V": 0.5 * LSQ_TOL, "table +1.8 V": 0.1 * LSQ_TOL, "kit +1.5 V": 0.2 * LSQ_TOL}
     name = list(errors)[which]
     errors[name] = err
     v = lsq_verdict(errors)

@@ -50,8 +50,10 @@ MUTATIONS = [
      "dev = min(abs(float(r.slopes[k])", t("test_symmetry_worst_figures_are_the_largest_over_the_tables")),
     ("symmetry-gated", "symmetry/bench.py", "return dev, max(float(r.gummel.gated)",
      "return dev, min(float(r.gummel.gated)", t("test_symmetry_worst_figures_are_the_largest_over_the_tables")),
-    ("symmetry-lsq", "symmetry/bench.py", "err = float(np.max(np.abs(lsq / mags - 1.0)))",
-     "err = float(np.min(np.abs(lsq / mags - 1.0)))", t("test_bench_lsq_error_is_the_largest_difference")),
+    ("symmetry-lsq", "symmetry/crosscheck.py", "k = int(np.argmax(dev))",
+     "k = int(np.argmin(dev))", t("test_bench_lsq_error_is_the_largest_difference")),
+    ("symmetry-crosscheck-verdict", "symmetry/crosscheck.py", "k = int(np.argmax(vals))",
+     "k = int(np.argmin(vals))", ("tests/test_justpast.py::test_fft_against_least_squares_just_past_and_just_inside",)),
     # Liberty limits over arcs
     ("liberty-max-transition", "liberty/writer.py", "max_tr = max(", "max_tr = min(",
      t("test_liberty_limits_are_the_largest_grid_edge_over_the_arcs")),

@@ -486,7 +486,7 @@ def outcome(spec, bad=None, factor=1.0, sign=1) -> Outcome:
     err = np.concatenate(errs)
     stats = scope_stats(err, np.full(err.size, I_ON), I_ON, masks)
     acc = Accuracy(spec, stats, [], (0.0, 0.0, 0.0, 0.0))
-    return Outcome(spec, acc, 1e-4, I_ON, 1e-18, 0, 0, 0, 0, "cell", None)
+    return Outcome(spec, acc, 1e-4, I_ON, 1e-18, 0, 0, 0, 0, "cell")
 
 
 def test_eleven_tables_within_every_bar():
@@ -560,7 +560,7 @@ def test_path_stage_exit_status_follows_one_edge(make_run, monkeypatch, tmp_path
 @pytest.mark.parametrize("factor, status", [(PAST, 1), (INSIDE, 0)])
 def test_devices_stage_exit_status_follows_one_table(make_run, monkeypatch, tmp_path, capsys, factor, status):
     """Every table the devices stage builds replaced by a synthetic check, the last with the weak-inversion
-    worst at ``factor`` of its bar; each cell table's planted fault caught on its scope; no trajectory."""
+    worst at ``factor`` of its bar; no trajectory."""
     from benchwire.devices import stage as devices_stage
     from benchwire.devices import trajectory
     from conftest import make_scratch
@@ -570,8 +570,7 @@ def test_devices_stage_exit_status_follows_one_table(make_run, monkeypatch, tmp_
         for k, (_, spec, role) in enumerate(tasks):
             bad = (accuracy.REGIONS[2], "worst") if k == len(tasks) - 1 else None
             o = outcome(spec, bad, factor, -1)
-            fault = outcome(spec, ("kit current < 1e-3 I_on", "worst"), 3.0).accuracy if role == "cell" else None
-            outs.append(Outcome(spec, o.accuracy, 1e-4, I_ON, 1e-18, 0, 0, 0, 0, role, fault))
+            outs.append(Outcome(spec, o.accuracy, 1e-4, I_ON, 1e-18, 0, 0, 0, 0, role))
         return outs
 
     monkeypatch.setattr(devices_stage, "run_pool", pool)
