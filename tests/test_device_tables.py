@@ -31,11 +31,12 @@ from benchwire.devices.accuracy import (BARS, BOX, KIND, N_SMALL, N_UNIFORM, REG
                                         scope_stats, state_points)
 from benchwire.devices.sweep import (COLUMNS, FLOOR_VM, H_FINE, H_SMALL, H_STEP, J_STEP, OFF_MARGIN, V_HI, V_LO,
                                      V_STEP, DeviceSpec, SweepData, current_floor, grid, h_max, parse_sweep)
-from benchwire.devices.table import (BLEND, MIN_WINDOW, N_LIN, RESOLVE, SLOPE_G, VDD, W1, WINDOW, DeviceTable,
-                                     blend, build_mirrored, build_table, conductance_resolution, fit_log, fit_window,
-                                     forward_current, hold_nodes, positive_part, resolved_log_g, s_basis,
-                                     window_basis)
+from benchwire.devices.table import (BLEND, MIN_WINDOW, N_LIN, RAISED, RESOLVE, SLOPE_G, VDD, W1, WINDOW,
+                                     DeviceTable, blend, build_mirrored, build_table, conductance_resolution, fit_log,
+                                     fit_window, forward_current, hold_nodes, positive_part, raised_shape,
+                                     raised_weight, resolved_log_g, s_basis, window_basis)
 from benchwire.errors import BenchwireError, SpiceError
+from benchwire.symmetry.bench import AMPLITUDES
 from benchwire.symmetry.measure import GUMMEL_LIMIT, gummel_ratio, one_sided_second_derivatives
 
 NFET = DeviceSpec("sky130_fd_pr__nfet_01v8", 1e-6, 0.15e-6)
@@ -411,30 +412,79 @@ def test_accuracy_below_threshold(table):
     assert np.max(np.abs(t[off] - k[off])) < 1e-10 * table.i_on
 
 
-@pytest.mark.parametrize("vg, vm", STRONG)
-def test_window_form_is_linear_in_w_inside_the_window(vg, vm, table):
-    """At blend weight 1, M(vg, vm, w) = m0 + m1 w exactly for w <= W1, and bends beyond."""
+@pytest.mark.parametrize("vg, vm", STRONG + [(1.8, RAISED[0])])
+def test_window_form_inside_the_window(vg, vm, table):
+    """At blend weight 1, M(vg, vm, w) for w <= W1 is m0 + m1 w exactly where the harmonic bench
+    reads it (vm up to RAISED[0]), a cubic in w that bends (the raised-channel term) above;
+    it bends beyond the window everywhere."""
     assert blend(table.g(full(vg, 1), full(vm, 1)) / table.g_on)[0] == 1.0
     inside = np.linspace(0.0, W1, 41)
     m = table.M(full(vg, inside.size), full(vm, inside.size), inside)
-    assert np.max(np.abs(np.diff(m, 2))) <= 1e-12 * np.max(np.abs(m))
+    if vm <= RAISED[0]:
+        assert np.max(np.abs(np.diff(m, 2))) <= 1e-12 * np.max(np.abs(m))
+    else:
+        assert np.max(np.abs(np.diff(m, 2))) > 1e-5 * np.max(np.abs(m))
+        assert np.max(np.abs(np.diff(m, 4))) <= 1e-12 * np.max(np.abs(m))
     outside = np.linspace(W1, W1 + 0.5, 41)
     m = table.M(full(vg, outside.size), full(vm, outside.size), outside)
     assert np.max(np.abs(np.diff(m, 2))) > 1e-6 * np.max(np.abs(m))
 
 
+@pytest.mark.parametrize("vg, vm", [(1.8, 0.35), (1.8, 0.45), (2.0, 0.5)])
+def test_raised_channel_term_follows_the_kink_closer_than_the_line(vg, vm, table):
+    """Where the raised-channel term has full weight, the table's worst relative error at
+    0.1 V <= |Vds| <= WINDOW is under half the line's own floor on the kinked device (measured
+    0.97 % against 2.49 %); where the bench reads M (vm = 0) it is the line's (below its floor
+    + 1 %)."""
+    floor = _window_floor()
+    x = np.linspace(0.1, WINDOW, 121)
+    for v, bound in ((vm, 0.5 * floor), (0.0, floor + 0.01)):
+        rel = table.channel(full(vg, x.size), v - x / 2, v + x / 2) / channel_true(vg, v - x / 2, v + x / 2) - 1.0
+        assert np.max(np.abs(rel)) <= bound
+    rel0 = table.channel(full(vg, x.size), -x / 2, x / 2) / channel_true(vg, -x / 2, x / 2) - 1.0
+    assert np.max(np.abs(rel0)) > 0.5 * floor        # the line alone cannot: the term is what helps
+
+
+def test_raised_weight_and_shape():
+    """The weight is a C2 step from 0 at RAISED[0] to 1 at RAISED[1]; the shape vanishes with its
+    slope at the window's end and beyond, and is orthogonal to (w - W1) over Vds uniform in the window."""
+    lo, hi = RAISED
+    assert lo > max(AMPLITUDES) / 2                  # above the harmonic bench's largest |vm|
+    assert raised_weight(np.array([-0.5, 0.0, lo, hi, hi + 0.1])).tolist() == [0.0, 0.0, 0.0, 1.0, 1.0]
+    v = np.linspace(lo, hi, 301)
+    assert np.all(np.diff(raised_weight(v)) > 0)
+    eps = 1e-5                                       # C2: starts and ends as the cube of the distance
+    assert raised_weight(np.array([lo + eps]))[0] < 1e-10 and 1 - raised_weight(np.array([hi - eps]))[0] < 1e-10
+    assert raised_shape(np.array([W1, W1 + 0.1, 4.0])).tolist() == [0.0, 0.0, 0.0]
+    h = 1e-6
+    assert abs(raised_shape(np.array([W1 - h]))[0]) < 1e-9
+    t = np.linspace(0.0, 1.0, 200001)
+    w = W1 * t * t
+    assert abs(np.trapezoid(raised_shape(w) * (w - W1), t)) < 1e-9
+    assert abs(np.trapezoid(raised_shape(w) ** 2, t)) > 1e-3
+
+
 def test_window_basis_and_fit_window():
-    """Outer columns vanish (with their slope) up to W1; a window needs MIN_WINDOW points; a linear
-    M is recovered exactly, with no outer terms."""
+    """Outer columns vanish (with their slope) up to W1; the raised column is zero at the bench's
+    vm and beyond the window; a window needs MIN_WINDOW points; a linear M is recovered exactly,
+    with no outer or raised terms; a line plus the raised shape is recovered closely."""
     w = np.linspace(0.0, 2.0, 401)
     b = window_basis(w)
     assert b.shape == (w.size, N_LIN)
-    assert np.all(b[w <= W1, 2:] == 0) and np.all(b[w > W1, 2:4] > 0)
+    assert np.all(b[w <= W1, 2:-1] == 0) and np.all(b[w > W1, 2:4] > 0) and np.all(b[:, -1] == 0)
+    raised = window_basis(w, RAISED[1])
+    np.testing.assert_array_equal(raised[:, :-1], b[:, :-1])
+    assert np.all(raised[w >= W1, -1] == 0) and np.any(raised[w < W1, -1] != 0)
     vds = np.r_[2 * np.asarray(H_FINE), 2 * H_STEP * np.arange(1, 80)]
     y = 0.97 - 0.3 * vds ** 2
     c = fit_window(vds ** 2, y, np.ones_like(y))
     np.testing.assert_allclose(c[:2], [0.97, -0.3], rtol=1e-10)
     assert np.max(np.abs(c[2:])) < 1e-8
+    y2 = y + 0.02 * raised_shape(vds ** 2)
+    c = fit_window(vds ** 2, y2, np.ones_like(y2))
+    assert c[-1] == pytest.approx(0.02, rel=0.05)
+    got = window_basis(vds ** 2, RAISED[1]) @ c
+    assert np.max(np.abs(got / y2 - 1.0)) < 1e-3
     few = vds[:MIN_WINDOW]
     assert fit_window(few[:-1] ** 2, np.ones(MIN_WINDOW - 1), np.ones(MIN_WINDOW - 1)) is None
     assert fit_window(few ** 2, np.ones(MIN_WINDOW), np.ones(MIN_WINDOW)) is not None
