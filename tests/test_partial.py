@@ -162,13 +162,12 @@ def test_summary_has_a_verdict_per_stage_the_time_and_the_paths(partial):
     # A figure over its bar that is a PENDING.md row is pending, never a pass.
     assert re.search(r"^  verify +pending; PENDING.md row peer-nand2-extracted: .*peer medians bw_nand2_1 "
                      r"extracted 22\.\d % > 10 %", text, re.M)
-    assert re.search(r"^  devices +pending; PENDING.md row devices-trajectory-tg: .*1 trajectory edge\(s\) over 1 % "
-                     r"implied delay error \(1 pending\)", text, re.M)
+    assert re.search(r"^  devices +pass: .*; trajectories within 1 % implied delay error", text, re.M)
     assert f"  {LIB} (unchanged)" in text or f"  {LIB} (updated)" in text
     for path in ("reports/verify_bw_nand2_1.json", "reports/peer_bw_nand2_1.png", "reports/cells.md",
                  "reports/symmetry_gummel_nfet_01v8.png"):
         assert f"  {path} (" in text, path
-    assert re.search(r"^benchwire all: done in (\d+ min )?\d+(\.\d)? s: 10 pass, 2 pending, 1 n/a$", text, re.M)
+    assert re.search(r"^benchwire all: done in (\d+ min )?\d+(\.\d)? s: 11 pass, 1 pending, 1 n/a$", text, re.M)
 
 
 # ------------------------------------------------------------------ cheaper partial runs of one stage

@@ -16,7 +16,6 @@ from benchwire.devices.trajectory import (BAR, DEPARTURE, JUNCTION_SHARE, Case, 
                                           internal_shift, node_current, point_lines, render_points,
                                           row_weights, tg_circuit, unique_points, window)
 from benchwire.errors import BenchwireError, SpiceError
-from conftest import pending_figure
 from benchwire.measure import Edge, Thresholds
 
 VDD = 1.8
@@ -108,25 +107,45 @@ def test_delay_must_be_positive():
         implied_delay_error(t, k, tab, 0.0, 100e-12, 0.0)
 
 
-def result_with(error: float) -> SwingResult:
+def result_with(error: float, out_edge: Edge = Edge.FALL, circuit: str = "nokit_cell") -> SwingResult:
     """A switching run whose output's implied delay error is ``error``, measured from synthetic waves."""
     t, k, _ = swing(1.0)
+    if out_edge is Edge.FALL:
+        k = -k                                 # a falling output: the net current out of the node
     tab = k / (1.0 + error)                    # the table weaker by 1 + error: slower by ``error``
     implied = implied_delay_error(t, k, tab, 0.0, 100e-12, 100e-12)
     stats = Stats(1, 0.0, 0.0)
     dev = DeviceResult("X0", DeviceSpec("sky130_fd_pr__nfet_01v8", 5e-7, 1.5e-7), 2e-4, stats, None, 1e-9,
                        (1.8, 1.8, 0.0, 0.0))
-    return SwingResult(Case("nokit_cell", "A", Edge.RISE, Edge.FALL, "B=1", True), 100e-12, (0.0, 100e-12),
+    in_edge = out_edge.opposite if circuit == "nokit_cell" else out_edge
+    return SwingResult(Case(circuit, "A", in_edge, out_edge, "B=1", True), 100e-12, (0.0, 100e-12),
                        OutputResult("Y", implied, implied, 0.0, stats), (), (dev,), DECK)
 
 
-@pytest.mark.parametrize("error, passes", [(0.011, False), (-0.011, False), (0.009, True), (-0.009, True)])
-def test_bar_just_past_fails_just_inside_passes(error, passes):
-    r = result_with(error)
+@pytest.mark.parametrize("out_edge", [Edge.RISE, Edge.FALL])
+@pytest.mark.parametrize("error, passes", [(0.01055, False), (-0.01055, False), (0.00945, True), (-0.00945, True),
+                                           (0.011, False), (-0.011, False)])
+def test_bar_just_past_fails_just_inside_passes(error, passes, out_edge):
+    """The 1 % bar: 1.055 % (table slower) and -1.055 % (faster) fail, +-0.945 % pass, on a rising and
+    a falling output."""
+    r = result_with(error, out_edge)
     assert r.output.implied == pytest.approx(error, rel=1e-9)
     assert (r.failures() == []) is passes
     assert (failures([r]) == []) is passes
     assert BAR == 0.01
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("bad", range(4))
+def test_one_edge_past_the_bar_among_passing_edges_is_the_one_named(bad, sign):
+    """Four edges (a cell and the transmission gate, output rising and falling), one of them 1.055 %
+    off (table slower or faster), the others 0.5 % off: exactly that edge fails, whichever it is."""
+    edges = [(c, e) for c in ("nokit_cell", "tg") for e in (Edge.RISE, Edge.FALL)]
+    results = [result_with(sign * (0.01055 if k == bad else 0.005), e, c) for k, (c, e) in enumerate(edges)]
+    got = failures(results)
+    assert len(got) == 1
+    assert got[0].startswith(results[bad].case.label + ": implied delay error")
+    assert f"{100 * sign * 0.01055:+.3f} %" in got[0]
 
 
 # -- window, drift, internal node --------------------------------------------------------------------
@@ -263,7 +282,5 @@ def test_trajectories_within_the_bar(kit, root):
     lines = format_section(results)
     assert any(line.startswith("Junction geometry") for line in lines)
     table = "\n".join(f"{r.case.label}: {100 * r.output.implied:+.3f} %" for r in swings)
-    over = failures(results)
-    assert all(f.startswith("trajectory tg ") for f in over), f"implied delay errors (bar {100 * BAR:g} %):\n{table}"
-    tg = max(abs(r.output.implied) for r in swings if r.case.label.startswith("trajectory tg "))
-    pending_figure("devices-trajectory-tg", tg, BAR, 0.0125, "worst implied delay error of the transmission gate")
+    assert failures(results) == [], f"implied delay errors (bar {100 * BAR:g} %):\n{table}"
+    assert sum(r.case.circuit == "tg" for r in swings) == 2

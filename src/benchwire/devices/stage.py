@@ -6,7 +6,6 @@ from dataclasses import dataclass
 
 from ..kit import Kit
 from ..pool import run_pool
-from ..report import pending_rows
 from ..run import Run
 from . import accuracy, table, trajectory
 from .build import bench_specs, cell_specs, extrapolated_for, table_for
@@ -14,9 +13,6 @@ from .sweep import DeviceSpec, device_temperature
 
 #: The planted fault of this check is to be caught on this scope of some cell table.
 FAULT_SCOPE = accuracy.OFF_SCOPE
-#: PENDING.md row of the transmission gate's trajectory edges (an edge over the bar is pending
-#: while the row is listed, else a failure); the cells' edges have no row.
-TG_ROW = "devices-trajectory-tg"
 
 
 @dataclass(frozen=True)
@@ -69,8 +65,7 @@ def _stat(x: float, kind: str) -> str:
     return _sci(x) if kind == "abs" else _pct(x)
 
 
-def format_report(outcomes: list[Outcome], stamp_line: str, temp: float, swings: list | None = None,
-                  tg_pending: bool = False) -> str:
+def format_report(outcomes: list[Outcome], stamp_line: str, temp: float, swings: list | None = None) -> str:
     """reports/devices.md (pure)."""
     lines = ["# Device tables", "",
              "Source-drain symmetric current tables of the kit FETs, fitted to ngspice DC sweeps, "
@@ -89,8 +84,12 @@ def format_report(outcomes: list[Outcome], stamp_line: str, temp: float, swings:
              "the resolved readings log g goes on as a straight line in vg (the subthreshold slope). "
              "M is even in Vds (a function of Vds**2), so Id is odd in Vds and smooth through Vds = 0 "
              f"whatever the fit. Above threshold M is linear in Vds**2 for |Vds| <= {table.WINDOW} V (the "
-             "window: the third harmonic then grows as A**3); near and below threshold log M is a cubic "
-             "spline in sqrt(Vds**2 + (10 mV)**2) - 10 mV (DIBL); the two are blended by the inversion at "
+             "window: the third harmonic then grows as A**3) where the harmonic bench reads it (mean channel "
+             "potential up to 0.22 V); a raised channel (pass gate, stack) adds a cubic in Vds**2 inside the "
+             "window, zero with its slope at the window's end, switched on smoothly as the mean channel "
+             f"potential goes from {table.RAISED[0]:g} to {table.RAISED[1]:g} V: it follows the kit's kink "
+             "at |Vds| = 0 more closely where the bench does not read M; near and below threshold log M is a cubic "
+             "spline in sqrt(Vds**2 + (10 mV)**2) - 10 mV (DIBL); the window and log forms are blended by the inversion at "
              f"Vds = 0 ({100 * table.BLEND[0]:.0f} % to {100 * table.BLEND[1]:.0f} % of the on-conductance). "
              f"M is fitted only where the sweep resolves the current (at least {table.RESOLVE:g} times the "
              f"floor and {100 * table.JUNCTION_SHARE:g} % of the terminal's leakage) and held, not "
@@ -157,7 +156,7 @@ def format_report(outcomes: list[Outcome], stamp_line: str, temp: float, swings:
                      f"{_sci(o.fault.scope(accuracy.ALL_SCOPE).worst)} |")
     lines += ["", f"Verdict: {'caught on ' + ', '.join(caught) if caught else 'NOT CAUGHT'}."]
     if swings is not None:
-        lines += [""] + trajectory.format_section(swings, pending={"tg": TG_ROW} if tg_pending else None)
+        lines += [""] + trajectory.format_section(swings)
     return "\n".join(lines) + "\n"
 
 
@@ -172,9 +171,7 @@ def main(run: Run) -> int:
     print("devices: every cell's device sizes and the bench's (library-wide; --cell does not narrow it)")
     swings = trajectory.check_trajectories(run.kit, run.root, run.jobs)
     temp = device_temperature(run.kit)
-    listed = TG_ROW in pending_rows(run.root)
-    report = run.publish(run.root / "reports" / "devices.md",
-                         format_report(outcomes, run.stamp.line(), temp, swings, tg_pending=listed))
+    report = run.publish(run.root / "reports" / "devices.md", format_report(outcomes, run.stamp.line(), temp, swings))
     bad = 0
     for o in outcomes:
         fails = o.accuracy.failures()
@@ -185,28 +182,21 @@ def main(run: Run) -> int:
     caught = fault_caught(outcomes)
     print(f"devices: planted fault (correction extrapolated below the floor) "
           f"{'caught on ' + ', '.join(caught) if caught else 'NOT CAUGHT'}")
-    swing_over = trajectory.failures(swings)
-    swing_pending = [f for f in swing_over if f.startswith("trajectory tg ") and listed]
-    swing_fails = [f for f in swing_over if f not in swing_pending]
-    for f in swing_pending:
-        print(f"devices trajectory: pending (PENDING.md row {TG_ROW}): {f}")
+    swing_fails = trajectory.failures(swings)
     for f in swing_fails:
         print(f"devices trajectory: FAIL: {f}")
     print(f"devices: trajectories of {', '.join(trajectory.TRAJECTORY_CELLS)} and a transmission gate: "
-          f"{len(swing_over)} edge(s) over the {100 * trajectory.BAR:g} % implied-delay bar "
-          f"({len(swing_pending)} pending)")
+          f"{len(swing_fails)} edge(s) over the {100 * trajectory.BAR:g} % implied-delay bar")
     print(f"devices: wrote {run.show(report)}")
     worst = max(o.accuracy.scope(accuracy.ALL_SCOPE).worst for o in outcomes)
     weak = max(o.accuracy.scope(accuracy.REGIONS[2]).rms for o in outcomes)
     ok = not bad and bool(caught) and not swing_fails
-    run.outcome(("pending" if swing_pending else "pass") if ok else "fail",
+    run.outcome("pass" if ok else "fail",
                 f"{len(outcomes)} tables x {n_pts} points: worst |error| {100 * worst:.2f} % of I_on, weak-inversion "
                 f"rms up to {100 * weak:.2f} %" + (f"; {bad} table(s) miss a bar" if bad else "; every region within its bars")
                 + ("" if caught else "; the planted fault was not caught")
-                + (f"; {len(swing_over)} trajectory edge(s) over {100 * trajectory.BAR:g} % implied delay error"
-                   f" ({len(swing_pending)} pending)" if swing_over
-                   else f"; trajectories within {100 * trajectory.BAR:g} % implied delay error"),
+                + (f"; {len(swing_fails)} trajectory edge(s) over {100 * trajectory.BAR:g} % implied delay error"
+                   if swing_fails else f"; trajectories within {100 * trajectory.BAR:g} % implied delay error"),
                 "every point within 5 % of I_on; off points within 1e-3 I_on; per-region bars in reports/devices.md; "
-                f"implied delay error of every trajectory edge within {100 * trajectory.BAR:g} %",
-                (TG_ROW,) if swing_pending else ())
+                f"implied delay error of every trajectory edge within {100 * trajectory.BAR:g} %")
     return 0 if ok else 1

@@ -1023,14 +1023,8 @@ def _worst_device(devs) -> str:
     return text
 
 
-def format_section(results: list[SwingResult | OffResult], bar: float = BAR,
-                   pending: dict[str, str] | None = None) -> list[str]:
-    """Markdown lines of the trajectory section of reports/devices.md (pure).
-
-    ``pending`` maps a circuit name to its PENDING.md row: an edge of that circuit over the bar
-    reads ``pending (row)``, not FAIL.
-    """
-    pending = pending or {}
+def format_section(results: list[SwingResult | OffResult], bar: float = BAR) -> list[str]:
+    """Markdown lines of the trajectory section of reports/devices.md (pure)."""
     swings = [r for r in results if isinstance(r, SwingResult)]
     offs = [r for r in results if isinstance(r, OffResult)]
     lines = ["## Trajectories", "",
@@ -1056,8 +1050,7 @@ def format_section(results: list[SwingResult | OffResult], bar: float = BAR,
     for r in swings:
         c = r.case
         edge = f"{c.in_edge.value} -> {c.out_edge.value}"
-        verdict = ("pass" if not r.failures(bar) else
-                   f"pending (PENDING.md row {pending[c.circuit]})" if c.circuit in pending else "FAIL")
+        verdict = "pass" if not r.failures(bar) else "FAIL"
         extra = (f" (stack {_pct(r.output.implied_stack, 3)})" if r.internal else "")
         lines.append(f"| {c.circuit} | {c.pin} ({c.side}) | {edge} | {r.output.node} | {r.delay * 1e12:.2f} | "
                      f"{_pct(r.output.implied, 3)}{extra} | {_worst_device(r.devices)} | {verdict} |")
