@@ -58,7 +58,10 @@ Knots and why:
     m2 is fitted to the line's residual without refitting the line. Measured against the
     line alone: the transmission gate's implied delay errors (input rising, falling) go from
     -1.17 % and -0.61 % to -0.01 % and -0.41 %, the worst NAND2 and NOR2 edge from -0.95 %
-    to -0.77 %; the harmonic slopes and Gummel figures at the stated bias do not move.
+    to -0.77 %; the harmonic slopes and Gummel figures at the stated bias do not move. Off
+    it, a bench with the source raised 0.2 to 0.5 V above the bulk reads the term: third-harmonic
+    slopes 2.41 to 3.28 (nfet_01v8, W 1 um, L 0.15 um; the line alone 2.94) and 2.16 to 3.23
+    (pfet_01v8; the line alone 2.91 to 2.93).
   - The log form (near and below threshold): log M as cubic B-splines in
     ``s = sqrt(Vds**2 + EPS**2) - EPS`` (EPS = 10 mV, knots 0, 10, 25, 50, 100 mV ... 2.8 V),
     log M(0) = 0 held (D already has the kit's conductance at Vds = 0). It follows the
