@@ -2,7 +2,7 @@
 
 Source-drain symmetric current tables of the kit FETs, fitted to ngspice DC sweeps, checked against direct ngspice operating points at every held-out point of the whole box and of the states the cells put a transistor in.
 
-Run: commit be322f469774-dirty, 2026-12-17T09:19:54Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45; sweeps and checks at 25 C (the kit header's).
+Run: commit ff09d08d8dd3, 2026-12-17T09:26:25Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45; sweeps and checks at 25 C (the kit header's).
 
 ## Form
 
@@ -10,7 +10,7 @@ n-type coordinates (voltages relative to the bulk, times the polarity):
 
     Id = [f(vg, vs) - f(vg, vd)] * M(vg, (vs + vd)/2, (vd - vs)**2) + J(vg, vd)
 
-f is the forward current, the integral of the kit's channel conductance at Vds = 0 over the channel potential (body-referenced; the difference is odd under swapping source and drain by construction). The conductance spans ten decades, so it is interpolated as log g, and f as log f. The sweep resolves g only down to its measured floor (the terminal currents are resolved to some 1e-18 A: the table lists each floor) and, just below threshold, the kit's own reading at Vds -> 0 turns negative while its current at any swept Vds is positive; below the resolved readings log g goes on as a straight line in vg (the subthreshold slope). M is even in Vds (a function of Vds**2), so Id is odd in Vds and smooth through Vds = 0 whatever the fit. Above threshold M is linear in Vds**2 for |Vds| <= 0.7 V (the window: the third harmonic then grows as A**3) where the harmonic bench reads it (mean channel potential up to 0.22 V); a raised channel (pass gate, stack) adds a cubic in Vds**2 inside the window, zero with its slope at the window's end, switched on smoothly as the mean channel potential goes from 0.25 to 0.35 V: it follows the kit's kink at |Vds| = 0 more closely where the bench does not read M; near and below threshold log M is a cubic spline in sqrt(Vds**2 + (10 mV)**2) - 10 mV (DIBL); the window and log forms are blended by the inversion at Vds = 0 (30 % to 60 % of the on-conductance). M is fitted only where the sweep resolves the current (at least 100 times the floor and 1 % of the terminal's leakage) and held, not extrapolated, beyond: constant past a node's last resolved Vds, copied from the nearest node above in vg where a node has none. J is each terminal's current to the bulk (junction and gate-induced leakage) at Vds = 0, a function of the gate and that terminal, swept every 12.5 mV. Nodes every 50 mV in vg and vm, Vds every 25 mV (5 mV below 20 mV), box -0.1 .. +1.9 V checked, -0.5 .. 2.3 V tabulated. Details: `src/benchwire/devices/table.py`.
+f is the forward current, the integral of the kit's channel conductance at Vds = 0 over the channel potential (body-referenced; the difference is odd under swapping source and drain by construction). The conductance spans ten decades, so it is interpolated as log g, and f as log f. The sweep resolves g only down to its measured floor (the terminal currents are resolved to some 1e-18 A: the table lists each floor) and, just below threshold, the kit's own reading at Vds -> 0 turns negative while its current at any swept Vds is positive; below the resolved readings log g goes on as a straight line in vg (the subthreshold slope). M is even in Vds (a function of Vds**2), so Id is odd in Vds and smooth through Vds = 0 whatever the fit. Above threshold M is linear in Vds**2 for |Vds| <= 0.7 V (the window: the third harmonic then grows as A**3) where the harmonic bench reads it (mean channel potential up to 0.22 V); a raised channel (pass gate, stack) adds a cubic in Vds**2 inside the window, zero with its slope at the window's end, switched on smoothly as the mean channel potential goes from 0.25 to 0.35 V: it follows the kit's kink at |Vds| = 0 more closely where the bench does not read M (a bench with its source raised 0.2 V or more above the bulk would read it, and its third harmonic there is not cubic); near and below threshold log M is a cubic spline in sqrt(Vds**2 + (10 mV)**2) - 10 mV (DIBL); the window and log forms are blended by the inversion at Vds = 0 (30 % to 60 % of the on-conductance). M is fitted only where the sweep resolves the current (at least 100 times the floor and 1 % of the terminal's leakage) and held, not extrapolated, beyond: constant past a node's last resolved Vds, copied from the nearest node above in vg where a node has none. J is each terminal's current to the bulk (junction and gate-induced leakage) at Vds = 0, a function of the gate and that terminal, swept every 12.5 mV. Nodes every 50 mV in vg and vm, Vds every 25 mV (5 mV below 20 mV), box -0.1 .. +1.9 V checked, -0.5 .. 2.3 V tabulated. Details: `src/benchwire/devices/table.py`.
 
 ## Points and bars
 
