@@ -2,7 +2,7 @@
 
 Source-drain symmetric current tables of the kit FETs, fitted to ngspice DC sweeps, checked against direct ngspice operating points at every held-out point of the whole box and of the states the cells put a transistor in.
 
-Run: commit ff09d08d8dd3, 2026-12-17T09:26:25Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45; sweeps and checks at 25 C (the kit header's).
+Run: commit 37ae34ff10df, 2026-12-17T09:43:22Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45; sweeps and checks at 25 C (the kit header's).
 
 ## Form
 
@@ -129,20 +129,6 @@ Worst point of each table (vg, vs, vd in V, n-type coordinates; error / I_on) an
 - pfet_01v8_w1.00_l0.15: (+1.876, +0.013, +0.398) +5.59e-03; conductance nodes continued below the resolved readings 1721; M nodes fitted 2424 (window 1983), held 825
 - pfet_01v8_w1.00_l0.50: (+1.671, +0.018, +0.509) -4.52e-03; conductance nodes continued below the resolved readings 2103; M nodes fitted 2125 (window 1531), held 1124
 - pfet_01v8_w1.00_l1.00: (+1.671, +0.018, +0.509) -5.36e-03; conductance nodes continued below the resolved readings 2152; M nodes fitted 2063 (window 1468), held 1186
-
-## Planted fault
-
-Each cell table rebuilt with its correction extrapolated below the floor (linearly in log M past the last resolved Vds and linearly in vg into nodes the sweep does not resolve: the old behaviour), checked at the same points; gate: caught on scope "kit current < 1e-3 I_on" of at least one cell table.
-
-| table | scope that fails | worst \|err\|/I_on of the fault |
-|---|---|---|
-| nfet_01v8_w0.42_l0.15 | none (the fault changes nothing here) | 2.7e-02 |
-| nfet_01v8_w0.50_l0.15 | none (the fault changes nothing here) | 2.6e-02 |
-| nfet_01v8_w0.65_l0.15 | none (the fault changes nothing here) | 3.0e-02 |
-| pfet_01v8_hvt_w0.65_l0.15 | every point, kit current < 1e-3 I_on, weak inversion, off | 5.3e+13 |
-| pfet_01v8_hvt_w1.00_l0.15 | every point, kit current < 1e-3 I_on, off | 1.1e+36 |
-
-Verdict: caught on pfet_01v8_hvt_w0.65_l0.15, pfet_01v8_hvt_w1.00_l0.15.
 
 ## Trajectories
 
