@@ -158,7 +158,7 @@ def _failed(res, where=None) -> set[str]:
 
 
 def test_planted_nand2_positive_unate_caught_by_value(planted):
-    """Mission fault: NAND2 timing_sense set to positive_unate. The simulated output falls for a rising
+    """Specification fault: NAND2 timing_sense set to positive_unate. The simulated output falls for a rising
     input, and the rise tables the declaration implies are out of tolerance."""
     res = planted("bw_nand2_1", "nand2_positive", lambda t: faults.set_timing_sense(
         t, "bw_nand2_1", "A", "Y", "positive_unate"))
@@ -238,7 +238,7 @@ def test_set_library_unit_replaces_the_library_attribute():
 
 
 def test_planted_fault_long_pulldown_caught_on_fall_arc(kit, root, library, tmp_path):
-    """Mission fault: INV_1 pull-down length doubled in a copy of its netlist, simulated with a model
+    """Specification fault: INV_1 pull-down length doubled in a copy of its netlist, simulated with a model
     subset of the test's own that keeps the doubled length's bins (benchwire's keeps only the drawn
     sizes', so the copy does not even load there): cell_fall and fall_transition of bw_inv_1's tables
     leave tolerance."""

@@ -21,7 +21,7 @@ SUPPLY = 1.8
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 
-#: Drawn finger widths (um) per device type and gate net, from the cells' briefs;
+#: Drawn finger widths (um) per device type and gate net, from the README's cell table;
 #: "internal" stands for a gate driven inside the cell. bw_nand2_1 and bw_nor2_1
 #: are checked against their schematics (test_device_widths_match_schematic).
 FINGERS = {

@@ -1,5 +1,5 @@
 """One strict expected failure per row of PENDING.md that is not a peer median: each fails (XPASS) once
-its part of the brief lands or its figure is met, so that no row outlives its item.
+its part of the specification lands or its figure is met, so that no row outlives its item.
 
 Parts not built are checked by what a user would see when they land: a cell in the library, a stage
 on the command line, a report with its figure, a corner or kit the command line accepts.
@@ -19,12 +19,12 @@ from benchwire.liberty.stage import liberty_path
 from benchwire.scope import check_corner, check_kit, check_temperature
 from conftest import pending_figure
 
-#: Mission: the ring predictor's cells, lengths; the solver's and OpenSTA's ring bars.
+#: The specification: the ring predictor's cells, lengths; the solver's and OpenSTA's ring bars.
 RING_CELLS = ("bw_inv_1", "bw_nand2_1", "bw_mux2_1")
 RING_STAGES = (5, 11)
 SOLVER_RING_BAR = 0.05
 STA_RING_BAR = 0.10
-#: Mission: Magic RC against hand RC, per layer.
+#: The specification: Magic RC against hand RC, per layer.
 HAND_RC_BAR = 0.10
 WIRE_LAYERS = ("li1", "met1", "met2")
 
@@ -52,7 +52,7 @@ def test_cell_ebufn_is_built(root):
 
 @pytest.mark.xfail(strict=True, reason="PENDING.md row fault-tristate-swap")
 def test_planted_tristate_enable_swap_caught_by_value(kit, root, library):
-    """Mission fault: rise and fall swapped on the tri-state enable arc, caught on that arc's tables."""
+    """Specification fault: rise and fall swapped on the tri-state enable arc, caught on that arc's tables."""
     import faults
     from benchwire.verify.stage import verify_cell
 
@@ -129,7 +129,7 @@ def test_solver_ring_frequency_within_5_percent(root):
 
 
 @pytest.mark.xfail(strict=True, reason="PENDING.md row ring-predictor")
-def test_ring_predictor_covers_the_missions_rings(root):
+def test_ring_predictor_covers_the_specifications_rings(root):
     rings = _rings(root)
     have = {(r["cell"], r["stages"]) for r in rings}
     assert {(c, n) for c in RING_CELLS for n in RING_STAGES} <= have

@@ -1,5 +1,5 @@
 """Every bar and constant the project applies, against the spec's own values: the kit's Liberty
-header for units, trip points, derate, conditions and limits, and ../shared/MISSION.md's wording
+header for units, trip points, derate, conditions and limits, and the specification's wording (../shared/MISSION.md)
 for the acceptance bars. No bar or constant can drift without this test failing."""
 import re
 from pathlib import Path
@@ -15,40 +15,40 @@ from benchwire.ring.stage import TOLERANCE as RING_TOL
 from benchwire.verify.compare import ABS_TOL, REL_TOL
 from benchwire.verify.peer import PEER_BARS
 
-MISSION = Path(__file__).resolve().parents[2] / "shared" / "MISSION.md"
+SPECIFICATION = Path(__file__).resolve().parents[2] / "shared" / "MISSION.md"
 
 
 @pytest.fixture(scope="module")
-def mission() -> str:
-    return " ".join(MISSION.read_text().split())
+def specification() -> str:
+    return " ".join(SPECIFICATION.read_text().split())
 
 
 def _pct(text: str, pattern: str) -> list[float]:
     m = re.search(pattern, text)
-    assert m, f"MISSION.md no longer says {pattern!r}"
+    assert m, f"the specification no longer says {pattern!r}"
     return [float(g) / 100 for g in m.groups()]
 
 
-def test_held_out_bar_is_the_missions(mission):
-    (rel,) = _pct(mission, r"grid points the tables never used: worst error (\d+)% or 2 ps")
+def test_held_out_bar_is_the_specifications(specification):
+    (rel,) = _pct(specification, r"grid points the tables never used: worst error (\d+)% or 2 ps")
     assert (REL_TOL, ABS_TOL) == (rel, 2e-12)
-    assert re.search(r"worst error, not the median, is at most 5% or 2 ps, whichever is larger", mission)
+    assert re.search(r"worst error, not the median, is at most 5% or 2 ps, whichever is larger", specification)
 
 
-def test_peer_bars_are_the_missions(mission):
-    rc, plain = _pct(mission, r"Median at most (\d+)% extracted, (\d+)% plain")
+def test_peer_bars_are_the_specifications(specification):
+    rc, plain = _pct(specification, r"Median at most (\d+)% extracted, (\d+)% plain")
     assert PEER_BARS == {"extracted": rc, "plain": plain}
 
 
-def test_ring_bar_is_the_missions(mission):
-    (ring,) = _pct(mission, r"OpenSTA ring prediction against the ngspice ring: within (\d+)%")
+def test_ring_bar_is_the_specifications(specification):
+    (ring,) = _pct(specification, r"OpenSTA ring prediction against the ngspice ring: within (\d+)%")
     assert RING_TOL == ring
 
 
-def test_path_bar_is_the_missions(mission):
+def test_path_bar_is_the_specifications(specification):
     from benchwire.path.stage import TOLERANCE as PATH_TOL
 
-    (path,) = _pct(mission, r"and (\d+)% over whole timed paths")
+    (path,) = _pct(specification, r"and (\d+)% over whole timed paths")
     assert PATH_TOL == path
 
 
@@ -104,22 +104,22 @@ def test_path_constraints_are_written_in_the_librarys_units(root, tmp_path):
     assert re.search(r"^set_load 0\.01 \[get_ports", script, re.M)
 
 
-def test_symmetry_bench_is_the_missions(mission):
-    """Harmonic amplitudes, Gummel window and the table acceptance, as MISSION.md words them."""
+def test_symmetry_bench_is_the_specifications(specification):
+    """Harmonic amplitudes, Gummel window and the table acceptance, as the specification words them."""
     from benchwire.symmetry import bench, measure
 
-    m = re.search(r"A = (\d+), (\d+), \.\.\. (\d+) mV", mission)
-    assert m, "MISSION.md no longer gives the harmonic amplitudes"
+    m = re.search(r"A = (\d+), (\d+), \.\.\. (\d+) mV", specification)
+    assert m, "the specification no longer gives the harmonic amplitudes"
     first, second, last = (int(g) / 1000 for g in m.groups())
     step = second - first
     want = tuple(round(first + step * k, 3) for k in range(int(round((last - first) / step)) + 1))
     assert bench.AMPLITUDES == want
-    m = re.search(r"Vx from -(\d+) to \+(\d+) mV", mission)
+    m = re.search(r"Vx from -(\d+) to \+(\d+) mV", specification)
     assert m and bench.VX_MAX == int(m.group(1)) / 1000 == int(m.group(2)) / 1000
     m = re.search(r"harmonic slopes 1, 2 and 3, each within ([\d.]+)\. \|d2Id/dVx2\| at Vx = 0 at most (\d+)% "
-                  r"of its maximum over the window", mission)
-    assert m, "MISSION.md no longer words the table acceptance"
+                  r"of its maximum over the window", specification)
+    assert m, "the specification no longer words the table acceptance"
     assert measure.EXPECTED_SLOPES == (1.0, 2.0, 3.0)
     assert measure.SLOPE_TOLERANCE == float(m.group(1))
     assert measure.GUMMEL_LIMIT == int(m.group(2)) / 100
-    assert re.search(r"BSIM4 3rd-harmonic slope 2, surface-potential model 3", mission)
+    assert re.search(r"BSIM4 3rd-harmonic slope 2, surface-potential model 3", specification)

@@ -1,4 +1,4 @@
-"""Device tables along the trajectories of the landed cells and a transmission gate (issue 17, item 3).
+"""Device tables along the trajectories of the landed cells and a transmission gate.
 
 Pure functions on synthetic waveforms (SI units: s, V, A, F), then one run on the real
 ngspice and kit: every gated edge within its bar.

@@ -1,4 +1,4 @@
-"""Table currents along the trajectories a cell puts its transistors through (issue 17, item 3).
+"""Table currents along the trajectories a cell puts its transistors through .
 
 An ngspice transient of each landed two-input cell (every input rising and falling, the
 other input at its non-controlling value) and of a standalone transmission gate (gate on
@@ -1092,7 +1092,7 @@ def format_section(results: list[SwingResult | OffResult], bar: float = BAR) -> 
     jd = max(abs(r.output.junction_implied) for r in swings) if swings else 0.0
     verdict = ("changes nothing at the solver's bar" if jd <= JUNCTION_SHARE * bar
                else "is not negligible at the solver's bar")
-    lines += ["", f"Junction geometry (issue 17, item 4): the same points with ad = as = pd = ps = 0 (as the "
+    lines += ["", f"Junction geometry: the same points with ad = as = pd = ps = 0 (as the "
               f"tables are built) differ from the instances' own geometry by at most {junction:.2g} of the "
               f"device's on-current, and change the implied delay by at most {100 * jd:.2g} % of the delay "
               f"(bar {100 * bar:g} %; negligible below {100 * JUNCTION_SHARE:g} % of it): the junction "

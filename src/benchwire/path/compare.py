@@ -1,7 +1,7 @@
 """The whole-path gate: OpenSTA's chain delay against ngspice's, per input edge (pure functions)."""
 from __future__ import annotations
 
-#: Allowed |STA - ngspice| / ngspice per input edge (mission: 10 % over whole timed paths).
+#: Allowed |STA - ngspice| / ngspice per input edge (the specification: 10 % over whole timed paths).
 TOLERANCE = 0.10
 
 

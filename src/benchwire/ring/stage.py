@@ -15,7 +15,7 @@ from .spice import spice_ring
 
 #: Library file name of the tt corner.
 LIBERTY_NAME = "benchwire_sky130A_tt_025C_1v80.lib"
-#: Allowed |f_sta / f_spice - 1| (mission: OpenSTA ring prediction within 10 %).
+#: Allowed |f_sta / f_spice - 1| (the specification: OpenSTA ring prediction within 10 %).
 TOLERANCE = 0.10
 #: Ring lengths compared now.
 STAGES = (5,)

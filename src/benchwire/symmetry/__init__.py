@@ -1,1 +1,1 @@
-"""Stage ``symmetry``: the distortion paper's harmonic and Gummel tests on kit FETs and on the device tables."""
+"""Stage ``symmetry``: the harmonic and Gummel tests of RF Distortion Analysis with Compact MOSFET Models (Bendix, Rakers and Wagh, CICC 2004), sections "Transient Simulation" and "Gummel Symmetry Test", on kit FETs and on the device tables."""

@@ -1,4 +1,4 @@
-"""The distortion paper's two benches on a kit FET in ngspice and on its table.
+"""The two benches of RF Distortion Analysis with Compact MOSFET Models (Bendix, Rakers and Wagh, CICC 2004) (sections "Transient Simulation" and "Gummel Symmetry Test") on a kit FET in ngspice and on its table.
 
 Harmonic bench: gate biased on, source and bulk at 0 V, drain driven by A cos(theta) at
 zero DC; the drain current is sampled at N phases of one period and Fourier analysed.

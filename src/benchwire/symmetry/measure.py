@@ -1,4 +1,4 @@
-"""Pure measurements of the distortion paper: harmonic magnitudes, their log-log slopes, Gummel d2Id/dVx2
+"""Pure measurements of RF Distortion Analysis with Compact MOSFET Models (Bendix, Rakers and Wagh, CICC 2004): harmonic magnitudes, their log-log slopes, Gummel d2Id/dVx2
 (at two difference steps, with its value converged to a zero step)."""
 from __future__ import annotations
 

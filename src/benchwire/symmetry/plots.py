@@ -1,4 +1,4 @@
-"""PNG figures of the distortion paper's tests: harmonics against drive (Fig. 2/3) and d2Id/dVx2 (Fig. 8)."""
+"""PNG figures of the tests of RF Distortion Analysis with Compact MOSFET Models (Bendix, Rakers and Wagh, CICC 2004): harmonics against drive (Fig. 2/3) and d2Id/dVx2 (Fig. 8)."""
 from __future__ import annotations
 
 import io

@@ -33,7 +33,7 @@ N_HELD_OUT = 12
 #: The tables checked for being non-decreasing in load.
 MONOTONE_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-#: The kit cell each own cell is compared with (the mission's sanity peers).
+#: The kit cell each own cell is compared with (the specification's sanity peers).
 KIT_PEERS = {"bw_inv_1": "sky130_fd_sc_hd__inv_1", "bw_nand2_1": "sky130_fd_sc_hd__nand2_1"}
 #: The PENDING.md row of a peer median over its bar is ``<prefix>-<netlist kind>``.
 PEER_ROW_PREFIX = {"bw_inv_1": "peer-inv1", "bw_nand2_1": "peer-nand2"}

@@ -191,4 +191,4 @@ Per device, over every run of its circuit: |table - kit| relative to the instanc
 | tg | Xn | nfet_01v8 | 0.65/0.15 | 296.2 | 0.71 | 2.62 | (0.000, 1.800, 0.531, 0.000) | 3.85 |
 | tg | Xp | pfet_01v8_hvt | 1.00/0.15 | 133.7 | 0.31 | 0.87 | (1.800, 0.000, 1.334, 1.800) | 2.78 |
 
-Junction geometry (issue 17, item 4): the same points with ad = as = pd = ps = 0 (as the tables are built) differ from the instances' own geometry by at most 4.4e-09 of the device's on-current, and change the implied delay by at most 4.5e-05 % of the delay (bar 1 %; negligible below 1 % of it): the junction geometry changes nothing at the solver's bar.
+Junction geometry: the same points with ad = as = pd = ps = 0 (as the tables are built) differ from the instances' own geometry by at most 4.4e-09 of the device's on-current, and change the implied delay by at most 4.5e-05 % of the delay (bar 1 %; negligible below 1 % of it): the junction geometry changes nothing at the solver's bar.
