@@ -39,6 +39,7 @@ from ..errors import BenchwireError, SpiceError
 from ..fsutil import cache_root, read_text, sha256_of, write_atomic
 from ..procs import child_setup
 from ..templates import fill, packaged
+from .expect import Expected, expected_output, shortfall
 
 #: Patterns in ngspice's output that mean the run must not be trusted.
 _FAIL_PATTERNS = (
@@ -94,6 +95,7 @@ class SpiceResult:
 
     def __post_init__(self):
         self.measures = Measures(self.measures, deck=self.name)
+        self.waves = Waves(self.waves, deck=self.name)
 
     def digest_of(self, path: Path | str) -> str:
         """SHA-256 of the snapshot of ``path`` this run read.
@@ -126,6 +128,18 @@ class Measures(dict):
                          f"(reported: {', '.join(sorted(self)) or 'nothing'})")
 
 
+class Waves(dict):
+    """Waveform columns of a run keyed by vector name; a column the run did not write is an error naming the deck."""
+
+    def __init__(self, values=(), deck: str = "deck"):
+        super().__init__(values)
+        self.deck = deck
+
+    def __missing__(self, key):
+        raise SpiceError(f"deck {self.deck}: ngspice wrote no column {key!r} "
+                         f"(written: {', '.join(self) or 'nothing'})")
+
+
 def template_text(name: str) -> str:
     """Read a packaged deck template (``benchwire/spice/templates/<name>``)."""
     return packaged("spice", name)
@@ -144,7 +158,11 @@ def ngspice_version() -> str:
         raise SpiceError("ngspice is not on PATH")
     out = subprocess.run([exe, "-v"], capture_output=True, text=True, check=False).stdout
     m = re.search(r"ngspice-\d+\S*", out)
-    return m.group(0) if m else out.strip().splitlines()[0]
+    if m:
+        return m.group(0)
+    if not out.strip():
+        raise SpiceError(f"{exe}: 'ngspice -v' printed no version")
+    return out.strip().splitlines()[0]
 
 
 def parse_measures(text: str, deck: str) -> dict[str, float]:
@@ -373,14 +391,15 @@ class _Corrupt(Exception):
     """A cache entry that exists but fails its checks."""
 
 
-def load_entry(folder: Path, key: str, name: str) -> SpiceResult | None:
+def load_entry(folder: Path, key: str, name: str, expected: Expected | None = None) -> SpiceResult | None:
     """The cached result in ``folder``, or None when there is none.
 
     Raises
     ------
     _Corrupt
         When the entry is present but damaged (unparsable record, wrong key,
-        missing or altered waveform file).
+        missing or altered waveform file) or lacks what its deck asks for
+        (``expected``: a scalar, a column or rows; see :mod:`benchwire.spice.expect`).
     """
     record = folder / "result.json"
     try:
@@ -412,6 +431,9 @@ def load_entry(folder: Path, key: str, name: str) -> SpiceResult | None:
                 waves = {k: z[k] for k in z.files}
         except Exception as exc:  # noqa: BLE001 - any unreadable archive is a damaged entry
             raise _Corrupt(f"waves.npz unreadable ({type(exc).__name__})") from None
+    why = shortfall(expected, measures, waves) if expected is not None else None
+    if why:
+        raise _Corrupt(f"it lacks what its deck asks for: {why}")
     return SpiceResult(name=name, folder=folder, measures=measures, waves=waves, cached=True, cpu_s=cpu_s,
                        inputs=inputs)
 
@@ -434,11 +456,12 @@ def _cpu_field(value: object) -> float | None:
     return cpu
 
 
-def _cached(key: str, name: str) -> SpiceResult | None:
-    """A valid cached result, or None; a damaged entry is reported, discarded and run again."""
+def _cached(key: str, name: str, expected: Expected) -> SpiceResult | None:
+    """A valid cached result, or None; a damaged entry, or one lacking what its deck asks for,
+    is reported, discarded and run again."""
     folder = entry_folder(key)
     try:
-        return load_entry(folder, key, name)
+        return load_entry(folder, key, name, expected)
     except _Corrupt as exc:
         print(f"benchwire: cache entry {folder} is damaged ({exc}); running deck {name} again",
               file=sys.stderr, flush=True)
@@ -446,7 +469,7 @@ def _cached(key: str, name: str) -> SpiceResult | None:
         return None
 
 
-def _publish(work: Path, key: str) -> Path:
+def _publish(work: Path, key: str, expected: Expected) -> Path:
     """Rename a complete run folder into the cache; a valid entry another run published first wins."""
     final = entry_folder(key)
     try:
@@ -461,7 +484,7 @@ def _publish(work: Path, key: str) -> Path:
         except OSError:
             pass
         try:
-            hit = load_entry(final, key, "")
+            hit = load_entry(final, key, "", expected)
         except _Corrupt:
             hit = None
         if hit is not None:
@@ -545,8 +568,9 @@ def run_deck(deck_text: str, name: str, use_cache: bool = True) -> SpiceResult:
     """
     deck, inputs = snapshot_inputs(deck_text, f"deck {name}")
     key = cache_key(deck, inputs, ngspice_version())
+    expected = expected_output(deck)
     if use_cache:
-        hit = _cached(key, name)
+        hit = _cached(key, name, expected)
         if hit is not None:
             # same key, same contents: the files are the ones this deck names, wherever the entry was made
             hit.inputs = tuple((i.path, i.digest) for i in inputs)
@@ -559,14 +583,14 @@ def run_deck(deck_text: str, name: str, use_cache: bool = True) -> SpiceResult:
         raise SpiceError(f"{work_root}: cannot make an ngspice run folder: {exc.strerror or exc}") from None
     try:
         _stage_inputs(work, deck, inputs, deck_text)
-        measures, waves, cpu_s = _run_in(work, name, key, inputs)
+        measures, waves, cpu_s = _run_in(work, name, key, inputs, expected)
     except SpiceError as exc:
         kept = _keep_failed(work, key)
         raise SpiceError(f"{exc} [deck kept at {kept}]") from None
     except BaseException:
         shutil.rmtree(work, ignore_errors=True)
         raise
-    folder = _publish(work, key)
+    folder = _publish(work, key, expected)
     return SpiceResult(name=name, folder=folder, measures=measures, waves=waves, cpu_s=cpu_s,
                        inputs=tuple((i.path, i.digest) for i in inputs))
 
@@ -639,10 +663,13 @@ def _ngspice(work: Path) -> tuple[int, str, str, float]:
     return proc.returncode, stdout, stderr, usage.ru_utime + usage.ru_stime
 
 
-def _run_in(work: Path, name: str, key: str, inputs: list[DeckInput]) -> tuple[dict, dict, float]:
+def _run_in(work: Path, name: str, key: str, inputs: list[DeckInput],
+            expected: Expected) -> tuple[dict, dict, float]:
     """Run ngspice on the staged deck in ``work`` and leave a complete entry there (record last).
 
-    Returns the measures, the waves and the ngspice process's CPU time (s).
+    Returns the measures, the waves and the ngspice process's CPU time (s). An output that
+    lacks what the deck asks for (``expected``: no data at all, a scalar, a column, rows) is a
+    SpiceError naming the deck, so that it is never cached.
     """
     try:
         code, stdout, stderr, cpu_s = _ngspice(work)
@@ -663,6 +690,9 @@ def _run_in(work: Path, name: str, key: str, inputs: list[DeckInput]) -> tuple[d
     measures = parse_measures(stdout, label)
     wave_file = work / WAVE_FILE
     waves = parse_wrdata(wave_file) if wave_file.exists() else {}
+    why = shortfall(expected, measures, waves)
+    if why:
+        raise SpiceError(f"{label}: {why}")
     waves_meta = None
     if waves:
         buf = BytesIO()
