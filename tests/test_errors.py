@@ -102,3 +102,24 @@ def test_truncated_result_names_the_file_and_keeps_the_library(scratch):
 def test_missing_checkout_names_the_folder(tmp_path):
     line = one_error(*benchwire(tmp_path, "layout"))
     assert str(tmp_path) in line
+
+
+def test_stray_brace_in_the_committed_liberty_is_refused_before_a_cell_merge(scratch, library):
+    """A stray '}' between two cells closes the library early: a --cell merge must not take the cells
+    before it for the whole library (it used to write 2 cells of 6 and pass). One line naming the file
+    and the line of the brace, exit 2, the file as it was."""
+    from benchwire.characterize.stage import result_path
+
+    results, _ = library
+    results["bw_inv_1"].save(result_path(scratch, "sky130A", "tt_025C_1v80", "bw_inv_1"))
+    lib = scratch / LIB
+    lines = lib.read_text().split("\n")
+    at = lines.index("  cell (bw_inv_4) {")
+    lines.insert(at, "}")
+    lib.write_text("\n".join(lines))
+    before = lib.read_bytes()
+    line = one_error(*benchwire(scratch, "liberty", "--cell", "bw_inv_1"))
+    assert line == (f"benchwire: error: {lib}:{at + 1}: library (benchwire_sky130A_tt_025C_1v80) closes at line "
+                    f"{at + 1}, but the file goes on at line {at + 2}: cell (bw_inv_4) {{"), line
+    assert lib.read_bytes() == before
+    assert [p.name for p in lib.parent.iterdir()] == [lib.name], "no temporary left"

@@ -9,7 +9,7 @@ from ..characterize.result import CellResult
 from ..characterize.stage import result_path
 from ..kit import Kit
 from ..run import Run, Stamp
-from .header import read_header
+from .header import LibertyError, read_header
 from .merge import LibraryParts, library_parts
 from .writer import format_liberty, write_liberty
 
@@ -48,14 +48,21 @@ def merged_text(kit: Kit, results: list[CellResult], path: Path, corner: str = D
     Raises
     ------
     LibertyError
-        Naming ``path`` when the existing library cannot be split into its groups.
+        Naming ``path`` (and the line) when the existing library is not one whole library
+        (read in full before anything is taken from it), and when the merged text would hold
+        fewer cells than ``path`` did: a merge drops no cell.
     """
     h = read_header(kit.hd_liberty(corner))
     new = {r.cell.name for r in results}
     kept = library_parts(path) if path.exists() else LibraryParts()
+    read = list(kept.cells)
     kept.cells = {n: t for n, t in kept.cells.items() if n not in new}
     text = format_liberty(library_name(kit.name, corner), h, results, dict(results[0].provenance), stamp, kept,
                           tuple(CELLS))
+    lost = [c for c in read if c not in library_parts(path, text).cells]
+    if lost:
+        raise LibertyError(f"{path}: the merged library would drop cell(s) {', '.join(lost)} of the "
+                           f"{len(read)} it holds; not written")
     return text, list(kept.cells)
 
 
