@@ -191,6 +191,67 @@ def png_text(data: bytes) -> dict[str, str]:
     return out
 
 
+_PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+#: Samples per pixel of each PNG colour type.
+_PNG_CHANNELS = {0: 1, 2: 3, 3: 1, 4: 2, 6: 4}
+#: Adam7 passes: (x start, y start, x step, y step).
+_ADAM7 = ((0, 0, 8, 8), (4, 0, 8, 8), (0, 4, 4, 8), (2, 0, 4, 4), (0, 2, 2, 4), (1, 0, 2, 2), (0, 1, 1, 2))
+
+
+def png_fault(data: bytes) -> str | None:
+    """Why ``data`` is not a whole PNG (one phrase), or None when it decodes.
+
+    Whole: the signature, every chunk complete with a matching CRC, ``IHDR`` first and ``IEND``
+    last with nothing after it, and the ``IDAT`` stream inflating to exactly the rows the header
+    declares (a PNG cut short keeps its text chunks, which come first, and loses its pixels).
+    """
+    if not data.startswith(_PNG_SIGNATURE):
+        return "no PNG signature"
+    pos, kinds, idat = 8, [], []
+    while pos < len(data):
+        if pos + 12 > len(data):
+            return f"cut short at byte {len(data)} (a chunk header at {pos})"
+        length, kind = struct.unpack(">I4s", data[pos:pos + 8])
+        end = pos + 12 + length
+        if end > len(data):
+            return f"cut short at byte {len(data)} (chunk {kind.decode('latin-1')!r} runs to {end})"
+        body = data[pos + 8:pos + 8 + length]
+        if zlib.crc32(kind + body) != struct.unpack(">I", data[end - 4:end])[0]:
+            return f"chunk {kind.decode('latin-1')!r} at byte {pos} fails its CRC"
+        kinds.append(kind)
+        if kind == b"IDAT":
+            idat.append(body)
+        if kind == b"IHDR":
+            header = body
+        pos = end
+        if kind == b"IEND":
+            break
+    if not kinds or kinds[0] != b"IHDR" or len(header) != 13:
+        return "no IHDR chunk first"
+    if kinds[-1] != b"IEND":
+        return "no IEND chunk"
+    if pos != len(data):
+        return f"{len(data) - pos} bytes after IEND"
+    width, height, depth, colour, _, _, interlace = struct.unpack(">IIBBBBB", header)
+    if colour not in _PNG_CHANNELS:
+        return f"unknown colour type {colour}"
+    bits = depth * _PNG_CHANNELS[colour]
+    passes = _ADAM7 if interlace else ((0, 0, 1, 1),)
+    want = 0
+    for x0, y0, dx, dy in passes:
+        w, h = (width - x0 + dx - 1) // dx, (height - y0 + dy - 1) // dy
+        if w and h:
+            want += h * (1 + (w * bits + 7) // 8)
+    inflate = zlib.decompressobj()
+    try:
+        raw = inflate.decompress(b"".join(idat), want + 1)
+    except zlib.error as exc:
+        return f"pixel data does not inflate ({exc})"
+    if len(raw) != want or not inflate.eof:
+        return f"pixel data holds {len(raw)} bytes{'' if inflate.eof else ' (stream unfinished)'}, the header asks for {want}"
+    return None
+
+
 def _values_key(path: Path, data: bytes) -> str | bytes:
     """What must differ for a file to count as changed: masked text, or a PNG's values digest."""
     if path.suffix.lower() == ".png":
@@ -201,12 +262,21 @@ def _values_key(path: Path, data: bytes) -> str | bytes:
         return data
 
 
+def _whole(path: Path, data: bytes) -> bool:
+    """Whether a file on disk whose values key equals the new one's is whole: a PNG must decode
+    (its values digest is a text chunk ahead of the pixels, readable in a file cut short); a
+    text's masked equality already covers all of it."""
+    return path.suffix.lower() != ".png" or png_fault(data) is None
+
+
 def publish(path: Path | str, text: str | bytes) -> str:
     """Write ``text`` to ``path`` (atomically) only when one of its values changes.
 
     A report or Liberty whose new text differs from the file on disk only in the run's
-    commit, date or run-folder names (or a PNG whose values digest is the same) is left
-    as it is, so that rerunning an unchanged flow does not modify committed files.
+    commit, date or run-folder names (or a PNG whose values digest is the same and that
+    decodes whole, :func:`png_fault`) is left as it is, so that rerunning an unchanged flow
+    does not modify committed files; "unchanged" means the file on disk is whole and states
+    the same values.
 
     Returns
     -------
@@ -221,7 +291,8 @@ def publish(path: Path | str, text: str | bytes) -> str:
         old = None
     except OSError as exc:
         raise BenchwireError(f"{path}: cannot read the file to update: {exc.strerror or exc}") from None
-    if old is not None and (old == data or _values_key(path, old) == _values_key(path, data)):
+    if old is not None and (old == data or (_values_key(path, old) == _values_key(path, data)
+                                            and _whole(path, old))):
         return "unchanged"
     write_atomic(path, data)
     return "new" if old is None else "updated"
