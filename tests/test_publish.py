@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from benchwire.errors import BenchwireError, KitError
-from benchwire.fsutil import PNG_VALUES_KEY, mask_volatile, png_text, publish
+from benchwire.fsutil import PNG_VALUES_KEY, mask_volatile, png_fault, png_text, publish
 from benchwire.liberty.header import LibertyError
 from benchwire.liberty.merge import library_parts
 from benchwire.report import format_summary
@@ -76,6 +76,53 @@ def test_png_with_the_same_values_digest_is_left_alone(tmp_path):
     assert png_text(b"not a png") == {}
 
 
+@pytest.mark.parametrize("cut", ["half", "no IEND", "one byte", "a flipped pixel byte", "bytes after IEND"])
+def test_a_png_that_does_not_decode_is_rewritten_though_its_digest_reads_the_same(tmp_path, cut):
+    """A committed PNG cut in half keeps its text chunks (they come first): "unchanged" needs it whole."""
+    path = tmp_path / "p.png"
+    whole = png("digest-1", 3)
+    assert png_fault(whole) is None
+    broken = {"half": whole[:len(whole) // 2], "no IEND": whole[:-12], "one byte": whole[:-1],
+              "a flipped pixel byte": whole[:-40] + bytes([whole[-40] ^ 0xFF]) + whole[-39:],
+              "bytes after IEND": whole + b"\0"}[cut]
+    assert png_text(broken)[PNG_VALUES_KEY] == "digest-1" and png_fault(broken)
+    path.write_bytes(broken)
+    assert publish(path, whole) == "updated" and path.read_bytes() == whole
+    assert publish(path, png("digest-1", 5)) == "unchanged" and path.read_bytes() == whole
+
+
+def test_png_fault_names_what_is_wrong():
+    whole = png("d", 1)
+    assert png_fault(b"GIF89a") == "no PNG signature"
+    assert png_fault(whole[:len(whole) // 2]).startswith("cut short at byte")
+    assert png_fault(whole + b"xyz") == "3 bytes after IEND"
+
+
+def test_a_text_report_cut_short_is_rewritten(tmp_path):
+    path = tmp_path / "r.md"
+    text = report("0123456789ab", "2026-12-16T00:00:00Z", 1.5)
+    path.write_text(text[: len(text) // 2])
+    assert publish(path, text) == "updated" and path.read_text() == text
+
+
+def test_peer_histogram_digest_covers_what_it_shows_not_noise(tmp_path):
+    """Values that move inside their bins (their last digits) keep the digest; a count or a median
+    in the legend that moves changes it."""
+    from dataclasses import replace
+
+    from test_peer_plot import groups
+
+    from benchwire.verify.peer import histogram_data, histogram_digest
+
+    base = groups()
+    noisy = {k: [replace(e, ours=e.ours * (1 + 1e-9)) for e in v] for k, v in base.items()}
+    moved = {k: list(v) for k, v in base.items()}
+    e = moved["extracted"][0]
+    moved["extracted"][0] = replace(e, ours=e.kit * (1 + e.rel_error + 0.2))
+    digests = [histogram_digest("t", *histogram_data(g)) for g in (base, noisy, moved)]
+    assert digests[0] == digests[1] != digests[2]
+
+
 def test_peer_histogram_digest_ignores_the_footnote(tmp_path):
     from test_peer_plot import groups
 
@@ -135,8 +182,61 @@ def test_library_with_a_cell_twice_or_unclosed_is_an_error_naming_the_file(tmp_p
     with pytest.raises(LibertyError, match=re.escape(f"{path}:14: cell a1 is defined twice")):
         library_parts(path)
     path.write_text(LIBRARY[:-3])
-    with pytest.raises(LibertyError, match=re.escape(f"{path}: no closed library group")):
+    with pytest.raises(LibertyError, match=re.escape(f"{path}:5: library (x) is not closed by the end of the file (line 16)")):
         library_parts(path)
+
+
+@pytest.mark.parametrize("fault, line, what", [
+    ("stray", 11, "library (x) closes at line 11, but the file goes on at line 12: cell (a1) {"),
+    ("stray indented", 11, "'}' closes library (x) of line 5, which is indented otherwise: a stray '}'? "
+                           "(library (x) closes at line 11, but the file goes on at line 12: cell (a1) {)"),
+    ("missing", 11, "cell (a1) is not closed before cell (b2) at line 13 (library (x) is not closed by the "
+                    "end of the file (line 17))"),
+    ("comment", 13, "comment opened at line 13 is not closed"),
+    ("after", 17, "library (x) closes at line 17, but the file goes on at line 19: cell (c3) { }"),
+    ("grammar", 13, "malformed Liberty: UnexpectedToken"),
+])
+def test_a_library_not_whole_is_refused_naming_file_and_line(tmp_path, fault, line, what):
+    """The whole file is read before a merge takes any group of it: a stray, missing or extra brace,
+    an open comment or a line the grammar refuses is one line naming the file and the line."""
+    lines = LIBRARY.split("\n")
+    if fault.startswith("stray"):
+        lines.insert(10, "  }" if fault == "stray indented" else "}")
+    elif fault == "missing":
+        del lines[12]
+    elif fault == "comment":
+        lines.insert(12, "  /* open")
+    elif fault == "after":
+        lines.insert(18, "cell (c3) { }")
+    else:
+        lines.insert(12, "  ;;;")
+    path = tmp_path / "x.lib"
+    path.write_text("\n".join(lines))
+    with pytest.raises(LibertyError) as err:
+        library_parts(path)
+    assert str(err.value).startswith(f"{path}:{line}: {what}"), str(err.value)
+    assert "\n" not in str(err.value)
+
+
+def test_a_merge_never_writes_fewer_cells_than_it_read(kit, root, library, tmp_path, monkeypatch):
+    """A writer that loses a kept cell (a patch on a copy of the code's behaviour) is refused with one
+    line naming the file and the cell, before anything is written."""
+    import benchwire.liberty.stage as stage
+
+    real = stage.format_liberty
+
+    def loses_the_last_cell(*args, **kwargs):
+        text = real(*args, **kwargs)
+        start = text.index("  cell (bw_buf_1)")
+        end = text.index("\n  }\n", start) + 4
+        return text[:start] + text[end:]
+
+    monkeypatch.setattr(stage, "format_liberty", loses_the_last_cell)
+    committed = root / "liberty" / "benchwire_sky130A_tt_025C_1v80.lib"
+    results, _ = library
+    with pytest.raises(LibertyError, match=re.escape(f"{committed}: the merged library would drop cell(s) "
+                                                     "bw_buf_1 of the 6 it holds; not written")):
+        stage.merged_text(kit, [results["bw_nor2_1"]], committed, stamp=STAMP)
 
 
 def test_merged_library_replaces_one_cell_and_keeps_the_others(kit, root, library, tmp_path):
