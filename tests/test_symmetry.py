@@ -158,7 +158,8 @@ def test_devices_and_symmetry_stages_write_their_reports(root, tmp_path, capsys)
     for r in table_rows:
         assert measure.slope_failures([float(x) for x in r[5:8]]) == []
         assert float(r[8]) == 0.25
-        assert float(r[10]) <= 100 * measure.GUMMEL_LIMIT and float(r[11]) <= 100 * measure.GUMMEL_LIMIT
+        # a figure at noise level is written as the bound "<0.2"
+        assert all(float(x.lstrip("<")) <= 100 * measure.GUMMEL_LIMIT for x in r[10:12])
     for png in ("symmetry_harmonics_nfet_01v8.png", "symmetry_gummel_pfet_01v8.png"):
         assert (scratch / "reports" / png).read_bytes()[:4] == b"\x89PNG"
     ledgers = [json.loads(p.read_text())["stages"] for p in (scratch / "runs" / "sky130A").glob("*/ledger.json")]

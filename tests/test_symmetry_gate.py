@@ -4,8 +4,8 @@ import pytest
 
 from benchwire.devices.sweep import DeviceSpec
 from benchwire.symmetry import bench, measure
-from benchwire.symmetry.stage import (SCAN_VG, VG, SpecBench, _reading_ratio, format_report, gate_failures,
-                                     one_sided_by_fit, op_one_sided, tsv_rows)
+from benchwire.symmetry.stage import (GUMMEL_NOISE, SCAN_VG, VG, SpecBench, _reading_ratio, format_report,
+                                     gate_failures, gummel_text, one_sided_by_fit, op_one_sided, tsv_rows)
 
 SPEC = DeviceSpec("sky130_fd_pr__nfet_01v8", 1e-6, 0.15e-6)
 
@@ -118,13 +118,35 @@ def test_report_states_both_steps_and_the_scan_summary():
     bad, missed = gate_failures([sb])
     md = format_report([sb], bad, missed, "stamp", [])
     assert "| Gummel % at h = 0.25 mV | at h/2 = 0.125 mV | reading ratio | Gummel % converged |" in md
-    assert "| nfet_01v8 | table | 1.00 | 1.000 | 2.000 | 3.000 | 5.0000 | 1.1000 | 4.55 | 0.9000 | FAIL |" in md
-    assert "| nfet_01v8 | fault (mirrored) | 1.00 | 0.900 | 2.000 | 2.100 | 100.0000 | 100.0000 | 1.00 | 100.0000 | " \
+    assert "| nfet_01v8 | table | 1.00 | 1.000 | 2.000 | 3.000 | 5.0 | 1.1 | 4.5 | 0.9 | FAIL |" in md
+    assert "| nfet_01v8 | fault (mirrored) | 1.00 | 0.900 | 2.000 | 2.100 | 100.0 | 100.0 | 1.0 | 100.0 | " \
            "caught |" in md
     # Readings at rounding level: their ratio is not shown.
-    assert _reading_ratio(_steps(1e-9, 2e-9, 1e-9)) == "noise" and _reading_ratio(_steps(0.0, 1e-4, 8e-4)) == "8.00"
+    assert _reading_ratio(_steps(1e-9, 2e-9, 1e-9)) == "noise" and _reading_ratio(_steps(0.0, 1e-3, 8e-3)) == "8.0"
+    assert _reading_ratio(_steps(0.0, 2e-4, 0.999 * GUMMEL_NOISE)) == "noise"
     assert "| nfet_01v8 | 0.15 | 1.5 to 1.7, 1.9 | 1.2 V: H2 1.800 (kit 2.00), H3 2.730 (kit 2.10); " \
            "1.8 V: Gummel 0.9 % converged, 1.1 % at h/2 |" in md
     rows = [r.split("\t") for r in tsv_rows([sb])]
     assert rows[0][-4:] == ["gummel_h_mv", "gummel_h_pct", "gummel_h2_pct", "gummel_conv_pct"]
-    assert rows[2][:2] == ["nfet_01v8", "table"] and rows[2][-4:] == ["0.25", "5.0000", "1.1000", "0.9000"]
+    assert rows[2][:2] == ["nfet_01v8", "table"] and rows[2][-4:] == ["0.25", "5.0", "1.1", "0.9"]
+
+
+def test_gummel_figures_at_noise_level_are_written_as_a_bound_and_gated_at_full_precision():
+    """A figure below GUMMEL_NOISE is '< 0.2' whatever its noise digits, so two runs whose tables differ
+    only there write the same report; the gate still reads the full value."""
+    assert gummel_text(0.00057) == gummel_text(0.00085) == gummel_text(0.999 * GUMMEL_NOISE) == "< 0.2"
+    assert gummel_text(GUMMEL_NOISE) == "0.2" and gummel_text(0.002848) == "0.3" and gummel_text(1.0) == "100.0"
+    assert gummel_text(0.0005, "<") == "<0.2"
+
+    def report(noise):
+        sb = SpecBench(SPEC, "bench", (VG,))
+        sb.kit[VG], sb.fault[VG] = KINKED, KINKED
+        sb.table[VG] = _result((1.0, 2.0, 3.0), noise, 2 * noise, 0.4 * noise)
+        sb.checks = []
+        bad, missed = gate_failures([sb])
+        return format_report([sb], bad, missed, "stamp", []), tsv_rows([sb]), bad
+
+    a, b = report(0.00057), report(0.00085)
+    assert a == b and a[2] == [] and "| < 0.2 | < 0.2 | noise | < 0.2 | pass |" in a[0]
+    over = report(0.0061)
+    assert over[2] and "| 0.2 | 1.2 | 0.2 | 0.6 | FAIL |" in over[0]

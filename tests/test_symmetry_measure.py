@@ -315,3 +315,37 @@ def test_plot_rejects_non_positive_magnitudes(tmp_path):
     with pytest.raises(BenchwireError, match="non-positive"):
         plot_harmonics(tmp_path / "bad.png", AMPS, [("x", np.zeros((8, 3)), np.ones(3))], "bad")
     assert list(tmp_path.iterdir()) == []
+
+
+def _digest(path) -> str:
+    from benchwire.fsutil import PNG_VALUES_KEY, png_text
+
+    return png_text(path.read_bytes())[PNG_VALUES_KEY]
+
+
+def test_plot_digests_cover_what_is_shown_at_the_plotted_precision(tmp_path):
+    """Noise in the last digits (1e-9 relative) keeps each plot's values digest; a change the plot
+    shows (1 % of one curve) changes it; a one-sided limit at noise level is labelled as a bound."""
+    from benchwire.symmetry.plots import D2_NOISE, d2_label
+
+    mags = np.array([harmonics_fft(i) for i in synthetic((1.0, 2.0, 3.0))])
+    digests = []
+    for k, m in enumerate((mags, mags * (1 + 1e-9), mags * np.array([1.0, 1.0, 1.01]))):
+        path = plot_harmonics(tmp_path / f"h{k}.png", AMPS, [("table", m, harmonic_slopes(AMPS, m))], "t")
+        digests.append(_digest(path))
+    assert digests[0] == digests[1] != digests[2]
+    # coefficients whose d2 values fall on no half step of the digest's grid (a value exactly on one
+    # flips with any noise: a chance of about noise / step for a measured value)
+    i_kink, i_smooth = G * VX + 0.0213 * VX * np.abs(VX), G * VX + 0.0517 * VX**3
+    digests = []
+    for k, noise in enumerate((0.0, 1e-9, 0.0)):
+        smooth = i_smooth * (1 + noise * np.cos(VX / H))
+        kink = i_kink * (1.01 if k == 2 else 1.0)
+        series = [GummelSeries("kit", *second_derivative(VX, kink), *one_sided_second_derivatives(VX, kink)),
+                  GummelSeries("table", *second_derivative(VX, smooth), *one_sided_second_derivatives(VX, smooth))]
+        digests.append(_digest(plot_gummel(tmp_path / f"g{k}.png", series, "t")))
+    assert digests[0] == digests[1] != digests[2]
+    top = 2.0
+    assert d2_label("table", "0+", 0.999 * D2_NOISE * top, top) == "table |d2(0+)| < 0.1 % of its max"
+    assert d2_label("table", "0-", -0.999 * D2_NOISE * top, top) == "table |d2(0-)| < 0.1 % of its max"
+    assert d2_label("kit", "0+", -1.001 * D2_NOISE * top, top) == "kit d2(0+) = -0.002 S/V"

@@ -693,5 +693,8 @@ def build_mirrored(data: SweepData) -> MirroredTable:
 
 
 def code_digest() -> str:
-    """Digest of this module's source: a table cached under another digest is rebuilt."""
-    return hashlib.sha256(Path(__file__).read_bytes()).hexdigest()[:16]
+    """Digest of the code a table is made by: this module's source and that of the sweep module,
+    which turns the ngspice output into the sweep data it is fitted to (a table cached under
+    another digest is rebuilt, so a warm cache never hands out a table of older code)."""
+    here = Path(__file__)
+    return hashlib.sha256(here.read_bytes() + b"\0" + (here.parent / "sweep.py").read_bytes()).hexdigest()[:16]

@@ -8,7 +8,15 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import BenchwireError
-from ..fsutil import write_atomic
+from ..fsutil import PNG_VALUES_KEY, sha256_of, write_atomic
+
+#: Steps of an axis's data span that a plot's values digest resolves: finer than the pixels of the
+#: 7 x 5 in, 100 dpi figure's axes (about 600 x 400), far coarser than the last digits of a value
+#: that differ from machine to machine.
+PLOT_STEPS = 1000
+#: A one-sided limit of d2Id/dVx2 at Vx = 0 below this fraction of its curve's largest |d2Id/dVx2| is
+#: labelled as a bound: a smooth curve's is zero, and its digits are the difference formula's noise.
+D2_NOISE = 1e-3
 
 _MARKERS = ("o", "s", "^", "v", "D")
 _LINES = ("-", "--", ":", "-.")
@@ -50,10 +58,25 @@ def _figure(title: str):
     return fig, ax
 
 
-def _save(fig, path, write=write_atomic) -> Path:
-    """Write ``fig`` as PNG with ``write(path, data)`` (by default through a temporary name and a rename)."""
+def plot_step(values) -> float:
+    """The step a plot resolves on an axis holding ``values``: their span / PLOT_STEPS, to one
+    significant digit (so that noise in the span does not move it); 1 for a span of 0."""
+    v = np.asarray(values, dtype=float)
+    span = float(np.max(v) - np.min(v)) if v.size else 0.0
+    return float(f"{span / PLOT_STEPS:.0e}") if span > 0 else 1.0
+
+
+def plotted(values, step: float) -> list[int]:
+    """``values`` in whole ``step`` s, as the plot shows them (for its values digest)."""
+    return np.rint(np.asarray(values, dtype=float) / step).astype(int).ravel().tolist()
+
+
+def _save(fig, path, write=write_atomic, digest: str | None = None) -> Path:
+    """Write ``fig`` as PNG with ``write(path, data)`` (by default through a temporary name and a rename),
+    with ``digest`` (of what the plot shows) as the text chunk ``benchwire-values``."""
     buf = io.BytesIO()
-    fig.savefig(buf, format="png", metadata={"Software": None})
+    meta = {"Software": None} | ({PNG_VALUES_KEY: digest} if digest else {})
+    fig.savefig(buf, format="png", metadata=meta)
     write(Path(path), buf.getvalue())
     return Path(path)
 
@@ -84,6 +107,7 @@ def plot_harmonics(path, amplitudes, series, title: str, write=write_atomic) -> 
     x = 20 * np.log10(amps)
     fig, ax = _figure(title)
     n_curve = 0
+    shown: list[tuple[str, np.ndarray]] = []
     for s, (label, magnitudes, slopes) in enumerate(series):
         mags, slopes = np.asarray(magnitudes, dtype=float), np.asarray(slopes, dtype=float)
         if mags.ndim != 2 or mags.shape[0] != amps.size or slopes.shape != (mags.shape[1],):
@@ -96,13 +120,17 @@ def plot_harmonics(path, amplitudes, series, title: str, write=write_atomic) -> 
             colour, n_curve = f"C{n_curve % 10}", n_curve + 1
             ax.plot(x, y, _MARKERS[k % len(_MARKERS)], color=colour, markersize=5, linestyle="none")
             # 20 log10 on both axes, so a slope of p in ln/ln is p in dB/dB.
-            ax.plot(x, np.mean(y) + slopes[k] * (x - np.mean(x)), _LINES[s % len(_LINES)], color=colour,
-                    linewidth=1.2, marker=_MARKERS[k % len(_MARKERS)], markevery=[],
-                    label=f"{label} H{k + 1} slope {slopes[k]:.2f}")
+            fit = np.mean(y) + slopes[k] * (x - np.mean(x))
+            text = f"{label} H{k + 1} slope {slopes[k]:.2f}"
+            ax.plot(x, fit, _LINES[s % len(_LINES)], color=colour,
+                    linewidth=1.2, marker=_MARKERS[k % len(_MARKERS)], markevery=[], label=text)
+            shown += [(text, y), (text, fit)]
     ax.set_xlabel("drive amplitude A, dB re 1 V")
     ax.set_ylabel("|H_k|, dB re 1 A")
     ax.legend(fontsize=7)
-    return _save(fig, path, write)
+    xs, ys = plot_step(x), plot_step(np.concatenate([y for _, y in shown]))
+    digest = sha256_of(title, repr(plotted(x, xs)), *(f"{t}:{plotted(y, ys)!r}" for t, y in shown))
+    return _save(fig, path, write, digest)
 
 
 def plot_gummel(path, series, title: str, write=write_atomic) -> Path:
@@ -124,18 +152,33 @@ def plot_gummel(path, series, title: str, write=write_atomic) -> Path:
         ``path``.
     """
     fig, ax = _figure(title)
+    shown: list[tuple[str, np.ndarray, np.ndarray]] = []
     for item in series:
         s = item if isinstance(item, GummelSeries) else GummelSeries(*item)
         vx, d2 = np.asarray(s.vx, dtype=float), np.asarray(s.d2, dtype=float)
         if vx.ndim != 1 or vx.shape != d2.shape:
             raise BenchwireError(f"{path}: series {s.label!r} has vx {vx.shape} and d2 {d2.shape}")
         line, = ax.plot(1e3 * vx, d2, ".-", markersize=3, linewidth=1.0, label=s.label)
+        shown.append((s.label, 1e3 * vx, d2))
+        top = float(np.max(np.abs(d2))) if d2.size else 0.0
         for value, marker, side in ((s.d2_plus, ">", "0+"), (s.d2_minus, "<", "0-")):
             if value is not None:
-                ax.plot([0.0], [value], marker, color=line.get_color(), markersize=8, linestyle="none",
-                        label=f"{s.label} d2({side}) = {value:.3g} S/V")
+                text = d2_label(s.label, side, value, top)
+                ax.plot([0.0], [value], marker, color=line.get_color(), markersize=8, linestyle="none", label=text)
+                shown.append((text, np.zeros(1), np.array([value])))
     ax.axvline(0, color="0.6", linewidth=0.6)
     ax.set_xlabel("Vx, mV")
     ax.set_ylabel("d2Id/dVx2, S/V")
     ax.legend(fontsize=7)
-    return _save(fig, path, write)
+    xs = plot_step(np.concatenate([x for _, x, _ in shown])) if shown else 1.0
+    ys = plot_step(np.concatenate([y for _, _, y in shown])) if shown else 1.0
+    digest = sha256_of(title, *(f"{t}:{plotted(x, xs)!r}:{plotted(y, ys)!r}" for t, x, y in shown))
+    return _save(fig, path, write, digest)
+
+
+def d2_label(label: str, side: str, value: float, top: float) -> str:
+    """Legend text of a one-sided limit at Vx = 0: its value, or a bound when it is below
+    D2_NOISE of its curve's largest |d2Id/dVx2| ``top`` (S/V), where its digits are noise."""
+    if abs(value) < D2_NOISE * top:
+        return f"{label} |d2({side})| < {100 * D2_NOISE:g} % of its max"
+    return f"{label} d2({side}) = {value:.3g} S/V"

@@ -26,6 +26,23 @@ TRAN_TOL = 0.01
 GUMMEL_OP_TOL = 0.02
 #: The paper's BSIM4 and surface-potential slopes (fundamental, 2nd, 3rd), for the report.
 PAPER = {"BSIM4": (1.0, 2.0, 2.0), "SP (surface potential)": (1.0, 2.0, 3.0)}
+#: Gummel figures (fractions of the window's largest |d2Id/dVx2|) below this are written as a bound:
+#: a table's figure there is rounding in its evaluation, amplified by the second difference, and
+#: does not reproduce. Measured: the sweep data of the pfet_01v8 L = 1 um table moved by 1e-12
+#: relative (48 draws; the table's current moves by 1e-12 of I_on) move its converged figure at
+#: |Vgs| = 1.9 V between 0.040 and 0.105 %, at 1.8 V up to 0.015 %. The gate reads the full values.
+GUMMEL_NOISE = 2e-3
+#: FFT against least-squares harmonics below this (relative) is written as a bound: its digits
+#: are floating-point rounding (1e-14 to 1e-11 here, depending on the BLAS kernels of the machine).
+LSQ_NOISE = 1e-9
+
+
+def gummel_text(ratio: float, bound: str = "< ") -> str:
+    """A Gummel figure (fraction) for the reports, in %: ``< 0.2`` below GUMMEL_NOISE, else to 0.1 %
+    (the precision it reproduces across runs and machines). ``bound`` is what precedes the bound."""
+    if ratio < GUMMEL_NOISE:
+        return f"{bound}{100 * GUMMEL_NOISE:g}"
+    return f"{100 * ratio:.1f}"
 
 
 @dataclass
@@ -101,7 +118,8 @@ def bench_spec(args: tuple[Kit, DeviceSpec, str]) -> SpecBench:
         fh, fgum = bench.model_harmonic_currents(fault, (vg0,)), bench.model_gummel_currents(fault, (vg0,))
         sb.fault[vg0] = bench.analyse(fh[0], fgum[0])
         worst_lsq = max(worst_lsq, sb.fault[vg0].lsq_error)
-    _check(sb, worst_lsq <= LSQ_TOL, f"FFT against least-squares harmonics, worst {worst_lsq:.1e} relative "
+    worst_text = f"< {LSQ_NOISE:g}" if worst_lsq < LSQ_NOISE else f"{worst_lsq:.1e}"
+    _check(sb, worst_lsq <= LSQ_TOL, f"FFT against least-squares harmonics, worst {worst_text} relative "
                                      f"(bar {LSQ_TOL:g})")
     if role == "bench":
         # Quasi-static harmonics against an ngspice transient at one amplitude.
@@ -118,18 +136,18 @@ def bench_spec(args: tuple[Kit, DeviceSpec, str]) -> SpecBench:
         dev = max(abs(a - b) for o, w in zip(op, sweep) for a, b in zip(o, w)) / g.d2_max
         _check(sb, dev <= GUMMEL_OP_TOL,
                "kit d2Id/dVx2 at 0+/0- from operating points " +
-               ", ".join(f"{o[0]:.4g}/{o[1]:.4g} S/V at {1e3 * h:g} mV" for o, h in zip(op, bench.GUMMEL_STEPS)) +
+               ", ".join(f"{o[0]:.3g}/{o[1]:.3g} S/V at {1e3 * h:g} mV" for o, h in zip(op, bench.GUMMEL_STEPS)) +
                " against the sweep " +
-               ", ".join(f"{w[0]:.4g}/{w[1]:.4g}" for w in sweep) +
-               f" S/V: {100 * dev:.2f} % of the maximum (bar {100 * GUMMEL_OP_TOL:g} %)")
+               ", ".join(f"{w[0]:.3g}/{w[1]:.3g}" for w in sweep) +
+               f" S/V: {gummel_text(dev)} % of the maximum (bar {100 * GUMMEL_OP_TOL:g} %)")
         # Table and fault: the one-sided limits by a polynomial fit on each side, against the converged ones.
         vx = bench.vx_grid()
         for name, cur, res in (("table", tg[stated], sb.table[vg0]), ("fault", fgum[0], sb.fault[vg0])):
             fp, fm = one_sided_by_fit(vx, cur)
             ratio_fit = max(abs(fp), abs(fm)) / res.gummel.d2_max
             agree = abs(ratio_fit - res.gummel.ratio) <= max(0.2 * res.gummel.ratio, 0.002)
-            _check(sb, agree, f"{name} Gummel ratio by one-sided polynomial fits {100 * ratio_fit:.2f} % against "
-                              f"{100 * res.gummel.ratio:.2f} % converged from one-sided differences")
+            _check(sb, agree, f"{name} Gummel ratio by one-sided polynomial fits {gummel_text(ratio_fit)} % against "
+                              f"{gummel_text(res.gummel.ratio)} % converged from one-sided differences")
     return sb
 
 
@@ -149,24 +167,25 @@ def gate_failures(benches: list[SpecBench]) -> tuple[list[str], list[str]]:
                 missed.append(f"{sb.spec.name} fault: H3 slope {f.slopes[2]:.3f} passes")
             # Caught only by its converged value: a kink stays up at both steps.
             if not measure.gummel_failures(f.gummel.ratio):
-                missed.append(f"{sb.spec.name} fault: Gummel ratio converges to {100 * f.gummel.ratio:.2f} % "
-                              f"(readings {100 * f.gummel.coarse.ratio:.2f} %, {100 * f.gummel.fine.ratio:.2f} %), "
-                              "inside the bar")
+                missed.append(f"{sb.spec.name} fault: Gummel ratio converges to {gummel_text(f.gummel.ratio)} % "
+                              f"(readings {gummel_text(f.gummel.coarse.ratio)} %, "
+                              f"{gummel_text(f.gummel.fine.ratio)} %), inside the bar")
     return bad, missed
 
 
 TSV_HEADER = ("device\tmodel\tvg_v\tl_um\tw_um\th1\th2\th3\tgummel_h_mv\tgummel_h_pct\tgummel_h2_pct"
               "\tgummel_conv_pct")
 """Columns of reports/symmetry.tsv: the Gummel figure at the step h (gummel_h_mv), at h/2, and
-converged (Richardson, the value the gate reads with the h/2 reading)."""
+converged (Richardson, the value the gate reads with the h/2 reading), in % to 0.1 %, or ``<0.2``
+below GUMMEL_NOISE."""
 
 
 def tsv_rows(benches: list[SpecBench]) -> list[str]:
     """reports/symmetry.tsv rows: the stated bias first (kit, table, fault), then the scan."""
     def row(sb, model, vg, r):
         return (f"{sb.spec.short}\t{model}\t{vg:+.2f}\t{sb.spec.l * 1e6:.2f}\t{sb.spec.w * 1e6:.2f}\t"
-                f"{r.slopes[0]:.3f}\t{r.slopes[1]:.3f}\t{r.slopes[2]:.3f}\t{1e3 * r.gummel.h:g}\t"
-                f"{100 * r.gummel.coarse.ratio:.4f}\t{100 * r.gummel.fine.ratio:.4f}\t{100 * r.gummel.ratio:.4f}")
+                f"{r.slopes[0]:.3f}\t{r.slopes[1]:.3f}\t{r.slopes[2]:.3f}\t{1e3 * r.gummel.h:g}\t" +
+                "\t".join(gummel_text(x, "<") for x in (r.gummel.coarse.ratio, r.gummel.fine.ratio, r.gummel.ratio)))
     first, rest = [], []
     for sb in benches:
         vg0 = sb.spec.polarity * VG
@@ -178,16 +197,12 @@ def tsv_rows(benches: list[SpecBench]) -> list[str]:
     return [TSV_HEADER] + first + rest
 
 
-#: Smallest Gummel reading at h (ratio) whose reading ratio h/(h/2) the report shows: below it both
-#: readings are rounding noise (of ngspice, of a table's evaluation) and their ratio means nothing.
-READING_RATIO_FLOOR = 1e-4
-
-
 def _reading_ratio(g: measure.GummelSteps) -> str:
-    """The reading at h over the one at h/2, for the report: about 8 on a smooth current, 1 on a kink."""
-    if g.coarse.ratio < READING_RATIO_FLOOR or g.fine.ratio <= 0:
+    """The reading at h over the one at h/2, for the report: about 8 on a smooth current, 1 on a kink;
+    ``noise`` where the reading at h is below GUMMEL_NOISE (its ratio to another noise means nothing)."""
+    if g.coarse.ratio < GUMMEL_NOISE or g.fine.ratio <= 0:
         return "noise"
-    return f"{g.coarse.ratio / g.fine.ratio:.2f}"
+    return f"{g.coarse.ratio / g.fine.ratio:.1f}"
 
 
 def _vg_ranges(values: list[float]) -> str:
@@ -216,7 +231,8 @@ def scan_summary(sb: SpecBench) -> tuple[list[float], list[str]]:
             if not abs(got - want) <= measure.SLOPE_TOLERANCE:
                 out.append(f"H{n + 1} {got:.3f}" + (f" (kit {k.slopes[n]:.2f})" if k is not None else ""))
         if measure.gummel_steps_failures(r.gummel):
-            out.append(f"Gummel {100 * r.gummel.ratio:.3g} % converged, {100 * r.gummel.fine.ratio:.3g} % at h/2")
+            out.append(f"Gummel {gummel_text(r.gummel.ratio)} % converged, {gummel_text(r.gummel.fine.ratio)} % "
+                       "at h/2")
         if out:
             misses.append(f"{v:g} V: {', '.join(out)}")
         else:
@@ -248,13 +264,17 @@ def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], s
          f"- The Gummel figure's step: it is read at h = {h:g} mV and h/2 = {h2:g} mV (every other point, and "
          "every point, of the same sweep). On a smooth odd current the one-sided formula reads -h**3 times "
          f"the fifth derivative at 0, so the reading falls {2 ** measure.GUMMEL_ORDER:g}-fold from h to h/2 "
-         f"(reading ratio h/(h/2) about 8, shown where the reading at h is at least {100 * READING_RATIO_FLOOR:g} %; "
-         "below, both readings are rounding noise); a jump of d2Id/dVx2 at 0 (a kink) reads the same at both "
-         "steps (ratio 1). The converged value is each side's Richardson extrapolation, d(h/2) + (d(h/2) - d(h))/"
+         f"(reading ratio h/(h/2) about 8, shown where the reading at h is at least {100 * GUMMEL_NOISE:g} %); "
+         "a jump of d2Id/dVx2 at 0 (a kink) reads the same at both steps (ratio 1). The converged value is each side's Richardson extrapolation, d(h/2) + (d(h/2) - d(h))/"
          f"{2 ** measure.GUMMEL_ORDER - 1:g}: 0 on a smooth odd current, the jump on a kinked one. "
          "Convergence check: the converged value and the h/2 reading are both held to the bar; when one "
          "passes and the other does not, the verdict depends on the step and the figure fails as not "
          "converged. The planted fault counts as caught only by its converged value.",
+         f"- Precision: Gummel figures are written to 0.1 %, and below {100 * GUMMEL_NOISE:g} % as the bound "
+         f"\"< {100 * GUMMEL_NOISE:g}\": there a table's figure is rounding in its evaluation, amplified by the "
+         "second difference (moving the pfet_01v8 L = 1 um table's sweep data by 1e-12 relative moves its "
+         "converged figure at |Vgs| = 1.9 V between 0.04 and 0.105 %), and its digits do not reproduce from "
+         "machine to machine. The gate reads the full values.",
          f"- Acceptance (users): table slopes 1, 2, 3 each within {measure.SLOPE_TOLERANCE}; Gummel ratio "
          f"at most {100 * measure.GUMMEL_LIMIT:g} %, converged and at h/2 = {h2:g} mV. The kit is reported, "
          "not gated.", "",
@@ -278,8 +298,8 @@ def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], s
                 verdict = "reported"
             g = r.gummel
             L.append(f"| {sb.spec.short} | {model} | {sb.spec.w * 1e6:.2f} | {r.slopes[0]:.3f} | "
-                     f"{r.slopes[1]:.3f} | {r.slopes[2]:.3f} | {100 * g.coarse.ratio:.4f} | "
-                     f"{100 * g.fine.ratio:.4f} | {_reading_ratio(g)} | {100 * g.ratio:.4f} | {verdict} |")
+                     f"{r.slopes[1]:.3f} | {r.slopes[2]:.3f} | {gummel_text(g.coarse.ratio)} | "
+                     f"{gummel_text(g.fine.ratio)} | {_reading_ratio(g)} | {gummel_text(g.ratio)} | {verdict} |")
     for name, s in PAPER.items():
         L.append(f"| paper | {name} | | {s[0]:g} | {s[1]:g} | {s[2]:g} | | | | | reference |")
     scans = [sb for sb in benches if sb.role != "cell"]
@@ -293,9 +313,9 @@ def format_report(benches: list[SpecBench], bad: list[str], missed: list[str], s
             for v in SCAN_VG:
                 r = d.get(sb.spec.polarity * v)
                 cells.append("-" if r is None else
-                             f"{r.slopes[0]:.2f}/{r.slopes[1]:.2f}/{r.slopes[2]:.2f}; "
-                             f"{100 * r.gummel.coarse.ratio:.2f}/{100 * r.gummel.fine.ratio:.3f}/"
-                             f"{100 * r.gummel.ratio:.3f}")
+                             f"{r.slopes[0]:.2f}/{r.slopes[1]:.2f}/{r.slopes[2]:.2f}; " +
+                             "/".join(gummel_text(x, "<") for x in (r.gummel.coarse.ratio, r.gummel.fine.ratio,
+                                                                    r.gummel.ratio)))
             L.append(f"| {sb.spec.short} | {sb.spec.l * 1e6:.2f} | {model} | " + " | ".join(cells) + " |")
     L += ["", "## Where the tables meet the acceptance (scan)", "",
           f"Per device and length, the |Vgs| of the scan ({', '.join(f'{v:g}' for v in SCAN_VG)} V) at which the "
@@ -375,7 +395,7 @@ def main(run: Run) -> int:
     failed = bad or missed or checks
     run.outcome("fail" if failed else "pass",
                 f"{len(stated)} tables at |Vgs| {VG} V: worst slope deviation {dev:.3f}, worst Gummel ratio "
-                f"{100 * gummel:.3f} % (converged, or at {1e3 * bench.GUMMEL_STEPS[1]:g} mV if larger); "
+                f"{gummel_text(gummel)} % (converged, or at {1e3 * bench.GUMMEL_STEPS[1]:g} mV if larger); "
                 f"mirrored fault {'caught on every bench device' if not missed else 'MISSED'}"
                 + (f"; {len(bad) + len(checks)} failure(s)" if (bad or checks) else ""),
                 f"table slopes 1, 2, 3 each within {measure.SLOPE_TOLERANCE}; Gummel ratio <= "

@@ -260,6 +260,15 @@ def histogram_data(groups: dict[str, list[PeerError]]) -> tuple[np.ndarray, dict
     return edges, panels
 
 
+def histogram_digest(title: str, edges: np.ndarray, panels: dict[str, list[HistSeries]]) -> str:
+    """Digest of what the peer histogram shows, at the precision it shows it: the title, the bin
+    edges (to 1e-6 %), each series' kind, legend text (median to 0.1 %), counts per bin and bar;
+    not the values inside a bin, whose last digits do not reproduce from machine to machine."""
+    return sha256_of(title, repr(np.round(edges, 6).tolist()), *(
+        f"{edge}:{s.kind}:{s.label}:{s.counts.tolist()!r}:{s.bar_pct!r}"
+        for edge, series in panels.items() for s in series))
+
+
 def plot_histogram(groups: dict[str, list[PeerError]], path: Path, title: str,
                    footnote: str | None = None, write=write_atomic) -> Path:
     """Peer histogram: relative errors (%) against the kit's tables, rise and fall apart.
@@ -280,8 +289,8 @@ def plot_histogram(groups: dict[str, list[PeerError]], path: Path, title: str,
         Provenance line (commit, date, ngspice version) printed small at the bottom.
     write : callable, optional
         ``write(path, png_bytes)``; by default through a temporary name and a rename. The PNG
-        carries a digest of the plotted values and labels (not of the footnote) as the text
-        chunk ``benchwire-values``, so a publisher can tell a new run of the same values.
+        carries a digest of what it shows (:func:`histogram_digest`; not the footnote) as the
+        text chunk ``benchwire-values``, so a publisher can tell a new run of the same values.
 
     Returns
     -------
@@ -332,9 +341,7 @@ def plot_histogram(groups: dict[str, list[PeerError]], path: Path, title: str,
                       loc="upper left", bbox_to_anchor=(1.01, 1.0), borderaxespad=0)
     axes[-1].set_xlabel("(own - kit) / kit, %", fontsize=8)
     fig.suptitle(title, fontsize=10)
-    digest = sha256_of(title, repr(edges.tolist()), *(
-        f"{edge}:{s.kind}:{s.label}:{s.values_pct.tolist()!r}:{s.bar_pct!r}"
-        for edge, series in panels.items() for s in series))
+    digest = histogram_digest(title, edges, panels)
     buf = io.BytesIO()
     fig.savefig(buf, format="png", metadata={"Software": None, PNG_VALUES_KEY: digest})
     write(path, buf.getvalue())

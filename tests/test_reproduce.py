@@ -1,0 +1,49 @@
+"""Reports that reproduce: the main job on a fresh checkout leaves every committed output as it is.
+
+``benchwire all`` runs twice through the real command line: first in a fresh checkout (a git
+repository holding the committed cells, Liberty, reports and PENDING.md) with two workers, then in
+a clone of it in another folder with one worker. After each, ``git status`` shows no change and the
+summary lists every committed file as ``unchanged``: each figure is written to the precision it
+reproduces to, each PNG's values digest covers what it shows at the precision it shows it.
+
+Cost: the first run is the main job itself (7 min 52 s wall, 14 min CPU on 2 cores with an empty
+ngspice cache; less in CI, where the session's other tests have filled part of the cache); the
+second finds every ngspice run and device table in the cache (measured: see the report of the change
+that added this test). The cache is the session's (``$BENCHWIRE_CACHE``): a warm entry is used only
+when its deck, every file it reads and the ngspice version are the same, so reuse does not hide a
+difference in what is measured.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from test_partial import benchwire, committed_checkout, git
+
+pytestmark = pytest.mark.slow
+
+
+def _main_job(co: Path, jobs: str) -> subprocess.CompletedProcess:
+    run = benchwire(co, "all", "--jobs", jobs)
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    return run
+
+
+def _unchanged(co: Path, run: subprocess.CompletedProcess) -> None:
+    """No committed file changed, nor any new file beside them; the summary says so file by file."""
+    status = git(co, "status", "--porcelain")
+    assert status == "", status + "\n" + git(co, "diff", "--stat")
+    written = re.findall(r"^  (\S+) \((\w+)\)$", run.stdout, re.M)
+    committed = [(p, s) for p, s in written if not p.startswith("runs/")]
+    assert len(committed) > 40 and all(s == "unchanged" for _, s in committed), committed
+
+
+def test_the_main_job_reproduces_the_committed_outputs_from_two_folders_and_worker_counts(root, tmp_path):
+    first = committed_checkout(tmp_path / "one" / "checkout", root)
+    _unchanged(first, _main_job(first, "2"))
+    second = tmp_path / "two" / "clone"
+    subprocess.run(["git", "clone", "-q", str(first), str(second)], check=True, capture_output=True)
+    _unchanged(second, _main_job(second, "1"))
