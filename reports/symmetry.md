@@ -2,37 +2,38 @@
 
 The distortion paper's harmonic and Gummel tests (Bendix et al., CICC 2004) on the kit's BSIM4 FETs in ngspice and on benchwire's device tables.
 
-Run: commit 2e2c011fe521-dirty, 2026-12-17T03:51:54Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
+Run: commit 27cf918f28c0, 2026-12-17T09:18:17Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
 
 ## Bench
 
 - Stated bias: |Vgs| = 1.8 V, source and bulk at 0 V, W = 1 um, L = 0.15 um; the same for kit and tables.
 - Harmonic test: drain driven by A cos(theta) at zero DC, A = 160, 200, 240, 280, 320, 360, 400, 440 mV; 256 phases per period, one DC operating point per phase (quasi-static), FFT of the drain current; slopes are least-squares fits of ln|H_k| against ln A. Checked against an ngspice transient (1 MHz, 3 periods, last one linearized at T/256) at 0.32 V, and the FFT against a least-squares fit of the harmonics.
 - Gummel test: Vd = V0 + Vx, Vs = V0 - Vx, V0 = 0 V, Vx from -10 to +10 mV in 0.125 mV steps; d2Id/dVx2 by central differences. At Vx = 0 a central difference is zero for any odd function (the kit's too), so the figure is the one-sided limit from 0, h, 2h, 3h, (2 f0 - 5 f1 + 4 f2 - f3)/h**2, on each side; the ratio is the larger of the two over the largest |d2Id/dVx2| in the window.
-- The Gummel figure's step: it is read at h = 0.25 mV and h/2 = 0.125 mV (every other point, and every point, of the same sweep). On a smooth odd current the one-sided formula reads -h**3 times the fifth derivative at 0, so the reading falls 8-fold from h to h/2 (reading ratio h/(h/2) about 8, shown where the reading at h is at least 0.01 %; below, both readings are rounding noise); a jump of d2Id/dVx2 at 0 (a kink) reads the same at both steps (ratio 1). The converged value is each side's Richardson extrapolation, d(h/2) + (d(h/2) - d(h))/7: 0 on a smooth odd current, the jump on a kinked one. Convergence check: the converged value and the h/2 reading are both held to the bar; when one passes and the other does not, the verdict depends on the step and the figure fails as not converged. The planted fault counts as caught only by its converged value.
+- The Gummel figure's step: it is read at h = 0.25 mV and h/2 = 0.125 mV (every other point, and every point, of the same sweep). On a smooth odd current the one-sided formula reads -h**3 times the fifth derivative at 0, so the reading falls 8-fold from h to h/2 (reading ratio h/(h/2) about 8, shown where the reading at h is at least 0.2 %); a jump of d2Id/dVx2 at 0 (a kink) reads the same at both steps (ratio 1). The converged value is each side's Richardson extrapolation, d(h/2) + (d(h/2) - d(h))/7: 0 on a smooth odd current, the jump on a kinked one. Convergence check: the converged value and the h/2 reading are both held to the bar; when one passes and the other does not, the verdict depends on the step and the figure fails as not converged. The planted fault counts as caught only by its converged value.
+- Precision: Gummel figures are written to 0.1 %, and below 0.2 % as the bound "< 0.2": there a table's figure is rounding in its evaluation, amplified by the second difference (moving the pfet_01v8 L = 1 um table's sweep data by 1e-12 relative moves its converged figure at |Vgs| = 1.9 V between 0.04 and 0.105 %), and its digits do not reproduce from machine to machine. The gate reads the full values.
 - Acceptance (users): table slopes 1, 2, 3 each within 0.15; Gummel ratio at most 1 %, converged and at h/2 = 0.125 mV. The kit is reported, not gated.
 
 ## Slopes at the stated bias
 
 | device | model | W um | H1 | H2 | H3 | Gummel % at h = 0.25 mV | at h/2 = 0.125 mV | reading ratio | Gummel % converged | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | kit (BSIM4) | 1.00 | 0.898 | 2.024 | 2.103 | 100.0000 | 100.0000 | 1.00 | 100.0000 | reported |
-| nfet_01v8 | table | 1.00 | 0.919 | 1.953 | 3.005 | 0.0001 | 0.0002 | noise | 0.0002 | pass |
-| nfet_01v8 | fault (mirrored) | 1.00 | 0.898 | 2.028 | 2.096 | 100.0000 | 100.0000 | 1.00 | 99.9997 | caught |
-| pfet_01v8 | kit (BSIM4) | 1.00 | 0.963 | 1.971 | 1.935 | 100.0000 | 100.0000 | 1.00 | 100.0000 | reported |
-| pfet_01v8 | table | 1.00 | 0.975 | 1.971 | 3.038 | 0.0004 | 0.0003 | noise | 0.0004 | pass |
-| pfet_01v8 | fault (mirrored) | 1.00 | 0.964 | 1.975 | 1.908 | 100.0000 | 100.0000 | 1.00 | 99.9966 | caught |
-| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.935 | 1.926 | 2.113 | 100.0000 | 100.0000 | 1.00 | 100.0000 | reported |
-| pfet_01v8_hvt | table | 1.00 | 0.952 | 1.930 | 3.053 | 0.0004 | 0.0002 | noise | 0.0003 | pass |
-| pfet_01v8_hvt | fault (mirrored) | 1.00 | 0.935 | 1.930 | 2.100 | 100.0000 | 99.9730 | 1.00 | 99.9697 | caught |
-| nfet_01v8 | kit (BSIM4) | 0.42 | 0.915 | 2.011 | 2.019 | 100.0000 | 100.0000 | 1.00 | 100.0000 | reported |
-| nfet_01v8 | table | 0.42 | 0.934 | 1.987 | 3.025 | 0.0001 | 0.0001 | noise | 0.0000 | pass |
-| nfet_01v8 | kit (BSIM4) | 0.50 | 0.914 | 2.005 | 2.009 | 100.0000 | 100.0000 | 1.00 | 100.0000 | reported |
-| nfet_01v8 | table | 0.50 | 0.934 | 1.985 | 3.039 | 0.0001 | 0.0002 | noise | 0.0002 | pass |
-| nfet_01v8 | kit (BSIM4) | 0.65 | 0.910 | 2.007 | 2.031 | 100.0000 | 100.0000 | 1.00 | 100.0000 | reported |
-| nfet_01v8 | table | 0.65 | 0.929 | 1.973 | 3.019 | 0.0001 | 0.0001 | noise | 0.0001 | pass |
-| pfet_01v8_hvt | kit (BSIM4) | 0.65 | 0.943 | 1.923 | 2.158 | 99.5942 | 99.5893 | 1.00 | 99.5893 | reported |
-| pfet_01v8_hvt | table | 0.65 | 0.957 | 1.930 | 3.055 | 0.0005 | 0.0004 | noise | 0.0005 | pass |
+| nfet_01v8 | kit (BSIM4) | 1.00 | 0.898 | 2.024 | 2.103 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 1.00 | 0.919 | 1.953 | 3.005 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | fault (mirrored) | 1.00 | 0.898 | 2.028 | 2.096 | 100.0 | 100.0 | 1.0 | 100.0 | caught |
+| pfet_01v8 | kit (BSIM4) | 1.00 | 0.963 | 1.971 | 1.935 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| pfet_01v8 | table | 1.00 | 0.975 | 1.971 | 3.038 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8 | fault (mirrored) | 1.00 | 0.964 | 1.975 | 1.908 | 100.0 | 100.0 | 1.0 | 100.0 | caught |
+| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.935 | 1.926 | 2.113 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| pfet_01v8_hvt | table | 1.00 | 0.952 | 1.930 | 3.053 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | fault (mirrored) | 1.00 | 0.935 | 1.930 | 2.100 | 100.0 | 100.0 | 1.0 | 100.0 | caught |
+| nfet_01v8 | kit (BSIM4) | 0.42 | 0.915 | 2.011 | 2.019 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.42 | 0.934 | 1.987 | 3.025 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.50 | 0.914 | 2.005 | 2.009 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.50 | 0.934 | 1.985 | 3.039 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.65 | 0.910 | 2.007 | 2.031 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.65 | 0.929 | 1.973 | 3.019 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 0.65 | 0.943 | 1.923 | 2.158 | 99.6 | 99.6 | 1.0 | 99.6 | reported |
+| pfet_01v8_hvt | table | 0.65 | 0.957 | 1.930 | 3.055 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | paper | BSIM4 | | 1 | 2 | 2 | | | | | reference |
 | paper | SP (surface potential) | | 1 | 2 | 3 | | | | | reference |
 
@@ -42,20 +43,20 @@ Each cell: H1/H2/H3 slopes; Gummel % at h = 0.25 mV / at h/2 = 0.125 mV / conver
 
 | device | L um | model | Vg 1.2 V | Vg 1.5 V | Vg 1.6 V | Vg 1.7 V | Vg 1.8 V | Vg 1.9 V |
 |---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.15 | kit | 0.87/1.80/2.16; 100.00/100.000/100.000 | 0.88/1.97/2.22; 100.00/100.000/100.000 | 0.88/2.00/2.19; 100.00/100.000/100.000 | 0.89/2.01/2.14; 100.00/100.000/100.000 | 0.90/2.02/2.10; 100.00/100.000/100.000 | 0.90/2.03/2.07; 100.00/100.000/100.000 |
-| nfet_01v8 | 0.15 | table | 0.90/1.87/3.05; 0.28/0.036/0.001 | 0.91/1.87/2.98; 0.00/0.000/0.000 | 0.91/1.91/3.01; 0.00/0.000/0.000 | 0.92/1.93/3.00; 0.00/0.000/0.000 | 0.92/1.95/3.00; 0.00/0.000/0.000 | 0.92/1.98/3.01; 0.00/0.000/0.000 |
-| pfet_01v8 | 0.15 | kit | 1.02/1.90/1.75; 100.00/100.000/100.000 | 0.98/1.93/2.09; 99.99/99.994/99.994 | 0.97/1.94/2.01; 100.00/100.000/100.000 | 0.97/1.95/1.96; 100.00/100.000/100.000 | 0.96/1.97/1.93; 100.00/100.000/100.000 | 0.96/1.99/1.91; 100.00/100.000/100.000 |
-| pfet_01v8 | 0.15 | table | 1.02/1.90/2.71; 0.48/0.061/0.001 | 0.98/1.95/2.97; 0.00/0.001/0.001 | 0.98/1.96/3.01; 0.00/0.001/0.001 | 0.98/1.96/3.02; 0.00/0.000/0.000 | 0.97/1.97/3.04; 0.00/0.000/0.000 | 0.97/1.98/3.05; 0.00/0.000/0.000 |
-| pfet_01v8_hvt | 0.15 | kit | 1.01/1.84/2.87; 100.00/100.000/100.000 | 0.95/1.90/2.29; 96.92/96.888/96.888 | 0.94/1.91/2.22; 98.77/98.759/98.759 | 0.94/1.91/2.16; 99.62/99.615/99.615 | 0.93/1.93/2.11; 100.00/100.000/100.000 | 0.93/1.94/2.08; 100.00/100.000/100.000 |
-| pfet_01v8_hvt | 0.15 | table | 1.02/1.85/3.43; 0.50/0.064/0.001 | 0.96/1.91/3.00; 0.00/0.000/0.000 | 0.95/1.92/3.02; 0.00/0.000/0.000 | 0.95/1.92/3.04; 0.00/0.000/0.000 | 0.95/1.93/3.05; 0.00/0.000/0.000 | 0.95/1.94/3.06; 0.00/0.000/0.000 |
-| nfet_01v8 | 0.50 | kit | 0.96/1.94/1.95; 98.56/98.539/98.539 | 0.95/1.96/1.91; 100.00/100.000/100.000 | 0.95/1.97/1.89; 100.00/100.000/100.000 | 0.95/1.98/1.88; 100.00/100.000/100.000 | 0.95/1.99/1.87; 100.00/100.000/100.000 | 0.95/2.00/1.86; 100.00/100.000/100.000 |
-| nfet_01v8 | 0.50 | table | 0.97/1.95/2.72; 0.22/0.027/0.000 | 0.97/1.98/3.04; 0.00/0.000/0.000 | 0.97/1.97/3.21; 0.00/0.000/0.000 | 0.97/1.97/3.15; 0.00/0.001/0.001 | 0.97/1.98/3.01; 0.00/0.000/0.000 | 0.97/1.99/3.13; 0.00/0.001/0.001 |
-| nfet_01v8 | 1.00 | kit | 0.98/1.95/2.17; 93.13/93.057/93.057 | 0.97/1.96/1.98; 100.00/100.000/100.000 | 0.96/1.96/1.96; 100.00/100.000/100.000 | 0.96/1.97/1.94; 100.00/100.000/100.000 | 0.96/1.97/1.93; 100.00/100.000/100.000 | 0.96/1.98/1.92; 100.00/100.000/100.000 |
-| nfet_01v8 | 1.00 | table | 0.99/1.95/2.66; 0.08/0.010/0.001 | 0.98/1.97/3.09; 0.00/0.001/0.001 | 0.98/1.97/3.09; 0.00/0.001/0.001 | 0.97/1.97/3.09; 0.00/0.001/0.001 | 0.97/1.96/3.23; 0.00/0.001/0.001 | 0.97/1.96/3.09; 0.00/0.001/0.001 |
-| pfet_01v8 | 0.50 | kit | 1.10/1.91/2.70; 100.00/100.000/100.000 | 1.01/1.99/2.19; 100.00/100.000/100.000 | 1.01/1.99/2.32; 100.00/100.000/100.000 | 1.00/2.00/2.81; 97.88/97.847/97.847 | 1.00/2.00/2.19; 73.50/73.234/73.234 | 1.00/2.01/-0.51; 100.00/100.000/100.000 |
-| pfet_01v8 | 0.50 | table | 1.09/1.90/2.85; 0.49/0.062/0.001 | 1.01/1.99/3.89; 0.00/0.002/0.001 | 1.01/2.01/3.80; 0.00/0.001/0.001 | 1.00/2.01/4.14; 0.00/0.001/0.001 | 1.00/2.01/5.51; 0.00/0.001/0.001 | 1.00/2.01/-1.64; 0.00/0.001/0.002 |
-| pfet_01v8 | 1.00 | kit | 1.14/1.89/2.58; 100.00/100.000/100.000 | 1.02/1.97/2.28; 100.00/100.000/100.000 | 1.01/1.98/2.56; 100.00/100.000/100.000 | 1.00/1.98/6.35; 90.84/90.695/90.696 | 1.00/1.98/-0.35; 100.00/100.000/100.000 | 0.99/1.99/1.17; 100.00/100.000/100.000 |
-| pfet_01v8 | 1.00 | table | 1.13/1.88/2.64; 0.49/0.062/0.001 | 1.02/1.97/3.77; 0.01/0.002/0.002 | 1.01/1.99/3.49; 0.01/0.003/0.003 | 1.00/1.99/3.48; 0.01/0.004/0.004 | 1.00/1.99/1.35; 0.01/0.008/0.007 | 1.00/1.99/2.83; 0.08/0.059/0.057 |
+| nfet_01v8 | 0.15 | kit | 0.87/1.80/2.16; 100.0/100.0/100.0 | 0.88/1.97/2.22; 100.0/100.0/100.0 | 0.88/2.00/2.19; 100.0/100.0/100.0 | 0.89/2.01/2.14; 100.0/100.0/100.0 | 0.90/2.02/2.10; 100.0/100.0/100.0 | 0.90/2.03/2.07; 100.0/100.0/100.0 |
+| nfet_01v8 | 0.15 | table | 0.90/1.87/3.05; 0.3/<0.2/<0.2 | 0.91/1.87/2.98; <0.2/<0.2/<0.2 | 0.91/1.91/3.01; <0.2/<0.2/<0.2 | 0.92/1.93/3.00; <0.2/<0.2/<0.2 | 0.92/1.95/3.00; <0.2/<0.2/<0.2 | 0.92/1.98/3.01; <0.2/<0.2/<0.2 |
+| pfet_01v8 | 0.15 | kit | 1.02/1.90/1.75; 100.0/100.0/100.0 | 0.98/1.93/2.09; 100.0/100.0/100.0 | 0.97/1.94/2.01; 100.0/100.0/100.0 | 0.97/1.95/1.96; 100.0/100.0/100.0 | 0.96/1.97/1.93; 100.0/100.0/100.0 | 0.96/1.99/1.91; 100.0/100.0/100.0 |
+| pfet_01v8 | 0.15 | table | 1.02/1.90/2.71; 0.5/<0.2/<0.2 | 0.98/1.95/2.97; <0.2/<0.2/<0.2 | 0.98/1.96/3.01; <0.2/<0.2/<0.2 | 0.98/1.96/3.02; <0.2/<0.2/<0.2 | 0.97/1.97/3.04; <0.2/<0.2/<0.2 | 0.97/1.98/3.05; <0.2/<0.2/<0.2 |
+| pfet_01v8_hvt | 0.15 | kit | 1.01/1.84/2.87; 100.0/100.0/100.0 | 0.95/1.90/2.29; 96.9/96.9/96.9 | 0.94/1.91/2.22; 98.8/98.8/98.8 | 0.94/1.91/2.16; 99.6/99.6/99.6 | 0.93/1.93/2.11; 100.0/100.0/100.0 | 0.93/1.94/2.08; 100.0/100.0/100.0 |
+| pfet_01v8_hvt | 0.15 | table | 1.02/1.85/3.43; 0.5/<0.2/<0.2 | 0.96/1.91/3.00; <0.2/<0.2/<0.2 | 0.95/1.92/3.02; <0.2/<0.2/<0.2 | 0.95/1.92/3.04; <0.2/<0.2/<0.2 | 0.95/1.93/3.05; <0.2/<0.2/<0.2 | 0.95/1.94/3.06; <0.2/<0.2/<0.2 |
+| nfet_01v8 | 0.50 | kit | 0.96/1.94/1.95; 98.6/98.5/98.5 | 0.95/1.96/1.91; 100.0/100.0/100.0 | 0.95/1.97/1.89; 100.0/100.0/100.0 | 0.95/1.98/1.88; 100.0/100.0/100.0 | 0.95/1.99/1.87; 100.0/100.0/100.0 | 0.95/2.00/1.86; 100.0/100.0/100.0 |
+| nfet_01v8 | 0.50 | table | 0.97/1.95/2.72; 0.2/<0.2/<0.2 | 0.97/1.98/3.04; <0.2/<0.2/<0.2 | 0.97/1.97/3.21; <0.2/<0.2/<0.2 | 0.97/1.97/3.15; <0.2/<0.2/<0.2 | 0.97/1.98/3.01; <0.2/<0.2/<0.2 | 0.97/1.99/3.13; <0.2/<0.2/<0.2 |
+| nfet_01v8 | 1.00 | kit | 0.98/1.95/2.17; 93.1/93.1/93.1 | 0.97/1.96/1.98; 100.0/100.0/100.0 | 0.96/1.96/1.96; 100.0/100.0/100.0 | 0.96/1.97/1.94; 100.0/100.0/100.0 | 0.96/1.97/1.93; 100.0/100.0/100.0 | 0.96/1.98/1.92; 100.0/100.0/100.0 |
+| nfet_01v8 | 1.00 | table | 0.99/1.95/2.66; <0.2/<0.2/<0.2 | 0.98/1.97/3.09; <0.2/<0.2/<0.2 | 0.98/1.97/3.09; <0.2/<0.2/<0.2 | 0.97/1.97/3.09; <0.2/<0.2/<0.2 | 0.97/1.96/3.23; <0.2/<0.2/<0.2 | 0.97/1.96/3.09; <0.2/<0.2/<0.2 |
+| pfet_01v8 | 0.50 | kit | 1.10/1.91/2.70; 100.0/100.0/100.0 | 1.01/1.99/2.19; 100.0/100.0/100.0 | 1.01/1.99/2.32; 100.0/100.0/100.0 | 1.00/2.00/2.81; 97.9/97.8/97.8 | 1.00/2.00/2.19; 73.5/73.2/73.2 | 1.00/2.01/-0.51; 100.0/100.0/100.0 |
+| pfet_01v8 | 0.50 | table | 1.09/1.90/2.85; 0.5/<0.2/<0.2 | 1.01/1.99/3.89; <0.2/<0.2/<0.2 | 1.01/2.01/3.80; <0.2/<0.2/<0.2 | 1.00/2.01/4.14; <0.2/<0.2/<0.2 | 1.00/2.01/5.51; <0.2/<0.2/<0.2 | 1.00/2.01/-1.64; <0.2/<0.2/<0.2 |
+| pfet_01v8 | 1.00 | kit | 1.14/1.89/2.58; 100.0/100.0/100.0 | 1.02/1.97/2.28; 100.0/100.0/100.0 | 1.01/1.98/2.56; 100.0/100.0/100.0 | 1.00/1.98/6.35; 90.8/90.7/90.7 | 1.00/1.98/-0.35; 100.0/100.0/100.0 | 0.99/1.99/1.17; 100.0/100.0/100.0 |
+| pfet_01v8 | 1.00 | table | 1.13/1.88/2.64; 0.5/<0.2/<0.2 | 1.02/1.97/3.77; <0.2/<0.2/<0.2 | 1.01/1.99/3.49; <0.2/<0.2/<0.2 | 1.00/1.99/3.48; <0.2/<0.2/<0.2 | 1.00/1.99/1.35; <0.2/<0.2/<0.2 | 1.00/1.99/2.83; <0.2/<0.2/<0.2 |
 
 ## Where the tables meet the acceptance (scan)
 
@@ -75,29 +76,29 @@ Where the drain current's cubic coefficient passes through zero (the longer pfet
 
 ## Independent checks
 
-- nfet_01v8_w1.00_l0.15: FFT against least-squares harmonics, worst 3.4e-14 relative (bar 1e-06) (ok)
+- nfet_01v8_w1.00_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - nfet_01v8_w1.00_l0.15: quasi-static against transient harmonics at 0.32 V, 1 MHz: worst 0.003 % (bar 1 %) (ok)
-- nfet_01v8_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.003784/0.003784 S/V at 0.25 mV, -0.003784/0.003784 S/V at 0.125 mV against the sweep -0.003784/0.003784, -0.003784/0.003784 S/V: 0.00 % of the maximum (bar 2 %) (ok)
-- nfet_01v8_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits 0.01 % against 0.00 % converged from one-sided differences (ok)
-- nfet_01v8_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.00 % against 100.00 % converged from one-sided differences (ok)
-- pfet_01v8_w1.00_l0.15: FFT against least-squares harmonics, worst 1.3e-13 relative (bar 1e-06) (ok)
+- nfet_01v8_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.00378/0.00378 S/V at 0.25 mV, -0.00378/0.00378 S/V at 0.125 mV against the sweep -0.00378/0.00378, -0.00378/0.00378 S/V: < 0.2 % of the maximum (bar 2 %) (ok)
+- nfet_01v8_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits < 0.2 % against < 0.2 % converged from one-sided differences (ok)
+- nfet_01v8_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.0 % against 100.0 % converged from one-sided differences (ok)
+- pfet_01v8_w1.00_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_w1.00_l0.15: quasi-static against transient harmonics at 0.32 V, 1 MHz: worst 0.006 % (bar 1 %) (ok)
-- pfet_01v8_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.0003297/0.0003297 S/V at 0.25 mV, -0.0003297/0.0003297 S/V at 0.125 mV against the sweep -0.0003297/0.0003297, -0.0003297/0.0003297 S/V: 0.00 % of the maximum (bar 2 %) (ok)
-- pfet_01v8_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits 0.05 % against 0.00 % converged from one-sided differences (ok)
-- pfet_01v8_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.03 % against 100.00 % converged from one-sided differences (ok)
-- pfet_01v8_hvt_w1.00_l0.15: FFT against least-squares harmonics, worst 2.3e-13 relative (bar 1e-06) (ok)
+- pfet_01v8_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.00033/0.00033 S/V at 0.25 mV, -0.00033/0.00033 S/V at 0.125 mV against the sweep -0.00033/0.00033, -0.00033/0.00033 S/V: < 0.2 % of the maximum (bar 2 %) (ok)
+- pfet_01v8_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits < 0.2 % against < 0.2 % converged from one-sided differences (ok)
+- pfet_01v8_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.0 % against 100.0 % converged from one-sided differences (ok)
+- pfet_01v8_hvt_w1.00_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_hvt_w1.00_l0.15: quasi-static against transient harmonics at 0.32 V, 1 MHz: worst 0.002 % (bar 1 %) (ok)
-- pfet_01v8_hvt_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.0004021/0.0004021 S/V at 0.25 mV, -0.0004021/0.0004021 S/V at 0.125 mV against the sweep -0.0004021/0.0004021, -0.0004021/0.0004021 S/V: 0.00 % of the maximum (bar 2 %) (ok)
-- pfet_01v8_hvt_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits 0.04 % against 0.00 % converged from one-sided differences (ok)
-- pfet_01v8_hvt_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.00 % against 99.97 % converged from one-sided differences (ok)
-- nfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst 1.1e-13 relative (bar 1e-06) (ok)
-- nfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst 1.3e-13 relative (bar 1e-06) (ok)
-- pfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst 1.2e-11 relative (bar 1e-06) (ok)
-- pfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst 4.2e-12 relative (bar 1e-06) (ok)
-- nfet_01v8_w0.42_l0.15: FFT against least-squares harmonics, worst 4.0e-14 relative (bar 1e-06) (ok)
-- nfet_01v8_w0.50_l0.15: FFT against least-squares harmonics, worst 1.2e-14 relative (bar 1e-06) (ok)
-- nfet_01v8_w0.65_l0.15: FFT against least-squares harmonics, worst 2.8e-14 relative (bar 1e-06) (ok)
-- pfet_01v8_hvt_w0.65_l0.15: FFT against least-squares harmonics, worst 1.1e-14 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.000402/0.000402 S/V at 0.25 mV, -0.000402/0.000402 S/V at 0.125 mV against the sweep -0.000402/0.000402, -0.000402/0.000402 S/V: < 0.2 % of the maximum (bar 2 %) (ok)
+- pfet_01v8_hvt_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits < 0.2 % against < 0.2 % converged from one-sided differences (ok)
+- pfet_01v8_hvt_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.0 % against 100.0 % converged from one-sided differences (ok)
+- nfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.42_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.50_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.65_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w0.65_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 
 ## Verdict
 
