@@ -19,8 +19,10 @@ Set up and pass the tests (this is what `.ci/run` runs):
 
 What the main job writes: the committed samples themselves (`cells/`, `liberty/`, `reports/`), each
 file **only when one of its values changes**. A report whose new text differs from the file only in
-the run's commit, date or run-folder names (for a PNG: whose digest of the plotted values and labels,
-kept in the PNG's `benchwire-values` text chunk, is the same) is left as it is, so a rerun that
+the run's commit, date or run-folder names (for a PNG: whose digest of what it shows at the precision
+it shows it, kept in the PNG's `benchwire-values` text chunk, is the same, and whose file decodes
+whole) is left as it is; each figure is written to the precision it reproduces across runs and
+machines (a Gummel figure below 0.2 % as that bound, its digits being rounding); so a rerun that
 reproduces the values leaves `git status` clean and later runs are not stamped `-dirty` by an
 earlier run's own output. A file's stamp is therefore the run that last changed one of its values;
 every run since reproduced them. Characterisation results and each invocation's tool work go to
@@ -264,7 +266,10 @@ symmetry) is caught by both benches on every device, its Gummel figure 100 % at 
   not enter the key, and paths with spaces work. Edit a netlist and its decks run again. Each run
   works in a private folder that is renamed into the cache when complete, so two runs sharing a
   cache never see half an entry; every entry carries digests that are checked when it is read, and
-  a damaged one is reported and run again. An entry holds its deck and snapshots, so it can be run
+  a damaged one is reported and run again. What a deck asks for is read from the deck (the scalars
+  it prints, the columns of its `wrdata`, the rows of its sweeps, the end of its transient): a run
+  whose output lacks any of it (ngspice can exit 0 having written nothing) is an error naming the
+  deck and is never cached, and an entry lacking it is run again. An entry holds its deck and snapshots, so it can be run
   again alone (`ngspice -b deck.sp` in a copy). A failed run's folder is kept under
   `$BENCHWIRE_CACHE/failed/` and named in the error; ngspice output cut short (a full disk) is
   reported as such, naming the file.
@@ -273,7 +278,9 @@ symmetry) is caught by both benches on every device, its Gummel figure 100 % at 
   tools they start die with benchwire, even when it is killed with SIGKILL.
 - **Errors.** Bad input (unknown cell or kit, a netlist or Liberty that is not text or has a bad
   value, a truncated result, an ngspice error in a netlist) ends with one line naming the file and,
-  where there is one, the line, and exit status 2. Files are written to a temporary name and
+  where there is one, the line, and exit status 2. A `--cell` merge reads the whole committed
+  Liberty first (a stray brace is one line naming file and line) and never writes fewer cells than
+  it read. Files are written to a temporary name and
   renamed, with the mode the umask gives, so a failed stage never leaves half a file.
 - **Environment.** Before the first stage runs, `benchwire` checks `BENCHWIRE_JOBS` (a whole
   number >= 1), `SOURCE_DATE_EPOCH` (whole seconds from 0 to the end of year 9999), the cache
