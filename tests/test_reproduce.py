@@ -38,7 +38,12 @@ def _unchanged(co: Path, run: subprocess.CompletedProcess) -> None:
     assert status == "", status + "\n" + git(co, "diff", "--stat")
     written = re.findall(r"^  (\S+) \((\w+)\)$", run.stdout, re.M)
     committed = [(p, s) for p, s in written if not p.startswith("runs/")]
-    assert len(committed) > 40 and all(s == "unchanged" for _, s in committed), committed
+    assert committed and all(s == "unchanged" for _, s in committed), committed
+    listed = {p for p, _ in committed}
+    for path in ("liberty/benchwire_sky130A_tt_025C_1v80.lib", "reports/spine.md", "reports/symmetry.md",
+                 "reports/symmetry.tsv", "reports/symmetry_gummel_pfet_01v8.png", "reports/peer_bw_inv_1.png",
+                 "reports/devices.md"):
+        assert path in listed, path
 
 
 def test_the_main_job_reproduces_the_committed_outputs_from_two_folders_and_worker_counts(root, tmp_path):
