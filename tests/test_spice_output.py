@@ -242,3 +242,18 @@ def test_a_column_the_run_did_not_write_is_an_error_naming_the_deck(tmp_path, mo
     with pytest.raises(SpiceError, match=r"^deck rc-step: ngspice wrote no column 'v\(nope\)' "
                                          r"\(written: time, v\(in\), v\(out\)\)$"):
         res.waves["v(nope)"]
+
+
+def test_an_ngspice_that_prints_no_version_is_an_error_naming_it(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text("#!/bin/sh\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    runner.ngspice_version.cache_clear()
+    try:
+        with pytest.raises(SpiceError, match=rf"^{re.escape(str(fake))}: 'ngspice -v' printed no version$"):
+            runner.ngspice_version()
+    finally:
+        runner.ngspice_version.cache_clear()
