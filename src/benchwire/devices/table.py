@@ -88,7 +88,7 @@ from .sweep import H_SMALL, V_HI, V_LO, DeviceSpec, SweepData
 #: windows of 0.5, 0.6, 0.7 V give the pfet_01v8 table third-harmonic slopes of 2.86, 2.88,
 #: 3.04 (the bar is 3 +- 0.15), and the nfet_01v8 table a worst error on the inverter's
 #: pull-down (vs = 0, vg = 1.8 V) of 2.6, 3.1, 4.7 %: the wider window, with margin on the
-#: users' acceptance, at a price inside the table's own bars.
+#: specification's acceptance, at a price inside the table's own bars.
 WINDOW = 0.7
 #: End of the window in w = Vds**2 (V^2).
 W1 = WINDOW ** 2
@@ -668,5 +668,8 @@ def build_table(data: SweepData) -> DeviceTable:
 
 
 def code_digest() -> str:
-    """Digest of this module's source: a table cached under another digest is rebuilt."""
-    return hashlib.sha256(Path(__file__).read_bytes()).hexdigest()[:16]
+    """Digest of the code a table is made by: this module's source and that of the sweep module,
+    which turns the ngspice output into the sweep data it is fitted to (a table cached under
+    another digest is rebuilt, so a warm cache never hands out a table of older code)."""
+    here = Path(__file__)
+    return hashlib.sha256(here.read_bytes() + b"\0" + (here.parent / "sweep.py").read_bytes()).hexdigest()[:16]
