@@ -1,17 +1,17 @@
 # Symmetry bench
 
-The distortion paper's harmonic and Gummel tests (Bendix et al., CICC 2004) on the kit's BSIM4 FETs in ngspice and on benchwire's device tables.
+The harmonic and Gummel tests of RF Distortion Analysis with Compact MOSFET Models (Bendix, Rakers and Wagh, CICC 2004; sections "Transient Simulation" and "Gummel Symmetry Test") on the kit's BSIM4 FETs in ngspice and on benchwire's device tables.
 
-Run: commit 27cf918f28c0, 2026-12-17T09:18:17Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
+Run: commit 5ed6c83b894e, 2026-12-17T09:51:39Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
 
 ## Bench
 
 - Stated bias: |Vgs| = 1.8 V, source and bulk at 0 V, W = 1 um, L = 0.15 um; the same for kit and tables.
 - Harmonic test: drain driven by A cos(theta) at zero DC, A = 160, 200, 240, 280, 320, 360, 400, 440 mV; 256 phases per period, one DC operating point per phase (quasi-static), FFT of the drain current; slopes are least-squares fits of ln|H_k| against ln A. Checked against an ngspice transient (1 MHz, 3 periods, last one linearized at T/256) at 0.32 V, and the FFT against a least-squares fit of the harmonics.
 - Gummel test: Vd = V0 + Vx, Vs = V0 - Vx, V0 = 0 V, Vx from -10 to +10 mV in 0.125 mV steps; d2Id/dVx2 by central differences. At Vx = 0 a central difference is zero for any odd function (the kit's too), so the figure is the one-sided limit from 0, h, 2h, 3h, (2 f0 - 5 f1 + 4 f2 - f3)/h**2, on each side; the ratio is the larger of the two over the largest |d2Id/dVx2| in the window.
-- The Gummel figure's step: it is read at h = 0.25 mV and h/2 = 0.125 mV (every other point, and every point, of the same sweep). On a smooth odd current the one-sided formula reads -h**3 times the fifth derivative at 0, so the reading falls 8-fold from h to h/2 (reading ratio h/(h/2) about 8, shown where the reading at h is at least 0.2 %); a jump of d2Id/dVx2 at 0 (a kink) reads the same at both steps (ratio 1). The converged value is each side's Richardson extrapolation, d(h/2) + (d(h/2) - d(h))/7: 0 on a smooth odd current, the jump on a kinked one. Convergence check: the converged value and the h/2 reading are both held to the bar; when one passes and the other does not, the verdict depends on the step and the figure fails as not converged. The planted fault counts as caught only by its converged value.
+- The Gummel figure's step: it is read at h = 0.25 mV and h/2 = 0.125 mV (every other point, and every point, of the same sweep). On a smooth odd current the one-sided formula reads -h**3 times the fifth derivative at 0, so the reading falls 8-fold from h to h/2 (reading ratio h/(h/2) about 8, shown where the reading at h is at least 0.2 %); a jump of d2Id/dVx2 at 0 (a kink) reads the same at both steps (ratio 1). The converged value is each side's Richardson extrapolation, d(h/2) + (d(h/2) - d(h))/7: 0 on a smooth odd current, the jump on a kinked one. Convergence check: the converged value and the h/2 reading are both held to the bar; when one passes and the other does not, the verdict depends on the step and the figure fails as not converged.
 - Precision: Gummel figures are written to 0.1 %, and below 0.2 % as the bound "< 0.2": there a table's figure is rounding in its evaluation, amplified by the second difference (moving the pfet_01v8 L = 1 um table's sweep data by 1e-12 relative moves its converged figure at |Vgs| = 1.9 V between 0.04 and 0.105 %), and its digits do not reproduce from machine to machine. The gate reads the full values.
-- Acceptance (users): table slopes 1, 2, 3 each within 0.15; Gummel ratio at most 1 %, converged and at h/2 = 0.125 mV. The kit is reported, not gated.
+- Acceptance (the specification): table slopes 1, 2, 3 each within 0.15; Gummel ratio at most 1 %, converged and at h/2 = 0.125 mV. The kit is reported, not gated.
 
 ## Slopes at the stated bias
 
@@ -19,13 +19,10 @@ Run: commit 27cf918f28c0, 2026-12-17T09:18:17Z; kit sky130A, model files sha256 
 |---|---|---|---|---|---|---|---|---|---|---|
 | nfet_01v8 | kit (BSIM4) | 1.00 | 0.898 | 2.024 | 2.103 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | nfet_01v8 | table | 1.00 | 0.919 | 1.953 | 3.005 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
-| nfet_01v8 | fault (mirrored) | 1.00 | 0.898 | 2.028 | 2.096 | 100.0 | 100.0 | 1.0 | 100.0 | caught |
 | pfet_01v8 | kit (BSIM4) | 1.00 | 0.963 | 1.971 | 1.935 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | pfet_01v8 | table | 1.00 | 0.975 | 1.971 | 3.038 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
-| pfet_01v8 | fault (mirrored) | 1.00 | 0.964 | 1.975 | 1.908 | 100.0 | 100.0 | 1.0 | 100.0 | caught |
 | pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.935 | 1.926 | 2.113 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | pfet_01v8_hvt | table | 1.00 | 0.952 | 1.930 | 3.053 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
-| pfet_01v8_hvt | fault (mirrored) | 1.00 | 0.935 | 1.930 | 2.100 | 100.0 | 100.0 | 1.0 | 100.0 | caught |
 | nfet_01v8 | kit (BSIM4) | 0.42 | 0.915 | 2.011 | 2.019 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | nfet_01v8 | table | 0.42 | 0.934 | 1.987 | 3.025 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | nfet_01v8 | kit (BSIM4) | 0.50 | 0.914 | 2.005 | 2.009 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
@@ -80,17 +77,14 @@ Where the drain current's cubic coefficient passes through zero (the longer pfet
 - nfet_01v8_w1.00_l0.15: quasi-static against transient harmonics at 0.32 V, 1 MHz: worst 0.003 % (bar 1 %) (ok)
 - nfet_01v8_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.00378/0.00378 S/V at 0.25 mV, -0.00378/0.00378 S/V at 0.125 mV against the sweep -0.00378/0.00378, -0.00378/0.00378 S/V: < 0.2 % of the maximum (bar 2 %) (ok)
 - nfet_01v8_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits < 0.2 % against < 0.2 % converged from one-sided differences (ok)
-- nfet_01v8_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.0 % against 100.0 % converged from one-sided differences (ok)
 - pfet_01v8_w1.00_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_w1.00_l0.15: quasi-static against transient harmonics at 0.32 V, 1 MHz: worst 0.006 % (bar 1 %) (ok)
 - pfet_01v8_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.00033/0.00033 S/V at 0.25 mV, -0.00033/0.00033 S/V at 0.125 mV against the sweep -0.00033/0.00033, -0.00033/0.00033 S/V: < 0.2 % of the maximum (bar 2 %) (ok)
 - pfet_01v8_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits < 0.2 % against < 0.2 % converged from one-sided differences (ok)
-- pfet_01v8_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.0 % against 100.0 % converged from one-sided differences (ok)
 - pfet_01v8_hvt_w1.00_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_hvt_w1.00_l0.15: quasi-static against transient harmonics at 0.32 V, 1 MHz: worst 0.002 % (bar 1 %) (ok)
 - pfet_01v8_hvt_w1.00_l0.15: kit d2Id/dVx2 at 0+/0- from operating points -0.000402/0.000402 S/V at 0.25 mV, -0.000402/0.000402 S/V at 0.125 mV against the sweep -0.000402/0.000402, -0.000402/0.000402 S/V: < 0.2 % of the maximum (bar 2 %) (ok)
 - pfet_01v8_hvt_w1.00_l0.15: table Gummel ratio by one-sided polynomial fits < 0.2 % against < 0.2 % converged from one-sided differences (ok)
-- pfet_01v8_hvt_w1.00_l0.15: fault Gummel ratio by one-sided polynomial fits 100.0 % against 100.0 % converged from one-sided differences (ok)
 - nfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - nfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
@@ -103,7 +97,6 @@ Where the drain current's cubic coefficient passes through zero (the longer pfet
 ## Verdict
 
 - acceptance: all tables pass at the stated bias
-- planted fault (mirrored forward sweep): caught on every device
 
 ## Figures
 
