@@ -1,6 +1,6 @@
 # Pending figures
 
-Every figure of the users' brief (`../shared/MISSION.md`) not yet met, and every part of it not yet
+Every figure of the specification (`../shared/MISSION.md`) not yet met, and every part of it not yet
 built, first release and next. Each row has a strict expected failure that names it
 (`tests/test_pending.py`, `tests/test_characterize.py`): it fails once the figure is met or the part
 lands, and the row must then go; a measured figure's test also fails when the value passes its
@@ -11,19 +11,19 @@ naming its row.
 | row | figure | bar | last measured | reason |
 |---|---|---|---|---|
 | peer-inv1-extracted | median \|error\| of own bw_inv_1 (extracted netlist, direct ngspice at 12 held-out points, both edges, delay and transition) against the kit's shipped sky130_fd_sc_hd__inv_1 tables | <= 10 % (ceiling of the expected failure 11 %) | 10.4 % (fall tables 4.3 %, rise tables 30.0 %) | The kit's own inv_1 netlist, simulated at the same points with the same shipped models, is 12.9 % from those tables, its rise 25-30 % slower: the shipped rise tables do not match the shipped pfet_01v8_hvt model. Our cell's pull-up cannot be faster than the model without a wider device, which would no longer be a drive-1 inverter. |
-| peer-nand2-extracted | median \|error\| of own bw_nand2_1 (extracted netlist, direct ngspice at 12 held-out points per arc, both arcs and edges, delay and transition) against the kit's shipped sky130_fd_sc_hd__nand2_1 tables | <= 10 % (ceiling 23.5 %) | 22.4 % (fall tables 24.4 %, ours faster; rise tables 22.0 %, ours slower) | Different by design and by the models. Fall: the issue asks for a pull-down matched to bw_inv_1, so each stacked nfet is 1.00 um (measured: the stack then has inv_1's delay-per-load slope within 0.5 %); the kit's nand2_1 has 0.65 um, and its own netlist meets its fall tables within 5.4 %. Rise: the kit's own netlist is 13.0 % slower than its rise tables with these models (the inv_1 row's pfet_01v8_hvt reason), and ours adds the drain capacitance of the wider stack. The plain netlist meets its 25 % bar (22.4 %). |
+| peer-nand2-extracted | median \|error\| of own bw_nand2_1 (extracted netlist, direct ngspice at 12 held-out points per arc, both arcs and edges, delay and transition) against the kit's shipped sky130_fd_sc_hd__nand2_1 tables | <= 10 % (ceiling 23.5 %) | 22.4 % (fall tables 24.4 %, ours faster; rise tables 22.0 %, ours slower) | Different by design and by the models. Fall: the cell's pull-down is matched to bw_inv_1's (README, Cells), so each stacked nfet is 1.00 um (measured: the stack then has inv_1's delay-per-load slope within 0.5 %); the kit's nand2_1 has 0.65 um, and its own netlist meets its fall tables within 5.4 %. Rise: the kit's own netlist is 13.0 % slower than its rise tables with these models (the inv_1 row's pfet_01v8_hvt reason), and ours adds the drain capacitance of the wider stack. The plain netlist meets its 25 % bar (22.4 %). |
 | tables-slow-ramp-interpolation | own NLDM tables against direct ngspice at every point, not only the seeded held-out point of each grid cell: a 3 x 3 probe inside every grid cell of the two slowest transition rows (0.53 to 1.5 ns) of each inverter's A->Y arc, both edges, all four tables | 5 % or 2 ps at every point (ceiling of the expected failure 1.2 of tolerance) | 1.105 of tolerance: bw_inv_4 cell_fall at 1.157 ns, 9.75 fF (ngspice 44.60 ps, table 42.13 ps); the seeded points pass (worst 0.988, same grid cell) | Bilinear interpolation across the curved delay-versus-load region of slow input ramps, where the output starts to move before the input has crossed its trip point (delays there reach -61 ps). A finer load grid at slow ramps (the 12-load grid was chosen after a 9-load grid missed here by 1.07) or a denser probe in verify is the fix. Found by a dense probe made while building the grid-cell coverage of verify. |
-| cell-mux2 | transmission-gate MUX2 `bw_mux2_1` drawn in Magic, extracted (plain and RC), in the Liberty with S->X in both senses | DRC/LVS clean; every Liberty entry within 5 % or 2 ps of direct ngspice | not built | Cell set II issue. |
-| cell-ebufn | tri-state buffer `bw_ebufn_1` with `three_state`, `three_state_enable` and `three_state_disable` arcs and a stated disable criterion | as cell-mux2 | not built | Cell set II issue. |
+| cell-mux2 | transmission-gate MUX2 `bw_mux2_1` drawn in Magic, extracted (plain and RC), in the Liberty with S->X in both senses | DRC/LVS clean; every Liberty entry within 5 % or 2 ps of direct ngspice | not built | First release; not built yet. |
+| cell-ebufn | tri-state buffer `bw_ebufn_1` with `three_state`, `three_state_enable` and `three_state_disable` arcs and a stated disable criterion | as cell-mux2 | not built | First release; not built yet. |
 | fault-tristate-swap | planted: `cell_rise` and `cell_fall` swapped on the tri-state enable arc in a copy of the Liberty | caught by a value out of tolerance on that arc | not built | Needs `bw_ebufn_1` (cell-ebufn). |
-| wires-spef | straight and bent wires on li1, met1 and met2 at three lengths, drawn in Magic and extracted to SPEF that OpenSTA reads with no Warning/Error | 18 wires at least, SPEF committed | not built | Wires issue. |
-| wires-hand-rc | Magic R and C of every wire against hand R and C from the kit's layer sheet resistance and capacitance, with a histogram | within 10 % per layer | not built | Wires issue. |
-| wires-elmore-pi | Elmore delay and pi reduction of each wire driven by the own cells, and OpenSTA with the SPEF, against ngspice on the same RC network | stage delay within 10 % | not built | Wires issue. |
-| fault-wire-c-x1000 | planted: a wire's capacitance scaled by 1000 in its SPEF | caught by a value out of tolerance on that net (OpenSTA accepts such a file silently) | not built | Wires issue; its test is to be named `test_planted_wire_c_x1000...`. |
-| solver-cells | own MNA transient solver (backward Euler start, then trapezoidal, Newton check on every step) on every cell and wire deck, against ngspice | worst delay and slew error 5 % or 2 ps | not built | Solver issue (the device tables it builds on hold over the whole box: reports/devices.md). |
-| solver-tables | the solver's device tables (currents and charges) on the symmetry bench | harmonic slopes 1, 2, 3 each within 0.15; \|d2Id/dVx2\| at Vx = 0 at most 1 % of its maximum, converged from the steps 0.25 and 0.125 mV and at 0.125 mV | the current tables meet it at the stated bias (reports/symmetry.md: H3 3.01 nfet, 3.04 pfet; Gummel converged 0.00 %); the charge tables and the solver are not built | Solver issue. |
-| solver-ring | ring frequency by the own solver against ngspice | within 5 % | not built | Solver and ring-predictor issues. |
-| ring-predictor | 5- and 11-stage rings of INV_1, NAND2 and MUX2, each with wire segments, predicted three ways (own solver, ngspice, OpenSTA stage delays x 2N) | OpenSTA within 10 % of ngspice on every ring | built: 5-stage rings of bw_inv_1, bw_inv_2, bw_inv_4 without wires, two ways (worst +7.7 %); not built: 11 stages, NAND2, MUX2, wires, the solver way | Ring-predictor issue, after cell-mux2, the wires and the solver. |
+| wires-spef | straight and bent wires on li1, met1 and met2 at three lengths, drawn in Magic and extracted to SPEF that OpenSTA reads with no Warning/Error | 18 wires at least, SPEF committed | not built | First release; not built yet. |
+| wires-hand-rc | Magic R and C of every wire against hand R and C from the kit's layer sheet resistance and capacitance, with a histogram | within 10 % per layer | not built | First release; not built yet. |
+| wires-elmore-pi | Elmore delay and pi reduction of each wire driven by the own cells, and OpenSTA with the SPEF, against ngspice on the same RC network | stage delay within 10 % | not built | First release; not built yet. |
+| fault-wire-c-x1000 | planted: a wire's capacitance scaled by 1000 in its SPEF | caught by a value out of tolerance on that net (OpenSTA accepts such a file silently) | not built | First release; needs the wires (wires-spef); its test is to be named `test_planted_wire_c_x1000...`. |
+| solver-cells | own MNA transient solver (backward Euler start, then trapezoidal, Newton check on every step) on every cell and wire deck, against ngspice | worst delay and slew error 5 % or 2 ps | not built | First release; not built yet (the device tables it builds on hold over the whole box: reports/devices.md). |
+| solver-tables | the solver's device tables (currents and charges) on the symmetry bench | harmonic slopes 1, 2, 3 each within 0.15; \|d2Id/dVx2\| at Vx = 0 at most 1 % of its maximum, converged from the steps 0.25 and 0.125 mV and at 0.125 mV | the current tables meet it at the stated bias (reports/symmetry.md: H3 3.01 nfet, 3.04 pfet; Gummel converged < 0.2 %); the charge tables and the solver are not built | First release; not built yet. |
+| solver-ring | ring frequency by the own solver against ngspice | within 5 % | not built | First release; needs the solver (solver-cells) and the rings (ring-predictor). |
+| ring-predictor | 5- and 11-stage rings of INV_1, NAND2 and MUX2, each with wire segments, predicted three ways (own solver, ngspice, OpenSTA stage delays x 2N) | OpenSTA within 10 % of ngspice on every ring | built: 5-stage rings of bw_inv_1, bw_inv_2, bw_inv_4 without wires, two ways (worst +7.7 %); not built: 11 stages, NAND2, MUX2, wires, the solver way | First release; needs cell-mux2, the wires and the solver. |
 | corners-ss-ff | SS and FF corners (next release) | characterised and verified like tt | not built (`--corner ss` is refused naming this row) | Next release. |
 | temp-sweep | temperature sweep (next release); anything outside -40 to 125 C labelled extrapolated | characterised and verified like 25 C | not built (`--temp` other than 25 is refused naming this row) | Next release. |
 | port-ihp-sg13g2 | IHP SG13G2 port, PSP models via .spiceinit (next release), where the symmetry test should pass natively | the whole flow as on sky130A | not built (`--kit ihp-sg13g2` is refused naming this row) | Next release. |

@@ -67,7 +67,7 @@ record of the last run over the whole library: a `--cell` run writes its spine i
 | ring | ngspice, OpenSTA | `reports/ring.json`: 5-stage rings of each inverter |
 | path | ngspice, OpenSTA | `reports/path.json`: a 6-stage chain of mixed cells with fanout loads, both input edges, bar 10 % |
 | devices | ngspice | `reports/devices.md`: FET current tables from DC sweeps (tables themselves in the cache), each checked at 1700 held-out bias points over the whole box and the cells' device states, and the trajectories of NAND2, NOR2 and a transmission gate |
-| symmetry | ngspice | `reports/symmetry.tsv`, `reports/symmetry.md`, `reports/symmetry_*.png`: the distortion paper's harmonic and Gummel benches on kit FETs and tables |
+| symmetry | ngspice | `reports/symmetry.tsv`, `reports/symmetry.md`, `reports/symmetry_*.png`: the harmonic and Gummel benches of RF Distortion Analysis with Compact MOSFET Models (sections "Transient Simulation" and "Gummel Symmetry Test") on kit FETs and tables |
 | (end of `all`) | - | `reports/cells.md`, `reports/spine.md` |
 
 DRC waivers, named once in `src/benchwire/layout/drc.py` (`UNTAPPED_CELL_RULES`): in Magic's
@@ -230,7 +230,7 @@ source and bulk at 0 V. The junction geometry (the devices' own ad, as, pd, ps a
 the tables' zero) changes the currents by at most 4.4e-9 of the on-current: nothing at the solver's
 bar.
 
-The `symmetry` stage runs the paper's benches at |Vgs| = 1.8 V, source and bulk at 0 V, W 1 um,
+The `symmetry` stage runs the benches of RF Distortion Analysis with Compact MOSFET Models (CICC 2004) at |Vgs| = 1.8 V, source and bulk at 0 V, W 1 um,
 L 0.15 um, on kit and tables alike: harmonic slopes of the drain current for A = 160 to 440 mV
 (quasi-static, 256 phases; checked against an ngspice transient) and d2Id/dVx2 over Vx = -10 to
 +10 mV in 0.125 mV steps with one-sided limits at 0 (a central difference at 0 is zero for any odd
@@ -245,7 +245,7 @@ h/2 reading alike. At the stated bias (Gummel figure extrapolated):
 | pfet_01v8 | 0.96/1.97/1.94, 100 % | 0.98/1.97/3.04, 0.00 % | H3 1.91, 100 % |
 
 The kit shows the paper's BSIM4 result (third-harmonic slope 2, a jump of d2Id/dVx2 at Vx = 0
-that reads the same at both steps). The tables meet the users' acceptance at the stated bias on
+that reads the same at both steps). The tables meet the specification's acceptance at the stated bias on
 every bench device and every cell size. Over the scan of |Vgs| = 1.2 V and 1.5 to 1.9 V in 0.1 V
 steps (table "Where the tables meet the acceptance" of `reports/symmetry.md`, which states every
 miss):
@@ -330,7 +330,7 @@ caught by both benches on every bench device, its Gummel figure 100 % at both st
 - Thresholds, slew derate, units and operating conditions are read from the kit's
   `sky130_fd_sc_hd__tt_025C_1v80.lib` header with liberty-parser; the same trip points drive the
   measurements. The kit's tables are used only as a comparison peer.
-- Figures not yet met, and every part of the users' brief not built yet (first and next
+- Figures not yet met, and every part of the specification not built yet (first and next
   release), are rows of `PENDING.md`, printed by every CI run. Each row has a strict expected
   failure that flips when its part lands or its figure is met (`tests/test_pending.py`; a measured
   figure's test also fails past a ceiling a little above its last value, so a regression shows).
