@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from benchwire.errors import BenchwireError, KitError
-from benchwire.fsutil import PNG_VALUES_KEY, mask_volatile, png_fault, png_text, publish
+from benchwire.fsutil import PNG_VALUES_KEY, mask_volatile, png_defect, png_text, publish
 from benchwire.liberty.header import LibertyError
 from benchwire.liberty.merge import library_parts
 from benchwire.report import format_summary
@@ -81,21 +81,21 @@ def test_a_png_that_does_not_decode_is_rewritten_though_its_digest_reads_the_sam
     """A committed PNG cut in half keeps its text chunks (they come first): "unchanged" needs it whole."""
     path = tmp_path / "p.png"
     whole = png("digest-1", 3)
-    assert png_fault(whole) is None
+    assert png_defect(whole) is None
     broken = {"half": whole[:len(whole) // 2], "no IEND": whole[:-12], "one byte": whole[:-1],
               "a flipped pixel byte": whole[:-40] + bytes([whole[-40] ^ 0xFF]) + whole[-39:],
               "bytes after IEND": whole + b"\0"}[cut]
-    assert png_text(broken)[PNG_VALUES_KEY] == "digest-1" and png_fault(broken)
+    assert png_text(broken)[PNG_VALUES_KEY] == "digest-1" and png_defect(broken)
     path.write_bytes(broken)
     assert publish(path, whole) == "updated" and path.read_bytes() == whole
     assert publish(path, png("digest-1", 5)) == "unchanged" and path.read_bytes() == whole
 
 
-def test_png_fault_names_what_is_wrong():
+def test_png_defect_names_what_is_wrong():
     whole = png("d", 1)
-    assert png_fault(b"GIF89a") == "no PNG signature"
-    assert png_fault(whole[:len(whole) // 2]).startswith("cut short at byte")
-    assert png_fault(whole + b"xyz") == "3 bytes after IEND"
+    assert png_defect(b"GIF89a") == "no PNG signature"
+    assert png_defect(whole[:len(whole) // 2]).startswith("cut short at byte")
+    assert png_defect(whole + b"xyz") == "3 bytes after IEND"
 
 
 def test_a_text_report_cut_short_is_rewritten(tmp_path):

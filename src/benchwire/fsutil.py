@@ -198,7 +198,7 @@ _PNG_CHANNELS = {0: 1, 2: 3, 3: 1, 4: 2, 6: 4}
 _ADAM7 = ((0, 0, 8, 8), (4, 0, 8, 8), (0, 4, 4, 8), (2, 0, 4, 4), (0, 2, 2, 4), (1, 0, 2, 2), (0, 1, 1, 2))
 
 
-def png_fault(data: bytes) -> str | None:
+def png_defect(data: bytes) -> str | None:
     """Why ``data`` is not a whole PNG (one phrase), or None when it decodes.
 
     Whole: the signature, every chunk complete with a matching CRC, ``IHDR`` first and ``IEND``
@@ -266,7 +266,7 @@ def _whole(path: Path, data: bytes) -> bool:
     """Whether a file on disk whose values key equals the new one's is whole: a PNG must decode
     (its values digest is a text chunk ahead of the pixels, readable in a file cut short); a
     text's masked equality already covers all of it."""
-    return path.suffix.lower() != ".png" or png_fault(data) is None
+    return path.suffix.lower() != ".png" or png_defect(data) is None
 
 
 def publish(path: Path | str, text: str | bytes) -> str:
@@ -274,7 +274,7 @@ def publish(path: Path | str, text: str | bytes) -> str:
 
     A report or Liberty whose new text differs from the file on disk only in the run's
     commit, date or run-folder names (or a PNG whose values digest is the same and that
-    decodes whole, :func:`png_fault`) is left as it is, so that rerunning an unchanged flow
+    decodes whole, :func:`png_defect`) is left as it is, so that rerunning an unchanged flow
     does not modify committed files; "unchanged" means the file on disk is whole and states
     the same values.
 
