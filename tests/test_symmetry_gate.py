@@ -138,11 +138,11 @@ def test_gummel_figures_at_noise_level_are_written_as_a_bound_and_gated_at_full_
 
     def report(noise):
         sb = SpecBench(SPEC, "bench", (VG,))
-        sb.kit[VG], sb.fault[VG] = KINKED, KINKED
+        sb.kit[VG] = _result((0.9, 2.0, 2.1), 1.0, 1.0, 1.0)
         sb.table[VG] = _result((1.0, 2.0, 3.0), noise, 2 * noise, 0.4 * noise)
         sb.checks = []
-        bad, missed = gate_failures([sb])
-        return format_report([sb], bad, missed, "stamp", []), tsv_rows([sb]), bad
+        bad = gate_failures([sb])
+        return format_report([sb], bad, "stamp", []), tsv_rows([sb]), bad
 
     a, b = report(0.00057), report(0.00085)
     assert a == b and a[2] == [] and "| < 0.2 | < 0.2 | noise | < 0.2 | pass |" in a[0]
