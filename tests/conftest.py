@@ -1,5 +1,12 @@
-"""Shared fixtures: the checkout, the default kit, runs and scratch checkouts."""
+"""Shared fixtures: the checkout, the default kit, runs and scratch checkouts; no test leaves a
+process behind, and every wait for a child process is a bounded count of polls."""
+import ctypes
+import os
 import shutil
+import signal
+import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 import pytest
@@ -7,6 +14,148 @@ import pytest
 from benchwire.kit import load_kit
 
 ROOT = Path(__file__).resolve().parents[1]
+
+#: Longest pause of one poll of a child process (s): a poll ends as soon as the child does.
+PAUSE = 0.1
+#: Polls of a command run to its end before it is killed and the test fails (a count, not a time
+#: limit: the heaviest command a test runs, the main job on a loaded 2-core machine, needs far fewer).
+RUN_POLLS = 36_000
+#: Polls of the processes a test started, after it, before those still running count as left behind,
+#: and the pause between two (s).
+LEFT_POLLS, LEFT_PAUSE = 100, 0.02
+
+
+# ------------------------------------------------------------------ child processes
+
+
+def _processes() -> dict[int, tuple[int, str, str]]:
+    """Every process on the machine: pid -> (parent pid, state, start time in clock ticks)."""
+    out = {}
+    for d in Path("/proc").iterdir():
+        if d.name.isdigit():
+            try:
+                fields = (d / "stat").read_text().rsplit(")", 1)[1].split()
+            except (OSError, IndexError):
+                continue
+            out[int(d.name)] = (int(fields[1]), fields[0], fields[19])
+    return out
+
+
+def descendants(pid: int | None = None) -> dict[int, str]:
+    """Live (not zombie) descendants of ``pid`` (this process by default): pid -> start time."""
+    procs = _processes()
+    kids: dict[int, list[int]] = {}
+    for p, (ppid, _, _) in procs.items():
+        kids.setdefault(ppid, []).append(p)
+    found, todo = {}, list(kids.get(os.getpid() if pid is None else pid, ()))
+    while todo:
+        p = todo.pop()
+        if procs[p][1] != "Z":
+            found[p] = procs[p][2]
+        todo.extend(kids.get(p, ()))
+    return found
+
+
+def _reap() -> None:
+    """Reap this process's dead children that nobody waits for (orphans it adopted as subreaper)."""
+    for p, (ppid, state, _) in _processes().items():
+        if ppid == os.getpid() and state == "Z":
+            try:
+                os.waitpid(p, os.WNOHANG)
+            except ChildProcessError:
+                pass
+
+
+def _command_line(pid: int) -> str:
+    try:
+        return Path(f"/proc/{pid}/cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace").strip()
+    except OSError:
+        return "?"
+
+
+def pytest_configure(config):
+    """Adopt the orphans of every process a test starts (Linux's child subreaper), so none escapes the check."""
+    try:
+        ctypes.CDLL(None, use_errno=True).prctl(36, 1, 0, 0, 0)  # PR_SET_CHILD_SUBREAPER
+    except (OSError, AttributeError):
+        pass
+
+
+@pytest.fixture(autouse=True)
+def no_process_left():
+    """Fail the test that leaves a process of its own running, after killing it (by process id).
+
+    A process the test ended may be on its way out: it has :data:`LEFT_POLLS` polls to go.
+    """
+    before = descendants()
+    yield
+
+    def new() -> dict[int, str]:
+        return {p: t for p, t in descendants().items() if before.get(p) != t}
+
+    left = new()
+    for _ in range(LEFT_POLLS):
+        _reap()
+        if not left:
+            return
+        time.sleep(LEFT_PAUSE)
+        left = new()
+    if not left:
+        return
+    names = {p: _command_line(p) for p in left}
+    for p in left:
+        try:
+            os.kill(p, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    for _ in range(LEFT_POLLS):
+        _reap()
+        if not new():
+            break
+        time.sleep(LEFT_PAUSE)
+    still = new()
+    pytest.fail(f"the test left {len(left)} process(es) running, killed: "
+                + "; ".join(f"{p} {names[p]}" for p in sorted(left))
+                + (f"; still alive after {LEFT_POLLS} polls: {sorted(still)}" if still else ""), pytrace=False)
+
+
+def wait_polls(proc: subprocess.Popen, polls: int = RUN_POLLS) -> int | None:
+    """Wait for ``proc`` at most ``polls`` polls (each at most :data:`PAUSE`); its status, None while it runs."""
+    for _ in range(polls):
+        try:
+            return proc.wait(PAUSE)
+        except subprocess.TimeoutExpired:
+            continue
+    return proc.poll()
+
+
+def run_to_end(cmd, polls: int = RUN_POLLS, *, capture_output: bool = False, text: bool = False,
+               check: bool = False, **popen) -> subprocess.CompletedProcess:
+    """``subprocess.run`` whose wait is bounded by a count of polls: a command still running after
+    ``polls`` polls is killed (and its process group, when it made one) and fails the test."""
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        if capture_output:
+            popen.update(stdout=out, stderr=err)
+        proc = subprocess.Popen(cmd, **popen)
+        try:
+            status = wait_polls(proc, polls)
+        finally:
+            if proc.poll() is None:
+                if popen.get("start_new_session"):
+                    os.killpg(proc.pid, signal.SIGKILL)
+                proc.kill()
+                proc.wait()
+        if status is None:
+            pytest.fail(f"{' '.join(map(str, cmd))}: still running after {polls} polls; killed", pytrace=False)
+        outs = []
+        for f in (out, err):
+            f.seek(0)
+            data = f.read()
+            outs.append((data.decode(errors="replace") if text else data) if capture_output else None)
+    done = subprocess.CompletedProcess(cmd, status, *outs)
+    if check:
+        done.check_returncode()
+    return done
 
 
 @pytest.fixture(scope="session")

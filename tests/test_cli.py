@@ -4,7 +4,6 @@ from __future__ import annotations
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ from benchwire.cli import STAGES, build_parser, main
 from benchwire.errors import BenchwireError
 from benchwire.fsutil import read_text, write_atomic
 from benchwire.run import git_commit, run_date
+from conftest import run_to_end
 
 
 @pytest.mark.parametrize("stage", [*STAGES, "all"])
@@ -30,14 +30,14 @@ def test_python_dash_m_benchwire_runs_the_cli(tmp_path):
     """``python3 -m benchwire`` is the ``benchwire`` script: usage and every stage on --help, exit 0;
     a bad argument exits with the parser's status 2, so the exit code is main's."""
     env = {**os.environ, "PYTHONWARNINGS": "error"}
-    proc = subprocess.run([sys.executable, "-m", "benchwire", "--help"], capture_output=True, text=True,
-                          cwd=tmp_path, env=env, timeout=120)
+    proc = run_to_end([sys.executable, "-m", "benchwire", "--help"], capture_output=True, text=True,
+                      cwd=tmp_path, env=env)
     assert proc.returncode == 0, proc.stderr
     assert proc.stdout.startswith("usage: benchwire ")
     assert all(stage in proc.stdout for stage in [*STAGES, "all"])
     assert proc.stderr == ""
-    bad = subprocess.run([sys.executable, "-m", "benchwire", "nostage"], capture_output=True, text=True,
-                         cwd=tmp_path, env=env, timeout=120)
+    bad = run_to_end([sys.executable, "-m", "benchwire", "nostage"], capture_output=True, text=True,
+                     cwd=tmp_path, env=env)
     assert bad.returncode == 2 and "invalid choice: 'nostage'" in bad.stderr and bad.stdout == ""
 
 
@@ -112,8 +112,8 @@ def test_committed_reports_carry_stamps_of_this_history(root):
         assert re.fullmatch(r"\d{4}-\d\d-\d\dT\d\d:\d\d:\d\dZ", s["date"].rstrip(";,"))
         commit = re.fullmatch(r"([0-9a-f]{12})(-dirty)?", s["commit"])
         assert commit, s
-        ok = subprocess.run(["git", "-C", str(root), "merge-base", "--is-ancestor", commit.group(1), "HEAD"],
-                            capture_output=True)
+        ok = run_to_end(["git", "-C", str(root), "merge-base", "--is-ancestor", commit.group(1), "HEAD"],
+                        capture_output=True)
         assert ok.returncode == 0, f"{s['commit']} is not in this checkout's history"
 
 
@@ -138,7 +138,7 @@ def fake_python(tmp_path: Path, pip_status: int) -> Path:
 
 def test_setup_fails_when_pip_fails(tmp_path, root):
     env = {**os.environ, "PYTHON": str(fake_python(tmp_path, 1))}
-    proc = subprocess.run(["bash", str(root / "scripts" / "setup.sh")], capture_output=True, text=True, env=env)
+    proc = run_to_end(["bash", str(root / "scripts" / "setup.sh")], capture_output=True, text=True, env=env)
     assert proc.returncode != 0 and "setup: installed" not in proc.stdout
 
 
@@ -147,6 +147,6 @@ def test_setup_fails_when_python_imports_another_checkout(tmp_path, root):
     other.mkdir(parents=True)
     (other / "__init__.py").write_text("")
     env = {**os.environ, "PYTHON": str(fake_python(tmp_path, 0)), "PYTHONPATH": str(other.parent)}
-    proc = subprocess.run(["bash", str(root / "scripts" / "setup.sh")], capture_output=True, text=True, env=env)
+    proc = run_to_end(["bash", str(root / "scripts" / "setup.sh")], capture_output=True, text=True, env=env)
     assert proc.returncode != 0
     assert f"imports benchwire from {other}, not from this checkout" in proc.stderr

@@ -23,6 +23,7 @@ from benchwire.cells import get_cell
 from benchwire.errors import BenchwireError, SpiceError
 from benchwire.fsutil import cache_root, publish, write_atomic
 from benchwire.run import run_date
+from conftest import run_to_end
 from test_errors import LIB, one_error
 
 CELL = "bw_inv_1"
@@ -37,8 +38,8 @@ def run_cli(root: Path, *args: str, **env: str) -> subprocess.CompletedProcess:
     """The command line in ``root`` with ``env`` over this process's environment; never a traceback."""
     full = {k: v for k, v in os.environ.items() if k != "SOURCE_DATE_EPOCH"}
     full.update(env)
-    proc = subprocess.run([sys.executable, "-m", "benchwire.cli", "--root", str(root), *args],
-                          capture_output=True, text=True, env=full)
+    proc = run_to_end([sys.executable, "-m", "benchwire.cli", "--root", str(root), *args],
+                      capture_output=True, text=True, env=full)
     assert "Traceback" not in proc.stderr, proc.stderr
     return proc
 
@@ -75,13 +76,13 @@ def read_only(folder: Path):
     try:
         if _writable(folder):  # root: modes do not stop it, the immutable flag does
             folder.chmod(mode)
-            subprocess.run(["chattr", "+i", str(folder)], check=True, capture_output=True)
+            run_to_end(["chattr", "+i", str(folder)], check=True, capture_output=True)
             immutable = True
         assert not _writable(folder), f"{folder} could not be made read-only"
         yield folder
     finally:
         if immutable:
-            subprocess.run(["chattr", "-i", str(folder)], check=True, capture_output=True)
+            run_to_end(["chattr", "-i", str(folder)], check=True, capture_output=True)
         folder.chmod(mode)
 
 
@@ -335,11 +336,11 @@ def test_a_killed_writers_temporary_is_removed_by_the_next_write_a_live_ones_kep
     target = tmp_path / "r.json"
     target.write_text("old\n")
     # a run killed between writing its temporary and renaming it
-    killed = subprocess.run([sys.executable, "-c",
-                             "import os, signal, sys\n"
-                             "from benchwire import fsutil\n"
-                             "os.replace = lambda *a: os.kill(os.getpid(), signal.SIGKILL)\n"
-                             "fsutil.write_atomic(sys.argv[1], 'half-done run\\n')\n", str(target)])
+    killed = run_to_end([sys.executable, "-c",
+                         "import os, signal, sys\n"
+                         "from benchwire import fsutil\n"
+                         "os.replace = lambda *a: os.kill(os.getpid(), signal.SIGKILL)\n"
+                         "fsutil.write_atomic(sys.argv[1], 'half-done run\\n')\n", str(target)])
     assert killed.returncode == -signal.SIGKILL
     (left,) = [p for p in tmp_path.iterdir() if p.name.endswith(".tmp")]
     dead_pid = int(re.fullmatch(r"\.r\.json\.(\d+)\.[0-9a-f]+\.tmp", left.name).group(1))

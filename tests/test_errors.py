@@ -6,9 +6,10 @@ from __future__ import annotations
 
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from conftest import run_to_end
 
 CASES = Path(__file__).parent / "cases"
 ERRORS = CASES / "errors"
@@ -19,8 +20,8 @@ RESULT = "runs/sky130A/tt_025C_1v80/bw_inv_1.json"
 
 def benchwire(root: Path, *args: str, env: dict | None = None) -> tuple[int, list[str]]:
     """Run the command line; exit status and the stderr lines that are not progress lines."""
-    proc = subprocess.run([sys.executable, "-m", "benchwire.cli", "--root", str(root), *args],
-                          capture_output=True, text=True, env=env)
+    proc = run_to_end([sys.executable, "-m", "benchwire.cli", "--root", str(root), *args],
+                      capture_output=True, text=True, env=env)
     assert "Traceback" not in proc.stderr, proc.stderr
     return proc.returncode, [ln for ln in proc.stderr.splitlines() if " runs (" not in ln]
 

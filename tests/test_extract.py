@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from collections import defaultdict
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from benchwire.errors import ToolError
 from benchwire.extract import stage
 from benchwire.extract.magic_extract import RC_HEADER, Netlist, extract, read_netlist, spice_value
 from benchwire.logic import parse_function
+from conftest import run_to_end
 
 CELL = "bw_inv_1"
 PORTS = {"A", "Y", "VGND", "VNB", "VPB", "VPWR"}
@@ -223,7 +223,7 @@ def op_points(kit, root, tmp_path_factory) -> dict[tuple[str, str], dict[str, li
     deck = tmp / "op.cir"
     deck.write_text(_OP_DECK.format(lib=lib, includes="\n".join(includes), instances="\n".join(instances),
                                     sweeps="\n".join(sweeps)))
-    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp, capture_output=True, text=True, check=False)
+    proc = run_to_end(["ngspice", "-b", str(deck)], cwd=tmp, capture_output=True, text=True, check=False)
     out = proc.stdout + proc.stderr
     result: dict = {("", "log"): {"text": [out], "rc": [proc.returncode]}}
     for (name, suffix), tag in names.items():

@@ -20,6 +20,7 @@ import pytest
 from benchwire.cells import CELLS
 from benchwire.liberty.merge import library_parts
 from benchwire.report import table_lines
+from conftest import run_to_end
 
 LIB = "liberty/benchwire_sky130A_tt_025C_1v80.lib"
 CELL = "bw_nand2_1"
@@ -29,7 +30,7 @@ STAGE_NAMES = ("layout", "drc", "extract", "lvs", "characterize", "liberty", "st
 
 
 def git(root: Path, *args: str) -> str:
-    return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True, check=True).stdout
+    return run_to_end(["git", "-C", str(root), *args], capture_output=True, text=True, check=True).stdout
 
 
 def committed_checkout(dest: Path, root: Path) -> Path:
@@ -48,8 +49,8 @@ def committed_checkout(dest: Path, root: Path) -> Path:
 
 def benchwire(root: Path, *args: str) -> subprocess.CompletedProcess:
     env = {k: v for k, v in os.environ.items() if k != "SOURCE_DATE_EPOCH"}
-    return subprocess.run([sys.executable, "-m", "benchwire.cli", "--root", str(root), *args],
-                          capture_output=True, text=True, env=env)
+    return run_to_end([sys.executable, "-m", "benchwire.cli", "--root", str(root), *args],
+                      capture_output=True, text=True, env=env)
 
 
 def snapshot(root: Path) -> dict[str, bytes]:

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ from benchwire.errors import BenchwireError, CheckError
 from benchwire.lvs import stage
 from benchwire.lvs.rccheck import (RcCheck, RcMismatchError, RcNetlistError, check_rc_netlist, read_subckt,
                                    require_rc_matches)
+from conftest import run_to_end
 
 ROOT = Path(__file__).resolve().parents[1]
 INV = "bw_inv_1"
@@ -236,8 +236,8 @@ def test_lvs_stage_fails_on_halved_pfet_in_rc_netlist(kit, scratch, capsys, make
 def test_characterize_command_exits_2_naming_the_rc_netlist(scratch):
     path = halve_pfet(scratch)
     env = {**os.environ, "BENCHWIRE_JOBS": "2"}
-    proc = subprocess.run([sys.executable, "-m", "benchwire.cli", "--root", str(scratch), "characterize",
-                           "--cell", INV], capture_output=True, text=True, env=env)
+    proc = run_to_end([sys.executable, "-m", "benchwire.cli", "--root", str(scratch), "characterize",
+                       "--cell", INV], capture_output=True, text=True, env=env)
     assert "Traceback" not in proc.stderr, proc.stderr
     lines = [ln for ln in proc.stderr.splitlines() if " runs (" not in ln]
     assert proc.returncode == 2, proc.stderr

@@ -1,13 +1,13 @@
 """Runs you can trust: the cache key covers every file a deck reads, damaged entries are
-rebuilt, concurrent runs share a cache safely, and Ctrl-C or SIGKILL leave nothing behind."""
+rebuilt, concurrent runs share a cache safely (Ctrl-C and SIGKILL: test_interrupts.py)."""
 from __future__ import annotations
 
 import json
 import os
 import re
-import signal
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -27,11 +27,9 @@ from benchwire.fsutil import sha256_of
 from benchwire.spice.runner import (SpiceResult, cache_key, deck_inputs, ngspice_version, parse_wrdata, run_deck,
                                     snapshot_inputs)
 from benchwire.verify.faults import scale_length
-from conftest import make_scratch
+from conftest import run_to_end, wait_polls
 
 CASES = Path(__file__).parent / "cases"
-#: Bounded polls (count, not seconds) and the pause between two of them (s).
-POLLS, PAUSE = 300, 0.1
 
 
 @pytest.fixture
@@ -246,7 +244,7 @@ def test_every_entry_runs_again_alone_and_gives_its_values(fresh_cache, cond, ro
         data = (copy / name).read_bytes()
         assert sha256_of(data) == digest, f"snapshot {name} of {path} is what was hashed"
         assert digest.startswith(name.split("-")[0])
-    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=copy, capture_output=True, text=True, check=False)
+    out = run_to_end(["ngspice", "-b", "deck.sp"], cwd=copy, capture_output=True, text=True)
     assert out.returncode == 0, out.stdout[-500:] + out.stderr[-500:]
     again = parse_wrdata(copy / "waves.txt")
     with np.load(entry / "waves.npz") as z:
@@ -340,14 +338,35 @@ def test_a_measure_ngspice_did_not_report_is_an_error_naming_the_deck():
 # ------------------------------------------------------------------ concurrency
 
 
+def started_together(cmds: list[list[str]]) -> list[tuple[int, str, str]]:
+    """Start every command at once, wait for each by bounded polls: (status, stdout, stderr) each."""
+    files = [(tempfile.TemporaryFile("w+"), tempfile.TemporaryFile("w+")) for _ in cmds]
+    procs = [subprocess.Popen(c, stdout=o, stderr=e, text=True) for c, (o, e) in zip(cmds, files)]
+    try:
+        status = [wait_polls(p) for p in procs]
+    finally:
+        for p in procs:
+            if p.poll() is None:
+                p.kill()
+                p.wait()
+    outs = []
+    for st, (o, e) in zip(status, files):
+        assert st is not None, "a command was still running after its polls"
+        o.seek(0)
+        e.seek(0)
+        outs.append((st, o.read(), e.read()))
+        o.close()
+        e.close()
+    return outs
+
+
 def test_two_runs_at_once_share_one_empty_cache(fresh_cache, root):
     """Concurrent-run case: both end correctly with the same values, every entry complete."""
     cmd = [sys.executable, str(CASES / "runs" / "small_tasks.py"), str(BW_INV_1.netlist(root, "rc")), "2"]
-    procs = [subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for _ in range(2)]
-    outs = [p.communicate() for p in procs]
-    for p, (out, err) in zip(procs, outs):
-        assert p.returncode == 0, err
-    first, second = (json.loads(out) for out, _ in outs)
+    outs = started_together([cmd, cmd])
+    for status, out, err in outs:
+        assert status == 0, err
+    first, second = (json.loads(out) for _, out, _ in outs)
     assert first == second and len(first) == 8
     assert len(entries(fresh_cache)) == 8
     assert not list((fresh_cache / "work").iterdir()), "no run folder is left behind"
@@ -355,12 +374,10 @@ def test_two_runs_at_once_share_one_empty_cache(fresh_cache, root):
 
 def test_two_cli_invocations_at_once_each_get_their_own_run_folder(scratch, tmp_path):
     """Two ``benchwire sta`` at once in one checkout: both pass, in separate run folders."""
-    procs = [subprocess.Popen(cli(scratch, "sta"), stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-             for _ in range(2)]
-    outs = [p.communicate() for p in procs]
+    outs = started_together([cli(scratch, "sta")] * 2)
     folders = []
-    for p, (out, err) in zip(procs, outs):
-        assert p.returncode == 0, err
+    for status, out, err in outs:
+        assert status == 0, err
         folders.append(re.search(r"run folder (\S+);", out).group(1))
         assert "written and read back" in out
     assert folders[0] != folders[1]
@@ -398,8 +415,8 @@ def test_pool_keeps_task_order():
 def test_default_workers_follow_affinity_and_env(monkeypatch):
     monkeypatch.delenv("BENCHWIRE_JOBS", raising=False)
     code = "from benchwire.pool import default_workers; print(default_workers())"
-    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True,
-                         preexec_fn=lambda: os.sched_setaffinity(0, {0}))
+    out = run_to_end([sys.executable, "-c", code], capture_output=True, text=True, check=True,
+                     preexec_fn=lambda: os.sched_setaffinity(0, {0}))
     assert out.stdout.strip() == "1"
     monkeypatch.setenv("BENCHWIRE_JOBS", "3")
     assert default_workers() == 3
@@ -445,106 +462,5 @@ def test_progress_plain_lines_and_terminal_line():
     assert tty.text.count("\r") == 3 and tty.text.endswith("\n") and tty.text.count("\n") == 1
 
 
-# ------------------------------------------------------------------ interrupts
-
-
 def cli(root: Path, *args: str) -> list[str]:
-    return [sys.executable, "-m", "benchwire.cli", "--root", str(root), *args]
-
-
-def alive(pid: int) -> bool:
-    """True while ``pid`` exists and is not a zombie."""
-    try:
-        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
-    except (OSError, IndexError):
-        return False
-    return state != "Z"
-
-
-def in_session(sid: int) -> list[int]:
-    """Live processes of session ``sid``."""
-    out = []
-    for d in Path("/proc").iterdir():
-        if d.name.isdigit():
-            try:
-                fields = (d / "stat").read_text().rsplit(")", 1)[1].split()
-            except (OSError, IndexError):
-                continue
-            if int(fields[3]) == sid and fields[0] != "Z":
-                out.append(int(d.name))
-    return out
-
-
-def start_characterize(scratch: Path, cache: Path, err: Path) -> subprocess.Popen:
-    """``benchwire characterize --jobs 2`` in its own session, after its first cache entries appear."""
-    with open(err, "w") as fh:
-        proc = subprocess.Popen(cli(scratch, "characterize", "--jobs", "2", "--cell", "bw_inv_1"),
-                                stdout=subprocess.DEVNULL,
-                                stderr=fh, start_new_session=True)
-    try:
-        for _ in range(2 * POLLS):  # start-up is slow on a loaded machine: wait for workers and results
-            if (len(entries(cache)) >= 4 and len(in_session(proc.pid)) >= 3) or proc.poll() is not None:
-                break
-            time.sleep(PAUSE)
-        assert proc.poll() is None, "characterisation ended before it could be interrupted"
-        assert len(in_session(proc.pid)) >= 3, "parent and two workers"
-    except BaseException:
-        os.killpg(proc.pid, signal.SIGKILL)
-        proc.wait()
-        raise
-    return proc
-
-
-def wait_gone(pids, polls: int = 50) -> list[int]:
-    for _ in range(polls):
-        left = [p for p in pids if alive(p)]
-        if not left:
-            return []
-        time.sleep(PAUSE)
-    return left
-
-
-def test_ctrl_c_stops_within_seconds_with_one_line_and_a_rerun_resumes(fresh_cache, scratch, tmp_path,
-                                                                       monkeypatch):
-    monkeypatch.setenv("SOURCE_DATE_EPOCH", "1797206400")
-    err = tmp_path / "stderr.txt"
-    proc = start_characterize(scratch, fresh_cache, err)
-    os.killpg(proc.pid, signal.SIGINT)
-    for _ in range(50):  # 5 s
-        if proc.poll() is not None:
-            break
-        time.sleep(PAUSE)
-    assert proc.poll() == 130, "Ctrl-C must end the run within a few seconds"
-    assert wait_gone(in_session(proc.pid)) == []
-    text = err.read_text()
-    assert "Traceback" not in text
-    lines = [ln for ln in text.splitlines() if " runs (" not in ln]
-    assert lines == ["benchwire: interrupted in stage characterize; finished ngspice runs are cached, "
-                     "run again to resume"]
-    done_before = len(entries(fresh_cache))
-
-    # The rerun takes what finished from the cache ...
-    resumed = subprocess.run(cli(scratch, "characterize", "--jobs", "2", "--cell", "bw_inv_1"),
-                             capture_output=True, text=True)
-    assert resumed.returncode == 0, resumed.stderr
-    cached = int(re.search(r"(\d+)/\1 runs \((\d+) from cache\)", resumed.stderr).group(2))
-    assert cached >= done_before - 2 and cached >= 4
-    assert subprocess.run(cli(scratch, "liberty", "--cell", "bw_inv_1"), capture_output=True).returncode == 0
-
-    # ... and writes byte for byte what an uninterrupted run on an empty cache writes.
-    other = make_scratch(tmp_path / "uninterrupted")
-    env = {**os.environ, "BENCHWIRE_CACHE": str(tmp_path / "cache2")}
-    for stage in ("characterize", "liberty"):
-        assert subprocess.run(cli(other, stage, "--cell", "bw_inv_1"), env=env, capture_output=True).returncode == 0
-    for rel in ("runs/sky130A/tt_025C_1v80/bw_inv_1.json", "liberty/benchwire_sky130A_tt_025C_1v80.lib"):
-        assert (scratch / rel).read_bytes() == (other / rel).read_bytes(), rel
-
-
-def test_sigkill_of_the_parent_leaves_no_worker_or_ngspice(fresh_cache, scratch, tmp_path):
-    proc = start_characterize(scratch, fresh_cache, tmp_path / "stderr.txt")
-    children = [p for p in in_session(proc.pid) if p != proc.pid]
-    assert children
-    os.kill(proc.pid, signal.SIGKILL)
-    proc.wait()
-    assert wait_gone(children) == [], "workers or ngspice outlived their parent"
-    assert wait_gone(in_session(proc.pid)) == []
+    return [sys.executable, "-m", "benchwire", "--root", str(root), *args]

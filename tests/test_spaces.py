@@ -2,12 +2,11 @@
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import make_scratch
+from conftest import make_scratch, run_to_end
 
 #: Stages run in order on bw_inv_1 (each reads what the one before wrote).
 STAGES = ("layout", "drc", "extract", "lvs", "characterize", "liberty", "sta", "synth")
@@ -24,8 +23,8 @@ def spaced(tmp_path_factory):
 def test_stage_runs_in_a_checkout_with_a_space(spaced, stage, monkeypatch):
     checkout, cache = spaced
     monkeypatch.setenv("BENCHWIRE_CACHE", str(cache))
-    proc = subprocess.run([sys.executable, "-m", "benchwire.cli", "--root", str(checkout), stage,
-                           "--cell", "bw_inv_1"], capture_output=True, text=True)
+    proc = run_to_end([sys.executable, "-m", "benchwire.cli", "--root", str(checkout), stage,
+                       "--cell", "bw_inv_1"], capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
     assert "Traceback" not in proc.stderr
     assert re.search(rf"^\s+{stage}\s+pass: ", proc.stdout, re.M), proc.stdout[-2000:]

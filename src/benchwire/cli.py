@@ -7,11 +7,11 @@ import importlib
 import io
 import json
 import shutil
-import signal
 import sys
 import time
 from pathlib import Path
 
+from . import interrupts
 from .cells import CELLS, get_cell
 from .errors import BenchwireError
 from .fsutil import write_atomic
@@ -125,7 +125,8 @@ def run_stage(stage: str, run: Run, ledger: dict) -> int:
     A stage that ends non-zero has failed whatever verdict it recorded; one that records
     none passes with no figure.
     """
-    module = importlib.import_module(STAGES[stage][0])
+    with interrupts.held():  # an interrupt inside a C extension's import would come out as an ImportError
+        module = importlib.import_module(STAGES[stage][0])
     tee = _Tee(sys.stdout)
     status = 1
     run.log.stage = stage
@@ -220,16 +221,30 @@ def build_parser() -> argparse.ArgumentParser:
     return parser
 
 
-def _terminate(signum, frame):
-    raise KeyboardInterrupt
-
-
 def main(argv: list[str] | None = None) -> int:
+    """Run a stage or the main job; exit status 0, 1 (a stage failed), 2 (an error) or 130 (interrupted).
+
+    SIGINT and SIGTERM stop the run with one line and status 130 wherever they come, also when
+    an error they caused (a tool they killed, an import they broke) or a dropped exception
+    came first.
+    """
     args = build_parser().parse_args(argv)
+    restore = interrupts.install()
+    now = {"stage": None}
+    try:
+        return _command(args, now)
+    except BaseException as exc:
+        if isinstance(exc, KeyboardInterrupt) or interrupts.received():
+            return _interrupted(now["stage"])
+        raise
+    finally:
+        restore()
+
+
+def _command(args: argparse.Namespace, now: dict) -> int:
+    """The stages ``args`` name, in order, then the summary; ``now["stage"]`` is the one running."""
     kit_name = getattr(args, "kit", DEFAULT_KIT)
     cells = tuple(dict.fromkeys(getattr(args, "cells", DEFAULT_CELLS)))
-    previous = signal.signal(signal.SIGTERM, _terminate)
-    stage = None
     run = None
     started = time.monotonic()
     try:
@@ -248,24 +263,31 @@ def main(argv: list[str] | None = None) -> int:
         ledger: dict = {}
         status = 0
         for stage in stages:
+            interrupts.check()
+            now["stage"] = stage
             print(f"== benchwire {stage}", flush=True)
             status = run_stage(stage, run, ledger)
             if status:
                 print(f"benchwire: stage {stage} failed (status {status})", file=sys.stderr)
                 break
-        stage = None
+        now["stage"] = None
+        interrupts.check()
         if args.stage == "all":
-            from .report import write_cells, write_spine
+            with interrupts.held():
+                from .report import write_cells, write_spine
 
             if status == 0:
                 write_cells(run, ledger)
             write_spine(run)
         _summary(run, args.stage, stages, started)
+        interrupts.check()
         return status
     except (BenchwireError, OSError) as exc:
+        interrupts.check()  # an error that followed an interrupt (a tool it stopped): the interrupt ends the run
         # an OSError here is one no layer named (a write outside fsutil): one line all the same
         line = os_error_line(exc) if isinstance(exc, OSError) else str(exc)
         print(f"benchwire: error: {line}", file=sys.stderr)
+        stage = now["stage"]
         if run is not None and stage is not None:
             run.log.outcomes[stage] = Outcome("fail", "error: " + line.splitlines()[0])
             try:
@@ -273,18 +295,19 @@ def main(argv: list[str] | None = None) -> int:
             except OSError:
                 pass  # standard output itself failing: the error line above is what is left to say
         return 2
-    except KeyboardInterrupt:
-        where = f" in stage {stage}" if stage else ""
-        print(f"benchwire: interrupted{where}; finished ngspice runs are cached, run again to resume",
-              file=sys.stderr, flush=True)
-        return 130
-    finally:
-        signal.signal(signal.SIGTERM, previous)
+
+
+def _interrupted(stage: str | None) -> int:
+    """Say that the run was interrupted (one line on standard error); its exit status."""
+    interrupts.ignore()  # a second Ctrl-C cuts neither the line nor the clean-up
+    print(interrupts.line(stage), file=sys.stderr, flush=True)
+    return interrupts.STATUS
 
 
 def _summary(run: Run, command: str, stages: list[str], started: float) -> None:
     """Print the closing summary of ``run`` on standard output."""
-    from .report import format_summary, pending_rows
+    with interrupts.held():
+        from .report import format_summary, pending_rows
 
     try:
         rows = pending_rows(run.root)

@@ -3,6 +3,9 @@
 Workers die with the parent (even on SIGKILL) and leave Ctrl-C to it; on Ctrl-C
 or on the first failed task the parent cancels the queued tasks and kills the
 workers, so that the error or the interrupt reaches the user within a second.
+The workers are forked with Ctrl-C held (:func:`benchwire.interrupts.held`), and an
+interrupt whose exception was dropped (in a fork hook, a finaliser) stops the pool at
+the next finished task.
 """
 from __future__ import annotations
 
@@ -14,6 +17,7 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from concurrent.futures.process import BrokenProcessPool
 from typing import Callable, Iterable, TextIO, TypeVar
 
+from . import interrupts
 from .errors import BenchwireError
 from .procs import worker_setup
 
@@ -133,15 +137,21 @@ def run_pool(fn: Callable[[T], R], tasks: Iterable[T], workers: int | None = Non
     try:
         if workers <= 1:
             for i, t in enumerate(tasks):
+                interrupts.check()
                 out[i] = fn(t)
                 if prog:
                     prog.step(out[i])
+            interrupts.check()
             return out
         pool = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"),
                                    initializer=worker_setup, initargs=(os.getpid(),))
         try:
-            pending = {pool.submit(fn, t): i for i, t in enumerate(tasks)}
+            # the workers and the pool's threads start here: with Ctrl-C held, so that the
+            # workers ignore it from their first line and only the main thread takes it
+            with interrupts.held():
+                pending = {pool.submit(fn, t): i for i, t in enumerate(tasks)}
             while pending:
+                interrupts.check()
                 done, _ = wait(pending, return_when=FIRST_COMPLETED)
                 for fut in done:
                     i = pending.pop(fut)
@@ -157,6 +167,7 @@ def run_pool(fn: Callable[[T], R], tasks: Iterable[T], workers: int | None = Non
             _stop(pool)
             raise
         pool.shutdown(wait=True)
+        interrupts.check()
         return out
     finally:
         if prog:

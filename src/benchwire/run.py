@@ -9,6 +9,7 @@ from dataclasses import asdict, dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
+from . import procs
 from .errors import BenchwireError
 from .fsutil import check_cache, make_folder, publish
 from .kit import Kit
@@ -88,8 +89,7 @@ def run_date(now: datetime | None = None) -> str:
 def git_commit(root: Path) -> str:
     """Commit of the checkout at ``root`` (``-dirty`` when tracked files changed), or why there is none."""
     def git(*args: str) -> subprocess.CompletedProcess:
-        return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True,
-                              check=False, stdin=subprocess.DEVNULL)
+        return procs.run(["git", "-C", str(root), *args])
     try:
         head = git("rev-parse", "--short=12", "HEAD")
     except OSError:

@@ -8,16 +8,15 @@ Tcl error, so any stderr text is treated as a failure too.
 from __future__ import annotations
 
 import shutil
-import subprocess
 import tempfile
 from contextlib import contextmanager
 from pathlib import Path
 from string import Template
 from typing import Iterator
 
+from .. import procs
 from ..errors import ToolError
 from ..kit import Kit
-from ..procs import child_setup
 from ..templates import fill, packaged
 
 #: Seconds a single Magic run may take before it is killed.
@@ -87,8 +86,7 @@ def run_magic(kit: Kit, script: str, folder: Path, subject: Path | str) -> str:
     script_path = folder / "run.tcl"
     script_path.write_text(script)
     cmd = [_exe("magic"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script_path)]
-    proc = subprocess.run(cmd, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, check=False,
-                          preexec_fn=child_setup)
+    proc = procs.run(cmd, cwd=folder)
     out, err = proc.stdout, proc.stderr.strip()
     for line in out.splitlines():
         if line.startswith(ERROR_MARK):

@@ -35,9 +35,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import procs
 from ..errors import BenchwireError, SpiceError
 from ..fsutil import cache_root, read_text, sha256_of, write_atomic
-from ..procs import child_setup
 from ..templates import fill, packaged
 
 #: Patterns in ngspice's output that mean the run must not be trusted.
@@ -142,7 +142,7 @@ def ngspice_version() -> str:
     exe = shutil.which("ngspice")
     if exe is None:
         raise SpiceError("ngspice is not on PATH")
-    out = subprocess.run([exe, "-v"], capture_output=True, text=True, check=False).stdout
+    out = procs.run([exe, "-v"]).stdout
     m = re.search(r"ngspice-\d+\S*", out)
     return m.group(0) if m else out.strip().splitlines()[0]
 
@@ -621,10 +621,8 @@ def _ngspice(work: Path) -> tuple[int, str, str, float]:
     """
     out_path, err_path = work / ".stdout", work / ".stderr"
     with open(out_path, "wb") as out, open(err_path, "wb") as err:
-        proc = subprocess.Popen(
-            ["ngspice", "-b", "deck.sp"], cwd=work, stdout=out, stderr=err,
-            stdin=subprocess.DEVNULL, preexec_fn=child_setup,
-        )
+        proc = procs.start(["ngspice", "-b", "deck.sp"], cwd=work, stdout=out, stderr=err,
+                           stdin=subprocess.DEVNULL)
         try:
             _, status, usage = os.wait4(proc.pid, 0)
         except BaseException:

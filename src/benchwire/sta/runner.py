@@ -13,13 +13,12 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import procs
 from ..errors import ToolError
 from ..fsutil import write_atomic
-from ..procs import child_setup
 from ..templates import fill, packaged
 
 #: Substrings that make an OpenSTA output line a failure.
@@ -99,15 +98,7 @@ def run_sta(script_text: str, workdir: Path, name: str = "script") -> StaResult:
         raise ToolError("OpenSTA (sta) is not on PATH")
     workdir = Path(workdir)
     script = write_atomic(workdir / f"{name}.tcl", script_text)
-    proc = subprocess.run(
-        [exe, "-no_init", "-no_splash", "-exit", script.name],
-        cwd=workdir,
-        capture_output=True,
-        text=True,
-        check=False,
-        stdin=subprocess.DEVNULL,
-        preexec_fn=child_setup,
-    )
+    proc = procs.run([exe, "-no_init", "-no_splash", "-exit", script.name], cwd=workdir)
     write_atomic(workdir / f"{name}.log", proc.stdout + proc.stderr)
     bad = failure_lines(proc.stdout) + failure_lines(proc.stderr)
     if bad:

@@ -9,6 +9,7 @@ import numpy as np
 
 from ..errors import BenchwireError
 from ..fsutil import write_atomic
+from ..interrupts import held
 
 _MARKERS = ("o", "s", "^", "v", "D")
 _LINES = ("-", "--", ":", "-.")
@@ -39,8 +40,9 @@ class GummelSeries:
 
 def _figure(title: str):
     """A fresh Agg figure and its axes; no pyplot, so no global state."""
-    from matplotlib.backends.backend_agg import FigureCanvasAgg
-    from matplotlib.figure import Figure
+    with held():  # Ctrl-C inside a C extension's import would come out as an ImportError
+        from matplotlib.backends.backend_agg import FigureCanvasAgg
+        from matplotlib.figure import Figure
 
     fig = Figure(figsize=(7.0, 5.0), dpi=100, layout="constrained")
     FigureCanvasAgg(fig)

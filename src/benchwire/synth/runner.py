@@ -16,17 +16,16 @@ from __future__ import annotations
 import json
 import os
 import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .. import procs
 from ..errors import BenchwireError, CheckError, ToolError
 from ..fsutil import read_text, write_atomic
 from ..logic import Expr, parse_function
-from ..procs import child_setup
 from ..templates import fill, packaged
 
 #: What yosys prints when a SAT proof holds (``sat -prove-asserts`` without ``-verify``).
@@ -98,16 +97,7 @@ def run_yosys(script_text: str, workdir: Path, name: str = "script") -> YosysRes
     workdir = Path(workdir)
     script = write_atomic(workdir / f"{name}.ys", script_text)
     with tempfile.TemporaryDirectory(prefix="bwys", dir="/tmp") as tmp:
-        proc = subprocess.run(
-            [exe, "-s", script.name],
-            cwd=workdir,
-            env=dict(os.environ, TMPDIR=tmp),
-            capture_output=True,
-            text=True,
-            check=False,
-            stdin=subprocess.DEVNULL,
-            preexec_fn=child_setup,
-        )
+        proc = procs.run([exe, "-s", script.name], cwd=workdir, env=dict(os.environ, TMPDIR=tmp))
     log = proc.stdout + proc.stderr
     write_atomic(workdir / f"{name}.log", log)
     lines = log.splitlines()

@@ -10,6 +10,7 @@ import numpy as np
 from ..characterize.tasks import ArcPoint
 from ..errors import BenchwireError
 from ..fsutil import PNG_VALUES_KEY, cache_root, read_text, sha256_of, write_atomic
+from ..interrupts import held
 from ..kit import Kit
 from ..spice.netlist import logical_lines
 from .interp import table_lookup
@@ -288,9 +289,10 @@ def plot_histogram(groups: dict[str, list[PeerError]], path: Path, title: str,
     pathlib.Path
         ``path``.
     """
-    from matplotlib.backends.backend_agg import FigureCanvasAgg
-    from matplotlib.figure import Figure
-    from matplotlib.ticker import MaxNLocator
+    with held():  # Ctrl-C inside a C extension's import would come out as an ImportError
+        from matplotlib.backends.backend_agg import FigureCanvasAgg
+        from matplotlib.figure import Figure
+        from matplotlib.ticker import MaxNLocator
 
     edges, panels = histogram_data(groups)
     path = Path(path)
