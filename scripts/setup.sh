@@ -1,10 +1,13 @@
 #!/usr/bin/env bash
-# Install this checkout of benchwire (editable) and the packages it imports; check the tools and the kit.
+# Check the tools (scripts/tools.sh: the versions every figure stands on) and the kit; install this
+# checkout of benchwire (editable) and the packages it imports.
 # Asks PyPI only for the packages the project imports and for its build backend, flit_core.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 here=$(pwd -P)
 PY=${PYTHON:-python3}
+bash "$here/scripts/tools.sh"
+[ -d "${PDK_ROOT:-/nonexistent}/sky130A" ] || { echo "setup: nokit: sky130A not found under PDK_ROOT='${PDK_ROOT:-}'" >&2; exit 1; }
 echo "setup: installing $here into $("$PY" -c 'import sys; print(sys.prefix)')"
 "$PY" -m pip install --disable-pip-version-check --no-input --root-user-action=ignore --quiet -e "$here"
 where=$("$PY" -c 'import os, benchwire; print(os.path.realpath(os.path.dirname(benchwire.__file__)))')
@@ -20,8 +23,4 @@ import numpy, scipy, pandas, matplotlib, liberty, pytest  # noqa: E401,F401 - th
 PY
 cli=$(command -v benchwire || true)
 [ -n "$cli" ] || { echo "setup: the benchwire command is not on PATH after the install" >&2; exit 1; }
-for tool in ngspice magic netgen sta yosys klayout; do
-  command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
-done
-[ -d "${PDK_ROOT:-/nonexistent}/sky130A" ] || { echo "setup: nokit: sky130A not found under PDK_ROOT='${PDK_ROOT:-}'" >&2; exit 1; }
-echo "setup: benchwire command $cli; tools ngspice magic netgen sta yosys klayout on PATH; kit $PDK_ROOT/sky130A"
+echo "setup: benchwire command $cli; kit $PDK_ROOT/sky130A"

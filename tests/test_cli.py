@@ -150,3 +150,56 @@ def test_setup_fails_when_python_imports_another_checkout(tmp_path, root):
     proc = run_to_end(["bash", str(root / "scripts" / "setup.sh")], capture_output=True, text=True, env=env)
     assert proc.returncode != 0
     assert f"imports benchwire from {other}, not from this checkout" in proc.stderr
+
+
+#: What each tool prints when asked its version, as the versions every figure stands on print it.
+GOOD_VERSIONS = {"ngspice": "******\n** ngspice-45 : Circuit level simulation program", "sta": "3.1.0",
+                 "yosys": "Yosys 0.69+post (git sha1 v0.69, Release)", "magic": "8.3.629",
+                 "netgen": "Netgen 1.5.321 compiled on Thu Jan  1 00:00:01 UTC 1970", "klayout": "KLayout 0.30.8"}
+
+
+def fake_tools(folder: Path, **prints: str | None) -> str:
+    """A PATH whose tools print ``prints`` (the good versions for the others; None: no such tool),
+    with the system's own commands after them."""
+    folder.mkdir()
+    for tool, text in {**GOOD_VERSIONS, **prints}.items():
+        if text is not None:
+            exe = folder / tool
+            exe.write_text(f"#!/bin/sh\ncat <<'EOF'\n{text}\nEOF\n")
+            exe.chmod(0o755)
+    return f"{folder}{os.pathsep}/usr/bin{os.pathsep}/bin"
+
+
+def check_tools(root: Path, path: str) -> tuple[int, list[str], str]:
+    proc = run_to_end(["bash", str(root / "scripts" / "tools.sh")], capture_output=True, text=True,
+                      env={**os.environ, "PATH": path})
+    return proc.returncode, proc.stderr.splitlines(), proc.stdout
+
+
+def test_tools_at_the_versions_the_figures_stand_on_pass(tmp_path, root):
+    status, err, out = check_tools(root, fake_tools(tmp_path / "bin", klayout="KLayout 0.31.2", sta="3.2.0"))
+    assert (status, err) == (0, [])
+    assert out == "setup: tools ngspice 45, sta 3.2.0, yosys 0.69, magic 8.3.629, netgen 1.5.321, klayout 0.31.2\n"
+
+
+@pytest.mark.parametrize("tool, prints, line", [
+    ("ngspice", "** ngspice-44 : Circuit level simulation program", "ngspice 44 ({exe}), ngspice 45 exactly needed"),
+    ("ngspice", "** ngspice-46 : Circuit level simulation program", "ngspice 46 ({exe}), ngspice 45 exactly needed"),
+    ("sta", "2.6.0", "sta 2.6.0 ({exe}), 3.1 or later needed"),
+    ("yosys", "Yosys 0.38 (git sha1 543faed9c8c)", "yosys 0.38 ({exe}), 0.69 or later needed"),
+    ("magic", "8.2.194", "magic 8.2.194 ({exe}), 8.3 or later needed"),
+    ("netgen", "Netgen 1.4.81 compiled on today", "netgen 1.4.81 ({exe}), 1.5 or later needed"),
+    ("klayout", "KLayout 0.29.11", "klayout 0.29.11 ({exe}), 0.30 or later needed"),
+    ("klayout", "command not understood", "klayout ({exe}): no version in the output of 'klayout -v' "
+                                          "(0.30 or later needed)"),
+    ("yosys", None, "yosys is not on PATH (0.69 or later needed)"),
+])
+def test_a_wrong_tool_is_one_line_naming_it_the_version_found_and_needed(tmp_path, root, tool, prints, line):
+    status, err, out = check_tools(root, fake_tools(tmp_path / "bin", **{tool: prints}))
+    assert status == 1 and out == ""
+    assert err == ["setup: " + line.format(exe=tmp_path / "bin" / tool)]
+
+
+def test_the_tools_on_this_machine_pass(root):
+    status, err, out = check_tools(root, os.environ["PATH"])
+    assert (status, err) == (0, []) and out.startswith("setup: tools ngspice 45, ")
