@@ -269,8 +269,11 @@ symmetry) is caught by both benches on every device, its Gummel figure 100 % at 
   `$BENCHWIRE_CACHE/failed/` and named in the error; ngspice output cut short (a full disk) is
   reported as such, naming the file.
 - **Stopping.** Ctrl-C (or SIGTERM) cancels the queued runs, stops the workers and exits at once
-  with one line (status 130); rerun the same command to resume from the cache. Workers and the
-  tools they start die with benchwire, even when it is killed with SIGKILL.
+  with one line (status 130), wherever it comes: while Python loads, forks a tool or a worker, or
+  runs ngspice (the signals are held across forks and imports, where Python would drop or garble
+  the interrupt, and one dropped elsewhere is still acted on; `tests/test_interrupts.py` sends it
+  at 31 points of a run). Rerun the same command to resume from the cache. Workers and the tools
+  they start die with benchwire, even when it is killed with SIGKILL.
 - **Errors.** Bad input (unknown cell or kit, a netlist or Liberty that is not text or has a bad
   value, a truncated result, an ngspice error in a netlist) ends with one line naming the file and,
   where there is one, the line, and exit status 2. Files are written to a temporary name and
@@ -306,4 +309,8 @@ symmetry) is caught by both benches on every device, its Gummel figure 100 % at 
 - Packages: numpy, scipy, pandas, matplotlib, liberty-parser and pytest, all from PyPI as named.
   The build backend is `flit_core`, which installs the checkout editable without other packages.
   `scripts/setup.sh` fails when pip fails, checks that Python imports this checkout's benchwire,
-  and prints what it installed.
+  and prints what it installed. It first checks the tools (`scripts/tools.sh`) at the versions
+  every figure stands on: ngspice 45 exactly, OpenSTA 3.1, Yosys 0.69, Magic 8.3, Netgen 1.5 and
+  KLayout 0.30 or later; a wrong or missing one is one line naming it, the version found and the
+  version needed. `.ci/run` installs with apt-get the other programs the suite runs (git, chattr,
+  setsid) when one is missing.
