@@ -179,7 +179,7 @@ def test_ctrl_c_during_an_import_stops_the_run(checkout, tmp_path, imports_befor
 #: (polls after the entry point took the signals, signal, to the process group or the main process, jobs).
 POLL_POINTS = [(0, "INT", "group", 1), (2, "INT", "group", 2), (5, "INT", "group", 1), (10, "INT", "group", 2),
                (20, "INT", "group", 1), (40, "INT", "group", 1), (40, "INT", "group", 2),
-               (5, "TERM", "main", 1), (30, "TERM", "main", 2), (30, "INT", "main", 1)]
+               (5, "TERM", "main", 1), (30, "TERM", "main", 2), (30, "INT", "main", 1), (30, "TERM", "group", 2)]
 
 
 @pytest.mark.parametrize("polls, sig, to, jobs", POLL_POINTS,
