@@ -385,7 +385,9 @@ def test_a_test_that_leaves_a_process_running_fails_and_the_process_is_killed(tm
     out = run_to_end([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-q", "-p", "no:randomly", str(suite)],
                      capture_output=True, text=True, cwd=suite)
     assert re.search(r"^3 passed, 2 errors in ", out.stdout.splitlines()[-1].strip("= ")), out.stdout[-3000:]
-    assert out.stdout.count("the test left 1 process(es) running, killed: ") == 2, out.stdout[-3000:]
-    assert "sleep 600" in out.stdout and "sleep 601" in out.stdout and "sleep 602" not in out.stdout
+    for test, sleeper in (("test_leaves_a_child", 600), ("test_leaves_an_orphan_in_a_session_of_its_own", 601)):
+        assert f"ERROR at teardown of {test} " in out.stdout, out.stdout[-3000:]
+        assert re.search(rf"the test left 1 process\(es\) running, killed: \d+ sleep {sleeper}\n", out.stdout)
+    assert "test_ends_what_it_starts" not in out.stdout and "sleep 602" not in out.stdout
     left = [int(p) for p in pids.read_text().split()]
     assert len(left) == 2 and not any(alive(p) for p in left)
