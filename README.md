@@ -272,7 +272,7 @@ symmetry) is caught by both benches on every device, its Gummel figure 100 % at 
   with one line (status 130), wherever it comes: while Python loads, forks a tool or a worker, or
   runs ngspice (the signals are held across forks and imports, where Python would drop or garble
   the interrupt, and one dropped elsewhere is still acted on; `tests/test_interrupts.py` sends it
-  at 31 points of a run). Rerun the same command to resume from the cache. Workers and the tools
+  at 32 points of a run). Rerun the same command to resume from the cache. Workers and the tools
   they start die with benchwire, even when it is killed with SIGKILL.
 - **Errors.** Bad input (unknown cell or kit, a netlist or Liberty that is not text or has a bad
   value, a truncated result, an ngspice error in a netlist) ends with one line naming the file and,
