@@ -16,6 +16,7 @@ from pathlib import Path
 import pytest
 
 from benchwire.pool import default_workers
+from conftest import run_to_end
 
 ROOT = Path(__file__).resolve().parents[1]
 ORDER = "tests/test_order.py"
@@ -192,7 +193,7 @@ def run_mutation(base: Path, row) -> subprocess.CompletedProcess:
     if text.count(old) != 1:
         return subprocess.CompletedProcess([], -1, f"{rel}: the reduction {old!r} is not in the code exactly once", "")
     path.write_text(text.replace(old, new))
-    return subprocess.run([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-q", "-x", "--no-header",
+    return run_to_end([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-q", "-x", "--no-header",
                            *tests], cwd=ROOT, env=env_for(copy), capture_output=True, text=True)
 
 
@@ -203,7 +204,7 @@ def outcomes(tmp_path_factory) -> dict[str, subprocess.CompletedProcess]:
     base = tmp_path_factory.mktemp("mutations")
     shutil.copytree(ROOT / "src" / "benchwire", base / "pristine" / "src" / "benchwire",
                     ignore=shutil.ignore_patterns("__pycache__"))
-    out = subprocess.run([sys.executable, "-c", "import benchwire; print(benchwire.__file__)"], cwd=ROOT,
+    out = run_to_end([sys.executable, "-c", "import benchwire; print(benchwire.__file__)"], cwd=ROOT,
                          env=env_for(base / "pristine"), capture_output=True, text=True, check=True).stdout.strip()
     assert Path(out).resolve() == (base / "pristine" / "src" / "benchwire" / "__init__.py").resolve(), out
     with ThreadPoolExecutor(default_workers()) as ex:

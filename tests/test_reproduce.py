@@ -22,6 +22,7 @@ from pathlib import Path
 import pytest
 
 from test_partial import benchwire, committed_checkout, git
+from conftest import run_to_end
 
 pytestmark = pytest.mark.slow
 
@@ -50,5 +51,5 @@ def test_the_main_job_reproduces_the_committed_outputs_from_two_folders_and_work
     first = committed_checkout(tmp_path / "one" / "checkout", root)
     _unchanged(first, _main_job(first, "2"))
     second = tmp_path / "two" / "clone"
-    subprocess.run(["git", "clone", "-q", str(first), str(second)], check=True, capture_output=True)
+    run_to_end(["git", "clone", "-q", str(first), str(second)], check=True, capture_output=True)
     _unchanged(second, _main_job(second, "1"))

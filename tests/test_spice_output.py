@@ -24,6 +24,7 @@ from benchwire.fsutil import sha256_of
 from benchwire.spice import runner
 from benchwire.spice.expect import expected_output, shortfall, spice_number, sweep_points
 from benchwire.spice.runner import run_deck
+from conftest import run_to_end
 
 CASES = Path(__file__).parent / "cases" / "spice"
 RC_DECK = (CASES / "rc_wave.sp").read_text()
@@ -181,7 +182,7 @@ def test_the_command_line_names_the_deck_and_caches_nothing_then_runs_with_the_r
     monkeypatch.setenv("BENCHWIRE_CACHE", str(cache))
     use, back = fake_ngspice
     use("nothing")
-    proc = subprocess.run([sys.executable, "-m", "benchwire.cli", "--root", str(scratch), "characterize",
+    proc = run_to_end([sys.executable, "-m", "benchwire.cli", "--root", str(scratch), "characterize",
                            "--cell", "bw_inv_1", "--jobs", "1"], capture_output=True, text=True, env=dict(os.environ))
     assert "Traceback" not in proc.stderr, proc.stderr
     lines = [ln for ln in proc.stderr.splitlines() if " runs (" not in ln]

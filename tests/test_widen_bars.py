@@ -15,6 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from conftest import run_to_end
+
 
 ROOT = Path(__file__).resolve().parents[1]
 PACKAGE = ROOT / "src" / "benchwire"
@@ -162,7 +164,7 @@ def copy_package(dest: Path) -> Path:
 
 def run_cases(src: Path, select: str, files=CASES) -> subprocess.CompletedProcess:
     env = {**os.environ, "PYTHONPATH": str(src), "PYTHONDONTWRITEBYTECODE": "1"}
-    return subprocess.run([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-q", "-x", *files,
+    return run_to_end([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-q", "-x", *files,
                            "-k", f"({select}) and not bars_are"], cwd=ROOT, env=env, capture_output=True,
                           text=True)
 
@@ -185,7 +187,7 @@ def test_the_unedited_copy_passes_every_selection_and_is_what_runs(tmp_path):
     mutations select (the cases they turn into failures)."""
     src = copy_package(tmp_path)
     env = {**os.environ, "PYTHONPATH": str(src)}
-    where = subprocess.run([sys.executable, "-c", "import benchwire; print(benchwire.__file__)"], env=env,
+    where = run_to_end([sys.executable, "-c", "import benchwire; print(benchwire.__file__)"], env=env,
                            capture_output=True, text=True, check=True).stdout.strip()
     assert Path(where).parent == src / "benchwire"
     res = run_cases(src, "(" + " or ".join(f"({m.select})" for m in MUTATIONS) + ") and 1.02")

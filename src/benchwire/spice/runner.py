@@ -35,9 +35,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import procs
 from ..errors import BenchwireError, SpiceError
 from ..fsutil import cache_root, read_text, sha256_of, write_atomic
-from ..procs import child_setup
 from ..templates import fill, packaged
 from .expect import Expected, expected_output, shortfall
 
@@ -156,7 +156,7 @@ def ngspice_version() -> str:
     exe = shutil.which("ngspice")
     if exe is None:
         raise SpiceError("ngspice is not on PATH")
-    out = subprocess.run([exe, "-v"], capture_output=True, text=True, check=False).stdout
+    out = procs.run([exe, "-v"]).stdout
     m = re.search(r"ngspice-\d+\S*", out)
     if m:
         return m.group(0)
@@ -645,10 +645,8 @@ def _ngspice(work: Path) -> tuple[int, str, str, float]:
     """
     out_path, err_path = work / ".stdout", work / ".stderr"
     with open(out_path, "wb") as out, open(err_path, "wb") as err:
-        proc = subprocess.Popen(
-            ["ngspice", "-b", "deck.sp"], cwd=work, stdout=out, stderr=err,
-            stdin=subprocess.DEVNULL, preexec_fn=child_setup,
-        )
+        proc = procs.start(["ngspice", "-b", "deck.sp"], cwd=work, stdout=out, stderr=err,
+                           stdin=subprocess.DEVNULL)
         try:
             _, status, usage = os.wait4(proc.pid, 0)
         except BaseException:

@@ -9,6 +9,7 @@ import numpy as np
 
 from ..errors import BenchwireError
 from ..fsutil import PNG_VALUES_KEY, sha256_of, write_atomic
+from ..interrupts import held
 
 #: Steps of an axis's data span that a plot's values digest resolves: finer than the pixels of the
 #: 7 x 5 in, 100 dpi figure's axes (about 600 x 400), far coarser than the last digits of a value
@@ -47,8 +48,9 @@ class GummelSeries:
 
 def _figure(title: str):
     """A fresh Agg figure and its axes; no pyplot, so no global state."""
-    from matplotlib.backends.backend_agg import FigureCanvasAgg
-    from matplotlib.figure import Figure
+    with held():  # Ctrl-C inside a C extension's import would come out as an ImportError
+        from matplotlib.backends.backend_agg import FigureCanvasAgg
+        from matplotlib.figure import Figure
 
     fig = Figure(figsize=(7.0, 5.0), dpi=100, layout="constrained")
     FigureCanvasAgg(fig)
