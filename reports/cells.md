@@ -1,6 +1,6 @@
 # Cells
 
-Latest run: commit 46a389c19eea, 2026-12-17T03:04:33Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
+Latest run: commit ab10b45a1776, 2026-12-17T10:55:04Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
 
 One row per cell. A `--cell` run rewrites its cells' rows and keeps the others from earlier runs (each cell's run is stamped in reports/verify_<cell>.json); the file is rewritten only when a value changes.
 

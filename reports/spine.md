@@ -2,7 +2,7 @@
 
 Each step of one `benchwire all` run on bw_inv_1, bw_inv_2, bw_inv_4, bw_nand2_1, bw_nor2_1, bw_buf_1: its verdict, figure and bar; figures not met are rows of PENDING.md. Rewritten only when a figure or verdict changes.
 
-Run: commit 27cf918f28c0, 2026-12-17T09:18:17Z; kit sky130A, model files sha256 3fc93253d0ff510d; ngspice-45.
+Run: commit ab10b45a1776, 2026-12-17T10:55:04Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
 
 | step | tool | bar | figure | verdict |
 |---|---|---|---|---|
@@ -17,7 +17,7 @@ Run: commit 27cf918f28c0, 2026-12-17T09:18:17Z; kit sky130A, model files sha256 
 | verify | ngspice | every entry within 1 tolerance (tables 5 % or 2 ps at a held-out point in every grid cell, non-decreasing in load; pin capacitance 5 %); kit peer median <= 10 % extracted, 25 % plain | worst 0.99 of tolerance (bw_inv_4 cell_fall at A->Y); peer medians bw_inv_1 extracted 10.4 % > 10 % (pending, row peer-inv1-extracted), bw_inv_1 plain 12.1 %, bw_nand2_1 extracted 22.4 % > 10 % (pending, row peer-nand2-extracted), bw_nand2_1 plain 22.4 % | pending; PENDING.md rows peer-inv1-extracted, peer-nand2-extracted |
 | ring | ngspice, OpenSTA | \|f_OpenSTA / f_ngspice - 1\| <= 10 % | 3 ring(s), worst +7.69 % (bw_inv_1 x5) | pass |
 | path | ngspice, OpenSTA | \|OpenSTA / ngspice - 1\| <= 10 % per input edge | input rise -7.26 %; input fall -5.17 % | pass |
-| devices | ngspice | every point within 5 % of I_on; off points within 1e-3 I_on; per-region bars in reports/devices.md; implied delay error of every trajectory edge within 1 % | 11 tables x 1700 points: worst \|error\| 3.99 % of I_on, weak-inversion rms up to 1.72 %; every region within its bars; 1 trajectory edge(s) over 1 % implied delay error (1 pending) | pending; PENDING.md row devices-trajectory-tg |
-| symmetry | ngspice | table slopes 1, 2, 3 each within 0.15; Gummel ratio <= 1 %, converged from h = 0.25 and 0.125 mV and at 0.125 mV; kit reported, not gated | 7 tables at \|Vgs\| 1.8 V: worst slope deviation 0.081, worst Gummel ratio < 0.2 % (converged, or at 0.125 mV if larger); mirrored fault caught on every bench device | pass |
+| devices | ngspice | every point within 5 % of I_on; off points within 1e-3 I_on; per-region bars in reports/devices.md; implied delay error of every trajectory edge within 1 % | 11 tables x 1700 points: worst \|error\| 3.97 % of I_on, weak-inversion rms up to 1.72 %; every region within its bars; trajectories within 1 % implied delay error | pass |
+| symmetry | ngspice | table slopes 1, 2, 3 each within 0.15; Gummel ratio <= 1 %, converged from h = 0.25 and 0.125 mV and at 0.125 mV; kit reported, not gated | 7 tables at \|Vgs\| 1.8 V: worst slope deviation 0.081, worst Gummel ratio < 0.2 % (converged, or at 0.125 mV if larger) | pass |
 
-Rows of PENDING.md: peer-inv1-extracted, peer-nand2-extracted, tables-slow-ramp-interpolation, devices-trajectory-tg, cell-mux2, cell-ebufn, fault-tristate-swap, wires-spef, wires-hand-rc, wires-elmore-pi, fault-wire-c-x1000, solver-cells, solver-tables, solver-ring, ring-predictor, corners-ss-ff, temp-sweep, port-ihp-sg13g2.
+Rows of PENDING.md: peer-inv1-extracted, peer-nand2-extracted, tables-slow-ramp-interpolation, cell-mux2, cell-ebufn, fault-tristate-swap, wires-spef, wires-hand-rc, wires-elmore-pi, fault-wire-c-x1000, solver-cells, solver-tables, solver-ring, ring-predictor, corners-ss-ff, temp-sweep, port-ihp-sg13g2.
