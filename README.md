@@ -241,8 +241,8 @@ h/2 reading alike. At the stated bias (Gummel figure extrapolated):
 
 | device | kit (BSIM4) H1/H2/H3, Gummel | table H1/H2/H3, Gummel | mirrored fault (test) |
 |---|---|---|---|
-| nfet_01v8 | 0.90/2.02/2.10, 100 % | 0.92/1.95/3.01, 0.00 % | H3 2.10, 100 % |
-| pfet_01v8 | 0.96/1.97/1.94, 100 % | 0.98/1.97/3.04, 0.00 % | H3 1.91, 100 % |
+| nfet_01v8 | 0.90/2.02/2.10, 100 % | 0.92/1.95/3.01, < 0.2 % | H3 2.10, 100 % |
+| pfet_01v8 | 0.96/1.97/1.94, 100 % | 0.98/1.97/3.04, < 0.2 % | H3 1.91, 100 % |
 
 The kit shows the paper's BSIM4 result (third-harmonic slope 2, a jump of d2Id/dVx2 at Vx = 0
 that reads the same at both steps). The tables meet the specification's acceptance at the stated bias on
@@ -258,8 +258,11 @@ miss):
   kit's -0.51 to 6.35): at high gate bias the cubic coefficient passes through zero and the third
   harmonic follows no power law.
 
-The tables' Gummel figure passes everywhere: at most 0.50 % at 0.25 mV and 0.064 % at 0.125 mV
-(pfet_01v8_hvt at 1.2 V), converged at most 0.057 % (pfet_01v8, L 1 um, 1.9 V). The planted fault (the forward sweep mirrored without
+The tables' Gummel figure passes everywhere: at most 0.5 % at 0.25 mV (the pfets at 1.2 V), below
+0.2 % at 0.125 mV and converged. Below 0.2 % the reports write the bound, not the digits: there a
+table's figure is rounding amplified by the second difference (the pfet_01v8 L 1 um table's sweep
+data moved by 1e-12 relative moves its converged figure at 1.9 V between 0.040 and 0.105 %), which
+differs from machine to machine; the gate reads the full values. The planted fault (the forward sweep mirrored without
 symmetry, a table the test builds, `tests/fault_tables.py`; the stage builds and reports none) is
 caught by both benches on every bench device, its Gummel figure 100 % at both steps.
 
