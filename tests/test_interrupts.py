@@ -281,7 +281,8 @@ def test_sigkill_of_the_parent_leaves_no_worker_or_ngspice(fresh_cache, scratch,
 
 
 def python(code: str, tmp_path: Path) -> subprocess.CompletedProcess:
-    return run_to_end([sys.executable, "-c", textwrap.dedent(code)], capture_output=True, text=True, cwd=tmp_path)
+    return run_to_end([sys.executable, "-c", textwrap.dedent(code)], capture_output=True, text=True, cwd=tmp_path,
+                      preexec_fn=default_stop_signals)
 
 
 def test_an_interrupt_in_a_fork_hook_is_raised_once_the_tool_started_and_the_tool_is_killed(tmp_path):
