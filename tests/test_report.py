@@ -77,7 +77,7 @@ def test_every_expected_failure_names_a_pending_row_and_every_row_has_one(root):
 
 
 def test_pending_lists_every_unbuilt_part_of_the_specification(root):
-    """The parts of the specification (../shared/MISSION.md) not built yet, first and next release, each a row."""
+    """The parts of the specification not built yet, first and next release, each a row."""
     rows = set(pending_rows(root))
     assert {"cell-mux2", "cell-ebufn", "fault-tristate-swap", "fault-wire-c-x1000", "wires-spef", "wires-hand-rc",
             "wires-elmore-pi", "solver-cells", "solver-tables", "solver-ring", "ring-predictor", "corners-ss-ff",

@@ -1,5 +1,5 @@
 """Every bar and constant the project applies, against the spec's own values: the kit's Liberty
-header for units, trip points, derate, conditions and limits, and the specification's wording (../shared/MISSION.md)
+header for units, trip points, derate, conditions and limits, and the specification's wording
 for the acceptance bars. No bar or constant can drift without this test failing."""
 import re
 from pathlib import Path

@@ -1,6 +1,6 @@
 # Pending figures
 
-Every figure of the specification (`../shared/MISSION.md`) not yet met, and every part of it not yet
+Every figure of the specification not yet met, and every part of it not yet
 built, first release and next. Each row has a strict expected failure that names it
 (`tests/test_pending.py`, `tests/test_characterize.py`): it fails once the figure is met or the part
 lands, and the row must then go; a measured figure's test also fails when the value passes its
