@@ -61,20 +61,20 @@ def test_committed_rc_netlist_equals_schematic(cell):
 
 
 def test_real_extraction_swaps_drain_source_and_renames_nets():
-    """bw_nand2_1 as Magic wrote it: D/S swapped and internal nets a_*# where the schematic has n1, n2."""
+    """bw_nand2_1 as Magic wrote it: D/S swapped and an internal net a_*# where the schematic has n1."""
     ext = read_subckt(rc(ROOT, "bw_nand2_1"), "bw_nand2_1")
     ref = read_subckt(sch("bw_nand2_1"), "bw_nand2_1")
     assert ("VPWR", "A", "Y", "VPB") in [d.nodes for d in ext.devices]
     assert ("VPWR", "A", "Y", "VPB") not in [d.nodes for d in ref.devices]
-    assert {n for d in ext.devices for n in d.nodes} - set(ext.ports) == {"a_119_47#", "a_287_47#"}
-    assert {n for d in ref.devices for n in d.nodes} - set(ref.ports) == {"n1", "n2"}
+    assert {n for d in ext.devices for n in d.nodes} - set(ext.ports) == {"a_111_47#"}
+    assert {n for d in ref.devices for n in d.nodes} - set(ref.ports) == {"n1"}
     assert check(rc(ROOT, "bw_nand2_1"), "bw_nand2_1").ok
 
 
 def test_every_drain_source_swapped_and_nets_renamed_passes(tmp_path):
     text = rc(ROOT, "bw_nor2_1").read_text()
     swapped = re.sub(r"^(X\d+) (\S+) (\S+) (\S+) ", r"\1 \4 \3 \2 ", text, flags=re.M)
-    swapped = swapped.replace("a_287_297#", "q").replace("a_119_297#", "a_287_297#").replace("q", "zz_net")
+    swapped = swapped.replace("a_111_297#", "zz_net")
     assert swapped != text and "zz_net" in swapped
     path = tmp_path / "bw_nor2_1.rc.spice"
     path.write_text(swapped)
@@ -113,12 +113,12 @@ FAULTS = {
                   f"X1 {PFET} m=2 in bw_inv_1.rc.spice, schematic XMP has m=1"),
     "other parameter added": (INV, "w=1 l=0.15", "w=1 l=0.15 mult=2",
                               f"X1 {PFET} mult=2 in bw_inv_1.rc.spice, schematic XMP has no mult"),
-    "gate moved": ("bw_nand2_1", "X2 Y A a_119_47#", "X2 Y B a_119_47#",
-                   f"X2 {NFET} gate=B in bw_nand2_1.rc.spice, schematic XMN1 has gate=A"),
+    "gate moved": ("bw_nand2_1", "X1 Y A a_111_47#", "X1 Y B a_111_47#",
+                   f"X1 {NFET} gate=B in bw_nand2_1.rc.spice, schematic XMN1 has gate=A"),
     "drain moved to a port": (INV, "X1 Y A VPWR VPB", "X1 Y A VGND VPB",
                               f"X1 {PFET} d/s=Y,VGND in bw_inv_1.rc.spice, schematic XMP has d/s=Y,VPWR"),
-    "source moved to a new net": ("bw_nand2_1", "X0 a_119_47# B VGND", "X0 a_119_47# B a_999#",
-                                  f"X0 {NFET} d/s=a_119_47# (=n1),a_999# in bw_nand2_1.rc.spice, "
+    "source moved to a new net": ("bw_nand2_1", "X2 a_111_47# B VGND", "X2 a_111_47# B a_999#",
+                                  f"X2 {NFET} d/s=a_111_47# (=n1),a_999# in bw_nand2_1.rc.spice, "
                                   "schematic XMN0 has d/s=n1,VGND"),
     "bulk moved": (INV, "X1 Y A VPWR VPB", "X1 Y A VPWR VNB",
                    f"X1 {PFET} bulk=VNB in bw_inv_1.rc.spice, schematic XMP has bulk=VPB"),

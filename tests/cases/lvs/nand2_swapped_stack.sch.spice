@@ -1,11 +1,9 @@
-* Planted LVS fault: bw_nand2_1 with the A and B gates swapped in both series
-* stacks (A next to VGND, B next to Y); the pull-up is unchanged.
+* Planted LVS fault: bw_nand2_1 with the A and B gates swapped in the series
+* stack (A next to VGND, B next to Y); the pull-up is unchanged.
 * Lengths in um (the kit's models set .option scale=1e-6).
 .subckt bw_nand2_1 A B VGND VNB VPB VPWR Y
 XMP0 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMN0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XMN1 Y B n1 VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XMN2 n2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XMN3 Y B n2 VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMN0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1 Y B n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
