@@ -277,7 +277,7 @@ def test_trajectories_within_the_bar(kit, root):
     swings = [r for r in results if isinstance(r, SwingResult)]
     assert len(swings) == 10 and len(results) == 12       # 2 cells x 2 inputs x 2 edges, tg on x 2; tg off x 2
     assert all(r.delay > 0 and np.isfinite(r.output.implied) for r in swings)
-    assert {x.node for r in swings for x in r.internal} >= {"a_119_47#", "a_287_47#"}
+    assert {x.node for r in swings for x in r.internal} >= {"a_111_47#", "a_111_297#"}
     assert all(isinstance(x, InternalResult) for r in swings for x in r.internal)
     lines = format_section(results)
     assert any(line.startswith("Junction geometry") for line in lines)

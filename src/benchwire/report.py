@@ -129,7 +129,7 @@ ENTRY_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
 
 
 def device_summary(netlist: Path, cell: str) -> str:
-    """``"4: nfet 2x0.50 + 2x0.50 um, pfet 2x1.00 um"``-style summary of a netlist's devices."""
+    """``"4: nfet 2x0.65 (W 1.30 um), pfet 2x1.00 (W 2.00 um)"``-style summary of a netlist's devices."""
     from .extract.magic_extract import read_netlist
 
     net = read_netlist(netlist, cell)

@@ -74,7 +74,7 @@ DRC waivers, named once in `src/benchwire/layout/drc.py` (`UNTAPPED_CELL_RULES`)
 `drc(full)` only, `nwell.4` (an n-well without a metal-connected N+ tap), `LU.2` and `LU.3` (the
 latch-up distance of N-diffusion to a P-tap and of P-diffusion to an N-tap). A lone cell has no well
 tap; the taps come from the tap cells placed in the row. The stage prints the waived rules and,
-per cell, the waived errors with their counts (bw_nand2_1: LU.2 x5, LU.3 x3, nwell.4 x1); any other
+per cell, the waived errors with their counts (bw_nand2_1: LU.2 x3, LU.3 x3, nwell.4 x1); any other
 rule, and any error of `drc(fast)` or KLayout, fails it (a planted poly.2 spacing fails both Magic
 styles and KLayout).
 
@@ -94,17 +94,19 @@ DRC/LVS verdicts and measured errors.
 | bw_inv_1 | Y = !A | 0.65 | 1.00 | drive 1 |
 | bw_inv_2 | Y = !A | 2 x 0.65 | 2 x 1.00 | two fingers of bw_inv_1 |
 | bw_inv_4 | Y = !A | 4 x 0.65 | 4 x 1.00 | four fingers |
-| bw_nand2_1 | Y = !(A&B) | A, B each 2 x 0.50 in series | A, B each 1.00 | worst-case pull-down and pull-up match bw_inv_1 (below) |
-| bw_nor2_1 | Y = !(A\|B) | A, B each 0.65 | A, B each 2 x 1.00 in series | the same, for the pfet stack |
+| bw_nand2_1 | Y = !(A&B) | A, B each 0.65 in series, A at Y | A, B each 1.00 | the kit's drive-1 NAND2 (below) |
+| bw_nor2_1 | Y = !(A\|B) | A, B each 0.65 | A, B each 1.00 in series, B at Y | the kit's drive-1 NOR2 (below) |
 | bw_buf_1 | X = A | 0.42, then 0.65 | 0.65, then 1.00 | small input stage driving a bw_inv_1 stage; makes the library mappable by `abc` |
 
-Stack sizing was measured, not taken from the textbook factor 2: the slope of delay against load
-(the stage's drive resistance) of a two-nfet stack of 1.00 um each is 3.243 ps/fF against
-bw_inv_1's 3.227 ps/fF for the falling output (velocity saturation makes a stack of two less than
-twice as slow, so 1.54x suffices), and a two-pfet stack of 2.00 um each gives 7.46 ps/fF against
-7.37 ps/fF for the rising output (ngspice, tt, 10 to 50 fF, 75 ps input). A single pfet (NAND2) or
-nfet (NOR2) in parallel is the inverter's device. The kit's nand2_1 and nor2_1 do not upsize their
-stacks, which is why the NAND2 peer comparison below differs (PENDING.md, peer-nand2-extracted).
+NAND2 and NOR2 have the kit's drive-1 device sizes (sky130_fd_sc_hd__nand2_1 and
+sky130_fd_sc_hd__nor2_1: every nfet_01v8 0.65 um, every pfet_01v8_hvt 1.00 um, L 0.15 um), one
+device per transistor, in the kit's topology and stack order, so that the kit peer compares like
+with like: what differs from the kit's tables is then the models and the layout, not the sizing.
+Their series stacks are not sized to match bw_inv_1's drive; each is a stack of two inverter-sized
+devices, as in the kit. Both are 3 unithd sites (1.38 um) wide, the kit's width; the stack's
+middle node has no contact. `tests/test_kit_sizes.py` compares both schematics with the kit's
+SPICE and CDL netlists (ports, models, W, L, device count, topology and which input is at the
+output end of the stack).
 
 ## What is checked, and how
 
@@ -177,7 +179,7 @@ every step), so it was not kept. The whole six-cell library costs some 170 ngspi
 ## Device tables and the symmetry bench
 
 The own transient solver (a later stage) takes its MOSFET currents from tables built by ngspice DC
-sweeps; the `devices` stage builds one per device and size the cells use (nfet_01v8 0.42, 0.50,
+sweeps; the `devices` stage builds one per device and size the cells use (nfet_01v8 0.42,
 0.65 um; pfet_01v8_hvt 0.65, 1.00 um; L 0.15 um) and the bench's (W 1 um: nfet_01v8, pfet_01v8,
 pfet_01v8_hvt at L 0.15 um, and nfet/pfet at 0.5 and 1 um). One deck per table, one model load,
 at the kit header's 25 C (the cells' temperature): the channel conductance at Vds = 0 on a 50 mV
