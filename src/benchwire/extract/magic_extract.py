@@ -8,17 +8,23 @@ capacitance a second time (once lumped, once on the new ``.tN`` nodes) and
 invents well resistances on VPB and VNB. The RC netlist therefore carries
 parasitic capacitance only; wire resistance belongs to the interconnect
 decks, where it matters.
+
+Every device line of both netlists also carries the layout-dependent
+parameters Magic does not write (``nrd nrs sa sb``, measured from the drawn
+diffusion: :mod:`.lod`, tied to Magic's devices by :mod:`.devparams`).
 """
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import ToolError
 from ..fsutil import read_text, write_atomic
 from ..kit import Kit
 from ..layout.tool import render, run_folder, run_magic, stage_mag, tcl_quote, template_text
+from .devparams import annotate, place, probe_list, read_ext, read_probes
+from .lod import find_gates, read_mag
 
 RC_HEADER = ("* benchwire: parasitic capacitance only (coupling and to the substrate node); "
              "no wire resistance, see benchwire.extract.magic_extract\n")
@@ -26,7 +32,12 @@ RC_HEADER = ("* benchwire: parasitic capacitance only (coupling and to the subst
 
 @dataclass(frozen=True)
 class Device:
-    """One extracted transistor (lengths in um, as in the netlist)."""
+    """One extracted transistor (lengths in um, as in the netlist).
+
+    ``params`` holds every ``key=value`` of the line (keys lower-case, values as
+    numbers in the netlist's own units: ``sa``/``sb`` in um, ``nrd``/``nrs`` in
+    squares, ``as``/``ad`` in um^2).
+    """
 
     name: str
     drain: str
@@ -36,6 +47,7 @@ class Device:
     model: str
     w_um: float
     l_um: float
+    params: dict[str, float] = field(default_factory=dict, hash=False)
 
 
 @dataclass(frozen=True)
@@ -119,9 +131,9 @@ def read_netlist(path: Path, cell: str) -> Netlist:
             continue
         try:
             if key.startswith("x"):
-                params = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+                params = {k.lower(): spice_value(v) for k, v in (t.split("=", 1) for t in tok[6:] if "=" in t)}
                 devices.append(Device(tok[0], tok[1], tok[2], tok[3], tok[4], tok[5],
-                                      spice_value(params["w"]), spice_value(params["l"])))
+                                      params["w"], params["l"], params))
             elif key.startswith("c"):
                 pair = tuple(sorted((tok[1], tok[2])))
                 caps[pair] = caps.get(pair, 0.0) + spice_value(tok[3])
@@ -180,14 +192,21 @@ def extract(kit: Kit, mag: Path, out_plain: Path, out_rc: Path) -> Extraction:
     Raises
     ------
     ToolError
-        When Magic fails, or a netlist lacks the cell's subcircuit or devices.
+        When Magic fails, a netlist lacks the cell's subcircuit or devices, or
+        a drawn gate and Magic's devices cannot be matched one to one (naming
+        the ``.mag``).
     """
     mag = Path(mag)
     with run_folder("extract") as folder:
         cell = stage_mag(mag, folder)
+        layout = read_mag(mag)
+        gates = find_gates(layout, str(mag))
         script = render(template_text("extract", "extract.tcl"), str(mag), cell=cell,
-                        plain=tcl_quote("plain.spice"), rc=tcl_quote("rc.spice"))
+                        plain=tcl_quote("plain.spice"), rc=tcl_quote("rc.spice"),
+                        nodes=tcl_quote("nodes.txt"), probes=probe_list(gates))
         run_magic(kit, script, folder, mag)
+        placed = place(read_ext(folder / f"{cell}.ext"), gates, read_probes(folder / "nodes.txt", gates, str(mag)),
+                       str(mag))
         texts = {}
         for kind in ("plain", "rc"):
             f = folder / f"{kind}.spice"
@@ -196,7 +215,7 @@ def extract(kit: Kit, mag: Path, out_plain: Path, out_rc: Path) -> Extraction:
             net = read_netlist(f, cell)
             if not net.devices:
                 raise ToolError(f"{mag}: {kind} netlist of {cell} has no devices")
-            texts[kind] = canonical_caps(f.read_text())
+            texts[kind] = annotate(canonical_caps(f.read_text()), cell, placed, layout.unit_um, str(mag))
     write_atomic(out_plain, texts["plain"])
     write_atomic(out_rc, RC_HEADER + texts["rc"])
     return Extraction(plain=Path(out_plain), rc=Path(out_rc))
