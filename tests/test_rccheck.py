@@ -130,7 +130,8 @@ FAULTS = {
                      "port VPB of the schematic is not on the .subckt bw_inv_1 line of bw_inv_1.rc.spice"),
     "port added": (INV, f".subckt {INV} {PORTS}", f".subckt {INV} {PORTS} Z",
                    "port Z on the .subckt bw_inv_1 line of bw_inv_1.rc.spice is not a schematic port"),
-    "device removed": (INV, f"X1 Y A VPWR VPB {PFET} ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15\n", "",
+    "device removed": (INV, f"X1 Y A VPWR VPB {PFET} ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15 "
+                            "nrd=0.175 nrs=0.175 sa=0.3 sb=0.3\n", "",
                        f"schematic device XMP {PFET} (d/s=Y,VPWR gate=A bulk=VPB w=1.0 l=0.15 nf=1 m=1) "
                        "has no counterpart in bw_inv_1.rc.spice"),
     "parallel device added": ("bw_inv_2", "C0 ", f"X9 Y A VGND VNB {NFET} w=0.65 l=0.15\nC0 ",
@@ -181,7 +182,8 @@ def test_missing_file_is_one_line_naming_it(tmp_path):
     (f".subckt {INV} ", ".subckt bw_other ", f"no .subckt {INV}"),
     (".ends", "", f".subckt {INV} has no .ends"),
     ("w=1 l=0.15", "w={wp} l=0.15", "device X1: w={wp} is not a number"),
-    ("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15", "X1 w=1",
+    ("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15 nrd=0.175 nrs=0.175 "
+     "sa=0.3 sb=0.3", "X1 w=1",
      "device line 'X1 w=1'"),
 ])
 def test_malformed_netlist_is_one_line_naming_it(tmp_path, old, new, message):
