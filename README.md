@@ -89,6 +89,20 @@ grid, gate poly kept 0.105 um inside the row so that cells abut side by side and
 nfet_01v8 and pfet_01v8_hvt, L = 0.15 um. `reports/cells.md` states each cell's size, devices,
 DRC/LVS verdicts and measured errors.
 
+Magic writes `w l ad as pd ps` only; the extract stage adds `nrd nrs sa sb` to every device line
+of both netlists, measured from the drawn diffusion (`src/benchwire/extract/lod.py`). `sa`/`sb`:
+distance from each gate edge to the end of the diffusion, through the neighbouring gates (BSIM4's
+effective form where the edge is notched), in um like `w` and `l` (ngspice applies the models'
+`.option scale` to them); without them BSIM4's length-of-diffusion stress is off. `nrd`/`nrs`:
+squares from the gate edge to the contact centre (half the gap to the next gate on a stack's
+contactless node), where the subcircuit default is 0.14/w; the models use them (`rdsmod = 0`,
+`rsh` = 89.1/w + 443.5 ohm/sq for nfet_01v8, 361/w + 1489 for pfet_01v8_hvt). `sd` is not
+written: each finger is its own device (nf = 1) and BSIM4 uses SD only for nf > 1. bw_inv_1
+(SA = SB = 0.30 um, contacts 0.175 um from the gate) at 112 ps, 12.8 fF: `sa`/`sb` make the rise
+9.4 % faster and the fall 4.6 % slower, `nrd`/`nrs` both 1.1 % and 0.7 % slower, together rise
+-8.4 %, fall +5.3 % (on-currents: pfet +11.7 %, nfet -6.4 %). netgen's sky130A setup deletes
+these parameters before it compares, so LVS does not see them.
+
 | cell | function | nfet W (um) | pfet W (um) | why |
 |---|---|---|---|---|
 | bw_inv_1 | Y = !A | 0.65 | 1.00 | drive 1 |
