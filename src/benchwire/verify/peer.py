@@ -1,4 +1,5 @@
-"""Sanity peer: own cell against the kit's shipped tables (comparison only, never copied)."""
+"""Sanity peer: own cell against the kit's shipped tables at their own knots (comparison only, never
+copied): errors, medians, the gate's verdict and the histogram, as pure functions."""
 from __future__ import annotations
 
 import io
@@ -8,41 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from ..characterize.tasks import ArcPoint
-from ..errors import BenchwireError
-from ..fsutil import PNG_VALUES_KEY, cache_root, read_text, sha256_of, write_atomic
+from ..fsutil import PNG_VALUES_KEY, sha256_of, write_atomic
 from ..interrupts import held
-from ..kit import Kit
-from ..spice.netlist import logical_lines
-from .interp import table_lookup
 
-#: Acceptance medians of |relative error| against the kit's tables.
+#: Acceptance medians of |relative error| against the kit's tables at their knots (the specification's).
 PEER_MEDIAN_RC = 0.10
 PEER_MEDIAN_PLAIN = 0.25
-
-
-def kit_cell_netlist(kit: Kit, cell: str) -> Path:
-    """The kit's own (plain) netlist of ``cell``, copied at run time into the cache folder.
-
-    Used to tell how far the kit's shipped tables are from the kit's own netlist
-    simulated with the same models: a measured reason for peer differences.
-    """
-    src = kit.hd_spice
-    keep, inside = [], False
-    for line in logical_lines(read_text(src, "kit cell netlist")):
-        tok = line.split()
-        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
-            inside = True
-        if inside:
-            keep.append(line)
-            if tok[0].lower() == ".ends":
-                break
-    if not keep:
-        raise BenchwireError(f"{src}: no subckt {cell}")
-    text = "\n".join(keep) + "\n"
-    path = cache_root() / "kitcells" / f"{cell}-{sha256_of(text)[:12]}.spice"
-    if not path.exists():
-        write_atomic(path, text)
-    return path
 
 
 @dataclass(frozen=True)
@@ -59,20 +31,44 @@ class PeerError:
         return (self.ours - self.kit) / self.kit
 
 
-def peer_errors(kit_tables: dict[str, np.ndarray], measured: list[ArcPoint]) -> list[PeerError]:
-    """Relative errors of direct measurements of our cell against the kit's tables at the same points."""
+def knot_errors(kit_tables: dict[str, np.ndarray], measured: list[ArcPoint]) -> list[PeerError]:
+    """Relative errors of direct runs at the kit's own knots against the kit value at that knot (pure).
+
+    Parameters
+    ----------
+    kit_tables : dict
+        The kit arc's tables (:func:`benchwire.liberty.reader.read_arc_tables`, SI).
+    measured : list of ArcPoint
+        Runs whose (transition, load) are knots of ``kit_tables``, as the kit's axes hold them.
+
+    Returns
+    -------
+    list of PeerError
+        Per run, its output edge's delay (``cell_<edge>``) and transition (``<edge>_transition``).
+
+    Raises
+    ------
+    ValueError
+        When a run is not at a knot (nothing is interpolated).
+    """
+    i1, i2 = list(np.asarray(kit_tables["index_1"], float)), list(np.asarray(kit_tables["index_2"], float))
     out = []
     for p in measured:
+        if p.task.transition not in i1 or p.task.load not in i2:
+            raise ValueError(f"run {p.task.name} is not at a knot of the kit's tables")
+        i, j = i1.index(p.task.transition), i2.index(p.task.load)
         e = p.task.out_edge.value
         for table, value in ((f"cell_{e}", p.delay), (f"{e}_transition", p.transition)):
-            kit = table_lookup(kit_tables["index_1"], kit_tables["index_2"], kit_tables[table],
-                               p.task.transition, p.task.load)
-            out.append(PeerError(table, p.task.transition, p.task.load, value, kit))
+            out.append(PeerError(table, p.task.transition, p.task.load, value, float(kit_tables[table][i, j])))
     return out
 
 
 def median_abs(errors: list[PeerError]) -> float:
-    return float(np.median([abs(e.rel_error) for e in errors]))
+    """Median |relative error| (fraction); a non-finite error counts as ``inf``, never as NaN."""
+    if not errors:
+        raise ValueError("no peer error to take a median of")
+    rel = np.array([abs(e.rel_error) for e in errors], float)
+    return float(np.median(np.where(np.isfinite(rel), rel, np.inf)))
 
 
 #: Acceptance bar on the median |relative error| per netlist kind (fraction); kinds
@@ -84,13 +80,76 @@ KIND_LABELS = {
     "extracted": "own cell, extracted netlist vs kit tables",
     "plain": "own cell, plain netlist vs kit tables",
     "kit netlist": "kit's own netlist vs kit tables",
+    "kit layout": "kit's own layout, extracted by benchwire, vs kit tables",
 }
 
 #: One colour per netlist kind, the same in every panel.
-KIND_COLOURS = {"extracted": "tab:blue", "plain": "tab:orange", "kit netlist": "tab:green"}
+KIND_COLOURS = {"extracted": "tab:blue", "plain": "tab:orange", "kit netlist": "tab:green", "kit layout": "tab:red"}
 
 #: Output edge -> the Liberty tables of that edge.
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+@dataclass(frozen=True)
+class PeerVerdict:
+    """The kit-peer gate of one netlist kind: ``pass`` or ``fail`` (never pending).
+
+    Attributes
+    ----------
+    kind : str
+        Netlist kind, a key of :data:`PEER_BARS`.
+    verdict : str
+        ``"pass"`` when ``median <= bar``, else ``"fail"`` (a NaN median fails).
+    median, bar : float
+        Pooled median |relative error| and its bar (fractions).
+    """
+
+    kind: str
+    verdict: str
+    median: float
+    bar: float
+
+    @property
+    def passed(self) -> bool:
+        return self.verdict == "pass"
+
+
+def gate_verdict(kind: str, median: float) -> PeerVerdict:
+    """The hard peer gate of one netlist kind (pure): its pooled median against its bar.
+
+    Raises
+    ------
+    ValueError
+        For a kind without a bar (the kit's own netlist and layout are information only).
+    """
+    if kind not in PEER_BARS:
+        raise ValueError(f"peer netlist kind {kind!r} has no bar; bars: {sorted(PEER_BARS)}")
+    bar = PEER_BARS[kind]
+    return PeerVerdict(kind, "pass" if median <= bar else "fail", float(median), bar)
+
+
+def gate_verdicts(medians: dict[str, float]) -> dict[str, PeerVerdict]:
+    """Kind -> :class:`PeerVerdict` of every median whose kind has a bar (pure)."""
+    return {kind: gate_verdict(kind, m) for kind, m in medians.items() if kind in PEER_BARS}
+
+
+def peer_summary(errors: list[PeerError]) -> dict:
+    """What the report holds of one netlist kind's errors (pure; fractions).
+
+    Returns
+    -------
+    dict
+        ``median`` pooled over every table of every arc (the gate's figure), ``n`` errors, and as
+        diagnostics ``tables`` (each table's median |error|), ``edges`` (each output edge's) and
+        ``mean_signed`` per table (positive: ours slower than the kit's).
+    """
+    by_table: dict[str, list[PeerError]] = {}
+    for e in errors:
+        by_table.setdefault(e.table, []).append(e)
+    return {"median": median_abs(errors), "n": len(errors),
+            "tables": {t: median_abs(v) for t, v in sorted(by_table.items())},
+            "edges": {edge: median_abs(v) for edge, v in split_by_edge(errors).items() if v},
+            "mean_signed": {t: float(np.mean([e.rel_error for e in v])) for t, v in sorted(by_table.items())}}
 
 
 def split_by_edge(errors: list[PeerError]) -> dict[str, list[PeerError]]:

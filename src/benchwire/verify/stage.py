@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -19,22 +19,16 @@ from ..liberty.stage import liberty_path
 from ..lvs.rccheck import require_rc_matches
 from ..pool import run_pool
 from ..run import Run
-from .compare import ABS_TOL, REL_TOL, grid_cell_points, held_out_points, median_abs_rel
+from .compare import ABS_TOL, REL_TOL, grid_cell_points, median_abs_rel
 from .entries import (EntryCheck, check_limit, check_monotone, check_pin_caps, check_sense, compare_declared,
                       table_checks, worst_by_entry)
-from .peer import PEER_BARS, kit_cell_netlist, median_abs, peer_errors, plot_histogram
+from .peer import PEER_BARS, gate_verdicts, knot_errors, peer_summary, plot_histogram
+from .peer_runs import KIT_PEERS, KNOT_SCHEME, knot_points, knot_tasks, peer_netlists
 from .pincheck import CHECK_TRANSITION, SLEW_STEPS, charge_tasks, run_charge_check
 
-#: Number of held-out (transition, load) points of the kit-peer comparisons (one seed, the same
-#: points on every arc: the scheme the PENDING.md peer medians were measured on); each runs both
-#: input edges. The tables are checked besides at one point in every grid cell of every arc
-#: (:func:`benchwire.verify.compare.grid_cell_points`).
-N_HELD_OUT = 12
 #: The tables checked for being non-decreasing in load.
 MONOTONE_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-#: The kit cell each own cell is compared with (the specification's sanity peers).
-KIT_PEERS = {"bw_inv_1": "sky130_fd_sc_hd__inv_1", "bw_nand2_1": "sky130_fd_sc_hd__nand2_1"}
 #: The PENDING.md row of a peer median over its bar is ``<prefix>-<netlist kind>``.
 PEER_ROW_PREFIX = {"bw_inv_1": "peer-inv1", "bw_nand2_1": "peer-nand2"}
 
@@ -70,9 +64,10 @@ class VerifyResult:
     worst: dict          # "<arc or pin>:<entry>" -> worst check as a dict
     held_out_pass: bool  # every entry check passed
     median_rel: float    # median |relative error| of the table values at held-out points (inf, never NaN)
-    peer: dict           # kind -> median |rel error|
-    peer_pass: dict      # kind -> bool
+    peer: dict           # kind -> median |rel error| at the kit's knots, pooled over tables and arcs
+    peer_pass: dict      # kind -> bool (kinds with a bar)
     runs: int = 0        # ngspice runs made (or taken from the cache) for this cell
+    peer_detail: dict = field(default_factory=dict)  # kind -> peer_summary; "points": how chosen
 
     def to_dict(self) -> dict:
         d = {k: v for k, v in self.__dict__.items() if k != "checks"}
@@ -231,7 +226,9 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
 
     Every table is checked at one seeded point strictly inside each of its grid cells (both input
     edges, so all four tables of an arc), so every knot is next to a check, and for being
-    non-decreasing in load at every knot; the kit-peer comparisons keep their 12 shared points.
+    non-decreasing in load at every knot. The kit peer runs at every knot of the kit's own tables
+    (:mod:`benchwire.verify.peer_runs`), both input edges, the extracted and plain netlists (each
+    with its bar) and the kit's own netlist and layout (information).
     The direct runs follow the cell's own function (its arcs), never the
     Liberty's declarations, so a wrong declaration shows as a value out of
     tolerance. Reading the Liberty refuses a non-finite or wrongly signed value, axes that differ
@@ -247,6 +244,9 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
     plain = cell.netlist(root, "plain", kit.name)
     attrs = read_pin_attrs(lib, cell.name)
     peer = KIT_PEERS.get(cell.name)
+    kit_lib = kit.hd_liberty(corner)
+    peer_nets = peer_netlists(kit, peer, rc, plain) if peer else {}
+    kit_tabs = {}
     jobs: list[tuple[str, object]] = []
     slots: dict[tuple, tuple[int, int]] = {}
 
@@ -269,13 +269,11 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         add((a, "limit"), "arc", [t for tr, ld in limit_points(i1, i2, *lim)
                                   for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
         if peer:
-            # The peer comparisons keep the 12-point scheme their PENDING.md medians were measured on.
-            pts = held_out_points(i1, i2, N_HELD_OUT)
-            add((a, "extracted"), "arc", [t for tr, ld in pts for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
-            add((a, "plain"), "arc", [t for tr, ld in pts for t in arc_tasks(cell, arc, plain, [tr], [ld], cond)])
-            kit_cell = Cell(name=peer, pins=cell.pins, arcs=cell.arcs)
-            kit_net = kit_cell_netlist(kit, peer)
-            add((a, "kit"), "arc", [t for tr, ld in pts for t in arc_tasks(kit_cell, arc, kit_net, [tr], [ld], cond)])
+            # The kit's own knots, each against the kit value there (refused outside our grid).
+            kit_tabs[a] = read_arc_tables(kit_lib, peer, *a)
+            knots = knot_points(kit_tabs[a], tables[a], kit_lib, peer, f"{arc.related_pin}->{arc.pin}")
+            for kind, tasks in knot_tasks(cell, peer, arc, peer_nets, knots, cond).items():
+                add((a, kind), "arc", tasks)
     add(("pins",), "charge", charge_tasks(cell, rc, cond))
     results = run_pool(_run, jobs, workers, f"verify: {cell.name}")
 
@@ -285,30 +283,23 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
 
     checks: list[EntryCheck] = []
     comps_all = []
-    peer_groups: dict[str, list] = {"extracted": [], "plain": [], "kit netlist": []}
+    peer_groups: dict[str, list] = {kind: [] for kind in peer_nets}
     vdd = cond.supply.vdd
     for arc in cell.arcs:
         a = (arc.related_pin, arc.pin)
         where = f"{arc.related_pin}->{arc.pin}"
         tab = tables[a]
-        # The extracted netlist's runs at the peer points are held-out points of the tables too.
-        held = got((a, "held")) + (got((a, "extracted")) if peer else [])
+        held = got((a, "held"))
         n_cells = (tab["index_1"].size - 1) * (tab["index_2"].size - 1)
-        label = (f"{len(held) // 2} held-out points x 2 edges (one in each of the {n_cells} grid cells"
-                 + (f", and the {N_HELD_OUT} of the kit peer" if peer else "") + ")")
+        label = f"{len(held) // 2} held-out points x 2 edges (one in each of the {n_cells} grid cells)"
         try:
             arc_c, comps = arc_checks(tab, attrs, arc.related_pin, arc.pin, held, got((a, "limit")), vdd, label)
         except ValueError as exc:
             raise LibertyError(f"{lib}: cell {cell.name} arc {where}: {exc}") from None
         checks += arc_c
         comps_all += comps
-        if peer:
-            kt = read_arc_tables(kit.hd_liberty(corner), peer, *a)
-            peer_groups["extracted"] += peer_errors(kt, got((a, "extracted")))
-            peer_groups["plain"] += peer_errors(kt, got((a, "plain")))
-            # The kit's own netlist of the peer cell, same models and points: how far the
-            # shipped tables are from what these models give for the kit's transistors.
-            peer_groups["kit netlist"] += peer_errors(kt, got((a, "kit")))
+        for kind in peer_groups:
+            peer_groups[kind] += knot_errors(kit_tabs[a], got((a, kind)))
     measured_caps: dict[str, dict[str, float]] = {}
     for c in got(("pins",)):
         measured_caps.setdefault(c.pin, {})[f"{c.edge.value}_capacitance"] = c.capacitance
@@ -321,10 +312,12 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
                                         "resistor makes it (fixed point from "
                                         f"{CHECK_TRANSITION * 1e12:g} ps, {SLEW_STEPS} steps)")
     worst = worst_per_place(checks)
-    peer_med = {k: median_abs(v) for k, v in peer_groups.items() if v}
+    summary = {k: peer_summary(v) for k, v in peer_groups.items() if v}
+    peer_med = {k: s["median"] for k, s in summary.items()}
+    n_knots = "/".join(str(n) for n in sorted({t["index_1"].size * t["index_2"].size for t in kit_tabs.values()}))
     if plot is not None and peer_med:
         plot_histogram({k: v for k, v in peer_groups.items() if v}, plot,
-                       f"own {cell.name} vs kit {peer} tables", footnote, write)
+                       f"own {cell.name} vs kit {peer} tables at the kit's {n_knots} knots per arc", footnote, write)
     return VerifyResult(
         cell=cell.name,
         checks=checks,
@@ -332,8 +325,9 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         held_out_pass=all(c.passed for c in checks),
         median_rel=median_abs_rel(comps_all),
         peer=peer_med,
-        peer_pass={k: peer_med[k] <= PEER_BARS[k] for k in peer_med if k in PEER_BARS},
+        peer_pass={k: v.passed for k, v in gate_verdicts(peer_med).items()},
         runs=sum(1 + SLEW_STEPS if kind == "charge" else 1 for kind, _ in jobs),
+        peer_detail={"points": KNOT_SCHEME, "knots_per_arc": n_knots, "kinds": summary} if summary else {},
     )
 
 
