@@ -16,9 +16,8 @@ from benchwire.logic import unateness
 from benchwire.measure import Edge
 from benchwire.verify.compare import ABS_TOL, REL_TOL, compare_tables, direct_points, held_out_points, worst_by_table
 from benchwire.verify.entries import compare_declared, table_checks
-from benchwire.verify.peer import PEER_BARS
-from benchwire.verify.stage import N_HELD_OUT, verify_cell
-from conftest import pending_figure
+from benchwire.verify.peer import PEER_BARS, gate_verdict
+from benchwire.verify.stage import verify_cell
 import faults
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -95,33 +94,52 @@ def test_every_entry_against_direct_ngspice(verified, name):
                        "max_capacitance", "rise_capacitance", "fall_capacitance", "capacitance"}
     bad = [c for c in res.checks if not c.passed]
     assert not bad, bad
-    assert N_HELD_OUT >= 6
 
 
-def test_peer_median_plain_netlist(verified):
-    """Plain netlists against the kit's inv_1 and nand2_1 tables: median |error| <= 25 %."""
-    for name in ("bw_inv_1", "bw_nand2_1"):
-        res = verified(name)
-        assert res.peer_pass["plain"], f"{name} plain median {res.peer['plain']:.3f}"
-
-
-def test_peer_median_extracted_inv1(verified):
-    """Extracted netlist against the kit's inv_1 tables: median |error| <= 10 % (last 10.4 %)."""
-    res = verified("bw_inv_1")
-    assert res.peer_pass["extracted"] is (res.peer["extracted"] <= PEER_BARS["extracted"])
-    pending_figure("peer-inv1-extracted", res.peer["extracted"], PEER_BARS["extracted"], 0.11, "median |error|")
-
-
-def test_peer_median_extracted_nand2(verified):
-    """Extracted netlist against the kit's nand2_1 tables: median |error| <= 10 % (last 22.4 %)."""
-    res = verified("bw_nand2_1")
-    assert res.peer_pass["extracted"] is (res.peer["extracted"] <= PEER_BARS["extracted"])
-    pending_figure("peer-nand2-extracted", res.peer["extracted"], PEER_BARS["extracted"], 0.235, "median |error|")
+@pytest.mark.parametrize("name", ["bw_inv_1", "bw_nand2_1"])
+@pytest.mark.parametrize("kind", ["extracted", "plain"])
+def test_peer_gate_at_the_kit_knots(verified, name, kind):
+    """Own cell against the kit's shipped tables at every knot of every arc (both edges, delay and transition,
+    pooled): median |error| <= 10 % extracted, <= 25 % plain; a hard gate (measured on the drive-1 netlists
+    before the stress parameters: bw_inv_1 8.6 / 9.5 %, bw_nand2_1 with its 1.00 um stack 20.6 / 20.1 %)."""
+    res = verified(name)
+    detail = res.peer_detail["kinds"][kind]
+    assert detail["n"] == 4 * 49 * len(CELLS[name].arcs)
+    assert res.peer_pass[kind] is gate_verdict(kind, res.peer[kind]).passed
+    assert res.peer_pass[kind], f"{name} {kind} median {100 * res.peer[kind]:.1f} % over {100 * PEER_BARS[kind]:.0f} %"
 
 
 def test_peer_reason_kit_tables_disagree_with_kit_netlist(verified):
-    """The measured reason behind the pending row: the kit's own netlist misses its tables too."""
-    assert verified("bw_inv_1").peer["kit netlist"] > 0.10
+    """Beside the gate, as information: the kit's own inv_1 netlist misses its own shipped tables (12.9 %,
+    its rise 18 % slow), and the kit's own layout through our extraction lands where our cell does."""
+    res = verified("bw_inv_1")
+    assert res.peer["kit netlist"] > 0.10
+    assert set(res.peer) == {"extracted", "plain", "kit netlist", "kit layout"} and set(res.peer_pass) == {
+        "extracted", "plain"}
+    assert abs(res.peer["kit layout"] - res.peer["extracted"]) < 0.02
+
+
+@pytest.mark.parametrize("name", ["bw_inv_1", "bw_nand2_1"])
+def test_peer_medians_agree_with_our_tables_at_the_knots(kit, verified, library, name):
+    """Second computation of the extracted medians: our own Liberty tables (characterised independently of
+    verify's runs) looked up at the kit's knots against the kit values give each table's median within 1.5
+    points (measured: within 0.7), so a swapped edge (inv_1 rise 25-30 % against fall 3-5 %), a factor of 2
+    or a transposed knot shows."""
+    from benchwire.verify.interp import table_lookup
+    from benchwire.verify.peer import PeerError, peer_summary
+    from benchwire.verify.peer_runs import KIT_PEERS
+
+    errs = []
+    for arc in CELLS[name].arcs:
+        a = (arc.related_pin, arc.pin)
+        kt, ot = read_arc_tables(kit.hd_liberty(), KIT_PEERS[name], *a), read_arc_tables(library[1], name, *a)
+        errs += [PeerError(tab, tr, ld, table_lookup(ot["index_1"], ot["index_2"], ot[tab], tr, ld), kt[tab][i, j])
+                 for i, tr in enumerate(kt["index_1"]) for j, ld in enumerate(kt["index_2"]) for tab in TABLES]
+    ours, direct = peer_summary(errs), verified(name).peer_detail["kinds"]["extracted"]
+    assert set(ours["tables"]) == set(direct["tables"]) == set(TABLES)
+    for tab in TABLES:
+        assert abs(ours["tables"][tab] - direct["tables"][tab]) < 0.015, tab
+    assert abs(ours["median"] - direct["median"]) < 0.015
 
 
 def _grid_points(tables: dict, arc) -> list[ArcPoint]:
@@ -247,7 +265,7 @@ def test_planted_fault_long_pulldown_caught_on_fall_arc(kit, root, library, tmp_
     faulty = tmp_path / "bw_inv_1.longn.spice"
     faulty.write_text(faults.scale_length(rc.read_text(), "sky130_fd_pr__nfet_01v8", 2.0))
     _, cond = conditions(kit)
-    pts = held_out_points(good["index_1"], good["index_2"], N_HELD_OUT)
+    pts = held_out_points(good["index_1"], good["index_2"], 12)
     with pytest.raises(SpiceError, match="could not find a valid modelname"):
         direct_points(BW_INV_1, BW_INV_1.arcs[0], faulty, cond, pts[:1])
     longer = dataclasses.replace(cond, models=faults.scaled_length_models(kit, 2.0, cond.models.corner))

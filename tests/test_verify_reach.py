@@ -16,7 +16,7 @@ from benchwire.liberty.stage import liberty_path
 from benchwire.verify.compare import (MARGIN, SEED, Comparison, grid_cell_points, held_out_points,
                                       median_abs_rel, worst_by_table)
 from benchwire.verify.entries import MONOTONE_REL, check_monotone, table_checks
-from benchwire.verify.stage import N_HELD_OUT, verify_cell
+from benchwire.verify.stage import verify_cell
 from conftest import pending_figure
 import faults
 
@@ -347,7 +347,7 @@ def test_planted_nan_knot_next_to_an_old_point_is_an_error(library, planted):
     """A ``nan`` knot at a corner of the grid cell of the first old point (OpenSTA and Yosys accept it):
     a LibertyError naming the file, line, cell, arc and table."""
     t = library[0]["bw_inv_1"].arc("A", "Y").tables
-    tr, ld = held_out_points(t["index_1"], t["index_2"], N_HELD_OUT, OLD_SEED)[0]
+    tr, ld = held_out_points(t["index_1"], t["index_2"], OLD_N, OLD_SEED)[0]
     i, j = int(grid_position(t["index_1"], tr)), int(grid_position(t["index_2"], ld))
     with pytest.raises(LibertyError, match=r"nan_knot\.lib:\d+: cell bw_inv_1 pin Y arc A cell_fall: value at "
                                            rf"index_1 {i}, index_2 {j}: nan is not a finite number"):
@@ -370,11 +370,12 @@ def test_planted_cell_written_twice_is_an_error(planted):
         planted("bw_nor2_1", "duplicate_cell", lambda s: faults.duplicate_cell(s, "bw_nor2_1", 2.0))
 
 
-@pytest.mark.parametrize("name, runs", [("bw_inv_1", 324), ("bw_nand2_1", 648), ("bw_nor2_1", 504),
+@pytest.mark.parametrize("name, runs", [("bw_inv_1", 644), ("bw_nand2_1", 1288), ("bw_nor2_1", 504),
                                         ("bw_buf_1", 252)])
 def test_verify_runs_a_point_in_every_grid_cell(verified, name, runs):
-    """Per arc 121 grid-cell points x 2 edges and 2 limit points x 2 edges; the kit peers add the 12 old
-    points x 2 edges on the extracted, plain and kit netlists; each input pin 2 edges x 3 charge runs."""
+    """Per arc 121 grid-cell points x 2 edges and 2 limit points x 2 edges; the kit peers add the kit's 49
+    knots x 2 edges on the extracted and plain netlists, the kit's netlist and the kit's layout (none of
+    them a held-out point of the tables); each input pin 2 edges x 3 charge runs."""
     res = verified(name)
     assert res.runs == runs
     held = [c for c in res.checks if c.entry in TABLES]
