@@ -10,7 +10,7 @@ STAMP = Stamp(date="2026-12-16T00:00:00Z", commit="0123456789ab", kit="sky130A",
 
 def test_pending_rows_are_read_from_the_table(root):
     rows = pending_rows(root)
-    assert "peer-inv1-extracted" in rows
+    assert "cell-mux2" in rows
     assert "row" not in rows
 
 

@@ -167,7 +167,8 @@ def cell_line(r: dict) -> str:
     worst = "<br>".join(f"{e} {v}" for e, v in r["worst"].items())
     caps = "<br>".join(f"{p}: {c['rise_capacitance'] * 1e15:.3f} / {c['fall_capacitance'] * 1e15:.3f}"
                        for p, c in r["caps"].items())
-    peer = " / ".join(_pct(r["peer"][k]) for k in ("extracted", "plain", "kit netlist") if k in r["peer"])
+    peer = " / ".join(_pct(r["peer"][k]) for k in ("extracted", "plain", "kit netlist", "kit layout")
+                      if k in r["peer"])
     return (f"| {r['cell']} | {r['size']} | {r['devices']} | {r['drc']} / {r['lvs']} | {worst} | "
             f"{caps} | {peer or '-'} |")
 
@@ -206,7 +207,8 @@ def format_cells(rows: list[dict], stamp: Stamp, cost: str | None = None,
              "(delay-matched through 20 kohm) against the charge to the trip point of a ramp as slow as "
              "that resistor makes the pin (bar 5 %).", "",
              "| cell | size (um) | devices | DRC / LVS | worst per entry type (fraction of tolerance) "
-             "| input capacitance rise / fall (fF) | peer median (extracted / plain / kit netlist) |",
+             "| input capacitance rise / fall (fF) | peer median at the kit's knots (extracted / plain / kit netlist "
+             "/ kit layout) |",
              "|---|---|---|---|---|---|---|"]
     body = dict(kept or {})
     body.update({r["cell"]: cell_line(r) for r in rows})

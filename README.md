@@ -63,7 +63,7 @@ record of the last run over the whole library: a `--cell` run writes its spine i
 | liberty | - | `liberty/benchwire_sky130A_tt_025C_1v80.lib` |
 | sta | OpenSTA | reads every Liberty, writes and reads back the SDF of a ring of each inverter; fails on any Warning/Error |
 | synth | Yosys, OpenSTA | maps the packaged 4-bit adder with `synth; abc -liberty` alone, proves it equal to the RTL (SAT), and OpenSTA times carry in to carry out; work in the run folder |
-| verify | ngspice | `reports/verify_<cell>.json` (every Liberty entry against direct runs), `reports/peer_<cell>.png` (kit peers) |
+| verify | ngspice | `reports/verify_<cell>.json` (every Liberty entry against direct runs), `reports/peer_<cell>.png` (kit peers at the kit's table knots) |
 | ring | ngspice, OpenSTA | `reports/ring.json`: 5-stage rings of each inverter |
 | path | ngspice, OpenSTA | `reports/path.json`: a 6-stage chain of mixed cells with fanout loads, both input edges, bar 10 % |
 | devices | ngspice | `reports/devices.md`: FET current tables from DC sweeps (tables themselves in the cache), each checked at 1700 held-out bias points over the whole box and the cells' device states, and the trajectories of NAND2, NOR2 and a transmission gate |
@@ -122,12 +122,13 @@ follow the cell's own function, never the Liberty's declarations:
 
 | entry | independent measurement | bar |
 |---|---|---|
-| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | extracted netlist at one held-out point in every grid cell of every arc (121 per arc on the 12 x 12 grid; each drawn with a seed of its own from the cell, arc and grid-cell indices, log-uniform, at least 10 % of the grid cell's width from every grid line), plus the 12 points of the peer comparison, both input edges; each run is looked up in the table the declared `timing_sense` implies, so every knot of every table is next to a check | worst error 5 % or 2 ps; a NaN comparison fails |
+| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | extracted netlist at one held-out point in every grid cell of every arc (121 per arc on the 12 x 12 grid; each drawn with a seed of its own from the cell, arc and grid-cell indices, log-uniform, at least 10 % of the grid cell's width from every grid line), both input edges; each run is looked up in the table the declared `timing_sense` implies, so every knot of every table is next to a check | worst error 5 % or 2 ps; a NaN comparison fails |
 | the same four tables, every knot | non-decreasing in load (a fall of at most 1e-4 of the value, the decks' ngspice `reltol`) | no knot falls |
 | the Liberty itself | every value finite; transitions, axes, capacitances and limits > 0 (delays may be negative: slow input ramps give down to -61 ps); axes strictly increasing and equal, to 1e-6 relative, across an arc's tables; templates of (transition, load); no cell, pin, timing group or table written twice | an error naming the file and line, exit 2 |
 | `timing_sense` | the direction the simulated output moved in every one of those runs | must equal the declaration |
 | `max_transition`, `max_capacitance` | equal to the grid edge the tables were measured to, and ngspice at two points on the limit lines (off the grid's other axis) against the tables | 5 % or 2 ps |
 | `rise_capacitance`, `fall_capacitance`, `capacitance` | charge into the pin up to its 50 % point under a linear ramp as slow as 20 kohm makes the pin (fixed point from 50 ps, two steps) | 5 % (the two methods agree within 2.6 %; rise and fall differ by 3 to 30 %) |
+| kit peer: bw_inv_1 against `sky130_fd_sc_hd__inv_1`, bw_nand2_1 against `__nand2_1` | direct ngspice at every knot of the kit's own tables (its 7 x 7 index_1 x index_2 per arc, all inside our grid, else an error naming the kit Liberty), both input edges, each value against the kit's value at that knot (nothing interpolated); median \|error\| pooled over `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` of every arc. Beside it, as information without a bar: the kit's own netlist and the kit's own layout (`libs.ref/sky130_fd_sc_hd/mag`) through our extraction, same decks. Per-table and per-edge medians and the histogram in `reports/verify_<cell>.json` and `reports/peer_<cell>.png` | median <= 10 % extracted, <= 25 % plain; a miss fails |
 
 Why the capacitance is matched at the 50 % point: matched at the far slew trip point (80 % rising,
 20 % falling) the value depended on the driver, not only on the pin (behind a bw_inv_1 instead of
