@@ -14,7 +14,7 @@ from benchwire.measure import Edge
 from benchwire.verify import peer
 from benchwire.verify.peer import (PeerError, PeerVerdict, gate_verdict, gate_verdicts, knot_errors, median_abs,
                                    peer_summary)
-from benchwire.verify.peer_runs import KIT_PEERS, PEER_KINDS, knot_points
+from benchwire.verify.peer_runs import KIT_PEERS, OWN_GRID, PEER_KINDS, knot_points
 
 #: The bars as the specification states them (the cases are built on these, never on the code's constants).
 PEER_BARS = {"extracted": 0.10, "plain": 0.25}
@@ -261,13 +261,15 @@ def test_kit_layout_extracts_our_way_with_model_bins(kit, peer_cell):
 
 @pytest.mark.parametrize("cell, peer_cell", sorted(KIT_PEERS.items()))
 def test_kit_knots_lie_inside_our_grid(kit, root, cell, peer_cell):
-    """Every knot of the kit's shipped tables of each peer arc lies inside the committed library's grid."""
+    """Every knot of the kit's shipped tables of each peer arc lies inside our characterisation grid, which
+    is the committed library's grid."""
     from benchwire.cells import get_cell
     from benchwire.liberty.reader import read_arc_tables
 
     lib = root / "liberty" / "benchwire_sky130A_tt_025C_1v80.lib"
     for arc in get_cell(cell).arcs:
         a = (arc.related_pin, arc.pin)
-        kt = read_arc_tables(kit.hd_liberty(), peer_cell, *a)
-        knots = knot_points(kt, read_arc_tables(lib, cell, *a), kit.hd_liberty(), peer_cell, "->".join(a))
+        kt, ours = read_arc_tables(kit.hd_liberty(), peer_cell, *a), read_arc_tables(lib, cell, *a)
+        assert all(np.allclose(ours[k], OWN_GRID[k], rtol=1e-6, atol=0) for k in OWN_GRID)
+        knots = knot_points(kt, OWN_GRID, kit.hd_liberty(), peer_cell, "->".join(a))
         assert len(knots) == kt["index_1"].size * kt["index_2"].size == 49

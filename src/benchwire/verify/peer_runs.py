@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from ..cells import Arc, Cell
-from ..characterize.nldm import Conditions, arc_tasks
+from ..characterize.nldm import DEFAULT_LOADS, DEFAULT_TRANSITIONS, Conditions, arc_tasks
 from ..characterize.tasks import ArcTask
 from ..errors import BenchwireError
 from ..extract.magic_extract import extract
@@ -30,6 +30,9 @@ KIT_PEERS = {"bw_inv_1": "sky130_fd_sc_hd__inv_1", "bw_nand2_1": "sky130_fd_sc_h
 #: and the kit's own layout put through benchwire's extraction (RC netlist).
 PEER_KINDS = ("extracted", "plain", "kit netlist", "kit layout")
 #: How the peer points are chosen, as the reports state it.
+#: Our characterisation grid (s, F): the kit's knots must lie inside it. The Liberty under verification
+#: is not used for this, so a faulty one (a unit off by 1000) is still caught by its values.
+OWN_GRID = {"index_1": np.asarray(DEFAULT_TRANSITIONS, float), "index_2": np.asarray(DEFAULT_LOADS, float)}
 KNOT_SCHEME = ("the kit's own table knots: every index_1 x index_2 of each kit arc, both input edges, "
                "compared with the kit value at that exact knot (no interpolation of the kit table)")
 
@@ -86,15 +89,16 @@ def kit_layout_netlist(kit: Kit, cell: str) -> Path:
     return path
 
 
-def knot_points(kit_tables: dict, own_tables: dict, kit_lib: Path, kit_cell: str, where: str,
+def knot_points(kit_tables: dict, own_grid: dict, kit_lib: Path, kit_cell: str, where: str,
                 rtol: float = AXIS_RTOL) -> list[tuple[float, float]]:
     """Every knot (transition, load) of a kit arc's tables, refused unless inside our grid (pure).
 
     Parameters
     ----------
-    kit_tables, own_tables : dict
-        The kit's and our tables of one arc (:func:`benchwire.liberty.reader.read_arc_tables`,
-        SI): ``index_1`` transitions (s), ``index_2`` loads (F).
+    kit_tables : dict
+        The kit's tables of one arc (:func:`benchwire.liberty.reader.read_arc_tables`, SI).
+    own_grid : dict
+        Our grid (:data:`OWN_GRID`): ``index_1`` transitions (s), ``index_2`` loads (F).
     kit_lib : Path
         The kit's Liberty, named in the refusal.
     kit_cell, where : str
@@ -114,7 +118,7 @@ def knot_points(kit_tables: dict, own_tables: dict, kit_lib: Path, kit_cell: str
         value is never extrapolated, and our tables hold nothing there).
     """
     for axis, name, unit in (("index_1", "transition", "s"), ("index_2", "load", "F")):
-        kit_ax, own_ax = np.asarray(kit_tables[axis], float), np.asarray(own_tables[axis], float)
+        kit_ax, own_ax = np.asarray(kit_tables[axis], float), np.asarray(own_grid[axis], float)
         lo, hi = float(np.min(own_ax)), float(np.max(own_ax))
         outside = [float(v) for v in kit_ax if v < lo * (1 - rtol) or v > hi * (1 + rtol)]
         if outside:

@@ -23,7 +23,7 @@ from .compare import ABS_TOL, REL_TOL, grid_cell_points, median_abs_rel
 from .entries import (EntryCheck, check_limit, check_monotone, check_pin_caps, check_sense, compare_declared,
                       table_checks, worst_by_entry)
 from .peer import PEER_BARS, gate_verdicts, knot_errors, peer_summary, plot_histogram
-from .peer_runs import KIT_PEERS, KNOT_SCHEME, knot_points, knot_tasks, peer_netlists
+from .peer_runs import KIT_PEERS, KNOT_SCHEME, OWN_GRID, knot_points, knot_tasks, peer_netlists
 from .pincheck import CHECK_TRANSITION, SLEW_STEPS, charge_tasks, run_charge_check
 
 #: The tables checked for being non-decreasing in load.
@@ -271,7 +271,7 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         if peer:
             # The kit's own knots, each against the kit value there (refused outside our grid).
             kit_tabs[a] = read_arc_tables(kit_lib, peer, *a)
-            knots = knot_points(kit_tabs[a], tables[a], kit_lib, peer, f"{arc.related_pin}->{arc.pin}")
+            knots = knot_points(kit_tabs[a], OWN_GRID, kit_lib, peer, f"{arc.related_pin}->{arc.pin}")
             for kind, tasks in knot_tasks(cell, peer, arc, peer_nets, knots, cond).items():
                 add((a, kind), "arc", tasks)
     add(("pins",), "charge", charge_tasks(cell, rc, cond))
