@@ -155,6 +155,9 @@ MUTATIONS = [
      t("test_peer_histogram_spans_the_largest_value")),
     ("peer-histogram-half", "verify/peer.py", "half = max(min_half_pct,", "half = min(min_half_pct,",
      t("test_peer_histogram_spans_the_largest_value")),
+    ("peer-knot-grid", "verify/peer_runs.py", "lo, hi = float(np.min(own_ax)), float(np.max(own_ax))",
+     "lo, hi = float(np.max(own_ax)), float(np.min(own_ax))",
+     ("tests/test_peer_gate.py::test_a_knot_outside_our_grid_is_refused_naming_the_kit_liberty",)),
     # interpolation faults (not min/max swaps): tests/test_interp_offgrid.py must see them too
     ("lookup-corners-transposed", "verify/interp.py",
      "a * (1 - b) * v[i + 1, j]\n        + (1 - a) * b * v[i, j + 1]",

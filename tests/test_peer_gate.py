@@ -97,7 +97,11 @@ def test_a_knot_outside_our_grid_is_refused_naming_the_kit_liberty(axis, end, or
         knot_points(kt, own, "/kit/x.lib", "sky130_fd_sc_hd__nand2_1", "B->Y")
     # on our grid's ends exactly, and just inside them: accepted in either order
     kt[axis] = np.array([OWN[axis][0], OWN[axis][0] * 1.01, OWN[axis][-1] * 0.99, OWN[axis][-1]])
-    assert len(knot_points(kt, own, "/kit/x.lib", "c", "B->Y")) == 4 * 7
+    try:
+        knots = knot_points(kt, own, "/kit/x.lib", "c", "B->Y")
+    except LibertyError as exc:
+        pytest.fail(f"knots on and just inside our grid's ends refused: {exc}")
+    assert len(knots) == 4 * 7
 
 
 def test_knot_errors_take_the_kit_value_at_that_knot_of_that_edge():
