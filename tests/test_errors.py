@@ -1,6 +1,7 @@
 """Bad input: one line naming the file (and line), a non-zero exit, and nothing written lost.
 
-Each case runs the real command line in a scratch checkout; inputs are in tests/cases/errors/.
+Each case runs the real command line in a scratch checkout (but one, which runs a characterisation
+task directly: its netlist never passes the RC check); inputs are in tests/cases/errors/.
 """
 from __future__ import annotations
 
@@ -9,6 +10,9 @@ import shutil
 import sys
 from pathlib import Path
 
+import pytest
+
+from benchwire.errors import SpiceError
 from conftest import run_to_end
 
 CASES = Path(__file__).parent / "cases"
@@ -67,15 +71,38 @@ def test_netlist_that_is_not_text(scratch):
     assert f"{scratch / RC}:3: netlist is not text" in line
 
 
-def test_garbage_device_line_names_the_netlist_and_line(scratch):
-    """A device ngspice cannot read, in a netlist that equals its schematic (so the RC check lets it
-    through): ngspice's error is placed at the netlist's own file and line."""
+def test_garbage_device_line_names_the_netlist_and_line(kit, tmp_path):
+    """A device ngspice cannot read: ngspice's error is placed at the netlist's own file and line.
+
+    No such netlist passes the RC check (the next test), so the characterisation task is run directly.
+    """
+    from benchwire.cells import get_cell
+    from benchwire.characterize.flow import conditions
+    from benchwire.characterize.nldm import arc_tasks
+    from benchwire.characterize.tasks import run_task
+
+    net = tmp_path / "bw_inv_1.rc.spice"
+    shutil.copyfile(ERRORS / "garbage_device.rc.spice", net)
+    cell = get_cell("bw_inv_1")
+    _, cond = conditions(kit)
+    task = arc_tasks(cell, cell.arcs[0], net, [20e-12], [1e-15], cond)[0]
+    with pytest.raises(SpiceError) as err:
+        run_task(task)
+    line = str(err.value)
+    assert f"{net.resolve()}:6: ngspice: " in line and "no_such_device_model" in line and "\n" not in line
+
+
+def test_device_the_layout_does_not_give_is_refused_before_ngspice(scratch):
+    """The same netlist, its junk device added to the schematic too: the RC check's layout comparison
+    refuses it in one line naming the netlist, before any ngspice run."""
     shutil.copyfile(ERRORS / "garbage_device.rc.spice", scratch / RC)
     sch = scratch / RC.replace(".rc.spice", ".sch.spice")
     junk = next(ln for ln in (ERRORS / "garbage_device.rc.spice").read_text().splitlines() if ln.startswith("Xjunk"))
     sch.write_text(sch.read_text().replace(".ends", junk + "\n.ends"))
     line = one_error(*benchwire(scratch, "characterize", "--jobs", "2"))
-    assert f"{(scratch / RC).resolve()}:6: ngspice: " in line and "no_such_device_model" in line
+    assert line.startswith(f"benchwire: error: {(scratch / RC).resolve()}: .subckt bw_inv_1 differs from a fresh "
+                           "Magic extraction of the layout (bw_inv_1.mag): bw_inv_1.rc.spice: net ")
+    assert not (scratch / RESULT).exists()
 
 
 def test_non_number_in_a_liberty_table_names_file_and_line(scratch):

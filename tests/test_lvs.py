@@ -105,6 +105,7 @@ def test_stage_fails_on_wrong_schematic(kit, root, tmp_path, capsys, make_run):
     dst.mkdir(parents=True)
     shutil.copyfile(cell_folder(root) / f"{CELL}.spice", dst / f"{CELL}.spice")
     shutil.copyfile(cell_folder(root) / f"{CELL}.rc.spice", dst / f"{CELL}.rc.spice")
+    shutil.copyfile(cell_folder(root) / f"{CELL}.mag", dst / f"{CELL}.mag")  # extracted afresh by the RC check
     shutil.copyfile(CASES / "wrong_w.sch.spice", dst / f"{CELL}.sch.spice")
     assert stage.main(make_run(tmp_path, (CELL,))) == 1
     assert "property error" in capsys.readouterr().out

@@ -12,8 +12,8 @@ from benchwire.cells import CELLS, get_cell
 from benchwire.characterize.flow import characterize_cells
 from benchwire.errors import BenchwireError, CheckError
 from benchwire.lvs import stage
-from benchwire.lvs.rccheck import (RcCheck, RcMismatchError, RcNetlistError, check_rc_netlist, read_subckt,
-                                   require_rc_matches)
+from benchwire.lvs.rccheck import (RcCheck, RcMismatchError, RcNetlistError, check_cell_rc, check_rc_netlist,
+                                   read_subckt, require_rc_matches)
 from conftest import run_to_end
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,14 +50,15 @@ def check(path: Path, cell: str) -> RcCheck:
 # --- committed cells ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("cell", list(CELLS))
-def test_committed_rc_netlist_equals_schematic(cell):
+def test_committed_rc_netlist_equals_schematic(kit, cell):
     res = check(rc(ROOT, cell), cell)
     assert res.ok and res.mismatches == ()
     sch_lines = [ln for ln in sch(cell).read_text().splitlines() if ln.startswith("X")]
     rc_caps = [ln for ln in rc(ROOT, cell).read_text().splitlines() if ln.startswith("C")]
     assert res.devices == len(sch_lines) and res.parasitics == len(rc_caps) > 0
     assert res.ports == (7 if cell in ("bw_nand2_1", "bw_nor2_1") else 6)
-    assert require_rc_matches(cell, rc(ROOT, cell), sch(cell)) == res
+    verdict = require_rc_matches(kit, get_cell(cell), ROOT)
+    assert verdict.schematic == res and verdict.layout.ok and verdict.mismatches == ()
 
 
 def test_real_extraction_swaps_drain_source_and_renames_nets():
@@ -81,13 +82,25 @@ def test_every_drain_source_swapped_and_nets_renamed_passes(tmp_path):
     assert check(path, "bw_nor2_1").mismatches == ()
 
 
-def test_capacitors_are_ignored(tmp_path):
+def test_schematic_comparison_leaves_capacitors_to_the_layout_comparison(kit, tmp_path):
     text = rc(ROOT, INV).read_text()
-    bare = tmp_path / "bare.rc.spice"
+    bare = tmp_path / "bare" / f"{INV}.rc.spice"
+    bare.parent.mkdir()
     bare.write_text("".join(ln for ln in text.splitlines(keepends=True) if not ln.startswith("C")))
     more = planted(tmp_path, INV, "C0 A VGND", "C99 A Y 50f\nC0 A VGND")
     assert check(bare, INV).ok and check(bare, INV).parasitics == 0
     assert check(more, INV).ok and check(more, INV).parasitics == 16
+    for path in (bare, more):
+        verdict = check_cell_rc(kit, get_cell(INV), ROOT, path)
+        assert verdict.schematic.ok and not verdict.layout.ok and not verdict.ok
+    assert len(check_cell_rc(kit, get_cell(INV), ROOT, bare).layout.mismatches) == 6 + 15  # every net and pair
+    # hand sums of bw_inv_1.rc.spice: A 48.22 + 141.77 + 51.93 + 47.09 + 36.35 aF,
+    # Y 36.35 + 72.78 + 99.72 + 25.79 + 94.41 aF
+    ref, tol = f"the fresh extraction of {INV}.mag", "tolerance \u00b10.005 aF"
+    assert check_cell_rc(kit, get_cell(INV), ROOT, more).layout.mismatches == (
+        f"{INV}.rc.spice: net A total C 50325.3600 aF, {ref} 325.3600 aF (difference +50000.0000 aF), {tol}",
+        f"{INV}.rc.spice: net Y total C 50329.0500 aF, {ref} 329.0500 aF (difference +50000.0000 aF), {tol}",
+        f"{INV}.rc.spice: capacitor A-Y 50036.3500 aF, {ref} 36.3500 aF (difference +50000.0000 aF), {tol}")
 
 
 def test_width_within_tolerance_passes_and_just_outside_fails(tmp_path):
@@ -152,18 +165,20 @@ def test_planted_fault_is_named(tmp_path, fault):
     assert res.mismatches == (expected,)
 
 
-def test_require_raises_one_line_naming_file_and_first_mismatch(tmp_path):
+def test_require_raises_one_line_naming_file_and_first_mismatch(kit, tmp_path):
     path = planted(tmp_path, INV, "X1 Y A VPWR VPB", "X1 Y B VGND VNB")
     res = check(path, INV)
     assert len(res.mismatches) == 1 and "gate=B" in res.mismatches[0] and "bulk=VNB" in res.mismatches[0]
     two = planted(tmp_path / "two", INV, "w=0.65 l=0.15", "w=0.65 l=0.3")
     two.write_text(two.read_text().replace("w=1 l=0.15", "w=2 l=0.15"))
     with pytest.raises(RcMismatchError) as err:
-        require_rc_matches(INV, two, sch(INV))
+        require_rc_matches(kit, get_cell(INV), ROOT, two)
     msg = str(err.value)
     assert isinstance(err.value, CheckError) and "\n" not in msg
     assert msg.startswith(f"{two}: .subckt {INV} differs from the schematic {INV}.sch.spice: X")
-    assert msg.endswith("(1 more; 'benchwire lvs' lists them)")
+    # the schematic's two differences first, then the layout's: each changed W against the
+    # fresh extraction and against the plain netlist
+    assert msg.endswith("(5 more; 'benchwire lvs' lists them)")
 
 
 # --- unreadable or malformed input ----------------------------------------------------------------
@@ -214,8 +229,16 @@ def test_lvs_stage_passes_all_committed_cells(kit, root, capsys, make_run):
     assert stage.main(run) == 0
     out = run.log.outcomes["lvs"]
     assert (out.verdict, out.figure) == ("pass", f"{len(CELLS)} of {len(CELLS)} cell(s) match uniquely; "
-                                                 f"RC netlists: {len(CELLS)} of {len(CELLS)} equal the schematic")
-    assert capsys.readouterr().out.count("RC netlist equals the schematic") == len(CELLS)
+                                                 f"RC netlists: {len(CELLS)} of {len(CELLS)} equal the schematic "
+                                                 "and a fresh extraction")
+    assert "total C of each net and C of each net pair within \u00b10.005 aF" in out.bar
+    assert "every device parameter within 1e-06 relative" in out.bar
+    text = capsys.readouterr().out
+    assert text.count("RC netlist equals the schematic") == len(CELLS)
+    assert f"lvs: {INV}: RC netlist equals the schematic (6 ports, 2 devices) and a fresh extraction of " \
+           f"{INV}.mag: total C of 6 nets and C of 15 net pairs within \u00b10.005 aF (every net's total equal), " \
+           "every parameter of 2 devices within 1e-06 relative, the plain netlist's devices the same" in text
+    assert "capacitors aside" not in text
 
 
 def test_lvs_stage_fails_on_halved_pfet_in_rc_netlist(kit, scratch, capsys, make_run):
@@ -230,7 +253,11 @@ def test_lvs_stage_fails_on_halved_pfet_in_rc_netlist(kit, scratch, capsys, make
     assert f"lvs: {INV}:   X1 {PFET} w=0.5 in {INV}.rc.spice, schematic XMP has w=1.0" in text
     out = run.log.outcomes["lvs"]
     assert out.verdict == "fail"
-    assert out.figure == f"1 of 1 cell(s) match uniquely; RC netlists: 0 of 1 equal the schematic; differ: {INV}"
+    assert out.figure == (f"1 of 1 cell(s) match uniquely; RC netlists: 0 of 1 equal the schematic and a fresh "
+                          f"extraction; differ: {INV}")
+    assert (f"lvs: {INV}:   {INV}.rc.spice: device X1 w=0.5, the fresh extraction of {INV}.mag w=1 "
+            "(-0.5 relative), tolerance 1e-06 relative") in text
+    assert f"lvs: {INV}:   {INV}.spice: device X1 w=1, {INV}.rc.spice w=0.5 (+1 relative), tolerance 1e-06 relative" in text
 
 
 def test_characterize_command_exits_2_naming_the_rc_netlist(scratch):

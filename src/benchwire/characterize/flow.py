@@ -134,8 +134,9 @@ def characterize_cells(kit: Kit, cells: list[Cell], root: Path, netlists: dict[s
     ------
     RcMismatchError
         Before any run, naming the netlist and its first difference, when a
-        netlist's ports or devices differ from the cell's schematic
-        (:func:`benchwire.lvs.rccheck.require_rc_matches`).
+        netlist's ports or devices differ from the cell's schematic, or its
+        capacitance per net or device parameters from a fresh extraction of the
+        cell's layout (:func:`benchwire.lvs.rccheck.require_rc_matches`).
     """
     root = Path(root)
     netlists = dict(netlists or {})
@@ -147,8 +148,8 @@ def characterize_cells(kit: Kit, cells: list[Cell], root: Path, netlists: dict[s
         net = Path(netlists.get(cell.name, cell.netlist(root, "rc", kit.name)))
         if not net.exists():
             raise BenchwireError(f"{net}: netlist missing (run 'benchwire extract' first)")
-        # only a netlist with the schematic's ports and devices is characterised
-        require_rc_matches(cell.name, net, cell.netlist(root, "sch", kit.name))
+        # only the schematic's circuit, with the layout's capacitance and device parameters, is characterised
+        require_rc_matches(kit, cell, root, net)
         netlists[cell.name] = net
         read[cell.name] = snapshot_digest(net, f"{cell.name} netlist")
         mine = cell_tasks(cell, net, cond, transitions, loads)

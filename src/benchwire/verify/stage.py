@@ -242,8 +242,9 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
     """
     _, cond = conditions(kit, corner)
     rc = cell.netlist(root, "rc", kit.name)
-    # the netlist simulated must be the schematic's circuit (its ports and devices), parasitics aside
-    require_rc_matches(cell.name, rc, cell.netlist(root, "sch", kit.name))
+    # the netlist simulated must be the schematic's circuit, with the capacitance per net and the device
+    # parameters of a fresh extraction of the layout
+    require_rc_matches(kit, cell, root, rc)
     plain = cell.netlist(root, "plain", kit.name)
     attrs = read_pin_attrs(lib, cell.name)
     peer = KIT_PEERS.get(cell.name)
