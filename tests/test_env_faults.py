@@ -327,7 +327,8 @@ def test_all_without_ngspice_is_refused_before_layout(scratch, path_without_ngsp
 
 def test_a_missing_tool_names_its_stage(scratch, tmp_path):
     line = refused_up_front(run_cli(scratch, "lvs", "--cell", CELL, PATH=str(tmp_path)), scratch)
-    assert line == "benchwire: error: netgen is not on PATH (stage lvs runs it)"
+    assert line == ("benchwire: error: netgen is not on PATH (stage lvs runs it); "
+                    "magic is not on PATH (stage lvs runs it)")
 
 
 # --- temporaries of killed runs -----------------------------------------------------------------

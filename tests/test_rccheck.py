@@ -198,6 +198,8 @@ def test_missing_file_is_one_line_naming_it(tmp_path):
     ("w=1 l=0.15", "w={wp} l=0.15", "device X1: w={wp} is not a number"),
     ("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15", "X1 w=1",
      "device line 'X1 w=1'"),
+    ("C0 A VGND 0.04822f", "C0 A VGND 0.04822f 2", "capacitor line 'C0 A VGND 0.04822f 2': expected name, two nets"),
+    ("C0 A VGND 0.04822f", "C0 A VGND big", "capacitor line 'C0 A VGND big': expected name, two nets and a value"),
 ])
 def test_malformed_netlist_is_one_line_naming_it(tmp_path, old, new, message):
     path = planted(tmp_path, INV, old, new)

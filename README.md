@@ -58,12 +58,12 @@ record of the last run over the whole library: a `--cell` run writes its spine i
 | layout | Magic | `cells/sky130A/<cell>/<cell>.mag` from `<cell>.tcl` |
 | drc | Magic (fast, full), KLayout | nothing; fails on any violation but the waived untapped-cell rules of `drc(full)` (below) |
 | extract | Magic | `<cell>.spice` (devices), `<cell>.rc.spice` (with parasitic C) |
-| lvs | netgen | nothing; fails unless netgen finds a unique match without property errors, and unless each `<cell>.rc.spice` (the netlist every ngspice deck simulates) has the schematic's ports and devices (type, W, L, nf, m, connectivity, drain and source either way, internal nets matched), parasitic capacitors aside (`src/benchwire/lvs/rccheck.py`); `characterize` and `verify` refuse such a netlist with one line |
-| characterize | ngspice | `runs/` (not committed) |
+| lvs | netgen, Magic | nothing; fails unless netgen finds a unique match without property errors, and unless each `<cell>.rc.spice` (the netlist every ngspice deck simulates) has the schematic's ports and devices (type, W, L, nf, m, connectivity, drain and source either way, internal nets matched) and is what a fresh Magic extraction of `<cell>.mag` gives: each net's total capacitance (a coupling capacitor on both nets) and each net pair's within ±0.005 aF (half the last digit Magic prints), every device parameter the extraction writes within 1e-6 relative, device by device, drain and source in order; the plain `<cell>.spice` (what netgen compared) likewise, with the same devices and parameters as the RC netlist (`src/benchwire/lvs/rccheck.py`); `characterize` and `verify` refuse such a netlist with one line |
+| characterize | ngspice (Magic for the RC check) | `runs/` (not committed) |
 | liberty | - | `liberty/benchwire_sky130A_tt_025C_1v80.lib` |
 | sta | OpenSTA | reads every Liberty, writes and reads back the SDF of a ring of each inverter; fails on any Warning/Error |
 | synth | Yosys, OpenSTA | maps the packaged 4-bit adder with `synth; abc -liberty` alone, proves it equal to the RTL (SAT), and OpenSTA times carry in to carry out; work in the run folder |
-| verify | ngspice | `reports/verify_<cell>.json` (every Liberty entry against direct runs), `reports/peer_<cell>.png` (kit peers) |
+| verify | ngspice (Magic for the RC check) | `reports/verify_<cell>.json` (every Liberty entry against direct runs), `reports/peer_<cell>.png` (kit peers) |
 | ring | ngspice, OpenSTA | `reports/ring.json`: 5-stage rings of each inverter |
 | path | ngspice, OpenSTA | `reports/path.json`: a 6-stage chain of mixed cells with fanout loads, both input edges, bar 10 % |
 | devices | ngspice | `reports/devices.md`: FET current tables from DC sweeps (tables themselves in the cache), each checked at 1700 held-out bias points over the whole box and the cells' device states, and the trajectories of NAND2, NOR2 and a transmission gate |
