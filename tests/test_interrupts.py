@@ -140,8 +140,8 @@ def harness(checkout: Path, tmp: Path, kind: str, k: int, jobs: int) -> tuple[li
 
 
 #: (kind, k, jobs): the main process forks git (the scratch checkout is no git repository) and
-#: ``ngspice -v`` before the stage, then ngspice for each run at ``--jobs 1``, or the two pool workers
-#: at ``--jobs 2``.
+#: ``ngspice -v`` before the stage, Magic (the RC check's fresh extraction), then ngspice for each run
+#: at ``--jobs 1``, or the two pool workers at ``--jobs 2``.
 FORK_POINTS = [("fork-after", k, 1) for k in (1, 2, 3, 4, 6, 9)] + [("fork-before", k, 1) for k in (2, 3, 7)] \
     + [("fork-after", 3, 2), ("fork-after", 4, 2), ("fork-before", 3, 2), ("fork-before", 4, 2)]
 
@@ -156,14 +156,15 @@ def test_ctrl_c_inside_a_fork_hook_stops_the_run(checkout, tmp_path, kind, k, jo
 
 @pytest.fixture(scope="module")
 def imports_before_runs(checkout, tmp_path_factory) -> int:
-    """How many modules the main process looks for before its first ngspice run (stopped at that fork)."""
+    """How many modules the main process looks for before the stage's first tool run (Magic, for the RC
+    check; stopped at that fork)."""
     lines, counts = harness(checkout, tmp_path_factory.mktemp("count"), "fork-after", 3, 1)
     assert lines == [LINE.format(" in stage characterize")]
     assert counts["import"] > 200, counts
     return counts["import"]
 
 
-#: Where among the look-ups of modules before the first ngspice run the interrupt comes (fraction).
+#: Where among the look-ups of modules before the stage's first tool run the interrupt comes (fraction).
 IMPORT_POINTS = (0.0, 0.02, 0.1, 0.25, 0.5, 0.75, 0.9, 1.0)
 
 
