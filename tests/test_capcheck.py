@@ -122,6 +122,17 @@ def test_parameter_just_inside_or_written_otherwise_passes(value):
     assert compare_devices(sub(devices=have), sub(devices=REF), "x", "ref") == []
 
 
+def test_parameter_zero_in_the_reference_must_be_zero():
+    ref = (dev("X0", "y a vgnd vnb", params="w=0.65 l=0.15 sd=0"),)
+    for value in ("0", "0.0", "0e-6"):
+        have = (dev("X0", "y a vgnd vnb", params=f"w=0.65 l=0.15 sd={value}"),)
+        assert compare_devices(sub(devices=have), sub(devices=ref), "x", "ref") == []
+    for value, shown in (("1e-12", "1e-12"), ("-1e-12", "-1e-12")):
+        have = (dev("X0", "y a vgnd vnb", params=f"w=0.65 l=0.15 sd={value}"),)
+        assert compare_devices(sub(devices=have), sub(devices=ref), "x", "ref") == [
+            f"x: device X0 sd={shown}, ref sd=0, tolerance 1e-06 relative"]
+
+
 def test_parameter_on_one_side_only_fails_naming_it():
     no_ad = (dev("X0", "y a vgnd vnb", params="w=0.65 l=0.15"), REF[1])
     assert compare_devices(sub(devices=no_ad), sub(devices=REF), "x.rc.spice", "ref") == [

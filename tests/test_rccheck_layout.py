@@ -75,6 +75,19 @@ def totals(cell: str) -> dict[str, float]:
     return out
 
 
+def cap_line(cell: str, a: str, b: str) -> tuple[str, float]:
+    """The capacitor line between nets ``a`` and ``b`` of the committed RC netlist and its value (aF)."""
+    text = (folder(cell) / f"{cell}.rc.spice").read_text()
+    found = re.findall(rf"^(C\d+ {re.escape(a)} {re.escape(b)} ([\d.]+)f)$", text, re.M)
+    assert len(found) == 1, (cell, a, b)
+    return found[0][0], float(found[0][1]) * 1000
+
+
+def internal_net(cell: str) -> str:
+    """A net of the committed RC netlist that is no port (Magic names it ``a_<x>_<y>#``)."""
+    return next(n for _, a, b in caps_of(cell) for n in (a, b) if n.startswith("a_"))
+
+
 @pytest.mark.parametrize("cell", list(CELLS))
 def test_committed_netlists_equal_a_fresh_extraction(kit, tmp_path, cell):
     res = check(kit, tmp_path, cell)
@@ -85,7 +98,7 @@ def test_committed_netlists_equal_a_fresh_extraction(kit, tmp_path, cell):
 
 # --- capacitance per net, just past each side and just inside -------------------------------------
 
-NETS = [(INV, n) for n in ("A", "Y", "VGND", "VPWR", "VNB", "VPB")] + [("bw_nand2_1", "a_119_47#")]
+NETS = [(INV, n) for n in ("A", "Y", "VGND", "VPWR", "VNB", "VPB")] + [("bw_nand2_1", internal_net("bw_nand2_1"))]
 
 
 def two_caps_on(cell: str, net: str) -> tuple[str, str]:
@@ -120,37 +133,49 @@ def test_one_net_just_inside_passes(kit, tmp_path, cell, net, sign):
 
 @pytest.mark.parametrize("sign, word", [(1, "+"), (-1, "-")])
 def test_one_capacitor_just_past_fails_naming_it_and_no_net(kit, tmp_path, sign, word):
-    # C4 A-Y 0.0055 aF past; C0 A-VGND and C8 VGND-Y back by 0.002 aF: A and Y 0.0035, VGND 0.004 aF
-    patch = shift({"C4": sign * 0.0055, "C0": -sign * 0.002, "C8": -sign * 0.002})
-    res = check(kit, tmp_path, rc=copy(tmp_path, INV, "rc", patch))
-    assert res.mismatches == (f"{INV}.rc.spice: capacitor A-Y {36.35 + sign * 0.0055:.4f} aF, {ref()} 36.3500 aF "
+    # A-Y 0.0055 aF past; A-VGND and VGND-Y back by 0.002 aF: nets A and Y 0.0035, VGND 0.004 aF
+    (ay, c_ay), (ag, _), (gy, _) = (cap_line(INV, *p) for p in (("A", "Y"), ("A", "VGND"), ("VGND", "Y")))
+    ay, ag, gy = (line.split()[0] for line in (ay, ag, gy))
+    res = check(kit, tmp_path, rc=copy(tmp_path, INV, "rc", shift({ay: sign * 0.0055, ag: -sign * 0.002,
+                                                                    gy: -sign * 0.002})))
+    assert res.mismatches == (f"{INV}.rc.spice: capacitor A-Y {c_ay + sign * 0.0055:.4f} aF, {ref()} {c_ay:.4f} aF "
                               f"(difference {word}0.0055 aF), {TOL}",)
-    inside = shift({"C4": sign * 0.0045, "C0": -sign * 0.002, "C8": -sign * 0.002})
+    inside = shift({ay: sign * 0.0045, ag: -sign * 0.002, gy: -sign * 0.002})
     assert check(kit, tmp_path / "in", rc=copy(tmp_path / "in", INV, "rc", inside)).ok
 
 
 def test_capacitor_times_100_fails(kit, tmp_path):
-    """The measured case: C11 VNB-Y (99.72 aF) x100 moved every value of the cell and passed every stage."""
-    def times_100(text: str) -> str:
-        return text.replace("C11 VNB Y 0.09972f", "C11 VNB Y 9.972f")
-    res = check(kit, tmp_path, rc=copy(tmp_path, INV, "rc", times_100))
-    t = totals(INV)
+    """The measured case: VNB-Y (the output's largest capacitor) x100 moved every value of the cell and
+    passed every stage."""
+    line, c = cap_line(INV, "VNB", "Y")
+    res = check(kit, tmp_path, rc=copy(tmp_path, INV, "rc", x100(line)))
+    t, d = totals(INV), 99 * c
     assert res.mismatches == (
-        f"{INV}.rc.spice: net VNB total C {t['VNB'] + 9872.28:.4f} aF, {ref()} {t['VNB']:.4f} aF "
-        f"(difference +9872.2800 aF), {TOL}",
-        f"{INV}.rc.spice: net Y total C {t['Y'] + 9872.28:.4f} aF, {ref()} {t['Y']:.4f} aF "
-        f"(difference +9872.2800 aF), {TOL}",
-        f"{INV}.rc.spice: capacitor VNB-Y 9972.0000 aF, {ref()} 99.7200 aF (difference +9872.2800 aF), {TOL}")
+        f"{INV}.rc.spice: net VNB total C {t['VNB'] + d:.4f} aF, {ref()} {t['VNB']:.4f} aF (difference +{d:.4f} aF), "
+        + TOL,
+        f"{INV}.rc.spice: net Y total C {t['Y'] + d:.4f} aF, {ref()} {t['Y']:.4f} aF (difference +{d:.4f} aF), " + TOL,
+        f"{INV}.rc.spice: capacitor VNB-Y {100 * c:.4f} aF, {ref()} {c:.4f} aF (difference +{d:.4f} aF), " + TOL)
+
+
+def x100(line: str):
+    """An edit multiplying the capacitor ``line`` by 100."""
+    name, a, b, value = line.split()
+    def edit(text: str) -> str:
+        return text.replace(line + "\n", f"{name} {a} {b} {float(value[:-1]) * 100:.10g}f\n")
+    return edit
 
 
 def test_capacitor_dropped_fails(kit, tmp_path):
+    line, c = cap_line(INV, "A", "Y")
+    t = totals(INV)
+
     def drop(text: str) -> str:
-        return text.replace("C4 A Y 0.03635f\n", "")
+        return text.replace(line + "\n", "")
     res = check(kit, tmp_path, rc=copy(tmp_path, INV, "rc", drop))
     assert res.mismatches == (
-        f"{INV}.rc.spice: net A total C 289.0100 aF, {ref()} 325.3600 aF (difference -36.3500 aF), {TOL}",
-        f"{INV}.rc.spice: net Y total C 292.7000 aF, {ref()} 329.0500 aF (difference -36.3500 aF), {TOL}",
-        f"{INV}.rc.spice: no capacitor A-Y, {ref()} has 36.3500 aF")
+        f"{INV}.rc.spice: net A total C {t['A'] - c:.4f} aF, {ref()} {t['A']:.4f} aF (difference -{c:.4f} aF), {TOL}",
+        f"{INV}.rc.spice: net Y total C {t['Y'] - c:.4f} aF, {ref()} {t['Y']:.4f} aF (difference -{c:.4f} aF), {TOL}",
+        f"{INV}.rc.spice: no capacitor A-Y, {ref()} has {c:.4f} aF")
 
 
 def test_net_without_capacitance_and_net_not_in_the_layout_fail_naming_them(kit, tmp_path):
@@ -164,16 +189,22 @@ def test_net_without_capacitance_and_net_not_in_the_layout_fail_naming_them(kit,
         return text.replace(".ends", "C15 A zz_net 0.01f\n.ends")
     extra = check(kit, tmp_path, rc=copy(tmp_path / "extra", INV, "rc", extra_net))
     assert extra.mismatches == (
-        f"{INV}.rc.spice: net A total C 335.3600 aF, {ref()} 325.3600 aF (difference +10.0000 aF), {TOL}",
+        f"{INV}.rc.spice: net A total C {totals(INV)['A'] + 10:.4f} aF, {ref()} {totals(INV)['A']:.4f} aF "
+        f"(difference +10.0000 aF), {TOL}",
         f"{INV}.rc.spice: net zz_net carries 10.0000 aF, not a net of {ref()}",
         f"{INV}.rc.spice: capacitor A-zz_net 10.0000 aF, {ref()} has none")
 
 
 # --- device parameters ----------------------------------------------------------------------------
 
-#: bw_inv_1's pfet line as Magic writes it.
-PFET_LINE = "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15"
+#: bw_inv_1's pfet line as Magic wrote it, its name and nets, and its parameters (every one Magic writes).
+PFET_LINE = re.search(r"^X\d+ .*pfet.*$", (folder(INV) / f"{INV}.rc.spice").read_text(), re.M).group(0)
+PFET_NAME, *PFET_NETS = PFET_LINE.split()[:5]
 PFET = dict(p.split("=") for p in PFET_LINE.split()[6:])
+#: Parameters with a value other than 0 (a zero one must stay exactly 0: tests/test_capcheck.py).
+NONZERO = [k for k, v in PFET.items() if float(v) != 0.0]
+#: A parameter the extraction does not write.
+UNWRITTEN = next(k for k in ("sa", "sb", "sd", "nrd", "nrs", "mult") if k not in PFET)
 
 
 def with_param(key: str, value: str):
@@ -183,21 +214,21 @@ def with_param(key: str, value: str):
     return edit
 
 
-@pytest.mark.parametrize("key", list(PFET))
+@pytest.mark.parametrize("key", NONZERO)
 @pytest.mark.parametrize("factor, relative", [(1 + 1.1e-6, "+1.1e-06"), (1 - 1.1e-6, "-1.1e-06")])
 def test_parameter_just_past_fails_naming_device_and_parameter(kit, tmp_path, key, factor, relative):
     value = f"{float(PFET[key]) * factor:.10g}"
     res = check(kit, tmp_path, rc=copy(tmp_path, INV, "rc", with_param(key, value)))
     back = "-1.1e-06" if relative[0] == "+" else "+1.1e-06"
     assert res.mismatches == (
-        f"{INV}.rc.spice: device X1 {key}={value}, {ref()} {key}={PFET[key]} ({relative} relative), "
+        f"{INV}.rc.spice: device {PFET_NAME} {key}={value}, {ref()} {key}={PFET[key]} ({relative} relative), "
         "tolerance 1e-06 relative",
         # the plain netlist (the one LVS passed) against the simulated one, relative to the latter
-        f"{INV}.spice: device X1 {key}={PFET[key]}, {INV}.rc.spice {key}={value} ({back} relative), "
+        f"{INV}.spice: device {PFET_NAME} {key}={PFET[key]}, {INV}.rc.spice {key}={value} ({back} relative), "
         "tolerance 1e-06 relative")
 
 
-@pytest.mark.parametrize("key", list(PFET))
+@pytest.mark.parametrize("key", NONZERO)
 @pytest.mark.parametrize("factor", [1 + 0.9e-6, 1 - 0.9e-6])
 def test_parameter_just_inside_passes(kit, tmp_path, key, factor):
     value = f"{float(PFET[key]) * factor:.10g}"
@@ -206,61 +237,76 @@ def test_parameter_just_inside_passes(kit, tmp_path, key, factor):
 
 def test_parameter_of_the_layout_absent_from_the_netlists_fails(kit, tmp_path):
     """What a fresh extraction writes that the netlists lack (a parameter another extraction adds) fails."""
+    ps = f"ps={PFET['ps']}"
+
     def drop_ps(text: str) -> str:
-        return text.replace(PFET_LINE, PFET_LINE.replace(" ps=2.6", ""))
+        return text.replace(PFET_LINE, PFET_LINE.replace(f" {ps}", ""))
     rc_only = check(kit, tmp_path, rc=copy(tmp_path / "rc_only", INV, "rc", drop_ps))
-    assert rc_only.mismatches == (f"{INV}.rc.spice: device X1 ps absent, {ref()} ps=2.6",
-                                  f"{INV}.spice: device X1 ps=2.6, {INV}.rc.spice writes no ps")
+    assert rc_only.mismatches == (f"{INV}.rc.spice: device {PFET_NAME} ps absent, {ref()} {ps}",
+                                  f"{INV}.spice: device {PFET_NAME} {ps}, {INV}.rc.spice writes no ps")
     both = check(kit, tmp_path, rc=copy(tmp_path / "both", INV, "rc", drop_ps),
                  plain=copy(tmp_path / "both", INV, "plain", drop_ps))
-    assert both.mismatches == (f"{INV}.rc.spice: device X1 ps absent, {ref()} ps=2.6",
-                               f"{INV}.spice: device X1 ps absent, {ref()} ps=2.6")
+    assert both.mismatches == (f"{INV}.rc.spice: device {PFET_NAME} ps absent, {ref()} {ps}",
+                               f"{INV}.spice: device {PFET_NAME} ps absent, {ref()} {ps}")
 
 
 def test_parameter_the_layout_does_not_give_fails(kit, tmp_path):
-    def add_sa(text: str) -> str:
-        return text.replace(PFET_LINE, PFET_LINE + " sa=0.26")
-    res = check(kit, tmp_path, rc=copy(tmp_path / "rc", INV, "rc", add_sa),
-                plain=copy(tmp_path / "plain", INV, "plain", add_sa))
-    assert res.mismatches == (f"{INV}.rc.spice: device X1 sa=0.26, {ref()} writes no sa",
-                              f"{INV}.spice: device X1 sa=0.26, {ref()} writes no sa")
+    def add(text: str) -> str:
+        return text.replace(PFET_LINE, PFET_LINE + f" {UNWRITTEN}=0.26")
+    res = check(kit, tmp_path, rc=copy(tmp_path / "rc", INV, "rc", add),
+                plain=copy(tmp_path / "plain", INV, "plain", add))
+    assert res.mismatches == (f"{INV}.rc.spice: device {PFET_NAME} {UNWRITTEN}=0.26, {ref()} writes no {UNWRITTEN}",
+                              f"{INV}.spice: device {PFET_NAME} {UNWRITTEN}=0.26, {ref()} writes no {UNWRITTEN}")
 
 
 def test_drain_and_source_swapped_fails_against_the_layout(kit, tmp_path):
     """The schematic comparison takes either order; ad/as and pd/ps belong to a side, so the layout's does not."""
+    d, g, s, bulk = PFET_NETS
+    wrote, swapped = f"{PFET_NAME} {d} {g} {s} {bulk}", f"{PFET_NAME} {s} {g} {d} {bulk}"
+
     def swap(text: str) -> str:
-        return text.replace("X1 Y A VPWR VPB", "X1 VPWR A Y VPB")
+        return text.replace(wrote + " ", swapped + " ")
     res = check(kit, tmp_path, rc=copy(tmp_path, INV, "rc", swap))
-    assert res.mismatches == (f"{INV}.rc.spice: device X1 nets VPWR A Y VPB, {ref()} Y A VPWR VPB",
-                              f"{INV}.spice: device X1 nets Y A VPWR VPB, {INV}.rc.spice VPWR A Y VPB")
+    assert res.mismatches == (f"{INV}.rc.spice: device {PFET_NAME} nets {swapped[len(PFET_NAME) + 1:]}, {ref()} "
+                              f"{wrote[len(PFET_NAME) + 1:]}",
+                              f"{INV}.spice: device {PFET_NAME} nets {wrote[len(PFET_NAME) + 1:]}, {INV}.rc.spice "
+                              f"{swapped[len(PFET_NAME) + 1:]}")
 
 
 # --- the plain netlist (what LVS compared) and the RC netlist carry the same devices ----------------
 
+NFET_LINE = re.search(r"^X\d+ .*nfet.*$", (folder(INV) / f"{INV}.rc.spice").read_text(), re.M).group(0)
+
+
 def test_plain_netlist_parameter_differing_from_the_rc_netlist_fails(kit, tmp_path):
-    def wider(text: str) -> str:
-        return text.replace("w=0.65 l=0.15", "w=0.66 l=0.15")
-    res = check(kit, tmp_path, plain=copy(tmp_path, INV, "plain", wider))
+    name, w = NFET_LINE.split()[0], re.search(r" w=(\S+)", NFET_LINE).group(1)
+    wider = f"{float(w) * 1.01:.10g}"
+
+    def edit(text: str) -> str:
+        return text.replace(NFET_LINE, NFET_LINE.replace(f" w={w}", f" w={wider}"))
+    res = check(kit, tmp_path, plain=copy(tmp_path, INV, "plain", edit))
     assert res.mismatches == (
-        f"{INV}.spice: device X0 w=0.66, {ref()} w=0.65 (+0.0154 relative), tolerance 1e-06 relative",
-        f"{INV}.spice: device X0 w=0.66, {INV}.rc.spice w=0.65 (+0.0154 relative), tolerance 1e-06 relative")
+        f"{INV}.spice: device {name} w={wider}, {ref()} w={w} (+0.01 relative), tolerance 1e-06 relative",
+        f"{INV}.spice: device {name} w={wider}, {INV}.rc.spice w={w} (+0.01 relative), tolerance 1e-06 relative")
 
 
 def test_device_missing_from_one_netlist_fails(kit, tmp_path):
     def drop(text: str) -> str:
         return text.replace(PFET_LINE + "\n", "")
     res = check(kit, tmp_path, plain=copy(tmp_path, INV, "plain", drop))
-    line = "no device X1 (sky130_fd_pr__pfet_01v8_hvt Y A VPWR VPB)"
+    line = f"no device {PFET_NAME} ({PFET_LINE.split()[5]} {' '.join(PFET_NETS)})"
     assert res.mismatches == (f"{INV}.spice: {line}, {ref()} has it", f"{INV}.spice: {line}, {INV}.rc.spice has it")
 
 
 def test_capacitor_in_the_plain_netlist_fails(kit, tmp_path):
+    line, c = cap_line(INV, "A", "Y")
+
     def add(text: str) -> str:
-        return text.replace(".ends", "C0 A Y 0.03635f\n.ends")
+        return text.replace(".ends", line + "\n.ends")
     res = check(kit, tmp_path, plain=copy(tmp_path, INV, "plain", add))
-    assert res.mismatches == (f"{INV}.spice: net A carries 36.3500 aF, not a net of {ref()}",
-                              f"{INV}.spice: net Y carries 36.3500 aF, not a net of {ref()}",
-                              f"{INV}.spice: capacitor A-Y 36.3500 aF, {ref()} has none")
+    assert res.mismatches == (f"{INV}.spice: net A carries {c:.4f} aF, not a net of {ref()}",
+                              f"{INV}.spice: net Y carries {c:.4f} aF, not a net of {ref()}",
+                              f"{INV}.spice: capacitor A-Y {c:.4f} aF, {ref()} has none")
 
 
 # --- one extraction per layout and process; the guard before characterisation ---------------------
@@ -297,7 +343,7 @@ def test_missing_layout_is_one_line_naming_it(kit, tmp_path):
 
 
 def test_characterize_refuses_the_capacitor_times_100_before_any_run(kit, tmp_path):
-    path = copy(tmp_path, INV, "rc", lambda text: text.replace("C11 VNB Y 0.09972f", "C11 VNB Y 9.972f"))
+    path = copy(tmp_path, INV, "rc", x100(cap_line(INV, "VNB", "Y")[0]))
     with pytest.raises(RcMismatchError) as err:
         characterize_cells(kit, [get_cell(INV)], ROOT, netlists={INV: path})
     msg = str(err.value)
