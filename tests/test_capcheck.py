@@ -159,3 +159,9 @@ def test_model_nets_and_devices_on_one_side_are_named():
         "x.rc.spice: device X2 (nfet y a vgnd vnb) is not in ref"]
     assert compare_devices(sub(devices=REF[:1]), sub(devices=REF), "x.rc.spice", "ref") == [
         "x.rc.spice: no device X1 (pfet y a vpwr vpb), ref has it"]
+
+
+def test_device_name_written_twice_is_named():
+    have = REF + (dev("x1", "y a vpwr vpb", "pfet", "w=1 l=0.15"),)
+    assert compare_devices(sub(devices=have), sub(devices=REF), "x.rc.spice", "ref") == [
+        "x.rc.spice: device x1 written 2 times"]

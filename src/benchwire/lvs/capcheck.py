@@ -162,12 +162,15 @@ def compare_devices(have: Subckt, want: Subckt, where: str, ref: str) -> list[st
     Returns
     -------
     list of str
-        One line per device on one side only, per model or net difference and per
-        parameter outside :data:`PARAM_REL_TOL` or written on one side only.
+        One line per device name written twice, per device on one side only, per model
+        or net difference and per parameter outside :data:`PARAM_REL_TOL` or written on
+        one side only.
     """
     hd = {d.name.lower(): d for d in have.devices}
     wd = {d.name.lower(): d for d in want.devices}
-    out = []
+    names = [d.name.lower() for d in have.devices]
+    out = [f"{where}: device {hd[n].name} written {names.count(n)} times" for n in dict.fromkeys(names)
+           if names.count(n) > 1]
     for key, w in wd.items():
         h = hd.get(key)
         if h is None:
@@ -177,8 +180,8 @@ def compare_devices(have: Subckt, want: Subckt, where: str, ref: str) -> list[st
             out.append(f"{where}: device {h.name} is a {h.model}, {ref} a {w.model}")
         if [n.lower() for n in h.nodes] != [n.lower() for n in w.nodes]:
             out.append(f"{where}: device {h.name} nets {' '.join(h.nodes)}, {ref} {' '.join(w.nodes)}")
-        mine = list(dict.fromkeys(k for k, _ in w.params))
-        keys = mine + sorted({k for k, _ in h.params} - set(mine))
+        written = list(dict.fromkeys(k for k, _ in w.params))
+        keys = written + sorted({k for k, _ in h.params} - set(written))
         out += [ln for k in keys if (ln := _param_line(k, h, w, where, ref)) is not None]
     out += [f"{where}: device {h.name} ({h.model} {' '.join(h.nodes)}) is not in {ref}"
             for key, h in hd.items() if key not in wd]

@@ -31,8 +31,10 @@ from ..layout.tool import run_folder
 from .capcheck import CAP_TOL, PARAM_REL_TOL, compare_caps, compare_devices
 from .subckt import Subckt, read_subckt
 
+#: What the netlists are compared with.
+REFERENCE = "a fresh Magic extraction of the layout"
 #: What the comparison covers, for stage lines and reports.
-COMPARED = (f"a fresh Magic extraction of the layout: total C of each net and C of each net pair within "
+COMPARED = (f"{REFERENCE}: total C of each net and C of each net pair within "
             f"\u00b1{CAP_TOL * 1e18:g} aF, every device parameter within {PARAM_REL_TOL:g} relative; "
             f"the plain netlist's devices the same")
 

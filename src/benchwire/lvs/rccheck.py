@@ -23,7 +23,7 @@ from pathlib import Path
 from ..cells import Cell
 from ..errors import CheckError
 from ..kit import Kit
-from .layoutref import COMPARED, LayoutCheck, check_layout
+from .layoutref import COMPARED, REFERENCE, LayoutCheck, check_layout
 from .schcheck import RcCheck, check_rc_netlist
 from .subckt import RcNetlistError, read_subckt
 
@@ -101,5 +101,5 @@ def require_rc_matches(kit: Kit, cell: Cell, root: Path, rc_path: Path | None = 
     if res.schematic.mismatches:
         raise RcMismatchError(f"{rc}: .subckt {cell.name} differs from the schematic {res.schematic.sch_path.name}: "
                               f"{res.schematic.mismatches[0]}{tail}")
-    raise RcMismatchError(f"{rc}: .subckt {cell.name} differs from {COMPARED.split(':')[0]} "
+    raise RcMismatchError(f"{rc}: .subckt {cell.name} differs from {REFERENCE} "
                           f"({res.layout.mag.name}): {res.layout.mismatches[0]}{tail}")
