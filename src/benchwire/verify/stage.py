@@ -15,7 +15,7 @@ from ..fsutil import write_atomic
 from ..kit import Kit
 from ..liberty.header import LibertyError
 from ..liberty.reader import read_arc_tables, read_pin_attrs
-from ..liberty.stage import liberty_path
+from ..liberty.stage import build_liberty, liberty_path
 from ..lvs.rccheck import require_rc_matches
 from ..pool import run_pool
 from ..run import Run
@@ -24,6 +24,7 @@ from .entries import (EntryCheck, check_limit, check_monotone, check_pin_caps, c
                       table_checks, worst_by_entry)
 from .peer import PEER_BARS, kit_cell_netlist, median_abs, peer_errors, plot_histogram
 from .pincheck import CHECK_TRANSITION, SLEW_STEPS, charge_tasks, run_charge_check
+from .record import build_record, judged_results, peer_verdicts, record_path, write_record
 
 #: Number of held-out (transition, load) points of the kit-peer comparisons (one seed, the same
 #: points on every arc: the scheme the PENDING.md peer medians were measured on); each runs both
@@ -35,30 +36,6 @@ MONOTONE_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition
 
 #: The kit cell each own cell is compared with (the specification's sanity peers).
 KIT_PEERS = {"bw_inv_1": "sky130_fd_sc_hd__inv_1", "bw_nand2_1": "sky130_fd_sc_hd__nand2_1"}
-#: The PENDING.md row of a peer median over its bar is ``<prefix>-<netlist kind>``.
-PEER_ROW_PREFIX = {"bw_inv_1": "peer-inv1", "bw_nand2_1": "peer-nand2"}
-
-
-def peer_row(cell: str, kind: str) -> str:
-    """PENDING.md row name of one peer median (``peer-inv1-extracted``)."""
-    return f"{PEER_ROW_PREFIX.get(cell, 'peer-' + cell)}-{kind.replace(' ', '-')}"
-
-
-def peer_verdicts(cell: str, medians: dict[str, float], pending: list[str]) -> dict[str, tuple[str, str | None]]:
-    """Kind -> (``pass``/``pending``/``fail``, its PENDING.md row) for each peer median with a bar.
-
-    A median over its bar is pending when its row is in PENDING.md, else a failure.
-    """
-    out = {}
-    for kind, value in medians.items():
-        if kind not in PEER_BARS:
-            continue
-        row = peer_row(cell, kind)
-        if value <= PEER_BARS[kind]:
-            out[kind] = ("pass", None)
-        else:
-            out[kind] = ("pending", row) if row in pending else ("fail", row)
-    return out
 
 
 @dataclass
@@ -133,27 +110,25 @@ def arc_checks(tab: dict, attrs: dict, related_pin: str, pin: str, held: list, l
     return checks, comps
 
 
-def stage_failures(results: list, pending: list[str]) -> tuple[list[str], list[str]]:
-    """The stage's verdict over every cell (pure): (failures, PENDING.md rows behind pending medians).
+def stage_failures(results: list) -> list[str]:
+    """The stage's failures over every cell (pure): every missed accuracy gate, none held as pending.
 
     A failure is, per entry type of a cell with a failed check, its worst check (or, when that one
     passes beside a failed check whose ratio is not a number, the first failed one), naming the cell,
-    entry and where; and each peer median over its bar whose row is not in ``pending``.
+    entry and where; and each kit-peer median over its bar, naming the cell and netlist kind.
     """
-    failed, rows = [], []
+    failed = []
     for res in results:
         worst = res.by_entry()
         for entry in sorted({c.entry for c in res.checks if not c.passed}):
             c = worst[entry] if not worst[entry].passed else next(
                 c for c in res.checks if c.entry == entry and not c.passed)
             failed.append(f"{res.cell} {entry} at {c.where}")
-        for kind, (verdict, row) in peer_verdicts(res.cell, res.peer, pending).items():
-            if verdict == "pending":
-                rows.append(row)
-            elif verdict == "fail":
+        for kind, verdict in peer_verdicts(res.peer).items():
+            if verdict == "fail":
                 failed.append(f"{res.cell} peer median {kind} {100 * res.peer[kind]:.1f} % over "
-                              f"{100 * PEER_BARS[kind]:.0f} % (no PENDING.md row {row})")
-    return failed, rows
+                              f"{100 * PEER_BARS[kind]:.0f} %")
+    return failed
 
 
 def limit_points(index_1, index_2, max_transition: float, max_capacitance: float) -> list[tuple[float, float]]:
@@ -346,53 +321,65 @@ def describe(c: EntryCheck) -> str:
 
 
 def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
-    """Verify every named cell; write reports/verify_<cell>.json and the peer plots.
+    """Verify every named cell on a candidate library, before the liberty stage writes the library.
 
-    Fails on any entry out of tolerance, and on a peer median over its bar that is not a
-    row of PENDING.md; a median over its bar that is a row is pending.
+    The candidate is the Liberty the writer makes from the cells' characterisation results
+    (``runs/<kit>/<corner>/<cell>.json``), in this run's folder. Writes reports/verify_<cell>.json,
+    the peer plots, and each cell's verdict record ``runs/<kit>/<corner>/<cell>.verdicts.json``
+    (:mod:`benchwire.verify.record`), which the liberty stage reads.
+
+    Every accuracy gate (each entry at points the tables never used, the limits, the pin
+    capacitances, the kit-peer medians) is pass or fail, never pending. A missed gate makes the
+    stage's verdict ``fail``, and so the run's exit status 1; the stage itself returns 0 once
+    every cell is judged, so that ``benchwire all`` goes on and the liberty stage writes the
+    library without the missed cells and arcs. Bad input is an error (exit status 2).
     """
-    from ..report import pending_rows
-
     kit, root = run.kit, run.root
-    lib = liberty_path(root, kit.name, corner)
-    pending = pending_rows(root)
-    status = 0
+    loaded = judged_results(root, kit.name, corner, run.cells)
+    lib = build_liberty(kit, [r for _, _, r in loaded], run.work("verify") / liberty_path(root, kit.name, corner).name,
+                        corner, run.stamp)
+    print(f"verify: candidate library {run.show(lib)} written from {len(loaded)} characterisation result(s)")
     worst: tuple[float, str] = (-1.0, "")
     peer_text, results = [], []
-    for name in run.cells:
+    for path, digest, _ in loaded:
+        name = path.stem
+        cell = get_cell(name)
         plot = root / "reports" / f"peer_{name}.png"
-        res = verify_cell(kit, get_cell(name), root, lib, corner, workers=run.jobs, plot=plot,
+        res = verify_cell(kit, cell, root, lib, corner, workers=run.jobs, plot=plot,
                           footnote=f"run: {run.stamp.line()}", write=run.publish)
         results.append(res)
         record = {"provenance": run.stamp.to_dict(), **res.to_dict()}
         report = run.publish(root / "reports" / f"verify_{name}.json",
                              json.dumps(record, indent=1, sort_keys=True) + "\n")
+        verdicts = write_record(record_path(root, kit.name, corner, name),
+                                build_record(cell, res.checks, res.peer, run.show(path), digest, run.stamp.to_dict()))
+        run.wrote(verdicts)
         by_entry = sorted(res.by_entry().items())
         worst = worst_numeric(((f"{name} {entry} at {c.where}", c) for entry, c in by_entry), worst)
         for entry, c in by_entry:
             print(f"verify: {name} {entry}: {describe(c)}")
-        verdicts = peer_verdicts(name, res.peer, pending)
-        for kind, (verdict, row) in verdicts.items():
-            bar = PEER_BARS[kind]
-            peer_text.append(f"{name} {kind} {100 * res.peer[kind]:.1f} %" + ("" if verdict == "pass" else
-                             f" > {100 * bar:.0f} % ({verdict}{', row ' + row if verdict == 'pending' else ''})"))
+        peer = peer_verdicts(res.peer)
+        for kind, verdict in peer.items():
+            peer_text.append(f"{name} {kind} {100 * res.peer[kind]:.1f} %"
+                             + ("" if verdict == "pass" else f" > {100 * PEER_BARS[kind]:.0f} % (FAIL)"))
         print(f"verify: {name} every entry {'pass' if res.held_out_pass else 'FAIL'} ({res.runs} ngspice runs); "
               f"peer medians {', '.join(f'{k} {100 * v:.1f} %' for k, v in res.peer.items())}"
-              + "".join(f"; {k} {v[0]}" + (f" (PENDING.md row {v[1]})" if v[0] != "pass" else "")
-                        for k, v in verdicts.items()))
-        print(f"verify: wrote {run.show(report)}" + (f", {run.show(plot)}" if res.peer else ""))
-    failed, rows = stage_failures(results, pending)
+              + "".join(f"; {k} {'pass' if v == 'pass' else 'FAIL'}" for k, v in peer.items()))
+        print(f"verify: wrote {run.show(report)}, {run.show(verdicts)}" + (f", {run.show(plot)}" if res.peer else ""))
+    failed = stage_failures(results)
     for line in failed:
         print(f"verify: FAIL {line}")
-    status = 1 if failed else 0
+    if failed:
+        print("verify: the liberty stage leaves out of the library every cell and arc named here "
+              "(their rows go to PENDING.md)")
     figure = f"worst {worst[0]:.2f} of tolerance ({worst[1]})" if worst[1] else "no numeric check"
     if peer_text:
         figure += "; peer medians " + ", ".join(peer_text)
     if failed:
         figure += "; FAIL " + "; ".join(failed[:3]) + (f" and {len(failed) - 3} more" if len(failed) > 3 else "")
-    run.outcome("fail" if failed else "pending" if rows else "pass", figure,
+    run.outcome("fail" if failed else "pass", figure,
                 f"every entry within 1 tolerance (tables 5 % or 2 ps at a held-out point in every grid cell, "
                 f"non-decreasing in load; pin capacitance 5 %); kit peer median <= "
                 f"{100 * PEER_BARS['extracted']:.0f} % extracted, "
-                f"{100 * PEER_BARS['plain']:.0f} % plain", tuple(rows))
-    return status
+                f"{100 * PEER_BARS['plain']:.0f} % plain")
+    return 0
