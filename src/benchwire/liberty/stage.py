@@ -1,4 +1,5 @@
-"""Stage ``liberty``: write liberty/benchwire_<kit>_<corner>.lib from the characterisation results."""
+"""Stage ``liberty``: write liberty/benchwire_<kit>_<corner>.lib from the characterisation results,
+leaving out every cell and arc whose accuracy gate the verify stage missed (its verdict records)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -6,10 +7,13 @@ from pathlib import Path
 from ..cells import CELLS
 from ..characterize.flow import DEFAULT_CORNER
 from ..characterize.result import CellResult
-from ..characterize.stage import result_path
 from ..kit import Kit
 from ..run import Run, Stamp
+from ..fsutil import read_text
+from ..pending import pending_path, row_line, with_rows
+from ..verify.record import judged_results, read_record, record_path
 from .header import LibertyError, read_header
+from .leaveout import apply_leave_out, left_out
 from .merge import LibraryParts, library_parts
 from .writer import format_liberty, write_liberty
 
@@ -35,8 +39,13 @@ def build_liberty(kit: Kit, results: list[CellResult], out: Path, corner: str = 
 
 
 def merged_text(kit: Kit, results: list[CellResult], path: Path, corner: str = DEFAULT_CORNER,
-                stamp: Stamp | None = None) -> tuple[str, list[str]]:
+                stamp: Stamp | None = None, left_out: tuple[str, ...] = (),
+                provenance: dict | None = None) -> tuple[str, list[str]]:
     """The library of ``results`` plus the other cells of the library at ``path`` as they are.
+
+    ``left_out`` names cells this run leaves out of the library whole: their old groups are not
+    kept. ``provenance`` (the results' model set, netlists, simulator) is stated in the header;
+    by default that of ``results[0]``.
 
     Returns
     -------
@@ -50,16 +59,16 @@ def merged_text(kit: Kit, results: list[CellResult], path: Path, corner: str = D
     LibertyError
         Naming ``path`` (and the line) when the existing library is not one whole library
         (read in full before anything is taken from it), and when the merged text would hold
-        fewer cells than ``path`` did: a merge drops no cell.
+        fewer cells than ``path`` did, other than those left out: a merge drops no other cell.
     """
     h = read_header(kit.hd_liberty(corner))
-    new = {r.cell.name for r in results}
+    new = {r.cell.name for r in results} | set(left_out)
     kept = library_parts(path) if path.exists() else LibraryParts()
     read = list(kept.cells)
     kept.cells = {n: t for n, t in kept.cells.items() if n not in new}
-    text = format_liberty(library_name(kit.name, corner), h, results, dict(results[0].provenance), stamp, kept,
-                          tuple(CELLS))
-    lost = [c for c in read if c not in library_parts(path, text).cells]
+    prov = dict(provenance if provenance is not None else results[0].provenance)
+    text = format_liberty(library_name(kit.name, corner), h, results, prov, stamp, kept, tuple(CELLS))
+    lost = [c for c in read if c not in library_parts(path, text).cells and c not in left_out]
     if lost:
         raise LibertyError(f"{path}: the merged library would drop cell(s) {', '.join(lost)} of the "
                            f"{len(read)} it holds; not written")
@@ -67,13 +76,46 @@ def merged_text(kit: Kit, results: list[CellResult], path: Path, corner: str = D
 
 
 def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
-    results = [CellResult.load(result_path(run.root, run.kit.name, corner, c)) for c in run.cells]
-    path = liberty_path(run.root, run.kit.name, corner)
-    text, kept = merged_text(run.kit, results, path, corner, run.stamp)
+    """Write the library of the named cells (merged with the library's other cells) from their
+    characterisation results, leaving out what the verify stage missed; rewrite their left-out rows
+    of PENDING.md.
+
+    Each cell's verdict record (``runs/<kit>/<corner>/<cell>.verdicts.json``) must judge the result
+    file as it is now: a record that is missing, malformed or of another result is refused in one
+    line naming it (exit status 2), before anything is written. Every cell and arc the record names
+    as missed is left out (:mod:`benchwire.liberty.leaveout`) and gets its row in PENDING.md, with
+    its measured error. The stage passes when it wrote the library; the misses are the verify
+    stage's failures, which make the run's exit status 1.
+    """
+    kit, root = run.kit, run.root
+    judged = judged_results(root, kit.name, corner, run.cells)
+    records = [read_record(record_path(root, kit.name, corner, res.cell.name), res.cell.name, run.show(path), digest)
+               for path, digest, res in judged]
+    written, dropped, outs = [], [], []
+    for (_, _, res), rec in zip(judged, records):
+        out = left_out(rec, [(a.arc.related_pin, a.arc.pin) for a in res.arcs])
+        outs += out
+        kept_result = apply_leave_out(res, out)
+        if kept_result is None:
+            dropped.append(res.cell.name)
+        else:
+            written.append(kept_result)
+    path = liberty_path(root, kit.name, corner)
+    text, kept = merged_text(kit, written, path, corner, run.stamp, tuple(dropped), judged[0][2].provenance)
     run.publish(path, text)
     state = run.log.written[run.show(path)]
-    print(f"liberty: {run.show(path)} {state}: {len(results)} cell(s) from this run"
+    rows = {lo.row: row_line(lo.row, f"{lo.what} in {run.show(path)}", lo.bar, lo.measured, lo.reason) for lo in outs}
+    pend = pending_path(root)
+    old = read_text(pend, "pending list") if pend.exists() else ""
+    run.publish(pend, with_rows(old, rows, tuple(run.cells), tuple(CELLS), pend))
+    cells = len(written) + len(kept)
+    print(f"liberty: {run.show(path)} {state}: {len(written)} cell(s) from this run"
           + (f", {len(kept)} kept as they were ({', '.join(kept)})" if kept else ""))
-    run.outcome("pass", f"{len(results) + len(kept)} cells ({len(results)} from this run, {len(kept)} kept)",
-                "header conventions equal to the kit's sky130_fd_sc_hd tt_025C_1v80 header")
+    for lo in outs:
+        print(f"liberty: left out {lo.what}: {lo.measured} (PENDING.md row {lo.row})")
+    figure = f"{cells} cells ({len(written)} from this run, {len(kept)} kept)"
+    if outs:
+        figure += "; left out: " + ", ".join(lo.what for lo in outs) + " (verify missed)"
+    run.outcome("pass", figure, "header conventions equal to the kit's sky130_fd_sc_hd tt_025C_1v80 header; "
+                "every cell and arc whose gate verify missed left out", tuple(rows))
     return 0

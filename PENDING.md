@@ -1,10 +1,11 @@
 # Pending figures
 
 Every figure of the specification not yet met, and every part of it not yet
-built, first release and next. Each row has a strict expected failure that names it
+built, first release and next. Each row of the first table has a strict expected failure that names it
 (`tests/test_pending.py`, `tests/test_characterize.py`): it fails once the figure is met or the part
 lands, and the row must then go; a measured figure's test also fails when the value passes its
-ceiling (a little above the last measured value), so a regression is not hidden. No release while
+ceiling (a little above the last measured value), so a regression is not hidden. The cells and arcs
+left out of the library stand in the second table, written by `benchwire liberty`. No release while
 this list holds a row. `benchwire` refuses a corner, temperature or kit that is not built yet,
 naming its row.
 
@@ -27,3 +28,10 @@ naming its row.
 | corners-ss-ff | SS and FF corners (next release) | characterised and verified like tt | not built (`--corner ss` is refused naming this row) | Next release. |
 | temp-sweep | temperature sweep (next release); anything outside -40 to 125 C labelled extrapolated | characterised and verified like 25 C | not built (`--temp` other than 25 is refused naming this row) | Next release. |
 | port-ihp-sg13g2 | IHP SG13G2 port, PSP models via .spiceinit (next release), where the symmetry test should pass natively | the whole flow as on sky130A | not built (`--kit ihp-sg13g2` is refused naming this row) | Next release. |
+
+## Left out of the library
+
+Cells and arcs whose accuracy gate the verify stage missed, left out of the written Liberty by the liberty stage, which writes these rows from the verify records (a row goes when its gate passes). A missed accuracy gate fails the run that measured it; no expected failure names these rows.
+
+<!-- left-out rows: begin (written by the liberty stage from the verify records; do not edit) -->
+<!-- left-out rows: end -->
