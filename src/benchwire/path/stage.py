@@ -9,6 +9,7 @@ from pathlib import Path
 from ..cells import get_cell
 from ..errors import BenchwireError
 from ..kit import Kit
+from ..liberty.contents import absent
 from ..measure import Edge
 from ..ring.stage import liberty_path
 from ..run import Run
@@ -106,12 +107,28 @@ def chain_record(chain: Chain = CHAIN) -> list[dict]:
 
 
 def main(run: Run) -> int:
-    """Compare the chain's delay for both input edges, write ``reports/path.json``; 1 when one is out."""
+    """Compare the chain's delay for both input edges, write ``reports/path.json``; 1 when one is out.
+
+    When a chain cell, or the arc the chain takes through it, is not in the library (the liberty
+    stage left it out), the path is not timed: one line per such cell naming it and why, verdict
+    ``n/a``, the report kept as it was.
+    """
     kit, root = run.kit, run.root
     liberty = liberty_path(root)
     if not liberty.is_file():
         raise BenchwireError(f"{liberty}: Liberty missing (run the liberty stage)")
     netlists = extracted_netlists(kit, root)
+    wanted: dict[str, list[tuple[str, str]]] = {CHAIN.load_cell: []}
+    for r in resolve(CHAIN):
+        wanted.setdefault(r.cell.name, []).append((r.in_pin, r.out_pin))
+    missing = absent(root, liberty, wanted)
+    if missing:
+        for cell, why in missing.items():
+            print(f"path: {CHAIN.top} not timed: chain cell {cell} {why}")
+        run.outcome("n/a", f"not timed: {'; '.join(f'{c} {w}' for c, w in missing.items())}; "
+                           f"{run.show(root / 'reports' / 'path.json')} kept from its last run",
+                    f"|OpenSTA / ngspice - 1| <= {100 * TOLERANCE:.0f} % per input edge")
+        return 0
     print(f"path: {CHAIN.top}: ngspice and OpenSTA...", file=sys.stderr, flush=True)
     edges = compare(kit, root, liberty, run.work("path"), CHAIN, netlists)
     out = {

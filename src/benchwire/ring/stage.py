@@ -9,6 +9,7 @@ from pathlib import Path
 from ..cells import get_cell
 from ..errors import BenchwireError
 from ..kit import Kit
+from ..liberty.contents import absent
 from ..run import Run
 from .predict import sta_ring
 from .spice import spice_ring
@@ -146,7 +147,11 @@ def _old_rings(path: Path) -> list[dict]:
 
 def main(run: Run) -> int:
     """Compare the rings of the named inverters and merge them into ``reports/ring.json`` (the rings of
-    other cells are kept); non-zero when one is out of tolerance."""
+    other cells are kept); non-zero when one is out of tolerance.
+
+    An inverter that is not in the library (the liberty stage left it out) is skipped with one line
+    naming it and why, and its old ring leaves the report: a ring states the library as written.
+    """
     kit, root, cells = run.kit, run.root, run.cells
     liberty = liberty_path(root)
     if not liberty.is_file():
@@ -154,26 +159,40 @@ def main(run: Run) -> int:
     path = root / "reports" / "ring.json"
     old = _old_rings(path)
     rings = []
+    inverters = {n: get_cell(n) for n in cells if get_cell(n).is_inverter}
+    missing = absent(root, liberty, {n: [(a.related_pin, a.pin) for a in c.arcs] for n, c in inverters.items()})
     for name in cells:
         cell = get_cell(name)
         if not cell.is_inverter:
             print(f"ring: {name} is not a one-input inverting cell; not a ring stage here")
             continue
+        if name in missing:
+            print(f"ring: {name} skipped: {missing[name]}; its ring is not timed"
+                  + (" and its old ring leaves reports/ring.json" if any(r["cell"] == name for r in old) else ""))
+            continue
         for n in STAGES:
             print(f"ring: {name} x{n}: ngspice and OpenSTA...", file=sys.stderr, flush=True)
             rings.append(compare(kit, name, root, liberty, n, run.work("ring")))
     bar = f"|f_OpenSTA / f_ngspice - 1| <= {100 * TOLERANCE:.0f} %"
-    if not rings:
-        print(f"ring: n/a: none of {', '.join(cells)} is a one-input inverting cell; {run.show(path)} kept")
-        run.outcome("n/a", f"no ring of {', '.join(cells)} (not one-input inverting cells)", bar)
+    skipped = f"; skipped (not in the library): {', '.join(missing)}" if missing else ""
+    stale = [r for r in old if r["cell"] in missing]
+    if not rings and not stale:
+        why = "not in the library" if missing else "not one-input inverting cells"
+        print(f"ring: n/a: no ring of {', '.join(cells)} ({why}); {run.show(path)} kept")
+        run.outcome("n/a", f"no ring of {', '.join(cells)} ({why}){skipped}", bar)
         return 0
     out = {
         "provenance": run.stamp.to_dict(),
         "liberty": str(liberty.relative_to(root)),
         "tolerance": TOLERANCE,
-        "rings": merge_rings(old, [ring_record(r, run.stamp.to_dict()) for r in rings]),
+        "rings": merge_rings([r for r in old if r["cell"] not in missing],
+                             [ring_record(r, run.stamp.to_dict()) for r in rings]),
     }
     report = run.publish(path, json.dumps(out, indent=2) + "\n")
+    if not rings:
+        print(f"ring: wrote {run.show(report)} without the rings of {', '.join(missing)}")
+        run.outcome("n/a", f"no ring timed{skipped}", bar)
+        return 0
     for r in rings:
         print(
             f"ring {r.cell} x{r.stages}: ngspice {r.f_spice / 1e9:.4f} GHz, OpenSTA {r.f_sta / 1e9:.4f} GHz, "
@@ -184,5 +203,5 @@ def main(run: Run) -> int:
     worst = worst_ring(rings)
     run.outcome("fail" if bad else "pass",
                 f"{len(rings)} ring(s), worst {100 * worst.error:+.2f} % ({worst.cell} x{worst.stages})"
-                + (f"; {bad} out of tolerance" if bad else ""), bar)
+                + (f"; {bad} out of tolerance" if bad else "") + skipped, bar)
     return 1 if bad else 0

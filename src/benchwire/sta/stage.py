@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ..cells import get_cell
 from ..errors import BenchwireError, ToolError
+from ..liberty.contents import absent
 from ..run import Run
 from ..ring.predict import sta_ring
 from ..ring.stage import STAGES, liberty_path
@@ -46,9 +47,11 @@ def main(run: Run) -> int:
         read_liberty(lib, run.work("sta", "read"))
         print(f"sta: {run.show(lib)} read, no warnings")
     done = 0
-    for name in run.cells:
-        cell = get_cell(name)
-        if not cell.is_inverter:
+    inverters = {n: get_cell(n) for n in run.cells if get_cell(n).is_inverter}
+    missing = absent(root, liberty, {n: [(a.related_pin, a.pin) for a in c.arcs] for n, c in inverters.items()})
+    for name, cell in inverters.items():
+        if name in missing:
+            print(f"sta: {name} skipped: {missing[name]}; no ring of it")
             continue
         for n in STAGES:
             work = run.work("sta", f"{name}_x{n}")
@@ -59,11 +62,13 @@ def main(run: Run) -> int:
                   "no warnings")
             done += 1
     bar = "no OpenSTA Warning or Error line"
+    skipped = f"; skipped (not in the library): {', '.join(missing)}" if missing else ""
     if not done:
-        print(f"sta: n/a: none of {', '.join(run.cells)} is a one-input inverting cell to build a ring of; "
-              "no SDF round trip")
-        run.outcome("pass", f"{len(libs)} Liberty file(s) read; SDF round trip n/a (no inverter among the cells)",
-                    bar)
+        if not missing:
+            print(f"sta: n/a: none of {', '.join(run.cells)} is a one-input inverting cell to build a ring of; "
+                  "no SDF round trip")
+        run.outcome("pass", f"{len(libs)} Liberty file(s) read; SDF round trip n/a (no inverter "
+                            f"{'in the library' if missing else 'among the cells'}){skipped}", bar)
         return 0
-    run.outcome("pass", f"{len(libs)} Liberty file(s) read; SDF of {done} ring(s) written and read back", bar)
+    run.outcome("pass", f"{len(libs)} Liberty file(s) read; SDF of {done} ring(s) written and read back{skipped}", bar)
     return 0

@@ -8,6 +8,7 @@ from typing import Iterator
 
 from ..cells import CELLS, Cell
 from ..errors import BenchwireError, CheckError
+from ..liberty.contents import absent, library_arcs
 from ..run import Run
 from ..ring.stage import liberty_path
 from .runner import library_logic, map_design, prove_cell_functions, prove_equivalent
@@ -42,15 +43,22 @@ def expected_logic(cells: dict[str, Cell] = CELLS) -> dict[str, tuple[tuple[str,
 def main(run: Run) -> int:
     """Map, prove and time the packaged adder on the Liberty; 0 when every check holds.
 
-    The Liberty must hold every cell of the run, each read by yosys as its
-    declared function, and a buffer (ABC needs one). The mapped netlist,
-    scripts and logs are in the run folder, under ``synth/``.
+    Every cell of the run that the Liberty holds must be read by yosys as its declared
+    function; a cell the liberty stage left out is skipped with one line naming it and why.
+    The library must hold a buffer (ABC needs one). The mapped netlist, scripts and logs are
+    in the run folder, under ``synth/``.
     """
     liberty = liberty_path(run.root)
     if not liberty.is_file():
         raise BenchwireError(f"{liberty}: Liberty missing (run the liberty stage)")
     work = run.work("synth")
-    proved = prove_cell_functions(liberty, expected_logic({c: CELLS[c] for c in run.cells}), work)
+    missing = absent(run.root, liberty, {c: [(a.related_pin, a.pin) for a in CELLS[c].arcs] for c in run.cells})
+    have = library_arcs(liberty)
+    gone = [c for c in missing if c not in have]
+    for cell, why in missing.items():
+        print(f"synth: {cell} skipped: {why}; its function is not proved and abc maps without it" if cell in gone
+              else f"synth: {cell}: {why}; abc may map onto it without that arc's timing")
+    proved = prove_cell_functions(liberty, expected_logic({c: CELLS[c] for c in run.cells if c not in gone}), work)
     print(f"synth: yosys reads {len(proved)} cells of {run.show(liberty)} as their declared functions "
           f"({', '.join(proved)})")
     with design_file() as design:
@@ -66,6 +74,7 @@ def main(run: Run) -> int:
     print(f"synth: OpenSTA {FROM_PORT} -> {TO_PORT}: {path.arrival * 1e12:.1f} ps through {stages} cells "
           f"(input transition {IN_TRANSITION * 1e12:.0f} ps, load {OUT_LOAD * 1e15:.0f} fF), no warnings")
     run.outcome("pass", f"{TOP} mapped to {sum(m.cells.values())} cells of {len(m.cells)} kinds, equal to the RTL; "
-                        f"{FROM_PORT} -> {TO_PORT} {path.arrival * 1e12:.1f} ps",
+                        f"{FROM_PORT} -> {TO_PORT} {path.arrival * 1e12:.1f} ps"
+                        + (f"; not in the library: {', '.join(gone)}" if gone else ""),
                 "yosys reads every cell as its declared function, SAT equivalence, OpenSTA with no Warning/Error")
     return 0

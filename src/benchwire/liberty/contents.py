@@ -1,0 +1,51 @@
+"""Which cells and arcs a written library holds, for the stages that read it after the liberty stage
+(sta, synth, ring, path): a cell or arc the liberty stage left out is skipped there, named with why."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..fsutil import read_text
+from ..pending import generated_rows, pending_path
+from .header import LibertyError
+from .merge import library_parts
+from .reader import children, find_cell, timing_key
+
+
+def library_arcs(path: Path) -> dict[str, set[tuple[str, str]]]:
+    """Cell -> its timing arcs (related_pin, pin) in the library at ``path``.
+
+    Raises
+    ------
+    LibertyError
+        Naming ``path`` (and the line) when it is not one whole library.
+    """
+    text = read_text(path, "Liberty", LibertyError)
+    out: dict[str, set[tuple[str, str]]] = {}
+    for name in library_parts(path, text).cells:
+        span = find_cell(text, path, name)
+        out[name] = {(timing_key(text, t)[0], p.name) for p in children(text, span) if p.kind == "pin"
+                     for t in children(text, p) if t.kind == "timing"}
+    return out
+
+
+def absent(root: Path, path: Path, wanted: dict[str, list[tuple[str, str]]]) -> dict[str, str]:
+    """The cells of ``wanted`` (cell -> the arcs a stage needs of it) that the library at ``path``
+    does not hold whole, each with why: not in the library, or which arc is missing, and the
+    PENDING.md row that left it out when there is one. Empty when every one is there.
+    """
+    have = library_arcs(path)
+    pend = pending_path(root)
+    rows = generated_rows(read_text(pend, "pending list"), pend) if pend.exists() else {}
+    out = {}
+    for cell, arcs in wanted.items():
+        if cell not in have:
+            row = f"left-out-{cell}"
+            out[cell] = f"not in {path.name}" + (f" (left out: PENDING.md row {row})" if row in rows else "")
+            continue
+        gone = [(rp, pin) for rp, pin in arcs if (rp, pin) not in have[cell]]
+        if gone:
+            named = [f"left-out-{cell}-{rp}-{pin}" for rp, pin in gone]
+            known = [r for r in named if r in rows]
+            out[cell] = (f"arc {', '.join(f'{rp}->{pin}' for rp, pin in gone)} not in {path.name}"
+                         + (f" (left out: PENDING.md row {', '.join(known)})" if known else ""))
+    return out
