@@ -35,19 +35,29 @@ STAGES = {
     "characterize": ("benchwire.characterize.stage", "ngspice NLDM characterisation",
                      "<cell>.rc.spice, the kit's tt header and models",
                      "runs/<kit>/<corner>/<cell>.json (ngspice results in the cache)"),
-    "liberty": ("benchwire.liberty.stage", "write the Liberty file",
-                "runs/<kit>/<corner>/<cell>.json", "liberty/benchwire_<kit>_<corner>.lib"),
-    "sta": ("benchwire.sta.stage", "OpenSTA reads Liberty, netlist and SDF",
-            "liberty/*.lib", "SDF and OpenSTA logs in the run folder"),
-    "synth": ("benchwire.synth.stage", "Yosys maps a small design to the library",
-              "liberty/benchwire_<kit>_<corner>.lib", "mapped netlist and logs in the run folder"),
-    "verify": ("benchwire.verify.stage", "Liberty against direct ngspice and the kit's tables",
-               "the Liberty, <cell>.rc.spice and <cell>.spice, the kit's tables",
+    "verify": ("benchwire.verify.stage",
+               "a candidate Liberty against direct ngspice and the kit's tables; a missed gate fails the run "
+               "and is recorded for liberty",
+               "runs/<kit>/<corner>/<cell>.json, <cell>.rc.spice and <cell>.spice, the kit's tables",
+               "the candidate Liberty in the run folder, runs/<kit>/<corner>/<cell>.verdicts.json, "
                "reports/verify_<cell>.json, reports/peer_<cell>.png"),
+    "liberty": ("benchwire.liberty.stage",
+                "write the Liberty file, leaving out every cell and arc whose gate verify missed",
+                "runs/<kit>/<corner>/<cell>.json and <cell>.verdicts.json (refused when missing or of "
+                "another result)",
+                "liberty/benchwire_<kit>_<corner>.lib, the left-out rows of PENDING.md"),
+    "sta": ("benchwire.sta.stage", "OpenSTA reads Liberty, netlist and SDF",
+            "liberty/*.lib", "SDF and OpenSTA logs in the run folder; a cell not in the library is skipped, "
+                             "named with why"),
+    "synth": ("benchwire.synth.stage", "Yosys maps a small design to the library",
+              "liberty/benchwire_<kit>_<corner>.lib", "mapped netlist and logs in the run folder; a named cell "
+                                                     "not in the library is skipped, named with why"),
     "ring": ("benchwire.ring.stage", "ring frequency: ngspice against OpenSTA",
-             "the Liberty and <cell>.rc.spice", "reports/ring.json"),
+             "the Liberty and <cell>.rc.spice", "reports/ring.json; a cell not in the library is skipped, "
+                                                "named with why, and its old ring dropped"),
     "path": ("benchwire.path.stage", "six-stage mixed-cell path delay: ngspice against OpenSTA",
-             "the Liberty and each chain cell's <cell>.rc.spice", "reports/path.json"),
+             "the Liberty and each chain cell's <cell>.rc.spice",
+             "reports/path.json; not timed (n/a, named with why) when a chain cell or arc is not in the library"),
     "devices": ("benchwire.devices.stage", "FET current tables from ngspice DC sweeps, checked at held-out points",
                 "the kit's FET models, the device sizes of every <cell>.rc.spice",
                 "reports/devices.md (tables in the cache)"),
@@ -90,8 +100,10 @@ Before the first stage: $BENCHWIRE_JOBS (a whole number >= 1), $SOURCE_DATE_EPOC
 0 to {MAX_EPOCH}; replaces the clock in the run's stamp), the cache folder (writable) and the
 programs of the chosen stages on PATH (magic, klayout, netgen, ngspice, sta, yosys) are checked;
 any error in these, or in writing an output, is one line and exit status 2.
-The run ends with a summary: each stage's verdict (pass, pending, fail, n/a) with its figure
-and bar, the files written, the total time; the exit status is non-zero only for a failure.
+The run ends with a summary: each stage's verdict (pass, fail, n/a) with its figure and bar,
+the files written, the total time; the exit status is 1 when any stage's verdict is fail (a
+missed accuracy gate included: verify records it and the run goes on, so that the liberty stage
+writes the library without the missed cells and arcs), 2 for an error.
 """
 
 
@@ -222,7 +234,8 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
-    """Run a stage or the main job; exit status 0, 1 (a stage failed), 2 (an error) or 130 (interrupted).
+    """Run a stage or the main job; exit status 0, 1 (a stage's verdict is fail), 2 (an error) or 130
+    (interrupted).
 
     SIGINT and SIGTERM stop the run with one line and status 130 wherever they come, also when
     an error they caused (a tool they killed, an import they broke) or a dropped exception
@@ -281,7 +294,8 @@ def _command(args: argparse.Namespace, now: dict) -> int:
             write_spine(run)
         _summary(run, args.stage, stages, started)
         interrupts.check()
-        return status
+        # a stage that recorded a missed gate and went on (verify) fails the run all the same
+        return status or int(any(o.verdict == "fail" for o in run.log.outcomes.values()))
     except (BenchwireError, OSError) as exc:
         interrupts.check()  # an error that followed an interrupt (a tool it stopped): the interrupt ends the run
         # an OSError here is one no layer named (a write outside fsutil): one line all the same

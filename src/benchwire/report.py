@@ -13,11 +13,13 @@ STEPS = {
     "extract": ("Magic", "plain and C-only netlists beside the layout"),
     "lvs": ("netgen", "unique match, no property or pin errors"),
     "characterize": ("ngspice", "12 transitions x 12 loads per edge, trip points from the kit header"),
-    "liberty": ("benchwire", "header matched to sky130_fd_sc_hd tt_025C_1v80"),
+    "verify": ("ngspice", "every entry of a candidate Liberty against direct runs: tables 5 % or 2 ps at held-out "
+                          "points, timing_sense, limits, pin capacitance 5 %; kit peer median <= 10 % extracted, "
+                          "25 % plain; a miss fails"),
+    "liberty": ("benchwire", "header matched to sky130_fd_sc_hd tt_025C_1v80; every cell and arc whose gate verify "
+                             "missed left out, each a row of PENDING.md"),
     "sta": ("OpenSTA", "reads Liberty, ring netlist, SDF with no Warning/Error"),
     "synth": ("Yosys", "maps a small design to the library"),
-    "verify": ("ngspice", "every Liberty entry against direct runs: tables 5 % or 2 ps at held-out points, "
-                          "timing_sense, limits, pin capacitance 5 %; kit peer median <= 10 % extracted, 25 % plain"),
     "ring": ("ngspice, OpenSTA", "5-stage ring of each inverter, frequency agreement <= 10 %"),
     "path": ("ngspice, OpenSTA", "6-stage mixed-cell path delay agreement <= 10 % per input edge"),
     "devices": ("ngspice", "symmetric FET tables against direct operating points at held-out points: above "
@@ -50,7 +52,8 @@ def format_spine(outcomes: dict, pending: list[str], stamp: Stamp, cells: tuple[
     """Markdown table of the steps of one run from their outcomes (stage -> :class:`Outcome`)."""
     lines = ["# Spine report", "",
              f"Each step of one `benchwire all` run on {', '.join(cells)}: its verdict, figure and bar; "
-             "figures not met are rows of PENDING.md. Rewritten only when a figure or verdict changes.",
+             "a missed accuracy gate fails, and what it left out of the Liberty is a row of PENDING.md. "
+             "Rewritten only when a figure or verdict changes.",
              "", f"Run: {stamp.line()}.", "",
              "| step | tool | bar | figure | verdict |", "|---|---|---|---|---|"]
     for step, (tool, bar) in STEPS.items():

@@ -117,9 +117,10 @@ def make_stamp(kit: Kit, root: Path, fet_corner: str = "tt") -> Stamp:
                  model_digest=model_set(kit, fet_corner).digest, ngspice=ngspice_stamp())
 
 
-#: How a stage ends: ``fail`` alone makes the exit status non-zero; ``pending`` is a figure over
-#: its bar that is a row of PENDING.md; ``n/a`` a stage that does not apply to the named cells.
-VERDICTS = ("pass", "pending", "fail", "n/a")
+#: How a stage ends: ``fail`` (a missed gate, or an error) makes the run's exit status non-zero,
+#: whether or not the stage returned 0; ``n/a`` is a stage that does not apply to the named cells.
+#: A missed accuracy gate is always ``fail``: no row of PENDING.md makes it pass.
+VERDICTS = ("pass", "fail", "n/a")
 
 
 @dataclass(frozen=True)
@@ -135,7 +136,7 @@ class Outcome:
     bar : str
         What the figure is held against.
     rows : tuple of str
-        PENDING.md rows behind a ``pending`` verdict.
+        PENDING.md rows the stage wrote or measured (the liberty stage's left-out rows).
     """
 
     verdict: str
