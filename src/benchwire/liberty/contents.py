@@ -8,7 +8,7 @@ from ..fsutil import read_text
 from ..pending import generated_rows, pending_path
 from .header import LibertyError
 from .merge import library_parts
-from .reader import children, find_cell, timing_key
+from .reader import children, find_cell, read_arc_tables, read_pin_attrs, timing_key
 
 
 def library_arcs(path: Path) -> dict[str, set[tuple[str, str]]]:
@@ -26,6 +26,23 @@ def library_arcs(path: Path) -> dict[str, set[tuple[str, str]]]:
         out[name] = {(timing_key(text, t)[0], p.name) for p in children(text, span) if p.kind == "pin"
                      for t in children(text, p) if t.kind == "timing"}
     return out
+
+
+def check_cells(path: Path, names) -> None:
+    """Read every timing table and pin attribute of the cells ``names`` of the library at ``path``
+    with the reader's checks (:mod:`benchwire.liberty.reader`): a merge keeps no cell with a value
+    that is not a number, of the wrong sign, or on axes that differ.
+
+    Raises
+    ------
+    LibertyError
+        One line naming ``path`` and the line.
+    """
+    for name, arcs in library_arcs(path).items():
+        if name in names:
+            for rp, pin in sorted(arcs):
+                read_arc_tables(path, name, rp, pin)
+            read_pin_attrs(path, name)
 
 
 def absent(root: Path, path: Path, wanted: dict[str, list[tuple[str, str]]]) -> dict[str, str]:

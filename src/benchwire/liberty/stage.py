@@ -12,6 +12,7 @@ from ..run import Run, Stamp
 from ..fsutil import read_text
 from ..pending import pending_path, row_line, with_rows
 from ..verify.record import judged_results, read_record, record_path
+from .contents import check_cells
 from .header import LibertyError, read_header
 from .leaveout import apply_leave_out, left_out
 from .merge import LibraryParts, library_parts
@@ -58,14 +59,17 @@ def merged_text(kit: Kit, results: list[CellResult], path: Path, corner: str = D
     ------
     LibertyError
         Naming ``path`` (and the line) when the existing library is not one whole library
-        (read in full before anything is taken from it), and when the merged text would hold
-        fewer cells than ``path`` did, other than those left out: a merge drops no other cell.
+        (read in full before anything is taken from it), when a cell it keeps holds a value the
+        reader refuses (:func:`benchwire.liberty.contents.check_cells`), and when the merged text
+        would hold fewer cells than ``path`` did, other than those left out: a merge drops no
+        other cell.
     """
     h = read_header(kit.hd_liberty(corner))
     new = {r.cell.name for r in results} | set(left_out)
     kept = library_parts(path) if path.exists() else LibraryParts()
     read = list(kept.cells)
     kept.cells = {n: t for n, t in kept.cells.items() if n not in new}
+    check_cells(path, kept.cells)
     prov = dict(provenance if provenance is not None else results[0].provenance)
     text = format_liberty(library_name(kit.name, corner), h, results, prov, stamp, kept, tuple(CELLS))
     lost = [c for c in read if c not in library_parts(path, text).cells and c not in left_out]
