@@ -1,4 +1,5 @@
-"""Stage ``verify``: Liberty against direct ngspice at held-out points; peer against the kit."""
+"""Stage ``verify``: a candidate Liberty of the characterisation results against direct ngspice at
+held-out points, and the kit peer; every verdict recorded for the liberty stage (a miss is a failure)."""
 from __future__ import annotations
 
 import json
