@@ -208,6 +208,38 @@ def make_scratch(dest: Path, root: Path = ROOT) -> Path:
     return dest
 
 
+def result_from_liberty(lib: Path, name: str):
+    """A characterisation result (:class:`benchwire.characterize.result.CellResult`) holding the tables,
+    pin capacitances and area of cell ``name`` in the Liberty ``lib``: the liberty writer makes the
+    same cell group of it, value for value (no simulator runs)."""
+    import re
+
+    from benchwire.cells import get_cell
+    from benchwire.characterize.result import ArcResult, CellResult
+    from benchwire.liberty.reader import cell_text, read_arc_tables, read_pin_caps
+
+    cell = get_cell(name)
+    arcs = []
+    for a in cell.arcs:
+        tab = read_arc_tables(lib, name, a.related_pin, a.pin)
+        arcs.append(ArcResult(a, {k: v for k, v in tab.items() if k not in ("timing_sense", "timing_type")}))
+    area = float(re.search(r"\barea\s*:\s*([0-9.eE+-]+)\s*;", cell_text(lib, name)).group(1))
+    prov = {"models": "the committed Liberty's tables", "corner": "tt_025C_1v80", "simulator": "ngspice-45",
+            "netlists": "Magic-extracted with parasitic capacitance (.rc.spice)"}
+    return CellResult(cell, str(cell.netlist(ROOT, "rc").relative_to(ROOT)), area, read_pin_caps(lib, name), arcs,
+                      prov)
+
+
+def write_results(checkout: Path, cells: tuple[str, ...], lib: Path | None = None) -> dict[str, Path]:
+    """Characterisation results of ``cells`` in ``checkout`` (``runs/sky130A/tt_025C_1v80/<cell>.json``)
+    made from the Liberty ``lib`` (by default the checkout's own); cell -> result file."""
+    from benchwire.characterize.stage import result_path
+
+    lib = lib or checkout / "liberty" / "benchwire_sky130A_tt_025C_1v80.lib"
+    return {name: result_from_liberty(lib, name).save(result_path(checkout, "sky130A", "tt_025C_1v80", name))
+            for name in cells}
+
+
 @pytest.fixture
 def scratch(tmp_path) -> Path:
     """A scratch checkout of this test's own, in which the command line may write."""

@@ -307,3 +307,14 @@ def scale_axis(text: str, cell: str, related_pin: str, pin: str, table: str, axi
     a0, a1 = _complex(text, g0, g1, axis)
     nums = _TOKEN.sub(lambda m: f"{float(m.group(0)) * factor:.9g}", text[a0:a1])
     return text[:a0] + nums + text[a1:]
+
+
+def scale_result_value(text: str, related_pin: str, pin: str, table: str, i: int, j: int, factor: float) -> str:
+    """A characterisation result's JSON text (``runs/<kit>/<corner>/<cell>.json``) with one value of one
+    table of one arc, at transition index ``i`` and load index ``j``, multiplied by ``factor``."""
+    import json
+
+    d = json.loads(text)
+    (arc,) = [a for a in d["arcs"] if (a["related_pin"], a["pin"]) == (related_pin, pin)]
+    arc["tables"][table][i][j] *= factor
+    return json.dumps(d, indent=1)

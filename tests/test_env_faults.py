@@ -193,12 +193,15 @@ def test_read_only_runs_folder_is_one_line(scratch):
 
 @pytest.fixture(scope="module")
 def characterised(tmp_path_factory):
-    """A scratch checkout in which ``characterize --cell bw_inv_1`` has written its result."""
+    """A scratch checkout in which ``characterize --cell bw_inv_1`` has written its result and ``verify``
+    its verdict record (status 0, or 1 for a missed gate: what the liberty stage then writes is not
+    what these tests look at)."""
     from conftest import make_scratch
 
     co = make_scratch(tmp_path_factory.mktemp("env_faults") / "co")
-    proc = run_cli(co, "characterize", "--cell", CELL, BENCHWIRE_JOBS=os.environ.get("BENCHWIRE_JOBS", "2"))
-    assert proc.returncode == 0, proc.stderr[-2000:]
+    for stage, ok in (("characterize", (0,)), ("verify", (0, 1))):
+        proc = run_cli(co, stage, "--cell", CELL, BENCHWIRE_JOBS=os.environ.get("BENCHWIRE_JOBS", "2"))
+        assert proc.returncode in ok, proc.stderr[-2000:]
     return co
 
 

@@ -78,15 +78,30 @@ def test_garbage_device_line_names_the_netlist_and_line(scratch):
     assert f"{(scratch / RC).resolve()}:6: ngspice: " in line and "no_such_device_model" in line
 
 
+def judged(scratch: Path, cell: str = "bw_inv_2") -> Path:
+    """``scratch`` with ``cell``'s characterisation result (the committed tables) and its verdict record
+    (the verify stage: status 0, or 1 for a missed gate), so that the liberty stage may write it."""
+    from conftest import write_results
+
+    write_results(scratch, (cell,))
+    status, lines = benchwire(scratch, "verify", "--cell", cell)
+    assert status in (0, 1), lines
+    return scratch
+
+
 def test_non_number_in_a_liberty_table_names_file_and_line(scratch):
+    """A --cell merge reads every value of the cells it keeps: one line naming the file and line."""
+    judged(scratch)
     shutil.copyfile(ERRORS / "nonnumber_table.lib", scratch / LIB)
-    line = one_error(*benchwire(scratch, "verify"))
+    line = one_error(*benchwire(scratch, "liberty", "--cell", "bw_inv_2"))
     assert f"{scratch / LIB}:120: cell bw_inv_1 pin Y arc A cell_fall values: '12.x5' is not a number" in line
+    assert (scratch / LIB).read_bytes() == (ERRORS / "nonnumber_table.lib").read_bytes()
 
 
 def test_malformed_liberty_names_the_file(scratch):
+    judged(scratch)
     shutil.copyfile(CASES / "liberty" / "malformed.lib", scratch / LIB)
-    line = one_error(*benchwire(scratch, "verify"))
+    line = one_error(*benchwire(scratch, "liberty", "--cell", "bw_inv_2"))
     assert str(scratch / LIB) in line
 
 
@@ -113,6 +128,8 @@ def test_stray_brace_in_the_committed_liberty_is_refused_before_a_cell_merge(scr
 
     results, _ = library
     results["bw_inv_1"].save(result_path(scratch, "sky130A", "tt_025C_1v80", "bw_inv_1"))
+    status, lines = benchwire(scratch, "verify", "--cell", "bw_inv_1")
+    assert status in (0, 1), lines
     lib = scratch / LIB
     lines = lib.read_text().split("\n")
     at = lines.index("  cell (bw_inv_4) {")

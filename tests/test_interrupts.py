@@ -32,6 +32,8 @@ ENTRY_POLLS, TICK = 6000, 0.01
 #: The one line an interrupted run prints, before or during the stage.
 LINE = "benchwire: interrupted{}; finished ngspice runs are cached, run again to resume"
 LINES = {LINE.format(""), LINE.format(" in stage characterize")}
+#: The session's ngspice cache ($BENCHWIRE_CACHE as this module was imported; None: the default).
+SESSION_CACHE = os.environ.get("BENCHWIRE_CACHE")
 
 
 def cli(root: Path, *args: str) -> list[str]:
@@ -256,15 +258,25 @@ def test_ctrl_c_stops_with_one_line_and_a_rerun_resumes(fresh_cache, scratch, tm
     assert resumed.returncode == 0, resumed.stderr
     cached = int(re.search(r"(\d+)/\1 runs \((\d+) from cache\)", resumed.stderr).group(2))
     assert cached >= done_before - 2 and cached >= 4
-    assert run_to_end(cli(scratch, "liberty", "--cell", "bw_inv_1"), capture_output=True).returncode == 0
+    judge_and_write(scratch)
 
     # ... and writes byte for byte what an uninterrupted run on an empty cache writes.
     other = make_scratch(tmp_path / "uninterrupted")
     env = {**os.environ, "BENCHWIRE_CACHE": str(tmp_path / "cache2")}
-    for stage in ("characterize", "liberty"):
-        assert run_to_end(cli(other, stage, "--cell", "bw_inv_1"), env=env, capture_output=True).returncode == 0
+    assert run_to_end(cli(other, "characterize", "--cell", "bw_inv_1"), env=env, capture_output=True).returncode == 0
+    judge_and_write(other)
     for rel in ("runs/sky130A/tt_025C_1v80/bw_inv_1.json", "liberty/benchwire_sky130A_tt_025C_1v80.lib"):
         assert (scratch / rel).read_bytes() == (other / rel).read_bytes(), rel
+
+
+def judge_and_write(checkout: Path) -> None:
+    """``verify`` (status 0, or 1 for a missed gate) and then ``liberty`` on bw_inv_1, with the session's
+    ngspice cache (verify's runs are not what the interrupt test is about)."""
+    env = {k: v for k, v in os.environ.items() if k != "BENCHWIRE_CACHE"}
+    if SESSION_CACHE is not None:
+        env["BENCHWIRE_CACHE"] = SESSION_CACHE
+    assert run_to_end(cli(checkout, "verify", "--cell", "bw_inv_1"), env=env, capture_output=True).returncode in (0, 1)
+    assert run_to_end(cli(checkout, "liberty", "--cell", "bw_inv_1"), env=env, capture_output=True).returncode == 0
 
 
 def test_sigkill_of_the_parent_leaves_no_worker_or_ngspice(fresh_cache, scratch, tmp_path):

@@ -78,24 +78,14 @@ def peer_errors_with_median(table: str, median: float, sign: int) -> list[PeerEr
 @pytest.mark.parametrize("factor, passes", FACTORS)
 def test_peer_median_just_past_and_just_inside(kind, table, side, factor, passes):
     """Own cell faster (low) or slower (high) than the kit's tables, the median carried by delay or
-    transition, rise or fall: a median past the bar of its netlist kind fails (no PENDING.md row)."""
+    transition, rise or fall: a median past the bar of its netlist kind fails."""
     errs = peer_errors_with_median(table, factor * PEER_BARS[kind], SIDES[side])
-    verdict, row = peer_verdicts("bw_inv_1", {kind: median_abs(errs)}, pending=[])[kind]
-    assert verdict == ("pass" if passes else "fail")
-    assert row == (None if passes else f"peer-inv1-{kind}")
+    assert peer_verdicts({kind: median_abs(errs)}) == {kind: "pass" if passes else "fail"}
     assert median_abs(errs) == pytest.approx(factor * PEER_BARS[kind], rel=1e-9)
 
 
-@pytest.mark.parametrize("kind", ["extracted", "plain"])
-def test_peer_median_past_its_bar_is_pending_only_by_its_row(kind):
-    median = PAST[0] * PEER_BARS[kind]
-    assert peer_verdicts("bw_nand2_1", {kind: median}, [f"peer-nand2-{kind}"])[kind] == (
-        "pending", f"peer-nand2-{kind}")
-    assert peer_verdicts("bw_nand2_1", {kind: median}, ["peer-inv1-extracted", "peer-inv1-plain"])[kind][0] == "fail"
-
-
 def test_the_kit_netlist_median_has_no_bar():
-    assert peer_verdicts("bw_inv_1", {"kit netlist": 10.0}, []) == {}
+    assert peer_verdicts({"kit netlist": 10.0}) == {}
 
 
 # ----------------------------------------------------------------------------- OpenSTA ring

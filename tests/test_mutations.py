@@ -83,6 +83,11 @@ MUTATIONS = [
      t("test_verify_report_keeps_the_worst_check_of_each_place")),
     ("verify-figure", "verify/stage.py", "c.ratio > worst[0]", "c.ratio < worst[0]",
      t("test_verify_figure_is_the_largest_ratio")),
+    ("record-worst-check", "verify/record.py", "_key(c) > _key(worst)", "_key(c) < _key(worst)",
+     t("test_verdict_record_names_the_arcs_largest_ratio",
+       "test_verdict_record_puts_a_failed_check_without_a_number_first")),
+    ("record-key-nan", "verify/record.py", "return math.inf if not c.passed else 0.0",
+     "return 0.0 if not c.passed else math.inf", t("test_verdict_record_puts_a_failed_check_without_a_number_first")),
     # device tables
     ("devices-scope-worst", "devices/accuracy.py", "float(r.max())", "float(r.min())",
      t("test_accuracy_by_set_worst_point_and_scope_worst")),

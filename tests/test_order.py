@@ -28,6 +28,7 @@ from benchwire.symmetry.measure import gummel_ratio, gummel_two_steps
 from benchwire.verify.compare import Comparison, tolerance, worst_by_table
 from benchwire.verify.entries import EntryCheck, check_limit, check_monotone, table_checks, worst_by_entry
 from benchwire.verify.peer import bin_edges
+from benchwire.verify.record import worst_check
 from benchwire.verify.stage import worst_numeric, worst_per_place
 
 NFET = DeviceSpec("sky130_fd_pr__nfet_01v8", 5e-7, 1.5e-7)
@@ -189,6 +190,19 @@ def check(ratio, where="A->Y", entry="cell_rise", passed=True) -> EntryCheck:
 @pytest.mark.parametrize("checks", both([check(0.2, "A->Y"), check(0.7, "B->Y")]))
 def test_worst_by_entry_keeps_the_largest_ratio(checks):
     assert worst_by_entry(checks)["cell_rise"].where == "B->Y"
+
+
+@pytest.mark.parametrize("checks", both([check(0.2, "A->Y", "cell_fall"), check(1.3, "A->Y", "cell_rise", False),
+                                         check(0.7, "A", "max_transition")]))
+def test_verdict_record_names_the_arcs_largest_ratio(checks):
+    """The worst check of an arc, as the verdict record and PENDING.md name it (verify/record.py)."""
+    assert worst_check(checks).entry == "cell_rise"
+
+
+@pytest.mark.parametrize("checks", both([check(3.0, "A", "rise_capacitance", False),
+                                         check(float("nan"), "A", "fall_capacitance", False)]))
+def test_verdict_record_puts_a_failed_check_without_a_number_first(checks):
+    assert worst_check(checks).entry == "fall_capacitance"
 
 
 @pytest.mark.parametrize("measured, tol", [(100e-12, 5e-12), (10e-12, 2e-12)])

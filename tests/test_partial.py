@@ -2,8 +2,9 @@
 stage; a rerun that reproduces the values leaves the checkout clean; the run ends with a summary.
 
 One scratch checkout (a git repository holding the committed cells, Liberty and reports) runs
-``benchwire all --cell bw_nand2_1 --cell bw_nand2_1`` twice through the real command line; each
-test below checks one stage's part of it.
+``benchwire all --cell bw_nor2_1 --cell bw_nor2_1`` twice through the real command line; each
+test below checks one stage's part of it. (A two-input cell without a kit peer: what a missed gate
+leaves out is tests/test_gates.py's.)
 """
 from __future__ import annotations
 
@@ -23,9 +24,9 @@ from benchwire.report import table_lines
 from conftest import run_to_end
 
 LIB = "liberty/benchwire_sky130A_tt_025C_1v80.lib"
-CELL = "bw_nand2_1"
+CELL = "bw_nor2_1"
 OTHERS = [c for c in CELLS if c != CELL]
-STAGE_NAMES = ("layout", "drc", "extract", "lvs", "characterize", "liberty", "sta", "synth", "verify", "ring",
+STAGE_NAMES = ("layout", "drc", "extract", "lvs", "characterize", "verify", "liberty", "sta", "synth", "ring",
                "path", "devices", "symmetry")
 
 
@@ -119,8 +120,8 @@ def test_liberty_keeps_every_other_cell_and_writes_the_named_one_once(partial, r
 
 def test_sta_and_ring_say_they_do_not_apply_and_the_run_goes_on(partial):
     co, before, first, _ = partial
-    assert re.search(r"^sta: n/a: none of bw_nand2_1 is a one-input inverting cell", first.stdout, re.M)
-    assert re.search(r"^ring: n/a: none of bw_nand2_1", first.stdout, re.M)
+    assert re.search(rf"^sta: n/a: none of {CELL} is a one-input inverting cell", first.stdout, re.M)
+    assert re.search(rf"^ring: n/a: no ring of {CELL} \(not one-input inverting cells\)", first.stdout, re.M)
     assert re.search(r"^  ring +n/a: ", first.stdout, re.M)
     assert (co / "reports" / "ring.json").read_bytes() == before["reports/ring.json"]
     led = ledger(co, first.stdout)
@@ -143,7 +144,7 @@ def test_spine_of_a_partial_run_stays_in_its_run_folder(partial):
     assert (co / "reports" / "spine.md").read_bytes() == before["reports/spine.md"]
     folder = re.search(r"run folder (\S+);", first.stdout).group(1)
     spine = (co / folder / "spine.md").read_text()
-    assert "| verify |" in spine and "bw_nand2_1" in spine
+    assert "| verify |" in spine and CELL in spine
 
 
 def test_library_wide_stages_cover_every_cell(partial):
@@ -159,16 +160,15 @@ def test_summary_has_a_verdict_per_stage_the_time_and_the_paths(partial):
     _, _, first, _ = partial
     text = first.stdout[first.stdout.index("== summary"):]
     for stage in STAGE_NAMES:
-        assert re.search(rf"^  {stage} +(pass|pending|fail|n/a)", text, re.M), stage
-    # A figure over its bar that is a PENDING.md row is pending, never a pass.
-    assert re.search(r"^  verify +pending; PENDING.md row peer-nand2-extracted: .*peer medians bw_nand2_1 "
-                     r"extracted 22\.\d % > 10 %", text, re.M)
+        assert re.search(rf"^  {stage} +(pass|fail|n/a)", text, re.M), stage
+    assert re.search(r"^  verify +pass: worst 0\.\d\d of tolerance \(bw_nor2_1 ", text, re.M)
+    assert re.search(r"^  liberty +pass: 6 cells \(1 from this run, 5 kept\) \(bar: ", text, re.M)
     assert re.search(r"^  devices +pass: .*; trajectories within 1 % implied delay error", text, re.M)
     assert f"  {LIB} (unchanged)" in text or f"  {LIB} (updated)" in text
-    for path in ("reports/verify_bw_nand2_1.json", "reports/peer_bw_nand2_1.png", "reports/cells.md",
+    for path in (f"reports/verify_{CELL}.json", f"runs/sky130A/tt_025C_1v80/{CELL}.verdicts.json", "reports/cells.md",
                  "reports/symmetry_gummel_nfet_01v8.png"):
         assert f"  {path} (" in text, path
-    assert re.search(r"^benchwire all: done in (\d+ min )?\d+(\.\d)? s: 11 pass, 1 pending, 1 n/a$", text, re.M)
+    assert re.search(r"^benchwire all: done in (\d+ min )?\d+(\.\d)? s: 12 pass, 1 n/a$", text, re.M)
 
 
 # ------------------------------------------------------------------ cheaper partial runs of one stage

@@ -279,21 +279,23 @@ def fake_run(tmp_path: Path, outcomes: dict, written: dict) -> Run:
                jobs=None, stamp=STAMP, log=log)
 
 
-def test_summary_shows_pending_as_pending_and_counts_verdicts(tmp_path):
+def test_summary_shows_a_missed_gate_as_failed_with_the_rows_left_out_and_counts_verdicts(tmp_path):
     run = fake_run(tmp_path, {
-        "liberty": Outcome("pass", "6 cells", "kit header"),
-        "verify": Outcome("pending", "peer median 10.4 % > 10 %", "10 %", ("peer-inv1-extracted",)),
+        "verify": Outcome("fail", "peer median 10.4 % > 10 % (FAIL)", "10 %"),
+        "liberty": Outcome("pass", "5 cells; left out: bw_inv_1", "kit header", ("left-out-bw_inv_1",)),
         "ring": Outcome("n/a", "no ring"),
     }, {"liberty/x.lib": "unchanged", "reports/verify_bw_inv_1.json": "updated"})
-    text = format_summary(run, "all", ["liberty", "verify", "ring", "path"], 125.0, ["peer-inv1-extracted", "x"])
+    text = format_summary(run, "all", ["verify", "liberty", "ring", "path"], 125.0, ["left-out-bw_inv_1", "x"])
     lines = text.splitlines()
-    assert "  liberty  pass: 6 cells (bar: kit header)" in lines
-    assert "  verify   pending; PENDING.md row peer-inv1-extracted: peer median 10.4 % > 10 % (bar: 10 %)" in lines
+    assert "  verify   fail: peer median 10.4 % > 10 % (FAIL) (bar: 10 %)" in lines
+    assert "  liberty  pass; PENDING.md row left-out-bw_inv_1: 5 cells; left out: bw_inv_1 (bar: kit header)" in lines
     assert "  path     not run" in lines
     assert "  liberty/x.lib (unchanged)" in lines and "  reports/verify_bw_inv_1.json (updated)" in lines
     assert "run folder: runs/r1 (tool work, logs, ledger.json)" in lines
-    assert any(ln.startswith("PENDING.md: 2 rows, 1 of them measured by this run (peer-inv1-extracted)") for ln in lines)
-    assert lines[-1] == "benchwire all: done in 2 min 5 s: 1 pass, 1 pending, 1 n/a, 1 not run"
+    assert any(ln.startswith("PENDING.md: 2 rows, 1 of them measured by this run (left-out-bw_inv_1)") for ln in lines)
+    assert lines[-1] == "benchwire all: FAILED in 2 min 5 s: 1 pass, 1 fail, 1 n/a, 1 not run"
+    with pytest.raises(BenchwireError, match="verdict 'pending' is not one of pass, fail, n/a"):
+        Outcome("pending", "a missed gate is never pending")
     failed = fake_run(tmp_path, {"drc": Outcome("fail", "poly.2 x1")}, {})
     assert format_summary(failed, "drc", ["drc"], 3.25, []).splitlines()[-1] == \
         "benchwire drc: FAILED in 3.2 s: 1 fail"

@@ -1,6 +1,9 @@
 """Spine and cells reports, the closing summary, PENDING.md and its expected failures."""
 import re
 
+import pytest
+
+from benchwire.pending import HEADER, generated_rows, with_rows
 from benchwire.report import cell_row, format_cells, format_spine, pending_rows, stage_verdict
 from benchwire.run import Outcome, Stamp
 
@@ -14,14 +17,19 @@ def test_pending_rows_are_read_from_the_table(root):
     assert "row" not in rows
 
 
-def test_spine_marks_failed_and_pending_steps():
+def test_spine_marks_failed_steps_and_the_rows_left_out():
     outcomes = {"lvs": Outcome("fail", "5 of 6 cell(s) match uniquely; mismatch: bw_nor2_1"),
-                "verify": Outcome("pending", "worst 0.62 of tolerance", "5 % or 2 ps", ("peer-inv1-extracted",))}
-    text = format_spine(outcomes, ["peer-inv1-extracted"], STAMP, ("bw_inv_1",))
+                "verify": Outcome("fail", "peer median 10.4 % > 10 %", "5 % or 2 ps"),
+                "liberty": Outcome("pass", "5 cells; left out: bw_inv_1", "kit header", ("left-out-bw_inv_1",))}
+    text = format_spine(outcomes, ["left-out-bw_inv_1"], STAMP, ("bw_inv_1",))
     lvs = next(ln for ln in text.splitlines() if ln.startswith("| lvs"))
     assert lvs.endswith("| fail |") and "mismatch: bw_nor2_1" in lvs
     verify = next(ln for ln in text.splitlines() if ln.startswith("| verify"))
-    assert "| 5 % or 2 ps | worst 0.62 of tolerance | pending; PENDING.md row peer-inv1-extracted |" in verify
+    assert "| 5 % or 2 ps | peer median 10.4 % > 10 % | fail |" in verify
+    liberty = next(ln for ln in text.splitlines() if ln.startswith("| liberty"))
+    assert liberty.endswith("| 5 cells; left out: bw_inv_1 | pass; PENDING.md row left-out-bw_inv_1 |")
+    steps = [ln.split("|")[1].strip() for ln in text.splitlines() if ln.startswith("| ") and "---" not in ln][1:]
+    assert steps.index("verify") + 1 == steps.index("liberty")
     assert "| ring | ngspice, OpenSTA |" in text and "| not run | not run |" in text
     assert "commit 0123456789ab, 2026-12-16T00:00:00Z" in text and "ngspice-45" in text
 
@@ -58,8 +66,10 @@ def test_cells_report_row_from_a_verify_record(root):
 
 def test_every_expected_failure_names_a_pending_row_and_every_row_has_one(root):
     """xfail only by naming a PENDING.md row, strictly (a marker, or ``pending_figure`` for a measured
-    figure, which also bounds the value); and no row without its expected failure."""
-    rows = set(pending_rows(root))
+    figure, which also bounds the value); and no row without its expected failure, but the rows the
+    liberty stage writes for what it left out, which no expected failure names."""
+    generated = set(generated_rows((root / "PENDING.md").read_text()))
+    rows = set(pending_rows(root)) - generated
     named = set()
     for path in (root / "tests").glob("test_*.py"):
         text = path.read_text()
@@ -73,7 +83,7 @@ def test_every_expected_failure_names_a_pending_row_and_every_row_has_one(root):
             named.add(r.group(1))
         named.update(re.findall(r'pending_figure\(\s*"([\w-]+)"', text))
         assert not re.search(r"pytest\.xfail\(", text), f"{path.name}: imperative xfail outside pending_figure"
-    assert named == rows
+    assert named == rows and not named & generated
 
 
 def test_pending_lists_every_unbuilt_part_of_the_specification(root):
@@ -82,3 +92,35 @@ def test_pending_lists_every_unbuilt_part_of_the_specification(root):
     assert {"cell-mux2", "cell-ebufn", "fault-tristate-swap", "fault-wire-c-x1000", "wires-spef", "wires-hand-rc",
             "wires-elmore-pi", "solver-cells", "solver-tables", "solver-ring", "ring-predictor", "corners-ss-ff",
             "temp-sweep", "port-ihp-sg13g2"} <= rows
+
+
+def test_generated_rows_stand_between_the_markers_and_are_read_like_the_others(root, tmp_path):
+    """The liberty stage's rows of the cells it writes replace theirs and keep the others' (a ``--cell``
+    run), in library order; the committed block is empty; a file without one gets it at its end."""
+    text = (root / "PENDING.md").read_text()
+    assert generated_rows(text) == {} and with_rows(text, {}, ("bw_inv_1",), ("bw_inv_1",)) == text
+    order = ("bw_inv_1", "bw_inv_2", "bw_nand2_1")
+    row = {n: f"| {n} | f | b | m | r |" for n in ("left-out-bw_inv_1", "left-out-bw_nand2_1-B-Y", "left-out-bw_inv_2")}
+    one = with_rows(text, {k: row[k] for k in ("left-out-bw_nand2_1-B-Y", "left-out-bw_inv_1")},
+                    ("bw_inv_1", "bw_nand2_1"), order)
+    assert list(generated_rows(one)) == ["left-out-bw_inv_1", "left-out-bw_nand2_1-B-Y"]
+    two = with_rows(one, {"left-out-bw_inv_2": row["left-out-bw_inv_2"]}, ("bw_inv_1", "bw_inv_2"), order)
+    assert list(generated_rows(two)) == ["left-out-bw_inv_2", "left-out-bw_nand2_1-B-Y"]
+    (tmp_path / "PENDING.md").write_text(two)
+    assert set(pending_rows(root)) | {"left-out-bw_inv_2", "left-out-bw_nand2_1-B-Y"} == set(pending_rows(tmp_path))
+    assert two.count(HEADER[0]) == 2 and with_rows(two, {}, order, order) == text
+    bare = "# Pending figures\n\n| row | figure | bar | last measured | reason |\n|---|---|---|---|---|\n| a | b | c | d | e |\n"
+    added = with_rows(bare, {"left-out-bw_inv_1": row["left-out-bw_inv_1"]}, ("bw_inv_1",), order)
+    assert added.startswith(bare) and list(generated_rows(added)) == ["left-out-bw_inv_1"]
+
+
+def test_malformed_markers_are_one_line_naming_the_file_and_line(root):
+    from benchwire.errors import BenchwireError
+    from benchwire.pending import BEGIN, END
+
+    text = (root / "PENDING.md").read_text()
+    lines = text.splitlines()
+    for bad, line in ((text.replace(END + "\n", ""), lines.index(BEGIN) + 1),
+                      (text + BEGIN + "\n", len(lines) + 1)):
+        with pytest.raises(BenchwireError, match=rf"^PENDING\.md:{line}: the left-out rows need one begin marker"):
+            with_rows(bad, {}, (), ())

@@ -20,6 +20,7 @@ from benchwire.devices import accuracy
 from benchwire.devices.accuracy import BARS, KIND, SCOPES, Accuracy, scope_stats
 from benchwire.devices.stage import Outcome, table_failures
 from benchwire.devices.sweep import DeviceSpec
+from benchwire.liberty.leaveout import left_out
 from benchwire.liberty.reader import read_arc_tables, read_pin_attrs
 from benchwire.measure import Edge, Thresholds
 from benchwire.path import compare as path_compare
@@ -33,6 +34,7 @@ from benchwire.verify.entries import check_pin_caps
 from benchwire.verify.interp import table_lookup
 from benchwire.verify.peer import PeerError, median_abs
 from benchwire.verify.pincheck import ChargeCheck
+from benchwire.verify.record import cell_verdicts
 from benchwire.verify.stage import VerifyResult, arc_checks, stage_failures
 
 PAST, INSIDE = 1.02, 0.98
@@ -143,11 +145,30 @@ def synthetic_results(value: float, edit=None, caps=None) -> list[VerifyResult]:
 def test_synthetic_cells_pass_every_check():
     for value in (200e-12, 20e-12):
         results = synthetic_results(value)
-        assert stage_failures(results, []) == ([], [])
+        assert stage_failures(results) == []
         assert sum(len(r.checks) for r in results) == 3 * (1 + 4 + 4 + 2) + 3 * 3
 
 
 ARCS = [(cell, rp) for cell, arcs in CELLS.items() for rp, _ in arcs]
+
+
+def left_rows(results: list[VerifyResult], checks_from: list[VerifyResult] | None = None) -> list[str]:
+    """The PENDING.md rows of what the liberty stage leaves out after these results: each cell's verdict
+    record (:func:`benchwire.verify.record.cell_verdicts`), then :func:`benchwire.liberty.leaveout.left_out`
+    over the cell's arcs. ``checks_from`` gives each cell's checks instead (same order), for results
+    that carry only peer medians."""
+    rows = []
+    for k, res in enumerate(results):
+        cell = get_cell(res.cell)
+        checks = (checks_from[k] if checks_from else res).checks
+        record = {"cell": res.cell, **cell_verdicts(cell, checks, res.peer)}
+        rows += [lo.row for lo in left_out(record, [(a.related_pin, a.pin) for a in cell.arcs])]
+    return rows
+
+
+def whole_or_arc(cell: str, rp: str) -> str:
+    """The row of one missed arc: the whole cell when it is the cell's only arc."""
+    return f"left-out-{cell}" if len(CELLS[cell]) == 1 else f"left-out-{cell}-{rp}-Y"
 
 
 @pytest.mark.parametrize("cell, rp", ARCS)
@@ -166,8 +187,10 @@ def test_one_held_out_point_of_one_arc(cell, rp, table, side, term, factor, pass
             k = next(i for i, p in enumerate(held) if p.task.in_edge is edge_of(table))
             held[k + 2] = ArcPoint(**{**held[k + 2].__dict__, field_of(table): m})
 
-    failed, rows = stage_failures(synthetic_results(value, edit), [])
-    assert failed == ([] if passes else [f"{cell} {table} at {rp}->Y"]) and rows == []
+    results = synthetic_results(value, edit)
+    assert stage_failures(results) == ([] if passes else [f"{cell} {table} at {rp}->Y"])
+    # the liberty stage leaves out that arc alone (the whole cell when it is its only arc)
+    assert left_rows(results) == ([] if passes else [whole_or_arc(cell, rp)])
 
 
 @pytest.mark.parametrize("cell, rp", ARCS)
@@ -188,8 +211,12 @@ def test_one_limit_point_of_one_arc(cell, rp, point, table, side, term, factor, 
             assert limit[k].task.in_edge is edge_of(table)
             limit[k] = ArcPoint(**{**limit[k].__dict__, field_of(table): m})
 
-    failed, _ = stage_failures(synthetic_results(value, edit), [])
+    results = synthetic_results(value, edit)
+    failed = stage_failures(results)
     assert sorted(failed) == ([] if passes else [f"{cell} max_capacitance at Y", f"{cell} max_transition at {rp}"])
+    # a limit names a pin, so its miss counts against every arc of that pin: max_capacitance of Y is on
+    # every arc here, and the whole cell goes
+    assert left_rows(results) == ([] if passes else [f"left-out-{cell}"])
 
 
 @pytest.mark.parametrize("cell, rp", ARCS)
@@ -204,8 +231,9 @@ def test_one_pin_capacitance_of_one_pin(cell, rp, key, side, factor, passes):
             declared[key] *= 1 + SIDES[side] * factor * PIN_CAP_TOL
         return declared, dict(CAPS)
 
-    failed, _ = stage_failures(synthetic_results(200e-12, caps=caps), [])
-    assert failed == ([] if passes else [f"{cell} {key} at {rp}"])
+    results = synthetic_results(200e-12, caps=caps)
+    assert stage_failures(results) == ([] if passes else [f"{cell} {key} at {rp}"])
+    assert left_rows(results) == ([] if passes else [f"left-out-{cell}"])
 
 
 @pytest.mark.parametrize("order", ["first", "last"])
@@ -216,7 +244,7 @@ def test_a_failed_check_whose_ratio_is_not_a_number_is_not_hidden_by_a_passing_o
     bad = check_pin_caps("B", dict(CAPS), {**CAPS, "rise_capacitance": float("nan")})
     checks = good + bad if order == "last" else bad + good
     res = VerifyResult("bw_nand2_1", checks, {}, False, 0.0, {}, {})
-    failed, _ = stage_failures([res], [])
+    failed = stage_failures([res])
     assert "bw_nand2_1 rise_capacitance at B" in failed
 
 
@@ -279,7 +307,7 @@ def on_limit(task, attrs) -> bool:
 def test_stand_in_verify_passes_every_check(kit, root, monkeypatch, inv2):
     res = verify_with(kit, root, monkeypatch, "bw_nor2_1")
     assert res.held_out_pass and inv2.held_out_pass
-    assert stage_failures([res, inv2], []) == ([], [])
+    assert stage_failures([res, inv2]) == []
     # every check of both arcs and both pins was made
     assert {(c.entry, c.where) for c in res.checks} >= {(t, w) for t in TABLES for w in ("A->Y", "B->Y")} | {
         (k, p) for k in ("rise_capacitance", "fall_capacitance", "capacitance") for p in "AB"}
@@ -311,7 +339,8 @@ def test_verify_cell_one_arc_of_one_cell(kit, root, monkeypatch, inv2, rp, table
 
     res = verify_with(kit, root, monkeypatch, "bw_nor2_1", perturb)
     assert [(c.entry, c.where) for c in res.checks if not c.passed] == ([] if passes else [(table, f"{rp}->Y")])
-    assert stage_failures([res, inv2], []) == ([] if passes else [f"bw_nor2_1 {table} at {rp}->Y"], [])
+    assert stage_failures([res, inv2]) == ([] if passes else [f"bw_nor2_1 {table} at {rp}->Y"])
+    assert left_rows([res, inv2]) == ([] if passes else [f"left-out-bw_nor2_1-{rp}-Y"])
 
 
 @pytest.mark.parametrize("rp", ["A", "B"])
@@ -337,7 +366,7 @@ def test_verify_cell_one_limit_point(kit, root, monkeypatch, inv2, rp, limit, ta
     res = verify_with(kit, root, monkeypatch, "bw_nor2_1", perturb)
     bad = sorted((c.entry, c.where) for c in res.checks if not c.passed)
     assert bad == ([] if passes else [("max_capacitance", "Y"), ("max_transition", rp), ("max_transition", "Y")])
-    failed, _ = stage_failures([inv2, res], [])
+    failed = stage_failures([inv2, res])
     assert sorted(failed) == ([] if passes else ["bw_nor2_1 max_capacitance at Y", f"bw_nor2_1 max_transition at {rp}"])
 
 
@@ -356,17 +385,21 @@ def test_verify_cell_one_pin(kit, root, monkeypatch, inv2, pin, edge, side, fact
 
     res = verify_with(kit, root, monkeypatch, "bw_nor2_1", perturb)
     assert [(c.entry, c.where) for c in res.checks if not c.passed] == ([] if passes else [(key, pin)])
-    assert stage_failures([inv2, res], [])[0] == ([] if passes else [f"bw_nor2_1 {key} at {pin}"])
+    assert stage_failures([inv2, res]) == ([] if passes else [f"bw_nor2_1 {key} at {pin}"])
 
 
-@pytest.mark.parametrize("factor, status", [(PAST, 1), (INSIDE, 0)])
-def test_verify_stage_exit_status_follows_one_arc(kit, make_run, monkeypatch, tmp_path, capsys, factor, status):
-    """The verify stage on bw_inv_2 and bw_nor2_1 (in a scratch checkout) with one held-out run of B->Y
-    cell_rise off its table by ``factor`` of the tolerance: it fails naming that arc, or passes."""
-    from conftest import make_scratch
+@pytest.mark.parametrize("factor, failed", [(PAST, 1), (INSIDE, 0)])
+def test_verify_stage_verdict_follows_one_arc(kit, make_run, monkeypatch, tmp_path, capsys, factor, failed):
+    """The verify stage on bw_inv_2 and bw_nor2_1 (in a scratch checkout whose characterisation results
+    are the committed tables) with one held-out run of B->Y cell_rise off its table by ``factor`` of the
+    tolerance: it fails naming that arc, or passes. Either way it returns 0 (the run goes on to the
+    liberty stage) and the command line's exit status follows the verdict."""
+    from benchwire.cli import main
+    from conftest import make_scratch, write_results
 
     scratch = make_scratch(tmp_path / "checkout")
     lib = scratch / "liberty" / LIB_NAME
+    write_results(scratch, ("bw_inv_2", "bw_nor2_1"))
 
     def perturb(listed):
         mine = [k for k, (kind, task, r) in enumerate(listed) if kind == "arc" and task.cell == "bw_nor2_1"
@@ -379,11 +412,12 @@ def test_verify_stage_exit_status_follows_one_arc(kit, make_run, monkeypatch, tm
 
     monkeypatch.setattr(verify_stage, "run_pool", stand_in_pool(lib, perturb))
     run = make_run(scratch, ("bw_inv_2", "bw_nor2_1"))
-    assert verify_stage.main(run) == status
+    assert verify_stage.main(run) == 0
     out = capsys.readouterr().out
-    assert ("verify: FAIL bw_nor2_1 cell_rise at B->Y" in out) is (status == 1)
-    assert out.count("verify: FAIL") == status
-    assert run.log.outcomes["?"].verdict == ("fail" if status else "pass")
+    assert ("verify: FAIL bw_nor2_1 cell_rise at B->Y" in out) is bool(failed)
+    assert out.count("verify: FAIL") == failed
+    assert run.log.outcomes["?"].verdict == ("fail" if failed else "pass")
+    assert main(["--root", str(scratch), "verify", "--cell", "bw_inv_2", "--cell", "bw_nor2_1"]) == failed
 
 
 # ============================================================================ kit peers: one cell of two
@@ -404,22 +438,23 @@ def peer_result(cell: str, medians: dict[str, float], sign: int) -> VerifyResult
 @pytest.mark.parametrize("factor, passes", FACTORS)
 def test_one_peer_median_of_one_cell_of_two(cell, kind, side, factor, passes):
     """Both peer cells with both netlist kinds at half their bars but one median of one cell at ``factor``
-    of its bar: the stage fails naming that cell and kind (no PENDING.md row), or holds it pending by
-    its row."""
+    of its bar: the stage fails naming that cell and kind, whatever PENDING.md holds (no row makes a
+    missed gate pass: the verdict takes none)."""
     results = []
     for c in ("bw_inv_1", "bw_nand2_1"):
         med = {k: 0.5 * PEER_BARS[k] for k in PEER_BARS}
         if c == cell:
             med[kind] = factor * PEER_BARS[kind]
         results.append(peer_result(c, med, SIDES[side]))
-    failed, rows = stage_failures(results, [])
-    row = verify_stage.peer_row(cell, kind)
+    failed = stage_failures(results)
     if passes:
-        assert (failed, rows) == ([], [])
+        assert failed == []
     else:
-        assert rows == [] and len(failed) == 1 and failed[0].startswith(f"{cell} peer median {kind} ")
-        assert failed[0].endswith(f"(no PENDING.md row {row})")
-        assert stage_failures(results, [row]) == ([], [row])
+        assert len(failed) == 1 and failed[0].startswith(f"{cell} peer median {kind} ")
+        assert failed[0].endswith(f"over {100 * PEER_BARS[kind]:.0f} %")
+    # every other check passing, the liberty stage leaves out that cell whole, and only it
+    checks = {r.cell: r for r in synthetic_results(200e-12)}
+    assert left_rows(results, [checks[r.cell] for r in results]) == ([] if passes else [f"left-out-{cell}"])
 
 
 # ============================================================================ rings: one of several
