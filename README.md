@@ -28,11 +28,14 @@ earlier run's own output. A file's stamp is therefore the run that last changed 
 every run since reproduced them. Characterisation results and each invocation's tool work go to
 `runs/` (ignored).
 
-Every run ends with a summary: one line per stage with its verdict (`pass`, `pending` for a figure
-over its bar that is a row of `PENDING.md`, `fail`, `n/a` for a stage that does not apply to the
-named cells, `not run`), the figure and its bar; then every file written (`new`, `updated`,
-`unchanged`), the run folder, how many `PENDING.md` rows this run measured, and the total time. The
-exit status is non-zero only for a failure (1) or an error (2, one line naming the file).
+Every run ends with a summary: one line per stage with its verdict (`pass`, `fail`, `n/a` for a
+stage that does not apply to the named cells, `not run`), the figure and its bar; then every file
+written (`new`, `updated`, `unchanged`), the run folder, how many `PENDING.md` rows this run
+measured or wrote, and the total time. Every accuracy gate is a hard gate: a missed one is `fail`,
+never held by a row of `PENDING.md`. The exit status is 1 when any stage's verdict is `fail`, 2 for
+an error (one line naming the file). `verify` records its misses and returns, so the run goes on:
+`liberty` then writes the library without every cell and arc whose gate missed, and the run still
+ends with status 1.
 
 `benchwire` runs only what is built: `--kit` sky130A, `--corner` tt (`tt_025C_1v80`), `--temp` 25.
 Anything else (`--corner ss`, `--temp 85`, `--kit ihp-sg13g2`) is a one-line error naming its
@@ -60,15 +63,26 @@ record of the last run over the whole library: a `--cell` run writes its spine i
 | extract | Magic | `<cell>.spice` (devices), `<cell>.rc.spice` (with parasitic C) |
 | lvs | netgen | nothing; fails unless netgen finds a unique match without property errors, and unless each `<cell>.rc.spice` (the netlist every ngspice deck simulates) has the schematic's ports and devices (type, W, L, nf, m, connectivity, drain and source either way, internal nets matched), parasitic capacitors aside (`src/benchwire/lvs/rccheck.py`); `characterize` and `verify` refuse such a netlist with one line |
 | characterize | ngspice | `runs/` (not committed) |
-| liberty | - | `liberty/benchwire_sky130A_tt_025C_1v80.lib` |
+| verify | ngspice | `reports/verify_<cell>.json` (every entry of a candidate Liberty, written from the characterisation results into the run folder, against direct runs), `reports/peer_<cell>.png` (kit peers), and the verdict record `runs/<kit>/<corner>/<cell>.verdicts.json` (each arc's and pin's verdict with its worst error, the peer medians and theirs, the SHA-256 of the result judged); a missed gate is `fail` |
+| liberty | - | `liberty/benchwire_sky130A_tt_025C_1v80.lib` from the results and verdict records (a record missing or of another result is refused in one line naming it), without every cell and arc whose gate missed; their rows in `PENDING.md` |
 | sta | OpenSTA | reads every Liberty, writes and reads back the SDF of a ring of each inverter; fails on any Warning/Error |
 | synth | Yosys, OpenSTA | maps the packaged 4-bit adder with `synth; abc -liberty` alone, proves it equal to the RTL (SAT), and OpenSTA times carry in to carry out; work in the run folder |
-| verify | ngspice | `reports/verify_<cell>.json` (every Liberty entry against direct runs), `reports/peer_<cell>.png` (kit peers) |
 | ring | ngspice, OpenSTA | `reports/ring.json`: 5-stage rings of each inverter |
 | path | ngspice, OpenSTA | `reports/path.json`: a 6-stage chain of mixed cells with fanout loads, both input edges, bar 10 % |
 | devices | ngspice | `reports/devices.md`: FET current tables from DC sweeps (tables themselves in the cache), each checked at 1700 held-out bias points over the whole box and the cells' device states, and the trajectories of NAND2, NOR2 and a transmission gate |
 | symmetry | ngspice | `reports/symmetry.tsv`, `reports/symmetry.md`, `reports/symmetry_*.png`: the harmonic and Gummel benches of RF Distortion Analysis with Compact MOSFET Models (sections "Transient Simulation" and "Gummel Symmetry Test") on kit FETs and tables |
 | (end of `all`) | - | `reports/cells.md`, `reports/spine.md` |
+
+What `liberty` leaves out (`src/benchwire/liberty/leaveout.py`): an arc whose checks miss (its tables
+at the held-out and limit points, `timing_sense`, non-decreasing in load; a limit names a pin, so its
+miss counts against every arc of that pin) loses its timing group and the rest of the cell is
+written; a cell whose kit-peer median or pin capacitance misses, or all of whose arcs miss, is left
+out whole. Each is a row of the generated block of `PENDING.md` (`left-out-<cell>` or
+`left-out-<cell>-<pin>-<pin>`, with the bar and the measured error), rewritten by every `liberty` run
+for its cells, so a row goes when its gate passes. `sta`, `synth`, `ring` and `path` skip a cell (or
+the path, for an arc it takes) that is not in the library, with one line naming it and why; `ring`
+drops its old ring from `reports/ring.json`, `path` keeps `reports/path.json` from its last run and
+says so (verdict `n/a`).
 
 DRC waivers, named once in `src/benchwire/layout/drc.py` (`UNTAPPED_CELL_RULES`): in Magic's
 `drc(full)` only, `nwell.4` (an n-well without a metal-connected N+ tap), `LU.2` and `LU.3` (the
@@ -117,8 +131,9 @@ same source-to-pin 50 % delay behind the same resistor is solved in closed form 
 STA tool needs for the driver's delay; each edge shows its own Miller charge, which the full-swing
 charge cannot, since that is the same for both edges). `capacitance` is the mean of the two.
 
-The `verify` stage checks every Liberty entry, per arc and pin, against direct ngspice runs that
-follow the cell's own function, never the Liberty's declarations:
+The `verify` stage checks every entry of the candidate Liberty (the writer's output for the
+characterisation results, before `liberty` writes the library), per arc and pin, against direct
+ngspice runs that follow the cell's own function, never the Liberty's declarations:
 
 | entry | independent measurement | bar |
 |---|---|---|
@@ -158,8 +173,14 @@ fails when the named test still passes.
 Every bar also fails a value 2 % past it on
 each side and passes one 2 % inside (`tests/test_justpast.py`), and every check over several cells, arcs, pins, limit
 points, peer cells, rings, path edges or device tables fails when one item alone is 2 % past, for each term of its
-verdict, naming that item (`tests/test_single_item.py`); `tests/test_widen_bars.py` widens each bar by 5 %, and drops
-one item from each such verdict, in a copy of the code and sees those cases fail (38 mutations, all caught).
+verdict, naming that item, and the liberty stage leaves out that item alone (its arc, or its cell when the gate
+is the cell's) (`tests/test_single_item.py`); `tests/test_widen_bars.py` widens each bar by 5 %, and drops
+one item from each such verdict, in a copy of the code and sees those cases fail (42 mutations, all caught).
+A planted miss (`tests/test_gates.py`): in a copy of bw_nor2_1's characterisation result one `cell_rise` value of
+B->Y 30 % high (the table still non-decreasing in load) is caught by verify at a held-out point (4.06 of tolerance),
+and the library written after it lacks that timing group alone, every other cell and arc as without the plant, its
+row in `PENDING.md` with that error; a kit-peer median 2 % past its bar leaves bw_inv_1 out whole; a verdict record
+of another result (or none) is refused naming it.
 
 Cost (`benchmarks/characterize_cost.py`, which prints per cell the ngspice decks, their CPU time,
 the wall time, the workers and wall / (CPU / workers); last figures in `reports/cost.md`): a
@@ -337,8 +358,9 @@ caught by both benches on every bench device, its Gummel figure 100 % at both st
   `sky130_fd_sc_hd__tt_025C_1v80.lib` header with liberty-parser; the same trip points drive the
   measurements. The kit's tables are used only as a comparison peer.
 - Figures not yet met, and every part of the specification not built yet (first and next
-  release), are rows of `PENDING.md`, printed by every CI run. Each row has a strict expected
-  failure that flips when its part lands or its figure is met (`tests/test_pending.py`; a measured
+  release), are rows of `PENDING.md`, printed by every CI run, and so are the cells and arcs left out
+  of the library (the block `liberty` writes, which no expected failure names). Each other row has a
+  strict expected failure that flips when its part lands or its figure is met (`tests/test_pending.py`; a measured
   figure's test also fails past a ceiling a little above its last value, so a regression shows).
 - Packages: numpy, scipy, pandas, matplotlib, liberty-parser and pytest, all from PyPI as named.
   The build backend is `flit_core`, which installs the checkout editable without other packages.
