@@ -16,7 +16,7 @@ from ..characterize.result import CellResult
 ARC_BAR = ("every table within 5 % or 2 ps of direct ngspice at points it never used and at the limits; "
            "timing_sense as simulated; non-decreasing in load")
 PIN_BAR = "rise, fall and mean input capacitance within 5 % of the charge method"
-#: Unit (scale, name) of a check's values by entry: capacitances in fF, the rest in ps.
+#: Entries whose values are capacitances (written in fF; the others are times, in ps).
 _CAP_ENTRIES = ("rise_capacitance", "fall_capacitance", "capacitance", "max_capacitance")
 
 
@@ -115,8 +115,9 @@ def left_out(record: dict, arcs: list[tuple[str, str]]) -> list[LeftOut]:
             whole.append(("pin capacitance", PIN_BAR, f"pin {g['pin']}: {_group_error(g)}"))
     for c in record["other"]:
         whole.append((c["entry"], f"{c['entry']} within its tolerance", describe_check(c)))
-    if whole or (arcs and len(missed) == len(arcs)):
-        gates = [w[0] for w in whole] + (["every arc"] if len(missed) == len(arcs) else [])
+    every = bool(arcs) and len(missed) == len(arcs)
+    if whole or every:
+        gates = [w[0] for w in whole] + (["every arc"] if every else [])
         whole += [("arc", ARC_BAR, f"arc {rp}->{pin}: {arc_error(rp, pin)}") for rp, pin in missed]
         return [LeftOut(cell, None, None, "; ".join(dict.fromkeys(w[1] for w in whole)),
                         "; ".join(w[2] for w in whole),
