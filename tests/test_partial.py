@@ -99,10 +99,10 @@ def test_cell_stages_touch_only_the_named_cell(partial, stage):
                {k: v for k, v in before.items() if f"/{other}/" in k}
 
 
-def test_characterize_writes_only_the_named_cell(partial):
+def test_characterize_and_verify_write_only_the_named_cell(partial):
     co, _, first, _ = partial
     results = sorted(p.name for p in (co / "runs" / "sky130A" / "tt_025C_1v80").glob("*.json"))
-    assert results == [f"{CELL}.json"]
+    assert results == [f"{CELL}.json", f"{CELL}.verdicts.json"]
     assert "characterize  pass: 1 cell(s), 2 arc(s)" in first.stdout
 
 
