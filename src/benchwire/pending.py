@@ -62,9 +62,9 @@ def generated_rows(text: str, path: Path | str = "PENDING.md") -> dict[str, str]
 
 
 def row_cell(name: str, cells: tuple[str, ...]) -> str | None:
-    """The cell of a generated row name among ``cells`` (the longest that fits), or None."""
-    fits = [c for c in cells if name == PREFIX + c or name.startswith(f"{PREFIX}{c}-")]
-    return max(fits, key=len) if fits else None
+    """The cell of a generated row name among ``cells``, or None (a cell name holds no ``-``, so at
+    most one fits)."""
+    return next((c for c in cells if name == PREFIX + c or name.startswith(f"{PREFIX}{c}-")), None)
 
 
 def _cell(text: str) -> str:
