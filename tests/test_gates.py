@@ -159,12 +159,18 @@ def write_records(co: Path, peer_factor: float) -> None:
 def test_planted_peer_miss_leaves_the_whole_cell_out(tmp_path, make_run, monkeypatch, root):
     """bw_inv_1's extracted kit-peer median 2 % past its bar in its record (2 % inside in the twin): the
     cell is left out whole, its row in PENDING.md with the median; bw_inv_2 and every kept cell are
-    written as in the twin. PENDING.md holds the peer row of bw_inv_1 all along: no row makes a missed
-    gate pass."""
+    written as in the twin. Both copies' PENDING.md hold a hand-written row named after bw_inv_1's peer
+    median all along: no row makes a missed gate pass."""
     monkeypatch.setenv("SOURCE_DATE_EPOCH", "1797206400")
     cells = ("bw_inv_1", "bw_inv_2")
-    assert "peer-inv1-extracted" in pending_rows(root)
     inside, past = checkout(tmp_path, "inside", cells), checkout(tmp_path, "past", cells)
+    for co in (inside, past):
+        text = (co / "PENDING.md").read_text()
+        sep = text.index("|---|")
+        end = text.index("\n", sep) + 1
+        (co / "PENDING.md").write_text(text[:end] + "| peer-inv1-extracted | bw_inv_1 kit-peer median, "
+                                       "extracted | <= 10 % | 10.2 % | planted by this test |\n" + text[end:])
+        assert "peer-inv1-extracted" in pending_rows(co)
     write_records(inside, 0.98)
     write_records(past, 1.02)
     assert run_stage(liberty_stage, inside, cells, make_run).rows == ()
