@@ -396,6 +396,9 @@ class LinearTable:
     def drain_current(self, vd, vg, vs, vb):
         return G_LIN * (np.asarray(vd, float) - np.asarray(vs, float))
 
+    def source_current(self, vd, vg, vs, vb):
+        return -self.drain_current(vd, vg, vs, vb)
+
 
 def swing_run(order: int):
     mk = lambda name, d, s: Instance(name, NFET.device, d, "a", s, "vss", (), NFET)  # noqa: E731

@@ -166,15 +166,16 @@ def box_points() -> Points:
 
 
 def render_points(spec: DeviceSpec, models_line: str, model_desc: str, temp: float, vg, vs, vd) -> str:
-    """The operating-point deck of ``spec`` at the points (n-type coordinates, converted to the kit's)."""
+    """The operating-point deck of ``spec`` (its instance parameters too) at the points (n-type
+    coordinates, converted to the kit's)."""
     p = spec.polarity
     lines = []
     for k, (g, s, d) in enumerate(zip(vg, vs, vd)):
         lines += [f"alter vd dc = {p * d:.9f}", f"alter vg dc = {p * g:.9f}", f"alter vs dc = {p * s:.9f}",
                   "op", f"let id_{k} = -i(vd)", f"print id_{k}"]
     return render(packaged("devices", "device_points.sp"), device=spec.device, w_um=f"{spec.w * 1e6:.6g}",
-                  l_um=f"{spec.l * 1e6:.6g}", n_points=len(lines) // 6, model_set=model_desc,
-                  models=models_line, point_lines="\n".join(lines), temp=f"{temp:.6g}", **SETTINGS)
+                  l_um=f"{spec.l * 1e6:.6g}", params=spec.param_text(), n_points=len(lines) // 6,
+                  model_set=model_desc, models=models_line, point_lines="\n".join(lines), temp=f"{temp:.6g}", **SETTINGS)
 
 
 def kit_currents(kit: Kit, spec: DeviceSpec, vg, vs, vd) -> np.ndarray:

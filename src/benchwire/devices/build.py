@@ -1,4 +1,11 @@
-"""The tables benchwire builds: the cells' device sizes and the bench's; each built from its sweep, cached."""
+"""The tables benchwire builds: the cells' device instances and the bench's; each built from its sweep, cached.
+
+A cell table is built for every distinct :class:`.spec.DeviceSpec` of the extracted (RC)
+netlists: device, size and the instance parameters ``nrd nrs sa sb`` (``sa``/``sb`` as the
+sorted pair). The bench's tables stay at the kit subcircuit's defaults (no stress, ``nrd =
+nrs = 0.14/w``): the specification's bench is a device of the stated size, not a cell's
+instance. A device with ``nrd != nrs`` takes a table per direction (:mod:`.directed`).
+"""
 from __future__ import annotations
 
 from pathlib import Path
@@ -6,8 +13,10 @@ from pathlib import Path
 from ..errors import BenchwireError
 from ..fsutil import cache_root, read_text
 from ..kit import Kit
-from ..spice.models import model_scale, netlist_geometries
-from .sweep import POLARITY, DeviceSpec, run_sweep
+from ..spice.models import model_scale
+from .directed import DirectedTable
+from .spec import DeviceSpec, netlist_specs
+from .sweep import run_sweep
 from .table import DeviceTable, build_table, code_digest
 
 #: The symmetry bench's device size (m): W = 1 um, L = 0.15 um, and the lengths of its scan.
@@ -20,7 +29,8 @@ SCAN_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 
 
 def cell_specs(kit: Kit, root: Path) -> list[DeviceSpec]:
-    """Every (device, W, L) of the extracted cell netlists under ``root/cells/<kit>/``.
+    """Every distinct device spec (device, W, L, nrd, nrs, sa, sb) of the extracted cell netlists
+    under ``root/cells/<kit>/`` (the RC netlists; the plain ones carry the same devices).
 
     Raises
     ------
@@ -34,11 +44,13 @@ def cell_specs(kit: Kit, root: Path) -> list[DeviceSpec]:
     scale = model_scale(kit.model_dir / "models_global.spice")
     out: set[DeviceSpec] = set()
     for path in files:
-        text = read_text(path, "cell netlist")
-        for dev in POLARITY:
-            for g in netlist_geometries(text, str(path), (dev,), scale):
-                out.add(DeviceSpec(dev, round(g.w, 12), round(g.l, 12)))
+        out |= netlist_specs(read_text(path, "cell netlist"), str(path), scale)
     return sorted(out)
+
+
+def sweep_specs(specs: list[DeviceSpec]) -> list[DeviceSpec]:
+    """The sweeps ``specs``' tables need: each spec, and the reverse of each asymmetric one (pure)."""
+    return sorted(set(specs) | {s.reversed() for s in specs if not s.symmetric})
 
 
 def bench_specs() -> list[DeviceSpec]:
@@ -53,8 +65,9 @@ def table_path(spec: DeviceSpec, sweep_key: str) -> Path:
     return cache_root() / "devices" / f"{spec.name}-{sweep_key[:16]}-{code_digest()}.npz"
 
 
-def table_for(kit: Kit, spec: DeviceSpec) -> DeviceTable:
-    """The symmetric table of ``spec``: its sweep (cached by the runner), the fit (cached here)."""
+def symmetric_table(kit: Kit, spec: DeviceSpec) -> DeviceTable:
+    """The symmetric table fitted to the sweep of ``spec`` (drain the high side): its sweep
+    (cached by the runner), the fit (cached here)."""
     data = run_sweep(kit, spec)
     path = table_path(spec, data.key)
     if path.exists():
@@ -67,3 +80,9 @@ def table_for(kit: Kit, spec: DeviceSpec) -> DeviceTable:
     table.source = str(path)
     return table
 
+
+def table_for(kit: Kit, spec: DeviceSpec) -> DeviceTable | DirectedTable:
+    """The table of ``spec``: symmetric when ``nrd == nrs``, else one per direction (:mod:`.directed`)."""
+    if spec.symmetric:
+        return symmetric_table(kit, spec)
+    return DirectedTable(spec, symmetric_table(kit, spec), symmetric_table(kit, spec.reversed()))

@@ -1,4 +1,4 @@
-"""Stage ``devices``: sweep every FET size, fit its symmetric table, check it over the whole box."""
+"""Stage ``devices``: sweep every FET instance spec, fit its table, check it over the whole box."""
 from __future__ import annotations
 
 import sys
@@ -8,7 +8,7 @@ from ..kit import Kit
 from ..pool import run_pool
 from ..run import Run
 from . import accuracy, table, trajectory
-from .build import bench_specs, cell_specs, table_for
+from .build import bench_specs, cell_specs, sweep_specs, table_for
 from .sweep import DeviceSpec, device_temperature
 
 
@@ -50,6 +50,13 @@ def table_failures(outcomes: list[Outcome]) -> dict[str, list[str]]:
     return {o.spec.name: fails for o in outcomes if (fails := o.accuracy.failures())}
 
 
+def _pair(spec: DeviceSpec) -> str:
+    """The sa/sb (um) and nrd/nrs cells of a table's row; ``-`` for the subcircuit's defaults."""
+    sa = "-" if spec.sa is None else f"{spec.sa * 1e6:.4g}/{spec.sb * 1e6:.4g}"
+    nr = "-" if spec.nrd is None else f"{spec.nrd:.4g}/{spec.nrs:.4g}"
+    return f"{sa} | {nr}"
+
+
 def _bar_text(b: accuracy.Bar) -> str:
     if accuracy.KIND[b.scope] == "abs":
         return f"{b.metric} <= {b.limit:g}"
@@ -65,7 +72,13 @@ def format_report(outcomes: list[Outcome], stamp_line: str, temp: float, swings:
     lines = ["# Device tables", "",
              "Source-drain symmetric current tables of the kit FETs, fitted to ngspice DC sweeps, "
              "checked against direct ngspice operating points at every held-out point of the whole box "
-             "and of the states the cells put a transistor in.", "",
+             "and of the states the cells put a transistor in. A cell table is built for each distinct "
+             "instance of the extracted netlists: device, W, L and the parameters that change the current, "
+             "sa/sb (length-of-diffusion stress; as the sorted pair, BSIM4's term is symmetric in them) and "
+             "nrd/nrs (diffusion squares); the bench's tables take the subcircuit's defaults. A device "
+             "with nrd != nrs is asymmetric: two tables of the form below, one per direction (nrd/nrs as "
+             "drawn where vd >= vs, exchanged where vd < vs), checked together against the drawn device "
+             "(`src/benchwire/devices/directed.py`).", "",
              f"Run: {stamp_line}; sweeps and checks at {temp:g} C (the kit header's).", "",
              "## Form", "",
              "n-type coordinates (voltages relative to the bulk, times the polarity):", "",
@@ -116,12 +129,13 @@ def format_report(outcomes: list[Outcome], stamp_line: str, temp: float, swings:
         lines.append(f"| {sc} | {kind} | {', '.join(_bar_text(b) for b in accuracy.BARS if b.scope == sc)} |")
     lines += ["", "## Tables", "",
               "rms, p95 and worst in the scope's kind of error: relative in %, absolute as a fraction of I_on.", "",
-              "| device | W um | L um | role | I_on uA | floor A | scope | n | rms | p95 | worst | verdict |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| device | W um | L um | sa/sb um | nrd/nrs | role | I_on uA | floor A | scope | n | rms | p95 | worst "
+              "| verdict |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for o in outcomes:
         for k, s in enumerate(o.accuracy.stats):
-            head = (f"| {o.spec.short} | {o.spec.w * 1e6:.2f} | {o.spec.l * 1e6:.2f} | {o.role} | "
-                    f"{o.i_on * 1e6:.1f} | {o.floor:.1e} |" if k == 0 else "| | | | | | |")
+            head = (f"| {o.spec.short} | {o.spec.w * 1e6:.2f} | {o.spec.l * 1e6:.2f} | {_pair(o.spec)} | "
+                    f"{o.role} | {o.i_on * 1e6:.1f} | {o.floor:.1e} |" if k == 0 else "| | | | | | | | |")
             k = s.kind
             lines.append(f"{head} {s.scope} | {s.n} | {_stat(s.rms, k)} | {_stat(s.p95, k)} | {_stat(s.worst, k)} | "
                          f"{'FAIL' if s.failures() else 'pass'} |")
@@ -148,10 +162,11 @@ def main(run: Run) -> int:
     specs = [(s, "cell") for s in cell_specs(run.kit, run.root)]
     specs += [(s, "bench") for s in bench_specs() if s not in {c for c, _ in specs}]
     n_pts = len(accuracy.box_points())
-    print(f"devices: {len(specs)} tables (sweep, fit, {n_pts} held-out points each)",
-          file=sys.stderr, flush=True)
+    sweeps = len(sweep_specs([s for s, _ in specs]))
+    print(f"devices: {len(specs)} tables, {sweeps} sweeps (a table per direction where nrd != nrs; fit, "
+          f"{n_pts} held-out points each)", file=sys.stderr, flush=True)
     outcomes = run_pool(_task, [(run.kit, s, role) for s, role in specs], run.jobs, label="devices")
-    print("devices: every cell's device sizes and the bench's (library-wide; --cell does not narrow it)")
+    print("devices: every cell's device instances (size, nrd nrs sa sb) and the bench's (library-wide; --cell does not narrow it)")
     swings = trajectory.check_trajectories(run.kit, run.root, run.jobs)
     temp = device_temperature(run.kit)
     report = run.publish(run.root / "reports" / "devices.md", format_report(outcomes, run.stamp.line(), temp, swings))

@@ -5,7 +5,8 @@ the bulk and multiplied by the polarity (+1 nfet, -1 pfet), and the drain curren
 polarity too, so a pfet is tabulated as the nfet-like device it mirrors. The sweep varies
 the gate ``vg``, the channel's mean potential ``vm = (vs + vd) / 2`` and half the
 drain-source voltage ``vh``: the drain sits at ``vm + vh``, the source at ``vm - vh``.
-One deck per device and size holds every sweep (one model load):
+One deck per :class:`.spec.DeviceSpec` (device, size and the instance parameters that change the
+current, passed to the kit subcircuit) holds every sweep (one model load):
 
 1. the channel conductance at Vds = 0 at every (vg, vm) node, from the antisymmetric
    part of the terminal currents at two small Vds (Richardson extrapolation to Vds = 0),
@@ -27,16 +28,11 @@ from scipy.interpolate import make_interp_spline
 
 from ..errors import BenchwireError, SpiceError
 from ..kit import Kit
-from ..spice.models import Geometry, model_set
+from ..spice.models import model_set
 from ..spice.runner import SpiceResult, render, run_deck
 from ..templates import packaged
+from .spec import POLARITY, DeviceSpec
 
-#: Kit FET subcircuits and their polarity.
-POLARITY = {
-    "sky130_fd_pr__nfet_01v8": 1,
-    "sky130_fd_pr__pfet_01v8": -1,
-    "sky130_fd_pr__pfet_01v8_hvt": -1,
-}
 #: Voltage box of the tables (V, n-type coordinates relative to the bulk): the rails
 #: 0..1.8 V with margin for overshoot and for the harmonic bench's negative drain swing.
 V_LO, V_HI = -0.5, 2.3
@@ -60,46 +56,6 @@ OFF_MARGIN = 0.5
 FLOOR_VM = (0.2, 1.9)
 #: Columns every sweep block writes (after the sweep scale).
 COLUMNS = "v(gn) v(m) v(h) i(ed) i(es)"
-
-
-@dataclass(frozen=True, order=True)
-class DeviceSpec:
-    """One kit FET at one size.
-
-    Attributes
-    ----------
-    device : str
-        Kit subcircuit name, e.g. ``sky130_fd_pr__nfet_01v8``.
-    w, l : float
-        Channel width and length (m).
-    """
-
-    device: str
-    w: float
-    l: float
-
-    @property
-    def polarity(self) -> int:
-        """+1 for an nfet, -1 for a pfet."""
-        try:
-            return POLARITY[self.device]
-        except KeyError:
-            raise BenchwireError(f"device {self.device!r}: not a known FET "
-                                 f"(known: {', '.join(POLARITY)})") from None
-
-    @property
-    def short(self) -> str:
-        """Device name without the kit prefix, e.g. ``nfet_01v8``."""
-        return self.device.split("__", 1)[-1]
-
-    @property
-    def name(self) -> str:
-        """Label for messages and file names, e.g. ``nfet_01v8_w1.00_l0.15``."""
-        return f"{self.short}_w{self.w * 1e6:.2f}_l{self.l * 1e6:.2f}"
-
-    @property
-    def geometry(self) -> Geometry:
-        return Geometry(self.w, self.l)
 
 
 def grid(step: float = V_STEP) -> np.ndarray:
@@ -149,7 +105,8 @@ def render_sweep(spec: DeviceSpec, models_line: str, model_desc: str, temp: floa
     """The complete sweep deck of ``spec`` at ``temp`` (degC)."""
     cond, cur = sweep_lines()
     return render(packaged("devices", "device_sweep.sp"), device=spec.device, w_um=_fmt(spec.w * 1e6),
-                  l_um=_fmt(spec.l * 1e6), polarity="nfet" if spec.polarity > 0 else "pfet",
+                  l_um=_fmt(spec.l * 1e6), params=spec.param_text(),
+                  polarity="nfet" if spec.polarity > 0 else "pfet",
                   pol=spec.polarity, model_set=model_desc, models=models_line,
                   conductance_sweeps=cond, current_sweeps=cur, temp=_fmt(temp), **SETTINGS)
 

@@ -81,6 +81,7 @@ from scipy.interpolate import BSpline, make_interp_spline
 
 from ..errors import BenchwireError
 from ..fsutil import write_atomic
+from .spec import TABLE_KEYS
 from .sweep import H_SMALL, V_HI, V_LO, DeviceSpec, SweepData
 
 #: End of the window (V of |Vds|): above the harmonic bench's largest amplitude, 0.44 V, with
@@ -258,6 +259,16 @@ class _Terminals:
         vd, vg, vs, vb = np.broadcast_arrays(*(np.asarray(x, float) for x in (vd, vg, vs, vb)))
         return p * self.drain(p * (vg - vb), p * (vs - vb), p * (vd - vb))
 
+    def source_current(self, vd, vg, vs, vb=0.0) -> np.ndarray:
+        """Current (A) into the source terminal of the kit device at terminal voltages (V): the
+        channel current out of it plus its own leakage (for a source-drain symmetric table the
+        same numbers as ``drain_current`` with drain and source exchanged)."""
+        p = self.spec.polarity
+        vd, vg, vs, vb = (np.ravel(x) for x in np.broadcast_arrays(*(np.asarray(x, float)
+                                                                     for x in (vd, vg, vs, vb))))
+        g, s, d = p * (vg - vb), p * (vs - vb), p * (vd - vb)
+        return p * (self.junction(g, s) - self.channel(g, s, d))
+
 
 def positive_part(g: np.ndarray, g0: float) -> np.ndarray:
     """Smooth positive part of a conductance reading (S): ``(g + sqrt(g**2 + 4 g0**2)) / 2``.
@@ -358,7 +369,7 @@ def forward_current(v: np.ndarray, log_g: np.ndarray) -> np.ndarray:
 
 @dataclass
 class DeviceTable(_Terminals):
-    """A fitted current table of one device and size (n-type coordinates inside).
+    """A fitted current table of one device spec: size and instance parameters (n-type coordinates inside).
 
     Attributes
     ----------
@@ -466,7 +477,9 @@ class DeviceTable(_Terminals):
     def save(self, path: Path) -> Path:
         """Write the table to ``path`` (npz, through a temporary name)."""
         buf = io.BytesIO()
+        given = {k: getattr(self.spec, k) for k in TABLE_KEYS if getattr(self.spec, k) is not None}
         np.savez_compressed(buf, device=self.spec.device, w=self.spec.w, l=self.spec.l,
+                            param_names=np.array(list(given), dtype=str), param_values=np.array(list(given.values())),
                             **{k: getattr(self, k) for k in self._ARRAYS + self._SCALARS + self._COUNTS})
         return write_atomic(path, buf.getvalue())
 
@@ -475,11 +488,12 @@ class DeviceTable(_Terminals):
         """Read a table written by :meth:`save`; a damaged file is an error naming it."""
         try:
             with np.load(path) as z:
-                spec = DeviceSpec(str(z["device"]), float(z["w"]), float(z["l"]))
+                given = {str(k): float(v) for k, v in zip(z["param_names"], z["param_values"])}
+                spec = DeviceSpec(str(z["device"]), float(z["w"]), float(z["l"]), **given)
                 arrays = {k: z[k] for k in cls._ARRAYS}
                 scalars = {k: float(z[k]) for k in cls._SCALARS}
                 counts = {k: int(z[k]) for k in cls._COUNTS}
-        except (OSError, KeyError, ValueError, EOFError, zipfile.BadZipFile) as exc:
+        except (OSError, KeyError, ValueError, TypeError, EOFError, zipfile.BadZipFile, BenchwireError) as exc:
             raise BenchwireError(f"{path}: not a readable device table ({type(exc).__name__}: {exc})") from None
         for k, a in {**arrays, **scalars}.items():
             if not np.all(np.isfinite(a)):

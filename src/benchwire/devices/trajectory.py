@@ -7,7 +7,8 @@ and gate off, input rising and falling) records every node its devices touch. At
 
 * from the kit: an operating-point deck per device instance (one ``op`` per point, the
   instance's own w, l, ad, as, pd, ps), independent of the transient and of the sweeps;
-* from the table: :func:`benchwire.devices.build.table_for` of the instance's size.
+* from the table: :func:`benchwire.devices.build.table_for` of the instance's own spec (size and
+  ``nrd nrs sa sb``; a table per direction where ``nrd != nrs``).
 
 The same points are run once more with ad = as = pd = ps = 0 (the tables are built at zero
 junction geometry): the largest difference, relative to the device's on-current, is the
@@ -56,11 +57,12 @@ from ..fsutil import read_text
 from ..kit import Kit
 from ..measure import Edge, Thresholds, crossing_time
 from ..pool import run_pool
-from ..spice.models import model_scale, model_set, spice_number
+from ..spice.models import model_scale, model_set
 from ..spice.netlist import logical_lines, subckt_ports_in
 from ..spice.runner import render, run_deck
 from ..templates import packaged
 from .build import table_for
+from .spec import spec_of
 from .sweep import POLARITY, SETTINGS, DeviceSpec
 
 #: Bar of a gated edge: |implied delay error| at most this fraction of the transient's delay.
@@ -115,7 +117,7 @@ class Instance:
     params : tuple of (str, str)
         Instance parameters as written (netlist units: the kit's ``.option scale``).
     spec : DeviceSpec
-        Device and size (m), the table's key.
+        Device, size (m) and the parameters that change the current: the table's key.
     """
 
     name: str
@@ -179,12 +181,8 @@ def cell_instances(text: str, cell: str, source: str, scale: float) -> tuple[lis
         missing = [k for k in ("w", "l", "ad", "as", "pd", "ps") if k not in have]
         if missing:
             raise BenchwireError(f"{source}: {cell} device {tok[0]}: no {', '.join(missing)}")
-        try:
-            w, l = spice_number(have["w"]) * scale, spice_number(have["l"]) * scale
-        except ValueError as exc:
-            raise BenchwireError(f"{source}: {cell} device {tok[0]}: {exc}") from None
-        out.append(Instance(tok[0], tok[5], tok[1], tok[2], tok[3], tok[4], params,
-                            DeviceSpec(tok[5], round(w, 12), round(l, 12))))
+        spec = spec_of(tok[5], have, scale, f"{source}: {cell} device {tok[0]}")
+        out.append(Instance(tok[0], tok[5], tok[1], tok[2], tok[3], tok[4], params, spec))
     if not out:
         raise BenchwireError(f"{source}: {cell} holds no kit FET ({', '.join(POLARITY)})")
     return ports, out
@@ -844,7 +842,7 @@ def _table_terms(tables: dict, insts, rows: dict[str, np.ndarray], node: str | N
         vd, vg, vs, vb = r.T
         tab = tables[inst.spec]
         i_d = np.asarray(tab.drain_current(vd, vg, vs, vb), float).ravel()
-        i_s = np.asarray(tab.drain_current(vs, vg, vd, vb), float).ravel()
+        i_s = np.asarray(tab.source_current(vd, vg, vs, vb), float).ravel()
         if not (np.all(np.isfinite(i_d)) and np.all(np.isfinite(i_s))):
             raise BenchwireError(f"table {inst.spec.name}: non-finite current at {inst.name}'s points")
         out.append((inst.name, i_d, i_s))

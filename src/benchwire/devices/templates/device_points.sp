@@ -4,7 +4,7 @@
 ${models}
 .temp ${temp}
 .option reltol=${reltol} abstol=${abstol} vntol=${vntol} gmin=${gmin}
-Xdut d g s b ${device} w=${w_um} l=${l_um}
+Xdut d g s b ${device} w=${w_um} l=${l_um}${params}
 Vd d 0 0
 Vg g 0 0
 Vs s 0 0

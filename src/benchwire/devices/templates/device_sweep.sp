@@ -4,7 +4,7 @@
 ${models}
 .temp ${temp}
 .option reltol=${reltol} abstol=${abstol} vntol=${vntol} gmin=${gmin}
-Xdut d g s b ${device} w=${w_um} l=${l_um}
+Xdut d g s b ${device} w=${w_um} l=${l_um}${params}
 Vb b 0 0
 * swept in n-type coordinates: gate vg, channel mean potential vm, half the drain-source voltage vh
 Vgn gn 0 0
