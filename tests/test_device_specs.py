@@ -10,6 +10,7 @@ from benchwire.devices.directed import DirectedTable
 from benchwire.devices.spec import DeviceSpec, netlist_specs, spec_of
 from benchwire.devices.sweep import render_sweep
 from benchwire.devices.table import DeviceTable
+from benchwire.devices.trajectory import cell_instances
 from benchwire.errors import BenchwireError
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
@@ -86,6 +87,13 @@ def test_netlist_spec_errors_name_the_file_and_device(line, msg):
     text = NETLIST.replace("sa=0.265 sb=0.695", line)
     with pytest.raises(BenchwireError, match=msg):
         netlist_specs(text, "nokit.rc.spice", 1e-6)
+
+
+def test_trajectory_instances_take_the_same_specs():
+    _, insts = cell_instances(NETLIST, "nokit_cell", "nokit.rc.spice", 1e-6)
+    assert {i.spec for i in insts} == netlist_specs(NETLIST, "nokit.rc.spice", 1e-6)
+    assert insts[0].spec == insts[1].spec                       # sa/sb swapped: one table
+    assert "nrd=0.145 nrs=0.365 sa=0.5411 sb=0.27" in insts[2].param_text()   # the kit side as drawn
 
 
 def test_spec_of_without_size_is_an_error():
