@@ -16,8 +16,9 @@ from benchwire.errors import SpiceError
 from benchwire.fsutil import sha256_of
 from fault_tables import build_extrapolated
 
-#: The planted fault (correction extrapolated below the floor) is caught on this cell table and scope.
-FAULT_TABLE = DeviceSpec("sky130_fd_pr__pfet_01v8_hvt", 1e-6, 0.15e-6)
+#: The planted fault (correction extrapolated below the floor) is caught on this cell table and scope:
+#: the pfet_01v8_hvt of bw_nand2_1 and bw_nor2_1 (W 1 um, sa/sb 0.26/0.68 um, nrd = nrs = 0.135).
+FAULT_TABLE = DeviceSpec("sky130_fd_pr__pfet_01v8_hvt", 1e-6, 0.15e-6, 0.26e-6, 0.68e-6, 0.135, 0.135)
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +32,7 @@ def checked(kit, root):
 def test_every_table_meets_every_bar_at_every_point(checked):
     """The whole-box check on the real ngspice: 1700 points a table, every region within its bars
     (reports/devices.md); measured worst |error| 4.0 % of I_on (nfet W 1 um, above threshold)."""
-    assert len(checked) == 11 and sum(role == "cell" for _, role, _ in checked) == 5
+    assert len(checked) == 21 and sum(role == "cell" for _, role, _ in checked) == 14
     fails = [f for _, _, acc in checked for f in acc.failures()]
     assert fails == []
     for _, _, acc in checked:
@@ -52,11 +53,12 @@ def test_off_devices_look_off(checked):
 
 def test_planted_fault_extrapolated_correction_is_caught_on_the_off_points(kit, root):
     """The old behaviour (correction extrapolated linearly below the sweep's floor), built from the
-    cell table pfet_01v8_hvt W 1 um's own sweep by a patched copy of the fit: caught by the off
-    devices' bar (kit current < 1e-3 I_on, |error| <= 1e-3 I_on), by a measured value, not by an
-    error; the held table passes the same scope. The product builds no such table. Measured: worst
-    |error| on the off points 1.1e36 I_on (held: 1.5e-5 I_on); on the W 0.65 um table 5.3e13 I_on; the
-    nfet cell tables' fault changes nothing there."""
+    cell table pfet_01v8_hvt W 1 um's own sweep (bw_nand2_1's and bw_nor2_1's instances) by a patched
+    copy of the fit: caught by the off devices' bar (kit current < 1e-3 I_on, |error| <= 1e-3 I_on), by
+    a measured value, not by an error; the held table passes the same scope. The product builds no such
+    table. Measured: worst |error| on the off points 1.0e7 I_on (held: 9.1e-6 I_on); of the other
+    symmetric pfet_01v8_hvt W 1 um cell tables, sa/sb 0.265/0.695 um 1.3e8 and 0.695/1.125 um 3.2e25
+    I_on, while 0.265/1.555 and 0.30/0.30 um change nothing there, nor do the nfet cell tables."""
     assert FAULT_TABLE in cell_specs(kit, root)
     fault = accuracy.check_table(kit, build_extrapolated(run_sweep(kit, FAULT_TABLE)))
     good = accuracy.check_table(kit, table_for(kit, FAULT_TABLE))

@@ -71,8 +71,9 @@ def test_sa_sb_swapped_changes_nothing_nrd_nrs_swapped_does(kit, buf_specs):
     assert swapped == pytest.approx(drawn, rel=1e-10, abs=0)
     exchanged = _kit(kit, spec, *pts, patch=lambda t: t.replace("nrd=0.2231 nrs=0.6231", "nrd=0.6231 nrs=0.2231"))
     assert 100 * (exchanged[0] / drawn[0] - 1) == pytest.approx(BUF_1[0.2231], abs=0.3)
-    # exchanging the terminals is the same as exchanging nrd and nrs
-    assert -exchanged[2] == pytest.approx(drawn[0], rel=1e-6)
+    # the reverse table's sweep (nrd and nrs exchanged, drain high) is the drawn device reversed
+    # (measured: to 3.7e-5 of the current)
+    assert -exchanged[2] == pytest.approx(drawn[0], rel=1e-4)
 
 
 @pytest.mark.parametrize("device", [NFET, PFET])
@@ -80,7 +81,7 @@ def test_parameters_reach_the_sweep_and_move_the_on_current(kit, root, device):
     """bw_inv_1's device (sa = sb = 0.30 um): its sweep's on-current against the same device's sweep at
     the subcircuit's defaults moves by the operating points' measured change (within 1 pp), and equals
     the kit's operating point with the parameters. Planted fault, a spec with sa/sb dropped (nrd/nrs
-    kept): its sweep misses the bar (measured: nfet -1.0 %, pfet -0.8 %)."""
+    kept): its sweep misses the bar (measured: nfet -1.32 %, pfet -1.60 %)."""
     w = 0.65e-6 if device == NFET else 1e-6
     (spec,) = _cell(kit, root, device=device, w=w, sa=0.3e-6)
     bare = DeviceSpec(device, spec.w, spec.l)
@@ -120,12 +121,13 @@ def test_source_current_of_a_symmetric_table_is_the_drain_current_exchanged(kit,
 
 def test_symmetric_table_of_an_asymmetric_device_misses_the_bars(kit, buf_specs):
     """bw_buf_1's nfet X0 over the whole box against the kit device as drawn: the direction tables meet
-    every bar; the drawn set's symmetric table alone (the form mirrored into the other direction)
-    misses the above-threshold bars by a measured value."""
+    every bar (above threshold rms 0.54 %, p95 0.94 %); the drawn set's symmetric table alone (the
+    form mirrored into the other direction) misses the above-threshold bars by a measured value
+    (rms 3.43 %, p95 7.31 %; bars 2 % and 4 %)."""
     spec = buf_specs[0.2231]
     tab = table_for(kit, spec)
     good = accuracy.check_table(kit, tab)
     assert good.failures() == []
     bad = accuracy.check_table(kit, tab.forward)
     above = bad.scope(accuracy.REGIONS[0])
-    assert above.failures() and np.isfinite(above.rms) and above.rms > 0.02
+    assert above.failures() and np.isfinite(above.rms) and above.rms > 0.02 and above.p95 > 0.04

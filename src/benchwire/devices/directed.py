@@ -5,37 +5,43 @@ whose drain and source are alike. Where the drawn diffusion gives the two termin
 squares (``nrd != nrs``; in the landed library only bw_buf_1's four devices, whose shared
 contact lies far from the gates) the kit's current depends on which terminal is the source:
 the series resistance of the source degenerates the gate drive, that of the drain only
-lowers Vds. Measured (ngspice 45, tt, 25 C, on-state current with the instance's own
-``sa``/``sb``; terminals as drawn against exchanged):
+lowers Vds. Measured (ngspice 45, tt, 25 C, on-state current with the instance's own ``sa``/``sb``;
+terminals exchanged against as drawn):
 
-=========  ================  ======  ======  =================
-device     kit subcircuit    nrd     nrs     exchanged / drawn
-=========  ================  ======  ======  =================
-X0         nfet_01v8 0.65    0.2231  0.6231  +8.19 %
-X1         nfet_01v8 0.42    0.6905  0.3452  -4.86 %
-X2         pfet_01v8_hvt .65 0.5077  0.2231  -7.45 %
-X3         pfet_01v8_hvt 1.0 0.145   0.365   +8.75 %
-=========  ================  ======  ======  =================
+====  =====================  =====  ======  ======  =========
+      kit device             W um   nrd     nrs     exchanged
+====  =====================  =====  ======  ======  =========
+X0    nfet_01v8              0.65   0.2231  0.6231  +8.19 %
+X1    nfet_01v8              0.42   0.6905  0.3452  -4.86 %
+X2    pfet_01v8_hvt          0.65   0.5077  0.2231  -7.45 %
+X3    pfet_01v8_hvt          1.00   0.145   0.365   +8.75 %
+====  =====================  =====  ======  ======  =========
 
-and a transient of bw_buf_1 (50 ps input, 5 and 20 fF) with every device's ``nrd``/``nrs``
+A transient of bw_buf_1 (50 ps input ramp, 5 and 20 fF) with every device's ``nrd``/``nrs``
 exchanged is 5.5 to 6.6 % faster; with both at their mean, 2.7 to 3.3 % faster. Two of the
 four devices (X1, X2) conduct with the terminal written as drain at their rail, i.e. in the
-direction a table of the drawn parameters would only mirror. So neither a symmetric table of
-the drawn set (5 to 9 % wrong in one direction; the devices stage's bar above threshold is
-rms 2 %, p95 4 %) nor one of the mean squares (2.5 to 4 % wrong each way) describes them.
+direction a table of the drawn set would only mirror. Neither a symmetric table of the drawn set
+nor one of the mean squares (on-current 2.5 to 4.2 % off either way) describes them: the drawn
+set's symmetric table misses the devices stage's bars above threshold (|Vds| >= 0.1 V, rms <=
+2 %, p95 <= 4 %) on all four devices, rms 2.3 to 3.4 %, p95 4.9 to 7.3 %.
 
 The choice: two tables of the symmetric form, each fitted to a sweep in which the drain is the
 high side (n-type), the *forward* one with the drawn ``nrd``/``nrs`` and the *reverse* one with
-them exchanged (the device as seen from its other terminal). The channel current is the
-forward table's where vd >= vs and the reverse table's where vd < vs; each direction is then
-exactly what its sweep measured, and both are checked over the whole box against the kit
-device with the drawn parameters (:mod:`.accuracy`, every point on either side). At Vds = 0
-both are zero and both have the kit's Vds = 0 conductance (the same network seen from either
-end); the slope of M at Vds = 0 may differ by the fits' own residual, so the current is
-continuous there and its derivative in Vds may step by that residual (the kit's own current
-has an even part in Vds there, which no odd form carries). Each terminal's leakage to the bulk
-is the forward table's (the sweeps' Vds = 0 leakage, to within the drop it causes on a few
-hundred ohms). A symmetric device (``nrd == nrs``) takes its one table.
+them exchanged (the device seen from its other terminal; measured: the same current as the drawn
+device reversed to 4e-5). The channel current is the forward table's where vd >= vs and the
+reverse table's where vd < vs: each direction is what its sweep measured, and the pair is
+checked over the whole box (either side of Vds = 0) against the kit device as drawn
+(:mod:`.accuracy`): above threshold, rms 0.15 to 0.54 %, p95 0.36 to 0.94 %. Cost: one more
+sweep per asymmetric device (four in the landed library).
+
+At Vds = 0 both tables are zero and have the same Vds = 0 conductance (the same network seen
+from either end: the two sweeps agree to 1e-7), so the current is continuous; its slope there is
+that conductance times each table's own M(Vds = 0), which the window form fits (it does not hold
+it at 1, see :mod:`.table`), so the slope may step at Vds = 0: measured up to 2.9 % (nfet X0, vg
+1.2 V, vm 0), 1.4 to 2.9 % over the four devices. The kit's current has an even part in Vds
+there that no odd form carries. Each terminal's leakage to the bulk is the forward table's (the
+two sweeps' Vds = 0 leakage differs only by the drop on a few hundred ohms). A symmetric device
+(``nrd == nrs``) takes its one table.
 """
 from __future__ import annotations
 
