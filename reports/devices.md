@@ -1,8 +1,8 @@
 # Device tables
 
-Source-drain symmetric current tables of the kit FETs, fitted to ngspice DC sweeps, checked against direct ngspice operating points at every held-out point of the whole box and of the states the cells put a transistor in.
+Source-drain symmetric current tables of the kit FETs, fitted to ngspice DC sweeps, checked against direct ngspice operating points at every held-out point of the whole box and of the states the cells put a transistor in. A cell table is built for each distinct instance of the extracted netlists: device, W, L and the parameters that change the current, sa/sb (length-of-diffusion stress; as the sorted pair, BSIM4's term is symmetric in them) and nrd/nrs (diffusion squares); the bench's tables take the subcircuit's defaults. A device with nrd != nrs is asymmetric: two tables of the form below, one per direction (nrd/nrs as drawn where vd >= vs, exchanged where vd < vs), checked together against the drawn device (`src/benchwire/devices/directed.py`).
 
-Run: commit 37ae34ff10df, 2026-12-17T09:43:22Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45; sweeps and checks at 25 C (the kit header's).
+Run: commit 2444add05ddf-dirty, 2026-12-17T13:12:27Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45; sweeps and checks at 25 C (the kit header's).
 
 ## Form
 
@@ -29,74 +29,134 @@ Held-out points of every table, 1700 in all: 600 uniform in the box and 200 with
 
 rms, p95 and worst in the scope's kind of error: relative in %, absolute as a fraction of I_on.
 
-| device | W um | L um | role | I_on uA | floor A | scope | n | rms | p95 | worst | verdict |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.42 | 0.15 | cell | 185.4 | 1.1e-18 | every point | 1700 | 1.6e-03 | 1.4e-04 | 2.7e-02 | pass |
-| | | | | | | kit current < 1e-3 I_on | 1244 | 1.2e-07 | 2.7e-08 | 2.6e-06 | pass |
-| | | | | | | above, |Vds| >= 0.1 V | 353 | 0.55 | 0.98 | 4.08 | pass |
-| | | | | | | above, |Vds| < 0.1 V | 84 | 1.61 | 3.48 | 4.85 | pass |
-| | | | | | | weak inversion | 262 | 0.19 | 0.42 | 1.43 | pass |
-| | | | | | | off | 1001 | 7.1e-12 | 7.4e-12 | 1.2e-10 | pass |
-| nfet_01v8 | 0.50 | 0.15 | cell | 221.2 | 1.2e-18 | every point | 1700 | 1.6e-03 | 1.7e-04 | 2.6e-02 | pass |
-| | | | | | | kit current < 1e-3 I_on | 1237 | 1.3e-07 | 2.3e-08 | 2.9e-06 | pass |
-| | | | | | | above, |Vds| >= 0.1 V | 358 | 0.54 | 1.01 | 3.98 | pass |
-| | | | | | | above, |Vds| < 0.1 V | 84 | 1.60 | 3.52 | 4.77 | pass |
-| | | | | | | weak inversion | 271 | 0.19 | 0.38 | 1.02 | pass |
-| | | | | | | off | 987 | 4.8e-12 | 5.9e-12 | 6.1e-11 | pass |
-| nfet_01v8 | 0.65 | 0.15 | cell | 296.2 | 1.3e-18 | every point | 1700 | 1.7e-03 | 1.9e-04 | 3.0e-02 | pass |
-| | | | | | | kit current < 1e-3 I_on | 1235 | 1.5e-07 | 3.2e-08 | 3.3e-06 | pass |
-| | | | | | | above, |Vds| >= 0.1 V | 366 | 0.59 | 1.02 | 4.50 | pass |
-| | | | | | | above, |Vds| < 0.1 V | 85 | 1.69 | 3.73 | 5.08 | pass |
-| | | | | | | weak inversion | 269 | 0.18 | 0.38 | 1.08 | pass |
-| | | | | | | off | 980 | 5.3e-12 | 5.9e-12 | 8.9e-11 | pass |
-| pfet_01v8_hvt | 0.65 | 0.15 | cell | 86.6 | 2.5e-17 | every point | 1700 | 2.4e-04 | 5.0e-05 | 7.0e-03 | pass |
-| | | | | | | kit current < 1e-3 I_on | 1298 | 5.5e-07 | 1.3e-07 | 1.4e-05 | pass |
-| | | | | | | above, |Vds| >= 0.1 V | 329 | 0.18 | 0.40 | 1.33 | pass |
-| | | | | | | above, |Vds| < 0.1 V | 75 | 0.58 | 1.27 | 2.43 | pass |
-| | | | | | | weak inversion | 382 | 0.30 | 0.76 | 1.61 | pass |
-| | | | | | | off | 914 | 8.8e-12 | 9.4e-12 | 1.0e-10 | pass |
-| pfet_01v8_hvt | 1.00 | 0.15 | cell | 133.7 | 2.6e-17 | every point | 1700 | 3.4e-04 | 4.4e-05 | 9.0e-03 | pass |
-| | | | | | | kit current < 1e-3 I_on | 1307 | 5.4e-07 | 1.2e-07 | 1.5e-05 | pass |
-| | | | | | | above, |Vds| >= 0.1 V | 312 | 0.20 | 0.47 | 1.61 | pass |
-| | | | | | | above, |Vds| < 0.1 V | 73 | 0.77 | 1.73 | 2.96 | pass |
-| | | | | | | weak inversion | 354 | 0.40 | 1.00 | 2.24 | pass |
-| | | | | | | off | 961 | 6.0e-12 | 7.3e-12 | 1.1e-10 | pass |
-| nfet_01v8 | 1.00 | 0.15 | bench | 476.9 | 2.0e-18 | every point | 1700 | 2.2e-03 | 1.8e-04 | 4.0e-02 | pass |
-| | | | | | | kit current < 1e-3 I_on | 1235 | 1.4e-07 | 2.8e-08 | 3.1e-06 | pass |
-| | | | | | | above, |Vds| >= 0.1 V | 361 | 0.73 | 1.05 | 5.87 | pass |
-| | | | | | | above, |Vds| < 0.1 V | 84 | 1.99 | 4.22 | 6.00 | pass |
-| | | | | | | weak inversion | 277 | 0.16 | 0.35 | 1.08 | pass |
-| | | | | | | off | 978 | 5.1e-12 | 4.9e-12 | 8.5e-11 | pass |
-| nfet_01v8 | 1.00 | 0.50 | bench | 220.6 | 2.0e-18 | every point | 1700 | 5.7e-04 | 1.4e-04 | 1.2e-02 | pass |
-| | | | | | | kit current < 1e-3 I_on | 1224 | 5.4e-07 | 6.9e-08 | 1.1e-05 | pass |
-| | | | | | | above, |Vds| >= 0.1 V | 394 | 0.36 | 0.79 | 2.74 | pass |
-| | | | | | | above, |Vds| < 0.1 V | 90 | 0.88 | 2.02 | 2.86 | pass |
-| | | | | | | weak inversion | 267 | 0.41 | 0.93 | 1.83 | pass |
-| | | | | | | off | 949 | 5.3e-12 | 6.5e-12 | 8.3e-11 | pass |
-| nfet_01v8 | 1.00 | 1.00 | bench | 126.0 | 2.0e-18 | every point | 1700 | 3.7e-04 | 8.3e-05 | 8.4e-03 | pass |
-| | | | | | | kit current < 1e-3 I_on | 1207 | 4.9e-07 | 7.0e-08 | 1.0e-05 | pass |
-| | | | | | | above, |Vds| >= 0.1 V | 412 | 0.29 | 0.60 | 2.45 | pass |
-| | | | | | | above, |Vds| < 0.1 V | 92 | 0.62 | 1.41 | 2.36 | pass |
-| | | | | | | weak inversion | 243 | 0.42 | 0.98 | 1.81 | pass |
-| | | | | | | off | 953 | 5.2e-12 | 7.8e-12 | 5.1e-11 | pass |
-| pfet_01v8 | 1.00 | 0.15 | bench | 183.0 | 2.5e-17 | every point | 1700 | 2.1e-04 | 1.6e-04 | 5.6e-03 | pass |
-| | | | | | | kit current < 1e-3 I_on | 1219 | 2.0e-06 | 4.2e-07 | 4.3e-05 | pass |
-| | | | | | | above, |Vds| >= 0.1 V | 377 | 0.48 | 0.80 | 4.79 | pass |
-| | | | | | | above, |Vds| < 0.1 V | 87 | 0.50 | 1.11 | 2.07 | pass |
-| | | | | | | weak inversion | 559 | 1.72 | 4.35 | 9.66 | pass |
-| | | | | | | off | 677 | 2.8e-11 | 2.1e-11 | 3.3e-10 | pass |
-| pfet_01v8 | 1.00 | 0.50 | bench | 47.2 | 2.6e-17 | every point | 1700 | 2.1e-04 | 5.5e-05 | 4.5e-03 | pass |
-| | | | | | | kit current < 1e-3 I_on | 1365 | 8.9e-07 | 7.7e-08 | 2.1e-05 | pass |
-| | | | | | | above, |Vds| >= 0.1 V | 277 | 0.33 | 0.65 | 2.55 | pass |
-| | | | | | | above, |Vds| < 0.1 V | 67 | 0.30 | 0.64 | 1.48 | pass |
-| | | | | | | weak inversion | 334 | 0.56 | 1.36 | 2.99 | pass |
-| | | | | | | off | 1022 | 7.1e-12 | 1.4e-11 | 8.9e-11 | pass |
-| pfet_01v8 | 1.00 | 1.00 | bench | 23.1 | 2.5e-17 | every point | 1700 | 2.4e-04 | 4.8e-05 | 5.4e-03 | pass |
-| | | | | | | kit current < 1e-3 I_on | 1379 | 6.5e-07 | 7.0e-08 | 2.0e-05 | pass |
-| | | | | | | above, |Vds| >= 0.1 V | 267 | 0.38 | 0.79 | 2.28 | pass |
-| | | | | | | above, |Vds| < 0.1 V | 60 | 0.34 | 0.56 | 1.71 | pass |
-| | | | | | | weak inversion | 286 | 0.58 | 1.22 | 2.95 | pass |
-| | | | | | | off | 1087 | 8.9e-12 | 1.9e-11 | 1.1e-10 | pass |
+| device | W um | L um | sa/sb um | nrd/nrs | role | I_on uA | floor A | scope | n | rms | p95 | worst | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | 0.42 | 0.15 | 0.27/1.115 | 0.6905/0.3452 | cell | 179.8 | 1.4e-18 | every point | 1700 | 1.2e-03 | 1.3e-04 | 1.8e-02 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1252 | 1.3e-07 | 3.3e-08 | 2.4e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 349 | 0.43 | 0.88 | 2.76 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 82 | 1.39 | 3.02 | 4.76 | pass |
+| | | | | | | | | weak inversion | 258 | 0.19 | 0.40 | 1.16 | pass |
+| | | | | | | | | off | 1011 | 7.7e-12 | 6.2e-12 | 1.3e-10 | pass |
+| nfet_01v8 | 0.65 | 0.15 | 0.26/0.68 | 0.2077/0.2077 | cell | 285.0 | 1.5e-18 | every point | 1700 | 1.8e-03 | 1.5e-04 | 3.2e-02 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1249 | 1.1e-07 | 3.4e-08 | 2.1e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 349 | 0.61 | 1.00 | 4.80 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 83 | 1.77 | 3.81 | 5.32 | pass |
+| | | | | | | | | weak inversion | 273 | 0.16 | 0.32 | 1.16 | pass |
+| | | | | | | | | off | 995 | 5.5e-12 | 4.6e-12 | 8.6e-11 | pass |
+| nfet_01v8 | 0.65 | 0.15 | 0.265/0.695 | 0.2154/0.2154 | cell | 284.7 | 1.2e-18 | every point | 1700 | 1.8e-03 | 1.5e-04 | 3.1e-02 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1249 | 1.1e-07 | 3.4e-08 | 2.1e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 349 | 0.60 | 1.01 | 4.73 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 83 | 1.75 | 3.75 | 5.25 | pass |
+| | | | | | | | | weak inversion | 274 | 0.16 | 0.34 | 1.16 | pass |
+| | | | | | | | | off | 994 | 5.5e-12 | 4.7e-12 | 8.2e-11 | pass |
+| nfet_01v8 | 0.65 | 0.15 | 0.265/1.555 | 0.2154/0.2154 | cell | 287.2 | 1.2e-18 | every point | 1700 | 1.8e-03 | 1.6e-04 | 3.1e-02 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1242 | 1.1e-07 | 2.8e-08 | 2.3e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 353 | 0.60 | 1.01 | 4.68 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 83 | 1.74 | 3.72 | 5.22 | pass |
+| | | | | | | | | weak inversion | 276 | 0.20 | 0.38 | 1.27 | pass |
+| | | | | | | | | off | 988 | 4.7e-12 | 5.1e-12 | 6.3e-11 | pass |
+| nfet_01v8 | 0.65 | 0.15 | 0.27/0.8116 | 0.2231/0.6231 | cell | 261.5 | 1.4e-18 | every point | 1700 | 1.5e-03 | 2.1e-04 | 2.6e-02 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1242 | 1.3e-07 | 2.9e-08 | 2.9e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 353 | 0.54 | 0.94 | 4.00 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 84 | 1.26 | 2.66 | 3.68 | pass |
+| | | | | | | | | weak inversion | 274 | 0.19 | 0.41 | 1.17 | pass |
+| | | | | | | | | off | 989 | 4.9e-12 | 4.9e-12 | 9.3e-11 | pass |
+| nfet_01v8 | 0.65 | 0.15 | 0.3/0.3 | 0.2692/0.2692 | cell | 277.1 | 1.2e-18 | every point | 1700 | 1.6e-03 | 1.4e-04 | 2.9e-02 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1254 | 1.0e-07 | 3.7e-08 | 1.8e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 344 | 0.57 | 1.00 | 4.39 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 81 | 1.63 | 3.59 | 4.89 | pass |
+| | | | | | | | | weak inversion | 270 | 0.16 | 0.32 | 1.19 | pass |
+| | | | | | | | | off | 1005 | 5.8e-12 | 5.5e-12 | 8.4e-11 | pass |
+| nfet_01v8 | 0.65 | 0.15 | 0.695/1.125 | 0.2154/0.2154 | cell | 292.4 | 1.2e-18 | every point | 1700 | 1.8e-03 | 1.8e-04 | 3.0e-02 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1237 | 1.3e-07 | 2.6e-08 | 2.9e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 355 | 0.59 | 1.02 | 4.58 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 84 | 1.71 | 3.79 | 5.14 | pass |
+| | | | | | | | | weak inversion | 274 | 0.19 | 0.37 | 1.12 | pass |
+| | | | | | | | | off | 987 | 5.1e-12 | 5.9e-12 | 7.7e-11 | pass |
+| pfet_01v8_hvt | 0.65 | 0.15 | 0.27/1.115 | 0.5077/0.2231 | cell | 91.5 | 2.5e-17 | every point | 1700 | 1.6e-04 | 4.9e-05 | 3.6e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1272 | 4.3e-07 | 1.3e-07 | 8.6e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 349 | 0.15 | 0.36 | 1.09 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 83 | 0.46 | 0.99 | 2.23 | pass |
+| | | | | | | | | weak inversion | 378 | 0.31 | 0.75 | 1.97 | pass |
+| | | | | | | | | off | 890 | 8.1e-12 | 1.2e-11 | 1.1e-10 | pass |
+| pfet_01v8_hvt | 1.00 | 0.15 | 0.26/0.68 | 0.135/0.135 | cell | 147.1 | 2.6e-17 | every point | 1700 | 3.0e-04 | 4.7e-05 | 8.0e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1277 | 4.5e-07 | 1.2e-07 | 9.1e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 341 | 0.17 | 0.40 | 1.46 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 76 | 0.68 | 1.55 | 2.73 | pass |
+| | | | | | | | | weak inversion | 351 | 0.30 | 0.79 | 1.53 | pass |
+| | | | | | | | | off | 932 | 5.9e-12 | 8.2e-12 | 7.5e-11 | pass |
+| pfet_01v8_hvt | 1.00 | 0.15 | 0.265/0.695 | 0.14/0.14 | cell | 146.4 | 2.6e-17 | every point | 1700 | 3.0e-04 | 4.7e-05 | 8.0e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1277 | 4.5e-07 | 1.2e-07 | 9.0e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 341 | 0.17 | 0.40 | 1.45 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 76 | 0.68 | 1.54 | 2.71 | pass |
+| | | | | | | | | weak inversion | 349 | 0.32 | 0.83 | 1.64 | pass |
+| | | | | | | | | off | 934 | 5.8e-12 | 7.7e-12 | 7.4e-11 | pass |
+| pfet_01v8_hvt | 1.00 | 0.15 | 0.265/1.555 | 0.14/0.14 | cell | 143.0 | 2.6e-17 | every point | 1700 | 3.1e-04 | 4.4e-05 | 8.3e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1288 | 3.8e-07 | 1.2e-07 | 7.9e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 331 | 0.18 | 0.41 | 1.50 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 75 | 0.70 | 1.59 | 2.78 | pass |
+| | | | | | | | | weak inversion | 354 | 0.33 | 0.83 | 1.78 | pass |
+| | | | | | | | | off | 940 | 5.4e-12 | 7.8e-12 | 5.5e-11 | pass |
+| pfet_01v8_hvt | 1.00 | 0.15 | 0.27/0.5411 | 0.145/0.365 | cell | 134.4 | 2.6e-17 | every point | 1700 | 3.3e-04 | 5.3e-05 | 8.2e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1272 | 5.2e-07 | 1.2e-07 | 1.1e-05 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 343 | 0.18 | 0.37 | 1.49 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 81 | 0.58 | 1.36 | 1.79 | pass |
+| | | | | | | | | weak inversion | 355 | 0.30 | 0.78 | 1.56 | pass |
+| | | | | | | | | off | 921 | 6.4e-12 | 8.9e-12 | 7.8e-11 | pass |
+| pfet_01v8_hvt | 1.00 | 0.15 | 0.3/0.3 | 0.175/0.175 | cell | 149.4 | 2.6e-17 | every point | 1700 | 2.6e-04 | 3.8e-05 | 7.0e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1267 | 4.9e-07 | 1.4e-07 | 1.3e-05 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 348 | 0.16 | 0.34 | 1.30 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 82 | 0.58 | 1.37 | 2.43 | pass |
+| | | | | | | | | weak inversion | 353 | 0.31 | 0.78 | 1.66 | pass |
+| | | | | | | | | off | 917 | 6.4e-12 | 7.1e-12 | 7.8e-11 | pass |
+| pfet_01v8_hvt | 1.00 | 0.15 | 0.695/1.125 | 0.14/0.14 | cell | 135.9 | 2.6e-17 | every point | 1700 | 3.3e-04 | 4.4e-05 | 8.9e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1304 | 5.9e-07 | 1.2e-07 | 1.7e-05 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 317 | 0.19 | 0.45 | 1.58 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 73 | 0.76 | 1.70 | 2.91 | pass |
+| | | | | | | | | weak inversion | 354 | 0.38 | 0.92 | 2.14 | pass |
+| | | | | | | | | off | 956 | 5.3e-12 | 7.4e-12 | 8.0e-11 | pass |
+| nfet_01v8 | 1.00 | 0.15 | - | - | bench | 476.9 | 2.0e-18 | every point | 1700 | 2.2e-03 | 1.8e-04 | 4.0e-02 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1235 | 1.4e-07 | 2.8e-08 | 3.1e-06 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 361 | 0.73 | 1.05 | 5.87 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 84 | 1.99 | 4.22 | 6.00 | pass |
+| | | | | | | | | weak inversion | 277 | 0.16 | 0.35 | 1.08 | pass |
+| | | | | | | | | off | 978 | 5.1e-12 | 4.9e-12 | 8.5e-11 | pass |
+| nfet_01v8 | 1.00 | 0.50 | - | - | bench | 220.6 | 2.0e-18 | every point | 1700 | 5.7e-04 | 1.4e-04 | 1.2e-02 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1224 | 5.4e-07 | 6.9e-08 | 1.1e-05 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 394 | 0.36 | 0.79 | 2.74 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 90 | 0.88 | 2.02 | 2.86 | pass |
+| | | | | | | | | weak inversion | 267 | 0.41 | 0.93 | 1.83 | pass |
+| | | | | | | | | off | 949 | 5.3e-12 | 6.5e-12 | 8.3e-11 | pass |
+| nfet_01v8 | 1.00 | 1.00 | - | - | bench | 126.0 | 2.0e-18 | every point | 1700 | 3.7e-04 | 8.3e-05 | 8.4e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1207 | 4.9e-07 | 7.0e-08 | 1.0e-05 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 412 | 0.29 | 0.60 | 2.45 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 92 | 0.62 | 1.41 | 2.36 | pass |
+| | | | | | | | | weak inversion | 243 | 0.42 | 0.98 | 1.81 | pass |
+| | | | | | | | | off | 953 | 5.2e-12 | 7.8e-12 | 5.1e-11 | pass |
+| pfet_01v8 | 1.00 | 0.15 | - | - | bench | 183.0 | 2.5e-17 | every point | 1700 | 2.1e-04 | 1.6e-04 | 5.6e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1219 | 2.0e-06 | 4.2e-07 | 4.3e-05 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 377 | 0.48 | 0.80 | 4.79 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 87 | 0.50 | 1.11 | 2.07 | pass |
+| | | | | | | | | weak inversion | 559 | 1.72 | 4.35 | 9.66 | pass |
+| | | | | | | | | off | 677 | 2.8e-11 | 2.1e-11 | 3.3e-10 | pass |
+| pfet_01v8 | 1.00 | 0.50 | - | - | bench | 47.2 | 2.6e-17 | every point | 1700 | 2.1e-04 | 5.5e-05 | 4.5e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1365 | 8.9e-07 | 7.7e-08 | 2.1e-05 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 277 | 0.33 | 0.65 | 2.55 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 67 | 0.30 | 0.64 | 1.48 | pass |
+| | | | | | | | | weak inversion | 334 | 0.56 | 1.36 | 2.99 | pass |
+| | | | | | | | | off | 1022 | 7.1e-12 | 1.4e-11 | 8.9e-11 | pass |
+| pfet_01v8 | 1.00 | 1.00 | - | - | bench | 23.1 | 2.5e-17 | every point | 1700 | 2.4e-04 | 4.8e-05 | 5.4e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1379 | 6.5e-07 | 7.0e-08 | 2.0e-05 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 267 | 0.38 | 0.79 | 2.28 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 60 | 0.34 | 0.56 | 1.71 | pass |
+| | | | | | | | | weak inversion | 286 | 0.58 | 1.22 | 2.95 | pass |
+| | | | | | | | | off | 1087 | 8.9e-12 | 1.9e-11 | 1.1e-10 | pass |
+| pfet_01v8_hvt | 1.00 | 0.15 | - | - | bench | 133.7 | 2.6e-17 | every point | 1700 | 3.4e-04 | 4.4e-05 | 9.0e-03 | pass |
+| | | | | | | | | kit current < 1e-3 I_on | 1307 | 5.4e-07 | 1.2e-07 | 1.5e-05 | pass |
+| | | | | | | | | above, |Vds| >= 0.1 V | 312 | 0.20 | 0.47 | 1.61 | pass |
+| | | | | | | | | above, |Vds| < 0.1 V | 73 | 0.77 | 1.73 | 2.96 | pass |
+| | | | | | | | | weak inversion | 354 | 0.40 | 1.00 | 2.24 | pass |
+| | | | | | | | | off | 961 | 6.0e-12 | 7.3e-12 | 1.1e-10 | pass |
 
 ## By cell state
 
@@ -104,31 +164,51 @@ Worst |error| / I_on of each point set, and in brackets the worst relative error
 
 | table | uniform | small |Vds| | stack upper device | pass gate | released driver |
 |---|---|---|---|---|---|
-| nfet_01v8_w0.42_l0.15 | 2.7e-02 (4.08 %) | 3.3e-03 (4.50 %) | 2.4e-02 (3.74 %) | 1.7e-02 (4.85 %) | 1.5e-10 (1.43 %) |
-| nfet_01v8_w0.50_l0.15 | 2.6e-02 (3.98 %) | 3.1e-03 (4.31 %) | 2.3e-02 (3.64 %) | 1.7e-02 (4.77 %) | 1.3e-10 (0.96 %) |
-| nfet_01v8_w0.65_l0.15 | 3.0e-02 (4.50 %) | 3.6e-03 (4.60 %) | 2.7e-02 (4.12 %) | 1.9e-02 (5.08 %) | 2.6e-10 (1.01 %) |
-| pfet_01v8_hvt_w0.65_l0.15 | 2.1e-03 (2.43 %) | 1.5e-03 (2.03 %) | 2.6e-03 (1.54 %) | 7.0e-03 (1.35 %) | 3.4e-10 (1.02 %) |
-| pfet_01v8_hvt_w1.00_l0.15 | 4.0e-03 (2.96 %) | 1.9e-03 (2.49 %) | 4.7e-03 (2.24 %) | 9.0e-03 (1.79 %) | 7.6e-11 (0.45 %) |
+| nfet_01v8_w0.42_l0.15_sa0.27_sb1.115_nrd0.6905_nrs0.3452 | 1.8e-02 (3.45 %) | 3.0e-03 (4.50 %) | 1.6e-02 (2.55 %) | 1.5e-02 (4.76 %) | 1.3e-10 (0.34 %) |
+| nfet_01v8_w0.65_l0.15_sa0.26_sb0.68_nrd0.2077_nrs0.2077 | 3.2e-02 (4.80 %) | 3.9e-03 (4.80 %) | 2.9e-02 (4.46 %) | 1.9e-02 (5.32 %) | 9.1e-11 (0.77 %) |
+| nfet_01v8_w0.65_l0.15_sa0.265_sb0.695_nrd0.2154_nrs0.2154 | 3.1e-02 (4.73 %) | 3.8e-03 (4.74 %) | 2.9e-02 (4.39 %) | 1.9e-02 (5.25 %) | 9.9e-11 (0.73 %) |
+| nfet_01v8_w0.65_l0.15_sa0.265_sb1.555_nrd0.2154_nrs0.2154 | 3.1e-02 (4.68 %) | 3.7e-03 (4.71 %) | 2.8e-02 (4.33 %) | 1.9e-02 (5.22 %) | 1.6e-10 (1.27 %) |
+| nfet_01v8_w0.65_l0.15_sa0.27_sb0.8116_nrd0.2231_nrs0.6231 | 2.6e-02 (4.00 %) | 3.3e-03 (3.28 %) | 2.3e-02 (3.71 %) | 1.5e-02 (2.68 %) | 1.1e-10 (0.91 %) |
+| nfet_01v8_w0.65_l0.15_sa0.3_sb0.3_nrd0.2692_nrs0.2692 | 2.9e-02 (4.39 %) | 3.4e-03 (4.42 %) | 2.6e-02 (4.04 %) | 1.8e-02 (4.89 %) | 8.4e-11 (0.36 %) |
+| nfet_01v8_w0.65_l0.15_sa0.695_sb1.125_nrd0.2154_nrs0.2154 | 3.0e-02 (4.58 %) | 3.6e-03 (4.65 %) | 2.7e-02 (4.20 %) | 1.9e-02 (5.14 %) | 1.8e-10 (1.08 %) |
+| pfet_01v8_hvt_w0.65_l0.15_sa0.27_sb1.115_nrd0.5077_nrs0.2231 | 2.4e-03 (2.23 %) | 8.7e-04 (1.88 %) | 8.9e-04 (1.00 %) | 3.6e-03 (1.42 %) | 2.8e-10 (0.84 %) |
+| pfet_01v8_hvt_w1.00_l0.15_sa0.26_sb0.68_nrd0.135_nrs0.135 | 3.3e-03 (2.73 %) | 1.7e-03 (2.29 %) | 3.9e-03 (1.55 %) | 8.0e-03 (1.59 %) | 3.5e-10 (0.54 %) |
+| pfet_01v8_hvt_w1.00_l0.15_sa0.265_sb0.695_nrd0.14_nrs0.14 | 3.3e-03 (2.71 %) | 1.7e-03 (2.28 %) | 3.9e-03 (1.54 %) | 8.0e-03 (1.64 %) | 3.5e-10 (0.56 %) |
+| pfet_01v8_hvt_w1.00_l0.15_sa0.265_sb1.555_nrd0.14_nrs0.14 | 3.5e-03 (2.78 %) | 1.7e-03 (2.34 %) | 4.1e-03 (1.58 %) | 8.3e-03 (1.64 %) | 1.8e-10 (0.41 %) |
+| pfet_01v8_hvt_w1.00_l0.15_sa0.27_sb0.5411_nrd0.145_nrs0.365 | 5.0e-03 (1.79 %) | 1.6e-03 (1.47 %) | 5.4e-03 (1.55 %) | 8.2e-03 (1.49 %) | 4.0e-10 (0.56 %) |
+| pfet_01v8_hvt_w1.00_l0.15_sa0.3_sb0.3_nrd0.175_nrs0.175 | 2.7e-03 (2.43 %) | 1.4e-03 (2.04 %) | 3.2e-03 (1.58 %) | 7.0e-03 (1.40 %) | 3.1e-10 (0.47 %) |
+| pfet_01v8_hvt_w1.00_l0.15_sa0.695_sb1.125_nrd0.14_nrs0.14 | 3.9e-03 (2.91 %) | 1.9e-03 (2.46 %) | 4.6e-03 (2.14 %) | 8.9e-03 (1.76 %) | 2.1e-10 (1.02 %) |
 | nfet_01v8_w1.00_l0.15 | 4.0e-02 (5.87 %) | 5.0e-03 (5.55 %) | 3.7e-02 (5.52 %) | 2.4e-02 (6.00 %) | 2.5e-10 (0.59 %) |
 | nfet_01v8_w1.00_l0.50 | 6.7e-03 (2.86 %) | 2.2e-03 (2.45 %) | 7.5e-03 (2.28 %) | 1.2e-02 (2.28 %) | 2.0e-10 (0.95 %) |
 | nfet_01v8_w1.00_l1.00 | 4.9e-03 (2.45 %) | 1.6e-03 (2.00 %) | 5.6e-03 (1.57 %) | 8.4e-03 (1.67 %) | 2.2e-10 (1.04 %) |
 | pfet_01v8_w1.00_l0.15 | 2.1e-03 (9.63 %) | 1.1e-03 (1.77 %) | 1.3e-03 (4.79 %) | 5.6e-03 (3.90 %) | 9.3e-07 (9.66 %) |
 | pfet_01v8_w1.00_l0.50 | 4.3e-03 (2.99 %) | 4.2e-04 (1.03 %) | 4.5e-03 (2.57 %) | 1.5e-03 (1.67 %) | 2.1e-11 (0.01 %) |
 | pfet_01v8_w1.00_l1.00 | 4.7e-03 (2.95 %) | 4.0e-04 (0.80 %) | 5.4e-03 (2.88 %) | 1.8e-03 (2.19 %) | 3.6e-11 (0.23 %) |
+| pfet_01v8_hvt_w1.00_l0.15 | 4.0e-03 (2.96 %) | 1.9e-03 (2.49 %) | 4.7e-03 (2.24 %) | 9.0e-03 (1.79 %) | 7.6e-11 (0.45 %) |
 
 Worst point of each table (vg, vs, vd in V, n-type coordinates; error / I_on) and the fit:
 
-- nfet_01v8_w0.42_l0.15: (+1.609, -0.031, +0.496) +2.72e-02; conductance nodes continued below the resolved readings 1841; M nodes fitted 2350 (window 1843), held 899
-- nfet_01v8_w0.50_l0.15: (+1.609, -0.031, +0.496) +2.63e-02; conductance nodes continued below the resolved readings 1821; M nodes fitted 2362 (window 1868), held 887
-- nfet_01v8_w0.65_l0.15: (+1.609, -0.031, +0.496) +2.99e-02; conductance nodes continued below the resolved readings 1801; M nodes fitted 2378 (window 1896), held 871
-- pfet_01v8_hvt_w0.65_l0.15: (+1.876, +0.013, +0.398) +7.02e-03; conductance nodes continued below the resolved readings 1960; M nodes fitted 2238 (window 1706), held 1011
-- pfet_01v8_hvt_w1.00_l0.15: (+1.876, +0.013, +0.398) +9.04e-03; conductance nodes continued below the resolved readings 1978; M nodes fitted 2230 (window 1689), held 1019
+- nfet_01v8_w0.42_l0.15_sa0.27_sb1.115_nrd0.6905_nrs0.3452: (+1.609, -0.031, +0.496) +1.81e-02; conductance nodes continued below the resolved readings 3736; M nodes fitted 4683 (window 3658), held 1815
+- nfet_01v8_w0.65_l0.15_sa0.26_sb0.68_nrd0.2077_nrs0.2077: (+1.609, -0.031, +0.496) +3.17e-02; conductance nodes continued below the resolved readings 1829; M nodes fitted 2362 (window 1867), held 887
+- nfet_01v8_w0.65_l0.15_sa0.265_sb0.695_nrd0.2154_nrs0.2154: (+1.609, -0.031, +0.496) +3.13e-02; conductance nodes continued below the resolved readings 1821; M nodes fitted 2368 (window 1872), held 881
+- nfet_01v8_w0.65_l0.15_sa0.265_sb1.555_nrd0.2154_nrs0.2154: (+1.609, -0.031, +0.496) +3.10e-02; conductance nodes continued below the resolved readings 1817; M nodes fitted 2369 (window 1877), held 880
+- nfet_01v8_w0.65_l0.15_sa0.27_sb0.8116_nrd0.2231_nrs0.6231: (+1.609, -0.031, +0.496) +2.64e-02; conductance nodes continued below the resolved readings 3660; M nodes fitted 4737 (window 3743), held 1761
+- nfet_01v8_w0.65_l0.15_sa0.3_sb0.3_nrd0.2692_nrs0.2692: (+1.609, -0.031, +0.496) +2.89e-02; conductance nodes continued below the resolved readings 1827; M nodes fitted 2362 (window 1866), held 887
+- nfet_01v8_w0.65_l0.15_sa0.695_sb1.125_nrd0.2154_nrs0.2154: (+1.609, -0.031, +0.496) +3.03e-02; conductance nodes continued below the resolved readings 1807; M nodes fitted 2375 (window 1887), held 874
+- pfet_01v8_hvt_w0.65_l0.15_sa0.27_sb1.115_nrd0.5077_nrs0.2231: (+1.876, +0.013, +0.398) +3.64e-03; conductance nodes continued below the resolved readings 3863; M nodes fitted 4518 (window 3476), held 1980
+- pfet_01v8_hvt_w1.00_l0.15_sa0.26_sb0.68_nrd0.135_nrs0.135: (+1.876, +0.013, +0.398) +8.02e-03; conductance nodes continued below the resolved readings 1930; M nodes fitted 2262 (window 1738), held 987
+- pfet_01v8_hvt_w1.00_l0.15_sa0.265_sb0.695_nrd0.14_nrs0.14: (+1.876, +0.013, +0.398) +7.97e-03; conductance nodes continued below the resolved readings 1931; M nodes fitted 2261 (window 1738), held 988
+- pfet_01v8_hvt_w1.00_l0.15_sa0.265_sb1.555_nrd0.14_nrs0.14: (+1.876, +0.013, +0.398) +8.26e-03; conductance nodes continued below the resolved readings 1945; M nodes fitted 2257 (window 1724), held 992
+- pfet_01v8_hvt_w1.00_l0.15_sa0.27_sb0.5411_nrd0.145_nrs0.365: (+1.876, +0.013, +0.398) +8.16e-03; conductance nodes continued below the resolved readings 3865; M nodes fitted 4528 (window 3488), held 1970
+- pfet_01v8_hvt_w1.00_l0.15_sa0.3_sb0.3_nrd0.175_nrs0.175: (+1.876, +0.013, +0.398) +7.01e-03; conductance nodes continued below the resolved readings 1912; M nodes fitted 2272 (window 1759), held 977
+- pfet_01v8_hvt_w1.00_l0.15_sa0.695_sb1.125_nrd0.14_nrs0.14: (+1.876, +0.013, +0.398) +8.86e-03; conductance nodes continued below the resolved readings 1970; M nodes fitted 2237 (window 1697), held 1012
 - nfet_01v8_w1.00_l0.15: (+1.609, -0.031, +0.496) +3.97e-02; conductance nodes continued below the resolved readings 1799; M nodes fitted 2384 (window 1899), held 865
 - nfet_01v8_w1.00_l0.50: (+1.876, +0.013, +0.398) +1.16e-02; conductance nodes continued below the resolved readings 1782; M nodes fitted 2347 (window 1874), held 902
 - nfet_01v8_w1.00_l1.00: (+1.876, +0.013, +0.398) +8.42e-03; conductance nodes continued below the resolved readings 1814; M nodes fitted 2323 (window 1831), held 926
 - pfet_01v8_w1.00_l0.15: (+1.876, +0.013, +0.398) +5.59e-03; conductance nodes continued below the resolved readings 1721; M nodes fitted 2424 (window 1983), held 825
 - pfet_01v8_w1.00_l0.50: (+1.671, +0.018, +0.509) -4.52e-03; conductance nodes continued below the resolved readings 2103; M nodes fitted 2125 (window 1531), held 1124
 - pfet_01v8_w1.00_l1.00: (+1.671, +0.018, +0.509) -5.36e-03; conductance nodes continued below the resolved readings 2152; M nodes fitted 2063 (window 1468), held 1186
+- pfet_01v8_hvt_w1.00_l0.15: (+1.876, +0.013, +0.398) +9.04e-03; conductance nodes continued below the resolved readings 1978; M nodes fitted 2230 (window 1689), held 1019
 
 ## Trajectories
 
@@ -138,57 +218,45 @@ Implied delay error (quasi-static): with the table's net DC current into the out
 
 | cell | input | edge | node | delay (ps) | implied delay error % | worst device current error | verdict |
 |---|---|---|---|---|---|---|---|
-| bw_nand2_1 | A (B=1) | rise -> fall | Y | 48.40 | +0.007 (stack -0.125) | 1.03 % of I_on (X0); 3.75 % local (X0) | pass |
-| | | | a_119_47# (internal) | | -0.060 (node moved up to 3.87 mV) | net 1.06 % of I_on | reported |
-| | | | a_287_47# (internal) | | -0.060 (node moved up to 3.87 mV) | net 1.06 % of I_on | reported |
-| bw_nand2_1 | A (B=1) | fall -> rise | Y | 83.34 | -0.002 (stack +0.059) | 0.87 % of I_on (X1); 4.44 % local (X5) | pass |
-| | | | a_119_47# (internal) | | +0.028 (node moved up to 0.66 mV) | net 0.19 % of I_on | reported |
-| | | | a_287_47# (internal) | | +0.028 (node moved up to 0.66 mV) | net 0.19 % of I_on | reported |
-| bw_nand2_1 | B (A=1) | rise -> fall | Y | 52.70 | -0.016 (stack -0.972) | 2.07 % of I_on (X0); 4.21 % local (X0) | pass |
-| | | | a_119_47# (internal) | | -0.499 (node moved up to 13.58 mV) | net 2.07 % of I_on | reported |
-| | | | a_287_47# (internal) | | -0.499 (node moved up to 13.56 mV) | net 2.06 % of I_on | reported |
-| bw_nand2_1 | B (A=1) | fall -> rise | Y | 99.70 | -0.772 (stack -0.036) | 0.87 % of I_on (X3); 4.29 % local (X4) | pass |
-| | | | a_119_47# (internal) | | -0.405 (node moved up to 1.13 mV) | net 0.21 % of I_on | reported |
-| | | | a_287_47# (internal) | | -0.409 (node moved up to 1.12 mV) | net 0.21 % of I_on | reported |
-| bw_nor2_1 | A (B=0) | rise -> fall | Y | 58.64 | -0.462 (stack -0.076) | 2.62 % of I_on (X4); 3.43 % local (X4) | pass |
-| | | | a_119_297# (internal) | | -0.270 (node moved up to 1.12 mV) | net 0.20 % of I_on | reported |
-| | | | a_287_297# (internal) | | -0.270 (node moved up to 1.12 mV) | net 0.20 % of I_on | reported |
-| bw_nor2_1 | A (B=0) | fall -> rise | Y | 103.05 | -0.006 (stack -0.552) | 0.83 % of I_on (X1); 4.81 % local (X4) | pass |
-| | | | a_119_297# (internal) | | -0.280 (node moved up to 10.32 mV) | net 0.83 % of I_on | reported |
-| | | | a_287_297# (internal) | | -0.280 (node moved up to 10.32 mV) | net 0.83 % of I_on | reported |
-| bw_nor2_1 | B (A=0) | rise -> fall | Y | 50.71 | -0.048 (stack -0.035) | 2.62 % of I_on (X2); 3.44 % local (X2) | pass |
-| | | | a_119_297# (internal) | | -0.041 (node moved up to 1.06 mV) | net 0.21 % of I_on | reported |
-| | | | a_287_297# (internal) | | -0.041 (node moved up to 1.06 mV) | net 0.21 % of I_on | reported |
-| bw_nor2_1 | B (A=0) | fall -> rise | Y | 87.75 | +0.004 (stack -0.247) | 0.54 % of I_on (X1); 4.43 % local (X2) | pass |
-| | | | a_119_297# (internal) | | -0.122 (node moved up to 2.09 mV) | net 0.54 % of I_on | reported |
-| | | | a_287_297# (internal) | | -0.122 (node moved up to 2.09 mV) | net 0.54 % of I_on | reported |
-| tg | in (gate on) | rise -> rise | out | 52.02 | -0.014 | 0.87 % of I_on (Xp); 3.85 % local (Xn) | pass |
-| tg | in (gate on) | fall -> fall | out | 47.49 | -0.411 | 2.62 % of I_on (Xn); 3.43 % local (Xn) | pass |
+| bw_nand2_1 | A (B=1) | rise -> fall | Y | 61.81 | +0.011 (stack -0.218) | 1.05 % of I_on (X2); 4.02 % local (X2) | pass |
+| | | | a_111_47# (internal) | | -0.218 (node moved up to 3.75 mV) | net 1.05 % of I_on | reported |
+| bw_nand2_1 | A (B=1) | fall -> rise | Y | 73.62 | +0.000 (stack +0.039) | 0.75 % of I_on (X3); 5.03 % local (X1) | pass |
+| | | | a_111_47# (internal) | | +0.039 (node moved up to 0.67 mV) | net 0.20 % of I_on | reported |
+| bw_nand2_1 | B (A=1) | rise -> fall | Y | 65.26 | -0.004 (stack -0.967) | 2.37 % of I_on (X2); 4.75 % local (X2) | pass |
+| | | | a_111_47# (internal) | | -0.967 (node moved up to 15.19 mV) | net 2.37 % of I_on | reported |
+| bw_nand2_1 | B (A=1) | fall -> rise | Y | 81.64 | -0.642 (stack -0.027) | 0.75 % of I_on (X0); 4.95 % local (X2) | pass |
+| | | | a_111_47# (internal) | | -0.027 (node moved up to 1.47 mV) | net 0.28 % of I_on | reported |
+| bw_nor2_1 | A (B=0) | rise -> fall | Y | 50.57 | -0.263 (stack -0.070) | 2.90 % of I_on (X1); 3.64 % local (X1) | pass |
+| | | | a_111_297# (internal) | | -0.070 (node moved up to 1.03 mV) | net 0.18 % of I_on | reported |
+| bw_nor2_1 | A (B=0) | fall -> rise | Y | 136.86 | -0.010 (stack -0.522) | 0.73 % of I_on (X3); 4.99 % local (X1) | pass |
+| | | | a_111_297# (internal) | | -0.522 (node moved up to 11.54 mV) | net 0.72 % of I_on | reported |
+| bw_nor2_1 | B (A=0) | rise -> fall | Y | 46.54 | -0.045 (stack -0.034) | 2.90 % of I_on (X2); 3.65 % local (X2) | pass |
+| | | | a_111_297# (internal) | | -0.034 (node moved up to 0.91 mV) | net 0.18 % of I_on | reported |
+| bw_nor2_1 | B (A=0) | fall -> rise | Y | 122.08 | +0.005 (stack -0.353) | 0.54 % of I_on (X3); 4.82 % local (X2) | pass |
+| | | | a_111_297# (internal) | | -0.353 (node moved up to 2.14 mV) | net 0.54 % of I_on | reported |
+| tg | in (gate on) | rise -> rise | out | 51.85 | -0.058 | 0.66 % of I_on (Xp); 3.57 % local (Xn) | pass |
+| tg | in (gate on) | fall -> fall | out | 47.94 | -0.333 | 2.51 % of I_on (Xn); 3.21 % local (Xn) | pass |
 
 Gate-off transmission gate (no delay; reported): the output drift the net DC current puts on the 10 fF load alone over the run (an upper bound: the devices' own capacitance only adds), table against kit, and the off-current error.
 
 | input edge | run (ps) | kit drift (mV) | table drift (mV) | table - kit (mV) | transient's own change (mV) | worst off-current error (of I_on) |
 |---|---|---|---|---|---|---|
-| rise | 1083 | 0.000175 | 0.000176 | +8.23e-07 | -0.02 | 7.01e-11 |
-| fall | 1083 | -1.21e-05 | -1.29e-05 | -8.13e-07 | 0.0208 | 7.21e-11 |
+| rise | 1083 | 0.000172 | 0.000173 | +8.33e-07 | -0.0349 | 6.37e-11 |
+| fall | 1083 | -9.37e-06 | -1.02e-05 | -8.25e-07 | 0.018 | 6.96e-11 |
 
 Per device, over every run of its circuit: |table - kit| relative to the instance's on-current (time-weighted rms and worst, from the ramp's start to the end of the run), and relative to the point's own current where that is at least 1 % of the on-current.
 
 | cell | device | kit device | W/L (um) | I_on (uA) | rms % of I_on | worst % of I_on | worst at (vd, vg, vs, vb) V | worst % local |
 |---|---|---|---|---|---|---|---|---|
-| bw_nand2_1 | X0 | nfet_01v8 | 0.50/0.15 | 221.2 | 0.63 | 2.07 | (0.449, 1.483, 0.000, 0.000) | 4.29 |
-| bw_nand2_1 | X1 | pfet_01v8_hvt | 1.00/0.15 | 133.7 | 0.27 | 0.87 | (1.800, 0.000, 1.333, 1.800) | 2.65 |
-| bw_nand2_1 | X2 | nfet_01v8 | 0.50/0.15 | 221.2 | 0.15 | 0.38 | (0.855, 1.800, 0.278, 0.000) | 4.44 |
-| bw_nand2_1 | X3 | pfet_01v8_hvt | 1.00/0.15 | 133.7 | 0.26 | 0.87 | (1.335, 0.000, 1.800, 1.800) | 2.65 |
-| bw_nand2_1 | X4 | nfet_01v8 | 0.50/0.15 | 221.2 | 0.63 | 2.06 | (0.000, 1.483, 0.448, 0.000) | 4.29 |
-| bw_nand2_1 | X5 | nfet_01v8 | 0.50/0.15 | 221.2 | 0.15 | 0.38 | (0.278, 1.800, 0.855, 0.000) | 4.44 |
-| bw_nor2_1 | X0 | pfet_01v8_hvt | 1.00/0.15 | 133.7 | 0.09 | 0.20 | (1.793, 0.000, 1.862, 1.800) | 2.80 |
-| bw_nor2_1 | X1 | pfet_01v8_hvt | 1.00/0.15 | 133.7 | 0.30 | 0.83 | (1.382, 0.000, 1.800, 1.800) | 2.80 |
-| bw_nor2_1 | X2 | nfet_01v8 | 0.65/0.15 | 296.2 | 0.63 | 2.62 | (0.532, 1.800, 0.000, 0.000) | 4.43 |
-| bw_nor2_1 | X3 | pfet_01v8_hvt | 1.00/0.15 | 133.7 | 0.30 | 0.83 | (1.800, 0.000, 1.382, 1.800) | 2.80 |
-| bw_nor2_1 | X4 | nfet_01v8 | 0.65/0.15 | 296.2 | 0.63 | 2.62 | (0.000, 1.800, 0.531, 0.000) | 4.81 |
-| bw_nor2_1 | X5 | pfet_01v8_hvt | 1.00/0.15 | 133.7 | 0.09 | 0.20 | (1.862, 0.000, 1.793, 1.800) | 2.80 |
-| tg | Xn | nfet_01v8 | 0.65/0.15 | 296.2 | 0.71 | 2.62 | (0.000, 1.800, 0.531, 0.000) | 3.85 |
-| tg | Xp | pfet_01v8_hvt | 1.00/0.15 | 133.7 | 0.31 | 0.87 | (1.800, 0.000, 1.334, 1.800) | 2.78 |
+| bw_nand2_1 | X0 | pfet_01v8_hvt | 1.00/0.15 | 147.1 | 0.23 | 0.75 | (1.339, 0.000, 1.800, 1.800) | 2.34 |
+| bw_nand2_1 | X1 | nfet_01v8 | 0.65/0.15 | 285.0 | 0.17 | 0.45 | (0.612, 1.800, 0.246, 0.000) | 5.03 |
+| bw_nand2_1 | X2 | nfet_01v8 | 0.65/0.15 | 285.0 | 0.67 | 2.37 | (0.441, 1.496, 0.000, 0.000) | 4.95 |
+| bw_nand2_1 | X3 | pfet_01v8_hvt | 1.00/0.15 | 147.1 | 0.23 | 0.75 | (1.800, 0.000, 1.338, 1.800) | 2.37 |
+| bw_nor2_1 | X0 | pfet_01v8_hvt | 1.00/0.15 | 147.1 | 0.08 | 0.18 | (1.860, 0.000, 1.788, 1.800) | 2.58 |
+| bw_nor2_1 | X1 | nfet_01v8 | 0.65/0.15 | 285.0 | 0.67 | 2.90 | (0.000, 1.800, 0.530, 0.000) | 4.99 |
+| bw_nor2_1 | X2 | nfet_01v8 | 0.65/0.15 | 285.0 | 0.66 | 2.90 | (0.526, 1.800, 0.000, 0.000) | 4.82 |
+| bw_nor2_1 | X3 | pfet_01v8_hvt | 1.00/0.15 | 147.1 | 0.28 | 0.73 | (1.800, 0.000, 1.384, 1.800) | 2.58 |
+| tg | Xn | nfet_01v8 | 0.65/0.15 | 277.1 | 0.69 | 2.51 | (0.000, 1.800, 0.529, 0.000) | 3.57 |
+| tg | Xp | pfet_01v8_hvt | 1.00/0.15 | 149.4 | 0.23 | 0.66 | (1.800, 0.000, 1.339, 1.800) | 2.26 |
 
-Junction geometry: the same points with ad = as = pd = ps = 0 (as the tables are built) differ from the instances' own geometry by at most 4.4e-09 of the device's on-current, and change the implied delay by at most 4.5e-05 % of the delay (bar 1 %; negligible below 1 % of it): the junction geometry changes nothing at the solver's bar.
+Junction geometry: the same points with ad = as = pd = ps = 0 (as the tables are built) differ from the instances' own geometry by at most 1.3e-09 of the device's on-current, and change the implied delay by at most 2.2e-05 % of the delay (bar 1 %; negligible below 1 % of it): the junction geometry changes nothing at the solver's bar.
