@@ -1032,8 +1032,8 @@ def format_section(results: list[SwingResult | OffResult], bar: float = BAR) -> 
              f"{TRANSITION * 1e12:g} ps at the header's slew trip points, load {CELL_LOAD * 1e15:g} fF (cells) "
              f"and {TG_LOAD * 1e15:g} fF (transmission gate), steps of at most {T_MAX * 1e12:g} ps. At each "
              "(vd, vg, vs, vb) a device visits, the kit's currents into drain and source come from an "
-             "operating-point deck of that instance (its own w, l, ad, as, pd, ps; one op per point), the "
-             "table's from its table.", "",
+             "operating-point deck of that instance (its own w, l, ad, as, pd, ps, nrd, nrs, sa, sb; one op "
+             "per point), the table's from the table of its own device, size, nrd, nrs, sa and sb.", "",
              "Implied delay error (quasi-static): with the table's net DC current into the output, the charge "
              "moved in each step takes dt * I_kit / I_table; the change of the time from the earlier of the "
              f"input's 50 % crossing and the output's first {100 * DEPARTURE:g} % departure to the output's "
