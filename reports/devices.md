@@ -2,7 +2,7 @@
 
 Source-drain symmetric current tables of the kit FETs, fitted to ngspice DC sweeps, checked against direct ngspice operating points at every held-out point of the whole box and of the states the cells put a transistor in. A cell table is built for each distinct instance of the extracted netlists: device, W, L and the parameters that change the current, sa/sb (length-of-diffusion stress; as the sorted pair, BSIM4's term is symmetric in them) and nrd/nrs (diffusion squares); the bench's tables take the subcircuit's defaults. A device with nrd != nrs is asymmetric: two tables of the form below, one per direction (nrd/nrs as drawn where vd >= vs, exchanged where vd < vs), checked together against the drawn device (`src/benchwire/devices/directed.py`).
 
-Run: commit 2444add05ddf-dirty, 2026-12-17T13:12:27Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45; sweeps and checks at 25 C (the kit header's).
+Run: commit 1fd2be2e50a1, 2026-12-17T13:16:14Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45; sweeps and checks at 25 C (the kit header's).
 
 ## Form
 
@@ -212,7 +212,7 @@ Worst point of each table (vg, vs, vd in V, n-type coordinates; error / I_on) an
 
 ## Trajectories
 
-Every device of bw_nand2_1 and bw_nor2_1 (each input rising and falling, the other input at its non-controlling value) and of a transmission gate (the nfet_01v8 and pfet_01v8_hvt of bw_inv_1 in parallel, gate on and gate off) in an ngspice transient: input transition 50 ps at the header's slew trip points, load 5 fF (cells) and 10 fF (transmission gate), steps of at most 0.5 ps. At each (vd, vg, vs, vb) a device visits, the kit's currents into drain and source come from an operating-point deck of that instance (its own w, l, ad, as, pd, ps; one op per point), the table's from its table.
+Every device of bw_nand2_1 and bw_nor2_1 (each input rising and falling, the other input at its non-controlling value) and of a transmission gate (the nfet_01v8 and pfet_01v8_hvt of bw_inv_1 in parallel, gate on and gate off) in an ngspice transient: input transition 50 ps at the header's slew trip points, load 5 fF (cells) and 10 fF (transmission gate), steps of at most 0.5 ps. At each (vd, vg, vs, vb) a device visits, the kit's currents into drain and source come from an operating-point deck of that instance (its own w, l, ad, as, pd, ps, nrd, nrs, sa, sb; one op per point), the table's from the table of its own device, size, nrd, nrs, sa and sb.
 
 Implied delay error (quasi-static): with the table's net DC current into the output, the charge moved in each step takes dt * I_kit / I_table; the change of the time from the earlier of the input's 50 % crossing and the output's first 1 % departure to the output's 50 % crossing, over the delay (input 50 % to output 50 %); positive when the table is slower. Bar: |implied delay error| <= 1 % on every edge of the cells and the gate-on transmission gate (the output node). Internal nodes are reported: the table's net-current error there moves the node to a quasi-equilibrium shift, whose effect on the output current gives the output's implied delay error with that node moved ('stack': every internal node moved).
 
