@@ -68,7 +68,7 @@ def test_sa_sb_swapped_changes_nothing_nrd_nrs_swapped_does(kit, buf_specs):
     pts = (ON, (1.8, 0.0, 0.1), ON_REVERSED, (0.6, 0.2, 1.1))
     drawn = _kit(kit, spec, *pts)
     swapped = _kit(kit, spec, *pts, patch=lambda t: t.replace("sa=0.27 sb=0.8116", "sa=0.8116 sb=0.27"))
-    assert swapped == pytest.approx(drawn, rel=1e-10, abs=0)
+    assert np.array_equal(swapped, drawn)
     exchanged = _kit(kit, spec, *pts, patch=lambda t: t.replace("nrd=0.2231 nrs=0.6231", "nrd=0.6231 nrs=0.2231"))
     assert 100 * (exchanged[0] / drawn[0] - 1) == pytest.approx(BUF_1[0.2231], abs=0.3)
     # the reverse table's sweep (nrd and nrs exchanged, drain high) is the drawn device reversed

@@ -193,9 +193,18 @@ every step), so it was not kept. The whole six-cell library costs some 170 ngspi
 ## Device tables and the symmetry bench
 
 The own transient solver (a later stage) takes its MOSFET currents from tables built by ngspice DC
-sweeps; the `devices` stage builds one per device and size the cells use (nfet_01v8 0.42,
-0.65 um; pfet_01v8_hvt 0.65, 1.00 um; L 0.15 um) and the bench's (W 1 um: nfet_01v8, pfet_01v8,
-pfet_01v8_hvt at L 0.15 um, and nfet/pfet at 0.5 and 1 um). One deck per table, one model load,
+sweeps; the `devices` stage builds one per distinct device instance of the cells' extracted
+netlists: device, size, `nrd`/`nrs` and `sa`/`sb` (the sorted pair: BSIM4's stress term is
+symmetric in them; swapped, an operating point gives the same current to 12 digits), 14 tables
+(nfet_01v8 0.42, 0.65 um; pfet_01v8_hvt 0.65, 1.00 um; L 0.15 um), and the bench's 7 at the
+subcircuit's defaults, no stress (W 1 um: nfet_01v8, pfet_01v8, pfet_01v8_hvt at L 0.15 um, and
+nfet/pfet at 0.5 and 1 um). bw_buf_1's four devices have `nrd != nrs`: exchanging drain and
+source moves their on-current by -7.5 to +8.8 % (the buffer's delay by 5.5 to 6.6 %), and a
+symmetric table of the drawn set misses the above-threshold bars (rms up to 3.4 %, p95 up to
+7.3 %); each takes two tables of the form below, one per direction
+(`src/benchwire/devices/directed.py`; the slope at Vds = 0 may step by up to 2.9 % between them).
+25 sweeps for 21 tables (was 10): with a cold cache on 2 cores the tables take 3.0 min (was 1.2),
+the stage 5.6 min (was 5.0), 650 CPU-s (was 436). One deck per sweep, one model load,
 at the kit header's 25 C (the cells' temperature): the channel conductance at Vds = 0 on a 50 mV
 grid of gate and channel potential, each terminal's own leakage to the bulk at Vds = 0 every
 12.5 mV, and the drain current over Vds in 25 mV steps (5 mV below 20 mV), all relative to the
@@ -220,30 +229,31 @@ sweep resolves the current and is held, not extrapolated, beyond.
 The check counts every point: 1700 per table (seeded, never on a sweep node), uniform over the
 digital box and in the states the cells put a transistor in (a stack's upper device, a pass gate
 between the rails, a released driver at either rail), against direct ngspice operating points
-(`reports/devices.md`, every region with its bar, rms and worst). Measured on all 11 tables: no
+(`reports/devices.md`, every region with its bar, rms and worst). Measured on all 21 tables: no
 point off by more than 4.0 % of the on-current (bar 5 %); no point whose kit current is below
 1e-3 of it off by more than 4.3e-5 of it (bar 1e-3: an off device looks off); above threshold,
-|Vds| >= 0.1 V, rms 0.18 to 0.73 % and 95th percentile at most 1.05 % (bars 2 % and 4 %); weak
+|Vds| >= 0.1 V, rms 0.15 to 0.73 % and 95th percentile at most 1.05 % (bars 2 % and 4 %); weak
 inversion (1e-8 to 1e-2 of the on-current) rms 0.16 to 1.7 %, worst 9.7 % (bars 5 % and 25 %);
 below 1e-8 of the on-current at most 3.3e-10 of it off (bar 1e-8). The planted fault of this check,
 a table whose correction is extrapolated below the floor (the old behaviour, built by a test from
 a patched copy of the fit, `tests/fault_tables.py`; the stage builds and reports none), is caught on
-the off points of the pfet_01v8_hvt cell tables (up to 1e36 times the on-current).
+the off points of three of the pfet_01v8_hvt W 1 um cell tables (1e7 to 3e25 times the on-current).
 
 Along real swings (`reports/devices.md`, Trajectories): every device of bw_nand2_1 and bw_nor2_1
 and of a transmission gate in an ngspice transient, table against kit at each point it visits,
 and the delay error the current error implies (quasi-static). Every edge is within 1 %, a hard
-gate: NAND2 and NOR2 within 0.77 %, the gate-on transmission gate -0.01 % (input rising) and
--0.41 % (falling). The line alone reads the raised channel of the transmission gate (source
-0.28 V up, Vds 0.37 V) some 3 % high, -1.17 % on its rising edge; the same cubic term at every
-vm, the bench's too, brings every edge within 0.26 % but bends the third-harmonic slopes to 2.36
-to 2.59 (bar 3 +- 0.15); switched on from vm = 0.25 V it leaves the bench's slopes and Gummel
-figures as they were, to the last digit. The price is off the stated bias: a harmonic bench with
+gate: each device takes the table of its own parameters (without `sa`/`sb` and `nrd`/`nrs` in the
+tables the edges were off by -9.4 to +25.4 %); NAND2 and NOR2 within 0.64 %, the gate-on
+transmission gate -0.06 % (input rising) and -0.33 % (falling). The line alone reads the raised
+channel of the transmission gate (source 0.28 V up, Vds 0.37 V) some 3 % high, -1.17 % on its
+rising edge; the same cubic term at every vm, the bench's too, brings every edge within 0.26 % but
+bends the third-harmonic slopes to 2.36 to 2.59 (bar 3 +- 0.15); switched on from vm = 0.25 V it
+leaves the bench's slopes and Gummel figures as they were, to the last digit. The price is off the stated bias: a harmonic bench with
 its source raised 0.2 to 0.5 V above the bulk (gate 1.8 V above the source) reads the raised term,
 and the third-harmonic slope of the nfet_01v8 table there is 2.41 to 3.28 (the line alone: 2.94),
 of the pfet_01v8 table 2.16 to 3.23 (the line alone: 2.91 to 2.93); the specification's bench has
 source and bulk at 0 V. The junction geometry (the devices' own ad, as, pd, ps against
-the tables' zero) changes the currents by at most 4.4e-9 of the on-current: nothing at the solver's
+the tables' zero) changes the currents by at most 1.3e-9 of the on-current: nothing at the solver's
 bar.
 
 The `symmetry` stage runs the benches of RF Distortion Analysis with Compact MOSFET Models (CICC 2004) at |Vgs| = 1.8 V, source and bulk at 0 V, W 1 um,
