@@ -246,9 +246,10 @@ gate: each device takes the table of its own parameters (without `sa`/`sb` and `
 tables the edges were off by -9.4 to +25.4 %); NAND2 and NOR2 within 0.64 %, the gate-on
 transmission gate -0.06 % (input rising) and -0.33 % (falling). The line alone reads the raised
 channel of the transmission gate (source 0.28 V up, Vds 0.37 V) some 3 % high, -1.17 % on its
-rising edge; the same cubic term at every vm, the bench's too, brings every edge within 0.26 % but
-bends the third-harmonic slopes to 2.36 to 2.59 (bar 3 +- 0.15); switched on from vm = 0.25 V it
-leaves the bench's slopes and Gummel figures as they were, to the last digit. The price is off the stated bias: a harmonic bench with
+rising edge; the same cubic term at every
+vm, the bench's too, brings every edge within 0.26 % but bends the third-harmonic slopes to 2.36
+to 2.59 (bar 3 +- 0.15); switched on from vm = 0.25 V it leaves the bench's slopes and Gummel
+figures as they were, to the last digit. The price is off the stated bias: a harmonic bench with
 its source raised 0.2 to 0.5 V above the bulk (gate 1.8 V above the source) reads the raised term,
 and the third-harmonic slope of the nfet_01v8 table there is 2.41 to 3.28 (the line alone: 2.94),
 of the pfet_01v8 table 2.16 to 3.23 (the line alone: 2.91 to 2.93); the specification's bench has
