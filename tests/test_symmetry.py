@@ -173,7 +173,8 @@ def test_devices_and_symmetry_stages_write_their_reports(root, tmp_path, capsys)
     out = capsys.readouterr().out
     assert "symmetry: FAIL" not in out
     md = (scratch / "reports" / "devices.md").read_text()
-    assert "| nfet_01v8 | 0.65 | 0.15 | cell |" in md and "FAIL" not in md
+    assert "| nfet_01v8 | 0.65 | 0.15 | 0.3/0.3 | 0.2692/0.2692 | cell |" in md and "FAIL" not in md
+    assert "| nfet_01v8 | 1.00 | 0.15 | - | - | bench |" in md               # the bench at the defaults
     assert not re.search(r"\bfault", md, re.I)          # the product builds no fault, reports none
     tsv = (scratch / "reports" / "symmetry.tsv").read_text().splitlines()
     assert tsv[0].split("\t") == ["device", "model", "vg_v", "l_um", "w_um", "h1", "h2", "h3", "gummel_h_mv",
