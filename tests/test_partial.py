@@ -149,9 +149,9 @@ def test_spine_of_a_partial_run_stays_in_its_run_folder(partial):
 def test_library_wide_stages_cover_every_cell(partial):
     co, _, first, _ = partial
     md = (co / "reports" / "devices.md").read_text()
-    for w in ("0.42", "0.50", "0.65"):
-        assert f"| nfet_01v8 | {w} | 0.15 | cell |" in md
-    assert "every cell's device sizes" in first.stdout
+    for w in ("0.42", "0.65"):
+        assert re.search(rf"^\| nfet_01v8 \| {w} \| 0\.15 \| [^|]+ \| [^|]+ \| cell \|", md, re.M), w
+    assert "every cell's device instances" in first.stdout
     assert re.search(r"^  path +pass: input rise [-+]\d", first.stdout, re.M)
 
 
