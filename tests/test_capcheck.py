@@ -73,6 +73,15 @@ def test_one_pair_just_past_fails_naming_it_alone(sign, word):
     assert inside.mismatches == ()
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_one_net_or_pair_2_percent_past_fails_naming_it(sign):
+    """2 % past the tolerance on each side, for a net total (a) and for a net pair (a-b) alone."""
+    net = compare_caps(shifted(sign * 0.00255, sign * 0.00255, 0), sub(BASE), "x.rc.spice", "ref")
+    assert [m.split(" total C")[0] for m in net.mismatches] == ["x.rc.spice: net a"]
+    pair = compare_caps(shifted(sign * 0.0051, -sign * 0.002, -sign * 0.002), sub(BASE), "x.rc.spice", "ref")
+    assert [m.split(" aF")[0].rsplit(" ", 1)[0] for m in pair.mismatches] == ["x.rc.spice: capacitor a-b"]
+
+
 def test_a_net_or_pair_on_one_side_only_is_named():
     extra = compare_caps(sub(BASE + (("c", "d", 1 * AF),)), sub(BASE), "x.rc.spice", "ref")
     assert extra.mismatches == (
@@ -114,6 +123,13 @@ def test_parameter_just_past_fails_naming_device_and_parameter(value, relative):
     have = (dev("X0", "y a vgnd vnb", params=f"ad={value} w=0.65 l=0.15"), REF[1])
     assert compare_devices(sub(devices=have), sub(devices=REF), "x.rc.spice", "ref") == [
         f"x.rc.spice: device X0 ad={value}, ref ad=0.3 ({relative} relative), tolerance 1e-06 relative"]
+
+
+@pytest.mark.parametrize("value", ["0.300000306", "0.299999694"])
+def test_parameter_2_percent_past_fails_naming_device_and_parameter(value):
+    have = (dev("X0", "y a vgnd vnb", params=f"ad={value} w=0.65 l=0.15"), REF[1])
+    out = compare_devices(sub(devices=have), sub(devices=REF), "x.rc.spice", "ref")
+    assert len(out) == 1 and out[0].startswith(f"x.rc.spice: device X0 ad={value}, ref ad=0.3 (")
 
 
 @pytest.mark.parametrize("value", ["0.30000027", "0.29999973", "3e-1", "300000000e-9"])

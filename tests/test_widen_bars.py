@@ -40,6 +40,7 @@ class Mutation:
     pattern: str
     repl: object
     select: str
+    files: tuple[str, ...] = ()
 
 
 def _number(text: str) -> str:
@@ -50,6 +51,11 @@ def widen(name: str, file: str, constant: str, select: str) -> Mutation:
     """``CONSTANT = <number>`` (a line of its own) widened by WIDEN."""
     return Mutation(name, file, rf"^({re.escape(constant)} = )([0-9.e+-]+)\b",
                     lambda m: m.group(1) + _number(m.group(2)), select)
+
+
+def widen_elsewhere(name: str, file: str, constant: str, select: str, cases: str) -> Mutation:
+    """As :func:`widen`, judged by the cases of another test file ``cases``."""
+    return Mutation(**{**widen(name, file, constant, select).__dict__, "files": (cases,)})
 
 
 def widen_in_tuple(name: str, file: str, constant: str, select: str) -> Mutation:
@@ -104,6 +110,10 @@ MUTATIONS = [
     widen_in_tuple("device bar, off region", "devices/accuracy.py", "DEEP_ABS", "device_table_of_eleven"),
     *[widen_device_bar(r, m) for r, m in ((0, "rms"), (0, "p95"), (1, "rms"), (1, "p95"), (2, "rms"),
                                           (2, "worst"))],
+    widen_elsewhere("RC check: capacitance tolerance", "lvs/capcheck.py", "CAP_TOL", "2_percent_past",
+                    "tests/test_capcheck.py"),
+    widen_elsewhere("RC check: device parameter tolerance", "lvs/capcheck.py", "PARAM_REL_TOL",
+                    "parameter_2_percent_past", "tests/test_capcheck.py"),
     # ---------------------------------------------------------------- one item dropped from a verdict
     replace("verify: last cell dropped", "verify/stage.py", "    for res in results:\n",
             "    for res in results[:-1]:\n", "one_held_out_point or one_peer_median"),
@@ -199,9 +209,12 @@ def test_the_unedited_copy_passes_every_selection_and_is_what_runs(tmp_path):
     where = run_to_end([sys.executable, "-c", "import benchwire; print(benchwire.__file__)"], env=env,
                            capture_output=True, text=True, check=True).stdout.strip()
     assert Path(where).parent == src / "benchwire"
-    res = run_cases(src, "(" + " or ".join(f"({m.select})" for m in MUTATIONS) + ") and 1.02")
+    res = run_cases(src, "(" + " or ".join(f"({m.select})" for m in MUTATIONS if not m.files) + ") and 1.02")
     assert res.returncode == 0, res.stdout[-3000:]
     assert int(re.search(r"(\d+) passed", res.stdout).group(1)) > 100
+    for files in sorted({m.files for m in MUTATIONS if m.files}):
+        res = run_cases(src, " or ".join(f"({m.select})" for m in MUTATIONS if m.files == files), files)
+        assert res.returncode == 0 and re.search(r"\d+ passed", res.stdout), res.stdout[-3000:]
 
 
 def test_every_widened_bar_and_dropped_item_is_caught(tmp_path):
@@ -210,7 +223,7 @@ def test_every_widened_bar_and_dropped_item_is_caught(tmp_path):
         m = MUTATIONS[k]
         src = copy_package(tmp_path / str(k))
         apply(m, src / "benchwire")
-        res = run_cases(src, m.select, files_of(m.select))
+        res = run_cases(src, m.select, m.files or files_of(m.select))
         failed = re.findall(r"^FAILED (\S+)", res.stdout, flags=re.M)
         # caught: a case failed (by its verdict), and nothing errored
         caught = res.returncode == 1 and bool(failed) and not re.search(r"^ERROR ", res.stdout, flags=re.M)
