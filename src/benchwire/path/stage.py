@@ -10,6 +10,7 @@ from ..cells import get_cell
 from ..errors import BenchwireError
 from ..kit import Kit
 from ..liberty.contents import absent
+from ..lvs.rccheck import require_rc_matches
 from ..measure import Edge
 from ..ring.stage import liberty_path
 from ..run import Run
@@ -69,13 +70,15 @@ def extracted_netlists(kit: Kit, root: Path, chain: Chain = CHAIN) -> dict[str, 
     Raises
     ------
     BenchwireError
-        Naming the file when one is missing.
+        Naming the file when one is missing or differs from its schematic or a fresh extraction of
+        its layout (:func:`benchwire.lvs.rccheck.require_rc_matches`).
     """
     out = {}
     for name in chain.cells:
         path = get_cell(name).netlist(root, "rc", kit.name)
         if not path.is_file():
             raise BenchwireError(f"{path}: extracted netlist missing (run the extract stage)")
+        require_rc_matches(kit, get_cell(name), root, path)  # the schematic's circuit, the layout's parasitics
         out[name] = path
     return out
 

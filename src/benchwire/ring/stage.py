@@ -10,6 +10,7 @@ from ..cells import get_cell
 from ..errors import BenchwireError
 from ..kit import Kit
 from ..liberty.contents import absent
+from ..lvs.rccheck import require_rc_matches
 from ..run import Run
 from .predict import sta_ring
 from .spice import spice_ring
@@ -88,12 +89,15 @@ def compare(kit: Kit, cell_name: str, root: Path, liberty: Path, stages: int, wo
     Raises
     ------
     BenchwireError
-        Naming the file when the extracted netlist is missing, or on any tool failure.
+        Naming the file when the extracted netlist is missing or differs from its schematic or a
+        fresh extraction of its layout (:func:`benchwire.lvs.rccheck.require_rc_matches`), or on any
+        tool failure.
     """
     cell = get_cell(cell_name)
     netlist = cell.netlist(root, "rc", kit.name)
     if not netlist.is_file():
         raise BenchwireError(f"{netlist}: extracted netlist missing (run the extract stage)")
+    require_rc_matches(kit, cell, root, netlist)  # the schematic's circuit and the layout's parasitics
     sp = spice_ring(kit, cell, netlist, stages)
     st = sta_ring(liberty, cell, Path(workdir) / f"{cell.name}_x{stages}", stages)
     return RingComparison(
