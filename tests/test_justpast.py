@@ -209,7 +209,8 @@ def test_reader_refuses_one_knot_of_one_table_just_past(tmp_path, root, axis, si
     path = tmp_path / "knot.lib"
     path.write_text(_edit_knot(text, "bw_inv_1", "fall_transition", axis, 6, scale))
     if passes:
-        assert read_arc_tables(path, "bw_inv_1", "A", "Y")["fall_transition"].shape == (12, 12)
+        got = read_arc_tables(path, "bw_inv_1", "A", "Y")
+        assert got["fall_transition"].shape == (got["index_1"].size, L.size)
     else:
         with pytest.raises(LibertyError, match="cell bw_inv_1 pin Y arc A fall_transition has axes unlike the "
                                                "arc's cell_rise"):

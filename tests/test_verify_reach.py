@@ -36,29 +36,31 @@ def grid_position(index, x: float) -> float:
 
 
 def test_one_point_strictly_inside_every_grid_cell_of_every_arc():
-    """All 121 grid cells of the 12 x 12 grid get exactly one point per arc, strictly inside the cell
+    """All 143 grid cells of the 14 x 12 grid get exactly one point per arc, strictly inside the cell
     (MARGIN of its log width clear of each grid line), drawn afresh for each arc and grid cell, and the
     same on every call."""
     arcs = [(name, f"{a.related_pin}->{a.pin}") for name, c in CELLS.items() for a in c.arcs]
+    n_cells = (T.size - 1) * (L.size - 1)
+    assert (T.size, L.size, n_cells) == (14, 12, 143)
     seen = set()
     for cell, arc in arcs:
         pts = grid_cell_points(T, L, cell, arc)
-        assert sorted(pts) == [(i, j) for i in range(11) for j in range(11)]
+        assert sorted(pts) == [(i, j) for i in range(T.size - 1) for j in range(L.size - 1)]
         offsets = set()
         for (i, j), (tr, ld) in pts.items():
             u1, u2 = grid_position(T, tr) - i, grid_position(L, ld) - j
             assert MARGIN - 1e-9 <= u1 <= 1 - MARGIN + 1e-9 and MARGIN - 1e-9 <= u2 <= 1 - MARGIN + 1e-9, (i, j)
             offsets.add((round(u1, 6), round(u2, 6)))
-        assert len(offsets) == 121                       # a draw of its own in every grid cell
+        assert len(offsets) == n_cells                   # a draw of its own in every grid cell
         assert pts == grid_cell_points(T, L, cell, arc)  # fixed seeds
         seen |= set(pts.values())
-    assert len(seen) == 121 * len(arcs)                  # no two arcs share a point
+    assert len(seen) == n_cells * len(arcs)              # no two arcs share a point
     assert MARGIN == 0.1 and SEED == OLD_SEED
 
 
 def test_every_knot_is_a_corner_of_a_checked_grid_cell_the_old_scheme_left_most_alone():
-    """With a point in every grid cell, all 144 knots are next to a check; the 12 shared points of the
-    old scheme were in grid cells touching only 43 knots."""
+    """With a point in every grid cell, all 168 knots are next to a check; the 12 shared points of the
+    old scheme are in grid cells touching only 44 knots (43 on the 12 x 12 grid)."""
     def touched(points):
         out = set()
         for tr, ld in points:
@@ -66,8 +68,8 @@ def test_every_knot_is_a_corner_of_a_checked_grid_cell_the_old_scheme_left_most_
             out |= {(i + a, j + b) for a in (0, 1) for b in (0, 1)}
         return out
 
-    assert len(touched(grid_cell_points(T, L, "bw_inv_1", "A->Y").values())) == 144
-    assert len(touched(held_out_points(T, L, OLD_N, OLD_SEED))) == 43
+    assert len(touched(grid_cell_points(T, L, "bw_inv_1", "A->Y").values())) == T.size * L.size == 168
+    assert len(touched(held_out_points(T, L, OLD_N, OLD_SEED))) == 44
 
 
 # ------------------------------------------------------------------ monotone in load (no ngspice)
@@ -224,12 +226,13 @@ def test_a_table_with_axes_unlike_its_arcs_is_an_error(tmp_path, committed, muta
 
 
 def test_a_template_declaring_other_variables_is_an_error(tmp_path, committed):
-    text = faults.set_template_variables(committed, "bw_del_12x12", "total_output_net_capacitance",
+    template = re.search(r"lu_table_template\s*\(\s*(bw_del_\d+x\d+)\s*\)", committed).group(1)
+    text = faults.set_template_variables(committed, template, "total_output_net_capacitance",
                                          "input_net_transition")
     path = write(tmp_path, text)
     line = line_of(text, "lu_table_template")
     with pytest.raises(LibertyError, match=re.escape(f"{path}:{line}: cell bw_inv_1 pin Y arc A cell_rise: template "
-                                                     "bw_del_12x12 declares variables")):
+                                                     f"{template} declares variables")):
         read_arc_tables(path, "bw_inv_1", "A", "Y")
 
 
@@ -320,19 +323,19 @@ def caught_by_value(res, where: str, entries: set[str]) -> None:
 
 
 def test_planted_knot_x10_where_the_old_scheme_never_looked(library, planted):
-    """bw_inv_1 A->Y rise_transition x 10 at the knot farthest from the 12 old points (the 1.5 ns, 0.19 pF
-    corner, 4.7 grid steps away; monotone cannot see it, it is the largest load): the held-out point of
-    its grid cell catches it."""
+    """bw_inv_1 A->Y rise_transition x 10 at the knot farthest from the 12 old points (1.157 ns, 0.19 pF,
+    4.8 grid steps away; monotone cannot see it, it is the largest load): the held-out points of its grid
+    cells catch it."""
     t = library[0]["bw_inv_1"].arc("A", "Y").tables
     i, j, d = far_knot(t)
-    assert d > 1.0 and (i, j) == (11, 11)
+    assert d > 1.0 and (i, j) == (T.size - 2, L.size - 1)
     res = planted("bw_inv_1", "knot_x10", lambda s: faults.edit_knot(
         s, "bw_inv_1", "A", "Y", "rise_transition", i, j, lambda v: f"{10 * float(v):.7g}"))
     caught_by_value(res, "A->Y", {"rise_transition"})
 
 
 def test_planted_negative_delay_knot_where_the_old_scheme_never_looked(library, planted):
-    """bw_inv_1 A->Y cell_rise made negative at the interior knot farthest from the 12 old points (3.9
+    """bw_inv_1 A->Y cell_rise made negative at the interior knot farthest from the 12 old points (4.7
     grid steps): a delay may be negative, so the reader lets it through, and it is caught by value, by
     the held-out points around it and by the monotone check."""
     t = library[0]["bw_inv_1"].arc("A", "Y").tables

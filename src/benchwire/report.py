@@ -3,6 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from .characterize.nldm import DEFAULT_LOADS, DEFAULT_TRANSITIONS
 from .fsutil import read_text, write_atomic
 from .run import VERDICTS, Outcome, Run, Stamp
 
@@ -12,7 +13,8 @@ STEPS = {
     "drc": ("Magic, KLayout", "fast 0 errors; full only untapped-cell rules; KLayout sky130A_mr 0 markers"),
     "extract": ("Magic", "plain and C-only netlists beside the layout"),
     "lvs": ("netgen", "unique match, no property or pin errors"),
-    "characterize": ("ngspice", "12 transitions x 12 loads per edge, trip points from the kit header"),
+    "characterize": ("ngspice", f"{len(DEFAULT_TRANSITIONS)} transitions x {len(DEFAULT_LOADS)} loads per edge, "
+                                "trip points from the kit header"),
     "liberty": ("benchwire", "header matched to sky130_fd_sc_hd tt_025C_1v80"),
     "sta": ("OpenSTA", "reads Liberty, ring netlist, SDF with no Warning/Error"),
     "synth": ("Yosys", "maps a small design to the library"),

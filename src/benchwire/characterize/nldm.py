@@ -12,8 +12,20 @@ from ..measure import Edge, Thresholds
 from ..spice.models import ModelSet
 from .tasks import ArcPoint, ArcTask, Supply, run_tasks
 
-#: Default input transitions (s): from below a ring stage's slew up to the kit's 1.5 ns limit.
-DEFAULT_TRANSITIONS = tuple(float(x) for x in np.geomspace(5e-12, 1.5e-9, 12))
+#: Twelve transitions in equal ratios (1.68) from below a ring stage's slew up to the kit's 1.5 ns limit.
+_EVEN = np.geomspace(5e-12, 1.5e-9, 12)
+#: Default input transitions (s): those twelve, and a knot at the geometric middle of each of the two
+#: slowest intervals (0.689 and 1.157 ns), fourteen in all. Chosen by measured interpolation error: direct
+#: ngspice (both edges) at 1092 points per arc of every cell (24 transitions across 0.3-1.5 ns by 33
+#: loads, and 300 random over the grid) and 800 more per inverter and NAND2 arc at 0.5-1.5 ns, 1.2-30 fF,
+#: against each candidate's tables. Worst ratio to the 5 % / 2 ps tolerance, always cell_fall (slow
+#: inputs: the output starts to move before the input crosses its trip point, and the delay bends with
+#: load and transition): twelve in equal ratios 1.18 (bw_inv_4 at 1.24 ns, 9.8 fF; bw_inv_1, bw_inv_2,
+#: bw_nand2_1 over 1 too); thirteen and fourteen in equal ratios 1.09 and 1.00; twelve and a knot at
+#: 1.157 ns 0.75 (bw_inv_2 at 0.74 ns, 3.3 fF, in the third slowest row, outside verify's dense probe);
+#: these fourteen 0.69 (bw_inv_4 at 1.35 ns, 10.3 fF), every row below the two slowest at most 0.51,
+#: every other table at most 0.33.
+DEFAULT_TRANSITIONS = tuple(sorted(float(x) for x in (*_EVEN, *np.sqrt(_EVEN[-3:-1] * _EVEN[-2:]))))
 #: Default loads (F): from below one inverter input up to the kit inv_1's maximum capacitance.
 #: Twelve points (ratio 1.71): with nine, bw_inv_4's cell_fall missed a held-out point at
 #: 1.39 ns / 14.6 fF by 1.07 of its tolerance (bilinear interpolation across a strongly curved

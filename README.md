@@ -108,8 +108,10 @@ stacks, which is why the NAND2 peer comparison below differs (PENDING.md, peer-n
 
 ## What is checked, and how
 
-Characterisation: every arc of every cell on one grid (12 input transitions, 5 ps to 1.5 ns; 12
-loads, 0.5 fF to 0.19 pF), side inputs at their non-controlling value (derived from the `function`
+Characterisation: every arc of every cell on one grid (14 input transitions, 5 ps to 1.5 ns: twelve in
+equal ratios and a knot in the middle of each of the two slowest intervals, where bilinear interpolation
+missed by up to 1.18 of its tolerance and now stays within 0.69 (`DEFAULT_TRANSITIONS` states the
+measurement); 12 loads, 0.5 fF to 0.19 pF), side inputs at their non-controlling value (derived from the `function`
 string), each (cell, arc, edge, transition, load) point its own cached ngspice run in one flat task
 list. NAND2 and NOR2 have one timing group per input, each from its own runs. Input capacitance per
 pin and edge: the pin is driven from a 10 ps ramp through 20 kohm and the linear capacitor with the
