@@ -17,7 +17,6 @@ from benchwire.verify.compare import (MARGIN, SEED, Comparison, grid_cell_points
                                       median_abs_rel, worst_by_table)
 from benchwire.verify.entries import MONOTONE_REL, check_monotone, table_checks
 from benchwire.verify.stage import N_HELD_OUT, verify_cell
-from conftest import pending_figure
 import faults
 
 T, L = np.array(DEFAULT_TRANSITIONS), np.array(DEFAULT_LOADS)
@@ -373,46 +372,17 @@ def test_planted_cell_written_twice_is_an_error(planted):
         planted("bw_nor2_1", "duplicate_cell", lambda s: faults.duplicate_cell(s, "bw_nor2_1", 2.0))
 
 
-@pytest.mark.parametrize("name, runs", [("bw_inv_1", 324), ("bw_nand2_1", 648), ("bw_nor2_1", 504),
-                                        ("bw_buf_1", 252)])
-def test_verify_runs_a_point_in_every_grid_cell(verified, name, runs):
-    """Per arc 121 grid-cell points x 2 edges and 2 limit points x 2 edges; the kit peers add the 12 old
+@pytest.mark.parametrize("name, runs", [("bw_inv_1", 964), ("bw_nand2_1", 1928), ("bw_nor2_1", 1784),
+                                        ("bw_buf_1", 892)])
+def test_verify_runs_a_point_in_every_grid_cell_and_densely_where_interpolation_misses(verified, name, runs):
+    """Per arc, each x 2 edges: 143 grid-cell points, 3 x 3 in each of the 22 grid cells of the two slowest
+    transition rows (198), 100 random points and 2 limit points (886 runs); the kit peers add the 12 old
     points x 2 edges on the extracted, plain and kit netlists; each input pin 2 edges x 3 charge runs."""
     res = verified(name)
     assert res.runs == runs
     held = [c for c in res.checks if c.entry in TABLES]
-    assert held and all("one in each of the 121 grid cells" in c.detail for c in held)
+    n = 441 + (N_HELD_OUT if name in ("bw_inv_1", "bw_nand2_1") else 0)
+    assert held and all(c.detail.startswith(f"{n} held-out points x 2 edges") for c in held)
+    assert all("one in each of the 143 grid cells, 3 x 3 in each of the 22 of the 2 slowest transition rows, "
+               "100 random" in c.detail for c in held)
     assert not math.isnan(res.median_rel)
-
-
-# ------------------------------------------------------------------ beyond the seeded points
-
-#: Fractions (in log) of a grid cell's width at which the dense probe samples both axes.
-PROBE_FRACTIONS = (0.25, 0.5, 0.75)
-
-
-def test_dense_probe_of_the_slowest_ramps_every_inverter(kit, root, library):
-    """A 3 x 3 probe inside every grid cell of the two slowest transition rows of each inverter's A->Y
-    arc (both edges, all four tables), beyond the one seeded point per grid cell that verify runs: the
-    tables hold there within 5 % or 2 ps, or the figure is the PENDING.md row, with a ceiling near its
-    last measured value (1.105 of tolerance: bw_inv_4 at 1.157 ns, 9.75 fF)."""
-    from benchwire.characterize.flow import conditions
-    from benchwire.verify.compare import compare_tables, direct_points
-
-    _, cond = conditions(kit)
-    worst = (0.0, "")
-    for name in ("bw_inv_1", "bw_inv_2", "bw_inv_4"):
-        cell = CELLS[name]
-        t = read_arc_tables(library[1], name, "A", "Y")
-        i1, i2 = np.log(t["index_1"]), np.log(t["index_2"])
-        pts = [(float(np.exp(i1[i] + a * (i1[i + 1] - i1[i]))), float(np.exp(i2[j] + b * (i2[j + 1] - i2[j]))))
-               for i in (i1.size - 3, i1.size - 2) for j in range(i2.size - 1)
-               for a in PROBE_FRACTIONS for b in PROBE_FRACTIONS]
-        assert len(pts) == 2 * 11 * 9
-        measured = direct_points(cell, cell.arcs[0], cell.netlist(root, "rc"), cond, pts)
-        comps = compare_tables(t, measured)
-        assert len(comps) == 4 * len(pts) and all(np.isfinite(c.ratio) for c in comps)
-        c = max(comps, key=lambda c: c.ratio)
-        if c.ratio > worst[0]:
-            worst = (c.ratio, f"{name} {c.table} at {c.transition * 1e9:.3f} ns, {c.load * 1e15:.2f} fF")
-    pending_figure("tables-slow-ramp-interpolation", worst[0], 1.0, 1.2, f"worst ratio to tolerance ({worst[1]})")

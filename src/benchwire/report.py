@@ -18,7 +18,8 @@ STEPS = {
     "liberty": ("benchwire", "header matched to sky130_fd_sc_hd tt_025C_1v80"),
     "sta": ("OpenSTA", "reads Liberty, ring netlist, SDF with no Warning/Error"),
     "synth": ("Yosys", "maps a small design to the library"),
-    "verify": ("ngspice", "every Liberty entry against direct runs: tables 5 % or 2 ps at held-out points, "
+    "verify": ("ngspice", "every Liberty entry against direct runs: tables 5 % or 2 ps at held-out points (one "
+                          "in every grid cell, 3 x 3 in each of the two slowest transition rows, random ones), "
                           "timing_sense, limits, pin capacitance 5 %; kit peer median <= 10 % extracted, 25 % plain"),
     "ring": ("ngspice, OpenSTA", "5-stage ring of each inverter, frequency agreement <= 10 %"),
     "path": ("ngspice, OpenSTA", "6-stage mixed-cell path delay agreement <= 10 % per input edge"),

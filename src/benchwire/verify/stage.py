@@ -19,7 +19,7 @@ from ..liberty.stage import liberty_path
 from ..lvs.rccheck import require_rc_matches
 from ..pool import run_pool
 from ..run import Run
-from .compare import ABS_TOL, REL_TOL, grid_cell_points, held_out_points, median_abs_rel
+from .compare import ABS_TOL, REL_TOL, held_out_points, held_out_set, median_abs_rel
 from .entries import (EntryCheck, check_limit, check_monotone, check_pin_caps, check_sense, compare_declared,
                       table_checks, worst_by_entry)
 from .peer import PEER_BARS, kit_cell_netlist, median_abs, peer_errors, plot_histogram
@@ -27,8 +27,8 @@ from .pincheck import CHECK_TRANSITION, SLEW_STEPS, charge_tasks, run_charge_che
 
 #: Number of held-out (transition, load) points of the kit-peer comparisons (one seed, the same
 #: points on every arc: the scheme the PENDING.md peer medians were measured on); each runs both
-#: input edges. The tables are checked besides at one point in every grid cell of every arc
-#: (:func:`benchwire.verify.compare.grid_cell_points`).
+#: input edges. The tables are checked besides at one point in every grid cell of every arc, densely
+#: in the slowest transition rows and at random points (:func:`benchwire.verify.compare.held_out_set`).
 N_HELD_OUT = 12
 #: The tables checked for being non-decreasing in load.
 MONOTONE_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -230,7 +230,8 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
     netlist, and (where a kit peer exists) both netlists against the kit's tables.
 
     Every table is checked at one seeded point strictly inside each of its grid cells (both input
-    edges, so all four tables of an arc), so every knot is next to a check, and for being
+    edges, so all four tables of an arc), so every knot is next to a check, at a 3 x 3 set in every
+    grid cell of the two slowest transition rows and at random points over the grid, and for being
     non-decreasing in load at every knot; the kit-peer comparisons keep their 12 shared points.
     The direct runs follow the cell's own function (its arcs), never the
     Liberty's declarations, so a wrong declaration shows as a value out of
@@ -259,9 +260,9 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         a = (arc.related_pin, arc.pin)
         tables[a] = read_arc_tables(lib, cell.name, *a)
         i1, i2 = tables[a]["index_1"], tables[a]["index_2"]
-        # One point in every grid cell, seeded by cell, arc and grid cell: every knot is next to a check.
-        cover = grid_cell_points(i1, i2, cell.name, f"{arc.related_pin}->{arc.pin}")
-        add((a, "held"), "arc", [t for tr, ld in cover.values() for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
+        # One point in every grid cell, 3 x 3 in the slowest rows, random ones: seeded by cell and arc.
+        cover, how = held_out_set(i1, i2, cell.name, f"{arc.related_pin}->{arc.pin}")
+        add((a, "held"), "arc", [t for tr, ld in cover for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
         lim = (attrs[arc.related_pin].get("max_transition"), attrs[arc.pin].get("max_capacitance"))
         if None in lim:
             raise LibertyError(f"{lib}: cell {cell.name} lacks max_transition on {arc.related_pin} "
@@ -293,9 +294,9 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         tab = tables[a]
         # The extracted netlist's runs at the peer points are held-out points of the tables too.
         held = got((a, "held")) + (got((a, "extracted")) if peer else [])
-        n_cells = (tab["index_1"].size - 1) * (tab["index_2"].size - 1)
-        label = (f"{len(held) // 2} held-out points x 2 edges (one in each of the {n_cells} grid cells"
-                 + (f", and the {N_HELD_OUT} of the kit peer" if peer else "") + ")")
+        how = held_out_set(tab["index_1"], tab["index_2"], cell.name, where)[1]
+        label = f"{len(held) // 2} held-out points x 2 edges ({how}" + (f", and the {N_HELD_OUT} of the kit peer"
+                                                                      if peer else "") + ")"
         try:
             arc_c, comps = arc_checks(tab, attrs, arc.related_pin, arc.pin, held, got((a, "limit")), vdd, label)
         except ValueError as exc:

@@ -124,7 +124,7 @@ follow the cell's own function, never the Liberty's declarations:
 
 | entry | independent measurement | bar |
 |---|---|---|
-| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | extracted netlist at one held-out point in every grid cell of every arc (121 per arc on the 12 x 12 grid; each drawn with a seed of its own from the cell, arc and grid-cell indices, log-uniform, at least 10 % of the grid cell's width from every grid line), plus the 12 points of the peer comparison, both input edges; each run is looked up in the table the declared `timing_sense` implies, so every knot of every table is next to a check | worst error 5 % or 2 ps; a NaN comparison fails |
+| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | extracted netlist at one held-out point in every grid cell of every arc (143 per arc on the 14 x 12 grid), a 3 x 3 set in every grid cell of the two slowest transition rows (198, one in each ninth of the cell), where interpolation misses most, and 100 random points over the whole grid (log-uniform, never next to a knot on both axes), plus the 12 points of the peer comparison, both input edges; every point drawn with a seed of its own from the cell, arc and place, log-uniform, at least 10 % of its grid cell's width from every grid line; each run is looked up in the table the declared `timing_sense` implies, so every knot of every table is next to a check | worst error 5 % or 2 ps; a NaN comparison fails |
 | the same four tables, every knot | non-decreasing in load (a fall of at most 1e-4 of the value, the decks' ngspice `reltol`) | no knot falls |
 | the Liberty itself | every value finite; transitions, axes, capacitances and limits > 0 (delays may be negative: slow input ramps give down to -61 ps); axes strictly increasing and equal, to 1e-6 relative, across an arc's tables; templates of (transition, load); no cell, pin, timing group or table written twice | an error naming the file and line, exit 2 |
 | `timing_sense` | the direction the simulated output moved in every one of those runs | must equal the declaration |
