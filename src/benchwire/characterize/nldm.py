@@ -29,7 +29,8 @@ DEFAULT_TRANSITIONS = tuple(sorted(float(x) for x in (*_EVEN, *np.sqrt(_EVEN[-3:
 #: Default loads (F): from below one inverter input up to the kit inv_1's maximum capacitance.
 #: Twelve points (ratio 1.71): with nine, bw_inv_4's cell_fall missed a held-out point at
 #: 1.39 ns / 14.6 fF by 1.07 of its tolerance (bilinear interpolation across a strongly curved
-#: delay-load relation at slow inputs); with twelve its worst is 0.62.
+#: delay-load relation at slow inputs); with twelve its worst there was 0.62 (at the 12 held-out points
+#: of the time; the denser checks since found the slow-ramp misses the transition knots above remove).
 DEFAULT_LOADS = tuple(float(x) for x in np.geomspace(0.5e-15, 0.19e-12, 12))
 
 
