@@ -17,7 +17,6 @@ from benchwire.verify.compare import (MARGIN, SEED, Comparison, grid_cell_points
                                       median_abs_rel, worst_by_table)
 from benchwire.verify.entries import MONOTONE_REL, check_monotone, table_checks
 from benchwire.verify.stage import verify_cell
-from conftest import pending_figure
 import faults
 
 T, L = np.array(DEFAULT_TRANSITIONS), np.array(DEFAULT_LOADS)
@@ -36,29 +35,31 @@ def grid_position(index, x: float) -> float:
 
 
 def test_one_point_strictly_inside_every_grid_cell_of_every_arc():
-    """All 121 grid cells of the 12 x 12 grid get exactly one point per arc, strictly inside the cell
+    """All 143 grid cells of the 14 x 12 grid get exactly one point per arc, strictly inside the cell
     (MARGIN of its log width clear of each grid line), drawn afresh for each arc and grid cell, and the
     same on every call."""
     arcs = [(name, f"{a.related_pin}->{a.pin}") for name, c in CELLS.items() for a in c.arcs]
+    n_cells = (T.size - 1) * (L.size - 1)
+    assert (T.size, L.size, n_cells) == (14, 12, 143)
     seen = set()
     for cell, arc in arcs:
         pts = grid_cell_points(T, L, cell, arc)
-        assert sorted(pts) == [(i, j) for i in range(11) for j in range(11)]
+        assert sorted(pts) == [(i, j) for i in range(T.size - 1) for j in range(L.size - 1)]
         offsets = set()
         for (i, j), (tr, ld) in pts.items():
             u1, u2 = grid_position(T, tr) - i, grid_position(L, ld) - j
             assert MARGIN - 1e-9 <= u1 <= 1 - MARGIN + 1e-9 and MARGIN - 1e-9 <= u2 <= 1 - MARGIN + 1e-9, (i, j)
             offsets.add((round(u1, 6), round(u2, 6)))
-        assert len(offsets) == 121                       # a draw of its own in every grid cell
+        assert len(offsets) == n_cells                   # a draw of its own in every grid cell
         assert pts == grid_cell_points(T, L, cell, arc)  # fixed seeds
         seen |= set(pts.values())
-    assert len(seen) == 121 * len(arcs)                  # no two arcs share a point
+    assert len(seen) == n_cells * len(arcs)              # no two arcs share a point
     assert MARGIN == 0.1 and SEED == OLD_SEED
 
 
 def test_every_knot_is_a_corner_of_a_checked_grid_cell_the_old_scheme_left_most_alone():
-    """With a point in every grid cell, all 144 knots are next to a check; the 12 shared points of the
-    old scheme were in grid cells touching only 43 knots."""
+    """With a point in every grid cell, all 168 knots are next to a check; the 12 shared points of the
+    old scheme are in grid cells touching only 44 knots (43 on the 12 x 12 grid)."""
     def touched(points):
         out = set()
         for tr, ld in points:
@@ -66,8 +67,8 @@ def test_every_knot_is_a_corner_of_a_checked_grid_cell_the_old_scheme_left_most_
             out |= {(i + a, j + b) for a in (0, 1) for b in (0, 1)}
         return out
 
-    assert len(touched(grid_cell_points(T, L, "bw_inv_1", "A->Y").values())) == 144
-    assert len(touched(held_out_points(T, L, OLD_N, OLD_SEED))) == 43
+    assert len(touched(grid_cell_points(T, L, "bw_inv_1", "A->Y").values())) == T.size * L.size == 168
+    assert len(touched(held_out_points(T, L, OLD_N, OLD_SEED))) == 44
 
 
 # ------------------------------------------------------------------ monotone in load (no ngspice)
@@ -224,12 +225,13 @@ def test_a_table_with_axes_unlike_its_arcs_is_an_error(tmp_path, committed, muta
 
 
 def test_a_template_declaring_other_variables_is_an_error(tmp_path, committed):
-    text = faults.set_template_variables(committed, "bw_del_12x12", "total_output_net_capacitance",
+    template = re.search(r"lu_table_template\s*\(\s*(bw_del_\d+x\d+)\s*\)", committed).group(1)
+    text = faults.set_template_variables(committed, template, "total_output_net_capacitance",
                                          "input_net_transition")
     path = write(tmp_path, text)
     line = line_of(text, "lu_table_template")
     with pytest.raises(LibertyError, match=re.escape(f"{path}:{line}: cell bw_inv_1 pin Y arc A cell_rise: template "
-                                                     "bw_del_12x12 declares variables")):
+                                                     f"{template} declares variables")):
         read_arc_tables(path, "bw_inv_1", "A", "Y")
 
 
@@ -320,19 +322,19 @@ def caught_by_value(res, where: str, entries: set[str]) -> None:
 
 
 def test_planted_knot_x10_where_the_old_scheme_never_looked(library, planted):
-    """bw_inv_1 A->Y rise_transition x 10 at the knot farthest from the 12 old points (the 1.5 ns, 0.19 pF
-    corner, 4.7 grid steps away; monotone cannot see it, it is the largest load): the held-out point of
-    its grid cell catches it."""
+    """bw_inv_1 A->Y rise_transition x 10 at the knot farthest from the 12 old points (1.157 ns, 0.19 pF,
+    4.8 grid steps away; monotone cannot see it, it is the largest load): the held-out points of its grid
+    cells catch it."""
     t = library[0]["bw_inv_1"].arc("A", "Y").tables
     i, j, d = far_knot(t)
-    assert d > 1.0 and (i, j) == (11, 11)
+    assert d > 1.0 and (i, j) == (T.size - 2, L.size - 1)
     res = planted("bw_inv_1", "knot_x10", lambda s: faults.edit_knot(
         s, "bw_inv_1", "A", "Y", "rise_transition", i, j, lambda v: f"{10 * float(v):.7g}"))
     caught_by_value(res, "A->Y", {"rise_transition"})
 
 
 def test_planted_negative_delay_knot_where_the_old_scheme_never_looked(library, planted):
-    """bw_inv_1 A->Y cell_rise made negative at the interior knot farthest from the 12 old points (3.9
+    """bw_inv_1 A->Y cell_rise made negative at the interior knot farthest from the 12 old points (4.7
     grid steps): a delay may be negative, so the reader lets it through, and it is caught by value, by
     the held-out points around it and by the monotone check."""
     t = library[0]["bw_inv_1"].arc("A", "Y").tables
@@ -370,47 +372,17 @@ def test_planted_cell_written_twice_is_an_error(planted):
         planted("bw_nor2_1", "duplicate_cell", lambda s: faults.duplicate_cell(s, "bw_nor2_1", 2.0))
 
 
-@pytest.mark.parametrize("name, runs", [("bw_inv_1", 644), ("bw_nand2_1", 1288), ("bw_nor2_1", 504),
-                                        ("bw_buf_1", 252)])
-def test_verify_runs_a_point_in_every_grid_cell(verified, name, runs):
-    """Per arc 121 grid-cell points x 2 edges and 2 limit points x 2 edges; the kit peers add the kit's 49
-    knots x 2 edges on the extracted and plain netlists, the kit's netlist and the kit's layout (none of
-    them a held-out point of the tables); each input pin 2 edges x 3 charge runs."""
+@pytest.mark.parametrize("name, runs", [("bw_inv_1", 1284), ("bw_nand2_1", 2568), ("bw_nor2_1", 1784),
+                                        ("bw_buf_1", 892)])
+def test_verify_runs_a_point_in_every_grid_cell_and_densely_where_interpolation_misses(verified, name, runs):
+    """Per arc, each x 2 edges: 143 grid-cell points, 3 x 3 in each of the 22 grid cells of the two slowest
+    transition rows (198), 100 random points and 2 limit points (886 runs); the kit peers add the kit's 49
+    knots x 2 edges on the extracted and plain netlists, the kit's netlist and the kit's layout (392 runs
+    per arc, none of them a held-out point of the tables); each input pin 2 edges x 3 charge runs."""
     res = verified(name)
     assert res.runs == runs
     held = [c for c in res.checks if c.entry in TABLES]
-    assert held and all("one in each of the 121 grid cells" in c.detail for c in held)
+    assert held and all(c.detail.startswith("441 held-out points x 2 edges") for c in held)
+    assert all("one in each of the 143 grid cells, 3 x 3 in each of the 22 of the 2 slowest transition rows, "
+               "100 random" in c.detail for c in held)
     assert not math.isnan(res.median_rel)
-
-
-# ------------------------------------------------------------------ beyond the seeded points
-
-#: Fractions (in log) of a grid cell's width at which the dense probe samples both axes.
-PROBE_FRACTIONS = (0.25, 0.5, 0.75)
-
-
-def test_dense_probe_of_the_slowest_ramps_every_inverter(kit, root, library):
-    """A 3 x 3 probe inside every grid cell of the two slowest transition rows of each inverter's A->Y
-    arc (both edges, all four tables), beyond the one seeded point per grid cell that verify runs: the
-    tables hold there within 5 % or 2 ps, or the figure is the PENDING.md row, with a ceiling near its
-    last measured value (1.105 of tolerance: bw_inv_4 at 1.157 ns, 9.75 fF)."""
-    from benchwire.characterize.flow import conditions
-    from benchwire.verify.compare import compare_tables, direct_points
-
-    _, cond = conditions(kit)
-    worst = (0.0, "")
-    for name in ("bw_inv_1", "bw_inv_2", "bw_inv_4"):
-        cell = CELLS[name]
-        t = read_arc_tables(library[1], name, "A", "Y")
-        i1, i2 = np.log(t["index_1"]), np.log(t["index_2"])
-        pts = [(float(np.exp(i1[i] + a * (i1[i + 1] - i1[i]))), float(np.exp(i2[j] + b * (i2[j + 1] - i2[j]))))
-               for i in (i1.size - 3, i1.size - 2) for j in range(i2.size - 1)
-               for a in PROBE_FRACTIONS for b in PROBE_FRACTIONS]
-        assert len(pts) == 2 * 11 * 9
-        measured = direct_points(cell, cell.arcs[0], cell.netlist(root, "rc"), cond, pts)
-        comps = compare_tables(t, measured)
-        assert len(comps) == 4 * len(pts) and all(np.isfinite(c.ratio) for c in comps)
-        c = max(comps, key=lambda c: c.ratio)
-        if c.ratio > worst[0]:
-            worst = (c.ratio, f"{name} {c.table} at {c.transition * 1e9:.3f} ns, {c.load * 1e15:.2f} fF")
-    pending_figure("tables-slow-ramp-interpolation", worst[0], 1.0, 1.2, f"worst ratio to tolerance ({worst[1]})")

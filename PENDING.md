@@ -11,7 +11,6 @@ naming its row.
 
 | row | figure | bar | last measured | reason |
 |---|---|---|---|---|
-| tables-slow-ramp-interpolation | own NLDM tables against direct ngspice at every point, not only the seeded held-out point of each grid cell: a 3 x 3 probe inside every grid cell of the two slowest transition rows (0.53 to 1.5 ns) of each inverter's A->Y arc, both edges, all four tables | 5 % or 2 ps at every point (ceiling of the expected failure 1.2 of tolerance) | 1.105 of tolerance: bw_inv_4 cell_fall at 1.157 ns, 9.75 fF (ngspice 44.60 ps, table 42.13 ps); the seeded points pass (worst 0.988, same grid cell) | Bilinear interpolation across the curved delay-versus-load region of slow input ramps, where the output starts to move before the input has crossed its trip point (delays there reach -61 ps). A finer load grid at slow ramps (the 12-load grid was chosen after a 9-load grid missed here by 1.07) or a denser probe in verify is the fix. Found by a dense probe made while building the grid-cell coverage of verify. |
 | cell-mux2 | transmission-gate MUX2 `bw_mux2_1` drawn in Magic, extracted (plain and RC), in the Liberty with S->X in both senses | DRC/LVS clean; every Liberty entry within 5 % or 2 ps of direct ngspice | not built | First release; not built yet. |
 | cell-ebufn | tri-state buffer `bw_ebufn_1` with `three_state`, `three_state_enable` and `three_state_disable` arcs and a stated disable criterion | as cell-mux2 | not built | First release; not built yet. |
 | fault-tristate-swap | planted: `cell_rise` and `cell_fall` swapped on the tri-state enable arc in a copy of the Liberty | caught by a value out of tolerance on that arc | not built | Needs `bw_ebufn_1` (cell-ebufn). |
