@@ -124,7 +124,7 @@ def test_independent_checks_agree(benches, spec):
 def test_tsv_has_the_stated_rows_first(benches):
     rows = tsv_rows([benches[s] for s in (NFET, PFET, HVT)])
     assert rows[0] == ("device\tmodel\tvg_v\tl_um\tw_um\th1\th2\th3\tgummel_h_mv\tgummel_h_pct\tgummel_h2_pct"
-                       "\tgummel_conv_pct")
+                       "\tgummel_conv_pct\tparams")
     head = [r.split("\t")[:3] for r in rows[1:7]]
     assert [h[:2] for h in head] == [[d, m] for d in ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
                                      for m in ("kit", "table")]
@@ -178,7 +178,7 @@ def test_devices_and_symmetry_stages_write_their_reports(root, tmp_path, capsys)
     assert not re.search(r"\bfault", md, re.I)          # the product builds no fault, reports none
     tsv = (scratch / "reports" / "symmetry.tsv").read_text().splitlines()
     assert tsv[0].split("\t") == ["device", "model", "vg_v", "l_um", "w_um", "h1", "h2", "h3", "gummel_h_mv",
-                                  "gummel_h_pct", "gummel_h2_pct", "gummel_conv_pct"]
+                                  "gummel_h_pct", "gummel_h2_pct", "gummel_conv_pct", "params"]
     rows = [r.split("\t") for r in tsv[1:]]
     assert {r[1] for r in rows} == {"kit", "table"}
     assert not re.search(r"\bfault|mirrored", (scratch / "reports" / "symmetry.md").read_text(), re.I)

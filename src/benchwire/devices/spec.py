@@ -131,6 +131,13 @@ class DeviceSpec:
         """The same device with drain and source exchanged (``nrd`` and ``nrs`` swapped)."""
         return replace(self, nrd=self.nrs, nrs=self.nrd)
 
+    def pair_texts(self) -> tuple[str, str]:
+        """The sa/sb (um) and nrd/nrs of a report row (``0.26/0.68``, ``0.2077/0.2077``); ``-`` for
+        the subcircuit's defaults."""
+        sa = "-" if self.sa is None else f"{self.sa * 1e6:.4g}/{self.sb * 1e6:.4g}"
+        nr = "-" if self.nrd is None else f"{self.nrd:.4g}/{self.nrs:.4g}"
+        return sa, nr
+
     def param_text(self) -> str:
         """The instance parameters for a deck, in the subcircuit's units, each with a leading
         space (``" nrd=0.2077 nrs=0.2077 sa=0.26 sb=0.68"``); empty without parameters."""

@@ -52,9 +52,7 @@ def table_failures(outcomes: list[Outcome]) -> dict[str, list[str]]:
 
 def _pair(spec: DeviceSpec) -> str:
     """The sa/sb (um) and nrd/nrs cells of a table's row; ``-`` for the subcircuit's defaults."""
-    sa = "-" if spec.sa is None else f"{spec.sa * 1e6:.4g}/{spec.sb * 1e6:.4g}"
-    nr = "-" if spec.nrd is None else f"{spec.nrd:.4g}/{spec.nrs:.4g}"
-    return f"{sa} | {nr}"
+    return " | ".join(spec.pair_texts())
 
 
 def _bar_text(b: accuracy.Bar) -> str:

@@ -50,7 +50,10 @@ def _settings(kit: Kit) -> dict[str, object]:
 
 
 def _size(spec: DeviceSpec) -> dict[str, str]:
-    return {"device": spec.device, "w_um": f"{spec.w * 1e6:.6g}", "l_um": f"{spec.l * 1e6:.6g}"}
+    """The instance of a deck: device, W and L (um) and the layout parameters a cell's spec carries
+    (``params``: empty for the bench's own sizes, which run at the subcircuit's defaults)."""
+    return {"device": spec.device, "w_um": f"{spec.w * 1e6:.6g}", "l_um": f"{spec.l * 1e6:.6g}",
+            "params": spec.param_text()}
 
 
 def phases(n: int = N_SAMPLES) -> np.ndarray:

@@ -156,10 +156,16 @@ def gate_failures(benches: list[SpecBench]) -> list[str]:
 
 
 TSV_HEADER = ("device\tmodel\tvg_v\tl_um\tw_um\th1\th2\th3\tgummel_h_mv\tgummel_h_pct\tgummel_h2_pct"
-              "\tgummel_conv_pct")
+              "\tgummel_conv_pct\tparams")
 """Columns of reports/symmetry.tsv: the Gummel figure at the step h (gummel_h_mv), at h/2, and
 converged (Richardson, the value the gate reads with the h/2 reading), in % to 0.1 %, or ``<0.2``
-below GUMMEL_NOISE."""
+below GUMMEL_NOISE; params: the layout parameters of a cell's device (:func:`instance_text`)."""
+
+
+def instance_text(spec: DeviceSpec) -> str:
+    """The layout parameters a spec carries (``nrd=0.2077 nrs=0.2077 sa=0.26 sb=0.68``, sa/sb in um),
+    or ``default`` for the subcircuit's defaults (the bench's own sizes)."""
+    return spec.param_text().strip() or "default"
 
 
 def tsv_rows(benches: list[SpecBench]) -> list[str]:
@@ -167,7 +173,8 @@ def tsv_rows(benches: list[SpecBench]) -> list[str]:
     def row(sb, model, vg, r):
         return (f"{sb.spec.short}\t{model}\t{vg:+.2f}\t{sb.spec.l * 1e6:.2f}\t{sb.spec.w * 1e6:.2f}\t"
                 f"{r.slopes[0]:.3f}\t{r.slopes[1]:.3f}\t{r.slopes[2]:.3f}\t{1e3 * r.gummel.h:g}\t" +
-                "\t".join(gummel_text(x, "<") for x in (r.gummel.coarse.ratio, r.gummel.fine.ratio, r.gummel.ratio)))
+                "\t".join(gummel_text(x, "<") for x in (r.gummel.coarse.ratio, r.gummel.fine.ratio, r.gummel.ratio))
+                + f"\t{instance_text(sb.spec)}")
     first, rest = [], []
     for sb in benches:
         vg0 = sb.spec.polarity * VG
@@ -261,8 +268,9 @@ def format_report(benches: list[SpecBench], bad: list[str], stamp_line: str, png
          f"at most {100 * measure.GUMMEL_LIMIT:g} %, converged and at h/2 = {h2:g} mV. The kit is reported, "
          "not gated.", "",
          "## Slopes at the stated bias", "",
-         f"| device | model | W um | H1 | H2 | H3 | Gummel % at h = {h:g} mV | at h/2 = {h2:g} mV | "
-         "reading ratio | Gummel % converged | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+         f"| device | model | W um | sa/sb um | nrd/nrs | H1 | H2 | H3 | Gummel % at h = {h:g} mV | "
+         f"at h/2 = {h2:g} mV | reading ratio | Gummel % converged | verdict |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for sb in benches:
         if sb.role == "scan":
             continue
@@ -277,11 +285,12 @@ def format_report(benches: list[SpecBench], bad: list[str], stamp_line: str, png
             else:
                 verdict = "reported"
             g = r.gummel
-            L.append(f"| {sb.spec.short} | {model} | {sb.spec.w * 1e6:.2f} | {r.slopes[0]:.3f} | "
+            L.append(f"| {sb.spec.short} | {model} | {sb.spec.w * 1e6:.2f} | {' | '.join(sb.spec.pair_texts())} | "
+                     f"{r.slopes[0]:.3f} | "
                      f"{r.slopes[1]:.3f} | {r.slopes[2]:.3f} | {gummel_text(g.coarse.ratio)} | "
                      f"{gummel_text(g.fine.ratio)} | {_reading_ratio(g)} | {gummel_text(g.ratio)} | {verdict} |")
     for name, s in PAPER.items():
-        L.append(f"| paper | {name} | | {s[0]:g} | {s[1]:g} | {s[2]:g} | | | | | reference |")
+        L.append(f"| paper | {name} | | | | {s[0]:g} | {s[1]:g} | {s[2]:g} | | | | | reference |")
     scans = [sb for sb in benches if sb.role != "cell"]
     L += ["", "## Scan of gate bias and length (W = 1 um)", "",
           f"Each cell: H1/H2/H3 slopes; Gummel % at h = {h:g} mV / at h/2 = {h2:g} mV / converged.", "",

@@ -375,8 +375,9 @@ def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
     if failed:
         figure += "; FAIL " + "; ".join(failed[:3]) + (f" and {len(failed) - 3} more" if len(failed) > 3 else "")
     run.outcome("fail" if failed else "pass", figure,
-                f"every entry within 1 tolerance (tables 5 % or 2 ps at a held-out point in every grid cell, "
-                f"non-decreasing in load; pin capacitance 5 %); kit peer median <= "
+                f"every entry within 1 tolerance (tables 5 % or 2 ps at held-out points: one in every grid "
+                f"cell, 3 x 3 in each grid cell of the two slowest transition rows, random ones; non-decreasing "
+                f"in load; pin capacitance 5 %); kit peer median at the kit's knots <= "
                 f"{100 * PEER_BARS['extracted']:.0f} % extracted, "
                 f"{100 * PEER_BARS['plain']:.0f} % plain")
     return 0

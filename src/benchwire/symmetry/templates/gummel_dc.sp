@@ -4,7 +4,7 @@
 ${models}
 .temp ${temp}
 .option reltol=${reltol} abstol=${abstol} vntol=${vntol} gmin=${gmin}
-Xdut d g s 0 ${device} w=${w_um} l=${l_um}
+Xdut d g s 0 ${device} w=${w_um} l=${l_um}${params}
 Vg g 0 0
 Vx x 0 0
 Ed d 0 vol='${v0} + v(x)'

@@ -4,7 +4,7 @@
 ${models}
 .temp ${temp}
 .option reltol=${reltol} abstol=${abstol} vntol=${vntol} gmin=${gmin}
-Xdut d g 0 0 ${device} w=${w_um} l=${l_um}
+Xdut d g 0 0 ${device} w=${w_um} l=${l_um}${params}
 Vg g 0 0
 Vamp amp 0 0
 Vph ph 0 0

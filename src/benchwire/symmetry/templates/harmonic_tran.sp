@@ -5,7 +5,7 @@
 ${models}
 .temp ${temp}
 .option reltol=${reltol} abstol=${abstol} vntol=${vntol} gmin=${gmin}
-Xdut d g 0 0 ${device} w=${w_um} l=${l_um}
+Xdut d g 0 0 ${device} w=${w_um} l=${l_um}${params}
 Vg g 0 ${vg}
 Vdrive dx 0 sin(0 ${amp} ${freq} 0 0 90)
 Vmeas dx d 0
