@@ -2,7 +2,7 @@
 
 The harmonic and Gummel tests of RF Distortion Analysis with Compact MOSFET Models (Bendix, Rakers and Wagh, CICC 2004; sections "Transient Simulation" and "Gummel Symmetry Test") on the kit's BSIM4 FETs in ngspice and on benchwire's device tables.
 
-Run: commit 5ed6c83b894e, 2026-12-17T09:51:39Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
+Run: commit f5ccbfb51bdb-dirty, 2026-12-17T13:42:39Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
 
 ## Bench
 
@@ -15,24 +15,44 @@ Run: commit 5ed6c83b894e, 2026-12-17T09:51:39Z; kit sky130A, model files sha256 
 
 ## Slopes at the stated bias
 
-| device | model | W um | H1 | H2 | H3 | Gummel % at h = 0.25 mV | at h/2 = 0.125 mV | reading ratio | Gummel % converged | verdict |
-|---|---|---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | kit (BSIM4) | 1.00 | 0.898 | 2.024 | 2.103 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
-| nfet_01v8 | table | 1.00 | 0.919 | 1.953 | 3.005 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
-| pfet_01v8 | kit (BSIM4) | 1.00 | 0.963 | 1.971 | 1.935 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
-| pfet_01v8 | table | 1.00 | 0.975 | 1.971 | 3.038 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
-| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.935 | 1.926 | 2.113 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
-| pfet_01v8_hvt | table | 1.00 | 0.952 | 1.930 | 3.053 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
-| nfet_01v8 | kit (BSIM4) | 0.42 | 0.915 | 2.011 | 2.019 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
-| nfet_01v8 | table | 0.42 | 0.934 | 1.987 | 3.025 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
-| nfet_01v8 | kit (BSIM4) | 0.50 | 0.914 | 2.005 | 2.009 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
-| nfet_01v8 | table | 0.50 | 0.934 | 1.985 | 3.039 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
-| nfet_01v8 | kit (BSIM4) | 0.65 | 0.910 | 2.007 | 2.031 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
-| nfet_01v8 | table | 0.65 | 0.929 | 1.973 | 3.019 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
-| pfet_01v8_hvt | kit (BSIM4) | 0.65 | 0.943 | 1.923 | 2.158 | 99.6 | 99.6 | 1.0 | 99.6 | reported |
-| pfet_01v8_hvt | table | 0.65 | 0.957 | 1.930 | 3.055 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
-| paper | BSIM4 | | 1 | 2 | 2 | | | | | reference |
-| paper | SP (surface potential) | | 1 | 2 | 3 | | | | | reference |
+| device | model | W um | sa/sb um | nrd/nrs | H1 | H2 | H3 | Gummel % at h = 0.25 mV | at h/2 = 0.125 mV | reading ratio | Gummel % converged | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | kit (BSIM4) | 1.00 | - | - | 0.898 | 2.024 | 2.103 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 1.00 | - | - | 0.919 | 1.953 | 3.005 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8 | kit (BSIM4) | 1.00 | - | - | 0.963 | 1.971 | 1.935 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| pfet_01v8 | table | 1.00 | - | - | 0.975 | 1.971 | 3.038 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 1.00 | - | - | 0.935 | 1.926 | 2.113 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| pfet_01v8_hvt | table | 1.00 | - | - | 0.952 | 1.930 | 3.053 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.42 | 0.27/1.115 | 0.6905/0.3452 | 0.926 | 2.035 | 2.054 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.42 | 0.27/1.115 | 0.6905/0.3452 | 0.941 | 2.040 | 3.069 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.65 | 0.26/0.68 | 0.2077/0.2077 | 0.907 | 2.005 | 2.036 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.65 | 0.26/0.68 | 0.2077/0.2077 | 0.927 | 1.964 | 3.016 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.65 | 0.265/0.695 | 0.2154/0.2154 | 0.907 | 2.006 | 2.038 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.65 | 0.265/0.695 | 0.2154/0.2154 | 0.928 | 1.967 | 3.015 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.65 | 0.265/1.555 | 0.2154/0.2154 | 0.908 | 2.006 | 2.036 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.65 | 0.265/1.555 | 0.2154/0.2154 | 0.928 | 1.968 | 3.016 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.65 | 0.27/0.8116 | 0.2231/0.6231 | 0.928 | 2.024 | 2.073 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.65 | 0.27/0.8116 | 0.2231/0.6231 | 0.942 | 2.007 | 3.006 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.65 | 0.3/0.3 | 0.2692/0.2692 | 0.913 | 2.014 | 2.050 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.65 | 0.3/0.3 | 0.2692/0.2692 | 0.931 | 1.983 | 3.013 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.65 | 0.695/1.125 | 0.2154/0.2154 | 0.909 | 2.007 | 2.033 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.65 | 0.695/1.125 | 0.2154/0.2154 | 0.929 | 1.971 | 3.018 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 0.65 | 0.27/1.115 | 0.5077/0.2231 | 0.954 | 1.947 | 2.207 | 99.9 | 99.9 | 1.0 | 99.9 | reported |
+| pfet_01v8_hvt | table | 0.65 | 0.27/1.115 | 0.5077/0.2231 | 0.964 | 1.964 | 3.055 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.26/0.68 | 0.135/0.135 | 0.939 | 1.923 | 2.126 | 99.9 | 99.9 | 1.0 | 99.9 | reported |
+| pfet_01v8_hvt | table | 1.00 | 0.26/0.68 | 0.135/0.135 | 0.955 | 1.927 | 3.060 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.265/0.695 | 0.14/0.14 | 0.939 | 1.924 | 2.128 | 99.9 | 99.9 | 1.0 | 99.9 | reported |
+| pfet_01v8_hvt | table | 1.00 | 0.265/0.695 | 0.14/0.14 | 0.955 | 1.927 | 3.060 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.265/1.555 | 0.14/0.14 | 0.938 | 1.924 | 2.124 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| pfet_01v8_hvt | table | 1.00 | 0.265/1.555 | 0.14/0.14 | 0.954 | 1.928 | 3.060 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.27/0.5411 | 0.145/0.365 | 0.946 | 1.940 | 2.186 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| pfet_01v8_hvt | table | 1.00 | 0.27/0.5411 | 0.145/0.365 | 0.959 | 1.928 | 3.037 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.3/0.3 | 0.175/0.175 | 0.944 | 1.930 | 2.151 | 99.8 | 99.8 | 1.0 | 99.8 | reported |
+| pfet_01v8_hvt | table | 1.00 | 0.3/0.3 | 0.175/0.175 | 0.958 | 1.933 | 3.058 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.695/1.125 | 0.14/0.14 | 0.935 | 1.925 | 2.115 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| pfet_01v8_hvt | table | 1.00 | 0.695/1.125 | 0.14/0.14 | 0.953 | 1.930 | 3.054 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| paper | BSIM4 | | | | 1 | 2 | 2 | | | | | reference |
+| paper | SP (surface potential) | | | | 1 | 2 | 3 | | | | | reference |
 
 ## Scan of gate bias and length (W = 1 um)
 
@@ -89,10 +109,20 @@ Where the drain current's cubic coefficient passes through zero (the longer pfet
 - nfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
-- nfet_01v8_w0.42_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
-- nfet_01v8_w0.50_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
-- nfet_01v8_w0.65_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
-- pfet_01v8_hvt_w0.65_l0.15: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.42_l0.15_sa0.27_sb1.115_nrd0.6905_nrs0.3452: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.65_l0.15_sa0.26_sb0.68_nrd0.2077_nrs0.2077: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.65_l0.15_sa0.265_sb0.695_nrd0.2154_nrs0.2154: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.65_l0.15_sa0.265_sb1.555_nrd0.2154_nrs0.2154: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.65_l0.15_sa0.27_sb0.8116_nrd0.2231_nrs0.6231: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.65_l0.15_sa0.3_sb0.3_nrd0.2692_nrs0.2692: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.65_l0.15_sa0.695_sb1.125_nrd0.2154_nrs0.2154: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w0.65_l0.15_sa0.27_sb1.115_nrd0.5077_nrs0.2231: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w1.00_l0.15_sa0.26_sb0.68_nrd0.135_nrs0.135: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w1.00_l0.15_sa0.265_sb0.695_nrd0.14_nrs0.14: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w1.00_l0.15_sa0.265_sb1.555_nrd0.14_nrs0.14: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w1.00_l0.15_sa0.27_sb0.5411_nrd0.145_nrs0.365: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w1.00_l0.15_sa0.3_sb0.3_nrd0.175_nrs0.175: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w1.00_l0.15_sa0.695_sb1.125_nrd0.14_nrs0.14: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 
 ## Verdict
 
