@@ -136,6 +136,34 @@ middle node has no contact. `tests/test_kit_sizes.py` compares both schematics w
 SPICE and CDL netlists (ports, models, W, L, device count, topology and which input is at the
 output end of the stack).
 
+
+Before and after: the library re-characterised with the layout parameters on every device,
+NAND2 and NOR2 at the kit's drive-1 sizes (before: NAND2's stacked nfets 2 x 0.50 um, NOR2's
+stacked pfets 2 x 1.00 um) and the 14 x 12 grid, against the library of the commit before
+(`python3 scripts/liberty_delta.py BEFORE.lib AFTER.lib`, tables looked up bilinearly). The
+inverters' rise got faster and fall slower (the stress term: hvt pfet on-current up, nfet down;
+bw_inv_4's long shared diffusions feel it least); NAND2's fall and NOR2's rise are slower because
+their stacks shrank to the kit's sizes.
+
+| cell | arc | table | before (ps) | after (ps) | change at 50 ps, 5 fF | median change (7 x 7 points) |
+|---|---|---|---|---|---|---|
+| bw_inv_1 | A->Y | cell_rise | 76.66 | 70.30 | -8.3 % | -9.9 % |
+| bw_inv_1 | A->Y | cell_fall | 43.22 | 45.71 | +5.8 % | +7.0 % |
+| bw_inv_2 | A->Y | cell_rise | 54.17 | 50.96 | -5.9 % | -7.9 % |
+| bw_inv_2 | A->Y | cell_fall | 31.82 | 33.17 | +4.2 % | +4.2 % |
+| bw_inv_4 | A->Y | cell_rise | 44.55 | 43.36 | -2.7 % | -3.7 % |
+| bw_inv_4 | A->Y | cell_fall | 25.67 | 26.39 | +2.8 % | +2.3 % |
+| bw_nand2_1 | A->Y | cell_rise | 83.40 | 73.64 | -11.7 % | -11.3 % |
+| bw_nand2_1 | A->Y | cell_fall | 48.34 | 61.82 | +27.9 % | +38.3 % |
+| bw_nand2_1 | B->Y | cell_rise | 99.73 | 81.65 | -18.1 % | -14.3 % |
+| bw_nand2_1 | B->Y | cell_fall | 52.33 | 64.95 | +24.1 % | +36.7 % |
+| bw_nor2_1 | A->Y | cell_rise | 102.47 | 136.39 | +33.1 % | +35.7 % |
+| bw_nor2_1 | A->Y | cell_fall | 58.65 | 50.58 | -13.8 % | -8.3 % |
+| bw_nor2_1 | B->Y | cell_rise | 87.80 | 122.14 | +39.1 % | +37.1 % |
+| bw_nor2_1 | B->Y | cell_fall | 50.70 | 46.41 | -8.5 % | -2.7 % |
+| bw_buf_1 | A->X | cell_rise | 105.50 | 108.13 | +2.5 % | +2.9 % |
+| bw_buf_1 | A->X | cell_fall | 114.07 | 119.95 | +5.2 % | +5.4 % |
+
 ## What is checked, and how
 
 Characterisation: every arc of every cell on one grid (14 input transitions, 5 ps to 1.5 ns: twelve in
@@ -163,14 +191,24 @@ ngspice runs that follow the cell's own function, never the Liberty's declaratio
 | `rise_capacitance`, `fall_capacitance`, `capacitance` | charge into the pin up to its 50 % point under a linear ramp as slow as 20 kohm makes the pin (fixed point from 50 ps, two steps) | 5 % (the two methods agree within 2.6 %; rise and fall differ by 3 to 30 %) |
 | kit peer: bw_inv_1 against `sky130_fd_sc_hd__inv_1`, bw_nand2_1 against `__nand2_1` | direct ngspice at every knot of the kit's own tables (its 7 x 7 index_1 x index_2 per arc, all inside our grid, else an error naming the kit Liberty), both input edges, each value against the kit's value at that knot (nothing interpolated); median \|error\| pooled over `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` of every arc. Beside it, as information without a bar: the kit's own netlist and the kit's own layout (`libs.ref/sky130_fd_sc_hd/mag`) through our extraction, same decks. Per-table and per-edge medians and the histogram in `reports/verify_<cell>.json` and `reports/peer_<cell>.png` | median <= 10 % extracted, <= 25 % plain; a miss fails |
 
+Kit peer, measured (pooled median |error| at the kit's 49 knots per arc, both edges, the four
+tables): bw_inv_1 extracted 6.2 % (rise edge 14.2 %, fall 2.8 %), plain 3.4 %; bw_nand2_1 extracted
+8.2 % (rise 6.7 %, fall 9.2 %), plain 4.6 %. Beside them, as information: the kit's own inv_1
+netlist 12.9 % and its layout through our extraction 5.6 %; nand2_1 8.0 % and 9.2 %. Our rise is
+still slower than the kit's inv_1 tables (cell_rise 12.7 %), as is the kit's own netlist with these
+models (18.5 % on the rise edge): the shipped rise tables are faster than the shipped
+pfet_01v8_hvt model gives, with or without the stress term.
+
 Why the capacitance is matched at the 50 % point: matched at the far slew trip point (80 % rising,
 20 % falling) the value depended on the driver, not only on the pin (behind a bw_inv_1 instead of
 the resistor it moved by up to 37 %, the 50 % match by at most 6 %). The known price: a single
 NLDM value cannot carry the Miller charge that arrives after the trip point, so OpenSTA's slews
-of real receivers come out short and its delays fast: the 6-stage path by 7.3 % (rising input)
-and 5.2 % (falling), the 5-stage rings of bw_inv_1, bw_inv_2 and bw_inv_4 by 7.7 %, 7.0 % and
-4.3 % in frequency; all inside the 10 % bars, all reported in `reports/path.json` and
-`reports/ring.json`.
+of real receivers come out short and its delays fast: the 6-stage path by 8.5 % (rising input)
+and 5.7 % (falling), the 5-stage rings of bw_inv_1, bw_inv_2 and bw_inv_4 by 9.5 %, 8.4 % and
+5.1 % in frequency; all inside the 10 % bars, all reported in `reports/path.json` and
+`reports/ring.json`. (Before the layout parameters and the drive-1 NAND2/NOR2: 7.3 % and 5.2 %;
+7.7 %, 7.0 % and 4.3 %. The stress term made the pull-ups faster, and the rings' fast edges are
+where a single pin capacitance misses most.)
 
 Planted faults (patches the tests apply to copies of a Liberty or a netlist, `tests/faults.py`;
 benchwire itself builds none), each caught by a value on its own arc or pin: NAND2 `timing_sense` set to
