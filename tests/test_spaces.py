@@ -9,7 +9,7 @@ import pytest
 from conftest import make_scratch, run_to_end
 
 #: Stages run in order on bw_inv_1 (each reads what the one before wrote).
-STAGES = ("layout", "drc", "extract", "lvs", "characterize", "liberty", "sta", "synth")
+STAGES = ("layout", "drc", "extract", "lvs", "characterize", "verify", "liberty", "sta", "synth")
 
 
 @pytest.fixture(scope="module")

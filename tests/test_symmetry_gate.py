@@ -117,7 +117,7 @@ def test_report_states_both_steps_and_the_scan_summary():
     bad = gate_failures([sb])
     md = format_report([sb], bad, "stamp", [])
     assert "| Gummel % at h = 0.25 mV | at h/2 = 0.125 mV | reading ratio | Gummel % converged |" in md
-    assert "| nfet_01v8 | table | 1.00 | 1.000 | 2.000 | 3.000 | 5.0 | 1.1 | 4.5 | 0.9 | FAIL |" in md
+    assert "| nfet_01v8 | table | 1.00 | - | - | 1.000 | 2.000 | 3.000 | 5.0 | 1.1 | 4.5 | 0.9 | FAIL |" in md
     assert not re.search(r"\bfault|mirrored", md, re.I)     # the stage builds no fault and reports none
     # Readings at rounding level: their ratio is not shown.
     assert _reading_ratio(_steps(1e-9, 2e-9, 1e-9)) == "noise" and _reading_ratio(_steps(0.0, 1e-3, 8e-3)) == "8.0"
@@ -125,8 +125,8 @@ def test_report_states_both_steps_and_the_scan_summary():
     assert "| nfet_01v8 | 0.15 | 1.5 to 1.7, 1.9 | 1.2 V: H2 1.800 (kit 2.00), H3 2.730 (kit 2.10); " \
            "1.8 V: Gummel 0.9 % converged, 1.1 % at h/2 |" in md
     rows = [r.split("\t") for r in tsv_rows([sb])]
-    assert rows[0][-4:] == ["gummel_h_mv", "gummel_h_pct", "gummel_h2_pct", "gummel_conv_pct"]
-    assert rows[2][:2] == ["nfet_01v8", "table"] and rows[2][-4:] == ["0.25", "5.0", "1.1", "0.9"]
+    assert rows[0][-5:] == ["gummel_h_mv", "gummel_h_pct", "gummel_h2_pct", "gummel_conv_pct", "params"]
+    assert rows[2][:2] == ["nfet_01v8", "table"] and rows[2][-5:] == ["0.25", "5.0", "1.1", "0.9", "default"]
 
 
 def test_gummel_figures_at_noise_level_are_written_as_a_bound_and_gated_at_full_precision():

@@ -165,7 +165,7 @@ def test_a_value_that_is_not_finite_is_an_error_at_its_line(tmp_path, committed,
 def test_a_transition_not_above_zero_is_an_error_a_negative_delay_is_not(tmp_path, committed, table, delay, value):
     """A transition knot <= 0 is an error at its line. The same knot of the delay table of that edge made
     negative reads back as it is: a delay may be negative (an input ramp much slower than the output; the
-    committed bw_inv_4 cell_fall reaches -61 ps), so verify must catch it by value."""
+    committed bw_inv_4 cell_fall reaches -40 ps), so verify must catch it by value."""
     text = faults.edit_knot(committed, "bw_nand2_1", "B", "Y", table, 6, 3, lambda s: value)
     path = write(tmp_path, text)
     with pytest.raises(LibertyError, match=re.escape(f"{path}:{line_of(text, f', {value},')}: cell bw_nand2_1 pin Y "
@@ -173,7 +173,7 @@ def test_a_transition_not_above_zero_is_an_error_a_negative_delay_is_not(tmp_pat
                        + r".* is not > 0 \(a transition\)"):
         read_arc_tables(path, "bw_nand2_1", "B", "Y")
     own = write(tmp_path, committed, "own.lib")
-    assert -62e-12 < read_arc_tables(own, "bw_inv_4", "A", "Y")["cell_fall"].min() < -60e-12
+    assert -40.5e-12 < read_arc_tables(own, "bw_inv_4", "A", "Y")["cell_fall"].min() < -39.5e-12
     before = read_arc_tables(own, "bw_nand2_1", "B", "Y")[delay][6, 3]
     text = faults.edit_knot(committed, "bw_nand2_1", "B", "Y", delay, 6, 3, lambda s: f"{-float(s):.7g}")
     assert read_arc_tables(write(tmp_path, text, "negative.lib"), "bw_nand2_1", "B", "Y")[delay][6, 3] == -before < 0

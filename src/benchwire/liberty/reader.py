@@ -26,7 +26,7 @@ from .merge import group_spans
 AXIS_RTOL = 1e-6
 #: The NLDM tables of an arc and their quantity: a delay may have either sign (an input ramp
 #: much slower than the output's gives a negative delay: the committed bw_inv_4 cell_fall
-#: reaches -61 ps at 1.5 ns, 0.5 fF), a transition must be > 0.
+#: reaches -40 ps at 1.5 ns, 0.5 fF), a transition must be > 0.
 TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
           "fall_transition": "transition"}
 #: What the reader takes ``index_1`` and ``index_2`` to be; a template declaring others is refused.

@@ -69,7 +69,8 @@ def merged_text(kit: Kit, results: list[CellResult], path: Path, corner: str = D
     kept = library_parts(path) if path.exists() else LibraryParts()
     read = list(kept.cells)
     kept.cells = {n: t for n, t in kept.cells.items() if n not in new}
-    check_cells(path, kept.cells)
+    if kept.cells:
+        check_cells(path, kept.cells)
     prov = dict(provenance if provenance is not None else results[0].provenance)
     text = format_liberty(library_name(kit.name, corner), h, results, prov, stamp, kept, tuple(CELLS))
     lost = [c for c in read if c not in library_parts(path, text).cells and c not in left_out]

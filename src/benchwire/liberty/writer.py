@@ -131,8 +131,9 @@ def format_header(lib_name: str, h: LibHeader, provenance: dict[str, str], cells
             f"    index_2 ({_q(_row(i2))});",
             "  }",
         ]
+    # a kept template only while a kept cell's table still names it (a re-characterised grid drops the old one)
     for name, text in (kept.templates.items() if kept else ()):
-        if name not in templates:
+        if name not in templates and any(f"({name})" in cell for cell in kept.cells.values()):
             L.append(text)
     return L
 

@@ -185,7 +185,7 @@ ngspice runs that follow the cell's own function, never the Liberty's declaratio
 |---|---|---|
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | extracted netlist at one held-out point in every grid cell of every arc (143 per arc on the 14 x 12 grid), a 3 x 3 set in every grid cell of the two slowest transition rows (198, one in each ninth of the cell), where interpolation misses most, and 100 random points over the whole grid (log-uniform, never next to a knot on both axes), both input edges (the kit-peer runs at the kit's knots are not counted: some knots lie on our grid lines); every point drawn with a seed of its own from the cell, arc and place, log-uniform, at least 10 % of its grid cell's width from every grid line; each run is looked up in the table the declared `timing_sense` implies, so every knot of every table is next to a check | worst error 5 % or 2 ps; a NaN comparison fails |
 | the same four tables, every knot | non-decreasing in load (a fall of at most 1e-4 of the value, the decks' ngspice `reltol`) | no knot falls |
-| the Liberty itself | every value finite; transitions, axes, capacitances and limits > 0 (delays may be negative: slow input ramps give down to -61 ps); axes strictly increasing and equal, to 1e-6 relative, across an arc's tables; templates of (transition, load); no cell, pin, timing group or table written twice | an error naming the file and line, exit 2 |
+| the Liberty itself | every value finite; transitions, axes, capacitances and limits > 0 (delays may be negative: slow input ramps give down to -40 ps); axes strictly increasing and equal, to 1e-6 relative, across an arc's tables; templates of (transition, load); no cell, pin, timing group or table written twice | an error naming the file and line, exit 2 |
 | `timing_sense` | the direction the simulated output moved in every one of those runs | must equal the declaration |
 | `max_transition`, `max_capacitance` | equal to the grid edge the tables were measured to, and ngspice at two points on the limit lines (off the grid's other axis) against the tables | 5 % or 2 ps |
 | `rise_capacitance`, `fall_capacitance`, `capacitance` | charge into the pin up to its 50 % point under a linear ramp as slow as 20 kohm makes the pin (fixed point from 50 ps, two steps) | 5 % (the two methods agree within 2.6 %; rise and fall differ by 3 to 30 %) |
