@@ -4,6 +4,7 @@ output end of the series stack; planted differences in a copy of a schematic are
 from __future__ import annotations
 
 import itertools
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -66,11 +67,12 @@ def read_fets(text: str, cell: str) -> tuple[tuple[str, ...], list[Fet]]:
     raise AssertionError(f"no complete .subckt {cell}")
 
 
-def _renamed(fets: list[Fet], names: dict[str, str]) -> list[Fet]:
+def _renamed(fets: list[Fet], names: dict[str, str]) -> Counter:
+    """The transistors with their nets renamed, as a multiset (a sort by ``repr`` would follow the
+    frozensets' iteration order, which changes with the process's string hash seed)."""
     def n(x):
         return names.get(x, x)
-    return sorted((Fet(f.model, frozenset(n(x) for x in f.ds), n(f.gate), n(f.bulk), f.w, f.l) for f in fets),
-                  key=repr)
+    return Counter(Fet(f.model, frozenset(n(x) for x in f.ds), n(f.gate), n(f.bulk), f.w, f.l) for f in fets)
 
 
 def differences(ours: tuple, kit: tuple) -> list[str]:

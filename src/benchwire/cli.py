@@ -244,10 +244,11 @@ def main(argv: list[str] | None = None) -> int:
     an error they caused (a tool they killed, an import they broke) or a dropped exception
     came first.
     """
-    args = build_parser().parse_args(argv)
     restore = interrupts.install()
     now = {"stage": None}
     try:
+        # parsing too: an interrupt while the parser is built stops the run like any other
+        args = build_parser().parse_args(argv)
         return _command(args, now)
     except BaseException as exc:
         if isinstance(exc, KeyboardInterrupt) or interrupts.received():
