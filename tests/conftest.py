@@ -9,9 +9,11 @@ import tempfile
 import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benchwire.kit import load_kit
+from benchwire.verify.compare import SEED
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -292,3 +294,28 @@ def planted(kit, library, tmp_path_factory):
         return verify_cell(kit, get_cell(cell), ROOT, path)
 
     return run
+
+
+def held_out_points(index_1, index_2, n: int, seed: int = SEED) -> list[tuple[float, float]]:
+    """``n`` (transition, load) points drawn log-uniformly strictly inside the grid, one seed for every
+    arc (the held-out scheme verify used before it checked every grid cell; the tests still draw
+    their few direct runs with it).
+
+    Points closer than 5 % (in log) to a grid line on both axes are redrawn, so
+    no point coincides with a characterised one. The draw count is bounded.
+    """
+    i1, i2 = np.log(np.asarray(index_1, float)), np.log(np.asarray(index_2, float))
+    rng = np.random.default_rng(seed)
+    out: list[tuple[float, float]] = []
+    for _ in range(100 * n):
+        if len(out) == n:
+            break
+        x1, x2 = rng.uniform(i1[0], i1[-1]), rng.uniform(i2[0], i2[-1])
+        d1 = np.min(np.abs(i1 - x1)) / np.min(np.diff(i1))
+        d2 = np.min(np.abs(i2 - x2)) / np.min(np.diff(i2))
+        if d1 < 0.05 and d2 < 0.05:
+            continue
+        out.append((float(np.exp(x1)), float(np.exp(x2))))
+    if len(out) < n:
+        raise ValueError(f"could not draw {n} held-out points")
+    return out

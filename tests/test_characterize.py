@@ -14,11 +14,12 @@ from benchwire.liberty.reader import read_arc_tables, read_pin_attrs
 from benchwire.liberty.stage import liberty_path
 from benchwire.logic import unateness
 from benchwire.measure import Edge
-from benchwire.verify.compare import ABS_TOL, REL_TOL, compare_tables, direct_points, held_out_points, worst_by_table
+from benchwire.verify.compare import ABS_TOL, REL_TOL, compare_tables, direct_points, worst_by_table
 from benchwire.verify.entries import compare_declared, table_checks
 from benchwire.verify.peer import PEER_BARS, gate_verdict
 from benchwire.verify.stage import verify_cell
 import faults
+from conftest import held_out_points
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 NAMES = list(CELLS)

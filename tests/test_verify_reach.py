@@ -13,11 +13,11 @@ from benchwire.liberty.header import LibertyError
 from benchwire.liberty.reader import (AXIS_RTOL, cell_text, read_arc_tables, read_pin_attrs, read_pin_caps,
                                       same_axis)
 from benchwire.liberty.stage import liberty_path
-from benchwire.verify.compare import (MARGIN, SEED, Comparison, grid_cell_points, held_out_points,
-                                      median_abs_rel, worst_by_table)
+from benchwire.verify.compare import MARGIN, SEED, Comparison, grid_cell_points, median_abs_rel, worst_by_table
 from benchwire.verify.entries import MONOTONE_REL, check_monotone, table_checks
 from benchwire.verify.stage import verify_cell
 import faults
+from conftest import held_out_points
 
 T, L = np.array(DEFAULT_TRANSITIONS), np.array(DEFAULT_LOADS)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

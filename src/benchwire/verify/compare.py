@@ -67,30 +67,6 @@ def tolerance(measured: float, rel: float = REL_TOL, floor: float = ABS_TOL) -> 
     return max(rel * abs(measured), floor)
 
 
-def held_out_points(index_1, index_2, n: int, seed: int = SEED) -> list[tuple[float, float]]:
-    """``n`` (transition, load) points drawn log-uniformly strictly inside the grid (the scheme of
-    the kit-peer comparisons: one seed for every arc, so the same points on every arc).
-
-    Points closer than 5 % (in log) to a grid line on both axes are redrawn, so
-    no point coincides with a characterised one. The draw count is bounded.
-    """
-    i1, i2 = np.log(np.asarray(index_1, float)), np.log(np.asarray(index_2, float))
-    rng = np.random.default_rng(seed)
-    out: list[tuple[float, float]] = []
-    for _ in range(100 * n):
-        if len(out) == n:
-            break
-        x1, x2 = rng.uniform(i1[0], i1[-1]), rng.uniform(i2[0], i2[-1])
-        d1 = np.min(np.abs(i1 - x1)) / np.min(np.diff(i1))
-        d2 = np.min(np.abs(i2 - x2)) / np.min(np.diff(i2))
-        if d1 < 0.05 and d2 < 0.05:
-            continue
-        out.append((float(np.exp(x1)), float(np.exp(x2))))
-    if len(out) < n:
-        raise ValueError(f"could not draw {n} held-out points")
-    return out
-
-
 def cell_seed(cell: str, arc: str, i: int, j: int, seed: int = SEED) -> np.random.SeedSequence:
     """The fixed seed of grid cell (``i``, ``j``) of ``arc`` (``"A->Y"``) of ``cell``: from the names'
     CRC-32s and the indices, so no two arcs or grid cells share a draw and every run draws the same."""

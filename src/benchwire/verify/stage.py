@@ -232,13 +232,13 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         slots[key] = (len(jobs), len(jobs) + len(tasks))
         jobs.extend((kind, t) for t in tasks)
 
-    tables = {}
+    tables, hows = {}, {}
     for arc in cell.arcs:
         a = (arc.related_pin, arc.pin)
         tables[a] = read_arc_tables(lib, cell.name, *a)
         i1, i2 = tables[a]["index_1"], tables[a]["index_2"]
         # One point in every grid cell, 3 x 3 in the slowest rows, random ones: seeded by cell and arc.
-        cover, how = held_out_set(i1, i2, cell.name, f"{arc.related_pin}->{arc.pin}")
+        cover, hows[a] = held_out_set(i1, i2, cell.name, f"{arc.related_pin}->{arc.pin}")
         add((a, "held"), "arc", [t for tr, ld in cover for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
         lim = (attrs[arc.related_pin].get("max_transition"), attrs[arc.pin].get("max_capacitance"))
         if None in lim:
@@ -268,8 +268,7 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         where = f"{arc.related_pin}->{arc.pin}"
         tab = tables[a]
         held = got((a, "held"))
-        how = held_out_set(tab["index_1"], tab["index_2"], cell.name, where)[1]
-        label = f"{len(held) // 2} held-out points x 2 edges ({how})"
+        label = f"{len(held) // 2} held-out points x 2 edges ({hows[a]})"
         try:
             arc_c, comps = arc_checks(tab, attrs, arc.related_pin, arc.pin, held, got((a, "limit")), vdd, label)
         except ValueError as exc:
