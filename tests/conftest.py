@@ -218,13 +218,13 @@ def result_from_liberty(lib: Path, name: str):
 
     from benchwire.cells import get_cell
     from benchwire.characterize.result import ArcResult, CellResult
-    from benchwire.liberty.reader import cell_text, read_arc_tables, read_pin_caps
+    from benchwire.liberty.reader import arc_selector, cell_text, read_arc_tables, read_pin_caps
 
     cell = get_cell(name)
     arcs = []
     for a in cell.arcs:
-        tab = read_arc_tables(lib, name, a.related_pin, a.pin)
-        arcs.append(ArcResult(a, {k: v for k, v in tab.items() if k not in ("timing_sense", "timing_type")}))
+        tab = read_arc_tables(lib, name, a.related_pin, a.pin, **arc_selector(a))
+        arcs.append(ArcResult(a, {k: v for k, v in tab.items() if k not in ("timing_sense", "timing_type", "when")}))
     area = float(re.search(r"\barea\s*:\s*([0-9.eE+-]+)\s*;", cell_text(lib, name)).group(1))
     prov = {"models": "the committed Liberty's tables", "corner": "tt_025C_1v80", "simulator": "ngspice-45",
             "netlists": "Magic-extracted with parasitic capacitance (.rc.spice)"}

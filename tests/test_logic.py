@@ -54,7 +54,13 @@ def test_cell_arcs_follow_their_functions():
                                    ("B", TimingSense.NEGATIVE_UNATE, (("A", 0),))]
     assert senses["bw_buf_1"] == [("A", TimingSense.POSITIVE_UNATE, ())]
     for c in CELLS.values():
-        assert len(c.arcs) == len(c.inputs) and len(c.outputs) == 1
+        assert len(c.outputs) == 1 and {a.related_pin for a in c.arcs} == {p.name for p in c.inputs}
+        assert len({a.key for a in c.arcs}) == len(c.arcs)
+    # a non-unate select: one group per sense; a three-state enable: its enable and disable groups
+    assert senses["bw_mux2_1"][2:] == [("S", TimingSense.POSITIVE_UNATE, (("A0", 0), ("A1", 1))),
+                                       ("S", TimingSense.NEGATIVE_UNATE, (("A0", 1), ("A1", 0)))]
+    assert [a.timing_type.value for a in CELLS["bw_ebufn_1"].arcs] == [
+        "combinational", "three_state_enable", "three_state_disable"]
 
 
 def test_function_naming_an_unknown_pin_is_refused():

@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import BenchwireError
-from .logic import parse_function, sensitising, unateness
+from .logic import parse_function, sensitising, sensitising_states, unateness
+from .measure import Edge
 
 
 class Direction(enum.Enum):
@@ -36,9 +37,13 @@ class TimingType(enum.Enum):
 
 @dataclass(frozen=True)
 class Pin:
+    """A signal pin; ``three_state`` is Liberty's condition (on the inputs) under which the output
+    is high impedance."""
+
     name: str
     direction: Direction
     function: str | None = None
+    three_state: str | None = None
 
 
 @dataclass(frozen=True)
@@ -49,11 +54,33 @@ class PgPin:
 
 
 @dataclass(frozen=True)
-class Arc:
-    """A timing arc from ``related_pin`` to ``pin``.
+class Case:
+    """One simulated situation of an arc: the input edge, the output edge it causes, and the
+    levels of the other inputs (pin, 0/1) held meanwhile."""
 
-    ``side_inputs`` fixes the other inputs (pin -> logic level) that make the
-    arc sensitised.
+    in_edge: Edge
+    out_edge: Edge
+    side_inputs: tuple[tuple[str, int], ...] = ()
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A timing arc (one Liberty ``timing`` group) from ``related_pin`` to ``pin``.
+
+    Attributes
+    ----------
+    side_inputs : tuple
+        The other inputs (pin, 0/1) of the arc's first side-input state.
+    cases : tuple of Case
+        Every simulated situation; empty for a unate combinational arc with one state, whose cases
+        follow from ``timing_sense`` and ``side_inputs`` (:attr:`all_cases`). A table of an output
+        edge keeps, at each knot, the worst (largest) value over the cases of that edge.
+    group : str
+        Tells apart the timing groups of one pin pair (``""`` when it has one):
+        ``positive_unate``/``negative_unate`` for a non-unate input, the timing type for a
+        three-state arc.
+    when : str
+        Liberty ``when`` condition of the group (its side-input state), ``""`` for none.
     """
 
     related_pin: str
@@ -61,6 +88,39 @@ class Arc:
     timing_sense: TimingSense
     timing_type: TimingType = TimingType.COMBINATIONAL
     side_inputs: tuple[tuple[str, int], ...] = ()
+    cases: tuple[Case, ...] = ()
+    group: str = ""
+    when: str = ""
+
+    @property
+    def label(self) -> str:
+        """``"A->Y"``, or ``"S->X positive_unate"`` for one of several groups of a pin pair."""
+        return f"{self.related_pin}->{self.pin}" + (f" {self.group}" if self.group else "")
+
+    @property
+    def key(self) -> tuple[str, str, str]:
+        """(related_pin, pin, group): unique within a cell."""
+        return (self.related_pin, self.pin, self.group)
+
+    @property
+    def all_cases(self) -> tuple[Case, ...]:
+        """Every simulated situation: :attr:`cases`, or both input edges of a unate arc in its state."""
+        if self.cases:
+            return self.cases
+        sense = self.timing_sense
+        if sense is TimingSense.NON_UNATE:
+            raise ValueError(f"arc {self.label}: a non-unate arc needs its cases named")
+        return tuple(Case(e, e if sense is TimingSense.POSITIVE_UNATE else e.opposite, self.side_inputs)
+                     for e in (Edge.RISE, Edge.FALL))
+
+    @property
+    def is_three_state(self) -> bool:
+        return self.timing_type is not TimingType.COMBINATIONAL
+
+    @property
+    def out_edges(self) -> tuple[Edge, ...]:
+        """Output edges the arc has tables of (rise first)."""
+        return tuple(e for e in (Edge.RISE, Edge.FALL) if any(c.out_edge is e for c in self.all_cases))
 
 
 SKY130_PG_PINS = (
@@ -146,12 +206,50 @@ def combinational_cell(name: str, inputs: tuple[str, ...], output: str, function
     unknown = parse_function(function).variables() - known
     if unknown:
         raise BenchwireError(f"cell {name}: function {function!r} names unknown pin(s) {', '.join(sorted(unknown))}")
-    arcs = tuple(
-        Arc(pin, output, TimingSense(unateness(function, pin, inputs)), TimingType.COMBINATIONAL,
-            sensitising(function, pin, inputs))
-        for pin in inputs
-    )
+    arcs: list[Arc] = []
+    for pin in inputs:
+        sense = TimingSense(unateness(function, pin, inputs))
+        states = sensitising_states(function, pin, inputs)
+        if sense is not TimingSense.NON_UNATE:
+            # one timing group; its tables keep the worst over every state that sensitises it
+            cases = tuple(Case(e, e if sense is TimingSense.POSITIVE_UNATE else e.opposite, side)
+                          for e in (Edge.RISE, Edge.FALL) for side, _ in states)
+            arcs.append(Arc(pin, output, sense, TimingType.COMBINATIONAL, sensitising(function, pin, inputs),
+                            cases if len(states) > 1 else ()))
+            continue
+        # a non-unate input: one timing group per sense, each from its own states, named by `when`
+        for group in (TimingSense.POSITIVE_UNATE, TimingSense.NEGATIVE_UNATE):
+            mine = [side for side, s in states if s == group.value]
+            cases = tuple(Case(e, e if group is TimingSense.POSITIVE_UNATE else e.opposite, side)
+                          for e in (Edge.RISE, Edge.FALL) for side in mine)
+            when = " | ".join(when_of(side) for side in mine)
+            arcs.append(Arc(pin, output, group, TimingType.COMBINATIONAL, mine[0], cases, group.value, when))
     pins = tuple(Pin(p, Direction.INPUT) for p in inputs) + (Pin(output, Direction.OUTPUT, function),)
+    return Cell(name=name, pins=pins, arcs=tuple(arcs), footprint=footprint)
+
+
+def when_of(side: tuple[tuple[str, int], ...]) -> str:
+    """Liberty ``when`` string of a side-input state: ``((A0, 0), (A1, 1))`` -> ``"!A0&A1"``."""
+    return "&".join(("" if lvl else "!") + p for p, lvl in side)
+
+
+def tristate_buffer_cell(name: str, data: str, enable_b: str, output: str, footprint: str = "") -> Cell:
+    """A non-inverting buffer ``output = data`` that is high impedance while ``enable_b`` is 1.
+
+    Arcs: ``data -> output`` combinational positive_unate with ``enable_b = 0``;
+    ``enable_b -> output`` ``three_state_enable`` (``enable_b`` falls; ``cell_rise`` is Z -> 1 with
+    ``data = 1``, ``cell_fall`` Z -> 0 with ``data = 0``) and ``three_state_disable`` (``enable_b``
+    rises; ``cell_rise`` 0 -> Z with ``data = 0``, ``cell_fall`` 1 -> Z with ``data = 1``).
+    """
+    enable = Arc(enable_b, output, TimingSense.NEGATIVE_UNATE, TimingType.THREE_STATE_ENABLE, ((data, 1),),
+                 (Case(Edge.FALL, Edge.RISE, ((data, 1),)), Case(Edge.FALL, Edge.FALL, ((data, 0),))),
+                 TimingType.THREE_STATE_ENABLE.value)
+    disable = Arc(enable_b, output, TimingSense.POSITIVE_UNATE, TimingType.THREE_STATE_DISABLE, ((data, 0),),
+                  (Case(Edge.RISE, Edge.RISE, ((data, 0),)), Case(Edge.RISE, Edge.FALL, ((data, 1),))),
+                  TimingType.THREE_STATE_DISABLE.value)
+    arcs = (Arc(data, output, TimingSense.POSITIVE_UNATE, TimingType.COMBINATIONAL, ((enable_b, 0),)), enable, disable)
+    pins = (Pin(data, Direction.INPUT), Pin(enable_b, Direction.INPUT),
+            Pin(output, Direction.OUTPUT, data, enable_b))
     return Cell(name=name, pins=pins, arcs=arcs, footprint=footprint)
 
 
@@ -161,9 +259,12 @@ BW_INV_4 = combinational_cell("bw_inv_4", ("A",), "Y", "(!A)", "bw_inv")
 BW_NAND2_1 = combinational_cell("bw_nand2_1", ("A", "B"), "Y", "!(A&B)", "bw_nand2")
 BW_NOR2_1 = combinational_cell("bw_nor2_1", ("A", "B"), "Y", "!(A|B)", "bw_nor2")
 BW_BUF_1 = combinational_cell("bw_buf_1", ("A",), "X", "A", "bw_buf")
+BW_MUX2_1 = combinational_cell("bw_mux2_1", ("A0", "A1", "S"), "X", "(A0&!S) | (A1&S)", "bw_mux2")
+BW_EBUFN_1 = tristate_buffer_cell("bw_ebufn_1", "A", "TE_B", "Z", "bw_ebufn")
 
 #: Every cell benchwire knows, by name, in library order.
-CELLS: dict[str, Cell] = {c.name: c for c in (BW_INV_1, BW_INV_2, BW_INV_4, BW_NAND2_1, BW_NOR2_1, BW_BUF_1)}
+CELLS: dict[str, Cell] = {c.name: c for c in (BW_INV_1, BW_INV_2, BW_INV_4, BW_NAND2_1, BW_NOR2_1, BW_BUF_1,
+                                              BW_MUX2_1, BW_EBUFN_1)}
 
 
 def get_cell(name: str) -> Cell:

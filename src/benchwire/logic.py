@@ -175,3 +175,23 @@ def sensitising(function: str, pin: str, inputs: tuple[str, ...]) -> tuple[tuple
         if f.eval({**env, pin: 0}) != f.eval({**env, pin: 1}):
             return tuple(zip(others, values))
     raise BenchwireError(f"function {function!r} does not depend on {pin}")
+
+
+def sensitising_states(function: str, pin: str, inputs: tuple[str, ...]) -> list[tuple[tuple[tuple[str, int], ...], str]]:
+    """Every state of the other inputs in which the output follows ``pin``, with the sense there.
+
+    Returns
+    -------
+    list of (state, sense)
+        ``state`` as ``((pin, level), ...)`` in the order of :func:`sensitising` (ones first), and
+        ``"positive_unate"`` or ``"negative_unate"``. Empty when the output never depends on ``pin``.
+    """
+    f = parse_function(function)
+    others = [p for p in inputs if p != pin]
+    out = []
+    for values in itertools.product((1, 0), repeat=len(others)):
+        env = dict(zip(others, values))
+        lo, hi = f.eval({**env, pin: 0}), f.eval({**env, pin: 1})
+        if lo != hi:
+            out.append((tuple(zip(others, values)), "positive_unate" if hi > lo else "negative_unate"))
+    return out

@@ -218,3 +218,48 @@ def charge_to_trip(t, v, i, vdd: float, edge: Edge, frac: float, t_start: float,
     if abs(dv) < 1e-3 * vdd:
         raise CheckError(f"pin moved only {dv:.3g} V before its trip point")
     return charge(t, i, t_start, t_x) / dv
+
+
+def current_release(t, i, t_trip: float, fraction: float, t_on: float, node: str = "") -> float:
+    """Time (s) from ``t_trip`` to |``i``| first falling to ``fraction`` of its on-value after ``t_on``.
+
+    The three-state disable criterion: the driver's current into an output held at the opposite
+    rail by an ideal source, falling to ``fraction`` of the value it had at ``t_on`` (before the
+    disabling edge started).
+
+    Parameters
+    ----------
+    t, i : ndarray
+        Time (s) and current (A), same length, ``t`` increasing.
+    t_trip : float
+        When the disabling input crossed its trip point (s): the time is counted from there, and is
+        negative when the current falls first (a slow edge that the cell's own inverter turns
+        before the input reaches its trip point).
+    fraction : float
+        Fraction of the on-current, in (0, 1).
+    t_on : float
+        Time at which the on-current is read (s), before the edge; the search starts there.
+    node : str
+        What ``i`` is, named in the error.
+
+    Raises
+    ------
+    CheckError
+        When the on-current is zero or the current never falls that far (the message says to
+        how little it fell, and by when).
+    """
+    t = np.asarray(t, dtype=float)
+    a = np.abs(np.asarray(i, dtype=float))
+    if not 0.0 < fraction < 1.0:
+        raise ValueError(f"fraction {fraction} not in (0, 1)")
+    on = float(np.interp(t_on, t, a))
+    if not on > 0.0:
+        raise CheckError(f"{node or 'current'}: no on-current at {format_time(t_on)} ({on:.3g} A)")
+    try:
+        return crossing_time(t, a / on, fraction, Edge.FALL, t_on, node) - t_trip
+    except CrossingError as exc:
+        win = np.flatnonzero(t >= t_on)
+        least = float(a[win].min() / on) if win.size else float("nan")
+        raise CheckError(f"{node or 'current'}: fell only to {least:.3g} of its on-value {on:.3g} A after "
+                         f"{format_time(t_on)}, not to {fraction:g} (end of the waveform "
+                         f"{format_time(exc.end)})") from None

@@ -14,7 +14,8 @@ from ..measure import Edge
 from ..pool import run_pool
 from ..spice.models import model_set
 from ..spice.runner import ngspice_version, snapshot_digest
-from .nldm import DEFAULT_LOADS, DEFAULT_TRANSITIONS, Conditions, arc_tasks, tables_from_points
+from .nldm import (DEFAULT_LOADS, DEFAULT_TRANSITIONS, Conditions, arc_tasks, case_tables, is_one_d,
+                   tables_from_points, worst_states)
 from .pincap import PIN_CAP_LOAD, R_DRIVE, PinCapPoint, PinCapTask, run_pin_cap_task
 from .result import ArcResult, CellResult
 from .tasks import ArcPoint, ArcTask, Supply, run_task
@@ -83,13 +84,28 @@ def run_any(task: ArcTask | PinCapTask) -> ArcPoint | PinCapPoint:
     return run_task(task)
 
 
+def belongs(point: ArcPoint, arc) -> bool:
+    """True when ``point`` is a run of one of ``arc``'s cases (pins, timing type, edges, side state)."""
+    t = point.task
+    return ((t.related_pin, t.pin, t.kind) == (arc.related_pin, arc.pin, arc.timing_type.value)
+            and any((c.in_edge, c.out_edge, c.side_inputs) == (t.in_edge, t.out_edge, t.side_inputs)
+                    for c in arc.all_cases))
+
+
 def assemble(cell: Cell, points: list, transitions, loads) -> tuple[list[ArcResult], dict[str, dict[str, float]]]:
-    """Tables of every arc and capacitances of every input pin of ``cell`` from its measured points."""
+    """Tables of every arc and capacitances of every input pin of ``cell`` from its measured points.
+
+    An arc with several side-input states keeps, per table and knot, the worst state's value; which
+    state that was (knots per state) and each state's own tables go with it (:class:`ArcResult`).
+    """
     arcs = []
     for arc in cell.arcs:
-        mine = [p for p in points if isinstance(p, ArcPoint)
-                and (p.task.related_pin, p.task.pin) == (arc.related_pin, arc.pin)]
-        arcs.append(ArcResult(arc, tables_from_points(mine, list(transitions), list(loads))))
+        mine = [p for p in points if isinstance(p, ArcPoint) and belongs(p, arc)]
+        grid = (list(transitions), [0.0] if is_one_d(arc) else list(loads))
+        cases = {f"{e} {st}": tabs for (e, st), tabs in case_tables(mine, *grid).items()}
+        arcs.append(ArcResult(arc, tables_from_points(mine, list(transitions), list(loads)),
+                              worst_states(mine, list(transitions), list(loads)),
+                              cases if len(cases) > 2 else {}))
     caps: dict[str, dict[str, float]] = {}
     for p in points:
         if isinstance(p, PinCapPoint):

@@ -10,7 +10,7 @@ from ..cells import Arc, Cell, TimingSense
 from ..errors import CheckError
 from ..measure import Edge, Thresholds
 from ..spice.models import ModelSet
-from .tasks import ArcPoint, ArcTask, Supply, run_tasks
+from .tasks import DISABLE, ArcPoint, ArcTask, Supply, run_tasks
 
 #: Twelve transitions in equal ratios (1.68) from below a ring stage's slew up to the kit's 1.5 ns limit.
 _EVEN = np.geomspace(5e-12, 1.5e-9, 12)
@@ -52,44 +52,114 @@ def out_edge_for(arc: Arc, in_edge: Edge) -> Edge:
     raise ValueError(f"arc {arc.related_pin}->{arc.pin}: non_unate arcs need both edges named")
 
 
+def is_one_d(arc: Arc) -> bool:
+    """True for an arc whose tables depend on the input transition only: a three-state disable arc
+    (its output is held by an ideal source, so the load does not enter)."""
+    return arc.timing_type.value == DISABLE
+
+
 def arc_tasks(cell: Cell, arc: Arc, netlist: Path, transitions, loads, cond: Conditions) -> list[ArcTask]:
-    """Every (input edge, transition, load) task of a combinational arc, transitions outermost."""
+    """Every (case, transition, load) task of an arc, cases outermost (each its input edge, output
+    edge and side-input state: :attr:`benchwire.cells.Arc.all_cases`), then transitions.
+
+    A disable arc runs once per transition (``load`` 0: its output is held, the load does not enter).
+    """
     tasks = []
-    for in_edge in (Edge.RISE, Edge.FALL):
+    one_d = is_one_d(arc)
+    for case in arc.all_cases:
         for tr in transitions:
-            for ld in loads:
+            for ld in ((0.0,) if one_d else loads):
                 tasks.append(
                     ArcTask(
                         cell=cell.name, netlist=str(netlist), related_pin=arc.related_pin, pin=arc.pin,
-                        in_edge=in_edge, out_edge=out_edge_for(arc, in_edge), transition=float(tr),
+                        in_edge=case.in_edge, out_edge=case.out_edge, transition=float(tr),
                         load=float(ld), supply=cond.supply, thresholds=cond.thresholds,
-                        models=cond.models, side_inputs=arc.side_inputs,
+                        models=cond.models, side_inputs=case.side_inputs, kind=arc.timing_type.value,
                     )
                 )
     return tasks
 
 
+def state_label(side: tuple[tuple[str, int], ...]) -> str:
+    """A side-input state as text: ``"A1=1 S=0"`` (``"-"`` for none)."""
+    return " ".join(f"{p}={lvl}" for p, lvl in side) or "-"
+
+
+def case_tables(points: list[ArcPoint], transitions, loads) -> dict[tuple[str, str], dict[str, np.ndarray]]:
+    """The tables of each case alone: (output edge, state label) -> {``cell_<edge>``, and
+    ``<edge>_transition`` where measured}, each ``(len(transitions), len(loads))`` (s).
+
+    Raises
+    ------
+    CheckError
+        When a case lacks a point of the grid, or has two at one knot.
+    """
+    out: dict[tuple[str, str], dict[str, np.ndarray]] = {}
+    for p in points:
+        e = p.task.out_edge.value
+        key = (e, state_label(p.task.side_inputs))
+        tabs = out.setdefault(key, {f"cell_{e}": np.full((len(transitions), len(loads)), np.nan),
+                                    f"{e}_transition": np.full((len(transitions), len(loads)), np.nan)})
+        i, j = transitions.index(p.task.transition), loads.index(p.task.load)
+        if not np.isnan(tabs[f"cell_{e}"][i, j]):
+            raise CheckError(f"{e} tables, state {key[1]}: two points at transition {transitions[i]:.4g} s, "
+                             f"load {loads[j]:.4g} F")
+        tabs[f"cell_{e}"][i, j] = p.delay
+        tabs[f"{e}_transition"][i, j] = np.nan if p.transition is None else p.transition
+    for (e, st), tabs in out.items():
+        missing = int(np.isnan(tabs[f"cell_{e}"]).sum())
+        if missing:
+            raise CheckError(f"{e} tables, state {st}: incomplete, {missing} points missing")
+        if np.isnan(tabs[f"{e}_transition"]).all():
+            del tabs[f"{e}_transition"]
+    return out
+
+
 def tables_from_points(points: list[ArcPoint], transitions, loads) -> dict[str, np.ndarray]:
     """Arrange measured points into Liberty tables ``cell_rise``, ``cell_fall``,
-    ``rise_transition``, ``fall_transition`` (index_1 transition, index_2 load)."""
-    n1, n2 = len(transitions), len(loads)
-    out: dict[str, np.ndarray] = {
-        "index_1": np.asarray(transitions, float),
-        "index_2": np.asarray(loads, float),
-    }
+    ``rise_transition``, ``fall_transition`` (index_1 transition, index_2 load).
+
+    Where several side-input states drive one output edge, each table keeps at every knot the
+    largest value over them (the worst case: the slower delay, the slower transition). Points of a
+    disable arc (load 0, no transition) give 1-D delay tables over ``index_1`` and no ``index_2``.
+    """
+    one_d = bool(points) and all(p.task.kind == DISABLE for p in points)
+    loads = [0.0] if one_d else list(loads)
+    out: dict[str, np.ndarray] = {"index_1": np.asarray(transitions, float)}
+    if not one_d:
+        out["index_2"] = np.asarray(loads, float)
+    per_case = case_tables(points, list(transitions), loads)
     for edge in (Edge.RISE, Edge.FALL):
-        d = np.full((n1, n2), np.nan)
-        s = np.full((n1, n2), np.nan)
-        for p in points:
-            if p.task.out_edge is not edge:
-                continue
-            i = transitions.index(p.task.transition)
-            j = loads.index(p.task.load)
-            d[i, j], s[i, j] = p.delay, p.transition
-        if np.isnan(d).any():
-            raise CheckError(f"{edge.value} tables incomplete: {int(np.isnan(d).sum())} points missing")
-        out[f"cell_{edge.value}"] = d
-        out[f"{edge.value}_transition"] = s
+        mine = [tabs for (e, _), tabs in per_case.items() if e == edge.value]
+        if not mine:
+            raise CheckError(f"{edge.value} tables incomplete: no point of that output edge")
+        for name in (f"cell_{edge.value}", f"{edge.value}_transition"):
+            if name in mine[0]:
+                worst = np.max(np.stack([t[name] for t in mine]), axis=0)
+                out[name] = worst[:, 0] if one_d else worst
+    return out
+
+
+def worst_states(points: list[ArcPoint], transitions, loads) -> dict[str, dict[str, int]]:
+    """For each table, how many knots each side-input state is the worst (largest) at (pure).
+
+    Returns
+    -------
+    dict
+        table name -> {state label -> knots}; only tables with more than one state.
+    """
+    one_d = bool(points) and all(p.task.kind == DISABLE for p in points)
+    per_case = case_tables(points, list(transitions), [0.0] if one_d else list(loads))
+    out: dict[str, dict[str, int]] = {}
+    for edge in ("rise", "fall"):
+        mine = {st: tabs for (e, st), tabs in per_case.items() if e == edge}
+        if len(mine) < 2:
+            continue
+        for name in (f"cell_{edge}", f"{edge}_transition"):
+            labels = sorted(mine)
+            stack = np.stack([mine[st][name] for st in labels])
+            idx = np.argmax(stack, axis=0)
+            out[name] = {st: int((idx == k).sum()) for k, st in enumerate(labels)}
     return out
 
 

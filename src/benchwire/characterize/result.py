@@ -16,10 +16,17 @@ TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 @dataclass
 class ArcResult:
-    """Tables of one arc: ``index_1`` (s), ``index_2`` (F) and :data:`TABLE_NAMES` (s)."""
+    """Tables of one arc: ``index_1`` (s), ``index_2`` (F) and :data:`TABLE_NAMES` (s).
+
+    A disable arc has 1-D ``cell_rise`` and ``cell_fall`` over ``index_1`` only (no ``index_2``, no
+    transition tables). ``worst_states``: table -> {side-input state -> knots where it is the worst},
+    for arcs of several states; ``cases``: each state's own tables ("<edge> <state>" -> tables).
+    """
 
     arc: Arc
     tables: dict[str, np.ndarray]
+    worst_states: dict[str, dict[str, int]] = field(default_factory=dict)
+    cases: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)
 
 
 @dataclass
@@ -47,11 +54,11 @@ class CellResult:
     arcs: list[ArcResult]
     provenance: dict[str, str] = field(default_factory=dict)
 
-    def arc(self, related_pin: str, pin: str) -> ArcResult:
+    def arc(self, related_pin: str, pin: str, group: str = "") -> ArcResult:
         for a in self.arcs:
-            if a.arc.related_pin == related_pin and a.arc.pin == pin:
+            if a.arc.key == (related_pin, pin, group):
                 return a
-        raise KeyError(f"{self.cell.name}: no arc {related_pin}->{pin}")
+        raise KeyError(f"{self.cell.name}: no arc {related_pin}->{pin}" + (f" {group}" if group else ""))
 
     def to_json(self) -> str:
         return json.dumps(
@@ -65,7 +72,11 @@ class CellResult:
                     {
                         "related_pin": a.arc.related_pin,
                         "pin": a.arc.pin,
+                        **({"group": a.arc.group} if a.arc.group else {}),
                         "tables": {k: np.asarray(v).tolist() for k, v in a.tables.items()},
+                        **({"worst_states": a.worst_states} if a.worst_states else {}),
+                        **({"cases": {c: {k: np.asarray(v).tolist() for k, v in t.items()}
+                                      for c, t in a.cases.items()}} if a.cases else {}),
                     }
                     for a in self.arcs
                 ],
@@ -84,10 +95,14 @@ class CellResult:
             cell = get_cell(d["cell"])
             arcs = []
             for a in d["arcs"]:
-                arc = next((x for x in cell.arcs if x.related_pin == a["related_pin"] and x.pin == a["pin"]), None)
+                key = (a["related_pin"], a["pin"], a.get("group", ""))
+                arc = next((x for x in cell.arcs if x.key == key), None)
                 if arc is None:
-                    raise BenchwireError(f"cell {cell.name} has no arc {a['related_pin']}->{a['pin']}")
-                arcs.append(ArcResult(arc, {k: np.asarray(v, float) for k, v in a["tables"].items()}))
+                    raise BenchwireError(f"cell {cell.name} has no arc {key[0]}->{key[1]} {key[2]}".rstrip())
+                arcs.append(ArcResult(arc, {k: np.asarray(v, float) for k, v in a["tables"].items()},
+                                      a.get("worst_states", {}),
+                                      {c: {k: np.asarray(v, float) for k, v in t.items()}
+                                       for c, t in a.get("cases", {}).items()}))
             return cls(cell, d["netlist"], d["area"], d["pin_caps"], arcs, d.get("provenance", {}))
         except BenchwireError as exc:
             if str(exc).startswith(str(path)):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import CheckError, SpiceError
-from ..measure import Edge, Thresholds, charge, crossing_time, delay, format_time, transition
+from ..measure import Edge, Thresholds, charge, crossing_time, current_release, delay, format_time, transition
 from ..pool import run_pool
 from ..spice.models import ModelSet
 from ..spice.netlist import subckt_ports
@@ -15,6 +15,16 @@ from ..spice.runner import render, run_deck, template_text
 T_START = 20e-12
 #: Pull-up resistance bound (ohm) used only to size the simulated window.
 R_WINDOW = 25e3
+#: The three-state disable criterion: the output is held at the rail opposite its driven level by an
+#: ideal source, and the disable delay runs from the enable input's trip point to the current through
+#: that source falling to this fraction of its value before the edge (the on-current of the driver).
+DISABLE_FRACTION = 0.1
+#: How long a disable run goes on after the end of the enable input's ramp (s): the driver's current
+#: has long fallen below the fraction by then (the run checks it did).
+DISABLE_TAIL = 300e-12
+
+#: Timing types of the arcs a task may belong to (Liberty's names).
+COMBINATIONAL, ENABLE, DISABLE = "combinational", "three_state_enable", "three_state_disable"
 
 
 @dataclass(frozen=True)
@@ -45,6 +55,11 @@ class ArcTask:
         Output load (F).
     side_inputs : tuple
         (pin, level 0/1) of the other inputs.
+    kind : str
+        Timing type of the arc: ``combinational``; ``three_state_enable`` (the output starts at the
+        rail opposite ``out_edge``, released by the enable input: ``.ic``); ``three_state_disable``
+        (the output held at the rail opposite its driven level, ``load`` unused, the delay by
+        :data:`DISABLE_FRACTION`).
     """
 
     cell: str
@@ -60,12 +75,15 @@ class ArcTask:
     models: ModelSet
     side_inputs: tuple[tuple[str, int], ...] = ()
     reltol: float = 1e-4
+    kind: str = COMBINATIONAL
 
     @property
     def name(self) -> str:
+        kind = "" if self.kind == COMBINATIONAL else f"{self.kind}:"
+        side = "".join(f":{p}={lvl}" for p, lvl in self.side_inputs)
         return (
-            f"{self.cell}:{self.related_pin}{self.in_edge.value}->{self.pin}{self.out_edge.value}"
-            f":tr={self.transition:.4g}:load={self.load:.4g}"
+            f"{self.cell}:{kind}{self.related_pin}{self.in_edge.value}->{self.pin}{self.out_edge.value}"
+            f":tr={self.transition:.4g}:load={self.load:.4g}{side}"
         )
 
 
@@ -76,9 +94,10 @@ class ArcPoint:
     Attributes
     ----------
     delay : float
-        Input to output delay trip points (s).
-    transition : float
-        Output table transition (s).
+        Input to output delay trip points (s); for a disable task, the input's trip point to the
+        driver current's fall to :data:`DISABLE_FRACTION` of its on-value.
+    transition : float or None
+        Output table transition (s); None for a disable task (the output is held, it has none).
     input_charge : float
         Charge delivered into the input pin over the run (C).
     cached : bool
@@ -92,7 +111,7 @@ class ArcPoint:
 
     task: ArcTask
     delay: float
-    transition: float
+    transition: float | None
     input_charge: float
     cached: bool = False
     out_change: float = 0.0
@@ -134,6 +153,13 @@ def render_arc_deck(task: ArcTask) -> str:
     side = "\n".join(
         f"V{p.lower()} {p.lower()} 0 {vdd if lvl else 0}" for p, lvl in task.side_inputs
     )
+    if task.kind == DISABLE:
+        return render_disable_deck(task, ports, side)
+    if task.kind == ENABLE:
+        # the output starts released at the rail it leaves: held there for the operating point only
+        side += f"\n.ic v({task.pin.lower()})={0 if task.out_edge is Edge.RISE else vdd}"
+    elif task.kind != COMBINATIONAL:
+        raise SpiceError(f"task {task.name}: unknown arc kind {task.kind!r}")
     return render(
         template_text("arc_tran.sp"),
         cell=task.cell,
@@ -165,6 +191,52 @@ def render_arc_deck(task: ArcTask) -> str:
     )
 
 
+def disable_window(task: ArcTask) -> tuple[float, float, float]:
+    """(t_end of ramp, tstop, tmax) in s of a disable run."""
+    ramp = task.thresholds.ramp_time(task.transition, task.in_edge)
+    t_end = T_START + ramp
+    tmax = min(max(ramp / 50.0, 0.2e-12), 2e-12)
+    return t_end, t_end + DISABLE_TAIL, tmax
+
+
+def render_disable_deck(task: ArcTask, ports: list[str], side: str) -> str:
+    """The three-state disable deck of ``task``, from ``templates/disable_tran.sp``."""
+    vdd = task.supply.vdd
+    rising = task.in_edge is Edge.RISE
+    t_end, tstop, tmax = disable_window(task)
+    return render(
+        template_text("disable_tran.sp"),
+        cell=task.cell, related_pin=task.related_pin, pin=task.pin, in_edge=task.in_edge.value,
+        driven="0" if task.out_edge is Edge.RISE else "1",
+        hold=vdd if task.out_edge is Edge.RISE else 0,
+        transition=f"{task.transition:.6g}", ramp=f"{t_end - T_START:.6g}",
+        model_set=task.models.description, models=task.models.line(),
+        netlist=Path(task.netlist).resolve(), temp=task.supply.temp, reltol=task.reltol, vdd=vdd,
+        in_node=task.related_pin.lower(), out_node=task.pin.lower(),
+        v_start=0 if rising else vdd, v_end=vdd if rising else 0,
+        t_start=f"{T_START:.6g}", t_end=f"{t_end:.6g}", side_sources=side,
+        dut_nodes=" ".join(p.lower() for p in ports),
+        tstep=f"{tmax:.4g}", tstop=f"{tstop:.6g}", tmax=f"{tmax:.4g}",
+    )
+
+
+def run_disable_task(task: ArcTask) -> ArcPoint:
+    """Run one disable task: the delay from the input trip point to the release of the held output."""
+    res = run_deck(render_arc_deck(task), task.name)
+    w = res.waves
+    t, vin, i = w["time"], w[f"v({task.related_pin.lower()})"], w["i(vhold)"]
+    vdd = task.supply.vdd
+    try:
+        t_trip = crossing_time(t, vin, task.thresholds.input_trip(task.in_edge) * vdd, task.in_edge,
+                               after=T_START, node=f"input {task.related_pin.lower()}")
+        d = current_release(t, i, t_trip, DISABLE_FRACTION, T_START, node=f"current into held {task.pin.lower()}")
+    except CheckError as exc:
+        raise SpiceError(f"deck {task.name} ({res.deck}): {exc}") from None
+    q = -charge(t, w["i(vin)"], t[0], t[-1])
+    return ArcPoint(task=task, delay=d, transition=None, input_charge=q, cached=res.cached,
+                    netlist_sha=res.digest_of(task.netlist), out_change=0.0)
+
+
 def run_task(task: ArcTask) -> ArcPoint:
     """Run one task and measure it; errors name the deck, the task and the node that failed.
 
@@ -172,6 +244,8 @@ def run_task(task: ArcTask) -> ArcPoint:
     that never gets to its trip point before the run ends: a load far larger than the
     window was sized for, or a cell that does not switch).
     """
+    if task.kind == DISABLE:
+        return run_disable_task(task)
     res = run_deck(render_arc_deck(task), task.name)
     w = res.waves
     t, vin, vout = w["time"], w[f"v({task.related_pin.lower()})"], w[f"v({task.pin.lower()})"]

@@ -11,8 +11,23 @@ from .merge import library_parts
 from .reader import children, find_cell, read_arc_tables, read_pin_attrs, timing_key
 
 
-def library_arcs(path: Path) -> dict[str, set[tuple[str, str]]]:
-    """Cell -> its timing arcs (related_pin, pin) in the library at ``path``.
+def group_names(keys: list[tuple[str, ...]]) -> list[str]:
+    """The group of each timing key (related_pin, timing_type, timing_sense, when) of one pin, as
+    :attr:`benchwire.cells.Arc.group` names it (pure): the timing type of a three-state group, the
+    sense of one of several combinational groups of a related pin, else ``""``."""
+    out = []
+    for rp, ttype, sense, _ in keys:
+        if ttype != "combinational":
+            out.append(ttype)
+        elif sum(1 for k in keys if k[0] == rp and k[1] == "combinational") > 1:
+            out.append(sense)
+        else:
+            out.append("")
+    return out
+
+
+def library_arcs(path: Path) -> dict[str, set[tuple[str, str, str]]]:
+    """Cell -> its timing arcs (related_pin, pin, group) in the library at ``path`` (:func:`group_names`).
 
     Raises
     ------
@@ -20,11 +35,16 @@ def library_arcs(path: Path) -> dict[str, set[tuple[str, str]]]:
         Naming ``path`` (and the line) when it is not one whole library.
     """
     text = read_text(path, "Liberty", LibertyError)
-    out: dict[str, set[tuple[str, str]]] = {}
+    out: dict[str, set[tuple[str, str, str]]] = {}
     for name in library_parts(path, text).cells:
         span = find_cell(text, path, name)
-        out[name] = {(timing_key(text, t)[0], p.name) for p in children(text, span) if p.kind == "pin"
-                     for t in children(text, p) if t.kind == "timing"}
+        arcs: set[tuple[str, str, str]] = set()
+        for p in children(text, span):
+            if p.kind != "pin":
+                continue
+            keys = [timing_key(text, t) for t in children(text, p) if t.kind == "timing"]
+            arcs |= {(k[0], p.name, g) for k, g in zip(keys, group_names(keys))}
+        out[name] = arcs
     return out
 
 
@@ -38,14 +58,19 @@ def check_cells(path: Path, names) -> None:
     LibertyError
         One line naming ``path`` and the line.
     """
-    for name, arcs in library_arcs(path).items():
+    text = read_text(path, "Liberty", LibertyError)
+    for name in library_parts(path, text).cells:
         if name in names:
-            for rp, pin in sorted(arcs):
-                read_arc_tables(path, name, rp, pin)
+            span = find_cell(text, path, name)
+            for p in children(text, span):
+                for t in (children(text, p) if p.kind == "pin" else ()):
+                    if t.kind == "timing":
+                        rp, ttype, _, when = timing_key(text, t)
+                        read_arc_tables(path, name, rp, p.name, ttype, when)
             read_pin_attrs(path, name)
 
 
-def absent(root: Path, path: Path, wanted: dict[str, list[tuple[str, str]]]) -> dict[str, str]:
+def absent(root: Path, path: Path, wanted: dict[str, list[tuple[str, ...]]]) -> dict[str, str]:
     """The cells of ``wanted`` (cell -> the arcs a stage needs of it) that the library at ``path``
     does not hold whole, each with why: not in the library, or which arc is missing, and the
     PENDING.md row that left it out when there is one. Empty when every one is there.
@@ -59,10 +84,12 @@ def absent(root: Path, path: Path, wanted: dict[str, list[tuple[str, str]]]) -> 
             row = f"left-out-{cell}"
             out[cell] = f"not in {path.name}" + (f" (left out: PENDING.md row {row})" if row in rows else "")
             continue
-        gone = [(rp, pin) for rp, pin in arcs if (rp, pin) not in have[cell]]
+        keys = [tuple(a) + ("",) * (3 - len(a)) for a in arcs]
+        gone = [k for k in keys if k not in have[cell]]
         if gone:
-            named = [f"left-out-{cell}-{rp}-{pin}" for rp, pin in gone]
+            named = [f"left-out-{cell}-{rp}-{pin}" + (f"-{g}" if g else "") for rp, pin, g in gone]
             known = [r for r in named if r in rows]
-            out[cell] = (f"arc {', '.join(f'{rp}->{pin}' for rp, pin in gone)} not in {path.name}"
+            out[cell] = (f"arc {', '.join(f'{rp}->{pin}' + (f' {g}' if g else '') for rp, pin, g in gone)} "
+                         f"not in {path.name}"
                          + (f" (left out: PENDING.md row {', '.join(known)})" if known else ""))
     return out

@@ -35,6 +35,8 @@ class LeftOut:
         The measured error (each missed gate's worst value).
     reason : str
         Why it is out, in a phrase.
+    group : str
+        The arc's group among several timing groups of its pin pair (``""`` for none).
     """
 
     cell: str
@@ -43,15 +45,19 @@ class LeftOut:
     bar: str
     measured: str
     reason: str
+    group: str = ""
 
     @property
     def row(self) -> str:
-        """Its PENDING.md row: ``left-out-<cell>`` or ``left-out-<cell>-<related_pin>-<pin>``."""
-        return f"left-out-{self.cell}" + (f"-{self.related_pin}-{self.pin}" if self.related_pin else "")
+        """Its PENDING.md row: ``left-out-<cell>`` or ``left-out-<cell>-<related_pin>-<pin>[-<group>]``."""
+        return f"left-out-{self.cell}" + (f"-{self.related_pin}-{self.pin}" if self.related_pin else "") + (
+            f"-{self.group}" if self.group else "")
 
     @property
     def what(self) -> str:
-        return f"{self.cell} (whole cell)" if self.related_pin is None else f"{self.cell} arc {self.related_pin}->{self.pin}"
+        if self.related_pin is None:
+            return f"{self.cell} (whole cell)"
+        return f"{self.cell} arc {self.related_pin}->{self.pin}" + (f" {self.group}" if self.group else "")
 
 
 def _value(entry: str, v) -> str:
@@ -88,8 +94,9 @@ def left_out(record: dict, arcs: list[tuple[str, str]]) -> list[LeftOut]:
     ----------
     record : dict
         The cell's verdict record (:func:`benchwire.verify.record.read_record`).
-    arcs : list of (str, str)
-        (related_pin, pin) of every arc of the cell's characterisation result.
+    arcs : list of tuple
+        (related_pin, pin) or (related_pin, pin, group) of every arc of the cell's characterisation
+        result (:attr:`benchwire.cells.Arc.key`).
 
     Returns
     -------
@@ -98,13 +105,17 @@ def left_out(record: dict, arcs: list[tuple[str, str]]) -> list[LeftOut]:
         check or another check missed, or every arc missed; otherwise one per missed arc.
     """
     cell = record["cell"]
-    judged = {(a["related_pin"], a["pin"]): a for a in record["arcs"]}
+    judged = {(a["related_pin"], a["pin"], a.get("group", "")): a for a in record["arcs"]}
+    arcs = [tuple(a) + ("",) * (3 - len(a)) for a in arcs]
 
-    def arc_error(rp: str, pin: str) -> str:
-        g = judged.get((rp, pin))
+    def arc_error(rp: str, pin: str, group: str) -> str:
+        g = judged.get((rp, pin, group))
         return _group_error(g) if g else "not judged by verify (not in the record)"
 
-    missed = [(rp, pin) for rp, pin in arcs if judged.get((rp, pin), {}).get("verdict") != "pass"]
+    def name(rp: str, pin: str, group: str) -> str:
+        return f"{rp}->{pin}" + (f" {group}" if group else "")
+
+    missed = [a for a in arcs if judged.get(a, {}).get("verdict") != "pass"]
     whole: list[tuple[str, str, str]] = []      # (gate, bar, measured) of each gate of the whole cell
     for kind, p in record["peer"].items():
         if p["verdict"] == "fail":
@@ -118,18 +129,18 @@ def left_out(record: dict, arcs: list[tuple[str, str]]) -> list[LeftOut]:
     every = bool(arcs) and len(missed) == len(arcs)
     if whole or every:
         gates = [w[0] for w in whole] + (["every arc"] if every else [])
-        whole += [("arc", ARC_BAR, f"arc {rp}->{pin}: {arc_error(rp, pin)}") for rp, pin in missed]
+        whole += [("arc", ARC_BAR, f"arc {name(*a)}: {arc_error(*a)}") for a in missed]
         return [LeftOut(cell, None, None, "; ".join(dict.fromkeys(w[1] for w in whole)),
                         "; ".join(w[2] for w in whole),
                         f"verify missed ({', '.join(dict.fromkeys(gates))}): the cell is left out of the library whole")]
-    return [LeftOut(cell, rp, pin, ARC_BAR, arc_error(rp, pin),
-                    f"verify missed on this arc: its timing group is left out, the rest of {cell} is written")
-            for rp, pin in missed]
+    return [LeftOut(cell, rp, pin, ARC_BAR, arc_error(rp, pin, group),
+                    f"verify missed on this arc: its timing group is left out, the rest of {cell} is written", group)
+            for rp, pin, group in missed]
 
 
 def apply_leave_out(result: CellResult, out: list[LeftOut]) -> CellResult | None:
     """``result`` without the arcs ``out`` names; None when ``out`` leaves the whole cell out (pure)."""
     if any(lo.related_pin is None for lo in out):
         return None
-    gone = {(lo.related_pin, lo.pin) for lo in out}
-    return replace(result, arcs=[a for a in result.arcs if (a.arc.related_pin, a.arc.pin) not in gone])
+    gone = {(lo.related_pin, lo.pin, lo.group) for lo in out}
+    return replace(result, arcs=[a for a in result.arcs if a.arc.key not in gone])

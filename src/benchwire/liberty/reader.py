@@ -31,6 +31,9 @@ TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transi
           "fall_transition": "transition"}
 #: What the reader takes ``index_1`` and ``index_2`` to be; a template declaring others is refused.
 VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+#: The one other template read: a table over the input transition alone (a three-state disable
+#: arc's delays, whose output is held so that no load enters).
+VARIABLES_1D = ("input_net_transition", "")
 #: The attributes that tell two timing groups of one pin apart, with their defaults (a MUX2's two
 #: S->X groups differ in ``timing_sense`` and are legal).
 TIMING_KEY = (("related_pin", ""), ("timing_type", "combinational"), ("timing_sense", ""), ("when", ""))
@@ -277,15 +280,20 @@ def _axis(text: str, path: Path, tab: Span, tpl: Span, name: str, scale: float, 
     return axis
 
 
-def read_arc_tables(path: Path, cell: str, related_pin: str, pin: str) -> dict[str, np.ndarray]:
-    """Tables of the (first) timing arc ``related_pin -> pin`` of ``cell``, each checked.
+def read_arc_tables(path: Path, cell: str, related_pin: str, pin: str, timing_type: str = "",
+                    when: str = "") -> dict[str, np.ndarray]:
+    """Tables of the (first) timing group ``related_pin -> pin`` of ``cell``, each checked.
+
+    ``timing_type`` and ``when``, where given, pick the group among several of one pin pair (the
+    three-state enable and disable groups; a MUX2's two S->X groups, by their side-input state).
 
     Returns
     -------
     dict
-        ``index_1`` (s), ``index_2`` (F) and each table present among
-        ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition`` (s),
-        plus ``timing_sense`` and ``timing_type`` strings under those keys.
+        ``index_1`` (s), ``index_2`` (F; absent for a table over the input transition alone) and
+        each table present among ``cell_rise``, ``cell_fall``, ``rise_transition``,
+        ``fall_transition`` (s), plus ``timing_sense``, ``timing_type`` and ``when`` strings under
+        those keys.
 
     Raises
     ------
@@ -293,19 +301,22 @@ def read_arc_tables(path: Path, cell: str, related_pin: str, pin: str) -> dict[s
         Naming ``path:line``, the cell, the arc and the table: a value that is not a finite
         number or (transitions) not > 0; an axis not > 0 and increasing, or differing from the
         arc's first table's (relative :data:`AXIS_RTOL`); a template whose variables are not
-        :data:`VARIABLES`; a value count unlike the axes'; and whatever :func:`read_cell` refuses.
+        :data:`VARIABLES` or :data:`VARIABLES_1D`; a value count unlike the axes'; and whatever
+        :func:`read_cell` refuses.
     """
     h = read_header(path)
     text, span, _ = _load(path, cell)
-    arc = f"{related_pin}->{pin}"
+    arc = f"{related_pin}->{pin}" + (f" {timing_type}" if timing_type else "") + (f" when {when}" if when else "")
     for p in children(text, span):
         if p.kind != "pin" or p.name != pin:
             continue
         for t in children(text, p):
-            if t.kind != "timing" or timing_key(text, t)[0] != related_pin:
+            if t.kind != "timing":
                 continue
             key = timing_key(text, t)
-            out: dict = {"timing_sense": key[2], "timing_type": key[1]}
+            if key[0] != related_pin or (timing_type and key[1] != timing_type) or (when and key[3] != when):
+                continue
+            out: dict = {"timing_sense": key[2], "timing_type": key[1], "when": key[3]}
             first = None
             for tab in children(text, t):
                 if tab.kind not in TABLES:
@@ -314,32 +325,45 @@ def read_arc_tables(path: Path, cell: str, related_pin: str, pin: str) -> dict[s
                 tpl = _template(text, path, tab.name, span.start)
                 tvars = own_attrs(text, tpl)
                 declared = tuple(tvars.get(f"variable_{k}", ("", 0))[0] for k in (1, 2))
-                if declared != VARIABLES:
+                if declared not in (VARIABLES, VARIABLES_1D):
                     raise LibertyError(f"{path}:{line_of(text, tpl.start)}: {what}: template {tpl.name} declares "
-                                       f"variables {declared}, not {VARIABLES}")
+                                       f"variables {declared}, not {VARIABLES} or {VARIABLES_1D}")
                 i1 = _axis(text, path, tab, tpl, "index_1", h.time_scale, what)
-                i2 = _axis(text, path, tab, tpl, "index_2", h.cap_scale, what)
+                i2 = _axis(text, path, tab, tpl, "index_2", h.cap_scale, what) if declared == VARIABLES else None
+                n2 = 1 if i2 is None else i2.size
                 got = complex_attr(text, tab, "values")
                 if got is None:
                     raise LibertyError(f"{path}:{line_of(text, tab.start)}: {what}: no values")
                 toks = tokens(*got)
                 vals = np.array([_number(v, at, text, path, f"{what} values") for v, at in toks])
-                if vals.size != i1.size * i2.size:
+                if vals.size != i1.size * n2:
+                    shape = f"{i1.size}" if i2 is None else f"{i1.size} x {i2.size}"
                     raise LibertyError(f"{path}:{line_of(text, got[1])}: {what}: {vals.size} values for a "
-                                       f"{i1.size} x {i2.size} table")
+                                       f"{shape} table")
                 bad = bad_value(vals, TABLES[tab.kind])
                 if bad:
                     k, why = bad
                     raise LibertyError(f"{path}:{line_of(text, toks[k][1])}: {what}: value at index_1 "
-                                       f"{k // i2.size}, index_2 {k % i2.size}: {why}")
+                                       f"{k // n2}" + ("" if i2 is None else f", index_2 {k % n2}") + f": {why}")
                 if first is None:
                     first = tab.kind
-                elif not (same_axis(out["index_1"], i1) and same_axis(out["index_2"], i2)):
+                elif not (same_axis(out["index_1"], i1) and ((i2 is None and "index_2" not in out) or (
+                        i2 is not None and "index_2" in out and same_axis(out["index_2"], i2)))):
                     raise LibertyError(f"{path}:{line_of(text, tab.start)}: {what} has axes unlike the arc's "
                                        f"{first} (relative tolerance {AXIS_RTOL:g})")
-                out["index_1"], out["index_2"], out[tab.kind] = i1, i2, vals.reshape(i1.size, i2.size) * h.time_scale
+                out["index_1"] = i1
+                if i2 is None:
+                    out[tab.kind] = vals * h.time_scale
+                else:
+                    out["index_2"], out[tab.kind] = i2, vals.reshape(i1.size, i2.size) * h.time_scale
             return out
     raise LibertyError(f"{path}: cell {cell} has no arc {arc}")
+
+
+def arc_selector(arc) -> dict[str, str]:
+    """The keyword arguments of :func:`read_arc_tables` that pick ``arc``'s group
+    (a :class:`benchwire.cells.Arc`): its timing type when three-state, its ``when`` when it has one."""
+    return {"timing_type": arc.timing_type.value if arc.is_three_state else "", "when": arc.when}
 
 
 def _pin_values(path: Path, cell: str, keys: dict[str, str], only_inputs: bool) -> dict[str, dict]:

@@ -98,7 +98,7 @@ def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
                for path, digest, res in judged]
     written, dropped, outs = [], [], []
     for (_, _, res), rec in zip(judged, records):
-        out = left_out(rec, [(a.arc.related_pin, a.arc.pin) for a in res.arcs])
+        out = left_out(rec, [a.arc.key for a in res.arcs])
         outs += out
         kept_result = apply_leave_out(res, out)
         if kept_result is None:

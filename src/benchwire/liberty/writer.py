@@ -32,19 +32,39 @@ def _row(values) -> str:
     return ", ".join(_num(v) for v in values)
 
 
-def template_name(index_1, index_2) -> str:
-    """Name of the delay template for a table of this size."""
+def template_name(index_1, index_2=None) -> str:
+    """Name of the delay template for a table of this size (``index_2`` None: over the input
+    transition alone)."""
+    if index_2 is None:
+        return f"bw_tr_{len(index_1)}"
     return f"bw_del_{len(index_1)}x{len(index_2)}"
 
 
-def _templates(cells: list[CellResult], h: LibHeader) -> dict[str, tuple[np.ndarray, np.ndarray]]:
+def _axes(a, h: LibHeader) -> tuple[np.ndarray, np.ndarray | None]:
+    """An arc's axes in the header's units; the second None for a table over the transition alone."""
+    i1 = a.tables["index_1"] / h.time_scale
+    return i1, (a.tables["index_2"] / h.cap_scale if "index_2" in a.tables else None)
+
+
+def _templates(cells: list[CellResult], h: LibHeader) -> dict[str, tuple[np.ndarray, np.ndarray | None]]:
     out = {}
     for c in cells:
         for a in c.arcs:
-            i1 = a.tables["index_1"] / h.time_scale
-            i2 = a.tables["index_2"] / h.cap_scale
+            i1, i2 = _axes(a, h)
             out.setdefault(template_name(i1, i2), (i1, i2))
     return out
+
+
+def disable_note(cells: list[CellResult]) -> list[str]:
+    """The header's statement of the three-state disable criterion, when a cell has a disable arc."""
+    from ..characterize.tasks import DISABLE_FRACTION
+    if not any(a.arc.timing_type.value == "three_state_disable" for c in cells for a in c.arcs):
+        return []
+    return [" * three_state_disable: the output is held at the rail opposite its driven level by an ideal source;",
+            " * cell_rise (0->Z) and cell_fall (1->Z) run from the enable pin's input trip point to the current",
+            f" * through that source falling to {DISABLE_FRACTION:g} of its value before the edge (the driver's",
+            " * on-current): a table over the input transition alone, since the held output takes no load.",
+            " * No disable transition is written: under this criterion the output does not move."]
 
 
 def _cell_note(c: CellResult) -> str | None:
@@ -54,6 +74,15 @@ def _cell_note(c: CellResult) -> str | None:
     return (f" * {c.cell.name} characterised by the run at commit {p['run_commit']}, {p['run_date']}; "
             f"kit {p['run_kit']}, model files sha256 {p['run_model_digest'][:16]}; {p['run_ngspice']}"
             + (f"; netlist sha256 {p['netlist_sha256'][:16]}" if "netlist_sha256" in p else "") + ".")
+
+
+def sdf_cond(when: str) -> str:
+    """SDF condition of a Liberty ``when`` (``"!A0&A1"`` -> ``"A0 == 1'b0 && A1 == 1'b1"``)."""
+    terms = []
+    for t in when.split("&"):
+        t = t.strip()
+        terms.append(f"{t[1:]} == 1'b0" if t.startswith("!") else f"{t} == 1'b1")
+    return " && ".join(terms)
 
 
 def cell_order(cells: list[CellResult], kept: LibraryParts | None, order: tuple[str, ...] = ()) -> list[str]:
@@ -78,6 +107,7 @@ def format_header(lib_name: str, h: LibHeader, provenance: dict[str, str], cells
         note = _cell_note(new[name]) if name in new else (kept.notes.get(name) if kept else None)
         if note:
             L.append(note)
+    L += disable_note(cells)
     if stamp is not None:
         L.append(f" * Written by the run at {stamp.line()}.")
     L.append(" */")
@@ -123,6 +153,10 @@ def format_header(lib_name: str, h: LibHeader, provenance: dict[str, str], cells
         L.append(f"  voltage_map ({name}, {_num(volts)});")
     templates = _templates(cells, h)
     for name, (i1, i2) in templates.items():
+        if i2 is None:
+            L += [f"  lu_table_template ({name}) {{", "    variable_1 : input_net_transition;",
+                  f"    index_1 ({_q(_row(i1))});", "  }"]
+            continue
         L += [
             f"  lu_table_template ({name}) {{",
             "    variable_1 : input_net_transition;",
@@ -159,7 +193,7 @@ def format_cell(c: CellResult, h: LibHeader) -> list[str]:
             L.append("      physical_connection : device_layer;")
         L.append("    }")
     max_tr = max(float(a.tables["index_1"][-1]) for a in c.arcs) / h.time_scale
-    max_cap = max(float(a.tables["index_2"][-1]) for a in c.arcs) / h.cap_scale
+    max_cap = max(float(a.tables["index_2"][-1]) for a in c.arcs if "index_2" in a.tables) / h.cap_scale
     for pin in cell.pins:
         L.append(f"    pin ({pin.name}) {{")
         L.append(f"      direction : {pin.direction.value};")
@@ -174,25 +208,34 @@ def format_cell(c: CellResult, h: LibHeader) -> list[str]:
         else:
             if pin.function:
                 L.append(f"      function : {_q(pin.function)};")
+            if pin.three_state:
+                L.append(f"      three_state : {_q(pin.three_state)};")
             L.append(f"      max_capacitance : {_num(max_cap)};")
             L.append(f"      max_transition : {_num(max_tr)};")
             for a in c.arcs:
                 if a.arc.pin != pin.name:
                     continue
-                i1 = a.tables["index_1"] / h.time_scale
-                i2 = a.tables["index_2"] / h.cap_scale
+                i1, i2 = _axes(a, h)
                 tname = template_name(i1, i2)
                 L.append("      timing () {")
                 L.append(f"        related_pin : {_q(a.arc.related_pin)};")
                 L.append(f"        timing_sense : {a.arc.timing_sense.value};")
                 L.append(f"        timing_type : {a.arc.timing_type.value};")
+                if a.arc.when:
+                    L.append(f"        when : {_q(a.arc.when)};")
+                    L.append(f"        sdf_cond : {_q(sdf_cond(a.arc.when))};")
                 for table in TABLE_NAMES:
+                    if table not in a.tables:
+                        continue
                     vals = a.tables[table] / h.time_scale
                     L.append(f"        {table} ({tname}) {{")
                     L.append(f"          index_1 ({_q(_row(i1))});")
-                    L.append(f"          index_2 ({_q(_row(i2))});")
-                    rows = [f'"{_row(r)}"' for r in vals]
-                    L.append("          values (" + ", \\\n            ".join(rows) + ");")
+                    if i2 is None:
+                        L.append(f"          values ({_q(_row(vals))});")
+                    else:
+                        L.append(f"          index_2 ({_q(_row(i2))});")
+                        rows = [f'"{_row(r)}"' for r in vals]
+                        L.append("          values (" + ", \\\n            ".join(rows) + ");")
                     L.append("        }")
                 L.append("      }")
         L.append("    }")

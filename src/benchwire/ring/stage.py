@@ -164,7 +164,7 @@ def main(run: Run) -> int:
     old = _old_rings(path)
     rings = []
     inverters = {n: get_cell(n) for n in cells if get_cell(n).is_inverter}
-    missing = absent(root, liberty, {n: [(a.related_pin, a.pin) for a in c.arcs] for n, c in inverters.items()})
+    missing = absent(root, liberty, {n: [a.key for a in c.arcs] for n, c in inverters.items()})
     for name in cells:
         cell = get_cell(name)
         if not cell.is_inverter:

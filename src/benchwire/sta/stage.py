@@ -48,7 +48,7 @@ def main(run: Run) -> int:
         print(f"sta: {run.show(lib)} read, no warnings")
     done = 0
     inverters = {n: get_cell(n) for n in run.cells if get_cell(n).is_inverter}
-    missing = absent(root, liberty, {n: [(a.related_pin, a.pin) for a in c.arcs] for n, c in inverters.items()})
+    missing = absent(root, liberty, {n: [a.key for a in c.arcs] for n, c in inverters.items()})
     for name, cell in inverters.items():
         if name in missing:
             print(f"sta: {name} skipped: {missing[name]}; no ring of it")

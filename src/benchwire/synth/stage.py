@@ -52,7 +52,7 @@ def main(run: Run) -> int:
     if not liberty.is_file():
         raise BenchwireError(f"{liberty}: Liberty missing (run the liberty stage)")
     work = run.work("synth")
-    missing = absent(run.root, liberty, {c: [(a.related_pin, a.pin) for a in CELLS[c].arcs] for c in run.cells})
+    missing = absent(run.root, liberty, {c: [a.key for a in CELLS[c].arcs] for c in run.cells})
     have = library_arcs(liberty)
     gone = [c for c in missing if c not in have]
     for cell, why in missing.items():

@@ -253,3 +253,36 @@ def median_abs_rel(comps: list[Comparison]) -> float:
         raise ValueError("no comparison to take a median of")
     return float(np.median([abs(c.rel_error) for c in comps]))
 
+
+
+#: Held-out points per interval of a 1-D table (over the input transition alone), and random ones.
+LINE_PER_INTERVAL, LINE_RANDOM = 3, 20
+
+
+def held_out_line(index_1, cell: str, arc: str, per: int = LINE_PER_INTERVAL, n_random: int = LINE_RANDOM,
+                  seed: int = SEED, margin: float = MARGIN) -> tuple[list[float], str]:
+    """Held-out transitions (s) of a 1-D table, and how they were chosen.
+
+    ``per`` seeded points in every interval of ``index_1`` (its middle ``1 - 2 * margin`` in log cut
+    into ``per`` equal parts, one log-uniform point in each) and ``n_random`` log-uniform over the
+    whole axis away from the knots (:func:`near_knot`), seeded by cell and arc (:func:`point_seed`).
+    """
+    i1 = np.log(np.asarray(index_1, float))
+    w = (1 - 2 * margin) / per
+    out = []
+    for i in range(i1.size - 1):
+        for a in range(per):
+            u = np.random.default_rng(point_seed(cell, arc, "line", i, a, seed=seed)).uniform(0, w)
+            out.append(float(np.exp(i1[i] + (margin + a * w + u) * (i1[i + 1] - i1[i]))))
+    rng = np.random.default_rng(point_seed(cell, arc, "line-random", seed=seed))
+    rand: list[float] = []
+    for _ in range(100 * n_random):
+        if len(rand) == n_random:
+            break
+        tr = float(np.exp(rng.uniform(i1[0], i1[-1])))
+        if not near_knot(index_1, tr, margin):
+            rand.append(tr)
+    if len(rand) < n_random:
+        raise ValueError(f"could not draw {n_random} random held-out transitions")
+    label = f"{per} in each of the {i1.size - 1} transition intervals, {len(rand)} random"
+    return out + rand, label

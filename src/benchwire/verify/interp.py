@@ -43,3 +43,29 @@ def table_lookup(index_1, index_2, values, x1: float, x2: float) -> float:
         + (1 - a) * b * v[i, j + 1]
         + a * b * v[i + 1, j + 1]
     )
+
+
+def line_lookup(index_1, values, x1: float) -> float:
+    """Value of a 1-D table (over ``index_1`` alone) at ``x1``: linear, extrapolating past the ends.
+
+    Parameters
+    ----------
+    index_1 : array_like
+        Increasing axis (input transition, s).
+    values : array_like
+        Shape ``(len(index_1),)``.
+    """
+    i1 = np.asarray(index_1, float)
+    v = np.asarray(values, float)
+    if v.shape != (i1.size,):
+        raise ValueError(f"table shape {v.shape} does not match axis ({i1.size},)")
+    i, a = _bracket(i1, x1)
+    return float(v[0]) if i1.size == 1 else float(v[i] + a * (v[i + 1] - v[i]))
+
+
+def lookup(tables: dict, name: str, transition: float, load: float) -> float:
+    """Table ``name`` of an arc's ``tables`` at (transition, load): 2-D, or 1-D (load unused) for an
+    arc without ``index_2``."""
+    if "index_2" not in tables:
+        return line_lookup(tables["index_1"], tables[name], transition)
+    return table_lookup(tables["index_1"], tables["index_2"], tables[name], transition, load)

@@ -109,11 +109,12 @@ def worst_check(checks: list[EntryCheck]) -> EntryCheck | None:
     return worst
 
 
-def arc_checks_of(checks: list[EntryCheck], related_pin: str, pin: str) -> list[EntryCheck]:
-    """The checks that judge the arc ``related_pin -> pin`` (pure): those made on it, and the limits
-    of its input and output pins (a limit is checked with the tables of each arc of its pin, and
-    names only the pin, so a missed one counts against every arc of that pin)."""
-    arc = f"{related_pin}->{pin}"
+def arc_checks_of(checks: list[EntryCheck], related_pin: str, pin: str, group: str = "") -> list[EntryCheck]:
+    """The checks that judge the arc ``related_pin -> pin`` (of ``group``, when a pin pair has several
+    timing groups) (pure): those made on it, and the limits of its input and output pins (a limit is
+    checked with the tables of each arc of its pin, and names only the pin, so a missed one counts
+    against every arc of that pin)."""
+    arc = f"{related_pin}->{pin}" + (f" {group}" if group else "")
     return [c for c in checks
             if c.where == arc or (c.entry in LIMIT_ENTRIES and c.where in (related_pin, pin))]
 
@@ -161,10 +162,10 @@ def cell_verdicts(cell: Cell, checks: list[EntryCheck], peer: dict[str, float]) 
         ``peer`` (kind -> median, bar, verdict; ``reported`` for a kind without a bar) and
         ``verdict`` (``pass`` only when every one of them passes).
     """
-    arcs = [{"related_pin": a.related_pin, "pin": a.pin, **_group(arc_checks_of(checks, a.related_pin, a.pin))}
-            for a in cell.arcs]
+    arcs = [{"related_pin": a.related_pin, "pin": a.pin, **({"group": a.group} if a.group else {}),
+             **_group(arc_checks_of(checks, *a.key))} for a in cell.arcs]
     pins = [{"pin": p.name, **_group(pin_checks_of(checks, p.name))} for p in cell.inputs]
-    judged = {id(c) for a in cell.arcs for c in arc_checks_of(checks, a.related_pin, a.pin)}
+    judged = {id(c) for a in cell.arcs for c in arc_checks_of(checks, *a.key)}
     judged |= {id(c) for p in cell.inputs for c in pin_checks_of(checks, p.name)}
     other = [check_dict(c) for c in checks if id(c) not in judged and not c.passed]
     verdicts = peer_verdicts(peer)

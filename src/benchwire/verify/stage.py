@@ -15,21 +15,19 @@ from ..characterize.tasks import run_task
 from ..fsutil import write_atomic
 from ..kit import Kit
 from ..liberty.header import LibertyError
-from ..liberty.reader import read_arc_tables, read_pin_attrs
+from ..liberty.reader import arc_selector, read_arc_tables, read_pin_attrs
 from ..liberty.stage import build_liberty, liberty_path
 from ..lvs.rccheck import require_rc_matches
 from ..pool import run_pool
 from ..run import Run
-from .compare import ABS_TOL, REL_TOL, held_out_set, median_abs_rel
-from .entries import (EntryCheck, check_limit, check_monotone, check_pin_caps, check_sense, compare_declared,
-                      table_checks, worst_by_entry)
+from .arcs import arc_checks
+from .compare import held_out_line, held_out_set, median_abs_rel
+from .entries import EntryCheck, check_pin_caps, worst_by_entry
 from .peer import PEER_BARS, gate_verdicts, knot_errors, peer_summary, plot_histogram
 from .peer_runs import KIT_PEERS, KNOT_SCHEME, OWN_GRID, knot_points, knot_tasks, peer_netlists
 from .pincheck import CHECK_TRANSITION, SLEW_STEPS, charge_tasks, run_charge_check
 from .record import build_record, judged_results, peer_verdicts, record_path, write_record
 
-#: The tables checked for being non-decreasing in load.
-MONOTONE_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 
@@ -55,55 +53,6 @@ class VerifyResult:
     def by_entry(self) -> dict[str, EntryCheck]:
         """Worst check per entry type over all arcs and pins."""
         return worst_by_entry(self.checks)
-
-
-def arc_checks(tab: dict, attrs: dict, related_pin: str, pin: str, held: list, limit: list, vdd: float,
-               label: str) -> tuple[list[EntryCheck], list]:
-    """Every check of one arc's Liberty entries against its direct runs (pure).
-
-    Parameters
-    ----------
-    tab : dict
-        The arc's tables as :func:`benchwire.liberty.reader.read_arc_tables` returns them (SI).
-    attrs : dict
-        Pin -> its attributes (:func:`benchwire.liberty.reader.read_pin_attrs`).
-    related_pin, pin : str
-        The arc.
-    held, limit : list of ArcPoint
-        Direct runs at held-out points, and at the points on the declared limit lines.
-    vdd : float
-        Supply (V), for the timing-sense check.
-    label : str
-        How the held-out points were chosen, for the table checks' detail.
-
-    Returns
-    -------
-    checks : list of EntryCheck
-        Timing sense; each table's worst held-out point (5 % or 2 ps); each table non-decreasing in
-        load; ``max_transition`` of both pins (the output's when declared) and ``max_capacitance``.
-    comps : list of Comparison
-        The held-out comparisons.
-
-    Raises
-    ------
-    ValueError
-        On a timing sense that implies no single output edge.
-    """
-    where = f"{related_pin}->{pin}"
-    sense = tab["timing_sense"]
-    checks = [check_sense(sense, held, vdd, where)]
-    comps = compare_declared(tab, sense, held, REL_TOL, ABS_TOL)
-    corner_comps = compare_declared(tab, sense, limit, REL_TOL, ABS_TOL)
-    checks += table_checks(comps, where, label)
-    checks += [check_monotone(tab[t], tab["index_1"], tab["index_2"], t, where) for t in MONOTONE_TABLES if t in tab]
-    grid_tr, grid_cap = float(tab["index_1"][-1]), float(tab["index_2"][-1])
-    checks.append(check_limit("max_transition", related_pin, attrs[related_pin]["max_transition"], grid_tr,
-                              corner_comps))
-    out_tr = attrs[pin].get("max_transition")
-    if out_tr is not None:
-        checks.append(check_limit("max_transition", pin, out_tr, grid_tr, corner_comps))
-    checks.append(check_limit("max_capacitance", pin, attrs[pin]["max_capacitance"], grid_cap, corner_comps))
-    return checks, comps
 
 
 def stage_failures(results: list) -> list[str]:
@@ -234,21 +183,27 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
 
     tables, hows = {}, {}
     for arc in cell.arcs:
-        a = (arc.related_pin, arc.pin)
-        tables[a] = read_arc_tables(lib, cell.name, *a)
-        i1, i2 = tables[a]["index_1"], tables[a]["index_2"]
-        # One point in every grid cell, 3 x 3 in the slowest rows, random ones: seeded by cell and arc.
-        cover, hows[a] = held_out_set(i1, i2, cell.name, f"{arc.related_pin}->{arc.pin}")
-        add((a, "held"), "arc", [t for tr, ld in cover for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
+        a = arc.key
+        tables[a] = read_arc_tables(lib, cell.name, arc.related_pin, arc.pin, **arc_selector(arc))
+        i1, i2 = tables[a]["index_1"], tables[a].get("index_2")
         lim = (attrs[arc.related_pin].get("max_transition"), attrs[arc.pin].get("max_capacitance"))
         if None in lim:
             raise LibertyError(f"{lib}: cell {cell.name} lacks max_transition on {arc.related_pin} "
                                f"or max_capacitance on {arc.pin}")
+        if i2 is None:
+            # a table over the transition alone: points between its knots, and the declared limit
+            line, hows[a] = held_out_line(i1, cell.name, arc.label)
+            add((a, "held"), "arc", [t for tr in line for t in arc_tasks(cell, arc, rc, [tr], [0.0], cond)])
+            add((a, "limit"), "arc", arc_tasks(cell, arc, rc, [lim[0]], [0.0], cond))
+            continue
+        # One point in every grid cell, 3 x 3 in the slowest rows, random ones: seeded by cell and arc.
+        cover, hows[a] = held_out_set(i1, i2, cell.name, arc.label)
+        add((a, "held"), "arc", [t for tr, ld in cover for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
         add((a, "limit"), "arc", [t for tr, ld in limit_points(i1, i2, *lim)
                                   for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
         if peer:
             # The kit's own knots, each against the kit value there (refused outside our grid).
-            kit_tabs[a] = read_arc_tables(kit_lib, peer, *a)
+            kit_tabs[a] = read_arc_tables(kit_lib, peer, arc.related_pin, arc.pin)
             knots = knot_points(kit_tabs[a], OWN_GRID, kit_lib, peer, f"{arc.related_pin}->{arc.pin}")
             for kind, tasks in knot_tasks(cell, peer, arc, peer_nets, knots, cond).items():
                 add((a, kind), "arc", tasks)
@@ -264,19 +219,23 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
     peer_groups: dict[str, list] = {kind: [] for kind in peer_nets}
     vdd = cond.supply.vdd
     for arc in cell.arcs:
-        a = (arc.related_pin, arc.pin)
-        where = f"{arc.related_pin}->{arc.pin}"
+        a = arc.key
+        where = arc.label
         tab = tables[a]
         held = got((a, "held"))
-        label = f"{len(held) // 2} held-out points x 2 edges ({hows[a]})"
+        n_cases = len(arc.all_cases)
+        label = (f"{len(held) // n_cases} held-out points x {n_cases} cases "
+                 f"(input edge, output edge, side-input state) ({hows[a]})")
         try:
-            arc_c, comps = arc_checks(tab, attrs, arc.related_pin, arc.pin, held, got((a, "limit")), vdd, label)
+            arc_c, comps = arc_checks(tab, attrs, arc.related_pin, arc.pin, held, got((a, "limit")), vdd, label,
+                                      where)
         except ValueError as exc:
             raise LibertyError(f"{lib}: cell {cell.name} arc {where}: {exc}") from None
         checks += arc_c
         comps_all += comps
         for kind in peer_groups:
-            peer_groups[kind] += knot_errors(kit_tabs[a], got((a, kind)))
+            if a in kit_tabs:
+                peer_groups[kind] += knot_errors(kit_tabs[a], got((a, kind)))
     measured_caps: dict[str, dict[str, float]] = {}
     for c in got(("pins",)):
         measured_caps.setdefault(c.pin, {})[f"{c.edge.value}_capacitance"] = c.capacitance
