@@ -87,14 +87,33 @@ def _pin(text: str, cell: str, pin: str) -> tuple[int, int]:
     return _group(text, r"^\s*pin\s*\(\s*\"?" + re.escape(pin) + r"\"?\s*\)", c0, c1)
 
 
-def _timing(text: str, cell: str, pin: str, related_pin: str) -> tuple[int, int]:
+def _timing(text: str, cell: str, pin: str, related_pin: str, timing_type: str | None = None,
+            nth: int = 0) -> tuple[int, int]:
+    """(start, end) of the ``nth`` timing group of ``related_pin`` (of ``timing_type``, when given)."""
     p0, p1 = _pin(text, cell, pin)
-    pos = p0
+    pos, seen = p0, 0
     while True:
         t0, t1 = _group(text, r"^\s*timing\s*\(\s*\)", pos, p1)
-        if re.search(r"related_pin\s*:\s*\"?" + re.escape(related_pin) + r"\"?\s*;", text[t0:t1]):
-            return t0, t1
+        body = text[t0:t1]
+        if re.search(r"related_pin\s*:\s*\"?" + re.escape(related_pin) + r"\"?\s*;", body) and (
+                timing_type is None or re.search(r"timing_type\s*:\s*\"?" + re.escape(timing_type) + r"\"?\s*;", body)):
+            if seen == nth:
+                return t0, t1
+            seen += 1
         pos = t1
+
+
+def exchange_senses(text: str, cell: str, related_pin: str, pin: str) -> str:
+    """Liberty text with the ``timing_sense`` of the first two timing groups of ``related_pin -> pin``
+    exchanged (a MUX2's S->X groups), all else of each group (its ``when``, its tables) left in place."""
+    (a0, a1), (b0, b1) = _timing(text, cell, pin, related_pin), _timing(text, cell, pin, related_pin, nth=1)
+    sense = re.compile(r"timing_sense\s*:\s*(\w+)\s*;")
+    sa, sb = sense.search(text, a0, a1), sense.search(text, b0, b1)
+    if not sa or not sb or sa.group(1) == sb.group(1):
+        raise BenchwireError(f"cell {cell} arc {related_pin}->{pin}: no two groups of different senses")
+    for m, new in sorted([(sa, sb.group(1)), (sb, sa.group(1))], key=lambda x: -x[0].start(1)):
+        text = text[:m.start(1)] + new + text[m.end(1):]
+    return text
 
 
 def set_timing_sense(text: str, cell: str, related_pin: str, pin: str, sense: str) -> str:
@@ -124,9 +143,11 @@ def scale_table(text: str, cell: str, related_pin: str, pin: str, table: str, fa
     return text[:g0] + block[:v0] + scaled + block[v1:] + text[g1:]
 
 
-def swap_tables(text: str, cell: str, related_pin: str, pin: str, a: str, b: str) -> str:
-    """Liberty text with the values of tables ``a`` and ``b`` of one arc exchanged."""
-    t0, t1 = _timing(text, cell, pin, related_pin)
+def swap_tables(text: str, cell: str, related_pin: str, pin: str, a: str, b: str,
+                timing_type: str | None = None) -> str:
+    """Liberty text with the values of tables ``a`` and ``b`` of one arc (of ``timing_type``, when
+    given) exchanged."""
+    t0, t1 = _timing(text, cell, pin, related_pin, timing_type)
     ga, gb = (_group(text, r"^\s*" + re.escape(n) + r"\s*\([^)]*\)", t0, t1) for n in (a, b))
     va, vb = (_values(text[g0:g1]) for g0, g1 in (ga, gb))
     sa = text[ga[0] + va[0]: ga[0] + va[1]]

@@ -10,7 +10,7 @@ from benchwire.cells import BW_INV_1, CELLS
 from benchwire.characterize.flow import conditions, mag_area
 from benchwire.characterize.tasks import ArcPoint, ArcTask
 from benchwire.errors import BenchwireError, SpiceError
-from benchwire.liberty.reader import read_arc_tables, read_pin_attrs
+from benchwire.liberty.reader import arc_selector, read_arc_tables, read_pin_attrs
 from benchwire.liberty.stage import liberty_path
 from benchwire.logic import unateness
 from benchwire.measure import Edge
@@ -37,10 +37,12 @@ def test_fresh_liberty_reproduces_committed_sample(root, library, name):
     """The committed Liberty holds exactly what a cache-less characterisation gives today."""
     committed, fresh = liberty_path(root, "sky130A"), library[1]
     for arc in CELLS[name].arcs:
-        old = read_arc_tables(committed, name, arc.related_pin, arc.pin)
-        new = read_arc_tables(fresh, name, arc.related_pin, arc.pin)
-        assert old["timing_sense"] == new["timing_sense"]
-        for key in ("index_1", "index_2", *TABLES):
+        old = read_arc_tables(committed, name, arc.related_pin, arc.pin, **arc_selector(arc))
+        new = read_arc_tables(fresh, name, arc.related_pin, arc.pin, **arc_selector(arc))
+        assert (old["timing_sense"], old["when"]) == (new["timing_sense"], new["when"])
+        keys = [k for k in ("index_1", "index_2", *TABLES) if k in new]
+        assert keys == [k for k in ("index_1", "index_2", *TABLES) if k in old]
+        for key in keys:
             np.testing.assert_allclose(new[key], old[key], rtol=1e-6, err_msg=f"{name} {arc} {key}")
     assert _same_attrs(read_pin_attrs(committed, name), read_pin_attrs(fresh, name))
 
@@ -63,14 +65,24 @@ def test_liberty_declarations_follow_the_cell(root, library, name):
     assert attrs[out.name]["function"] == out.function
     inputs = tuple(p.name for p in cell.inputs)
     for arc in cell.arcs:
-        t = read_arc_tables(lib, name, arc.related_pin, arc.pin)
-        assert t["timing_sense"] == unateness(out.function, arc.related_pin, inputs)
+        t = read_arc_tables(lib, name, arc.related_pin, arc.pin, **arc_selector(arc))
+        assert t["timing_type"] == arc.timing_type.value and t["when"] == arc.when
+        if arc.is_three_state:
+            # enabled by TE_B falling, disabled by its rise
+            assert t["timing_sense"] == {"three_state_enable": "negative_unate",
+                                         "three_state_disable": "positive_unate"}[arc.timing_type.value]
+        else:
+            sense = unateness(out.function, arc.related_pin, inputs)
+            assert t["timing_sense"] == (arc.group if sense == "non_unate" else sense)
         assert attrs[arc.related_pin]["max_transition"] == pytest.approx(t["index_1"][-1], rel=1e-6)
         assert attrs[arc.pin]["max_transition"] == pytest.approx(t["index_1"][-1], rel=1e-6)
-        assert attrs[arc.pin]["max_capacitance"] == pytest.approx(t["index_2"][-1], rel=1e-6)
+        if "index_2" in t:
+            assert attrs[arc.pin]["max_capacitance"] == pytest.approx(t["index_2"][-1], rel=1e-6)
     for pin in cell.inputs:
         caps = attrs[pin.name]
-        assert 0.5e-15 < caps["fall_capacitance"] < caps["rise_capacitance"] < 20e-15
+        assert 0.5e-15 < caps["fall_capacitance"] < 20e-15 and 0.5e-15 < caps["rise_capacitance"] < 20e-15
+        if name in ("bw_inv_1", "bw_inv_2", "bw_inv_4", "bw_nand2_1", "bw_nor2_1", "bw_buf_1"):
+            assert caps["fall_capacitance"] < caps["rise_capacitance"]  # measured on cell set I
         assert caps["capacitance"] == pytest.approx(0.5 * (caps["rise_capacitance"] + caps["fall_capacitance"]))
     text = lib.read_text()
     m = re.search(r"cell \(" + name + r"\) \{\s*area : ([0-9.]+);", text)

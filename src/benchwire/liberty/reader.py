@@ -367,7 +367,8 @@ def arc_selector(arc) -> dict[str, str]:
 
 
 def _pin_values(path: Path, cell: str, keys: dict[str, str], only_inputs: bool) -> dict[str, dict]:
-    """Pin -> {direction, function, and each of ``keys`` present (SI, checked finite and > 0)}."""
+    """Pin -> {direction, function, three_state (when declared), and each of ``keys`` present (SI,
+    checked finite and > 0)}."""
     h = read_header(path)
     scale = {"cap": h.cap_scale, "time": h.time_scale}
     text, span, _ = _load(path, cell)
@@ -380,6 +381,8 @@ def _pin_values(path: Path, cell: str, keys: dict[str, str], only_inputs: bool) 
         if only_inputs and direction != "input":
             continue
         got: dict = {"direction": direction, "function": attrs["function"][0] if "function" in attrs else None}
+        if "three_state" in attrs:
+            got["three_state"] = attrs["three_state"][0]
         for key, kind in keys.items():
             if key not in attrs:
                 continue
