@@ -12,10 +12,7 @@ import re
 
 import pytest
 
-from benchwire.cells import TimingType, get_cell
 from benchwire.cli import STAGES
-from benchwire.liberty.reader import cell_text
-from benchwire.liberty.stage import liberty_path
 from benchwire.scope import check_corner, check_kit, check_temperature
 from conftest import pending_figure
 
@@ -30,38 +27,6 @@ WIRE_LAYERS = ("li1", "met1", "met2")
 
 
 # ------------------------------------------------------------------ cells and faults not built
-
-
-@pytest.mark.xfail(strict=True, reason="PENDING.md row cell-mux2")
-def test_cell_mux2_is_built(root):
-    cell = get_cell("bw_mux2_1")
-    assert (cell.folder(root) / "bw_mux2_1.mag").is_file() and cell.netlist(root, "rc").is_file()
-    senses = {a.timing_sense.value for a in cell.arcs if a.related_pin == "S"}
-    assert senses == {"positive_unate", "negative_unate"}
-    assert "cell (bw_mux2_1)" in cell_text(liberty_path(root, "sky130A"), "bw_mux2_1")
-
-
-@pytest.mark.xfail(strict=True, reason="PENDING.md row cell-ebufn")
-def test_cell_ebufn_is_built(root):
-    cell = get_cell("bw_ebufn_1")
-    kinds = {a.timing_type for a in cell.arcs}
-    assert {TimingType.THREE_STATE_ENABLE, TimingType.THREE_STATE_DISABLE} <= kinds
-    text = cell_text(liberty_path(root, "sky130A"), "bw_ebufn_1")
-    assert re.search(r"three_state\s*:", text) and "three_state_enable" in text and "three_state_disable" in text
-
-
-@pytest.mark.xfail(strict=True, reason="PENDING.md row fault-tristate-swap")
-def test_planted_tristate_enable_swap_caught_by_value(kit, root, library):
-    """Specification fault: rise and fall swapped on the tri-state enable arc, caught on that arc's tables."""
-    import faults
-    from benchwire.verify.stage import verify_cell
-
-    text = faults.swap_tables(library[1].read_text(), "bw_ebufn_1", "TE_B", "Z", "cell_rise", "cell_fall")
-    path = library[1].with_name("tristate_swap.lib")
-    path.write_text(text)
-    res = verify_cell(kit, get_cell("bw_ebufn_1"), root, path)
-    failed = {c.entry for c in res.checks if not c.passed and c.where == "TE_B->Z" and (c.ratio or 0) > 1}
-    assert {"cell_rise", "cell_fall"} <= failed
 
 
 @pytest.mark.xfail(strict=True, reason="PENDING.md row fault-wire-c-x1000")

@@ -13,7 +13,7 @@ STAMP = Stamp(date="2026-12-16T00:00:00Z", commit="0123456789ab", kit="sky130A",
 
 def test_pending_rows_are_read_from_the_table(root):
     rows = pending_rows(root)
-    assert "cell-mux2" in rows
+    assert "wires-spef" in rows
     assert "row" not in rows
 
 
@@ -89,7 +89,7 @@ def test_every_expected_failure_names_a_pending_row_and_every_row_has_one(root):
 def test_pending_lists_every_unbuilt_part_of_the_specification(root):
     """The parts of the specification not built yet, first and next release, each a row."""
     rows = set(pending_rows(root))
-    assert {"cell-mux2", "cell-ebufn", "fault-tristate-swap", "fault-wire-c-x1000", "wires-spef", "wires-hand-rc",
+    assert {"fault-wire-c-x1000", "wires-spef", "wires-hand-rc",
             "wires-elmore-pi", "solver-cells", "solver-tables", "solver-ring", "ring-predictor", "corners-ss-ff",
             "temp-sweep", "port-ihp-sg13g2"} <= rows
 

@@ -11,9 +11,6 @@ naming its row.
 
 | row | figure | bar | last measured | reason |
 |---|---|---|---|---|
-| cell-mux2 | transmission-gate MUX2 `bw_mux2_1` drawn in Magic, extracted (plain and RC), in the Liberty with S->X in both senses | DRC/LVS clean; every Liberty entry within 5 % or 2 ps of direct ngspice | not built | First release; not built yet. |
-| cell-ebufn | tri-state buffer `bw_ebufn_1` with `three_state`, `three_state_enable` and `three_state_disable` arcs and a stated disable criterion | as cell-mux2 | not built | First release; not built yet. |
-| fault-tristate-swap | planted: `cell_rise` and `cell_fall` swapped on the tri-state enable arc in a copy of the Liberty | caught by a value out of tolerance on that arc | not built | Needs `bw_ebufn_1` (cell-ebufn). |
 | wires-spef | straight and bent wires on li1, met1 and met2 at three lengths, drawn in Magic and extracted to SPEF that OpenSTA reads with no Warning/Error | 18 wires at least, SPEF committed | not built | First release; not built yet. |
 | wires-hand-rc | Magic R and C of every wire against hand R and C from the kit's layer sheet resistance and capacitance, with a histogram | within 10 % per layer | not built | First release; not built yet. |
 | wires-elmore-pi | Elmore delay and pi reduction of each wire driven by the own cells, and OpenSTA with the SPEF, against ngspice on the same RC network | stage delay within 10 % | not built | First release; not built yet. |
