@@ -281,11 +281,12 @@ def _axis(text: str, path: Path, tab: Span, tpl: Span, name: str, scale: float, 
 
 
 def read_arc_tables(path: Path, cell: str, related_pin: str, pin: str, timing_type: str = "",
-                    when: str = "") -> dict[str, np.ndarray]:
+                    when: str = "", timing_sense: str = "") -> dict[str, np.ndarray]:
     """Tables of the (first) timing group ``related_pin -> pin`` of ``cell``, each checked.
 
-    ``timing_type`` and ``when``, where given, pick the group among several of one pin pair (the
-    three-state enable and disable groups; a MUX2's two S->X groups, by their side-input state).
+    ``timing_type``, ``when`` and ``timing_sense``, where given, pick the group among several of one pin
+    pair (the three-state enable and disable groups; a MUX2's two S->X groups, by their side-input
+    state or, in a library that writes no ``when``, their sense).
 
     Returns
     -------
@@ -306,7 +307,8 @@ def read_arc_tables(path: Path, cell: str, related_pin: str, pin: str, timing_ty
     """
     h = read_header(path)
     text, span, _ = _load(path, cell)
-    arc = f"{related_pin}->{pin}" + (f" {timing_type}" if timing_type else "") + (f" when {when}" if when else "")
+    arc = (f"{related_pin}->{pin}" + (f" {timing_type}" if timing_type else "") + (f" when {when}" if when else "")
+           + (f" {timing_sense}" if timing_sense else ""))
     for p in children(text, span):
         if p.kind != "pin" or p.name != pin:
             continue
@@ -314,7 +316,8 @@ def read_arc_tables(path: Path, cell: str, related_pin: str, pin: str, timing_ty
             if t.kind != "timing":
                 continue
             key = timing_key(text, t)
-            if key[0] != related_pin or (timing_type and key[1] != timing_type) or (when and key[3] != when):
+            if key[0] != related_pin or (timing_type and key[1] != timing_type) or (when and key[3] != when) or (
+                    timing_sense and key[2] != timing_sense):
                 continue
             out: dict = {"timing_sense": key[2], "timing_type": key[1], "when": key[3]}
             first = None

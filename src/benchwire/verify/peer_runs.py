@@ -23,8 +23,16 @@ from ..liberty.header import LibertyError
 from ..liberty.reader import AXIS_RTOL
 from ..spice.netlist import logical_lines
 
-#: The kit cell each own cell is compared with (the specification's sanity peers).
-KIT_PEERS = {"bw_inv_1": "sky130_fd_sc_hd__inv_1", "bw_nand2_1": "sky130_fd_sc_hd__nand2_1"}
+#: The kit cell each own cell is compared with: the specification's sanity peers (a bar on each), and
+#: beside them, as information only, cell set II against the kit cells of the same function (built
+#: differently: the kit's mux2_1 steers clocked inverters, ours transmission gates).
+KIT_PEERS = {"bw_inv_1": "sky130_fd_sc_hd__inv_1", "bw_nand2_1": "sky130_fd_sc_hd__nand2_1",
+             "bw_mux2_1": "sky130_fd_sc_hd__mux2_1", "bw_ebufn_1": "sky130_fd_sc_hd__ebufn_1"}
+#: Cells whose peer is information, not a gate: their extracted netlist alone runs at the kit's knots,
+#: under a kind that has no bar. Their disable arcs are not compared here (the kit states no criterion;
+#: the disable study sets the kit's disable tables beside ours).
+INFO_PEERS = ("bw_mux2_1", "bw_ebufn_1")
+INFO_KIND = "extracted, information"
 #: Netlist kinds run at the kit's knots: own extracted (RC) and plain netlists (each with its bar,
 #: :data:`benchwire.verify.peer.PEER_BARS`), and beside them, as information, the kit's own netlist
 #: and the kit's own layout put through benchwire's extraction (RC netlist).
@@ -128,8 +136,11 @@ def knot_points(kit_tables: dict, own_grid: dict, kit_lib: Path, kit_cell: str, 
     return [(float(tr), float(ld)) for tr in kit_tables["index_1"] for ld in kit_tables["index_2"]]
 
 
-def peer_netlists(kit: Kit, kit_cell: str, rc: Path, plain: Path) -> dict[str, Path]:
-    """Netlist kind -> netlist run at the knots (:data:`PEER_KINDS`)."""
+def peer_netlists(kit: Kit, kit_cell: str, rc: Path, plain: Path, info_only: bool = False) -> dict[str, Path]:
+    """Netlist kind -> netlist run at the knots (:data:`PEER_KINDS`; for an information-only peer, the
+    extracted netlist alone under :data:`INFO_KIND`)."""
+    if info_only:
+        return {INFO_KIND: rc}
     return {"extracted": rc, "plain": plain, "kit netlist": kit_cell_netlist(kit, kit_cell),
             "kit layout": kit_layout_netlist(kit, kit_cell)}
 
@@ -141,8 +152,18 @@ def knot_tasks(cell: Cell, kit_cell: str, arc: Arc, netlists: dict[str, Path], p
     The kit's netlists hold the subcircuit ``kit_cell``; they run with our cell's pins and arcs.
     """
     kit_as_ours = Cell(name=kit_cell, pins=cell.pins, arcs=cell.arcs)
+    if arc.timing_type.value == "three_state_disable":
+        raise BenchwireError(f"cell {cell.name} arc {arc.label}: disable arcs have no knot peer")
     out = {}
     for kind, net in netlists.items():
         who = kit_as_ours if kind.startswith("kit") else cell
         out[kind] = [t for tr, ld in points for t in arc_tasks(who, arc, net, [tr], [ld], cond)]
     return out
+
+
+def kit_selector(arc: Arc) -> dict[str, str]:
+    """The :func:`benchwire.liberty.reader.read_arc_tables` keywords that pick the kit's group of ``arc``:
+    its timing type when three-state, its sense for one of several groups of a pin pair (the kit writes
+    no ``when``)."""
+    return {"timing_type": arc.timing_type.value if arc.is_three_state else "",
+            "timing_sense": arc.group if arc.group in ("positive_unate", "negative_unate") else ""}

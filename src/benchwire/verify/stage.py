@@ -20,11 +20,12 @@ from ..liberty.stage import build_liberty, liberty_path
 from ..lvs.rccheck import require_rc_matches
 from ..pool import run_pool
 from ..run import Run
-from .arcs import arc_checks
+from .arcs import arc_checks, worst_points
 from .compare import held_out_line, held_out_set, median_abs_rel
 from .entries import EntryCheck, check_pin_caps, worst_by_entry
 from .peer import PEER_BARS, gate_verdicts, knot_errors, peer_summary, plot_histogram
-from .peer_runs import KIT_PEERS, KNOT_SCHEME, OWN_GRID, knot_points, knot_tasks, peer_netlists
+from .peer_runs import (INFO_PEERS, KIT_PEERS, KNOT_SCHEME, OWN_GRID, kit_selector, knot_points, knot_tasks,
+                        peer_netlists)
 from .pincheck import CHECK_TRANSITION, SLEW_STEPS, charge_tasks, run_charge_check
 from .record import build_record, judged_results, peer_verdicts, record_path, write_record
 
@@ -172,7 +173,7 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
     attrs = read_pin_attrs(lib, cell.name)
     peer = KIT_PEERS.get(cell.name)
     kit_lib = kit.hd_liberty(corner)
-    peer_nets = peer_netlists(kit, peer, rc, plain) if peer else {}
+    peer_nets = peer_netlists(kit, peer, rc, plain, cell.name in INFO_PEERS) if peer else {}
     kit_tabs = {}
     jobs: list[tuple[str, object]] = []
     slots: dict[tuple, tuple[int, int]] = {}
@@ -203,8 +204,8 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
                                   for t in arc_tasks(cell, arc, rc, [tr], [ld], cond)])
         if peer:
             # The kit's own knots, each against the kit value there (refused outside our grid).
-            kit_tabs[a] = read_arc_tables(kit_lib, peer, arc.related_pin, arc.pin)
-            knots = knot_points(kit_tabs[a], OWN_GRID, kit_lib, peer, f"{arc.related_pin}->{arc.pin}")
+            kit_tabs[a] = read_arc_tables(kit_lib, peer, arc.related_pin, arc.pin, **kit_selector(arc))
+            knots = knot_points(kit_tabs[a], OWN_GRID, kit_lib, peer, arc.label)
             for kind, tasks in knot_tasks(cell, peer, arc, peer_nets, knots, cond).items():
                 add((a, kind), "arc", tasks)
     add(("pins",), "charge", charge_tasks(cell, rc, cond))
@@ -235,7 +236,7 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
         comps_all += comps
         for kind in peer_groups:
             if a in kit_tabs:
-                peer_groups[kind] += knot_errors(kit_tabs[a], got((a, kind)))
+                peer_groups[kind] += knot_errors(kit_tabs[a], worst_points(got((a, kind))))
     measured_caps: dict[str, dict[str, float]] = {}
     for c in got(("pins",)):
         measured_caps.setdefault(c.pin, {})[f"{c.edge.value}_capacitance"] = c.capacitance
