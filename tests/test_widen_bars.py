@@ -127,7 +127,7 @@ MUTATIONS = [
     replace("verdict record: last arc of a cell not judged", "verify/record.py",
             "            for a in cell.arcs]\n", "            for a in cell.arcs[:-1]]\n", "one_held_out_point"),
     replace("leave-out: last missed arc kept", "liberty/leaveout.py",
-            "\n            for rp, pin in missed]", "\n            for rp, pin in missed[:-1]]", "one_held_out_point"),
+            "\n            for rp, pin, group in missed]", "\n            for rp, pin, group in missed[:-1]]", "one_held_out_point"),
     replace("leave-out: last pin's miss ignored", "liberty/leaveout.py",
             'for g in record["pins"]:', 'for g in record["pins"][:-1]:', "one_pin_capacitance"),
     Mutation("verify_cell: last arc of a cell of several dropped from the judgement", "verify/stage.py",

@@ -175,6 +175,8 @@ def cell_line(r: dict) -> str:
                        for p, c in r["caps"].items())
     peer = " / ".join(_pct(r["peer"][k]) for k in ("extracted", "plain", "kit netlist", "kit layout")
                       if k in r["peer"])
+    if "extracted, information" in r["peer"]:
+        peer = f"{_pct(r['peer']['extracted, information'])} extracted (information, no bar)"
     return (f"| {r['cell']} | {r['size']} | {r['devices']} | {r['drc']} / {r['lvs']} | {worst} | "
             f"{caps} | {peer or '-'} |")
 
@@ -194,7 +196,7 @@ def table_lines(text: str) -> dict[str, str]:
 
 
 def format_cells(rows: list[dict], stamp: Stamp, cost: str | None = None,
-                 kept: dict[str, str] | None = None, order: tuple[str, ...] = ()) -> str:
+                 kept: dict[str, str] | None = None, order: tuple[str, ...] = (), extra: str | None = None) -> str:
     """Markdown of reports/cells.md from per-cell rows (see :func:`cell_row`).
 
     ``kept`` holds the table rows (cell -> line) of cells this run did not touch, from the
@@ -207,8 +209,10 @@ def format_cells(rows: list[dict], stamp: Stamp, cost: str | None = None,
              "value changes.", "",
              "Sizes from the layout's FIXED_BBOX; devices from the plain extracted netlist (W in um, "
              "L 0.15 um). Checks: every Liberty entry against direct ngspice on the extracted netlist; "
-             "table values at 12 held-out points per arc and edge (bar 5 % or 2 ps, shown as the worst "
-             "error's fraction of its tolerance, above 1 fails), timing_sense from the direction the "
+             "table values at held-out points (one in every grid cell, 3 x 3 in each grid cell of the two "
+             "slowest transition rows, 100 random; a table over the transition alone 3 in each interval and "
+             "20 random), every side-input state of an arc run and the worst kept (bar 5 % or 2 ps, shown as "
+             "the worst error's fraction of its tolerance, above 1 fails), timing_sense from the direction the "
              "simulated output moved, limits at the grid edge and ngspice along it, input capacitance "
              "(delay-matched through 20 kohm) against the charge to the trip point of a ramp as slow as "
              "that resistor makes the pin (bar 5 %).", "",
@@ -221,6 +225,8 @@ def format_cells(rows: list[dict], stamp: Stamp, cost: str | None = None,
     names = [c for c in order if c in body] + [c for c in body if c not in order]
     lines += [body[c] for c in names]
     lines.append("")
+    if extra:
+        lines += [extra.strip(), ""]
     if cost:
         lines += ["## Cost", "", cost.strip(), ""]
     return "\n".join(lines)
@@ -292,4 +298,25 @@ def write_cells(run: Run, ledger: dict) -> Path:
         kept = {c: line for c, line in table_lines(read_text(path, "cells report")).items() if c not in run.cells}
     cost_path = run.root / "reports" / "cost.md"
     cost = read_text(cost_path, "cost report") if cost_path.exists() else None
-    return run.publish(path, format_cells(rows, run.stamp, cost, kept, tuple(CELLS)))
+    return run.publish(path, format_cells(rows, run.stamp, cost, kept, tuple(CELLS), set2_section(run)))
+
+
+def set2_section(run: Run) -> str | None:
+    """The cell set II section from the characterisation results and verify reports on disk (None when
+    no cell of the set has a result)."""
+    import json
+
+    from .characterize.flow import DEFAULT_CORNER
+    from .characterize.result import CellResult
+    from .characterize.stage import result_path
+    from .report_set2 import DESIGN, format_set2
+
+    results = [CellResult.load(p) for p in (result_path(run.root, run.kit.name, DEFAULT_CORNER, c) for c in DESIGN)
+               if p.exists()]
+    if not results:
+        return None
+    study = None
+    vpath = run.root / "reports" / "verify_bw_ebufn_1.json"
+    if vpath.exists():
+        study = json.loads(read_text(vpath, "verify report")).get("disable_study_lines")
+    return format_set2(results, study)

@@ -163,7 +163,8 @@ def cell_verdicts(cell: Cell, checks: list[EntryCheck], peer: dict[str, float]) 
         ``verdict`` (``pass`` only when every one of them passes).
     """
     arcs = [{"related_pin": a.related_pin, "pin": a.pin, **({"group": a.group} if a.group else {}),
-             **_group(arc_checks_of(checks, *a.key))} for a in cell.arcs]
+             **_group(arc_checks_of(checks, *a.key))}
+            for a in cell.arcs]
     pins = [{"pin": p.name, **_group(pin_checks_of(checks, p.name))} for p in cell.inputs]
     judged = {id(c) for a in cell.arcs for c in arc_checks_of(checks, *a.key)}
     judged |= {id(c) for p in cell.inputs for c in pin_checks_of(checks, p.name)}

@@ -94,7 +94,7 @@ styles and KLayout).
 
 ## Cells
 
-Six cells, one folder each under `cells/sky130A/<cell>/`: the Magic Tcl source (`<cell>.tcl`,
+Eight cells, one folder each under `cells/sky130A/<cell>/`: the Magic Tcl source (`<cell>.tcl`,
 drawn with the row frame, port and abstract procedures of `src/benchwire/layout/templates/cell_procs.tcl`),
 the layout drawn from it (`.mag`), the hand-written schematic for LVS (`.sch.spice`), and the
 plain (`.spice`) and parasitic-C (`.rc.spice`) netlists Magic extracts. All are 2.72 um rows of
@@ -125,6 +125,8 @@ these parameters before it compares, so LVS does not see them.
 | bw_nand2_1 | Y = !(A&B) | A, B each 0.65 in series, A at Y | A, B each 1.00 | the kit's drive-1 NAND2 (below) |
 | bw_nor2_1 | Y = !(A\|B) | A, B each 0.65 | A, B each 1.00 in series, B at Y | the kit's drive-1 NOR2 (below) |
 | bw_buf_1 | X = A | 0.42, then 0.65 | 0.65, then 1.00 | small input stage driving a bw_inv_1 stage; makes the library mappable by `abc` |
+| bw_mux2_1 | X = (A0&!S) \| (A1&S) | inverters on A0, A1, S 0.42; pass gates 0.42; output 0.65 | inverters 0.65; pass gates 0.65; output 1.00 | transmission-gate MUX2: every input sees gates only (its transition describes its driver), the pass gates are driven by the cell's own inverters, the output inverter restores and drives the load |
+| bw_ebufn_1 | Z = A while TE_B = 0, high impedance while TE_B = 1 | inverters on A, TE_B 0.42; A and enable 0.65 in series, enable at Z | inverters 0.65; A and enable 1.00 in series, enable at Z | tri-state buffer: bw_buf_1's output widths twice in series (as the kit's ebufn_1 beside its buf_1); the enable devices next to Z, so disabling cuts Z off without a stack node's charge flowing out through it |
 
 NAND2 and NOR2 have the kit's drive-1 device sizes (sky130_fd_sc_hd__nand2_1 and
 sky130_fd_sc_hd__nor2_1: every nfet_01v8 0.65 um, every pfet_01v8_hvt 1.00 um, L 0.15 um), one
@@ -171,7 +173,19 @@ equal ratios and a knot in the middle of each of the two slowest intervals, wher
 missed by up to 1.18 of its tolerance and now stays within 0.69 (`DEFAULT_TRANSITIONS` states the
 measurement); 12 loads, 0.5 fF to 0.19 pF), side inputs at their non-controlling value (derived from the `function`
 string), each (cell, arc, edge, transition, load) point its own cached ngspice run in one flat task
-list. NAND2 and NOR2 have one timing group per input, each from its own runs. Input capacitance per
+list. NAND2 and NOR2 have one timing group per input, each from its own runs. Every state of the other
+inputs that the function lets an input through is run (the MUX2's data inputs: the other data input
+at 0 and at 1), and each table keeps, knot by knot, the larger value of them (the slower delay and
+transition; `reports/cells.md` says which state that is). A non-unate input gets one timing group per
+sense, each from its own state's runs, with `when` and `sdf_cond` naming the state (the MUX2's S->X:
+`positive_unate` when `!A0&A1`, `negative_unate` when `A0&!A1`). The tri-state buffer's Z carries
+`three_state : "TE_B"`; its `three_state_enable` group (TE_B falling) has `cell_rise` Z->1 (A = 1) and
+`cell_fall` Z->0 (A = 0), Z starting released at the opposite rail (held there for the operating point
+only, by `.ic`), transitions measured with the load; its `three_state_disable` group (TE_B rising) has
+`cell_rise` 0->Z and `cell_fall` 1->Z by the disable criterion the Liberty header states: Z held at the
+rail opposite its driven level by an ideal source, the delay from TE_B's trip point to the current
+through that source falling to 0.1 of its on-value, a table over the input transition alone (the held
+output takes no load) and no disable transition (the output does not move). Input capacitance per
 pin and edge: the pin is driven from a 10 ps ramp through 20 kohm and the linear capacitor with the
 same source-to-pin 50 % delay behind the same resistor is solved in closed form (the capacitance an
 STA tool needs for the driver's delay; each edge shows its own Miller charge, which the full-swing
