@@ -106,8 +106,8 @@ def test_planted_miss_on_one_arc_leaves_that_arc_alone_out(tmp_path, make_run, m
 
     # the library: that arc alone is absent, every other cell and arc written as without the plant
     lib_good, lib_bad = good / "liberty" / LIB_NAME, planted / "liberty" / LIB_NAME
-    assert library_arcs(lib_good)[cell] == {("A", "Y"), ("B", "Y")}
-    assert library_arcs(lib_bad)[cell] == {("A", "Y")}
+    assert library_arcs(lib_good)[cell] == {("A", "Y", ""), ("B", "Y", "")}
+    assert library_arcs(lib_bad)[cell] == {("A", "Y", "")}
     assert lib_bad.read_text() == drop_timing(lib_good.read_text(), cell, rp, pin)
     assert list(library_parts(lib_bad).cells) == list(library_parts(root / "liberty" / LIB_NAME).cells)
 
@@ -221,4 +221,4 @@ def test_verify_judges_the_results_not_the_committed_library(tmp_path, make_run,
     np.testing.assert_allclose(
         faults.pin_attr(lib.read_text(), "bw_inv_2", "A", "capacitance"),
         faults.pin_attr(reference.read_text(), "bw_inv_2", "A", "capacitance"))
-    assert library_arcs(lib)["bw_inv_2"] == {("A", "Y")}
+    assert library_arcs(lib)["bw_inv_2"] == {("A", "Y", "")}

@@ -63,7 +63,7 @@ def test_three_state_declarations_and_the_disable_criterion_stated(lib):
     head = text[:text.index("library (")]
     from benchwire.characterize.tasks import DISABLE_FRACTION
     flat = " ".join(ln.lstrip(" *") for ln in head.splitlines())
-    assert "three_state_disable" in flat and f"falling to {DISABLE_FRACTION:g} of its value" in flat
+    assert "three_state_disable" in flat and f"falling for the last time to {DISABLE_FRACTION:g} of its value" in flat
 
 
 def test_mux2_select_groups_carry_when_and_sdf_cond(lib):

@@ -115,3 +115,49 @@ def test_negative_delay_of_slow_input_is_measured():
 def test_charge_of_constant_current():
     t = np.linspace(0, 1e-9, 11)
     assert charge(t, np.full_like(t, 1e-3), 0.25e-9, 0.75e-9) == pytest.approx(0.5e-12)
+
+
+# ------------------------------------------------------------------ the three-state disable criterion
+
+
+def _release_wave(sign: float = 1.0, kick: bool = False, end_level: float = 0.0):
+    """A driver's current (A): 100 uA (times ``sign``) until 100 ps, then an exponential fall (tau 20 ps) to
+    ``end_level`` of it; with ``kick``, a dip to -0.5 at 60-70 ps and back to 1.0 before the fall."""
+    t = np.linspace(0, 1.2e-9, 12001)
+    d = np.where(t < 100e-12, 1.0, end_level + (1 - end_level) * np.exp(-(t - 100e-12) / 20e-12))
+    if kick:
+        d = np.where((t > 60e-12) & (t < 70e-12), -0.5, d)
+    return t, sign * 100e-6 * d
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_current_release_follows_the_drive_either_sign(sign):
+    from benchwire.measure import current_release
+    t, i = _release_wave(sign)
+    got = current_release(t, i, t_trip=90e-12, fraction=0.1, t_on=20e-12)
+    assert got == pytest.approx(100e-12 + 20e-12 * np.log(10) - 90e-12, abs=0.02e-12)
+
+
+def test_current_release_takes_the_last_fall_not_a_kick_before_it():
+    """A kick that carries the current through the fraction and back (an enable edge coupling onto the held
+    output) does not count: the last fall does, and the first would be 46 ps early."""
+    from benchwire.measure import current_release
+    t, i = _release_wave(kick=True)
+    got = current_release(t, i, t_trip=90e-12, fraction=0.1, t_on=20e-12)
+    assert got == pytest.approx(100e-12 + 20e-12 * np.log(10) - 90e-12, abs=0.02e-12)
+
+
+@pytest.mark.parametrize("fraction, later", [(0.2, False), (0.05, True)])
+def test_current_release_lower_fraction_is_later(fraction, later):
+    from benchwire.measure import current_release
+    t, i = _release_wave()
+    ref = current_release(t, i, 90e-12, 0.1, 20e-12)
+    assert (current_release(t, i, 90e-12, fraction, 20e-12) > ref) is later
+
+
+def test_current_release_refuses_a_driver_that_never_lets_go():
+    from benchwire.errors import CheckError
+    from benchwire.measure import current_release
+    t, i = _release_wave(end_level=0.15)
+    with pytest.raises(CheckError, match=r"held z: still 0\.15 of its on-value .* not released"):
+        current_release(t, i, 90e-12, 0.1, 20e-12, node="current into held z")

@@ -14,7 +14,7 @@ from benchwire.measure import Edge
 from benchwire.verify import peer
 from benchwire.verify.peer import (PeerError, PeerVerdict, gate_verdict, gate_verdicts, knot_errors, median_abs,
                                    peer_summary)
-from benchwire.verify.peer_runs import KIT_PEERS, OWN_GRID, PEER_KINDS, knot_points
+from benchwire.verify.peer_runs import INFO_KIND, INFO_PEERS, KIT_PEERS, OWN_GRID, PEER_KINDS, knot_points
 
 #: The bars as the specification states them (the cases are built on these, never on the code's constants).
 PEER_BARS = {"extracted": 0.10, "plain": 0.25}
@@ -129,7 +129,9 @@ def test_knot_errors_refuse_a_run_off_the_knots():
 def test_bars_are_the_specifications():
     assert peer.PEER_BARS == PEER_BARS
     assert set(PEER_KINDS) == set(peer.KIND_LABELS) and set(PEER_BARS) < set(PEER_KINDS)
-    assert set(KIT_PEERS) == {"bw_inv_1", "bw_nand2_1"}
+    assert set(KIT_PEERS) == {"bw_inv_1", "bw_nand2_1", "bw_mux2_1", "bw_ebufn_1"}
+    # cell set II against the kit's cells of its functions: information, under a kind without a bar
+    assert set(INFO_PEERS) == {"bw_mux2_1", "bw_ebufn_1"} and INFO_KIND not in PEER_BARS
 
 
 @pytest.mark.parametrize("kind", ["extracted", "plain"])
@@ -239,7 +241,7 @@ def test_peer_median_counts_a_non_finite_error_as_the_largest():
 # ----------------------------------------------------------------------------- the kit's own layout (tools)
 
 
-@pytest.mark.parametrize("peer_cell", sorted(KIT_PEERS.values()))
+@pytest.mark.parametrize("peer_cell", sorted(v for k, v in KIT_PEERS.items() if k not in INFO_PEERS))
 def test_kit_layout_extracts_our_way_with_model_bins(kit, peer_cell):
     """The kit's shipped layout goes through benchwire's extraction (no subcells needed): the kit netlist's
     ports and devices (type, W, L), and every device size is one the model subset keeps bins for."""
@@ -271,9 +273,15 @@ def test_kit_knots_lie_inside_our_grid(kit, root, cell, peer_cell):
     from benchwire.liberty.reader import read_arc_tables
 
     lib = root / "liberty" / "benchwire_sky130A_tt_025C_1v80.lib"
+    from benchwire.liberty.reader import arc_selector
+    from benchwire.verify.peer_runs import kit_selector
+
     for arc in get_cell(cell).arcs:
-        a = (arc.related_pin, arc.pin)
-        kt, ours = read_arc_tables(kit.hd_liberty(), peer_cell, *a), read_arc_tables(lib, cell, *a)
+        if arc.timing_type.value == "three_state_disable":
+            continue                     # no knot peer: the kit states no criterion (the disable study)
+        kt = read_arc_tables(kit.hd_liberty(), peer_cell, arc.related_pin, arc.pin, **kit_selector(arc))
+        ours = read_arc_tables(lib, cell, arc.related_pin, arc.pin, **arc_selector(arc))
+        assert kt["timing_sense"] == arc.timing_sense.value
         assert all(np.allclose(ours[k], OWN_GRID[k], rtol=1e-6, atol=0) for k in OWN_GRID)
-        knots = knot_points(kt, OWN_GRID, kit.hd_liberty(), peer_cell, "->".join(a))
+        knots = knot_points(kt, OWN_GRID, kit.hd_liberty(), peer_cell, arc.label)
         assert len(knots) == kt["index_1"].size * kt["index_2"].size == 49

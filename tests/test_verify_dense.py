@@ -18,7 +18,8 @@ import faults
 
 T, L = np.array(DEFAULT_TRANSITIONS), np.array(DEFAULT_LOADS)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-ARCS = [(name, f"{a.related_pin}->{a.pin}") for name, c in CELLS.items() for a in c.arcs]
+#: Every arc with a table over transition and load (a disable arc's is over the transition alone).
+ARCS = [(name, a.label) for name, c in CELLS.items() for a in c.arcs if a.timing_type.value != "three_state_disable"]
 
 
 def grid_position(index, x: float) -> float:

@@ -220,12 +220,17 @@ def charge_to_trip(t, v, i, vdd: float, edge: Edge, frac: float, t_start: float,
     return charge(t, i, t_start, t_x) / dv
 
 
-def current_release(t, i, t_trip: float, fraction: float, t_on: float, node: str = "") -> float:
-    """Time (s) from ``t_trip`` to |``i``| first falling to ``fraction`` of its on-value after ``t_on``.
+def current_release(t, i, t_trip: float, fraction: float, t_on: float, settled: float = 0.2e-9,
+                    node: str = "") -> float:
+    """Time (s) from ``t_trip`` to the driver's current falling for the last time through ``fraction`` of
+    its on-value.
 
-    The three-state disable criterion: the driver's current into an output held at the opposite
-    rail by an ideal source, falling to ``fraction`` of the value it had at ``t_on`` (before the
-    disabling edge started).
+    The three-state disable criterion: the current into an output held at the opposite rail by an ideal
+    source, taken in the direction the cell drove it before the edge (its value at ``t_on``); the
+    output counts as released once that current has fallen through ``fraction`` of the on-value for
+    the last time (a current against the drive, such as an enable edge coupling onto the held output,
+    helps the source that now holds it: no contention). The last crossing, not the first: such a kick
+    can carry the current through the fraction and back before the driver turns off.
 
     Parameters
     ----------
@@ -239,27 +244,37 @@ def current_release(t, i, t_trip: float, fraction: float, t_on: float, node: str
         Fraction of the on-current, in (0, 1).
     t_on : float
         Time at which the on-current is read (s), before the edge; the search starts there.
+    settled : float
+        The current must stay below the fraction over this last stretch of the waveform (s), else
+        the output is not released within the run.
     node : str
         What ``i`` is, named in the error.
 
     Raises
     ------
     CheckError
-        When the on-current is zero or the current never falls that far (the message says to
-        how little it fell, and by when).
+        When the on-current is zero, or the current is not below the fraction over the last
+        ``settled`` of the run (the message says how high it was).
     """
     t = np.asarray(t, dtype=float)
-    a = np.abs(np.asarray(i, dtype=float))
+    i = np.asarray(i, dtype=float)
     if not 0.0 < fraction < 1.0:
         raise ValueError(f"fraction {fraction} not in (0, 1)")
-    on = float(np.interp(t_on, t, a))
-    if not on > 0.0:
-        raise CheckError(f"{node or 'current'}: no on-current at {format_time(t_on)} ({on:.3g} A)")
-    try:
-        return crossing_time(t, a / on, fraction, Edge.FALL, t_on, node) - t_trip
-    except CrossingError as exc:
-        win = np.flatnonzero(t >= t_on)
-        least = float(a[win].min() / on) if win.size else float("nan")
-        raise CheckError(f"{node or 'current'}: fell only to {least:.3g} of its on-value {on:.3g} A after "
-                         f"{format_time(t_on)}, not to {fraction:g} (end of the waveform "
-                         f"{format_time(exc.end)})") from None
+    on = float(np.interp(t_on, t, i))
+    who = node or "current"
+    if on == 0.0 or not np.isfinite(on):
+        raise CheckError(f"{who}: no on-current at {format_time(t_on)} ({on:.3g} A)")
+    d = i / on                                         # 1 before the edge, in the direction of the drive
+    tail = t >= t[-1] - settled
+    if np.max(d[tail]) >= fraction:
+        raise CheckError(f"{who}: still {np.max(d[tail]):.3g} of its on-value {abs(on):.3g} A over the last "
+                         f"{format_time(settled)} of the run (to {format_time(t[-1])}), not below {fraction:g}: "
+                         "not released")
+    a, b = d[:-1] - fraction, d[1:] - fraction
+    k = np.flatnonzero((a > 0) & (b <= 0) & (t[1:] >= t_on))
+    if k.size == 0:
+        raise CheckError(f"{who}: never fell through {fraction:g} of its on-value {abs(on):.3g} A after "
+                         f"{format_time(t_on)} (already below it then)")
+    j = int(k[-1])
+    tc = t[j] + a[j] / (a[j] - b[j]) * (t[j + 1] - t[j])
+    return float(tc) - t_trip

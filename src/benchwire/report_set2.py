@@ -64,8 +64,10 @@ def disable_criterion_text() -> str:
     """The disable criterion, as the Liberty header states it."""
     return (f"Disable criterion: the output is held at the rail opposite its driven level by an ideal "
             f"source; `cell_rise` (0->Z) and `cell_fall` (1->Z) of `three_state_disable` run from TE_B "
-            f"crossing its input trip point to the current through that source falling to "
-            f"{DISABLE_FRACTION:g} of its value before the edge (the driver's on-current). The held output "
+            f"crossing its input trip point to the current through that source, in the direction the cell "
+            f"drove it, falling for the last time to {DISABLE_FRACTION:g} of its value before the edge (the "
+            f"driver's on-current): from then on the disabled cell fights the next driver of the bus with "
+            f"less than {DISABLE_FRACTION:g} of its drive. The held output "
             f"takes no load, so the table is over the input transition alone; no disable transition is "
             f"written, since under this criterion the output does not move. A negative value is a slow "
             f"edge that the cell's own enable inverter turns before TE_B reaches its trip point.")

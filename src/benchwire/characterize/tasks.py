@@ -17,11 +17,16 @@ T_START = 20e-12
 R_WINDOW = 25e3
 #: The three-state disable criterion: the output is held at the rail opposite its driven level by an
 #: ideal source, and the disable delay runs from the enable input's trip point to the current through
-#: that source falling to this fraction of its value before the edge (the on-current of the driver).
+#: that source, in the direction the cell drove it, falling for the last time through this fraction of
+#: its value before the edge (the driver's on-current): after it, the disabled cell fights whatever
+#: drives the bus next with less than a tenth of its drive. Chosen by the disable study
+#: (reports/cells.md): with the current's magnitude instead, the enable edges coupling onto the held
+#: output make the delay step by 130-150 ps at some transition for every fraction from 0.8 down; in
+#: the drive's direction the nearest step to 0.1 is at 0.025, a factor 4 away.
 DISABLE_FRACTION = 0.1
-#: How long a disable run goes on after the end of the enable input's ramp (s): the driver's current
-#: has long fallen below the fraction by then (the run checks it did).
-DISABLE_TAIL = 300e-12
+#: How long a disable run goes on after the end of the enable input's ramp (s); the current must have
+#: stayed below the fraction over the last 0.2 ns of it (the run checks it did).
+DISABLE_TAIL = 1e-9
 
 #: Timing types of the arcs a task may belong to (Liberty's names).
 COMBINATIONAL, ENABLE, DISABLE = "combinational", "three_state_enable", "three_state_disable"
@@ -195,7 +200,7 @@ def disable_window(task: ArcTask) -> tuple[float, float, float]:
     """(t_end of ramp, tstop, tmax) in s of a disable run."""
     ramp = task.thresholds.ramp_time(task.transition, task.in_edge)
     t_end = T_START + ramp
-    tmax = min(max(ramp / 50.0, 0.2e-12), 2e-12)
+    tmax = min(max(ramp / 100.0, 0.05e-12), 0.5e-12)   # the current's fall is sharp: a finer step than arcs
     return t_end, t_end + DISABLE_TAIL, tmax
 
 

@@ -62,9 +62,10 @@ def disable_note(cells: list[CellResult]) -> list[str]:
         return []
     return [" * three_state_disable: the output is held at the rail opposite its driven level by an ideal source;",
             " * cell_rise (0->Z) and cell_fall (1->Z) run from the enable pin's input trip point to the current",
-            f" * through that source falling to {DISABLE_FRACTION:g} of its value before the edge (the driver's",
-            " * on-current): a table over the input transition alone, since the held output takes no load.",
-            " * No disable transition is written: under this criterion the output does not move."]
+            " * through that source, in the direction the cell drove it, falling for the last time to",
+            f" * {DISABLE_FRACTION:g} of its value before the edge (the driver's on-current): a table over the input",
+            " * transition alone, since the held output takes no load. No disable transition is written:",
+            " * under this criterion the output does not move."]
 
 
 def _cell_note(c: CellResult) -> str | None:

@@ -11,7 +11,7 @@ import numpy as np
 from ..cells import Cell, get_cell
 from ..characterize.flow import DEFAULT_CORNER, conditions
 from ..characterize.nldm import arc_tasks
-from ..characterize.tasks import run_task
+from ..characterize.tasks import DISABLE_FRACTION, ArcPoint, ArcTask, run_task
 from ..fsutil import write_atomic
 from ..kit import Kit
 from ..liberty.header import LibertyError
@@ -22,6 +22,7 @@ from ..pool import run_pool
 from ..run import Run
 from .arcs import arc_checks, worst_points
 from .compare import held_out_line, held_out_set, median_abs_rel
+from .disable import DisableTask, run_disable_check
 from .entries import EntryCheck, check_pin_caps, worst_by_entry
 from .peer import PEER_BARS, gate_verdicts, knot_errors, peer_summary, plot_histogram
 from .peer_runs import (INFO_PEERS, KIT_PEERS, KNOT_SCHEME, OWN_GRID, kit_selector, knot_points, knot_tasks,
@@ -139,9 +140,24 @@ def worst_numeric(labelled, start: tuple[float, str] = (-1.0, "")) -> tuple[floa
 
 
 def _run(job: tuple[str, object]):
-    """Pool work function: ``("arc", ArcTask)`` or ``("charge", ArcTask)``."""
+    """Pool work function: ``("arc", ArcTask)``, ``("charge", ArcTask)`` or ``("disable", ArcTask)`` (the
+    disable criterion by its independent deck and ngspice's own measurement, as an ArcPoint)."""
     kind, task = job
-    return run_charge_check(task) if kind == "charge" else run_task(task)
+    if kind == "charge":
+        return run_charge_check(task)
+    if kind == "disable":
+        return independent_disable_point(task)
+    return run_task(task)
+
+
+def independent_disable_point(task: ArcTask) -> ArcPoint:
+    """The disable delay of ``task``'s case by :mod:`benchwire.verify.disable` (its own deck, measured by
+    ngspice's ``meas``, never the characterisation's code), as an :class:`ArcPoint` of that task."""
+    check = DisableTask(cell=task.cell, netlist=task.netlist, transition=task.transition, edge=task.out_edge,
+                        supply=task.supply, thresholds=task.thresholds, models=task.models,
+                        fraction=DISABLE_FRACTION, enable_pin=task.related_pin, pin=task.pin,
+                        data_pin=task.side_inputs[0][0], current="drive", reltol=task.reltol)
+    return ArcPoint(task=task, delay=run_disable_check(check), transition=None, input_charge=0.0)
 
 
 def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAULT_CORNER,
@@ -192,10 +208,12 @@ def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAU
             raise LibertyError(f"{lib}: cell {cell.name} lacks max_transition on {arc.related_pin} "
                                f"or max_capacitance on {arc.pin}")
         if i2 is None:
-            # a table over the transition alone: points between its knots, and the declared limit
+            # a disable table over the transition alone: points between its knots and the declared limit,
+            # each by the criterion's independent implementation
             line, hows[a] = held_out_line(i1, cell.name, arc.label)
-            add((a, "held"), "arc", [t for tr in line for t in arc_tasks(cell, arc, rc, [tr], [0.0], cond)])
-            add((a, "limit"), "arc", arc_tasks(cell, arc, rc, [lim[0]], [0.0], cond))
+            hows[a] += "; each by the independent disable deck (ngspice meas)"
+            add((a, "held"), "disable", [t for tr in line for t in arc_tasks(cell, arc, rc, [tr], [0.0], cond)])
+            add((a, "limit"), "disable", arc_tasks(cell, arc, rc, [lim[0]], [0.0], cond))
             continue
         # One point in every grid cell, 3 x 3 in the slowest rows, random ones: seeded by cell and arc.
         cover, hows[a] = held_out_set(i1, i2, cell.name, arc.label)

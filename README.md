@@ -184,7 +184,8 @@ sense, each from its own state's runs, with `when` and `sdf_cond` naming the sta
 only, by `.ic`), transitions measured with the load; its `three_state_disable` group (TE_B rising) has
 `cell_rise` 0->Z and `cell_fall` 1->Z by the disable criterion the Liberty header states: Z held at the
 rail opposite its driven level by an ideal source, the delay from TE_B's trip point to the current
-through that source falling to 0.1 of its on-value, a table over the input transition alone (the held
+through that source, in the direction the cell drove it, falling for the last time to 0.1 of its
+on-value, a table over the input transition alone (the held
 output takes no load) and no disable transition (the output does not move). Input capacitance per
 pin and edge: the pin is driven from a 10 ps ramp through 20 kohm and the linear capacitor with the
 same source-to-pin 50 % delay behind the same resistor is solved in closed form (the capacitance an
