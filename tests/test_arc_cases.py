@@ -100,8 +100,11 @@ def test_disable_points_make_one_d_tables(cond_stub):
     trs = [1e-11, 1e-10, 1e-9]
     tasks = arc_tasks(CELLS["bw_ebufn_1"], arc, "x.spice", trs, [1e-15, 1e-14], cond_stub)
     assert {t.load for t in tasks} == {0.0} and len(tasks) == 2 * len(trs)
-    pts = [ArcPoint(t, (3 if t.out_edge is Edge.RISE else 5) * t.transition, None, 0.0) for t in tasks]
+    pts = [ArcPoint(t, (3 if t.out_edge is Edge.RISE else 5) * t.transition,
+                    (7 if t.out_edge is Edge.RISE else 11) * t.transition, 0.0) for t in tasks]
     tab = tables_from_points(pts, trs, [1e-15, 1e-14])
-    assert "index_2" not in tab and "rise_transition" not in tab
+    assert "index_2" not in tab
     np.testing.assert_allclose(tab["cell_rise"], 3 * np.array(trs))
     np.testing.assert_allclose(tab["cell_fall"], 5 * np.array(trs))
+    np.testing.assert_allclose(tab["rise_transition"], 7 * np.array(trs))
+    np.testing.assert_allclose(tab["fall_transition"], 11 * np.array(trs))

@@ -21,7 +21,8 @@ def tables(k: float, one_d: bool = False) -> dict:
     """Tables whose every value differs (corners all unequal), scaled by ``k`` per arc."""
     base = k * (10e-12 + 0.4 * I1[:, None] + 4e3 * I2[None, :] + 1e-13 * np.arange(I2.size)[None, :])
     if one_d:
-        return {"index_1": I1, "cell_rise": base[:, 0] * 0.5, "cell_fall": base[:, 0] * 0.3}
+        return {"index_1": I1, "cell_rise": base[:, 0] * 0.5, "cell_fall": base[:, 0] * 0.3,
+                "rise_transition": base[:, 0] * 0.7, "fall_transition": base[:, 0] * 0.9}
     return {"index_1": I1, "index_2": I2, "cell_rise": base * 1.3, "cell_fall": base,
             "rise_transition": base * 1.5, "fall_transition": base * 0.8}
 
@@ -58,8 +59,8 @@ def test_three_state_declarations_and_the_disable_criterion_stated(lib):
     assert read_pin_attrs(path, "bw_ebufn_1")["Z"]["three_state"] == "TE_B"
     assert re.search(r"lu_table_template \(bw_tr_4\) \{\s*variable_1 : input_net_transition;\s*index_1", text)
     dis = text[text.index("timing_type : three_state_disable"):]
-    dis = dis[:dis.index("      }\n")]
-    assert "cell_rise (bw_tr_4)" in dis and "transition" not in dis.replace("input_net_transition", "")
+    dis = dis[:re.search(r"^      \}$", dis, re.M).start()]
+    assert all(f"{t} (bw_tr_4)" in dis for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
     head = text[:text.index("library (")]
     from benchwire.characterize.tasks import DISABLE_FRACTION
     flat = " ".join(ln.lstrip(" *") for ln in head.splitlines())

@@ -68,8 +68,11 @@ def disable_criterion_text() -> str:
             f"drove it, falling for the last time to {DISABLE_FRACTION:g} of its value before the edge (the "
             f"driver's on-current): from then on the disabled cell fights the next driver of the bus with "
             f"less than {DISABLE_FRACTION:g} of its drive. The held output "
-            f"takes no load, so the table is over the input transition alone; no disable transition is "
-            f"written, since under this criterion the output does not move. A negative value is a slow "
+            f"takes no load, so the table is over the input transition alone. Its `rise_transition` and "
+            f"`fall_transition` are not a voltage transition (the held output does not move): the time the "
+            f"drive current takes on its last fall from 80 % to 20 % of its on-value (the header's slew trip "
+            f"points), how fast the cell lets go of the bus; OpenSTA warns on a three-state group without "
+            f"transition tables, and a constant would be no measurement. A negative delay is a slow "
             f"edge that the cell's own enable inverter turns before TE_B reaches its trip point.")
 
 

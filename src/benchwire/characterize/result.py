@@ -18,8 +18,8 @@ TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 class ArcResult:
     """Tables of one arc: ``index_1`` (s), ``index_2`` (F) and :data:`TABLE_NAMES` (s).
 
-    A disable arc has 1-D ``cell_rise`` and ``cell_fall`` over ``index_1`` only (no ``index_2``, no
-    transition tables). ``worst_states``: table -> {side-input state -> knots where it is the worst},
+    A disable arc has 1-D tables over ``index_1`` only (no ``index_2``); its transitions are the drive
+    current's fall times (:class:`benchwire.characterize.tasks.ArcPoint`). ``worst_states``: table -> {side-input state -> knots where it is the worst},
     for arcs of several states; ``cases``: each state's own tables ("<edge> <state>" -> tables).
     """
 

@@ -102,7 +102,9 @@ class ArcPoint:
         Input to output delay trip points (s); for a disable task, the input's trip point to the
         driver current's fall to :data:`DISABLE_FRACTION` of its on-value.
     transition : float or None
-        Output table transition (s); None for a disable task (the output is held, it has none).
+        Output table transition (s); for a disable task (whose output is held and does not move), the
+        time the drive current takes on its last fall from the upper to the lower slew trip point of
+        its on-value, over the slew derate: how fast the cell lets go of the output.
     input_charge : float
         Charge delivered into the input pin over the run (C).
     cached : bool
@@ -234,11 +236,16 @@ def run_disable_task(task: ArcTask) -> ArcPoint:
     try:
         t_trip = crossing_time(t, vin, task.thresholds.input_trip(task.in_edge) * vdd, task.in_edge,
                                after=T_START, node=f"input {task.related_pin.lower()}")
-        d = current_release(t, i, t_trip, DISABLE_FRACTION, T_START, node=f"current into held {task.pin.lower()}")
+        node = f"current into held {task.pin.lower()}"
+        d = current_release(t, i, t_trip, DISABLE_FRACTION, T_START, node=node)
+        lo, hi = task.thresholds.slew_band(task.out_edge)
+        # how fast the cell lets go: the drive current's last falls through the slew trip points
+        s = (current_release(t, i, t_trip, lo, T_START, node=node)
+             - current_release(t, i, t_trip, hi, T_START, node=node)) / task.thresholds.slew_derate
     except CheckError as exc:
         raise SpiceError(f"deck {task.name} ({res.deck}): {exc}") from None
     q = -charge(t, w["i(vin)"], t[0], t[-1])
-    return ArcPoint(task=task, delay=d, transition=None, input_charge=q, cached=res.cached,
+    return ArcPoint(task=task, delay=d, transition=s, input_charge=q, cached=res.cached,
                     netlist_sha=res.digest_of(task.netlist), out_change=0.0)
 
 

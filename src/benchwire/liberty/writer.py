@@ -64,8 +64,10 @@ def disable_note(cells: list[CellResult]) -> list[str]:
             " * cell_rise (0->Z) and cell_fall (1->Z) run from the enable pin's input trip point to the current",
             " * through that source, in the direction the cell drove it, falling for the last time to",
             f" * {DISABLE_FRACTION:g} of its value before the edge (the driver's on-current): a table over the input",
-            " * transition alone, since the held output takes no load. No disable transition is written:",
-            " * under this criterion the output does not move."]
+            " * transition alone, since the held output takes no load. rise_transition and fall_transition",
+            " * of three_state_disable are not a voltage transition (the held output does not move): the time",
+            " * the drive current takes on its last fall from the upper to the lower slew trip point of its",
+            " * on-value, over slew_derate_from_library: how fast the cell lets go of the output."]
 
 
 def _cell_note(c: CellResult) -> str | None:

@@ -22,7 +22,7 @@ from ..pool import run_pool
 from ..run import Run
 from .arcs import arc_checks, worst_points
 from .compare import held_out_line, held_out_set, median_abs_rel
-from .disable import DisableTask, run_disable_check
+from .disable import DisableTask, run_disable_sweep
 from .entries import EntryCheck, check_pin_caps, worst_by_entry
 from .peer import PEER_BARS, gate_verdicts, knot_errors, peer_summary, plot_histogram
 from .peer_runs import (INFO_PEERS, KIT_PEERS, KNOT_SCHEME, OWN_GRID, kit_selector, knot_points, knot_tasks,
@@ -157,7 +157,10 @@ def independent_disable_point(task: ArcTask) -> ArcPoint:
                         supply=task.supply, thresholds=task.thresholds, models=task.models,
                         fraction=DISABLE_FRACTION, enable_pin=task.related_pin, pin=task.pin,
                         data_pin=task.side_inputs[0][0], current="drive", reltol=task.reltol)
-    return ArcPoint(task=task, delay=run_disable_check(check), transition=None, input_charge=0.0)
+    lo, hi = task.thresholds.slew_band(task.out_edge)
+    sweep = run_disable_sweep(check, (DISABLE_FRACTION, hi, lo))
+    return ArcPoint(task=task, delay=sweep.at(DISABLE_FRACTION),
+                    transition=(sweep.at(lo) - sweep.at(hi)) / task.thresholds.slew_derate, input_charge=0.0)
 
 
 def verify_cell(kit: Kit, cell: Cell, root: Path, lib: Path, corner: str = DEFAULT_CORNER,

@@ -186,7 +186,10 @@ only, by `.ic`), transitions measured with the load; its `three_state_disable` g
 rail opposite its driven level by an ideal source, the delay from TE_B's trip point to the current
 through that source, in the direction the cell drove it, falling for the last time to 0.1 of its
 on-value, a table over the input transition alone (the held
-output takes no load) and no disable transition (the output does not move). Input capacitance per
+output takes no load), and as its `rise_transition`/`fall_transition` the time the drive current takes
+on its last fall from 80 % to 20 % of its on-value (the header's slew trip points: how fast the cell
+lets go of the bus; the held output itself does not move, and OpenSTA warns on a three-state group
+without transition tables). Input capacitance per
 pin and edge: the pin is driven from a 10 ps ramp through 20 kohm and the linear capacitor with the
 same source-to-pin 50 % delay behind the same resistor is solved in closed form (the capacitance an
 STA tool needs for the driver's delay; each edge shows its own Miller charge, which the full-swing
