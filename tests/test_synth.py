@@ -7,9 +7,11 @@ from pathlib import Path
 
 import pytest
 
+from benchwire.cells import CELLS
 from benchwire.errors import CheckError, ToolError
 from benchwire.liberty.reader import cell_text
 from benchwire.synth import stage as synth_stage
+from benchwire.synth.functions import Logic, prove_cell_functions, reference_module
 from benchwire.synth.runner import (
     PROOF_OK,
     LibCell,
@@ -17,9 +19,7 @@ from benchwire.synth.runner import (
     map_design,
     map_script,
     parse_stat_json,
-    prove_cell_functions,
     prove_equivalent,
-    reference_module,
     run_yosys,
 )
 from benchwire.synth.timing import time_mapped
@@ -27,6 +27,8 @@ from benchwire.synth.timing import time_mapped
 CASES = Path(__file__).parent / "cases" / "synth"
 LIB_NAME = "benchwire_sky130A_tt_025C_1v80.lib"
 SIX = ("bw_inv_1", "bw_inv_2", "bw_inv_4", "bw_nand2_1", "bw_nor2_1", "bw_buf_1")
+#: The declared logic of the six cells the committed library holds.
+SIX_LOGIC = synth_stage.expected_logic({c: CELLS[c] for c in SIX})
 
 
 @pytest.fixture(scope="session")
@@ -80,9 +82,11 @@ def test_reference_module_text():
 
 def test_expected_logic_is_the_declared_cells():
     exp = synth_stage.expected_logic()
-    assert tuple(exp) == SIX
-    assert exp["bw_buf_1"] == (("A",), "X", "A")
-    assert exp["bw_nand2_1"] == (("A", "B"), "Y", "!(A&B)")
+    assert tuple(exp) == tuple(CELLS) == SIX + ("bw_mux2_1", "bw_ebufn_1")
+    assert exp["bw_buf_1"] == Logic(("A",), "X", "A")
+    assert exp["bw_nand2_1"] == Logic(("A", "B"), "Y", "!(A&B)", None)
+    assert exp["bw_mux2_1"] == Logic(("A0", "A1", "S"), "X", "(A0&!S) | (A1&S)")
+    assert exp["bw_ebufn_1"] == Logic(("A", "TE_B"), "Z", "A", "TE_B")
 
 
 def test_yosys_error_raises_naming_script(tmp_path):
@@ -103,7 +107,7 @@ def test_library_has_the_six_cells_with_a_buffer(liberty):
 
 
 def test_yosys_reads_every_cell_as_its_declared_function(tmp_path, liberty):
-    assert prove_cell_functions(liberty, synth_stage.expected_logic(), tmp_path) == list(SIX)
+    assert prove_cell_functions(liberty, SIX_LOGIC, tmp_path) == list(SIX)
 
 
 def test_swapped_function_is_caught(tmp_path, liberty):
@@ -113,7 +117,7 @@ def test_swapped_function_is_caught(tmp_path, liberty):
     bad = tmp_path / "swapped.lib"
     bad.write_text(text.replace(nand, nand.replace('function : "!(A&B)"', 'function : "!(A|B)"')))
     with pytest.raises(CheckError, match=r"bw_nand2_1 function '!\(A\|B\)' against '!\(A&B\)'"):
-        prove_cell_functions(bad, synth_stage.expected_logic(), tmp_path)
+        prove_cell_functions(bad, SIX_LOGIC, tmp_path)
 
 
 def test_adder_maps_to_library_cells_only(mapped, liberty):

@@ -9,7 +9,9 @@ the library for a buffer first and names the file when there is none.
 
 The mapped netlist is proved equal to the RTL with a SAT miter
 (:func:`prove_equivalent`): the library is read with ``read_liberty`` *without*
-``-lib`` so that every cell is a module holding its Liberty ``function``.
+``-lib`` so that every cell is a module holding its Liberty ``function``. That each
+cell is read as its declared logic is proved in :mod:`benchwire.synth.functions`; a
+design with tri-state buses is mapped and proved by :mod:`benchwire.synth.tristate`.
 """
 from __future__ import annotations
 
@@ -25,7 +27,7 @@ from liberty.parser import parse_liberty
 from .. import procs
 from ..errors import BenchwireError, CheckError, ToolError
 from ..fsutil import read_text, write_atomic
-from ..logic import Expr, parse_function
+from ..logic import parse_function
 from ..templates import fill, packaged
 
 #: What yosys prints when a SAT proof holds (``sat -prove-asserts`` without ``-verify``).
@@ -144,12 +146,15 @@ class LibCell:
         Output pin name.
     function : str
         The output's Liberty ``function``.
+    three_state : str or None
+        The output's Liberty ``three_state`` (the inputs' condition for high impedance), when it has one.
     """
 
     name: str
     inputs: tuple[str, ...]
     output: str
     function: str
+    three_state: str | None = None
 
     def truth_table(self) -> tuple[int, ...]:
         """Output for every input combination, inputs counted in binary (first input most significant)."""
@@ -159,7 +164,12 @@ class LibCell:
 
     @property
     def kind(self) -> str:
-        """``"buffer"``, ``"inverter"``, ``"nand2"``, ``"nor2"`` or ``"other"``, from the truth table."""
+        """``"buffer"``, ``"inverter"``, ``"nand2"``, ``"nor2"`` or ``"other"``, from the
+        truth table; ``"three_state"`` for an output with a ``three_state`` condition (ABC takes no
+        such cell for a buffer: a library whose only copying cell is three-state fails as one without
+        a buffer)."""
+        if self.three_state:
+            return "three_state"
         return _KINDS.get(self.truth_table(), "other")
 
     @property
@@ -194,93 +204,25 @@ def library_logic(liberty: Path) -> dict[str, LibCell]:
             if direction == "input":
                 ins.append(pname)
             elif direction == "output" and pin["function"] is not None:
-                outs.append((pname, str(pin["function"]).strip('"')))
+                tri = pin["three_state"]
+                outs.append((pname, str(pin["function"]).strip('"'), None if tri is None else str(tri).strip('"')))
         if len(outs) == 1:
             try:
-                parse_function(outs[0][1])
+                for f in outs[0][1:]:
+                    if f is not None:
+                        parse_function(f)
             except BenchwireError as exc:
                 raise ToolError(f"{liberty}: cell {name}: {exc}") from None
-            out[name] = LibCell(name, tuple(ins), outs[0][0], outs[0][1])
+            out[name] = LibCell(name, tuple(ins), *outs[0])
     return out
 
 
-def verilog_expr(e: Expr) -> str:
-    """A parsed Liberty function as a Verilog expression."""
-    if e.op == "var":
-        return e.name
-    if e.op == "const":
-        return f"1'b{e.value}"
-    args = [verilog_expr(a) for a in e.args]
-    if e.op == "not":
-        return f"~{args[0]}"
-    sep = {"and": " & ", "or": " | ", "xor": " ^ "}[e.op]
-    return "(" + sep.join(args) + ")"
-
-
-def reference_module(name: str, inputs: tuple[str, ...], output: str, function: str) -> str:
-    """Verilog module ``name`` computing ``function`` (Liberty syntax) of ``inputs`` on ``output``."""
-    ports = ", ".join((*inputs, output))
-    return "\n".join([
-        f"module {name} ({ports});",
-        *(f"  input {p};" for p in inputs),
-        f"  output {output};",
-        f"  assign {output} = {verilog_expr(parse_function(function))};",
-        "endmodule",
-    ]) + "\n"
-
-
-def _proof(log: str, what: str, script: Path) -> None:
+def check_proof(log: str, what: str, script: Path) -> None:
     """Raise CheckError unless every SAT proof in ``log`` held."""
     if PROOF_FAIL in log:
         raise CheckError(f"{what}: not equivalent, SAT found a counterexample (see {script.with_suffix('.log')})")
     if PROOF_OK not in log:
         raise ToolError(f"yosys {script}: no SAT proof result for {what}")
-
-
-def prove_cell_functions(liberty: Path, expected: dict[str, tuple[tuple[str, ...], str, str]],
-                         workdir: Path) -> list[str]:
-    """Prove that yosys reads each cell of ``liberty`` as the logic ``expected`` of it.
-
-    Parameters
-    ----------
-    liberty : Path
-        Liberty file; read with ``read_liberty`` (no ``-lib``), so each cell is
-        a module implementing its ``function``.
-    expected : dict
-        Cell name -> (inputs, output, function in Liberty syntax).
-    workdir : Path
-        Run folder.
-
-    Returns
-    -------
-    list of str
-        The cells proved, in ``expected`` order.
-
-    Raises
-    ------
-    CheckError
-        Naming the cell when its logic differs or the library lacks it.
-    ToolError
-        On a yosys error.
-    """
-    have = library_logic(liberty)
-    missing = [c for c in expected if c not in have]
-    if missing:
-        raise CheckError(f"{liberty}: no cell {', '.join(missing)}")
-    workdir = Path(workdir)
-    refs = "".join(reference_module(f"ref_{c}", *expected[c]) for c in expected)
-    ref_file = write_atomic(workdir / "cell_refs.v", f"// benchwire: expected logic of each cell\n{refs}")
-    lines = [f"read_liberty {ys_path(Path(liberty).resolve())}", f"read_verilog {ys_path(ref_file.resolve())}"]
-    for c in expected:
-        lines += [f"miter -equiv -flatten -make_assert ref_{c} {c} miter_{c}",
-                  f"sat -prove-asserts -show-ports miter_{c}"]
-    res = run_yosys("\n".join(lines) + "\n", workdir, name="cell_functions")
-    chunks = res.log.split("Executing SAT pass")[1:]
-    if len(chunks) != len(expected):
-        raise ToolError(f"yosys {res.script}: {len(chunks)} SAT runs for {len(expected)} cells")
-    for c, chunk in zip(expected, chunks):
-        _proof(chunk, f"{liberty}: cell {c} function {have[c].function!r} against {expected[c][2]!r}", res.script)
-    return list(expected)
 
 
 # ---------------------------------------------------------------- mapping
@@ -386,5 +328,5 @@ def prove_equivalent(liberty: Path, design: Path, top: str, mapped: Path, workdi
         top=top,
     )
     res = run_yosys(script, Path(workdir), name=f"equiv_{top}")
-    _proof(res.log, f"{mapped} against {design}", res.script)
+    check_proof(res.log, f"{mapped} against {design}", res.script)
 

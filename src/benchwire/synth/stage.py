@@ -1,6 +1,9 @@
-"""Stage ``synth``: Yosys maps a 4-bit adder onto the library; SAT proves it; OpenSTA times it."""
+"""Stage ``synth``: Yosys maps a 4-bit adder onto the library; SAT proves it; OpenSTA times it. With the
+three-state buffer in the library, a design with a tri-state bus and a 2:1 multiplexer is mapped and
+proved too."""
 from __future__ import annotations
 
+from collections import Counter
 from contextlib import contextmanager
 from importlib import resources
 from pathlib import Path
@@ -11,8 +14,10 @@ from ..errors import BenchwireError, CheckError
 from ..liberty.contents import absent, library_arcs
 from ..run import Run
 from ..ring.stage import liberty_path
-from .runner import library_logic, map_design, prove_cell_functions, prove_equivalent
+from .functions import Logic, prove_cell_functions
+from .runner import library_logic, map_design, prove_equivalent
 from .timing import time_mapped
+from .tristate import TRISTATE_DESIGN, TRISTATE_TOP, map_tristate_design, prove_tristate_equivalent, tristate_design
 
 #: The packaged design (``benchwire/synth/templates/<DESIGN>``) and its top module.
 DESIGN = "adder4.v"
@@ -31,13 +36,47 @@ def design_file() -> Iterator[Path]:
         yield path
 
 
-def expected_logic(cells: dict[str, Cell] = CELLS) -> dict[str, tuple[tuple[str, ...], str, str]]:
-    """Cell name -> (inputs, output, function) as benchwire declares them."""
+#: The three-state buffer and the multiplexer the tri-state design is for.
+TRISTATE_CELL, MUX_CELL = "bw_ebufn_1", "bw_mux2_1"
+
+
+def expected_logic(cells: dict[str, Cell] = CELLS) -> dict[str, Logic]:
+    """Cell name -> its :class:`benchwire.synth.functions.Logic` (inputs, output, function, and the
+    output's ``three_state`` condition, None for a driven output) as benchwire declares them."""
     out = {}
     for name, cell in cells.items():
         if len(cell.outputs) == 1 and cell.outputs[0].function:
-            out[name] = (tuple(p.name for p in cell.inputs), cell.outputs[0].name, cell.outputs[0].function)
+            o = cell.outputs[0]
+            out[name] = Logic(tuple(p.name for p in cell.inputs), o.name, o.function, o.three_state)
     return out
+
+
+def tristate(run: Run, liberty: Path, missing: dict[str, str]) -> str:
+    """Map the packaged tri-state design (:mod:`benchwire.synth.tristate`) and prove it equal to its
+    RTL, when the run names the three-state buffer and the library holds it; one line each, and
+    whether ABC took the library's multiplexer. Returns the stage figure's part."""
+    if TRISTATE_CELL not in run.cells:
+        return ""
+    if TRISTATE_CELL in missing:
+        print(f"synth: {TRISTATE_DESIGN} skipped: {TRISTATE_CELL} {missing[TRISTATE_CELL]}; no tri-state bus mapped")
+        return f"; {TRISTATE_DESIGN} skipped ({TRISTATE_CELL}: {missing[TRISTATE_CELL]})"
+    work = run.work("synth", "tristate")
+    with tristate_design() as design:
+        m = map_tristate_design(liberty, design, TRISTATE_TOP, work)
+        prove_tristate_equivalent(liberty, design, TRISTATE_TOP, m.netlist, work)
+    # each bus with its drivers counted by cell type ("net bus driven by 2 bw_ebufn_1")
+    counted = {net: sorted(Counter(kind for _, kind in d).items()) for net, d in m.buses.items()}
+    buses = "; ".join(f"net {net} driven by " + ", ".join(f"{n} {k}" for k, n in c) for net, c in counted.items())
+    mux = (f"the 2:1 multiplexer mapped by abc onto {MUX_CELL}" if MUX_CELL in m.cells else
+           f"abc did not use {MUX_CELL} for the 2:1 multiplexer"
+           + (f" ({MUX_CELL} {missing[MUX_CELL]})" if MUX_CELL in missing else ""))
+    print(f"synth: {TRISTATE_DESIGN} mapped (tribuf, techmap of $_TBUF_ onto {TRISTATE_CELL}, abc -liberty) to "
+          f"{dict(sorted(m.cells.items()))}, proved equal to the RTL (SAT, undriven bus 0 and 1); {buses}; {mux}; "
+          f"wrote {run.show(m.netlist)}")
+    for w in m.warnings:
+        print(f"synth: yosys warned while mapping {TRISTATE_DESIGN} (not a failure): {w}")
+    return (f"; {TRISTATE_TOP} mapped with {m.cells[TRISTATE_CELL]} {TRISTATE_CELL} on its bus, equal to the RTL, "
+            + (f"mux onto {MUX_CELL}" if MUX_CELL in m.cells else f"mux not onto {MUX_CELL}"))
 
 
 def main(run: Run) -> int:
@@ -73,8 +112,10 @@ def main(run: Run) -> int:
           f"proved equal to the RTL (SAT); wrote {run.show(m.netlist)}")
     print(f"synth: OpenSTA {FROM_PORT} -> {TO_PORT}: {path.arrival * 1e12:.1f} ps through {stages} cells "
           f"(input transition {IN_TRANSITION * 1e12:.0f} ps, load {OUT_LOAD * 1e15:.0f} fF), no warnings")
+    tri = tristate(run, liberty, missing)
     run.outcome("pass", f"{TOP} mapped to {sum(m.cells.values())} cells of {len(m.cells)} kinds, equal to the RTL; "
                         f"{FROM_PORT} -> {TO_PORT} {path.arrival * 1e12:.1f} ps"
-                        + (f"; not in the library: {', '.join(gone)}" if gone else ""),
-                "yosys reads every cell as its declared function, SAT equivalence, OpenSTA with no Warning/Error")
+                        + (f"; not in the library: {', '.join(gone)}" if gone else "") + tri,
+                "yosys reads every cell as its declared function (a three-state output's data and enable), "
+                "SAT equivalence, OpenSTA with no Warning/Error")
     return 0
