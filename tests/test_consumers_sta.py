@@ -27,8 +27,6 @@ LIB_NAME = "benchwire_sky130A_tt_025C_1v80.lib"
 #: Why the tests that need a clean read of the sample fail, for now: the writer gives the
 #: three_state_disable group no transition tables, and OpenSTA 3.1 warns on that (LibertyReader
 #: warning 1210 for every three_state_* group without rise_transition / fall_transition).
-DISABLE_TRANSITION = ("OpenSTA 3.1: 'Warning 1210: ... missing rise_transition.' and '... fall_transition.' on the "
-                      "three_state_disable group, which the writer gives no transition tables")
 
 
 def _end(text: str, brace: int) -> int:
@@ -102,7 +100,7 @@ def test_record_holds_every_edge(record):
     for a in record:
         assert a.transition == pytest.approx(DCALC_TRANSITION, rel=1e-6)
         if a.timing_type == "three_state_disable":
-            assert a.load is None and a.slew is None  # a table over the transition alone, no slew table
+            assert a.load is None and a.slew > 0  # tables over the transition alone: the current's fall time
         else:
             assert a.load >= DCALC_LOAD and a.slew > 0
     missing = missing_edges([a for a in record if a.timing_type != "three_state_disable"], CELLS[DRIVER])
@@ -155,24 +153,27 @@ def test_rounding_bound_is_half_a_digit_plus_the_table_slope():
 # ---------------------------------------------------------------- OpenSTA runs
 
 
-def test_sample_reads_with_only_the_disable_transition_warnings(tmp_path):
-    """What OpenSTA 3.1 says of the sample: the two select groups' `when`/`sdf_cond`, `three_state`
-    and the 1-D `bw_tr_3` template are read silently; the one complaint is the disable group's missing
-    transition tables (warning 1210, at that group's line)."""
+def test_sample_reads_clean_and_a_disable_group_without_transitions_warns(tmp_path):
+    """What OpenSTA 3.1 says of the sample: nothing (the two select groups' `when`/`sdf_cond`, `three_state`
+    and the 1-D `bw_tr_3` template are read silently). A copy whose disable group has no transition tables
+    draws warning 1210 twice at that group's line: why the writer gives it the drive current's fall time."""
+    assert sta_failure_lines(SAMPLE, tmp_path) == []
     text = SAMPLE.read_text()
-    line = text[:disable_group(text)[0]].count("\n") + 1
-    assert sta_failure_lines(SAMPLE, tmp_path) == [
-        f"Warning 1210: {SAMPLE.resolve()} line {line}, missing rise_transition.",
-        f"Warning 1210: {SAMPLE.resolve()} line {line}, missing fall_transition."]
+    start, end = disable_group(text)
+    group = re.sub(r"\n\s*(rise|fall)_transition \(bw_tr_\d+\) \{[^}]*\}", "", text[start:end])
+    bare = tmp_path / "bare.lib"
+    bare.write_text(text[:start] + group + text[end:])
+    line = text[:start].count("\n") + 1
+    assert sta_failure_lines(bare, tmp_path) == [
+        f"Warning 1210: {bare.resolve()} line {line}, missing rise_transition.",
+        f"Warning 1210: {bare.resolve()} line {line}, missing fall_transition."]
     assert sta_failure_lines(without_disable(tmp_path), tmp_path) == []
 
 
-@pytest.mark.xfail(strict=True, raises=ToolError, reason=DISABLE_TRANSITION)
 def test_sample_reads_clean(tmp_path):
     assert sta_stage.read_liberty(SAMPLE, tmp_path) == "benchwire_sky130A_tt_025C_1v80"
 
 
-@pytest.mark.xfail(strict=True, raises=ToolError, reason=DISABLE_TRANSITION)
 def test_tristate_report_on_the_sample(tmp_path):
     checks = tristate_report(SAMPLE, tmp_path)
     assert {c.arc.out for c in checks if c.arc.cell == DRIVER} == {"^", "v", "Z1", "Z0", "0Z", "1Z"}
@@ -229,7 +230,6 @@ def test_sta_stage_names_an_absent_ebufn(tmp_path, root, make_run, capsys):
     assert "report_dcalc" not in out
 
 
-@pytest.mark.xfail(strict=True, raises=ToolError, reason=DISABLE_TRANSITION)
 def test_sta_stage_reports_the_ebufn_arcs(tmp_path, root, make_run, capsys):
     run = make_run(_checkout(tmp_path, root, SAMPLE), cells=("bw_inv_1", "bw_mux2_1", "bw_ebufn_1"))
     assert sta_stage.main(run) == 0

@@ -17,7 +17,7 @@ from benchwire.synth.functions import Logic, proofs, prove_cell_functions
 from benchwire.synth.runner import LibCell, library_logic, map_design, map_script, run_yosys
 from benchwire.synth.tristate import (TRISTATE_TOP, bus_problems, map_tristate_design, prove_tristate_equivalent,
                                       tristate_buffer, tristate_design)
-from test_consumers_sta import DISABLE_TRANSITION, LIB_NAME, SAMPLE
+from test_consumers_sta import LIB_NAME, SAMPLE
 from test_synth import without_cell
 
 #: The cells of the sample library, in library order.
@@ -211,8 +211,6 @@ def test_synth_stage_names_an_absent_ebufn(tmp_path, root, make_run, capsys):
     assert f"synth: tribus.v skipped: {EBUFN} not in {LIB_NAME}; no tri-state bus mapped" in out
 
 
-@pytest.mark.xfail(strict=True, raises=ToolError,
-                   reason=DISABLE_TRANSITION + " (the stage times the adder in OpenSTA)")
 def test_synth_stage_maps_the_tristate_bus(tmp_path, root, make_run, capsys):
     run = make_run(_checkout(tmp_path, root, SAMPLE), cells=FIVE)
     assert synth_stage.main(run) == 0

@@ -23,6 +23,7 @@ from ..run import Run
 from .arcs import arc_checks, worst_points
 from .compare import held_out_line, held_out_set, median_abs_rel
 from .disable import DisableTask, run_disable_sweep
+from .disable_report import run_disable_study, study_lines, study_png
 from .entries import EntryCheck, check_pin_caps, worst_by_entry
 from .peer import PEER_BARS, gate_verdicts, knot_errors, peer_summary, plot_histogram
 from .peer_runs import (INFO_PEERS, KIT_PEERS, KNOT_SCHEME, OWN_GRID, kit_selector, knot_points, knot_tasks,
@@ -326,6 +327,12 @@ def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
                           footnote=f"run: {run.stamp.line()}", write=run.publish)
         results.append(res)
         record = {"provenance": run.stamp.to_dict(), **res.to_dict()}
+        if any(a.timing_type.value == "three_state_disable" for a in cell.arcs):
+            # the disable criterion's study on the extracted netlist, beside the kit's ebufn (the report's)
+            study = run_disable_study(kit, cell.netlist(root, "rc", kit.name), run.jobs, name)
+            png = run.publish(root / "reports" / "disable_criterion.png", study_png(study))
+            record["disable_study_lines"] = study_lines(study, png.name)
+            print(f"verify: {name} disable criterion study ({study.runs} ngspice runs), wrote {run.show(png)}")
         report = run.publish(root / "reports" / f"verify_{name}.json",
                              json.dumps(record, indent=1, sort_keys=True) + "\n")
         verdicts = write_record(record_path(root, kit.name, corner, name),
