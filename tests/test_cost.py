@@ -108,9 +108,11 @@ def test_cell_sizes_come_from_cells_and_peers_as_drawn(kit):
 
 
 def test_peer_cells_are_the_verify_stage_peers():
-    from benchwire.verify.stage import KIT_PEERS
+    """The kit cells whose own netlists run with the model subset: the gated peers. (The information peers
+    run only our netlist at the kit's knots; the disable study builds its own subset for the kit's ebufn_1.)"""
+    from benchwire.verify.peer_runs import INFO_PEERS, KIT_PEERS
 
-    assert set(KIT_PEERS.values()) <= set(M.PEER_CELLS)
+    assert {v for k, v in KIT_PEERS.items() if k not in INFO_PEERS} == set(M.PEER_CELLS)
 
 
 def test_missing_cells_folder_is_an_error(kit, tmp_path):

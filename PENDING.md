@@ -18,7 +18,7 @@ naming its row.
 | solver-cells | own MNA transient solver (backward Euler start, then trapezoidal, Newton check on every step) on every cell and wire deck, against ngspice | worst delay and slew error 5 % or 2 ps | not built | First release; not built yet (the device tables it builds on hold over the whole box: reports/devices.md). |
 | solver-tables | the solver's device tables (currents and charges) on the symmetry bench | harmonic slopes 1, 2, 3 each within 0.15; \|d2Id/dVx2\| at Vx = 0 at most 1 % of its maximum, converged from the steps 0.25 and 0.125 mV and at 0.125 mV | the current tables meet it at the stated bias (reports/symmetry.md: H3 3.01 nfet, 3.04 pfet; Gummel converged < 0.2 %); bw_buf_1's four devices with nrd != nrs take a table per direction, whose conductance steps by up to 2.9 % at Vds = 0 (what the solver's Newton iteration makes of it is not measured yet); the charge tables and the solver are not built | First release; not built yet. |
 | solver-ring | ring frequency by the own solver against ngspice | within 5 % | not built | First release; needs the solver (solver-cells) and the rings (ring-predictor). |
-| ring-predictor | 5- and 11-stage rings of INV_1, NAND2 and MUX2, each with wire segments, predicted three ways (own solver, ngspice, OpenSTA stage delays x 2N) | OpenSTA within 10 % of ngspice on every ring | built: 5-stage rings of bw_inv_1, bw_inv_2, bw_inv_4 without wires, two ways (worst +9.5 %); not built: 11 stages, NAND2, MUX2, wires, the solver way | First release; needs cell-mux2, the wires and the solver. |
+| ring-predictor | 5- and 11-stage rings of INV_1, NAND2 and MUX2, each with wire segments, predicted three ways (own solver, ngspice, OpenSTA stage delays x 2N) | OpenSTA within 10 % of ngspice on every ring | built: 5-stage rings of bw_inv_1, bw_inv_2, bw_inv_4 without wires, two ways (worst +9.5 %); not built: 11 stages, NAND2, MUX2, wires, the solver way | First release; needs the wires and the solver (bw_mux2_1 is built). |
 | corners-ss-ff | SS and FF corners (next release) | characterised and verified like tt | not built (`--corner ss` is refused naming this row) | Next release. |
 | temp-sweep | temperature sweep (next release); anything outside -40 to 125 C labelled extrapolated | characterised and verified like 25 C | not built (`--temp` other than 25 is refused naming this row) | Next release. |
 | port-ihp-sg13g2 | IHP SG13G2 port, PSP models via .spiceinit (next release), where the symmetry test should pass natively | the whole flow as on sky130A | not built (`--kit ihp-sg13g2` is refused naming this row) | Next release. |
