@@ -30,6 +30,11 @@ FINGERS = {
     "bw_inv_4": {(NFET, "A"): [0.65] * 4, (PFET, "A"): [1.0] * 4},
     "bw_buf_1": {(NFET, "A"): [0.42], (PFET, "A"): [0.65],
                  (NFET, "internal"): [0.65], (PFET, "internal"): [1.0]},
+    # input inverters and pass gates 0.42 / 0.65, the output inverter 0.65 / 1.00; S gates its
+    # inverter, TG1's nfet and TG0's pfet; internal: sb (TG0 nfet, TG1 pfet) and m (the output)
+    "bw_mux2_1": {(NFET, "A0"): [0.42], (PFET, "A0"): [0.65], (NFET, "A1"): [0.42], (PFET, "A1"): [0.65],
+                  (NFET, "S"): [0.42, 0.42], (PFET, "S"): [0.65, 0.65],
+                  (NFET, "internal"): [0.42, 0.65], (PFET, "internal"): [0.65, 1.0]},
 }
 
 
@@ -133,6 +138,59 @@ def test_bw_buf_1_stages(root):
     assert mid not in net.ports
     assert all(mid in (d.drain, d.source) for d in first)
     assert all("X" in (d.drain, d.source) for d in second)
+
+
+_MUX_DECK = """* bw_mux2_1 plain and RC netlists at every input combination
+.lib {lib} tt
+{includes}
+{instances}
+.control
+set num_threads=1
+{sweeps}
+quit
+.endc
+.end
+"""
+
+
+def test_bw_mux2_1_truth_table(kit, root, tmp_path):
+    """Both netlists of the multiplexer give X = S ? A1 : A0 at all eight input states, rail to rail,
+    with no static supply current (each state one ngspice operating point)."""
+    name, ports = "bw_mux2_1", ["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "X"]
+    includes, instances = [], []
+    for suffix, kind in SUFFIXES.items():
+        tag = f"{name}_{kind}"
+        text = (cell_folder(root, name) / f"{name}{suffix}").read_text()
+        (tmp_path / f"{tag}.spice").write_text(re.sub(rf"^\.subckt {name} ", f".subckt {tag} ", text, flags=re.M))
+        includes.append(f".include {tmp_path / f'{tag}.spice'}")
+        instances += [f"Vdd_{tag} vpwr_{tag} 0 {SUPPLY}"] + [f"V{p.lower()}_{tag} {p.lower()}_{tag} 0 0"
+                                                          for p in ("A0", "A1", "S")]
+        node = {"VGND": "0", "VNB": "0", "VPB": f"vpwr_{tag}", "VPWR": f"vpwr_{tag}"}
+        instances.append(f"X{tag} " + " ".join(node.get(p, f"{p.lower()}_{tag}") for p in ports) + f" {tag}")
+    states = [(a0, a1, s) for s in (0, 1) for a1 in (0, 1) for a0 in (0, 1)]
+    sweeps = []
+    for state in states:
+        for kind in SUFFIXES.values():
+            sweeps += [f"alter v{p}_{name}_{kind} {level * SUPPLY}" for p, level in zip(("a0", "a1", "s"), state)]
+        sweeps.append("op")
+        sweeps += [f"print v(x_{name}_{kind}) i(vdd_{name}_{kind})" for kind in SUFFIXES.values()]
+    deck = tmp_path / "mux.cir"
+    deck.write_text(_MUX_DECK.format(lib=kit.root / "libs.tech" / "combined" / "sky130.lib.spice",
+                                     includes="\n".join(includes), instances="\n".join(instances),
+                                     sweeps="\n".join(sweeps)))
+    proc = run_to_end(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, check=False)
+    out = proc.stdout + proc.stderr
+    assert proc.returncode == 0 and "error" not in out.lower(), out[-2000:]
+    function = parse_function(CELLS[name].outputs[0].function)
+    for kind in SUFFIXES.values():
+        v = [float(x) for x in re.findall(rf"^v\(x_{name}_{kind}\)\s*=\s*(\S+)", out, re.M)]
+        i = [float(x) for x in re.findall(rf"^i\(vdd_{name}_{kind}\)\s*=\s*(\S+)", out, re.M)]
+        assert len(v) == len(i) == len(states), out[-2000:]
+        for (a0, a1, s), volts, amps in zip(states, v, i):
+            want = function.eval({"A0": a0, "A1": a1, "S": s})
+            assert want == (a1 if s else a0)
+            assert (volts > SUPPLY - 0.01) if want else (volts < 0.01), (kind, a0, a1, s, volts)
+            assert abs(amps) < 1e-8, (kind, a0, a1, s, amps)
 
 
 def test_plain_has_no_parasitics(root, cell):

@@ -23,7 +23,7 @@ from benchwire.layout.magic import draw_cell
 UNIT = 0.005  # um per .mag unit (sky130A, magscale 1 2)
 L = 0.15
 CASES = Path(__file__).parent / "cases" / "extract"
-CELLS = ("bw_inv_1", "bw_inv_2", "bw_inv_4", "bw_nand2_1", "bw_nor2_1", "bw_buf_1")
+CELLS = ("bw_inv_1", "bw_inv_2", "bw_inv_4", "bw_nand2_1", "bw_nor2_1", "bw_buf_1", "bw_mux2_1")
 KIT_CELLS = ("inv_1", "inv_2", "inv_4", "nand2_1", "nor2_1")
 
 

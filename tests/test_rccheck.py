@@ -56,7 +56,7 @@ def test_committed_rc_netlist_equals_schematic(kit, cell):
     sch_lines = [ln for ln in sch(cell).read_text().splitlines() if ln.startswith("X")]
     rc_caps = [ln for ln in rc(ROOT, cell).read_text().splitlines() if ln.startswith("C")]
     assert res.devices == len(sch_lines) and res.parasitics == len(rc_caps) > 0
-    assert res.ports == (7 if cell in ("bw_nand2_1", "bw_nor2_1") else 6)
+    assert res.ports == {"bw_nand2_1": 7, "bw_nor2_1": 7, "bw_mux2_1": 8}.get(cell, 6)
     verdict = require_rc_matches(kit, get_cell(cell), ROOT)
     assert verdict.schematic == res and verdict.layout.ok and verdict.mismatches == ()
 

@@ -161,9 +161,12 @@ BW_INV_4 = combinational_cell("bw_inv_4", ("A",), "Y", "(!A)", "bw_inv")
 BW_NAND2_1 = combinational_cell("bw_nand2_1", ("A", "B"), "Y", "!(A&B)", "bw_nand2")
 BW_NOR2_1 = combinational_cell("bw_nor2_1", ("A", "B"), "Y", "!(A|B)", "bw_nor2")
 BW_BUF_1 = combinational_cell("bw_buf_1", ("A",), "X", "A", "bw_buf")
+BW_MUX2_1 = Cell("bw_mux2_1", (Pin("A0", Direction.INPUT), Pin("A1", Direction.INPUT), Pin("S", Direction.INPUT),
+                 Pin("X", Direction.OUTPUT, "(A0&!S) | (A1&S)")), (), footprint="bw_mux2")
 
 #: Every cell benchwire knows, by name, in library order.
-CELLS: dict[str, Cell] = {c.name: c for c in (BW_INV_1, BW_INV_2, BW_INV_4, BW_NAND2_1, BW_NOR2_1, BW_BUF_1)}
+CELLS: dict[str, Cell] = {c.name: c for c in (BW_INV_1, BW_INV_2, BW_INV_4, BW_NAND2_1, BW_NOR2_1, BW_BUF_1,
+                                             BW_MUX2_1)}
 
 
 def get_cell(name: str) -> Cell:
