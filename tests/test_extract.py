@@ -261,6 +261,74 @@ def test_ngspice_loads_netlist_and_op_works(op_points, cell, suffix):
         assert abs(i[0]) < 1e-8 and abs(i[2]) < 1e-8, (arc, i)
 
 
+_EBUFN_DECK = """* bw_ebufn_1, plain and RC netlists: Z free (1e12 ohm) and Z held at mid-supply, at each (A, TE_B)
+.lib {lib} tt
+{includes}
+vdd vpwr 0 {vdd}
+va a 0 0
+vte te_b 0 0
+{instances}
+.control
+set num_threads=1
+{steps}
+quit
+.endc
+.end
+"""
+
+#: (A, TE_B) levels of the bw_ebufn_1 operating points, volts.
+EBUFN_STATES = [(0.0, 0.0), (SUPPLY, 0.0), (0.0, SUPPLY), (SUPPLY, SUPPLY)]
+
+
+@pytest.fixture(scope="module")
+def ebufn_op(kit, root, tmp_path_factory) -> dict[str, dict[str, list[float]]]:
+    """One ngspice run: each bw_ebufn_1 netlist twice, Z free and Z held at VDD/2 by a source.
+
+    Returns
+    -------
+    dict
+        suffix -> {"v": free Z (V), "i": current of the holding source (A)}, one value per state.
+    """
+    tmp = tmp_path_factory.mktemp("ebufn_op")
+    includes, instances, probes = [], [], []
+    for suffix, kind in SUFFIXES.items():
+        tag = f"bw_ebufn_1_{kind}"
+        text = (cell_folder(root, "bw_ebufn_1") / f"bw_ebufn_1{suffix}").read_text()
+        (tmp / f"{tag}.spice").write_text(re.sub(r"^\.subckt bw_ebufn_1 ", f".subckt {tag} ", text, flags=re.M))
+        includes.append(f".include {tmp / f'{tag}.spice'}")
+        instances += [f"rfree_{kind} zfree_{kind} 0 1e12", f"xfree_{kind} a te_b 0 0 vpwr vpwr zfree_{kind} {tag}",
+                      f"vheld_{kind} zheld_{kind} 0 {SUPPLY / 2}",
+                      f"xheld_{kind} a te_b 0 0 vpwr vpwr zheld_{kind} {tag}"]
+        probes += [f"v(zfree_{kind})", f"i(vheld_{kind})"]
+    steps = [f"alter va {a}\nalter vte {te}\nop\nprint {' '.join(probes)}" for a, te in EBUFN_STATES]
+    deck = tmp / "ebufn.cir"
+    deck.write_text(_EBUFN_DECK.format(lib=kit.root / "libs.tech" / "combined" / "sky130.lib.spice",
+                                       includes="\n".join(includes), vdd=SUPPLY, instances="\n".join(instances),
+                                       steps="\n".join(steps)))
+    proc = run_to_end(["ngspice", "-b", str(deck)], cwd=tmp, capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    assert proc.returncode == 0 and "error" not in text.lower(), text[-2000:]
+
+    def values(probe: str) -> list[float]:
+        found = [float(v) for v in re.findall(rf"^{re.escape(probe)}\s*=\s*(\S+)", text, re.M)]
+        assert len(found) == len(EBUFN_STATES), text[-2000:]
+        return found
+    return {suffix: {"v": values(f"v(zfree_{kind})"), "i": values(f"i(vheld_{kind})")}
+            for suffix, kind in SUFFIXES.items()}
+
+
+@pytest.mark.parametrize("suffix", [".spice", ".rc.spice"])
+def test_bw_ebufn_1_drives_and_releases(ebufn_op, suffix):
+    """TE_B = 0: Z follows A and drives tens of uA into a source at mid-supply; TE_B = 1: the current
+    into that source is leakage, for either level of A."""
+    v, i = ebufn_op[suffix]["v"], ebufn_op[suffix]["i"]
+    assert v[0] < 0.01 and v[1] > SUPPLY - 0.01, v
+    # enabled: A low pulls Z down (current out of the source, negative), A high pushes current into it
+    assert i[0] < -1e-5 and i[1] > 1e-5, i
+    # disabled: four decades or more below the drive, either way
+    assert all(abs(x) < 1e-9 for x in i[2:]), i
+
+
 def test_spice_value():
     assert spice_value("0.09175f") == pytest.approx(9.175e-17)
     assert spice_value("1") == 1.0

@@ -56,7 +56,8 @@ def test_committed_rc_netlist_equals_schematic(kit, cell):
     sch_lines = [ln for ln in sch(cell).read_text().splitlines() if ln.startswith("X")]
     rc_caps = [ln for ln in rc(ROOT, cell).read_text().splitlines() if ln.startswith("C")]
     assert res.devices == len(sch_lines) and res.parasitics == len(rc_caps) > 0
-    assert res.ports == (7 if cell in ("bw_nand2_1", "bw_nor2_1") else 6)
+    # every signal pin and the four power pins
+    assert res.ports == len(get_cell(cell).pins) + len(get_cell(cell).pg_pins)
     verdict = require_rc_matches(kit, get_cell(cell), ROOT)
     assert verdict.schematic == res and verdict.layout.ok and verdict.mismatches == ()
 

@@ -161,9 +161,12 @@ BW_INV_4 = combinational_cell("bw_inv_4", ("A",), "Y", "(!A)", "bw_inv")
 BW_NAND2_1 = combinational_cell("bw_nand2_1", ("A", "B"), "Y", "!(A&B)", "bw_nand2")
 BW_NOR2_1 = combinational_cell("bw_nor2_1", ("A", "B"), "Y", "!(A|B)", "bw_nor2")
 BW_BUF_1 = combinational_cell("bw_buf_1", ("A",), "X", "A", "bw_buf")
+BW_EBUFN_1 = Cell("bw_ebufn_1", (Pin("A", Direction.INPUT), Pin("TE_B", Direction.INPUT),
+                  Pin("Z", Direction.OUTPUT, "A")), (), footprint="bw_ebufn")
 
 #: Every cell benchwire knows, by name, in library order.
-CELLS: dict[str, Cell] = {c.name: c for c in (BW_INV_1, BW_INV_2, BW_INV_4, BW_NAND2_1, BW_NOR2_1, BW_BUF_1)}
+CELLS: dict[str, Cell] = {c.name: c for c in (BW_INV_1, BW_INV_2, BW_INV_4, BW_NAND2_1, BW_NOR2_1, BW_BUF_1,
+                                                  BW_EBUFN_1)}
 
 
 def get_cell(name: str) -> Cell:
