@@ -128,7 +128,7 @@ def test_knot_errors_refuse_a_run_off_the_knots():
 
 def test_bars_are_the_specifications():
     assert peer.PEER_BARS == PEER_BARS
-    assert set(PEER_KINDS) == set(peer.KIND_LABELS) and set(PEER_BARS) < set(PEER_KINDS)
+    assert set(PEER_KINDS) | {INFO_KIND} == set(peer.KIND_LABELS) and set(PEER_BARS) < set(PEER_KINDS)
     assert set(KIT_PEERS) == {"bw_inv_1", "bw_nand2_1", "bw_mux2_1", "bw_ebufn_1"}
     # cell set II against the kit's cells of its functions: information, under a kind without a bar
     assert set(INFO_PEERS) == {"bw_mux2_1", "bw_ebufn_1"} and INFO_KIND not in PEER_BARS

@@ -81,10 +81,12 @@ KIND_LABELS = {
     "plain": "own cell, plain netlist vs kit tables",
     "kit netlist": "kit's own netlist vs kit tables",
     "kit layout": "kit's own layout, extracted by benchwire, vs kit tables",
+    "extracted, information": "own cell, extracted netlist vs the kit cell of its function (information, no bar)",
 }
 
 #: One colour per netlist kind, the same in every panel.
-KIND_COLOURS = {"extracted": "tab:blue", "plain": "tab:orange", "kit netlist": "tab:green", "kit layout": "tab:red"}
+KIND_COLOURS = {"extracted": "tab:blue", "plain": "tab:orange", "kit netlist": "tab:green", "kit layout": "tab:red",
+                "extracted, information": "tab:purple"}
 
 #: Output edge -> the Liberty tables of that edge.
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}

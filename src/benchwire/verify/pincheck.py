@@ -14,9 +14,9 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from ..characterize.nldm import Conditions, arc_tasks
+from ..characterize.nldm import Conditions
 from ..characterize.pincap import PIN_CAP_LOAD, R_DRIVE
-from ..characterize.tasks import T_START, ArcTask, render_arc_deck
+from ..characterize.tasks import COMBINATIONAL, ENABLE, T_START, ArcTask, render_arc_deck
 from ..cells import Cell
 from ..errors import CheckError, SpiceError
 from ..measure import Edge, charge_to_trip
@@ -40,11 +40,21 @@ class ChargeCheck:
 
 
 def charge_tasks(cell: Cell, netlist, cond: Conditions) -> list[ArcTask]:
-    """One arc deck per input pin and edge, at :data:`CHECK_TRANSITION` and the pin-capacitance load."""
+    """One arc deck per input pin and edge, at :data:`CHECK_TRANSITION` and the pin-capacitance load, the
+    other inputs in the state of the pin's first arc (as its characterised capacitance has them).
+
+    An edge that arc does not run (an enable pin's rise) gets a plain deck: only the pin is measured."""
     tasks = []
     for pin in cell.inputs:
         arc = next(a for a in cell.arcs if a.related_pin == pin.name)
-        tasks += arc_tasks(cell, arc, netlist, [CHECK_TRANSITION], [PIN_CAP_LOAD], cond)
+        for edge in (Edge.RISE, Edge.FALL):
+            case = next((c for c in arc.all_cases if c.in_edge is edge and c.side_inputs == arc.side_inputs), None)
+            kind = ENABLE if case is not None and arc.timing_type.value == ENABLE else COMBINATIONAL
+            tasks.append(ArcTask(cell=cell.name, netlist=str(netlist), related_pin=pin.name, pin=arc.pin,
+                                 in_edge=edge, out_edge=case.out_edge if case else edge,
+                                 transition=CHECK_TRANSITION, load=PIN_CAP_LOAD, supply=cond.supply,
+                                 thresholds=cond.thresholds, models=cond.models, side_inputs=arc.side_inputs,
+                                 kind=kind))
     return tasks
 
 
