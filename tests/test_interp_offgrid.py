@@ -209,3 +209,17 @@ def test_junction_spline_off_grid_on_two_different_axes():
     tg, tv, c = junction_spline(NODES, vj, junction, j0)
     got = _tensor2(c, tg, 3, tv, 3, np.array([AT[0]]), np.array([AT[1]]))
     assert got[0] == pytest.approx(WANT, rel=1e-10)
+
+
+def test_line_lookup_off_the_knots_and_in_the_last_interval():
+    """A 1-D table (a disable arc's, over the transition alone) whose every value differs: off the knots in
+    the first and the last interval, linear between the neighbours, never the other interval's."""
+    from benchwire.verify.interp import line_lookup, lookup
+
+    x = np.array([1e-11, 3e-11, 1e-10, 4e-10])
+    v = np.array([2e-12, 7e-12, 5e-12, 19e-12])
+    for k, u in ((0, 0.3), (2, 0.7)):                         # first and last interval
+        q = x[k] + u * (x[k + 1] - x[k])
+        assert line_lookup(x, v, q) == pytest.approx(v[k] + u * (v[k + 1] - v[k]), rel=1e-12)
+        assert lookup({"index_1": x, "cell_rise": v}, "cell_rise", q, 123.0) == line_lookup(x, v, q)
+    assert line_lookup(x, v, 8e-10) == pytest.approx(v[3] + (8e-10 - x[3]) / (x[3] - x[2]) * (v[3] - v[2]))

@@ -156,8 +156,11 @@ def test_current_release_lower_fraction_is_later(fraction, later):
 
 
 def test_current_release_refuses_a_driver_that_never_lets_go():
+    """A tail that rises and falls between 0.05 and 0.15 of the on-current over the last 0.2 ns: the
+    greatest value of the tail (not the least) is judged, so it is not released."""
     from benchwire.errors import CheckError
     from benchwire.measure import current_release
-    t, i = _release_wave(end_level=0.15)
+    t, i = _release_wave(end_level=0.1)
+    i = i + 100e-6 * 0.05 * np.sin(2 * np.pi * t / 50e-12) * (t > 0.8e-9)
     with pytest.raises(CheckError, match=r"held z: still 0\.15 of its on-value .* not released"):
         current_release(t, i, 90e-12, 0.1, 20e-12, node="current into held z")
