@@ -205,6 +205,9 @@ ngspice runs that follow the cell's own function, never the Liberty's declaratio
 | the same four tables, every knot | non-decreasing in load (a fall of at most 1e-4 of the value, the decks' ngspice `reltol`) | no knot falls |
 | the Liberty itself | every value finite; transitions, axes, capacitances and limits > 0 (delays may be negative: slow input ramps give down to -40 ps); axes strictly increasing and equal, to 1e-6 relative, across an arc's tables; templates of (transition, load); no cell, pin, timing group or table written twice | an error naming the file and line, exit 2 |
 | `timing_sense` | the direction the simulated output moved in every one of those runs | must equal the declaration |
+| an arc of several side-input states (the MUX2's data inputs) | every state run at every held-out point; each table compared with the largest value over them (the table keeps the worst) | 5 % or 2 ps |
+| `three_state_enable` (`cell_rise` Z->1, `cell_fall` Z->0, both transitions) | runs of each case (TE_B falling, A at the level the output edge needs, Z released at the opposite rail), each looked up in its own output edge's table; the declared sense against the input edge that starts the runs, and every run's output moved to its rail | 5 % or 2 ps; the sense must match |
+| `three_state_disable` (1-D over the input transition) | an independent implementation of the criterion (`src/benchwire/verify/disable.py`, its own deck `templates/disable_check.sp`, measured by ngspice's own `meas`, not the characterisation's code): 3 held-out transitions in every interval and 20 random, both edges, delay and the drive current's 80-20 % fall time | 5 % or 2 ps |
 | `max_transition`, `max_capacitance` | equal to the grid edge the tables were measured to, and ngspice at two points on the limit lines (off the grid's other axis) against the tables | 5 % or 2 ps |
 | `rise_capacitance`, `fall_capacitance`, `capacitance` | charge into the pin up to its 50 % point under a linear ramp as slow as 20 kohm makes the pin (fixed point from 50 ps, two steps) | 5 % (the two methods agree within 2.6 %; rise and fall differ by 3 to 30 %) |
 | kit peer: bw_inv_1 against `sky130_fd_sc_hd__inv_1`, bw_nand2_1 against `__nand2_1` | direct ngspice at every knot of the kit's own tables (its 7 x 7 index_1 x index_2 per arc, all inside our grid, else an error naming the kit Liberty), both input edges, each value against the kit's value at that knot (nothing interpolated); median \|error\| pooled over `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` of every arc. Beside it, as information without a bar: the kit's own netlist and the kit's own layout (`libs.ref/sky130_fd_sc_hd/mag`) through our extraction, same decks. Per-table and per-edge medians and the histogram in `reports/verify_<cell>.json` and `reports/peer_<cell>.png` | median <= 10 % extracted, <= 25 % plain; a miss fails |
