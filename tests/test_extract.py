@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from benchwire.cells import CELLS, Cell, TimingSense
+from benchwire.cells import CELLS, Cell, TimingSense, TimingType
 from benchwire.errors import ToolError
 from benchwire.extract import stage
 from benchwire.extract.magic_extract import RC_HEADER, Netlist, extract, read_netlist, spice_value
@@ -35,6 +35,10 @@ FINGERS = {
     "bw_mux2_1": {(NFET, "A0"): [0.42], (PFET, "A0"): [0.65], (NFET, "A1"): [0.42], (PFET, "A1"): [0.65],
                   (NFET, "S"): [0.42, 0.42], (PFET, "S"): [0.65, 0.65],
                   (NFET, "internal"): [0.42, 0.65], (PFET, "internal"): [0.65, 1.0]},
+    # TE_B gates its inverter only; internal: ab (A's inverter out) on both stacks, te on the
+    # pull-down enable and the second enable inverter, teb on the pull-up enable
+    "bw_ebufn_1": {(NFET, "A"): [0.42], (PFET, "A"): [0.65], (NFET, "TE_B"): [0.42], (PFET, "TE_B"): [0.65],
+                   (NFET, "internal"): [0.42, 0.65, 0.65], (PFET, "internal"): [0.65, 1.0, 1.0]},
 }
 
 
@@ -303,6 +307,9 @@ def test_ngspice_loads_netlist_and_op_works(op_points, cell, suffix):
     assert len(vout) == len(idd) == 3 * len(cell.arcs), out[-2000:]
     function = parse_function(cell.outputs[0].function)
     for k, arc in enumerate(cell.arcs):
+        if arc.timing_type is not TimingType.COMBINATIONAL:
+            # a three-state arc releases Z at one end: test_bw_ebufn_1_drives_and_releases checks those
+            continue
         v, i = vout[3 * k:3 * k + 3], idd[3 * k:3 * k + 3]
         env = dict(arc.side_inputs)
         lo, hi = (function.eval({**env, arc.related_pin: level}) for level in (0, 1))
@@ -376,9 +383,23 @@ def ebufn_op(kit, root, tmp_path_factory) -> dict[str, dict[str, list[float]]]:
 
 
 @pytest.mark.parametrize("suffix", [".spice", ".rc.spice"])
-def test_bw_ebufn_1_drives_and_releases(ebufn_op, suffix):
-    """TE_B = 0: Z follows A and drives tens of uA into a source at mid-supply; TE_B = 1: the current
-    into that source is leakage, for either level of A."""
+def test_bw_ebufn_1_drives_and_releases(root, ebufn_op, suffix):
+    """The enable gates at Z are the cell's own edges: TE_B -> te (the pull-down enable gate) -> teb
+    (the pull-up enable gate), never the pin. TE_B = 0: Z follows A and drives tens of uA into a source
+    at mid-supply; TE_B = 1: the current into that source is leakage, for either level of A."""
+    net = read_netlist(cell_folder(root, "bw_ebufn_1") / f"bw_ebufn_1{suffix}", "bw_ebufn_1")
+    at_z = {d.model: d for d in net.devices if "Z" in (d.drain, d.source)}
+    assert sorted(at_z) == [NFET, PFET]
+    te, teb = at_z[NFET].gate, at_z[PFET].gate
+    assert te != teb and not {te, teb} & set(net.ports)
+
+    def inverter(gate: str) -> set[str]:
+        """Output nets of the nfet/pfet pairs gated by ``gate`` with sources on the rails."""
+        devs = [d for d in net.devices if d.gate == gate and {d.source, d.drain} & {"VGND", "VPWR"}]
+        outs = {d.model: {d.drain, d.source} - {"VGND", "VPWR"} for d in devs}
+        return outs[NFET] & outs[PFET] if sorted(outs) == [NFET, PFET] else set()
+    assert inverter("TE_B") == {te} and inverter(te) == {teb}
+    assert sum(d.gate == "TE_B" for d in net.devices) == 2
     v, i = ebufn_op[suffix]["v"], ebufn_op[suffix]["i"]
     assert v[0] < 0.01 and v[1] > SUPPLY - 0.01, v
     # enabled: A low pulls Z down (current out of the source, negative), A high pushes current into it

@@ -277,19 +277,19 @@ def test_bw_inv_1_values(root):
 def test_bw_ebufn_1_enable_devices(root):
     """bw_ebufn_1.tcl: the two enable devices next to Z, each with a contactless stack node on the far side.
 
-    nfet te (W 0.65, gate 1.67-1.82 um): diffusion 0.135-2.10 um over W 0.42 of the gate and 0.72-2.10 over
-    the other 0.23 (the input inverter's narrower drain); nd to c2 (1.40) is 0.27 um; Z contact centre 1.955.
-    pfet TE_B (W 1.00, gate 2.09-2.24 um): diffusion 0.135-2.52 over W 0.65 and 1.00-2.52 over 0.35; pu to
-    c2 (1.40) is 0.69 um; Z contact centre 2.375.
+    nfet te (W 0.65, gate 2.09-2.24 um): diffusion 0.135-2.52 um over W 0.42 of the gate and 0.72-2.52 over
+    the other 0.23 (the input inverter's narrower drain); nd to c2 (1.40) is 0.69 um; Z contact centre 2.375.
+    pfet teb (W 1.00, gate 1.67-1.82 um): diffusion 0.135-2.10 over W 0.65 and 1.00-2.10 over 0.35; pu to
+    c2 (1.40) is 0.27 um; Z contact centre 1.955.
     """
     net = read_netlist(root / "cells" / "sky130A" / "bw_ebufn_1" / "bw_ebufn_1.spice", "bw_ebufn_1")
     expect = {
         # model: (far side: sa or sb, squares), (Z side: sa or sb, squares)
         "sky130_fd_pr__nfet_01v8": (
-            (1 / ((0.42 / 0.65) / (1.535 + L / 2) + (0.23 / 0.65) / (0.95 + L / 2)) - L / 2, 0.135 / 0.65),
+            (1 / ((0.42 / 0.65) / (1.955 + L / 2) + (0.23 / 0.65) / (1.37 + L / 2)) - L / 2, 0.345 / 0.65),
             (0.28, 0.135 / 0.65)),
         "sky130_fd_pr__pfet_01v8_hvt": (
-            (1 / ((0.65 / 1.0) / (1.955 + L / 2) + (0.35 / 1.0) / (1.09 + L / 2)) - L / 2, 0.345 / 1.0),
+            (1 / ((0.65 / 1.0) / (1.535 + L / 2) + (0.35 / 1.0) / (0.67 + L / 2)) - L / 2, 0.135 / 1.0),
             (0.28, 0.135 / 1.0)),
     }
     found = [d for d in net.devices if "Z" in (d.drain, d.source)]

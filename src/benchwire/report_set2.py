@@ -20,12 +20,16 @@ DESIGN = {
         "driver, which NLDM cannot hold); the pass gates are driven by the cell's own inverters; the "
         "output inverter restores the level and drives the load."),
     "bw_ebufn_1": (
-        "tri-state buffer, 8 devices: input inverter A -> ab and enable inverter TE_B -> te (nfet 0.42, "
-        "pfet 0.65 um); pull-down stack VGND - nfet(ab) - nfet(te) - Z (0.65 um each) and pull-up stack "
-        "VPWR - pfet(ab) - pfet(TE_B) - Z (1.00 um each): bw_buf_1's output widths twice in series, as the "
-        "kit's ebufn_1 beside its buf_1. The enable devices sit next to Z (the kit's ebufn_1 puts them at "
-        "the rails): disabling cuts Z off directly, so no stack node's charge flows out through Z after "
-        "the edge and the disable criterion below is well conditioned."),
+        "tri-state buffer, 10 devices: input inverter A -> ab, enable inverter TE_B -> te and a second "
+        "enable inverter te -> teb (nfet 0.42, pfet 0.65 um each); pull-down stack VGND - nfet(ab) - "
+        "nfet(te) - Z (0.65 um each) and pull-up stack VPWR - pfet(ab) - pfet(teb) - Z (1.00 um each): "
+        "bw_buf_1's output widths twice in series, as the kit's ebufn_1 beside its buf_1. Both enable "
+        "gates are the cell's own edges (te and teb), never the TE_B pin: with TE_B on the pull-up enable "
+        "gate, a fast TE_B edge kicked the released Z through that device's gate-drain capacitance (on "
+        "schematics a 5 ps TE_B fall moved Z down 0.36 V at 0.5 fF, across the 80 % trip point, before "
+        "the nfet turned on). The enable devices sit next to Z (the kit's ebufn_1 puts them at the rails): "
+        "disabling cuts Z off directly, so no stack node's charge flows out through Z after the edge and "
+        "the disable criterion below is well conditioned."),
 }
 
 

@@ -1,15 +1,18 @@
 * bw_ebufn_1 -- drive-1 tri-state buffer with active-low enable, schematic netlist (hand-written, for LVS).
 * Lengths in um (the kit's models set .option scale=1e-6).
-* ab: the input inverter's output; te: the enable inverter's output (TE_B inverted).
-* Pull-down stack VGND - ab - nd - te - Z, pull-up stack VPWR - ab - pu - TE_B - Z: the enable
-* devices next to Z. Output widths are bw_buf_1's output stage, in series.
+* ab: the input inverter's output; te: the enable inverter's output (TE_B inverted); teb: te inverted.
+* Pull-down stack VGND - ab - nd - te - Z, pull-up stack VPWR - ab - pu - teb - Z: the enable
+* devices next to Z, both gated by the cell's own enable edges. Output widths are bw_buf_1's
+* output stage, in series.
 .subckt bw_ebufn_1 A TE_B VGND VNB VPB VPWR Z
 XMP0 ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 XMN0 ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP1 te TE_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 XMN1 te TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP4 teb te VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XMN4 teb te VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP2 pu ab VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMP3 Z TE_B pu VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP3 Z teb pu VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMN2 nd ab VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN3 Z te nd VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends

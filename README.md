@@ -126,7 +126,7 @@ these parameters before it compares, so LVS does not see them.
 | bw_nor2_1 | Y = !(A\|B) | A, B each 0.65 | A, B each 1.00 in series, B at Y | the kit's drive-1 NOR2 (below) |
 | bw_buf_1 | X = A | 0.42, then 0.65 | 0.65, then 1.00 | small input stage driving a bw_inv_1 stage; makes the library mappable by `abc` |
 | bw_mux2_1 | X = (A0&!S) \| (A1&S) | inverters on A0, A1, S 0.42; pass gates 0.42; output 0.65 | inverters 0.65; pass gates 0.65; output 1.00 | transmission-gate MUX2: every input sees gates only (its transition describes its driver), the pass gates are driven by the cell's own inverters, the output inverter restores and drives the load |
-| bw_ebufn_1 | Z = A while TE_B = 0, high impedance while TE_B = 1 | inverters on A, TE_B 0.42; A and enable 0.65 in series, enable at Z | inverters 0.65; A and enable 1.00 in series, enable at Z | tri-state buffer: bw_buf_1's output widths twice in series (as the kit's ebufn_1 beside its buf_1); the enable devices next to Z, so disabling cuts Z off without a stack node's charge flowing out through it |
+| bw_ebufn_1 | Z = A while TE_B = 0, high impedance while TE_B = 1 | inverters A -> ab, TE_B -> te, te -> teb 0.42; A and enable (te) 0.65 in series, enable at Z | inverters 0.65; A and enable (teb) 1.00 in series, enable at Z | tri-state buffer, 10 devices: bw_buf_1's output widths twice in series (as the kit's ebufn_1 beside its buf_1); the enable devices next to Z, so disabling cuts Z off without a stack node's charge flowing out through it; both enable gates are the cell's own edges (te, teb), so a fast TE_B edge cannot kick the released Z through the pull-up enable device's gate-drain capacitance |
 
 NAND2 and NOR2 have the kit's drive-1 device sizes (sky130_fd_sc_hd__nand2_1 and
 sky130_fd_sc_hd__nor2_1: every nfet_01v8 0.65 um, every pfet_01v8_hvt 1.00 um, L 0.15 um), one
