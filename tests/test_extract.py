@@ -316,7 +316,8 @@ def test_ngspice_loads_netlist_and_op_works(op_points, cell, suffix):
         assert (lo, hi) == ((1, 0) if arc.timing_sense is TimingSense.NEGATIVE_UNATE else (0, 1))
         for level, volts in ((lo, v[0]), (hi, v[2])):
             assert (volts > SUPPLY - 0.01) if level else (volts < 0.01), (arc, v)
-        assert min(v[0], v[2]) <= v[1] <= max(v[0], v[2]), (arc, v)
+        # (a multi-stage cell's output sits on a rail at mid-supply input too: 1 uV of leakage allowed)
+        assert min(v[0], v[2]) - 1e-6 <= v[1] <= max(v[0], v[2]) + 1e-6, (arc, v)
         if arc.timing_sense is TimingSense.NEGATIVE_UNATE:
             # one stage: at mid-supply input the output is off both rails
             assert min(v[0], v[2]) < v[1] < max(v[0], v[2]), (arc, v)
