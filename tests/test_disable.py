@@ -301,12 +301,14 @@ def test_schematic_delay_is_positive_at_fast_inputs_and_later_at_lower_fractions
 
 
 @pytest.mark.slow
-def test_schematic_edges_differ_by_more_than_five_percent_at_5_ps(schematic_sweeps):
-    # at 5 ps, f = 0.1: 0->Z (pull-down, nfet stack) 15.0 ps, 1->Z (pull-up, pfet stack) 20.5 ps: +37 %
-    fast = study_transitions()[0]
-    rise = schematic_sweeps[("magnitude", Edge.RISE, fast)].at(0.1)
-    fall = schematic_sweeps[("magnitude", Edge.FALL, fast)].at(0.1)
-    assert abs(fall - rise) > 0.05 * max(abs(rise), abs(fall))
+def test_schematic_edges_differ_by_more_than_five_percent(schematic_sweeps):
+    """0->Z (the nfet stack lets go) and 1->Z (the pfet stack, behind one more inverter) differ by more
+    than 5 % at every study transition (drive current, f = 0.1), so a swap of the two shows."""
+    for tr in study_transitions():
+        rise = schematic_sweeps[("drive", Edge.RISE, tr)].at(0.1)
+        fall = schematic_sweeps[("drive", Edge.FALL, tr)].at(0.1)
+        print(f"{tr * 1e12:.4g} ps: 0->Z {rise * 1e12:.1f} ps, 1->Z {fall * 1e12:.1f} ps")
+        assert abs(fall - rise) > 0.05 * max(abs(rise), abs(fall)), tr
 
 
 @pytest.mark.slow

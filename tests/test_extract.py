@@ -318,7 +318,7 @@ def test_ngspice_loads_netlist_and_op_works(op_points, cell, suffix):
             assert (volts > SUPPLY - 0.01) if level else (volts < 0.01), (arc, v)
         # (a multi-stage cell's output sits on a rail at mid-supply input too: 1 uV of leakage allowed)
         assert min(v[0], v[2]) - 1e-6 <= v[1] <= max(v[0], v[2]) + 1e-6, (arc, v)
-        if arc.timing_sense is TimingSense.NEGATIVE_UNATE:
+        if all(a.timing_sense is TimingSense.NEGATIVE_UNATE for a in cell.arcs):
             # one stage: at mid-supply input the output is off both rails
             assert min(v[0], v[2]) < v[1] < max(v[0], v[2]), (arc, v)
         # at the switching point both networks conduct: a crowbar current of

@@ -200,8 +200,8 @@ def kit_lines(study: DisableStudy) -> list[str]:
         what = "; ".join(f"{k} absent" if k not in kt else
                          f"{k} {'scalar' if scalar[k] else f'{len(kt[k])} x {len(kt[k][0])}'} "
                          f"{span([x for r in kt[k] for x in r])} ps" for k in KIT_TRANSITIONS)
-    out = [f"- The kit's three_state_disable {what} ({study.liberty}); our Liberty writes no disable transition "
-           f"(under our criterion the held output does not move).", "",
+    out = [f"- The kit's three_state_disable {what} ({study.liberty}); ours are measured: the drive current's "
+           f"last fall from 80 % to 20 % of its on-value (the held output itself does not move).", "",
            "| kit transition | " + " | ".join(f"{EDGE_NAME[e]} kit (ps) | {EDGE_NAME[e]} implied f" for e in EDGES)
            + " |", "|---|" + "---|---|" * len(EDGES)]
     rows = {(r.edge, r.transition): r for r in study.implied}

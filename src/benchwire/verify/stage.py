@@ -26,8 +26,8 @@ from .disable import DisableTask, run_disable_sweep
 from .disable_report import run_disable_study, study_lines, study_png
 from .entries import EntryCheck, check_pin_caps, worst_by_entry
 from .peer import PEER_BARS, gate_verdicts, knot_errors, peer_summary, plot_histogram
-from .peer_runs import (INFO_PEERS, KIT_PEERS, KNOT_SCHEME, OWN_GRID, kit_selector, knot_points, knot_tasks,
-                        peer_netlists)
+from .peer_runs import (INFO_KIND, INFO_PEERS, KIT_PEERS, KNOT_SCHEME, OWN_GRID, kit_selector, knot_points,
+                        knot_tasks, peer_netlists)
 from .pincheck import CHECK_TRANSITION, SLEW_STEPS, charge_tasks, run_charge_check
 from .record import build_record, judged_results, peer_verdicts, record_path, write_record
 
@@ -343,9 +343,12 @@ def main(run: Run, corner: str = DEFAULT_CORNER) -> int:
         for entry, c in by_entry:
             print(f"verify: {name} {entry}: {describe(c)}")
         peer = peer_verdicts(res.peer)
-        for kind, verdict in peer.items():
-            peer_text.append(f"{name} {kind} {100 * res.peer[kind]:.1f} %"
-                             + ("" if verdict == "pass" else f" > {100 * PEER_BARS[kind]:.0f} % (FAIL)"))
+        for kind, value in res.peer.items():
+            if kind in peer:
+                peer_text.append(f"{name} {kind} {100 * value:.1f} %"
+                                 + ("" if peer[kind] == "pass" else f" > {100 * PEER_BARS[kind]:.0f} % (FAIL)"))
+            elif kind == INFO_KIND:
+                peer_text.append(f"{name} {kind} {100 * value:.1f} % (no bar)")
         print(f"verify: {name} every entry {'pass' if res.held_out_pass else 'FAIL'} ({res.runs} ngspice runs); "
               f"peer medians {', '.join(f'{k} {100 * v:.1f} %' for k, v in res.peer.items())}"
               + "".join(f"; {k} {'pass' if v == 'pass' else 'FAIL'}" for k, v in peer.items()))

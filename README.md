@@ -63,10 +63,10 @@ record of the last run over the whole library: a `--cell` run writes its spine i
 | extract | Magic | `<cell>.spice` (devices), `<cell>.rc.spice` (with parasitic C) |
 | lvs | netgen, Magic | nothing; fails unless netgen finds a unique match without property errors, and unless each `<cell>.rc.spice` (the netlist every ngspice deck simulates) has the schematic's ports and devices (type, W, L, nf, m, connectivity, drain and source either way, internal nets matched) and is what a fresh Magic extraction of `<cell>.mag` gives: each net's total capacitance (a coupling capacitor on both nets) and each net pair's within ±0.005 aF (half the last digit Magic prints), every device parameter the extraction writes within 1e-6 relative, device by device, drain and source in order; the plain `<cell>.spice` (what netgen compared) likewise, with the same devices and parameters as the RC netlist (`src/benchwire/lvs/rccheck.py`); `characterize` and `verify` refuse such a netlist with one line |
 | characterize | ngspice (Magic for the RC check) | `runs/` (not committed) |
-| verify | ngspice (Magic for the RC check) | `reports/verify_<cell>.json` (every entry of a candidate Liberty, written from the characterisation results into the run folder, against direct runs), `reports/peer_<cell>.png` (kit peers at the kit's table knots), and the verdict record `runs/<kit>/<corner>/<cell>.verdicts.json` (each arc's and pin's verdict with its worst error, the peer medians and theirs, the SHA-256 of the result judged); a missed gate is `fail` |
+| verify | ngspice (Magic for the RC check) | `reports/disable_criterion.png` and the disable study's lines in `reports/verify_bw_ebufn_1.json` (the study of the three-state disable criterion, beside the kit's ebufn_1); `reports/verify_<cell>.json` (every entry of a candidate Liberty, written from the characterisation results into the run folder, against direct runs), `reports/peer_<cell>.png` (kit peers at the kit's table knots), and the verdict record `runs/<kit>/<corner>/<cell>.verdicts.json` (each arc's and pin's verdict with its worst error, the peer medians and theirs, the SHA-256 of the result judged); a missed gate is `fail` |
 | liberty | - | `liberty/benchwire_sky130A_tt_025C_1v80.lib` from the results and verdict records (a record missing or of another result is refused in one line naming it), without every cell and arc whose gate missed; their rows in `PENDING.md` |
-| sta | OpenSTA | reads every Liberty, writes and reads back the SDF of a ring of each inverter; fails on any Warning/Error |
-| synth | Yosys, OpenSTA | maps the packaged 4-bit adder with `synth; abc -liberty` alone, proves it equal to the RTL (SAT), and OpenSTA times carry in to carry out; work in the run folder |
+| sta | OpenSTA | reads every Liberty, writes and reads back the SDF of a ring of each inverter, and times a netlist of bw_ebufn_1 and bw_mux2_1 with `report_dcalc`: every edge of the three ebufn arc kinds (A->Z, TE_B->Z enable Z->1/Z->0, disable 0->Z/1->Z) and of the two S->X groups, each delay equal to the Liberty's table at OpenSTA's slew and load; fails on any Warning/Error |
+| synth | Yosys, OpenSTA | maps the packaged 4-bit adder with `synth; abc -liberty` alone, proves it equal to the RTL (SAT), and OpenSTA times carry in to carry out; maps a tri-state bus (two `en ? a : 1'bz` drivers) and a 2:1 multiplexer with `tribuf`, a techmap of `$_TBUF_` onto bw_ebufn_1 and `abc -liberty` (the mux lands on bw_mux2_1), and proves it equal to the RTL with the undriven bus taken as 0 and as 1; each cell's declared function (a three-state output's data and enable) proved in Yosys; work in the run folder |
 | ring | ngspice, OpenSTA | `reports/ring.json`: 5-stage rings of each inverter |
 | path | ngspice, OpenSTA | `reports/path.json`: a 6-stage chain of mixed cells with fanout loads, both input edges, bar 10 % |
 | devices | ngspice | `reports/devices.md`: FET current tables from DC sweeps (tables themselves in the cache), each checked at 1700 held-out bias points over the whole box and the cells' device states, and the trajectories of NAND2, NOR2 and a transmission gate |

@@ -2,7 +2,7 @@
 
 The harmonic and Gummel tests of RF Distortion Analysis with Compact MOSFET Models (Bendix, Rakers and Wagh, CICC 2004; sections "Transient Simulation" and "Gummel Symmetry Test") on the kit's BSIM4 FETs in ngspice and on benchwire's device tables.
 
-Run: commit f5ccbfb51bdb-dirty, 2026-12-17T13:42:39Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
+Run: commit d50e9f374b66, 2026-12-17T18:05:41Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
 
 ## Bench
 
@@ -23,32 +23,72 @@ Run: commit f5ccbfb51bdb-dirty, 2026-12-17T13:42:39Z; kit sky130A, model files s
 | pfet_01v8 | table | 1.00 | - | - | 0.975 | 1.971 | 3.038 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | pfet_01v8_hvt | kit (BSIM4) | 1.00 | - | - | 0.935 | 1.926 | 2.113 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | pfet_01v8_hvt | table | 1.00 | - | - | 0.952 | 1.930 | 3.053 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.42 | 0.26/0.68 | 0.3214/0.3214 | 0.913 | 2.008 | 2.022 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.42 | 0.26/0.68 | 0.3214/0.3214 | 0.932 | 1.981 | 3.021 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.42 | 0.26/3.37 | 0.4762/0.3214 | 0.919 | 2.021 | 2.034 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.42 | 0.26/3.37 | 0.4762/0.3214 | 0.936 | 2.011 | 3.045 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | nfet_01v8 | kit (BSIM4) | 0.42 | 0.27/1.115 | 0.6905/0.3452 | 0.926 | 2.035 | 2.054 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | nfet_01v8 | table | 0.42 | 0.27/1.115 | 0.6905/0.3452 | 0.941 | 2.040 | 3.069 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.42 | 0.27/1.965 | 0.6905/0.3452 | 0.927 | 2.035 | 2.054 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.42 | 0.27/1.965 | 0.6905/0.3452 | 0.941 | 2.041 | 3.070 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.42 | 0.81/2.82 | 0.3214/0.4762 | 0.920 | 2.014 | 2.027 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.42 | 0.81/2.82 | 0.3214/0.4762 | 0.937 | 1.997 | 3.028 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.42 | 0.91/2.72 | 0.4881/0.631 | 0.930 | 2.030 | 2.054 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.42 | 0.91/2.72 | 0.4881/0.631 | 0.944 | 2.028 | 3.052 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.42 | 1.36/2.27 | 0.631/0.631 | 0.934 | 2.038 | 2.066 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.42 | 1.36/2.27 | 0.631/0.631 | 0.948 | 2.027 | 2.999 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.42 | 1.59/2.04 | 0.631/0.631 | 0.934 | 2.038 | 2.066 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.42 | 1.59/2.04 | 0.631/0.631 | 0.948 | 2.027 | 2.999 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | nfet_01v8 | kit (BSIM4) | 0.65 | 0.26/0.68 | 0.2077/0.2077 | 0.907 | 2.005 | 2.036 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | nfet_01v8 | table | 0.65 | 0.26/0.68 | 0.2077/0.2077 | 0.927 | 1.964 | 3.016 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.65 | 0.26/0.7085 | 0.2077/0.4538 | 0.920 | 2.016 | 2.055 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.65 | 0.26/0.7085 | 0.2077/0.4538 | 0.937 | 1.986 | 2.993 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | nfet_01v8 | kit (BSIM4) | 0.65 | 0.265/0.695 | 0.2154/0.2154 | 0.907 | 2.006 | 2.038 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | nfet_01v8 | table | 0.65 | 0.265/0.695 | 0.2154/0.2154 | 0.928 | 1.967 | 3.015 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | nfet_01v8 | kit (BSIM4) | 0.65 | 0.265/1.555 | 0.2154/0.2154 | 0.908 | 2.006 | 2.036 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | nfet_01v8 | table | 0.65 | 0.265/1.555 | 0.2154/0.2154 | 0.928 | 1.968 | 3.016 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | nfet_01v8 | kit (BSIM4) | 0.65 | 0.27/0.8116 | 0.2231/0.6231 | 0.928 | 2.024 | 2.073 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | nfet_01v8 | table | 0.65 | 0.27/0.8116 | 0.2231/0.6231 | 0.942 | 2.007 | 3.006 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.65 | 0.28/1.701 | 0.2077/0.5308 | 0.924 | 2.019 | 2.061 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.65 | 0.28/1.701 | 0.2077/0.5308 | 0.940 | 1.994 | 2.993 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | nfet_01v8 | kit (BSIM4) | 0.65 | 0.3/0.3 | 0.2692/0.2692 | 0.913 | 2.014 | 2.050 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | nfet_01v8 | table | 0.65 | 0.3/0.3 | 0.2692/0.2692 | 0.931 | 1.983 | 3.013 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | nfet_01v8 | kit (BSIM4) | 0.65 | 0.695/1.125 | 0.2154/0.2154 | 0.909 | 2.007 | 2.033 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | nfet_01v8 | table | 0.65 | 0.695/1.125 | 0.2154/0.2154 | 0.929 | 1.971 | 3.018 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| nfet_01v8 | kit (BSIM4) | 0.65 | 0.8116/1.12 | 0.5308/0.6231 | 0.940 | 2.047 | 2.106 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| nfet_01v8 | table | 0.65 | 0.8116/1.12 | 0.5308/0.6231 | 0.952 | 2.036 | 3.050 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 0.65 | 0.26/0.68 | 0.2077/0.2077 | 0.947 | 1.920 | 2.172 | 99.4 | 99.4 | 1.0 | 99.4 | reported |
+| pfet_01v8_hvt | table | 0.65 | 0.26/0.68 | 0.2077/0.2077 | 0.960 | 1.928 | 3.056 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 0.65 | 0.26/3.37 | 0.3077/0.2077 | 0.948 | 1.930 | 2.179 | 99.7 | 99.7 | 1.0 | 99.7 | reported |
+| pfet_01v8_hvt | table | 0.65 | 0.26/3.37 | 0.3077/0.2077 | 0.960 | 1.941 | 3.056 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | pfet_01v8_hvt | kit (BSIM4) | 0.65 | 0.27/1.115 | 0.5077/0.2231 | 0.954 | 1.947 | 2.207 | 99.9 | 99.9 | 1.0 | 99.9 | reported |
 | pfet_01v8_hvt | table | 0.65 | 0.27/1.115 | 0.5077/0.2231 | 0.964 | 1.964 | 3.055 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 0.65 | 0.27/1.545 | 0.5077/0.2231 | 0.953 | 1.947 | 2.206 | 99.9 | 99.9 | 1.0 | 99.9 | reported |
+| pfet_01v8_hvt | table | 0.65 | 0.27/1.545 | 0.5077/0.2231 | 0.964 | 1.964 | 3.055 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 0.65 | 0.81/2.82 | 0.2077/0.3077 | 0.944 | 1.927 | 2.170 | 99.8 | 99.8 | 1.0 | 99.8 | reported |
+| pfet_01v8_hvt | table | 0.65 | 0.81/2.82 | 0.2077/0.3077 | 0.958 | 1.928 | 3.049 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 0.65 | 0.91/2.72 | 0.3154/0.4077 | 0.948 | 1.940 | 2.200 | 99.7 | 99.7 | 1.0 | 99.7 | reported |
+| pfet_01v8_hvt | table | 0.65 | 0.91/2.72 | 0.3154/0.4077 | 0.960 | 1.940 | 3.046 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 0.65 | 1.36/2.27 | 0.4077/0.4077 | 0.950 | 1.948 | 2.209 | 99.5 | 99.5 | 1.0 | 99.5 | reported |
+| pfet_01v8_hvt | table | 0.65 | 1.36/2.27 | 0.4077/0.4077 | 0.961 | 1.950 | 3.046 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 0.65 | 1.59/2.04 | 0.4077/0.4077 | 0.950 | 1.948 | 2.209 | 99.5 | 99.5 | 1.0 | 99.5 | reported |
+| pfet_01v8_hvt | table | 0.65 | 1.59/2.04 | 0.4077/0.4077 | 0.961 | 1.950 | 3.046 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.26/0.68 | 0.135/0.135 | 0.939 | 1.923 | 2.126 | 99.9 | 99.9 | 1.0 | 99.9 | reported |
 | pfet_01v8_hvt | table | 1.00 | 0.26/0.68 | 0.135/0.135 | 0.955 | 1.927 | 3.060 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.26/0.7151 | 0.135/0.295 | 0.944 | 1.934 | 2.165 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| pfet_01v8_hvt | table | 1.00 | 0.26/0.7151 | 0.135/0.295 | 0.958 | 1.926 | 3.042 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.265/0.695 | 0.14/0.14 | 0.939 | 1.924 | 2.128 | 99.9 | 99.9 | 1.0 | 99.9 | reported |
 | pfet_01v8_hvt | table | 1.00 | 0.265/0.695 | 0.14/0.14 | 0.955 | 1.927 | 3.060 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.265/1.555 | 0.14/0.14 | 0.938 | 1.924 | 2.124 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | pfet_01v8_hvt | table | 1.00 | 0.265/1.555 | 0.14/0.14 | 0.954 | 1.928 | 3.060 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.27/0.5411 | 0.145/0.365 | 0.946 | 1.940 | 2.186 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | pfet_01v8_hvt | table | 1.00 | 0.27/0.5411 | 0.145/0.365 | 0.959 | 1.928 | 3.037 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.28/1.07 | 0.135/0.135 | 0.938 | 1.923 | 2.122 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| pfet_01v8_hvt | table | 1.00 | 0.28/1.07 | 0.135/0.135 | 0.954 | 1.927 | 3.060 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.3/0.3 | 0.175/0.175 | 0.944 | 1.930 | 2.151 | 99.8 | 99.8 | 1.0 | 99.8 | reported |
 | pfet_01v8_hvt | table | 1.00 | 0.3/0.3 | 0.175/0.175 | 0.958 | 1.933 | 3.058 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
+| pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.5411/0.7 | 0.135/0.365 | 0.943 | 1.940 | 2.173 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
+| pfet_01v8_hvt | table | 1.00 | 0.5411/0.7 | 0.135/0.365 | 0.957 | 1.928 | 3.035 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | pfet_01v8_hvt | kit (BSIM4) | 1.00 | 0.695/1.125 | 0.14/0.14 | 0.935 | 1.925 | 2.115 | 100.0 | 100.0 | 1.0 | 100.0 | reported |
 | pfet_01v8_hvt | table | 1.00 | 0.695/1.125 | 0.14/0.14 | 0.953 | 1.930 | 3.054 | < 0.2 | < 0.2 | noise | < 0.2 | pass |
 | paper | BSIM4 | | | | 1 | 2 | 2 | | | | | reference |
@@ -109,19 +149,39 @@ Where the drain current's cubic coefficient passes through zero (the longer pfet
 - nfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_w1.00_l0.50: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_w1.00_l1.00: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.42_l0.15_sa0.26_sb0.68_nrd0.3214_nrs0.3214: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.42_l0.15_sa0.26_sb3.37_nrd0.4762_nrs0.3214: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - nfet_01v8_w0.42_l0.15_sa0.27_sb1.115_nrd0.6905_nrs0.3452: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.42_l0.15_sa0.27_sb1.965_nrd0.6905_nrs0.3452: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.42_l0.15_sa0.81_sb2.82_nrd0.3214_nrs0.4762: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.42_l0.15_sa0.91_sb2.72_nrd0.4881_nrs0.631: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.42_l0.15_sa1.36_sb2.27_nrd0.631_nrs0.631: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.42_l0.15_sa1.59_sb2.04_nrd0.631_nrs0.631: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - nfet_01v8_w0.65_l0.15_sa0.26_sb0.68_nrd0.2077_nrs0.2077: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.65_l0.15_sa0.26_sb0.7085_nrd0.2077_nrs0.4538: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - nfet_01v8_w0.65_l0.15_sa0.265_sb0.695_nrd0.2154_nrs0.2154: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - nfet_01v8_w0.65_l0.15_sa0.265_sb1.555_nrd0.2154_nrs0.2154: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - nfet_01v8_w0.65_l0.15_sa0.27_sb0.8116_nrd0.2231_nrs0.6231: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.65_l0.15_sa0.28_sb1.7006_nrd0.2077_nrs0.5308: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - nfet_01v8_w0.65_l0.15_sa0.3_sb0.3_nrd0.2692_nrs0.2692: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - nfet_01v8_w0.65_l0.15_sa0.695_sb1.125_nrd0.2154_nrs0.2154: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- nfet_01v8_w0.65_l0.15_sa0.8116_sb1.12_nrd0.5308_nrs0.6231: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w0.65_l0.15_sa0.26_sb0.68_nrd0.2077_nrs0.2077: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w0.65_l0.15_sa0.26_sb3.37_nrd0.3077_nrs0.2077: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_hvt_w0.65_l0.15_sa0.27_sb1.115_nrd0.5077_nrs0.2231: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w0.65_l0.15_sa0.27_sb1.545_nrd0.5077_nrs0.2231: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w0.65_l0.15_sa0.81_sb2.82_nrd0.2077_nrs0.3077: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w0.65_l0.15_sa0.91_sb2.72_nrd0.3154_nrs0.4077: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w0.65_l0.15_sa1.36_sb2.27_nrd0.4077_nrs0.4077: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w0.65_l0.15_sa1.59_sb2.04_nrd0.4077_nrs0.4077: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_hvt_w1.00_l0.15_sa0.26_sb0.68_nrd0.135_nrs0.135: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w1.00_l0.15_sa0.26_sb0.7151_nrd0.135_nrs0.295: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_hvt_w1.00_l0.15_sa0.265_sb0.695_nrd0.14_nrs0.14: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_hvt_w1.00_l0.15_sa0.265_sb1.555_nrd0.14_nrs0.14: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_hvt_w1.00_l0.15_sa0.27_sb0.5411_nrd0.145_nrs0.365: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w1.00_l0.15_sa0.28_sb1.0698_nrd0.135_nrs0.135: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_hvt_w1.00_l0.15_sa0.3_sb0.3_nrd0.175_nrs0.175: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
+- pfet_01v8_hvt_w1.00_l0.15_sa0.5411_sb0.7_nrd0.135_nrs0.365: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 - pfet_01v8_hvt_w1.00_l0.15_sa0.695_sb1.125_nrd0.14_nrs0.14: FFT against least-squares harmonics, worst < 1e-09 relative (bar 1e-06) (ok)
 
 ## Verdict
