@@ -1,6 +1,6 @@
 # Cells
 
-Latest run: commit d50e9f374b66, 2026-12-17T18:05:41Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
+Latest run: commit e0d410b04f19, 2026-12-17T18:16:26Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
 
 One row per cell. A `--cell` run rewrites its cells' rows and keeps the others from earlier runs (each cell's run is stamped in reports/verify_<cell>.json); the file is rewritten only when a value changes.
 
@@ -77,7 +77,7 @@ Conditioning at f = 0.1 (bw_ebufn_1; magnitude, the current's magnitude, is the 
 - drive: fractions of the dense grid (41, 0.8 to 0.00078) with a step of the delay within a factor 2 at any of 14 transitions, either edge: none; no step.
 - magnitude: fractions of the dense grid (41, 0.8 to 0.00078) with a step of the delay within a factor 2 at any of 14 transitions, either edge: 0.48-0.071, 0.0031-0.00078; the step nearest f = 0.1 (+114 ps between f = 0.14 and 0.12, 0->Z 1.5 ns) is a factor 1.2 away.
 
-- The kit's three_state_disable rise_transition and fall_transition are scalar 0: a constant, not a measured quantity (sky130_fd_sc_hd__tt_025C_1v80.lib); our Liberty writes no disable transition (under our criterion the held output does not move).
+- The kit's three_state_disable rise_transition and fall_transition are scalar 0: a constant, not a measured quantity (sky130_fd_sc_hd__tt_025C_1v80.lib); ours are measured: the drive current's last fall from 80 % to 20 % of its on-value (the held output itself does not move).
 
 | kit transition | 0->Z kit (ps) | 0->Z implied f | 1->Z kit (ps) | 1->Z implied f |
 |---|---|---|---|---|

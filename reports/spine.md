@@ -2,7 +2,7 @@
 
 Each step of one `benchwire all` run on bw_inv_1, bw_inv_2, bw_inv_4, bw_nand2_1, bw_nor2_1, bw_buf_1, bw_mux2_1, bw_ebufn_1: its verdict, figure and bar; a missed accuracy gate fails, and what it left out of the Liberty is a row of PENDING.md. Rewritten only when a figure or verdict changes.
 
-Run: commit d50e9f374b66, 2026-12-17T18:05:41Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
+Run: commit e0d410b04f19, 2026-12-17T18:16:26Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
 
 | step | tool | bar | figure | verdict |
 |---|---|---|---|---|
@@ -11,7 +11,7 @@ Run: commit d50e9f374b66, 2026-12-17T18:05:41Z; kit sky130A, model files sha256 
 | extract | Magic | plain and C-only netlists beside the layout | 8 cell(s): plain and C-only netlists, every pin a port | pass |
 | lvs | netgen | netgen: unique match, no property or pin errors; RC netlist: same ports and devices (type, W, L, nf, m, connectivity) as the schematic, and the same as a fresh Magic extraction of the layout: total C of each net and C of each net pair within ±0.005 aF, every device parameter within 1e-06 relative; the plain netlist's devices the same | 8 of 8 cell(s) match uniquely; RC netlists: 8 of 8 equal the schematic and a fresh extraction | pass |
 | characterize | ngspice | every point a converged ngspice run with its crossings (a failed run is an error naming the deck) | 8 cell(s), 15 arc(s), tables 14, 14x12 (transition x load), input capacitance per pin and edge | pass |
-| verify | ngspice | every entry within 1 tolerance (tables 5 % or 2 ps at held-out points: one in every grid cell, 3 x 3 in each grid cell of the two slowest transition rows, random ones; non-decreasing in load; pin capacitance 5 %); kit peer median at the kit's knots <= 10 % extracted, 25 % plain | worst 0.51 of tolerance (bw_inv_4 rise_capacitance at A); peer medians bw_inv_1 extracted 6.2 %, bw_inv_1 plain 3.4 %, bw_nand2_1 extracted 8.2 %, bw_nand2_1 plain 4.6 % | pass |
+| verify | ngspice | every entry within 1 tolerance (tables 5 % or 2 ps at held-out points: one in every grid cell, 3 x 3 in each grid cell of the two slowest transition rows, random ones; non-decreasing in load; pin capacitance 5 %); kit peer median at the kit's knots <= 10 % extracted, 25 % plain | worst 0.51 of tolerance (bw_inv_4 rise_capacitance at A); peer medians bw_inv_1 extracted 6.2 %, bw_inv_1 plain 3.4 %, bw_nand2_1 extracted 8.2 %, bw_nand2_1 plain 4.6 %, bw_mux2_1 extracted, information 16.3 % (no bar), bw_ebufn_1 extracted, information 28.1 % (no bar) | pass |
 | liberty | benchwire | header conventions equal to the kit's sky130_fd_sc_hd tt_025C_1v80 header; every cell and arc whose gate verify missed left out | 8 cells (8 from this run, 0 kept) | pass |
 | sta | OpenSTA | no OpenSTA Warning or Error line | 1 Liberty file(s) read; SDF of 3 ring(s) written and read back; bw_ebufn_1 arcs in report_dcalc equal to the Liberty (combinational, three_state_disable, three_state_enable), bw_mux2_1 select groups too | pass |
 | synth | Yosys | yosys reads every cell as its declared function (a three-state output's data and enable), SAT equivalence, OpenSTA with no Warning/Error | adder4 mapped to 51 cells of 3 kinds, equal to the RTL; cin -> cout 525.2 ps; tribus mapped with 2 bw_ebufn_1 on its bus, equal to the RTL, mux onto bw_mux2_1 | pass |
