@@ -215,15 +215,20 @@ def test_report_without_the_mux(tmp_path):
 
 
 def _checkout(tmp_path: Path, root: Path, lib: Path) -> Path:
-    (tmp_path / "liberty").mkdir()
+    (tmp_path / "liberty").mkdir(parents=True)
     shutil.copyfile(lib, tmp_path / "liberty" / LIB_NAME)
     (tmp_path / "cells").symlink_to(root / "cells")
     return tmp_path
 
 
 def test_sta_stage_names_an_absent_ebufn(tmp_path, root, make_run, capsys):
-    """The committed library has no bw_ebufn_1: the stage says so in one line and passes."""
-    run = make_run(_checkout(tmp_path, root, root / "liberty" / LIB_NAME), cells=("bw_ebufn_1",))
+    """A copy of the committed library without bw_ebufn_1 (as the liberty stage leaves out a cell whose
+    gate missed): the stage says so in one line and passes."""
+    from test_synth import without_cell
+
+    lib = tmp_path / "without.lib"
+    lib.write_text(without_cell((root / "liberty" / LIB_NAME).read_text(), "bw_ebufn_1"))
+    run = make_run(_checkout(tmp_path / "co", root, lib), cells=("bw_ebufn_1",))
     assert sta_stage.main(run) == 0
     out = capsys.readouterr().out
     assert f"sta: bw_ebufn_1 skipped: not in {LIB_NAME}; no three-state report" in out

@@ -197,7 +197,7 @@ def test_three_state_cell_is_no_buffer_for_abc(tmp_path):
 
 
 def _checkout(tmp_path: Path, root: Path, lib: Path) -> Path:
-    (tmp_path / "liberty").mkdir()
+    (tmp_path / "liberty").mkdir(parents=True)
     shutil.copyfile(lib, tmp_path / "liberty" / LIB_NAME)
     (tmp_path / "cells").symlink_to(root / "cells")
     return tmp_path
@@ -205,7 +205,9 @@ def _checkout(tmp_path: Path, root: Path, lib: Path) -> Path:
 
 def test_synth_stage_names_an_absent_ebufn(tmp_path, root, make_run, capsys):
     cells = ("bw_inv_1", "bw_inv_2", "bw_inv_4", "bw_nand2_1", "bw_nor2_1", "bw_buf_1", EBUFN)
-    run = make_run(_checkout(tmp_path, root, root / "liberty" / LIB_NAME), cells=cells)
+    lib = tmp_path / "without.lib"
+    lib.write_text(without_cell((root / "liberty" / LIB_NAME).read_text(), EBUFN))
+    run = make_run(_checkout(tmp_path / "co", root, lib), cells=cells)
     assert synth_stage.main(run) == 0
     out = capsys.readouterr().out
     assert f"synth: tribus.v skipped: {EBUFN} not in {LIB_NAME}; no tri-state bus mapped" in out

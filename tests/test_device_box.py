@@ -32,7 +32,7 @@ def checked(kit, root):
 def test_every_table_meets_every_bar_at_every_point(checked):
     """The whole-box check on the real ngspice: 1700 points a table, every region within its bars
     (reports/devices.md); measured worst |error| 4.0 % of I_on (nfet W 1 um, above threshold)."""
-    assert len(checked) == 21 and sum(role == "cell" for _, role, _ in checked) == 14
+    assert len(checked) == 41 and sum(role == "cell" for _, role, _ in checked) == 34
     fails = [f for _, _, acc in checked for f in acc.failures()]
     assert fails == []
     for _, _, acc in checked:

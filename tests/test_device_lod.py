@@ -54,9 +54,14 @@ def _kit(kit, spec: DeviceSpec, *points, patch=None) -> np.ndarray:
 
 @pytest.fixture(scope="module")
 def buf_specs(kit, root):
-    """bw_buf_1's four asymmetric specs, by drawn nrd."""
-    specs = {s.nrd: s for s in cell_specs(kit, root) if not s.symmetric}
-    assert set(specs) == set(BUF_1)
+    """bw_buf_1's four asymmetric specs, by drawn nrd (the other cells' are in the library's set too)."""
+    from benchwire.devices.spec import netlist_specs
+    from benchwire.spice.models import model_scale
+
+    path = root / "cells" / "sky130A" / "bw_buf_1" / "bw_buf_1.rc.spice"
+    mine = netlist_specs(path.read_text(), str(path), model_scale(kit.model_dir / "models_global.spice"))
+    specs = {s.nrd: s for s in mine if not s.symmetric}
+    assert set(specs) == set(BUF_1) and set(specs.values()) <= set(cell_specs(kit, root))
     return specs
 
 
@@ -112,7 +117,7 @@ def test_each_direction_of_an_asymmetric_device(kit, buf_specs):
 
 
 def test_source_current_of_a_symmetric_table_is_the_drain_current_exchanged(kit, root):
-    (spec,) = _cell(kit, root, device=NFET, w=0.65e-6, sa=0.26e-6)
+    (spec,) = _cell(kit, root, device=NFET, w=0.65e-6, sa=0.26e-6, symmetric=True)
     tab = table_for(kit, spec)
     rng = np.random.default_rng(5)
     vd, vg, vs = rng.uniform(-0.1, 1.9, size=(3, 200))

@@ -115,7 +115,7 @@ def test_liberty_keeps_every_other_cell_and_writes_the_named_one_once(partial, r
         assert parts.cells[other] == old.cells[other]
         assert parts.notes[other] == old.notes[other]
     assert (co / LIB).read_text().count(f"cell ({CELL})") == 1
-    assert "liberty       pass: 6 cells (1 from this run, 5 kept)" in first.stdout
+    assert "liberty       pass: 8 cells (1 from this run, 7 kept)" in first.stdout
 
 
 def test_sta_and_ring_say_they_do_not_apply_and_the_run_goes_on(partial):
@@ -162,7 +162,7 @@ def test_summary_has_a_verdict_per_stage_the_time_and_the_paths(partial):
     for stage in STAGE_NAMES:
         assert re.search(rf"^  {stage} +(pass|fail|n/a)", text, re.M), stage
     assert re.search(r"^  verify +pass: worst 0\.\d\d of tolerance \(bw_nor2_1 ", text, re.M)
-    assert re.search(r"^  liberty +pass: 6 cells \(1 from this run, 5 kept\) \(bar: ", text, re.M)
+    assert re.search(r"^  liberty +pass: 8 cells \(1 from this run, 7 kept\) \(bar: ", text, re.M)
     assert re.search(r"^  devices +pass: .*; trajectories within 1 % implied delay error", text, re.M)
     assert f"  {LIB} (unchanged)" in text or f"  {LIB} (updated)" in text
     for path in (f"reports/verify_{CELL}.json", f"runs/sky130A/tt_025C_1v80/{CELL}.verdicts.json", "reports/cells.md",

@@ -235,7 +235,7 @@ def test_a_merge_never_writes_fewer_cells_than_it_read(kit, root, library, tmp_p
     committed = root / "liberty" / "benchwire_sky130A_tt_025C_1v80.lib"
     results, _ = library
     with pytest.raises(LibertyError, match=re.escape(f"{committed}: the merged library would drop cell(s) "
-                                                     "bw_buf_1 of the 6 it holds; not written")):
+                                                     "bw_buf_1 of the 8 it holds; not written")):
         stage.merged_text(kit, [results["bw_nor2_1"]], committed, stamp=STAMP)
 
 
@@ -252,7 +252,8 @@ def test_merged_library_replaces_one_cell_and_keeps_the_others(kit, root, librar
     new, old = library_parts(out), library_parts(committed)
     assert list(new.cells) == list(CELLS)
     assert all(new.cells[c] == old.cells[c] and new.notes[c] == old.notes[c] for c in kept)
-    assert text.count("lu_table_template (") == 1
+    # the library's two templates (tables over transition and load; the disable tables over the transition)
+    assert re.findall(r"lu_table_template \((\w+)\)", text) == ["bw_del_14x12", "bw_tr_14"]
     fresh, _ = merged_text(kit, [results["bw_nor2_1"]], tmp_path / "none.lib")
     assert fresh.count("  cell (") == 1
 

@@ -38,7 +38,8 @@ def test_one_point_strictly_inside_every_grid_cell_of_every_arc():
     """All 143 grid cells of the 14 x 12 grid get exactly one point per arc, strictly inside the cell
     (MARGIN of its log width clear of each grid line), drawn afresh for each arc and grid cell, and the
     same on every call."""
-    arcs = [(name, f"{a.related_pin}->{a.pin}") for name, c in CELLS.items() for a in c.arcs]
+    arcs = [(name, a.label) for name, c in CELLS.items() for a in c.arcs
+            if a.timing_type.value != "three_state_disable"]             # a disable table has no load axis
     n_cells = (T.size - 1) * (L.size - 1)
     assert (T.size, L.size, n_cells) == (14, 12, 143)
     seen = set()
@@ -373,16 +374,24 @@ def test_planted_cell_written_twice_is_an_error(planted):
 
 
 @pytest.mark.parametrize("name, runs", [("bw_inv_1", 1284), ("bw_nand2_1", 2568), ("bw_nor2_1", 1784),
-                                        ("bw_buf_1", 892)])
+                                        ("bw_buf_1", 892), ("bw_mux2_1", 5922), ("bw_ebufn_1", 2100)])
 def test_verify_runs_a_point_in_every_grid_cell_and_densely_where_interpolation_misses(verified, name, runs):
-    """Per arc, each x 2 edges: 143 grid-cell points, 3 x 3 in each of the 22 grid cells of the two slowest
-    transition rows (198), 100 random points and 2 limit points (886 runs); the kit peers add the kit's 49
-    knots x 2 edges on the extracted and plain netlists, the kit's netlist and the kit's layout (392 runs
-    per arc, none of them a held-out point of the tables); each input pin 2 edges x 3 charge runs."""
+    """Per arc, each x its cases (2 edges, times the side-input states: the MUX2's data arcs have 4): 143
+    grid-cell points, 3 x 3 in each of the 22 grid cells of the two slowest transition rows (198), 100
+    random points and 2 limit points (443 runs per case); the kit peers add the kit's 49 knots per case on
+    the extracted and plain netlists, the kit's netlist and the kit's layout (bw_inv_1, bw_nand2_1), on the
+    extracted netlist alone for the information peers (bw_mux2_1, bw_ebufn_1 but its disable arc); a
+    disable arc (over the transition alone) 3 points in each of its 13 intervals and 20 random, and its
+    limit, each case by the independent disable deck (61 per case); each input pin 2 edges x 3 charge runs.
+    bw_mux2_1: (2 x 4 + 2 x 2) x (443 + 49) + 18; bw_ebufn_1: 2 x 2 x (443 + 49) + 2 x 61 + 12."""
     res = verified(name)
     assert res.runs == runs
     held = [c for c in res.checks if c.entry in TABLES]
-    assert held and all(c.detail.startswith("441 held-out points x 2 edges") for c in held)
+    two_d = [c for c in held if not c.where.endswith("three_state_disable")]
+    assert two_d and all(re.match(r"441 held-out points x [24] cases \(input edge, output edge, side-input state\)",
+                                  c.detail) for c in two_d)
     assert all("one in each of the 143 grid cells, 3 x 3 in each of the 22 of the 2 slowest transition rows, "
-               "100 random" in c.detail for c in held)
+               "100 random" in c.detail for c in two_d)
+    assert all(c.detail.startswith("59 held-out points x 2 cases") and "3 in each of the 13 transition intervals, "
+               "20 random; each by the independent disable deck" in c.detail for c in held if c not in two_d)
     assert not math.isnan(res.median_rel)
