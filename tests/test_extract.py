@@ -144,19 +144,6 @@ def test_bw_buf_1_stages(root):
     assert all("X" in (d.drain, d.source) for d in second)
 
 
-_MUX_DECK = """* bw_mux2_1 plain and RC netlists at every input combination
-.lib {lib} tt
-{includes}
-{instances}
-.control
-set num_threads=1
-{sweeps}
-quit
-.endc
-.end
-"""
-
-
 def test_bw_mux2_1_truth_table(kit, root, tmp_path):
     """Both netlists of the multiplexer give X = S ? A1 : A0 at all eight input states, rail to rail,
     with no static supply current (each state one ngspice operating point)."""
@@ -179,7 +166,7 @@ def test_bw_mux2_1_truth_table(kit, root, tmp_path):
         sweeps.append("op")
         sweeps += [f"print v(x_{name}_{kind}) i(vdd_{name}_{kind})" for kind in SUFFIXES.values()]
     deck = tmp_path / "mux.cir"
-    deck.write_text(_MUX_DECK.format(lib=kit.root / "libs.tech" / "combined" / "sky130.lib.spice",
+    deck.write_text(_OP_DECK.format(lib=kit.root / "libs.tech" / "combined" / "sky130.lib.spice",
                                      includes="\n".join(includes), instances="\n".join(instances),
                                      sweeps="\n".join(sweeps)))
     proc = run_to_end(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, check=False)
