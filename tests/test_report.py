@@ -67,10 +67,13 @@ def test_cells_report_row_from_a_verify_record(root):
 def test_every_expected_failure_names_a_pending_row_and_every_row_has_one(root):
     """xfail only by naming a PENDING.md row, strictly (a marker, or ``pending_figure`` for a measured
     figure, which also bounds the value); and no row without its expected failure, but the rows the
-    liberty stage writes for what it left out, which no expected failure names."""
+    liberty stage writes for what it left out, which no expected failure names, and the wall-clock
+    figure of the whole check, which `.ci/run` measures and prints with its row on every run (no test
+    may time itself)."""
     generated = set(generated_rows((root / "PENDING.md").read_text()))
     rows = set(pending_rows(root)) - generated
-    named = set()
+    named = set(re.findall(r"PENDING\.md row ([\w-]+)\)\"$", (root / ".ci" / "run").read_text(), re.M))
+    assert named == {"ci-60-min"}
     for path in (root / "tests").glob("test_*.py"):
         text = path.read_text()
         for m in re.finditer(r"xfail\(([^)]*)\)", text):

@@ -1,17 +1,16 @@
 """Reports that reproduce: the main job on a fresh checkout leaves every committed output as it is.
 
-``benchwire all`` runs twice through the real command line: first in a fresh checkout (a git
-repository holding the committed cells, Liberty, reports and PENDING.md) with two workers, then in
-a clone of it in another folder with one worker. After each, ``git status`` shows no change and the
-summary lists every committed file as ``unchanged``: each figure is written to the precision it
-reproduces to, each PNG's values digest covers what it shows at the precision it shows it.
+``benchwire all`` runs through the real command line in a fresh checkout (a git repository holding
+the committed cells, Liberty, reports and PENDING.md, in a folder of its own) with one worker: the
+committed outputs were written in another folder by the default worker count (every core, at least
+two on the machines this runs on), so one run checks both. After it, ``git status`` shows no change
+and the summary lists every committed file as ``unchanged``: each figure is written to the precision
+it reproduces to, each PNG's values digest covers what it shows at the precision it shows it.
 
-Cost: the first run is the main job itself (7 min 52 s wall, 14 min CPU on 2 cores with an empty
-ngspice cache; less in CI, where the session's other tests have filled part of the cache); the
-second finds every ngspice run and device table in the cache (measured: see the report of the change
-that added this test). The cache is the session's (``$BENCHWIRE_CACHE``): a warm entry is used only
-when its deck, every file it reads and the ngspice version are the same, so reuse does not hide a
-difference in what is measured.
+Cost: on an empty ngspice cache the run is the main job itself; in CI the session's other tests have
+filled most of the cache (a fully cached run with one worker: about 6 min). The cache is the session's
+(``$BENCHWIRE_CACHE``): a warm entry is used only when its deck, every file it reads and the ngspice
+version are the same, so reuse does not hide a difference in what is measured.
 """
 from __future__ import annotations
 
@@ -22,7 +21,6 @@ from pathlib import Path
 import pytest
 
 from test_partial import benchwire, committed_checkout, git
-from conftest import run_to_end
 
 pytestmark = pytest.mark.slow
 
@@ -47,9 +45,6 @@ def _unchanged(co: Path, run: subprocess.CompletedProcess) -> None:
         assert path in listed, path
 
 
-def test_the_main_job_reproduces_the_committed_outputs_from_two_folders_and_worker_counts(root, tmp_path):
-    first = committed_checkout(tmp_path / "one" / "checkout", root)
-    _unchanged(first, _main_job(first, "2"))
-    second = tmp_path / "two" / "clone"
-    run_to_end(["git", "clone", "-q", str(first), str(second)], check=True, capture_output=True)
-    _unchanged(second, _main_job(second, "1"))
+def test_the_main_job_reproduces_the_committed_outputs_in_another_folder_with_one_worker(root, tmp_path):
+    co = committed_checkout(tmp_path / "one" / "checkout", root)
+    _unchanged(co, _main_job(co, "1"))

@@ -8,6 +8,7 @@ from pathlib import Path
 from ..cells import get_cell
 from ..errors import ToolError
 from ..kit import Kit
+from ..pool import run_pool
 from ..run import Run
 from .drc import UNTAPPED_CELL_RULES, DrcReport, klayout_drc, magic_drc
 
@@ -24,6 +25,12 @@ def check_cell(kit: Kit, mag: Path, say=lambda text: None) -> list[tuple[DrcRepo
     say(f"klayout {kit.klayout_drc.name}")
     kl = klayout_drc(kit, mag)
     return [(fast, fast.unexpected()), (full, full.unexpected(UNTAPPED_CELL_RULES)), (kl, kl.unexpected())]
+
+
+def _check(job: tuple[Kit, Path]) -> list[tuple[DrcReport, dict[str, int]]]:
+    """Pool work function: the three checks of one layout (each in a run folder of its own)."""
+    kit, mag = job
+    return check_cell(kit, mag)
 
 
 def waived(report: DrcReport, bad: dict[str, int]) -> dict[str, int]:
@@ -43,14 +50,17 @@ def main(run: Run) -> int:
     failed = []
     total_waived: dict[str, int] = {}
     print(f"drc: {waiver_line()}")
+    mags = []
     for name in run.cells:
         mag = get_cell(name).folder(root, kit.name) / f"{name}.mag"
         if not mag.is_file():
             raise ToolError(f"{mag}: no layout; run the layout stage first")
-        def say(check: str, name: str = name) -> None:
-            print(f"drc: {name}: running {check}...", file=sys.stderr, flush=True)
-
-        for report, bad in check_cell(kit, mag, say):
+        mags.append(mag)
+    # the cells are independent: one task each (Magic fast, full, KLayout) in the process pool
+    print(f"drc: {len(mags)} cell(s): magic drc(fast), drc(full), klayout each", file=sys.stderr, flush=True)
+    checked = run_pool(_check, [(kit, m) for m in mags], run.jobs, "drc")
+    for name, reports in zip(run.cells, checked):
+        for report, bad in reports:
             print(f"drc: {name}: {report.summary()}")
             ok = waived(report, bad)
             if ok:

@@ -458,4 +458,6 @@ caught by both benches on every bench device, its Gummel figure 100 % at both st
   every figure stands on: ngspice 45 exactly, OpenSTA 3.1, Yosys 0.69, Magic 8.3, Netgen 1.5 and
   KLayout 0.30 or later; a wrong or missing one is one line naming it, the version found and the
   version needed. `.ci/run` installs with apt-get the other programs the suite runs (git, chattr,
-  setsid) when one is missing.
+  setsid) when one is missing, and ends by printing its own wall time and core count against the
+  specification's 60 minutes (PENDING.md row `ci-60-min` while it is over: on 2 cores it is, since
+  cell set II).

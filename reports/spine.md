@@ -2,7 +2,7 @@
 
 Each step of one `benchwire all` run on bw_inv_1, bw_inv_2, bw_inv_4, bw_nand2_1, bw_nor2_1, bw_buf_1, bw_mux2_1, bw_ebufn_1: its verdict, figure and bar; a missed accuracy gate fails, and what it left out of the Liberty is a row of PENDING.md. Rewritten only when a figure or verdict changes.
 
-Run: commit e0d410b04f19, 2026-12-17T18:16:26Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
+Run: commit 2731f9e8b0f6-dirty, 2026-12-17T19:56:18Z; kit sky130A, model files sha256 96cc7c336a493eda; ngspice-45.
 
 | step | tool | bar | figure | verdict |
 |---|---|---|---|---|
@@ -20,4 +20,4 @@ Run: commit e0d410b04f19, 2026-12-17T18:16:26Z; kit sky130A, model files sha256 
 | devices | ngspice | every point within 5 % of I_on; off points within 1e-3 I_on; per-region bars in reports/devices.md; implied delay error of every trajectory edge within 1 % | 41 tables x 1700 points: worst \|error\| 3.97 % of I_on, weak-inversion rms up to 1.72 %; every region within its bars; trajectories within 1 % implied delay error | pass |
 | symmetry | ngspice | table slopes 1, 2, 3 each within 0.15; Gummel ratio <= 1 %, converged from h = 0.25 and 0.125 mV and at 0.125 mV; kit reported, not gated | 37 tables at \|Vgs\| 1.8 V: worst slope deviation 0.081, worst Gummel ratio < 0.2 % (converged, or at 0.125 mV if larger) | pass |
 
-Rows of PENDING.md: wires-spef, wires-hand-rc, wires-elmore-pi, fault-wire-c-x1000, solver-cells, solver-tables, solver-ring, ring-predictor, corners-ss-ff, temp-sweep, port-ihp-sg13g2.
+Rows of PENDING.md: ci-60-min, wires-spef, wires-hand-rc, wires-elmore-pi, fault-wire-c-x1000, solver-cells, solver-tables, solver-ring, ring-predictor, corners-ss-ff, temp-sweep, port-ihp-sg13g2.
