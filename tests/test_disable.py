@@ -15,7 +15,7 @@ from benchwire.verify.disable import (MIN_ION, RAMP_STEPS, T_START, TMAX_MAX, TM
                                       run_disable_sweep, sweep_from_measures)
 from benchwire.verify.disable_study import (COND_RATIO, JUMP_FACTOR, JUMP_FLOOR, SLOPE_RATIO, STUDY_FRACTIONS,
                                             Conditioning, OutOfRange, conditioning, conditioning_fractions,
-                                            implied_fraction, jumps, kit_disable_tables, plot_study,
+                                            implied_fraction, jumps, kit_disable_tables,
                                             study_transitions)
 
 CASES = Path(__file__).parent / "cases" / "ebufn"
@@ -232,9 +232,6 @@ def test_study_transitions_take_the_ends_and_the_knot_nearest_100_ps(grid, mid):
     assert study_transitions(grid) == (5e-12, mid, 1.5e-9)
 
 
-def test_plot_is_a_png():
-    png = plot_study({"a": {"0->Z 5 ps": ((0.2, 0.1), (1e-11, 2e-11))}}, 0.1, "t")
-    assert png[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 # ---------------------------------------------------------------- the kit's disable tables

@@ -3,11 +3,10 @@
 
 Pure functions on measured arrays (:func:`conditioning`, :func:`jumps`, :func:`implied_fraction`), a
 careful reader of the kit's disable tables (:func:`kit_disable_tables`), thin runners over
-:mod:`benchwire.verify.disable` (every delay an ngspice ``meas``) and a plot (:func:`plot_study`).
+:mod:`benchwire.verify.disable` (every delay an ngspice ``meas``).
 """
 from __future__ import annotations
 
-import io
 import math
 import re
 from dataclasses import dataclass
@@ -18,7 +17,6 @@ import numpy as np
 from ..characterize.nldm import DEFAULT_TRANSITIONS
 from ..errors import CheckError
 from ..fsutil import read_text
-from ..interrupts import held
 from ..liberty.header import LibertyError, read_header
 from ..liberty.reader import children, complex_attr, find_cell, line_of, timing_key, tokens
 from ..measure import Edge
@@ -345,51 +343,3 @@ def check_implied(rows: list[ImpliedRow], task_for, workers: int | None = None) 
                               tuple(sw.at(x) for x in r.fractions) if sw else ()))
     return out
 
-
-def plot_study(series: dict[str, dict[str, tuple]], chosen: float, title: str,
-               zoom: tuple[float, float] = (-60e-12, 120e-12)) -> bytes:
-    """Delay against ``f`` (log axis), one column per panel, one line per (edge, transition); PNG bytes.
-
-    Parameters
-    ----------
-    series : dict
-        Panel title -> {line label -> (fractions, delays in s)}; a label holding ``0->Z`` is drawn solid.
-    chosen : float
-        The recommended ``f``, marked by a vertical line with its factor-2 band.
-    title : str
-        Figure title.
-    zoom : (float, float)
-        Delay range (s) of the second row, which repeats the first.
-    """
-    with held():  # Ctrl-C inside a C extension's import would come out as an ImportError
-        from matplotlib.backends.backend_agg import FigureCanvasAgg
-        from matplotlib.figure import Figure
-
-    fig = Figure(figsize=(4.0 * len(series), 7.5), dpi=90, layout="constrained")
-    FigureCanvasAgg(fig)
-    axes = fig.subplots(2, len(series), sharex=True, squeeze=False)
-    for col, (panel, lines) in enumerate(series.items()):
-        for row in (0, 1):
-            ax = axes[row][col]
-            for label, (f, d) in lines.items():
-                style = "-" if "0->Z" in label else "--"
-                ax.plot(f, np.asarray(d) * 1e12, style, marker=".", markersize=3, linewidth=1.0, label=label)
-            ax.axvline(chosen, color="0.3", linewidth=0.8)
-            ax.axvspan(chosen / COND_RATIO, chosen * COND_RATIO, color="0.9", zorder=0)
-            ax.set_xscale("log")
-            ax.grid(True, color="0.85", linewidth=0.6)
-            ax.tick_params(labelsize=8)
-            if row == 0:
-                ax.set_title(panel, fontsize=9)
-                ax.legend(fontsize=6, loc="upper left")
-            else:
-                ax.set_ylim(zoom[0] * 1e12, zoom[1] * 1e12)
-                ax.set_xlabel("f (current threshold / on-current)", fontsize=8)
-        if col == 0:
-            axes[0][0].set_ylabel("disable delay, ps", fontsize=8)
-            axes[1][0].set_ylabel("disable delay, ps (zoom)", fontsize=8)
-    axes[0][0].invert_xaxis()
-    fig.suptitle(title, fontsize=10)
-    buf = io.BytesIO()
-    fig.savefig(buf, format="png", metadata={"Software": None})
-    return buf.getvalue()
