@@ -11,7 +11,7 @@ naming its row.
 
 | row | figure | bar | last measured | reason |
 |---|---|---|---|---|
-| ci-60-min | the whole check, `.ci/run` (set-up, then every test on the real tools, the main job among them), ends within 60 minutes | 60 min on 2 cores, the smallest machine it runs on | over: on 2 cores (`taskset -c 0,1`, empty HOME and cache) the run of this change's previous commit had done 23 % of the tests at 63 min (the whole run took 39 min before the change); `.ci/run` prints the figure at its end | First release. Cell set II made it longer: bw_mux2_1's data arcs run both states of the other data input at every point (12 cases against an inverter's 2), each of its runs costs 3 to 4 inverter runs (12 devices), and the new cells add 20 device tables (41 in all). No check was thinned to make room. `.ci/run` prints the figure at its end on every run (a wall-clock figure: no test may time itself). |
+| ci-60-min | the whole check, `.ci/run` (set-up, then every test on the real tools, the main job among them), ends within 60 minutes | 60 min on 2 cores, the smallest machine it runs on | 89 min 56 s on 2 cores (`taskset -c 0,1`, empty HOME and cache; 39 min before cell set II); `.ci/run` prints the figure at its end | First release. Cell set II made it longer: bw_mux2_1's data arcs run both states of the other data input at every point (12 cases against an inverter's 2), each of its runs costs 3 to 4 inverter runs (12 devices), and the new cells add 20 device tables (41 in all). No check was thinned to make room. `.ci/run` prints the figure at its end on every run (a wall-clock figure: no test may time itself). |
 | wires-spef | straight and bent wires on li1, met1 and met2 at three lengths, drawn in Magic and extracted to SPEF that OpenSTA reads with no Warning/Error | 18 wires at least, SPEF committed | not built | First release; not built yet. |
 | wires-hand-rc | Magic R and C of every wire against hand R and C from the kit's layer sheet resistance and capacitance, with a histogram | within 10 % per layer | not built | First release; not built yet. |
 | wires-elmore-pi | Elmore delay and pi reduction of each wire driven by the own cells, and OpenSTA with the SPEF, against ngspice on the same RC network | stage delay within 10 % | not built | First release; not built yet. |
